@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""lane: PRBS7 through the transistor lane of the DQ slice, at one corner.
+
+The deck: the RTL (prbs7 into gear16to8, run in Icarus) gives the serialiser's 8 inputs, which
+enter ser8 through a real source resistance with real edges; the controller's tx (ser8 and the
+driver) drives the channel (package, 50 mm trace, package, pads); the DRAM instance's rx (ODT,
+vref DAC, bias, CTLE, two slicers, DQS receiver and delay line) receives it. DQS comes from a
+40 ohm bench driver over a matched channel; seven neighbour bench drivers send their own PRBS7
+phases through the shared package supplies. The slicers' decisions, interleaved, are compared with
+the bits sent after one latency chosen on a preamble that is not counted.
+
+Usage:
+  inside signoff (command bench `lane`): python benches/lane/lane.py
+      reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER
+  by hand: python benches/lane/lane.py [--corner tt] [--behavioural ser8,driver,...] [--plot PNG]
+      builds its own header (the same corner table) and netlist from circuits/
+Prints `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
+ctle_eye_ui, energy_pj_per_bit (the definitions of the specification's measurement page), and
+some more figures that no row judges.
+Exit status: 0 when the simulation ran to its end and every figure was measured; 1 otherwise.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from vepod import measure as M                    # noqa: E402
+from vepod.prbs import bytes_to_bits, prbs7      # noqa: E402
+from vepod.pwl import bits_to_pwl, inline        # noqa: E402
+
+SETTINGS = ROOT / "benches" / "lane" / "lane.toml"
+RTL = ["rtl/prbs7.sv", "rtl/gear16to8.sv", "benches/lane/stim_tb.sv"]
+# Parents, included by the deck in this order (signoff's netlist holds the leaves only).
+PARENTS = ["circuits/tx/ser8.sp", "circuits/tx/driver.sp", "circuits/tx/tx.sp",
+           "circuits/rx/dly_line.sp", "circuits/rx/rx.sp"]
+PARTS = ["benches/parts/channel.sp", "benches/parts/pkg_supply.sp",
+         "benches/parts/bench_drv.sp", "benches/parts/ser_clocks.sp"]
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+N_NEIGHBOURS = 7
+
+
+class LaneError(RuntimeError):
+    """The lane could not be simulated or measured."""
+
+
+def fail(msg):
+    raise LaneError(msg)
+
+
+def leaf_cells():
+    """The leaf cells listed in the signoff configuration's [library]."""
+    with open(ROOT / "signoff" / "vepod.toml", "rb") as f:
+        cfg = tomllib.load(f)
+    return list(cfg["library"]["cells"])
+
+
+def cell_file(cell):
+    hits = sorted(ROOT.glob(f"circuits/*/{cell}.sp"))
+    if len(hits) != 1:
+        fail(f"leaf cell {cell}: expected one file circuits/*/{cell}.sp, found {len(hits)}")
+    return hits[0]
+
+
+def hand_setup(run, corner, behavioural):
+    """Header, netlist and .spiceinit for a run by hand (signoff writes its own)."""
+    import runspice  # scripts/runspice.py: the same corner table and run-folder files
+    runspice.write_run_folder(run, runspice.corner_of(corner), {})
+    parts = []
+    for cell in leaf_cells():
+        if cell in behavioural:
+            continue
+        parts.append(f"* {cell}\n" + cell_file(cell).read_text())
+    (run / "cells.spice").write_text("\n".join(parts))
+    return run / "header.spice", run / "cells.spice"
+
+
+def rtl_bytes(run, n_words, lead):
+    """Run the data path's RTL in Icarus; one byte (d7..d0) a 1.6 GHz cycle."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    vvp = run / "stim.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / p) for p in RTL],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+words={n_words}", f"+lead={lead}"],
+                         check=True, capture_output=True, text=True).stdout
+    vals = [int(l, 16) for l in out.splitlines() if re.fullmatch(r"[0-9a-f]{2}", l)]
+    if len(vals) != lead + 2 * n_words:
+        fail(f"RTL run printed {len(vals)} bytes, expected {lead + 2 * n_words}")
+    return vals
+
+
+def pwl_from_bits(bits, ui, t0, edge, low, high):
+    """ngspice PWL text of a bit sequence (edge from 20 % to 80 %, centred on each boundary)."""
+    return inline(*bits_to_pwl([int(b) for b in bits], ui, t0, edge, low, high))
+
+
+def code_bits(value, width, name):
+    if not 0 <= value < (1 << width):
+        fail(f"code {name}={value} does not fit {width} bits")
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def trim_bits(signed, name):
+    """Slicer trim t5:t0: t5 the sign (1 = positive: the threshold moves up), t4:t0 the magnitude."""
+    if not -31 <= signed <= 31:
+        fail(f"trim {name}={signed} is outside -31..31")
+    return code_bits(abs(signed), 5, name) + [1 if signed > 0 else 0]
+
+
+def rail(bit, hi, lo):
+    return hi if bit else lo
+
+
+def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
+    """The lane deck; returns the names of the vectors written to lane.dat."""
+    tm, codes = st["timing"], st["codes"]
+    ui = tm["ui_ps"] * 1e-12
+    t_byte = 8 * ui
+    edge = tm["data_edge_ps"] * 1e-12
+    L = ["* vepod lane: PRBS7 through tx, channel and rx (written by benches/lane/lane.py)",
+         f".include {header}", f".include {netlist}"]
+    for p in PARENTS:
+        name = pathlib.Path(p).stem
+        if name in behavioural:
+            continue
+        L.append(f".include {p}")
+    for name in sorted(behavioural):
+        L.append(f".include benches/behavioural/{name}.sp")
+    L += [f".include {p}" for p in PARTS]
+    L.append(f".param strobe_code={codes['strobe']}")
+    # MOS capacitors (dly_cell) give the first direct Newton step of the operating point a singular
+    # matrix; gmin stepping from the start reaches the same point (docs/notes/strobe-moscap-singular.md)
+    L.append(".option noopiter")
+    if st.get("options"):
+        L.append(f".options {st['options']}")
+
+    # Supplies: the lane's own core rails (ideal sources with ammeters), the shared VDDQ board rail
+    # through one package supply for each die.
+    L += ["Vvdd_tx vdd_txs 0 {vdd}", "Vmv_tx vdd_txs vdd_tx 0",
+          "Vvdd_rx vdd_rxs 0 {vdd}", "Vmv_rx vdd_rxs vdd_rx 0",
+          "Vvddq vddq_brd 0 {vdd}",
+          "xpkg_tx vddq_brd 0 vddq_tx vssq_tx pkg_supply",
+          "xpkg_rx vddq_brd 0 vddq_rx vssq_rx pkg_supply",
+          "Vmq_tx vddq_tx vddq_txl 0", "Vmq_rx vddq_rx vddq_rxl 0"]
+
+    # The serialiser's inputs: the RTL's bytes as PWL waveforms through a source resistance.
+    t_data = st["clock"]["data_change_s"]
+    for k in range(8):
+        b = [(v >> k) & 1 for v in bytes_in]
+        pwl = pwl_from_bits(b, t_byte, t_data, edge, 0.0, vdd)
+        L.append(f"Vd{k} ds{k} 0 {pwl}")
+        L.append(f"Rd{k} ds{k} d{k} {tm['data_rsrc_ohm']}")
+    L.append(f"xclk c1 c1b c2 c2b c3 c3b ser_clocks {st['clock']['instance_params']}")
+
+    # the pull-up code reaches the PMOS fingers active-low (un = not u), the pull-down code as it is
+    un = [1 - x for x in code_bits(codes["zq_pu"], 5, "zq_pu")]
+    w = code_bits(codes["zq_pd"], 5, "zq_pd")
+    utx = " ".join(rail(x, "vdd_tx", "0") for x in un)
+    wtx = " ".join(rail(x, "vdd_tx", "0") for x in w)
+    L.append("xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad_tx vdd_tx "
+             f"{utx} {wtx} vdd_tx vddq_txl 0 vssq_tx tx")
+    L.append("xch pad_tx pad_rx channel")
+
+    urx = " ".join(rail(x, "vdd_rx", "0") for x in un)
+    c = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["vref"], 6, "vref"))
+    b = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["boost"], 2, "boost"))
+    te = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_even"], "trim_even"))
+    to = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_odd"], "trim_odd"))
+    s = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["strobe"], 5, "strobe"))
+    L.append(f"xrx pad_rx dqs_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
+             "vdd_rx vddq_rxl 0 vssq_rx rx")
+    # The slicers' next stage: one small inverter each (the deserialiser is not built).
+    for q in ("q_e", "q_o"):
+        L.append(f"Nld_{q}_n {q}_l {q} 0 0 nmos_lvt l=20n nfin=2")
+        L.append(f"Nld_{q}_p {q}_l {q} vdd_rx vdd_rx pmos_lvt l=20n nfin=2")
+
+    # DQS: a 6.4 GHz clock from a bench driver over a matched channel.
+    n_ui = int(round(t_stop / ui)) + 4
+    dqs = [(i + 1) % 2 for i in range(n_ui)]  # toggles every UI, rising at the first boundary
+    t_dqs = t_data + st["clock"]["dq_launch_s"] + tm["dqs_phase_ps"] * 1e-12
+    L.append(f"Vdqs dqs_ctl 0 {pwl_from_bits(dqs, ui, t_dqs, edge, 0.0, 1.0)}")
+    L.append("xdqs dqs_tx dqs_ctl vddq_tx vssq_tx bench_drv")
+    L.append("xchd dqs_tx dqs_rx channel")
+
+    # Seven neighbours: their own PRBS7 phases, switching with the DQ bit through the same supplies.
+    n_bits = len(bytes_in) * 8
+    for k, off in enumerate(tm["neighbour_offset_bits"][:N_NEIGHBOURS], start=1):
+        nb = np.roll(prbs7(n_bits + 127), -off)[:n_bits]
+        L.append(f"Vnb{k} nb{k}_ctl 0 {pwl_from_bits(nb, ui, t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0)}")
+        L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
+        # channel_nb: the same pads and packages, the trace as a lossless line with the trace's DC
+        # resistance (benches/parts/channel.sp): nine full ladders cost too much CPU
+        L.append(f"xchn{k} nb{k}_tx nb{k}_rx channel_nb")
+        L.append(f"Rodt{k} nb{k}_rx vddq_rx 60")
+
+    vecs = ["v(c3)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
+            "v(xrx.on)", "v(pad_rx)", "v(dqs_rx)", "v(vddq_brd)", "v(vdd_txs)", "v(vdd_rxs)",
+            "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)"]
+    vecs += [f"v(nb{k}_tx)" for k in range(1, N_NEIGHBOURS + 1)]
+    step = st["run"]["step_ps"] * 1e-12
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+          f"save {' '.join(vecs)}",
+          f"tran {step:.4g} {t_stop:.6g}",
+          f"wrdata lane.dat {' '.join(vecs)}",
+          "echo bench_end = 1", ".endc", ".end"]
+    (run / "lane.sp").write_text("\n".join(L) + "\n")
+    return vecs
+
+
+def run_ngspice(run, hand):
+    env = dict(os.environ)
+    if hand:
+        env["SPICE_USERINIT_DIR"] = str(run)
+    log = run / "lane.log"
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, env=env,
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    bad = [l for l in text.splitlines()
+           if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
+    if rc != 0 or bad or not re.search(r"^bench_end\s*=\s*1", text, re.M):
+        fail(f"ngspice did not run the lane to its end (exit {rc}): "
+             + "; ".join(bad[:5]) + f" (log: {log})")
+
+
+def prbs_start(sent):
+    """Index of the first PRBS7 bit in the sent stream (after the registers' reset zeros)."""
+    ref = prbs7(64)
+    for i in range(0, len(sent) - 64, 8):
+        if np.array_equal(sent[i:i + 64], ref):
+            return i
+    fail("the RTL's stream holds no PRBS7 sequence from its generator's seed")
+
+
+def measure(run, st, sent, t_stop, vecs):
+    """Every figure of the lane from the waveforms in lane.dat."""
+    tm, rn = st["timing"], st["run"]
+    w = M.read_wrdata(run / "lane.dat", vecs)
+    t = w["time"]
+    if t[-1] < 0.999 * t_stop:
+        fail(f"waveforms end at {t[-1]:.4g} s, before the run's stop time {t_stop:.4g} s")
+    vdd = float(np.median(w["v(vdd_rxs)"]))
+    half = vdd / 2
+
+    # rate: from the simulated 6.4 GHz clock's period (two bits a period)
+    period = M.period(t, w["v(c3)"], half)
+    ui = period / 2
+    rate_gbps = 1.0 / ui / 1e9
+
+    # decisions: each slicer read half a clock period after its clock's rising edge
+    t0 = rn["settle_ps"] * 1e-12
+    rise_e = M.crossings(t, w["v(xrx.clk_e)"], half, "rise")
+    rise_o = M.crossings(t, w["v(xrx.clk_o)"], half, "rise")
+    rise_e = rise_e[(rise_e > t0) & (rise_e + period < t[-1])]
+    rise_o = rise_o[(rise_o > t0) & (rise_o + period < t[-1])]
+    q_e = M.sample_at(t, w["v(q_e)"], rise_e + period / 2, half)
+    q_o = M.sample_at(t, w["v(q_o)"], rise_o + period / 2, half)
+    when = np.concatenate([rise_e, rise_o])
+    order = np.argsort(when, kind="stable")
+    received = np.concatenate([q_e, q_o])[order]
+    t_edges = when[order]
+    gaps = np.diff(t_edges)
+    if gaps.size == 0 or gaps.min() < 0.25 * ui or gaps.max() > 1.75 * ui:
+        fail("the even and odd sampling clocks do not alternate at the UI")
+
+    # Latency: the PRBS part of the sent stream (from its first bit) against the decisions; the
+    # decisions before it (the reset zeros as received, and the lane settling) are not compared,
+    # and neither are the first preamble_bits after it, on which the latency is chosen.
+    prbs = sent[prbs_start(sent):]
+    pre, ncmp = rn["preamble_bits"], rn["compared_bits"]
+    max_lat = received.size - pre - ncmp
+    if max_lat < 0:
+        fail(f"only {received.size} decisions read, at least {pre + ncmp} needed")
+    lat = M.align(prbs, received, pre, max_latency=max_lat)
+    cnt = M.count(prbs[:pre + ncmp], received, lat, pre)
+    if cnt.compared != ncmp:
+        fail(f"{cnt.compared} bits compared, {ncmp} planned")
+
+    # the compared window in time: the compared decisions' clock edges, one UI each
+    t_cmp0 = t_edges[lat + pre]
+    t_cmp1 = t_edges[lat + pre + ncmp - 1] + ui
+
+    # CTLE output eye over the compared bits, labelled by the sent bits; the search spans two UI
+    # either side of the sampling edges
+    vd = w["v(xrx.op)"] - w["v(xrx.on)"]
+    n_phase = 64
+    t_ref = t_cmp0 - 2 * ui
+    tu = np.arange(t_ref - ui, t_ref + (ncmp + 6) * ui, ui / n_phase)
+    if tu[-1] > t[-1]:
+        fail(f"the run ends before the compared bits' eye window (latency {lat} decisions)")
+    vu = np.interp(tu, t, vd)
+    e = M.eye(tu, vu, ui, t_ref, prbs[pre:pre + ncmp], list(range(0, 4)), n_phase)
+
+    # energy from vdd and vddq into this lane's tx and rx over the compared window (the ammeters
+    # read current into the lane; each supply's energy is its own voltage times that current)
+    e_vdd = (M.energy(t, w["v(vdd_txs)"], w["i(Vmv_tx)"], t_cmp0, t_cmp1)
+             + M.energy(t, w["v(vdd_rxs)"], w["i(Vmv_rx)"], t_cmp0, t_cmp1))
+    e_vddq = (M.energy(t, w["v(vddq_brd)"], w["i(Vmq_tx)"], t_cmp0, t_cmp1)
+              + M.energy(t, w["v(vddq_brd)"], w["i(Vmq_rx)"], t_cmp0, t_cmp1))
+
+    # aggressors: neighbours whose output made at least 20 transitions in the compared window
+    aggressors = 0
+    for k in range(1, N_NEIGHBOURS + 1):
+        v = w[f"v(nb{k}_tx)"]
+        mid = 0.5 * (np.max(v) + np.min(v))
+        if M.count_transitions(t, v, mid, t_cmp0, t_cmp1) >= 20:
+            aggressors += 1
+
+    return {
+        "bit_errors": cnt.errors,
+        "bits_compared": cnt.compared,
+        "rate_gbps": round(rate_gbps, 3),
+        "aggressors": aggressors,
+        "ctle_eye_mv": e.height * 1e3,
+        "ctle_eye_ui": e.width_ui,
+        "energy_pj_per_bit": M.per_bit(e_vdd + e_vddq, ncmp) * 1e12,
+        "energy_vdd_pj_per_bit": M.per_bit(e_vdd, ncmp) * 1e12,
+        "energy_vddq_pj_per_bit": M.per_bit(e_vddq, ncmp) * 1e12,
+        "latency_decisions": lat,
+        "ctle_eye_phase_ui": e.lag + e.phase - 2.0,
+    }, (tu, vu, e, ui, t_ref)
+
+
+def plot_eye(png, data, corner, what):
+    """The CTLE-output eye over the compared bits, two UI wide, centred on the best phase."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tu, vu, e, ui, t_ref = data
+    dt = tu[1] - tu[0]
+    n = int(round(ui / dt))
+    centre = t_ref + (e.lag + e.phase) * ui
+    first = int(np.ceil((centre - ui - tu[0]) / dt))
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
+    x = (tu[first:first + 2 * n] - tu[first]) / ui - 1.0
+    for k in range(first, len(vu) - 2 * n, n):
+        ax.plot(x, vu[k:k + 2 * n] * 1e3, color="tab:blue", lw=0.4, alpha=0.35)
+    ax.set_xlabel("time from the best phase (UI)")
+    ax.set_ylabel("outp - outn (mV)")
+    ax.set_title(f"CTLE output eye, {what}, {corner}: "
+                 f"{e.height * 1e3:.0f} mV, {e.width_ui:.2f} UI", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--behavioural", default="",
+                    help="comma-separated blocks replaced by benches/behavioural/ (by hand only)")
+    ap.add_argument("--plot", default=None, help="write the CTLE-output eye to this PNG")
+    ap.add_argument("--run", default=None, help="run folder (by hand)")
+    ap.add_argument("--compared", type=int, default=None,
+                    help="bits compared (by hand only; signoff runs lane.toml's count)")
+    ap.add_argument("--options", default="",
+                    help="extra .options line for the deck (by hand only)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="measure the run folder's existing waveforms again (by hand only)")
+    a = ap.parse_args(argv)
+    st = tomllib.loads(SETTINGS.read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())
+    behavioural = {b for b in a.behavioural.split(",") if b}
+    for b in behavioural:
+        if not (BEHAVIOURAL / f"{b}.sp").is_file():
+            fail(f"no behavioural block {b}")
+    in_signoff = "SIGNOFF_HEADER" in os.environ
+    if in_signoff:
+        if behavioural:
+            fail("behavioural blocks are for runs by hand; signoff runs the transistor lane")
+        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        corner = a.corner or "tt"
+        tag = "-beh" if behavioural else ""
+        run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"lane-{corner}{tag}"
+        run.mkdir(parents=True, exist_ok=True)
+        header, netlist = hand_setup(run, corner, behavioural)
+        import runspice
+        vdd = float(runspice.corner_of(corner)["vdd"])
+    if in_signoff and (a.compared is not None or a.options):
+        fail("--compared and --options are for runs by hand")
+    if a.compared is not None:
+        st["run"]["compared_bits"] = a.compared
+    st["options"] = a.options
+    rn, tm = st["run"], st["timing"]
+    ui = tm["ui_ps"] * 1e-12
+    # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
+    # covers the lane's latency and the eye's search window.
+    n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
+    bytes_in = rtl_bytes(run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"])
+    sent = bytes_to_bits(bytes_in)
+    n_sim = prbs_start(sent) + n_after
+    t_stop = st["clock"]["data_change_s"] + n_sim * ui
+    if a.reuse and in_signoff:
+        fail("--reuse is for runs by hand")
+    vecs = write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+    if not a.reuse:
+        run_ngspice(run, hand=not in_signoff)
+    figs, eyedata = measure(run, st, sent, t_stop, vecs)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    if a.plot:
+        what = f"{len(behavioural)} behavioural blocks" if behavioural else "transistor lane"
+        plot_eye(a.plot, eyedata, corner, what)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, ValueError, subprocess.CalledProcessError) as exc:
+        print(f"lane: {exc}", file=sys.stderr)
+        sys.exit(1)
