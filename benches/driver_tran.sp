@@ -9,8 +9,10 @@
 * node 0) ending in 60 ohm to its own VDDQ source (Vterm, the far end's termination). Supplies are
 * bench sources, so the currents are read one by one: Vvdd (pre-drivers), Vvddq (pull-up legs),
 * Vvssq (pull-down legs), Vterm.
-* Numerics: gear integration, step 1 ps, T line rel=10, operating point by a short transient
-* (optran), run to 15 ns, 1.1 ns past the last window (docs/notes/driver-tran-timestep.md).
+* Numerics: gear integration, step 1 ps, T line rel=10, the PWL ends at its last edge (a later
+* point is a breakpoint where ff once failed), operating point by a short transient (optran), run
+* to 15000.3 ps, 1.1 ns past the last window and off the 1 ps grid: a stop time of exactly 15000 ps
+* failed at its last step (docs/notes/driver-tran-timestep.md).
 * Pattern (UI = 78.125 ps, bit k starts at 200 ps + k UI): 16 ones, 16 zeros, 16 ones, then one
 * period of PRBS7 (x^7 + x^6 + 1, register seeded 1111111, 127 bits, 64 ones).
 * Prints:
@@ -89,7 +91,7 @@ Vdsrc ds 0 PWL(
 + 12400.0000p 0 12531.2500p 0 12556.2500p {vdd} 12687.5000p {vdd} 12712.5000p 0 12843.7500p 0
 + 12868.7500p {vdd} 12921.8750p {vdd} 12946.8750p 0 13000.0000p 0 13025.0000p {vdd} 13078.1250p {vdd}
 + 13103.1250p 0 13156.2500p 0 13181.2500p {vdd} 13234.3750p {vdd} 13259.3750p 0 13312.5000p 0
-+ 13337.5000p {vdd} 14371.8750p {vdd}
++ 13337.5000p {vdd}
 + )
 Rd ds d 200
 Xdrv pad d oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq driver
@@ -101,7 +103,7 @@ Rterm far vterm 60
 .control
 optran 0 0 0 1p 300p 0
 save all @n.xdrv.xpu1.npg_p[ids] @n.xdrv.xpd1.ng_n[ids]
-tran 1p 15000p
+tran 1p 15000.3p
 let vq = v(vddq)[0]
 * levels and edges: fall at bit 16 (1450 ps), rise at bit 32 (2700 ps)
 meas tran pad_hi_v find v(pad) at=1445p

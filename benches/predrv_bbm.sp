@@ -12,6 +12,7 @@
 *   bbm_on_pd_ps   d falling: pg above 90 % (pull-up off) to ng above 10 % (pull-down starts)
 *       both positive when the one leg is off before the other turns on
 *   pg_min_en0_v, ng_max_en0_v   pg lowest and ng highest while en = 0 (want VDD and 0)
+*   cin_d_ff       charge into d through Rd over its rising edge at bit 2, over VDD (one predrv)
 .include header.spice
 .include circuits/tx/predrv.sp
 .include circuits/tx/drv_pu_leg.sp
@@ -86,6 +87,10 @@ echo "bbm_on_pu_ps = $&bbm_on_pu_ps"
 echo "bbm_on_pd_ps = $&bbm_on_pd_ps"
 meas tran pg_min_en0_v min v(pg) from=1250p to=1600p
 meas tran ng_max_en0_v max v(ng) from=1250p to=1600p
+let idin = -i(Vds)
+meas tran qd integ idin from=230p to=360p
+let cin_d_ff = qd/vq*1e15
+echo "cin_d_ff = $&cin_d_ff"
 echo bench_end = 1
 .endc
 .end

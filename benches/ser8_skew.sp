@@ -243,9 +243,6 @@ foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 2
     end
   end
 end
-echo data_tdx_pass_points = $np1
-echo data_tdx_pass_min = $lo1
-echo data_tdx_pass_max = $hi1
 echo c2_skew_pass_points = $np2
 echo c2_skew_pass_min = $lo2
 echo c2_skew_pass_max = $hi2

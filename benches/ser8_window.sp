@@ -18,7 +18,8 @@
 * Cases: case 1 is the nominal phase set; then tdx over one c1 period: 0, 200 ps, 10 ps steps from
 *   280 to 320 ps, 50 ps steps from 350 to 550 ps, 10 ps steps from 590 to 620 ps. 17 runs, about
 *   half an hour of one core.
-* Figures: data_tdx_pass_min/max (ps after a c1 rising edge) and the count of passing points.
+* Figures: data_tdx_pass_min/max (s after a c1 rising edge: the earliest and latest data change
+*   that gave zero wrong bits) and the count of passing points.
 .include header.spice
 .include circuits/tx/ser_latch.sp
 .include circuits/tx/ser_mux2.sp
@@ -244,15 +245,6 @@ end
 echo data_tdx_pass_points = $np1
 echo data_tdx_pass_min = $lo1
 echo data_tdx_pass_max = $hi1
-echo c2_skew_pass_points = $np2
-echo c2_skew_pass_min = $lo2
-echo c2_skew_pass_max = $hi2
-echo c3_skew_pass_points = $np3
-echo c3_skew_pass_min = $lo3
-echo c3_skew_pass_max = $hi3
-echo c2c3_skew_pass_points = $np4
-echo c2c3_skew_pass_min = $lo4
-echo c2c3_skew_pass_max = $hi4
 echo bench_end = 1
 .endc
 .end

@@ -3,7 +3,8 @@
 * (0-100 %, 15 ps 20-80 %) behind 100 ohm; q loads the d0 input of a ser_mux2 (its next stage in
 * ser8), clocked by c3b/c3. Clocks from benches/parts/ser_clocks.sp (75 ohm, 12 ps 20-80 %).
 * c3 rises at 50 ps and every 156.25 ps after; it falls 78.125 ps after each rise. d stays low
-* through the first transparent phase (50 to 128 ps), so q starts low at every corner.
+* through the first transparent phase (50 to 128 ps), so q is low before any measured edge at
+* every corner, and each meas looks for q's edge only after 200 ps.
 *   pol=0 (then pol=1, all edges of d inverted)
 *   t_dq    d rises at 226.25 ps (latch transparent): d 50 % to q 50 %
 *   t_cq    d falls at 306.25 ps (latch opaque), q falls when c3 rises at 362.5 ps: c3 50 % to
@@ -39,8 +40,8 @@ reset
 run
 let half = v(vdd)[0]/2
 set vh = $&half
-meas tran t_dq trig v(d) val=$vh rise=1 targ v(q) val=$vh rise=1
-meas tran t_cq trig v(c3) val=$vh rise=3 targ v(q) val=$vh fall=1
+meas tran t_dq trig v(d) val=$vh rise=1 targ v(q) val=$vh rise=1 td=200p
+meas tran t_cq trig v(c3) val=$vh rise=3 targ v(q) val=$vh fall=1 td=200p
 set tdq_r = $&t_dq
 set tcq_r = $&t_cq
 set ts_r = -1
@@ -72,8 +73,8 @@ reset
 run
 let half = v(vdd)[0]/2
 set vh = $&half
-meas tran t_dq trig v(d) val=$vh fall=1 targ v(q) val=$vh fall=1
-meas tran t_cq trig v(c3) val=$vh rise=3 targ v(q) val=$vh rise=1
+meas tran t_dq trig v(d) val=$vh fall=1 targ v(q) val=$vh fall=1 td=200p
+meas tran t_cq trig v(c3) val=$vh rise=3 targ v(q) val=$vh rise=1 td=200p
 set tdq_f = $&t_dq
 set tcq_f = $&t_cq
 set ts_f = -1

@@ -11,7 +11,7 @@ vref_dc: vref_dac at every code (DC), range, step, monotonicity, supply current
 * smallest and largest step, the worst INL and DNL in LSB against the end-point line, the count of
 * steps that are not positive, the worst |vref/VDDQ - (110 + code)/200| over the codes (in LSB of
 * VDDQ/200), and the current drawn from VDDQ at code 30 and its largest value over the codes
-* (divider, drivers' leakage).
+* (the string, with the leakage of the inverters, plate drivers and tree).
 .include header.spice
 .include circuits/rx/vref_dac.sp
 .param aj=7.29e-16 pj=27e-9
@@ -40,10 +40,12 @@ Nld_dqs ld_dqs vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*p
 * noopiter: go straight to gmin stepping; the direct first Newton step of the operating point
 * hits a singular matrix on a BSIM-CMG thermal node (#t) and gmin stepping follows anyway;
 * rshunt=1e12 (1 Tohm from every node to ground) ties down the thermal nodes that still gave
-* "singular matrix" at some codes (docs/notes/vref-singular-thermal-node.md); reltol=1e-5:
-* each code is a fresh operating point, and at the default tolerance vref came out some 30 uV
-* off at a few codes (docs/notes/vref-dc-sweep-bsource.md)
-.option noopiter reltol=1e-5 rshunt=1e12
+* "singular matrix" at some codes (docs/notes/vref-singular-thermal-node.md). The tolerances are
+* the defaults: with reltol=1e-5 the PMOS-only tap tree's operating point failed outright (NaN, no
+* homotopy recovering) at one to three of the 64 codes at tt and ff
+* (docs/notes/vref-pmos-tree-convergence.md); at the default the steps agree with reltol=1e-5's
+* to under 1 uV where both converge.
+.option noopiter rshunt=1e12
 .control
 op
 let vhi = v(vdd)

@@ -4,16 +4,21 @@ vref_track: how vref_dac's vref follows its VDDQ when the package supply moves (
 * register on the core supply holds it; the core supply vdd does not move. Loads on vref: two
 * nmos_lvt nfin=8 gates, drains through 1 kohm to vdd (stand-ins for the CTLE's inn and the DQS
 * receiver's vref inputs).
-* Reference for comparison (bench part, not IP): the DAC's own divider at code 30 as two plain
-* resistors (140 units of conductance to vddq, 60 to vssq, 800 kohm a unit, times rscale: the
-* same 4 kohm source resistance and 0.70 ratio) with the same 1 pF decoupling (times cscale) to
-* vssq alone, node vnaive.
-* Figures: track_<f> = |dvref/dVDDQ| divided by the DC ratio vref/VDDQ, at code 0, 30 and 63 and
-* f = 100 MHz, 300 MHz, 1 GHz, 3 GHz (1 = perfect tracking); phase in degrees; then transients at
-* code 30: a 20 mV step of VDDQ (20 ps edge), and 20 mV peak-to-peak rings at 100 MHz and 1 GHz,
-* each giving the worst |vref - k VDDQ| with k the DC ratio, and the ring's vref swing over VDDQ swing;
-* last, the capacitance of the pins c0, c5 and vddq at code 30 from their AC current at 1 GHz (the
-* reference node disconnected for the vddq figure).
+* Reference for comparison (bench part, not IP): the plain arrangement, a resistive divider with
+* the DAC's own ratio and source resistance at code 30 (two resistors, set in the run to rout/0.7
+* to vddq and rout/0.3 to vssq, rout being vref's measured DC source resistance at code 30: the
+* string's tap and the tree's six switches) and the same 1 pF decoupling (times cscale) to vssq
+* alone, node vnaive.
+* Figures: ratio_dc_code<k>; rout_code<k> = vref's DC source resistance (ohm, from an AC current
+* into vref at 1 kHz, bench source Iinj) and pole_code<k> = the frequency where that impedance
+* falls by 3 dB (the string and tree against the decap: the slow pole); track_<f> =
+* |dvref/dVDDQ| divided by the DC ratio vref/VDDQ, at code 0, 30 and 63 and f = 100 MHz, 300 MHz,
+* 1 GHz, 3 GHz (1 = perfect tracking), with its smallest and largest value from 10 kHz to 10 GHz;
+* phase in degrees; then transients at code 30: a 20 mV step of VDDQ (20 ps edge), and 20 mV
+* peak-to-peak rings at 100 MHz and 1 GHz, each giving the worst |vref - k VDDQ| with k the DC
+* ratio, and the ring's vref swing over VDDQ swing; last, the capacitance of the pins c0, c5 and
+* vddq at code 30 from their AC current at 1 GHz (the reference node disconnected for the vddq
+* figure).
 .include header.spice
 .include circuits/rx/vref_dac.sp
 .param aj=7.29e-16 pj=27e-9
@@ -42,8 +47,9 @@ Rld_dqs vdd ld_dqs 1k
 Nld_ctle ld_ctle vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*pj} pdej={18*pj}
 Nld_dqs ld_dqs vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*pj} pdej={18*pj}
 
-Rn_top vddq vnaive {800k/140*rscale}
-Rn_bot vnaive 0 {800k/60*rscale}
+Iinj 0 vref dc 0 ac 0
+Rn_top vddq vnaive 100k
+Rn_bot vnaive 0 233k
 Cn vnaive 0 {1p*cscale}
 
 * noopiter: go straight to gmin stepping; the direct first Newton step of the operating point
@@ -75,7 +81,25 @@ foreach code 30 0 63
   let kdc = v(vref) / v(vddq)
   echo ratio_dc_code$code = $&kdc
   set kd = "$&kdc"
-  ac dec 20 1e6 1e10
+  * vref's source impedance: 1 A of AC current into vref, VDDQ held
+  alter vq_dc ac = 0
+  alter iinj ac = 1
+  ac dec 20 1e3 1e9
+  let zm = mag(v(vref))
+  meas ac rout find zm at=1e3
+  let z3 = rout / sqrt(2)
+  meas ac fpole when zm = z3
+  echo rout_code$code = $&rout
+  echo pole_code$code = $&fpole
+  if $code = 30
+    let rn_t = rout / 0.7
+    let rn_b = rout / 0.3
+    alter rn_top = $&rn_t
+    alter rn_bot = $&rn_b
+  end
+  alter iinj ac = 0
+  alter vq_dc ac = 1
+  ac dec 20 1e4 1e10
   let r = v(vref) / v(vddq)
   let trk = mag(r) / $kd
   let phd = 180 / pi * ph(r)
@@ -92,16 +116,16 @@ foreach code 30 0 63
   echo track_3g_code$code = $&t3g
   echo phase_deg_100m_code$code = $&p100m
   echo phase_deg_1g_code$code = $&p1g
+  let trkmin = vecmin(trk)
+  let trkmax = vecmax(trk)
+  echo track_min_10k_10g_code$code = $&trkmin
+  echo track_max_10k_10g_code$code = $&trkmax
   if $code = 30
     wrdata vref_track_ac.txt trk phd
     meas ac n100m find trkn at=1e8
     meas ac n1g find trkn at=1e9
     echo naive_track_100m = $&n100m
     echo naive_track_1g = $&n1g
-    let trkmin = vecmin(trk)
-    let trkmax = vecmax(trk)
-    echo track_min_1m_10g_code30 = $&trkmin
-    echo track_max_1m_10g_code30 = $&trkmax
   end
 end
 * --- transients at code 30 -------------------------------------------------------------------

@@ -718,10 +718,16 @@ def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=Tru
       "a short flip-chip BGA path, lumped because it is short")
     h(f"*  ({pk_td*1e12:.0f} ps for each package); its loss is its {pk.route_r:g} ohm alone.")
     h(f"* Pad: {pk.pad_c*1e15:g} fF from a to 0 and from b to 0 (pad and ESD).")
-    h("* Cost: one channel alone, transient at a 1 ps step, 0.3 to 0.5 CPU s per ns (benches/channel_cost.sp,")
-    h("*  tt, ngspice 45 single-threaded, the range is the shared machine's load); channel_nb 0.013 to")
-    h("*  0.025 s per ns (benches/channel_cost_nb.sp). Nine full channels would add a fifth to a third to the")
-    h("*  lane's CPU time, so the 7 neighbours use channel_nb and only DQ and DQS use channel.")
+    h("* Cost, at a 1 ps maximum step, tt, ngspice 45 on one thread (run by hand; CPU times vary with the")
+    h("*  shared machine's load). benches/channel_prbs_cost.sp (one channel alone, PRBS7 of 300 bits, 24.5 ns):")
+    h("*  25416 time points, as many as a resistor in its place, 608 equations, 3.6 to 3.7 CPU s; the")
+    h("*  former ladder (132 sections, cells to 300 GHz, 1183 equations) took the same 25416 points and")
+    h("*  8.1 to 9.6 s. channel_nb (benches/channel_prbs_cost_nb.sp): 34015 points, its T line adding")
+    h("*  breakpoints, 0.35 s. benches/channel_cost.sp: 0.18 CPU s per ns (the former ladder 0.3 to 0.5).")
+    h("*  The lane's deck (benches/lane/lane.py, tt, its first 4 ns): 11876 points and 319 CPU s with")
+    h("*  this channel for DQ and DQS and channel_nb for the 7 neighbours (former ladder: 12077, 334 s;")
+    h("*  channel_nb for all nine: 14969, 392 s); this channel for all nine: 4548 points and 184 s.")
+    h("*  So the neighbours' T lines, not the ladders, set most of the lane's time points.")
     h("* Figures: vepod/channel.py (ABCD of this netlist) and tests/test_channel.py (ngspice AC and")
     h("*  transient of this file at tt); schematic values, no layout exists.")
     L = ["", ".subckt channel_pkg die ball"]
@@ -833,8 +839,9 @@ class CostBench:
 
 def cost_deck_text(subckt, cb: CostBench = CostBench()):
     """The text of the transient-cost deck for `subckt` (channel or channel_nb): a plain ngspice
-    deck for scripts/runspice.py that prints the count of time points and, through `rusage all`,
-    the CPU time (its 'Total analysis time') into the run's log."""
+    deck for scripts/runspice.py that prints the count of time points and the far pad's levels, and
+    writes the equation count, iterations and CPU time (`rusage`, 'Total analysis time') into the
+    run's log."""
     from vepod import prbs, pwl      # the project's PRBS7 and PWL writers
     if subckt not in COST_DECKS:
         raise ValueError(f"cost_deck_text: no deck for {subckt!r}")
@@ -851,7 +858,7 @@ def cost_deck_text(subckt, cb: CostBench = CostBench()):
 {cb.v_term:g} V rail,
 * {t_stop*1e9:.4g} ns at a {cb.step*1e12:g} ps maximum step (the lane's step). The same deck with {other} is
 * benches/{COST_DECKS[other].name}. Prints timepoints (accepted time points) and the far pad's
-* levels; the CPU time is ngspice's 'Total analysis time' from `rusage all`, in the run's log.
+* levels; the CPU time is ngspice's 'Total analysis time' from `rusage`, in the run's log.
 * Run: python3 scripts/runspice.py benches/{COST_DECKS[subckt].name} --corner tt
 .include header.spice
 .include benches/parts/channel.sp
@@ -862,7 +869,7 @@ Rt b vt {cb.r_term:g}
 Vt vt 0 {cb.v_term:g}
 .control
 tran {cb.step:g} {t_stop:.6g}
-rusage all
+rusage equations traniter tranpoints rejected trantime time
 let timepoints = length(time)
 meas tran vb_max max v(b) from=2n to={t_stop:.6g}
 meas tran vb_min min v(b) from=2n to={t_stop:.6g}

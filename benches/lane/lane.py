@@ -140,10 +140,13 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     for name in sorted(behavioural):
         L.append(f".include benches/behavioural/{name}.sp")
     L += [f".include {p}" for p in PARTS]
-    L.append(f".param strobe_code={codes['strobe']}")
+    L.append(f".param strobe_code={codes['strobe']} vref_code={codes['vref']}")
     # MOS capacitors (dly_cell) give the first direct Newton step of the operating point a singular
     # matrix; gmin stepping from the start reaches the same point (docs/notes/strobe-moscap-singular.md)
     L.append(".option noopiter")
+    # Gear integration: with the trapezoidal rule the driver's edges into the lane's supplies end
+    # in "timestep too small" (docs/notes/driver-tran-timestep.md, docs/notes/lane-bring-up.md)
+    L.append(".option method=gear")
     if st.get("options"):
         L.append(f".options {st['options']}")
 
@@ -201,12 +204,12 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
         nb = np.roll(prbs7(n_bits + 127), -off)[:n_bits]
         L.append(f"Vnb{k} nb{k}_ctl 0 {pwl_from_bits(nb, ui, t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0)}")
         L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
-        # channel_nb: the same pads and packages, the trace as a lossless line with the trace's DC
-        # resistance (benches/parts/channel.sp): nine full ladders cost too much CPU
-        L.append(f"xchn{k} nb{k}_tx nb{k}_rx channel_nb")
+        # the same channel as DQ: a ladder adds no time points, where a T line's breakpoints do
+        # (docs/notes/channel-tran-points.md)
+        L.append(f"xchn{k} nb{k}_tx nb{k}_rx channel")
         L.append(f"Rodt{k} nb{k}_rx vddq_rx 60")
 
-    vecs = ["v(c3)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
+    vecs = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
             "v(xrx.on)", "v(pad_rx)", "v(dqs_rx)", "v(vddq_brd)", "v(vdd_txs)", "v(vdd_rxs)",
             "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)"]
     vecs += [f"v(nb{k}_tx)" for k in range(1, N_NEIGHBOURS + 1)]
@@ -319,6 +322,12 @@ def measure(run, st, sent, t_stop, vecs):
         if M.count_transitions(t, v, mid, t_cmp0, t_cmp1) >= 20:
             aggressors += 1
 
+    # where DQ's edges sit at the tx pad, against the data grid (to launch neighbours and DQS on it)
+    vp = w["v(pad_tx)"]
+    xs = M.crossings(t, vp, 0.5 * (np.max(vp) + np.min(vp)), "both")
+    ph = 2 * np.pi * ((xs - st["clock"]["data_change_s"]) / ui % 1.0)
+    tx_phase = (np.angle(np.mean(np.exp(1j * ph))) / (2 * np.pi) % 1.0) * ui
+
     return {
         "bit_errors": cnt.errors,
         "bits_compared": cnt.compared,
@@ -331,6 +340,7 @@ def measure(run, st, sent, t_stop, vecs):
         "energy_vddq_pj_per_bit": M.per_bit(e_vddq, ncmp) * 1e12,
         "latency_decisions": lat,
         "ctle_eye_phase_ui": e.lag + e.phase - 2.0,
+        "tx_edge_phase_ps": tx_phase * 1e12,
     }, (tu, vu, e, ui, t_ref)
 
 
@@ -373,8 +383,9 @@ def main(argv=None):
                     help="measure the run folder's existing waveforms again (by hand only)")
     a = ap.parse_args(argv)
     st = tomllib.loads(SETTINGS.read_text())
-    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())
     behavioural = {b for b in a.behavioural.split(",") if b}
+    clocks = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())
+    st["clock"] = clocks["behavioural" if "ser8" in behavioural else "transistor"]
     for b in behavioural:
         if not (BEHAVIOURAL / f"{b}.sp").is_file():
             fail(f"no behavioural block {b}")

@@ -15,33 +15,45 @@
 * Holds leaf instances only: six predrv (Xpre1..6) and six pairs of legs; predrv k drives pull-up
 *   leg Xpuk through pgk and pull-down leg Xpdk through ngk. blocks.md lists 12 pre-drivers; six
 *   is the arrangement that makes break-before-make mean something: each predrv watches the two
-*   gate nets it drives (its NOR3 waits for ngk low, its NAND3 for pgk high), so the interlock
+*   gate nets it drives (its NOR2 waits for ngk low, its NAND3 for pgk high), so the interlock
 *   acts on the very nets of the pair, at the pair, with no wire between the gate it senses and the
 *   gate it holds off. Twelve single-output pre-drivers would each see only one side; one shared
 *   pre-driver would sense a net whose far legs lag it by the wiring.
 * Codes: all six pull-up legs take un (= 31 - u), all six pull-down legs take w. First-cut codes
 *   (scripts/zq_sweep.py, benches/driver_ron.sp, tt): u = w = 15, so un = 16 (un4 high, un3..un0
 *   low).
-* Assumes: d from the serialiser's last mux; it sees six predrv inputs, 2.80 fF
-*   at tt (charge into d over a rising edge, over VDD; 2.48 fF ss, 3.28 fF ff; driver_tran).
-*   The pad is loaded by the package, the pad/ESD capacitance and the channel, outside the IP.
+* Devices: 180 (six predrv of 18, six drv_pu_leg of 6, six drv_pd_leg of 6); 252 with the
+*   20-device predrv and the 16-device pull-up leg that held its own code inverters.
+* Assumes: d from the serialiser's last mux; it sees six predrv inputs, 2.80 fF at tt (charge
+*   into d over a rising edge, over VDD; 2.49 fF ss, 3.29 fF ff; driver_tran). oe and the codes
+*   static, from a register on the same rails (un and w at vssq/vddq levels); each code bit
+*   reaches six legs' gates (un4: 672 fins, w4: 384) and wants a stiff source near the legs
+*   (docs/notes/driver-code-coupling.md). The pad is loaded by the package, the pad/ESD
+*   capacitance and the channel, outside the IP.
 * Figures (schematic, no layout):
-*   benches/driver_ron.sp, pad at VDDQ/2: six legs 80.2 ohm (code 0) to 27.8 ohm (code 31)
-*     pull-down, 84.9 to 26.9 ohm pull-up, at tt; nearest 40 ohm at code 15 at tt (pd 40.13, pu
-*     40.01; four pull-up legs 60.02), code 24 at ss (40.12, 39.92; 59.88) and code 9 at ff
-*     (39.51, 39.67; 59.50). docs/sweeps/zq_tt.csv holds the tt table.
+*   benches/driver_ron.sp, pad at VDDQ/2 (code read as the active-high u = w, un = 31 - u): six
+*     legs 80.2 ohm (code 0) to 27.8 ohm (code 31) pull-down, 84.9 to 26.9 ohm pull-up, at tt;
+*     nearest 40 ohm at code 15 at tt (pd 40.13, pu 40.01; four pull-up legs 60.02), code 24 at ss
+*     (40.12, 39.92; 59.88) and code 9 at ff (39.51, 39.67; 59.50), through scripts/zq_sweep.py.
+*     docs/sweeps/zq_tt.csv holds the tt table. Unchanged to 0.001 ohm by the active-low code.
 *   benches/driver_tran.sp, 12.8 Gb/s, 40 ohm line of 330 ps into 60 ohm to VDDQ, 200 fF at the
-*     pad, codes through 100 ohm; tt at codes 15, ss at 24, ff at 9:
-*     pad fall 20-80 % (incident step)  13.4 ps tt, 14.5 ss, 13.0 ff
-*     pad rise 20-80 % (incident step)  27.9 ps tt, 37.0 ss, 22.4 ff
-*     d to pad, falling / rising        61.9 / 57.1 ps tt, 78.8 / 63.3 ss, 51.8 / 51.2 ff
+*     pad, codes through 100 ohm; tt at codes 15, ss at 24, ff at 9 (u = w; un = 16, 7, 22):
+*     pad fall 20-80 % (incident step)  13.9 ps tt, 15.4 ss, 13.4 ff
+*     pad rise 20-80 % (incident step)  25.4 ps tt, 33.6 ss, 20.5 ff
+*     d to pad, falling / rising        62.1 / 57.2 ps tt, 79.2 / 64.2 ss, 51.9 / 50.0 ff
 *     pad levels at tt: 0.700 V high, 0.280 V low (settled)
-*     shoot-through (data devices' channel currents, six pairs): peak 0.31 uA tt, 4.8 uA ss,
-*       0.10 uA ff (leakage; break-before-make holds); 1.6 fC over 127 bits at tt
-*     mean currents over one PRBS7 period, tt: vdd 0.562 mA, vddq 0.514 mA (into the driver),
-*       vssq 3.76 mA (out of it), far-end termination 3.24 mA
-*     energy per bit, tt: vdd 30.7 fJ, vddq 28.1 fJ, termination supply 177.2 fJ (236 fJ in all);
-*       ss 24.4 / 21.3 / 154.1 fJ; ff 39.1 / 35.0 / 201.6 fJ
+*     break-before-make on pair 1: 10.9 ps (pad rising), 9.7 ps (pad falling) tt; 14.8 / 11.9 ss;
+*       8.3 / 7.6 ff
+*     shoot-through (data devices' channel currents, six pairs): peak 0.30 uA tt, 4.6 uA ss,
+*       0.09 uA ff (leakage; break-before-make holds); 1.6 fC over 127 bits at tt (19.0 ss, 0.64 ff)
+*     mean currents over one PRBS7 period, tt: vdd 0.560 mA, vddq 0.533 mA (into the driver),
+*       vssq 3.76 mA (out of it), far-end termination 3.22 mA
+*     energy per bit, tt: vdd 30.6 fJ, vddq 29.1 fJ, termination supply 176.0 fJ (235.8 fJ in all);
+*       ss 24.7 / 22.4 / 151.4 fJ; ff 38.9 / 36.1 / 200.7 fJ
+*   Against the 252-device driver on the same bench at tt: pad fall 13.4 ps and rise 27.9 ps, d to
+*     pad 61.9 / 57.1 ps, energy 30.7 / 28.1 / 177.2 fJ. The fall is 0.5 ps slower because the
+*     code nets now come straight from the bench's 100 ohm (docs/notes/driver-code-coupling.md);
+*     the rise is 2.5 ps faster from the predrv's sharper pg edge. The run took 54 s against 80 s.
 .subckt driver pad d oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq
 Xpre1 d oe pg1 ng1 vdd vss predrv
 Xpre2 d oe pg2 ng2 vdd vss predrv

@@ -29,7 +29,9 @@
 * Figures (schematic, no layout):
 *   benches/driver_leg_rv.sp, one leg at u = 15 (zn = 16), tt: R = V/I = 240.7 ohm at pad 0.3 V,
 *   240.1 at VDDQ/2, 237.1 at VDDQ - 25 mV (spread 1.5 % over 0.3 V to VDDQ - 25 mV); ss at u = 24:
-*   240.4 / 239.5 / 233.0 ohm (3.1 %); ff at u = 9: 238.4 / 238.0 / 236.6 ohm (0.8 %).
+*   240.4 / 239.5 / 233.0 ohm (3.1 %); ff at u = 9: 238.4 / 238.0 / 236.6 ohm (0.8 %). These and
+*   the trim range are what the leg with its own code inverters gave, to 0.01 ohm: only the
+*   source of the code switches' gates changed.
 .subckt drv_pu_leg pad g zn0 zn1 zn2 zn3 zn4 vddq
 .param aj=7.29e-16 pj=27e-9
 .param pgf=280 pz=7 rf=484 ru=4630

@@ -22,10 +22,11 @@
 *   the six clock phases rail to rail with complements aligned; y loads six predrv inputs.
 * Figures (schematic, no layout; benches/ser8_tran.sp at tt unless said; all corners and the
 *   sweeps in docs/notes/ser-tree.md): 0 wrong of 104 bits at tt, ss and ff; c1 rise to d0 at y
-*   205 ps; y 20-80 % rise 12.2 ps, fall 11.1 ps; 44.9 uA from vdd (2.46 fJ a bit); input C
+*   205 ps; y 20-80 % rise 11.9 ps, fall 11.1 ps; 44.9 uA from vdd (2.46 fJ a bit); input C
 *   d 0.38-0.42 fF, c1/c1b 1.54/1.57 fF, c2/c2b 0.77/0.77 fF, c3/c3b 0.46/0.46 fF (each with the
 *   0.15 fF wire of its driving net).
-*   @WINDOWS@
+*   Zero wrong bits (tt, benches/ser8_window.sp, ser8_skew.sp) for a data change 310 to 600 ps
+*   after a c1 rise, c3 moved alone by +-30 ps, c2 alone by +-30 ps, c2 and c3 together by +-60 ps.
 .subckt ser8 d0 d1 d2 d3 d4 d5 d6 d7 y c1 c1b c2 c2b c3 c3b vdd vss
 * stage 1: 8:4 at 1.6 GHz
 Xl0 d0 q0 c1b vdd vss ser_latch

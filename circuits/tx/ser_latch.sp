@@ -15,7 +15,14 @@
 *   only drives the two clocked gates of nfin 1 and 2.
 * Assumes: d from a static CMOS stage (a ser_mux2 output or the RTL's output through its source
 *   impedance); q loads one ser_mux2 data input.
-* Figures: see benches/ser_latch_tran.sp (schematic, corner tt); summary in docs/notes/ser-tree.md.
+* Figures (benches/ser_latch_tran.sp, schematic; clk at 6.4 GHz, q into a ser_mux2 input; rise
+*   and fall name the edge of d, for t_cq the edge of q):     tt       ss       ff
+*     d to q, transparent (rise / fall)                     20.7/24.8 26.2/33.0 16.8/19.7 ps
+*     clk rise to q (fall / rise)                           26.4/17.1 34.9/21.3 20.9/14.2 ps
+*     setup to the closing clk edge (rise / fall)           20/12     24/15     17/10 ps
+*     hold after the closing clk edge (fall / rise)         -14/-20   -19/-25   -11/-17 ps
+*   The latch decides about 15 ps (tt) before its closing edge; inside ser8 it sets the phases
+*   (docs/notes/ser-clock-phases.md).
 .subckt ser_latch d q clk vdd vss
 .param aj=7.29e-16 pj=27e-9
 .param nck=1 nin=2 nout=2 nfb=1

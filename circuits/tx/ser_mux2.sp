@@ -11,8 +11,9 @@
 *   circuits/tx/ser8.sp).
 * Assumes: d0 and d1 from ser_latch outputs held while selected; clk and clkb complementary.
 * Figures (benches/ser8_tran.sp, corner tt, schematic): the last mux of ser8 (nsel=3, nout=6) into
-*   six pre-driver inputs gives c3 rise to y 26 ps, y 20-80 % rise 14.7 ps and 80-20 % fall
-*   12.8 ps, all y edges of the run within 5.4 ps of each other on the UI grid. No bench of its
+*   six pre-driver inputs gives c3 rise to y 25.6 ps, y 20-80 % rise 11.9 ps and 80-20 % fall
+*   11.1 ps, all y edges of the run within 4.8 ps of each other on the UI grid (ss: 33.7 ps,
+*   16.7 ps, 15.0 ps, 8.0 ps; ff: 20.9 ps, 9.6 ps, 9.2 ps, 3.3 ps). No bench of its
 *   own: its delay sets the phase of the stage after it (docs/notes/ser-clock-phases.md).
 .subckt ser_mux2 d0 d1 y clk clkb vdd vss
 .param aj=7.29e-16 pj=27e-9

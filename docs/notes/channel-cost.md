@@ -14,3 +14,6 @@ of 4 (1181 equations): 0.3 to 0.5 CPU s per ns. The neighbours, whose waveforms 
 through their supply current, use channel_nb (the same pads and packages, a lossless T line of
 40 ohm and 335 ps and the trace's DC resistance): 0.013 to 0.025 CPU s per ns. DQ and DQS keep
 the full channel. KLU was tried and was slower than ngspice's default sparse solver on this deck.
+
+Later: the ladder was cut again, to 80 sections with fitted cells, when the transient's time points
+were measured (docs/notes/channel-tran-points.md).

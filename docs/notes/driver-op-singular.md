@@ -21,3 +21,9 @@ short transient), which clears predrv_bbm at every corner. (4) driver_leg_rv, a 
 which `optran` failed ("Transient op failed, timestep too small" at the data gate's node), gives
 the five zb_i their levels with `.nodeset`. Any bench that instantiates drv_pu_leg (the receiver's
 ODT, the ZQ replica) meets the same trap and needs (3) or (4).
+
+**Later.** drv_pu_leg now takes its code active-low (zn0..zn4 drive the code switches' gates
+directly) and holds no code inverters, so the zb_i nets are gone. driver_leg_rv runs its `op` and
+DC sweeps with no `.nodeset` and no singular-matrix line at tt (code 15), ss (24) and ff (9), and
+the figures did not move; its nodesets were removed. driver_ron keeps the one slow transient (not
+retried as 32 ops), and the transient benches keep `optran`. No deck needed `.option noopiter`.

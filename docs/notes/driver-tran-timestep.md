@@ -16,3 +16,14 @@ source is where Newton then fails to converge.
 the last window (13.9 ns) by more than 1 ns (14050 ps still failed at its last step at tt); code
 bits and oe through a bench source resistance rcode (100 ohm), so that no ideal source sits directly
 on a gate-only net. A run is read only when runspice reports it reached bench_end with no abort.
+
+**Later.** With the pull-up code active-low (no code inverters in drv_pu_leg) and the predrv's
+NAND2 input, the same deck failed again: at ff at 14.372 ns, the PWL's last point (a redundant
+point at 14371.875 ps, after the last edge); with that point removed, at tt and ss at the stop
+time itself (`time = 1.5e-08, timestep = 1.25e-24: trouble with node "vvssq#branch"`), also with
+tstop 15100 ps, `itl4=100`, `abstol=1e-10`, or vssq behind 10 mohm (the node named then moved
+to vvss#branch). A stop time of 15000.3 ps, off the 1 ps grid, ran to its end at tt, ss and ff;
+every figure matched the aborted runs to the printed digits (the windows end at 13.9 ns). The
+deck now ends its PWL at the last edge and stops at 15000.3 ps. The cause at the stop time is
+still not found; the pattern (a failure at a breakpoint, at the branch of an ideal source that
+feeds only a quiet node) is the one above.

@@ -11,5 +11,9 @@ that a meas counted was a later one.
 
 Fix: d stays at its starting level through the whole first transparent phase (50 to 128 ps) and
 every event of d moves one c3 period later, so q is known before the first measured edge at every
-corner. The same holds for ser8: its latches are set by the first clock phases before any
-checked word (words 1..13 are checked, word 0 is the start).
+corner. That alone was not enough: at ss and ff q then still made its settling edge inside the
+first transparent phase, and t_cq read -278 ps and -292 ps, because `fall=1` counted that edge.
+Each meas on q now also carries td=200p, so it counts only edges after the first phase.
+
+The same holds for ser8: its latches are set by the first clock phases before any checked word
+(words 1..13 are checked, word 0 is the start).

@@ -40,3 +40,8 @@ What the new form needs that the string did not:
 Result (schematic): 276 transistors before, 24 after (12 inverter and 12 driver devices). The
 benches run faster in proportion: benches/vref_dc.sp 39 s before, 3 s after; benches/vref_track.sp
 137 s before, 11 s after (tt, one thread). Figures: the block's header, docs/notes/vref-tracking.md.
+
+Since then: the divider gave way to the string again, with a PMOS-only tap tree and the plate
+drivers shared with the tree's gates: 150 transistors, monotonic by construction, and the
+specification's resistor string (docs/notes/vref-string-pmos-tree.md). The figures above are the
+divider's.

@@ -27,3 +27,6 @@ no warning at any code or corner in benches/vref_dc.sp, benches/vref_track.sp or
 benches/vref_ron.sp, and the figures unchanged to five digits (vref, at 4 kohm source
 resistance, moves by some nV). The lane's deck, which holds the same block, may meet the same
 warning; rshunt is the first thing to try there.
+
+With the string and PMOS-only tap tree (150 transistors) the same options hold, but reltol=1e-5
+no longer does: docs/notes/vref-pmos-tree-convergence.md.

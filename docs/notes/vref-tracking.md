@@ -1,69 +1,67 @@
-# vref_dac: keeping vref a fixed fraction of VDDQ above the divider's corner
+# vref_dac: keeping vref a fixed fraction of VDDQ above the string's slow pole
 
-Seen: the plain arrangement, a resistive divider with its decoupling all from vref to vssq, fails
-the point of the design. With a source resistance of a few kohm (4.0 kohm for vref_dac's divider;
-about 31 kohm for the earlier resistor string through its six tap switches) and 1 pF, the
-resistors stop setting vref above a few tens of MHz. Above that the decap holds vref still while
-VDDQ moves, and when the byte's switching rings the package supply the far-end high level (VDDQ,
-through the termination) moves while vref does not: the slicing point moves by (1 - k) of the
-ring, with k = vref/VDDQ.
-benches/vref_track.sp keeps that arrangement as a bench-only reference node (vnaive: the DAC's own
-divider at code 30 as two plain resistors, 4.0 kohm source resistance, and 1 pF to vssq alone): at
-tt its vref/VDDQ, over the DC ratio, is 0.370 at 100 MHz and 0.040 at 1 GHz (AC), 0.373 and 0.042
-in 20 mV peak-to-peak rings; after a 20 mV step of VDDQ it is still 7.1 mV off 3 ns later.
+Seen: the plain arrangement, a resistive source with its decoupling all from vref to vssq, fails
+the point of the design. With a source resistance of tens of kohm (vref_dac's string and PMOS
+tap tree: 51 to 105 kohm at tt; 4.0 kohm for the binary-weighted divider it was for a while;
+about 31 kohm for the string with a transmission-gate tree) and 1 pF, the resistors stop setting
+vref above a few MHz. Above that the decap holds vref still while VDDQ moves, and when the byte's
+switching rings the package supply the far-end high level (VDDQ, through the termination) moves
+while vref does not: the slicing point moves by (1 - k) of the ring, with k = vref/VDDQ.
+benches/vref_track.sp keeps that arrangement as a bench-only reference node (vnaive: a divider
+of ratio 0.70 whose source resistance is set in the run to vref's own at code 30, with 1 pF to
+vssq alone): at tt its vref/VDDQ, over the DC ratio, is 0.023 at 100 MHz and 0.0023 at 1 GHz
+(AC), 0.024 and 0.0023 in 20 mV peak-to-peak rings; after a 20 mV step of VDDQ it is still
+13.5 mV off 3 ns later.
 
-Cause: the divider is a divider only while its resistance, not the decap, sets the node.
+Cause: a divider is a divider only while its resistance, not the decap, sets the node.
 
 Fix: split the decap between vddq and vssq in the ratio of the tap, at every code. The decap is
 200 units of cu = 5 fF from vref: 110 fixed to vddq, 27 fixed to vssq, and 63 switched in binary
-weights (1, 2, ... 32 units on the nodes d0..d5), each node held at vddq when its code bit is 1
-and at vssq when it is 0. So (110 + code) of the 200 units go to vddq, the same fraction as the
-resistive divider's, (110 + code)/200: the capacitive divider and the resistive one agree, and
-vref/VDDQ stays flat across the corner between them. A fixed split at the nominal tap (70 : 30)
-would have been exact at code 30 only, off by (k - 0.70) of VDDQ's ring at the ends of the range
-(up to 0.165 of it at code 63).
+weights (1, 2, ... 32 units on the plates p0..p5), each plate held at vddq when its code bit is 1
+and at vssq when it is 0 by an inverter on vddq/vssq. So (110 + code) of the 200 units go to
+vddq, the same fraction as the string's tap, (110 + code)/200: the capacitive divider and the
+resistive one agree, and vref/VDDQ stays flat across the pole between them. A fixed split at the
+nominal tap (70 : 30) would be exact at code 30 only, off by (k - 0.70) of VDDQ's ring at the
+ends of the range (up to 0.165 of it at code 63).
 
-Since the divider became binary-weighted itself (docs/notes/vref-device-count.md), each unit of it
-is a conductance 1/ru beside a capacitance cu, and the capacitors of bit i hang on the same node
-d<i> as its resistor: the plates need no drivers of their own.
+A second finding, made on the divider and kept: the switched units reach their rail through the
+bit's driver (about 2.4 to 2.6 kohm a unit at tt), the fixed ones at first straight. At high
+frequency the plates then lag the fixed capacitors (about 12 ps), vref/VDDQ rose to 1.040 of the
+DC ratio at 10 GHz, and a 20 mV step of VDDQ with a 20 ps edge put vref 0.81 mV off during the
+edge (tt, code 30). Giving each fixed part a series resistor of the driver's on-resistance per
+unit (rcp/110 on the vddq side, rcn/27 on the vssq side) makes every unit the same impedance:
+1.011 at 10 GHz and 0.17 mV during the edge, on the divider then and on the string now.
 
-A second finding on the way: the switched units reach their rail through the bit's driver (about
-2.4 to 2.6 kohm a unit at tt), the fixed ones at first straight. At high frequency the plates then
-lag the fixed capacitors (about 12 ps), vref/VDDQ rose to 1.040 of the DC ratio at 10 GHz, and a
-20 mV step of VDDQ with a 20 ps edge put vref 0.81 mV off during the edge (tt, code 30). Giving
-each fixed branch, under both its resistor and its capacitor, a series resistor of the driver's
-on-resistance per unit (rcp/110 on the vddq side, rcn/27 on the vssq side) makes every unit the
-same impedance: 1.011 at 10 GHz and 0.17 mV during the edge.
+Result (schematic, benches/vref_track.sp, string and PMOS tree; vref/VDDQ over the DC ratio,
+1 = exact tracking; rout = vref's DC source resistance, pole = where vref's impedance falls 3 dB):
 
-Result (schematic, benches/vref_track.sp; vref/VDDQ over the DC ratio, 1 = exact tracking):
-
-| corner | code | 100 MHz | 300 MHz | 1 GHz | 3 GHz | phase at 1 GHz |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0.9986 | 0.9985 | 0.9989 | 1.0022 | 0.26 deg |
-| tt | 30 | 0.9989 | 0.9988 | 0.9990 | 1.0007 | 0.11 deg |
-| tt | 63 | 0.9991 | 0.9989 | 0.9989 | 0.9990 | -0.02 deg |
-| ss | 0 | 0.9985 | 0.9986 | 1.0000 | 1.0107 | 0.63 deg |
-| ss | 30 | 0.9991 | 0.9991 | 0.9996 | 1.0036 | 0.22 deg |
-| ss | 63 | 0.9994 | 0.9993 | 0.9992 | 0.9983 | -0.08 deg |
-| ff | 0 | 0.9985 | 0.9982 | 0.9983 | 1.0001 | 0.19 deg |
-| ff | 30 | 0.9986 | 0.9982 | 0.9983 | 0.9992 | 0.08 deg |
-| ff | 63 | 0.9988 | 0.9983 | 0.9982 | 0.9981 | -0.02 deg |
+| corner | code | rout | pole | 100 MHz | 300 MHz | 1 GHz | 3 GHz | phase at 1 GHz | 10 kHz - 10 GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 105 k | 1.52 MHz | 0.9983 | 0.9984 | 0.9991 | 1.0031 | 0.30 deg | 0.9983 - 1.024 |
+| tt | 30 | 68 k | 2.32 MHz | 0.9978 | 0.9978 | 0.9983 | 1.0006 | 0.15 deg | 0.9978 - 1.011 |
+| tt | 63 | 51 k | 3.09 MHz | 0.9978 | 0.9978 | 0.9980 | 0.9983 | 0.00 deg | 0.9978 - 1.000 |
+| ss | 0 | 151 k | 0.88 MHz | 0.9988 | 0.9990 | 1.0008 | 1.0120 | 0.66 deg | 0.9988 - 1.057 |
+| ss | 30 | 103 k | 1.29 MHz | 0.9985 | 0.9985 | 0.9994 | 1.0037 | 0.24 deg | 0.9984 - 1.020 |
+| ss | 63 | 77 k | 1.73 MHz | 0.9985 | 0.9985 | 0.9985 | 0.9977 | -0.07 deg | 0.9949 - 1.000 |
+| ff | 0 | 73 k | 2.73 MHz | 0.9974 | 0.9975 | 0.9980 | 1.0007 | 0.24 deg | 0.9974 - 1.015 |
+| ff | 30 | 49 k | 4.07 MHz | 0.9966 | 0.9966 | 0.9971 | 0.9989 | 0.12 deg | 0.9966 - 1.006 |
+| ff | 63 | 38 k | 5.26 MHz | 0.9967 | 0.9968 | 0.9969 | 0.9972 | 0.00 deg | 0.9967 - 1.000 |
 
 Transients at code 30 (20 mV step of VDDQ with a 20 ps edge; 20 mV peak-to-peak rings; the error
-is |vref - k VDDQ|; the reference node's figure in brackets), and the largest vref/VDDQ over the
-DC ratio from 1 MHz to 10 GHz:
+is |vref - k VDDQ|; the reference node's figure in brackets):
 
-| corner | step: worst error | after 0.5 ns | reference node at 3 ns | ring 100 MHz | ring 1 GHz | ring error 100 MHz / 1 GHz | peak, 1 MHz - 10 GHz |
-|---|---|---|---|---|---|---|---|
-| tt | 0.17 mV | 0.017 mV | 7.15 mV | 0.9989 (0.373) | 0.9990 (0.042) | 0.008 / 0.016 mV | 1.011 |
-| ss | 0.26 mV | 0.013 mV | 8.78 mV | 0.9991 (0.272) | 0.9996 (0.029) | 0.007 / 0.027 mV | 1.020 |
-| ff | 0.13 mV | 0.024 mV | 4.90 mV | 0.9986 (0.529) | 0.9983 (0.066) | 0.011 / 0.016 mV | 1.006 |
+| corner | step: worst error | after 0.5 ns | reference node at 3 ns | ring 100 MHz | ring 1 GHz | ring error 100 MHz / 1 GHz |
+|---|---|---|---|---|---|---|
+| tt | 0.17 mV | 0.031 mV | 13.5 mV | 0.9978 (0.024) | 0.9984 (0.0023) | 0.016 / 0.021 mV |
+| ss | 0.27 mV | 0.022 mV | 13.7 mV | 0.9985 (0.013) | 0.9994 (0.0013) | 0.012 / 0.030 mV |
+| ff | 0.14 mV | 0.046 mV | 13.1 mV | 0.9966 (0.042) | 0.9971 (0.0042) | 0.025 / 0.026 mV |
 
-Against the earlier string-and-tree design (same bench, tt, code 30): 0.9938 at 100 MHz and
-0.9965 at 1 GHz then, 0.9989 and 0.9990 now; step error 0.68 mV during the edge and 0.085 mV after
-0.5 ns then, 0.17 and 0.017 mV now; peak 1.024 then, 1.011 now.
+Against the binary-weighted divider (same bench, tt, code 30): 0.9989 at 100 MHz and 0.9990 at
+1 GHz then, 0.9978 and 0.9983 now; step error 0.17 mV during the edge both, 0.017 mV after
+0.5 ns then, 0.031 mV now (the 0.2 % shortfall below, held until the slow pole); peak 1.011 both.
 
-What is left: vref falls 0.1 % (tt) to 0.2 % (ff, cscale 0.8) short of exact tracking from
-100 MHz up, because 1 to 2 fF of the node's capacitance (the two load gates, wire) goes to ground
-rather than to the divider. On a 20 mV ring that is under 0.03 mV, against an LSB of 3.5 mV; it
-could be trimmed off the fixed vssq part once the real loads (ctle, dqs_rx) are known.
+What is left: vref falls 0.15 % (ss) to 0.34 % (ff) short of exact tracking from 100 MHz up,
+because about 2 to 3 fF of the node's capacitance (the two load gates, wire, and the tree path's
+junctions, overlap and wire, reached through the on switches) goes to ground rather than to the
+split. On a 20 mV ring that is 0.03 mV at most, against an LSB of 3.5 mV; it could be trimmed off
+the fixed vssq part once the real loads (ctle, dqs_rx) are known.
