@@ -5,18 +5,27 @@
 *   (code 31 less code 0), strobe_step_max_ps and strobe_step_min_ps (largest and smallest
 *   neighbouring-code difference), strobe_clk_e_duty_min/max_pct (clk_e high time over its 6th
 *   period), strobe_skew_e_rise_o_fall_min/max_ps (clk_o falling minus clk_e rising), the smallest
-*   clk_e swing, the supply currents of dqs_rx and of the delay line (largest over the codes, and
-*   the line's at codes 0 and 31, over four cycles) and strobe_energy_per_bit_fj (both, at 12.8
-*   Gb/s). Each code is one run of 1.7 ns (ten DQS cycles, a fixed count), stepped by alterparam.
+*   clk_e swing, strobe_edges_lost_count (codes whose first clk_e edge is more than a quarter period
+*   off the 6th edge's delay: a strobe pulse lost on the way, which would make the 6th edges
+*   belong to different DQS cycles), the supply currents of dqs_rx and of the delay line (largest
+*   over the codes, and the line's at codes 0 and 31, over four cycles) and
+*   strobe_energy_per_bit_fj (both, at 12.8 Gb/s). Each code is one run of 1.7 ns (ten DQS cycles,
+*   a fixed count), stepped by alterparam.
+* Loads: clk_e and clk_o each drive the real slicer (circuits/rx/slicer.sp) at its clock pin, its
+*   other pins at rest: inputs at 0.45 V common mode, 10 mV apart (inp high) through 1 kohm each
+*   (about the CTLE's output resistance), so each slicer decides the same way every cycle; trim
+*   t5:t0 at 0; q and qb unloaded; the slicers on a supply of their own, not counted.
+*   dqs_rx's clkb drives one dly_cell with its load off, as in circuits/rx/rx.sp.
 * Bench parts (behavioural, not IP): DQS as a 6.4 GHz pulse of 200 mV peak-to-peak around vref,
 *   20 ps edges, behind 40 ohm; vref as DC through 2 kohm with 1 pF; vbn from a bench current of
 *   20 uA into a diode-connected nmos_lvt nfin=4 (5 uA a fin), standing in for the bias block;
-*   the code bits as DC rail levels; a stated load for each slicer clock pin (below).
+*   the code bits and the slicers' inputs and trim as DC levels.
 .include header.spice
 .include circuits/rx/dqs_rx.sp
 .include circuits/rx/dly_cell.sp
 .include circuits/rx/dly_split.sp
 .include circuits/rx/dly_line.sp
+.include circuits/rx/slicer.sp
 .param code=0 amp=0.2 ibref=20u
 .param vrefv={0.49*vdd/0.7} tper=156.25p tedge=20p
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
@@ -44,20 +53,17 @@ Vs2 s2 0 {b2*vdd}
 Vs3 s3 0 {b3*vdd}
 Vs4 s4 0 {b4*vdd}
 Xrx dqs vref clk clkb vbn vddr 0 dqs_rx
-Xclkb clkb clkb_d 0 vddr 0 dly_cell
+* dqs_rx clkb: one dly_cell with its load off (s at vss, sb at vdd), the matched dummy of circuits/rx/rx.sp
+Xclkb clkb clkb_d 0 vddr vddr 0 dly_cell
 Xdl clk clk_e clk_o s0 s1 s2 s3 s4 vddl 0 dly_line
-* slicer clock pins: a stated load of kit devices standing in for one slicer's clock pin, the
-* draft slicer's clock devices: its nmos_lvt nfin=8 tail and pmos_lvt precharge gates (8 fins in
-* all), drains joined as an inverter so that the pin sees the Miller charge of a moving drain
-* (the slicer's draft netlist did not yet reach an operating point; see the bench's notes)
-.subckt clkload clk vdd vss
-Ntl d clk vss vss nmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
-Npre d clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*7.29e-16} adej={8*7.29e-16} psej={18*27e-9} pdej={18*27e-9}
-Cw_d d vss {cwire}
-Cw_clk clk vss {cwire}
-.ends clkload
-Xle clk_e vdds 0 clkload
-Xlo clk_o vdds 0 clkload
+* slicer clock pins: the two receive slicers, inputs at rest, trim 0
+Vcmp cmp 0 0.455
+Vcmn cmn 0 0.445
+Rcmp cmp inp 1k
+Rcmn cmn inn 1k
+Vtrim tz 0 0
+Xse inp inn clk_e qe qeb tz tz tz tz tz tz vdds 0 slicer
+Xso inp inn clk_o qo qob tz tz tz tz tz tz vdds 0 slicer
 * straight to gmin stepping at the operating point: the direct Newton step from zero can be
 * singular on the MOS capacitors' internal nodes (docs/notes/strobe-moscap-singular.md)
 .option noopiter
@@ -70,6 +76,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   reset
   tran 1p 1.7n
   meas tran tin when v(dqs)=v(vref) rise=6
+  meas tran tin1 when v(dqs)=v(vref) rise=1
+  meas tran te01 when v(clk_e)=v(vhalf) rise=1
   meas tran tine when v(dqs)=v(vref) rise=7
   meas tran te1 when v(clk_e)=v(vhalf) rise=6
   meas tran tef when v(clk_e)=v(vhalf) fall=6
@@ -80,6 +88,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   meas tran irx avg i(vddr) from=1.0n to={1.0n+4*156.25p}
   meas tran idl avg i(vddl) from=1.0n to={1.0n+4*156.25p}
   let d = (te1-tin)*1e12
+  let dfirst = (te01-tin1)*1e12
   let duty = (tef-te1)/(te2-te1)*100
   let skew = (tof-te1)*1e12
   let sw = emax-emin
@@ -96,6 +105,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     set swmin = $&sw
     set irxmax = $&irx
     set idlmax = $&idl
+    set nlost = 0
     set first = 0
   else
     let st = d - $dprev
@@ -137,6 +147,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if tmp < 0
     set irxmax = $&irx
   end
+  let tmp = abs(dfirst - d) - 39.06
+  if tmp > 0
+    let nl = $nlost + 1
+    set nlost = $&nl
+  end
   if $c = 0
     let ie0 = -idl*1e6
     set idl0 = $&ie0
@@ -157,6 +172,7 @@ echo strobe_clk_e_duty_max_pct = $dumax
 echo strobe_skew_e_rise_o_fall_min_ps = $skmin
 echo strobe_skew_e_rise_o_fall_max_ps = $skmax
 echo strobe_clk_e_swing_min_v = $swmin
+echo strobe_edges_lost_count = $nlost
 let i1 = -$irxmax*1e6
 let i2 = -$idlmax*1e6
 echo dqs_rx_current_max_ua = $&i1

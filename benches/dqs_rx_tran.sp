@@ -9,8 +9,9 @@
 * Bench parts (behavioural, not IP): the pulse source of DQS behind 40 ohm (the bench driver's
 * impedance), the vref stand-in (DC through 2 kohm, 1 pF to ground, as the reference DAC's output),
 * and vbn from a bench current of 20 uA into a diode-connected nmos_lvt nfin=4 (5 uA a fin), which
-* stands in for the bias block until its reference is fixed. Loads: clk drives one dly_cell (the
-* delay line's first cell), clkb one dly_cell as its matching dummy.
+* stands in for the bias block until its reference is fixed. Loads: clk drives one dly_cell shaped
+* as the delay line's first cell (10 + 10 fins of capacitor, load off), clkb one dly_cell with its
+* load off as its matching dummy (as circuits/rx/rx.sp holds it).
 * The DQS edges are 20 ps linear (12 ps from 20 % to 80 %). Swings are peak-to-peak (100 mV is
 * vref +-50 mV, the harder reading of a 100 mV amplitude); 400 mV covers a 200 mV peak amplitude.
 .include header.spice
@@ -31,8 +32,8 @@ Vdqs dqs0 0 dc {vrefv} ac 0 pulse({vrefv-ampmv*1e-3/2} {vrefv+ampmv*1e-3/2} 40p 
 Rdqs dqs0 dqs 40
 Vpdqs dqs dqsp 0
 Xrx dqsp vref clk clkb vbn vdd 0 dqs_rx
-Xl1 clk l1 0 vdd 0 dly_cell
-Xl2 clkb l2 0 vdd 0 dly_cell
+Xl1 clk l1 0 vdd vdd 0 dly_cell ncap=10 pcap=10
+Xl2 clkb l2 0 vdd vdd 0 dly_cell
 * straight to gmin stepping at the operating point: the direct Newton step from zero can be
 * singular on the MOS capacitors' internal nodes (docs/notes/strobe-moscap-singular.md)
 .option noopiter

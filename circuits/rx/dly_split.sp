@@ -12,8 +12,13 @@
 *   edges near 10 ps; Ne1/No1 two fins (fan-out 2); No0 and the transmission gate one fin, light
 *   enough for the one-fin dly_cell that drives a. Cross-coupled pair at half the strength of Ne1
 *   and No1 in fins, and rvt, so that it aligns the crossings without holding a state.
-* Assumes: a from a one-fin dly_cell; each output loaded by one slicer clock pin.
-* Figures (schematic, benches/dly_sweep.sp at tt, all 32 codes): see circuits/rx/dly_line.sp.
+* Assumes: a from a one-fin dly_cell (in dly_line the last switched cell, Xd18, with 2 + 2 fins of
+*   capacitor on a); each output loaded by one slicer clock pin (circuits/rx/slicer.sp, about 1.1
+*   to 1.3 fF).
+* Input capacitance at a: No0's two fins of gate and, through the transmission gate, Ne1's four.
+* Figures (schematic, benches/dly_sweep.sp at tt, ss and ff, all 32 codes, the real slicers as
+*   loads): clk_e duty cycle and the crossing of clk_o falling against clk_e rising; see
+*   circuits/rx/dly_line.sp.
 .subckt dly_split a yt yc vdd vss
 .param aj=7.29e-16 pj=27e-9
 .param ntg=1 n0=1 n1=2 n2=4 nx=1

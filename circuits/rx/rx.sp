@@ -39,5 +39,5 @@ xdqs dqs vref dclk dclkb vbn vdd vss dqs_rx
 xdly dclk clk_e clk_o s0 s1 s2 s3 s4 vdd vss dly_line
 * dqs_rx's complement output carries one dly_cell (load off), as its true output does, so the
 * receiver's two sides stay matched
-xdum dclkb dumy vss vdd vss dly_cell
+xdum dclkb dumy vss vdd vdd vss dly_cell
 .ends rx

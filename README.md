@@ -73,9 +73,32 @@ runs `make test`, then `signoff run` on every configuration in signoff/, and pri
 | docs/blocks.md | the blocks and ports as built (the specification's page, with this design's changes) |
 | signoff/ | vepod.toml (cells and benches), vepod.limits.toml (locked copy), pending |
 
-FIRST_CUT_CODES
+## First-cut codes
 
-CLOCKING
+The lane runs at every corner with codes chosen at the typical corner, each by the rule below
+(benches/lane/lane.toml holds them with their rules). The specification's lane uses the codes that
+the logic found on the model at each corner; that logic is not built yet (signoff/pending).
+
+| code | value | rule |
+|---|---|---|
+| ZQ pull-up u, pull-down w | 15, 15 | recorded sweep at tt: the code whose six legs are nearest 40 ohm, pad at VDDQ/2 (docs/sweeps/zq_tt.csv, `make zq-sweep`: 40.01 and 40.13 ohm; the ODT's four legs at u = 15: 60.02 ohm). The pull-up code reaches the fingers active-low, un = 31 - u |
+| vref | 30 | rule: the tap nearest the mid-level of the far-end DC levels, (VDDQ + VOL)/2 with VOL = VDDQ x 40/(40 + 60): 0.490 V = 70 % of VDDQ, which the string gives exactly at code 30 |
+| CTLE boost | 3 | rule: the channel loses 7.26 dB at 6.4 GHz pad to pad (benches/parts/channel.sp); the code whose boost at 6.4 GHz is nearest that loss: code 3, 7.66 dB at tt (benches/ctle_ac.sp); code 2 gives 4.58 dB |
+| slicer trims | 0, 0 | rule: mid-scale (no shift); training, which sets them, is not built |
+| strobe | 16 | rule: mid-code, so that training has range both ways; the bench's DQS phase puts the even slicer's clock at mid-code at the centre of the CTLE-output eye at tt (below) |
+
+## Clocking and timing of the lane bench
+
+The serialiser's phases come from the bench (benches/parts/ser_clocks.sp, pulses with 12 ps edges
+behind 75 ohm): c2 rises 110 ps after c1 and c3 70 ps after c2, and the RTL's bytes change 470 ps
+after a c1 rise, the middles of the windows that benches/ser8_skew.sp and benches/ser8_window.sp
+measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launched on DQ's edge grid
+at the tx pad (22.6 ps after the data grid, measured in the lane at tt), so that they switch with
+it. DQS, a 6.4 GHz clock from a 40 ohm bench driver over the same channel, is launched 11.6 ps
+before that grid: a lane run at tt with DQS on the grid put the CTLE-output eye's best phase
+0.14 UI (11 ps) after the even slicer's clock edge at strobe code 16, and the phase was moved by
+that amount (benches/lane/clocks.toml, lane.toml). Decisions are read half a clock period after
+each slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
 
 ## Not built yet
 

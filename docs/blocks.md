@@ -4,16 +4,19 @@ One DQ slice holds a transmit half and a receive half. The lane bench joins the 
 instance (the controller) to the receive half of a second (the DRAM) through pads, packages and a
 50 mm trace. Leaf blocks are signoff cells; parents are `.include`d by the decks. Code widths are
 first cuts: a designer may change one, with its reason in the block's header, and update this page's
-copy in the project (docs/blocks.md).
+copy in the project (docs/blocks.md). This page is that copy: the rows give the ports as built, and
+each change from the specification's page is said in its row and, with its reason, in the block's
+header.
 
 ```
  word clk 800 MHz      bench clocks 1.6/3.2/6.4 GHz + complements           zq codes (logic)
- PRBS7 -> gear16to8 ---8 x 1.6 Gb/s---> ser8 ---12.8 Gb/s---> predrv x12 -> 6 PU + 6 PD legs -> pad
+ PRBS7 -> gear16to8 ---8 x 1.6 Gb/s---> ser8 ---12.8 Gb/s---> predrv x6  -> 6 PU + 6 PD legs -> pad
   (RTL, logic)                           (ser_latch, ser_mux2)             (drv_pu_leg, drv_pd_leg)  |
                                                                                   package + 50 mm, 40 ohm trace + package
  7 neighbour bench drivers ===== shared package supply RLC (TX VSSQ/VDDQ, RX VDDQ) =====            |
                                                                                                      v
    RX VDDQ -> 4 PU legs (ODT, 60 ohm) ---------------------------------------------------------- far pad
+                                                                  (and 4 more on the DQS pad)
    vref_dac (R string on RX VDDQ) --vref--+--> ctle (pad vs vref, boost b1:b0) --+--> slicer even (trim) -> q_e
                                           |                                     +--> slicer odd  (trim) -> q_o
  DQS bench driver (40 ohm) -> package + matched trace -> dqs_rx (vs vref) -> dly_line (s4:s0) -> clk_e / clk_o
@@ -31,12 +34,13 @@ copy in the project (docs/blocks.md).
 | drv_pu_leg | pad g zn0 zn1 zn2 zn3 zn4 vddq | 240 ohm pull-up leg to VDDQ: data switch (gate g, low = on) and binary-weighted PMOS fingers with series resistors; zn = ZQ pull-up code, active-low (zn = 31 - u, zn_i = 0 adds finger i), driving the fingers' gates directly (6 devices) |
 | drv_pd_leg | pad g z0 z1 z2 z3 z4 vssq | 240 ohm pull-down leg to VSSQ: data switch (gate g, high = on) and binary-weighted NMOS fingers; z = ZQ pull-down code, active-high (6 devices) |
 | bias | vbn vdd vss | constant-gm bias with start-up (the thesis's bias circuit, section 3.1) |
-| vref_dac | vref c0 c1 c2 c3 c4 c5 vddq vssq | resistor string from RX VDDQ to VSSQ, tap select, decoupling |
+| vref_dac | vref c0 c1 c2 c3 c4 c5 vddq vssq | resistor string from RX VDDQ to VSSQ (vref = VDDQ (110 + code)/200), PMOS-only binary tap tree, decoupling split between VDDQ and VSSQ in the tap's ratio by code-driven plates |
 | ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage; triode degeneration stepped by b1:b0, with Cs |
 | slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss | StrongARM latch with output SR latch and a signed offset trim t5:t0 |
 | dqs_rx | dqs vref clk clkb vbn vdd vss | pseudo-differential DQS receiver against vref, to CMOS clocks |
-| dly_cell | a y s vdd vss | one delay stage with its load switched by s |
-| zq_div | mid vddq vssq | VDDQ/2 reference for the ZQ comparator |
+| dly_cell | a y s sb vdd vss | one delay stage (inverter) whose load, an N and a P MOS capacitor, is switched by the code line s (P capacitor's channel) and its complement sb (N capacitor's channel), both driven by the parent once for each bit; sizes ninv, ncap, pcap set on the instance. s and sb became ports (the cell held four code inverters before) so that a cell is 4 devices, not 8 |
+| dly_split | a yt yc vdd vss | phase splitter at the end of the delay line: yt follows a, yc is its complement (clk_e and clk_o in dly_line; 16 devices) |
+| zq_div | mid vddq vssq | VDDQ/2 reference for the ZQ comparator (not built yet) |
 
 ## Parents (included, not listed)
 
@@ -44,26 +48,29 @@ copy in the project (docs/blocks.md).
 |---|---|---|
 | ser8 | d0..d7 y c1 c1b c2 c2b c3 c3b vdd vss | 8:4 at 1.6 GHz, 4:2 at 3.2 GHz, 2:1 at 6.4 GHz, with retiming latches |
 | driver | pad d oe un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); no odt port: the receiver's ODT is 4 drv_pu_leg in rx (180 devices) |
-| dly_line | a clk_e clk_o s0..s4 vdd vss | dly_cell chain with its decoder; clk_o is the complement of clk_e |
-| tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe u0..u4 w0..w4 vdd vddq vss vssq | ser8 and driver |
-| rx | pad dqs q_e q_o codes... vdd vddq vss vssq | ODT legs, vref_dac, bias, ctle, two slicers, dqs_rx, dly_line |
-| zq | zqpad codes... cmp_out clk vdd vddq vss vssq | replica legs, zq_div and a slicer as comparator |
-| dq_slice | tx and rx on one pad | the IP as a whole |
+| dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
+| tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's) |
+| rx | pad dqs q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq | 4 ODT legs on DQ and 4 on DQS (code un, active-low), vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load |
+| zq | zqpad codes... cmp_out clk vdd vddq vss vssq | replica legs, zq_div and a slicer as comparator (not built yet) |
+| dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |
 
 ## Bench parts (benches/parts/, not IP)
 
 | part | what it is |
 |---|---|
-| channel | package, 50 mm 40 ohm trace (RLGC ladder, loss k1 sqrt(w) + k2 w, 7 dB at 6.4 GHz), package; 200 fF pad and ESD at each end |
+| channel | package, 50 mm 40 ohm trace (RLGC ladder, loss k1 sqrt(w) + k2 w, 7 dB at 6.4 GHz), package; 200 fF pad and ESD at each end; generated by vepod/channel.py. The lane uses it for DQ, DQS and the 7 neighbours |
+| channel_nb | the same pads and packages with the trace as a lossless T line and its DC resistance (kept for comparison; its breakpoints cost more time points than the ladder) |
 | pkg_supply | RLC of the package supply rails, shared by the 8 bits, with the byte's on-die decoupling |
-| bench_drv | 40 ohm driver with real edges, for DQS and the 7 neighbours |
-| zq_res | the 240 ohm calibration resistor to VSSQ |
+| bench_drv | 40 ohm driver with real edges (behavioural conductances), for DQS and the 7 neighbours |
+| ser_clocks | the serialiser's clock phases, 1.6, 3.2 and 6.4 GHz with complements, pulse sources with real edges behind 75 ohm |
+| zq_res | the 240 ohm calibration resistor to VSSQ (not built yet) |
 
 ## Logic (rtl/, SystemVerilog, 800 MHz word clock)
 
 vepod_ctrl (top) holds: seq (sequencer with time-outs), prbs7 (generator and checker), regs (register
 file), zq_cal (pull-up then pull-down code search on the ZQ comparator), vref_train (per-slicer trim
 search, 8 bits x 2 slicers), gear16to8 (16-bit words in, 8 bits at 1.6 GHz out to ser8).
+Built so far: prbs7 (the generator) and gear16to8; the rest stands in signoff/pending.
 
 Supplies: vdd is the core supply (serialiser, pre-drivers, receiver); vddq and vssq are the I/O rails,
 reached through pkg_supply. vdd and vddq follow the corner's {vdd}. Resistors and capacitors are ideal

@@ -36,3 +36,21 @@ own node) replaced gates with drain and source tied to vss. The slicer's draft v
 source on one node) give the same warning. Any block that uses MOS capacitors inherits this: the
 deck that includes it (the lane, a signoff bench) needs `.option noopiter` too, or the warning
 comes back there.
+
+Seen again with the line of shared code lines (circuits/rx/dly_line.sp): dly_cells used as the
+code-line inverters printed `singular matrix` during gmin stepping even with noopiter, each time
+naming an inverter's capacitor (`n.xdl.xc1.npcap#di`, `n.xdl.xt1.ncap#t`, ...) whose channel sat
+on a rail or on a port held by a source. Scratch decks of 32 operating points (one a code):
+- the ten inverters alone, their one-fin capacitors at load off (channels on vss and vdd): 10, 27
+  and 8 warnings at tt, ss and ff; with a 1 kohm bleed 12, 23 and 2; with 1 ohm 36 and 30 at tt
+  and ss; with 4-fin capacitors 17, 1 and 7; at load on (channels on vdd and vss the other way):
+  none;
+- the whole sweep deck (`op` for `tran`), inverters at load on: 4, 1 and 7 warnings; with the
+  inverters as in the fix below but a 100 ohm bleed in every cell: 6 (a switched cell) and 3
+  (the dummy on dqs_rx's clkb) at tt and ff.
+
+Fix: each code-line inverter's capacitors take their channel from the bit's other code line
+(Xc's from st, Xt's from sb), so their gate-to-channel bias is always plus or minus vdd and their
+channel is on a driven net of the block: one warning left in the 96 scratch operating points
+(a switched cell's 2-fin capacitor, `n.xdl.xd18.npcap#t`, at one code at tt), and none in the
+32-code transient sweeps of benches/dly_sweep.sp at tt, ss and ff.

@@ -14,3 +14,8 @@ clock devices: an nmos_lvt nfin=8 tail gate and pmos_lvt precharge gates, 8 fins
 drains joined as an inverter (so the pin also sees a moving drain's Miller charge). The sweep
 should move to the real slicer once its netlist reaches an operating point; the range and steps
 move little with the load, since they are differences between codes, but the clock edges do.
+
+Later: the slicer's netlist (circuits/rx/slicer.sp, with its varactors' sources on nets of their
+own) reaches its operating point, and benches/dly_sweep.sp now loads clk_e and clk_o with two real
+slicers (inputs at 0.45 V common mode, 10 mV apart through 1 kohm, trim 0). The stated load of
+kit devices is gone.
