@@ -22,7 +22,7 @@ help:
 	@echo "  make signoff     signoff run signoff/vepod.toml (the sign-off; minutes)"
 	@echo "  make channel     regenerate benches/parts/channel.sp from vepod/channel.py"
 	@echo "  make plots       the channel-loss plot docs/img/channel_loss.png"
-	@echo "  make zq-sweep    the first-cut ZQ code sweep at typical, docs/sweeps/zq_tt.csv"
+	@echo "  make zq-sweep    the ZQ code sweep at a corner, docs/sweeps/zq_CORNER.csv (CORNER=tt, ss or ff)"
 	@echo "  make lint-rtl    verilator --lint-only -Wall on every RTL file"
 	@echo "  make deps        the Python environment in .venv"
 	@echo "  make clean       remove build/"
@@ -57,7 +57,7 @@ plots: $(DEPS)
 	$(PY) scripts/plot_channel.py
 
 zq-sweep: $(DEPS)
-	$(PY) scripts/zq_sweep.py
+	$(PY) scripts/zq_sweep.py --corner $(CORNER)
 
 clean:
 	rm -rf build

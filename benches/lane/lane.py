@@ -108,6 +108,8 @@ def pwl_from_bits(bits, ui, t0, edge, low, high):
 
 
 def code_bits(value, width, name):
+    if isinstance(value, bool) or not isinstance(value, int):
+        fail(f"code {name}={value!r} is not an integer")
     if not 0 <= value < (1 << width):
         fail(f"code {name}={value} does not fit {width} bits")
     return [(value >> k) & 1 for k in range(width)]
@@ -406,6 +408,11 @@ def main(argv=None):
         header, netlist = hand_setup(run, corner, behavioural)
         import runspice
         vdd = float(runspice.corner_of(corner)["vdd"])
+    # the ZQ codes of this corner (lane.toml's [zq], from that corner's recorded sweep)
+    zq = st.get("zq", {}).get(corner)
+    if not isinstance(zq, dict) or set(zq) != {"pu", "pd"}:
+        fail(f"lane.toml's [zq] has no pu and pd codes for corner {corner!r}")
+    st["codes"]["zq_pu"], st["codes"]["zq_pd"] = zq["pu"], zq["pd"]
     if in_signoff and (a.compared is not None or a.options):
         fail("--compared and --options are for runs by hand")
     if a.compared is not None:

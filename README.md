@@ -29,7 +29,31 @@ byte's switching moves that rail through the package.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the `lane` bench's, printed in the sign-off run `signoff run
+signoff/vepod.toml` of 2026-12-19 (started 04:27 UTC, 29 min, the three corners side by side), on
+the **transistor schematic** (no layout extracted; no model). Codes as in "First-cut codes" below.
+
+| figure (row of the specification) | limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 bit errors (prbs_errors_tt at tt; prbs_errors at every corner) | 0 | **0** | 0 | 12, unmet (pending) |
+| bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | **256** | 256 | 256 |
+| bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | 12.8 | 12.8 | 12.8 |
+| neighbours switching in the compared window (prbs_aggressors) | at least 7 | 7 | 7 | 7 |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | 297 mV | **236 mV** | 289 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | 0.84 UI | **0.81 UI** | 0.85 UI |
+| energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | **0.47** (vdd 0.08, vddq 0.39) | 0.41 | 0.54 |
+
+Bold: the corner at which the specification sets the row. At ff the odd slicer makes 12 errors:
+the strobe code is the typical corner's at every corner, and there both clocks sample late against
+the eye (docs/notes/lane-ff-strobe-duty.md); the row stands in signoff/pending. The eye at the
+CTLE output at tt, from the same run's waveforms (`lane.py --reuse --plot`):
+
+![CTLE-output eye, transistor lane, tt](docs/img/eye_ctle_tt.png)
+
+Not measured yet: the blocks' rows (driver and ODT impedance, CTLE boost and gain, strobe range
+and steps), the slicer offsets after training, the model's eye against the lane's, the logic's
+and the flow's rows. The blocks' own benches (benches/, by hand) give first figures in each
+block's header; the rows wait for the blocks, mismatch, logic and flow benches (signoff/pending).
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. The
 project's verdict today is `SIGNOFF OPEN`: every row not yet met, and every part of the
@@ -75,13 +99,15 @@ runs `make test`, then `signoff run` on every configuration in signoff/, and pri
 
 ## First-cut codes
 
-The lane runs at every corner with codes chosen at the typical corner, each by the rule below
-(benches/lane/lane.toml holds them with their rules). The specification's lane uses the codes that
-the logic found on the model at each corner; that logic is not built yet (signoff/pending).
+The lane runs with codes chosen by the rules below (benches/lane/lane.toml holds them with their
+rules). The ZQ codes are chosen at each corner from that corner's recorded sweep, standing in for
+the ZQ loop; the others are chosen at the typical corner and used at every corner. The
+specification's lane uses the codes that the logic found on the model at each corner; that logic is
+not built yet (signoff/pending).
 
 | code | value | rule |
 |---|---|---|
-| ZQ pull-up u, pull-down w | 15, 15 | recorded sweep at tt: the code whose six legs are nearest 40 ohm, pad at VDDQ/2 (docs/sweeps/zq_tt.csv, `make zq-sweep`: 40.01 and 40.13 ohm; the ODT's four legs at u = 15: 60.02 ohm). The pull-up code reaches the fingers active-low, un = 31 - u |
+| ZQ pull-up u, pull-down w | tt 15, 15; ss 24, 24; ff 9, 9 | recorded sweep at each corner (docs/sweeps/zq_tt.csv, zq_ss.csv, zq_ff.csv; `make zq-sweep CORNER=...`, schematic, pad at VDDQ/2): the code whose six legs are nearest 40 ohm (tt 40.01 and 40.13 ohm, ss 39.92 and 40.12, ff 39.67 and 39.51; the ODT's four legs at u: 60.02, 59.88 and 59.50 ohm). The pull-up code reaches the fingers active-low, un = 31 - u. The typical corner's code at every corner left the ODT at 47 ohm at ff and the lane's odd slicer sampling late (docs/notes/lane-ff-strobe-duty.md) |
 | vref | 30 | rule: the tap nearest the mid-level of the far-end DC levels, (VDDQ + VOL)/2 with VOL = VDDQ x 40/(40 + 60): 0.490 V = 70 % of VDDQ, which the string gives exactly at code 30 |
 | CTLE boost | 3 | rule: the channel loses 7.26 dB at 6.4 GHz pad to pad (benches/parts/channel.sp); the code whose boost at 6.4 GHz is nearest that loss: code 3, 7.66 dB at tt (benches/ctle_ac.sp); code 2 gives 4.58 dB |
 | slicer trims | 0, 0 | rule: mid-scale (no shift); training, which sets them, is not built |
@@ -94,10 +120,13 @@ behind 75 ohm): c2 rises 110 ps after c1 and c3 70 ps after c2, and the RTL's by
 after a c1 rise, the middles of the windows that benches/ser8_skew.sp and benches/ser8_window.sp
 measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launched on DQ's edge grid
 at the tx pad (22.6 ps after the data grid, measured in the lane at tt), so that they switch with
-it. DQS, a 6.4 GHz clock from a 40 ohm bench driver over the same channel, is launched 11.6 ps
-before that grid: a lane run at tt with DQS on the grid put the CTLE-output eye's best phase
-0.14 UI (11 ps) after the even slicer's clock edge at strobe code 16, and the phase was moved by
-that amount (benches/lane/clocks.toml, lane.toml). Decisions are read half a clock period after
+it. DQS, a 6.4 GHz clock from a 40 ohm bench driver over the same channel, is launched 16.5 ps
+after that grid: a lane run at tt (by hand, transistor schematic, the strobe line as committed)
+with DQS 11.6 ps before the grid put the CTLE-output eye's best phase 0.36 UI (28 ps) after the
+even slicer's clock edge at strobe code 16, where the eye was open by 27 mV only, and gave 3 bit
+errors of 256; DQS was moved 28.1 ps later (benches/lane/lane.toml; docs/notes/lane-strobe-phase.md),
+and the best phase was then 0.03 UI after the edge at tt (the sign-off run of "Results").
+Decisions are read half a clock period after
 each slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
 
 ## Not built yet

@@ -2,7 +2,7 @@
 
 The lane (benches/lane/lane.py) was first closed with every block of the data path replaced by its
 behavioural stand-in (benches/behavioural/), then the blocks were swapped for their transistors and
-the lane rerun at tt after each swap. Every run below is the lane deck of benches/lane/lane.py at tt
+the lane rerun at tt after each swap. Runs 1 to 8 are the lane deck of benches/lane/lane.py at tt
 by hand (`--behavioural LIST`, `--compared N`), schematic; the figures are the script's own.
 
 | run | blocks still behavioural | bits compared | errors | CTLE eye | note |
@@ -15,6 +15,9 @@ by hand (`--behavioural LIST`, `--compared N`), schematic; the figures are the s
 | 6 | ser8, vref_dac, dly_line | 32 | 0 | 325 mV, 0.93 UI | the receiver's and driver's transistors together |
 | 7 | none | 32 | 0 | 312 mV, 0.94 UI | the whole transistor lane, 9 min |
 | 8 | none, at tt, ss, ff | 256 | 0 / 21 / 0 | 308 / 233 / 296 mV; 0.83 / 0.80 / 0.85 UI | ss: the tt strobe timing samples 0.34 UI late |
+| 9 | none, in `signoff run` (CI), after the strobe line's regrouping | 256 | 3 / 8 / 0 | - | tt: the DQS phase left stale, sampling 0.03 UI inside the eye's edge (docs/notes/lane-strobe-phase.md) |
+| 10 | none, `signoff run`, DQS 28.1 ps later | 256 | 0 / 0 / - | 297 / 236 / - mV | ff: no latency locked; the odd slicer sampled late from the DQS duty cycle (docs/notes/lane-ff-strobe-duty.md) |
+| 11 | none, `signoff run`, ZQ codes per corner (tt 15, ss 24, ff 9) | 256 | 0 / 0 / 12 | 297 / 236 / 289 mV; 0.84 / 0.81 / 0.85 UI | ff: both clocks sample late with the typical strobe code |
 
 ## Failures met and their fixes
 
@@ -41,5 +44,6 @@ by hand (`--behavioural LIST`, `--compared N`), schematic; the figures are the s
   The tx path is 19 ps slower at ss (the DQ edge at the tx pad moves from 22 to 41 ps after the data
   grid) while the bench's DQS is not, and the strobe path's own delay grows; the eye (233 mV,
   0.80 UI) is open, but the tt strobe code and DQS phase sample it 0.34 UI off its centre. The
-  strobe code is trained per corner by the logic on the model, which is not built yet: the row
-  stays in signoff/pending with that reason.
+  strobe code is trained per corner by the logic on the model, which is not built yet. Since run
+  10 (the strobe line regrouped, DQS 28.1 ps later) ss makes no errors; ff makes 12 in run 11,
+  and the row stays in signoff/pending for ff with that reason.
