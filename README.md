@@ -126,8 +126,8 @@ with DQS 11.6 ps before the grid put the CTLE-output eye's best phase 0.36 UI (2
 even slicer's clock edge at strobe code 16, where the eye was open by 27 mV only, and gave 3 bit
 errors of 256; DQS was moved 28.1 ps later (benches/lane/lane.toml; docs/notes/lane-strobe-phase.md),
 and the best phase was then 0.03 UI after the edge at tt (the sign-off run of "Results").
-Decisions are read half a clock period after
-each slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
+Decisions are read half a clock period after each slicer's clock edge, and the even and odd
+decisions are interleaved by their edges' times.
 
 ## Not built yet
 
