@@ -1,25 +1,42 @@
-* dly_sweep: strobe delay from the DQS pad input of dqs_rx to the even slicer's clock pin, all 32 codes
-* What it prints: strobe_delay_code_N (ps, N = 0..31): the 6th DQS rising edge crossing vref at the
-*   dqs input of dqs_rx to the 6th rising crossing of vdd/2 at clk_e, the even slicer's clock pin
-*   (the DC state has dqs low and clk_e low, so the 6th edges belong together); strobe_range_ps
-*   (code 31 less code 0), strobe_step_max_ps and strobe_step_min_ps (largest and smallest
-*   neighbouring-code difference), strobe_clk_e_duty_min/max_pct (clk_e high time over its 6th
-*   period), strobe_skew_e_rise_o_fall_min/max_ps (clk_o falling minus clk_e rising), the smallest
-*   clk_e swing, strobe_edges_lost_count (codes whose first clk_e edge is more than a quarter period
-*   off the 6th edge's delay: a strobe pulse lost on the way, which would make the 6th edges
-*   belong to different DQS cycles), the supply currents of dqs_rx and of the delay line (largest
-*   over the codes, and the line's at codes 0 and 31, over four cycles) and
-*   strobe_energy_per_bit_fj (both, at 12.8 Gb/s). Each code is one run of 1.7 ns (ten DQS cycles,
-*   a fixed count), stepped by alterparam.
+* dly_sweep: strobe delay from the DQS_t/DQS_c crossing at dqs_rx's inputs to the even slicer's clock pin, all 32 codes
+* What it prints: strobe_delay_code_N (ps, N = 0..31): the 3rd rising crossing of DQS_t over DQS_c
+*   at the inputs of dqs_rx to the 3rd rising crossing of vdd/2 at clk_e, the even slicer's clock
+*   pin (the DC state has DQS_t low, DQS_c high and clk_e low, so the 3rd edges belong together);
+*   strobe_range_ps (code 31 less code 0), strobe_step_max_ps and strobe_step_min_ps (largest and
+*   smallest neighbouring-code difference), strobe_clk_e_duty_min/max_pct (clk_e's 3rd high time
+*   over the DQS period, 156.25 ps), strobe_skew_e_rise_o_fall_min/max_ps (clk_o falling minus
+*   clk_e rising), strobe_skew_eo_code_N and strobe_skew_eo_min/max_ps (ps: the even/odd skew at
+*   each code and its extremes over the codes: the first clk_o rising after clk_e's 3rd rising,
+*   minus that edge, minus half a DQS period, 78.125 ps; positive when the odd slicer samples
+*   late), the smallest clk_e swing, strobe_edges_lost_count (codes whose first clk_e edge is
+*   more than a quarter period off the 3rd edge's delay: a strobe pulse lost on the way, which
+*   would make the 3rd edges belong to different DQS cycles),
+*   the supply currents of dqs_rx and of the delay line (largest over the codes, and the line's at
+*   codes 0 and 31, over the last four cycles, 0.375 to 1.0 ns) and strobe_energy_per_bit_fj (both,
+*   at 12.8 Gb/s). Each code is one run of 1.0 ns (six DQS cycles and the line's delay, a fixed
+*   count), stepped by alterparam: 32 transients on a 1 ps output grid with an internal step of at
+*   most 2 ps.
+* Why the 3rd edge, 1.0 ns and a 2 ps step: the sweep runs inside the blocks and lane benches at
+*   every corner, so it is kept as short as its figures allow. The 6th edge (and 1.7 ns) gave delays
+*   within 0.05 ps and even/odd skews within 0.09 ps of the 5th edge's at ss (codes 0, 16 and 31,
+*   scratch runs; the slowest settling is at the codes with loads off, docs/notes/strobe-dqs-pair.md).
+*   Against the 5th edge with a 1 ps step (all 32 codes at ss, the slowest corner, schematic): the
+*   3rd edge with a 1 ps step moved the delays by at most 0.14 ps and the skews by 0.26 ps; the 3rd
+*   edge with a 2 ps step (this deck) moved the delays by at most 0.48 ps (nearly alike at every
+*   code: the range 113.99 to 113.83 ps, the largest step 4.145 to 4.162 ps, the smallest 2.621 to
+*   2.583 ps) and the skews by 0.24 ps, in 339 s of CPU against 695 s. At ss, code 31, clk_o rises
+*   about 0.92 ns after the start, 80 ps before the end.
 * Loads: clk_e and clk_o each drive the real slicer (circuits/rx/slicer.sp) at its clock pin, its
 *   other pins at rest: inputs at 0.45 V common mode, 10 mV apart (inp high) through 1 kohm each
 *   (about the CTLE's output resistance), so each slicer decides the same way every cycle; trim
 *   t5:t0 at 0; q and qb unloaded; the slicers on a supply of their own, not counted.
 *   dqs_rx's clkb drives one dly_cell with its load off, as in circuits/rx/rx.sp.
-* Bench parts (behavioural, not IP): DQS as a 6.4 GHz pulse of 200 mV peak-to-peak around vref,
-*   20 ps edges, behind 40 ohm; vref as DC through 2 kohm with 1 pF; vbn from a bench current of
-*   20 uA into a diode-connected nmos_lvt nfin=4 (5 uA a fin), standing in for the bias block;
-*   the code bits and the slicers' inputs and trim as DC levels.
+* Bench parts (behavioural, not IP): DQS_t and DQS_c as two 6.4 GHz pulses of 200 mV
+*   peak-to-peak each (400 mV of DQS_t - DQS_c; the lane's far pads swing about 210 mV each,
+*   benches/strobe_path.sp), the same 20 ps edges and opposite levels, each behind 40 ohm, around
+*   the far-end common mode (VDDQ + VOL)/2 with VOL = VDDQ x 41.5/101.5 (0.4931 V at tt); vbn
+*   from a bench current of 20 uA into a diode-connected nmos_lvt nfin=4 (5 uA a fin), standing
+*   in for the bias block; the code bits and the slicers' inputs and trim as DC levels.
 .include header.spice
 .include circuits/rx/dqs_rx.sp
 .include circuits/rx/dly_cell.sp
@@ -27,7 +44,7 @@
 .include circuits/rx/dly_line.sp
 .include circuits/rx/slicer.sp
 .param code=0 amp=0.2 ibref=20u
-.param vrefv={0.49*vdd/0.7} tper=156.25p tedge=20p
+.param cmv={vdd*(1+41.5/101.5)/2} tper=156.25p tedge=20p
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
 * supplies: one source for dqs_rx, one for the delay line, one for the slicers (not counted here)
@@ -39,20 +56,19 @@ Vdds vdds 0 {vdd}
 * bias: a bench current into a diode-connected nmos_lvt nfin=4 (5 uA a fin) stands in for the bias block
 Ibref vddr vbn {ibref}
 Nbref vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
-* vref: the reference DAC's output stand-in, a DC level through 2 kohm with its 1 pF of decoupling
-Vref vref0 0 {vrefv}
-Rvref vref0 vref 2k
-Cvref vref 0 1p
-* DQS: bench square wave (behavioural source) at 6.4 GHz, 200 mV pp, 20 ps edges, 40 ohm
-Vdqs dqs0 0 pulse({vrefv-amp/2} {vrefv+amp/2} 40p {tedge} {tedge} {tper/2-tedge} {tper})
-Rdqs dqs0 dqs 40
+* DQS_t and DQS_c: bench square waves (behavioural sources) at 6.4 GHz, 200 mV pp each in
+* antiphase, 20 ps edges, each behind 40 ohm
+Vdqst dqst0 0 pulse({cmv-amp/2} {cmv+amp/2} 40p {tedge} {tedge} {tper/2-tedge} {tper})
+Vdqsc dqsc0 0 pulse({cmv+amp/2} {cmv-amp/2} 40p {tedge} {tedge} {tper/2-tedge} {tper})
+Rdqst dqst0 dqs_t 40
+Rdqsc dqsc0 dqs_c 40
 * the code: static levels as a register holds them
 Vs0 s0 0 {b0*vdd}
 Vs1 s1 0 {b1*vdd}
 Vs2 s2 0 {b2*vdd}
 Vs3 s3 0 {b3*vdd}
 Vs4 s4 0 {b4*vdd}
-Xrx dqs vref clk clkb vbn vddr 0 dqs_rx
+Xrx dqs_t dqs_c clk clkb vbn vddr 0 dqs_rx
 * dqs_rx clkb: one dly_cell with its load off (s at vss, sb at vdd), the matched dummy of circuits/rx/rx.sp
 Xclkb clkb clkb_d 0 vddr vddr 0 dly_cell
 Xdl clk clk_e clk_o s0 s1 s2 s3 s4 vddl 0 dly_line
@@ -74,25 +90,26 @@ set first = 1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
-  tran 1p 1.7n
-  meas tran tin when v(dqs)=v(vref) rise=6
-  meas tran tin1 when v(dqs)=v(vref) rise=1
+  tran 1p 1.0n 0 2p
+  meas tran tin when v(dqs_t)=v(dqs_c) rise=3
+  meas tran tin1 when v(dqs_t)=v(dqs_c) rise=1
   meas tran te01 when v(clk_e)=v(vhalf) rise=1
-  meas tran tine when v(dqs)=v(vref) rise=7
-  meas tran te1 when v(clk_e)=v(vhalf) rise=6
-  meas tran tef when v(clk_e)=v(vhalf) fall=6
-  meas tran te2 when v(clk_e)=v(vhalf) rise=7
-  meas tran tof when v(clk_o)=v(vhalf) fall=6
-  meas tran emax max v(clk_e) from=1.0n to=1.7n
-  meas tran emin min v(clk_e) from=1.0n to=1.7n
-  meas tran irx avg i(vddr) from=1.0n to={1.0n+4*156.25p}
-  meas tran idl avg i(vddl) from=1.0n to={1.0n+4*156.25p}
+  meas tran te1 when v(clk_e)=v(vhalf) rise=3
+  meas tran tef when v(clk_e)=v(vhalf) fall=3
+  meas tran tof when v(clk_o)=v(vhalf) fall=3
+  meas tran tor when v(clk_o)=v(vhalf) rise=1 td=$&te1
+  meas tran emax max v(clk_e) from=0.375n to=1.0n
+  meas tran emin min v(clk_e) from=0.375n to=1.0n
+  meas tran irx avg i(vddr) from=0.375n to=1.0n
+  meas tran idl avg i(vddl) from=0.375n to=1.0n
   let d = (te1-tin)*1e12
   let dfirst = (te01-tin1)*1e12
-  let duty = (tef-te1)/(te2-te1)*100
+  let duty = (tef-te1)/156.25e-12*100
   let skew = (tof-te1)*1e12
+  let eo = (tor-te1)*1e12 - 78.125
   let sw = emax-emin
   echo strobe_delay_code_$c = $&d
+  echo strobe_skew_eo_code_$c = $&eo
   if $first = 1
     set d0 = $&d
     set dprev = $&d
@@ -102,6 +119,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     set dumin = $&duty
     set skmax = $&skew
     set skmin = $&skew
+    set eomax = $&eo
+    set eomin = $&eo
     set swmin = $&sw
     set irxmax = $&irx
     set idlmax = $&idl
@@ -134,6 +153,14 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let tmp = skew - $skmin
   if tmp < 0
     set skmin = $&skew
+  end
+  let tmp = eo - $eomax
+  if tmp > 0
+    set eomax = $&eo
+  end
+  let tmp = eo - $eomin
+  if tmp < 0
+    set eomin = $&eo
   end
   let tmp = sw - $swmin
   if tmp < 0
@@ -171,6 +198,8 @@ echo strobe_clk_e_duty_min_pct = $dumin
 echo strobe_clk_e_duty_max_pct = $dumax
 echo strobe_skew_e_rise_o_fall_min_ps = $skmin
 echo strobe_skew_e_rise_o_fall_max_ps = $skmax
+echo strobe_skew_eo_min_ps = $eomin
+echo strobe_skew_eo_max_ps = $eomax
 echo strobe_clk_e_swing_min_v = $swmin
 echo strobe_edges_lost_count = $nlost
 let i1 = -$irxmax*1e6

@@ -7,6 +7,8 @@ vref_dc: vref_dac at every code (DC), range, step, monotonicity, supply current
 * Loads on vref: two nmos_lvt nfin=8 gates (stand-ins for the CTLE's inn and the DQS receiver's
 * vref inputs), each drain through 1 kohm to vdd (distinct drain nets: two devices on the same
 * four nets gave a singular matrix), source at vss.
+* (Since the strobe became a complementary pair, dqs_rx reads DQS_t against DQS_c and no longer
+* loads vref: the second gate is now a spare load, kept so that the figures stay comparable.)
 * Prints: vref at codes 0, 30 and 63, the ratio vref/VDDQ there, the mean step (LSB), the
 * smallest and largest step, the worst INL and DNL in LSB against the end-point line, the count of
 * steps that are not positive, the worst |vref/VDDQ - (110 + code)/200| over the codes (in LSB of

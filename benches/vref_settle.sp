@@ -4,6 +4,8 @@ vref_settle: vref_dac after a code change (transient), the slow pole of the stri
 * then 31 at 5 ns (c0 rises: one plate and the tree's level 0 switch), then 32 at 405 ns (every bit
 * flips: c5 rises, c0..c4 fall). Loads on vref: two nmos_lvt nfin=8 gates, drains through
 * 1 kohm to vdd (stand-ins for the CTLE's inn and the DQS receiver's vref inputs).
+* (Since the strobe became a complementary pair, dqs_rx reads DQS_t against DQS_c and no longer
+* loads vref: the second gate is now a spare load, kept so that the figures stay comparable.)
 * The target of each code is VDDQ (110 + code)/200 (benches/vref_dc.sp puts vref within 0.005 LSB
 * of it at every corner). Time step 1 ps, at most 50 ps between points away from the edges (the
 * edges are breakpoints of the sources); at most 10 ps gave the same figures at tt within 0.006 LSB

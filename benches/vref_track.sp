@@ -4,6 +4,8 @@ vref_track: how vref_dac's vref follows its VDDQ when the package supply moves (
 * register on the core supply holds it; the core supply vdd does not move. Loads on vref: two
 * nmos_lvt nfin=8 gates, drains through 1 kohm to vdd (stand-ins for the CTLE's inn and the DQS
 * receiver's vref inputs).
+* (Since the strobe became a complementary pair, dqs_rx reads DQS_t against DQS_c and no longer
+* loads vref: the second gate is now a spare load, kept so that the figures stay comparable.)
 * Reference for comparison (bench part, not IP): the plain arrangement, a resistive divider with
 * the DAC's own ratio and source resistance at code 30 (two resistors, set in the run to rout/0.7
 * to vddq and rout/0.3 to vssq, rout being vref's measured DC source resistance at code 30: the

@@ -30,27 +30,39 @@
 * Assumes: a driven by dqs_rx's clk (a two-fin CMOS driver); clk_e and clk_o each loaded by one
 *   slicer clock pin (circuits/rx/slicer.sp, about 1.1 to 1.3 fF). Input capacitance at a: one
 *   dly_cell input, two fins of gate (about 0.1 fF), plus its output's Miller charge.
-* Figures (schematic; benches/dly_sweep.sp, from the DQS input of dqs_rx, 200 mV peak-to-peak at
-*   6.4 GHz, to clk_e rising at the even slicer's clock pin, with the real slicers
-*   (circuits/rx/slicer.sp) as the loads of clk_e and clk_o, 32 codes, 6th edge of each run):
-*     tt: range 101.5 ps (267.0 to 368.6 ps), steps 2.78 (code 7 to 8) to 3.67 ps (27 to 28),
-*         clk_e duty 49.79 to 50.35 %, clk_o falling 0.33 to 0.40 ps after clk_e rising, clk_e
-*         swing at least 0.714 V, no strobe pulse lost, line current 97.5 uA (code 0) to
-*         127.9 uA (code 31), with dqs_rx 147.6 uA: 15.1 fJ a bit at 12.8 Gb/s.
-*     ss: range 114.3 ps (362.0 to 476.2 ps), steps 2.65 (15 to 16) to 4.15 ps (5 to 6), clk_e
-*         duty 48.53 to 50.06 %, skew 0.49 to 0.57 ps, line 87.9 to 110.4 uA, dqs_rx 124.0 uA:
+* Figures (schematic; benches/dly_sweep.sp, from the DQS_t/DQS_c crossing at the inputs of
+*   dqs_rx (a pair of 200 mV peak-to-peak each at 6.4 GHz, 20 ps edges, 40 ohm) to clk_e rising
+*   at the even slicer's clock pin, with the real slicers (circuits/rx/slicer.sp) as the loads of
+*   clk_e and clk_o, 32 codes, 5th edge of each run; dqs_rx with its twelve-fin stage-2 tails and
+*   dly_split with its five-fin pmos in No2):
+*     tt: range 101.5 ps (263.7 to 365.2 ps), steps 2.77 (code 7 to 8) to 3.66 ps (11 to 12),
+*         clk_e duty 49.62 to 50.20 %, clk_o falling 0.76 to 0.83 ps after clk_e rising, even/odd
+*         skew (clk_o rising - clk_e rising - 78.125 ps) -0.50 ps (code 0) to +0.36 ps (code 29),
+*         clk_e swing at least 0.714 V, no strobe pulse lost, line current 98.0 uA (code 0) to
+*         128.4 uA (code 31), with dqs_rx 148.4 uA: 15.1 fJ a bit at 12.8 Gb/s.
+*     ss: range 114.0 ps (357.0 to 471.0 ps), steps 2.62 (15 to 16) to 4.14 ps (5 to 6), clk_e
+*         duty 48.73 to 50.61 %, clk_o falling 1.08 to 1.15 ps after clk_e rising, even/odd skew
+*         -1.86 ps (code 0) to +1.01 ps (code 29), line 88.4 to 110.9 uA, dqs_rx 123.3 uA:
 *         12.2 fJ a bit.
-*     ff: range 97.3 ps (206.1 to 303.4 ps), steps 2.48 (15 to 16) to 3.53 ps (11 to 12), clk_e
-*         duty 51.04 to 51.43 %, skew 0.26 to 0.33 ps, line 110.9 to 153.5 uA, dqs_rx 174.4 uA:
-*         18.8 fJ a bit.
-*   Monotonic at every corner (smallest step positive). The specification's rows (range of at
-*   least 78 ps, steps of at most 5 ps) hold at tt, ss and ff. Not met: a largest step under 4 ps
-*   at ss (4.15 ps; a retuned set of fins, 9 + 9 on Xd01, Xd02 and Xd09, 10 + 10 on Xd14, 4 + 4 on
-*   Xd16, gave 3.06 to 4.06 ps at ss for a smaller range, so it was not kept: one fin moves a
-*   step by about 0.7 ps at ss, and the cells of neighbouring bits add 0.1 to 0.5 ps to each other
-*   when both are loaded). The steps are less even than the 34-cell line's (2.94 to 3.20 ps at
-*   tt, with a stated clock load) and the duty cycle moves more with the code (0.6 % at tt, 1.5 % at ss, against 0.2 and
-*   0.5 %), both within the rows. Not run: a DQS after the channel model, supply noise, mismatch,
+*     ff: range 97.3 ps (203.4 to 300.7 ps), steps 2.46 (15 to 16) to 3.52 ps (27 to 28), clk_e
+*         duty 50.20 to 50.58 %, clk_o falling 0.61 to 0.68 ps after clk_e rising, even/odd skew
+*         +0.30 ps (code 0) to +0.87 ps (code 21), line 111.5 to 154.1 uA, dqs_rx 180.9 uA:
+*         19.2 fJ a bit.
+*   (The single-ended dqs_rx against vref and the 6th edge gave 101.5 / 114.3 / 97.3 ps of
+*   range and the same pattern of steps.) Monotonic at every corner (smallest step positive). The
+*   specification's rows (range of at least 78 ps, steps of at most 5 ps) hold at tt, ss and ff.
+*   Not met: a largest step under 4 ps at ss (4.14 ps; a retuned set of fins, 9 + 9 on Xd01, Xd02
+*   and Xd09, 10 + 10 on Xd14, 4 + 4 on Xd16, gave 3.06 to 4.06 ps at ss for a smaller range, so
+*   it was not kept: one fin moves a step by about 0.7 ps at ss, and the cells of neighbouring
+*   bits add 0.1 to 0.5 ps to each other when both are loaded). The steps are less even than the
+*   34-cell line's (2.94 to 3.20 ps at tt, with a stated clock load) and the duty cycle moves more
+*   with the code (0.6 % at tt, 1.9 % at ss, against 0.2 and 0.5 %), both within the rows.
+*   The even/odd skew grows with the number of loaded 10 + 10 fin cells, about +0.06 ps a cell at
+*   tt, +0.17 at ss and +0.04 at ff (codes 0 to 16: s4's eight cells), which the pairing of cells
+*   does not cancel; at code 16 it is
+*   +0.32 / +0.33 / +0.45 ps at tt / ss / ff in benches/strobe_path.sp (the lane's path with the
+*   channel), so it is not trimmed here (docs/notes/strobe-dqs-pair.md). Not run: a DQS after the
+*   channel model in this sweep (benches/strobe_path.sp has it at code 16), supply noise, mismatch,
 *   the temperature ends at tt process; the energy counts both blocks at code 31.
 .subckt dly_line a clk_e clk_o s0 s1 s2 s3 s4 vdd vss
 * code lines: sb = not s (Xc), st = not sb (Xt); each inverter's own capacitors sit between its

@@ -1,12 +1,26 @@
 * rx: the receive half of the DQ slice (the DRAM side of the lane).
-* Ports: pad (in, the DQ pad), dqs (in, the DQS pad), q_e q_o (out, even and odd decisions, CMOS),
-*        un0..un4 (in, pull-up ZQ code of the ODT legs, active-low: un_i = 0 adds finger i), c0..c5 (in, vref code), b0 b1 (in, CTLE boost
-*        code), te0..te5 to0..to5 (in, even and odd slicer trim, t5 the sign), s0..s4 (in, strobe
-*        delay code), vdd vss (core), vddq vssq (I/O rails of the receiving die)
-* Holds: the DQ ODT (four drv_pu_leg held on: 4 x 240 = 60 ohm to VDDQ), the DQS ODT (four more),
-*   vref_dac (resistor string on this die's VDDQ), bias (constant-gm, start-up), the CTLE (pad
-*   against vref, boost b1:b0), two slicers on the CTLE output (even on clk_e, odd on clk_o, each
-*   with its own trim), dqs_rx (DQS against vref) and dly_line (the strobe delay, code s).
+* Ports: pad (in, the DQ pad), dqs_t dqs_c (in, the strobe pair's pads, complementary), q_e q_o
+*        (out, even and odd decisions, CMOS), un0..un4 (in, pull-up ZQ code of the ODT legs,
+*        active-low: un_i = 0 adds finger i), c0..c5 (in, vref code), b0 b1 (in, CTLE boost code),
+*        te0..te5 to0..to5 (in, even and odd slicer trim, t5 the sign), s0..s4 (in, strobe delay
+*        code), vdd vss (core), vddq vssq (I/O rails of the receiving die: vddq feeds vref_dac),
+*        vddq_tdq (in, supply of the DQ pad's four ODT legs), vddq_tdqs (in, supply of the strobe
+*        pair's eight ODT legs)
+* Port changes from docs/blocks.md (pad dqs q_e q_o ... vdd vddq vss vssq):
+*   dqs became the pair dqs_t dqs_c (the specification's blocks page has the pair): dqs_rx reads
+*   DQS_t against DQS_c, and vref no longer reaches it. Against vref, each mV of the single-ended
+*   strobe's mid-level off vref became about 0.6 ps of even/odd skew, and a trained vref would have
+*   moved the skew while both slicers share one strobe code (docs/notes/lane-ff-strobe-duty.md,
+*   docs/notes/strobe-dqs-pair.md).
+*   vddq_tdq and vddq_tdqs added: the termination legs' supplies, so that a bench can read the DQ
+*   termination's and the strobe pair's termination's current apart from vref_dac's. In a chip
+*   all three join VDDQ on the die (tie vddq_tdq and vddq_tdqs to vddq); the lane feeds each
+*   from the receive die's VDDQ through an ammeter of its own.
+* Holds: the DQ ODT (four drv_pu_leg held on: 4 x 240 = 60 ohm to VDDQ), the strobe pair's ODT
+*   (four more on each of dqs_t and dqs_c), vref_dac (resistor string on this die's VDDQ), bias
+*   (constant-gm, start-up), the CTLE (pad against vref, boost b1:b0), two slicers on the CTLE
+*   output (even on clk_e, odd on clk_o, each with its own trim), dqs_rx (DQS_t against DQS_c)
+*   and dly_line (the strobe delay, code s).
 * Why vref and the ODT share VDDQ: in POD the high level is VDDQ through the ODT, so when the byte's
 *   switching moves this die's VDDQ, the high level, the low level (a divider of the same VDDQ) and
 *   a vref taken from a string on the same VDDQ move together, and the slicers' threshold follows.
@@ -15,18 +29,29 @@
 * A parent: instances of leaf blocks and parents only. Every net here is a leaf's output, which
 *   carries {cwire} in that leaf.
 * ODT legs hold their data gate g at vssq (on).
-.subckt rx pad dqs q_e q_o un0 un1 un2 un3 un4 c0 c1 c2 c3 c4 c5 b0 b1
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq
-* DQ ODT: 60 ohm to VDDQ
-xodt1 pad vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodt2 pad vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodt3 pad vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodt4 pad vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-* DQS ODT: 60 ohm to VDDQ
-xodts1 dqs vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodts2 dqs vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodts3 dqs vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
-xodts4 dqs vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
+* Figures (schematic; the lane at tt, benches/lane/lane.py --corner tt, lane.toml's codes, 256 bits
+*   compared; the run with the committed CTLE netlist, docs/notes/strobe-dqs-pair.md): 0 bit
+*   errors, energy a bit from this block's supplies: DQ ODT (vddq_tdq) 0.171 pJ, the strobe
+*   pair's ODT (vddq_tdqs) 0.378 pJ, vdd and vref_dac (vddq) 0.048 pJ; even/odd skew at the slicers'
+*   clock pins +2.31 ps over 3 to 20 ns (most of it the tail of the lane's DC start,
+*   docs/notes/lane-dqs-dc-start.md; +0.32 ps in benches/strobe_path.sp at tt, +0.33 ss, +0.45 ff).
+*   Not run after the pair: the lane at ss and ff.
+.subckt rx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 c0 c1 c2 c3 c4 c5 b0 b1
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq vddq_tdqs
+* DQ ODT: 60 ohm to VDDQ (its own supply port)
+xodt1 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt2 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt3 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt4 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+* strobe pair's ODT: 60 ohm to VDDQ on each of dqs_t and dqs_c (their own supply port)
+xodst1 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst2 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst3 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst4 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc1 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc2 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc3 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc4 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
 * reference, bias, equaliser
 xvref vref c0 c1 c2 c3 c4 c5 vddq vssq vref_dac
 xbias vbn vdd vss bias
@@ -35,7 +60,7 @@ xctle pad vref op on b0 b1 vbn vdd vss ctle
 xsle op on clk_e q_e qb_e te0 te1 te2 te3 te4 te5 vdd vss slicer
 xslo op on clk_o q_o qb_o to0 to1 to2 to3 to4 to5 vdd vss slicer
 * strobe path
-xdqs dqs vref dclk dclkb vbn vdd vss dqs_rx
+xdqs dqs_t dqs_c dclk dclkb vbn vdd vss dqs_rx
 xdly dclk clk_e clk_o s0 s1 s2 s3 s4 vdd vss dly_line
 * dqs_rx's complement output carries one dly_cell (load off), as its true output does, so the
 * receiver's two sides stay matched

@@ -2,7 +2,8 @@
 *   from VDDQ to VSSQ, a PMOS-only binary tree selecting one of its 64 taps, and a split decap
 *   whose plates follow the code
 *
-* Ports: vref (out, the reference to the CTLE's inn gate and the DQS receiver's vref gate)
+* Ports: vref (out, the reference to the CTLE's inn gate; the DQS receiver, which read it too,
+*        now reads DQS_t against DQS_c)
 *        c0 c1 c2 c3 c4 c5 (in, static code, c0 = LSB, rail levels as a register holds them)
 *        vddq vssq (the receiving die's I/O rails, after the package supply)
 *
