@@ -1,6 +1,8 @@
 bias_dc: constant-gm bias, vbn and its current per fin, start-up from a 1 ns supply ramp
-* The bias block drives its real load, the CTLE's two tails (boost code 3, both inputs at 0.7 x vdd
-* from a divider on a supply of its own). Bench parts (not IP): the three supplies, each ramping
+* The bias block drives the CTLE (boost code 3, both inputs at 0.7 x vdd from a divider on a
+* supply of its own). Since the CTLE's headroom revision its tails take a local reference and its
+* vbn pin is unused, so this bench now loads vbn with the CTLE's pin alone (gates of nothing) and
+* the probes; dqs_rx's tails, vbn's real load, are not on it. Bench parts (not IP): the three supplies, each ramping
 * from 0 V to {vdd} in 1 ns (the operating point takes their DC value), the divider, and two probe
 * devices (nmos_lvt nfin=4, the reference's own type and width, gate on vbn) whose drains DC
 * sources hold at 0.25 V (a tail's drain) and 0.35 V (the reference diode's own drain voltage).

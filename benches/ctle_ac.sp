@@ -4,20 +4,32 @@ ctle_ac: CTLE small-signal gain, pad to outp - outn, at each boost code, with th
 * from a DC source at 0.7 x vdd through 5 kohm with 1 pF to vss (the reference DAC's tap
 * resistance and decap); zero-volt ammeters Vi_inp and Vi_inn in series with the inputs; a
 * differential ac current into the outputs, zero except in the output-pole run. The bias block
-* makes vbn. Gains are taken from the pad node inp itself, so the source impedance drops out.
-* Load (use_slicer): 0, the default, is the stand-in of two nmos_lvt nfin=4 gates and cwire on each
-* output; 1 puts the two slicers there (clock held low, trim code 0). With circuits/rx/slicer.sp as
-* it stood at this bench's writing, 1 ran at tt and ss and failed its operating point at ff inside
-* the slicer (docs/notes/ctle-slicer-load.md), so 0 is the default.
+* makes vbn (the CTLE no longer uses it, see circuits/rx/ctle.sp; it stays as in the receiver).
+* Gains are taken from the pad node inp itself, so the source impedance drops out.
+* Load (use_slicer): 1, the default, puts the two slicers there (circuits/rx/slicer.sp, clock held
+* low, trim code 0); 0 puts the stand-in of two nmos_lvt nfin=4 gates and cwire on each output. An
+* earlier slicer file failed its operating point at ff (docs/notes/ctle-slicer-load.md); the slicer
+* as it stands converges at tt, ss and ff, so the slicers are the default since the CTLE's headroom
+* revision (docs/notes/ctle-headroom.md).
 * Prints, for each code c = 2*b1 + b0: ctle_boost_code<c>_db (gain at 6.4 GHz less gain at 1 MHz),
 * ctle_dc_gain_db (once a code) and ctle_dc_gain_code<c>_db, the gain at 6.4 GHz, the peak and its
 * frequency, output common mode and offset, the CTLE's supply current, the input capacitance at
 * inp (imaginary part of the input admittance at 6.4 GHz); then at code 0 the input capacitance
 * at inn and the output pole (the phase of the differential output impedance at -45 degrees).
+* Files (write_ac, default 0; scripts/runspice.py -D write_ac=1): ctle_ac_code<c>.txt in the run
+* folder for each code, the AC response (outp - outn)/v(inp) from 1 MHz to 100 GHz at 40 points a
+* decade (201 points), written by wrdata with a header line: columns frequency (Hz), h_re, h_im.
+* use_slicer and write_ac are set before the header, so that a value given through
+* scripts/runspice.py -D (which the header carries) overrides them.
+.param use_slicer=1 write_ac=0
 .include header.spice
+* the slicers' operating point: skip the direct Newton step, which can print "singular matrix"
+* on a latch node (circuits/rx/slicer.sp, header), and go straight to gmin stepping
+.option noopiter
 .include circuits/rx/bias.sp
 .include circuits/rx/ctle.sp
 .param cb0=0 cb1=0 acp=1 acn=0 aci=0
+.csparam write_ac={write_ac}
 Vdd vdd 0 {vdd}
 Vdd_ctle vddc 0 {vdd}
 Vb0 b0 0 {cb0*vdd}
@@ -31,9 +43,8 @@ Rref refs refi 5k
 Cref refi 0 1p
 Vi_inn refi inn 0
 Xctle inp inn outp outn b0 b1 vbn vddc 0 ctle
-* load: the two slicers (circuits/rx/slicer.sp, clock held low, trim code 0) when use_slicer = 1;
-* else the stated stand-in below (use_slicer = 0, the default)
-.param use_slicer=0
+* load: the two slicers (circuits/rx/slicer.sp, clock held low, trim code 0) when use_slicer = 1
+* (the default); else the stated stand-in below (use_slicer = 0)
 .if (use_slicer == 1)
 .include circuits/rx/slicer.sp
 Xsl_e outp outn 0 qe qbe 0 0 0 0 0 0 vdd 0 slicer
@@ -56,6 +67,8 @@ Cw_lno outn 0 {cwire}
 Iout_p 0 outp dc 0 ac {aci} 0
 Iout_n 0 outn dc 0 ac {aci} 180
 .control
+set wr_vecnames
+set wr_singlescale
 foreach c 0 1 2 3
   let b0 = $c - 2*floor($c/2)
   let b1 = floor($c/2)
@@ -94,6 +107,11 @@ foreach c 0 1 2 3
   echo ctle_out_offset_code{$c}_mv = $voff_s
   echo ctle_current_code{$c}_ma = $icm_s
   echo ctle_cin_inp_code{$c}_ff = $&cinp_ff
+  if write_ac > 0.5
+    let h_re = real(h)
+    let h_im = imag(h)
+    wrdata ctle_ac_code{$c}.txt h_re h_im
+  end
 end
 * input capacitance at inn: the same at code 0, ac on the vref source alone
 alterparam cb0 = 0

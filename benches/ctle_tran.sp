@@ -2,9 +2,10 @@ ctle_tran: 12.8 Gb/s PRBS7 through an RC low-pass into the CTLE, eye at its outp
 * Bench parts (behavioural, not IP): the pattern source, a PWL of 0 and 1 (20 ps linear edges,
 * 12 ps from 20 % to 80 %) scaled by Epat to the far end's DC levels, 0.4 x vdd low and vdd high;
 * the channel stand-in, 25 ohm into 2 pF (one pole at 3.2 GHz, 7 dB down at 6.4 GHz like the
-* specification's trace); vref at 0.7 x vdd through 5 kohm with 1 pF to vss; the same slicer-input
-* load as benches/ctle_ac.sp. The pattern: 9 bits of preamble (the end of the sequence), then the
-* 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones), which are the bits compared.
+* specification's trace); vref at 0.7 x vdd through 5 kohm with 1 pF to vss; the stand-in
+* slicer-input load of benches/ctle_ac.sp (its use_slicer = 0: two nmos_lvt nfin=4 gates and cwire
+* on each output), the heavier of the two loads. The pattern: 9 bits of preamble (the end of the
+* sequence), then the 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones), which are the bits compared.
 * Prints, at codes 0 and 3 and for the pad itself (inp - inn): the best inner eye opening over
 * the 127 bits (lowest one less highest zero at one sampling phase) and the eye width (the span
 * of phases with a positive opening, in UI). A run of 2026-12-18 checked the folding once against

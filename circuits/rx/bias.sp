@@ -37,7 +37,11 @@
 *          running; nsu_n = 2 sinks about 10 uA at vbn, so su stays low.
 *   cdec = 100 fF: start-up settles in 4.6 ns at tt.
 *
-* Figures (schematic, no layout), benches/bias_dc.sp with the CTLE's tails as load:
+* Load: vbn feeds dqs_rx's tails. Since its headroom revision the CTLE biases its tails from a
+*   local reference (circuits/rx/ctle.sp) and its vbn pin is unused, so the figures below, taken
+*   with the earlier CTLE's tails as the load, state a heavier gate load than the block now drives
+*   (not rerun with dqs_rx as the load).
+* Figures (schematic, no layout), benches/bias_dc.sp with the earlier CTLE's tails as load:
 *   supply current 43.2 uA tt, 40.9 uA ss, 54.9 uA ff (under 0.2 mA);
 *   start-up, vdd from 0 V in 1 ns: vbn ends within 0.001 mV of the operating point at every
 *   corner, settling (within 1 %) in 4.6 ns tt, 7.0 ns ss, 2.9 ns ff; the CTLE then draws

@@ -1,107 +1,187 @@
 * ctle: pseudo-differential source-degenerated CTLE, far pad against vref, boost stepped by b1:b0
 *
-* Ports: inp  (in)  the far pad, 0.28 V to VDDQ at DC, about +-100 to 150 mV of eye around vref
+* Ports: inp  (in)  the far pad, 0.28 V to VDDQ at DC, about +-100 to 210 mV around vref
 *        inn  (in)  vref, DC (about 0.49 V at tt) from the reference DAC
 *        outp outn (out) to both slicers' inp and inn; outp - outn follows inp - inn (outn is the
-*                   drain of the inp device)
+*                   drain of the inp stack)
 *        b0 b1 (in) boost code, static rail levels on vdd: code = 2*b1 + b0, 0 = least boost
-*        vbn  (in)  tail gate from circuits/rx/bias.sp (gates only, no DC current)
+*        vbn  (in)  not used since the headroom revision (the tails' reference is local, below);
+*                   the port stays so that the pin order of docs/blocks.md and of rx.sp holds
 *        vdd vss    core rails
 *
 * Topology (the family of Ahad's source-coupled stage, section 3.6, equations 3.13 to 3.15: one
-* zero and one pole set by a tunable element; here the element is the degeneration):
-*   Nin_p, Nin_n  nmos_slvt input pair, a tail each (Ntail_p, Ntail_n, nmos_lvt on vbn)
-*   Rl_p, Rl_n    load resistors to vdd
-*   between the sources: Rs0 (always there), three triode nmos_slvt segments Ndeg_a/b/c with their
-*   gates on static CMOS levels (on = vdd), and Cs beside them. Each half sees Rs/2 and 2 Cs, so
-*       DC gain  = gm Rl / (1 + gm Rs / 2),  zero = 1 / (2 pi Rs Cs),  pole = zero x (1 + gm Rs / 2)
-*   and above the pole the gain returns to gm Rl; the output pole Rl Cout lies far above both.
-*   Decode, thermometer: ta = NOR(b0,b1) (on at code 0), tb = NOT b1 (on at codes 0 and 1),
-*   tc = NAND(b0,b1) (on at codes 0 to 2); code 3 leaves Rs0 alone. A binary-weighted pair of
-*   segments gave uneven steps (docs/notes/ctle-boost-steps.md); the thermometer is monotonic
-*   by construction and lets each step be sized alone.
+* zero and one pole set by a tunable element; here the element is the triode devices of the
+* degeneration network, which the code steps):
+*   input devices: each a stack of two nmos_slvt with one gate (Nin_p over Nin2_p, Nin_n over
+*       Nin2_n), which acts as one device of twice the length; Rl_p, Rl_n to vdd
+*   tails Ntail_p, Ntail_n (nmos_lvt) on vbt; their reference: Rv from vdd into the diode Nv
+*       (node vq) stacked on the diode Ndt (node vbt), so I_tail = (ntail/ndt) (vdd - v(vq)) / Rv
+*   between the sources: Rs0 alone at DC, the same at every code; beside it the HF branch, Cs in
+*       two halves (2 Cs each, with Rby across each to set its inner node's DC level) and, between
+*       the halves, three triode segments in parallel, each a resistor in two halves around an
+*       nmos_slvt switch (Ndeg_a, Ndeg_b, Ndeg_c, on = vdd at the gate). With Rc the branch's
+*       resistance at a code (the segments that are on), each half sees half of
+*           Z = Rs0 (1 + s Rc Cs) / (1 + s (Rs0 + Rc) Cs),  a = gm Rs0 / 2:
+*       DC gain  = gm Rl / (1 + a) at every code,  zero = 1 / (2 pi (Rs0 + Rc) Cs),
+*       pole = (1 + a) / (2 pi Cs (Rs0 + (1 + a) Rc)), and above the pole the gain levels at
+*       gm Rl / (1 + a Rc / (Rs0 + Rc)); boost at the plateau (1 + a) / (1 + a Rc / (Rs0 + Rc)).
+*       Code 0 leaves the branch open (only the parasitic capacitance of the source nodes acts).
+*   Decode, thermometer, static CMOS: ua = OR(b0,b1) (segment a, codes 1 to 3), b1 itself
+*       (segment b, codes 2 and 3), uc = AND(b0,b1) (segment c, code 3); NOR and NAND each with
+*       an inverter (12 devices). Monotonic by construction; each step sized alone.
+*   Why this topology (docs/notes/ctle-headroom.md, ctle-degeneration-linearity.md,
+*   ctle-cm-spread.md): the first cut stepped the DC degeneration with bare triode devices and
+*   compressed the upper half of the eye (1 dB down at vref + 34 to 92 mV); here the DC gain is
+*   set by a linear resistor that no code changes, the code steps the HF branch only, and the
+*   output common mode is held near the slicers' upper limit at every corner.
 *
-* Sizing (tt estimates; the figures below are the bench's):
-*   nin = 64 (slvt): 3.8 uA a fin at 0.24 mA, moderate inversion, gm about 3.5 mS (from the
-*          bench's code-0 DC gain); slvt keeps Vgs near 0.26 V, so the sources sit at 0.23 V
-*          and the lvt tails stay saturated.
-*   ntail = 50 (lvt): 50 fins at vbn's 4.9 uA a fin (drain at 0.25 V) = 0.24 mA a side.
-*   rl = 880 ohm: I Rl = 0.21 V, output common mode 0.49 V for the slicers' NMOS inputs;
-*          gm Rl about 3.1 (9.8 dB) before degeneration.
-*   rs0 = 1.2 kohm: 1 + gm Rs0 / 2 about 3.1 at code 3, DC gain near 0 dB.
-*   cs = 85 fF: zero 1 / (2 pi Rs0 Cs) = 1.56 GHz at code 3 (the source nodes' own capacitance
-*          adds to Cs), so the gain at 6.4 GHz is near its plateau and corner moves in Rs Cs
-*          shift the boost less.
-*   nda, ndb, ndc = 32, 6, 4: triode slvt at Vgs about 0.47 V, about 165 uS a fin at tt; Rs
-*          falls from 1.2 kohm (code 3) to about 670 ohm (code 2), 400 ohm (code 1) and 130 ohm
-*          (code 0), for roughly even steps in dB.
-*   nlog = 1: the decode gates drive static gates only.
-*   Constant-gm bias: gm follows 1/Rb, and Rl and Rs0 scale with Rb through rscale, so gm Rl and
-*          gm Rs0 hold over the corners; the zero moves with rscale x cscale and the triode
-*          segments with the process.
+* Sizing (tt operating point unless said; the figures below are the benches'):
+*   nin = 96 (slvt), two in a stack: 235 uA a side, 2.5 uA a fin, the stack's gm about 4 mS (from
+*          the DC gain). The stack holds the upper device's output conductance down near its
+*          knee at vref + 150 mV: in trial runs of benches/ctle_dc.sp (schematic, ss) the gain at
+*          +150 mV fell 0.87 dB with the stack and 0.97 dB with one 48-fin device at the same
+*          current. slvt keeps the sources at 0.22 V (ss 0.20 V) for the tails.
+*   ntail = 200 (lvt), ndt = 8: the tails run at 1.2 uA a fin (vbt 0.265 V), Vdsat 0.082 V (0.095 V
+*          at ss), against 0.115 V (0.136 V) at the bias block's 4.9 uA a fin; the tail on the pad's
+*          side then stays in saturation at vref - 150 mV (within 0.2 mV at ss).
+*   rv = 10.3 kohm, nv = 2: vq sits at ndt's and nv's two gate voltages (0.600 V tt, 0.573 V ss,
+*          0.618 V ff), so Rv carries 9.7 uA (0.100 V) at tt, 7.5 uA at ss and 14.2 uA at ff: the
+*          current grows with vdd much faster than vdd does (tail 181 / 236 / 345 uA, ss / tt / ff),
+*          and I Rl grows from ss to ff. The output common mode then spans 0.556 to 0.597 V over
+*          the corners (41 mV); the first cut, on the bias block's constant-gm current, spanned
+*          0.427 to 0.521 V (94 mV), since a constant-gm current makes I Rl largest at ss, the
+*          corner with the least headroom (docs/notes/ctle-cm-spread.md).
+*   rl = 500 ohm: I Rl = 0.118 V at tt; output common mode 0.582 V tt, 0.556 V ss and 0.597 V at
+*          ff, within the slicers' 0.35 to 0.6 V (circuits/rx/slicer.sp, header) at every corner
+*          and as high as ff allows, which sets the input devices' headroom at vref + 150 mV.
+*   rs0 = 1.1 kohm: a = gm Rs0 / 2 about 2.2, DC gain about -4.1 dB (tt); a lower DC gain leaves
+*          less swing at outn at vref + 150 mV, a higher a more boost but a larger source swing.
+*   cs = 120 fF (two 240 fF halves): from the values here the code-3 zero is about 1.1 GHz and
+*          its pole about 3.2 GHz, so 6.4 GHz sits near the plateau that Rc sets (corner moves in
+*          Rs Cs shift the boost less); trials at 130 to 170 fF met the same rows but gave a
+*          narrower eye through the bench channel (scratch runs at tt, not kept: 0.90 UI at
+*          170 fF, 0.93 UI at 120 fF).
+*   segments, resistor (both halves) + switch, and Rc: a 1.23 kohm + 11 fins (0.56 kohm at tt);
+*          b 316 ohm + 19 fins (0.32 kohm); c 43 ohm + 141 fins (43 ohm); Rc = 1.79 kohm (code 1),
+*          0.47 kohm (code 2), 73 ohm (code 3). About 164 uS a fin at Vgs near 0.45 V; the
+*          resistors carry 70 % of segment a and half of b and c, so the switches' spread over the
+*          corners moves the boost less, and the DC path holds no triode device at all (a bare
+*          triode degeneration compressed the gain: docs/notes/ctle-degeneration-linearity.md).
+*   rbig = 50 kohm: with 240 fF, a corner at 13 MHz, far below the band.
+*   cbt = 50 fF on vbt against the tails' drain coupling; nlog = 1: the decode drives gates only.
 *
 * Assumes: inp driven by the pad (its 200 fF and the 60 ohm ODT are the channel's); inn held by
-*          the DAC's decap (1 pF in the benches); each output loaded by two slicer inputs.
+*          the DAC's decap (1 pF in the benches); each output loaded by two slicer inputs; vdd the
+*          core supply at the corner's value (the tail current follows vdd - v(vq), about 0.1 V;
+*          benches/ctle_ac.sp at tt with vdd 0.71 V instead of 0.70 V: current +5 %, DC gain
+*          +0.09 dB, gain at 6.4 GHz +0.17 dB at code 3, output common mode +4 mV).
 *
-* Figures (schematic, no layout), benches/ctle_ac.sp; load: the stand-in of two nmos_lvt nfin=4
-* gates in inversion and cwire on each output (with the slicers in its place at tt and ss, the
-* boosts move by under 0.01 dB):
+* Figures (schematic, no layout; loads: both slicers, clock held low, trim code 0):
+*   benches/ctle_ac.sp:
 *   code          0       1       2       3
-*   tt  boost   0.20    2.42    4.58    7.66 dB  at 6.4 GHz over DC
-*       DC gain 8.00    5.10    3.08    0.27 dB  peak 8.6 to 9.1 dB at 20 to 17 GHz
-*   ss  boost   0.45    3.15    5.12    7.65 dB
-*       DC gain 6.89    4.17    2.38    0.04 dB  peak at 16 to 13 GHz
-*   ff  boost   0.07    1.47    3.31    6.36 dB
-*       DC gain 8.34    5.36    3.28    0.36 dB  peak at 24 to 27 GHz
-*   output common mode 0.487 V tt, 0.427 V ss, 0.521 V ff; current (vdd) 0.485 mA tt,
-*   0.451 mA ss, 0.608 mA ff; input capacitance at 6.4 GHz: inp 2.4 to 2.5 fF over the codes,
-*   inn 2.53 fF (tt; ss 2.35, ff 2.77); output pole (phase of the differential output impedance
-*   at -45 degrees) 61 GHz tt, 55 GHz ss, 73 GHz ff.
+*   tt  boost   0.57    2.38    4.83    7.14 dB  at 6.4 GHz over DC
+*       DC gain -4.14  -4.09   -4.09   -4.09 dB  gain at 6.4 GHz -3.58 / -1.71 / 0.74 / 3.05 dB
+*   ss  boost   0.75    2.25    4.41    6.74 dB
+*       DC gain -4.69  -4.64   -4.64   -4.64 dB
+*   ff  boost   0.37    2.36    4.80    6.67 dB
+*       DC gain -3.77  -3.71   -3.71   -3.71 dB
+*   peak: code 3 3.46 dB at 15.0 GHz (tt; ss 2.21 dB at 10.6 GHz, ff 4.16 dB at 21.1 GHz); code 0
+*   rises from -4.1 dB at DC to 0.77 dB at 50 GHz (tt), the source nodes' parasitic capacitance
+*   bypassing Rs0 there, ahead of the output pole.
+*   output common mode 0.582 V tt, 0.556 V ss, 0.597 V ff; current (vdd) 0.481 mA tt, 0.370 mA ss,
+*   0.704 mA ff; input capacitance at 6.4 GHz: inp 3.4 (code 0) to 5.1 fF (code 3), inn 3.38 fF
+*   (tt; ss 3.2 to 4.6 and 3.19, ff 3.8 to 5.4 and 3.79 fF); output pole (phase of the
+*   differential output impedance at -45 degrees) 83 GHz tt, 71 GHz ss, 101 GHz ff.
+*   benches/ctle_dc.sp (inp swept against vref, 201 points over +-200 mV, every code): incremental
+*   gain over vref +-150 mV within -0.59 / +0.21 dB of its value at vref at tt, -0.88 / +0.24 dB
+*   at ss, -0.60 / +0.29 dB at ff (the four codes within 0.01 dB of each other); 1 dB first
+*   reached at vref + 172 mV tt, + 156 mV ss, + 170 mV ff, and nowhere below vref down to
+*   vref - 200 mV;
+*   input offset under 0.001 mV; outp - outn at vref -150 / +150 mV: -94 / +92 mV tt, -89 / +85 mV
+*   ss, -99 / +96 mV ff; smallest Vds - Vdsat over vref +-150 mV: upper input device on the pad's
+*   side 40 mV tt, 18 mV ss, 35 mV ff; tail on the pad's side 20 mV tt, -0.2 mV ss, 34 mV ff;
+*   the vref side 196 mV (input) and 84 mV (tail) or more.
 *   benches/ctle_tran.sp (127 bits of PRBS7 at 12.8 Gb/s through 25 ohm into 2 pF, 7 dB down at
-*   6.4 GHz): eye at the pad 213 mV, 0.84 UI; at outp - outn 469 mV, 0.84 UI at code 0 and
-*   378 mV, 0.95 UI at code 3 (tt); ss 397 mV / 0.87 UI and 346 mV / 0.92 UI; ff 502 mV /
-*   0.84 UI and 393 mV / 0.95 UI.
-*   Large signal (DC sweep of inp at tt, not a committed bench): linear within about +-0.1 V
-*   of vref; at code 0 the output reaches -0.38 V at inp = 0.28 V and +0.26 V at 0.7 V (the inp
-*   device leaves saturation as its drain falls to 0.35 V); at code 3, -0.23 V and +0.15 V.
-*   Not run: mismatch (the CTLE's own offset), temperature ends at tt process.
+*   6.4 GHz; stand-in load): eye at the pad 213 mV, 0.84 UI; at outp - outn 142 mV, 0.84 UI at
+*   code 0 and 255 mV, 0.87 UI at code 3 (tt); ss 128 mV / 0.84 UI and 220 mV / 0.82 UI; ff
+*   152 mV / 0.87 UI and 278 mV / 0.95 UI.
+*   Not run: mismatch (the CTLE's own offset, and the tail current's spread from Nv and Ndt, which
+*   set about 0.1 V across Rv: a 12 mV shift in v(vq) would move the current by about 12 %, an
+*   estimate), the temperature ends at tt process, supply steps beyond the one vdd run under
+*   "Assumes", noise.
 *
 .subckt ctle inp inn outp outn b0 b1 vbn vdd vss
 .param aj=7.29e-16 pj=27e-9
-.param nin=64 ntail=50 nda=32 ndb=6 ndc=4 nlog=1
-.param rl=880 rs0=1.2k cs=85f
-* input pair: outn is the drain of the inp device, so outp - outn follows inp - inn
-Nin_p outn inp sp vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
-Nin_n outp inn sn vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
-Ntail_p sp vbn vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
-Ntail_n sn vbn vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
+.param nin=96 ntail=200 ndt=8 nv=2 nda=11 ndb=19 ndc=141 nlog=1
+.param rl=500 rv=10.3k rs0=1.1k rbig=50k ra=1.23k rb=316 rc=43 cs=120f cbt=50f
+* input devices: each a stack of two nmos_slvt with one gate (a device of twice the length);
+* outn is the drain of the inp stack, so outp - outn follows inp - inn
+Nin_p outn inp mp vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
+Nin2_p mp inp sp vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
+Nin_n outp inn mn vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
+Nin2_n mn inn sn vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
 Rl_p vdd outn {rl*rscale}
 Rl_n vdd outp {rl*rscale}
-* degeneration between the sources: fixed Rs0, three triode segments (thermometer), Cs beside them
+* tails, a wide nmos_lvt each on vbt
+Ntail_p sp vbt vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
+Ntail_n sn vbt vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
+* tail reference: Rv from vdd into the diode Nv (vq) stacked on the diode Ndt (vbt); the tails
+* mirror Ndt (ntail / ndt = 25), and the current follows vdd - v(vq)
+Rv vdd vq {rv*rscale}
+Nv vq vq vbt vss nmos_lvt l=20n nfin={nv} asej={nv*aj} adej={nv*aj} psej={(2*nv+2)*pj} pdej={(2*nv+2)*pj}
+Ndt vbt vbt vss vss nmos_lvt l=20n nfin={ndt} asej={ndt*aj} adej={ndt*aj} psej={(2*ndt+2)*pj} pdej={(2*ndt+2)*pj}
+Cbt vbt vss {cbt*cscale}
+* degeneration between the sources: Rs0 alone at DC (the same at every code); the HF branch, Cs
+* in two halves (2 cs each, Rby across each for its DC level) with the code's triode segments
+* between them, each a resistor in two halves around an nmos_slvt switch
 Rs0 sp sn {rs0*rscale}
-Ndeg_a sp ta sn vss nmos_slvt l=20n nfin={nda} asej={nda*aj} adej={nda*aj} psej={(2*nda+2)*pj} pdej={(2*nda+2)*pj}
-Ndeg_b sp tb sn vss nmos_slvt l=20n nfin={ndb} asej={ndb*aj} adej={ndb*aj} psej={(2*ndb+2)*pj} pdej={(2*ndb+2)*pj}
-Ndeg_c sp tc sn vss nmos_slvt l=20n nfin={ndc} asej={ndc*aj} adej={ndc*aj} psej={(2*ndc+2)*pj} pdej={(2*ndc+2)*pj}
-Cs sp sn {cs*cscale}
-* code decode, static CMOS: ta = NOR(b0,b1) on at code 0 only; tb = NOT b1 on at codes 0-1;
-* tc = NAND(b0,b1) on at codes 0-2
+Cs_p sp y_p {2*cs*cscale}
+Rby_p sp y_p {rbig*rscale}
+Cs_n y_n sn {2*cs*cscale}
+Rby_n y_n sn {rbig*rscale}
+Rsa_p y_p za_p {ra/2*rscale}
+Ndeg_a za_p ua za_n vss nmos_slvt l=20n nfin={nda} asej={nda*aj} adej={nda*aj} psej={(2*nda+2)*pj} pdej={(2*nda+2)*pj}
+Rsa_n za_n y_n {ra/2*rscale}
+Rsb_p y_p zb_p {rb/2*rscale}
+Ndeg_b zb_p b1 zb_n vss nmos_slvt l=20n nfin={ndb} asej={ndb*aj} adej={ndb*aj} psej={(2*ndb+2)*pj} pdej={(2*ndb+2)*pj}
+Rsb_n zb_n y_n {rb/2*rscale}
+Rsc_p y_p zc_p {rc/2*rscale}
+Ndeg_c zc_p uc zc_n vss nmos_slvt l=20n nfin={ndc} asej={ndc*aj} adej={ndc*aj} psej={(2*ndc+2)*pj} pdej={(2*ndc+2)*pj}
+Rsc_n zc_n y_n {rc/2*rscale}
+* code decode, static CMOS (on = vdd): ua = OR(b0,b1) at codes 1 to 3, b1 itself at codes 2 and 3,
+* uc = AND(b0,b1) at code 3
 Npnor_a xnor b0 vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Npnor_b ta b1 xnor vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Nnnor_a ta b0 vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Nnnor_b ta b1 vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
-Npinv_b tb b1 vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
-Nninv_b tb b1 vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Npinv_a ua ta vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Nninv_a ua ta vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Npnand_a tc b0 vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Npnand_b tc b1 vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Nnnand_a tc b0 xnand vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Nnnand_b xnand b1 vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Npinv_c uc tc vdd vdd pmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Nninv_c uc tc vss vss nmos_lvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
 Cw_outp outp vss {cwire}
 Cw_outn outn vss {cwire}
+Cw_mp mp vss {cwire}
+Cw_mn mn vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
+Cw_vq vq vss {cwire}
+Cw_vbt vbt vss {cwire}
+Cw_y_p y_p vss {cwire}
+Cw_y_n y_n vss {cwire}
+Cw_za_p za_p vss {cwire}
+Cw_za_n za_n vss {cwire}
+Cw_zb_p zb_p vss {cwire}
+Cw_zb_n zb_n vss {cwire}
+Cw_zc_p zc_p vss {cwire}
+Cw_zc_n zc_n vss {cwire}
 Cw_ta ta vss {cwire}
-Cw_tb tb vss {cwire}
+Cw_ua ua vss {cwire}
 Cw_tc tc vss {cwire}
+Cw_uc uc vss {cwire}
 Cw_xnor xnor vss {cwire}
 Cw_xnand xnand vss {cwire}
 .ends ctle
