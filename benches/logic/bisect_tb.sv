@@ -1,0 +1,59 @@
+// bisect_tb: edge_bisect alone, in Icarus, for its pytest cases (tests/test_rtl_logic.py).
+//
+// The bench's slicer: a long trial at code c passes when c lies on the inside of +edge (c <= edge
+// when +out is above +in, c >= edge when below). +in, +out, +limit load the bisection; one trial
+// a word clock until done or lost, at most 80. Prints `trials edge done lost`, then
+// `bisect_end = 1`. Codes may be negative.
+`timescale 1ps/1ps
+module bisect_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic load = 1'b0;
+  logic upd = 1'b0;
+  logic pass;
+  logic signed [6:0] in_c, out_c, limit_c, code, edge_c;
+  logic done, lost;
+  int in_i, out_i, limit_i, edge_i, trials;
+
+  edge_bisect u_eb (
+    .clk_i      (clk),
+    .rst_ni     (rst_n),
+    .load_i     (load),
+    .in_i       (in_c),
+    .out_i      (out_c),
+    .limit_i    (limit_c),
+    .upd_i      (upd),
+    .pass_i     (pass),
+    .code_o     (code),
+    .done_o     (done),
+    .lost_o     (lost),
+    .edge_o     (edge_c)
+  );
+
+  assign pass = (out_i > in_i) ? (int'(code) <= edge_i) : (int'(code) >= edge_i);
+
+  always #624 clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("in=%d", in_i)) $fatal(1, "no +in");
+    if (!$value$plusargs("out=%d", out_i)) $fatal(1, "no +out");
+    if (!$value$plusargs("limit=%d", limit_i)) $fatal(1, "no +limit");
+    if (!$value$plusargs("edge=%d", edge_i)) $fatal(1, "no +edge");
+    in_c = 7'(in_i);
+    out_c = 7'(out_i);
+    limit_c = 7'(limit_i);
+    repeat (2) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    @(negedge clk) load = 1'b1;
+    @(negedge clk) load = 1'b0;
+    trials = 0;
+    while (!done && !lost && trials < 80) begin
+      @(negedge clk) upd = 1'b1;
+      @(negedge clk) upd = 1'b0;
+      trials++;
+    end
+    $display("%0d %0d %0d %0d", trials, edge_c, done, lost);
+    $display("bisect_end = 1");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,115 @@
+"""The loops of vepod_ctrl on one corner's model, from reset to done: the cocotb test behind
+harness.run_loops (the blocks bench calls it at each corner).
+
+Environment: VEPOD_LOGIC_MODEL and VEPOD_LOGIC_FIGURES (benches/logic/models.py) choose the
+model; VEPOD_LOOPS_OUT is the JSON file written. The test fails only when the sequence did not
+reach done within every step's time-out, or a register could not be read; a calibration or a
+training that ended on an error is reported in the file (status, error, each bit's reason) for
+the caller to judge.
+
+The file holds:
+  status {step, done, error, code}; zq {u, w, un, sel, steps_pu, steps_pd}; boost
+  bits[k] {vref, trim_e, trim_o (signed), strobe, result, reason, fail_mask, lock_try, cut,
+           vref_win_e, vref_win_o, vstar, half, t_up [e, o], t_dn [e, o], strobe_win}
+  word_clocks {reset_to_done (counted by the bench), pwrup, zq, train, total (the logic's own
+           counters)}, vref_train_us = reset_to_done x 1.25 ns
+  trace: bit 0's trim searches: for each trial at the upper and the lower probe, [trim, errors of
+         the even slicer, errors of the odd slicer] in the sweep (trial_trim words a trial) and in
+         the edge verification (trial_edge words), with the probe's vref code
+"""
+from __future__ import annotations
+
+import json
+import os
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for p in (ROOT, ROOT / "tests", HERE):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+import cocotb  # noqa: E402
+
+from models import make_model  # noqa: E402
+from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa: E402
+                SETTINGS_RESET, TB, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
+                ZQ_TIMEOUT, PWRUP_WAIT)
+
+# vref_train_bit's state and step encodings (its typedefs)
+ST_EVAL = 5
+PH_TRIM_UP, PH_TRIM_DN = 2, 3
+WORD_CLOCK_NS = 1.25
+
+
+class TrimTrace:
+    """Bit 0's trainer, read at every word clock: each trial's result at the two probes."""
+
+    def __init__(self, dut):
+        self.bit = dut.u_train.g_bit[0].u_bit
+        self.chk = dut.u_train.g_bit[0].u_chk
+        self.rows = {"upper": [], "lower": [], "upper_verify": [], "lower_verify": []}
+        self.vref = {}
+
+    def __call__(self, tb):
+        b = self.bit
+        if int(b.state_q.value) != ST_EVAL:
+            return
+        phase = int(b.phase_q.value)
+        if phase not in (PH_TRIM_UP, PH_TRIM_DN):
+            return
+        name = "upper" if phase == PH_TRIM_UP else "lower"
+        vf = int(b.vf_q.value)
+        e, o = int(self.chk.cnt_even_q.value), int(self.chk.cnt_odd_q.value)
+        te, to = int(b.trim_e_q.value), int(b.trim_o_q.value)     # 6-bit two's complement
+        te = te - 64 if te & 32 else te
+        to = to - 64 if to & 32 else to
+        if vf == 0:
+            self.rows[name].append([te, e, o])
+        else:
+            self.rows[name + "_verify"].append([te, to, e, o])
+        self.vref[name] = int(b.vref_q.value)
+
+
+@cocotb.test()
+async def run_loops(dut):
+    out = os.environ.get("VEPOD_LOOPS_OUT")
+    assert out, "VEPOD_LOOPS_OUT is not set"
+    model = make_model()
+    tb = TB(dut, model)
+    trace = TrimTrace(dut)
+    tb.monitors.append(trace)
+    await tb.start()
+    limit = (SETTINGS_RESET[PWRUP_WAIT] + 2 * SETTINGS_RESET[ZQ_TIMEOUT]
+             + SETTINGS_RESET[TRAIN_TIMEOUT] + 64)
+    done = await tb.wait_done(limit)
+    st = await tb.status()
+    z = await tb.read(ZQ_CODE)
+    zs = await tb.read(ZQ_STATUS)
+    bits = [await tb.bit_results(k) for k in range(N_BITS)]
+    cyc = {name: await tb.read(a) for name, a in (("pwrup", CYC_PWRUP), ("zq", CYC_ZQ),
+                                                 ("train", CYC_TRAIN), ("total", CYC_TOTAL))}
+    res = {
+        "model": os.environ.get("VEPOD_LOGIC_MODEL"),
+        "figures": os.environ.get("VEPOD_LOGIC_FIGURES"),
+        "status": st,
+        "zq": {"u": z & 31, "w": (z >> 8) & 31, "un": (z >> 16) & 31, "sel": (z >> 24) & 1,
+               "steps_pu": zs & 0xFF, "steps_pd": (zs >> 8) & 0xFF},
+        "boost": await tb.read(BOOST),
+        "bits": bits,
+        "word_clocks": {"reset_to_done": done, **cyc},
+        "vref_train_us": done * WORD_CLOCK_NS * 1e-3,
+        "trace": {"bit": 0, "probe_vref": trace.vref,
+                  "trial_words": await tb.read(TRIAL_TRIM),
+                  "verify_words": await tb.read(TRIAL_EDGE),
+                  "columns": {"upper": ["trim", "errors_even", "errors_odd"],
+                              "lower": ["trim", "errors_even", "errors_odd"],
+                              "upper_verify": ["trim_even", "trim_odd", "errors_even",
+                                               "errors_odd"],
+                              "lower_verify": ["trim_even", "trim_odd", "errors_even",
+                                               "errors_odd"]},
+                  **trace.rows},
+    }
+    pathlib.Path(out).write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+    dut._log.info(f"loops: status {st}, reset to done {done} word clocks; zq {res['zq']}")

@@ -1,0 +1,111 @@
+"""The loop model that the logic bench closes its loops around, chosen by environment.
+
+VEPOD_LOGIC_MODEL = "loop": vepod.model.loop.LoopModel.from_figures on the block figures in the
+file VEPOD_LOGIC_FIGURES (JSON, as the blocks bench writes them); "double": the test double of
+tests/logic_double.py, for work on the logic while the model is not there. Anything else, a
+missing variable, a missing module or file, raises: the bench never falls back by itself.
+
+Wrappers for the cases that need a model the lane cannot give:
+- ShiftedZq moves the ZQ comparator's code axis (the crossing moves by -du, -dw codes), so that
+  the tracking loop is seen stepping down and up in both phases;
+- HeldBit holds one DQ bit's received words at 0 (the bit's eye can't be found).
+"""
+from __future__ import annotations
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+for p in (ROOT, ROOT / "tests"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+
+class ModelError(RuntimeError):
+    """The model asked for could not be made."""
+
+
+def load_figures(path):
+    """Block figures from a JSON file (vepod.model.figures.BlockFigures.from_json)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"no block figures at {path}")
+    from vepod.model.figures import BlockFigures
+    return BlockFigures.from_json(path)
+
+
+_LOOP_CACHE = {}
+
+
+def make_model(open_zq=False, seed=1, kind=None, figures=None):
+    """The model of the bench. The loop model's lane (channel, CTLE and sampling phases) takes
+    minutes to build, and open_zq changes only the comparator, so one process builds it once
+    for each figures file and seed: from_figures(open_zq=False), and for open_zq=True a
+    LoopModel on the same lane, codes and offsets (what from_figures(open_zq=True) makes)."""
+    kind = kind or os.environ.get("VEPOD_LOGIC_MODEL")
+    if kind == "double":
+        from logic_double import LogicDouble
+        return LogicDouble.from_figures(None, open_zq=open_zq, seed=seed)
+    if kind == "loop":
+        figures = figures or os.environ.get("VEPOD_LOGIC_FIGURES")
+        if not figures:
+            raise ModelError("VEPOD_LOGIC_FIGURES is not set")
+        if not pathlib.Path(figures).is_file():
+            raise ModelError(f"no block figures at {figures}")
+        try:
+            from vepod.model.loop import LoopModel
+        except ImportError as e:
+            raise ModelError(f"the loop model is not there: {e}") from e
+        key = (str(pathlib.Path(figures).resolve()), int(seed))
+        if key not in _LOOP_CACHE:
+            _LOOP_CACHE[key] = LoopModel.from_figures(load_figures(figures), open_zq=False,
+                                                      seed=seed)
+        base = _LOOP_CACHE[key]
+        if not open_zq:
+            return base
+        return LoopModel(base.lane, base.u, base.w, base.boost, base.offsets, open_zq=True)
+    raise ModelError(f"VEPOD_LOGIC_MODEL must be 'loop' or 'double', not {kind!r}")
+
+
+class _Wrap:
+    def __init__(self, model):
+        self.m = model
+        self.n_bits = model.n_bits
+
+    def zq_compare(self, sel, u, w):
+        return self.m.zq_compare(sel, u, w)
+
+    def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
+        return self.m.rx_word(bit, tx_bits, vref, trim_e, trim_o, strobe)
+
+    def __getattr__(self, name):
+        return getattr(self.m, name)
+
+
+class ShiftedZq(_Wrap):
+    """The comparator of the model at codes u + du and w + dw (held within 0..31)."""
+
+    def __init__(self, model, du, dw):
+        super().__init__(model)
+        self.du, self.dw = int(du), int(dw)
+
+    def zq_compare(self, sel, u, w):
+        return self.m.zq_compare(sel, min(31, max(0, int(u) + self.du)),
+                                 min(31, max(0, int(w) + self.dw)))
+
+
+class HeldBit(_Wrap):
+    """The model with DQ bit `bit` received as all zeros."""
+
+    def __init__(self, model, bit):
+        super().__init__(model)
+        if not 0 <= int(bit) < model.n_bits:
+            raise ValueError(f"no bit {bit}")
+        self.bit = int(bit)
+
+    def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
+        word = self.m.rx_word(bit, tx_bits, vref, trim_e, trim_o, strobe)
+        return np.zeros_like(np.asarray(word)) if int(bit) == self.bit else word

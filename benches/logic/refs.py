@@ -1,0 +1,217 @@
+"""Reference answers for the logic bench, taken from a loop model's own decisions.
+
+The logic bench checks what vepod_ctrl found against what the model implies, computed here from
+the model's interface alone (zq_compare, rx_word, and centre_trim where the model has it), so
+the same checks serve the loop model and the test double:
+
+- zq_crossing_pu / zq_crossing_pd: the code at which the comparator's decision changes (the
+  pull-up leg at or below 240 ohm next to a code above; the pull-down at or below the pull-up).
+- find_lag: the lane's latency modulo the PRBS7 period, from the received stream at given codes.
+- slicer_errors: each slicer's errors at given codes over two PRBS7 periods (each slicer then sees
+  every one of the 127 phases, so every pattern of the sequence).
+- longest_run / strobe_window: the longest run of passing codes and its centre.
+- centre_trim: the model's own centre, or, when the model does not give it, a fit over the vref
+  windows that the model's decisions give at three trims.
+
+Codes: trims are signed integers here (-31..+31); sm_to_int and int_to_sm convert from and to the
+slicer's sign-magnitude form (t5 = 1: threshold up). Every function raises ValueError on input it
+cannot use, never returns a silent default.
+"""
+from __future__ import annotations
+
+import sys
+import pathlib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from vepod.prbs import PERIOD, prbs7  # noqa: E402
+
+WORD = 16
+WARM_WORDS = 24         # words sent before the compared ones (beyond any lane latency here)
+COMPARE_WORDS = 16      # 256 bits: two PRBS7 periods, every phase at each slicer
+
+
+def sm_to_int(code):
+    """Slicer trim, sign-magnitude 6 bits (t5 = 1: +), to a signed integer."""
+    code = int(code)
+    if not 0 <= code < 64:
+        raise ValueError(f"not a 6-bit trim code: {code}")
+    mag = code & 31
+    return mag if code & 32 else -mag
+
+
+def int_to_sm(value):
+    """Signed trim (-31..+31) to the slicer's sign-magnitude code; 0 is 0 (t5 = 0)."""
+    value = int(value)
+    if not -31 <= value <= 31:
+        raise ValueError(f"trim out of range: {value}")
+    return (32 | value) if value > 0 else -value
+
+
+def unpack(value, width, count):
+    """Fields of a packed vector: element k at bits [k*width + width-1 : k*width]."""
+    value = int(value)
+    if value < 0 or value >> (width * count):
+        raise ValueError(f"value does not fit {count} fields of {width} bits")
+    mask = (1 << width) - 1
+    return [(value >> (k * width)) & mask for k in range(count)]
+
+
+def pack(fields, width):
+    out = 0
+    for k, f in enumerate(fields):
+        f = int(f)
+        if not 0 <= f < (1 << width):
+            raise ValueError(f"field {k} = {f} does not fit {width} bits")
+        out |= f << (k * width)
+    return out
+
+
+def _crossing(decisions, first, what):
+    """The first code whose decision is not `first`, for decisions that run `first` ... then
+    the other value. None when all are the same (no pair of codes brackets the target)."""
+    d = [int(x) for x in decisions]
+    if any(x not in (0, 1) for x in d):
+        raise ValueError(f"{what}: the comparator gave a value that is not 0 or 1: {d}")
+    k = next((i for i, x in enumerate(d) if x != first), None)
+    if k is None:
+        return None
+    if any(x == first for x in d[k:]):
+        raise ValueError(f"{what}: the decisions are not monotonic in the code: {d}")
+    return k if k > 0 else None
+
+
+def zq_crossing_pu(model, w=16):
+    """The pull-up code the loop must keep: the lowest u with the leg at or below 240 ohm
+    (decision 1), next to u - 1 above it. None when every code gives the same decision."""
+    return _crossing([model.zq_compare(0, u, w) for u in range(32)], 0, "pull-up")
+
+
+def zq_crossing_pd(model, u):
+    """The pull-down code the loop must keep: the lowest w with the pull-down at or below the
+    pull-up (decision 0), next to w - 1 weaker. None when every code gives the same decision."""
+    return _crossing([model.zq_compare(1, u, w) for w in range(32)], 1, "pull-down")
+
+
+def _stream(n_words, seed=0x7F):
+    return prbs7(n_words * WORD, seed=seed).astype(np.int64)
+
+
+def received(model, bit, tx, vref, trim_e, trim_o, strobe, first_word, n_words):
+    """The words the model delivers for prefixes of tx ending at words first_word+1 ..
+    first_word+n_words, concatenated (bit 0 of each word first)."""
+    out = []
+    for q in range(first_word, first_word + n_words):
+        word = np.asarray(model.rx_word(bit, tx[:WORD * (q + 1)], vref, trim_e, trim_o, strobe))
+        if word.shape != (WORD,) or np.any((word != 0) & (word != 1)):
+            raise ValueError(f"rx_word gave {word!r}, not 16 values of 0 or 1")
+        out.append(word.astype(np.int64))
+    return np.concatenate(out)
+
+
+def find_lag(model, bit, vref=30, trim_e=0, trim_o=0, strobe=16):
+    """The received stream's delay behind the sent one, modulo the PRBS7 period, at codes
+    where the bit is error-free. Raises when no delay matches every compared bit."""
+    n_words = WARM_WORDS + COMPARE_WORDS
+    tx = _stream(n_words)
+    r = received(model, bit, tx, vref, trim_e, trim_o, strobe, WARM_WORDS, COMPARE_WORDS)
+    j0 = WARM_WORDS * WORD
+    idx = np.arange(j0, j0 + r.size)
+    for lag in range(PERIOD):
+        if np.array_equal(r, tx[idx - lag]):
+            return lag
+    raise ValueError(f"bit {bit}: no latency makes the received stream error-free at "
+                     f"vref {vref}, trims {trim_e}/{trim_o}, strobe {strobe}")
+
+
+def slicer_errors(model, bit, lag, vref, trim_e, trim_o, strobe):
+    """Errors of the even and the odd slicer over 256 compared bits (128 each)."""
+    n_words = WARM_WORDS + COMPARE_WORDS
+    tx = _stream(n_words)
+    r = received(model, bit, tx, vref, trim_e, trim_o, strobe, WARM_WORDS, COMPARE_WORDS)
+    j0 = WARM_WORDS * WORD
+    idx = np.arange(j0, j0 + r.size)
+    err = r != tx[idx - int(lag)]
+    pos = np.arange(r.size) % WORD
+    return int(err[pos % 2 == 0].sum()), int(err[pos % 2 == 1].sum())
+
+
+def longest_run(passes):
+    """(first, last) index of the longest run of True (the first of equal runs); None if none."""
+    best, cur_start, best_len = None, None, 0
+    for i, p in enumerate(passes):
+        if p not in (True, False, 0, 1):
+            raise ValueError(f"pass flags must be booleans: {p!r}")
+        if p:
+            if cur_start is None:
+                cur_start = i
+            if i - cur_start + 1 > best_len:
+                best_len = i - cur_start + 1
+                best = (cur_start, i)
+        else:
+            cur_start = None
+    return best
+
+
+def strobe_window(model, bit, lag, vref, trim_e, trim_o):
+    """Longest run of strobe codes at which both slicers are error-free: (lo, hi, centre)."""
+    passes = []
+    for s in range(32):
+        e, o = slicer_errors(model, bit, lag, vref, trim_e, trim_o, s)
+        passes.append(e == 0 and o == 0)
+    run = longest_run(passes)
+    if run is None:
+        raise ValueError(f"bit {bit}: no strobe code is error-free")
+    lo, hi = run
+    return lo, hi, 0.5 * (lo + hi)
+
+
+def _vref_window(model, bit, slicer, lag, trim, strobe, start):
+    """Error-free vref codes of one slicer around `start` at this trim: (lo, hi) or None."""
+    def ok(v):
+        te, to = (trim, 0) if slicer == 0 else (0, trim)
+        e, o = slicer_errors(model, bit, lag, v, te, to, strobe)
+        return (e if slicer == 0 else o) == 0
+    if not ok(start):
+        cands = [v for v in range(64) if ok(v)]
+        if not cands:
+            return None
+        start = cands[len(cands) // 2]
+    lo = start
+    while lo > 0 and ok(lo - 1):
+        lo -= 1
+    hi = start
+    while hi < 63 and ok(hi + 1):
+        hi += 1
+    return lo, hi
+
+
+def centre_trim(model, bit, slicer, vref, strobe, lag=None):
+    """The trim that centres the slicer in the eye at this vref and strobe code.
+
+    From the model when it gives it (model.centre_trim). Otherwise from its decisions: the
+    centre of the slicer's error-free vref window, c(t), at trims -16, 0, +16 moves linearly
+    with the trim (the threshold is vref + (offset + k t)/G); the trim at which c(t) = vref is
+    the centre. Its resolution is a fraction of a vref code, so it serves a check of one code
+    only where the model gives no centre of its own."""
+    if hasattr(model, "centre_trim"):
+        return float(model.centre_trim(bit, slicer, vref, strobe))
+    if lag is None:
+        raise ValueError("the fallback centre needs the bit's latency (find_lag)")
+    ts, cs = [], []
+    for t in (-16, 0, 16):
+        win = _vref_window(model, bit, slicer, lag, t, strobe, vref)
+        if win is None or win[0] == 0 or win[1] == 63:
+            continue
+        ts.append(t)
+        cs.append(0.5 * (win[0] + win[1]))
+    if len(ts) < 2:
+        raise ValueError(f"bit {bit} slicer {slicer}: too few whole vref windows to fit a centre")
+    slope, icpt = np.polyfit(ts, cs, 1)
+    if slope == 0:
+        raise ValueError("the vref window does not move with the trim")
+    return float((vref - icpt) / slope)

@@ -1,0 +1,161 @@
+"""A test double of the loop model (vepod.model.loop.LoopModel) for the logic's benches.
+
+It has the model's interface (from_figures, n_bits, zq_compare, rx_word, centre_trim) and an eye
+whose every figure is known, so that the logic's loops can be checked against exact answers:
+
+- Received voltage, referred to the pad, of bit n sampled at phase phi (UI, 0 = the eye's centre):
+      v = centre + a(phi) (2 b[n] - 1) + pre(phi) (2 b[n+1] - 1) + post(phi) (2 b[n-1] - 1)
+          + post2 (2 b[n-2] - 1) + asym b[n]
+  with a(phi) = amp (1 - (phi / half_width)^2), pre = isi + slope max(phi, 0) and
+  post = isi + slope max(-phi, 0): the eye closes as the phase leaves the centre. The ISI spans
+  four bits, so PRBS7 (every 7-bit pattern but zeros) holds the worst case.
+- A slicer decides 1 when v > vref(code) + offset + trim_step trim (+ Gaussian noise of sigma, 0
+  by default): vref(code) = vddq (110 + code) / 200, the vref DAC's law.
+- Strobe code s samples at phi = (s - strobe_centre) strobe_step_ui, per slicer.
+- The received word is the tx stream delayed by a latency of whole bits (per bit, none a
+  multiple of 16); even word positions come from the even slicer, odd ones from the odd slicer.
+- ZQ: the pull-up leg's resistance falls with u (rpu_ohm: 240 ohm at u = pu_cross, 4 % a code),
+  the pull-down's with w (rpd_ohm: 240 ohm at w = pd_cross).
+  sel 0: 1 when the pad (leg against the 240 ohm resistor) is above VDDQ/2, i.e. Rpu < 240;
+  sel 1: 1 when Rpd > Rpu. An open ZQ resistor holds the pad at VDDQ (always 1 at sel 0).
+
+Known answers at the defaults: the pull-up crossing is at u = 15 (Rpu(14) > 240 > Rpu(15)), the
+pull-down crossing at w = 13 for u = 15 (Rpd(12) > Rpu(15) = 236.2 ohm > Rpd(13)); each slicer's centre trim at vref code v is
+(centre + asym / 2 - vref(v) - offset) / trim_step.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+VDDQ = 0.7
+
+
+def vref_volts(code):
+    """The vref DAC's law: VDDQ (110 + code) / 200."""
+    return VDDQ * (110 + np.asarray(code, dtype=float)) / 200.0
+
+
+class LogicDouble:
+    """Stand-in for LoopModel with an eye, slicer offsets, strobe and ZQ tables all known."""
+
+    n_bits = 8
+
+    def __init__(self, *, open_zq=False, seed=1, noise_v=0.0, amp=0.075, isi=0.006,
+                 slope=0.10, post2=0.003, asym=-0.004, half_width=0.55, trim_step=0.0012,
+                 strobe_step_ui=0.032, centres=None, offsets_e=None, offsets_o=None,
+                 strobe_centres_e=None, strobe_centres_o=None, latencies=None,
+                 pu_cross=14.6, pd_cross=12.4):
+        n = self.n_bits
+        self.open_zq = bool(open_zq)
+        self.rng = np.random.default_rng(seed)
+        self.noise_v = float(noise_v)
+        self.amp, self.isi, self.slope, self.post2 = amp, isi, slope, post2
+        self.asym, self.half_width = asym, half_width
+        self.trim_step, self.strobe_step_ui = trim_step, strobe_step_ui
+        self.centres = np.asarray(centres if centres is not None else
+                                  [0.490 + 0.002 * (k - 3.5) for k in range(n)], dtype=float)
+        self.off_e = np.asarray(offsets_e if offsets_e is not None else
+                                [0.008, -0.011, 0.004, -0.006, 0.013, -0.002, 0.009, -0.014],
+                                dtype=float)
+        self.off_o = np.asarray(offsets_o if offsets_o is not None else
+                                [-0.007, 0.010, -0.012, 0.005, -0.003, 0.012, -0.009, 0.006],
+                                dtype=float)
+        self.sc_e = np.asarray(strobe_centres_e if strobe_centres_e is not None else
+                               [15.0, 16.5, 14.0, 17.0, 15.5, 16.0, 13.5, 18.0], dtype=float)
+        self.sc_o = np.asarray(strobe_centres_o if strobe_centres_o is not None else
+                               [16.0, 15.5, 15.0, 16.0, 17.5, 15.0, 14.5, 17.0], dtype=float)
+        self.latency = np.asarray(latencies if latencies is not None else
+                                  [37 + 3 * k for k in range(n)], dtype=int)
+        if np.any(self.latency % 16 == 0) or np.any(self.latency < 2):
+            raise ValueError("latencies must be at least 2 bits and not multiples of 16")
+        self.pu_cross, self.pd_cross = float(pu_cross), float(pd_cross)
+
+    @classmethod
+    def from_figures(cls, figures=None, open_zq=False, seed=1, **kw):
+        """As LoopModel.from_figures; the double has its own figures, so `figures` is unused."""
+        return cls(open_zq=open_zq, seed=seed, **kw)
+
+    # ZQ ---------------------------------------------------------------------------------------
+    def rpu_ohm(self, u):
+        return 240.0 * (1.0 + 0.04 * (self.pu_cross - u))
+
+    def rpd_ohm(self, w):
+        return 240.0 * (1.0 + 0.04 * (self.pd_cross - w))
+
+    def zq_compare(self, sel, u, w):
+        sel, u, w = int(sel), int(u), int(w)
+        if sel not in (0, 1) or not (0 <= u <= 31 and 0 <= w <= 31):
+            raise ValueError(f"ZQ codes out of range: sel={sel} u={u} w={w}")
+        if sel == 0:
+            return 1 if (self.open_zq or self.rpu_ohm(u) < 240.0) else 0
+        return 1 if self.rpd_ohm(w) > self.rpu_ohm(u) else 0
+
+    # receiver ---------------------------------------------------------------------------------
+    def _phase(self, slicer, bit, strobe):
+        sc = self.sc_e[bit] if slicer == 0 else self.sc_o[bit]
+        return (strobe - sc) * self.strobe_step_ui
+
+    def _levels(self, bit, phi, b_prev2, b_prev, b, b_next):
+        a = self.amp * (1.0 - (phi / self.half_width) ** 2)
+        pre = self.isi + self.slope * max(phi, 0.0) * self.amp / 0.075
+        post = self.isi + self.slope * max(-phi, 0.0) * self.amp / 0.075
+        return (self.centres[bit] + a * (2 * b - 1) + pre * (2 * b_next - 1)
+                + post * (2 * b_prev - 1) + self.post2 * (2 * b_prev2 - 1) + self.asym * b)
+
+    def _threshold(self, slicer, bit, vref, trim):
+        off = self.off_e[bit] if slicer == 0 else self.off_o[bit]
+        return float(vref_volts(vref)) + off + self.trim_step * trim
+
+    @staticmethod
+    def _check_codes(bit, vref, trim_e, trim_o, strobe, n_bits):
+        if not 0 <= bit < n_bits:
+            raise ValueError(f"bit {bit} out of range")
+        if not (0 <= vref <= 63 and -31 <= trim_e <= 31 and -31 <= trim_o <= 31
+                and 0 <= strobe <= 31):
+            raise ValueError(f"codes out of range: vref={vref} trims={trim_e},{trim_o} "
+                             f"strobe={strobe}")
+
+    def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
+        bit, vref, trim_e, trim_o, strobe = (int(bit), int(vref), int(trim_e), int(trim_o),
+                                             int(strobe))
+        self._check_codes(bit, vref, trim_e, trim_o, strobe, self.n_bits)
+        tx = np.asarray(tx_bits, dtype=np.int64)
+        if tx.ndim != 1 or tx.size % 16:
+            raise ValueError("tx_bits must be a 1-D array whose length is a multiple of 16")
+        n = tx.size
+        lat = int(self.latency[bit])
+        out = np.zeros(16, dtype=np.int64)
+        for i in range(16):
+            m = n - lat - 16 + i          # index of the tx bit decided at word position i
+
+            def b(j):
+                return int(tx[j]) if 0 <= j < n else 0
+            slicer = i % 2
+            phi = self._phase(slicer, bit, strobe)
+            v = self._levels(bit, phi, b(m - 2), b(m - 1), b(m), b(m + 1))
+            th = self._threshold(slicer, bit, vref, trim_e if slicer == 0 else trim_o)
+            if self.noise_v > 0:
+                v += self.rng.normal(0.0, self.noise_v)
+            out[i] = 1 if v > th else 0
+        return out
+
+    def eye_edges(self, bit, slicer, strobe):
+        """Worst-case (peak-distortion) lowest 1 and highest 0 at the pad, over all patterns."""
+        phi = self._phase(slicer, bit, strobe)
+        lo1, hi0 = np.inf, -np.inf
+        for pat in range(16):
+            p2, p1, b0, n1 = (pat >> 3) & 1, (pat >> 2) & 1, (pat >> 1) & 1, pat & 1
+            v = self._levels(bit, phi, p2, p1, b0, n1)
+            if b0:
+                lo1 = min(lo1, v)
+            else:
+                hi0 = max(hi0, v)
+        return lo1, hi0
+
+    def centre_trim(self, bit, slicer, vref, strobe):
+        """The trim (a real number) that puts the slicer's threshold at the worst-case eye's
+        centre at this vref code and strobe code."""
+        lo1, hi0 = self.eye_edges(bit, slicer, strobe)
+        off = self.off_e[bit] if slicer == 0 else self.off_o[bit]
+        return (0.5 * (lo1 + hi0) - float(vref_volts(vref)) - off) / self.trim_step
+

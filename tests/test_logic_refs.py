@@ -1,0 +1,256 @@
+"""The logic bench's Python: reference answers from a model (benches/logic/refs.py), the test
+double's known answers (tests/logic_double.py), the wrappers (benches/logic/models.py), and the
+command bench's readers of the reset test and of cocotb's results (logic.py, harness.py)."""
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import harness  # noqa: E402
+import logic  # noqa: E402
+import refs  # noqa: E402
+from logic_double import LogicDouble  # noqa: E402
+from models import HeldBit, ModelError, ShiftedZq, make_model  # noqa: E402
+
+
+# --- codes ----------------------------------------------------------------------------------
+def test_sign_magnitude_both_ways():
+    assert refs.sm_to_int(0b100101) == 5          # t5 = 1: threshold up, +
+    assert refs.sm_to_int(0b000101) == -5
+    assert refs.sm_to_int(0b100000) == 0 and refs.sm_to_int(0) == 0
+    assert refs.int_to_sm(31) == 0b111111 and refs.int_to_sm(-31) == 0b011111
+    assert all(refs.sm_to_int(refs.int_to_sm(t)) == t for t in range(-31, 32))
+    for bad in (64, -1):
+        with pytest.raises(ValueError):
+            refs.sm_to_int(bad)
+    for bad in (32, -32):
+        with pytest.raises(ValueError):
+            refs.int_to_sm(bad)
+
+
+def test_pack_unpack():
+    v = refs.pack([1, 2, 63, 0], 6)
+    assert v == 1 | 2 << 6 | 63 << 12
+    assert refs.unpack(v, 6, 4) == [1, 2, 63, 0]
+    with pytest.raises(ValueError):
+        refs.unpack(1 << 24, 6, 4)                 # does not fit
+    with pytest.raises(ValueError):
+        refs.pack([64], 6)
+
+
+# --- runs -----------------------------------------------------------------------------------
+def test_longest_run_picks_the_longest_either_way():
+    a = [False, True, True, False, True, True, True, False]
+    assert refs.longest_run(a) == (4, 6)
+    assert refs.longest_run(a[::-1]) == (1, 3)      # the longer run first
+    assert refs.longest_run([True, True, False, True, True]) == (0, 1)   # ties: the first
+    assert refs.longest_run([False, False]) is None
+    assert refs.longest_run([True] * 5) == (0, 4)
+    with pytest.raises(ValueError):
+        refs.longest_run([1, 2])
+
+
+# --- ZQ crossings ---------------------------------------------------------------------------
+class Cmp:
+    def __init__(self, pu, pd):
+        self.pu, self.pd = pu, pd
+
+    def zq_compare(self, sel, u, w):
+        return int(w < self.pd) if sel else int(u >= self.pu)
+
+
+def test_zq_crossings_known():
+    assert refs.zq_crossing_pu(Cmp(7, 20)) == 7
+    assert refs.zq_crossing_pd(Cmp(7, 20), 7) == 20
+    assert refs.zq_crossing_pu(Cmp(0, 20)) is None     # every code at or below 240 ohm
+    assert refs.zq_crossing_pu(Cmp(32, 20)) is None    # none
+    assert refs.zq_crossing_pd(Cmp(7, 0), 7) is None
+
+
+def test_zq_crossing_rejects_non_monotonic_and_garbled():
+    class Bad:
+        def zq_compare(self, sel, u, w):
+            return int(u in (5, 9, 10))
+    with pytest.raises(ValueError):
+        refs.zq_crossing_pu(Bad())
+
+    class Garbled:
+        def zq_compare(self, sel, u, w):
+            return 2
+    with pytest.raises(ValueError):
+        refs.zq_crossing_pu(Garbled())
+
+
+def test_double_zq_known_answers():
+    m = LogicDouble()
+    assert refs.zq_crossing_pu(m) == 15
+    assert refs.zq_crossing_pd(m, 15) == 13
+    assert refs.zq_crossing_pu(LogicDouble(open_zq=True)) is None
+    s = ShiftedZq(m, 10, -9)
+    assert refs.zq_crossing_pu(s) == 5
+    assert refs.zq_crossing_pd(s, 5) == 22
+
+
+# --- received stream ------------------------------------------------------------------------
+def test_find_lag_and_errors_on_the_double():
+    m = LogicDouble()
+    for bit in (0, 5):
+        assert refs.find_lag(m, bit) == m.latency[bit] % 127
+    lag = refs.find_lag(m, 0)
+    assert refs.slicer_errors(m, 0, lag, 30, 0, 0, 16) == (0, 0)
+    # vref far above the eye: every 1 read as 0, so the errors are the ones, at both parities
+    e, o = refs.slicer_errors(m, 0, lag, 63, 0, 0, 16)
+    assert e > 40 and o > 40
+    # the odd slicer alone pushed out of the eye by its trim: the even one stays clean
+    e, o = refs.slicer_errors(m, 0, lag, 44, -31, 31, 16)
+    assert e == 0 and o > 0
+
+
+def test_find_lag_rejects_a_closed_eye():
+    with pytest.raises(ValueError):
+        refs.find_lag(LogicDouble(), 0, vref=63)
+
+
+def test_strobe_window_on_the_double():
+    m = LogicDouble(strobe_centres_e=[16.0] * 8, strobe_centres_o=[16.0] * 8)
+    lag = refs.find_lag(m, 2)
+    lo, hi, c = refs.strobe_window(m, 2, lag, 30, 0, 0)
+    assert lo < 16 < hi and abs(c - 16) <= 0.5
+    m2 = LogicDouble(strobe_centres_e=[20.0] * 8, strobe_centres_o=[20.0] * 8)
+    lo2, hi2, c2 = refs.strobe_window(m2, 2, refs.find_lag(m2, 2), 30, 0, 0)
+    assert abs((c2 - c) - 4) <= 0.5                 # moves with the eye, the right way
+
+
+def test_centre_trim_fallback_against_the_double():
+    m = LogicDouble()
+
+    class NoCentre:                                  # the double without its own centre
+        n_bits = 8
+
+        def rx_word(self, *a):
+            return m.rx_word(*a)
+    lag = refs.find_lag(m, 1)
+    for s in (0, 1):
+        exact = m.centre_trim(1, s, 30, 16)
+        est = refs.centre_trim(NoCentre(), 1, s, 30, 16, lag)
+        assert abs(est - exact) < 1.0
+    assert refs.centre_trim(m, 1, 0, 30, 16) == pytest.approx(m.centre_trim(1, 0, 30, 16))
+    with pytest.raises(ValueError):
+        refs.centre_trim(NoCentre(), 1, 0, 30, 16, lag=None)
+
+
+def test_double_centre_trim_sign():
+    m = LogicDouble()
+    # a higher vref needs a lower trim to centre the same slicer; a slicer whose offset is higher
+    # (bit 0: even +8 mV, odd -7 mV) needs a lower trim
+    assert m.centre_trim(0, 0, 34, 16) < m.centre_trim(0, 0, 30, 16)
+    assert m.centre_trim(0, 0, 30, 16) < m.centre_trim(0, 1, 30, 16)
+
+
+def test_double_rejects_bad_input():
+    m = LogicDouble()
+    tx = np.zeros(64, dtype=int)
+    with pytest.raises(ValueError):
+        m.rx_word(0, tx[:20], 30, 0, 0, 16)          # not whole words
+    with pytest.raises(ValueError):
+        m.rx_word(0, tx, 64, 0, 0, 16)
+    with pytest.raises(ValueError):
+        m.rx_word(8, tx, 30, 0, 0, 16)
+    with pytest.raises(ValueError):
+        m.zq_compare(2, 0, 0)
+    with pytest.raises(ValueError):
+        LogicDouble(latencies=[32] * 8)
+
+
+def test_held_bit_wrapper():
+    m = HeldBit(LogicDouble(), 3)
+    tx = refs._stream(8)
+    assert not m.rx_word(3, tx, 30, 0, 0, 16).any()
+    assert m.rx_word(2, tx, 30, 0, 0, 16).any()
+    with pytest.raises(ValueError):
+        HeldBit(LogicDouble(), 8)
+
+
+def test_make_model_refuses_unknown_or_missing(monkeypatch, tmp_path):
+    monkeypatch.delenv("VEPOD_LOGIC_MODEL", raising=False)
+    with pytest.raises(ModelError):
+        make_model()
+    with pytest.raises(ModelError):
+        make_model(kind="loop", figures=str(tmp_path / "none.json"))
+    assert isinstance(make_model(kind="double"), LogicDouble)
+
+
+# --- the command bench's readers ------------------------------------------------------------
+GOOD = """output_bits = 301
+before_reset_unknown_bits = 301
+reset_held_unknown_bits = 0
+reset_unknown_bits = 2
+reset_end = 1
+"""
+
+
+def test_parse_reset_known():
+    r = logic.parse_reset(GOOD)
+    assert r["reset_unknown_bits"] == 2 and r["output_bits"] == 301
+
+
+@pytest.mark.parametrize("text", [
+    GOOD.replace("reset_end = 1\n", ""),                           # did not finish
+    GOOD.replace("reset_unknown_bits = 2", "reset_unknown_bits = x"),
+    GOOD.replace("before_reset_unknown_bits = 301", "before_reset_unknown_bits = 0"),
+    GOOD + "reset_unknown_bits = 0\n",                             # twice
+    GOOD.replace("reset_unknown_bits = 2", "reset_unknown_bits = 400"),
+    "",
+])
+def test_parse_reset_rejects_garbled(text):
+    with pytest.raises(logic.LogicBenchError):
+        logic.parse_reset(text)
+
+
+def test_results_reader(tmp_path):
+    x = tmp_path / "r.xml"
+    x.write_text('<testsuites><testsuite tests="3" failures="1">'
+                 '<testcase name="logic_cases.zq"/>'
+                 '<testcase name="logic_cases.training"><failure message="m"/></testcase>'
+                 '<testcase name="logic_cases.open_zq"><error message="e"/></testcase>'
+                 '</testsuite></testsuites>')
+    run, failed = harness._results(x)
+    assert run == ["logic_cases.zq", "logic_cases.training", "logic_cases.open_zq"]
+    assert failed == ["logic_cases.training", "logic_cases.open_zq"]
+    with pytest.raises(harness.HarnessError):
+        harness._results(tmp_path / "missing.xml")
+    (tmp_path / "bad.xml").write_text("<testsuites><testsuite>")
+    with pytest.raises(harness.HarnessError):
+        harness._results(tmp_path / "bad.xml")
+
+
+def test_dev_figures_zq_crossings_and_trim_scale():
+    import dev_figures
+    from vepod.model import receiver
+    from vepod.model.figures import BlockFigures
+    fg = BlockFigures.from_dict(dev_figures.dev_figures(), where="dev_figures")
+
+    class Cmp:
+        def zq_compare(self, sel, u, w):
+            return receiver.zq_compare(fg, sel, u, w)
+    assert refs.zq_crossing_pu(Cmp()) == 15
+    assert refs.zq_crossing_pd(Cmp(), 15) == 13
+    assert receiver.trip(fg, 31) == pytest.approx(0.0496)
+    assert receiver.trip(fg, -31) == pytest.approx(-0.0496)
+
+
+def test_lane_settings_boost_is_the_logic_reset_value():
+    """The model's loops run at benches/lane/lane.toml's [loop] boost; it must be the reset value
+    of the logic's BOOST register (rtl/regs.sv), which the lane then takes from the logic."""
+    import re
+    import tomllib
+    root = pathlib.Path(__file__).resolve().parents[1]
+    boost = tomllib.loads((root / "benches" / "lane" / "lane.toml").read_text())["loop"]["boost"]
+    m = re.findall(r"boost_q\s*<=\s*2'd(\d)\s*;", (root / "rtl" / "regs.sv").read_text())
+    assert m, "no reset assignment of boost_q in rtl/regs.sv"
+    assert int(m[0]) == boost

@@ -1,0 +1,128 @@
+# Vepod register map
+
+vepod_ctrl (rtl/vepod_ctrl.sv) holds every code, setting, status and count of the byte's logic in
+one register interface (rtl/regs.sv; its header carries the same map). This page is the map as
+built.
+
+## Bus
+
+A simple synchronous bus on the 800 MHz word clock, 8-bit word addresses, 32-bit data:
+
+| port | dir | meaning |
+|---|---|---|
+| reg_req_i | in | one cycle high: a request |
+| reg_we_i | in | 1: write, 0: read |
+| reg_addr_i[7:0] | in | register address |
+| reg_wdata_i[31:0] | in | write data, taken at the edge that ends the request's cycle |
+| reg_rdata_o[31:0] | out | read data, from the cycle after a read request on (held until the next read) |
+| reg_rvalid_o | out | 1 in the cycle after a read request |
+
+A read of an address that holds nothing gives 0. Writes to read-only fields, and bits above a
+field's width, are ignored. Access: rw read and write; ro read only; w write only (reads 0);
+rw* written only while its loop does not run (ZQ codes: while ZQ calibration does not run; bit
+codes: while no bit trains), the loop's value read back, so that a test or the lane can force the
+codes between runs.
+
+## Global registers
+
+| addr | name | access | bits: field [reset] |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] run [1]; [1] zq_skip [0]; [2] train_skip [0] |
+| 0x01 | CMD | w | [0] clear the checkers' error counts and MISSION_WORDS; [1] resync every checker (one-cycle commands, taken for the bits that are not training) |
+| 0x02 | STATUS | ro | [2:0] step (0 idle, 1 power-up, 2 ZQ, 3 training, 4 mission, 5 halt); [3] done; [4] error; [15:8] status code (below) |
+| 0x03 | BITS | ro | [7:0] checker locked; [15:8] bit trained; [23:16] bit failed |
+| 0x04 | PWRUP_WAIT | rw | [15:0] power-up wait, word clocks [16] |
+| 0x05 | ZQ_SETTLE | rw | [7:0] ZQ settle after each code change, word clocks [4] |
+| 0x06 | ZQ_TIMEOUT | rw | [15:0] time-out of each ZQ phase, word clocks [256] |
+| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [4000] |
+| 0x08 | SETTLE | rw | [7:0] training settle after each code change, word clocks [2] |
+| 0x09 | LOCK_WORDS | rw | [7:0] V, consecutive error-free words that lock a checker [16] |
+| 0x0A | LOCK_WAIT | rw | [7:0] word clocks allowed for lock at each strobe try [40] |
+| 0x0B | TRIAL_VREF | rw | [15:0] words counted a trial in the coarse vref sweep [4] |
+| 0x0C | TRIAL_TRIM | rw | [15:0] words a trial in the trim sweeps [4] |
+| 0x0D | TRIAL_STROBE | rw | [15:0] words a trial in the strobe sweeps [4] |
+| 0x0E | TRIAL_EDGE | rw | [15:0] words of each edge's verification [16] |
+| 0x0F | STOP_AFTER | rw | [7:0] E, failing codes after a run that end a sweep; 0 = full sweeps [4] |
+| 0x10 | BOOST | rw | [1:0] CTLE boost code [3] |
+| 0x11 | ZQ_CODE | rw* | [4:0] u [16]; [12:8] w [16]; ro: [20:16] un = ~u, [24] sel |
+| 0x12 | ZQ_STATUS | ro | [7:0] pull-up steps; [15:8] pull-down steps; [16] running; [17] done; [18] pull-up time-out; [19] pull-down time-out |
+| 0x13 | MISSION_WORDS | ro | [31:0] words counted since the mission began or the last clear (saturating) |
+| 0x14 | CYC_PWRUP | ro | [15:0] word clocks of the power-up step |
+| 0x15 | CYC_ZQ | ro | [15:0] word clocks of the ZQ step |
+| 0x16 | CYC_TRAIN | ro | [15:0] word clocks of the training step |
+| 0x17 | CYC_TOTAL | ro | [15:0] word clocks from leaving idle to done |
+
+The reset values' reasons: run = 1 starts the sequence by itself after reset. BOOST 3 is the code
+whose boost at 6.4 GHz is nearest the channel's 7.26 dB loss (not trained). ZQ codes start at
+mid-code 16, where the tracking loop starts. SETTLE 2: the loop model applies a code from the word
+clock after it is set, and the checker registers its word, so one word clock would do on the
+model; the second is margin (the analog's settling is not modelled here; a lane run may need
+more, which the register sets). LOCK_WORDS 16 and TRIAL_EDGE 16: 16 words are 256 bits, in which
+each slicer (every second bit) sees all 127 phases of PRBS7, so every pattern of the sequence. The
+short sweep trials (4 words) find the edges; the long verification removes what they missed.
+The time-outs leave room for the longest run of each step: ZQ at most 16 steps of
+ZQ_SETTLE + 1 word clocks a phase; training about 1400 to 1600 word clocks on the test double and
+the loop model (see "Figures").
+
+## Bit registers (bit k = 0..7 at 0x80 + 16 k)
+
+| offset | name | access | bits: field [reset] |
+|---|---|---|---|
+| +0 | VREF | rw* | [5:0] vref DAC code [30] |
+| +1 | TRIM_E | rw* | [5:0] even slicer's trim, sign-magnitude: [5] sign (1: threshold up), [4:0] magnitude [0] |
+| +2 | TRIM_O | rw* | [5:0] odd slicer's trim, as TRIM_E [0] |
+| +3 | STROBE | rw* | [4:0] strobe delay code [16] |
+| +4 | BIT_STATUS | ro | the bit's status word (below) |
+| +5 | ERR_E | ro | [15:0] even slicer's error count (saturating at 65535) |
+| +6 | ERR_O | ro | [15:0] odd slicer's error count |
+| +7 | WIN_VREF | ro | [5:0] lo_e; [13:8] hi_e; [21:16] lo_o; [29:24] hi_o: the slicers' vref windows of the coarse search |
+| +8 | WIN_TRIM | ro | [5:0] t_up_e; [13:8] t_up_o; [21:16] t_dn_e; [29:24] t_dn_o (two's complement) |
+| +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [21:16] V*; [29:24] H |
+
+The error counts are the bit's checker's: during training, one trial's; in the mission, from the
+mission's start or the last CMD clear, over 8 x MISSION_WORDS bits of each slicer.
+
+BIT_STATUS: [1:0] 0 never run, 1 running, 2 trained, 3 failed; [7:4] reason: 0 none, 4 no lock,
+5 no error-free vref code, 6 no error-free trim code at the upper probe, 7 at the lower probe,
+8 no error-free strobe code, 9 stopped by the training time-out; [9:8] failing slicers (bit 8
+even, bit 9 odd); [10] checker locked (live); [13:12] the lock try that locked (0: strobe 16,
+1: 24, 2: 8, 3: 0); [22:16] cut by the code range: [16] a vref window at 0 or 62, [17] H limited,
+[18] t_up_e at +31, [19] t_up_o at +31, [20] t_dn_e at -31, [21] t_dn_o at -31, [22] the strobe
+window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
+5 strobe centring). A failed bit's codes return to their reset values.
+
+## Status code (STATUS[15:8])
+
+[7:4] reason, [3:1] bit k (the lowest failing bit), [0] slicer s (0 even, 1 odd; the even one
+when both):
+
+| reason | meaning |
+|---|---|
+| 0 | none |
+| 1 | ZQ pull-up time-out (sequence halts) |
+| 2 | ZQ pull-down time-out (halts) |
+| 3 | training time-out (halts; every bit still training is stopped) |
+| 4 | no checker lock on bit k (at any of the four strobe tries) |
+| 5 | no error-free vref code for slicer s of bit k |
+| 6 | no error-free trim code at the upper probe for slicer s of bit k |
+| 7 | no error-free trim code at the lower probe |
+| 8 | no error-free strobe code for bit k |
+| 9 | bit k stopped |
+
+For reasons 4 to 9 the other bits train and the mission runs; error stays 1.
+
+## Figures
+
+Logic bench (benches/logic/logic.py, RTL under Verilator with cocotb, register defaults above),
+by hand, not in a sign-off run:
+
+| model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
+|---|---|---|---|---|
+| test double (tests/logic_double.py) | 8, 0 | 1470 (1.84 us) | 16, 41, 1412 | 15, 13 |
+| loop model, development figures (benches/logic/dev_figures.py; not a simulation) | 8, 0 | 1482 (1.85 us) | 16, 41, 1424 | 15, 13 |
+| loop model, block figures at tt | not run: the figures file had not been written | | | |
+
+On the double every trim came within 0.75 code of the double's centre and every strobe within
+0.5 code of the middle of its error-free window; on the loop model every trim within 0.72 code of
+the model's centre_trim, and every strobe at the middle of the model's window within the code
+range. Reset test (Icarus): 0 output bits unknown after reset.
