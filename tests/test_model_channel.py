@@ -1,0 +1,82 @@
+"""The model's channel: the scikit-rf cascade against vepod/channel.py's ABCD, its loss, its DC
+resistance, and a driven link's levels."""
+import numpy as np
+import pytest
+
+from vepod import channel as ch
+from vepod.model import channel as mc
+
+F = np.linspace(0.0, 40e9, 161)
+
+
+@pytest.mark.parametrize("kind", ["rlgc", "ladder", "ideal"])
+def test_cascade_matches_the_reference_abcd(kind):
+    spec = mc.ChannelSpec(kind=kind)
+    M = mc.abcd(F, spec)
+    R = mc.abcd_reference(F, spec)
+    assert np.max(np.abs(M - R) / (np.abs(R) + 1e-12)) < 1e-5
+
+
+def test_trace_loss_is_the_fit():
+    tp = ch.TraceParams()
+    net = mc.networks(np.array([tp.f_ref]))["trace"]
+    s21 = ch.s21_of_abcd(net.a, tp.z0)
+    assert float(ch.loss_db(s21[0])) == pytest.approx(tp.loss_db, abs=1e-6)
+
+
+def test_rlgc_against_the_ladder_the_lane_simulates():
+    # channel.sp's header: 7.258 dB pad to pad at 6.4 GHz (ladder); the law's line a little less
+    f = np.array([6.4e9])
+    il_r = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f), 40.0))[0])
+    il_l = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f, mc.ChannelSpec(kind="ladder")), 40.0))[0])
+    assert il_l == pytest.approx(7.258, abs=0.002)
+    assert abs(il_r - il_l) < 0.05
+    fb = np.linspace(0.1e9, 20e9, 200)
+    lr = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb), 40.0))
+    ll = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb, mc.ChannelSpec(kind="ladder")), 40.0))
+    assert np.max(np.abs(lr - ll)) < 0.2
+
+
+def test_dc_resistance():
+    tp, pk = ch.TraceParams(), ch.PackageParams()
+    # the trace's r0 over its length and each package's route resistance
+    assert mc.r_dc() == pytest.approx(tp.r0 * tp.length + 2 * pk.route_r, abs=2e-3)
+
+
+@pytest.mark.parametrize("r_s,r_t", [(40.0, 60.0), (60.0, 40.0)])
+def test_link_dc_levels(r_s, r_t):
+    f = np.array([0.0])
+    H = mc.link_transfer(f, mc.abcd(f), mc.Link(r_s, r_t, 2e-15))
+    rdc = mc.r_dc()
+    vdd = 0.7
+    low = H["far"][0].real * 0.0 + H["far_t"][0].real * vdd
+    high = H["far"][0].real * vdd + H["far_t"][0].real * vdd
+    assert low == pytest.approx(vdd * (r_s + rdc) / (r_s + rdc + r_t), rel=1e-6)
+    assert high == pytest.approx(vdd, rel=1e-9)
+    near_low = H["near_t"][0].real * vdd
+    assert near_low == pytest.approx(vdd * r_s / (r_s + rdc + r_t), rel=1e-6)
+
+
+def test_ideal_matched_line_delays_half_the_source():
+    tp = ch.TraceParams()
+    f = np.array([1e9, 3e9])
+    spec = mc.ChannelSpec(kind="ideal")
+    H = mc.link_transfer(f, mc.abcd(f, spec), mc.Link(tp.z0, tp.z0))
+    td = tp.tpd * tp.length
+    assert H["far"] == pytest.approx(0.5 * np.exp(-2j * np.pi * f * td), abs=1e-9)
+    assert H["near"] == pytest.approx([0.5, 0.5], abs=1e-9)
+
+
+def test_bad_input_fails():
+    with pytest.raises(ValueError):
+        mc.abcd(np.array([1e9, 0.5e9]))
+    with pytest.raises(ValueError):
+        mc.abcd(np.array([-1.0, 1e9]))
+    with pytest.raises(ValueError):
+        mc.ChannelSpec(kind="lossless")
+    with pytest.raises(ValueError):
+        mc.Link(0.0, 60.0)
+    with pytest.raises(ValueError):
+        mc.Link(40.0, float("nan"))
+    with pytest.raises(ValueError):
+        mc.link_transfer(F, mc.abcd(F)[:-1], mc.Link(40.0, 60.0))

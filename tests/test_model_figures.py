@@ -1,0 +1,101 @@
+"""BlockFigures: a good file round-trips; a garbled or incomplete one raises with its field named."""
+import json
+import math
+import pathlib
+
+import pytest
+
+from vepod.model.figures import BlockFigures
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+IDEAL = ROOT / "tests" / "cases" / "model" / "figures_ideal.json"
+
+
+def raw():
+    return json.loads(IDEAL.read_text())
+
+
+def test_round_trip(tmp_path):
+    fg = BlockFigures.from_json(IDEAL)
+    out = fg.to_json(tmp_path / "f.json")
+    again = BlockFigures.from_json(out)
+    assert again == fg
+    assert again.ron_pu_ohm[15] == 40.0
+    assert again.ctle_h.shape == (4, len(fg.ctle_f_hz))
+    assert not again.has_ctle_dc
+
+
+@pytest.mark.parametrize("field", ["vdd", "ron_pd_ohm", "ctle_h_re", "slicer_trip_v",
+                                   "strobe_delay_s", "zq_u_ref", "tx_delay_s"])
+def test_missing_field(field):
+    r = raw()
+    del r[field]
+    with pytest.raises(ValueError, match=field):
+        BlockFigures.from_dict(r)
+
+
+@pytest.mark.parametrize("field,value", [
+    ("vdd", float("nan")), ("slicer_aperture_s", math.inf), ("ron_pu_ohm", [40.0] * 31),
+    ("odt_ohm", [60.0] * 33), ("vref_frac", [0.5] * 63), ("slicer_trip_v", [0.0] * 62),
+    ("strobe_delay_s", [1e-10] * 31), ("ctle_dc_gain_db", [0.0] * 3), ("vdd", -0.7),
+    ("ron_pd_ohm", [40.0] * 31 + [-1.0]), ("vref_frac", [1.2] * 64), ("zq_u_ref", 32),
+    ("zq_u_ref", 15.5), ("corner", ""), ("strobe_input", "single"), ("vdd", "0.7"),
+    ("tx_step_v", [0.0] * 5), ("ctle_dc_vout_v", [[0.0]])])
+def test_garbled_value(field, value):
+    r = raw()
+    r[field] = value
+    with pytest.raises(ValueError, match="ctle_dc" if field == "ctle_dc_vout_v" else field):
+        BlockFigures.from_dict(r)
+
+
+def test_nan_inside_a_table():
+    r = raw()
+    r["ctle_h_im"][2][5] = float("nan")
+    with pytest.raises(ValueError, match=r"ctle_h_im\[2\]\[5\]"):
+        BlockFigures.from_dict(r)
+
+
+def test_unsorted_frequency_grid():
+    r = raw()
+    f = r["ctle_f_hz"]
+    f[10], f[11] = f[11], f[10]
+    with pytest.raises(ValueError, match="ctle_f_hz must rise"):
+        BlockFigures.from_dict(r)
+
+
+def test_wrong_length_of_a_code_row():
+    r = raw()
+    r["ctle_h_re"][1] = r["ctle_h_re"][1][:-1]
+    with pytest.raises(ValueError, match=r"ctle_h_re\[1\]"):
+        BlockFigures.from_dict(r)
+
+
+def test_run_delays_come_in_pairs():
+    r = raw()
+    r["tx_delay_run_rise_s"] = [3.9e-10] * 5
+    with pytest.raises(ValueError, match="tx_delay_run_rise_s and tx_delay_run_fall_s"):
+        BlockFigures.from_dict(r)
+    r["tx_delay_run_fall_s"] = [3.9e-10] * 4
+    with pytest.raises(ValueError, match="tx_delay_run"):
+        BlockFigures.from_dict(r)
+    r["tx_delay_run_fall_s"] = [3.9e-10] * 5
+    assert BlockFigures.from_dict(r).has_tx_runs
+
+
+def test_unknown_field():
+    r = raw()
+    r["ron_pu"] = [40.0] * 32
+    with pytest.raises(ValueError, match="unknown field"):
+        BlockFigures.from_dict(r)
+
+
+def test_garbled_file(tmp_path):
+    p = tmp_path / "bad.json"
+    p.write_text(IDEAL.read_text()[:-40])
+    with pytest.raises(ValueError, match="not JSON"):
+        BlockFigures.from_json(p)
+    with pytest.raises(FileNotFoundError):
+        BlockFigures.from_json(tmp_path / "none.json")
+    p.write_text("[1, 2]")
+    with pytest.raises(ValueError, match="JSON object"):
+        BlockFigures.from_json(p)

@@ -1,0 +1,117 @@
+"""LaneModel on the idealised block set and a lossless, matched channel: its DC levels and eyes are
+known by hand (VOH = VDDQ, VOL = VDDQ Ron / (Ron + Rodt), the eye their difference)."""
+import dataclasses
+import pathlib
+
+import numpy as np
+import pytest
+
+from vepod.measure.eye import eye as fold_eye
+from vepod.model.channel import ChannelSpec
+from vepod.model.figures import BlockFigures
+from vepod.model.lane import LaneModel
+from vepod.model.settings import Codes
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FG = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_ideal.json")
+M = LaneModel(FG, channel=ChannelSpec(kind="ideal"))
+C = Codes(15, 15, 3, 30, 0, 0, 16)
+VDDQ, VOH, VOL = 0.7, 0.7, 0.7 * 40 / (40 + 60)
+
+
+def test_lossless_levels():
+    r = M.run(C, bounce=False)
+    late = (r.t > 3e-9) & (r.t < r.t[-1] - 0.5e-9)
+    # within 0.5 mV: the grid's taper above 150 GHz rings by a fraction of a millivolt
+    assert np.max(r.v_far[late]) == pytest.approx(VOH, abs=5e-4)
+    assert np.min(r.v_far[late]) == pytest.approx(VOL, abs=5e-4)
+    # the flat CTLE passes pad - vref: +-210 mV around vref 0.49 V
+    assert np.max(r.y[late]) == pytest.approx(VOH - 0.49, abs=5e-4)
+    assert np.min(r.y[late]) == pytest.approx(VOL - 0.49, abs=5e-4)
+    assert np.all(r.tx_dd == VDDQ) and np.all(r.rx_ss == 0.0)
+
+
+def test_lossless_eyes_are_the_level_difference():
+    e = M.eye_pda(C)
+    assert e.height == pytest.approx(VOH - VOL, abs=1e-5)
+    assert e.width_ui == pytest.approx(1.0, abs=0.02)
+    p = M.pulse(C)
+    assert p.u0 == pytest.approx(VOL - 0.49, abs=1e-6)
+    assert p.swing == pytest.approx(VOH - VOL, abs=1e-5)
+    pr = M.pulse_response(C)
+    isi = np.delete(pr.cursors, pr.main)
+    assert pr.cursors[pr.main] == pytest.approx(VOH - VOL, abs=1e-5)
+    assert np.max(np.abs(isi)) < 1e-5
+    sb = M.eye_same_bits(C, bounce=False)
+    assert sb.height_v == pytest.approx(VOH - VOL, abs=1e-5)
+    assert sb.width_ui == pytest.approx(1.0, abs=0.02)
+
+
+def test_same_bits_fold_is_the_lane_fold():
+    sb = M.eye_same_bits(C, bounce=False)
+    f = sb.fold
+    # lane.py: t_ref = t_cmp0 - 2 ui, lags 0..3, 64 phases a UI, the compared bits after the preamble
+    assert f.t_ref == pytest.approx(f.t_cmp0 - 2 * f.ui)
+    assert f.compared.size == M.st.compared_bits
+    e = fold_eye(f.tu, f.vu, f.ui, f.t_ref, f.compared, [0, 1, 2, 3], 64)
+    assert (e.height, e.width_ui) == (sb.height_v, sb.width_ui)
+    assert f.phase_ui == pytest.approx(e.lag + e.phase - 2.0)
+    # the even or odd clock edge of the first compared bit lies within half a UI of its eye
+    assert abs(f.phase_ui) <= 0.5 + 1e-9
+
+
+def test_bounce_figures_and_budget():
+    b = M.bounce(C)
+    assert set(b) == {"bounce_tx_vssq_mv", "bounce_tx_vddq_mv", "bounce_rx_vddq_mv",
+                      "bounce_rx_vssq_mv", "vref_pp_mv"}
+    assert all(v > 0 for v in b.values())
+    # vref is (110 + 30)/200 of the receive rails: it moves by 0.7 of their swing, not more
+    assert b["vref_pp_mv"] <= 2 * b["bounce_rx_vddq_mv"] + 2 * b["bounce_rx_vssq_mv"]
+    r = M.run(C)
+    assert r.residual_v < 1e-6
+    assert np.allclose(r.v_ref, r.rx_ss + 0.7 * (r.rx_dd - r.rx_ss))
+    h, w = M.eye_worst(C)
+    bb = M.bounce_budget(C)
+    e = M.eye_pda(C)
+    assert h == pytest.approx(e.height - bb["dv1"] - bb["dv0"])
+    assert w == pytest.approx(e.width_ui - bb["dt"] / M.ui)
+
+
+@pytest.mark.parametrize("te,to", [(0, 15), (15, 0)])
+def test_bathtub_picks_the_worse_slicer(te, to):
+    bt = M.bathtub(dataclasses.replace(C, trim_e=te, trim_o=to))
+    # the threshold 150 mV up leaves 60 mV to the ones: a narrower bathtub
+    wide, narrow = (bt.width_e_ui, bt.width_o_ui) if te == 0 else (bt.width_o_ui, bt.width_e_ui)
+    assert narrow < wide
+    # the open UI less the edges and the jitter's 7.03 sigma at each side
+    assert wide == pytest.approx(1 - 2 * 7.03 * 0.01, abs=0.08)
+    tm = M.timing_margin_ui(dataclasses.replace(C, trim_e=te, trim_o=to))
+    budget = M.timing_budget(dataclasses.replace(C, trim_e=te, trim_o=to))
+    assert tm == pytest.approx(narrow - sum(budget.values()))
+
+
+def test_best_strobe_centres_the_sampling():
+    s = M.best_strobe(C)
+    sm = M.sampling(dataclasses.replace(C, strobe=s))
+    # 3 ps a code: within half a code (1.5 ps) of the centre
+    assert abs(sm["d_e"]) * M.ui <= 1.6e-12
+
+
+def test_bad_codes_fail():
+    with pytest.raises(ValueError):
+        M.eye_pda((15, 15, 3, 30, 0, 0))
+    with pytest.raises(ValueError):
+        M.eye_same_bits(C, bits=[0] * 400)          # no PRBS7 in it
+    with pytest.raises(ValueError):
+        LaneModel("figures")
+
+
+def test_a_complementary_strobe_crosses_where_the_single_one_crosses_vref():
+    # DQS_t against DQS_c, both from 40 ohm bench drivers: on the lossless line their crossing is
+    # the single DQS's crossing of vref (0.49 V, the middle of its swing), within the rails' bounce
+    pair = LaneModel(dataclasses.replace(FG, strobe_input="pair"), channel=ChannelSpec(kind="ideal"))
+    a = M.sampling(C)
+    b = pair.sampling(C)
+    assert b["parity_e"] == a["parity_e"]
+    assert abs(b["d_e"] - a["d_e"]) * M.ui < 3e-12
+    assert abs(b["d_o"] - a["d_o"]) * M.ui < 3e-12

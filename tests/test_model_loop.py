@@ -1,0 +1,142 @@
+"""LoopModel on the idealised block set (tests/cases/model/figures_ideal.json) and a lossless,
+matched channel, where every decision and centre is known by hand."""
+import dataclasses
+import pathlib
+import time
+
+import numpy as np
+import pytest
+
+from vepod.model.channel import ChannelSpec
+from vepod.model.figures import BlockFigures
+from vepod.model.lane import LaneModel
+from vepod.model.loop import LoopModel
+from vepod.model.receiver import Offsets
+from vepod.model.settings import Codes
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FG = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_ideal.json")
+LANE = LaneModel(FG, channel=ChannelSpec(kind="ideal"))
+NONE = Offsets(ctle=(0.0,) * 8, even=(0.0,) * 8, odd=(0.0,) * 8)
+
+
+def loop(offsets=NONE, open_zq=False, fg=None):
+    lane = LANE if fg is None else LaneModel(fg, channel=ChannelSpec(kind="ideal"))
+    return LoopModel(lane, 15, 15, 3, offsets, open_zq)
+
+
+M = loop()
+# The decisions' nominal bits are those strobe code 16 takes. There the sampling instant lies
+# d_e UI from the eye's centre; the strobe moves 3 ps a code, so this code centres it:
+SM = LANE.sampling(Codes(15, 15, 3, 30, 0, 0, 16))
+BEST = int(round(16 - SM["d_e"] * LANE.ui / 3e-12))
+
+
+def test_decisions_are_the_bits_after_the_latency():
+    rng = np.random.default_rng(3)
+    bits = rng.integers(0, 2, 160)
+    L = M.latency_bits
+    assert L % 16 != 0
+    for N in (64, 96, 160):
+        q = M.rx_word(0, list(bits[:N]), 30, 0, 0, BEST)
+        assert q.dtype.kind == "i" and q.shape == (16,)
+        assert list(q) == list(bits[N - 16 - L:N - L])
+
+
+def test_even_positions_are_the_even_slicer():
+    bits = [1, 0] * 48
+    # a threshold above the eye on the odd slicer alone: its positions go to 0, the even ones hold
+    q = M.rx_word(0, bits, 30, 0, 31, BEST)
+    L = M.latency_bits
+    want = np.array(bits[96 - 16 - L:96 - L])
+    assert list(q[0::2]) == list(want[0::2])
+    assert list(q[1::2]) == [0] * 8
+
+
+def test_threshold_beyond_the_eye():
+    rng = np.random.default_rng(5)
+    bits = list(rng.integers(0, 2, 64))
+    # the far pad swings 0.28 to 0.70 V around vref 0.49 V: +-210 mV; trims reach +-310 mV
+    assert list(M.rx_word(0, bits, 30, 31, 31, BEST)) == [0] * 16
+    assert list(M.rx_word(0, bits, 30, -31, -31, BEST)) == [1] * 16
+    # vref at its top code (0.6055 V) and a trim of -12 (-120 mV): still inside; +-31 outside
+    assert list(M.rx_word(0, bits, 63, 31, 31, BEST)) == [0] * 16
+
+
+def test_strobe_past_the_edge_takes_the_neighbour():
+    bits = list(np.random.default_rng(9).integers(0, 2, 96))
+    L = M.latency_bits
+    assert list(M.rx_word(0, bits, 30, 0, 0, BEST)) == bits[96 - 16 - L:96 - L]
+    # code BEST - 26 samples 78 ps (one UI) earlier: the bit before each nominal one
+    q = M.rx_word(0, bits, 30, 0, 0, BEST - 26)
+    assert list(q) == bits[96 - 16 - L - 1:96 - L - 1]
+
+
+def test_centre_trim_follows_vref_and_offsets():
+    # eye centre (0.70 + 0.28)/2 = 0.49 V against vref: code 30 gives 0, code 32 -7 mV (-0.7 code)
+    assert M.centre_trim(0, "even", 30, BEST) == pytest.approx(0.0, abs=0.02)
+    assert M.centre_trim(0, "odd", 32, BEST) == pytest.approx(-0.7, abs=0.02)
+
+
+@pytest.mark.parametrize("oe,oo", [(0.02, -0.01), (-0.01, 0.02)])
+def test_unequal_even_odd_offsets_give_unequal_centres(oe, oo):
+    off = Offsets(ctle=(0.0,) * 8, even=(0.0, oe) + (0.0,) * 6, odd=(0.0, oo) + (0.0,) * 6)
+    m = loop(off)
+    ce = m.centre_trim(1, "even", 30, BEST)
+    co = m.centre_trim(1, "odd", 30, BEST)
+    # an offset of +20 mV asks for a threshold 20 mV lower: trim -2 (10 mV a code)
+    assert ce == pytest.approx(-oe / 0.010, abs=0.02)
+    assert co == pytest.approx(-oo / 0.010, abs=0.02)
+    assert (ce < co) == (oe > oo)
+    # bit 0 holds no offset
+    assert m.centre_trim(0, "even", 30, BEST) == pytest.approx(0.0, abs=0.02)
+
+
+def test_centre_strobe_by_hand():
+    sm = LANE.sampling(Codes(15, 15, 3, 30, 0, 0, 16))
+    # no skew: both slicers centre where the even one's offset from the eye's centre is zero;
+    # the strobe moves 3 ps a code
+    want = 16 - sm["d_e"] * LANE.ui / 3e-12
+    assert M.centre_strobe(0, 30, 0, 0) == pytest.approx(want, abs=0.3)
+
+
+def test_zq_compare():
+    ron = tuple(80.0 - 1.6 * c for c in range(32))          # 40 ohm at code 25
+    vs = tuple(0.7 * 240 / (240 + 6 * r) for r in ron)
+    fg = dataclasses.replace(FG, ron_pu_ohm=ron, ron_pd_ohm=ron, zq_vsense_pu_v=vs)
+    m = LoopModel(LANE, 15, 15, 3, NONE)
+    m.fg = fg
+    assert m.zq_compare(0, 24, 0) == 0          # leg above 240 ohm: pad below mid
+    assert m.zq_compare(0, 26, 0) == 1          # leg below 240 ohm: pad above mid
+    assert m.zq_compare(1, 20, 10) == 1         # Rpd(10) > Rpu(20): the node sits above mid
+    assert m.zq_compare(1, 10, 20) == 0
+    m.open_zq = True
+    assert [m.zq_compare(0, u, 0) for u in (0, 16, 31)] == [1, 1, 1]
+
+
+def test_bad_calls_fail():
+    with pytest.raises(ValueError, match="multiple of 16"):
+        M.rx_word(0, [0, 1] * 9, 30, 0, 0, 16)
+    with pytest.raises(ValueError, match="multiple of 16"):
+        M.rx_word(0, [], 30, 0, 0, 16)
+    with pytest.raises(ValueError, match="only 0 and 1"):
+        M.rx_word(0, [0, 2] * 16, 30, 0, 0, 16)
+    for args in ((8, 30, 0, 0, 16), (0, 64, 0, 0, 16), (0, 30, 32, 0, 16), (0, 30, 0, -32, 16),
+                 (0, 30, 0, 0, 32), (0, 30.0, 0, 0, 16)):
+        b, v, te, to, s = args
+        with pytest.raises(ValueError):
+            M.rx_word(b, [0] * 32, v, te, to, s)
+    with pytest.raises(ValueError):
+        M.centre_trim(0, "middle", 30, 16)
+    with pytest.raises(ValueError):
+        M.zq_compare(2, 0, 0)
+
+
+def test_fast_enough_for_the_logic_bench():
+    bits = list(np.random.default_rng(1).integers(0, 2, 2000 * 16))
+    t0 = time.process_time()
+    for k in range(1, 2001):
+        for b in range(8):
+            M.rx_word(b, bits[:16 * k], 30, 0, 0, BEST)
+    # 2,000 word clocks of 8 bits
+    assert time.process_time() - t0 < 60.0

@@ -1,0 +1,190 @@
+"""The channel as scikit-rf networks: pad, package, trace, package, pad, cascaded.
+
+The trace follows the RLGC law that vepod/channel.py fits (M. A. Ahad, "Design of an Adaptive Cable
+Equalizer Using 0.5 um CMOS Process", M.S. thesis, University of Tennessee, 2002, section 2.2):
+
+    alpha(w) = k1 sqrt(w) + k2 w            (equation 2.24)   [Np/m], w in rad/s
+
+with the per-metre Z = r0 + jwL + (1 + j) 2 Z0 k1 sqrt(w) and Y = jwC + y_diel(w) of
+vepod.channel.rlgc (k1, k2 from vepod.channel.fit_k1, TraceParams and PackageParams as there),
+written as R(f), L(f), G(f), C(f) for skrf.media.DistributedCircuit:
+
+    R = Re Z,  L = Im Z / w,  G = Re Y,  C = Im Y / w
+
+The packages are vepod.channel.abcd_package (3 LC route sections, ball and via), the pads a shunt
+C of pad_c at each die end. kind = "ladder" puts vepod.channel's lumped ladder (the netlist
+benches/parts/channel.sp holds, which the lane simulates) in the trace's place instead; kind =
+"ideal" is a lossless line of Z0 and the trace's delay with no pads or packages (a known-answer
+case for the tests).
+
+A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near pad), and at port 2
+(the far pad) a termination R_t to a rail v_t in parallel with C_load. With the cascade's ABCD
+[[A, B], [C, D]] and Y_L = 1/R_t + jw C_load:
+
+    delta   = A + B Y_L + R_s (C + D Y_L)
+    v_far   = (v_s + (B + R_s D) v_t / R_t) / delta                  (H_far, H_far_t)
+    v_near  = (A + B Y_L) v_far - B v_t / R_t                       (H_near, H_near_t)
+
+At DC a low source gives v_far = v_t (R_s + R_dc) / (R_s + R_dc + R_t) (the POD low level) and
+v_s = v_t gives v_far = v_t (the high level).
+Units: Hz, ohm, F, V; f = 0 is evaluated at F_DC (1 Hz), where the line is its DC resistance
+(the skin law adds 0.7 mohm there).
+"""
+from __future__ import annotations
+
+import dataclasses
+import numbers
+
+import numpy as np
+import skrf
+from skrf.media import DistributedCircuit
+
+from vepod import channel as ch
+
+F_DC = 1.0           # Hz: the frequency that stands for DC (the sqrt(w) law has no f = 0)
+KINDS = ("rlgc", "ladder", "ideal")
+
+
+@dataclasses.dataclass(frozen=True)
+class ChannelSpec:
+    """Which channel: the trace's parameters, the package's, and the trace's form (rlgc: the
+    analytic RLGC line; ladder: vepod.channel's lumped ladder, as channel.sp)."""
+    trace: ch.TraceParams = ch.TraceParams()
+    package: ch.PackageParams = ch.PackageParams()
+    kind: str = "rlgc"
+    ladder: ch.LadderParams = ch.LadderParams()
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"kind must be one of {KINDS}, got {self.kind!r}")
+
+
+def _freq(f) -> tuple:
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 1 or f.size < 1 or not np.all(np.isfinite(f)) or np.any(f < 0):
+        raise ValueError("frequencies must be a 1-D array of finite values >= 0")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must rise strictly")
+    fe = np.where(f < F_DC, F_DC, f)
+    if np.any(np.diff(fe) <= 0):
+        raise ValueError(f"only one frequency may lie below {F_DC:g} Hz")
+    return f, fe
+
+
+def _network(freq: skrf.Frequency, abcd, z0, name) -> skrf.Network:
+    return skrf.Network(frequency=freq, s=skrf.network.a2s(abcd, z0), z0=z0, name=name)
+
+
+def _ideal_line(fe, tp):
+    """ABCD of a lossless line of tp.z0 and delay tp.tpd tp.length at fe [Hz]."""
+    th = 2 * np.pi * fe * tp.tpd * tp.length
+    a = np.empty((fe.size, 2, 2), dtype=complex)
+    a[:, 0, 0] = a[:, 1, 1] = np.cos(th)
+    a[:, 0, 1] = 1j * tp.z0 * np.sin(th)
+    a[:, 1, 0] = 1j * np.sin(th) / tp.z0
+    return a
+
+
+def _shunt(fe, c):
+    a = np.zeros((fe.size, 2, 2), dtype=complex)
+    a[:, 0, 0] = a[:, 1, 1] = 1
+    a[:, 1, 0] = 1j * 2 * np.pi * fe * c
+    return a
+
+
+def trace_rlgc(fe, spec: ChannelSpec):
+    """R [ohm/m], L [H/m], G [S/m], C [F/m] of the trace at fe [Hz] (from vepod.channel.rlgc)."""
+    tp = spec.trace
+    k1, k2 = ch.fit_k1(tp)
+    w = ch.omega(fe)
+    Z, Y = ch.rlgc(w, k1, k2, tp)
+    return Z.real, Z.imag / w, Y.real, Y.imag / w
+
+
+def networks(f, spec: ChannelSpec = ChannelSpec()) -> dict:
+    """The channel's parts as skrf Networks at f [Hz]: pad, package (die to ball), trace, package
+    (ball to die), and the cascade 'channel' (near die pad to far die pad). Port impedance z0."""
+    f, fe = _freq(f)
+    tp, pk = spec.trace, spec.package
+    freq = skrf.Frequency.from_f(fe, unit="Hz")
+    z0 = tp.z0
+    if spec.kind == "ideal":
+        line = _network(freq, _ideal_line(fe, tp), z0, "lossless line")
+        return {"trace": line, "channel": line}
+    if spec.kind == "rlgc":
+        R, L, G, C = trace_rlgc(fe, spec)
+        media = DistributedCircuit(frequency=freq, z0_port=z0, R=R, L=L, G=G, C=C)
+        trace = media.line(tp.length, "m", name="trace")
+    else:
+        k1, k2 = ch.fit_k1(tp)
+        lad = ch.ladder_of(k1, k2, tp, spec.ladder)
+        trace = _network(freq, ch.abcd_ladder(fe, lad), z0, "trace (ladder)")
+    pad = _network(freq, _shunt(fe, pk.pad_c), z0, "pad")
+    pkg_a = _network(freq, ch.abcd_package(fe, pk, True), z0, "package, die to ball")
+    pkg_b = _network(freq, ch.abcd_package(fe, pk, False), z0, "package, ball to die")
+    whole = pad ** pkg_a ** trace ** pkg_b ** pad
+    whole.name = "channel"
+    return {"pad": pad, "package_a": pkg_a, "trace": trace, "package_b": pkg_b,
+            "channel": whole}
+
+
+def abcd(f, spec: ChannelSpec = ChannelSpec()) -> np.ndarray:
+    """ABCD (n, 2, 2) of the whole channel at f [Hz], from the cascaded networks."""
+    return networks(f, spec)["channel"].a
+
+
+def abcd_reference(f, spec: ChannelSpec = ChannelSpec()) -> np.ndarray:
+    """The same channel from vepod/channel.py's own ABCD functions (pad, package, line or ladder,
+    package, pad), for the check of the cascade."""
+    f, fe = _freq(f)
+    tp, pk = spec.trace, spec.package
+    if spec.kind == "ideal":
+        return _ideal_line(fe, tp)
+    k1, k2 = ch.fit_k1(tp)
+    if spec.kind == "rlgc":
+        Z, Y = ch.rlgc(ch.omega(fe), k1, k2, tp)
+        line = ch.abcd_line(Z, Y, tp.length)
+    else:
+        line = ch.abcd_ladder(fe, ch.ladder_of(k1, k2, tp, spec.ladder))
+    pad = _shunt(fe, pk.pad_c)
+    return pad @ ch.abcd_package(fe, pk, True) @ line @ ch.abcd_package(fe, pk, False) @ pad
+
+
+def r_dc(spec: ChannelSpec = ChannelSpec()) -> float:
+    """DC resistance [ohm] of the channel, pad to pad (the trace's and both packages')."""
+    return float(np.real(abcd(np.array([0.0]), spec)[0, 0, 1]))
+
+
+@dataclasses.dataclass(frozen=True)
+class Link:
+    """A driven channel: source resistance r_s [ohm], termination r_t [ohm] to the far rail, and
+    c_load [F] at the far pad beside it (the receiver's input)."""
+    r_s: float
+    r_t: float
+    c_load: float = 0.0
+
+    def __post_init__(self):
+        for n in ("r_s", "r_t"):
+            v = getattr(self, n)
+            if isinstance(v, bool) or not isinstance(v, numbers.Real) or not v > 0 \
+                    or not np.isfinite(v):
+                raise ValueError(f"{n} must be a finite positive resistance, got {v!r}")
+        if isinstance(self.c_load, bool) or not isinstance(self.c_load, numbers.Real) \
+                or not 0 <= self.c_load < 1e-9:
+            raise ValueError(f"c_load must be a capacitance in [0, 1 nF), got {self.c_load!r}")
+
+
+def link_transfer(f, M, link: Link) -> dict:
+    """H_far, H_far_t, H_near, H_near_t at f [Hz] for a channel of ABCD M (n, 2, 2) driven as link:
+    v_far = H_far v_s + H_far_t v_t, v_near = H_near v_s + H_near_t v_t (see the module's text)."""
+    f = np.asarray(f, dtype=float)
+    if M.shape != (f.size, 2, 2):
+        raise ValueError("link_transfer: M must be (n, 2, 2) on f")
+    A, B, C, D = M[:, 0, 0], M[:, 0, 1], M[:, 1, 0], M[:, 1, 1]
+    gt = 1.0 / link.r_t
+    yl = gt + 1j * 2 * np.pi * f * link.c_load
+    delta = A + B * yl + link.r_s * (C + D * yl)
+    h_far = 1.0 / delta
+    h_far_t = (B + link.r_s * D) * gt / delta
+    k = A + B * yl
+    return {"far": h_far, "far_t": h_far_t, "near": k * h_far, "near_t": k * h_far_t - B * gt}

@@ -1,0 +1,295 @@
+"""Block figures: what the blocks' benches simulate at one corner, as the model's parameters.
+
+`BlockFigures` is a frozen record of those figures, SI units throughout (V, s, ohm, Hz, F). It is
+read from and written to a JSON object whose keys are the field names; `from_json` checks every
+field before anything is computed: a missing, unknown, non-finite, wrongly sized or unsorted entry
+raises ValueError naming the field and the file.
+
+Codes index the tables as the blocks take them: the ZQ tables by the active-high code u (pull-up,
+and the ODT's four legs) or w (pull-down), 0..31; the slicer's trip table by the signed trim
+-31..+31 (index trim + 31); the vref table by the DAC code 0..63; the strobe table by the strobe
+code 0..31; the CTLE tables by the boost code 0..3.
+
+Fields (the blocks bench is their producer; a figures file made from hand runs says so in
+`estimated` and `sources`):
+  corner, vdd [V] (VDDQ = vdd), temp [C], rscale, cscale
+  ron_pu_ohm[32], ron_pd_ohm[32]  six legs on, pad at VDDQ/2, against u or w
+  odt_ohm[32]                     four pull-up legs against u
+  tx_delay_s, tx_delay_fall_s     from the lane's data grid (the time the serialiser's inputs change,
+                                  plus clocks.toml's dq_launch_s, plus n UI for bit n) to the tx
+                                  pad's 50 % crossing of bit n's rising (falling) edge, into tx_load
+  tx_rise_2080_s, tx_fall_2080_s  20-80 % of the pad's incident step (levels just before the edge and
+                                  2 UI after it), into tx_load
+  tx_load                         the load those were measured into (text)
+  tx_step_t_s[], tx_step_v[]      the pad's rising step into tx_load against time from its 50 %
+                                  crossing, normalised 0 (before) .. 1 (2 UI after the crossing)
+  tx_delay_run_rise_s[5], tx_delay_run_fall_s[5]   (or both empty) the same delays for the edges
+                                  of a PRBS (the lane's sent stream, bits 0..167, as
+                                  benches/model_tx_prbs.sp sends it, into tx_load) that follow a
+                                  run of 1, 2, 3, 4, or 5 or more equal bits: the mean time from
+                                  the bit's grid time to the pad's crossing of the long-run edge's
+                                  50 % level, over the edges between 4 and 12.5 ns
+  ctle_f_hz[] (rising, > 0), ctle_h_re[4][], ctle_h_im[4][]   AC, pad to outp - outn, slicers as load
+  ctle_dc_gain_db[4], ctle_boost_db[4], ctle_out_cm_v, ctle_in_offset_v[4] (inp - vref where the
+                                  output crosses zero), ctle_cin_f (the pad's load, inp pin, 6.4 GHz)
+  ctle_dc_vin_v[] (inp - vref, rising), ctle_dc_vout_v[4][]   DC transfer; both empty when not given
+  slicer_trip_v[63]               trip point of v(inp) - v(inn) against trim -31..+31, at the CTLE's
+                                  output common mode
+  slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
+  slicer_clk_q_s                  clock to q
+  vref_frac[64]                   vref / VDDQ against code
+  strobe_delay_s[32]              DQS crossing at dqs_rx's inputs to clk_e rising at the even
+                                  slicer's clock pin, against code
+  strobe_skew_s                   clk_o rising minus clk_e rising minus half a DQS period, with a
+                                  symmetric DQS at dqs_rx's inputs
+  strobe_dqs_pp_v                 the DQS amplitude (peak-to-peak) those were measured at
+  strobe_input                    "vref" (DQS against vref) or "pair" (DQS_t against DQS_c)
+  zq_vmid_v                       the ZQ comparator's reference (VDDQ/2)
+  zq_vsense_pu_v[32]              the ZQ pad against u: one pull-up leg against the 240 ohm resistor
+  zq_u_ref                        the pull-up code of the pull-down phase
+  zq_vsense_pd_v[32]              the pull-down phase's node against w, pull-up leg at zq_u_ref
+  estimated                       {field: reason} for each figure that is a stated estimate, not a
+                                  simulation ({} when all are simulated)
+  sources                         {field or group: the bench, corner and run that gave it}
+"""
+from __future__ import annotations
+
+import dataclasses
+import json
+import math
+import numbers
+import pathlib
+
+import numpy as np
+
+N_ZQ = 32
+N_TRIM = 63
+N_VREF = 64
+N_STROBE = 32
+N_BOOST = 4
+N_RUN = 5
+STROBE_INPUTS = ("vref", "pair")
+
+
+@dataclasses.dataclass(frozen=True)
+class BlockFigures:
+    """The blocks' figures at one corner (see the module's text for each field and its unit)."""
+    corner: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    ron_pu_ohm: tuple
+    ron_pd_ohm: tuple
+    odt_ohm: tuple
+    tx_delay_s: float
+    tx_delay_fall_s: float
+    tx_rise_2080_s: float
+    tx_fall_2080_s: float
+    tx_load: str
+    tx_step_t_s: tuple
+    tx_step_v: tuple
+    tx_delay_run_rise_s: tuple
+    tx_delay_run_fall_s: tuple
+    ctle_f_hz: tuple
+    ctle_h_re: tuple
+    ctle_h_im: tuple
+    ctle_dc_gain_db: tuple
+    ctle_boost_db: tuple
+    ctle_out_cm_v: float
+    ctle_in_offset_v: tuple
+    ctle_cin_f: float
+    ctle_dc_vin_v: tuple
+    ctle_dc_vout_v: tuple
+    slicer_trip_v: tuple
+    slicer_aperture_s: float
+    slicer_clk_q_s: float
+    vref_frac: tuple
+    strobe_delay_s: tuple
+    strobe_skew_s: float
+    strobe_dqs_pp_v: float
+    strobe_input: str
+    zq_vmid_v: float
+    zq_vsense_pu_v: tuple
+    zq_u_ref: int
+    zq_vsense_pd_v: tuple
+    estimated: tuple = ()
+    sources: tuple = ()
+
+    def __post_init__(self):
+        _validate(self, "BlockFigures")
+
+    # --- readers ---------------------------------------------------------------------------------
+    @classmethod
+    def from_json(cls, path) -> "BlockFigures":
+        """Read and check a figures file; raises ValueError (FileNotFoundError) on a bad one."""
+        p = pathlib.Path(path)
+        if not p.is_file():
+            raise FileNotFoundError(f"figures file {p} is missing")
+        try:
+            raw = json.loads(p.read_text())
+        except json.JSONDecodeError as exc:
+            raise ValueError(f"figures file {p} is not JSON: {exc}") from None
+        return cls.from_dict(raw, where=str(p))
+
+    @classmethod
+    def from_dict(cls, raw, where="figures") -> "BlockFigures":
+        if not isinstance(raw, dict):
+            raise ValueError(f"{where}: the figures must be a JSON object, "
+                             f"got {type(raw).__name__}")
+        names = [f.name for f in dataclasses.fields(cls)]
+        optional = {"estimated", "sources"}
+        missing = [n for n in names if n not in raw and n not in optional]
+        if missing:
+            raise ValueError(f"{where}: missing field(s) {', '.join(missing)}")
+        unknown = sorted(set(raw) - set(names))
+        if unknown:
+            raise ValueError(f"{where}: unknown field(s) {', '.join(unknown)}")
+        kw = {}
+        for n in names:
+            if n not in raw:
+                continue
+            v = raw[n]
+            if n in optional:
+                if not isinstance(v, dict) or not all(isinstance(k, str) and isinstance(x, str)
+                                                      for k, x in v.items()):
+                    raise ValueError(f"{where}: {n} must map names to text")
+                kw[n] = tuple(sorted(v.items()))
+            else:
+                kw[n] = _freeze(v)
+        try:
+            return cls(**kw)
+        except ValueError as exc:
+            raise ValueError(f"{where}: {exc}") from None
+
+    def to_dict(self) -> dict:
+        out = {}
+        for f in dataclasses.fields(self):
+            v = getattr(self, f.name)
+            out[f.name] = dict(v) if f.name in ("estimated", "sources") else _thaw(v)
+        return out
+
+    def to_json(self, path):
+        p = pathlib.Path(path)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(json.dumps(self.to_dict(), indent=1) + "\n")
+        return p
+
+    # --- arrays ----------------------------------------------------------------------------------
+    def array(self, name) -> np.ndarray:
+        """A table field as a float array (a 2-D one for the per-code CTLE tables)."""
+        return np.array(getattr(self, name), dtype=float)
+
+    @property
+    def ctle_h(self) -> np.ndarray:
+        """Complex AC response (4, n_f), pad to outp - outn."""
+        return self.array("ctle_h_re") + 1j * self.array("ctle_h_im")
+
+    @property
+    def has_tx_runs(self) -> bool:
+        return len(self.tx_delay_run_rise_s) > 0
+
+    @property
+    def has_ctle_dc(self) -> bool:
+        return len(self.ctle_dc_vin_v) > 0
+
+
+def _freeze(v):
+    if isinstance(v, list):
+        return tuple(_freeze(x) for x in v)
+    return v
+
+
+def _thaw(v):
+    if isinstance(v, tuple):
+        return [_thaw(x) for x in v]
+    return v
+
+
+def _number(name, v):
+    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(float(v)):
+        raise ValueError(f"{name} must be a finite number, got {v!r}")
+    return float(v)
+
+
+def _vector(name, v, n=None, min_len=1):
+    if not isinstance(v, (tuple, list)):
+        raise ValueError(f"{name} must be a list of numbers, got {type(v).__name__}")
+    if n is not None and len(v) != n:
+        raise ValueError(f"{name} must hold {n} values, holds {len(v)}")
+    if len(v) < min_len:
+        raise ValueError(f"{name} must hold at least {min_len} values, holds {len(v)}")
+    return np.array([_number(f"{name}[{i}]", x) for i, x in enumerate(v)])
+
+
+def _matrix(name, v, rows, cols):
+    if not isinstance(v, (tuple, list)) or len(v) != rows:
+        raise ValueError(f"{name} must be {rows} lists (one a code)")
+    return np.array([_vector(f"{name}[{i}]", r, cols, min_len=0) for i, r in enumerate(v)])
+
+
+def _rising(name, a):
+    if np.any(np.diff(a) <= 0):
+        raise ValueError(f"{name} must rise strictly")
+
+
+def _validate(fg: BlockFigures, where):
+    for n in ("corner", "tx_load", "strobe_input"):
+        v = getattr(fg, n)
+        if not isinstance(v, str) or not v.strip():
+            raise ValueError(f"{n} must be non-empty text, got {v!r}")
+    if fg.strobe_input not in STROBE_INPUTS:
+        raise ValueError(f"strobe_input must be one of {STROBE_INPUTS}, got {fg.strobe_input!r}")
+    for n in ("vdd", "rscale", "cscale", "tx_rise_2080_s", "tx_fall_2080_s", "ctle_cin_f",
+              "slicer_clk_q_s", "strobe_dqs_pp_v", "zq_vmid_v"):
+        if not _number(n, getattr(fg, n)) > 0:
+            raise ValueError(f"{n} must be positive, got {getattr(fg, n)!r}")
+    for n in ("temp", "tx_delay_s", "tx_delay_fall_s", "ctle_out_cm_v", "slicer_aperture_s",
+              "strobe_skew_s"):
+        _number(n, getattr(fg, n))
+    if not -55 <= fg.temp <= 150:
+        raise ValueError(f"temp {fg.temp!r} C is outside -55..150")
+    for n in ("ron_pu_ohm", "ron_pd_ohm", "odt_ohm"):
+        a = _vector(n, getattr(fg, n), N_ZQ)
+        if np.any(a <= 0):
+            raise ValueError(f"{n} must be positive")
+    t = _vector("tx_step_t_s", fg.tx_step_t_s, min_len=8)
+    _rising("tx_step_t_s", t)
+    _vector("tx_step_v", fg.tx_step_v, t.size)
+    a = _vector("tx_delay_run_rise_s", fg.tx_delay_run_rise_s, min_len=0)
+    b = _vector("tx_delay_run_fall_s", fg.tx_delay_run_fall_s, min_len=0)
+    if a.size != b.size or a.size not in (0, N_RUN):
+        raise ValueError(f"tx_delay_run_rise_s and tx_delay_run_fall_s must hold {N_RUN} values "
+                         f"each, or be empty together")
+    f = _vector("ctle_f_hz", fg.ctle_f_hz, min_len=8)
+    if f[0] <= 0:
+        raise ValueError("ctle_f_hz must be positive")
+    _rising("ctle_f_hz", f)
+    _matrix("ctle_h_re", fg.ctle_h_re, N_BOOST, f.size)
+    _matrix("ctle_h_im", fg.ctle_h_im, N_BOOST, f.size)
+    for n in ("ctle_dc_gain_db", "ctle_boost_db", "ctle_in_offset_v"):
+        _vector(n, getattr(fg, n), N_BOOST)
+    vin = _vector("ctle_dc_vin_v", fg.ctle_dc_vin_v, min_len=0)
+    if vin.size:
+        if vin.size < 8:
+            raise ValueError("ctle_dc_vin_v must hold at least 8 points (or none)")
+        _rising("ctle_dc_vin_v", vin)
+        _matrix("ctle_dc_vout_v", fg.ctle_dc_vout_v, N_BOOST, vin.size)
+    elif len(fg.ctle_dc_vout_v):
+        raise ValueError("ctle_dc_vout_v is given without ctle_dc_vin_v")
+    _vector("slicer_trip_v", fg.slicer_trip_v, N_TRIM)
+    a = _vector("vref_frac", fg.vref_frac, N_VREF)
+    if np.any(a <= 0) or np.any(a >= 1):
+        raise ValueError("vref_frac must lie between 0 and 1")
+    a = _vector("strobe_delay_s", fg.strobe_delay_s, N_STROBE)
+    if np.any(a <= 0):
+        raise ValueError("strobe_delay_s must be positive")
+    _vector("zq_vsense_pu_v", fg.zq_vsense_pu_v, N_ZQ)
+    _vector("zq_vsense_pd_v", fg.zq_vsense_pd_v, N_ZQ)
+    if isinstance(fg.zq_u_ref, bool) or not isinstance(fg.zq_u_ref, numbers.Integral) \
+            or not 0 <= fg.zq_u_ref < N_ZQ:
+        raise ValueError(f"zq_u_ref must be an integer code 0..31, got {fg.zq_u_ref!r}")
+    for n in ("estimated", "sources"):
+        v = getattr(fg, n)
+        if not isinstance(v, tuple) or not all(isinstance(p, tuple) and len(p) == 2 for p in v):
+            raise ValueError(f"{n} must be pairs of (name, text)")

@@ -1,0 +1,389 @@
+"""LaneModel: the model of one DQ bit of the lane, as the lane and blocks benches call it.
+
+    m = LaneModel(figures, settings)          # BlockFigures of a corner, LaneSettings
+    m.pulse_response(codes)      the pulse at the CTLE output (small signal) and its cursors
+    m.eye_pda(codes)             the peak-distortion eye (pda.PdaEye), ideal rails
+    m.eye_worst(codes)           (height_v, width_ui): that eye less the bounce's budget
+    m.eye_same_bits(codes, bits) (height_v, width_ui, fold): the model's waveform for the lane's
+                                 sent bits, folded by vepod.measure.eye as benches/lane/lane.py folds
+                                 the lane's (its best phase against the even clock edge in fold)
+    m.timing_margin_ui(codes)    the stretch row's estimate; m.timing_budget(codes) its terms
+    m.bathtub(codes)             BER against sampling phase for each slicer
+    m.bounce(codes, bits)        the bounce figures, with the names the lane prints
+    m.best_strobe(codes)         the strobe code that puts both slicers' sampling instants nearest
+                                 the eye's centre
+codes = (u, w, boost, vref, trim_e, trim_o, strobe) for the bit (settings.Codes).
+
+Timing. Bit n's grid time is t_grid(n) = data_change + dq_launch + n ui (settings). The pulse's
+phases tau are times after a bit's grid time; the peak-distortion eye's centre tau_c (the middle
+of its open span) places bit n's eye at t_grid(n) + tau_c. A slicer's sampling instant is its
+clock edge plus slicer_aperture; decision k takes the bit whose eye centre is nearest its
+sampling instant. The strobe's clock edges come from DQS through the channel (vepod/model/link.py)
+with DQS alone switching on the package supplies (its own bounce; the byte's, which is not
+periodic, is in the budget), so best_strobe and LoopModel need no bit stream.
+
+Budget. The byte's bounce is a budget term, in voltage and in time: from the run of the lane's
+bits with bounce against the same run with ideal rails, at the eye's best phase, dv1 = the
+largest fall of a 1 and dv0 the largest rise of a 0 (V), and dt = the spread (latest minus
+earliest) of the shift of the CTLE output's crossings of the slicer threshold (s). eye_worst
+subtracts dv1 + dv0 from the height and dt from the width. The timing margin (the specification's
+stretch row) is the width at BER 1e-12 of the bathtub (Gaussian jitter 0.01 UI rms, noise 1 mV
+rms, worst pattern at every bit: pda.py), less the timing budget: dt, the even/odd sampling skew
+(one strobe code serves both slicers: |clk_o - clk_e - ui| at the lane's code), and half the
+largest strobe step (the code's quantisation). An estimate: it rests on those assumptions.
+"""
+from __future__ import annotations
+
+import dataclasses
+import functools
+import typing
+
+import numpy as np
+
+from vepod.measure.eye import Eye, eye as fold_eye
+
+from . import pda
+from . import receiver as rcv
+from .channel import ChannelSpec
+from .figures import BlockFigures
+from .link import LinkModel, LinkRun, crossings, prbs_start
+from .settings import Codes, LaneSettings
+
+N_PHASE = 64                  # the lane's fold: phases a UI (benches/lane/lane.py, measure)
+LAGS = range(0, 4)            # the lane's fold: lags searched from t_ref = t_cmp0 - 2 ui
+PULSE_UI = 64                 # UI of the pulse's grid (its responses settle well within)
+PULSE_LEAD = 4                # UI before the pulse's transition
+PULSE_TAIL = 4                # UI simulated past the pulse's grid and cut off
+EDGE_UI = 3                   # UI after the pulse's peak that the two edges' difference is kept
+JITTER_UI = 0.01              # the stretch row's assumptions
+NOISE_V = 1e-3
+BER_TARGET = 1e-12
+
+
+@dataclasses.dataclass(frozen=True)
+class PulseResponse:
+    """The pulse at the CTLE output (the mean of the rising and falling transitions' responses
+    through the chain, pda.Pulse.p): t [s] from the bit's grid time, v [V]; its peak-distortion
+    centre t_main [s] and the cursors there
+    (cursors[k] at t_main + (k - main) ui; k = main is the main cursor)."""
+    t: np.ndarray
+    v: np.ndarray
+    ui: float
+    t_main: float
+    cursors: np.ndarray
+    main: int
+
+
+class SameBits(typing.NamedTuple):
+    height_v: float
+    width_ui: float
+    fold: "Fold"
+
+
+@dataclasses.dataclass(frozen=True)
+class Fold:
+    """The folded same-bits eye, as lane.py holds it: tu, vu (the CTLE output resampled at ui/64
+    from t_ref - ui), t_ref [s], ui [s], the vepod.measure Eye, phase_ui (best phase against the
+    even clock edge t_cmp0, the lane's ctle_eye_phase_ui), and the bits compared."""
+    tu: np.ndarray
+    vu: np.ndarray
+    t_ref: float
+    ui: float
+    eye: Eye
+    phase_ui: float
+    t_cmp0: float
+    compared: np.ndarray
+
+
+@dataclasses.dataclass(frozen=True)
+class Bathtub:
+    """BER against phase: tau_ui (phases after the eye's centre, UI), ber_e, ber_o (each slicer's
+    threshold), and each one's width at the target [UI]."""
+    tau_ui: np.ndarray
+    ber_e: np.ndarray
+    ber_o: np.ndarray
+    width_e_ui: float
+    width_o_ui: float
+    target: float
+
+
+def _identity(u):
+    return np.asarray(u, dtype=float)
+
+
+def _wrap(x):
+    """x (UI) to (-0.5, 0.5]."""
+    return x - np.ceil(x - 0.5)
+
+
+class LaneModel:
+    """The model's lane at one corner (module's text)."""
+
+    def __init__(self, figures: BlockFigures, settings: LaneSettings | None = None,
+                 channel: ChannelSpec = ChannelSpec(), bounce_iterations=6):
+        if not isinstance(figures, BlockFigures):
+            raise ValueError("LaneModel needs BlockFigures")
+        self.fg = figures
+        self.st = settings if settings is not None else LaneSettings.from_files()
+        if not isinstance(self.st, LaneSettings):
+            raise ValueError("settings must be LaneSettings")
+        self.link = LinkModel(self.fg, self.st, channel, iterations=bounce_iterations)
+        self.ui = self.st.ui_s
+
+    # --- the pulse and the peak-distortion eye ---------------------------------------------------
+    @functools.lru_cache(maxsize=16)
+    def _far_steps(self, u, w):
+        """DQ's far pad for a rising and a falling transition at PULSE_LEAD ui (ideal rails)."""
+        codes = Codes(u, w, 0, 30, 0, 0, 0)
+        n = PULSE_LEAD + PULSE_UI + PULSE_TAIL
+        t_stop = n * self.ui
+        g, fr = self.link.dq_far(codes, [0] * PULSE_LEAD + [1] * (n - PULSE_LEAD), 0.0, t_stop)
+        _, ff = self.link.dq_far(codes, [1] * PULSE_LEAD + [0] * (n - PULSE_LEAD), 0.0, t_stop)
+        return g, fr, ff
+
+    @functools.lru_cache(maxsize=256)
+    def _pulse(self, u, w, boost, vref) -> pda.Pulse:
+        """The pulse in the CTLE output's own domain: each transition's response through the whole
+        chain (its static curve included), so that pda.py's superposition holds for the chain's
+        small and large signals alike to first order (an approximation where the curve bends)."""
+        codes = Codes(u, w, boost, vref, 0, 0, 0)
+        g, fr, ff = self._far_steps(u, w)
+        yr = self.link.dq_y(codes, g, fr)
+        yf = self.link.dq_y(codes, g, ff)
+        ui = self.ui
+        dt = g.dt
+        k0 = int(round(PULSE_LEAD * ui / dt))
+        k1 = k0 + int(round(PULSE_UI * ui / dt)) + 1   # the last PULSE_TAIL UI hold the responses'
+        y0 = float(yr[0])                              # non-causal ends (the grid's taper): cut
+        y1 = float(yf[0])
+        t = g.t[k0:k1] - g.t[k0]
+        p = pda.Pulse(t=t, s_r=yr[k0:k1] - y0, s_f=y1 - yf[k0:k1], u0=y0, ui=ui)
+        # the edges' difference kept to EDGE_UI after the pulse's peak (pda.Pulse.edge_window)
+        t_pk = float(t[int(np.argmax(p.p(t)))])
+        return p.edge_window(t_pk + EDGE_UI * ui, EDGE_UI * ui)
+
+    def pulse(self, codes) -> pda.Pulse:
+        c = Codes.of(codes)
+        return self._pulse(c.u, c.w, c.boost, c.vref)
+
+    def _tau_grid(self, pulse, per_ui=N_PHASE):
+        """Phases [s] over the pulse's main lobe, from a quarter UI before its rise to its fall."""
+        p = pulse.p(pulse.t)
+        k = int(np.argmax(p))
+        t_pk = pulse.t[k]
+        return t_pk + np.arange(-per_ui * 3 // 2, per_ui * 3 // 2 + 1) * (self.ui / per_ui)
+
+    def eye_pda(self, codes) -> pda.PdaEye:
+        """The peak-distortion eye at the CTLE output (y domain, ideal rails), phases after the bit's
+        grid time."""
+        c = Codes.of(codes)
+        pulse = self.pulse(c)
+        return pda.pda_eye(pulse, _identity, self._tau_grid(pulse))
+
+    def pulse_response(self, codes) -> PulseResponse:
+        c = Codes.of(codes)
+        pulse = self.pulse(c)
+        e = self.eye_pda(c)
+        n, P, _ = pulse.cursors(np.array([e.centre]))
+        main = int(np.nonzero(n == 0)[0][0])
+        # cursors ordered earliest bit first: bit n contributes p(tau - n ui); list by k = -n
+        order = np.argsort(-n)
+        return PulseResponse(t=pulse.t, v=pulse.p(pulse.t), ui=self.ui, t_main=e.centre,
+                             cursors=P[0][order], main=int(np.nonzero(order == main)[0][0]))
+
+    # --- the strobe ----------------------------------------------------------------------------
+    @functools.lru_cache(maxsize=16)
+    def _strobe_phases(self, u, vref):
+        """Mean phases [s] of DQS's far-pad crossings, rising and falling, against the data grid
+        (mod 2 ui), with DQS alone switching (its own bounce), over 64 DQS periods after 4 ns."""
+        c = Codes(u, 0, 0, vref, 0, 0, 0)
+        ui = self.ui
+        n = 140
+        bits = np.zeros(n, dtype=int)
+        t_stop = self.st.data_change_s + n * ui
+        run = self.link.run(c, bits, t_stop=t_stop, bounce=True, only_strobe=True)
+        r, f = crossings(run.t, run.dqs_far)
+        sel = lambda x: x[(x > 3e-9) & (x < t_stop - 0.5e-9)]  # noqa: E731
+        r, f = sel(r), sel(f)
+        if r.size < 8 or f.size < 8:
+            raise ValueError("the strobe's far pad does not cross its reference: no clock")
+        period = 2 * ui
+        t0 = self.st.t_grid0
+
+        def mean_phase(x):
+            ang = 2 * np.pi * (x - t0) / period
+            return float((np.angle(np.mean(np.exp(1j * ang))) / (2 * np.pi)) % 1.0) * period
+
+        return mean_phase(r), mean_phase(f), float(np.ptp(run.dqs_far[run.t > 3e-9]))
+
+    def sampling(self, codes) -> dict:
+        """The two slicers' sampling instants against their bits at the strobe code: tau_e, tau_o
+        [s] after the grid time of the bit each takes, the bits' parities, and the offsets [UI]
+        from the eye's centre (d_e, d_o, in (-0.5, 0.5])."""
+        c = Codes.of(codes)
+        fg = self.fg
+        e = self.eye_pda(c)
+        pr, pf, _ = self._strobe_phases(c.u, c.vref)
+        d = fg.strobe_delay_s[c.strobe]
+        ap = fg.slicer_aperture_s
+        ui = self.ui
+        out = {}
+        for name, ph, extra in (("e", pr, 0.0), ("o", pf, fg.strobe_skew_s)):
+            ts = ph + d + extra + ap                     # after t_grid0, modulo 2 ui
+            k = int(round((ts - e.centre) / ui))         # bit (of grid index k mod 2) it takes
+            out[f"tau_{name}"] = ts - k * ui
+            out[f"parity_{name}"] = k % 2
+            out[f"d_{name}"] = float(_wrap((ts - e.centre) / ui))
+        return out
+
+    def best_strobe(self, codes) -> int:
+        """The strobe code whose two sampling instants lie nearest the eye's centre (the smaller of
+        their larger offsets; ties to the lower code)."""
+        c = Codes.of(codes)
+        worst = []
+        for s in range(32):
+            sm = self.sampling(dataclasses.replace(c, strobe=s))
+            worst.append(max(abs(sm["d_e"]), abs(sm["d_o"])))
+        return int(np.argmin(worst))
+
+    # --- same bits -----------------------------------------------------------------------------
+    def _bits(self, bits):
+        b = self.st.sent_stream() if bits is None else np.asarray(bits, dtype=int)
+        return b
+
+    @functools.lru_cache(maxsize=8)
+    def _run_cached(self, codes: Codes, key: bytes, bounce: bool) -> LinkRun:
+        bits = np.frombuffer(key, dtype=np.int8).astype(int)
+        p = prbs_start(bits)
+        return self.link.run(codes, bits, t_stop=self.st.t_stop(p), bounce=bounce)
+
+    def run(self, codes, bits=None, bounce=True) -> LinkRun:
+        """The model's lane for DQ's sent stream (default: the lane's, settings.sent_stream), to
+        the lane run's stop time."""
+        b = self._bits(bits)
+        return self._run_cached(Codes.of(codes), b.astype(np.int8).tobytes(), bool(bounce))
+
+    def eye_same_bits(self, codes, bits=None, bounce=True) -> SameBits:
+        """The same-bits eye (module's text): the lane's compared bits (after prbs_start and the
+        preamble), the fold from the even or odd clock edge that takes the first of them."""
+        c = Codes.of(codes)
+        b = self._bits(bits)
+        st, ui = self.st, self.ui
+        run = self.run(c, b, bounce)
+        p = prbs_start(b)
+        prbs = b[p:]
+        pre, ncmp = st.preamble_bits, st.compared_bits
+        if prbs.size < pre + ncmp:
+            raise ValueError(f"the sent stream holds {prbs.size} PRBS7 bits, {pre + ncmp} needed")
+        e = self.eye_pda(c)
+        edges = np.concatenate([run.clk_e, run.clk_o])
+        n_of = np.round((edges + run.aperture - st.t_grid0 - e.centre) / ui).astype(int)
+        hit = np.nonzero(n_of == p + pre)[0]
+        if hit.size != 1:
+            raise ValueError(f"{hit.size} clock edges take the first compared bit")
+        t_cmp0 = float(edges[hit[0]])
+        t_ref = t_cmp0 - 2 * ui
+        tu = np.arange(t_ref - ui, t_ref + (ncmp + 6) * ui, ui / N_PHASE)
+        if tu[-1] > run.t[-1]:
+            raise ValueError("the model's run ends before the compared bits' eye window")
+        vu = np.interp(tu, run.t, run.y)
+        compared = prbs[pre:pre + ncmp]
+        ey = fold_eye(tu, vu, ui, t_ref, compared, list(LAGS), N_PHASE)
+        fold = Fold(tu=tu, vu=vu, t_ref=t_ref, ui=ui, eye=ey, phase_ui=ey.lag + ey.phase - 2.0,
+                    t_cmp0=t_cmp0, compared=compared)
+        return SameBits(height_v=ey.height, width_ui=ey.width_ui, fold=fold)
+
+    # --- bounce and the budget -----------------------------------------------------------------
+    def _window(self, run, bits):
+        """The compared window [s]: from the first compared bit's eye to the last one's."""
+        st, ui = self.st, self.ui
+        p = prbs_start(bits)
+        c = Codes.of(run.codes)
+        e = self.eye_pda(c)
+        t0 = st.t_grid0 + (p + st.preamble_bits) * ui + e.centre - 0.5 * ui
+        return t0, t0 + st.compared_bits * ui
+
+    def bounce(self, codes, bits=None) -> dict:
+        """The bounce figures over the compared window, in mV, with the lane's names:
+        bounce_tx_vssq_mv (largest |v(vssq_tx)| against the board), bounce_tx_vddq_mv (largest
+        |v(vddq_tx) - VDDQ|), bounce_rx_vddq_mv, bounce_rx_vssq_mv, vref_pp_mv."""
+        c = Codes.of(codes)
+        b = self._bits(bits)
+        run = self.run(c, b, True)
+        t0, t1 = self._window(run, b)
+        k = (run.t >= t0) & (run.t <= t1)
+        v = self.fg.vdd
+        return {"bounce_tx_vssq_mv": 1e3 * float(np.max(np.abs(run.tx_ss[k]))),
+                "bounce_tx_vddq_mv": 1e3 * float(np.max(np.abs(run.tx_dd[k] - v))),
+                "bounce_rx_vddq_mv": 1e3 * float(np.max(np.abs(run.rx_dd[k] - v))),
+                "bounce_rx_vssq_mv": 1e3 * float(np.max(np.abs(run.rx_ss[k]))),
+                "vref_pp_mv": 1e3 * float(np.ptp(run.v_ref[k]))}
+
+    def bounce_budget(self, codes, bits=None) -> dict:
+        """dv1, dv0 [V] and dt [s] of the bounce (module's text), from the lane's bits."""
+        c = Codes.of(codes)
+        b = self._bits(bits)
+        run = self.run(c, b, True)
+        e = self.eye_pda(c)
+        st, ui = self.st, self.ui
+        p = prbs_start(b)
+        n = np.arange(p + st.preamble_bits, p + st.preamble_bits + st.compared_bits)
+        ts = st.t_grid0 + n * ui + e.tau_best
+        dy = np.interp(ts, run.t, run.y) - np.interp(ts, run.t, run.y_quiet)
+        ones = b[n] == 1
+        dv1 = max(0.0, float(np.max(-dy[ones]))) if ones.any() else 0.0
+        dv0 = max(0.0, float(np.max(dy[~ones]))) if (~ones).any() else 0.0
+        thr = rcv.trip(self.fg, c.trim_e)
+        t0, t1 = self._window(run, b)
+        k = (run.t >= t0) & (run.t <= t1)
+        tq, yq, yb = run.t[k], run.y_quiet[k], run.y[k]
+        rq, fq = crossings(tq, yq, thr)
+        rb, fb = crossings(tq, yb, thr)
+        shifts = []
+        for a, bb in ((rq, rb), (fq, fb)):
+            if a.size and bb.size:
+                j = np.searchsorted(bb, a)
+                j = np.clip(j, 1, bb.size - 1) if bb.size > 1 else np.zeros_like(j)
+                near = np.where(np.abs(bb[j] - a) < np.abs(bb[j - 1] - a), bb[j], bb[j - 1]) \
+                    if bb.size > 1 else bb[j]
+                dd = near - a
+                shifts.append(dd[np.abs(dd) < 0.5 * ui])
+        sh = np.concatenate(shifts) if shifts else np.zeros(1)
+        return {"dv1": dv1, "dv0": dv0, "dt": float(np.ptp(sh)) if sh.size else 0.0}
+
+    def eye_worst(self, codes) -> tuple:
+        """(height_v, width_ui): the peak-distortion eye less the bounce budget."""
+        c = Codes.of(codes)
+        e = self.eye_pda(c)
+        bb = self.bounce_budget(c)
+        return e.height - bb["dv1"] - bb["dv0"], e.width_ui - bb["dt"] / self.ui
+
+    # --- bathtub and timing margin -------------------------------------------------------------
+    def bathtub(self, codes, sigma_j_ui=JITTER_UI, sigma_n=NOISE_V, target=BER_TARGET,
+                per_ui=256) -> Bathtub:
+        c = Codes.of(codes)
+        pulse = self.pulse(c)
+        tau = self._tau_grid(pulse, per_ui)
+        e = pda.pda_eye(pulse, _identity, tau)
+        out = {}
+        for s, trim in (("e", c.trim_e), ("o", c.trim_o)):
+            thr = rcv.trip(self.fg, trim)
+            ber = pda.with_jitter(tau, pda.ber_v(e, thr, sigma_n), sigma_j_ui * self.ui)
+            w, _, _ = pda.width_at(tau, ber, target, self.ui)
+            out[s] = (ber, w)
+        return Bathtub(tau_ui=(tau - e.centre) / self.ui, ber_e=out["e"][0], ber_o=out["o"][0],
+                       width_e_ui=out["e"][1], width_o_ui=out["o"][1], target=target)
+
+    def timing_budget(self, codes) -> dict:
+        """The timing budget's terms [UI]: bounce (dt), even/odd skew, strobe quantisation."""
+        c = Codes.of(codes)
+        sm = self.sampling(c)
+        skew = abs(_wrap(sm["d_o"] - sm["d_e"]))
+        steps = np.diff(self.fg.array("strobe_delay_s"))
+        return {"bounce_ui": self.bounce_budget(c)["dt"] / self.ui, "skew_ui": float(skew),
+                "strobe_step_ui": float(np.max(np.abs(steps))) / 2 / self.ui}
+
+    def timing_margin_ui(self, codes) -> float:
+        """The width at BER 1e-12 (the worse slicer) less the timing budget (an estimate)."""
+        bt = self.bathtub(codes)
+        return min(bt.width_e_ui, bt.width_o_ui) - sum(self.timing_budget(codes).values())

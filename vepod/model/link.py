@@ -1,0 +1,374 @@
+"""The lane's waveforms in the model: the byte's drivers, the channels, the supply bounce, the far
+pads, vref, the CTLE output and the strobe's sampling clocks, on the lane bench's own time grid.
+
+Drivers on the transmit die (each a Thevenin source, vepod/model/driver.py): DQ (the tx: R_s =
+Ron_pd(w), edges fitted to the tx figures, with their data-dependent delays; high before its
+first bit), the 7 neighbours and DQS_t (bench drivers of 40 ohm,
+15 ps edges, on the lane's grids; DQS_c as well when the strobe input is a pair). Each drives
+its own copy of the channel (vepod/model/channel.py) into the receive die: DQ and DQS into the
+ODT (odt_ohm at u) to the receive VDDQ, beside the receiver's input capacitance; the neighbours
+into 60 ohm to the receive VDDQ (the lane's bench resistors).
+
+Bounce (vepod/model/supply.py): the transmit die's rails move with the drivers' rail currents and
+the receive die's with the terminations' currents; the rails move the drivers' sources (v_s = v_ss
++ x (v_dd - v_ss)) and the terminations' rail (v_t = v_ddq_rx), which move the currents again:
+
+    v_near_j, v_far_j = H_near_j v_s_j + H_near_t_j v_t,  H_far_j v_s_j + H_far_t_j v_t
+    i_dd_tx = sum x_j (v_dd_tx - v_near_j) / R_j
+    i_ss_tx = sum (1 - x_j)(v_near_j - v_ss_tx) / R_j
+    i_dd_rx = sum (v_t - v_far_j) / R_t_j              i_ss_rx = 0
+    (dV_dd, dV_ss) = Z_pkg (i_dd, i_ss) for each die
+
+The rails are affine in themselves (r = f0 + J r, J time-varying through x), and a plain
+fixed-point pass diverges (the rails' inductance against 40 ohm drivers gives |J| > 1 above a few
+GHz), so the model solves (1 - J) r = f0 by GMRES; the largest |r - (f0 + J r)| at the solution is
+kept as `residual_v`, and a run whose residual exceeds RESIDUAL_MAX (2 mV) raises.
+
+Receiver: v_ref = v_ss_rx + frac (v_dd_rx - v_ss_rx); the CTLE output y = H_n * g(v_far_dq -
+v_ref - u_off) (vepod/model/ctle.py; ctle_form picks another form). y_quiet is the same with
+ideal rails (the bounce's budget compares the two).
+Strobe: DQS_t's far pad crosses vref (or DQS_c), rising at t_r,k and falling at t_f,k; the even
+slicer's clock rises at t_r,k + strobe_delay[code] and the odd one's at t_f,k + strobe_delay[code]
++ strobe_skew; each samples slicer_aperture after its clock's edge.
+"""
+from __future__ import annotations
+
+import dataclasses
+import functools
+
+import numpy as np
+
+from vepod.prbs import prbs7
+
+from . import channel as mc
+from . import ctle as mct
+from . import driver as md
+from . import grid as gr
+from . import receiver as rcv
+from .figures import BlockFigures
+from .settings import Codes, LaneSettings
+from .supply import PkgSupply
+
+NEIGHBOUR_R_T = 60.0          # ohm: the lane's neighbour terminations (ideal bench resistors)
+BENCH_R_S = 40.0              # ohm: bench_drv's output resistance
+RESIDUAL_MAX = 2e-3           # V: the largest |r - (f0 + J r)| allowed at the bounce's solution
+# the tx pad is high before the serialiser delivers its first bit (benches/model_tx.sp: the pad
+# starts at VDDQ and falls with the first of the reset zeros)
+DQ_INITIAL = 1
+TX_LOAD_R_T = 60.0            # ohm: the tx figures' load, the channel ended in 60 ohm (model_tx.sp)
+TX_RUN_BITS = 168             # the tx figures' PRBS: the lane's sent stream, bits 0..167
+TX_RUN_WINDOW = (4e-9, 12.5e-9)   # s: the edges those figures average
+
+
+def prbs_start(sent) -> int:
+    """Index of the first PRBS7 bit in the sent stream (after the reset zeros), as lane.py finds it."""
+    sent = np.asarray(sent)
+    ref = prbs7(64)
+    for i in range(0, len(sent) - 64, 8):
+        if np.array_equal(sent[i:i + 64], ref):
+            return i
+    raise ValueError("the sent stream holds no PRBS7 sequence from its generator's seed")
+
+
+def crossings(t, v, level=0.0):
+    """Times [s] where v crosses level, rising and falling (linear interpolation)."""
+    s = np.asarray(v) - level
+    neg = s < 0
+    k = np.nonzero(neg[:-1] != neg[1:])[0]
+    tc = t[k] + (0 - s[k]) / (s[k + 1] - s[k]) * (t[k + 1] - t[k])
+    rising = neg[k]
+    return tc[rising], tc[~rising]
+
+
+@dataclasses.dataclass(frozen=True)
+class LinkRun:
+    """One run of the model's lane (arrays on the grid t [s]; volts; clock times in s)."""
+    t: np.ndarray
+    codes: Codes
+    v_near: np.ndarray
+    v_far: np.ndarray
+    v_ref: np.ndarray
+    y: np.ndarray
+    y_quiet: np.ndarray           # the same CTLE output with ideal rails (no bounce)
+    dqs_far: np.ndarray           # DQS_t's far pad (minus DQS_c's for a pair)
+    tx_dd: np.ndarray             # v(vddq_tx) and the rest, against the board
+    tx_ss: np.ndarray
+    rx_dd: np.ndarray
+    rx_ss: np.ndarray
+    i_dq_dd: np.ndarray           # DQ driver's current from the transmit VDDQ
+    clk_e: np.ndarray             # even / odd slicer clock edges (rising, 50 %)
+    clk_o: np.ndarray
+    aperture: float
+    residual_v: float
+
+
+class LinkModel:
+    """The model's lane at one corner (module's text); build once, run() for codes and bits."""
+
+    def __init__(self, fg: BlockFigures, st: LaneSettings, spec: mc.ChannelSpec = mc.ChannelSpec(),
+                 supply: PkgSupply | None = None, iterations=6):
+        if not isinstance(fg, BlockFigures) or not isinstance(st, LaneSettings):
+            raise ValueError("LinkModel needs BlockFigures and LaneSettings")
+        self.fg, self.st, self.spec = fg, st, spec
+        self.supply = supply or PkgSupply.from_spice()
+        self.iterations = int(iterations)       # GMRES restarts allowed for the bounce
+        if self.iterations < 1:
+            raise ValueError("iterations must be at least 1")
+        self.ui = st.ui_s
+        self.vdd = fg.vdd
+        self.ctle_form = "hammerstein"
+
+    # --- grids and responses (cached) ------------------------------------------------------------
+    @functools.lru_cache(maxsize=8)
+    def grid(self, t_stop) -> gr.Grid:
+        return gr.Grid.for_run(self.ui, t_stop)
+
+    @functools.lru_cache(maxsize=4)
+    def _abcd(self, nfft, dt):
+        g = gr.Grid(dt=dt, n=nfft // 2, nfft=nfft)
+        return mc.abcd(g.f, self.spec)
+
+    def link_responses(self, g: gr.Grid, link: mc.Link) -> dict:
+        M = self._abcd(g.nfft, g.dt)
+        H = mc.link_transfer(g.f, M, link)
+        return {k: gr.response(g, v) for k, v in H.items()}
+
+    @functools.lru_cache(maxsize=16)
+    def _cached_link(self, g, r_s, r_t, c_load):
+        return self.link_responses(g, mc.Link(r_s, r_t, c_load))
+
+    def dq_link(self, codes: Codes) -> mc.Link:
+        return mc.Link(r_s=self.fg.ron_pd_ohm[codes.w], r_t=self.fg.odt_ohm[codes.u],
+                       c_load=self.fg.ctle_cin_f)
+
+    @functools.lru_cache(maxsize=16)
+    def dq_source(self, u, w) -> md.Source:
+        """The DQ driver at codes u, w: R_s = Ron_pd(w), edges fitted (driver.fit_source) into the
+        tx figures' load (the lane's channel ended in 60 ohm to VDDQ, ideal rails) on a grid of
+        its own; then, when the figures hold them, the edges' shifts by the run before them
+        (driver.fit_runs) so that the model's pad shows the tx's data-dependent delays for the
+        figures' PRBS (the lane's sent stream, bits 0..167)."""
+        fg = self.fg
+        g = gr.Grid.for_run(self.ui, 16 * self.ui)
+        link = mc.Link(r_s=fg.ron_pd_ohm[w], r_t=TX_LOAD_R_T, c_load=0.0)
+        H1 = self.link_responses(g, link)
+        near = H1["near"]
+        rise = md.fit_source(near, self.vdd, link.r_s, fg.tx_rise_2080_s, fg.tx_delay_s,
+                             self.ui, True)
+        fall = md.fit_source(near, self.vdd, link.r_s, fg.tx_fall_2080_s, fg.tx_delay_fall_s,
+                             self.ui, False)
+        src = md.Source(rise=rise, fall=fall, r_s=link.r_s)
+        if not fg.has_tx_runs:
+            return src
+        st = self.st
+        bits = st.sent_stream()[:TX_RUN_BITS]
+        gp = gr.Grid.for_run(self.ui, st.data_change_s + TX_RUN_BITS * self.ui)
+        Hp = self.link_responses(gp, link)
+        ones = np.full(gp.n, self.vdd)
+
+        def near_of(s):
+            x = md.source_x(gp.t, bits, st.t_grid0, self.ui, s, initial=DQ_INITIAL)
+            return gp.t, gr.apply_sum([(Hp["near"], self.vdd * x), (Hp["near_t"], ones)], gp.n)
+
+        # the 50 % levels of the long-run edges, as fit_source read them
+        lv = []
+        for rising in (True, False):
+            x = md.source_x(g.t, [0, 1] if rising else [1, 0], 3 * self.ui, self.ui, src)
+            v = gr.apply_sum([(near, self.vdd * x), (H1["near_t"], np.full(g.n, self.vdd))], g.n)
+            _, _, _, vb, vi = md.incident_edge(g.t, v, self.ui, 2 * self.ui)
+            lv.append(0.5 * (vb + vi))
+        return md.fit_runs(near_of, src, bits, st.t_grid0, self.ui, fg.tx_delay_run_rise_s,
+                           fg.tx_delay_run_fall_s, lv[0], lv[1], TX_RUN_WINDOW,
+                           initial=DQ_INITIAL)
+
+    @functools.lru_cache(maxsize=8)
+    def ctle_response(self, g, boost) -> gr.Response:
+        h = mct.h_of(self.fg, boost, g.f)
+        return gr.response(g, h / mct.dc_gain(self.fg, boost))
+
+    @functools.lru_cache(maxsize=4)
+    def supply_responses(self, g) -> dict:
+        return {k: gr.response(g, v) for k, v in self.supply.z(g.f).items()}
+
+    @staticmethod
+    def _mean_jacobian(g, drivers, zs):
+        """J averaged over the drivers' states (4, 4, nf): each driver held high for the fraction of
+        the run its x is high and low for the rest; an LTI stand-in for J, the preconditioner."""
+        nf = g.f.size
+        C = np.zeros((nf, 3, 4), dtype=complex)          # (i_dd, i_ss, i_rx) against the rails
+        for x, r_s, H, r_t in drivers:
+            hi = float(np.mean(x))
+            hn, hnt = H["near"].spec, H["near_t"].spec
+            hf, hft = H["far"].spec, H["far_t"].spec
+            for state, w in ((1, hi), (0, 1 - hi)):
+                if w == 0:
+                    continue
+                src = 0 if state else 1                   # the rail behind the source
+                dvn = np.zeros((nf, 4), dtype=complex)
+                dvf = np.zeros((nf, 4), dtype=complex)
+                dvn[:, src] += hn
+                dvn[:, 2] += hnt
+                dvf[:, src] += hf
+                dvf[:, 2] += hft
+                if state:
+                    C[:, 0, 0] += w / r_s
+                    C[:, 0, :] -= w * dvn / r_s
+                else:
+                    C[:, 1, :] += w * dvn / r_s
+                    C[:, 1, 1] -= w / r_s
+                C[:, 2, 2] += w / r_t
+                C[:, 2, :] -= w * dvf / r_t
+        Z = np.zeros((nf, 4, 3), dtype=complex)
+        Z[:, 0, 0], Z[:, 0, 1] = zs["dd_dd"].spec, zs["dd_ss"].spec
+        Z[:, 1, 0], Z[:, 1, 1] = zs["ss_dd"].spec, zs["ss_ss"].spec
+        Z[:, 2, 2], Z[:, 3, 2] = zs["dd_dd"].spec, zs["ss_dd"].spec
+        return Z @ C
+
+    def _solve(self, fields, f0, n, g=None, drivers=None, zs=None):
+        """The rails r with r = fields(r) (affine in r: r = f0 + J r), by GMRES on (1 - J) r = f0,
+        preconditioned by (1 - J_mean)^-1 applied on the FFT grid. Returns r (4, n) and the largest
+        |r - fields(r)| [V] at the solution."""
+        from scipy import fft as sfft
+        from scipy.sparse.linalg import LinearOperator, gmres
+
+        def matvec(v):
+            r = v.reshape(4, n)
+            return (r - (fields(r)[0] - f0)).ravel()
+
+        A = LinearOperator((4 * n, 4 * n), matvec=matvec, dtype=float)
+        M = None
+        if g is not None:
+            P = np.linalg.inv(np.eye(4)[None] - self._mean_jacobian(g, drivers, zs))
+
+            def precond(v):
+                V = sfft.rfft(v.reshape(4, n), n=g.nfft, axis=1)
+                return sfft.irfft(np.einsum("fij,jf->if", P, V), n=g.nfft, axis=1)[:, :n].ravel()
+
+            M = LinearOperator((4 * n, 4 * n), matvec=precond, dtype=float)
+        sol, info = gmres(A, f0.ravel(), rtol=1e-8, atol=1e-10, restart=40,
+                          maxiter=self.iterations, M=M)
+        r = sol.reshape(4, n)
+        res = float(np.max(np.abs(r - fields(r)[0])))
+        if info < 0 or res > RESIDUAL_MAX:
+            raise ValueError(f"the bounce solution did not converge (GMRES {info}, "
+                             f"residual {res:.3g} V)")
+        return r, res
+
+    def ctle_out(self, hc, gcurve, u_in, u_off=0.0):
+        """The CTLE's output [V] for its input u_in = v_pad - v_ref [V] on hc's grid, in the form
+        self.ctle_form (vepod/model/ctle.py): hammerstein g then H_n (the default), wiener H_n then
+        g, or linear (g's slope at 0 and its value there)."""
+        form = self.ctle_form
+        if form == "hammerstein":
+            return gr.apply(hc, gcurve(u_in - u_off))
+        if form == "wiener":
+            return gcurve(gr.apply(hc, u_in) - u_off)
+        if form == "linear":
+            h0 = float(np.interp(0.0, gcurve.vin, np.gradient(gcurve.vout, gcurve.vin)))
+            return h0 * (gr.apply(hc, u_in) - u_off) + float(gcurve(np.array([0.0]))[0])
+        raise ValueError(f"unknown CTLE form {form!r}")
+
+    def dq_far(self, codes, bits, t0, t_stop):
+        """(grid, v_far): DQ alone with ideal rails, its far pad [V] for bits on the grid t0 + n ui,
+        the driver holding bit 0's level before t0."""
+        codes = Codes.of(codes)
+        fg = self.fg
+        g = gr.Grid.for_run(self.ui, t_stop)
+        src = self.dq_source(codes.u, codes.w)
+        x = md.source_x(g.t, bits, t0, self.ui, src)
+        H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
+        return g, gr.apply_sum([(H["far"], self.vdd * x), (H["far_t"], np.full(g.n, self.vdd))],
+                               g.n)
+
+    def dq_y(self, codes, g, v_far):
+        """The CTLE output [V] for a far-pad waveform on grid g, ideal rails, at codes' vref."""
+        codes = Codes.of(codes)
+        frac = rcv.vref_frac(self.fg, codes.vref)
+        return self.ctle_out(self.ctle_response(g, codes.boost), mct.curve(self.fg, codes.boost),
+                             v_far - frac * self.vdd)
+
+    def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False) -> LinkRun:
+        """The lane's waveforms for DQ's sent stream `bits` (bit n on t_grid(n)) at these codes.
+        only_strobe: DQ and the neighbours held low (their DC currents only), DQS alone switching."""
+        codes = Codes.of(codes)
+        fg, st, ui = self.fg, self.st, self.ui
+        bits = md._bits("bits", bits)
+        if t_stop is None:
+            t_stop = st.data_change_s + bits.size * ui
+        g = self.grid(float(t_stop))
+        t = g.t
+        n = g.n
+        pair = fg.strobe_input == "pair"
+        bench = md.bench_source(st.data_edge_s, BENCH_R_S)
+        dq_src = self.dq_source(codes.u, codes.w)
+        r_odt = fg.odt_ohm[codes.u]
+        low = np.zeros(n)
+        # the transmit die's drivers: (x, R_s, responses, R_t)
+        x_dq = low if only_strobe else md.source_x(t, bits, st.t_grid0, ui, dq_src,
+                                                   initial=DQ_INITIAL)
+        drivers = [(x_dq, dq_src.r_s, self._cached_link(g, dq_src.r_s, r_odt, fg.ctle_cin_f),
+                    r_odt)]
+        for nb in st.neighbour_bits(bits.size):
+            x_nb = low if only_strobe else md.source_x(t, nb, st.t_grid0, ui, bench)
+            drivers.append((x_nb, BENCH_R_S, self._cached_link(g, BENCH_R_S, NEIGHBOUR_R_T, 0.0),
+                            NEIGHBOUR_R_T))
+        dqs = st.dqs_bits(t_stop)
+        dqs_links = self._cached_link(g, BENCH_R_S, r_odt, 0.0)
+        # both strobe lines sit high before their first bit, as the lane starts them (the lane
+        # holds DQS_c 5 % of its swing lower there, which this leaves out)
+        drivers.append((md.source_x(t, dqs, st.t_dqs0, ui, bench, initial=1), BENCH_R_S,
+                        dqs_links, r_odt))
+        if pair:
+            drivers.append((md.source_x(t, 1 - dqs, st.t_dqs0, ui, bench, initial=1), BENCH_R_S,
+                            dqs_links, r_odt))
+        zs = self.supply_responses(g)
+        vdd = self.vdd
+
+        def fields(r):
+            """The rails' deviations that the drivers' currents give, for rails r (4, n)."""
+            tx_dd, tx_ss, rx_dd = vdd + r[0], r[1], vdd + r[2]
+            near, far = [], []
+            i_dd, i_ss, i_rx = np.zeros(n), np.zeros(n), np.zeros(n)
+            VT = gr.spectrum(g, rx_dd)
+            for x, r_s, H, r_t in drivers:
+                VS = gr.spectrum(g, tx_ss + x * (tx_dd - tx_ss))
+                vn = gr.combine(g, [(H["near"], VS), (H["near_t"], VT)])
+                vf = gr.combine(g, [(H["far"], VS), (H["far_t"], VT)])
+                near.append(vn)
+                far.append(vf)
+                i_dd += x * (tx_dd - vn) / r_s
+                i_ss += (1 - x) * (vn - tx_ss) / r_s
+                i_rx += (rx_dd - vf) / r_t
+            IDD, ISS, IRX = gr.spectrum(g, i_dd), gr.spectrum(g, i_ss), gr.spectrum(g, i_rx)
+            new = np.stack([gr.combine(g, [(zs["dd_dd"], IDD), (zs["dd_ss"], ISS)]),
+                            gr.combine(g, [(zs["ss_dd"], IDD), (zs["ss_ss"], ISS)]),
+                            gr.combine(g, [(zs["dd_dd"], IRX)]),
+                            gr.combine(g, [(zs["ss_dd"], IRX)])])
+            return new, near, far
+
+        r0 = np.zeros((4, n))
+        f0, near, far = fields(r0)
+        quiet_far = far[0]                  # ideal rails
+        residual = 0.0
+        rails = r0
+        if bounce:
+            rails, residual = self._solve(fields, f0, n, g, drivers, zs)
+            _, near, far = fields(rails)
+        tx_dd, tx_ss, rx_dd, rx_ss = vdd + rails[0], rails[1], vdd + rails[2], rails[3]
+        frac = rcv.vref_frac(fg, codes.vref)
+        v_ref = rx_ss + frac * (rx_dd - rx_ss)
+        v_ref_quiet = np.full(n, frac * vdd)
+        hc = self.ctle_response(g, codes.boost)
+        gcurve = mct.curve(fg, codes.boost)
+        y = self.ctle_out(hc, gcurve, far[0] - v_ref, u_off)
+        y_quiet = self.ctle_out(hc, gcurve, quiet_far - v_ref_quiet, u_off)
+        dqs_far = far[-2] - far[-1] if pair else far[-1] - v_ref
+        rise, fall = crossings(t, dqs_far)
+        d = fg.strobe_delay_s[codes.strobe]
+        x0, r0s = drivers[0][0], drivers[0][1]
+        i_dq_dd = x0 * (tx_dd - near[0]) / r0s
+        return LinkRun(t=t, codes=codes, v_near=near[0], v_far=far[0], v_ref=v_ref, y=y,
+                       y_quiet=y_quiet, dqs_far=dqs_far, tx_dd=tx_dd, tx_ss=tx_ss, rx_dd=rx_dd,
+                       rx_ss=rx_ss, i_dq_dd=i_dq_dd, clk_e=rise + d,
+                       clk_o=fall + d + fg.strobe_skew_s, aperture=fg.slicer_aperture_s,
+                       residual_v=residual)

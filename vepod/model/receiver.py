@@ -1,0 +1,114 @@
+"""The receiver's static parts: vref DAC, slicer thresholds and offsets, and the ZQ comparator.
+
+vref (vref_dac, a resistor string on the receiving die's rails):
+    v_ref(t) = v_ssq_rx(t) + frac[code] (v_ddq_rx(t) - v_ssq_rx(t))                      [V]
+  frac from the figures (vref_frac); the string's decap split in the tap's ratio makes vref follow
+  the rails' bounce at every frequency the lane has (circuits/rx/vref_dac.sp: within 0.2 to 0.3 %).
+
+Slicer: decides 1 when its input y = outp - outn exceeds its threshold
+    thr(trim) = trip[trim + 31] + off_slicer                                              [V]
+  trip from the figures (slicer_trip_v, at the CTLE's output common mode). The lane's bit (bit 0)
+  has no offset beyond the transistor slicer's own (the schematic has no mismatch).
+
+Offsets of the other bits (Offsets.draw): each slicer's input pair has two thresholds, each off by
+a normal deviate of sigma_vt (the specification's 12 mV), so the pair's offset has sigma
+sqrt(2) sigma_vt = 17.0 mV at the slicer's input; the CTLE's input pair likewise gives an offset of
+sigma sqrt(2) sigma_vt at the CTLE's input, common to both slicers of its bit (u_off of
+vepod/model/ctle.py). Drawn with numpy's default_rng(seed), in the order: for bit 1..7, CTLE,
+even slicer, odd slicer. A statement of what mismatch does, not a simulation of it.
+
+ZQ comparator (the logic's ZQ loop reads it):
+    sel 0: 1 when the ZQ pad (one pull-up leg at u against the 240 ohm bench resistor to VSSQ,
+           zq_vsense_pu_v[u]) is above zq_vmid_v, that is the leg below 240 ohm; with the resistor
+           open the pad sits at VDDQ and the answer is always 1
+    sel 1: 1 when VDDQ Rpd(w) / (Rpu(u) + Rpd(w)) is above zq_vmid_v, with the legs' resistances
+           R = 6 ron (one leg of the six that ron_pu_ohm and ron_pd_ohm hold)
+"""
+from __future__ import annotations
+
+import dataclasses
+import math
+
+import numpy as np
+
+from .figures import BlockFigures
+
+SIGMA_VT = 0.012      # V: the specification's threshold mismatch
+
+
+def _int(name, v, lo, hi):
+    if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or not lo <= v <= hi:
+        raise ValueError(f"{name} must be an integer {lo}..{hi}, got {v!r}")
+    return int(v)
+
+
+def vref_frac(fg: BlockFigures, code) -> float:
+    return float(fg.vref_frac[_int("vref code", code, 0, 63)])
+
+
+def trip(fg: BlockFigures, trim) -> float:
+    """The transistor slicer's trip point [V] at a signed trim code."""
+    return float(fg.slicer_trip_v[_int("trim", trim, -31, 31) + 31])
+
+
+def trim_of(fg: BlockFigures, v) -> float:
+    """The trim code (a float) whose trip point is v [V], by linear interpolation of the table,
+    and beyond its ends along its end steps. Raises if the table does not rise strictly."""
+    tab = fg.array("slicer_trip_v")
+    if np.any(np.diff(tab) <= 0):
+        raise ValueError("slicer_trip_v does not rise strictly: the trim cannot be inverted")
+    codes = np.arange(-31, 32, dtype=float)
+    if v < tab[0]:
+        return float(-31 + (v - tab[0]) / (tab[1] - tab[0]))
+    if v > tab[-1]:
+        return float(31 + (v - tab[-1]) / (tab[-1] - tab[-2]))
+    return float(np.interp(v, tab, codes))
+
+
+@dataclasses.dataclass(frozen=True)
+class Offsets:
+    """Offsets [V] of each bit: ctle[b] at the CTLE's input, even[b] and odd[b] at the slicers'."""
+    ctle: tuple
+    even: tuple
+    odd: tuple
+
+    def __post_init__(self):
+        if not (len(self.ctle) == len(self.even) == len(self.odd) >= 1):
+            raise ValueError("offsets: ctle, even and odd must hold one value a bit")
+        for v in (*self.ctle, *self.even, *self.odd):
+            if not math.isfinite(v):
+                raise ValueError("offsets must be finite")
+
+    @classmethod
+    def draw(cls, n_bits=8, seed=1, sigma_vt=SIGMA_VT) -> "Offsets":
+        """Bit 0: none. Bits 1..n-1: normal deviates of sigma sqrt(2) sigma_vt (module's text)."""
+        if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)):
+            raise ValueError(f"seed must be an integer, got {seed!r}")
+        if not sigma_vt >= 0:
+            raise ValueError("sigma_vt must be >= 0")
+        rng = np.random.default_rng(seed)
+        s = math.sqrt(2.0) * sigma_vt
+        ctle, even, odd = [0.0], [0.0], [0.0]
+        for _ in range(1, n_bits):
+            c, e, o = rng.normal(0.0, s, 3)
+            ctle.append(float(c))
+            even.append(float(e))
+            odd.append(float(o))
+        return cls(ctle=tuple(ctle), even=tuple(even), odd=tuple(odd))
+
+    @property
+    def n_bits(self) -> int:
+        return len(self.ctle)
+
+
+def zq_compare(fg: BlockFigures, sel, u, w, open_zq=False) -> int:
+    """The ZQ comparator's decision (module's text)."""
+    sel = _int("sel", sel, 0, 1)
+    u = _int("u", u, 0, 31)
+    w = _int("w", w, 0, 31)
+    if sel == 0:
+        pad = fg.vdd if open_zq else fg.zq_vsense_pu_v[u]
+        return int(pad > fg.zq_vmid_v)
+    rpu = 6.0 * fg.ron_pu_ohm[u]
+    rpd = 6.0 * fg.ron_pd_ohm[w]
+    return int(fg.vdd * rpd / (rpu + rpd) > fg.zq_vmid_v)
