@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane signoff signoff-sim channel plots zq-sweep lint-rtl clean
+.PHONY: help deps test lane blocks figures logic signoff channel plots zq-sweep lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -19,9 +19,15 @@ help:
 	@echo "                   prints bit errors, bits compared and the CTLE-output eye, writes"
 	@echo "                   docs/img/eye_ctle_tt.png (CORNER=ss|ff for another corner)"
 	@echo "  make test        the project's tests (pytest, RTL lint and RTL known-answer run)"
+	@echo "  make blocks      the blocks bench at a corner (CORNER=tt|ss|ff): each block alone, the"
+	@echo "                   model, the logic's loops on it, the legs and ZQ block at the codes found"
+	@echo "  make figures     the block figures at tt that the logic bench's model is built from"
+	@echo "                   (tests/cases/model/figures_tt.json, generated: commit it with its change)"
+	@echo "  make logic       the logic's cocotb bench around the model, and its Icarus reset test"
 	@echo "  make signoff     signoff run signoff/vepod.toml (the sign-off; minutes)"
 	@echo "  make channel     regenerate benches/parts/channel.sp from vepod/channel.py"
-	@echo "  make plots       the channel-loss plot docs/img/channel_loss.png"
+	@echo "  make plots       the channel-loss plot, and from a blocks run at ss (make blocks"
+	@echo "                   CORNER=ss first) the model's bathtub and bit 0's training trace"
 	@echo "  make zq-sweep    the ZQ code sweep at a corner, docs/sweeps/zq_CORNER.csv (CORNER=tt, ss or ff)"
 	@echo "  make lint-rtl    verilator --lint-only -Wall on every RTL file"
 	@echo "  make deps        the Python environment in .venv"
@@ -35,11 +41,27 @@ $(DEPS):
 
 deps: $(DEPS)
 
+# Each file is linted as the top of its own hierarchy; -y rtl finds the modules it instantiates
+# (one module a file, named as the file).
 lint-rtl:
 	@for f in rtl/*.sv; do \
-	  verilator --lint-only -Wall --top-module $$(basename $$f .sv) $$f || exit 1; \
+	  verilator --lint-only -Wall -y rtl --top-module $$(basename $$f .sv) $$f || exit 1; \
 	done
 	@echo "lint-rtl: every RTL file passes verilator --lint-only -Wall"
+
+# The logic's command bench (the sign-off's `logic`): builds vepod_ctrl with Verilator, runs every
+# cocotb case on the loop model at tt, then the Icarus reset test (minutes; works in build/logic).
+logic: $(DEPS)
+	$(PY) benches/logic/logic.py
+
+# The blocks bench by hand (the sign-off's `blocks`), in build/runs/blocks-$(CORNER)
+blocks: $(DEPS)
+	$(PY) benches/blocks/blocks.py --corner $(CORNER)
+
+# The logic bench's block figures: the blocks at tt, written by the blocks bench (generated file)
+figures: $(DEPS)
+	$(PY) benches/blocks/blocks.py --corner tt --figures-only --run build/runs/figures-tt \
+	  --figures-out tests/cases/model/figures_tt.json
 
 test: $(DEPS) lint-rtl
 	$(PY) -m pytest -q tests
@@ -55,6 +77,9 @@ channel: $(DEPS)
 
 plots: $(DEPS)
 	$(PY) scripts/plot_channel.py
+	$(PY) scripts/plot_bathtub.py build/runs/blocks-ss/figures.json build/runs/blocks-ss/loops.json \
+	  --out docs/img/bathtub_ss.png
+	$(PY) scripts/plot_training.py build/runs/blocks-ss/loops.json --out docs/img/training_ss.png
 
 zq-sweep: $(DEPS)
 	$(PY) scripts/zq_sweep.py --corner $(CORNER)

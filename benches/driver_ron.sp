@@ -11,7 +11,9 @@
 * read 2 ps before the next step, when every node has settled (settle_ohm, the largest change of
 * any reading over the last 100 ps, is printed: under 5 micro-ohm at tt, ss and ff). 32 separate op
 * runs give the same values but ngspice reports singular matrices on the way to each
-* (docs/notes/driver-op-singular.md).
+* (docs/notes/driver-op-singular.md). The output grid is 1 ps (linearize) and the internal step at
+* most 5 ps: the codes' 10 ps edges need no finer one, and the readings equal those of a 1 ps step
+* to the last printed digit at tt (the run of both decks, schematic), in a third of the CPU time.
 * Prints, for each code c = 0..31 (the active-high value: w = c, u = c, un = 31 - c), in ohm:
 * ron_pd_cNN, ron_pu_cNN, odt_cNN
 * and vhalf (V, the pad voltage) and settle_ohm. scripts/zq_sweep.py reads these lines.
@@ -60,7 +62,7 @@ Xodt4 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 
 .control
 optran 0 0 0 1p 300p 0
-tran 1p 16000p
+tran 1p 16000p 0 5p
 let rpd = v(pdn)/(-i(Vpdn))
 let rpu = (v(vddq)-v(pup))/i(Vpup)
 let rodt = (v(vddq)-v(podt))/i(Vpodt)

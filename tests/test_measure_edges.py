@@ -4,6 +4,8 @@ import pathlib
 import numpy as np
 import pytest
 
+import vepod.measure as M
+
 from vepod.measure.edges import (Direction, count_transitions, crossings,
                                  period, sample_at)
 from vepod.measure.waves import read_wrdata
@@ -104,3 +106,67 @@ def test_garbled_waveform_fails(t, v, message):
 def test_bad_direction_fails():
     with pytest.raises(ValueError, match="direction"):
         crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+# edge_phase: the mean phase of edges against a bit grid, on the circle
+
+def test_edge_phase_of_a_known_grid():
+    ui = 78.125e-12
+    t0 = 45e-12
+    times = t0 + 22.6e-12 + ui * np.array([3, 4, 9, 17, 40])
+    assert M.edge_phase(times, t0, ui) == pytest.approx(22.6e-12, abs=1e-15)
+
+
+def test_edge_phase_averages_across_the_boundary():
+    # edges 2 ps either side of the grid's boundary average to it, not to the UI's middle
+    ui = 100e-12
+    times = np.array([98e-12, 202e-12, 298e-12, 402e-12])
+    ph = M.edge_phase(times, 0.0, ui)
+    assert min(ph, ui - ph) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_edge_phase_sign_of_a_late_edge():
+    ui = 100e-12
+    early = M.edge_phase(np.array([110e-12, 210e-12]), 0.0, ui)
+    late = M.edge_phase(np.array([130e-12, 230e-12]), 0.0, ui)
+    assert early == pytest.approx(10e-12) and late == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("times, grid, ui", [([], 0.0, 1e-10), ([1e-10, np.nan], 0.0, 1e-10),
+                                             ([1e-10], 0.0, 0.0), ([0.0, 50e-12], 0.0, 100e-12)])
+def test_edge_phase_bad_input_fails(times, grid, ui):
+    with pytest.raises(ValueError):
+        M.edge_phase(times, grid, ui)
+
+
+# transition_2080: 20 % to 80 % of a transition
+
+def _ramp(t, t0, dur, lo, hi):
+    return lo + (hi - lo) * np.clip((t - t0) / dur, 0.0, 1.0)
+
+
+def test_transition_2080_of_linear_ramps_both_ways():
+    t = np.arange(0, 400e-12, 0.1e-12)
+    up = _ramp(t, 100e-12, 50e-12, 0.28, 0.70)        # 0-100 % in 50 ps: 20-80 % is 30 ps
+    assert M.transition_2080(t, up, 0.28, 0.70, 0.0) == pytest.approx(30e-12, rel=1e-3)
+    down = _ramp(t, 100e-12, 20e-12, 0.70, 0.28)      # 12 ps
+    assert M.transition_2080(t, down, 0.70, 0.28, 0.0) == pytest.approx(12e-12, rel=1e-3)
+    # the wrong direction finds no transition
+    with pytest.raises(ValueError):
+        M.transition_2080(t, up, 0.70, 0.28, 0.0)
+
+
+def test_transition_2080_takes_the_first_after():
+    t = np.arange(0, 800e-12, 0.1e-12)
+    v = _ramp(t, 100e-12, 20e-12, 0.0, 1.0) - _ramp(t, 300e-12, 20e-12, 0.0, 1.0) \
+        + _ramp(t, 500e-12, 60e-12, 0.0, 1.0)
+    assert M.transition_2080(t, v, 0.0, 1.0, 0.0) == pytest.approx(12e-12, rel=1e-3)
+    assert M.transition_2080(t, v, 0.0, 1.0, 400e-12) == pytest.approx(36e-12, rel=1e-3)
+
+
+def test_transition_2080_bad_input_fails():
+    t = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(ValueError):
+        M.transition_2080(t, np.zeros_like(t), 0.0, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        M.transition_2080(t, np.full_like(t, np.nan), 0.0, 1.0, 0.0)

@@ -64,22 +64,3 @@ def test_missing_or_repeated_code_fails():
         zq.parse(text + "\nodt_c03 = 70")
     with pytest.raises(ValueError):
         zq.parse("")
-
-
-def test_lane_zq_codes_follow_the_recorded_sweeps():
-    """benches/lane/lane.toml's [zq] codes are the nearest-40-ohm codes of each corner's committed
-    sweep (docs/sweeps/zq_<corner>.csv), for every corner of the specification's limits file."""
-    import csv
-    import tomllib
-    lane = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())["zq"]
-    limits = tomllib.loads((ROOT / "signoff" / "vepod.limits.toml").read_text())
-    corners = [c["name"] for c in limits["corner"]]
-    assert corners and set(lane) == set(corners)
-    for corner in corners:
-        rows = (ROOT / "docs" / "sweeps" / f"zq_{corner}.csv").read_text().splitlines()
-        assert rows[0].startswith("# written by scripts/zq_sweep.py") and f"corner {corner} " in rows[0]
-        table = list(csv.DictReader(rows[1:]))
-        assert [int(r["code"]) for r in table] == list(range(32))
-        pd = [float(r["ron_pd_ohm"]) for r in table]
-        pu = [float(r["ron_pu_ohm"]) for r in table]
-        assert lane[corner] == {"pu": zq.nearest(pu), "pd": zq.nearest(pd)}, corner

@@ -1,23 +1,36 @@
 #!/usr/bin/env python3
-"""lane: PRBS7 through the transistor lane of the DQ slice, at one corner.
+"""lane: PRBS7 through the transistor lane of the DQ slice, at one corner, on the codes that the
+logic found on this corner's model in the same run.
 
-The deck: the RTL (prbs7 into gear16to8, run in Icarus) gives the serialiser's 8 inputs, which
-enter ser8 through a real source resistance with real edges; the controller's tx (ser8 and the
-driver) drives the channel (package, 50 mm trace, package, pads); the DRAM instance's rx (ODT,
-vref DAC, bias, CTLE, two slicers, DQS receiver and delay line) receives it. DQS comes from a
-40 ohm bench driver over a matched channel; seven neighbour bench drivers send their own PRBS7
-phases through the shared package supplies. The slicers' decisions, interleaved, are compared with
-the bits sent after one latency chosen on a preamble that is not counted.
+First the blocks bench's whole work (benches/blocks/blocks.py, run_blocks): each block alone at the
+corner, the model built from those figures, the real logic (rtl/, cocotb and Verilator) from reset
+to done around that model (ZQ calibration and the training of all 8 bits), and the transistor legs
+and ZQ block checked at the codes found; its figures are printed with the prefix blocks_. Then the
+lane deck at bit 0's codes (bit 0 is the lane's bit): the RTL (prbs7 into gear16to8, run in
+Icarus) gives the serialiser's 8 inputs, which enter ser8 through a real source resistance with
+real edges; the controller's tx (ser8 and the driver) drives the channel (package, 50 mm trace,
+package, pads); the DRAM instance's rx (ODT, vref DAC, bias, CTLE, two slicers, the DQS receiver
+and the delay line) receives it. DQS_t and DQS_c come from two 40 ohm bench drivers over matched
+channels; seven neighbour bench drivers send their own PRBS7 phases through the shared package
+supplies. The slicers' decisions, interleaved, are compared with the bits sent after one latency
+chosen on a preamble that is not counted. Last, the model's eye on the same bits at the same
+codes, set beside the lane's.
 
 Usage:
   inside signoff (command bench `lane`): python benches/lane/lane.py
       reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER
-  by hand: python benches/lane/lane.py [--corner tt] [--behavioural ser8,driver,...] [--plot PNG]
-      builds its own header (the same corner table) and netlist from circuits/
+  by hand: python benches/lane/lane.py [--corner tt] [--run DIR] [--plot PNG]
+      builds its own header (the same corner table) and netlist from circuits/; by hand only,
+      --codes u,w,boost,vref,trim_e,trim_o,strobe skips the blocks and the logic, and
+      --behavioural ser8,driver,... (with --codes) swaps blocks for benches/behavioural/
 Prints `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
-ctle_eye_ui, energy_pj_per_bit (the definitions of the specification's measurement page), and
-some more figures that no row judges.
-Exit status: 0 when the simulation ran to its end and every figure was measured; 1 otherwise.
+ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
+specification's measurement page; the model's eye is its same-bits eye: the model's waveform for
+the same sent stream, folded over the same compared bits by the same measurement), the codes
+(code_*, and codes_from_logic = 1 when this run's logic found them), the energy's parts, the
+measured bounce beside the model's, the lane's CPU seconds per simulated bit, and more figures
+that no row judges.
+Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
 from __future__ import annotations
 
@@ -25,6 +38,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -35,8 +49,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from vepod import measure as M                    # noqa: E402
+from vepod.bench import BenchError, Env, cell_file, leaf_cells   # noqa: E402
+from vepod.measure import rails as R              # noqa: E402
 from vepod.prbs import bytes_to_bits, prbs7      # noqa: E402
 from vepod.pwl import bits_to_pwl, inline        # noqa: E402
 
@@ -49,6 +67,7 @@ PARTS = ["benches/parts/channel.sp", "benches/parts/pkg_supply.sp",
          "benches/parts/bench_drv.sp", "benches/parts/ser_clocks.sp"]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 N_NEIGHBOURS = 7
+DQS_HOLD_SPLIT = 0.05   # DQS_c's control below DQS_t's before the strobe's first edge (share of swing)
 
 
 class LaneError(RuntimeError):
@@ -59,31 +78,13 @@ def fail(msg):
     raise LaneError(msg)
 
 
-def leaf_cells():
-    """The leaf cells listed in the signoff configuration's [library]."""
-    with open(ROOT / "signoff" / "vepod.toml", "rb") as f:
-        cfg = tomllib.load(f)
-    return list(cfg["library"]["cells"])
-
-
-def cell_file(cell):
-    hits = sorted(ROOT.glob(f"circuits/*/{cell}.sp"))
-    if len(hits) != 1:
-        fail(f"leaf cell {cell}: expected one file circuits/*/{cell}.sp, found {len(hits)}")
-    return hits[0]
-
-
 def hand_setup(run, corner, behavioural):
-    """Header, netlist and .spiceinit for a run by hand (signoff writes its own)."""
-    import runspice  # scripts/runspice.py: the same corner table and run-folder files
-    runspice.write_run_folder(run, runspice.corner_of(corner), {})
-    parts = []
-    for cell in leaf_cells():
-        if cell in behavioural:
-            continue
-        parts.append(f"* {cell}\n" + cell_file(cell).read_text())
-    (run / "cells.spice").write_text("\n".join(parts))
-    return run / "header.spice", run / "cells.spice"
+    """The leaf netlist of a run by hand with some blocks behavioural: the other leaves only (the
+    behavioural blocks' files are included by the deck)."""
+    parts = [f"* {cell}\n" + cell_file(cell).read_text() for cell in leaf_cells()
+             if cell not in behavioural]
+    (run / "cells_beh.spice").write_text("\n".join(parts))
+    return run / "header.spice", run / "cells_beh.spice"
 
 
 def rtl_bytes(run, n_words, lead):
@@ -102,9 +103,10 @@ def rtl_bytes(run, n_words, lead):
     return vals
 
 
-def pwl_from_bits(bits, ui, t0, edge, low, high):
-    """ngspice PWL text of a bit sequence (edge from 20 % to 80 %, centred on each boundary)."""
-    return inline(*bits_to_pwl([int(b) for b in bits], ui, t0, edge, low, high))
+def pwl_from_bits(bits, ui, t0, edge, low, high, initial=None):
+    """ngspice PWL text of a bit sequence (edge from 20 % to 80 %, centred on each boundary);
+    before t0 it holds `initial` (default: the first bit's level)."""
+    return inline(*bits_to_pwl([int(b) for b in bits], ui, t0, edge, low, high, initial))
 
 
 def code_bits(value, width, name):
@@ -185,20 +187,37 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     te = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_even"], "trim_even"))
     to = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_odd"], "trim_odd"))
     s = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["strobe"], 5, "strobe"))
-    L.append(f"xrx pad_rx dqs_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
-             "vdd_rx vddq_rxl 0 vssq_rx rx")
+    # rx's termination legs have supply ports of their own (DQ's, and the strobe pair's), each fed
+    # from the receive die's VDDQ through an ammeter, so that the energy can be split by part
+    L += ["Vmq_tdq vddq_rx vddq_tdq 0", "Vmq_tdqs vddq_rx vddq_tdqs 0"]
+    L.append(f"xrx pad_rx dqs_t_rx dqs_c_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
+             "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs rx")
     # The slicers' next stage: one small inverter each (the deserialiser is not built).
     for q in ("q_e", "q_o"):
         L.append(f"Nld_{q}_n {q}_l {q} 0 0 nmos_lvt l=20n nfin=2")
         L.append(f"Nld_{q}_p {q}_l {q} vdd_rx vdd_rx pmos_lvt l=20n nfin=2")
 
-    # DQS: a 6.4 GHz clock from a bench driver over a matched channel.
+    # DQS_t and DQS_c: a complementary 6.4 GHz pair, each from its own bench driver over its own
+    # copy of the channel; the two control waveforms have the same edges. Before their first bit
+    # both lines sit high, at the termination's level, as an idle strobe pair with its ODT does:
+    # started complementary from the operating point, the channel's slow skin-effect tail carried
+    # that DC difference for tens of ns and skewed the even and odd clocks by several ps
+    # (docs/notes/lane-dqs-dc-start.md).
     n_ui = int(round(t_stop / ui)) + 4
-    dqs = [(i + 1) % 2 for i in range(n_ui)]  # toggles every UI, rising at the first boundary
+    dqs = [(i + 1) % 2 for i in range(n_ui)]  # toggles every UI, DQS_t high in its first bit
     t_dqs = t_data + st["clock"]["dq_launch_s"] + tm["dqs_phase_ps"] * 1e-12
-    L.append(f"Vdqs dqs_ctl 0 {pwl_from_bits(dqs, ui, t_dqs, edge, 0.0, 1.0)}")
-    L.append("xdqs dqs_tx dqs_ctl vddq_tx vssq_tx bench_drv")
-    L.append("xchd dqs_tx dqs_rx channel")
+    # DQS_c's control sits 5 % of its swing lower than DQS_t's until its first edge: with the two
+    # exactly equal the receiver's operating point is its metastable middle, which at ss failed
+    # to converge; a 5 % difference leaves 5 % of the complementary start's differential tail.
+    for side, bits, hold in (("t", dqs, 1.0), ("c", [1 - x for x in dqs], 1.0 - DQS_HOLD_SPLIT)):
+        tp, vp = bits_to_pwl([int(b) for b in bits], ui, t_dqs, edge, 0.0, 1.0, initial=1)
+        k = 0
+        while k < len(vp) and vp[k] == 1.0 and (k == 0 or tp[k] <= t_dqs):
+            vp[k] = hold
+            k += 1
+        L.append(f"Vdqs_{side} dqs_{side}_ctl 0 {inline(tp, vp)}")
+        L.append(f"xdqs_{side} dqs_{side}_tx dqs_{side}_ctl vddq_tx vssq_tx bench_drv")
+        L.append(f"xchd_{side} dqs_{side}_tx dqs_{side}_rx channel")
 
     # Seven neighbours: their own PRBS7 phases, switching with the DQ bit through the same supplies.
     n_bits = len(bytes_in) * 8
@@ -212,13 +231,15 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
         L.append(f"Rodt{k} nb{k}_rx vddq_rx 60")
 
     vecs = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
-            "v(xrx.on)", "v(pad_rx)", "v(dqs_rx)", "v(vddq_brd)", "v(vdd_txs)", "v(vdd_rxs)",
-            "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)"]
+            "v(xrx.on)", "v(pad_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)", "v(vddq_brd)", "v(vdd_txs)",
+            "v(vdd_rxs)", "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)", "i(Vmq_tdq)",
+            "i(Vmq_tdqs)", "v(vddq_tx)", "v(vssq_tx)", "v(vddq_rx)", "v(vssq_rx)", "v(xrx.vref)"]
     vecs += [f"v(nb{k}_tx)" for k in range(1, N_NEIGHBOURS + 1)]
     step = st["run"]["step_ps"] * 1e-12
+    tmax = st["run"].get("max_step_ps", st["run"]["step_ps"]) * 1e-12
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
           f"save {' '.join(vecs)}",
-          f"tran {step:.4g} {t_stop:.6g}",
+          f"tran {step:.4g} {t_stop:.6g} 0 {tmax:.4g}",
           f"wrdata lane.dat {' '.join(vecs)}",
           "echo bench_end = 1", ".endc", ".end"]
     (run / "lane.sp").write_text("\n".join(L) + "\n")
@@ -310,11 +331,40 @@ def measure(run, st, sent, t_stop, vecs):
     e = M.eye(tu, vu, ui, t_ref, prbs[pre:pre + ncmp], list(range(0, 4)), n_phase)
 
     # energy from vdd and vddq into this lane's tx and rx over the compared window (the ammeters
-    # read current into the lane; each supply's energy is its own voltage times that current)
-    e_vdd = (M.energy(t, w["v(vdd_txs)"], w["i(Vmv_tx)"], t_cmp0, t_cmp1)
-             + M.energy(t, w["v(vdd_rxs)"], w["i(Vmv_rx)"], t_cmp0, t_cmp1))
-    e_vddq = (M.energy(t, w["v(vddq_brd)"], w["i(Vmq_tx)"], t_cmp0, t_cmp1)
-              + M.energy(t, w["v(vddq_brd)"], w["i(Vmq_rx)"], t_cmp0, t_cmp1))
+    # read current into the lane; each supply's energy is its own voltage times that current),
+    # by part: tx from vdd (serialiser, pre-drivers), the DQ driver's legs from the transmit die's
+    # vddq, the DQ ODT and the strobe pair's ODT from the receive die's vddq, rx from vdd with
+    # vref_dac (rx's own vddq port); the parts add up to the whole
+    def part(v, i):
+        return M.energy(t, w[v], w[i], t_cmp0, t_cmp1)
+    e_drv_vdd = part("v(vdd_txs)", "i(Vmv_tx)")
+    e_drv_vddq = part("v(vddq_brd)", "i(Vmq_tx)")
+    e_term_dq = part("v(vddq_brd)", "i(Vmq_tdq)")
+    e_term_dqs = part("v(vddq_brd)", "i(Vmq_tdqs)")
+    e_rx_vdd = part("v(vdd_rxs)", "i(Vmv_rx)")
+    e_rx_vddq = part("v(vddq_brd)", "i(Vmq_rx)")
+    e_vdd = e_drv_vdd + e_rx_vdd
+    e_vddq = e_drv_vddq + e_term_dq + e_term_dqs + e_rx_vddq
+
+    # the package rails' bounce over the compared window, and vref's peak-to-peak there
+    def bounce_mv(v, ref=0.0):
+        return R.bounce(t, w[v], t_cmp0, t_cmp1, ref=w[ref] if isinstance(ref, str) else ref) * 1e3
+    bounces = {
+        "bounce_tx_vssq_mv": bounce_mv("v(vssq_tx)"),
+        "bounce_tx_vddq_mv": bounce_mv("v(vddq_tx)", "v(vddq_brd)"),
+        "bounce_rx_vddq_mv": bounce_mv("v(vddq_rx)", "v(vddq_brd)"),
+        "bounce_rx_vssq_mv": bounce_mv("v(vssq_rx)"),
+        "vref_pp_mv": R.peak_to_peak(t, w["v(xrx.vref)"], t_cmp0, t_cmp1) * 1e3,
+    }
+
+    # the even/odd skew over the compared window: each clk_o rising edge less the clk_e rising
+    # edge before it, less half a DQS period (the clock of 2 UI)
+    re_w = rise_e[(rise_e >= t_cmp0 - period) & (rise_e <= t_cmp1)]
+    ro_w = rise_o[(rise_o > re_w[0]) & (rise_o <= t_cmp1)] if re_w.size else rise_o[:0]
+    if ro_w.size < 8:
+        fail("too few odd clock edges in the compared window to measure the even/odd skew")
+    prev_e = re_w[np.searchsorted(re_w, ro_w) - 1]
+    skew = float(np.mean(ro_w - prev_e)) - period / 2
 
     # aggressors: neighbours whose output made at least 20 transitions in the compared window
     aggressors = 0
@@ -340,9 +390,16 @@ def measure(run, st, sent, t_stop, vecs):
         "energy_pj_per_bit": M.per_bit(e_vdd + e_vddq, ncmp) * 1e12,
         "energy_vdd_pj_per_bit": M.per_bit(e_vdd, ncmp) * 1e12,
         "energy_vddq_pj_per_bit": M.per_bit(e_vddq, ncmp) * 1e12,
+        "energy_drv_vdd_pj_per_bit": M.per_bit(e_drv_vdd, ncmp) * 1e12,
+        "energy_drv_vddq_pj_per_bit": M.per_bit(e_drv_vddq, ncmp) * 1e12,
+        "energy_term_dq_pj_per_bit": M.per_bit(e_term_dq, ncmp) * 1e12,
+        "energy_term_dqs_pj_per_bit": M.per_bit(e_term_dqs, ncmp) * 1e12,
+        "energy_rx_core_pj_per_bit": M.per_bit(e_rx_vdd + e_rx_vddq, ncmp) * 1e12,
+        **bounces,
         "latency_decisions": lat,
         "ctle_eye_phase_ui": e.lag + e.phase - 2.0,
         "tx_edge_phase_ps": tx_phase * 1e12,
+        "even_odd_skew_ps": skew * 1e12,
     }, (tu, vu, e, ui, t_ref)
 
 
@@ -370,19 +427,38 @@ def plot_eye(png, data, corner, what):
     fig.savefig(png)
 
 
+def parse_codes(text):
+    """--codes u,w,boost,vref,trim_e,trim_o,strobe (by hand only) as the codes dict."""
+    try:
+        vals = [int(x) for x in text.split(",")]
+    except ValueError:
+        fail(f"--codes wants seven integers, got {text!r}")
+    if len(vals) != 7:
+        fail(f"--codes wants seven integers (u,w,boost,vref,trim_e,trim_o,strobe), got {text!r}")
+    return dict(zip(("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe"), vals))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--behavioural", default="",
-                    help="comma-separated blocks replaced by benches/behavioural/ (by hand only)")
+                    help="comma-separated blocks replaced by benches/behavioural/ (by hand only; "
+                         "needs --codes)")
     ap.add_argument("--plot", default=None, help="write the CTLE-output eye to this PNG")
     ap.add_argument("--run", default=None, help="run folder (by hand)")
+    ap.add_argument("--codes", default=None,
+                    help="u,w,boost,vref,trim_e,trim_o,strobe: skip the blocks and the logic and "
+                         "run the lane at these codes (by hand only)")
     ap.add_argument("--compared", type=int, default=None,
                     help="bits compared (by hand only; signoff runs lane.toml's count)")
     ap.add_argument("--options", default="",
                     help="extra .options line for the deck (by hand only)")
+    ap.add_argument("--max-step-ps", type=float, default=None,
+                    help="the transient's largest internal step (by hand only; signoff runs "
+                         "lane.toml's)")
     ap.add_argument("--reuse", action="store_true",
-                    help="measure the run folder's existing waveforms again (by hand only)")
+                    help="measure the run folder's existing waveforms again (by hand only; "
+                         "needs --codes)")
     a = ap.parse_args(argv)
     st = tomllib.loads(SETTINGS.read_text())
     behavioural = {b for b in a.behavioural.split(",") if b}
@@ -392,49 +468,82 @@ def main(argv=None):
         if not (BEHAVIOURAL / f"{b}.sp").is_file():
             fail(f"no behavioural block {b}")
     in_signoff = "SIGNOFF_HEADER" in os.environ
-    if in_signoff:
-        if behavioural:
-            fail("behavioural blocks are for runs by hand; signoff runs the transistor lane")
-        run = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        vdd = float(os.environ["SIGNOFF_VDD"])
+    if in_signoff and (behavioural or a.codes or a.reuse or a.compared is not None or a.options
+                       or a.max_step_ps is not None):
+        fail("--behavioural, --codes, --reuse, --compared and --options are for runs by hand; "
+             "signoff runs the transistor lane on the codes that this run's logic finds")
+    if (behavioural or a.reuse) and not a.codes:
+        fail("--behavioural and --reuse need --codes")
+    corner = a.corner or "tt"
+    tag = "-beh" if behavioural else ""
+    run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"lane-{corner}{tag}"
+    env = Env.from_environment(run, corner)
+    env.run.mkdir(parents=True, exist_ok=True)
+    header, netlist = env.header, env.netlist
+    if behavioural:
+        header, netlist = hand_setup(env.run, corner, behavioural)
+    corner, vdd = env.corner, env.vdd
+
+    # The codes: by this run's logic on this run's model of this corner's blocks (benches/blocks)
+    fg = None
+    if a.codes:
+        codes = parse_codes(a.codes)
     else:
-        corner = a.corner or "tt"
-        tag = "-beh" if behavioural else ""
-        run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"lane-{corner}{tag}"
-        run.mkdir(parents=True, exist_ok=True)
-        header, netlist = hand_setup(run, corner, behavioural)
-        import runspice
-        vdd = float(runspice.corner_of(corner)["vdd"])
-    # the ZQ codes of this corner (lane.toml's [zq], from that corner's recorded sweep)
-    zq = st.get("zq", {}).get(corner)
-    if not isinstance(zq, dict) or set(zq) != {"pu", "pd"}:
-        fail(f"lane.toml's [zq] has no pu and pd codes for corner {corner!r}")
-    st["codes"]["zq_pu"], st["codes"]["zq_pd"] = zq["pu"], zq["pd"]
-    if in_signoff and (a.compared is not None or a.options):
-        fail("--compared and --options are for runs by hand")
+        import blocks  # benches/blocks/blocks.py: each block alone, the model, the logic's loops
+        fg, _loops, codes = blocks.run_blocks(env, lambda k, v: blocks.printer(f"blocks_{k}", v))
+    st["codes"] = {"zq_pu": codes["u"], "zq_pd": codes["w"], "boost": codes["boost"],
+                   "vref": codes["vref"], "trim_even": codes["trim_e"],
+                   "trim_odd": codes["trim_o"], "strobe": codes["strobe"]}
+    for k, v in codes.items():
+        print(f"code_{k} = {v}", flush=True)
+    print(f"codes_from_logic = {0 if a.codes else 1}", flush=True)
+
     if a.compared is not None:
         st["run"]["compared_bits"] = a.compared
+    if a.max_step_ps is not None:
+        st["run"]["max_step_ps"] = a.max_step_ps
     st["options"] = a.options
     rn, tm = st["run"], st["timing"]
     ui = tm["ui_ps"] * 1e-12
     # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
     # covers the lane's latency and the eye's search window.
     n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
-    bytes_in = rtl_bytes(run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"])
+    bytes_in = rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"])
     sent = bytes_to_bits(bytes_in)
     n_sim = prbs_start(sent) + n_after
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
-    if a.reuse and in_signoff:
-        fail("--reuse is for runs by hand")
-    vecs = write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+    vecs = write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
     if not a.reuse:
-        run_ngspice(run, hand=not in_signoff)
-    figs, eyedata = measure(run, st, sent, t_stop, vecs)
+        cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        run_ngspice(env.run, hand=env.hand)
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    figs, eyedata = measure(env.run, st, sent, t_stop, vecs)
+    if not a.reuse:
+        # the deck's cost: ngspice's CPU seconds for each bit simulated (reset zeros included)
+        figs["lane_cpu_s"] = round(cpu, 1)
+        figs["lane_bits_simulated"] = n_sim
+        figs["lane_cpu_s_per_bit"] = cpu / n_sim
+
+    # The model against the transistors: its same-bits eye (the same sent stream, the same
+    # compared bits, folded by the same measurement) at the same codes, and its bounce
+    if fg is not None:
+        from vepod.model.lane import LaneModel
+        from vepod.model.settings import Codes
+        lm = LaneModel(fg)
+        c = Codes(**codes)
+        sb = lm.eye_same_bits(c, bits=sent)
+        figs["model_ctle_eye_mv"] = sb.height_v * 1e3
+        figs["model_ctle_eye_ui"] = sb.width_ui
+        figs["model_ctle_eye_phase_ui"] = sb.fold.phase_ui
+        figs["eye_height_err_pct"] = 100 * abs(figs["model_ctle_eye_mv"] - figs["ctle_eye_mv"]) \
+            / figs["ctle_eye_mv"]
+        figs["eye_width_err_pct"] = 100 * abs(sb.width_ui - figs["ctle_eye_ui"]) \
+            / figs["ctle_eye_ui"]
+        for k, v in lm.bounce(c, bits=sent).items():
+            figs[f"model_{k}"] = v
     for k, v in figs.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     if a.plot:
         what = f"{len(behavioural)} behavioural blocks" if behavioural else "transistor lane"
         plot_eye(a.plot, eyedata, corner, what)
@@ -444,6 +553,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, ValueError, subprocess.CalledProcessError) as exc:
+    except (LaneError, BenchError, ValueError, OSError, RuntimeError,
+            subprocess.CalledProcessError) as exc:
         print(f"lane: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,10 +1,11 @@
 """Measurements on simulated waveforms: wrdata files, edges, bit streams, eyes and energy."""
 from .bits import BitCount, align, count
-from .edges import Direction, count_transitions, crossings, period, sample_at
+from .edges import (Direction, count_transitions, crossings, edge_phase, period, sample_at,
+                    transition_2080)
 from .energy import energy, per_bit
 from .eye import Eye, Openings, eye, openings
 from .waves import read_wrdata
 
 __all__ = ["BitCount", "Direction", "Eye", "Openings", "align", "count", "count_transitions",
-           "crossings", "energy", "eye", "openings", "per_bit", "period", "read_wrdata",
-           "sample_at"]
+           "crossings", "edge_phase", "energy", "eye", "openings", "per_bit", "period", "read_wrdata",
+           "sample_at", "transition_2080"]

@@ -111,3 +111,54 @@ def sample_at(t, v, times, threshold) -> np.ndarray:
     if times.min() < t[0] or times.max() > t[-1]:
         raise ValueError(f"a sampling time lies outside the data [{t[0]!r}, {t[-1]!r}]")
     return (np.interp(times, t, v) > threshold).astype(int)
+
+
+def edge_phase(times, t_grid, ui) -> float:
+    """Where a data stream's edges sit against a bit grid: their mean phase, in s, in [0, ui).
+
+    times  edge crossing times (s); t_grid a time of the grid (s); ui the grid's step (s).
+    Each edge's phase is (t - t_grid) mod ui; the mean is taken on the circle (the angle of the
+    mean of exp(2 pi j phase / ui)), so edges that straddle the grid's boundary average to the
+    boundary and not to the middle of the UI. Needs at least one edge; raises when the phases
+    cancel out (no mean direction).
+    """
+    ui = _finite("ui", ui)
+    t_grid = _finite("t_grid", t_grid)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui!r}")
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0:
+        raise ValueError("times must be a non-empty 1-D sequence")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("times holds a non-finite value")
+    z = np.mean(np.exp(2j * np.pi * ((times - t_grid) / ui % 1.0)))
+    if abs(z) < 1e-6:
+        raise ValueError("the edges' phases cancel out: no mean phase")
+    return float((np.angle(z) / (2 * np.pi) % 1.0) * ui)
+
+
+def transition_2080(t, v, v_from, v_to, after) -> float:
+    """20 % to 80 % time (s) of the first transition from v_from to v_to that starts after `after`.
+
+    The 20 % and 80 % levels are v_from + 0.2 (v_to - v_from) and v_from + 0.8 (v_to - v_from);
+    a rising transition has v_to > v_from, a falling one v_to < v_from. The 80 % crossing taken is
+    the first one after the 20 % crossing. Raises when either crossing is missing.
+    """
+    t, v = waveform(t, v)
+    v_from = _finite("v_from", v_from)
+    v_to = _finite("v_to", v_to)
+    after = _finite("after", after)
+    if v_to == v_from:
+        raise ValueError("v_from and v_to are equal: no transition")
+    d = Direction.RISE if v_to > v_from else Direction.FALL
+    l20 = v_from + 0.2 * (v_to - v_from)
+    l80 = v_from + 0.8 * (v_to - v_from)
+    t20 = crossings(t, v, l20, d)
+    t20 = t20[t20 > after]
+    if t20.size == 0:
+        raise ValueError(f"no 20 % crossing ({l20:.4g}) after {after!r}")
+    t80 = crossings(t, v, l80, d)
+    t80 = t80[t80 > t20[0]]
+    if t80.size == 0:
+        raise ValueError(f"no 80 % crossing ({l80:.4g}) after the 20 % one")
+    return float(t80[0] - t20[0])

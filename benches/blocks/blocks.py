@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+"""blocks: each block of the lane alone at one corner, then the model and the logic's loops on it.
+
+At the corner each block is simulated on its own, loaded by its next stage, by the project's block
+decks, rewritten to read the corner's header and the leaf cells from signoff (vepod/bench.py):
+  driver_ron.sp        six pull-down and six pull-up legs, and the ODT's four, against the ZQ code
+  vref_dc.sp           vref against code
+  dly_sweep.sp         the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's
+                       clock pin, all 32 strobe codes, and the even/odd skew
+  ctle_ac.sp           the CTLE's AC response at each boost code, both slicers as its load
+  ctle_dc.sp           its large-signal DC transfer at each code, and its input offset
+  slicer_trim.sp       the slicer's trip point against trim, at the CTLE's output common mode
+  slicer_aperture.sp   where after its clock's mid point the slicer takes its sample; clock to q
+  model_tx.sp          the serialiser and driver into the channel: the pad's edges after long runs
+  model_tx_prbs.sp     the same on the lane's first PRBS7 bytes: the edges' data-dependent timing
+  zq_cmp.sp            the ZQ block: the sense voltages and decisions against code, both phases
+The tx decks and the ZQ sweep run at the code whose six legs are nearest 40 ohm in this run's
+driver sweep (the rule that the ZQ loop's result should meet within a code). From these figures
+the bench builds the model of this corner (vepod.model), runs the real logic (rtl/, under cocotb and
+Verilator: benches/logic/harness.py) around that model, from reset to done (ZQ calibration, then the
+training of all 8 bits), and then measures the transistor legs again at the codes the logic found
+(benches/driver_at_code.sp) and checks the ZQ codes on the transistor zq block (zq_cmp.sp's check
+mode: the comparator decides one way at the code found and the other way one step beyond).
+
+Usage:
+  inside signoff (command bench `blocks`): python benches/blocks/blocks.py
+  by hand: python benches/blocks/blocks.py [--corner tt] [--run DIR] [--figures-out JSON]
+           [--figures-only]
+Prints `name = value`: the specification's block rows (ron_pd_ohm, ron_pu_ohm, odt_ohm,
+ctle_boost_code0_db .. code3_db, ctle_dc_gain_db once for each code, strobe_range_ps,
+strobe_step_max_ps, strobe_step_min_ps, timing_margin_ui, vref_train_us), the codes found, and more
+figures that no row judges. Every figure comes from this run's simulations (transistor schematic)
+or from the model built from them (the names say which: model_*).
+Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import pathlib
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+from vepod.bench import BenchError, Env, run_deck      # noqa: E402
+
+NCODES = 32
+DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
+TRIM_CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
+
+
+class BlocksError(RuntimeError):
+    """A block could not be simulated or measured."""
+
+
+def fail(msg):
+    raise BlocksError(msg)
+
+
+def table(figs, prefix, n, fmt="{:02d}"):
+    """[figs[prefix + code]] for code 0..n-1, each printed once; raises when one is missing."""
+    out = []
+    for c in range(n):
+        vals = figs.get(prefix + fmt.format(c))
+        if not vals or len(vals) != 1:
+            fail(f"{prefix}{fmt.format(c)}: expected one value, got {vals!r}")
+        out.append(vals[0])
+    return out
+
+
+def columns(path, ncol):
+    """The numeric rows of a wrdata file with ncol columns (its name line is skipped)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        fail(f"missing {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        try:
+            vals = [float(x) for x in parts]
+        except ValueError:
+            continue
+        if len(vals) == ncol:
+            rows.append(vals)
+    if len(rows) < 2:
+        fail(f"{path}: fewer than 2 rows of {ncol} numbers")
+    return np.array(rows)
+
+
+def nearest_40(ohms):
+    """The code whose value is nearest 40 ohm; a tie goes to the lower code."""
+    return min(range(len(ohms)), key=lambda c: (abs(ohms[c] - 40.0), c))
+
+
+# --- the blocks ------------------------------------------------------------------------------------
+
+def sim_driver(env, src):
+    """Six-leg pull-down and pull-up resistance, the ODT's four legs, against code (pad VDDQ/2)."""
+    import zq_sweep  # scripts/zq_sweep.py: the parser of driver_ron.sp's lines
+    r = run_deck(env, "benches/driver_ron.sp", "driver_ron")
+    t = zq_sweep.parse(r.log)
+    src["ron_pu_ohm, ron_pd_ohm, odt_ohm"] = f"benches/driver_ron.sp, {env.corner}"
+    return {"ron_pd_ohm": t["ron_pd"], "ron_pu_ohm": t["ron_pu"], "odt_ohm": t["odt"]}
+
+
+def sim_vref(env, src):
+    """vref / VDDQ against code 0..63 (vref_dc.sp's table)."""
+    r = run_deck(env, "benches/vref_dc.sp", "vref_dc")
+    if r.one("codes_solved") != 64:
+        fail("vref_dc: not every code was solved")
+    rows = columns(r.folder / "vref_dc.txt", 6)
+    if rows.shape[0] != 64:
+        fail(f"vref_dc: {rows.shape[0]} rows, expected 64")
+    ratio = rows[:, 3]
+    if np.any(np.diff(ratio) <= 0):
+        fail("vref_dc: vref is not monotonic in code")
+    src["vref_frac"] = f"benches/vref_dc.sp, {env.corner}"
+    return {"vref_frac": ratio.tolist()}
+
+
+def sim_strobe(env, src):
+    """Strobe delay against code, the rows, the even/odd skew."""
+    r = run_deck(env, "benches/dly_sweep.sp", "dly_sweep")
+    d = [x * 1e-12 for x in table(r.figures, "strobe_delay_code_", NCODES, "{}")]
+    src["strobe_*"] = f"benches/dly_sweep.sp, {env.corner}"
+    skew = table(r.figures, "strobe_skew_eo_code_", NCODES, "{}")
+    return {"strobe_delay_s": d,
+            "strobe_skew_s": skew[16] * 1e-12,
+            "strobe_dqs_pp_v": DQS_PP_V,
+            "strobe_input": "pair"}, {
+            "strobe_range_ps": r.one("strobe_range_ps"),
+            "strobe_step_max_ps": r.one("strobe_step_max_ps"),
+            "strobe_step_min_ps": r.one("strobe_step_min_ps")}
+
+
+def sim_ctle(env, src):
+    """AC response at each boost code, the rows, and the DC transfer (slicers as the load)."""
+    a = run_deck(env, "benches/ctle_ac.sp", "ctle_ac", params={"write_ac": 1})
+    f, hre, him = None, [], []
+    for c in range(4):
+        rows = columns(a.folder / f"ctle_ac_code{c}.txt", 3)
+        if f is None:
+            f = rows[:, 0]
+        elif rows.shape[0] != f.size or np.any(rows[:, 0] != f):
+            fail(f"ctle_ac: code {c}'s frequency grid differs from code 0's")
+        hre.append(rows[:, 1].tolist())
+        him.append(rows[:, 2].tolist())
+    d = run_deck(env, "benches/ctle_dc.sp", "ctle_dc", params={"write_dc": 1})
+    vin, vout = None, []
+    for c in range(4):
+        rows = columns(d.folder / f"ctle_dc_code{c}.txt", 4)
+        if vin is None:
+            vin = rows[:, 0]
+        vout.append(np.interp(vin, rows[:, 0], rows[:, 1]).tolist())
+    cm = [a.one(f"ctle_out_cm_code{c}_v") for c in range(4)]
+    src["ctle_*"] = f"benches/ctle_ac.sp and ctle_dc.sp, {env.corner}, slicers as load"
+    figs = {"ctle_f_hz": f.tolist(), "ctle_h_re": hre, "ctle_h_im": him,
+            "ctle_dc_gain_db": [a.one(f"ctle_dc_gain_code{c}_db") for c in range(4)],
+            "ctle_boost_db": [a.one(f"ctle_boost_code{c}_db") for c in range(4)],
+            "ctle_out_cm_v": float(np.mean(cm)),
+            "ctle_in_offset_v": [d.one(f"ctle_dc_offset_code{c}_mv") * 1e-3 for c in range(4)],
+            "ctle_cin_f": a.one("ctle_cin_inp_code3_ff") * 1e-15,
+            "ctle_dc_vin_v": vin.tolist(), "ctle_dc_vout_v": vout}
+    rows = {f"ctle_boost_code{c}_db": figs["ctle_boost_db"][c] for c in range(4)}
+    rows["ctle_dc_gain_db"] = figs["ctle_dc_gain_db"]          # printed once for each code
+    rows["ctle_dc_compress_db"] = [d.one(f"ctle_dc_compress_db_code{c}") for c in range(4)]
+    return figs, rows
+
+
+def trim_name(code):
+    return "slicer_trip_mv_" + ("0" if code == 0 else (f"m{-code}" if code < 0 else f"p{code}"))
+
+
+def sim_slicer(env, cm, src):
+    """Trip point against trim (measured at TRIM_CODES, linear between them in code), aperture and
+    clock to q, at common mode cm."""
+    r = run_deck(env, "benches/slicer_trim.sp", "slicer_trim", params={"cm": f"{cm:.4f}"})
+    trips = [r.one(trim_name(c)) * 1e-3 for c in TRIM_CODES]
+    if np.any(np.diff(trips) <= 0):
+        fail(f"slicer_trim: the trip point is not monotonic in the trim code: {trips}")
+    full = np.interp(np.arange(-31, 32), TRIM_CODES, trips)
+    a = run_deck(env, "benches/slicer_aperture.sp", "slicer_aperture",
+                 params={"cm": f"{cm:.4f}"})
+    src["slicer_trip_v"] = (f"benches/slicer_trim.sp, {env.corner}, cm {cm:.3f} V, codes "
+                            f"{TRIM_CODES}, linear in code between them")
+    src["slicer_aperture_s, slicer_clk_q_s"] = f"benches/slicer_aperture.sp, {env.corner}"
+    return {"slicer_trip_v": full.tolist(),
+            "slicer_aperture_s": a.one("slicer_aperture_ps") * 1e-12,
+            "slicer_clk_q_s": a.one("slicer_clk_q_ps") * 1e-12}
+
+
+def tx_decks(env, u, w, submit):
+    """Start the two tx decks at codes u, w (submit: a pool's submit); their DeckRuns' futures."""
+    p = {"codeu": u, "codew": w}
+    return (submit(run_deck, env, "benches/model_tx.sp", "model_tx", params=p),
+            submit(run_deck, env, "benches/model_tx_prbs.sp", "model_tx_prbs", params=p))
+
+
+def sim_tx(env, u, w, t, q, src):
+    """The tx pad's edges into the channel at codes u, w, from the DeckRuns t (model_tx.sp) and q
+    (model_tx_prbs.sp): delays from the lane's data grid, 20-80 % times, the rising step's shape,
+    and the delays after runs of 1 .. 5+ bits (PRBS7)."""
+    from vepod.model import driver as md
+    from vepod.model.settings import LaneSettings
+    st = LaneSettings.from_files()
+    pad = columns(t.folder / "tx_pad.txt", 3)
+    tt, vp = pad[:, 0], pad[:, 1]
+    ui = st.ui_s
+    # the long-run rising edge is bit 24's (the deck's data: bytes 0 to 2 zero, then ones)
+    d_r, d_f = t.one("tx_delay_rise_ps") * 1e-12, t.one("tx_delay_fall_ps") * 1e-12
+    lo, inc = t.one("tx_lo_before_rise_v"), t.one("tx_inc_rise_v")
+    t50 = st.t_grid0 + 24 * ui + d_r
+    ts = np.arange(-60e-12, 2 * ui + 1e-15, 2e-12)
+    step = (np.interp(t50 + ts, tt, vp) - lo) / (inc - lo)
+    prbs = columns(q.folder / "tx_prbs.txt", 3)
+    tp, vpp = prbs[:, 0], prbs[:, 1]
+    bits = st.sent_stream()[:168]
+    runs = {}
+    for rising, level, d0 in ((True, 0.5 * (lo + inc), d_r),
+                              (False, 0.5 * (t.one("tx_hi_before_fall_v")
+                                             + t.one("tx_inc_fall_v")), d_f)):
+        sg = vpp - level
+        neg = sg < 0
+        k = np.nonzero(neg[:-1] != neg[1:])[0]
+        k = k[neg[k] == rising]
+        tc = tp[k] - sg[k] / (sg[k + 1] - sg[k]) * (tp[k + 1] - tp[k])
+        tc = tc[(tc > 4e-9) & (tc < 12.5e-9)]
+        n, cls, tc = md.edge_classes(tc, bits, st.t_grid0, ui, d0, 1)
+        out = []
+        for c in range(1, md.RUN_CLASSES + 1):
+            sel = cls == c
+            if sel.any():
+                out.append(float(np.mean(tc[sel] - st.t_grid0 - n[sel] * ui)))
+            elif out:
+                out.append(out[-1])
+            else:
+                fail(f"model_tx_prbs: no {'rising' if rising else 'falling'} edge after a "
+                     f"one-bit run")
+        runs["rise" if rising else "fall"] = out
+    src["tx_*"] = f"benches/model_tx.sp and model_tx_prbs.sp, {env.corner}, ZQ u {u} w {w}"
+    return {"tx_delay_s": d_r, "tx_delay_fall_s": d_f,
+            "tx_rise_2080_s": t.one("tx_rise_2080_ps") * 1e-12,
+            "tx_fall_2080_s": t.one("tx_fall_2080_ps") * 1e-12,
+            "tx_load": "benches/parts/channel.sp ended in 60 ohm to VDDQ, ideal supplies, "
+                       "the lane's clocks",
+            "tx_step_t_s": ts.tolist(), "tx_step_v": step.tolist(),
+            "tx_delay_run_rise_s": runs["rise"], "tx_delay_run_fall_s": runs["fall"]}
+
+
+def sim_zq(env, u_ref, src):
+    """The ZQ block's sense voltages against code in both phases (the pull-down phase at u_ref)."""
+    r = run_deck(env, "benches/zq_cmp.sp", "zq_sweep", params={"mode": 0, "ucode": u_ref})
+    src["zq_*"] = f"benches/zq_cmp.sp (sweep), {env.corner}, pull-down phase at u = {u_ref}"
+    return {"zq_vmid_v": r.one("zq_vmid"),
+            "zq_vsense_pu_v": table(r.figures, "zq_vsense_pu_c", NCODES),
+            "zq_u_ref": int(u_ref),
+            "zq_vsense_pd_v": table(r.figures, "zq_vsense_pd_c", NCODES)}, {
+            "zq_cmp_pu": table(r.figures, "zq_cmp_pu_c", NCODES),
+            "zq_cmp_pd": table(r.figures, "zq_cmp_pd_c", NCODES)}
+
+
+def block_figures(env, workers=None):
+    """Every block figure of this corner: (BlockFigures, the block rows, extra figures).
+
+    The decks run side by side, at most `workers` at once (default: 3, or fewer cores), each
+    ngspice on one thread; a deck that needs another's figure waits for it (the tx decks and the
+    ZQ sweep for the driver's code nearest 40 ohm, the slicer for the CTLE's output common mode).
+    """
+    from vepod.model.figures import BlockFigures
+    n = workers or max(1, min(3, os.cpu_count() or 1))
+    src = {}
+    raw = {"corner": env.corner, "vdd": env.vdd, "temp": env.temp,
+           "rscale": env.params["rscale"], "cscale": env.params["cscale"]}
+    with ThreadPoolExecutor(n) as pool:
+        f_strobe = pool.submit(sim_strobe, env, src)       # the longest: first
+        f_driver = pool.submit(sim_driver, env, src)
+        f_ctle = pool.submit(sim_ctle, env, src)
+        raw.update(f_driver.result())
+        u0, w0 = nearest_40(raw["ron_pu_ohm"]), nearest_40(raw["ron_pd_ohm"])
+        f_tx, f_txp = tx_decks(env, u0, w0, pool.submit)
+        f_zq = pool.submit(sim_zq, env, u0, src)
+        figs, ctle_rows = f_ctle.result()
+        raw.update(figs)
+        f_sl = pool.submit(sim_slicer, env, raw["ctle_out_cm_v"], src)
+        f_vref = pool.submit(sim_vref, env, src)
+        figs, rows = f_strobe.result()
+        raw.update(figs)
+        rows.update(ctle_rows)
+        raw.update(sim_tx(env, u0, w0, f_tx.result(), f_txp.result(), src))
+        figs, zq_extra = f_zq.result()
+        raw.update(figs)
+        raw.update(f_sl.result())
+        raw.update(f_vref.result())
+    raw["sources"] = src
+    raw["estimated"] = {}
+    fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
+    extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra}
+    return fg, rows, extra
+
+
+# --- the logic on the model, and the transistors at its codes ----------------------------------
+
+def run_logic(env, figures_path):
+    """vepod_ctrl from reset to done on this corner's model (benches/logic/harness.py)."""
+    import harness
+    out = env.run / "loops.json"
+    return harness.run_loops(figures_path, out, env.run / "logic_build")
+
+
+def check_legs(env, u, w):
+    """The driver's six legs each way and the ODT's four at the codes found, pad at 0.2, 0.5 and
+    0.8 of VDDQ (benches/driver_at_code.sp)."""
+    r = run_deck(env, "benches/driver_at_code.sp", "driver_at_code", params={"u": u, "w": w})
+    return {k: r.one(k) for k in ("ron_pd_v20", "ron_pd_v50", "ron_pd_v80", "ron_pu_v20",
+                                  "ron_pu_v50", "ron_pu_v80", "odt_v20", "odt_v50", "odt_v80")}
+
+
+def check_zq(env, u, w):
+    """zq_cmp.sp's check mode at the codes found and one step beyond each: u - 1 and w - 1, the
+    codes on the other side of each phase's crossing (the logic keeps, in the pull-up phase, the
+    code at which the leg is at or below 240 ohm, cmp = 1, next to a weaker one, cmp = 0; in the
+    pull-down phase the code at which the pull-down is at or below the pull-up, cmp = 0, next to
+    a weaker one, cmp = 1)."""
+    unbr = u - 1 if u > 0 else u + 1
+    wnbr = w - 1 if w > 0 else w + 1
+    r = run_deck(env, "benches/zq_cmp.sp", "zq_check",
+                 params={"mode": 1, "ucode": u, "wcode": w, "unbr": unbr, "wnbr": wnbr})
+    return r, unbr, wnbr
+
+
+def run_blocks(env, printer):
+    """The whole blocks bench at env's corner; printer(name, value) prints a figure.
+
+    Returns (figures, loops, codes) for the lane: codes = {u, w, boost, vref, trim_e, trim_o,
+    strobe} of bit 0, the lane's bit."""
+    from vepod.model.lane import LaneModel
+    from vepod.model.settings import Codes
+    t0 = time.time()
+    fg, rows, extra = block_figures(env)
+    fpath = env.run / "figures.json"
+    fg.to_json(fpath)
+    loops = run_logic(env, fpath)
+    st = loops["status"]
+    if not st.get("done"):
+        fail(f"the logic did not finish: status {st}")
+    zq = loops["zq"]
+    b0 = loops["bits"][0]
+    codes = {"u": zq["u"], "w": zq["w"], "boost": loops["boost"], "vref": b0["vref"],
+             "trim_e": b0["trim_e"], "trim_o": b0["trim_o"], "strobe": b0["strobe"]}
+    legs = check_legs(env, zq["u"], zq["w"])
+    zr, unbr, wnbr = check_zq(env, zq["u"], zq["w"])
+
+    # the specification's rows
+    printer("ron_pd_ohm", legs["ron_pd_v50"])
+    printer("ron_pu_ohm", legs["ron_pu_v50"])
+    printer("odt_ohm", legs["odt_v50"])
+    for c in range(4):
+        printer(f"ctle_boost_code{c}_db", rows[f"ctle_boost_code{c}_db"])
+    for v in rows["ctle_dc_gain_db"]:
+        printer("ctle_dc_gain_db", v)
+    for k in ("strobe_range_ps", "strobe_step_max_ps", "strobe_step_min_ps"):
+        printer(k, rows[k])
+    lm = LaneModel(fg)
+    c0 = Codes(**codes)
+    printer("timing_margin_ui", lm.timing_margin_ui(c0))
+    printer("vref_train_us", loops["vref_train_us"])
+    # the codes the logic found, and its status
+    printer("status_error", int(bool(st.get("error"))))
+    printer("status_code", st.get("code"))
+    for k, v in codes.items():
+        printer(f"code_{k}", v)
+    for b, bit in enumerate(loops["bits"]):
+        for k in ("vref", "trim_e", "trim_o", "strobe"):
+            printer(f"bit{b}_{k}", bit[k])
+    # the legs at the codes found over the pad's swing (datasheet), and the ZQ check on transistors
+    for k, v in legs.items():
+        printer(k, v)
+    for name, val in (("zq_cmp_pu_at_u", "zq_chk_pu_cmp_s0"),
+                      ("zq_cmp_pu_at_u_beyond", "zq_chk_pu_cmp_s1"),
+                      ("zq_cmp_pd_at_w", "zq_chk_pd_cmp_s0"),
+                      ("zq_cmp_pd_at_w_beyond", "zq_chk_pd_cmp_s1")):
+        printer(name, int(zr.one(val)))
+    # the model's comparator at the same codes, to set beside the transistors' decisions
+    from vepod.model.loop import LoopModel
+    lpm = LoopModel.from_figures(fg, zq=(zq["u"], zq["w"]))
+    printer("model_zq_cmp_pu_at_u", lpm.zq_compare(0, zq["u"], zq["w"]))
+    printer("model_zq_cmp_pu_at_u_beyond", lpm.zq_compare(0, unbr, zq["w"]))
+    printer("model_zq_cmp_pd_at_w", lpm.zq_compare(1, zq["u"], zq["w"]))
+    printer("model_zq_cmp_pd_at_w_beyond", lpm.zq_compare(1, zq["u"], wnbr))
+    printer("zq_u_beyond", unbr)
+    printer("zq_w_beyond", wnbr)
+    printer("zq_nearest40_u", extra["zq_nearest40_u"])
+    printer("zq_nearest40_w", extra["zq_nearest40_w"])
+    for k in ("ctle_dc_compress_db",):
+        for v in rows[k]:
+            printer(k, v)
+    # the model at the codes found (bit 0)
+    h, wd = lm.eye_worst(c0)
+    printer("model_eye_worst_mv", h * 1e3)
+    printer("model_eye_worst_ui", wd)
+    printer("model_best_strobe", lm.best_strobe(c0))
+    for k, v in lm.bounce(c0).items():
+        printer(f"model_{k}", v)
+    printer("blocks_wall_s", round(time.time() - t0, 1))
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    printer("blocks_cpu_s", round(ru.ru_utime + ru.ru_stime, 1))
+    return fg, loops, codes
+
+
+def printer(name, value):
+    if isinstance(value, float):
+        print(f"{name} = {value:.6g}", flush=True)
+    else:
+        print(f"{name} = {value}", flush=True)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--run", default=None)
+    ap.add_argument("--figures-out", default=None,
+                    help="write the block figures here too (JSON)")
+    ap.add_argument("--figures-only", action="store_true",
+                    help="simulate the blocks and write their figures; no logic, no checks")
+    a = ap.parse_args(argv)
+    run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"blocks-{a.corner}"
+    env = Env.from_environment(run, a.corner)
+    env.run.mkdir(parents=True, exist_ok=True)
+    if a.figures_only:
+        fg, rows, extra = block_figures(env)
+        fg.to_json(a.figures_out or env.run / "figures.json")
+        for k, v in rows.items():
+            for x in (v if isinstance(v, list) else [v]):
+                printer(k, x)
+        return 0
+    fg, loops, codes = run_blocks(env, printer)
+    if a.figures_out:
+        fg.to_json(a.figures_out)
+    return 0
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+    try:
+        sys.exit(main())
+    except (BlocksError, BenchError, ValueError, OSError, RuntimeError) as exc:
+        print(f"blocks: {exc}", file=sys.stderr)
+        sys.exit(1)

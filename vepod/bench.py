@@ -1,0 +1,219 @@
+"""Running the project's ngspice decks from a command bench, inside signoff or by hand.
+
+A block deck (benches/<block>_<analysis>.sp) is written to run by hand with scripts/runspice.py: it
+includes `header.spice` (the corner) and the blocks' files under circuits/. Inside a signoff command
+bench the corner's header is $SIGNOFF_HEADER and the listed leaf cells are in $SIGNOFF_NETLIST (each
+transistor renamed, w dropped), which the bench must read. `prepare_deck` rewrites a deck for either
+case: the header line points at the run's header, the includes of leaf cells become one include of
+the run's netlist (the parents' files stay as they are: they hold parents only and instantiate the
+leaves by name), and named .param values are replaced. `run_deck` runs it in a folder of its own and
+fails when ngspice did not reach the deck's last line (`bench_end = 1`), since ngspice can stop early
+with exit code 0.
+
+Usage (from a command bench):
+    env = Env.from_environment(run_dir, corner)   # signoff's files, or a hand run's own
+    out = run_deck(env, "benches/ctle_ac.sp", "ctle_ac", params={"cb0": 1})
+    figs = out.figures                            # {name: [values in printed order]}
+"""
+from __future__ import annotations
+
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "vepod.toml"
+
+FATAL = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix|"
+                   r"no such (vector|node)|could not find|cannot find|unknown subckt)",
+                   re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A deck could not be prepared, run or read."""
+
+
+def leaf_cells():
+    """The leaf cells listed in signoff/vepod.toml's [library] cells."""
+    with open(CONFIG, "rb") as f:
+        cfg = tomllib.load(f)
+    return list(cfg["library"]["cells"])
+
+
+def cell_file(cell):
+    """circuits/*/<cell>.sp: exactly one file."""
+    hits = sorted(ROOT.glob(f"circuits/*/{cell}.sp"))
+    if len(hits) != 1:
+        raise BenchError(f"leaf cell {cell}: expected one file circuits/*/{cell}.sp, "
+                         f"found {len(hits)}")
+    return hits[0]
+
+
+@dataclasses.dataclass(frozen=True)
+class Env:
+    """Where a command bench's decks get their corner and their cells.
+
+    run      the bench's run folder (signoff's $SIGNOFF_DIR, or a hand run's folder)
+    header   the corner's header (models, .temp, .param vdd rscale cscale cwire vt_sigma)
+    netlist  the leaf cells
+    corner   the corner's name
+    vdd      the corner's supply, V
+    temp     the corner's temperature, C
+    params   the corner's other parameters (rscale, cscale, cwire, vt_sigma)
+    hand     True for a run by hand (the run folder then holds its own .spiceinit)
+    """
+    run: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+    corner: str
+    vdd: float
+    temp: float
+    params: dict
+    hand: bool
+
+    @staticmethod
+    def from_environment(hand_run=None, hand_corner="tt"):
+        """Signoff's environment when $SIGNOFF_HEADER is set, else a hand run in hand_run."""
+        if "SIGNOFF_HEADER" in os.environ:
+            need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                    "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+            missing = [k for k in need if not os.environ.get(k)]
+            if missing:
+                raise BenchError(f"signoff environment lacks {', '.join(missing)}")
+            params = {}
+            for k in ("rscale", "cscale", "cwire", "vt_sigma"):
+                v = os.environ.get(f"SIGNOFF_{k.upper()}")
+                if v is None:
+                    raise BenchError(f"signoff environment lacks SIGNOFF_{k.upper()}")
+                params[k] = float(v)
+            return Env(pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                       pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                       pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                       os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), params, hand=False)
+        import sys
+        sys.path.insert(0, str(ROOT / "scripts"))
+        import runspice  # the same corner table and run-folder files as a bench run by hand
+        if hand_run is None:
+            raise BenchError("a run by hand needs a run folder")
+        run = pathlib.Path(hand_run).resolve()
+        corner = runspice.corner_of(hand_corner)
+        runspice.write_run_folder(run, corner, {})
+        parts = [f"* {cell}\n" + cell_file(cell).read_text() for cell in leaf_cells()]
+        (run / "cells.spice").write_text("\n".join(parts))
+        params = {k: float(v) for k, v in corner.get("params", {}).items()}
+        return Env(run, run / "header.spice", run / "cells.spice", hand_corner,
+                   float(corner["vdd"]), float(corner["temp"]), params, hand=True)
+
+    def subprocess_env(self):
+        env = dict(os.environ)
+        if self.hand:
+            env["SPICE_USERINIT_DIR"] = str(self.run)
+        return env
+
+
+def prepare_deck(text, header, netlist, leaves, params=None):
+    """The deck's text for a run: its header and leaf includes redirected, params replaced.
+
+    text     the deck as committed
+    header   path of the corner's header
+    netlist  path of the leaf cells' netlist
+    leaves   names of the leaf cells (an include of circuits/*/<leaf>.sp becomes the netlist)
+    params   {name: value}: each name must appear once as name=value on a .param line
+    Raises BenchError when the deck has no header include, or a param is missing or repeated.
+    """
+    out, saw_header, saw_netlist = [], False, False
+    for line in text.splitlines():
+        m = INCLUDE.match(line)
+        if m:
+            target = m.group(1).strip("'\"")
+            p = pathlib.PurePosixPath(target)
+            if target == "header.spice":
+                out.append(f".include {header}")
+                saw_header = True
+                continue
+            if p.parts[:1] == ("circuits",) and p.suffix == ".sp" and p.stem in leaves:
+                if not saw_netlist:
+                    out.append(f".include {netlist}")
+                    saw_netlist = True
+                continue
+        out.append(line)
+    if not saw_header:
+        raise BenchError("the deck does not include header.spice")
+    text = "\n".join(out) + "\n"
+    for name, value in (params or {}).items():
+        pat = re.compile(rf"^(\.param\b[^\n]*?\b{re.escape(name)}\s*=\s*)(\{{[^}}]*\}}|[^\s]+)",
+                         re.IGNORECASE | re.MULTILINE)
+        hits = pat.findall(text)
+        if len(hits) != 1:
+            raise BenchError(f"param {name}: found {len(hits)} .param definitions, expected one")
+        text = pat.sub(lambda mm: mm.group(1) + str(value), text)
+    return text
+
+
+@dataclasses.dataclass
+class DeckRun:
+    """What one deck printed: figures in printed order, and the folder it ran in."""
+    name: str
+    folder: pathlib.Path
+    figures: dict
+    log: str
+
+    def one(self, name):
+        """The one value printed under name; raises when it is missing or printed twice."""
+        vals = self.figures.get(name)
+        if not vals:
+            raise BenchError(f"{self.name}: no figure {name} (log: {self.folder / 'run.log'})")
+        if len(vals) != 1:
+            raise BenchError(f"{self.name}: figure {name} printed {len(vals)} times")
+        return vals[0]
+
+
+def parse_figures(text):
+    """{name: [value, ...]} of every `name = number` line, in printed order."""
+    figs = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figs.setdefault(m.group(1), []).append(float(m.group(2)))
+    return figs
+
+
+def run_deck(env, deck, name, params=None, timeout_s=None):
+    """Prepare deck (a path under the project root) for env, run it in env.run/name.
+
+    Returns a DeckRun. Raises BenchError when ngspice exits non-zero, prints an error, or never
+    prints `bench_end = 1` (the decks' last line).
+    """
+    src = ROOT / deck
+    if not src.is_file():
+        raise BenchError(f"no deck {deck}")
+    return run_text(env, src.read_text(), src.name, name, params, timeout_s)
+
+
+def run_text(env, text, filename, name, params=None, timeout_s=None):
+    """As run_deck, for a deck given as text (a deck that a bench writes), saved as filename."""
+    folder = env.run / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = prepare_deck(text, env.header, env.netlist, leaf_cells(), params)
+    (folder / filename).write_text(text)
+    log = folder / "run.log"
+    with open(log, "w") as f:
+        try:
+            rc = subprocess.run(["ngspice", "-b", filename], cwd=folder,
+                                env=env.subprocess_env(), stdout=f,
+                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice did not finish (log: {log})") from None
+    out = log.read_text(errors="replace")
+    bad = [l for l in out.splitlines() if FATAL.search(l)]
+    ended = re.search(r"^bench_end\s*=\s*1", out, re.MULTILINE)
+    if rc != 0 or bad or not ended:
+        raise BenchError(f"{name}: ngspice did not run {filename} to its end (exit {rc}): "
+                         + "; ".join(bad[:5]) + f" (log: {log})")
+    return DeckRun(name, folder, parse_figures(out), out)

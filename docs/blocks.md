@@ -16,12 +16,12 @@ header.
  7 neighbour bench drivers ===== shared package supply RLC (TX VSSQ/VDDQ, RX VDDQ) =====            |
                                                                                                      v
    RX VDDQ -> 4 PU legs (ODT, 60 ohm) ---------------------------------------------------------- far pad
-                                                                  (and 4 more on the DQS pad)
+                                                                  (and 4 more on each strobe pad)
    vref_dac (R string on RX VDDQ) --vref--+--> ctle (pad vs vref, boost b1:b0) --+--> slicer even (trim) -> q_e
-                                          |                                     +--> slicer odd  (trim) -> q_o
- DQS bench driver (40 ohm) -> package + matched trace -> dqs_rx (vs vref) -> dly_line (s4:s0) -> clk_e / clk_o
- bias (constant-gm, start-up) -> vbn to ctle and dqs_rx
- ZQ: replica PU/PD legs + bench 240 ohm to VSSQ + zq_div (VDDQ/2) + slicer as comparator -> logic
+                                                                                +--> slicer odd  (trim) -> q_o
+ DQS_t, DQS_c bench drivers (40 ohm) -> package + matched traces -> dqs_rx (t vs c) -> dly_line (s4:s0) -> clk_e / clk_o
+ bias (constant-gm, start-up) -> vbn to dqs_rx (the ctle biases its tails locally)
+ ZQ: replica PU/PD legs + bench 240 ohm to VSSQ + zq_div (VDDQ/2) + zq_sel + slicer as comparator -> logic
 ```
 
 ## Leaf cells (one file each, under circuits/)
@@ -35,12 +35,13 @@ header.
 | drv_pd_leg | pad g z0 z1 z2 z3 z4 vssq | 240 ohm pull-down leg to VSSQ: data switch (gate g, high = on) and binary-weighted NMOS fingers; z = ZQ pull-down code, active-high (6 devices) |
 | bias | vbn vdd vss | constant-gm bias with start-up (the thesis's bias circuit, section 3.1) |
 | vref_dac | vref c0 c1 c2 c3 c4 c5 vddq vssq | resistor string from RX VDDQ to VSSQ (vref = VDDQ (110 + code)/200), PMOS-only binary tap tree, decoupling split between VDDQ and VSSQ in the tap's ratio by code-driven plates |
-| ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage; triode degeneration stepped by b1:b0, with Cs |
+| ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage: a linear resistor Rs0 alone sets the degeneration at DC (the same DC gain at every code), and b1:b0 step three triode-switched resistor segments in series with Cs, the high-frequency branch, which set the zero and the pole; the tails take their gate from a local resistor and two stacked diodes for headroom, so vbn is no longer used (the port stays for the pin order) |
 | slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss | StrongARM latch with output SR latch and a signed offset trim t5:t0 |
-| dqs_rx | dqs vref clk clkb vbn vdd vss | pseudo-differential DQS receiver against vref, to CMOS clocks |
+| dqs_rx | dqs_t dqs_c clk clkb vbn vdd vss | differential DQS receiver, DQS_t against DQS_c (as DDR4/5 and LPDDR strobes), to CMOS clocks |
 | dly_cell | a y s sb vdd vss | one delay stage (inverter) whose load, an N and a P MOS capacitor, is switched by the code line s (P capacitor's channel) and its complement sb (N capacitor's channel), both driven by the parent once for each bit; sizes ninv, ncap, pcap set on the instance. s and sb became ports (the cell held four code inverters before) so that a cell is 4 devices, not 8 |
 | dly_split | a yt yc vdd vss | phase splitter at the end of the delay line: yt follows a, yc is its complement (clk_e and clk_o in dly_line; 16 devices) |
-| zq_div | mid vddq vssq | VDDQ/2 reference for the ZQ comparator (not built yet) |
+| zq_div | mid vddq vssq | VDDQ/2 reference for the ZQ comparator: two equal on-die resistors (their spread cancels in the ratio), decoupling split between VDDQ and VSSQ |
+| zq_sel | pu pd mid yp yn sel vdd vss | the ZQ comparator's input selector: the zq pad (sel = 0) or the pull-down phase's node (sel = 1) onto yp, mid onto yn through a matching always-on switch (added: one comparator serves both phases, so its offset leaves the pull-down code) |
 
 ## Parents (included, not listed)
 
@@ -50,8 +51,8 @@ header.
 | driver | pad d oe un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); no odt port: the receiver's ODT is 4 drv_pu_leg in rx (180 devices) |
 | dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
 | tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's) |
-| rx | pad dqs q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq | 4 ODT legs on DQ and 4 on DQS (code un, active-low), vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load |
-| zq | zqpad codes... cmp_out clk vdd vddq vss vssq | replica legs, zq_div and a slicer as comparator (not built yet) |
+| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs | 4 ODT legs on DQ (on vddq_tdq) and 4 on each of DQS_t and DQS_c (on vddq_tdqs), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ |
+| zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
 | dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |
 
 ## Bench parts (benches/parts/, not IP)
@@ -63,14 +64,17 @@ header.
 | pkg_supply | RLC of the package supply rails, shared by the 8 bits, with the byte's on-die decoupling |
 | bench_drv | 40 ohm driver with real edges (behavioural conductances), for DQS and the 7 neighbours |
 | ser_clocks | the serialiser's clock phases, 1.6, 3.2 and 6.4 GHz with complements, pulse sources with real edges behind 75 ohm |
-| zq_res | the 240 ohm calibration resistor to VSSQ (not built yet) |
+| zq_res | zq vssq, param open: the board's 240 ohm calibration resistor to VSSQ, not scaled by rscale (the board's precision part), with the zq pin's pad and package; open = 1 leaves it out (the case calibration can't pass) |
 
 ## Logic (rtl/, SystemVerilog, 800 MHz word clock)
 
 vepod_ctrl (top) holds: seq (sequencer with time-outs), prbs7 (generator and checker), regs (register
 file), zq_cal (pull-up then pull-down code search on the ZQ comparator), vref_train (per-slicer trim
 search, 8 bits x 2 slicers), gear16to8 (16-bit words in, 8 bits at 1.6 GHz out to ser8).
-Built so far: prbs7 (the generator) and gear16to8; the rest stands in signoff/pending.
+Built: every module above, one a file, with prbs7_chk (the checker, one a bit), run_track and
+edge_bisect (the searches' helpers), vref_train_bit (one bit's trainer) under vref_train; the
+register map is docs/regs.md. The receive deserialiser that makes 16-bit words of q_e and q_o is
+not built: the received words are vepod_ctrl inputs (rx_data_i).
 
 Supplies: vdd is the core supply (serialiser, pre-drivers, receiver); vddq and vssq are the I/O rails,
 reached through pkg_supply. vdd and vddq follow the corner's {vdd}. Resistors and capacitors are ideal
