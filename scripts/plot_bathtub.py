@@ -73,7 +73,7 @@ def main(argv=None):
     ax.set_title(f"bathtub, model estimate, {fg.corner}, codes the logic found: width at 1e-12 "
                  f"{min(bt.width_e_ui, bt.width_o_ui):.2f} UI, margin {margin:.2f} UI\n"
                  f"jitter 0.01 UI rms, noise 1 mV rms; codes u={codes.u} w={codes.w} "
-                 f"boost={codes.boost} vref={codes.vref} strobe={codes.strobe}", fontsize=8)
+                 f"boost={codes.boost} vref={codes.vref} strobe={codes.strobe}", fontsize=7)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=8, loc="lower center")
     fig.tight_layout()

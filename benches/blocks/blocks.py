@@ -40,6 +40,7 @@ import json
 import os
 import pathlib
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -313,7 +314,11 @@ def run_logic(env, figures_path):
     """vepod_ctrl from reset to done on this corner's model (benches/logic/harness.py)."""
     import harness
     out = env.run / "loops.json"
-    return harness.run_loops(figures_path, out, env.run / "logic_build")
+    build = env.run / "logic_build"
+    res = harness.run_loops(figures_path, out, build)
+    # the Verilator build (about 150 MB) served this run alone: leave its results, not its objects
+    shutil.rmtree(build, ignore_errors=True)
+    return res
 
 
 def check_legs(env, u, w):

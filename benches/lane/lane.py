@@ -246,6 +246,10 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     return vecs
 
 
+class StepCollapse(LaneError):
+    """ngspice's transient stopped with its step collapsed ("timestep too small")."""
+
+
 def run_ngspice(run, hand):
     env = dict(os.environ)
     if hand:
@@ -258,8 +262,9 @@ def run_ngspice(run, hand):
     bad = [l for l in text.splitlines()
            if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
     if rc != 0 or bad or not re.search(r"^bench_end\s*=\s*1", text, re.M):
-        fail(f"ngspice did not run the lane to its end (exit {rc}): "
-             + "; ".join(bad[:5]) + f" (log: {log})")
+        kind = StepCollapse if re.search(r"timestep too small", text, re.I) else LaneError
+        raise kind(f"ngspice did not run the lane to its end (exit {rc}): "
+                   + "; ".join(bad[:5]) + f" (log: {log})")
 
 
 def prbs_start(sent):
@@ -502,7 +507,8 @@ def main(argv=None):
         st["run"]["compared_bits"] = a.compared
     if a.max_step_ps is not None:
         st["run"]["max_step_ps"] = a.max_step_ps
-    st["options"] = a.options
+    # the deck's .options: lane.toml's (the transient's tolerances), then any given by hand
+    st["options"] = " ".join(o for o in (st["run"].get("options", ""), a.options) if o)
     rn, tm = st["run"], st["timing"]
     ui = tm["ui_ps"] * 1e-12
     # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
@@ -513,13 +519,33 @@ def main(argv=None):
     n_sim = prbs_start(sent) + n_after
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
     vecs = write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+    max_step_used = st["run"].get("max_step_ps", st["run"]["step_ps"])
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run_ngspice(env.run, hand=env.hand)
+        fell_back = 0
+        try:
+            run_ngspice(env.run, hand=env.hand)
+        except StepCollapse as exc:
+            # The transient's step collapsed on the longer internal step: run the deck again on
+            # the output step alone with ngspice's default tolerances (those given by hand kept),
+            # the setting the lane ran on before (docs/notes/lane-time-step.md). Both runs' CPU
+            # time is counted. A collapse on the short step fails the bench.
+            if max_step_used <= st["run"]["step_ps"]:
+                raise
+            print(f"lane: {exc}; running again with a {st['run']['step_ps']} ps step",
+                  file=sys.stderr, flush=True)
+            (env.run / "lane.log").rename(env.run / "lane_long_step.log")
+            st["run"]["max_step_ps"] = max_step_used = st["run"]["step_ps"]
+            st["options"] = a.options
+            fell_back = 1
+            write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+            run_ngspice(env.run, hand=env.hand)
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     figs, eyedata = measure(env.run, st, sent, t_stop, vecs)
+    figs["lane_max_step_ps"] = max_step_used
     if not a.reuse:
+        figs["lane_step_fell_back"] = fell_back
         # the deck's cost: ngspice's CPU seconds for each bit simulated (reset zeros included)
         figs["lane_cpu_s"] = round(cpu, 1)
         figs["lane_bits_simulated"] = n_sim

@@ -20,3 +20,52 @@ What was compared and what was not: the block decks' own comparisons of a 1 ps a
 benches/model_tx.sp's: delays within 0.4 ps at tt). The lane itself was not run on both steps
 with the same settings: the 1 ps runs of that hour were on the strobe start that was then
 replaced (docs/notes/lane-dqs-dc-start.md).
+
+## The longer step collapsed, and ngspice's tolerances
+
+Seen: in the sign-off run of 2026-12-19 (started 12:21 UTC) the lane at tt, on the codes that
+run's logic found (u 15, w 16, boost 3, vref 32, trims 3 and 3, strobe 19), stopped at 13.49 ns:
+"Timestep too small ... trouble with node xpkg_rx.v1" (the receive package supply's inner node,
+between its 7 mohm and 70 pH), with the 2 ps internal step; the run above, on trims of 0, had not.
+The project's CI run of that day stopped the same way.
+
+Tried on those tt codes (`lane.py --codes 15,16,3,32,3,3,19 --max-step-ps S --options ...`, by
+hand, transistor schematic, 2026-12-19 14:33 to 15:50 UTC, several runs side by side on the shared
+machine, so the CPU seconds are loaded ones):
+
+| internal step, .options | end | CPU s | eye (mV, UI) |
+|---|---|---|---|
+| 1 ps, defaults | ran through, 0 errors | 2308 | 220.0, 0.876 |
+| 1.5 ps, defaults | ran through, 0 errors | 1764 | 219.6, 0.879 |
+| 1.5 ps, abstol=1e-10 vntol=1e-5 | ran through, 0 errors | 1784 | 219.6, 0.879 |
+| 2 ps, defaults | collapsed at 13.49 ns | | |
+| 2 ps, abstol=1e-10 vntol=1e-5 | ran through, 0 errors | 1605 | 218.3, 0.883 |
+| 2 ps, the same and trtol=30 | ran through, 0 errors | 1593 | 218.2, 0.884 |
+| 2 ps, the same and trtol=14 | collapsed at 25.75 ns | | |
+| 2 ps, the same and reltol=2e-3 | collapsed at 24.82 ns | | |
+| 2 ps, reltol=2e-3 | collapsed at 24.82 ns | | |
+| 2.5 ps, defaults; with rshunt=1e12 | collapsed at 4.97 ns, both | | |
+| 3 ps, abstol=1e-10 vntol=1e-5; the same and trtol=14 | collapsed at 5.44 ns; 9.19 ns | | |
+| 3 ps, rshunt=1e12 | collapsed at 7.94 ns | | |
+| 4 ps, abstol=1e-10 vntol=1e-5 | collapsed at 5.05 ns | | |
+
+and at ss and ff on their codes of the sign-off run (ss 24, 25, 3, 35, 3, 2, 19; ff 9, 9, 3, 33,
+3, 3, 11), 2 ps with abstol=1e-10 vntol=1e-5: both ran through with 0 errors, ss 179.4 mV and
+0.840 UI in 1432 CPU s, ff 211.7 mV and 0.906 UI in 1544 s, the same figures to 0.1 mV and
+0.01 UI as the sign-off run's at the default tolerances. The sources made free of breakpoints
+(the PWL sources as B sources of pwl(time)) gave about 17 % fewer CPU seconds a ns at 2 ps and
+collapsed at 9.97 ns: the breakpoints do not set the lane's cost.
+
+Cause (in part inferred): every collapse names the same node; rshunt (which cleared the vref
+tree's singular operating points, docs/notes/vref-singular-thermal-node.md) does not move it
+at 2.5 ps, so it is not a floating node. The collapse comes sooner the longer the step, and where
+it comes changes with any tolerance, as a Newton failure on a step that is too long for one of
+the lane's fast events does; the 1 ps step has run the lane through at every corner in every run.
+
+Fix: the lane keeps the 2 ps step with abstol=1e-10 and vntol=1e-5 (benches/lane/lane.toml,
+`options`; 100 pA and 10 uV, still far below the lane's mA and mV), which ran through at all three
+corners, and if its step still collapses it runs the deck again on the 1 ps step with the
+default tolerances (benches/lane/lane.py; both runs' CPU time counted; lane_max_step_ps prints
+the step that gave the figures and lane_step_fell_back whether it fell back). A collapse on the 1
+ps step fails the bench, as any unfinished run does. The fallback costs about 2300 CPU s more
+than the run: on a 2-core machine a fallback at one corner would take CI near its time limit.
