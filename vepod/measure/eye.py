@@ -106,6 +106,35 @@ def openings(t, v, ui, t_ref, sent, lag_range, n_phase) -> Openings:
     return Openings(x=x, opening=opening, bits=int(n.size), span=float(np.ptp(v)))
 
 
+def open_span(x, y, tie_tol, at_end="the open span reaches an end of the phases searched"):
+    """(best index, x_lo, x_hi) of an opening y over a rising grid x: the largest y, moved to the
+    middle of its plateau (the points within tie_tol of it), and the span around it where y > 0,
+    its ends interpolated linearly between grid points. Raises when nothing opens, or (with the
+    message at_end) when the span reaches an end of x."""
+    y = np.asarray(y, dtype=float)
+    best = int(np.argmax(y))
+    if not y[best] > 0:
+        raise ValueError(f"no phase opens: the largest opening is {y[best]:.4g}")
+    tie = y >= y[best] - tie_tol
+    a = b = best
+    while a > 0 and tie[a - 1]:
+        a -= 1
+    while b < y.size - 1 and tie[b + 1]:
+        b += 1
+    best = (a + b) // 2
+    lo = best
+    while lo > 0 and y[lo - 1] > 0:
+        lo -= 1
+    hi = best
+    while hi < y.size - 1 and y[hi + 1] > 0:
+        hi += 1
+    if lo == 0 or hi == y.size - 1:
+        raise ValueError(at_end)
+    x_lo = x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1])
+    x_hi = x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi])
+    return best, float(x_lo), float(x_hi)
+
+
 def eye(t, v, ui, t_ref, sent, lag_range, n_phase) -> Eye:
     """Inner eye (height V, width UI, best phase UI, best lag) of v against the sent bits.
 
@@ -114,27 +143,8 @@ def eye(t, v, ui, t_ref, sent, lag_range, n_phase) -> Eye:
     """
     o = openings(t, v, ui, t_ref, sent, lag_range, n_phase)
     op = o.opening
-    best = int(np.argmax(op))
-    if not op[best] > 0:
-        raise ValueError(f"no phase opens: the largest opening is {op[best]!r}")
-    tie = op >= op[best] - TIE_RTOL * o.span
-    a = b = best
-    while a > 0 and tie[a - 1]:
-        a -= 1
-    while b < op.size - 1 and tie[b + 1]:
-        b += 1
-    best = (a + b) // 2
-    lo = best
-    while lo > 0 and op[lo - 1] > 0:
-        lo -= 1
-    hi = best
-    while hi < op.size - 1 and op[hi + 1] > 0:
-        hi += 1
-    if lo == 0 or hi == op.size - 1:
-        raise ValueError("the open span reaches an end of lag_range; widen it")
-    step = 1.0 / n_phase
-    x_lo = o.x[lo - 1] + (0 - op[lo - 1]) / (op[lo] - op[lo - 1]) * step
-    x_hi = o.x[hi] + (0 - op[hi]) / (op[hi + 1] - op[hi]) * step
+    best, x_lo, x_hi = open_span(o.x, op, TIE_RTOL * o.span,
+                                 "the open span reaches an end of lag_range; widen it")
     lag_index, phase_index = divmod(best, n_phase)
     return Eye(height=float(op[best]), width_ui=float(x_hi - x_lo),
                phase=phase_index / n_phase, lag=int(o.x[0]) + lag_index)

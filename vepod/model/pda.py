@@ -38,6 +38,8 @@ import math
 import numpy as np
 from scipy.special import erfc
 
+from vepod.measure.eye import open_span as measured_open_span
+
 Q_1E12 = 7.034484  # Q(7.0345) = 1e-12
 
 
@@ -165,30 +167,10 @@ class PdaEye:
 
 def open_span(x, y):
     """(best index, x_lo, x_hi): the largest y, the middle of its plateau, and the span around it
-    where y > 0 with linearly interpolated ends. Raises when nothing opens or the span reaches an
-    end of x."""
+    where y > 0 with linearly interpolated ends (vepod/measure/eye.py's open_span, the lane's
+    eye's own rule). Raises when nothing opens or the span reaches an end of x."""
     y = np.asarray(y, dtype=float)
-    best = int(np.argmax(y))
-    if not y[best] > 0:
-        raise ValueError(f"no phase opens: the largest opening is {y[best]:.4g}")
-    tie = y >= y[best] - 1e-12 * max(1.0, abs(y[best]))
-    a = b = best
-    while a > 0 and tie[a - 1]:
-        a -= 1
-    while b < y.size - 1 and tie[b + 1]:
-        b += 1
-    best = (a + b) // 2
-    lo = best
-    while lo > 0 and y[lo - 1] > 0:
-        lo -= 1
-    hi = best
-    while hi < y.size - 1 and y[hi + 1] > 0:
-        hi += 1
-    if lo == 0 or hi == y.size - 1:
-        raise ValueError("the open span reaches an end of the phases searched")
-    x_lo = x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1])
-    x_hi = x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi])
-    return best, float(x_lo), float(x_hi)
+    return measured_open_span(x, y, 1e-12 * max(1.0, abs(float(np.max(y)))))
 
 
 def pda_eye(pulse: Pulse, g, tau) -> PdaEye:
