@@ -40,7 +40,82 @@ package.
 
 ## Results
 
-RESULTS
+Every figure below is from one run of `.ci/run` on a clean clone of the project (2026-12-19,
+started 15:49 UTC, 44 minutes on 8 cores, empty HOME), whose `signoff run
+signoff/vepod.toml` ran the three corners side by side and ended `SIGNOFF OPEN`. "Transistors"
+is the transistor schematic (no layout extracted; no analog layout exists on ASAP7 here);
+"model" is the peak-distortion model built in the same run from that corner's block simulations;
+"RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around that model.
+The lane ran on its 2 ps internal step at every corner (lane_step_fell_back 0:
+docs/notes/lane-time-step.md).
+
+| figure (row of the specification) | limit | from | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (prbs_errors_tt at tt; prbs_errors at every corner) | 0 | transistors | **0** | 0 | 0 |
+| bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
+| bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
+| neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.3 mV | **179.4 mV** | 211.7 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.91 UI |
+| the model's same-bits eye | | model | 218.0 mV, 0.88 UI | 183.6 mV, 0.83 UI | 224.6 mV, 0.93 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.1 % | 2.3 % | 6.0 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.4 % | 1.0 % | 2.2 % |
+| energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
+| driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
+| driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
+| ODT, four pull-up legs at the pull-up code found (odt) | 54 to 66 ohm | transistors | 60.02 | 59.88 | 59.50 |
+| CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.57 | 0.75 | 0.37 |
+| CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.14 | 6.74 | 6.67 |
+| CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.14 to -4.09 | -4.69 to -4.64 | -3.77 to -3.71 |
+| strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
+| largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
+| smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
+| slicer offset after training (slicer_offset, slicer_offset_samples) | at most 12 mV, 20 samples | transistors, mismatch bench | not built (pending) | | |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.59 | 0.40 | 0.71 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 1.78 | 1.86 | 1.80 |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 8 (pending) | | |
+| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 8 | | |
+| output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
+| the flow's rows (flow_period, flow_violations, slack) | | | not built (pending) | | |
+
+Bold: the corner at which the specification sets the row. The one row missed that is built is
+logic_failures: the training case's check that each trim lies within one code of the model's own
+centre misses by up to 6.4 codes (docs/notes/logic-training-compression.md); the lane trains and
+runs without error on those codes at every corner.
+
+The codes that the logic found on each corner's model in that run (bit 0, the lane's), and the
+ZQ codes checked on the transistor zq block (zq_cmp.sp's check: the comparator at the code found
+and one step beyond; the model's comparator said the same at each):
+
+| corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1 |
+|---|---|---|---|---|---|---|
+| tt | 15, 16 | 3 | 32 | +3, +3 | 19 | 1 / 0, 0 / 1 |
+| ss | 24, 25 | 3 | 35 | +3, +2 | 19 | 1 / 0, 0 / 1 |
+| ff | 9, 9 | 3 | 33 | +3, +3 | 11 | 1 / 0, 0 / 1 |
+
+The strobe code is 11 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
+against the bench's fixed DQS launch, which the strobe training follows (the committed lane's
+12 errors at ff came from its fixed code 16). More from the same run (transistors unless said):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| driver pull-down at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
+| driver pull-up at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
+| ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
+| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
+| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 96.3 (92.1), 92.2 (87.2), 19.9 (19.6) | 90.8 (87.5), 86.2 (82.8), 18.8 (18.6) | 101.3 (96.4), 96.1 (91.2), 20.9 (20.5) |
+| vref peak-to-peak, lane (model) (mV) | 39.3 (39.1) | 37.7 (36.8) | 41.2 (40.5) |
+| even/odd skew in the lane (ps) | +0.46 | +0.35 | +0.64 |
+| the model's worst-case (peak-distortion) eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI |
+| lane: CPU seconds a simulated bit (344 bits, 2 ps internal step) | 4.69 | 4.17 | 4.68 |
+
+The eye at the CTLE output at tt, from the run at tt (`lane.py --reuse --plot`), the model's
+bathtub at ss and bit 0's training trace at ss (both from that run's blocks bench at ss:
+`make plots` reads a blocks run's figures and loops files):
+
+![CTLE-output eye, transistor lane, tt](docs/img/eye_ctle_tt.png)
+![bathtub, model, ss](docs/img/bathtub_ss.png)
+![training trace, model, ss](docs/img/training_ss.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. The
 project's verdict today is `SIGNOFF OPEN`: every row not yet met, and every part of the
@@ -52,7 +127,7 @@ specification not yet built, is listed in [signoff/pending](signoff/pending), wh
 make lane     # the lane at typical: each block alone, the model, the logic's ZQ calibration and
               # training on it, then PRBS7 through the transistor lane on the codes found; prints
               # the bit errors, the eyes of the lane and of the model, the codes; writes
-              # docs/img/eye_ctle_tt.png (about 40 CPU minutes)
+              # docs/img/eye_ctle_tt.png (about 45 CPU minutes)
 make test     # the tests (pytest, RTL lint, RTL known-answer runs); .ci/run calls it
 ```
 
@@ -61,6 +136,13 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 `make figures`, `make signoff`, `make channel`, `make plots`, `make zq-sweep`). CI (`.ci/run`)
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+CI's cost: the run of 2026-12-19 above took 44 minutes on 8 cores. Its sign-off's processes used
+about 188 CPU minutes (six blocks runs, three by the blocks bench and three inside the lane bench,
+of 17 to 18 each; three lane decks of 24 to 27; the logic bench and the fault's run), so on a
+machine of 2 cores CI would take about 100 minutes: an estimate from those CPU times, not a run
+on 2 cores. A lane whose 2 ps step collapses runs again on 1 ps (about 38 CPU minutes more), which
+would bring a 2-core machine near the 120-minute limit (docs/notes/lane-time-step.md).
 
 ## Tools
 

@@ -69,3 +69,7 @@ default tolerances (benches/lane/lane.py; both runs' CPU time counted; lane_max_
 the step that gave the figures and lane_step_fell_back whether it fell back). A collapse on the 1
 ps step fails the bench, as any unfinished run does. The fallback costs about 2300 CPU s more
 than the run: on a 2-core machine a fallback at one corner would take CI near its time limit.
+
+In the CI run of 2026-12-19 (`.ci/run` on a clean clone, started 15:49 UTC, 8 cores) the lanes at
+tt, ss and ff ran through on the 2 ps step with these tolerances (lane_step_fell_back 0 at each),
+on the same codes as above, in 1613, 1436 and 1609 CPU s, with the figures given above for each.
