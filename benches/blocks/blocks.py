@@ -277,7 +277,7 @@ def block_figures(env, workers=None):
     ZQ sweep for the driver's code nearest 40 ohm, the slicer for the CTLE's output common mode).
     """
     from vepod.model.figures import BlockFigures
-    n = workers or max(1, min(3, os.cpu_count() or 1))
+    n = workers or max(1, min(3, len(os.sched_getaffinity(0))))  # the cores this process may use
     src = {}
     raw = {"corner": env.corner, "vdd": env.vdd, "temp": env.temp,
            "rscale": env.params["rscale"], "cscale": env.params["cscale"]}

@@ -73,3 +73,8 @@ than the run: on a 2-core machine a fallback at one corner would take CI near it
 In the CI run of 2026-12-19 (`.ci/run` on a clean clone, started 15:49 UTC, 8 cores) the lanes at
 tt, ss and ff ran through on the 2 ps step with these tolerances (lane_step_fell_back 0 at each),
 on the same codes as above, in 1613, 1436 and 1609 CPU s, with the figures given above for each.
+
+Not run to its end: the fallback itself. In the hand runs above that collapsed, lane.py started the
+1 ps rerun each time and those reruns were stopped before their end (the 1 ps deck it writes is the
+one of the first row of the table, which ran through); no run of this session finished on the
+fallback.
