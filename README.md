@@ -139,12 +139,11 @@ installs what is missing, rebuilds the channel from its generator, runs `make te
 
 CI's cost: the run of 2026-12-19 above took 44 minutes on 8 cores; a second run, on the commit
 that followed it (the eye's and the model's open-span rule made one), took 38 minutes (started
-16:37 UTC) and gave the same figures at every corner. The first run's sign-off processes used
-about 188 CPU minutes (six blocks runs, three by the blocks bench and three inside the lane bench,
-of 17 to 18 each; three lane decks of 24 to 27; the logic bench and the fault's run), so on a
-machine of 2 cores CI would take about 100 minutes: an estimate from those CPU times. A lane whose
-2 ps step collapses runs again on 1 ps (about 38 CPU minutes more), which would bring a 2-core
-machine near the 120-minute limit (docs/notes/lane-time-step.md).
+16:37 UTC), and a third, on the commit after that (the blocks bench's workers from the process's
+cores), took 79 minutes held to 2 cores (`taskset -c 0,1 bash .ci/run`, started 17:18 UTC, so that
+signoff and the blocks bench saw 2 cores); both gave the same figures at every corner and ended
+`SIGNOFF OPEN`. A lane whose 2 ps step collapses runs again on 1 ps (about 37 CPU minutes more),
+which would bring a 2-core machine to about 100 minutes of its 120 (docs/notes/lane-time-step.md).
 
 ## Tools
 

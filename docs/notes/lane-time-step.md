@@ -73,8 +73,12 @@ than the run: on a 2-core machine a fallback at one corner would take CI near it
 In the CI run of 2026-12-19 (`.ci/run` on a clean clone, started 15:49 UTC, 8 cores) the lanes at
 tt, ss and ff ran through on the 2 ps step with these tolerances (lane_step_fell_back 0 at each),
 on the same codes as above, in 1613, 1436 and 1609 CPU s, with the figures given above for each.
+So did the runs of 16:37 UTC (8 cores, 38 minutes) and 17:18 UTC (held to 2 cores by taskset,
+79 minutes, exit 0), with the same figures.
 
-Not run to its end: the fallback itself. In the hand runs above that collapsed, lane.py started the
-1 ps rerun each time and those reruns were stopped before their end (the 1 ps deck it writes is the
-one of the first row of the table, which ran through); no run of this session finished on the
-fallback.
+The fallback, run to its end: the lane at tt on the same codes with a 3 ps step by hand (`lane.py
+--codes 15,16,3,32,3,3,19 --max-step-ps 3`, 2026-12-19 17:19 to 17:58 UTC, transistor schematic)
+collapsed at 5.44 ns, as in the table, and lane.py ran the deck again on the 1 ps step with the
+default tolerances: 0 errors of 256, a CTLE-output eye of 220.0 mV and 0.876 UI (the first row's
+figures), lane_max_step_ps 1 and lane_step_fell_back 1, 2217 CPU s for both runs. The other
+fallbacks started in the hand runs above were stopped before their end.
