@@ -143,7 +143,8 @@ that followed it (the eye's and the model's open-span rule made one), took 38 mi
 cores), took 79 minutes held to 2 cores (`taskset -c 0,1 bash .ci/run`, started 17:18 UTC, so that
 signoff and the blocks bench saw 2 cores); both gave the same figures at every corner and ended
 `SIGNOFF OPEN`. A lane whose 2 ps step collapses runs again on 1 ps (about 37 CPU minutes more),
-which would bring a 2-core machine to about 100 minutes of its 120 (docs/notes/lane-time-step.md).
+which would bring a 2-core machine to about 100 to 115 minutes of its 120 (an estimate;
+docs/notes/lane-time-step.md).
 
 ## Tools
 
