@@ -475,7 +475,8 @@ def main(argv=None):
     in_signoff = "SIGNOFF_HEADER" in os.environ
     if in_signoff and (behavioural or a.codes or a.reuse or a.compared is not None or a.options
                        or a.max_step_ps is not None):
-        fail("--behavioural, --codes, --reuse, --compared and --options are for runs by hand; "
+        fail("--behavioural, --codes, --reuse, --compared, --options and --max-step-ps are for "
+             "runs by hand; "
              "signoff runs the transistor lane on the codes that this run's logic finds")
     if (behavioural or a.reuse) and not a.codes:
         fail("--behavioural and --reuse need --codes")
@@ -543,8 +544,9 @@ def main(argv=None):
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     figs, eyedata = measure(env.run, st, sent, t_stop, vecs)
-    figs["lane_max_step_ps"] = max_step_used
     if not a.reuse:
+        # the step that gave these figures (a reused folder's is not known here: not printed)
+        figs["lane_max_step_ps"] = max_step_used
         figs["lane_step_fell_back"] = fell_back
         # the deck's cost: ngspice's CPU seconds for each bit simulated (reset zeros included)
         figs["lane_cpu_s"] = round(cpu, 1)
