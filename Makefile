@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane blocks figures logic signoff channel plots zq-sweep lint-rtl clean
+.PHONY: help deps test lane blocks figures logic signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -29,6 +29,9 @@ help:
 	@echo "  make plots       the channel-loss plot, and from a blocks run at ss (make blocks"
 	@echo "                   CORNER=ss first) the model's bathtub and bit 0's training trace"
 	@echo "  make zq-sweep    the ZQ code sweep at a corner, docs/sweeps/zq_CORNER.csv (CORNER=tt, ss or ff)"
+	@echo "  make wire-loads  every transistor row at tt, ss and ff with 0.15 and 0.30 fF a local net:"
+	@echo "                   docs/wire-loads.md and docs/img/wire_loads.png (a recorded run, hours"
+	@echo "                   of CPU; not in CI)"
 	@echo "  make lint-rtl    verilator --lint-only -Wall on every RTL file"
 	@echo "  make deps        the Python environment in .venv"
 	@echo "  make clean       remove build/"
@@ -83,6 +86,10 @@ plots: $(DEPS)
 
 zq-sweep: $(DEPS)
 	$(PY) scripts/zq_sweep.py --corner $(CORNER)
+
+# The wire-load report (generated files: commit them with scripts/wire_loads.py)
+wire-loads: $(DEPS)
+	$(PY) scripts/wire_loads.py
 
 clean:
 	rm -rf build

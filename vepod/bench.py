@@ -77,9 +77,15 @@ class Env:
     hand: bool
 
     @staticmethod
-    def from_environment(hand_run=None, hand_corner="tt"):
-        """Signoff's environment when $SIGNOFF_HEADER is set, else a hand run in hand_run."""
+    def from_environment(hand_run=None, hand_corner="tt", hand_params=None):
+        """Signoff's environment when $SIGNOFF_HEADER is set, else a hand run in hand_run.
+
+        hand_params (a hand run only) overrides the corner's parameters, e.g. {"cwire": 0.3e-15}
+        for the wire-load report (scripts/wire_loads.py); under signoff it is an error."""
         if "SIGNOFF_HEADER" in os.environ:
+            if hand_params:
+                raise BenchError("a parameter override is for a run by hand: signoff sets the "
+                                 "corner's parameters")
             need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
                     "SIGNOFF_VDD", "SIGNOFF_TEMP"]
             missing = [k for k in need if not os.environ.get(k)]
@@ -103,10 +109,14 @@ class Env:
             raise BenchError("a run by hand needs a run folder")
         run = pathlib.Path(hand_run).resolve()
         corner = runspice.corner_of(hand_corner)
-        runspice.write_run_folder(run, corner, {})
+        extra = dict(hand_params or {})
+        unknown = sorted(set(extra) - set(corner.get("params", {})))
+        if unknown:
+            raise BenchError(f"no corner parameter named {', '.join(unknown)}")
+        runspice.write_run_folder(run, corner, extra)
         parts = [f"* {cell}\n" + cell_file(cell).read_text() for cell in leaf_cells()]
         (run / "cells.spice").write_text("\n".join(parts))
-        params = {k: float(v) for k, v in corner.get("params", {}).items()}
+        params = {k: float(v) for k, v in {**corner.get("params", {}), **extra}.items()}
         return Env(run, run / "header.spice", run / "cells.spice", hand_corner,
                    float(corner["vdd"]), float(corner["temp"]), params, hand=True)
 

@@ -120,9 +120,12 @@ by hand, not in a sign-off run:
 |---|---|---|---|---|
 | test double (tests/logic_double.py) | 8, 0 | 1470 (1.84 us) | 16, 41, 1412 | 15, 13 |
 | loop model, development figures (benches/logic/dev_figures.py; not a simulation) | 8, 0 | 1482 (1.85 us) | 16, 41, 1424 | 15, 13 |
-| loop model, block figures at tt | not run: the figures file had not been written | | | |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json; run 2026-12-19 20:18 UTC) | 8, 1 (training) | 1427 (1.78 us) | 16, 26, 1384 | 15, 16 |
 
 On the double every trim came within 0.75 code of the double's centre and every strobe within
-0.5 code of the middle of its error-free window; on the loop model every trim within 0.72 code of
-the model's centre_trim, and every strobe at the middle of the model's window within the code
-range. Reset test (Icarus): 0 output bits unknown after reset.
+0.5 code of the middle of its error-free window; on the loop model with the development figures
+every trim within 0.72 code of the model's centre_trim, and every strobe at the middle of the
+model's window within the code range. On the block figures at tt the training case fails: every trim lies 3.9 to 5.6 codes above
+the model's centre (see the note "Training, attempt 2: a second probe pair to measure each edge's
+slope (worse; not kept)"), while every bit trains and the mission is error-free. Reset test
+(Icarus): 0 output bits unknown after reset.
