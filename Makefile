@@ -11,18 +11,23 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane blocks figures logic signoff channel plots zq-sweep wire-loads lint-rtl clean
+.PHONY: help deps test lane lane-cost blocks figures mismatch-figures logic signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
 	@echo "  make lane        the transistor lane at typical: PRBS7 through tx, channel and rx;"
 	@echo "                   prints bit errors, bits compared and the CTLE-output eye, writes"
 	@echo "                   docs/img/eye_ctle_tt.png (CORNER=ss|ff for another corner)"
+	@echo "  make lane-cost   the lane deck's cost at typical on fixed codes: its ngspice CPU seconds,"
+	@echo "                   bits simulated and compared, CPU s a compared and a simulated bit"
+	@echo "                   (a recorded measurement, gating nothing; build/runs/lanecost-tt)"
 	@echo "  make test        the project's tests (pytest, RTL lint and RTL known-answer run)"
 	@echo "  make blocks      the blocks bench at a corner (CORNER=tt|ss|ff): each block alone, the"
 	@echo "                   model, the logic's loops on it, the legs and ZQ block at the codes found"
 	@echo "  make figures     the block figures at tt that the logic bench's model is built from"
 	@echo "                   (tests/cases/model/figures_tt.json, generated: commit it with its change)"
+	@echo "  make mismatch-figures  the block figures at tt, ss and ff that the mismatch bench's model"
+	@echo "                   is built from (benches/mismatch/figures/CORNER.json, generated)"
 	@echo "  make logic       the logic's cocotb bench around the model, and its Icarus reset test"
 	@echo "  make signoff     signoff run signoff/vepod.toml (the sign-off; minutes)"
 	@echo "  make channel     regenerate benches/parts/channel.sp from vepod/channel.py"
@@ -66,11 +71,31 @@ figures: $(DEPS)
 	$(PY) benches/blocks/blocks.py --corner tt --figures-only --run build/runs/figures-tt \
 	  --figures-out tests/cases/model/figures_tt.json
 
+# The mismatch bench's model figures at each corner (generated files: commit them with their
+# change; benches/mismatch/mismatch.py checks their receive side against its own transistors)
+mismatch-figures: $(DEPS)
+	for c in tt ss ff; do \
+	  $(PY) benches/blocks/blocks.py --corner $$c --figures-only --run build/runs/figures-$$c \
+	    --figures-out benches/mismatch/figures/$$c.json || exit 1; \
+	done
+
 test: $(DEPS) lint-rtl
 	$(PY) -m pytest -q tests
 
 lane: $(DEPS)
 	$(PY) benches/lane/lane.py --corner $(CORNER) --plot docs/img/eye_ctle_$(CORNER).png
+
+# The lane deck's cost (docs/notes/lane-cost.md): the deck alone (no blocks, no logic) at tt on the
+# codes that the logic found in the sign-off run of 2026-12-19 (u,w,boost,vref,trim_e,trim_o,strobe),
+# so that one run compares with the next. Prints the cost lines of lane.py's figures (all of them in
+# build/runs/lanecost-tt.out) and fails when the deck or its measurement fails.
+LANE_COST_CODES := 15,16,3,32,3,3,19
+LANE_COST_FIGS  := bit_errors|bits_compared|lane_bits_simulated|lane_cpu_s|lane_cpu_s_per_compared_bit|lane_cpu_s_per_bit|lane_max_step_ps|lane_step_fell_back|lane_tran_iterations|lane_tran_points|lane_tran_rejected
+lane-cost: $(DEPS)
+	@mkdir -p build/runs
+	$(PY) benches/lane/lane.py --corner tt --codes $(LANE_COST_CODES) --run build/runs/lanecost-tt \
+	  > build/runs/lanecost-tt.out
+	@grep -E '^($(LANE_COST_FIGS)) = ' build/runs/lanecost-tt.out
 
 signoff: $(DEPS)
 	signoff run signoff/vepod.toml

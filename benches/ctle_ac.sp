@@ -24,8 +24,12 @@ ctle_ac: CTLE small-signal gain, pad to outp - outn, at each boost code, with th
 .param use_slicer=1 write_ac=0
 .include header.spice
 * the slicers' operating point: skip the direct Newton step, which can print "singular matrix"
-* on a latch node (circuits/rx/slicer.sp, header), and go straight to gmin stepping
-.option noopiter
+* on a latch node (circuits/rx/slicer.sp, header), and skip gmin stepping too (gminsteps=0):
+* each operating point by source stepping. Against dynamic gmin stepping (tt, hand runs,
+* schematic, 2026-12-19) every printed figure was the same to its printed digits and the
+* responses written to ctle_ac_code<c>.txt within 2e-5 of their value, in 2.3 s of CPU against
+* 5.3 s (docs/notes/blocks-cost.md).
+.option noopiter gminsteps=0
 .include circuits/rx/bias.sp
 .include circuits/rx/ctle.sp
 .param cb0=0 cb1=0 acp=1 acn=0 aci=0

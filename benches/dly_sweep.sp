@@ -12,11 +12,11 @@
 *   more than a quarter period off the 3rd edge's delay: a strobe pulse lost on the way, which
 *   would make the 3rd edges belong to different DQS cycles),
 *   the supply currents of dqs_rx and of the delay line (largest over the codes, and the line's at
-*   codes 0 and 31, over the last four cycles, 0.375 to 1.0 ns) and strobe_energy_per_bit_fj (both,
-*   at 12.8 Gb/s). Each code is one run of 1.0 ns (six DQS cycles and the line's delay, a fixed
+*   codes 0 and 31, over the last four cycles, 0.345 to 0.97 ns) and strobe_energy_per_bit_fj (both,
+*   at 12.8 Gb/s). Each code is one run of 0.97 ns (six DQS cycles and the line's delay, a fixed
 *   count), stepped by alterparam: 32 transients on a 1 ps output grid with an internal step of at
 *   most 2 ps.
-* Why the 3rd edge, 1.0 ns and a 2 ps step: the sweep runs inside the blocks and lane benches at
+* Why the 3rd edge, the run's length and a 2 ps step: the sweep runs inside the blocks and lane benches at
 *   every corner, so it is kept as short as its figures allow. The 6th edge (and 1.7 ns) gave delays
 *   within 0.05 ps and even/odd skews within 0.09 ps of the 5th edge's at ss (codes 0, 16 and 31,
 *   scratch runs; the slowest settling is at the codes with loads off, docs/notes/strobe-dqs-pair.md).
@@ -25,7 +25,17 @@
 *   edge with a 2 ps step (this deck) moved the delays by at most 0.48 ps (nearly alike at every
 *   code: the range 113.99 to 113.83 ps, the largest step 4.145 to 4.162 ps, the smallest 2.621 to
 *   2.583 ps) and the skews by 0.24 ps, in 339 s of CPU against 695 s. At ss, code 31, clk_o rises
-*   about 0.92 ns after the start, 80 ps before the end.
+*   about 0.92 ns after the start, 80 ps before the end (with the DQS start at 40 ps then; 0.89 ns
+*   now).
+* Why the DQS starts at 10 ps: before its first edge the circuit sits at its operating point and
+*   nothing moves, so the 30 ps of that wait that the runs had (first edge at 40 ps) were cut, and
+*   the run's end and the current windows moved 30 ps earlier with the DQS (1.0 ns and 0.375 to
+*   1.0 ns before), so every reading is taken over the same cycles. Against the 40 ps start (tt,
+*   all 32 codes, both with a 3 ps step, scratch runs) every delay, skew, duty, swing and current
+*   printed agreed to 0.001 ps and to the printed digits; 3 % less run.
+* A 3 ps step was tried and not taken: the delays moved by +0.5 to +0.9 ps, but the largest step
+*   by +0.066 ps at ss and +0.12 ps at ff (1.6 % and 3.5 %) and the even/odd skews by up to 0.29 ps
+*   (all 32 codes, scratch runs against this deck's 2 ps, schematic, 2026-12-19).
 * Loads: clk_e and clk_o each drive the real slicer (circuits/rx/slicer.sp) at its clock pin, its
 *   other pins at rest: inputs at 0.45 V common mode, 10 mV apart (inp high) through 1 kohm each
 *   (about the CTLE's output resistance), so each slicer decides the same way every cycle; trim
@@ -58,8 +68,8 @@ Ibref vddr vbn {ibref}
 Nbref vbn vbn 0 0 nmos_lvt l=20n nfin=4 asej={4*7.29e-16} adej={4*7.29e-16} psej={10*27e-9} pdej={10*27e-9}
 * DQS_t and DQS_c: bench square waves (behavioural sources) at 6.4 GHz, 200 mV pp each in
 * antiphase, 20 ps edges, each behind 40 ohm
-Vdqst dqst0 0 pulse({cmv-amp/2} {cmv+amp/2} 40p {tedge} {tedge} {tper/2-tedge} {tper})
-Vdqsc dqsc0 0 pulse({cmv+amp/2} {cmv-amp/2} 40p {tedge} {tedge} {tper/2-tedge} {tper})
+Vdqst dqst0 0 pulse({cmv-amp/2} {cmv+amp/2} 10p {tedge} {tedge} {tper/2-tedge} {tper})
+Vdqsc dqsc0 0 pulse({cmv+amp/2} {cmv-amp/2} 10p {tedge} {tedge} {tper/2-tedge} {tper})
 Rdqst dqst0 dqs_t 40
 Rdqsc dqsc0 dqs_c 40
 * the code: static levels as a register holds them
@@ -80,6 +90,9 @@ Rcmn cmn inn 1k
 Vtrim tz 0 0
 Xse inp inn clk_e qe qeb tz tz tz tz tz tz vdds 0 slicer
 Xso inp inn clk_o qo qob tz tz tz tz tz tz vdds 0 slicer
+* only the vectors that the readings use: the same time points, less to keep (about 5 % less CPU
+* time at tt, every figure the same to the printed digits)
+.save v(dqs_t) v(dqs_c) v(clk_e) v(clk_o) v(vhalf) i(vddr) i(vddl)
 * straight to gmin stepping at the operating point: the direct Newton step from zero can be
 * singular on the MOS capacitors' internal nodes (docs/notes/strobe-moscap-singular.md)
 .option noopiter
@@ -90,7 +103,7 @@ set first = 1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
-  tran 1p 1.0n 0 2p
+  tran 1p 0.97n 0 2p
   meas tran tin when v(dqs_t)=v(dqs_c) rise=3
   meas tran tin1 when v(dqs_t)=v(dqs_c) rise=1
   meas tran te01 when v(clk_e)=v(vhalf) rise=1
@@ -98,10 +111,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   meas tran tef when v(clk_e)=v(vhalf) fall=3
   meas tran tof when v(clk_o)=v(vhalf) fall=3
   meas tran tor when v(clk_o)=v(vhalf) rise=1 td=$&te1
-  meas tran emax max v(clk_e) from=0.375n to=1.0n
-  meas tran emin min v(clk_e) from=0.375n to=1.0n
-  meas tran irx avg i(vddr) from=0.375n to=1.0n
-  meas tran idl avg i(vddl) from=0.375n to=1.0n
+  meas tran emax max v(clk_e) from=0.345n to=0.97n
+  meas tran emin min v(clk_e) from=0.345n to=0.97n
+  meas tran irx avg i(vddr) from=0.345n to=0.97n
+  meas tran idl avg i(vddl) from=0.345n to=0.97n
   let d = (te1-tin)*1e12
   let dfirst = (te01-tin1)*1e12
   let duty = (tef-te1)/156.25e-12*100

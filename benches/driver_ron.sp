@@ -7,9 +7,12 @@
 * inverted outputs; the pull-down side takes z (w = c). Each pad sits at VDDQ/2 through a
 * bench voltage source, whose current gives R = V/I (the driver's six off legs leak into it as
 * they would in use).
-* Method: the 32 DC points are reached in one slow transient. The code steps every 500 ps and is
+* Method: the 32 DC points are reached in one slow transient. The code steps every 300 ps and is
 * read 2 ps before the next step, when every node has settled (settle_ohm, the largest change of
-* any reading over the last 100 ps, is printed: under 5 micro-ohm at tt, ss and ff). 32 separate op
+* any reading over the last 100 ps, is printed: under 5 micro-ohm at tt, ss and ff: 2.5, 2.0 and
+* 3.0 micro-ohm). Steps of 500 ps (settle_ohm under 0.1 micro-ohm) gave every reading the same to
+* the printed digits at tt, ss and ff (hand runs, schematic, 2026-12-19), for about 1.5 times the CPU
+* time; with 250 ps steps settle_ohm reached 13 micro-ohm at tt. 32 separate op
 * runs give the same values but ngspice reports singular matrices on the way to each
 * (docs/notes/driver-op-singular.md). The output grid is 1 ps (linearize) and the internal step at
 * most 5 ps: the codes' 10 ps edges need no finer one, and the readings equal those of a 1 ps step
@@ -36,7 +39,7 @@ Rd1 d1s d1 100
 Roe oes oe 100
 * ZQ code bits (rail levels, as a register holds them), stepped through the 32 codes: code c is
 * held from c*tslot to (c+1)*tslot (10 ps edges) and read just before its end
-.param tslot=500p tedge=10p
+.param tslot=300p tedge=10p
 Vz0 z0 0 PULSE(0 {vdd} {1*tslot} {tedge} {tedge} {1*tslot-tedge} {2*tslot})
 Vz1 z1 0 PULSE(0 {vdd} {2*tslot} {tedge} {tedge} {2*tslot-tedge} {4*tslot})
 Vz2 z2 0 PULSE(0 {vdd} {4*tslot} {tedge} {tedge} {4*tslot-tedge} {8*tslot})
@@ -60,9 +63,11 @@ Xodt2 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 Xodt3 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 Xodt4 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 
+* only the vectors that the readings use (the same time points, less to keep)
+.save v(pdn) v(pup) v(podt) v(vddq) i(vpdn) i(vpup) i(vpodt)
 .control
 optran 0 0 0 1p 300p 0
-tran 1p 16000p 0 5p
+tran 1p 9600p 0 5p
 let rpd = v(pdn)/(-i(Vpdn))
 let rpu = (v(vddq)-v(pup))/i(Vpup)
 let rodt = (v(vddq)-v(podt))/i(Vpodt)
@@ -77,8 +82,8 @@ setplot const
 let c = 0
 let settle = 0
 while c < 32
-  let kr = (c+1)*500 - 2
-  let ke = (c+1)*500 - 100
+  let kr = (c+1)*300 - 2
+  let ke = (c+1)*300 - 100
   let rd = {$lp}.rpd[kr]
   let ru = {$lp}.rpu[kr]
   let ro = {$lp}.rodt[kr]

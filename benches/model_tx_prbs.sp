@@ -109,6 +109,13 @@ xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 w0 
 + vdd vddq 0 vssq tx
 xch pad far channel
 Rodt far vddq 60
+* One run of this stream after benches/model_tx.sp's long runs (one operating point and
+* 16.9 ns for the two decks' 20.1 ns) was tried and not taken: the delays by run class moved by
+* up to 0.06 ps, and that moved bit 5's odd trim by one code in the logic's training at tt
+* (docs/notes/blocks-cost.md).
+* only the vectors that the readings use: the same time points, less to keep (about 5 % less
+* CPU time, the written file and every figure the same)
+.save v(pad) v(far)
 .option noopiter
 .option method=gear
 .control

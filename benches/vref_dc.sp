@@ -47,7 +47,15 @@ Nld_dqs ld_dqs vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*p
 * homotopy recovering) at one to three of the 64 codes at tt and ff
 * (docs/notes/vref-pmos-tree-convergence.md); at the default the steps agree with reltol=1e-5's
 * to under 1 uV where both converge.
-.option noopiter rshunt=1e12
+* gminsteps=0: each operating point by source stepping (the sources ramped from zero, no gmin
+* stepping). Dynamic gmin stepping took about 500 Newton iterations a code (32928 for the 65
+* points at tt, and at one code it failed and true gmin stepping and source stepping followed);
+* source stepping takes about 60 (3893 at tt, 3961 at ss, 3894 at ff), converges at every code at
+* tt, ss and ff with no singular matrix, and gives vref within 1.5 uV of the gmin-stepped points
+* at every code (the 64 ratios vref/VDDQ within 2.2e-6; INL, DNL and the transfer error within
+* 0.0003 LSB, the solution's own tolerance) for a fifth of the CPU time (hand runs, schematic,
+* 2026-12-19; docs/notes/blocks-cost.md).
+.option noopiter rshunt=1e12 gminsteps=0
 .control
 op
 let vhi = v(vdd)

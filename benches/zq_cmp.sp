@@ -152,6 +152,10 @@ Cw_lcmp lcmp vss {cwire}
 * the comparator's SR latch starts from a decided state (q = 0): at the operating point it would
 * otherwise sit at its metastable middle, and the first steps fail on leaving it
 .ic v(cmp)=0 v(xzq.cmpb)={vdd}
+* only the vectors that the readings use: the same time points, less to keep (every figure of
+* both modes the same to the printed digits at tt, ss and ff, blocks bench runs of 2026-12-19)
+.save v(clk) v(cmp) v(zqpad) v(xzq.zin) v(xzq.mid) v(xzq.inp) v(xzq.inn) v(xzq.xcmp.ap)
++ v(xzq.xcmp.an)
 .option noopiter
 .options method=gear trtol=1
 .control

@@ -12,6 +12,9 @@ circuits are unchanged, only the load moves):
   2x          the same at 0.30 fF: the block figures, the model and so the codes are found again
   2x, 1x codes  lane.py --codes at 0.30 fF on the codes of the 1x run: the lane with its wires
               doubled and the training not run again
+The mismatch bench's model is built from committed block figures (benches/mismatch/figures); at
+2x this script first makes the corner's block figures at 0.30 fF (blocks.py --figures-only) and
+gives them to it, so that its training sees the doubled loads too.
 
 For each row of the specification's limits file whose bench is blocks, lane or mismatch, it
 writes the figure at 1x and 2x, its limit and its margin to the limit (positive = met) before and
@@ -105,7 +108,8 @@ def worst(values: list[float], lo=None, hi=None) -> float:
 
 
 def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool) -> dict:
-    tag = f"wl-{corner}-{load}" + ("-codes1x" if codes else "") + ("-mm" if kind == "mismatch" else "")
+    tag = f"wl-{corner}-{load}" + ("-codes1x" if codes else "") + \
+        {"lane": "", "mismatch": "-mm", "figures": "-fig"}[kind]
     run = ROOT / "build" / "runs" / tag
     out = run / "out.txt"
     if not reuse:
@@ -115,9 +119,17 @@ def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool) -
                    "--cwire", repr(LOADS[load])]
             if codes:
                 cmd += ["--codes", codes]
+        elif kind == "figures":
+            cmd = [str(PY), "benches/blocks/blocks.py", "--corner", corner, "--run", str(run),
+                   "--figures-only", "--cwire", repr(LOADS[load]),
+                   "--figures-out", str(run / "figures.json")]
         else:
+            # the mismatch bench's model: the committed figures at 1x, this report's own at 2x
             cmd = [str(PY), "benches/mismatch/mismatch.py", "--corner", corner, "--run", str(run),
                    "--cwire", repr(LOADS[load])]
+            if load != "1x":
+                cmd += ["--figures", str(ROOT / "build" / "runs" / f"wl-{corner}-{load}-fig"
+                                         / "figures.json")]
         t0 = datetime.datetime.now(datetime.timezone.utc)
         p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         out.write_text(p.stdout)
@@ -260,11 +272,14 @@ def main(argv=None):
     rows = load_rows()
     res = {}
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        # the longest first: the lanes, then the 2x block figures that 2x mismatch needs
         first = {}
         for c in CORNERS:
             for load in LOADS:
                 first[pool.submit(run_one, "lane", c, load, None, a.reuse)] = ("lane", c, load)
-                first[pool.submit(run_one, "mismatch", c, load, None, a.reuse)] = ("mismatch", c, load)
+        for c in CORNERS:
+            first[pool.submit(run_one, "figures", c, "2x", None, a.reuse)] = ("figures", c, "2x")
+            first[pool.submit(run_one, "mismatch", c, "1x", None, a.reuse)] = ("mismatch", c, "1x")
         second = {}
         for fut in cf.as_completed(first):
             key = first[fut]
@@ -274,8 +289,12 @@ def main(argv=None):
                 codes = codes_of(res[key]["figs"])
                 second[pool.submit(run_one, "lane", key[1], "2x", codes, a.reuse)] = \
                     ("lane", key[1], "2x-codes")
+            if key[0] == "figures":
+                second[pool.submit(run_one, "mismatch", key[1], "2x", None, a.reuse)] = \
+                    ("mismatch", key[1], "2x")
         for fut in cf.as_completed(second):
             res[second[fut]] = fut.result()
+            print(f"wire-loads: {res[second[fut]]['tag']} done", file=sys.stderr, flush=True)
     fails = report(rows, res, pathlib.Path(a.out), pathlib.Path(a.png))
     print(f"wire-loads: wrote {a.out} and {a.png}; {len(fails)} failure(s) at a judged row")
     for f in fails:

@@ -375,3 +375,106 @@ def test_garbled_ac_result_fails(tmp_path, body, msg):
     p.write_text(body)
     with pytest.raises(ValueError, match=msg):
         ch.read_ac(p, 1)
+
+
+# --- The neighbours' lumped channel --------------------------------------------------------------
+
+NB_SIGNALS = ("i_tx_vddq", "i_tx_vssq", "i_rx_odt", "v_tx_vssq", "v_tx_vddq", "v_rx_vddq")
+
+
+def nb_supply_deck(subckts, bits=200, ui=UI, edge=15e-12, t0=100e-12):
+    """One 40 ohm bench driver for each subcircuit, on its own pair of package supplies (transmit
+    and receive, both boards at 0.7 V), into the subcircuit and 60 ohm ODT to the receive VDDQ, all
+    driven by one PRBS7 control: the neighbours' setting in the lane. Writes the transmit die's
+    VDDQ and VSSQ currents, the ODT current and the three die rails."""
+    from vepod import prbs
+    t, v = pwl.bits_to_pwl([int(b) for b in prbs.prbs7(bits)], ui, t0, edge, 0.0, 1.0, initial=0)
+    t_stop = t0 + bits * ui + 1e-9
+    L = ["* written by tests/test_channel.py: the neighbours' channels on the package supplies",
+         ".include benches/parts/channel.sp", ".include benches/parts/bench_drv.sp",
+         ".include benches/parts/pkg_supply.sp", ".option method=gear",
+         f"Vctl ctl 0 {pwl.inline(t, v)}"]
+    vecs = []
+    for k, sub in enumerate(subckts):
+        L += [f"Vb{k} brd{k} 0 0.7", f"Xtx{k} brd{k} 0 tq{k} ts{k} pkg_supply",
+              f"Xrx{k} brd{k} 0 rq{k} rs{k} pkg_supply", f"Vmq{k} tq{k} dq{k} 0",
+              f"Vms{k} ds{k} ts{k} 0", f"Xd{k} pad{k} ctl dq{k} ds{k} bench_drv",
+              f"Xc{k} pad{k} far{k} {sub}", f"Vmr{k} rq{k} odt{k} 0", f"Rodt{k} far{k} odt{k} 60"]
+        vecs += [f"i(Vmq{k})", f"i(Vms{k})", f"i(Vmr{k})", f"v(ts{k})", f"v(tq{k})", f"v(rq{k})"]
+    L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+          f"tran 1p {t_stop:.6g} 0 1p", f"wrdata nb_supply.txt {' '.join(vecs)}",
+          "echo bench_end = 1", ".endc", ".end"]
+    return "\n".join(L) + "\n", t_stop
+
+
+def nb_supply_signals(path, subckts, t_from=1e-9):
+    """{subckt: {signal: samples on a 0.1 ps grid from t_from}} of nb_supply_deck's output."""
+    _, data = ch.read_wrdata(path, 1 + 6 * len(subckts))
+    t = data[:, 0]
+    tu = np.arange(t_from, t[-1], 0.1e-12)
+    out = {}
+    for k, sub in enumerate(subckts):
+        out[sub] = {s: np.interp(tu, t, data[:, 1 + 6 * k + j]) for j, s in enumerate(NB_SIGNALS)}
+    return out
+
+
+def loading_error(x, ref):
+    """rms of x - ref over the AC rms of ref (both arrays on one grid)."""
+    ac = float(np.sqrt(np.mean((ref - np.mean(ref)) ** 2)))
+    if not ac > 0:
+        raise ValueError("the reference does not move")
+    return float(np.sqrt(np.mean((x - ref) ** 2))) / ac
+
+
+def test_loading_error_known_answers():
+    t = np.linspace(0, 1, 1001)
+    ref = np.sin(2 * np.pi * 5 * t)
+    assert loading_error(ref, ref) == 0.0
+    assert loading_error(2 * ref, ref) == pytest.approx(1.0, rel=1e-3)       # a factor of 2
+    assert loading_error(-ref, ref) == pytest.approx(2.0, rel=1e-3)          # a swapped sign
+    assert loading_error(ref + 0.1, ref) == pytest.approx(0.1 / np.sqrt(0.5), rel=1e-3)
+    with pytest.raises(ValueError):
+        loading_error(ref, np.ones_like(ref))
+
+
+def test_nbl_loads_the_package_supplies_as_the_channel():
+    # A 40 ohm bench driver sends PRBS7 (200 bits, 12.8 Gb/s, 15 ps edges) through the full
+    # channel, channel_nbl and channel_nb, each on its own transmit and receive package supply
+    # into 60 ohm ODT. channel_nbl must load both supplies as the channel does: the transmit
+    # die's VDDQ and VSSQ currents and the ODT current within 5 % (rms of the difference over
+    # the channel's own AC rms), the same mean currents, and the three die rails within 1 mV of
+    # the channel's. The lossless T line of channel_nb does not (its far-end current's edges
+    # keep the loss that the line takes out), which shows that the comparison tells them apart.
+    subs = ("channel", "channel_nbl", "channel_nb")
+    deck, _ = nb_supply_deck(subs)
+    run_ngspice("nb_supply.sp", deck)
+    sig = nb_supply_signals(RUN / "nb_supply.txt", subs)
+    ref = sig["channel"]
+    for sub in ("channel_nbl", "channel_nb"):
+        errs = {s: loading_error(sig[sub][s], ref[s]) for s in NB_SIGNALS}
+        worst = {s: float(np.max(np.abs(sig[sub][s] - ref[s]))) for s in NB_SIGNALS}
+        print(f"{sub}_loading_error_pct: " + ", ".join(f"{s} {100 * e:.1f}" for s, e in errs.items()))
+        print(f"{sub}_rail_max_diff_mv: " + ", ".join(
+            f"{s} {1e3 * worst[s]:.2f}" for s in NB_SIGNALS if s.startswith("v_")))
+        if sub == "channel_nbl":
+            for s in ("i_tx_vddq", "i_tx_vssq", "i_rx_odt"):
+                assert errs[s] < 0.05, s
+                assert np.mean(sig[sub][s]) == pytest.approx(np.mean(ref[s]), rel=5e-3, abs=2e-6)
+            for s in ("v_tx_vssq", "v_tx_vddq", "v_rx_vddq"):
+                assert worst[s] < 1e-3, s
+        else:
+            assert errs["i_rx_odt"] > 0.3
+    # and the equations it saves: fewer than two thirds of the channel's
+    tp, pk = ch.TraceParams(), ch.PackageParams()
+    k1, k2 = ch.fit_k1(tp)
+    n_nb = ch.ladder_equations(ch.ladder_of(k1, k2, tp, ch.NB_LADDER))
+    n_ch = ch.ladder_equations(ch.ladder_of(k1, k2, tp, ch.LadderParams()))
+    print(f"trace_equations: channel {n_ch}, channel_nbl {n_nb}")
+    assert n_nb < 2 / 3 * n_ch
+
+
+def test_nb_supply_signals_refuses_a_short_file(tmp_path):
+    p = tmp_path / "nb_supply.txt"
+    p.write_text("time v(a) v(b)\n0 1 2\n1e-9 1 2\n")
+    with pytest.raises(ValueError):
+        nb_supply_signals(p, ("channel",))

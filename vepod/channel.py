@@ -25,8 +25,9 @@ a non-negative least-squares fit of the law's resistance and conductance from 1 
 every element is positive. A pi ladder of section delay tau loses 1 / sqrt(1 - (w tau / 2)^2) more
 than its elements' law, and lumping the cells adds a little more: the fit's targets are scaled by
 that factor and then by the ratio of the line's attenuation to the ladder's, so that sections of
-about 4 ps follow the line to 20 GHz. The file also holds channel_nb, a cheaper channel for the
-neighbour bits only.
+about 4 ps follow the line to 20 GHz. The file also holds channel_nbl, the lane's neighbours'
+channel (the same law on a shorter ladder, NB_LADDER, which loads the package supplies as channel
+does), and channel_nb, a cheaper channel on a lossless T line.
 
 `python3 -m vepod.channel` writes benches/parts/channel.sp and prints the fit.
 Units: SI throughout (m, s, ohm, H, F, S, Hz); w in rad/s; alpha in Np/m; losses in dB are
@@ -631,10 +632,82 @@ def _hz(f):
     return f"{f:g} Hz"
 
 
-def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=True):
+
+def trace_subckts(prefix, lad: Ladder):
+    """Netlist lines of a ladder's trace: its series branches, shunts and the trace itself, as
+    the subcircuits <prefix>_ser, <prefix>_ser_loss, <prefix>_sh, <prefix>_sh_loss and
+    <prefix>_trace p n (the DQ channel's prefix is channel)."""
+    L = []
+    L.append("* A plain section's series branch, p to n: L alone.")
+    L.append(f".subckt {prefix}_ser p n")
+    L.append(f"Ls p n {_v(lad.l)}")
+    L.append(f".ends {prefix}_ser")
+    L.append("")
+    L.append(f"* A lossy section's series branch, p to n: L, R0 and the skin cells of {lad.every} sections")
+    L.append("* (R0 holds r0 and the skin law's tail below its band).")
+    L.append(f".subckt {prefix}_ser_loss p n")
+    L.append(f"Ls p s0 {_v(lad.l)}")
+    L.append(f"R0 s0 s1 {_v(lad.r0)}")
+    k = len(lad.rs)
+    for i, (r, l) in enumerate(zip(lad.rs, lad.ls)):
+        q = "n" if i == k - 1 else f"s{i+2}"
+        L.append(f"Rsk{i} s{i+1} {q} {_v(r)}")
+        L.append(f"Lsk{i} s{i+1} {q} {_v(l)}")
+    L.append(f".ends {prefix}_ser_loss")
+    L.append("")
+    L.append("* A plain shunt, p to 0: C; h = 1 for a full shunt, 0.5 at the ends.")
+    L.append(f".subckt {prefix}_sh p h=1")
+    L.append(f"C0 p 0 {{{_v(lad.c)}*h}}")
+    L.append(f".ends {prefix}_sh")
+    L.append("")
+    L.append(f"* A lossy shunt, p to 0: C and the dielectric cells of {lad.every} sections (w weights the cells).")
+    L.append(f".subckt {prefix}_sh_loss p h=1 w=1")
+    L.append(f"C0 p 0 {{{_v(lad.c)}*h}}")
+    for i, (r, c) in enumerate(zip(lad.rd, lad.cd)):
+        L.append(f"Rd{i} p d{i} {{{_v(r)}/w}}")
+        L.append(f"Cd{i} d{i} 0 {{{_v(c)}*w}}")
+    L.append(f".ends {prefix}_sh_loss")
+    L.append("")
+    N = lad.sections
+    L.append(f"* The 50 mm trace alone, p to n: {N} sections, one lossy branch and shunt in {lad.every}.")
+    L.append(f".subckt {prefix}_trace p n")
+    tn = ["p"] + [f"t{i}" for i in range(1, N)] + ["n"]
+
+    def shunt(j):
+        h = "0.5" if j in (0, N) else "1"
+        wgt = lad.lossy_shunt(j)
+        if wgt:
+            return f"Xh{j} {tn[j]} {prefix}_sh_loss h={h} w={wgt:g}"
+        return f"Xh{j} {tn[j]} {prefix}_sh h={h}"
+
+    L.append(shunt(0))
+    for i in range(N):
+        kind = f"{prefix}_ser_loss" if lad.lossy_series(i) else f"{prefix}_ser"
+        L.append(f"Xs{i} {tn[i]} {tn[i+1]} {kind}")
+        L.append(shunt(i + 1))
+    L.append(f".ends {prefix}_trace")
+    L.append("")
+    return L
+
+
+# The neighbours' lumped channel (channel_nbl): the same law on 60 sections, the loss of 4 in one
+# with 6 skin and 3 dielectric cells (tests/test_channel.py compares its supply loading with
+# channel's; docs/notes/lane-cost.md)
+NB_LADDER = LadderParams(sections=60, cell_every=4, skin_cells=6, diel_cells=3)
+
+
+def ladder_equations(lad):
+    """The equations a trace of this ladder adds to ngspice's matrix: its nodes (ports included)
+    and one branch current for each inductor (one a section, one a skin cell of each group)."""
+    return trace_nodes(lad) + lad.sections + (lad.sections // lad.every) * len(lad.rs)
+
+
+def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=True,
+               nb_lp: LadderParams = NB_LADDER):
     """The text of benches/parts/channel.sp (see its header)."""
     k1, k2 = fit_k1(tp)
     lad = ladder_of(k1, k2, tp, lp)
+    nbl = ladder_of(k1, k2, tp, nb_lp)
     f = np.array([tp.f_ref])
     il_tr = float(loss_db(s21_of_abcd(abcd_ladder(f, lad), tp.z0))[0])
     il_an = float(loss_db(s21_trace(f, k1, k2, tp))[0])
@@ -652,8 +725,9 @@ def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=Tru
     h("*")
     h("* Ports: a (near die pad), b (far die pad); reference node 0.")
     h("* Holds:  a -- 200 fF pad+ESD -- package -- 50 mm 40 ohm trace -- package -- 200 fF -- b")
-    h("* Also: channel_trace p n (the trace alone), channel_pkg die ball (one package), and channel_nb a b,")
-    h("*  the neighbours' cheaper channel (lossless T line; see its own comment at the end).")
+    h("* Also: channel_trace p n (the trace alone), channel_pkg die ball (one package), channel_nbl a b,")
+    h("*  the neighbours' lumped channel (a shorter ladder of the same law), and channel_nb a b, a")
+    h("*  cheaper channel on a lossless T line (see their own comments at the end).")
     h("* Bench part: its resistors and capacitors are NOT scaled by {rscale} or {cscale}: the channel")
     h("* is the bench's, not the IP's, and is the same at every corner. No T, LTRA, TXL or CPL.")
     h("*")
@@ -743,55 +817,7 @@ def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=Tru
     L.append(f"Cball ball 0 {_v(pk.ball_c)}")
     L.append(".ends channel_pkg")
     L.append("")
-    L.append("* A plain section's series branch, p to n: L alone.")
-    L.append(".subckt channel_ser p n")
-    L.append(f"Ls p n {_v(lad.l)}")
-    L.append(".ends channel_ser")
-    L.append("")
-    L.append(f"* A lossy section's series branch, p to n: L, R0 and the skin cells of {lad.every} sections")
-    L.append("* (R0 holds r0 and the skin law's tail below its band).")
-    L.append(".subckt channel_ser_loss p n")
-    L.append(f"Ls p s0 {_v(lad.l)}")
-    L.append(f"R0 s0 s1 {_v(lad.r0)}")
-    k = len(lad.rs)
-    for i, (r, l) in enumerate(zip(lad.rs, lad.ls)):
-        q = "n" if i == k - 1 else f"s{i+2}"
-        L.append(f"Rsk{i} s{i+1} {q} {_v(r)}")
-        L.append(f"Lsk{i} s{i+1} {q} {_v(l)}")
-    L.append(".ends channel_ser_loss")
-    L.append("")
-    L.append("* A plain shunt, p to 0: C; h = 1 for a full shunt, 0.5 at the ends.")
-    L.append(".subckt channel_sh p h=1")
-    L.append(f"C0 p 0 {{{_v(lad.c)}*h}}")
-    L.append(".ends channel_sh")
-    L.append("")
-    L.append(f"* A lossy shunt, p to 0: C and the dielectric cells of {lad.every} sections (w weights the cells).")
-    L.append(".subckt channel_sh_loss p h=1 w=1")
-    L.append(f"C0 p 0 {{{_v(lad.c)}*h}}")
-    for i, (r, c) in enumerate(zip(lad.rd, lad.cd)):
-        L.append(f"Rd{i} p d{i} {{{_v(r)}/w}}")
-        L.append(f"Cd{i} d{i} 0 {{{_v(c)}*w}}")
-    L.append(".ends channel_sh_loss")
-    L.append("")
-    N = lad.sections
-    L.append(f"* The 50 mm trace alone, p to n: {N} sections, one lossy branch and shunt in {lad.every}.")
-    L.append(".subckt channel_trace p n")
-    tn = ["p"] + [f"t{i}" for i in range(1, N)] + ["n"]
-
-    def shunt(j):
-        h = "0.5" if j in (0, N) else "1"
-        wgt = lad.lossy_shunt(j)
-        if wgt:
-            return f"Xh{j} {tn[j]} channel_sh_loss h={h} w={wgt:g}"
-        return f"Xh{j} {tn[j]} channel_sh h={h}"
-
-    L.append(shunt(0))
-    for i in range(N):
-        kind = "channel_ser_loss" if lad.lossy_series(i) else "channel_ser"
-        L.append(f"Xs{i} {tn[i]} {tn[i+1]} {kind}")
-        L.append(shunt(i + 1))
-    L.append(".ends channel_trace")
-    L.append("")
+    L += trace_subckts("channel", lad)
     L.append(".subckt channel a b")
     L.append(f"Cpad_a a 0 {_v(pk.pad_c)}")
     L.append("Xpkg_a a ba channel_pkg")
@@ -799,6 +825,33 @@ def spice_text(tp: TraceParams, lp: LadderParams, pk: PackageParams, with_nb=Tru
     L.append("Xpkg_b b bb channel_pkg")
     L.append(f"Cpad_b b 0 {_v(pk.pad_c)}")
     L.append(".ends channel")
+    fn = np.linspace(0.1e9, 20e9, 400)
+    s_nb = s21_of_abcd(abcd_ladder(fn, nbl), tp.z0)
+    d_nb = float(np.max(np.abs(loss_db(s_nb) - loss_db(s21_trace(fn, k1, k2, tp)))))
+    il_nb = float(loss_db(s21_of_abcd(abcd_ladder(np.array([tp.f_ref]), nbl), tp.z0))[0])
+    tau_nb = td / nb_lp.sections
+    L.append("")
+    L.append("* channel_nbl: the neighbours' lumped channel (the lane's 7 neighbour bits; DQ and DQS")
+    L.append("* use channel). The same pads and packages; the trace is a ladder of the same law with")
+    L.append(f"* {nb_lp.sections} sections ({tau_nb*1e12:.2f} ps each, LC cut-off "
+             f"{1/(math.pi*tau_nb)/1e9:.0f} GHz), the loss of {nb_lp.cell_every} in one, with "
+             f"{len(nbl.rs)} skin and {len(nbl.rd)} dielectric")
+    L.append(f"* cells (vepod/channel.py, NB_LADDER): {ladder_equations(nbl)} equations in its trace "
+             f"against {ladder_equations(lad)} in channel's. It loses")
+    L.append(f"* {il_nb:.2f} dB at {tp.f_ref/1e9:g} GHz (channel's trace {il_tr:.2f} dB) and follows "
+             f"the line within {d_nb:.2f} dB to 20 GHz; the same")
+    L.append("* DC resistance. No T line: no breakpoints. Its supply loading against channel's (a 40")
+    L.append("* ohm bench driver through both package supplies into 60 ohm ODT, PRBS7):")
+    L.append("* tests/test_channel.py, which prints the figures.")
+    L.append(".subckt channel_nbl a b")
+    L.append(f"Cpad_a a 0 {_v(pk.pad_c)}")
+    L.append("Xpkg_a a ba channel_pkg")
+    L.append("Xtrace ba bb channel_nbl_trace")
+    L.append("Xpkg_b b bb channel_pkg")
+    L.append(f"Cpad_b b 0 {_v(pk.pad_c)}")
+    L.append(".ends channel_nbl")
+    L.append("")
+    L += trace_subckts("channel_nbl", nbl)
     if with_nb:
         rdc = lad.r_dc
         L.append("")

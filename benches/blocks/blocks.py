@@ -22,6 +22,15 @@ training of all 8 bits), and then measures the transistor legs again at the code
 (benches/driver_at_code.sp) and checks the ZQ codes on the transistor zq block (zq_cmp.sp's check
 mode: the comparator decides one way at the code found and the other way one step beyond).
 
+Cost (docs/notes/blocks-cost.md gives each deck's share): at tt the bench took 938 CPU s before the
+cuts that note describes (quiet machine); run side by side on the same, loaded machine, the
+committed benches took 1079 s and these 888 s (2026-12-19). The decks run side by side, at most 3 at
+once and no more than the cores this process may use, each ngspice on one thread; the task with the
+longest chain of work after it starts first (run_tasks: the strobe sweep, then the driver sweep
+that the tx decks and the ZQ sweep wait for), and the logic's Verilator build is made among them,
+in this run's folder, so that the loops start as soon as the figures are in. The two checks at
+the codes found run side by side.
+
 Usage:
   inside signoff (command bench `blocks`): python benches/blocks/blocks.py
   by hand: python benches/blocks/blocks.py [--corner tt] [--run DIR] [--figures-out JSON]
@@ -43,7 +52,7 @@ import resource
 import shutil
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -199,18 +208,50 @@ def sim_slicer(env, cm, src):
             "slicer_clk_q_s": a.one("slicer_clk_q_ps") * 1e-12}
 
 
-def tx_decks(env, u, w, submit):
-    """Start the two tx decks at codes u, w (submit: a pool's submit); their DeckRuns' futures."""
-    p = {"codeu": u, "codew": w}
-    return (submit(run_deck, env, "benches/model_tx.sp", "model_tx", params=p),
-            submit(run_deck, env, "benches/model_tx_prbs.sp", "model_tx_prbs", params=p))
+TX_PRBS_BITS = 168          # model_tx_prbs.sp's bits: sent bits 0..167 of the lane's stream
+TX_PRBS_WINDOW_S = (4e-9, 12.5e-9)   # the PRBS edges read
+
+
+def run_class_delays(t, v, level, rising, bits, t_grid0, ui, d0, window):
+    """Mean delay [s] from the grid time of each edge to the crossing of `level` by v(t), by the
+    run before the edge (classes 1 .. vepod.model.driver.RUN_CLASSES, the last one "or more"),
+    for the rising (or falling) crossings inside window = (t_a, t_b).
+
+    t, v     the waveform (s, V), t increasing
+    bits     the sent bits; bit n's grid time is t_grid0 + n ui, its edge's middle near that + d0
+    A class with no edge in the window takes the next shorter class's value; no edge after a
+    one-bit run, or no waveform, fails."""
+    from vepod.model import driver as md
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        fail(f"run_class_delays: need two equal 1-d arrays of 2 or more samples, got "
+             f"{t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        fail("run_class_delays: the waveform is not finite with increasing time")
+    sg = v - level
+    neg = sg < 0
+    k = np.nonzero(neg[:-1] != neg[1:])[0]
+    k = k[neg[k] == rising]
+    tc = t[k] - sg[k] / (sg[k + 1] - sg[k]) * (t[k + 1] - t[k])
+    tc = tc[(tc > window[0]) & (tc < window[1])]
+    n, cls, tc = md.edge_classes(tc, bits, t_grid0, ui, d0, 1)
+    out = []
+    for c in range(1, md.RUN_CLASSES + 1):
+        sel = cls == c
+        if sel.any():
+            out.append(float(np.mean(tc[sel] - t_grid0 - n[sel] * ui)))
+        elif out:
+            out.append(out[-1])
+        else:
+            fail(f"model_tx_prbs: no {'rising' if rising else 'falling'} edge after a "
+                 f"one-bit run")
+    return out
 
 
 def sim_tx(env, u, w, t, q, src):
     """The tx pad's edges into the channel at codes u, w, from the DeckRuns t (model_tx.sp) and q
     (model_tx_prbs.sp): delays from the lane's data grid, 20-80 % times, the rising step's shape,
     and the delays after runs of 1 .. 5+ bits (PRBS7)."""
-    from vepod.model import driver as md
     from vepod.model.settings import LaneSettings
     st = LaneSettings.from_files()
     pad = columns(t.folder / "tx_pad.txt", 3)
@@ -224,29 +265,12 @@ def sim_tx(env, u, w, t, q, src):
     step = (np.interp(t50 + ts, tt, vp) - lo) / (inc - lo)
     prbs = columns(q.folder / "tx_prbs.txt", 3)
     tp, vpp = prbs[:, 0], prbs[:, 1]
-    bits = st.sent_stream()[:168]
-    runs = {}
-    for rising, level, d0 in ((True, 0.5 * (lo + inc), d_r),
-                              (False, 0.5 * (t.one("tx_hi_before_fall_v")
-                                             + t.one("tx_inc_fall_v")), d_f)):
-        sg = vpp - level
-        neg = sg < 0
-        k = np.nonzero(neg[:-1] != neg[1:])[0]
-        k = k[neg[k] == rising]
-        tc = tp[k] - sg[k] / (sg[k + 1] - sg[k]) * (tp[k + 1] - tp[k])
-        tc = tc[(tc > 4e-9) & (tc < 12.5e-9)]
-        n, cls, tc = md.edge_classes(tc, bits, st.t_grid0, ui, d0, 1)
-        out = []
-        for c in range(1, md.RUN_CLASSES + 1):
-            sel = cls == c
-            if sel.any():
-                out.append(float(np.mean(tc[sel] - st.t_grid0 - n[sel] * ui)))
-            elif out:
-                out.append(out[-1])
-            else:
-                fail(f"model_tx_prbs: no {'rising' if rising else 'falling'} edge after a "
-                     f"one-bit run")
-        runs["rise" if rising else "fall"] = out
+    bits = st.sent_stream()[:TX_PRBS_BITS]
+    hi, inc_f = t.one("tx_hi_before_fall_v"), t.one("tx_inc_fall_v")
+    runs = {"rise": run_class_delays(tp, vpp, 0.5 * (lo + inc), True, bits, st.t_grid0, ui, d_r,
+                                     TX_PRBS_WINDOW_S),
+            "fall": run_class_delays(tp, vpp, 0.5 * (hi + inc_f), False, bits, st.t_grid0, ui,
+                                     d_f, TX_PRBS_WINDOW_S)}
     src["tx_*"] = f"benches/model_tx.sp and model_tx_prbs.sp, {env.corner}, ZQ u {u} w {w}"
     return {"tx_delay_s": d_r, "tx_delay_fall_s": d_f,
             "tx_rise_2080_s": t.one("tx_rise_2080_ps") * 1e-12,
@@ -269,38 +293,118 @@ def sim_zq(env, u_ref, src):
             "zq_cmp_pd": table(r.figures, "zq_cmp_pd_c", NCODES)}
 
 
-def block_figures(env, workers=None):
+# CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
+# thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
+TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
+               "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
+
+
+def run_tasks(tasks, n):
+    """Run tasks = {name: (cost, deps, fn)} on at most n threads; fn(done) gets the dict of the
+    values of the tasks done so far (those it depends on among them). A task starts once its
+    dependencies are done; among the ready tasks the one with the longest chain of costs to the
+    end (its cost plus its heaviest dependant's chain) starts first, so that the longest path
+    starts early. Returns {name: value}. When a task raises, no further task starts, the running
+    ones end, and the first exception is raised."""
+    for name, (_c, deps, _f) in tasks.items():
+        for d in deps:
+            if d not in tasks:
+                raise ValueError(f"task {name} depends on an unknown task {d}")
+    chain = {}
+
+    def weight(name, seen=()):
+        if name in seen:
+            raise ValueError(f"tasks depend on each other in a loop through {name}")
+        if name not in chain:
+            after = [m for m, (_c, deps, _f) in tasks.items() if name in deps]
+            chain[name] = tasks[name][0] + max((weight(m, seen + (name,)) for m in after),
+                                               default=0)
+        return chain[name]
+
+    for name in tasks:
+        weight(name)
+    done, running, error = {}, {}, None
+    with ThreadPoolExecutor(max(1, n)) as pool:
+        while len(done) < len(tasks):
+            if error is None:
+                ready = [m for m, (_c, deps, _f) in tasks.items()
+                         if m not in done and m not in running.values()
+                         and all(d in done for d in deps)]
+                ready.sort(key=lambda m: (-chain[m], m))
+                while ready and len(running) < max(1, n):
+                    m = ready.pop(0)
+                    running[pool.submit(tasks[m][2], dict(done))] = m
+            if not running:
+                break
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for f in finished:
+                m = running.pop(f)
+                try:
+                    done[m] = f.result()
+                except Exception as exc:         # noqa: BLE001 (raised below, after the rest)
+                    if error is None:
+                        error = exc
+    if error is not None:
+        raise error
+    return done
+
+
+def block_figures(env, workers=None, logic_build=None):
     """Every block figure of this corner: (BlockFigures, the block rows, extra figures).
 
     The decks run side by side, at most `workers` at once (default: 3, or fewer cores), each
     ngspice on one thread; a deck that needs another's figure waits for it (the tx decks and the
-    ZQ sweep for the driver's code nearest 40 ohm, the slicer for the CTLE's output common mode).
+    ZQ sweep for the driver's code nearest 40 ohm, the slicer for the CTLE's output common mode),
+    and the longest chain of work starts first (run_tasks). With logic_build (a folder), the
+    Verilator build of the logic is made there among the decks, for run_logic to use in this run.
     """
     from vepod.model.figures import BlockFigures
     n = workers or max(1, min(3, len(os.sched_getaffinity(0))))  # the cores this process may use
     src = {}
     raw = {"corner": env.corner, "vdd": env.vdd, "temp": env.temp,
            "rscale": env.params["rscale"], "cscale": env.params["cscale"]}
-    with ThreadPoolExecutor(n) as pool:
-        f_strobe = pool.submit(sim_strobe, env, src)       # the longest: first
-        f_driver = pool.submit(sim_driver, env, src)
-        f_ctle = pool.submit(sim_ctle, env, src)
-        raw.update(f_driver.result())
-        u0, w0 = nearest_40(raw["ron_pu_ohm"]), nearest_40(raw["ron_pd_ohm"])
-        f_tx, f_txp = tx_decks(env, u0, w0, pool.submit)
-        f_zq = pool.submit(sim_zq, env, u0, src)
-        figs, ctle_rows = f_ctle.result()
-        raw.update(figs)
-        f_sl = pool.submit(sim_slicer, env, raw["ctle_out_cm_v"], src)
-        f_vref = pool.submit(sim_vref, env, src)
-        figs, rows = f_strobe.result()
-        raw.update(figs)
-        rows.update(ctle_rows)
-        raw.update(sim_tx(env, u0, w0, f_tx.result(), f_txp.result(), src))
-        figs, zq_extra = f_zq.result()
-        raw.update(figs)
-        raw.update(f_sl.result())
-        raw.update(f_vref.result())
+
+    def codes40(done):
+        d = done["driver"]
+        return nearest_40(d["ron_pu_ohm"]), nearest_40(d["ron_pd_ohm"])
+
+    def tx_deck(deck, name):
+        def fn(done):
+            u, w = codes40(done)
+            return run_deck(env, deck, name, params={"codeu": u, "codew": w})
+        return fn
+
+    tasks = {
+        "strobe": (TASK_COST_S["strobe"], [], lambda done: sim_strobe(env, src)),
+        "driver": (TASK_COST_S["driver"], [], lambda done: sim_driver(env, src)),
+        "ctle": (TASK_COST_S["ctle"], [], lambda done: sim_ctle(env, src)),
+        "tx": (TASK_COST_S["tx"], ["driver"], tx_deck("benches/model_tx.sp", "model_tx")),
+        "tx_prbs": (TASK_COST_S["tx_prbs"], ["driver"],
+                    tx_deck("benches/model_tx_prbs.sp", "model_tx_prbs")),
+        "zq": (TASK_COST_S["zq"], ["driver"],
+               lambda done: sim_zq(env, codes40(done)[0], src)),
+        "slicer": (TASK_COST_S["slicer"], ["ctle"],
+                   lambda done: sim_slicer(env, done["ctle"][0]["ctle_out_cm_v"], src)),
+        "vref": (TASK_COST_S["vref"], [], lambda done: sim_vref(env, src)),
+    }
+    if logic_build is not None:
+        def build(done):
+            import harness
+            harness.build(logic_build)
+        tasks["logic_build"] = (TASK_COST_S["logic_build"], [], build)
+    res = run_tasks(tasks, n)
+    u0, w0 = codes40(res)
+    raw.update(res["driver"])
+    figs, ctle_rows = res["ctle"]
+    raw.update(figs)
+    figs, rows = res["strobe"]
+    raw.update(figs)
+    rows.update(ctle_rows)
+    raw.update(sim_tx(env, u0, w0, res["tx"], res["tx_prbs"], src))
+    figs, zq_extra = res["zq"]
+    raw.update(figs)
+    raw.update(res["slicer"])
+    raw.update(res["vref"])
     raw["sources"] = src
     raw["estimated"] = {}
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
@@ -310,11 +414,17 @@ def block_figures(env, workers=None):
 
 # --- the logic on the model, and the transistors at its codes ----------------------------------
 
+def logic_build_dir(env):
+    """The folder of this run's Verilator build of the logic."""
+    return env.run / "logic_build"
+
+
 def run_logic(env, figures_path):
-    """vepod_ctrl from reset to done on this corner's model (benches/logic/harness.py)."""
+    """vepod_ctrl from reset to done on this corner's model (benches/logic/harness.py), on the
+    Verilator build in logic_build_dir(env) (made there by this run's block_figures, or here)."""
     import harness
     out = env.run / "loops.json"
-    build = env.run / "logic_build"
+    build = logic_build_dir(env)
     res = harness.run_loops(figures_path, out, build)
     # the Verilator build (about 150 MB) served this run alone: leave its results, not its objects
     shutil.rmtree(build, ignore_errors=True)
@@ -350,7 +460,12 @@ def run_blocks(env, printer):
     from vepod.model.lane import LaneModel
     from vepod.model.settings import Codes
     t0 = time.time()
-    fg, rows, extra = block_figures(env)
+    # the logic's Verilator build is made among the decks, in this run: a folder left by an
+    # earlier run in the same place is removed first, so that nothing of it is used
+    shutil.rmtree(logic_build_dir(env), ignore_errors=True)
+    if logic_build_dir(env).exists():
+        fail(f"could not remove {logic_build_dir(env)}, left by an earlier run")
+    fg, rows, extra = block_figures(env, logic_build=logic_build_dir(env))
     fpath = env.run / "figures.json"
     fg.to_json(fpath)
     loops = run_logic(env, fpath)
@@ -361,8 +476,12 @@ def run_blocks(env, printer):
     b0 = loops["bits"][0]
     codes = {"u": zq["u"], "w": zq["w"], "boost": loops["boost"], "vref": b0["vref"],
              "trim_e": b0["trim_e"], "trim_o": b0["trim_o"], "strobe": b0["strobe"]}
-    legs = check_legs(env, zq["u"], zq["w"])
-    zr, unbr, wnbr = check_zq(env, zq["u"], zq["w"])
+    # the two checks at the codes found are independent: side by side
+    n = max(1, min(2, len(os.sched_getaffinity(0))))
+    chk = run_tasks({"legs": (1, [], lambda done: check_legs(env, zq["u"], zq["w"])),
+                     "zq": (1, [], lambda done: check_zq(env, zq["u"], zq["w"]))}, n)
+    legs = chk["legs"]
+    zr, unbr, wnbr = chk["zq"]
 
     # the specification's rows
     printer("ron_pd_ohm", legs["ron_pd_v50"])
@@ -436,9 +555,12 @@ def main(argv=None):
                     help="write the block figures here too (JSON)")
     ap.add_argument("--figures-only", action="store_true",
                     help="simulate the blocks and write their figures; no logic, no checks")
+    ap.add_argument("--cwire", type=float, default=None,
+                    help="by hand: the wire load a local net, F (the corner's is 0.15 fF)")
     a = ap.parse_args(argv)
     run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"blocks-{a.corner}"
-    env = Env.from_environment(run, a.corner)
+    env = Env.from_environment(run, a.corner,
+                               hand_params={"cwire": a.cwire} if a.cwire is not None else None)
     env.run.mkdir(parents=True, exist_ok=True)
     if a.figures_only:
         fg, rows, extra = block_figures(env)

@@ -22,14 +22,21 @@ Usage:
   by hand: python benches/lane/lane.py [--corner tt] [--run DIR] [--plot PNG]
       builds its own header (the same corner table) and netlist from circuits/; by hand only,
       --codes u,w,boost,vref,trim_e,trim_o,strobe skips the blocks and the logic, and
-      --behavioural ser8,driver,... (with --codes) swaps blocks for benches/behavioural/
+      --behavioural ser8,driver,... (with --codes) swaps blocks for benches/behavioural/;
+      --max-step-ps, --method and --options change the transient's numerics (experiments)
 Prints `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
 ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
 specification's measurement page; the model's eye is its same-bits eye: the model's waveform for
 the same sent stream, folded over the same compared bits by the same measurement), the codes
 (code_*, and codes_from_logic = 1 when this run's logic found them), the energy's parts, the
-measured bounce beside the model's, the lane's CPU seconds per simulated bit, and more figures
-that no row judges.
+measured bounce beside the model's, the deck's cost (lane_cpu_s, lane_bits_simulated,
+lane_cpu_s_per_bit a simulated bit, lane_cpu_s_per_compared_bit, and the transient's iterations and
+accepted and rejected time points), and more figures that no row judges.
+The transient (lane.toml [run]): the trapezoidal rule on a 3 ps largest step with its tolerances,
+its stimulus as B sources that set no breakpoints, the neighbours on channel_nbl; if its step
+collapses, the deck runs again on lane.toml's [fallback] (docs/notes/lane-cost.md). By hand,
+ngspice's progress (its simulated time against the stop time) is shown on stderr, one line
+rewritten in place on a terminal; inside signoff none is shown. Nothing but figures goes to stdout.
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
 from __future__ import annotations
@@ -57,6 +64,7 @@ from vepod.bench import BenchError, Env, cell_file, leaf_cells   # noqa: E402
 from vepod.measure import rails as R              # noqa: E402
 from vepod.prbs import bytes_to_bits, prbs7      # noqa: E402
 from vepod.pwl import bits_to_pwl, inline        # noqa: E402
+from vepod import spice_progress as P             # noqa: E402
 
 SETTINGS = ROOT / "benches" / "lane" / "lane.toml"
 RTL = ["rtl/prbs7.sv", "rtl/gear16to8.sv", "benches/lane/stim_tb.sv"]
@@ -103,10 +111,99 @@ def rtl_bytes(run, n_words, lead):
     return vals
 
 
-def pwl_from_bits(bits, ui, t0, edge, low, high, initial=None):
-    """ngspice PWL text of a bit sequence (edge from 20 % to 80 %, centred on each boundary);
-    before t0 it holds `initial` (default: the first bit's level)."""
-    return inline(*bits_to_pwl([int(b) for b in bits], ui, t0, edge, low, high, initial))
+def drop_lead(bytes_in, n):
+    """The RTL's bytes less its first n, which must be reset zeros (the deck then starts n bytes
+    later in the stream; the serialiser's clocks and DQS, whose periods divide a byte, keep their
+    phase against the data)."""
+    if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+        fail(f"lead_bytes_dropped must be a whole number, got {n!r}")
+    if len(bytes_in) <= n:
+        fail(f"the RTL gave {len(bytes_in)} bytes, {n} to drop")
+    if any(bytes_in[:n]):
+        fail(f"the RTL's first {n} bytes are not all reset zeros: {bytes_in[:n]!r}")
+    return list(bytes_in[n:])
+
+
+def pwl_source(name, npos, nneg, t, v, breakpoints=True):
+    """A voltage source of the PWL waveform (t [s], v [V]) from npos to nneg.
+
+    breakpoints: a V source `V<name> ... pwl(...)`, whose corners ngspice takes as breakpoints
+    (the step lands on each and restarts at a tenth of the gap to the next, order 1); otherwise a
+    B source `B<name> ... V = pwl(time, ...)` of the same waveform, which sets none (the step
+    control alone places the time points; docs/notes/lane-cost.md). ngspice's pwl() function
+    goes on along its first and last segments outside its points (a V source's PWL holds its
+    ends), so the B form holds its ends with a point at time 0 and one 1 ns after the last, each
+    at the level beside it."""
+    if breakpoints:
+        return f"V{name} {npos} {nneg} {inline(t, v)}"
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t)) \
+            or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0) or t[0] < 0:
+        fail(f"source {name}: the PWL needs two or more finite points at rising times from 0")
+    if t[0] > 0:
+        t, v = np.concatenate([[0.0], t]), np.concatenate([[v[0]], v])
+    t, v = np.concatenate([t, [t[-1] + 1e-9]]), np.concatenate([v, [v[-1]]])
+    pairs = [f"{a:.12g}, {b:.9g}" for a, b in zip(t, v)]
+    lines = [f"B{name} {npos} {nneg} V = pwl(time, " + ", ".join(pairs[:4])]
+    for i in range(4, len(pairs), 4):
+        lines.append("+ , " + ", ".join(pairs[i:i + 4]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def bits_source(name, npos, nneg, bits, ui, t0, edge, low, high, breakpoints=True, initial=None):
+    """pwl_source of a bit sequence (edge from 20 % to 80 %, centred on each boundary); before t0
+    it holds `initial` (default: the first bit's level)."""
+    t, v = bits_to_pwl([int(b) for b in bits], ui, t0, edge, low, high, initial)
+    return pwl_source(name, npos, nneg, t, v, breakpoints)
+
+
+# The serialiser's clocks of benches/parts/ser_clocks.sp, for a deck without breakpoints: each an
+# ideal trapezoid (0-100 % ramps of SER_TR, 50 % duty, first 50 % rise at td) behind SER_RSRC.
+# tests/test_lane_deck.py checks these against the part's own text and its pulse sources.
+SER_PERIODS = (625e-12, 312.5e-12, 156.25e-12)
+SER_TR = 20e-12
+SER_RSRC = 75.0
+
+
+def clock_points(td, period, t_stop, vhi, inverted=False):
+    """(t, v) of one ser_clocks phase: the part's pulse(0 vhi td-tr/2 tr tr period/2-tr period),
+    or its complement, up to t_stop."""
+    if not SER_TR / 2 <= td:
+        fail(f"clock: first rise {td!r} s before half a ramp")
+    lo, hi = (vhi, 0.0) if inverted else (0.0, vhi)
+    t, v = [0.0], [lo]
+    start = td - SER_TR / 2
+    k = 0
+    while start + k * period <= t_stop:
+        b = start + k * period
+        if b > 0:
+            t.append(b)
+            v.append(lo)
+        t += [b + SER_TR, b + period / 2, b + period / 2 + SER_TR]
+        v += [hi, hi, lo]
+        k += 1
+    return t, v
+
+
+def clock_lines(names, tds, t_stop, vhi):
+    """The six clock sources (c1 c1b c2 c2b c3 c3b, each through SER_RSRC) without breakpoints."""
+    L = []
+    for k, (period, td) in enumerate(zip(SER_PERIODS, tds)):
+        for inv, node in ((False, names[2 * k]), (True, names[2 * k + 1])):
+            t, v = clock_points(td, period, t_stop, vhi, inverted=inv)
+            L.append(pwl_source(f"clk_{node}", f"sclk_{node}", "0", t, v, breakpoints=False))
+            L.append(f"Rclk_{node} sclk_{node} {node} {SER_RSRC:g}")
+    return L
+
+
+def instance_tds(text):
+    """td1, td2, td3 [s] from clocks.toml's instance_params ("td1=200p td2=310p td3=380p")."""
+    got = dict(re.findall(r"\b(td[123])\s*=\s*([0-9.]+)p\b", text))
+    if sorted(got) != ["td1", "td2", "td3"]:
+        fail(f"instance_params {text!r}: expected td1, td2 and td3 in ps")
+    return [float(got[k]) * 1e-12 for k in ("td1", "td2", "td3")]
 
 
 def code_bits(value, width, name):
@@ -148,11 +245,15 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     # MOS capacitors (dly_cell) give the first direct Newton step of the operating point a singular
     # matrix; gmin stepping from the start reaches the same point (docs/notes/strobe-moscap-singular.md)
     L.append(".option noopiter")
-    # Gear integration: with the trapezoidal rule the driver's edges into the lane's supplies end
-    # in "timestep too small" (docs/notes/driver-tran-timestep.md, docs/notes/lane-bring-up.md)
-    L.append(".option method=gear")
+    # The integration method and tolerances of the step in use (lane.toml [run], or its
+    # [fallback]; docs/notes/lane-cost.md): the trapezoidal rule for the run, Gear for the
+    # fallback. In the lane's bring-up the trapezoidal rule's step collapsed
+    # (docs/notes/lane-bring-up.md); with {cwire} on the load inverters' outputs below it runs
+    # through at every corner (docs/notes/lane-cost.md).
+    L.append(f".option method={st['method']}")
     if st.get("options"):
         L.append(f".options {st['options']}")
+    bp = st["source_breakpoints"]
 
     # Supplies: the lane's own core rails (ideal sources with ammeters), the shared VDDQ board rail
     # through one package supply for each die.
@@ -167,10 +268,13 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     t_data = st["clock"]["data_change_s"]
     for k in range(8):
         b = [(v >> k) & 1 for v in bytes_in]
-        pwl = pwl_from_bits(b, t_byte, t_data, edge, 0.0, vdd)
-        L.append(f"Vd{k} ds{k} 0 {pwl}")
+        L.append(bits_source(f"d{k}", f"ds{k}", "0", b, t_byte, t_data, edge, 0.0, vdd, bp))
         L.append(f"Rd{k} ds{k} d{k} {tm['data_rsrc_ohm']}")
-    L.append(f"xclk c1 c1b c2 c2b c3 c3b ser_clocks {st['clock']['instance_params']}")
+    clk = ["c1", "c1b", "c2", "c2b", "c3", "c3b"]
+    if bp:
+        L.append(f"xclk {' '.join(clk)} ser_clocks {st['clock']['instance_params']}")
+    else:
+        L += clock_lines(clk, instance_tds(st["clock"]["instance_params"]), t_stop, vdd)
 
     # the pull-up code reaches the PMOS fingers active-low (un = not u), the pull-down code as it is
     un = [1 - x for x in code_bits(codes["zq_pu"], 5, "zq_pu")]
@@ -192,10 +296,15 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     L += ["Vmq_tdq vddq_rx vddq_tdq 0", "Vmq_tdqs vddq_rx vddq_tdqs 0"]
     L.append(f"xrx pad_rx dqs_t_rx dqs_c_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
              "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs rx")
-    # The slicers' next stage: one small inverter each (the deserialiser is not built).
+    # The slicers' next stage: one small inverter each (the deserialiser is not built), its
+    # output a local net with the wire capacitance {cwire} that every local net of the cells
+    # carries. Left with its devices' own capacitance alone, that output switched in under a
+    # picosecond and the transient's step collapsed there on a step longer than 2 ps
+    # (docs/notes/lane-cost.md).
     for q in ("q_e", "q_o"):
         L.append(f"Nld_{q}_n {q}_l {q} 0 0 nmos_lvt l=20n nfin=2")
         L.append(f"Nld_{q}_p {q}_l {q} vdd_rx vdd_rx pmos_lvt l=20n nfin=2")
+        L.append(f"Cld_{q} {q}_l 0 {{cwire}}")
 
     # DQS_t and DQS_c: a complementary 6.4 GHz pair, each from its own bench driver over its own
     # copy of the channel; the two control waveforms have the same edges. Before their first bit
@@ -215,19 +324,25 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
         while k < len(vp) and vp[k] == 1.0 and (k == 0 or tp[k] <= t_dqs):
             vp[k] = hold
             k += 1
-        L.append(f"Vdqs_{side} dqs_{side}_ctl 0 {inline(tp, vp)}")
+        L.append(pwl_source(f"dqs_{side}", f"dqs_{side}_ctl", "0", tp, vp, bp))
         L.append(f"xdqs_{side} dqs_{side}_tx dqs_{side}_ctl vddq_tx vssq_tx bench_drv")
         L.append(f"xchd_{side} dqs_{side}_tx dqs_{side}_rx channel")
 
     # Seven neighbours: their own PRBS7 phases, switching with the DQ bit through the same supplies.
+    # (their phases are held against DQ's PRBS: with the RTL's first bytes not simulated, each
+    # neighbour starts as many bits into its own sequence)
     n_bits = len(bytes_in) * 8
+    skip = 8 * st["run"]["lead_bytes_dropped"]
     for k, off in enumerate(tm["neighbour_offset_bits"][:N_NEIGHBOURS], start=1):
-        nb = np.roll(prbs7(n_bits + 127), -off)[:n_bits]
-        L.append(f"Vnb{k} nb{k}_ctl 0 {pwl_from_bits(nb, ui, t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0)}")
+        if not 0 <= off + skip < 127:
+            fail(f"neighbour {k}: offset {off} and {skip} dropped bits leave PRBS7's period")
+        nb = np.roll(prbs7(n_bits + 127), -(off + skip))[:n_bits]
+        L.append(bits_source(f"nb{k}", f"nb{k}_ctl", "0", nb, ui,
+                             t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0, bp))
         L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
-        # the same channel as DQ: a ladder adds no time points, where a T line's breakpoints do
+        # a ladder (lane.toml's neighbour_channel): no T line, whose breakpoints add time points
         # (docs/notes/channel-tran-points.md)
-        L.append(f"xchn{k} nb{k}_tx nb{k}_rx channel")
+        L.append(f"xchn{k} nb{k}_tx nb{k}_rx {st['parts']['neighbour_channel']}")
         L.append(f"Rodt{k} nb{k}_rx vddq_rx 60")
 
     vecs = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
@@ -237,9 +352,12 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     vecs += [f"v(nb{k}_tx)" for k in range(1, N_NEIGHBOURS + 1)]
     step = st["run"]["step_ps"] * 1e-12
     tmax = st["run"].get("max_step_ps", st["run"]["step_ps"]) * 1e-12
+    # only the vectors that the measurements read are kept (save); rusage puts the transient's
+    # iterations and time points into the log (read by tran_stats)
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
           f"save {' '.join(vecs)}",
           f"tran {step:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+          "rusage traniter tranpoints accept rejected",
           f"wrdata lane.dat {' '.join(vecs)}",
           "echo bench_end = 1", ".endc", ".end"]
     (run / "lane.sp").write_text("\n".join(L) + "\n")
@@ -250,14 +368,24 @@ class StepCollapse(LaneError):
     """ngspice's transient stopped with its step collapsed ("timestep too small")."""
 
 
-def run_ngspice(run, hand):
+def run_ngspice(run, hand, t_stop):
+    """Run lane.sp in the run folder; ngspice's output, less its progress records, goes to
+    lane.log. By hand the run's .spiceinit drops `set norefvalue`, so that ngspice writes its
+    progress, which is shown on stderr (one line rewritten in place on a terminal, a line every
+    few minutes elsewhere; vepod/spice_progress.py); signoff's .spiceinit keeps it, and a run
+    inside signoff shows none."""
     env = dict(os.environ)
     if hand:
         env["SPICE_USERINIT_DIR"] = str(run)
+        init = run / ".spiceinit"
+        lines = init.read_text().splitlines()
+        init.write_text("".join(l + "\n" for l in lines if l.strip() != "set norefvalue"))
     log = run / "lane.log"
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, env=env,
-                            stdout=f, stderr=subprocess.STDOUT).returncode
+    try:
+        rc = P.run(["ngspice", "-b", "lane.sp"], run, env, log,
+                   P.ProgressLine("lane", t_stop))
+    except P.ProgressError as exc:
+        raise LaneError(f"ngspice's output: {exc} (log: {log})") from None
     text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines()
            if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
@@ -265,6 +393,45 @@ def run_ngspice(run, hand):
         kind = StepCollapse if re.search(r"timestep too small", text, re.I) else LaneError
         raise kind(f"ngspice did not run the lane to its end (exit {rc}): "
                    + "; ".join(bad[:5]) + f" (log: {log})")
+    return text
+
+
+def simulate(run, hand, t_stop, write, numerics, fallback, runner=None):
+    """Write the deck on `numerics` (write(num) writes lane.sp) and run it. If the transient's
+    step collapses, write and run it again on `fallback` (lane.toml's: a 1 ps step, Gear,
+    ngspice's default tolerances and the sources' breakpoints, any options given by hand kept),
+    the setting the lane ran on before (docs/notes/lane-time-step.md, docs/notes/lane-cost.md);
+    the first run's log is kept as lane_long_step.log. A collapse on the fallback fails, as does
+    one on a run that already used the fallback's numerics, and so does any other failure.
+    Returns (the log's text, the numerics that gave it, 1 if it fell back else 0)."""
+    runner = run_ngspice if runner is None else runner
+    write(numerics)
+    try:
+        return runner(run, hand, t_stop), numerics, 0
+    except StepCollapse as exc:
+        if numerics == fallback:
+            raise
+        print(f"lane: {exc}; running again on the fallback: a {fallback['max_step_ps']} ps step, "
+              f"method {fallback['method']}", file=sys.stderr, flush=True)
+        (run / "lane.log").rename(run / "lane_long_step.log")
+        write(fallback)
+        return runner(run, hand, t_stop), fallback, 1
+
+
+TRAN_STATS = {"iterations": "Transient iterations", "points": "Accepted timepoints",
+              "rejected": "Rejected timepoints"}
+
+
+def tran_stats(text):
+    """The transient's iterations, accepted and rejected time points from ngspice's `rusage`
+    lines in a log; each must appear exactly once as a whole number."""
+    out = {}
+    for key, label in TRAN_STATS.items():
+        hits = re.findall(rf"^{label}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(hits) != 1 or not re.fullmatch(r"\d+", hits[0]):
+            fail(f"ngspice's log: expected one whole number for '{label}', found {hits!r}")
+        out[key] = int(hits[0])
+    return out
 
 
 def prbs_start(sent):
@@ -456,11 +623,23 @@ def main(argv=None):
                          "run the lane at these codes (by hand only)")
     ap.add_argument("--compared", type=int, default=None,
                     help="bits compared (by hand only; signoff runs lane.toml's count)")
+    ap.add_argument("--tail-bits", type=int, default=None,
+                    help="bits simulated past the last compared one (by hand only; signoff runs "
+                         "lane.toml's)")
+    ap.add_argument("--lead-bytes-dropped", type=int, default=None,
+                    help="the RTL's first bytes (reset zeros) not simulated (by hand only; needs "
+                         "--codes; signoff runs lane.toml's)")
     ap.add_argument("--options", default="",
                     help="extra .options line for the deck (by hand only)")
     ap.add_argument("--max-step-ps", type=float, default=None,
                     help="the transient's largest internal step (by hand only; signoff runs "
                          "lane.toml's)")
+    ap.add_argument("--method", default=None, choices=("gear", "trap"),
+                    help="the transient's integration method (by hand only; signoff runs "
+                         "lane.toml's)")
+    ap.add_argument("--cwire", type=float, default=None,
+                    help="the wire load a local net, F (by hand only, e.g. the wire-load report's "
+                         "0.30 fF; the corner's is 0.15 fF)")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the run folder's existing waveforms again (by hand only; "
                          "needs --codes)")
@@ -474,16 +653,21 @@ def main(argv=None):
             fail(f"no behavioural block {b}")
     in_signoff = "SIGNOFF_HEADER" in os.environ
     if in_signoff and (behavioural or a.codes or a.reuse or a.compared is not None or a.options
-                       or a.max_step_ps is not None):
-        fail("--behavioural, --codes, --reuse, --compared, --options and --max-step-ps are for "
-             "runs by hand; "
+                       or a.max_step_ps is not None or a.method is not None
+                       or a.tail_bits is not None or a.lead_bytes_dropped is not None
+                       or a.cwire is not None):
+        fail("--behavioural, --codes, --reuse, --compared, --tail-bits, --lead-bytes-dropped, "
+             "--options, --max-step-ps, --method and --cwire are for runs by hand; "
              "signoff runs the transistor lane on the codes that this run's logic finds")
-    if (behavioural or a.reuse) and not a.codes:
-        fail("--behavioural and --reuse need --codes")
+    if (behavioural or a.reuse or a.lead_bytes_dropped) and not a.codes:
+        # (with the RTL's lead dropped the neighbours start later in their streams, which the
+        # model's same-bits eye does not: no model comparison, so only with --codes)
+        fail("--behavioural, --reuse and --lead-bytes-dropped need --codes")
     corner = a.corner or "tt"
     tag = "-beh" if behavioural else ""
     run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"lane-{corner}{tag}"
-    env = Env.from_environment(run, corner)
+    env = Env.from_environment(run, corner,
+                               hand_params={"cwire": a.cwire} if a.cwire is not None else None)
     env.run.mkdir(parents=True, exist_ok=True)
     header, netlist = env.header, env.netlist
     if behavioural:
@@ -506,52 +690,64 @@ def main(argv=None):
 
     if a.compared is not None:
         st["run"]["compared_bits"] = a.compared
+    if a.tail_bits is not None:
+        st["run"]["tail_bits"] = a.tail_bits
+    if a.lead_bytes_dropped is not None:
+        st["run"]["lead_bytes_dropped"] = a.lead_bytes_dropped
+    # The transient's numerics (lane.toml [run]): integration method, largest internal step,
+    # .options (lane.toml's, then any given by hand) and the sources' form
+    numerics = {"method": st["run"]["method"], "max_step_ps": st["run"]["max_step_ps"],
+                "options": " ".join(o for o in (st["run"].get("options", ""), a.options) if o),
+                "source_breakpoints": st["run"]["source_breakpoints"]}
     if a.max_step_ps is not None:
-        st["run"]["max_step_ps"] = a.max_step_ps
-    # the deck's .options: lane.toml's (the transient's tolerances), then any given by hand
-    st["options"] = " ".join(o for o in (st["run"].get("options", ""), a.options) if o)
+        numerics["max_step_ps"] = a.max_step_ps
+    if a.method is not None:
+        numerics["method"] = a.method
+    fallback = {"method": st["fallback"]["method"], "max_step_ps": st["fallback"]["max_step_ps"],
+                "options": " ".join(o for o in (st["fallback"].get("options", ""), a.options) if o),
+                "source_breakpoints": st["fallback"]["source_breakpoints"]}
+
+    def use(num):
+        st["method"], st["options"] = num["method"], num["options"]
+        st["source_breakpoints"] = num["source_breakpoints"]
+        st["run"]["max_step_ps"] = num["max_step_ps"]
+    use(numerics)
     rn, tm = st["run"], st["timing"]
     ui = tm["ui_ps"] * 1e-12
     # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
     # covers the lane's latency and the eye's search window.
     n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
-    bytes_in = rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"])
+    bytes_in = drop_lead(rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"]),
+                         rn["lead_bytes_dropped"])
     sent = bytes_to_bits(bytes_in)
     n_sim = prbs_start(sent) + n_after
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
-    vecs = write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
-    max_step_used = st["run"].get("max_step_ps", st["run"]["step_ps"])
+
+    def write(num):
+        use(num)
+        return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+    vecs = write(numerics)
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        fell_back = 0
-        try:
-            run_ngspice(env.run, hand=env.hand)
-        except StepCollapse as exc:
-            # The transient's step collapsed on the longer internal step: run the deck again on
-            # the output step alone with ngspice's default tolerances (those given by hand kept),
-            # the setting the lane ran on before (docs/notes/lane-time-step.md). Both runs' CPU
-            # time is counted. A collapse on the short step fails the bench.
-            if max_step_used <= st["run"]["step_ps"]:
-                raise
-            print(f"lane: {exc}; running again with a {st['run']['step_ps']} ps step",
-                  file=sys.stderr, flush=True)
-            (env.run / "lane.log").rename(env.run / "lane_long_step.log")
-            st["run"]["max_step_ps"] = max_step_used = st["run"]["step_ps"]
-            st["options"] = a.options
-            fell_back = 1
-            write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
-            run_ngspice(env.run, hand=env.hand)
+        log, used, fell_back = simulate(env.run, env.hand, t_stop, write, numerics, fallback)
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        stats = tran_stats(log)
     figs, eyedata = measure(env.run, st, sent, t_stop, vecs)
     if not a.reuse:
         # the step that gave these figures (a reused folder's is not known here: not printed)
-        figs["lane_max_step_ps"] = max_step_used
+        figs["lane_max_step_ps"] = used["max_step_ps"]
         figs["lane_step_fell_back"] = fell_back
-        # the deck's cost: ngspice's CPU seconds for each bit simulated (reset zeros included)
+        # the deck's cost: ngspice's CPU seconds (both runs' after a fallback) for each bit
+        # simulated (reset zeros included) and for each bit compared; the transient's Newton
+        # iterations and accepted and rejected time points (of the run that gave the figures)
         figs["lane_cpu_s"] = round(cpu, 1)
         figs["lane_bits_simulated"] = n_sim
         figs["lane_cpu_s_per_bit"] = cpu / n_sim
+        figs["lane_cpu_s_per_compared_bit"] = cpu / figs["bits_compared"]
+        figs["lane_tran_iterations"] = stats["iterations"]
+        figs["lane_tran_points"] = stats["points"]
+        figs["lane_tran_rejected"] = stats["rejected"]
 
     # The model against the transistors: its same-bits eye (the same sent stream, the same
     # compared bits, folded by the same measurement) at the same codes, and its bounce

@@ -1,0 +1,946 @@
+#!/usr/bin/env python3
+"""mismatch: the slicers' offsets over seeded threshold-mismatch samples, before and after the
+logic's Vref training, at one corner (the specification's measurement "mismatch").
+
+ASAP7 has no mismatch models, so the bench draws them: every transistor of the CTLE, of both slicers
+and of the vref DAC gets a threshold shift d ~ N(0, vt_sigma) (the corner's vt_sigma, 12 mV, read
+from SIGNOFF_VT_SIGMA or, by hand, from the corner's table), applied through BSIM-CMG's instance
+parameter delvtrand. Each sample is written as a copy of those cells with the values in
+(vepod/mismatch.py: cell <cell>_<instance>_sNN, one copy for each of the two slicers), taken from
+$SIGNOFF_NETLIST's text. How a device's draw is made: vepod/mismatch.py's text (a hash of seed,
+instance and device name, Box-Muller), so a seed gives the same sample every time whatever the
+order of the netlist. Instances: ctle, even, odd (the two slicers), vref (the DAC). Seeds 1..20,
+each printed; seed 0 is the mismatch-free circuit (the cells as signoff gives them).
+
+delvtrand's sign (checked at every run, the dvt deck): on one device of each flavour the cells use,
+delvtrand = -12 mV raises |Vgs| at a fixed drain current (Vds = vdd, at the current the device
+draws at |Vgs| = 0.35 V) by 12 mV, nmos and pmos alike; the bench fails unless each shift is
+12 mV within 0.2 mV. So the copies carry delvtrand = -d, and d is the rise of |Vth|.
+
+At each corner, for every sample (and the mismatch-free circuit):
+ 1. vref: the sample's vref DAC at code 30 (the logic's reset code), an operating point (vddq =
+    vdd, as in the block benches), one deck a sample.
+ 2. CTLE: the sample's CTLE, its inn held at that vref (a gate: no DC current, so an ideal source
+    at the DAC's value is the DAC at DC), inp = vref + u swept over u = -240 .. +240 mV in 4 mV
+    steps at the boost code the logic trains at (lane.toml, 3): outp - outn and the output common
+    mode against u, a DC sweep of all samples in one deck, whose operating point starts from the
+    mismatch-free CTLE's (.nodeset; from 0 V a deck of 21 met "singular matrix").
+ 3. Trip points at each slicer's own input, trim 0: as benches/slicer_trip.sp does: the
+    differential input held static around the common mode (the sample's CTLE output common mode
+    at u = 0, from step 2), through 500 ohm x rscale on each side (the CTLE's load resistors, its
+    output resistance), one clock (10 ps 20-80 % edges through 100 ohm, first rising edge at
+    100 ps), every trial from uic (every net at 0 V), q and qb read at 200 ps (each loaded by an
+    INVx1-sized inverter; a trial in which a slicer's q and qb are not yet within 0.2 vdd of the
+    rails at 200 ps, as happens at ss within a few uV of the trip point, runs again to 405 ps and
+    is read at 400 ps: trip_trials_read_late), a fixed count of halvings: 9 of [-128, +128] mV
+    (0.5 mV; the largest offset at the slicer's input was 56.5 mV, at ss). Both slicers of a
+    sample are searched in the same trials (each has its own inputs), one ngspice process a
+    sample. One difference from
+    slicer_trip.sp, for cost: the transient's largest step is 2 ps, not 1 ps (0.49 s, not 0.78 s,
+    a slicer and trial; over the 86 searches of a tt run the two gave trip points within 0.5 mV
+    of each other, docs/notes/mismatch-bench.md); a deck whose 2 ps transient does not reach its
+    end runs again at 1 ps (counted: trip_decks_fell_back). The mismatch-free circuit's deck also
+    searches trims -16 and +16 at its common mode (the check of the committed figures, below)
+    and 120 mV below it (the trim's reach against common mode, for step 6's windows).
+ 4. Pad-referred: the pad voltage at which each slicer trips, through that sample's CTLE and vref:
+    pad = vref + u*, where u* is the input at which the CTLE's DC transfer (step 2) gives the trip
+    point of step 3 (linear interpolation between the 4 mV points). This refers the slicer to the
+    pad through the transistor CTLE with its own mismatch at DC; the slicer's decision itself is
+    the transient of step 3 (docs/notes/mismatch-bench.md compares it with the whole path in one
+    deck, an operating point a trial, on a few samples).
+ 5. Training: the real logic (rtl/, vepod_ctrl under cocotb and Verilator, benches/logic/tb.py's
+    testbench, built by benches/logic/harness.py) from reset to done, on the loop model
+    (vepod/model/loop.py) of this corner's block figures, each DQ bit given one sample's offsets
+    (receiver.Offsets: a CTLE offset and the two slicers' offsets, what steps 1 to 4 measured:
+    below). vref, the trims and the strobe are per bit in the logic (rtl/vref_train.sv: 8
+    independent vref_train_bit instances from one start, each on its own checker), and every bit
+    of the loop model has the same channel, driver, CTLE and strobe, so 8 samples share one
+    training run on 8 bits without meeting. The bits do differ in one thing: each sends its own
+    phase of PRBS7, and the training's short trials see different patterns, so the mismatch-free
+    circuit does not train to the same codes on every bit (at tt vref 32, trims +3 on bits 0 to 6,
+    vref 31, trims +5 on bit 7: docs/notes/mismatch-bench.md). So run 0 trains the mismatch-free
+    circuit on all 8 bits, runs 1 to 3 seeds 1..8, 9..16 and 17..20 on bits 0..7, and the last
+    run's spare bits the mismatch-free circuit again (a repeat: their codes must equal run 0's on
+    the same bit).
+    A sample is judged against the mismatch-free circuit trained on the same bit. The four runs
+    are four cocotb tests of one Verilator simulation (benches/mismatch/train_case.py).
+ 6. At the codes the training found (each sample's vref code V* and each slicer's trim): steps 1 to
+    4 again, the search now 6 halvings of +-8 mV (0.25 mV) around the trip that the sample's
+    trim-0 trip and the figures' trim table predict, the table's step scaled for the sample's
+    CTLE output common mode (the trim's reach grows with it, and mismatch moves that common mode
+    by up to 120 mV at tt; vepod/mismatch.py trim_scale, from the mismatch-free slicer's span over
+    trims -16..+16 at two common modes). A trip outside its window fails the bench (at tt the
+    scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
+
+Offsets given to the model: only the sum of a bit's CTLE offset and a slicer's offset acts in the
+loop model (y - h0 c > trip(trim) + off, vepod/model/loop.py), so the bench sets them so that the
+model's pad-referred threshold at trim 0 and code 30 moves by exactly the transistors' pad-referred
+offset of that slicer: c = the mean over the two slicers of the pad-referred offset less the part
+that the slicer's own offset explains through the model's CTLE curve, off = the rest (printed:
+model_ctle_offset_mv, model_offset_e_mv, model_offset_o_mv).
+
+The residual (the figure slicer_offset_mv): a memory-interface designer judges a receiver's offset
+at the pin, against where the receiver should decide. So the residual of a slicer in a sample is
+its pad-referred trip point (step 6: the pad voltage at which it trips, at the trained vref code
+and trim, through its own CTLE and DAC) minus the mismatch-free circuit's pad-referred trip point
+at the codes the same training found for the mismatch-free circuit on the same bit (same slicer,
+even or odd). The training's own bias on a perfect circuit (the logic's trims land a few codes
+from the model's centre even without mismatch: docs/notes/logic-training-compression.md) is in
+both and cancels; what is left is what mismatch leaves after training: the trims' and vref's
+steps, how the training lands on the sample's eye, and how the transistor slicer's trim differs
+from the model's table.
+slicer_offset_mv is the largest |residual| over both slicers and every sample (a magnitude).
+
+Spread before training: the offsets at trim 0 and vref code 30, against the mismatch-free circuit
+(same slicer): at the slicer's input (step 3) and pad-referred (step 4): their sigma (sample
+standard deviation over both slicers and all samples) and largest magnitude.
+
+Model figures: the loop model needs the blocks' figures at this corner (channel, driver, CTLE,
+strobe, slicer, vref, ZQ), which the blocks bench takes 790 to 980 CPU s to simulate at a corner
+(docs/notes/mismatch-bench.md).
+This bench reads them from benches/mismatch/figures/<corner>.json, the blocks bench's figures of
+that corner as committed (made by `python benches/blocks/blocks.py --corner C --figures-only
+--figures-out benches/mismatch/figures/C.json`), and checks the receive side against this run's
+mismatch-free transistors: vref at code 30 within 0.5 mV of the figures' table, the trip point at
+trims -16, 0 and +16 within 1 mV, and the CTLE's DC transfer within 1 mV over u = +-150 mV. A
+circuit change on the receive side that the figures do not hold fails the bench (regenerate
+them). The transmit side, channel and strobe in them are not checked here.
+
+What the residual is made of, printed beside it (no row judges these): residual_model_* the
+same residual on the model alone (where the model puts each threshold at the codes found, against
+its mismatch-free threshold at that bit's codes: the training's accuracy), residual_model_gap
+the transistors against the model there, train_trim_off_centre_max_codes the trims found against
+the model's own centre (LoopModel.centre_trim), trim_cover_margin_* the trim codes left at the
+best vref code (the trim's range against the spread, from the model), trim_step_*_mv its steps.
+
+Usage:
+  inside signoff (command bench `mismatch`): python benches/mismatch/mismatch.py
+  by hand: python benches/mismatch/mismatch.py [--corner tt] [--run DIR] [--samples N]
+           [--check-path K]   (step 4 against the whole path for the first K samples, seed 0 first)
+Prints `name = value`: samples, slicer_offset_mv (the rows), the spread before training
+(offset_input_sigma_mv, offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), each
+sample's seed, offsets, codes and residuals, the checks, and the cost (mismatch_cpu_s). Writes
+mismatch.json in the run folder (scripts/plot_mismatch.py plots it).
+Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import resource
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+HERE = pathlib.Path(__file__).resolve().parent
+for p in (ROOT, ROOT / "benches" / "logic", HERE):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+from vepod import mismatch as mm                      # noqa: E402
+from vepod.bench import BenchError, Env, run_text     # noqa: E402
+
+N_SAMPLES = 20
+VREF_CODE0 = 30            # the logic's reset vref code: the pre-training offsets are taken there
+N_BITS = 8
+INSTANCES = [("ctle", "ctle"), ("even", "slicer"), ("odd", "slicer"), ("vref", "vref_dac")]
+PRE = {"lo": -0.128, "hi": 0.128, "n": 9}              # trip search at trim 0 (0.5 mV)
+POST_HALF, POST_N = 0.008, 6                           # around the predicted trip (0.25 mV)
+U_SWEEP = (-0.240, 0.240, 0.004)                       # the CTLE's DC sweep of inp - vref
+CHECK_TRIMS = (-16, 16)                                # the mismatch-free deck's trim checks
+CM_LOW = 0.12                                          # ... also this far below its common mode
+TMAX = ("2p", "1p")                                    # the trials' largest step; 1 ps if 2 fails
+LATE = []                                              # trials read at 400 ps (this run's)
+TOL = {"vref": 0.5e-3, "trip": 1.0e-3, "ctle": 1.0e-3}
+DVT_V = 0.012
+DVT_TOL = 0.2e-3
+FIGURES = HERE / "figures"
+
+
+class MismatchBenchError(RuntimeError):
+    """A sample could not be simulated, trained or measured."""
+
+
+def fail(msg):
+    raise MismatchBenchError(msg)
+
+
+# --- samples ---------------------------------------------------------------------------------------
+
+class Sample:
+    """One sample: seed, tag and the subcircuit each instance runs on (seed 0: the cells as given)."""
+
+    def __init__(self, seed, names, cells=None, draws=(), tag=None):
+        self.seed = seed
+        self.tag = tag or ("nom" if seed == 0 else f"s{seed:02d}")
+        self.names = names           # {instance: subcircuit name}
+        self.cells = cells           # path of the copies (None for seed 0)
+        self.draws = list(draws)
+
+
+def make_samples(env, n, sigma):
+    text = env.netlist.read_text()
+    out = [Sample(0, {inst: cell for inst, cell in INSTANCES})]
+    folder = env.run / "samples"
+    folder.mkdir(parents=True, exist_ok=True)
+    for seed in range(1, n + 1):
+        tag = f"s{seed:02d}"
+        body, draws = mm.sample_cells(text, INSTANCES, seed, sigma, tag)
+        path = folder / f"cells_{tag}.spice"
+        path.write_text(body)
+        out.append(Sample(seed, {inst: mm.copy_name(cell, inst, tag) for inst, cell in INSTANCES},
+                          path, draws))
+    return out
+
+
+def includes(samples):
+    files = dict.fromkeys(str(s.cells) for s in samples if s.cells is not None)
+    return "\n".join(f".include {f}" for f in files)
+
+
+def trim_levels(code):
+    """The six trim pins' levels as fractions of vdd for a signed code (t5 = 1 when code > 0)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -31 <= code <= 31:
+        fail(f"trim code must be an integer -31..31, got {code!r}")
+    m = abs(int(code))
+    return [(m >> i) & 1 for i in range(5)] + [1 if code > 0 else 0]
+
+
+# --- decks -----------------------------------------------------------------------------------------
+
+def dvt_check(env):
+    """delvtrand's sign and size on one device of each flavour the cells use (module's text)."""
+    flav = [("nmos_rvt", 1), ("nmos_lvt", 1), ("nmos_slvt", 1), ("pmos_rvt", -1), ("pmos_lvt", -1)]
+    lines = ["* mismatch: delvtrand on one device of each flavour, Vds = vdd", ".include header.spice",
+             "vg g 0 0"]
+    for i, (m, pol) in enumerate(flav):
+        for j, dv in enumerate((0.0, -DVT_V)):
+            d = f"d{i}{j}"
+            lines.append(f"vd{i}{j} {d} 0 {{{pol}*vdd}}")
+            gate = "g" if pol > 0 else "gn"
+            lines.append(f"N{i}{j} {d} {gate} 0 0 {m} l=20n nfin=1 delvtrand={dv}")
+    lines += ["eneg gn 0 g 0 -1", ".control", "dc vg 0 0.7 0.0005",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata dvt.txt " + " ".join(f"i(vd{i}{j})" for i in range(len(flav))
+                                           for j in range(2)),
+              "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", "dvt.sp", "dvt")
+    rows = read_table(r.folder / "dvt.txt", 1 + 2 * len(flav))
+    # |Vgs| 0.2 .. 0.5 V: around the reference current at 0.35 V, above the leakage floor
+    win = (rows[:, 0] >= 0.2 - 1e-9) & (rows[:, 0] <= 0.5 + 1e-9)
+    vg = rows[win, 0]
+    out = {}
+    for i, (m, pol) in enumerate(flav):
+        i0, i1 = np.abs(rows[win, 1 + 2 * i]), np.abs(rows[win, 2 + 2 * i])
+        if not (np.all(np.diff(i0) > 0) and np.all(np.diff(i1) > 0)):
+            fail(f"dvt check: the {m} current does not rise with |Vgs| over 0.2 to 0.5 V")
+        ic = float(np.interp(0.35, vg, i0))
+        v0 = float(np.interp(np.log(ic), np.log(i0), vg))
+        v1 = float(np.interp(np.log(ic), np.log(i1), vg))
+        out[m] = v1 - v0
+        if abs(out[m] - DVT_V) > DVT_TOL:
+            fail(f"dvt check: delvtrand = -{DVT_V * 1e3:g} mV moved {m}'s |Vgs| at a fixed "
+                 f"current by {out[m] * 1e3:.3f} mV, not +{DVT_V * 1e3:g} mV")
+    return out
+
+
+def read_table(path, ncol):
+    """The numeric rows (ncol numbers) of a wrdata file; its name line is skipped."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        fail(f"missing {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        try:
+            vals = [float(x) for x in parts]
+        except ValueError:
+            continue
+        if len(vals) != ncol:
+            fail(f"{path}: a row of {len(vals)} numbers, expected {ncol}")
+        rows.append(vals)
+    if len(rows) < 2:
+        fail(f"{path}: fewer than 2 rows")
+    return np.array(rows)
+
+
+def dac_run(env, samples, codes, name, workers=1):
+    """{tag: vref [V]} of each sample's DAC at codes[tag]: an operating point a sample, one deck
+    each (one deck of all 21 DACs took 94 s at tt, 21 decks of one DAC about 17 CPU s:
+    docs/notes/mismatch-bench.md)."""
+    def one(s):
+        c = int(codes[s.tag])
+        if not 0 <= c <= 63:
+            fail(f"vref code {c} of {s.tag} out of range")
+        lines = [f"* mismatch: the vref DAC of {s.tag} at code {c} ({name})",
+                 ".include header.spice", ".option noopiter rshunt=1e12",
+                 ".include circuits/rx/vref_dac.sp", includes([s]), "vddq vddq 0 {vdd}"]
+        pins = []
+        for i in range(6):
+            lines.append(f"vc{i} c{i} 0 {{{(c >> i) & 1}*vdd}}")
+            pins.append(f"c{i}")
+        lines += [f"xv vr {' '.join(pins)} vddq 0 {s.names['vref']}", ".control", "op",
+                  "let x_vref = v(vr)", "echo vref = $&x_vref", "echo bench_end = 1", ".endc",
+                  ".end"]
+        r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", f"{name}_{s.tag}")
+        return r.one("vref")
+
+    vals = run_all([(lambda s=s: one(s)) for s in samples], workers)
+    return {s.tag: v for s, v in zip(samples, vals)}
+
+
+def ctle_start(env, boost, vref, name):
+    """{net: V} of the mismatch-free CTLE's own nets at u = 0, inn at vref: the start that
+    ctle_run's operating point is given (.nodeset) for every sample's CTLE."""
+    b0, b1 = boost & 1, (boost >> 1) & 1
+    lines = [f"* mismatch: the mismatch-free CTLE's operating point ({name})",
+             ".include header.spice", ".option noopiter rshunt=1e9",
+             ".include circuits/rx/ctle.sp", "vdd vdd 0 {vdd}", f"vb0 b0 0 {{{b0}*vdd}}",
+             f"vb1 b1 0 {{{b1}*vdd}}", f"vr r 0 {vref:.9g}", f"vp p 0 {vref:.9g}",
+             "xc p r op on b0 b1 0 vdd 0 ctle", ".control", "op", "print all",
+             "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", name)
+    nets = {}
+    for line in r.log.splitlines():
+        m = re.match(r"^\s*xc\.([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", line, re.IGNORECASE)
+        if m:
+            nets[m.group(1).lower()] = float(m.group(2))
+    if len(nets) < 5:
+        fail(f"{name}: the mismatch-free CTLE's operating point printed {len(nets)} nets")
+    return nets
+
+
+def ctle_run(env, samples, vrefs, boost, name):
+    """{tag: (u, y, cm)}: each sample's CTLE DC transfer, u = inp - vref [V], y = outp - outn,
+    cm = (outp + outn)/2, inn at the sample's vref, at the boost code. The operating point starts
+    from the mismatch-free CTLE's (ctle_start): from all nets at 0 V the first Newton step of a
+    deck of 21 CTLEs met a singular matrix on a decode net (ua, tt) with noopiter and rshunt."""
+    start = ctle_start(env, boost, vrefs[samples[0].tag], f"{name}_start")
+    b0, b1 = boost & 1, (boost >> 1) & 1
+    lines = [f"* mismatch: every sample's CTLE DC transfer ({name})", ".include header.spice",
+             "* the operating point: skip the direct Newton step, which can print \"singular matrix\"",
+             "* (benches/ctle_dc.sp), and go straight to gmin stepping; rshunt ties the devices'",
+             "* thermal nodes down (docs/notes/vref-singular-thermal-node.md). 1 Gohm, not the",
+             "* 1 Tohm of the vref benches: with 21 mismatched CTLEs in one deck 1 Tohm and 10 Gohm",
+             "* still left a switch's thermal node singular (Ndeg_a#t, tt); 1 nA at 1 V on nets",
+             "* driven through 500 ohm or from ideal sources moves them by under 1 uV",
+             ".option noopiter rshunt=1e9",
+             ".include circuits/rx/ctle.sp", includes(samples), "vdd vdd 0 {vdd}",
+             f"vb0 b0 0 {{{b0}*vdd}}", f"vb1 b1 0 {{{b1}*vdd}}", "vu u 0 0"]
+    for s in samples:
+        t = s.tag
+        lines += [f"vr_{t} r_{t} 0 {vrefs[t]:.9g}", f"e_{t} p_{t} r_{t} u 0 1",
+                  f"x{t} p_{t} r_{t} op_{t} on_{t} b0 b1 0 vdd 0 {s.names['ctle']}",
+                  ".nodeset " + " ".join(f"v(x{t}.{n})={v:.6g}" for n, v in start.items())]
+    lo, hi, step = U_SWEEP
+    lines += [".control", f"dc vu {lo} {hi} {step}"]
+    vecs = []
+    for s in samples:
+        t = s.tag
+        lines += [f"let y_{t} = v(op_{t}) - v(on_{t})", f"let c_{t} = (v(op_{t}) + v(on_{t}))/2"]
+        vecs += [f"y_{t}", f"c_{t}"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(vecs)}",
+              "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", name)
+    rows = read_table(r.folder / f"{name}.txt", 1 + len(vecs))
+    npts = int(round((hi - lo) / step)) + 1
+    if rows.shape[0] != npts:
+        fail(f"{name}: {rows.shape[0]} sweep points, expected {npts}")
+    out = {}
+    for k, s in enumerate(samples):
+        out[s.tag] = (rows[:, 0], rows[:, 1 + 2 * k], rows[:, 2 + 2 * k])
+    return out
+
+
+def slicer_deck(env, sample, specs, name, fell_back=None):
+    """slicer_deck_at with the largest step TMAX[0]; where ngspice does not run that deck to its
+    end (its step collapses: a transient stopped early fails its measures), the same deck again
+    with TMAX[1], counted in fell_back (a list) when given."""
+    try:
+        return slicer_deck_at(env, sample, specs, name, TMAX[0])
+    except BenchError:
+        if fell_back is not None:
+            fell_back.append(name)
+        return slicer_deck_at(env, sample, specs, name + "_1p", TMAX[1])
+
+
+def slicer_deck_at(env, sample, specs, name, tmax):
+    """One sample's trip searches; specs: [(search, instance, trim, lo, hi, n, cm)], all with the
+    same n. Returns {search: trip point [V]} from the log's trials (mm.replay)."""
+    ns = {sp[5] for sp in specs}
+    if len(ns) != 1:
+        fail("the searches of one deck must share their count")
+    n = ns.pop()
+    lines = [f"* mismatch: trip searches of sample {sample.tag} ({name})", ".include header.spice",
+             ".include circuits/rx/slicer.sp", includes([sample]),
+             ".param tper=156.25p tedge=16.7p rsrc={500*rscale}", ".csparam vsupply={vdd}",
+             "vdd vdd 0 {vdd}",
+             "vclk clks 0 pulse(0 {vdd} 100p {tedge} {tedge} {tper/2-tedge} {tper})",
+             "rclk clks clk 100"]
+    for k, (sname, inst, trim, lo, hi, _, cm) in enumerate(specs):
+        lv = trim_levels(trim)
+        lines += [f"vcm_{k} cm_{k} 0 dc {cm:.9g}", f"vp_{k} p_{k} cm_{k} dc 0",
+                  f"vn_{k} n_{k} cm_{k} dc 0", f"rp_{k} p_{k} ip_{k} {{rsrc}}",
+                  f"rn_{k} n_{k} in_{k} {{rsrc}}"]
+        tpins = []
+        for i in range(6):
+            lines.append(f"vt{i}_{k} t{i}_{k} 0 {{{lv[i]}*vdd}}")
+            tpins.append(f"t{i}_{k}")
+        lines.append(f"x{k} ip_{k} in_{k} clk q_{k} qb_{k} {' '.join(tpins)} vdd 0 "
+                     f"{sample.names[inst]}")
+        for net in (f"q_{k}", f"qb_{k}"):
+            lines += [f"Nld{net}_n l{net} {net} 0 0 nmos_rvt l=20n nfin=3",
+                      f"Nld{net}_p l{net} {net} vdd vdd pmos_rvt l=20n nfin=3"]
+    lines += [".control", "let vsup = vsupply", "let i = 0"]
+    for k, sp in enumerate(specs):
+        lines += [f"let lo_{k} = {sp[3]:.9g}", f"let hi_{k} = {sp[4]:.9g}"]
+    lines.append(f"repeat {n}")
+    for k, sp in enumerate(specs):
+        lines += [f"  let mid_{k} = (lo_{k} + hi_{k})/2", f"  let h_{k} = mid_{k}/2",
+                  f"  let g_{k} = -mid_{k}/2", f"  alter vp_{k} dc = $&h_{k}",
+                  f"  alter vn_{k} dc = $&g_{k}"]
+    # q and qb read at 200 ps; where a slicer has not yet put them at the rails (0.8 / 0.2 of
+    # vdd: near its trip point at ss the SR latch can still be rising), the trial runs again to
+    # 405 ps and is read at 400 ps (logged as `late`)
+    def reads(t_read):
+        out = []
+        for k in range(len(specs)):
+            out += [f"  let qv_{k} = -1", f"  let qbv_{k} = -1",
+                    f"  meas tran qv_{k} find v(q_{k}) at={t_read}",
+                    f"  meas tran qbv_{k} find v(qb_{k}) at={t_read}"]
+        return out
+
+    lines.append(f"  tran 1p 205p 0 {tmax} uic")
+    lines += reads("200p")
+    lines.append("  let late = 0")
+    for k in range(len(specs)):
+        lines.append(f"  let late = late + 1 - (((qv_{k} gt 0.8*vsup) and (qbv_{k} lt 0.2*vsup))"
+                     f" or ((qv_{k} lt 0.2*vsup) and (qbv_{k} gt 0.8*vsup)))")
+    lines += ["  if late gt 0", "    destroy all", f"    tran 1p 405p 0 {tmax} uic"]
+    lines += ["  " + x for x in reads("400p")]
+    lines += ["    echo late $&i", "  end"]
+    for k, sp in enumerate(specs):
+        lines += [f"  echo trial {sp[0]} $&i $&mid_{k} $&qv_{k} $&qbv_{k}",
+                  f"  set qs_{k} = \"$&qv_{k}\""]
+    lines.append("  destroy all")
+    for k, sp in enumerate(specs):
+        lines += [f"  if $qs_{k} gt 0.5*vsup", f"    let hi_{k} = mid_{k}", "  else",
+                  f"    let lo_{k} = mid_{k}", "  end"]
+    lines += ["  let i = i + 1", "end", "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", name)
+    trials = mm.parse_trials(r.log)
+    LATE.extend(f"{name}:{m}" for m in re.findall(r"(?m)^late\s+(\S+)\s*$", r.log))
+    out = {}
+    for sname, inst, trim, lo, hi, n_, cm in specs:
+        if sname not in trials:
+            fail(f"{name}: no trials of search {sname} in {r.folder / 'run.log'}")
+        try:
+            out[sname] = mm.replay(trials[sname], lo, hi, n_, env.vdd)
+        except mm.MismatchError as exc:
+            fail(f"{name}, search {sname} (trim {trim}): {exc} (log {r.folder / 'run.log'})")
+    return out
+
+
+def path_deck(env, sample, vref_code, vref_v, search, trims, lo, hi, n, boost, name):
+    """Hand check of step 4 (--check-path): the pad voltage at which slicer `search` trips, found
+    on the whole receive path in one deck, rx.sp's wiring: the sample's vref DAC at vref_code into
+    the CTLE's inn, the CTLE driving both slicers, the pad (through 25 ohm, as benches/ctle_dc.sp)
+    at vref_v + u, the slicer searched clocked as in step 3, the other one on the complementary
+    clock (evaluating from 30 ps, back in reset at the searched one's rising edge, as clk_e and
+    clk_o do in the lane). Each trial solves the operating point (clocks low) before its 205 ps;
+    n halvings of u over [lo, hi]. Returns the pad voltage [V]."""
+    b0, b1 = boost & 1, (boost >> 1) & 1
+    lines = [f"* mismatch: the whole path of sample {sample.tag} ({name})", ".include header.spice",
+             ".option noopiter rshunt=1e12", ".include circuits/rx/vref_dac.sp",
+             ".include circuits/rx/ctle.sp", ".include circuits/rx/slicer.sp", includes([sample]),
+             ".param tper=156.25p tedge=16.7p", ".csparam vsupply={vdd}", "vdd vdd 0 {vdd}",
+             f"vb0 b0 0 {{{b0}*vdd}}", f"vb1 b1 0 {{{b1}*vdd}}"]
+    pins = []
+    for i in range(6):
+        lines.append(f"vc{i} c{i} 0 {{{(vref_code >> i) & 1}*vdd}}")
+        pins.append(f"c{i}")
+    lines += [f"xv vref {' '.join(pins)} vdd 0 {sample.names['vref']}",
+              f"vpad pads 0 {vref_v:.9g}", "rpad pads pad 25",
+              f"xc pad vref op on b0 b1 0 vdd 0 {sample.names['ctle']}"]
+    searched = "e" if search == "even" else "o"
+    for k, inst in (("e", "even"), ("o", "odd")):
+        if k == searched:
+            clk = "pulse(0 {vdd} 100p {tedge} {tedge} {tper/2-tedge} {tper})"
+        else:
+            clk = "pulse(0 {vdd} 30p {tedge} {tedge} {70e-12-tedge} {tper})"
+        lv = trim_levels(trims[inst])
+        tp = []
+        for i in range(6):
+            lines.append(f"vt{i}{k} t{i}{k} 0 {{{lv[i]}*vdd}}")
+            tp.append(f"t{i}{k}")
+        lines += [f"vclk{k} clks{k} 0 {clk}", f"rclk{k} clks{k} clk{k} 100",
+                  f"xs{k} op on clk{k} q{k} qb{k} {' '.join(tp)} vdd 0 {sample.names[inst]}"]
+        for net in (f"q{k}", f"qb{k}"):
+            lines += [f"Nld{net}_n l{net} {net} 0 0 nmos_rvt l=20n nfin=3",
+                      f"Nld{net}_p l{net} {net} vdd vdd pmos_rvt l=20n nfin=3"]
+    q, qb = f"q{searched}", f"qb{searched}"
+    lines += [".control", "let vsup = vsupply", "let i = 0", f"let lo = {lo:.9g}",
+              f"let hi = {hi:.9g}", f"repeat {n}", "  let mid = (lo + hi)/2",
+              f"  let vp = {vref_v:.9g} + mid", "  alter vpad dc = $&vp", "  tran 1p 205p",
+              "  let qv = -1", "  let qbv = -1", f"  meas tran qv find v({q}) at=200p",
+              f"  meas tran qbv find v({qb}) at=200p",
+              "  let late = 1 - (((qv gt 0.8*vsup) and (qbv lt 0.2*vsup)) or ((qv lt 0.2*vsup)"
+              " and (qbv gt 0.8*vsup)))", "  if late gt 0", "    destroy all", "    tran 1p 405p",
+              "    let qv = -1", "    let qbv = -1", f"    meas tran qv find v({q}) at=400p",
+              f"    meas tran qbv find v({qb}) at=400p", "  end",
+              f"  echo trial {search} $&i $&mid $&qv $&qbv",
+              "  set qs = \"$&qv\"", "  destroy all", "  if $qs gt 0.5*vsup", "    let hi = mid",
+              "  else", "    let lo = mid", "  end", "  let i = i + 1", "end",
+              "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", name)
+    try:
+        u = mm.replay(mm.parse_trials(r.log).get(search, []), lo, hi, n, env.vdd)
+    except mm.MismatchError as exc:
+        fail(f"{name}: {exc} (log {r.folder / 'run.log'})")
+    return vref_v + u
+
+
+def run_all(jobs, workers):
+    """Run callables side by side (ngspice one thread each); their results in order."""
+    with ThreadPoolExecutor(workers) as pool:
+        futs = [pool.submit(j) for j in jobs]
+        return [f.result() for f in futs]
+
+
+# --- training --------------------------------------------------------------------------------------
+
+def bit_plan(n_samples):
+    """[[seed for each bit] for each training run]: run 0 the mismatch-free circuit (seed 0) on all
+    8 bits, then seeds 1..n in order on bits 0..7 of the next runs, the last run's spare bits on
+    seed 0 again (a repeat of run 0's bits)."""
+    seeds = list(range(1, n_samples + 1))
+    runs = [[0] * N_BITS]
+    while seeds:
+        runs.append(seeds[:N_BITS])
+        seeds = seeds[N_BITS:]
+    runs[-1] += [0] * (N_BITS - len(runs[-1]))
+    return runs
+
+
+def train(env, figures_path, plan, offsets):
+    """The logic's training on the loop model, one run a list of plan; offsets[seed] = (c, e, o).
+    Returns [{status, boost, bits}] for each run (benches/mismatch/train_case.py writes them)."""
+    import harness
+    build = env.run / "logic_build"
+    out = env.run / "training"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    groups = [[{"seed": s, "ctle": offsets[s][0], "even": offsets[s][1], "odd": offsets[s][2]}
+               for s in run] for run in plan]
+    cfg = out / "groups.json"
+    cfg.write_text(json.dumps({"figures": str(figures_path), "out": str(out), "groups": groups},
+                              indent=1))
+    try:
+        runner = harness.build(build)
+        run, failed = harness._test(runner, build, "train_case", out / "sim",
+                                    {"VEPOD_MISMATCH_GROUPS": cfg})
+    except harness.HarnessError as exc:
+        fail(f"training: {exc}")
+    finally:
+        # the Verilator build (about 150 MB) served this run alone
+        shutil.rmtree(build, ignore_errors=True)
+    if failed:
+        fail(f"training: cases failed: {failed}; see {out / 'sim' / 'sim.log'}")
+    if len(run) != len(plan):
+        fail(f"training: {len(run)} runs reported, {len(plan)} planned")
+    res = []
+    for g in range(len(plan)):
+        p = out / f"group_{g}.json"
+        if not p.is_file():
+            fail(f"training: run {g} wrote no {p}")
+        res.append(json.loads(p.read_text()))
+    return res
+
+
+# --- the bench -------------------------------------------------------------------------------------
+
+def load_figures(env, path=None):
+    """The committed block figures of this corner, or (a run by hand, e.g. the wire-load report's
+    runs at another wire load) the figures file given."""
+    from vepod.model.figures import BlockFigures
+    path = pathlib.Path(path) if path else FIGURES / f"{env.corner}.json"
+    if not path.is_file():
+        fail(f"no committed block figures for corner {env.corner} at {path}")
+    fg = BlockFigures.from_json(path)
+    if fg.corner != env.corner or abs(fg.vdd - env.vdd) > 1e-9 or abs(fg.temp - env.temp) > 1e-9:
+        fail(f"{path} holds corner {fg.corner} ({fg.vdd} V, {fg.temp} C), this run is "
+             f"{env.corner} ({env.vdd} V, {env.temp} C)")
+    return fg, path
+
+
+def pad_threshold(vref, ctle, y):
+    """The pad voltage [V] at which a slicer of trip point y [V] at its input trips, through the
+    CTLE's DC transfer ctle = (u, y, cm) with inn at vref."""
+    u, yy, _ = ctle
+    return vref + mm.refer_to_input(u, yy, y)
+
+
+def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, figures=None):
+    from vepod.model import ctle as mct
+    from vepod.model import receiver as rcv
+    from vepod.model.settings import LaneSettings
+    t0 = time.time()
+    n_work = workers or max(1, min(3, len(os.sched_getaffinity(0))))
+    sigma = float(env.params["vt_sigma"])
+    if not sigma > 0:
+        fail(f"vt_sigma must be positive, got {sigma}")
+    fg, fpath = load_figures(env, figures)
+    boost = LaneSettings.from_files().boost
+    dvt = dvt_check(env)
+    samples = make_samples(env, n_samples, sigma)
+    fell_back = []
+    nom = samples[0]
+
+    # --- before training: vref code 30, trim 0
+    vref0 = dac_run(env, samples, {s.tag: VREF_CODE0 for s in samples}, "dac_pre", n_work)
+    ct0 = ctle_run(env, samples, vref0, boost, "ctle_pre")
+    cm0 = {t: float(np.interp(0.0, c[0], c[2])) for t, c in ct0.items()}
+
+    def pre_specs(s):
+        sp = [(k, k, 0, PRE["lo"], PRE["hi"], PRE["n"], cm0[s.tag]) for k in ("even", "odd")]
+        if s.seed == 0:
+            for name, cm in (("chk", cm0[s.tag]), ("lowcm", cm0[s.tag] - CM_LOW)):
+                sp += [(f"{name}{t:+d}".replace("+", "p").replace("-", "m"), "even", t,
+                        PRE["lo"], PRE["hi"], PRE["n"], cm) for t in CHECK_TRIMS]
+        return sp
+
+    trips0 = run_all([(lambda s=s: slicer_deck(env, s, pre_specs(s), f"trip_pre_{s.tag}",
+                                                  fell_back))
+                      for s in samples], n_work)
+    trips0 = {s.tag: tr for s, tr in zip(samples, trips0)}
+    tpad0 = {s.tag: {k: pad_threshold(vref0[s.tag], ct0[s.tag], trips0[s.tag][k])
+                     for k in ("even", "odd")} for s in samples}
+
+    # by hand (--check-path K): step 4 against the whole path in one deck, samples 0..K-1
+    for s in samples[:check_path]:
+        for k in ("even", "odd"):
+            u0 = tpad0[s.tag][k] - vref0[s.tag]
+            tp = path_deck(env, s, VREF_CODE0, vref0[s.tag], k, {"even": 0, "odd": 0},
+                           u0 - 0.016, u0 + 0.016, 8, boost, f"path_{s.tag}_{k}")
+            printer(f"path_check_{s.tag}_{k[0]}_mv", (tp - tpad0[s.tag][k]) * 1e3)
+
+    # the committed figures against this run's mismatch-free transistors (receive side)
+    chk = {"vref": vref0[nom.tag] - fg.vref_frac[VREF_CODE0] * fg.vdd,
+           "trip_0": trips0[nom.tag]["even"] - rcv.trip(fg, 0)}
+    for t in CHECK_TRIMS:
+        key = f"chk{t:+d}".replace("+", "p").replace("-", "m")
+        chk[f"trip_{t:+d}"] = trips0[nom.tag][key] - rcv.trip(fg, t)
+    curve = mct.curve(fg, boost)
+    u, yy, _ = ct0[nom.tag]
+    win = np.abs(u) <= 0.150 + 1e-12
+    chk["ctle"] = float(np.max(np.abs(yy[win] - curve(u[win]))))
+    for k, v in chk.items():
+        lim = TOL["vref"] if k == "vref" else TOL["ctle"] if k == "ctle" else TOL["trip"]
+        if abs(v) > lim:
+            fail(f"the committed figures {fpath} are not this circuit's: {k} differs by "
+                 f"{v * 1e3:.3f} mV (limit {lim * 1e3:g} mV); regenerate them (module's text)")
+
+    # offsets against the mismatch-free circuit, and what the model is given
+    h0 = mct.dc_gain(fg, boost)
+    t0y = rcv.trip(fg, 0)
+    u_nom = float(curve.inverse(np.array([t0y]))[0])
+    off = {}
+    model_off = {0: (0.0, 0.0, 0.0)}
+    for s in samples[1:]:
+        d_in = {k: trips0[s.tag][k] - trips0[nom.tag][k] for k in ("even", "odd")}
+        d_pad = {k: tpad0[s.tag][k] - tpad0[nom.tag][k] for k in ("even", "odd")}
+        # the CTLE's share: the pad-referred shift less what the slicer's own offset explains
+        cs = [d_pad[k] - (float(curve.inverse(np.array([t0y + d_in[k]]))[0]) - u_nom)
+              for k in ("even", "odd")]
+        c = float(np.mean(cs))
+        mo = {k: float(curve(np.array([u_nom + d_pad[k]]))[0]) - h0 * c - t0y
+              for k in ("even", "odd")}
+        off[s.seed] = {"in": d_in, "pad": d_pad, "ctle": c, "model": mo}
+        model_off[s.seed] = (c, mo["even"], mo["odd"])
+
+    # --- training
+    t_train = time.time()
+    plan = bit_plan(n_samples)
+    runs = train(env, fpath, plan, model_off)
+    logic_wall = time.time() - t_train
+    codes, nominal = {}, {}           # codes[seed]; nominal[bit] = the mismatch-free codes on a bit
+    failed_bits = 0
+    for g, (seeds, res) in enumerate(zip(plan, runs)):
+        st = res["status"]
+        if not st.get("done"):
+            fail(f"training run {g}: the logic did not finish: {st}")
+        if int(res["boost"]) != boost:
+            fail(f"training run {g}: the logic trained at boost {res['boost']}, the bench "
+                 f"measured the CTLE at {boost}")
+        for b, seed in enumerate(seeds):
+            bit = res["bits"][b]
+            if int(bit["seed"]) != seed:
+                fail(f"training run {g}, bit {b}: seed {bit['seed']}, planned {seed}")
+            c = {"vref": int(bit["vref"]), "even": int(bit["trim_e"]), "odd": int(bit["trim_o"]),
+                 "strobe": int(bit["strobe"]), "result": int(bit["result"]),
+                 "reason": int(bit["reason"]), "cut": int(bit["cut"]),
+                 "centre_e": bit.get("model_centre_e"), "centre_o": bit.get("model_centre_o"),
+                 "run": g, "bit": b}
+            if c["result"] != 2:
+                failed_bits += 1
+            if seed != 0:
+                codes[seed] = c
+            elif b not in nominal:
+                nominal[b] = c
+            elif any(c[k] != nominal[b][k] for k in ("vref", "even", "odd", "strobe")):
+                fail(f"the mismatch-free circuit trained to different codes on bit {b} in runs "
+                     f"{nominal[b]['run']} and {g}: {nominal[b]} and {c}")
+
+    # --- at the codes found: each sample at its own, the mismatch-free circuit at each bit's
+    points = [Sample(s.seed, s.names, s.cells, tag=s.tag) for s in samples[1:]]
+    pcodes = {p.tag: codes[p.seed] for p in points}
+    ref_tag = {}                      # bit -> the mismatch-free point measured at its codes
+    for b in sorted(nominal):
+        c = nominal[b]
+        key = (c["vref"], c["even"], c["odd"])
+        for bb, t in ref_tag.items():
+            if (nominal[bb]["vref"], nominal[bb]["even"], nominal[bb]["odd"]) == key:
+                ref_tag[b] = t
+                break
+        else:
+            t = f"nom_b{b}"
+            points.append(Sample(0, nom.names, None, tag=t))
+            pcodes[t] = c
+            ref_tag[b] = t
+    vref1 = dac_run(env, points, {p.tag: pcodes[p.tag]["vref"] for p in points}, "dac_post",
+                    n_work)
+    ct1 = ctle_run(env, points, vref1, boost, "ctle_post")
+    cm1 = {t: float(np.interp(0.0, c[0], c[2])) for t, c in ct1.items()}
+    pre_tag = {p.tag: (nom.tag if p.seed == 0 else p.tag) for p in points}
+
+    # the window of each search: the sample's trip at trim 0 plus the figures' trim table's step to
+    # the trim found, scaled for the sample's common mode (the trim's reach grows with it: the
+    # mismatch-free slicer's span from -16 to +16 measured at two common modes, linear between)
+    tn = trips0[nom.tag]
+    span_cm = {"cm": (cm0[nom.tag], cm0[nom.tag] - CM_LOW),
+               "span": (tn["chkp16"] - tn["chkm16"], tn["lowcmp16"] - tn["lowcmm16"])}
+
+    def post_specs(p):
+        sp = []
+        for k in ("even", "odd"):
+            t = pcodes[p.tag][k]
+            r = mm.trim_scale(cm1[p.tag], *span_cm["cm"], *span_cm["span"])
+            centre = trips0[pre_tag[p.tag]][k] + r * (rcv.trip(fg, t) - rcv.trip(fg, 0))
+            sp.append((k, k, t, centre - POST_HALF, centre + POST_HALF, POST_N, cm1[p.tag]))
+        return sp
+
+    trips1 = run_all([(lambda p=p: slicer_deck(env, p, post_specs(p), f"trip_post_{p.tag}",
+                                                  fell_back))
+                      for p in points], n_work)
+    trips1 = {p.tag: tr for p, tr in zip(points, trips1)}
+    tpad1 = {p.tag: {k: pad_threshold(vref1[p.tag], ct1[p.tag], trips1[p.tag][k])
+                     for k in ("even", "odd")} for p in points}
+    sam = samples[1:]
+    res = mm.residuals({k: [tpad1[s.tag][k] for s in sam] for k in ("even", "odd")},
+                       {k: [tpad1[ref_tag[codes[s.seed]["bit"]]][k] for s in sam]
+                        for k in ("even", "odd")})
+    # how far the transistor trim moved each slicer against the figures' table
+    trim_err = [trips1[p.tag][k] - trips0[pre_tag[p.tag]][k]
+                - (rcv.trip(fg, pcodes[p.tag][k]) - rcv.trip(fg, 0))
+                for p in points for k in ("even", "odd")]
+
+    # --- the same on the model: where the model puts each threshold at the codes found, against
+    # its mismatch-free threshold at the same bit's codes (the training's accuracy on the model),
+    # and whether some vref code lets both trims reach that target (the trim's range)
+    def model_pad(code, trim, c, o):
+        y = rcv.trip(fg, trim) + o + h0 * c
+        return fg.vref_frac[code] * fg.vdd + float(curve.inverse(np.array([y]))[0])
+
+    res_model = {k: [] for k in ("even", "odd")}
+    cover = []
+    for s in sam:
+        c = codes[s.seed]
+        cb = nominal[c["bit"]]
+        cc, ce, co = model_off[s.seed]
+        worst_need = []
+        for k, o in (("even", ce), ("odd", co)):
+            target = model_pad(cb["vref"], cb[k], 0.0, 0.0)
+            res_model[k].append(model_pad(c["vref"], c[k], cc, o) - target)
+        for v in range(64):
+            need = []
+            for k, o in (("even", ce), ("odd", co)):
+                cbk = model_pad(cb["vref"], cb[k], 0.0, 0.0)
+                y = float(curve(np.array([cbk - fg.vref_frac[v] * fg.vdd]))[0]) - h0 * cc - o
+                need.append(abs(rcv.trim_of(fg, y)))
+            worst_need.append(max(need))
+        cover.append(31.0 - min(worst_need))
+    gap = [res[k][i] - res_model[k][i] for k in ("even", "odd") for i in range(len(sam))]
+    tab = fg.array("slicer_trip_v")
+    step_in = float(np.max(np.diff(tab)))
+
+    # --- figures
+    allr = res["even"] + res["odd"]
+    iw, w = mm.worst(allr)
+    seeds = list(off)
+    sp_in = mm.spread([off[s]["in"][k] for k in ("even", "odd") for s in seeds])
+    sp_pad = mm.spread([off[s]["pad"][k] for k in ("even", "odd") for s in seeds])
+    sp_res = mm.spread(allr)
+    ns = len(sam)
+    worst_seed = sam[iw % ns].seed
+    printer("samples", ns)
+    printer("slicer_offset_mv", abs(w) * 1e3)
+    printer("offset_input_sigma_mv", sp_in["sigma"] * 1e3)
+    printer("offset_input_max_mv", sp_in["max_abs"] * 1e3)
+    printer("offset_pad_sigma_mv", sp_pad["sigma"] * 1e3)
+    printer("offset_pad_max_mv", sp_pad["max_abs"] * 1e3)
+    printer("residual_sigma_mv", sp_res["sigma"] * 1e3)
+    printer("residual_mean_mv", sp_res["mean"] * 1e3)
+    printer("worst_seed", worst_seed)
+    printer("worst_slicer_odd", int(iw >= ns))
+    printer("vt_sigma_mv", sigma * 1e3)
+    printer("boost", boost)
+    printer("train_failed_bits", failed_bits)
+    printer("trip_decks_fell_back", len(fell_back))
+    printer("trip_trials_read_late", len(LATE))
+    printer("trim_span_ratio_low_cm", span_cm["span"][1] / span_cm["span"][0])
+    for k, v in dvt.items():
+        printer(f"dvt_shift_{k}_mv", v * 1e3)
+    for k, v in chk.items():
+        printer(f"figures_check_{k.replace('+', 'p').replace('-', 'm')}_mv", v * 1e3)
+    for k in ("even", "odd"):
+        printer(f"nominal_trip_pre_{k[0]}_mv", trips0[nom.tag][k] * 1e3)
+        printer(f"nominal_pad_pre_{k[0]}_v", tpad0[nom.tag][k])
+    # the trims found against the model's own centre for each slicer (LoopModel.centre_trim at
+    # the bit's vref and strobe), in codes: the training's accuracy on the model
+    allc = list(codes.values()) + list(nominal.values())
+    cen = [abs(c[k] - c[ck]) for c in allc for k, ck in (("even", "centre_e"), ("odd", "centre_o"))
+           if c["result"] == 2]
+    if cen:
+        printer("train_trim_off_centre_max_codes", max(cen))
+    printer("trim_table_err_max_mv", max(abs(x) for x in trim_err) * 1e3)
+    printer("trim_max_abs", max(abs(c[k]) for c in allc for k in ("even", "odd")))
+    printer("residual_model_worst_mv", mm.worst(res_model["even"] + res_model["odd"])[1] * 1e3)
+    printer("residual_model_gap_worst_mv", mm.worst(gap)[1] * 1e3)
+    printer("trim_cover_margin_min_codes", min(cover))
+    printer("trim_range_input_mv", min(tab[-1] - tab[31], tab[31] - tab[0]) * 1e3)
+    printer("trim_step_input_max_mv", step_in * 1e3)
+    printer("trim_step_pad_max_mv", step_in / h0 * 1e3)
+    for b in sorted(nominal):
+        c = nominal[b]
+        printer("nominal_bit", b)
+        printer("nominal_vref", c["vref"])
+        printer("nominal_trim_e", c["even"])
+        printer("nominal_trim_o", c["odd"])
+        printer("nominal_strobe", c["strobe"])
+        for k in ("even", "odd"):
+            printer(f"nominal_pad_post_{k[0]}_v", tpad1[ref_tag[b]][k])
+            if c[f"centre_{k[0]}"] is not None:
+                printer(f"nominal_trim_off_centre_{k[0]}_codes", c[k] - c[f"centre_{k[0]}"])
+    for i, s in enumerate(sam):
+        c = codes[s.seed]
+        o = off[s.seed]
+        printer("seed", s.seed)
+        printer("sample_bit", c["bit"])
+        printer("offset_input_e_mv", o["in"]["even"] * 1e3)
+        printer("offset_input_o_mv", o["in"]["odd"] * 1e3)
+        printer("offset_pad_e_mv", o["pad"]["even"] * 1e3)
+        printer("offset_pad_o_mv", o["pad"]["odd"] * 1e3)
+        printer("model_ctle_offset_mv", o["ctle"] * 1e3)
+        printer("model_offset_e_mv", o["model"]["even"] * 1e3)
+        printer("model_offset_o_mv", o["model"]["odd"] * 1e3)
+        printer("vref_code30_err_mv", (vref0[s.tag] - vref0[nom.tag]) * 1e3)
+        printer("trained_vref", c["vref"])
+        printer("trained_trim_e", c["even"])
+        printer("trained_trim_o", c["odd"])
+        printer("trained_strobe", c["strobe"])
+        printer("trained_result", c["result"])
+        printer("residual_e_mv", res["even"][i] * 1e3)
+        printer("residual_o_mv", res["odd"][i] * 1e3)
+        printer("residual_model_e_mv", res_model["even"][i] * 1e3)
+        printer("residual_model_o_mv", res_model["odd"][i] * 1e3)
+        printer("trim_cover_margin_codes", cover[i])
+    wall = time.time() - t0
+    ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ru_s = resource.getrusage(resource.RUSAGE_SELF)
+    printer("mismatch_wall_s", round(wall, 1))
+    printer("mismatch_logic_wall_s", round(logic_wall, 1))
+    printer("mismatch_cpu_s", round(ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
+                                    + ru_s.ru_stime, 1))
+
+    record = {
+        "corner": env.corner, "vt_sigma_v": sigma, "boost": boost, "figures": str(fpath),
+        "seeds": [s.seed for s in sam],
+        "nominal": {"trip_pre_v": trips0[nom.tag], "pad_pre_v": tpad0[nom.tag],
+                    "vref_pre_v": vref0[nom.tag],
+                    "bits": {str(b): {"codes": nominal[b], "trip_post_v": trips1[ref_tag[b]],
+                                      "pad_post_v": tpad1[ref_tag[b]],
+                                      "vref_post_v": vref1[ref_tag[b]]} for b in nominal}},
+        "samples": [{"seed": s.seed, "codes": codes[s.seed],
+                     "offset_input_v": off[s.seed]["in"], "offset_pad_v": off[s.seed]["pad"],
+                     "model_ctle_v": off[s.seed]["ctle"], "model_offset_v": off[s.seed]["model"],
+                     "trip_pre_v": trips0[s.tag], "trip_post_v": trips1[s.tag],
+                     "pad_pre_v": tpad0[s.tag], "pad_post_v": tpad1[s.tag],
+                     "vref_pre_v": vref0[s.tag], "vref_post_v": vref1[s.tag],
+                     "residual_v": {"even": res["even"][i], "odd": res["odd"][i]},
+                     "residual_model_v": {"even": res_model["even"][i], "odd": res_model["odd"][i]},
+                     "trim_cover_margin_codes": cover[i]}
+                    for i, s in enumerate(sam)],
+        "checks": {"dvt_v": dvt, "figures_v": chk, "fell_back": fell_back, "span_cm": span_cm,
+                   "read_late": list(LATE)},
+        "slicer_offset_v": abs(w), "worst": {"seed": worst_seed, "odd": iw >= ns},
+        "cost": {"wall_s": wall, "cpu_s": ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
+                 + ru_s.ru_stime, "logic_wall_s": logic_wall},
+    }
+    (env.run / "mismatch.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def printer(name, value):
+    if isinstance(value, float):
+        print(f"{name} = {value:.6g}", flush=True)
+    else:
+        print(f"{name} = {value}", flush=True)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--run", default=None)
+    ap.add_argument("--samples", type=int, default=N_SAMPLES,
+                    help="seeds 1..N (the sign-off runs the default)")
+    ap.add_argument("--check-path", type=int, default=0, metavar="K",
+                    help="by hand: also search the whole path in one deck for the first K samples "
+                         "(seed 0 first) at trim 0, and print its difference from step 4")
+    ap.add_argument("--cwire", type=float, default=None,
+                    help="by hand: the wire load a local net, F (the corner's is 0.15 fF); give "
+                         "--figures made at the same load")
+    ap.add_argument("--figures", default=None,
+                    help="by hand: block figures (JSON of blocks.py --figures-out) in place of "
+                         "the committed ones of the corner")
+    a = ap.parse_args(argv)
+    if (a.cwire is not None or a.figures) and "SIGNOFF_HEADER" in os.environ:
+        print("mismatch: --cwire and --figures are for a run by hand", file=sys.stderr)
+        return 2
+    if not 2 <= a.samples <= 99:
+        print("mismatch: --samples must be 2..99", file=sys.stderr)
+        return 2
+    run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"mismatch-{a.corner}"
+    env = Env.from_environment(run, a.corner,
+                               hand_params={"cwire": a.cwire} if a.cwire is not None else None)
+    env.run.mkdir(parents=True, exist_ok=True)
+    run_mismatch(env, printer, a.samples, check_path=a.check_path, figures=a.figures)
+    return 0
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+    try:
+        sys.exit(main())
+    except (MismatchBenchError, BenchError, mm.MismatchError, ValueError, OSError,
+            RuntimeError) as exc:
+        print(f"mismatch: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,238 @@
+"""benches/lane/lane.py: the deck's sources without breakpoints, the clocks that stand in for the
+ser_clocks part, and the reading of the transient's statistics from ngspice's log.
+
+One ngspice transient (2.5 ns, the part's clocks and lane.py's B-source clocks side by side, a few
+seconds) runs in build/tests/lane_deck.
+"""
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUN = ROOT / "build" / "tests" / "lane_deck"
+_spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane" / "lane.py")
+lane = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lane)
+
+from vepod import measure as M     # noqa: E402
+from vepod.pwl import inline       # noqa: E402
+
+
+def test_pwl_source_v_form_is_the_inline_pwl():
+    t, v = [0.0, 1e-9, 1.025e-9], [0.0, 0.0, 0.7]
+    assert lane.pwl_source("d0", "ds0", "0", t, v, True) == "Vd0 ds0 0 " + inline(t, v)
+
+
+def test_pwl_source_b_form_holds_the_same_points():
+    t = [0.0, 1e-9, 1.025e-9, 2e-9, 2.025e-9, 3e-9]
+    v = [0.0, 0.0, 0.7, 0.7, 0.0, 0.0]
+    text = lane.pwl_source("nb1", "nb1_ctl", "0", t, v, False)
+    head, _, body = text.partition("V = pwl(time, ")
+    assert head == "Bnb1 nb1_ctl 0 "
+    assert body.endswith(")")
+    nums = [float(x) for x in re.split(r"[,\s+]+", body[:-1].replace("\n", " ")) if x]
+    # the points, and a closing one 1 ns after the last at its level (pwl() goes on along its
+    # last segment, a V source's PWL holds it)
+    assert nums[0::2] == pytest.approx(t + [t[-1] + 1e-9], rel=1e-12)
+    assert nums[1::2] == pytest.approx(v + [v[-1]], rel=1e-9)
+    # a waveform that starts after 0 gets a point at 0 at its first level
+    late = lane.pwl_source("x", "a", "0", [1e-9, 2e-9], [0.2, 0.5], False)
+    assert late.startswith("Bx a 0 V = pwl(time, 0, 0.2, 1e-09, 0.2, 2e-09, 0.5, 3e-09, 0.5)")
+    assert all(l.startswith("+ , ") for l in text.splitlines()[1:])   # continuation lines
+
+
+@pytest.mark.parametrize("t,v", [([0.0, 1e-9, 1e-9], [0, 1, 0]), ([0.0, 2e-9, 1e-9], [0, 1, 0]),
+                                 ([0.0], [0.0]), ([0.0, float("nan")], [0, 1]),
+                                 ([0.0, 1e-9], [0.0]), ([-1e-9, 1e-9], [0, 1])])
+def test_pwl_source_b_form_refuses_bad_points(t, v):
+    with pytest.raises(lane.LaneError):
+        lane.pwl_source("x", "a", "0", t, v, False)
+
+
+def test_clock_points_known_answer():
+    # ser_clocks' c3: pulse(0 vhi td-tr/2 tr tr p/2-tr p) with td 380 ps, p 156.25 ps, tr 20 ps
+    t, v = lane.clock_points(380e-12, 156.25e-12, 700e-12, 0.7)
+    assert t[:9] == pytest.approx([0.0, 370e-12, 390e-12, 448.125e-12, 468.125e-12, 526.25e-12,
+                                   546.25e-12, 604.375e-12, 624.375e-12], rel=1e-12)
+    assert v[:9] == [0.0, 0.0, 0.7, 0.7, 0.0, 0.0, 0.7, 0.7, 0.0]
+    tb, vb = lane.clock_points(380e-12, 156.25e-12, 700e-12, 0.7, inverted=True)
+    assert tb == t and vb == [0.7 - x for x in v]
+    # 50 % crossings: rises at td + k p, falls half a period later
+    x = M.crossings(np.array(t), np.array(v), 0.35, "rise")
+    assert x[:2] == pytest.approx([380e-12, 536.25e-12], rel=1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.clock_points(5e-12, 156.25e-12, 1e-9, 0.7)        # before half a ramp
+
+
+def test_instance_tds_reads_clocks_toml_and_fails_on_a_missing_one():
+    assert lane.instance_tds("td1=200p td2=310p td3=380p") == pytest.approx(
+        [200e-12, 310e-12, 380e-12])
+    with pytest.raises(lane.LaneError):
+        lane.instance_tds("td1=200p td3=380p")
+
+
+def test_clock_constants_are_the_parts():
+    text = (ROOT / "benches" / "parts" / "ser_clocks.sp").read_text()
+    sub = re.search(r"^\.subckt ser_clocks .*$", text, re.M).group(0)
+    assert re.search(r"\btr=20p\b", sub) and re.search(r"\brsrc=75\b", sub)
+    par = re.search(r"^\.param p1=(\S+) p2=(\S+) p3=(\S+)$", text, re.M)
+    assert par and [par.group(i) for i in (1, 2, 3)] == ["625p", "312.5p", "156.25p"]
+    assert lane.SER_PERIODS == (625e-12, 312.5e-12, 156.25e-12)
+    assert lane.SER_TR == 20e-12 and lane.SER_RSRC == 75.0
+
+
+def test_b_source_clocks_follow_the_part_in_ngspice():
+    RUN.mkdir(parents=True, exist_ok=True)
+    (RUN / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    names = ["c1", "c1b", "c2", "c2b", "c3", "c3b"]
+    b = [n + "_b" for n in names]
+    lines = ["* written by tests/test_lane_deck.py", ".param vdd=0.7",
+             ".include benches/parts/ser_clocks.sp",
+             f"xclk {' '.join(names)} ser_clocks td1=200p td2=310p td3=380p"]
+    lines += lane.clock_lines(b, [200e-12, 310e-12, 380e-12], 2.5e-9, 0.7)
+    # c1 written to 1.8 ns only: its points end at 1.7725 ns (its last fall), and it must hold
+    # there, low, to the run's end (ngspice's pwl() alone would go on falling)
+    h = ["c1_h", "c1b_h", "c2_h", "c2b_h", "c3_h", "c3b_h"]
+    lines += lane.clock_lines(h, [200e-12, 310e-12, 380e-12], 1.8e-9, 0.7)
+    # the same load on each: 2 fF, so the source resistance shapes both alike
+    lines += [f"C_{n} {n} 0 2f" for n in names + b + h]
+    vecs = " ".join(f"v({n})" for n in names + b + ["c1_h"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              "tran 0.2p 2.5n 0 0.2p", f"wrdata clocks.txt {vecs}", "echo bench_end = 1",
+              ".endc", ".end"]
+    (RUN / "clocks.sp").write_text("\n".join(lines) + "\n")
+    p = subprocess.run(["ngspice", "-b", "clocks.sp"], cwd=RUN, capture_output=True, text=True,
+                       env=dict(os.environ, SPICE_USERINIT_DIR=str(RUN)), timeout=120)
+    assert p.returncode == 0 and re.search(r"^bench_end\s*=\s*1", p.stdout, re.M), p.stdout[-2000:]
+    with open(RUN / "clocks.txt") as f:
+        head = f.readline().split()
+    a = np.loadtxt(RUN / "clocks.txt", skiprows=1)
+    col = {n: a[:, i] for i, n in enumerate(head)}
+    worst = max(float(np.max(np.abs(col[f"v({n}_b)"] - col[f"v({n})"]))) for n in names)
+    print(f"b_source_clocks_max_diff_mv = {worst * 1e3:.4f}")
+    assert worst < 1e-3
+    late = col["time"] > 1.8e-9
+    assert np.max(np.abs(col["v(c1_h)"][late])) < 1e-3
+    # and each phase rises where the part's does (c3 at 380 ps and every 156.25 ps)
+    r = M.crossings(col["time"], col["v(c3_b)"], 0.35, "rise")
+    assert r[:3] == pytest.approx([380e-12, 536.25e-12, 692.5e-12], abs=0.3e-12)
+
+
+LOG = """\
+Transient iterations = 10245
+
+Transient timepoints = 2678
+
+Accepted timepoints = 2677
+
+Rejected timepoints = 1
+bench_end = 1
+"""
+
+
+def test_tran_stats_known_answer():
+    assert lane.tran_stats(LOG) == {"iterations": 10245, "points": 2677, "rejected": 1}
+
+
+@pytest.mark.parametrize("text", [LOG.replace("Rejected timepoints = 1\n", ""),
+                                  LOG + "Accepted timepoints = 2677\n",
+                                  LOG.replace("= 10245", "= 10245.5"),
+                                  LOG.replace("= 2677", "= x")])
+def test_tran_stats_fails_on_a_missing_repeated_or_garbled_line(text):
+    with pytest.raises(lane.LaneError):
+        lane.tran_stats(text)
+
+
+def test_drop_lead_takes_reset_zeros_only():
+    assert lane.drop_lead([0, 0, 0, 0x5a, 0x3c], 3) == [0x5a, 0x3c]
+    assert lane.drop_lead([0, 0x5a], 0) == [0, 0x5a]
+    with pytest.raises(lane.LaneError):
+        lane.drop_lead([0, 0x01, 0, 0x5a], 3)           # a data byte among them
+    with pytest.raises(lane.LaneError):
+        lane.drop_lead([0, 0, 0], 3)                    # nothing left
+    for bad in (-1, 1.5, True):
+        with pytest.raises(lane.LaneError):
+            lane.drop_lead([0, 0, 0x5a], bad)
+
+
+# --- The run and its fallback (lane.simulate), with a stand-in for ngspice -----------------------
+
+import tomllib   # noqa: E402
+
+NUM = {"method": "trap", "max_step_ps": 3.0, "options": "abstol=1e-10 vntol=1e-5 trtol=14",
+       "source_breakpoints": False}
+FALL = {"method": "gear", "max_step_ps": 1.0, "options": "", "source_breakpoints": True}
+
+
+def _writer(folder):
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": 32, "trim_even": 3,
+                   "trim_odd": 3, "strobe": 19}
+    bytes_in = [0] * 5 + [0x5a, 0xc3, 0x0f, 0xf0] * 4
+    t_stop = 2e-9
+
+    def write(num):
+        st["method"], st["options"] = num["method"], num["options"]
+        st["source_breakpoints"], st["run"]["max_step_ps"] = num["source_breakpoints"], num["max_step_ps"]
+        return lane.write_deck(folder, "header.spice", "cells.spice", st, bytes_in, set(), t_stop, 0.7)
+    return write
+
+
+class _Runner:
+    """Stands in for run_ngspice: writes lane.log, then raises the next of `outcomes` or returns
+    a log text."""
+    def __init__(self, *outcomes):
+        self.outcomes, self.decks = list(outcomes), []
+
+    def __call__(self, run, hand, t_stop):
+        self.decks.append((run / "lane.sp").read_text())
+        (run / "lane.log").write_text(f"run {len(self.decks)}\n")
+        o = self.outcomes.pop(0)
+        if isinstance(o, Exception):
+            raise o
+        return o
+
+
+def test_simulate_runs_the_deck_once_when_it_ends(tmp_path):
+    r = _Runner("log one")
+    log, used, fell = lane.simulate(tmp_path, True, 2e-9, _writer(tmp_path), NUM, FALL, r)
+    assert (log, used, fell) == ("log one", NUM, 0)
+    deck = r.decks[0]
+    assert ".option method=trap" in deck and ".options abstol=1e-10 vntol=1e-5 trtol=14" in deck
+    assert re.search(r"^tran 1e-12 2e-09 0 3e-12$", deck, re.M)
+    assert re.search(r"^Bd0 ds0 0 V = pwl\(time, ", deck, re.M)
+    assert not re.search(r"^xclk ", deck, re.M) and re.search(r"^Bclk_c3 sclk_c3 0 V = pwl", deck, re.M)
+    assert not re.search(r"^V(d0|dqs_t|nb1) ", deck, re.M)
+    assert re.search(r"^Cld_q_e q_e_l 0 \{cwire\}$", deck, re.M)
+    assert len(re.findall(r"^xchn\d \S+ \S+ channel_nbl$", deck, re.M)) == 7
+
+
+def test_simulate_falls_back_on_a_collapse(tmp_path):
+    r = _Runner(lane.StepCollapse("timestep too small"), "log two")
+    log, used, fell = lane.simulate(tmp_path, True, 2e-9, _writer(tmp_path), NUM, FALL, r)
+    assert (log, used, fell) == ("log two", FALL, 1)
+    assert (tmp_path / "lane_long_step.log").read_text() == "run 1\n"
+    deck = r.decks[1]
+    assert ".option method=gear" in deck and not re.search(r"^\.options", deck, re.M)
+    assert re.search(r"^tran 1e-12 2e-09 0 1e-12$", deck, re.M)
+    assert re.search(r"^Vd0 ds0 0 pwl\(", deck, re.M) and re.search(r"^xclk .* ser_clocks ", deck, re.M)
+    assert not re.search(r"^B(d0|dqs_t|nb1|clk_c1) ", deck, re.M)
+
+
+@pytest.mark.parametrize("outcomes,num", [
+    ((lane.StepCollapse("timestep too small"), lane.StepCollapse("timestep too small")), NUM),
+    ((lane.StepCollapse("timestep too small"), "never"), FALL),
+    ((lane.LaneError("no bench_end"), "never"), NUM)])
+def test_simulate_fails_on_a_second_collapse_or_another_failure(tmp_path, outcomes, num):
+    r = _Runner(*outcomes)
+    with pytest.raises(lane.LaneError):
+        lane.simulate(tmp_path, True, 2e-9, _writer(tmp_path), num, FALL, r)
+    assert len(r.decks) == (2 if num is NUM and isinstance(outcomes[1], Exception) else 1)

@@ -1,0 +1,132 @@
+"""benches/slicer_trim.sp's search for the trip point, on a behavioural stand-in for the slicer.
+
+The deck's own .control block runs in ngspice with the slicer replaced by a comparator whose
+threshold is a known function of the trim code (a B source: q = vdd when v(inp) - v(inn) is above
+it), so every trip point has a known answer: the 0.25 mV cell of the plain bisection's grid
+(10 halvings of [-128, +128] mV) that holds the threshold. The kit's devices (the bench's load
+inverters) are left out, so no model card is needed. Each run takes about a second.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from vepod.bench import FATAL, parse_figures
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "slicer_trim.sp"
+CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
+
+
+def trim_name(code):
+    return "slicer_trip_mv_" + ("0" if code == 0 else (f"m{-code}" if code < 0 else f"p{code}"))
+
+
+def stand_in(thr_expr, stop_early=False):
+    """A subckt `slicer` (the deck's port order) whose q is vdd when v(inp) - v(inn) > thr, with thr
+    an expression of the trim code c (c = +-magnitude, t5 the sign). stop_early: a source that
+    makes every transient abort at 150 ps, before the deck reads q at 200 ps."""
+    mag = "((v(t0)+2*v(t1)+4*v(t2)+8*v(t3)+16*v(t4))/v(vdd))"
+    code = f"((v(t5) > 0.5*v(vdd)) ? {mag} : -{mag})"
+    thr = thr_expr.replace("c", code)
+    bad = ("Bbad xb vss V = (time > 150p) ? ln(v(vdd)-2) : 0\nRbad xb vss 1k\n"
+           if stop_early else "")
+    return (".subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss\n"
+            f"Bq q vss V = (v(inp)-v(inn) > {thr}) ? v(vdd) : 0\n"
+            "Bqb qb vss V = v(vdd) - v(q)\n"
+            + bad + ".ends slicer\n")
+
+
+def deck_text(subckt):
+    out = []
+    for line in DECK.read_text().splitlines():
+        if line.strip() == ".include header.spice":
+            out.append(".param vdd=0.7")
+        elif line.strip() == ".include circuits/rx/slicer.sp":
+            out.append(subckt)
+        elif line.startswith("Nld"):
+            continue                     # the kit's load inverters: no model card here
+        else:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run(tmp_path, subckt):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    (tmp_path / "deck.sp").write_text(deck_text(subckt))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
+                       text=True, timeout=300)
+    log = p.stdout + p.stderr
+    ok = (p.returncode == 0 and not any(FATAL.search(l) for l in log.splitlines())
+          and re.search(r"^bench_end\s*=\s*1", log, re.MULTILINE))
+    return bool(ok), parse_figures(log), log
+
+
+def bisection_answer(thr_v):
+    """The plain bisection's trip point [mV]: the middle of the grid cell that holds thr_v."""
+    k = math.floor((thr_v * 1e3 + 128.0) / 0.25)
+    k = min(max(k, 0), 1023)
+    return -128.0 + (k + 0.5) * 0.25
+
+
+def check(figs, thr_of):
+    for c in CODES:
+        got = figs[trim_name(c)]
+        assert len(got) == 1
+        assert got[0] == pytest.approx(bisection_answer(thr_of(c)), abs=1e-9), c
+
+
+# a trim of 2.4 mV a code, compressed at the ends, with an offset (not odd: its positive
+# codes are not the mirror of its negative ones to the grid's resolution)
+SMOOTH = "(2.4e-3*c - 3e-7*c*c*c + 0.13e-3)"
+
+
+def smooth(c):
+    return 2.4e-3 * c - 3e-7 * c ** 3 + 0.13e-3
+
+
+def test_trip_points_are_the_plain_bisections_cells(tmp_path):
+    ok, figs, log = run(tmp_path, stand_in(SMOOTH))
+    assert ok, log[-2000:]
+    check(figs, smooth)
+    # fewer transients than 17 x 10
+    n = figs["slicer_trim_trials_count"][0]
+    assert 17 < n < 120
+
+
+def test_a_far_prediction_falls_back_to_the_whole_range(tmp_path):
+    # positive codes 20 mV above the mirror of the negative ones: the 1 mV cells around the
+    # mirror miss by 20 cells, so the search gives way to the plain halvings, with the same answer
+    def skewed(c):
+        return smooth(c) + (20e-3 if c > 0 else 0.0)
+    expr = f"({SMOOTH} + ((v(t5) > 0.5*v(vdd)) ? 20e-3 : 0))"
+    ok, figs, log = run(tmp_path, stand_in(expr))
+    assert ok, log[-2000:]
+    check(figs, skewed)
+    # and a threshold beyond the bracket ends at its edge, as the plain bisection does
+    ok, figs, log = run(tmp_path, stand_in("(4.2e-3*c + 1.13e-3)"))
+    assert ok, log[-2000:]
+    check(figs, lambda c: 4.2e-3 * c + 1.13e-3)
+    assert figs[trim_name(31)][0] == pytest.approx(127.875)
+    assert figs[trim_name(-31)][0] == pytest.approx(-127.875)
+
+
+def test_a_threshold_with_the_wrong_sign_is_measured_as_such(tmp_path):
+    # a trim that falls with the code (a sign slip): the search still finds each cell, and the
+    # bench's monotonicity check (benches/blocks/blocks.py) sees the slope
+    ok, figs, log = run(tmp_path, stand_in("(-2.4e-3*c + 0.13e-3)"))
+    assert ok, log[-2000:]
+    check(figs, lambda c: -2.4e-3 * c + 0.13e-3)
+    assert figs[trim_name(31)][0] < figs[trim_name(-31)][0]
+
+
+def test_no_q_to_read_fails_the_run(tmp_path):
+    # every transient stops before q is read: the deck must stop, not take a decision
+    ok, figs, log = run(tmp_path, stand_in(SMOOTH, stop_early=True))
+    assert not ok
+    assert "no q reading" in log
+    assert "slicer_trip_mv_m31" not in figs

@@ -24,8 +24,12 @@ The model's same-bits eye at tt is about 218 mV (CI's runs of 2026-12-19 on thes
 error 0.1 % against the lane's 218.3 mV; the CTLE-output eye does not depend on the trims), so
 eye_height_err_pct is about 44 %, against the row's 20 % (an estimate from these two runs; the
 fault check prints the figure itself). The eye's width did not move, and the
-bits were all right: only the model's row sees the slip. Not run by hand at ss and ff; the
-sign-off's fault check runs all three.
+bits were all right: only the model's row sees the slip. The same at ss (codes 24, 25, 3, 35, 3,
+2, 19) and ff (9, 9, 3, 33, 3, 3, 11), 2026-12-19 21:10 to 22:20 UTC, shared cores: ss 0 errors,
+123.4 mV and 0.847 UI (without the slip 179.4 mV, 0.840 UI), 0.60 pJ a bit; ff 0 errors, 146.6 mV
+and 0.929 UI (211.7 mV, 0.906 UI), 0.79 pJ a bit; neither fell back to the short step. With the
+model's eyes of CI's runs (within 2.3 % and 6.0 % of the lane's), about 45 % at ss and 36 % or
+more at ff. The sign-off's fault check runs all three corners and prints the figures itself.
 
 ## ctle_boost_decode_inverter (tests/faults/, fails spec:ctle_boost_lowest)
 

@@ -82,3 +82,18 @@ collapsed at 5.44 ns, as in the table, and lane.py ran the deck again on the 1 p
 default tolerances: 0 errors of 256, a CTLE-output eye of 220.0 mV and 0.876 UI (the first row's
 figures), lane_max_step_ps 1 and lane_step_fell_back 1, 2217 CPU s for both runs. The other
 fallbacks started in the hand runs above were stopped before their end.
+
+## Later: the collapse's cause, and the step the lane runs on now
+
+Measured on 2026-12-19 from 20:13 UTC (docs/notes/lane-cost.md, which has the runs): the collapses
+above were at the bench's own load inverters on q_e and q_o (benches/lane/lane.py), whose outputs
+had no capacitance but their devices': q_o_l fell 0.54 V in one 3 ps step as q_o rose. ngspice's
+"trouble with node xpkg_rx.v1" names the first node in its order that had not converged in the
+last iteration, not that node, so the cause given above holds only in that the fast event was
+there. With {cwire} on those two outputs, the stimulus written as B sources (no breakpoints) and
+the trapezoidal rule on a 3 ps step with trtol=14, the lane now runs through at tt, ss and ff in
+651 to 805 loaded CPU s for its 332 bits (2.0 to 2.4 s a simulated bit, 2.5 to 3.1 a compared one;
+the deck above took 1536 to 1800 s in the same hours), with figures within 1.4 mV and 0.004 UI of
+the ones above. The fallback is the former one
+(a 1 ps step, Gear, ngspice's default tolerances, and now also the PWL sources' breakpoints), still
+about 2300 CPU s at tt on top of the run that collapsed.
