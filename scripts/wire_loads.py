@@ -107,12 +107,14 @@ def worst(values: list[float], lo=None, hi=None) -> float:
     return min(values, key=lambda v: margin([v], lo, hi))
 
 
-def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool) -> dict:
+def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool,
+            resume: bool = False) -> dict:
     tag = f"wl-{corner}-{load}" + ("-codes1x" if codes else "") + \
         {"lane": "", "mismatch": "-mm", "figures": "-fig"}[kind]
     run = ROOT / "build" / "runs" / tag
     out = run / "out.txt"
-    if not reuse:
+    done = (run / "when.txt").is_file()
+    if not (reuse or (resume and done)):
         run.mkdir(parents=True, exist_ok=True)
         if kind == "lane":
             cmd = [str(PY), "benches/lane/lane.py", "--corner", corner, "--run", str(run),
@@ -136,13 +138,28 @@ def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool) -
         (run / "err.txt").write_text(p.stderr)
         (run / "when.txt").write_text(f"{t0:%Y-%m-%d %H:%M} UTC\n{' '.join(cmd)}\n"
                                        f"exit {p.returncode}\n")
-        if p.returncode != 0:
-            raise WireLoadError(f"{tag}: {' '.join(cmd)} exited {p.returncode}: "
-                                f"{p.stderr.strip().splitlines()[-1:] or ''}")
-    if not out.is_file():
-        raise WireLoadError(f"{tag}: no output in {out} (run without --reuse first)")
-    when = (run / "when.txt").read_text().splitlines()[0] if (run / "when.txt").is_file() else "?"
-    return {"tag": tag, "figs": parse_figures(out.read_text()), "when": when}
+    if not out.is_file() or not (run / "when.txt").is_file():
+        raise WireLoadError(f"{tag}: no output in {run} (run without --reuse first)")
+    rec = (run / "when.txt").read_text().splitlines()
+    when = rec[0]
+    failed = None
+    if not rec or rec[-1] != "exit 0":
+        # a bench that fails at a load is a result of the report, written down with its cause
+        err = (run / "err.txt").read_text().strip().splitlines() if (run / "err.txt").is_file() else []
+        failed = (err[-1] if err else rec[-1])[:400]
+    return {"tag": tag, "figs": parse_figures(out.read_text()), "when": when, "failed": failed}
+
+
+def from_signoff(spec_dir: pathlib.Path, kind: str, corner: str, label: str) -> dict:
+    """A 1x run taken from a sign-off run's own bench output (its spec/BENCH/CORNER/command.log):
+    the same benches at the specification's load, so the report need not run them again."""
+    log = spec_dir / kind / corner / "command.log"
+    if not log.is_file():
+        raise WireLoadError(f"no sign-off output {log}")
+    figs = parse_figures(log.read_text())
+    if not figs:
+        raise WireLoadError(f"{log} holds no figures")
+    return {"tag": str(log), "figs": figs, "when": label, "failed": None}
 
 
 def codes_of(figs: dict) -> str:
@@ -152,9 +169,11 @@ def codes_of(figs: dict) -> str:
         raise WireLoadError(f"a lane run printed no code {exc}") from exc
 
 
-def lookup(row: dict, lane: dict, mm: dict | None) -> list[float] | None:
+def lookup(row: dict, lane: dict | None, mm: dict | None) -> list[float] | None:
     if row["bench"] == "mismatch":
         return None if mm is None else mm["figs"].get(row["fig"])
+    if lane is None:
+        return None
     if row["bench"] == "blocks":
         return lane["figs"].get(f"blocks_{row['fig']}")
     return lane["figs"].get(row["fig"])
@@ -186,15 +205,27 @@ def report(rows, res, out_md: pathlib.Path, png: pathlib.Path):
     fails = []
     scan = []   # (corner, row, m1, m2)
     for c in CORNERS:
-        l1, l2, l2c = res[("lane", c, "1x")], res[("lane", c, "2x")], res[("lane", c, "2x-codes")]
-        m1, m2 = res.get(("mismatch", c, "1x")), res.get(("mismatch", c, "2x"))
-        lines += [f"## {c}", "",
-                  f"Runs: 1x lane {l1['when']} ({l1['tag']}), 2x lane {l2['when']} ({l2['tag']}), "
-                  f"2x lane on the 1x codes {l2c['when']} ({l2c['tag']})"
-                  + (f", mismatch 1x {m1['when']} and 2x {m2['when']}" if m1 and m2 else "") + ".",
-                  "",
-                  f"Codes (u, w, boost, vref, trim_e, trim_o, strobe): 1x {codes_of(l1['figs'])}; "
-                  f"2x {codes_of(l2['figs'])}.",
+        runs = {"1x lane": res.get(("lane", c, "1x")), "2x lane": res.get(("lane", c, "2x")),
+                "2x lane on the 1x codes": res.get(("lane", c, "2x-codes")),
+                "1x mismatch": res.get(("mismatch", c, "1x")),
+                "2x block figures for mismatch": res.get(("figures", c, "2x")),
+                "2x mismatch": res.get(("mismatch", c, "2x"))}
+        ok = {k: (v if v and not v["failed"] else None) for k, v in runs.items()}
+        l1, l2, l2c = ok["1x lane"], ok["2x lane"], ok["2x lane on the 1x codes"]
+        m1, m2 = ok["1x mismatch"], ok["2x mismatch"]
+        desc = []
+        for k, v in runs.items():
+            if v is None:
+                desc.append(f"{k}: not run")
+            elif v["failed"]:
+                desc.append(f"{k}: {v['when']} ({v['tag']}), FAILED: {v['failed']}")
+                fails.append(f"{c}: the {k} run failed: {v['failed']}")
+            else:
+                desc.append(f"{k}: {v['when']} ({v['tag']})")
+        lines += [f"## {c}", "", "Runs:", ""] + [f"- {d}" for d in desc] + ["",
+                  "Codes (u, w, boost, vref, trim_e, trim_o, strobe): "
+                  f"1x {codes_of(l1['figs']) if l1 else 'none (no run)'}; "
+                  f"2x {codes_of(l2['figs']) if l2 else 'none (no run)'}.",
                   "",
                   "| row | figure | limit | 1x | 2x | 2x, 1x codes | margin 1x | margin 2x | margin 2x, 1x codes |",
                   "|---|---|---|---|---|---|---|---|---|"]
@@ -209,7 +240,9 @@ def report(rows, res, out_md: pathlib.Path, png: pathlib.Path):
             for i, v in enumerate(vals):
                 if v is None:
                     # a --codes lane runs neither the blocks nor the model, and mismatch has no codes
-                    cells.append("not run" if i == 2 and r["bench"] != "lane" else "not printed")
+                    src = (m1, m2, None)[i] if r["bench"] == "mismatch" else (l1, l2, l2c)[i]
+                    cells.append("not run" if src is None or (i == 2 and r["bench"] != "lane")
+                                 else "not printed")
                     margs.append(None)
                 else:
                     cells.append(fmt(worst(v, lo, hi)))
@@ -224,12 +257,17 @@ def report(rows, res, out_md: pathlib.Path, png: pathlib.Path):
                     if m is not None and m < 0:
                         fails.append(f"{c}: {r['name']} at {lab}: {fmt(m)} {unit} past its limit")
             if judged and margs[0] is not None and margs[1] is not None:
-                span = (hi - lo) if (lo is not None and hi is not None) else \
-                       abs(hi if hi is not None else lo) or 1.0
+                # the margin over the row's span (both bounds) or its bound; a bound of 0 (a count
+                # that must be 0) over 1
+                if lo is not None and hi is not None and hi > lo:
+                    span = hi - lo
+                else:
+                    span = abs(hi if hi is not None else lo) or 1.0
                 scan.append((c, r["name"], margs[0] / span, margs[1] / span))
         lines.append("")
-    lines += ["## Failures at 2x", ""]
-    lines += [f"- {f}" for f in fails] if fails else ["None: every judged row keeps a positive margin."]
+    lines += ["## Rows past their limit, and runs that failed", ""]
+    lines += [f"- {f}" for f in fails] if fails else ["None: every judged row keeps a positive "
+                                                      "margin at both loads."]
     lines += ["", "Plot: docs/img/wire_loads.png (each judged row's margin over its limit, 1x and 2x).", ""]
     out_md.write_text("\n".join(lines))
     plot(scan, png)
@@ -267,30 +305,55 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=min(6, len(os.sched_getaffinity(0))))
     ap.add_argument("--out", default=str(ROOT / "docs" / "wire-loads.md"))
     ap.add_argument("--png", default=str(ROOT / "docs" / "img" / "wire_loads.png"))
-    ap.add_argument("--reuse", action="store_true")
+    ap.add_argument("--reuse", action="store_true",
+                    help="only read the run folders again and rewrite the report")
+    ap.add_argument("--resume", action="store_true",
+                    help="run only what has no record yet (a recorded failure is kept as a result)")
+    ap.add_argument("--one-x-from", default=None, metavar="SPEC_DIR",
+                    help="take the 1x lane and mismatch runs from a sign-off run of the same "
+                         "commit (its build/signoff/vepod/spec folder) instead of running them")
+    ap.add_argument("--one-x-label", default="a sign-off run",
+                    help="how the report names that sign-off run")
     a = ap.parse_args(argv)
     rows = load_rows()
     res = {}
+    if a.one_x_from:
+        for c in CORNERS:
+            for kind in ("lane", "mismatch"):
+                res[(kind, c, "1x")] = from_signoff(pathlib.Path(a.one_x_from), kind, c,
+                                                    a.one_x_label)
     with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
         # the longest first: the lanes, then the 2x block figures that 2x mismatch needs
         first = {}
         for c in CORNERS:
             for load in LOADS:
-                first[pool.submit(run_one, "lane", c, load, None, a.reuse)] = ("lane", c, load)
+                if ("lane", c, load) not in res:
+                    first[pool.submit(run_one, "lane", c, load, None, a.reuse, a.resume)] = \
+                        ("lane", c, load)
         for c in CORNERS:
-            first[pool.submit(run_one, "figures", c, "2x", None, a.reuse)] = ("figures", c, "2x")
-            first[pool.submit(run_one, "mismatch", c, "1x", None, a.reuse)] = ("mismatch", c, "1x")
+            first[pool.submit(run_one, "figures", c, "2x", None, a.reuse, a.resume)] = ("figures", c, "2x")
+            if ("mismatch", c, "1x") not in res:
+                first[pool.submit(run_one, "mismatch", c, "1x", None, a.reuse, a.resume)] = \
+                    ("mismatch", c, "1x")
         second = {}
+        for (kind, c, load), r in list(res.items()):
+            if kind == "lane" and load == "1x":
+                second[pool.submit(run_one, "lane", c, "2x", codes_of(r["figs"]), a.reuse,
+                                   a.resume)] = ("lane", c, "2x-codes")
         for fut in cf.as_completed(first):
             key = first[fut]
             res[key] = fut.result()
             print(f"wire-loads: {res[key]['tag']} done", file=sys.stderr, flush=True)
+            if res[key]["failed"]:
+                print(f"wire-loads: {res[key]['tag']} FAILED: {res[key]['failed']}",
+                      file=sys.stderr, flush=True)
+                continue
             if key[0] == "lane" and key[2] == "1x":
                 codes = codes_of(res[key]["figs"])
-                second[pool.submit(run_one, "lane", key[1], "2x", codes, a.reuse)] = \
+                second[pool.submit(run_one, "lane", key[1], "2x", codes, a.reuse, a.resume)] = \
                     ("lane", key[1], "2x-codes")
             if key[0] == "figures":
-                second[pool.submit(run_one, "mismatch", key[1], "2x", None, a.reuse)] = \
+                second[pool.submit(run_one, "mismatch", key[1], "2x", None, a.reuse, a.resume)] = \
                     ("mismatch", key[1], "2x")
         for fut in cf.as_completed(second):
             res[second[fut]] = fut.result()

@@ -13,7 +13,8 @@
 *   (vddq - vssq) / (4 ron) flows through both halves, 4.4 mA at 0.7 V).
 * Behavioural on purpose: two B sources, no transistors; it has no capacitance of its own (the
 *   channel holds the 200 fF of pad and ESD). Used for DQS (into channel) and for the 7
-*   neighbours (into channel_nb), each with its own PRBS7 phase on ctl.
+*   neighbours (into channel_nbl in the lane; channel_nb in the package benches), each with its own
+*   PRBS7 phase on ctl.
 * Figures: benches/channel_pkg_ssn.sp, tt (schematic; no layout exists): driving low through
 *   channel_nb into 60 ohm ODT to 0.7 V, the far pad sits at 0.2864 V = 0.7 x 41.5 / 101.5, i.e.
 *   40 ohm of driver plus the channel's 1.5 ohm of DC resistance; high is 0.7000 V.

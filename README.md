@@ -40,14 +40,15 @@ package.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the project (2026-12-19,
-started 15:49 UTC, 44 minutes on 8 cores, empty HOME), whose `signoff run
-signoff/vepod.toml` ran the three corners side by side and ended `SIGNOFF OPEN`. "Transistors"
+Every figure below is from one run of `.ci/run` on a clean clone of the project (commit 9c4b939,
+2026-12-19, started 23:20 UTC, 8 cores, empty HOME), whose `signoff run signoff/vepod.toml` ran
+the three corners side by side; its spec check ended OPEN, 23 of 31 items passed, every failed one
+on the pending list. "Transistors"
 is the transistor schematic (no layout extracted; no analog layout exists on ASAP7 here);
 "model" is the peak-distortion model built in the same run from that corner's block simulations;
 "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around that model.
-The lane ran on its 2 ps internal step at every corner (lane_step_fell_back 0:
-docs/notes/lane-time-step.md).
+The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
+docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -55,11 +56,11 @@ docs/notes/lane-time-step.md).
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.3 mV | **179.4 mV** | 211.7 mV |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.4 mV | **180.1 mV** | 213.1 mV |
 | CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.91 UI |
 | the model's same-bits eye | | model | 218.0 mV, 0.88 UI | 183.6 mV, 0.83 UI | 224.6 mV, 0.93 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.1 % | 2.3 % | 6.0 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.4 % | 1.0 % | 2.2 % |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.2 % | 1.9 % | 5.4 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.2 % | 0.5 % | 2.5 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
@@ -70,7 +71,9 @@ docs/notes/lane-time-step.md).
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training (slicer_offset, slicer_offset_samples) | at most 12 mV, 20 samples | transistors, mismatch bench | not built (pending) | | |
+| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | **48.2 mV** (pending) | 45.9 mV | 48.2 mV |
+| mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
+| offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.7 / 129.0 |
 | timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.59 | 0.40 | 0.71 |
 | Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 1.78 | 1.86 | 1.80 |
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 8 (pending) | | |
@@ -78,10 +81,24 @@ docs/notes/lane-time-step.md).
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | the flow's rows (flow_period, flow_violations, slack) | | | not built (pending) | | |
 
-Bold: the corner at which the specification sets the row. The one row missed that is built is
-logic_failures: the training case's check that each trim lies within one code of the model's own
-centre misses by up to 6.4 codes (docs/notes/logic-training-compression.md); the lane trains and
-runs without error on those codes at every corner.
+Bold: the corner at which the specification sets the row. Two rows that are built are missed,
+both on the pending list with their causes. logic_failures: the training case's check that each
+trim lies within one code of the model's own centre misses by 3.9 to 5.6 codes (three attempts:
+docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md); the lane trains and
+runs without error on those codes at every corner. slicer_offset: 46 to 48 mV left after training
+against 12 mV, set by the CTLE's own offset (sigma 43 mV at tt, most of it its two separate tails),
+the training's accuracy on a large offset, and a model of each sample that holds its offsets but
+not its CTLE's moved common mode and gain (attempt 1: docs/notes/mismatch-bench.md); the trims'
+range covers every sample. The offsets before and after training at tt:
+![slicer offsets, tt](docs/img/mismatch_tt.png)
+
+Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
+generated by scripts/wire_loads.py, with its margin scan docs/img/wire_loads.png; the 1x column is
+this CI run's own output): at 0.30 fF a local net every judged row at tt and ff keeps a positive
+margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff); on the
+1x codes the lane at ff makes 3 errors of 256 (its strobe code moves 10 codes with the load:
+training again clears them); at ss the strobe sweep's deck ends before the slowest code's edges
+at 0.30 fF, so ss at 2x was not measured past it (docs/notes/wire-loads-first-run.md).
 
 The codes that the logic found on each corner's model in that run (bit 0, the lane's), and the
 ZQ codes checked on the transistor zq block (zq_cmp.sp's check: the comparator at the code found
@@ -103,13 +120,16 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | driver pull-up at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
 | ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
-| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 96.3 (92.1), 92.2 (87.2), 19.9 (19.6) | 90.8 (87.5), 86.2 (82.8), 18.8 (18.6) | 101.3 (96.4), 96.1 (91.2), 20.9 (20.5) |
-| vref peak-to-peak, lane (model) (mV) | 39.3 (39.1) | 37.7 (36.8) | 41.2 (40.5) |
-| even/odd skew in the lane (ps) | +0.46 | +0.35 | +0.64 |
+| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.1 (87.2), 20.4 (19.6) | 90.5 (87.5), 85.9 (82.8), 19.3 (18.6) | 100.7 (96.4), 95.8 (91.2), 21.3 (20.6) |
+| vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
+| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.48 |
 | the model's worst-case (peak-distortion) eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI |
-| lane: CPU seconds a simulated bit (344 bits, 2 ps internal step) | 4.69 | 4.17 | 4.68 |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.53 (1.89) | 2.27 (1.69) | 2.75 (2.05) |
+| the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
+| mismatch bench: CPU seconds (20 samples, 2 workers) | 425 | 407 | 492 |
 
-The eye at the CTLE output at tt, from the run at tt (`lane.py --reuse --plot`), the model's
+The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
+2 ps Gear step (`lane.py --reuse --plot`; this run's tt eye is 0.15 mV higher), the model's
 bathtub at ss and bit 0's training trace at ss (both from that run's blocks bench at ss:
 `make plots` reads a blocks run's figures and loops files):
 
@@ -133,18 +153,24 @@ make test     # the tests (pytest, RTL lint, RTL known-answer runs); .ci/run cal
 
 Each makes its own Python environment (.venv: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb)
 on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `make logic`,
-`make figures`, `make signoff`, `make channel`, `make plots`, `make zq-sweep`). CI (`.ci/run`)
+`make figures`, `make mismatch-figures`, `make signoff`, `make channel`, `make plots`,
+`make zq-sweep`, `make lane-cost`, `make wire-loads`). CI (`.ci/run`)
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost: the run of 2026-12-19 above took 44 minutes on 8 cores; a second run, on the commit
-that followed it (the eye's and the model's open-span rule made one), took 38 minutes (started
-16:37 UTC), and a third, on the commit after that (the blocks bench's workers from the process's
-cores), took 79 minutes held to 2 cores (`taskset -c 0,1 bash .ci/run`, started 17:18 UTC, so that
-signoff and the blocks bench saw 2 cores); both gave the same figures at every corner and ended
-`SIGNOFF OPEN`. A lane whose 2 ps step collapses runs again on 1 ps (about 37 CPU minutes more),
-which would bring a 2-core machine to about 100 to 115 minutes of its 120 (an estimate;
-docs/notes/lane-time-step.md).
+CI's cost: the run of 2026-12-19 above (23:20 UTC, 8 cores, with the wire-load report's runs
+beside it at nice 19) spent 38 minutes (2304 s) in its spec check, then ran the three faults'
+rows again at every corner (FAULTS_TIME); the whole run took CI_TIME. The lane deck now costs 2.3 to
+2.8 CPU s a compared bit (1.7 to 2.1 a simulated bit), from 5.6 to 6.3 before: the trapezoidal
+rule on a 3 ps step, sources that set no breakpoints, {cwire} on the bench's load inverters
+(whose bare outputs had set off every step collapse), and a shorter ladder for the neighbours'
+channel (docs/notes/lane-cost.md; the figures moved by at most 1.4 mV and 0.005 UI). It stays
+above the 1.5 CPU s a compared bit aimed at: 68 % of each iteration is the 1001 BSIM-CMG devices'
+evaluation, which none of those levers reaches. `make lane-cost` measures it at tt (recorded, not
+a timed test). The blocks bench costs about 17 % less than before (docs/notes/blocks-cost.md), not
+the 600 CPU s a corner aimed at. On 2 cores the whole run is estimated at about 100 to 115
+minutes of CI's 120 (from the CPU seconds of this run's benches; not run held to 2 cores this
+time). A lane whose 3 ps step collapses runs again on Gear at 1 ps (about 35 CPU minutes more).
 
 ## Tools
 
@@ -167,6 +193,8 @@ docs/notes/lane-time-step.md).
 | benches/blocks | the blocks command bench: each block alone at the corner, the model, the logic's loops on it, the legs and ZQ block at the codes found |
 | benches/lane | the lane command bench (lane.py: all of blocks, then the transistor lane), its settings (lane.toml, clocks.toml) and the RTL stimulus bench |
 | benches/logic | the logic's cocotb bench around the model (cases, harness, the Icarus reset test) and its command bench logic.py |
+| benches/mismatch | the mismatch command bench (seeded delvtrand on the CTLE, the slicers and the vref DAC; the logic's training on the model; trip points on transistors) and the block figures its model is built from (generated by `make mismatch-figures`) |
+| scripts/ | hand tools: runspice.py (one deck at a corner), the plots, the ZQ sweep, wire_loads.py (`make wire-loads`) |
 | benches/parts | bench parts, not IP: channel (generated by vepod/channel.py), pkg_supply, bench_drv, ser_clocks, zq_res |
 | benches/behavioural | the behavioural stand-ins the lane was first closed on (signoff never runs them) |
 | vepod/ | Python: the channel's RLGC law and ladder, PWL sources, the PRBS7 reference, the measurement code (eye, bits, edges, energy, rails, waveform files), the decks' runner for command benches (bench.py), and the model (vepod/model: figures, channel, driver, ctle, receiver, supply, link, pda, lane, loop) |
@@ -194,7 +222,9 @@ other seven bits offsets drawn with a fixed seed).
   that, and set midway between the two edges found; then the strobe code is set to the middle of
   its error-free run. The search assumes a linear path from vref to the slicer; the CTLE's
   compression breaks that, and the trims land some codes from the model's centre (signoff/pending,
-  docs/notes/logic-training-compression.md).
+  docs/notes/logic-training-compression.md). Two other searches were tried on the model and not
+  kept (docs/notes/logic-training-attempt-2.md, -3.md): at the trained vref the eye's inner edges at
+  the slicers lie beyond the trims' +-31 codes, so no trial can see the centre.
 - Boost: not trained; the register's reset value 3, the code whose boost at 6.4 GHz is nearest the
   channel's 7.26 dB loss pad to pad.
 
@@ -211,9 +241,23 @@ their first edge (docs/notes/lane-dqs-dc-start.md); where the slicers sample is 
 code that the logic trains at each corner. Decisions are read half a clock period after each
 slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
 
+## Faults
+
+Three of the specification's four planted faults are built, each a patch in tests/faults that the
+sign-off's fault check applies to a copy of the project (its first lines say that it is a
+deliberate test bug), with the row that must catch it:
+
+| patch | the slip | caught by |
+|---|---|---|
+| logic_boost_no_reset | the CTLE boost register left out of the logic's reset branch | logic_reset (the Icarus reset test) |
+| rx_dq_odt_pasted_twice | the DQ termination's four leg lines pasted twice in rx's netlist (30 ohm, not 60): the blocks and so the model see the legs alone, only the lane sees the slip | model_eye_height (the lane's eye against the model's) |
+| ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
+
+Hand runs of each, with their figures: docs/notes/faults-circuit.md. The layout fault waits for
+the flow.
+
 ## Not built yet
 
-The mismatch bench, the wire-load report, the OpenROAD flow, three of the four faults (both
-circuit faults and the layout fault) and the datasheet; the receive deserialiser (the logic takes
-received 16-bit words as inputs, and the lane compares the slicers' decisions in its bench), and
-the driver's own ODT mode. Each of the specification's stands in signoff/pending with its reason.
+The OpenROAD flow and its layout fault, and the datasheet; the receive deserialiser (the logic
+takes received 16-bit words as inputs, and the lane compares the slicers' decisions in its bench),
+and the driver's own ODT mode. Each stands in signoff/pending with its reason.

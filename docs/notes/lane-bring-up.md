@@ -39,7 +39,8 @@ by hand (`--behavioural LIST`, `--compared N`), schematic; the figures are the s
   (docs/notes/strobe-*.md).
 - **Time points**: the neighbours first ran over channel_nb, a lossless T line; its breakpoints
   cost more time points than the full RLGC ladder adds (docs/notes/channel-tran-points.md). All nine
-  channels are now the ladder, which runs at the 1 ps step floor.
+  channels were then the ladder, at the 1 ps step floor; later DQ and DQS kept the full ladder and
+  the neighbours took channel_nbl, a shorter ladder of the same law (docs/notes/lane-cost.md).
 - **The even/odd decisions at ss**: 21 errors of 256 with the typical corner's strobe timing.
   The tx path is 19 ps slower at ss (the DQ edge at the tx pad moves from 22 to 41 ps after the data
   grid) while the bench's DQS is not, and the strobe path's own delay grows; the eye (233 mV,
