@@ -147,7 +147,7 @@ specification not yet built, is listed in [signoff/pending](signoff/pending), wh
 make lane     # the lane at typical: each block alone, the model, the logic's ZQ calibration and
               # training on it, then PRBS7 through the transistor lane on the codes found; prints
               # the bit errors, the eyes of the lane and of the model, the codes; writes
-              # docs/img/eye_ctle_tt.png (about 45 CPU minutes)
+              # docs/img/eye_ctle_tt.png (about 25 CPU minutes)
 make test     # the tests (pytest, RTL lint, RTL known-answer runs); .ci/run calls it
 ```
 
@@ -160,7 +160,9 @@ installs what is missing, rebuilds the channel from its generator, runs `make te
 
 CI's cost: the run of 2026-12-19 above (23:20 UTC, 8 cores, with the wire-load report's runs
 beside it at nice 19) spent 38 minutes (2304 s) in its spec check, then ran the three faults'
-rows again at every corner (FAULTS_TIME); the whole run took CI_TIME. The lane deck now costs 2.3 to
+rows again at every corner (2249 s: all three caught; the ODT slip's eye_height_err_pct 43.7,
+47.3 and 54.2 % at tt, ss and ff, the decode slip's ctle_boost_code0_db 7.03, 6.62 and 6.60 dB);
+the whole run took 78 minutes, exit 0, `SIGNOFF OPEN`. The lane deck now costs 2.3 to
 2.8 CPU s a compared bit (1.7 to 2.1 a simulated bit), from 5.6 to 6.3 before: the trapezoidal
 rule on a 3 ps step, sources that set no breakpoints, {cwire} on the bench's load inverters
 (whose bare outputs had set off every step collapse), and a shorter ladder for the neighbours'
@@ -168,9 +170,10 @@ channel (docs/notes/lane-cost.md; the figures moved by at most 1.4 mV and 0.005 
 above the 1.5 CPU s a compared bit aimed at: 68 % of each iteration is the 1001 BSIM-CMG devices'
 evaluation, which none of those levers reaches. `make lane-cost` measures it at tt (recorded, not
 a timed test). The blocks bench costs about 17 % less than before (docs/notes/blocks-cost.md), not
-the 600 CPU s a corner aimed at. On 2 cores the whole run is estimated at about 100 to 115
-minutes of CI's 120 (from the CPU seconds of this run's benches; not run held to 2 cores this
-time). A lane whose 3 ps step collapses runs again on Gear at 1 ps (about 35 CPU minutes more).
+the 600 CPU s a corner aimed at. On 2 cores the whole run is estimated at about 105 to 120
+minutes, at CI's limit of 120 (from this run's CPU seconds: about 15,600, loaded, of which the
+three faults' reruns take 7,000; scaled by the 0.83 that the last 2-core run showed against its
+loaded estimate; not run held to 2 cores this time). A lane whose 3 ps step collapses runs again on Gear at 1 ps (about 35 CPU minutes more).
 
 ## Tools
 

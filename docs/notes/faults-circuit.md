@@ -42,3 +42,10 @@ without the slip), code 1 7.06, code 2 7.14, code 3 4.83 dB (row ctle_boost_high
 5 dB; 7.14 dB without it). The bench ran to its end (the logic's loops closed on the changed
 model: vref 34, trims +1 and +1, strobe 20), so the catch is a failed figure, not a crash.
 Not run by hand at ss and ff.
+
+## In the sign-off's fault check
+
+CI run of commit 9c4b939 (`.ci/run` on a clean clone, 2026-12-19 23:20 UTC, 8 cores): faults 3 of
+3 passed in 2249 s. rx_dq_odt_pasted_twice: lane eye 151.7 / 124.6 / 145.6 mV and
+eye_height_err_pct 43.7 / 47.3 / 54.2 % at tt / ss / ff (none fell back to the short step);
+ctle_boost_decode_inverter: ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB.
