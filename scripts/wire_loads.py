@@ -146,7 +146,8 @@ def run_one(kind: str, corner: str, load: str, codes: str | None, reuse: bool,
     if not rec or rec[-1] != "exit 0":
         # a bench that fails at a load is a result of the report, written down with its cause
         err = (run / "err.txt").read_text().strip().splitlines() if (run / "err.txt").is_file() else []
-        failed = (err[-1] if err else rec[-1])[:400]
+        # the cause as the bench gave it, its paths relative to the project
+        failed = (err[-1] if err else rec[-1]).replace(f"{ROOT}/", "")[:400]
     return {"tag": tag, "figs": parse_figures(out.read_text()), "when": when, "failed": failed}
 
 
@@ -159,7 +160,8 @@ def from_signoff(spec_dir: pathlib.Path, kind: str, corner: str, label: str) -> 
     figs = parse_figures(log.read_text())
     if not figs:
         raise WireLoadError(f"{log} holds no figures")
-    return {"tag": str(log), "figs": figs, "when": label, "failed": None}
+    return {"tag": f"its spec/{kind}/{corner}/command.log", "figs": figs, "when": label,
+            "failed": None}
 
 
 def codes_of(figs: dict) -> str:

@@ -8,10 +8,10 @@ Every row of the specification that judges the transistors (the lane bench, whic
 
 Runs:
 
-- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/lane/tt/command.log)
+- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/lane/tt/command.log)
 - 2x lane: 2026-12-19 23:20 UTC (wl-tt-2x)
 - 2x lane on the 1x codes: 2026-12-20 00:02 UTC (wl-tt-2x-codes1x)
-- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/mismatch/tt/command.log)
+- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/mismatch/tt/command.log)
 - 2x block figures for mismatch: 2026-12-19 23:39 UTC (wl-tt-2x-fig)
 - 2x mismatch: 2026-12-20 00:02 UTC (wl-tt-2x-mm)
 
@@ -48,11 +48,11 @@ Codes (u, w, boost, vref, trim_e, trim_o, strobe): 1x 15,16,3,32,3,3,19; 2x 15,1
 
 Runs:
 
-- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/lane/ss/command.log)
-- 2x lane: 2026-12-19 23:20 UTC (wl-ss-2x), FAILED: lane: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: /work/main/build/runs/wl-ss-2x/dly_sweep/run.log)
+- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/lane/ss/command.log)
+- 2x lane: 2026-12-19 23:20 UTC (wl-ss-2x), FAILED: lane: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: build/runs/wl-ss-2x/dly_sweep/run.log)
 - 2x lane on the 1x codes: 2026-12-20 00:02 UTC (wl-ss-2x-codes1x)
-- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/mismatch/ss/command.log)
-- 2x block figures for mismatch: 2026-12-19 23:45 UTC (wl-ss-2x-fig), FAILED: blocks: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: /work/main/build/runs/wl-ss-2x-fig/dly_sweep/run.log)
+- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/mismatch/ss/command.log)
+- 2x block figures for mismatch: 2026-12-19 23:45 UTC (wl-ss-2x-fig), FAILED: blocks: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: build/runs/wl-ss-2x-fig/dly_sweep/run.log)
 - 2x mismatch: not run
 
 Codes (u, w, boost, vref, trim_e, trim_o, strobe): 1x 24,25,3,35,3,2,19; 2x none (no run).
@@ -88,10 +88,10 @@ Codes (u, w, boost, vref, trim_e, trim_o, strobe): 1x 24,25,3,35,3,2,19; 2x none
 
 Runs:
 
-- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/lane/ff/command.log)
+- 1x lane: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/lane/ff/command.log)
 - 2x lane: 2026-12-19 23:20 UTC (wl-ff-2x)
 - 2x lane on the 1x codes: 2026-12-20 00:02 UTC (wl-ff-2x-codes1x)
-- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (/work/ci/main/build/signoff/vepod/spec/mismatch/ff/command.log)
+- 1x mismatch: the CI run of commit 9c4b939 (2026-12-19 23:20 UTC, .ci/run on a clean clone) (its spec/mismatch/ff/command.log)
 - 2x block figures for mismatch: 2026-12-19 23:45 UTC (wl-ff-2x-fig)
 - 2x mismatch: 2026-12-20 00:02 UTC (wl-ff-2x-mm)
 
@@ -128,8 +128,8 @@ Codes (u, w, boost, vref, trim_e, trim_o, strobe): 1x 9,9,3,33,3,3,11; 2x 9,9,3,
 
 - tt: slicer_offset at 1x: -36.2 mV past its limit
 - tt: slicer_offset at 2x: -31.5 mV past its limit
-- ss: the 2x lane run failed: lane: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: /work/main/build/runs/wl-ss-2x/dly_sweep/run.log)
-- ss: the 2x block figures for mismatch run failed: blocks: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: /work/main/build/runs/wl-ss-2x-fig/dly_sweep/run.log)
+- ss: the 2x lane run failed: lane: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: build/runs/wl-ss-2x/dly_sweep/run.log)
+- ss: the 2x block figures for mismatch run failed: blocks: dly_sweep: ngspice did not run dly_sweep.sp to its end (exit 0): Error: measure  te1  when(WHEN) : out of interval; Error: measure  tef  when(WHEN) : out of interval; Error: measure  tof  when(WHEN) : out of interval; Error: &te1: no such variable.; Error: RHS "" invalid (log: build/runs/wl-ss-2x-fig/dly_sweep/run.log)
 - ss: slicer_offset at 1x: -33.9 mV past its limit
 - ff: prbs_errors at 2x, 1x codes: -3 bits past its limit
 - ff: slicer_offset at 1x: -36.2 mV past its limit

@@ -15,9 +15,9 @@ build, the cocotb run). The machine was shared with other work; the same deck's 
 up to 25 % with the load (dly_sweep.sp at tt: 280 s on the quiet machine, 315 s and 338 s later).
 So the before and after figures below come from runs side by side on the same machine at the same
 time, one core each (taskset -c 6 and -c 7, one deck at a time): the committed decks and
-blocks.py (a copy of the tree with those files as committed, in /tmp) against this tree.
+blocks.py (a copy of the tree with those files as committed, outside the project) against this tree.
 The single-deck comparisons ("scratch runs", "hand runs") are copies of a deck, changed as said,
-run through vepod/bench.py's run_text in folders under /tmp at the corner named, 2026-12-19
+run through vepod/bench.py's run_text in scratch folders outside the project at the corner named, 2026-12-19
 between 20:40 and 22:30 UTC, with the ngspice `rusage` figures (time points, Newton iterations)
 where iterations are quoted.
 
@@ -27,9 +27,9 @@ Runs (all `benches/blocks/blocks.py --corner C --run DIR`, 2026-12-19, transisto
 |---|---|---|---|---|
 | tt0 (build/runs/blockscost-tt0) | committed | tt | 20:13 | 6 and 7, two workers, quiet machine |
 | ss0, ff0 (build/runs/blockscost-ss0, -ff0) | committed | ss, ff | 20:24, 20:37 | 6 and 7, scratch decks beside them |
-| old-tt (/tmp/blockscost-old-tt) and tt2 (build/runs/blockscost-tt2) | committed, this | tt | 21:44, side by side | 7, 6 |
-| old-ss (/tmp/blockscost-old-ss) and ss2 (build/runs/blockscost-ss2) | committed, this | ss | 22:05, side by side | 7 (with another job's ngspice on it), 6 |
-| old-ff (/tmp/blockscost-old-ff) and ff2 (build/runs/blockscost-ff2) | committed, this | ff | 22:30, 22:29, side by side | 7, 6 (the tests ran on both for 2 minutes) |
+| old-tt (a copy of the committed tree outside the project) and tt2 (build/runs/blockscost-tt2) | committed, this | tt | 21:44, side by side | 7, 6 |
+| old-ss (the same copy) and ss2 (build/runs/blockscost-ss2) | committed, this | ss | 22:05, side by side | 7 (with another job's ngspice on it), 6 |
+| old-ff (the same copy) and ff2 (build/runs/blockscost-ff2) | committed, this | ff | 22:30, 22:29, side by side | 7, 6 (the tests ran on both for 2 minutes) |
 | tt3 (build/runs/blockscost-tt3) | this | tt | 22:50 | 6 and 7, two workers, machine less loaded than at 21:44 |
 
 The decks' names below are their run folders: zq_sweep and zq_check are benches/zq_cmp.sp's sweep
@@ -197,7 +197,7 @@ within 0.5 %. At tt every printed figure is equal to its printed digits. At ss a
 figures and codes are equal; the model figures timing_margin_ui, model_eye_worst_ui and
 model_bounce_* differ, because benches/lane/lane.toml (the lane's run sizes, which the model
 reads: tail_bits 32 to 20) was changed in the working tree by other work at 22:11, during ss2;
-with the committed lane.toml (the copy of the tree in /tmp) the ss2 and ff2 figures files give
+with the committed lane.toml (the copy of the committed tree) the ss2 and ff2 figures files give
 timing_margin_ui 0.404085 (ss, against 0.40409) and 0.711105 (ff, against 0.711107),
 model_eye_worst_ui 0.70965 (ss, against 0.709651), and every other model figure equal to its
 printed digits (blocks.py's model calls on those files, with the committed vepod and lane files).

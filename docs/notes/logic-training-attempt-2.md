@@ -57,7 +57,7 @@ V* along the slope its two probes give, trim = round((t_up + t_dn) / 2 + H ((t_u
 (t_dn2 - t_dn)) / 8), within -31..+31.
 
 Run: from that copy, `taskset -c 5 .venv/bin/python benches/logic/logic.py --run
-/tmp/training-full2a`, 2026-12-19 20:29 to 20:32 UTC, the same figures and model.
+<scratch folder>`, 2026-12-19 20:29 to 20:32 UTC, the same figures and model.
 
 - cases 8, failures 1: training; the other seven passed.
 - Every trim lies above the model's centre by +11.70 to +19.01 codes (bit 3 even +11.70, bit 5

@@ -31,7 +31,7 @@ the trims' range, symmetric about the slicer's zero, and carry them the same dis
 ## The figure
 
 Run: from that copy, `taskset -c 5 .venv/bin/python benches/logic/logic.py --run
-/tmp/training-full2b`, 2026-12-19 20:32 to 20:34 UTC, the loop model (seed 1) on
+<scratch folder>`, 2026-12-19 20:32 to 20:34 UTC, the loop model (seed 1) on
 tests/cases/model/figures_tt.json as committed in 35c59cf (the blocks bench's figures at tt,
 transistor schematic of each block). Model only.
 
