@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane lane-cost blocks figures mismatch-figures logic signoff channel plots zq-sweep wire-loads lint-rtl clean
+.PHONY: help deps test lane lane-cost blocks figures mismatch-figures logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -29,6 +29,9 @@ help:
 	@echo "  make mismatch-figures  the block figures at tt, ss and ff that the mismatch bench's model"
 	@echo "                   is built from (benches/mismatch/figures/CORNER.json, generated)"
 	@echo "  make logic       the logic's cocotb bench around the model, and its Icarus reset test"
+	@echo "  make flow        vepod_ctrl through the kit's stock OpenROAD flow, timed at the slow and"
+	@echo "                   fast Liberty (the sign-off's flow bench; about an hour; build/flow)"
+	@echo "  make layout-png  docs/img/layout_ctrl.png from the last make flow's final GDS"
 	@echo "  make signoff     signoff run signoff/vepod.toml (the sign-off; minutes)"
 	@echo "  make channel     regenerate benches/parts/channel.sp from vepod/channel.py"
 	@echo "  make plots       the channel-loss plot, and from a blocks run at ss (make blocks"
@@ -61,6 +64,18 @@ lint-rtl:
 # cocotb case on the loop model at tt, then the Icarus reset test (minutes; works in build/logic).
 logic: $(DEPS)
 	$(PY) benches/logic/logic.py
+
+# The logic's flow bench (the sign-off's `flow`): the stock OpenROAD flow scripts on vepod_ctrl
+# (flow/config.mk), then its final layout timed one Liberty corner at a time; works in build/flow.
+flow: $(DEPS)
+	$(PY) benches/flow/flow.py --run build/flow
+
+# The routed layout's picture (generated file: commit it with scripts/plot_layout.py), drawn by
+# KLayout's Python module ($(PYTHON_EXE), which has it) from the last `make flow`'s final GDS.
+PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_GDS := build/flow/orfs/results/asap7/vepod_ctrl/base/6_final.gds
+layout-png:
+	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) docs/img/layout_ctrl.png
 
 # The blocks bench by hand (the sign-off's `blocks`), in build/runs/blocks-$(CORNER)
 blocks: $(DEPS)

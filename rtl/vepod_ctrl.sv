@@ -37,11 +37,18 @@
 //   (1.85 us; training 1424) from reset to done; ZQ u = 15, w = 13; every trim within 0.72 code
 //   of the model's centre_trim; every strobe at the middle of the model's window within the
 //   code range (the window ran to code 31 there).
-// - the loop model on the block figures at tt: not run (the figures file was not written yet).
+// - the loop model on the block figures at tt (tests/cases/model/figures_tt.json; by hand,
+//   2026-12-19 20:18 UTC): 8 cases, 1 failure (the training case's check of the trims against
+//   the model's centre: signoff/pending); 1427 word clocks (1.78 us) from reset to done.
 // - Icarus 13 reset test (benches/logic/reset_tb.sv): 0 of the 301 output bits x or z after
 //   reset (all 301 before it).
 // - Yosys 0.69 generic synthesis (synth -flatten, no Liberty; a check by hand, not the flow):
 //   28.7k cells, 3431 flip-flops, no latch, longest path 39 generic gates.
+// - The kit's stock OpenROAD flow on asap7 (benches/flow/flow.py, flow/; the sign-off's release run
+//   of 2026-12-20, the routed layout timed on its extracted parasitics): 35,551 cells, 4,423 um^2
+//   in an 11,804 um^2 core; 0 router violations; setup +13.3 ps (slow), +225.4 ps (fast); hold
+//   -10.9 ps (slow) and -11.0 ps (fast), both on gear16to8's word_q to data_q crossing between the
+//   two clock trees (docs/notes/flow-bring-up.md).
 module vepod_ctrl (
   input  logic             clk_i,
   input  logic             clk2x_i,

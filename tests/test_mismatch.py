@@ -275,3 +275,154 @@ def test_trim_scale_known_answers():
                 (0.5, 0.58, 0.06, 0.46, math.nan)):
         with pytest.raises(mm.MismatchError):
             mm.trim_scale(*bad)
+
+
+# --- the model of a sample -------------------------------------------------------------------------
+
+def _ideal_with_curve():
+    """The idealised block set (unit-gain CTLE, 10 mV trim steps, ideal channel) with a linear
+    DC transfer y = u on a grid of 401 points over +-400 mV."""
+    import dataclasses
+    from vepod.model.figures import BlockFigures
+    fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_ideal.json")
+    vin = tuple(float(x) for x in np.linspace(-0.4, 0.4, 401))
+    return dataclasses.replace(fg, ctle_dc_vin_v=vin, ctle_dc_vout_v=(vin,) * 4)
+
+
+FGI = _ideal_with_curve()
+VIN = np.array(FGI.ctle_dc_vin_v)
+
+
+def _rx(shift=0.0, e=0.0, o=0.0, scale=1.0, vref=0.0):
+    """A sample whose CTLE is the ideal one with an input offset `shift` (y = u - shift)."""
+    return mm.SampleRx(tuple(float(x) for x in VIN - shift), e, o, scale, vref)
+
+
+def test_shift_curve_and_balance_known_answers():
+    u = np.linspace(-0.1, 0.1, 21)
+    y = 0.6 * (u - 0.02)
+    s = mm.shift_curve(u, y, 0.01)                   # y(u - 0.01): 0.6 (u - 0.03)
+    assert s == pytest.approx(0.6 * (u - 0.03), abs=1e-12)
+    s = mm.shift_curve(u, y, -0.01)                  # beyond the end: along the end step
+    assert s == pytest.approx(0.6 * (u - 0.01), abs=1e-12)
+    assert mm.ctle_balance(u, y, 0.0) == pytest.approx((0.02, 0.6), abs=1e-12)
+    assert mm.ctle_balance(u, y, 0.006) == pytest.approx((0.03, 0.6), abs=1e-12)
+    with pytest.raises(mm.MismatchError):
+        mm.ctle_balance(u, y, 0.2)
+
+
+def test_sample_figures_curve_table_and_offsets():
+    fs, off = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
+    assert fs.ctle_dc_vout_v[3] == pytest.approx(tuple(VIN - 0.05), abs=1e-12)
+    assert fs.ctle_dc_vout_v[0] == FGI.ctle_dc_vout_v[0]            # other codes untouched
+    # the table scaled about trim 0, the slicers' trips at trim 0 as offsets against it
+    assert fs.slicer_trip_v[31 + 4] == pytest.approx(0.5 * 0.040)
+    assert fs.slicer_trip_v[31 - 8] == pytest.approx(-0.5 * 0.080)
+    assert off.even == pytest.approx((0.020,)) and off.odd == pytest.approx((-0.010,))
+    assert off.ctle == (0.0,)
+    # a vref 10 mV high: the stage sees u - 0.01 for the model's u
+    fs, _ = mm.sample_figures(FGI, 3, _rx(0.0, vref=0.010))
+    assert np.array(fs.ctle_dc_vout_v[3])[200] == pytest.approx(-0.010, abs=1e-12)
+
+
+def test_model_pad_known_answers():
+    fs, off = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
+    v30 = FGI.vref_frac[30] * FGI.vdd
+    # even at trim 0: y = 0.020 at u = 0.070; at trim +4: 0.020 + 0.020, u = 0.090
+    assert mm.model_pad(fs, 3, off, "even", 30, 0) == pytest.approx(v30 + 0.070, abs=1e-9)
+    assert mm.model_pad(fs, 3, off, "even", 30, 4) == pytest.approx(v30 + 0.090, abs=1e-9)
+    # odd at trim -6: y = -0.010 - 0.030, u = 0.010
+    assert mm.model_pad(fs, 3, off, "odd", 30, -6) == pytest.approx(v30 + 0.010, abs=1e-9)
+    with pytest.raises(mm.MismatchError, match="outside"):
+        fs, off = mm.sample_figures(FGI, 3, _rx(0.0, 0.39, 0.0, 1.0))
+        mm.model_pad(fs, 3, off, "even", 30, 31)
+
+
+def test_sample_figures_refuses_garbled_models():
+    import dataclasses
+    for bad in (mm.SampleRx(tuple(VIN[:-1]), 0.0, 0.0, 1.0),              # off the grid
+                mm.SampleRx(tuple(np.r_[VIN[:200], VIN[199:400]]), 0.0, 0.0, 1.0),  # flat
+                mm.SampleRx(tuple(np.r_[VIN[:-1], np.nan]), 0.0, 0.0, 1.0),
+                mm.SampleRx(tuple(VIN), 0.0, math.inf, 1.0),
+                _rx(scale=0.0), _rx(scale=-1.0), _rx(vref=0.5)):
+        with pytest.raises(mm.MismatchError):
+            mm.sample_figures(FGI, 3, bad)
+    with pytest.raises(mm.MismatchError, match="no CTLE DC"):
+        mm.sample_figures(dataclasses.replace(FGI, ctle_dc_vin_v=(), ctle_dc_vout_v=()), 3, _rx())
+    with pytest.raises(mm.MismatchError):
+        mm.sample_figures(FGI, 4, _rx())
+    with pytest.raises(mm.MismatchError, match="missing or bad"):
+        mm.SampleRx.from_json({"vout_v": [0.0], "trip0_e_v": 0.0, "scale": 1.0})
+    rx = _rx(0.01, 0.002, -0.003, 0.9, 0.001)
+    assert mm.SampleRx.from_json(rx.to_json()) == rx
+
+
+def _base_ideal():
+    from vepod.model.channel import ChannelSpec
+    from vepod.model.lane import LaneModel
+    from vepod.model.loop import LoopModel
+    from vepod.model.receiver import Offsets
+    none = Offsets(ctle=(0.0,) * 8, even=(0.0,) * 8, odd=(0.0,) * 8)
+    return LoopModel(LaneModel(FGI, channel=ChannelSpec(kind="ideal")), 15, 15, 3, none)
+
+
+BASE = _base_ideal()
+
+
+def test_sample_loop_bits_take_their_own_samples():
+    from vepod.prbs import prbs7
+    sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, _rx()),
+                              mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5)),
+                              mm.sample_figures(FGI, 3, _rx(-0.05, -0.010, 0.020, 2.0))])
+    assert sl.n_bits == 3 and sl.latency_bits == BASE.latency_bits
+    assert sl.w.sum() == pytest.approx(1.0, abs=2e-3)
+    bits = list(np.tile(prbs7(127).astype(int), 2)[:160])
+    # a linear chain: the mismatch-free sample decides as the base model's bit 0
+    for args in ((30, 0, 0, 16), (30, 12, -7, 16), (40, -3, 5, 18), (30, 0, 0, 4)):
+        assert list(sl.rx_word(0, bits, *args)) == list(BASE.rx_word(0, bits, *args))
+    c0e = BASE.centre_trim(0, 0, 30, 16)
+    c0o = BASE.centre_trim(0, 1, 30, 16)
+    assert sl.centre_trim(0, 0, 30, 16) == pytest.approx(c0e, abs=1e-3)
+    # bit 1: y = u - 50 mV, trips +20 / -10 mV, steps halved: the centre y_c - 50 mV is met at
+    # trim (y_c - 0.070) / 0.005 (even) and (y_c - 0.040) / 0.005 (odd), y_c = 0.01 c0
+    assert sl.centre_trim(1, 0, 30, 16) == pytest.approx(2 * c0e - 14, abs=1e-3)
+    assert sl.centre_trim(1, 1, 30, 16) == pytest.approx(2 * c0o - 8, abs=1e-3)
+    # bit 2, the other way round: y = u + 50 mV, trips -10 / +20 mV, steps doubled
+    assert sl.centre_trim(2, 0, 30, 16) == pytest.approx(0.5 * c0e + 3, abs=1e-3)
+    assert sl.centre_trim(2, 1, 30, 16) == pytest.approx(0.5 * c0o + 1.5, abs=1e-3)
+    # bit 1's even threshold at trim +31 lies 175 mV above the eye's centre: all 0 there, while
+    # its odd slicer keeps deciding at trim -8 (40 mV above, 35 mV below: its centre)
+    q = sl.rx_word(1, bits, 30, 31, -8, 16)
+    L = sl.latency_bits
+    assert list(q[0::2]) == [0] * 8
+    assert list(q[1::2]) == bits[160 - 16 - L:160 - L][1::2]
+    with pytest.raises(ValueError):
+        sl.rx_word(3, bits, 30, 0, 0, 16)
+    with pytest.raises(ValueError):
+        sl.rx_word(0, bits[:150], 30, 0, 0, 16)
+    with pytest.raises(mm.MismatchError):
+        mm.SampleLoop(BASE, [])
+
+
+def test_sample_loop_takes_the_curve_at_each_instant():
+    # one side compressed (y = u below 0, 0.3 u above): on the ideal, matched channel the pad
+    # sits at vref +-210 mV at the eye's centre, so the levels are +63 and -210 mV and the
+    # centre -73.5 mV, trim -7.35 (10 mV steps), whatever the transitions before
+    vout = tuple(float(u if u < 0 else 0.3 * u) for u in VIN)
+    sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, mm.SampleRx(vout, 0.0, 0.0, 1.0))])
+    from vepod.model.settings import Codes
+    strobe = int(round(16 - BASE.lane.sampling(Codes(15, 15, 3, 30, 0, 0, 16))["d_e"]
+                       * BASE.lane.ui / 3e-12))
+    y1, y0 = sl.levels(0, "even", 30, strobe)
+    assert np.max(y0) == pytest.approx(-0.210, abs=2e-3)
+    assert np.min(y1) == pytest.approx(0.063, abs=2e-3)
+    assert sl.centre_trim(0, "odd", 30, strobe) == pytest.approx(-7.35, abs=0.25)
+
+
+def test_model_sweep_is_the_figures_grid():
+    assert bench.model_sweep(FGI) == pytest.approx((-0.4, 0.4, 0.002))
+    import dataclasses
+    vin = list(FGI.ctle_dc_vin_v)
+    vin[5] += 0.0005
+    with pytest.raises(bench.MismatchBenchError, match="uniform"):
+        bench.model_sweep(dataclasses.replace(FGI, ctle_dc_vin_v=tuple(vin)))

@@ -1,5 +1,6 @@
 """Threshold mismatch for the mismatch bench: seeded draws, per-sample copies of cells, the trip
-search's decisions, and the offsets' statistics.
+search's decisions, the offsets' statistics, and the model of a sample on which the logic trains
+(its section below).
 
 Draws. Each transistor of a cell instance gets a threshold shift d ~ N(0, vt_sigma), where d is the
 change of |Vth| (positive: the device needs d more |Vgs| for the same current, nmos or pmos). The
@@ -308,3 +309,304 @@ def residuals(trained, reference):
             raise MismatchError(f"slicer {k}: a value that is not finite")
         out[k] = [x - r for x, r in zip(vs, rs)]
     return out
+
+
+# --- the model of a sample -------------------------------------------------------------------------
+#
+# The loop model (vepod/model/loop.py) has one CTLE for all bits and takes a bit's mismatch as
+# offsets added to its levels (receiver.Offsets). A sample's mismatch does more to the CTLE than
+# offset it: it moves its gain, its compression and its output common mode, and the common mode
+# sets the slicer's trim reach. The model of a sample below holds what the mismatch bench measured
+# on that sample's transistors:
+#   - its CTLE's DC transfer y(u), u = inp - vref, inn at the sample's vref at code 30, on the
+#     figures' own grid (ctle_dc_vin_v): it takes the place of the figures' curve g at the boost
+#     code (the Hammerstein model's static curve, vepod/model/ctle.py), so the sample's CTLE offset,
+#     gain and compression all act before the filter, as they do in the stage; the filter's shape
+#     H(f)/H(0) stays the figures' one;
+#   - each slicer's trip point at trim 0, at the sample's CTLE output common mode (the bench's
+#     step 3), as that slicer's offset against the figures' trip at trim 0;
+#   - the trim's reach at that common mode against the figures' (trim_scale): the sample's trip
+#     table is trip(0) + scale (table(t) - table(0));
+#   - its vref DAC's error at code 30, taken as a shift of the curve (the same at every code).
+# Everything else (channel, driver, strobe, ZQ) is the figures' model. SampleLoop makes each
+# bit's decisions from it as the Hammerstein model at the sampling instant (its text).
+
+@dataclasses.dataclass(frozen=True)
+class SampleRx:
+    """A sample's receive side as its model takes it (the section's text). vout_v: y [V] on the
+    figures' ctle_dc_vin_v; trip0_e_v, trip0_o_v [V]: each slicer's trip at trim 0 at its input;
+    scale: the trim's reach against the figures' table; vref_shift_v [V]: the sample's vref at
+    code 30 less the figures'."""
+    vout_v: tuple
+    trip0_e_v: float
+    trip0_o_v: float
+    scale: float
+    vref_shift_v: float = 0.0
+
+    def to_json(self):
+        return {"vout_v": list(self.vout_v), "trip0_e_v": self.trip0_e_v,
+                "trip0_o_v": self.trip0_o_v, "scale": self.scale,
+                "vref_shift_v": self.vref_shift_v}
+
+    @classmethod
+    def from_json(cls, d):
+        try:
+            return cls(tuple(float(x) for x in d["vout_v"]), float(d["trip0_e_v"]),
+                       float(d["trip0_o_v"]), float(d["scale"]), float(d["vref_shift_v"]))
+        except (KeyError, TypeError, ValueError) as exc:
+            raise MismatchError(f"a sample's model with a missing or bad entry: {exc}") from None
+
+
+def sample_figures(fg, boost, rx):
+    """(BlockFigures, receiver.Offsets of one bit): the figures with the sample's CTLE curve at the
+    boost code and its trip table, and the slicers' offsets against that table (the section's
+    text). Raises on a curve off the figures' grid, not finite or not rising strictly, a scale
+    that is not positive, or a table that then does not rise."""
+    from vepod.model import receiver as rcv
+    if isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost <= 3:
+        raise MismatchError(f"boost code must be 0..3, got {boost!r}")
+    if not fg.has_ctle_dc:
+        raise MismatchError("the figures hold no CTLE DC transfer to take a sample's in place of")
+    vin = fg.array("ctle_dc_vin_v")
+    y = np.asarray(rx.vout_v, dtype=float)
+    if y.shape != vin.shape:
+        raise MismatchError(f"the sample's CTLE transfer has {y.size} points, the figures' grid "
+                            f"{vin.size}")
+    vals = (rx.trip0_e_v, rx.trip0_o_v, rx.scale, rx.vref_shift_v)
+    if not (np.all(np.isfinite(y)) and all(math.isfinite(v) for v in vals)):
+        raise MismatchError("a sample's model holds a value that is not finite")
+    if np.any(np.diff(y) <= 0):
+        raise MismatchError("the sample's CTLE transfer does not rise strictly")
+    if not rx.scale > 0:
+        raise MismatchError(f"the trim's scale must be positive, got {rx.scale}")
+    # the model's u is pad - vref(code) with the figures' vref; the sample's vref is vref_shift
+    # higher, so its stage sees u - shift
+    if rx.vref_shift_v != 0.0:
+        if abs(rx.vref_shift_v) > 0.25 * (vin[-1] - vin[0]):
+            raise MismatchError(f"a vref shift of {rx.vref_shift_v * 1e3:.1f} mV is off the grid")
+        y = shift_curve(vin, y, rx.vref_shift_v)
+        if np.any(np.diff(y) <= 0):
+            raise MismatchError("the shifted CTLE transfer does not rise strictly")
+    tab = fg.array("slicer_trip_v")
+    t0 = float(tab[31])
+    new_tab = t0 + rx.scale * (tab - t0)
+    vout = [list(v) for v in fg.ctle_dc_vout_v]
+    vout[boost] = [float(v) for v in y]
+    src = dict(fg.sources)
+    src["ctle_dc_vout_v, slicer_trip_v"] = ("a mismatch sample's model: its transistors' CTLE DC "
+                                            "transfer and trim-0 trips (vepod/mismatch.py)")
+    fs = dataclasses.replace(fg, ctle_dc_vout_v=tuple(tuple(v) for v in vout),
+                             slicer_trip_v=tuple(float(v) for v in new_tab),
+                             sources=tuple(src.items()))
+    off = rcv.Offsets(ctle=(0.0,), even=(float(rx.trip0_e_v) - t0,),
+                      odd=(float(rx.trip0_o_v) - t0,))
+    return fs, off
+
+
+def shift_curve(vin, vout, du):
+    """vout(vin - du): a transfer moved du [V] along its input, on the same grid, linear between
+    the points and along the end steps beyond them."""
+    x = np.asarray(vin, dtype=float) - du
+    u = np.asarray(vin, dtype=float)
+    y = np.asarray(vout, dtype=float)
+    out = np.interp(x, u, y)
+    lo, hi = x < u[0], x > u[-1]
+    out[lo] = y[0] + (x[lo] - u[0]) * (y[1] - y[0]) / (u[1] - u[0])
+    out[hi] = y[-1] + (x[hi] - u[-1]) * (y[-1] - y[-2]) / (u[-1] - u[-2])
+    return out
+
+
+def model_pad(fg_s, boost, offsets, slicer, code, trim):
+    """The pad voltage [V] at which the model of a sample (sample_figures) puts a slicer's
+    threshold at a vref code and trim, through its CTLE's DC curve: vref + g^-1(thr)."""
+    from vepod.model import ctle as mct
+    from vepod.model import receiver as rcv
+    off = (offsets.even, offsets.odd)[0 if slicer in (0, "even") else 1][0]
+    thr = rcv.trip(fg_s, trim) + off
+    curve = mct.curve(fg_s, boost)
+    if not curve.vout[0] <= thr <= curve.vout[-1]:
+        raise MismatchError(f"a threshold of {thr * 1e3:.1f} mV lies outside the sample's CTLE "
+                            f"transfer")
+    return rcv.vref_frac(fg_s, code) * fg_s.vdd + float(curve.inverse(np.array([thr]))[0])
+
+
+def ctle_balance(vin, vout, y_ref):
+    """(u, slope): where a CTLE transfer crosses y_ref (the mismatch-free stage's y at u = 0), its
+    input offset against that stage, and its small-signal gain there [V/V] (the slope of the two
+    points around the crossing)."""
+    u = np.asarray(vin, dtype=float)
+    y = np.asarray(vout, dtype=float)
+    x = refer_to_input(u, y, y_ref)
+    k = int(np.clip(np.searchsorted(u, x) - 1, 0, u.size - 2))
+    return x, float((y[k + 1] - y[k]) / (u[k + 1] - u[k]))
+
+
+class SampleLoop:
+    """The byte's receivers for the logic's loops, each bit the model of its own sample, with the
+    interface of vepod.model.loop.LoopModel that the logic's testbench calls (rx_word, zq_compare,
+    centre_trim, n_bits, fg).
+
+    base   a LoopModel of the corner's figures: its lane (channel, driver, strobe), ZQ and boost
+           codes, the slicers' sampling instants (tau, one a strobe code) and latency, which every
+           bit shares (a sample's mismatch is on the receive side alone)
+    bits   [(BlockFigures, receiver.Offsets of one bit)], one a bit (sample_figures)
+
+    How a decision is made (module's text, the model of a sample). LoopModel superposes pulses
+    taken through the CTLE's static curve, exact for a linear chain and close for the mismatch-free
+    stage (its transfer nearly odd about its balance point). A mismatched stage's is not: one side
+    compresses, its rising and falling transitions' responses part by up to 90 mV at the sampling
+    instant, and superposed over a pattern those differences add up to some 100 mV that its
+    waveform (and its transistors') does not have (the note "Slicer offset, attempt 2"). So here
+    each decision is the Hammerstein model itself, evaluated at the sampling instant t:
+        u(t') = pad(t') - vref,  pad(t') = pad_low + sum_n b_n P(t' - n ui)
+                                            + sum_n |b_n - b_(n-1)| D(t' - n ui)
+        y(t)  = g(u_low) + sum_k w_k (g(u(t - d_k)) - g(u_low))
+    the far pad by superposition of its own rise and fall (the channel is linear: exact but for the
+    driver's run-dependent edges, as LoopModel's pulses), g the sample's curve, and the weights w_k
+    the CTLE's filter H(f)/H(0) (its impulse response on the model's grid: point by point from one
+    UI before the instant, the measured kernel is not causal, to FINE_UI after it, then summed over
+    blocks of 8 a UI to MEMORY_UI; they sum to its unit DC gain within 2e-3). Against the same
+    Hammerstein waveform computed by the model's own FFT convolution on its grid, the eye's levels
+    at the sampling instants agree within 0.5 mV (the note "Slicer offset, attempt 3").
+    The threshold: the sample's trip table and its slicers' offsets (sample_figures)."""
+
+    FINE_UI = 2
+    MEMORY_UI = 16
+    TAPS_PER_UI = 8
+
+    def __init__(self, base, bits):
+        from scipy import fft as sfft
+        from vepod.model import ctle as mct
+        from vepod.model import pda
+        from vepod.model.lane import PULSE_LEAD, PULSE_UI
+        if not bits:
+            raise MismatchError("a sample loop needs one bit or more")
+        self.base = base
+        self.fg = base.fg
+        self.n_bits = len(bits)
+        self.latency_bits = base.latency_bits
+        self.tau = base.tau
+        lane = base.lane
+        ui = lane.ui
+        g, fr, ff = lane._far_steps(base.u, base.w)
+        per = int(round(ui / g.dt))
+        if abs(per * g.dt - ui) > 1e-6 * ui or per % self.TAPS_PER_UI:
+            raise MismatchError(f"the model's grid ({per} points a UI) does not take "
+                                f"{self.TAPS_PER_UI} taps a UI")
+        k0 = int(round(PULSE_LEAD * ui / g.dt))
+        k1 = k0 + int(round(PULSE_UI * ui / g.dt)) + 1
+        # the far pad's rise from its low level and fall from its high level, from the
+        # transition's grid time (as LaneModel._pulse takes them, before the CTLE)
+        self.pad = pda.Pulse(t=g.t[k0:k1] - g.t[k0], s_r=fr[k0:k1] - fr[0],
+                             s_f=ff[0] - ff[k0:k1], u0=float(fr[0]), ui=ui)
+        h = sfft.irfft(lane.link.ctle_response(g, base.boost).spec, n=g.nfft)
+        A, F, K = per, self.FINE_UI * per, self.MEMORY_UI * per
+        r = per // self.TAPS_PER_UI
+        if A + K > g.nfft // 2:
+            raise MismatchError("the CTLE's memory is longer than the model's grid")
+        blocks = h[F:K].reshape(-1, r)
+        self.w = np.concatenate([h[g.nfft - A:], h[:F], blocks.sum(axis=1)])
+        self.delay = np.concatenate([np.arange(-A, F, dtype=float),
+                                     F + np.arange(blocks.shape[0]) * r + 0.5 * (r - 1)]) * g.dt
+        if abs(self.w.sum() - 1.0) > 2e-3:
+            raise MismatchError(f"the CTLE's weights sum to {self.w.sum():.4f}, not its unit DC "
+                                f"gain")
+        self.figs = []
+        self.curves = []
+        for fs, off in bits:
+            if off.n_bits != 1:
+                raise MismatchError("each bit takes the offsets of one bit")
+            self.figs.append((fs, off))
+            self.curves.append(mct.curve(fs, base.boost))
+        self._kern = {}
+        self._prbs = {}
+
+    def _kernel(self, s, code):
+        """(n, P, D): the bits n (offsets from the sampled one) that reach slicer s's taps at a
+        strobe code, and the pad's P and D at each tap (bits by taps)."""
+        from vepod.model.loop import WORD
+        key = (s, code)
+        if key not in self._kern:
+            n, P, D = self.pad.cursors(self.tau[s, code] - self.delay)
+            keep = np.nonzero(np.any(np.abs(P) > 1e-7, axis=0)
+                              | np.any(np.abs(D) > 1e-7, axis=0))[0]
+            lo, hi = keep[0], keep[-1] + 1
+            n, P, D = n[lo:hi], P[:, lo:hi], D[:, lo:hi]
+            if n[-1] > self.latency_bits - WORD:
+                raise MismatchError("the CTLE's taps reach bits not yet sent at a decision")
+            self._kern[key] = (n, P.T.copy(), D.T.copy())
+        return self._kern[key]
+
+    def _bit(self, bit):
+        if isinstance(bit, bool) or not isinstance(bit, (int, np.integer)) \
+                or not 0 <= bit < self.n_bits:
+            raise ValueError(f"bit must be an integer 0..{self.n_bits - 1}, got {bit!r}")
+        return int(bit)
+
+    def _y(self, k, vref, win, prev, P, D):
+        """Bit k's CTLE output [V] for rows of bits win (at the kernel's offsets n) and the bits
+        before each, prev."""
+        fs = self.figs[k][0]
+        v = fs.vref_frac[vref] * fs.vdd
+        pad = self.pad.u0 + win @ P + np.abs(win - prev) @ D
+        c = self.curves[k]
+        low = float(c(np.array([self.pad.u0 - v]))[0])
+        return low + (c(pad - v) - low) @ self.w
+
+    def zq_compare(self, sel, u, w):
+        return self.base.zq_compare(sel, u, w)
+
+    def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
+        """As LoopModel.rx_word: word position j holds the decision on bit N - 16 + j - L, taken
+        by the even slicer at even j and the odd one at odd j."""
+        from vepod.model import receiver as rcv
+        from vepod.model.loop import WORD, _int
+        k = self._bit(bit)
+        vref = _int("vref", vref, 0, 63)
+        trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
+        strobe = _int("strobe", strobe, 0, 31)
+        N = len(tx_bits)
+        if N == 0 or N % WORD:
+            raise ValueError(f"tx_bits must be a positive multiple of {WORD} long, is {N}")
+        L = self.latency_bits
+        kern = [self._kernel(s, strobe) for s in (0, 1)]
+        first = N - WORD - L + min(int(kn[0][0]) for kn in kern) - 1
+        tail = np.asarray(tx_bits[max(0, first):], dtype=float)
+        if tail.size and not np.all((tail == 0) | (tail == 1)):
+            raise ValueError("tx_bits must hold only 0 and 1")
+        seq = np.concatenate([np.zeros(max(0, -first)), tail])      # seq[0] is bit `first`
+        fs, off = self.figs[k]
+        out = np.empty(WORD, dtype=int)
+        for s, (n, P, D) in enumerate(kern):
+            j = np.arange(s, WORD, 2)
+            cols = (N - WORD + j - L)[:, None] + n[None, :] - first
+            y = self._y(k, vref, seq[cols], seq[cols - 1], P, D)
+            thr = rcv.trip(fs, trims[s]) + (off.even, off.odd)[s][0]
+            out[j] = (y > thr).astype(int)
+        return out
+
+    def levels(self, bit, slicer, vref, strobe):
+        """(y of the 1s, y of the 0s) [V] of bit's slicer over the 127 windows of a cyclic PRBS7
+        (what training sends)."""
+        from vepod.model.loop import _int, _slicer
+        from vepod.prbs import prbs7
+        k = self._bit(bit)
+        n, P, D = self._kernel(_slicer(slicer), _int("strobe", strobe, 0, 31))
+        key = (int(n[0]), int(n[-1]))
+        if key not in self._prbs:
+            seq = prbs7(127).astype(float)
+            idx = (np.arange(127)[:, None] + n[None, :]) % 127
+            self._prbs[key] = (seq[idx], seq[(idx - 1) % 127], seq)
+        win, prev, seq = self._prbs[key]
+        y = self._y(k, _int("vref", vref, 0, 63), win, prev, P, D)
+        return y[seq == 1], y[seq == 0]
+
+    def centre_trim(self, bit, slicer, vref, strobe):
+        """As LoopModel.centre_trim: the trim (a float, beyond +-31 when out of range) whose
+        threshold lies midway between the lowest 1 and the highest 0 of levels()."""
+        from vepod.model import receiver as rcv
+        from vepod.model.loop import _slicer
+        y1, y0 = self.levels(bit, slicer, vref, strobe)
+        fs, off = self.figs[self._bit(bit)]
+        centre = 0.5 * (float(np.min(y1)) + float(np.max(y0)))
+        return rcv.trim_of(fs, centre - (off.even, off.odd)[_slicer(slicer)][0])

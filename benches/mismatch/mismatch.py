@@ -21,10 +21,14 @@ At each corner, for every sample (and the mismatch-free circuit):
  1. vref: the sample's vref DAC at code 30 (the logic's reset code), an operating point (vddq =
     vdd, as in the block benches), one deck a sample.
  2. CTLE: the sample's CTLE, its inn held at that vref (a gate: no DC current, so an ideal source
-    at the DAC's value is the DAC at DC), inp = vref + u swept over u = -240 .. +240 mV in 4 mV
-    steps at the boost code the logic trains at (lane.toml, 3): outp - outn and the output common
-    mode against u, a DC sweep of all samples in one deck, whose operating point starts from the
-    mismatch-free CTLE's (.nodeset; from 0 V a deck of 21 met "singular matrix").
+    at the DAC's value is the DAC at DC), inp = vref + u swept at the boost code the logic trains
+    at (lane.toml, 3): outp - outn and the output common mode against u, a DC sweep of all samples
+    in one deck, whose operating point starts from the mismatch-free CTLE's (.nodeset; from 0 V a
+    deck of 21 met "singular matrix"). Before training the sweep is the figures' own DC grid
+    (ctle_dc_vin_v: -400 .. +400 mV in 2 mV steps at every corner so far), since each sample's
+    transfer then takes the place of the figures' curve in its model (step 5), and the training's
+    vref probes put the pad up to about 300 mV from vref; after training, -240 .. +240 mV in 4 mV
+    steps (only the trip points' referral to the pad needs it).
  3. Trip points at each slicer's own input, trim 0: as benches/slicer_trip.sp does: the
     differential input held static around the common mode (the sample's CTLE output common mode
     at u = 0, from step 2), through 500 ohm x rscale on each side (the CTLE's load resistors, its
@@ -44,17 +48,16 @@ At each corner, for every sample (and the mismatch-free circuit):
     and 120 mV below it (the trim's reach against common mode, for step 6's windows).
  4. Pad-referred: the pad voltage at which each slicer trips, through that sample's CTLE and vref:
     pad = vref + u*, where u* is the input at which the CTLE's DC transfer (step 2) gives the trip
-    point of step 3 (linear interpolation between the 4 mV points). This refers the slicer to the
+    point of step 3 (linear interpolation between the sweep's points). This refers the slicer to the
     pad through the transistor CTLE with its own mismatch at DC; the slicer's decision itself is
     the transient of step 3 (docs/notes/mismatch-bench.md compares it with the whole path in one
     deck, an operating point a trial, on a few samples).
  5. Training: the real logic (rtl/, vepod_ctrl under cocotb and Verilator, benches/logic/tb.py's
-    testbench, built by benches/logic/harness.py) from reset to done, on the loop model
-    (vepod/model/loop.py) of this corner's block figures, each DQ bit given one sample's offsets
-    (receiver.Offsets: a CTLE offset and the two slicers' offsets, what steps 1 to 4 measured:
-    below). vref, the trims and the strobe are per bit in the logic (rtl/vref_train.sv: 8
-    independent vref_train_bit instances from one start, each on its own checker), and every bit
-    of the loop model has the same channel, driver, CTLE and strobe, so 8 samples share one
+    testbench, built by benches/logic/harness.py) from reset to done, on the model of the byte's
+    receivers in which each DQ bit is the model of one sample (below, and vepod/mismatch.py: the
+    model of a sample, SampleLoop). vref, the trims and the strobe are per bit in the logic
+    (rtl/vref_train.sv: 8 independent vref_train_bit instances from one start, each on its own
+    checker), and every bit has the same channel, driver and strobe, so 8 samples share one
     training run on 8 bits without meeting. The bits do differ in one thing: each sends its own
     phase of PRBS7, and the training's short trials see different patterns, so the mismatch-free
     circuit does not train to the same codes on every bit (at tt vref 32, trims +3 on bits 0 to 6,
@@ -72,12 +75,20 @@ At each corner, for every sample (and the mismatch-free circuit):
     trims -16..+16 at two common modes). A trip outside its window fails the bench (at tt the
     scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
 
-Offsets given to the model: only the sum of a bit's CTLE offset and a slicer's offset acts in the
-loop model (y - h0 c > trip(trim) + off, vepod/model/loop.py), so the bench sets them so that the
-model's pad-referred threshold at trim 0 and code 30 moves by exactly the transistors' pad-referred
-offset of that slicer: c = the mean over the two slicers of the pad-referred offset less the part
-that the slicer's own offset explains through the model's CTLE curve, off = the rest (printed:
-model_ctle_offset_mv, model_offset_e_mv, model_offset_o_mv).
+The model of a sample (vepod/mismatch.py, SampleRx, sample_figures, SampleLoop): the loop model's
+figures with the sample's own CTLE DC transfer (step 2, on the figures' grid) in place of the
+figures' curve at the boost code, so that its CTLE offset, gain and compression act before the
+filter as in the stage; its slicers' trim-0 trips (step 3) as their offsets; the figures' trim
+table scaled for its CTLE output common mode (trim_scale, as step 6's windows); its vref's error at
+code 30 (0.000 mV in every run so far: the DAC's switches carry no DC current). The mismatch-free
+circuit's model is built the same way from its own sweeps (within the figures' check, below). Each
+decision is the Hammerstein model evaluated at the slicer's sampling instant (the far pad by
+superposition of its own transitions, the sample's curve applied at each instant, the CTLE's filter
+as a convolution), not LoopModel's superposition of pulses through the curve, which closed one side
+of a mismatched stage's eye by up to 122 mV against its transistors (the notes "Slicer offset,
+attempt 2" and "Slicer offset, attempt 3"). Printed for each sample: ctle_offset_in_mv (where its
+CTLE's transfer crosses the mismatch-free one's y at u = 0), ctle_gain (its slope there), ctle_cm_v
+(its output common mode at u = 0) and model_trim_scale.
 
 The residual (the figure slicer_offset_mv): a memory-interface designer judges a receiver's offset
 at the pin, against where the receiver should decide. So the residual of a slicer in a sample is
@@ -110,8 +121,11 @@ What the residual is made of, printed beside it (no row judges these): residual_
 same residual on the model alone (where the model puts each threshold at the codes found, against
 its mismatch-free threshold at that bit's codes: the training's accuracy), residual_model_gap
 the transistors against the model there, train_trim_off_centre_max_codes the trims found against
-the model's own centre (LoopModel.centre_trim), trim_cover_margin_* the trim codes left at the
-best vref code (the trim's range against the spread, from the model), trim_step_*_mv its steps.
+the model's own centre (SampleLoop.centre_trim), trim_cover_margin_* the trim codes left at the
+best vref code (the trim's range against the spread, from the model), trim_step_*_mv its steps,
+trim_table_err_max_mv the transistors' trip at the trim found against the sample model's table,
+residual_within_12mv_count and residual_model_within_12mv_count the residuals within the row's
+limit (of both slicers of every sample).
 
 Usage:
   inside signoff (command bench `mismatch`): python benches/mismatch/mismatch.py
@@ -160,6 +174,7 @@ TMAX = ("2p", "1p")                                    # the trials' largest ste
 LATE = []                                              # trials read at 400 ps (this run's)
 TOL = {"vref": 0.5e-3, "trip": 1.0e-3, "ctle": 1.0e-3}
 DVT_V = 0.012
+LIMIT_V = 0.012          # the row's limit, for the count of residuals within it (printed only)
 DVT_TOL = 0.2e-3
 FIGURES = HERE / "figures"
 
@@ -317,9 +332,10 @@ def ctle_start(env, boost, vref, name):
     return nets
 
 
-def ctle_run(env, samples, vrefs, boost, name):
-    """{tag: (u, y, cm)}: each sample's CTLE DC transfer, u = inp - vref [V], y = outp - outn,
-    cm = (outp + outn)/2, inn at the sample's vref, at the boost code. The operating point starts
+def ctle_run(env, samples, vrefs, boost, name, sweep=U_SWEEP):
+    """{tag: (u, y, cm)}: each sample's CTLE DC transfer, u = inp - vref [V] over sweep = (lo, hi,
+    step), y = outp - outn, cm = (outp + outn)/2, inn at the sample's vref, at the boost code.
+    The operating point starts
     from the mismatch-free CTLE's (ctle_start): from all nets at 0 V the first Newton step of a
     deck of 21 CTLEs met a singular matrix on a decode net (ua, tt) with noopiter and rshunt."""
     start = ctle_start(env, boost, vrefs[samples[0].tag], f"{name}_start")
@@ -339,8 +355,8 @@ def ctle_run(env, samples, vrefs, boost, name):
         lines += [f"vr_{t} r_{t} 0 {vrefs[t]:.9g}", f"e_{t} p_{t} r_{t} u 0 1",
                   f"x{t} p_{t} r_{t} op_{t} on_{t} b0 b1 0 vdd 0 {s.names['ctle']}",
                   ".nodeset " + " ".join(f"v(x{t}.{n})={v:.6g}" for n, v in start.items())]
-    lo, hi, step = U_SWEEP
-    lines += [".control", f"dc vu {lo} {hi} {step}"]
+    lo, hi, step = sweep
+    lines += [".control", f"dc vu {lo:.9g} {hi:.9g} {step:.9g}"]
     vecs = []
     for s in samples:
         t = s.tag
@@ -529,20 +545,20 @@ def bit_plan(n_samples):
     return runs
 
 
-def train(env, figures_path, plan, offsets):
-    """The logic's training on the loop model, one run a list of plan; offsets[seed] = (c, e, o).
-    Returns [{status, boost, bits}] for each run (benches/mismatch/train_case.py writes them)."""
+def train(env, figures_path, plan, rx, boost):
+    """The logic's training on each bit's sample model, one run a list of plan; rx[seed] the
+    sample's model (mm.SampleRx), boost the CTLE code it was measured at. Returns [{status, boost,
+    bits}] for each run (benches/mismatch/train_case.py writes them)."""
     import harness
     build = env.run / "logic_build"
     out = env.run / "training"
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    groups = [[{"seed": s, "ctle": offsets[s][0], "even": offsets[s][1], "odd": offsets[s][2]}
-               for s in run] for run in plan]
+    groups = [[{"seed": s, "rx": rx[s].to_json()} for s in run] for run in plan]
     cfg = out / "groups.json"
-    cfg.write_text(json.dumps({"figures": str(figures_path), "out": str(out), "groups": groups},
-                              indent=1))
+    cfg.write_text(json.dumps({"figures": str(figures_path), "boost": boost, "out": str(out),
+                               "groups": groups}, indent=1))
     try:
         runner = harness.build(build)
         run, failed = harness._test(runner, build, "train_case", out / "sim",
@@ -588,6 +604,19 @@ def pad_threshold(vref, ctle, y):
     return vref + mm.refer_to_input(u, yy, y)
 
 
+def model_sweep(fg):
+    """(lo, hi, step) of step 2's sweep before training: the figures' own DC grid (ctle_dc_vin_v,
+    uniform), so that each sample's transfer takes the place of the figures' curve point for
+    point in the sample's model."""
+    vin = fg.array("ctle_dc_vin_v")
+    if vin.size < 3:
+        fail("the figures hold no CTLE DC transfer: the samples' models need its grid")
+    step = (vin[-1] - vin[0]) / (vin.size - 1)
+    if np.max(np.abs(np.diff(vin) - step)) > 1e-9:
+        fail("the figures' CTLE DC grid is not uniform")
+    return float(vin[0]), float(vin[-1]), float(step)
+
+
 def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, figures=None):
     from vepod.model import ctle as mct
     from vepod.model import receiver as rcv
@@ -606,7 +635,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
 
     # --- before training: vref code 30, trim 0
     vref0 = dac_run(env, samples, {s.tag: VREF_CODE0 for s in samples}, "dac_pre", n_work)
-    ct0 = ctle_run(env, samples, vref0, boost, "ctle_pre")
+    ct0 = ctle_run(env, samples, vref0, boost, "ctle_pre", model_sweep(fg))
     cm0 = {t: float(np.interp(0.0, c[0], c[2])) for t, c in ct0.items()}
 
     def pre_specs(s):
@@ -648,28 +677,40 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
             fail(f"the committed figures {fpath} are not this circuit's: {k} differs by "
                  f"{v * 1e3:.3f} mV (limit {lim * 1e3:g} mV); regenerate them (module's text)")
 
-    # offsets against the mismatch-free circuit, and what the model is given
-    h0 = mct.dc_gain(fg, boost)
-    t0y = rcv.trip(fg, 0)
-    u_nom = float(curve.inverse(np.array([t0y]))[0])
-    off = {}
-    model_off = {0: (0.0, 0.0, 0.0)}
-    for s in samples[1:]:
-        d_in = {k: trips0[s.tag][k] - trips0[nom.tag][k] for k in ("even", "odd")}
-        d_pad = {k: tpad0[s.tag][k] - tpad0[nom.tag][k] for k in ("even", "odd")}
-        # the CTLE's share: the pad-referred shift less what the slicer's own offset explains
-        cs = [d_pad[k] - (float(curve.inverse(np.array([t0y + d_in[k]]))[0]) - u_nom)
-              for k in ("even", "odd")]
-        c = float(np.mean(cs))
-        mo = {k: float(curve(np.array([u_nom + d_pad[k]]))[0]) - h0 * c - t0y
-              for k in ("even", "odd")}
-        off[s.seed] = {"in": d_in, "pad": d_pad, "ctle": c, "model": mo}
-        model_off[s.seed] = (c, mo["even"], mo["odd"])
+    # the trim's reach against common mode: the mismatch-free slicer's span from trim -16 to +16
+    # measured at two common modes, linear between (step 6's windows and each sample's model)
+    tn = trips0[nom.tag]
+    span_cm = {"cm": (cm0[nom.tag], cm0[nom.tag] - CM_LOW),
+               "span": (tn["chkp16"] - tn["chkm16"], tn["lowcmp16"] - tn["lowcmm16"])}
+
+    # offsets against the mismatch-free circuit, and each sample's model (vepod/mismatch.py, the
+    # model of a sample: its CTLE's DC transfer, its slicers' trips at trim 0, the trim's scale at
+    # its common mode, its vref's error), the mismatch-free circuit's built the same way
+    curve_nom = ct0[nom.tag]
+    if np.max(np.abs(curve_nom[0] - fg.array("ctle_dc_vin_v"))) > 1e-6:
+        fail("step 2's sweep before training is not on the figures' CTLE DC grid")
+    y_bal = float(np.interp(0.0, curve_nom[0], curve_nom[1]))
+    off, rx, fig_s = {}, {}, {}
+    for s in samples:
+        rx[s.seed] = mm.SampleRx(
+            vout_v=tuple(float(v) for v in ct0[s.tag][1]),
+            trip0_e_v=float(trips0[s.tag]["even"]), trip0_o_v=float(trips0[s.tag]["odd"]),
+            scale=mm.trim_scale(cm0[s.tag], *span_cm["cm"], *span_cm["span"]),
+            vref_shift_v=float(vref0[s.tag] - fg.vref_frac[VREF_CODE0] * fg.vdd))
+        try:
+            fig_s[s.seed] = mm.sample_figures(fg, boost, rx[s.seed])
+        except mm.MismatchError as exc:
+            fail(f"the model of sample {s.tag}: {exc}")
+        u_bal, gain = mm.ctle_balance(ct0[s.tag][0], ct0[s.tag][1], y_bal)
+        off[s.seed] = {"in": {k: trips0[s.tag][k] - trips0[nom.tag][k] for k in ("even", "odd")},
+                       "pad": {k: tpad0[s.tag][k] - tpad0[nom.tag][k] for k in ("even", "odd")},
+                       "ctle_in": u_bal, "ctle_gain": gain, "cm": cm0[s.tag],
+                       "scale": rx[s.seed].scale}
 
     # --- training
     t_train = time.time()
     plan = bit_plan(n_samples)
-    runs = train(env, fpath, plan, model_off)
+    runs = train(env, fpath, plan, rx, boost)
     logic_wall = time.time() - t_train
     codes, nominal = {}, {}           # codes[seed]; nominal[bit] = the mismatch-free codes on a bit
     failed_bits = 0
@@ -722,12 +763,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     pre_tag = {p.tag: (nom.tag if p.seed == 0 else p.tag) for p in points}
 
     # the window of each search: the sample's trip at trim 0 plus the figures' trim table's step to
-    # the trim found, scaled for the sample's common mode (the trim's reach grows with it: the
-    # mismatch-free slicer's span from -16 to +16 measured at two common modes, linear between)
-    tn = trips0[nom.tag]
-    span_cm = {"cm": (cm0[nom.tag], cm0[nom.tag] - CM_LOW),
-               "span": (tn["chkp16"] - tn["chkm16"], tn["lowcmp16"] - tn["lowcmm16"])}
-
+    # the trim found, scaled for the sample's common mode at the trained vref (span_cm, above)
     def post_specs(p):
         sp = []
         for k in ("even", "odd"):
@@ -747,44 +783,51 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     res = mm.residuals({k: [tpad1[s.tag][k] for s in sam] for k in ("even", "odd")},
                        {k: [tpad1[ref_tag[codes[s.seed]["bit"]]][k] for s in sam]
                         for k in ("even", "odd")})
-    # how far the transistor trim moved each slicer against the figures' table
+    # how far the transistor trim moved each slicer against its sample model's trim table (the
+    # figures' table scaled for the common mode at vref code 30)
     trim_err = [trips1[p.tag][k] - trips0[pre_tag[p.tag]][k]
-                - (rcv.trip(fg, pcodes[p.tag][k]) - rcv.trip(fg, 0))
+                - (rcv.trip(fig_s[p.seed][0], pcodes[p.tag][k]) - rcv.trip(fig_s[p.seed][0], 0))
                 for p in points for k in ("even", "odd")]
 
-    # --- the same on the model: where the model puts each threshold at the codes found, against
-    # its mismatch-free threshold at the same bit's codes (the training's accuracy on the model),
-    # and whether some vref code lets both trims reach that target (the trim's range)
-    def model_pad(code, trim, c, o):
-        y = rcv.trip(fg, trim) + o + h0 * c
-        return fg.vref_frac[code] * fg.vdd + float(curve.inverse(np.array([y]))[0])
+    # --- the same on the model: where each sample's model puts each threshold at the codes found,
+    # against the mismatch-free circuit's model at the same bit's codes (the training's accuracy
+    # on the model), and whether some vref code lets both trims reach that target (the trim's
+    # range)
+    def pad_model(seed, k, code, trim):
+        fs, of = fig_s[seed]
+        try:
+            return mm.model_pad(fs, boost, of, k, code, trim)
+        except mm.MismatchError as exc:
+            fail(f"the model of seed {seed}, {k} slicer at vref {code}, trim {trim}: {exc}")
 
     res_model = {k: [] for k in ("even", "odd")}
     cover = []
     for s in sam:
         c = codes[s.seed]
         cb = nominal[c["bit"]]
-        cc, ce, co = model_off[s.seed]
+        fs, of = fig_s[s.seed]
+        g_s = mct.curve(fs, boost)
         worst_need = []
-        for k, o in (("even", ce), ("odd", co)):
-            target = model_pad(cb["vref"], cb[k], 0.0, 0.0)
-            res_model[k].append(model_pad(c["vref"], c[k], cc, o) - target)
+        for k in ("even", "odd"):
+            target = pad_model(0, k, cb["vref"], cb[k])
+            res_model[k].append(pad_model(s.seed, k, c["vref"], c[k]) - target)
         for v in range(64):
             need = []
-            for k, o in (("even", ce), ("odd", co)):
-                cbk = model_pad(cb["vref"], cb[k], 0.0, 0.0)
-                y = float(curve(np.array([cbk - fg.vref_frac[v] * fg.vdd]))[0]) - h0 * cc - o
-                need.append(abs(rcv.trim_of(fg, y)))
+            for k, o in (("even", of.even[0]), ("odd", of.odd[0])):
+                cbk = pad_model(0, k, cb["vref"], cb[k])
+                y = float(g_s(np.array([cbk - fs.vref_frac[v] * fs.vdd]))[0]) - o
+                need.append(abs(rcv.trim_of(fs, y)))
             worst_need.append(max(need))
         cover.append(31.0 - min(worst_need))
     gap = [res[k][i] - res_model[k][i] for k in ("even", "odd") for i in range(len(sam))]
     tab = fg.array("slicer_trip_v")
     step_in = float(np.max(np.diff(tab)))
+    h0 = mct.dc_gain(fg, boost)
 
     # --- figures
     allr = res["even"] + res["odd"]
     iw, w = mm.worst(allr)
-    seeds = list(off)
+    seeds = [s.seed for s in sam]
     sp_in = mm.spread([off[s]["in"][k] for k in ("even", "odd") for s in seeds])
     sp_pad = mm.spread([off[s]["pad"][k] for k in ("even", "odd") for s in seeds])
     sp_res = mm.spread(allr)
@@ -798,6 +841,9 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("offset_pad_max_mv", sp_pad["max_abs"] * 1e3)
     printer("residual_sigma_mv", sp_res["sigma"] * 1e3)
     printer("residual_mean_mv", sp_res["mean"] * 1e3)
+    allm = res_model["even"] + res_model["odd"]
+    printer("residual_within_12mv_count", sum(abs(x) <= LIMIT_V for x in allr))
+    printer("residual_model_within_12mv_count", sum(abs(x) <= LIMIT_V for x in allm))
     printer("worst_seed", worst_seed)
     printer("worst_slicer_odd", int(iw >= ns))
     printer("vt_sigma_mv", sigma * 1e3)
@@ -848,9 +894,10 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         printer("offset_input_o_mv", o["in"]["odd"] * 1e3)
         printer("offset_pad_e_mv", o["pad"]["even"] * 1e3)
         printer("offset_pad_o_mv", o["pad"]["odd"] * 1e3)
-        printer("model_ctle_offset_mv", o["ctle"] * 1e3)
-        printer("model_offset_e_mv", o["model"]["even"] * 1e3)
-        printer("model_offset_o_mv", o["model"]["odd"] * 1e3)
+        printer("ctle_offset_in_mv", o["ctle_in"] * 1e3)
+        printer("ctle_gain", o["ctle_gain"])
+        printer("ctle_cm_v", o["cm"])
+        printer("model_trim_scale", o["scale"])
         printer("vref_code30_err_mv", (vref0[s.tag] - vref0[nom.tag]) * 1e3)
         printer("trained_vref", c["vref"])
         printer("trained_trim_e", c["even"])
@@ -880,7 +927,9 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                                       "vref_post_v": vref1[ref_tag[b]]} for b in nominal}},
         "samples": [{"seed": s.seed, "codes": codes[s.seed],
                      "offset_input_v": off[s.seed]["in"], "offset_pad_v": off[s.seed]["pad"],
-                     "model_ctle_v": off[s.seed]["ctle"], "model_offset_v": off[s.seed]["model"],
+                     "ctle_offset_in_v": off[s.seed]["ctle_in"],
+                     "ctle_gain": off[s.seed]["ctle_gain"], "ctle_cm_v": off[s.seed]["cm"],
+                     "model_trim_scale": off[s.seed]["scale"],
                      "trip_pre_v": trips0[s.tag], "trip_post_v": trips1[s.tag],
                      "pad_pre_v": tpad0[s.tag], "pad_post_v": tpad1[s.tag],
                      "vref_pre_v": vref0[s.tag], "vref_post_v": vref1[s.tag],

@@ -1,18 +1,22 @@
-"""The logic's training on the loop model with each bit's mismatch offsets: the cocotb tests behind
-the mismatch bench (benches/mismatch/mismatch.py, step 5 of its text).
+"""The logic's training on each bit's model of its mismatch sample: the cocotb tests behind the
+mismatch bench (benches/mismatch/mismatch.py, step 5 of its text).
 
-Environment: VEPOD_MISMATCH_GROUPS, a JSON file {figures, out, groups}: figures the block figures
-of the corner (vepod.model.figures), out the folder written, groups a list of training runs, each
-8 bits of {seed, ctle, even, odd} (offsets in V: the CTLE's at its input, each slicer's at its
-input, as vepod.model.receiver.Offsets holds them). One cocotb test a run (train_group_<g>), in
-order, each from reset to done as benches/logic/loops_case.py runs the loops (benches/logic/tb.py's
-testbench and time-outs): the same lane, ZQ and boost codes as LoopModel.from_figures on those
-figures, with the run's offsets. Each test writes out/group_<g>.json: {status, boost, bits} with
+Environment: VEPOD_MISMATCH_GROUPS, a JSON file {figures, boost, out, groups}: figures the block
+figures of the corner (vepod.model.figures), boost the CTLE code the bench measured at, out the
+folder written, groups a list of training runs, each 8 bits of {seed, rx}: rx the model of that
+bit's sample as vepod.mismatch.SampleRx holds it (its CTLE's DC transfer on the figures' grid, its
+slicers' trips at trim 0, the trim's scale at its common mode, its vref's shift), all measured by
+the bench on that sample's transistors. One cocotb test a run (train_group_<g>), in order, each
+from reset to done as benches/logic/loops_case.py runs the loops (benches/logic/tb.py's testbench
+and time-outs), on vepod.mismatch.SampleLoop: the lane, ZQ and boost codes of
+LoopModel.from_figures on those figures, each bit with its own sample's figures
+(vepod.mismatch.sample_figures). Each test writes out/group_<g>.json: {status, boost, bits} with
 bits[k] as tb.bit_results reads them, and, for a bit that trained, model_centre_e and
-model_centre_o: LoopModel.centre_trim at the bit's vref and strobe (the model's own centre, a
-float code), to set beside the trims the logic found.
-A test fails when the sequence did not reach done within its time-outs or a register could not be
-read; a bit whose training ended on an error is reported in the file for the bench to judge.
+model_centre_o: the sample model's centre_trim at the bit's vref and strobe (the model's own
+centre, a float code), to set beside the trims the logic found.
+A test fails when the sequence did not reach done within its time-outs, a register could not be
+read or a sample's model could not be built; a bit whose training ended on an error is reported
+in the file for the bench to judge.
 """
 from __future__ import annotations
 
@@ -48,26 +52,37 @@ CONFIG = _config()
 _BASE = {}
 
 
-def _base_model():
-    """LoopModel.from_figures on the corner's figures, built once for every run."""
+def _base():
+    """LoopModel.from_figures on the corner's figures and the samples' figures, built once."""
     if "m" not in _BASE:
         from vepod.model.figures import BlockFigures
         from vepod.model.loop import LoopModel
-        _BASE["m"] = LoopModel.from_figures(BlockFigures.from_json(CONFIG["figures"]))
+        fg = BlockFigures.from_json(CONFIG["figures"])
+        m = LoopModel.from_figures(fg)
+        if m.boost != int(CONFIG["boost"]):
+            raise RuntimeError(f"the loop model trains at boost {m.boost}, the bench measured "
+                               f"the samples' CTLEs at {CONFIG['boost']}")
+        _BASE["m"] = m
+        _BASE["fig"] = {}
     return _BASE["m"]
+
+
+def _sample(seed, rx):
+    """The figures and offsets of one sample's model (built once a seed)."""
+    from vepod import mismatch as mm
+    base = _base()
+    if seed not in _BASE["fig"]:
+        _BASE["fig"][seed] = mm.sample_figures(base.fg, base.boost, mm.SampleRx.from_json(rx))
+    return _BASE["fig"][seed]
 
 
 @cocotb.test()
 @cocotb.parametrize(group=list(range(len(CONFIG["groups"]))))
 async def train_group(dut, group):
-    from vepod.model.loop import LoopModel
-    from vepod.model.receiver import Offsets
+    from vepod import mismatch as mm
     bits = CONFIG["groups"][group]
-    base = _base_model()
-    offs = Offsets(ctle=tuple(float(b["ctle"]) for b in bits),
-                   even=tuple(float(b["even"]) for b in bits),
-                   odd=tuple(float(b["odd"]) for b in bits))
-    model = LoopModel(base.lane, base.u, base.w, base.boost, offs)
+    base = _base()
+    model = mm.SampleLoop(base, [_sample(int(b["seed"]), b["rx"]) for b in bits])
     tb = TB(dut, model)
     await tb.start()
     limit = (SETTINGS_RESET[PWRUP_WAIT] + 2 * SETTINGS_RESET[ZQ_TIMEOUT]

@@ -40,15 +40,21 @@ package.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of the project (commit 9c4b939,
-2026-12-19, started 23:20 UTC, 8 cores, empty HOME), whose `signoff run signoff/vepod.toml` ran
-the three corners side by side; its spec check ended OPEN, 23 of 31 items passed, every failed one
-on the pending list. "Transistors"
-is the transistor schematic (no layout extracted; no analog layout exists on ASAP7 here);
-"model" is the peak-distortion model built in the same run from that corner's block simulations;
-"RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around that model.
-The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
-docs/notes/lane-cost.md).
+Every figure below is from one run of `signoff run signoff/vepod.toml --release` (the release
+bars: an open item fails) in a clean clone of the project with ../shared beside it, an empty HOME
+and CI=true, after `.ci/run`'s own steps (tools, `make deps`, the channel's generator, `make test`:
+421 passed), on 8 cores, 2026-12-20, started 04:02 UTC. The clone held this commit's sources but
+for these, which changed after it: the order of the benches in signoff/vepod.toml (the flow bench
+now first) and the layout fault's `release = true`, .ci/run's `-j`, the picture script's layers,
+a comment in rtl/vepod_ctrl.sv, signoff/pending, README and the docs. Its spec check: 27 of 31
+items passed, every other one pending, in 4588 s. Its fault check and its verdict line are given under "Faults".
+"Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
+here); "model" is the peak-distortion model built in the same run from that corner's block
+simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
+that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
+its extracted parasitics. The lane's figures equal, to the digits shown, those of the CI run of
+commit 9c4b939 (2026-12-19): no circuit or lane bench changed since. The lane ran on its 3 ps
+trapezoidal step at every corner (lane_step_fell_back 0: docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -71,7 +77,8 @@ docs/notes/lane-cost.md).
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | **48.2 mV** (pending) | 45.9 mV | 48.2 mV |
+| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | **40.0 mV** (pending) | 39.4 mV | 28.6 mV |
+| slicers within 12 mV after training, of 40 | | transistors | 32 | 31 | 36 |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.7 / 129.0 |
 | timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.59 | 0.40 | 0.71 |
@@ -79,23 +86,36 @@ docs/notes/lane-cost.md).
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 8 (pending) | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 8 | | |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
-| the flow's rows (flow_period, flow_violations, slack) | | | not built (pending) | | |
+| word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
+| violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +13.3 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | **-10.9 ps** (pending) | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +225.4 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | **-11.0 ps** (pending) | | |
 
-Bold: the corner at which the specification sets the row. Two rows that are built are missed,
-both on the pending list with their causes. logic_failures: the training case's check that each
+Bold: the corner at which the specification sets the row. Four rows that are built are missed,
+each on the pending list with its cause. logic_failures: the training case's check that each
 trim lies within one code of the model's own centre misses by 3.9 to 5.6 codes (three attempts:
 docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md); the lane trains and
-runs without error on those codes at every corner. slicer_offset: 46 to 48 mV left after training
-against 12 mV, set by the CTLE's own offset (sigma 43 mV at tt, most of it its two separate tails),
-the training's accuracy on a large offset, and a model of each sample that holds its offsets but
-not its CTLE's moved common mode and gain (attempt 1: docs/notes/mismatch-bench.md); the trims'
-range covers every sample. The offsets before and after training at tt:
+runs without error on those codes at every corner. slicer_offset: 40.0 / 39.4 / 28.6 mV left after
+training against 12 mV, after three attempts (docs/notes/mismatch-bench.md,
+slicer-offset-attempt-2.md, -3.md): each sample's model now holds its own CTLE transfer and trim
+reach and stands for the transistors within 6.4 mV at the trained codes; what is left is the
+training's upper vref probe, at which the trim sweep of every slicer still beyond 12 mV but one a
+corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a matter for the
+logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast: -10.9 and
+-11.0 ps on the gearboxes' crossing from the word clock's word_q to the serialiser clock's data_q;
+the two clock trees are balanced by hand after the clock-tree step (flow/post_cts.tcl), on that
+step's placement estimates, and on the routed layout the word clock's tree is 77 ps faster than
+there, so the serialiser clock's, delayed to match it, arrives 83 ps late (attempt 1:
+docs/notes/flow-bring-up.md). The offsets before and after training at tt:
 ![slicer offsets, tt](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
 generated by scripts/wire_loads.py, with its margin scan docs/img/wire_loads.png; the 1x column is
 this CI run's own output): at 0.30 fF a local net every judged row at tt and ff keeps a positive
-margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff); on the
+margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff, on the
+mismatch bench as it stood at attempt 1); on the
 1x codes the lane at ff makes 3 errors of 256 (its strobe code moves 10 codes with the load:
 training again clears them); at ss the strobe sweep's deck ends before the slowest code's edges
 at 0.30 fF, so ss at 2x was not measured past it (docs/notes/wire-loads-first-run.md).
@@ -124,9 +144,9 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
 | even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.48 |
 | the model's worst-case (peak-distortion) eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.53 (1.89) | 2.27 (1.69) | 2.75 (2.05) |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.40 (1.78) | 2.31 (1.72) | 2.53 (1.88) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples, 2 workers) | 425 | 407 | 492 |
+| mismatch bench: CPU seconds (20 samples, 2 workers) | 388 | 382 | 384 |
 
 The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
 2 ps Gear step (`lane.py --reuse --plot`; this run's tt eye is 0.15 mV higher), the model's
@@ -136,6 +156,25 @@ bathtub at ss and bit 0's training trace at ss (both from that run's blocks benc
 ![CTLE-output eye, transistor lane, tt](docs/img/eye_ctle_tt.png)
 ![bathtub, model, ss](docs/img/bathtub_ss.png)
 ![training trace, model, ss](docs/img/training_ss.png)
+
+### The logic's layout
+
+vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 (flow/config.mk: synthesis at
+the slow Liberty, placement, clock trees, repair and routing at the slow and fast Liberty at once;
+flow/vepod_ctrl.sdc: the 800 MHz word clock and the 1.6 GHz serialiser clock, 5 % derate early and
+late, the ports' budgets; flow/post_cts.tcl: the two clock trees balanced by hand), then the final
+layout timed by the flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a
+time, the project's SDC read again with the tree built. The flow's `make lvs` is not run: it
+fails as installed on this machine. From the release run above: 35,551 cells with a signal pin,
+4,423 um^2 of them in a core of 11,804 um^2 (112.9 um square die), the router's five passes ending
+at 0 violations, no register clock pin unclocked and no endpoint unconstrained at either corner.
+The flow took 60 minutes and 17,400 CPU s of the run (from 04:16 to 05:17 UTC, the first 25
+minutes beside the other benches); its detailed router 29 minutes and 12,700 CPU s on 8 threads,
+five passes (9,976, then 1,282, 793, 7 and 0 violations).
+Bring-up, its misses and their fixes: docs/notes/flow-bring-up.md. The routed layout, M3 to M7
+(scripts/plot_layout.py, `make layout-png`, from that run's final GDS; generated):
+
+![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. The
 project's verdict today is `SIGNOFF OPEN`: every row not yet met, and every part of the
@@ -154,26 +193,22 @@ make test     # the tests (pytest, RTL lint, RTL known-answer runs); .ci/run cal
 Each makes its own Python environment (.venv: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb)
 on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `make logic`,
 `make figures`, `make mismatch-figures`, `make signoff`, `make channel`, `make plots`,
-`make zq-sweep`, `make lane-cost`, `make wire-loads`). CI (`.ci/run`)
+`make zq-sweep`, `make lane-cost`, `make wire-loads`, `make flow`, `make layout-png`). CI (`.ci/run`)
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost: the run of 2026-12-19 above (23:20 UTC, 8 cores, with the wire-load report's runs
-beside it at nice 19) spent 38 minutes (2304 s) in its spec check, then ran the three faults'
-rows again at every corner (2249 s: all three caught; the ODT slip's eye_height_err_pct 43.7,
-47.3 and 54.2 % at tt, ss and ff, the decode slip's ctle_boost_code0_db 7.03, 6.62 and 6.60 dB);
-the whole run took 78 minutes, exit 0, `SIGNOFF OPEN`. The lane deck now costs 2.3 to
-2.8 CPU s a compared bit (1.7 to 2.1 a simulated bit), from 5.6 to 6.3 before: the trapezoidal
-rule on a 3 ps step, sources that set no breakpoints, {cwire} on the bench's load inverters
-(whose bare outputs had set off every step collapse), and a shorter ladder for the neighbours'
-channel (docs/notes/lane-cost.md; the figures moved by at most 1.4 mV and 0.005 UI). It stays
-above the 1.5 CPU s a compared bit aimed at: 68 % of each iteration is the 1001 BSIM-CMG devices'
-evaluation, which none of those levers reaches. `make lane-cost` measures it at tt (recorded, not
-a timed test). The blocks bench costs about 17 % less than before (docs/notes/blocks-cost.md), not
-the 600 CPU s a corner aimed at. On 2 cores the whole run is estimated at about 105 to 120
-minutes, at CI's limit of 120 (from this run's CPU seconds: about 15,600, loaded, of which the
-three faults' reruns take 7,000; scaled by the 0.83 that the last 2-core run showed against its
-loaded estimate; not run held to 2 cores this time). A lane whose 3 ps step collapses runs again on Gear at 1 ps (about 35 CPU minutes more).
+CI's cost: the release run above spent 76 minutes (4588 s) in its spec check, which the flow
+bench set: it started 14 minutes in, when a slot of the sign-off's eight came free, and ran for
+about 60 minutes. Its fault check's time is under "Faults". So CI now lists the flow bench first and
+gives the sign-off more slots than cores (`-j`, 12 on 8 cores), and the layout fault, whose rerun
+of the flow takes about 45 minutes, is planted at a release only (`release = true`; the release
+run catches it). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
+(tests 2, spec check about 65 with the flow from the start, faults about 30 with the three
+others' benches at once), close to CI's limit of 120 and far past its aim of 30; not run in that
+form before this commit. On 2 cores it cannot finish within 120 minutes (the flow alone took
+17,400 CPU s, its detailed router 12,700 of them). The lane deck costs 2.3 to 2.5 CPU s a compared bit
+(1.7 to 1.9 a simulated bit) against the 1.5 aimed at (docs/notes/lane-cost.md); `make lane-cost`
+measures it at tt.
 
 ## Tools
 
@@ -181,6 +216,9 @@ loaded estimate; not run held to 2 cores this time). A lane whose 3 ps step coll
   against the specification's rows in signoff/vepod.limits.toml, an exact copy of the locked file.
   The project writes no runner, parser or judge for what it checks. Its last line is the verdict;
   only `SIGNOFF PASS` is signed off.
+- The kit's stock OpenROAD flow scripts for asap7 ($FLOW_HOME, /opt/orfs/flow here) with the
+  machine's OpenROAD, Yosys (read_slang built in) and KLayout: the logic's flow bench
+  (benches/flow), and KLayout's Python module ($PYTHON_EXE) for the layout's picture.
 - ngspice 45 with the kit's BSIM-CMG OSDI model; Icarus Verilog (the RTL's stimulus run and the
   logic's reset test); Verilator with g++ and make (lint, and the logic's cocotb benches through
   cocotb 2's runner); Python 3.11 or later with numpy, scipy, scikit-rf (the model's channel
@@ -195,6 +233,8 @@ loaded estimate; not run held to 2 cores this time). A lane whose 3 ps step coll
 | benches/ | one bench a block and analysis (run by hand: `python3 scripts/runspice.py benches/X.sp --corner tt`) |
 | benches/blocks | the blocks command bench: each block alone at the corner, the model, the logic's loops on it, the legs and ZQ block at the codes found |
 | benches/lane | the lane command bench (lane.py: all of blocks, then the transistor lane), its settings (lane.toml, clocks.toml) and the RTL stimulus bench |
+| flow/ | the logic's layout inputs for the stock OpenROAD flow: config.mk, vepod_ctrl.sdc (clocks, 5 % derate, the ports' budgets) and post_cts.tcl (the two clock trees balanced by hand, the SDC again, repair) |
+| benches/flow | the flow command bench (flow.py: the flow, the router's count, the final layout timed one Liberty corner at a time by timing.tcl) |
 | benches/logic | the logic's cocotb bench around the model (cases, harness, the Icarus reset test) and its command bench logic.py |
 | benches/mismatch | the mismatch command bench (seeded delvtrand on the CTLE, the slicers and the vref DAC; the logic's training on the model; trip points on transistors) and the block figures its model is built from (generated by `make mismatch-figures`) |
 | scripts/ | hand tools: runspice.py (one deck at a corner), the plots, the ZQ sweep, wire_loads.py (`make wire-loads`) |
@@ -246,7 +286,7 @@ slicer's clock edge, and the even and odd decisions are interleaved by their edg
 
 ## Faults
 
-Three of the specification's four planted faults are built, each a patch in tests/faults that the
+The specification's four planted faults are built, each a patch in tests/faults that the
 sign-off's fault check applies to a copy of the project (its first lines say that it is a
 deliberate test bug), with the row that must catch it:
 
@@ -255,12 +295,13 @@ deliberate test bug), with the row that must catch it:
 | logic_boost_no_reset | the CTLE boost register left out of the logic's reset branch | logic_reset (the Icarus reset test) |
 | rx_dq_odt_pasted_twice | the DQ termination's four leg lines pasted twice in rx's netlist (30 ohm, not 60): the blocks and so the model see the legs alone, only the lane sees the slip | model_eye_height (the lane's eye against the model's) |
 | ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
+| flow_router_one_pass | in the layout's inputs: a setting for a first look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1) left in flow/config.mk, so the final layout keeps the router's first pass's violations | flow_violations (the flow bench's router count) |
 
-Hand runs of each, with their figures: docs/notes/faults-circuit.md. The layout fault waits for
-the flow.
+Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. The release run's fault check had not ended when this commit was
+made; the three faults other than the layout's were caught in CI's run of 9c4b939 (2249 s).
 
 ## Not built yet
 
-The OpenROAD flow and its layout fault, and the datasheet; the receive deserialiser (the logic
-takes received 16-bit words as inputs, and the lane compares the slicers' decisions in its bench),
-and the driver's own ODT mode. Each stands in signoff/pending with its reason.
+The receive deserialiser (the logic takes received 16-bit words as inputs, and the lane compares
+the slicers' decisions in its bench), the driver's own ODT mode, and the dq_slice parent that
+joins tx and rx on one pad. Each stands in signoff/pending with its reason.

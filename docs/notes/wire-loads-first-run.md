@@ -44,3 +44,13 @@ needs the training to run on the real part (as it would), and the margin that a 
 code would keep is under 10 codes at ff. Every other judged row kept a positive margin at 2x at
 tt and ff, and slicer_offset, unmet at 1x (docs/notes/mismatch-bench.md), stayed unmet: 43.5 mV
 at tt and 55.7 mV at ff.
+
+Later (hand runs of a changed benches/dly_sweep.sp at ss with 0.30 fF, 2026-12-20, transistor
+schematic; the change is not in the project yet): the stop time was only part of the cause. At
+codes 28 to 31 the first DQS pulse after the deck's DC start does not reach clk_e at all, so a
+deck that ran longer would have read each of those codes' delays a whole period late, and the
+deck's lost-pulse check, which looks at the count of edges and not at which pulse each edge
+belongs to, would not have seen it. A deck that finds each code's edge from the previous code's
+delay and counts a lost first pulse ran through there (4 lost pulses; range 103.32 ps, largest
+step 4.01 ps, smallest 1.75 ps). Whether the lane's preamble covers such a lost first pulse at
+doubled wire load has not been checked.

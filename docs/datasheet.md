@@ -1,0 +1,491 @@
+# Vepod DQ slice: datasheet
+
+Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 12.8 Gb/s, with ZQ
+calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
+VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
+transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
+verdict in the CI run named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+
+**How each figure is marked.** "Given by" says what produced it:
+
+- **T**: the transistor schematic (hand-written ngspice subcircuits, the kit's BSIM-CMG cards,
+  junction geometry on every device, 0.15 fF on every local net; no layout, nothing extracted).
+- **M**: the peak-distortion model (vepod/model), built in the same run from that corner's block
+  simulations.
+- **R**: the RTL (vepod_ctrl) under Verilator and cocotb, its loops closed around the model.
+- **Layout**: the logic's layout from the kit's stock OpenROAD flow, timed on its extracted
+  parasitics (section "The logic's layout"); the only layout in the project.
+
+**Runs named below.**
+
+| tag | run |
+|---|---|
+| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s, every failure pending; its lane and block figures equal CI's to the digits shown here |
+| CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed); README, "Results" |
+| FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-19, started 20:16 (tt), 20:39 (ss), 20:47 UTC (ff); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
+| MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
+| LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
+| WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
+| HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
+
+The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
+their definitions are the specification's measurement page ("How each figure of the limits file is
+measured").
+
+## Overview and block diagram
+
+The transmit half (the controller's) is an RTL 16:8 gearbox into a transistor 8:1 serialiser that
+ends in a half-rate 2:1 mux, six pre-drivers with break-before-make, and six 240 ohm pull-up and six
+240 ohm pull-down legs (40 ohm each way). The receive half (a second instance, standing for the
+DRAM) sits at the far end of a 50 mm 40 ohm trace between two packages: 60 ohm ODT to VDDQ (four
+legs), a 6-bit resistor-string Vref DAC on the receiving die's VDDQ, a pseudo-differential
+source-degenerated CTLE with four boost codes, and two StrongARM slicers, each with its own signed
+offset trim, clocked by the two edges of a delayed strobe (DQS_t against DQS_c). A ZQ block (replica
+legs, a VDDQ/2 divider and a slicer as comparator) calibrates the legs against a board 240 ohm.
+vepod_ctrl (SystemVerilog, 800 MHz word clock) sequences power-up, ZQ and training, holds every code
+in registers, and generates and checks PRBS7 on each of the byte's 8 bits.
+
+Two choices set the design apart: each slicer's trim shifts its own threshold, so one search centres
+that slicer in the eye and removes its offset in the same step; and vref comes from a resistor
+string on the receiving die's VDDQ with its decoupling split between VDDQ and VSSQ in the tap's
+ratio, so it moves with the POD high level when the byte's switching moves that rail.
+
+```
+ word clk 800 MHz     bench clocks 1.6/3.2/6.4 GHz + complements            ZQ codes u, w (logic)
+ PRBS7 -> gear16to8 --8 x 1.6 Gb/s--> ser8 --12.8 Gb/s--> 6 predrv -> 6 PU + 6 PD legs -> pad
+  (RTL, vepod_ctrl)                  (ser_latch, ser_mux2) (predrv)   (drv_pu_leg, drv_pd_leg)  |
+              package + 50 mm 40 ohm trace + package, 200 fF pads (bench parts, not IP)         |
+ 7 neighbour bench drivers ==== shared package supplies (TX VSSQ/VDDQ, RX VDDQ/VSSQ) ====       v
+   RX VDDQ -> 4 PU legs (ODT, 60 ohm) ------------------------------------------------------ far pad
+   vref_dac (R string on RX VDDQ, split decap) --vref--> ctle (pad vs vref, boost b1:b0) -+-> slicer even (trim) -> q_e
+                                                                                         +-> slicer odd  (trim) -> q_o
+ DQS_t, DQS_c bench drivers (40 ohm) -> channels -> 4 ODT legs each -> dqs_rx -> dly_line (s4:s0) -> clk_e, clk_o
+ bias (constant-gm, start-up) -> vbn to dqs_rx
+ ZQ: replica PU leg vs board 240 ohm, replica PD vs replica PU, zq_div (VDDQ/2), zq_sel, slicer -> zq_cal
+```
+
+The serialiser's clocks, the DQS transmitter, the seven neighbours, the channel and the package
+supplies are bench parts (benches/parts), not IP. The receive deserialiser is not built: vepod_ctrl
+takes the received 16-bit words as inputs. No `dq_slice` parent joins tx and rx on one pad yet.
+
+## Features
+
+- 12.8 Gb/s a pin, half-rate receive (two slicers on a 6.4 GHz strobe), PRBS7 on every bit.
+- Driver: 6 + 6 legs of 240 ohm, 5-bit ZQ trim on each side (pull-up code taken active-low),
+  break-before-make per leg pair; output enable.
+- ODT: 60 ohm to VDDQ (four pull-up legs) on DQ and on each strobe pad, on the pull-up ZQ code.
+- ZQ calibration: one comparator for both phases, so the pull-down code carries none of its offset.
+- Vref DAC: 64 taps, VDDQ (110 + code)/200 (0.55 to 0.865 VDDQ), monotonic by construction.
+- CTLE: one linear DC degeneration at every code; boost stepped in four codes by a high-frequency
+  branch; tails biased locally for headroom.
+- Slicers: StrongARM with SR latch, 6-bit sign-magnitude trim (-31..+31) each.
+- Strobe: differential DQS receiver, 5-bit delay line of switched MOS loads (32 codes).
+- Logic: sequencer with time-outs and status codes, register bus, ZQ loop, per-bit Vref, per-slicer
+  trim and strobe training of 8 bits in parallel, PRBS7 generators and checkers, 16:8 gearboxes.
+- Not built: write leveling, per-bit deskew, the receive deserialiser, the driver's own ODT mode.
+
+## Ports and pins
+
+The IP's halves as built (docs/blocks.md, "Vepod blocks and ports", gives every leaf cell). Codes
+are static rail levels from registers. Pin capacitances are T, HDR at tt unless said.
+
+**tx** (ser8 and the driver): `d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq`
+
+| pin | dir | meaning |
+|---|---|---|
+| d0..d7 | in | 8 x 1.6 Gb/s from gear16to8, changing together once a 625 ps c1 period; d0 first on the line; 0.38 to 0.42 fF each (benches/ser8_tran.sp) |
+| c1/c1b, c2/c2b, c3/c3b | in | 1.6, 3.2 and 6.4 GHz clocks and complements; 1.54/1.57, 0.77/0.77, 0.46/0.46 fF |
+| pad | inout | the DQ pad |
+| oe | in | output enable (0: both sides off) |
+| un0..un4 | in | pull-up ZQ code, active-low: un = 31 - u (u larger = stronger) |
+| w0..w4 | in | pull-down ZQ code, active-high |
+| vdd, vss / vddq, vssq | supply | core (serialiser, pre-drivers) / I/O (legs) |
+
+**rx**: `pad dqs_t dqs_c q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs`
+
+| pin | dir | meaning |
+|---|---|---|
+| pad | in | the DQ pad (0.28 V to VDDQ at DC); CTLE input 3.4 (code 0) to 5.1 fF (code 3) at 6.4 GHz (benches/ctle_ac.sp) beside the ODT legs; the whole pad's capacitance is not measured (the bench puts 200 fF of pad and ESD on it) |
+| dqs_t, dqs_c | in | the strobe pair; dqs_rx input 0.19 fF each at 6.4 GHz (benches/dqs_rx_tran.sp), beside four ODT legs each |
+| q_e, q_o | out | even and odd decisions, CMOS on vdd, valid a full 156 ps clock period; each drives one small inverter in the lane |
+| un0..un4 | in | ODT pull-up code, active-low (the pull-up ZQ code) |
+| c0..c5 | in | vref code; 0.18 fF a pin (benches/vref_track.sp) |
+| b0, b1 | in | CTLE boost code, 2 b1 + b0 |
+| te0..te5, to0..to5 | in | even and odd slicer trims, t5 the sign (1 = threshold up), t4:t0 the magnitude |
+| s0..s4 | in | strobe delay code |
+| vddq_tdq, vddq_tdqs | supply | the DQ and the strobe pair's termination supplies (join vddq on a die; separate so that a bench meters them) |
+
+**zq**: `zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq`: zqpad carries the board's 240 ohm to
+VSSQ; sel 0 = pull-up phase, 1 = pull-down phase; cmp = 1 when the selected node is above VDDQ/2 at
+the last rising clk (the 800 MHz word clock), resolved within 51 ps at worst (ss) and at its rail
+within 0.4 ns (benches/zq_cmp.sp, HDR).
+
+**Transmit clocking** (the bench supplies it; a clock generator must meet it): c2 rises 110 ps after
+c1, c3 70 ps after c2; the data change 470 ps after a c1 rise. Zero wrong bits of 104 for a data
+change 310 to 600 ps after c1, c3 moved alone +-30 ps, c2 alone +-30 ps, c2 and c3 together
++-60 ps (benches/ser8_window.sp and ser8_skew.sp, tt only, T, HDR; docs/notes/ser-tree.md). c1 rise
+to d0 at the serialiser's output: 205 / 214 / 201 ps at tt / ss / ff (benches/ser8_tran.sp, T, HDR).
+
+**vepod_ctrl** (rtl/vepod_ctrl.sv):
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_i | in | 1 | 800 MHz word clock |
+| clk2x_i | in | 1 | 1.6 GHz serialiser clock, rising edges on clk_i's |
+| rst_ni | in | 1 | asynchronous reset, active low; release while clk_i is low |
+| reg_req_i, reg_we_i, reg_addr_i, reg_wdata_i | in | 1, 1, 8, 32 | register bus request |
+| reg_rdata_o, reg_rvalid_o | out | 32, 1 | read data, valid the cycle after a read |
+| tx_data_o | out | 8 x 8 | each bit's byte to its ser8, d0 first |
+| rx_data_i | in | 8 x 16 | each bit's received word (even positions from the even slicer) |
+| vref_o, trim_even_o, trim_odd_o | out | 8 x 6 each | per-bit vref code and slicer trims (sign-magnitude) |
+| strobe_o | out | 8 x 5 | per-bit strobe code |
+| boost_o | out | 2 | CTLE boost code |
+| zq_u_o, zq_un_o, zq_w_o, zq_sel_o | out | 5, 5, 5, 1 | ZQ codes (un = ~u) and the comparator's phase |
+| zq_cmp_i | in | 1 | the ZQ comparator |
+| done_o, error_o | out | 1, 1 | sequence ended; ended on an error or a failed bit |
+
+## Supplies and operating conditions
+
+VDDQ 0.7 V +-5 %, 0 to 95 C. vdd (core) and vddq follow the corner's supply. Resistors and
+capacitors are ideal elements scaled by rscale and cscale (the specification's 20 % spread); every
+local net carries cwire; threshold mismatch is vt_sigma on every transistor (drawn by the mismatch
+bench through delvtrand; the kit has no mismatch models). The corners, as signoff/vepod.limits.toml
+defines them:
+
+| corner | process | supply | temperature | rscale | cscale | cwire | vt_sigma |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 C | 1.0 | 1.0 | 0.15 fF | 12 mV |
+| ss | ss | 0.665 V | 95 C | 1.2 | 1.2 | 0.15 fF | 12 mV |
+| ff | ff | 0.735 V | 0 C | 0.8 | 0.8 | 0.15 fF | 12 mV |
+
+Bench conditions (not IP): the channel loses 7.26 dB at 6.4 GHz pad to pad between 40 ohm ports
+(benches/parts/channel.sp: ABCD of its elements, checked against ngspice's AC within 0.05 dB by
+tests/test_channel.py; docs/img/channel_loss.png); each package supply is 70 pH and 7 mohm a rail
+with 800 pF of on-die decoupling (benches/parts/pkg_supply.sp); DQS_t, DQS_c and the 7 neighbours
+are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rscale.
+
+![channel loss](img/channel_loss.png)
+
+## Codes and the register map
+
+| code | bits | law | reset |
+|---|---|---|---|
+| ZQ pull-up u (legs take un = 31 - u) | 5 | larger = stronger; six legs 84.9 ohm (u = 0) to 26.9 ohm (u = 31) at tt (FIG, T) | 16 |
+| ZQ pull-down w | 5 | larger = stronger; six legs 80.2 to 27.8 ohm at tt (FIG, T) | 16 |
+| vref | 6 | VDDQ (110 + code)/200; 3.500 mV a step at tt, INL 0.0001 LSB, DNL 0.0002 LSB (benches/vref_dc.sp, T, HDR) | 30 (0.70 VDDQ) |
+| boost | 2 | 0 least, 3 most; not trained | 3 |
+| trim even, odd | 6 each | sign-magnitude, -31..+31; trip point at the CTLE's output common mode -74.6 to +74.6 mV at tt, +-63.1 mV ss, -90.4 to +90.6 mV ff (FIG, T) | 0 |
+| strobe | 5 | delay rises with the code, 32 codes | 16 |
+
+Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
+registers 0x00 to 0x17: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
+error, status code), BITS, the sequence's waits and time-outs (PWRUP_WAIT 16, ZQ_SETTLE 4,
+ZQ_TIMEOUT 256, TRAIN_TIMEOUT 4000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
+LOCK_WAIT 40, TRIAL_VREF/TRIM/STROBE 4 words, TRIAL_EDGE 16 words, STOP_AFTER 4), BOOST, ZQ_CODE,
+ZQ_STATUS, MISSION_WORDS and the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL. Per bit k
+at 0x80 + 16 k: VREF, TRIM_E, TRIM_O, STROBE (written only while no bit trains), BIT_STATUS, ERR_E,
+ERR_O and the windows the searches found (WIN_VREF, WIN_TRIM, WIN_STROBE). The full map, with every
+field, reset value, status code and reason: docs/regs.md, "Vepod register map".
+
+## Training sequence and time
+
+After reset the sequence runs by itself (rtl/seq.sv): power-up wait (PWRUP_WAIT word clocks), ZQ
+calibration (pull-up code against the board's 240 ohm, then pull-down against the calibrated
+pull-up replica; an up/down loop from code 16 that ends at its first reversal, ZQ_SETTLE after each
+step, a time-out a phase), training (all 8 bits in parallel: checker lock at vref 30, trims 0, strobe
+16 and then 24, 8, 0; strobe centring; a coarse vref sweep at trims 0 for each slicer's window and the
+bit's vref; each slicer's trim swept at vref probes above and below and set midway between the two
+edges; the strobe set to the middle of its error-free run), then mission (every checker counting).
+A ZQ time-out or the training time-out halts with a status code; a failed bit is flagged and the
+other bits run. One word clock is 1.25 ns.
+
+| figure | tt | ss | ff | given by | run |
+|---|---|---|---|---|---|
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 1.78 us | 1.86 us | 1.80 us | R | CI |
+| the same, as printed by blocks runs by hand on the same codes | 1.78375 us (1427 word clocks) | 1.8625 us (1490) | 1.795 us (1436) | R | `blocks.py --corner C`, 2026-12-19 21:44 / 22:05 / 22:29 UTC (docs/notes/blocks-cost.md) |
+| power-up, ZQ, training, word clocks | 16, 26, 1384 (1427 in all) | not recorded | not recorded | R | LOG |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +3, +3, 19 | 24, 25, 3, 35, +3, +2, 19 | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI |
+
+The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
+1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI).
+Training trace of bit 0 on the model at ss (CI run of 2026-12-19, started 15:49 UTC, its blocks bench
+at ss; `make plots`):
+
+![training trace, model, ss](img/training_ss.png)
+
+## Impedances after calibration
+
+Pad held at VDDQ/2 unless said; six legs for the driver, four pull-up legs for the ODT, at the codes
+the logic found (above). Given by T; run CI.
+
+| figure (row, limit) | tt | ss | ff |
+|---|---|---|---|
+| driver pull-down (driver_pulldown, 36 to 44 ohm) | 38.96 ohm | 39.30 ohm | 39.51 ohm |
+| driver pull-up (driver_pullup, 36 to 44 ohm) | 40.01 ohm | 39.92 ohm | 39.67 ohm |
+| ODT (odt, 54 to 66 ohm) | 60.02 ohm | 59.88 ohm | 59.50 ohm |
+| pull-down at 0.2 / 0.5 / 0.8 VDDQ | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
+| pull-up at 0.2 / 0.5 / 0.8 VDDQ | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
+| ODT at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
+| ZQ codes u, w | 15, 16 | 24, 25 | 9, 9 |
+
+Driver edges into the bench line (benches/driver_tran.sp, 40 ohm line into 60 ohm to VDDQ, T, HDR):
+pad fall 20-80 % 13.9 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.1 / 57.2 ps at tt
+(falling / rising), break-before-make 10.9 / 9.7 ps at tt, pad levels 0.700 V and 0.280 V at tt.
+
+## CTLE curves
+
+Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load. Given by T.
+Codes 0 and 3 and the DC gains: CI. Codes 1 and 2: FIG (the CI run's printout of them is not
+recorded in the project; FIG's codes 0 and 3 equal CI's to the digits shown).
+
+| boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
+|---|---|---|---|---|---|
+| tt | 0.57 dB | 2.38 dB | 4.83 dB | 7.14 dB | -4.14 to -4.09 dB |
+| ss | 0.75 dB | 2.25 dB | 4.41 dB | 6.74 dB | -4.69 to -4.64 dB |
+| ff | 0.37 dB | 2.36 dB | 4.80 dB | 6.67 dB | -3.77 to -3.71 dB |
+
+Rows: ctle_boost_lowest (at most 1 dB), ctle_boost_highest (at least 5 dB), ctle_dc_gain (at least
+-6 dB at each code): met at every corner. Code 3 is the reset code (nearest the channel's 7.26 dB).
+Output common mode 0.582 / 0.556 / 0.597 V (FIG). From benches/ctle_ac.sp and ctle_dc.sp (T, HDR):
+code 3 peaks at 3.46 dB at 15.0 GHz (tt); supply current 0.481 / 0.370 / 0.704 mA; incremental gain
+within -0.59 / +0.21 dB of its value at vref over vref +-150 mV at tt (-0.88 / +0.24 dB ss). No plot
+of the CTLE's curves is in docs/img: the AC responses are in the FIG files (ctle_h_re, ctle_h_im).
+
+## Vref DAC and slicers
+
+Vref DAC (T, HDR): 0.3850 V (code 0) to 0.6055 V (code 63) at tt; 35.0 / 28.0 / 46.0 uA from VDDQ
+at tt / ss / ff (benches/vref_dc.sp); vref/VDDQ over its DC ratio 0.9978 / 0.9985 / 0.9966 at 100 MHz
+and 0.9983 / 0.9994 / 0.9971 at 1 GHz at code 30; a 20 mV VDDQ step with a 20 ps edge leaves vref
+0.17 / 0.27 / 0.14 mV off during the edge (benches/vref_track.sp); a code change settles within
+0.1 LSB in 0.2 ns (benches/vref_settle.sp). Slicer (T): sampling point 4.9 / 6.5 / 3.5 ps after the
+clock's mid point, clock to q 36.1 / 47.1 / 29.1 ps (FIG, at the CTLE's output common mode); 38.9 uA
+at 6.4 GHz, 4.25 fJ a decision at tt, cm 0.40 V (benches/slicer_tran.sp, HDR).
+
+## Strobe range and step
+
+From the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's clock pin, both
+slicers attached, every code. Given by T; run CI unless said.
+
+| figure (row, limit) | tt | ss | ff |
+|---|---|---|---|
+| range, code 31 less code 0 (strobe_range, at least 78 ps) | 101.3 ps | 113.8 ps | 97.1 ps |
+| largest step (strobe_step, at most 5 ps) | 3.62 ps | 4.16 ps | 3.48 ps |
+| smallest step (strobe_monotonic, at least 0 ps) | 2.79 ps | 2.58 ps | 2.49 ps |
+| delay at code 0 and code 31 (FIG) | 264.3, 365.6 ps | 357.5, 471.3 ps | 204.2, 301.2 ps |
+| even/odd skew, symmetric DQS at dqs_rx (FIG) | -0.06 ps | -0.58 ps | +0.61 ps |
+| even/odd skew in the lane | +0.49 ps | +0.52 ps | +0.48 ps |
+
+The mean step is the range over 31 codes: 3.27 / 3.67 / 3.13 ps. dqs_rx and the delay line draw
+148.4 uA and 98.0 to 128.4 uA at tt (15.1 fJ a bit; benches/dly_sweep.sp, T, HDR).
+
+## Eyes and margins
+
+The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
+switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
+that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
+3 ps trapezoidal step at every corner (no fallback). Run CI.
+
+| figure (row, limit) | tt | ss | ff | given by |
+|---|---|---|---|---|
+| bit errors (prbs_errors_tt at tt, prbs_errors; 0) | 0 | 0 | 0 | T |
+| bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
+| bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
+| neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 218.4 mV | **180.1 mV** | 213.1 mV | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.91 UI | T |
+| the model's same-bits eye | 218.0 mV, 0.88 UI | 183.6 mV, 0.83 UI | 224.6 mV, 0.93 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 0.2 % | 1.9 % | 5.4 % | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.2 % | 0.5 % | 2.5 % | M against T |
+| the model's worst-case eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI | M |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.59 UI | 0.40 UI | 0.71 UI | M, an estimate |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (92.1) / 91.1 (87.2) / 20.4 (19.6) mV | 90.5 (87.5) / 85.9 (82.8) / 19.3 (18.6) mV | 100.7 (96.4) / 95.8 (91.2) / 21.3 (20.6) mV | T (M) |
+| vref peak-to-peak in the lane (model) | 40.4 (39.1) mV | 38.4 (36.8) mV | 41.6 (40.5) mV | T (M) |
+
+The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
+0.01 UI rms and noise of 1 mV rms assumed, less the timing budget. The lane's 256 bits prove no low
+error rate, and ngspice's devices are silent in transient (no noise, no random jitter). The
+CTLE-output eye at tt (CI run of 2026-12-19, started 15:49 UTC, on the lane's former 2 ps Gear step,
+`lane.py --reuse --plot`; this eye is 0.15 mV lower than CI's) and the model's bathtub at ss (that
+run's blocks bench at ss):
+
+![CTLE-output eye, transistor lane, tt](img/eye_ctle_tt.png)
+![bathtub, model, ss](img/bathtub_ss.png)
+
+## Energy per bit
+
+Energy from vdd and vddq into this lane's tx and rx over the compared bits, driver and terminations
+included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most 1.5 pJ/bit).
+Given by T; run CI. The parts add up to the whole.
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| tx from vdd (serialiser, pre-drivers) | 0.034 | 0.027 | 0.043 |
+| DQ driver legs, tx VDDQ | 0.031 | 0.024 | 0.038 |
+| DQ termination (ODT), rx VDDQ | 0.173 | 0.148 | 0.196 |
+| strobe pair's termination, rx VDDQ | 0.372 | 0.337 | 0.411 |
+| rx core (vdd, and vref_dac on VDDQ) | 0.048 | 0.037 | 0.068 |
+| **total, pJ/bit** | **0.66** | 0.57 | 0.76 |
+
+The lane carries one DQ bit and the whole strobe pair, so the strobe termination's share is charged
+to that one bit; a byte's eight bits would share it. The project gives no per-byte figure.
+
+## Block figures written by the blocks bench
+
+The figures files from which the model is built, written by the blocks bench (run FIG; T, each
+block alone, loaded by its next stage). The mismatch bench reads them; the logic bench reads tt's.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| tx: data grid to pad 50 %, rising / falling edge, after a long run | 393.2 / 397.8 ps | 409.7 / 423.3 ps | 381.0 / 382.8 ps |
+| tx: rising edges after runs of 1 / 5 or more bits | 376.0 / 392.1 ps | 386.0 / 406.8 ps | 369.7 / 380.4 ps |
+| tx: pad step 20-80 %, rise / fall (channel ended in 60 ohm) | 26.0 / 15.8 ps | 34.5 / 17.3 ps | 20.6 / 15.2 ps |
+| CTLE input capacitance at 6.4 GHz | 5.05 fF | 4.64 fF | 5.40 fF |
+| CTLE output common mode | 0.582 V | 0.556 V | 0.597 V |
+| slicer trip range (trim -31..+31) | -74.6..+74.6 mV | -63.1..+63.1 mV | -90.4..+90.6 mV |
+| legs at VDDQ/2, codes 0 and 31: pull-down / pull-up / ODT (ohm) | 80.2-27.8 / 84.9-26.9 / 127.4-40.3 | 97.2-35.2 / 103.1-34.7 / 154.7-52.1 | 64.2-22.1 / 67.7-21.0 / 101.6-31.5 |
+
+## Mismatch
+
+20 seeded samples (seeds 1 to 20) at each corner: delvtrand from N(0, 12 mV) on every transistor of
+the CTLE, both slicers and the vref DAC; trip points on the transistors; the training by the RTL on
+a model of each sample (its own CTLE transfer measured on its transistors, its slicers' trips and
+the trim's reach at its common mode, evaluated at each sampling instant: the bench's third
+attempt, docs/notes/slicer-offset-attempt-3.md); the residual is the pad-referred trip point at
+the trained codes less the mismatch-free circuit's. Given by T (offsets, residuals) and R
+(training); run REL.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest residual after training (slicer_offset, at most 12 mV) | **40.0 mV** | 39.4 mV | 28.6 mV |
+| samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
+| residuals within 12 mV, of 40 slicers | 32 | 31 | 36 |
+| residual sigma / mean | 10.5 / -7.6 mV | 11.8 / -7.2 mV | 7.9 / -1.9 mV |
+| offset at trim 0 at the slicer's input, sigma / largest | 21.4 / 53.0 mV | 22.1 / 56.5 mV | 20.9 / 50.5 mV |
+| offset at trim 0, pad-referred, sigma / largest | 57.9 / 116.4 mV | 54.9 / 101.2 mV | 61.8 / 129.0 mV |
+| residual on the model alone, largest | 38.7 mV | 38.3 mV | 26.6 mV |
+| transistors against the model at the trained codes, largest | 6.4 mV | 5.1 mV | 6.1 mV |
+
+The row is unmet after three attempts (48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 /
+157.2 mV at attempt 2; docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What is
+left: at the training's upper vref probe, the trim sweep of every slicer still beyond 12 mV but
+one a corner is cut at +31 codes while the eye's edge lies at +41 to +70 codes, so the mean of
+the two probes' edges comes out low; with those edges seen, the same search leaves 9.6 to 15.3 mV
+on the model (emulated, not the RTL). The offsets before and after training at tt, from the
+bench's run by hand at tt for attempt 3 (2026-12-20, started 02:40 UTC; its largest residual,
+39.977 mV, is REL's):
+
+![slicer offsets, tt](img/mismatch_tt.png)
+
+## Wire loads doubled
+
+Every row that judges the transistors, at 0.15 fF (1x, the CI run's own output) and 0.30 fF (2x) on
+every local net, the circuits unchanged (run WL; T, M where the row is the model's). "2x, 1x codes":
+the lane at 0.30 fF on the codes found at 0.15 fF. Full table: docs/wire-loads.md.
+
+| figure | tt 1x | tt 2x | tt 2x, 1x codes | ff 1x | ff 2x | ff 2x, 1x codes |
+|---|---|---|---|---|---|---|
+| bit errors of 256 | 0 | 0 | 0 | 0 | 0 | **3** |
+| CTLE-output eye | 218.4 mV, 0.881 UI | 220.8 mV, 0.864 UI | 221.8 mV, 0.864 UI | 213.1 mV, 0.904 UI | 224.0 mV, 0.889 UI | 216.9 mV, 0.889 UI |
+| energy, pJ/bit | 0.658 | 0.661 | 0.661 | 0.756 | 0.76 | 0.76 |
+| strobe range / largest step | 101.3 / 3.62 ps | 98.7 / 3.62 ps | not run | 97.1 / 3.48 ps | 95.9 / 3.56 ps | not run |
+| slicer_offset | 48.2 mV | 43.5 mV | not run | 48.2 mV | 55.7 mV | not run |
+| timing margin (M) | 0.592 UI | 0.567 UI | not run | 0.711 UI | 0.702 UI | not run |
+| Vref training time (R) | 1.78 us | 1.81 us | not run | 1.79 us | 1.89 us | not run |
+| strobe code found | 19 | 25 | 19 | 11 | 21 | 11 |
+
+At ss the 2x lane and the 2x block figures stopped in the strobe sweep (its transient ends before
+the slowest codes' edges at 0.30 fF: a bench limit), so ss at 2x was not measured past it; the ss
+lane at 2x on the 1x codes made 0 errors with a 136.5 mV, 0.749 UI eye. The 3 errors at ff come from
+the strobe code, which moves 10 codes with the load; training again clears them
+(docs/notes/wire-loads-first-run.md). Every other judged row but slicer_offset (unmet at 1x too)
+keeps a positive margin at 2x at tt and ff. Margin scan: docs/img/wire_loads.png.
+
+## The logic
+
+vepod_ctrl: regs, seq, zq_cal, vref_train (8 x vref_train_bit with run_track, edge_bisect and
+prbs7_chk), 8 x prbs7, 8 x gear16to8; one module a file, no divider. Yosys 0.69 generic synthesis
+(`synth -flatten`, no Liberty; a check by hand, not the flow; date not recorded; rtl/vepod_ctrl.sv
+header): 28.7k cells, 3431 flip-flops, no latch, longest path 39 generic gates. Cells, area and
+timing on the kit's library come from the flow (next section).
+
+| logic bench figure | value | given by | run |
+|---|---|---|---|
+| cases (logic_cases, at least 4) | 8 | R on the tt model | CI |
+| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI |
+| reset to done on the block figures at tt | 1427 word clocks (1.78 us); ZQ u, w 15, 16 | R | LOG |
+| reset to done on the test double / on the development figures (not simulations) | 1470 (1.84 us), 0 failures / 1482 (1.85 us), 0 failures | R | by hand; docs/regs.md, "Figures" (dates not recorded) |
+
+The training case fails its check that each trim lies within one code of the model's own centre:
+every trim lies 3.9 to 5.6 codes above it (LOG); every bit trains and 256 mission words (4096 bits
+a bit) are error-free on the model.
+
+## The logic's layout
+
+vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
+(flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
+bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
+REL. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
+check was run on this layout, and no power or IR figure is given.
+
+| figure (row, limit) | value |
+|---|---|
+| word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
+| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 9,976, 1,282, 793, 7, 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +13.3 ps (the register bus's read path) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | **-10.9 ps** (unmet: the gearbox crossing word_q to data_q) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +225.4 ps |
+| worst hold slack, fast (flow_hold_fast, at least 0) | **-11.0 ps** (unmet: the same crossing) |
+| register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
+| cells with a signal pin; their area; core area; die | 35,551; 4,423 um^2; 11,804 um^2; 112.9 um square |
+| clock trees (slow, routed): mean arrival of clk_i / clk2x_i at their registers | 292.9 / 375.7 ps (clk2x_i behind nine balancing buffers) |
+| the flow's time and CPU (8 threads) | 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
+
+Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
+mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
+500 ps before the next edge, 0 ps hold; tx_data_o 190 ps of clk2x_i's 625 ps; inputs driven by
+BUFx2, outputs loaded with 4 fF; clock uncertainty 20 ps setup, 10 ps hold. The hold misses and
+their cause (the hand balance of the two clock trees, set on placement estimates, overshoots by
+83 ps on the routed layout): docs/notes/flow-bring-up.md. The routed layout, M3 to M7
+(scripts/plot_layout.py from REL's final GDS):
+
+![vepod_ctrl routed, M3 to M7](img/layout_ctrl.png)
+
+## What was not run, and the rows unmet
+
+Not run or not built:
+
+- No analog layout on ASAP7, so no extraction of the analog blocks and no DRC or LVS of them; every
+  analog figure is the schematic's, with estimated wire loads (0.15 fF; 0.30 fF in WL).
+- No silicon.
+- No long error-rate run: 256 bits compared (344 simulated) at each corner, 768 compared in all;
+  this proves no low error rate. The 1e-12 timing margin is a model estimate (0.01 UI rms jitter,
+  1 mV rms noise assumed). The model's mission check covers 4096 bits a bit (R on M).
+- No transient noise or random jitter (ngspice's devices are silent in transient); no noise
+  analysis of the CTLE, slicers or dqs_rx.
+- Mismatch only on the CTLE, the slicers and the vref DAC: none on dqs_rx, the delay line, the
+  serialiser, the driver or the ZQ block's comparator.
+- The temperature ends at tt process; corners other than the three above (passives spread with
+  the process; no slow-device, low-resistor corner); supply steps beyond those stated.
+- Not built: the receive deserialiser, the `dq_slice` parent, the driver's own ODT mode (the controller's receive
+  termination), the DQS transmitter and the serialiser's clock generator (bench parts stand in),
+  write leveling and per-bit deskew.
+- Not measured: the whole pad's capacitance, the training time's split at ss and ff, the CTLE's
+  curves as a plot, a per-byte energy, standby current.
+
+Rows unmet (signoff/pending), each with its best figure and reason:
+
+| row | best figure | reason |
+|---|---|---|
+| logic_failures | 1 failure of 8 cases (trims 3.9 to 5.6 codes from the model's centre; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
+| slicer_offset | 40.0 mV at tt (39.4 ss, 28.6 ff; 31 to 36 of 40 slicers within 12 mV) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
+| flow_hold_slow | -10.9 ps | the gearboxes' crossing word_q (clk_i) to data_q (clk2x_i): the two clock trees balanced by hand on the clock-tree step's placement estimates, which the routed layout leaves 83 ps apart; attempt 1 (docs/notes/flow-bring-up.md) |
+| flow_hold_fast | -11.0 ps | the same crossing, the same cause; attempt 1 |
+
+Also pending, outside the rows: the driver's ODT mode and the dq_slice parent (not built). The
+stretch rows (timing_margin, vref_training_time) are met at every corner. Faults: REL's fault check is
+in the README, "Faults"; in CI (9c4b939) the three faults then built were each caught by their rows
+(2249 s): the DQ termination pasted twice (eye_height_err_pct 43.7 / 47.3 / 54.2 %), the CTLE
+decode's missing inverter (ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB) and the boost register left
+out of reset (logic_reset); docs/notes/faults-circuit.md. The layout fault (the router's
+one-pass setting left in flow/config.mk, caught by flow_violations) is planted at a release only.

@@ -1,0 +1,77 @@
+# The logic's flow: first runs of vepod_ctrl through the stock OpenROAD flow on asap7
+
+What was seen in the first four runs of the flow (flow/config.mk, flow/vepod_ctrl.sdc,
+flow/post_cts.tcl through `make -C $FLOW_HOME`, by hand, 2026-12-20, in scratch folders outside
+the project), what caused each miss, and what was changed. Figures are the flow's own (its
+metrics files and logs: placement and global-route parasitic estimates, slow corner), not the
+flow bench's timing of the final layout, except where said.
+
+| run | started (UTC) | what differed | reached | figures |
+|---|---|---|---|---|
+| 1 | about 01:45 | the kit's adder map (stock), 45 % utilisation, density 0.60 | CTS (stopped) | after placement: setup WNS -494 ps, TNS -539 ns over about 2,300 endpoints |
+| 2 | about 01:57 | no adder map | detailed routing, first two passes (stopped) | after placement WNS -37 ps; after global routing and its repair -25 ps; router's first pass 20 min on 4 threads, 10,427 violations |
+| 3 | about 03:02 | port budgets (below), 35 %, density 0.50, 20 ps setup margin | detailed routing, first pass (stopped) | after placement +8 ps; after CTS and repair, -10.7 ps; after global routing and its repair -19.2 ps (TNS -1.5 ns); global routing with its repair 16 min, 2,571 CPU s |
+| 4 | about 03:15 | as 3, 25 % and density 0.40, 2 threads | placement (stopped for want of cores) | none |
+
+## 1. Every counter a ripple of half adders
+
+Cause: the kit's platform maps every adder to its half- and full-adder cells before ABC sees the
+logic (ADDER_MAP_FILE), so each increment of a 16- or 32-bit counter is a ripple of 16 or 32
+half adders, about 45 ps a stage at the slow corner. The 32-bit mission-word counter took
+1.7 ns, and the sequencer's 16-bit cycle counters sat at the head of paths that fan out to every
+bit's training logic (-301 ps). Fix: ADDER_MAP_FILE left empty in flow/config.mk, so that Yosys
+maps adders to generic gates and ABC optimises them for delay with the rest. Cells 27,786 to
+32,025 at synthesis; WNS after placement -494 to -37 ps (runs 1 and 2).
+
+## 2. The word clock's tree arrives 256 to 270 ps after the serialiser clock's
+
+Cause: clk_i (about 3,400 registers) and clk2x_i (72, the gearboxes' output stage) are one timing
+domain but each port gets its own tree; at the slow corner clk_i's latency was 327 to 419 ps and
+clk2x_i's 101 to 128 ps after CTS (run 3). The reset's release, timed from clk_i's falling edge at
+clk_i's mean arrival, must reach the clk2x_i registers before clk2x_i's next rising edge: the
+recovery checks of gear16to8's output registers were the worst paths at every stage (-193 ps right
+after CTS, -19 ps after repair). Fix: flow/post_cts.tcl balances the trees by hand before any
+repair: BUFx4 buffers one at a time between the port clk2x_i and its tree until its mean arrival
+at the registers is within half a buffer of clk_i's at the slow corner. Tried on run 3's placed
+design (a session by hand: CTS as the flow runs it, then the balancing): 255.6 ps before, 9 buffers
+of 31.4 ps each (the first 18.5 ps), -13.9 ps after.
+
+## 3. Port budgets
+
+The first SDC gave the outside 500 ps (40 %) of each clk_i input and the reset 200 ps after clk_i's
+falling edge. The register bus's read path (address to the read-data register through the read
+multiplexer of every register) missed by 15 ps after global routing. The budgets now stated in
+the SDC's header: inputs 375 ps (30 %) and at least 40 ps; the reset 40 to 120 ps after the falling
+edge (the outside's reset synchroniser's last register, about 90 ps clock-to-output at the slow
+corner, and a short wire); outputs 500 ps before the next edge; tx_data_o 190 ps of clk2x_i's
+625 ps.
+
+## 4. The release run's flow
+
+The flow bench in the sign-off's release run (a clean clone, 2026-12-20, the flow from 04:16 to
+05:17 UTC on 8 threads, its first 25 minutes beside the other benches), with the balance of
+section 2: the clock-tree step's repair ended at +0.7 ps of setup (margin 20 ps), the global
+route's at +4.7 ps; the router's five passes left 9,976, 1,282, 793, 7 and 0 violations. Timed on
+the routed, extracted layout (the bench, one corner at a time): setup +13.3 ps slow, +225.4 ps
+fast; hold -10.9 ps slow and -11.0 ps fast, both on the gearboxes' crossing word_q (clk_i) to
+data_q (clk2x_i). The balance was made on the clock-tree step's placement estimates, where
+clk_i's mean arrival was about 370 ps at the slow corner; on the routed layout it is 292.9 ps and
+clk2x_i's 375.7 ps (a timing session by hand on the run's final database and parasitics), so the
+nine buffers overshoot by 83 ps and the crossing's capture comes late. The flow's own hold repair
+(20 ps margin) saw the crossing on its global-route estimates and left it at +20 ps. Not fixed in
+this run: the balance wants a target nearer the routed trees (for example one buffer fewer, or
+the gap measured after global routing), or the crossing's hold left to a repair on the routed
+layout. Stage times (wall s, CPU s): synthesis 181, 170; floorplan 69, 76; placement 492, 924;
+clock trees with the balance and repair 300, 806; global routing with repair 565, 2,418; detailed
+routing 1,762, 12,695; final report with extraction 193, 285; in all 3,608 s and 17,415 CPU s.
+
+## 5. Cost
+
+The detailed router's first pass took 20 minutes on 4 threads (76 CPU minutes, 9 to 10 GB of
+memory) at both 45 % and 35 % utilisation in runs 2 and 3, and about 10 minutes on 8 threads in
+the release run; the repair after global routing took 551 s in run 3, when the clock-tree step
+ended with misses, and far less once the trees were balanced. A whole flow is about an hour and
+17,400 CPU s. CI carries it once, for the flow bench, which the configuration lists first so
+that it starts first; the layout fault (tests/faults/flow_router_one_pass.patch, which stops the
+router after its first pass) would carry it again, about 45 minutes, and is planted at a release
+only. The flow bench takes every core of the machine (--cores).
