@@ -47,7 +47,9 @@ and CI=true, after `.ci/run`'s own steps (tools, `make deps`, the channel's gene
 for these, which changed after it: the order of the benches in signoff/vepod.toml (the flow bench
 now first) and the layout fault's `release = true`, .ci/run's `-j`, the picture script's layers,
 a comment in rtl/vepod_ctrl.sv, signoff/pending, README and the docs. Its spec check: 27 of 31
-items passed, every other one pending, in 4588 s. Its fault check and its verdict line are given under "Faults".
+items passed in 4588 s; of the four missed, slicer_offset and logic_failures were on the clone's
+pending list, and flow_hold_slow and flow_hold_fast, first measured in this run, were put on it
+after the run. Its fault check and its verdict line are given under "Faults".
 "Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
 here); "model" is the peak-distortion model built in the same run from that corner's block
 simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
@@ -201,7 +203,7 @@ CI's cost: the release run above spent 76 minutes (4588 s) in its spec check, wh
 bench set: it started 14 minutes in, when a slot of the sign-off's eight came free, and ran for
 about 60 minutes. Its fault check's time is under "Faults". So CI now lists the flow bench first and
 gives the sign-off more slots than cores (`-j`, 12 on 8 cores), and the layout fault, whose rerun
-of the flow takes about 45 minutes, is planted at a release only (`release = true`; the release
+of the flow took 70 minutes in the release run, is planted at a release only (`release = true`; the release
 run catches it). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
 (tests 2, spec check about 65 with the flow from the start, faults about 30 with the three
 others' benches at once), close to CI's limit of 120 and far past its aim of 30; not run in that
@@ -295,7 +297,7 @@ deliberate test bug), with the row that must catch it:
 | logic_boost_no_reset | the CTLE boost register left out of the logic's reset branch | logic_reset (the Icarus reset test) |
 | rx_dq_odt_pasted_twice | the DQ termination's four leg lines pasted twice in rx's netlist (30 ohm, not 60): the blocks and so the model see the legs alone, only the lane sees the slip | model_eye_height (the lane's eye against the model's) |
 | ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
-| flow_router_one_pass | in the layout's inputs: a setting for a first look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1) left in flow/config.mk, so the final layout keeps the router's first pass's violations | flow_violations (the flow bench's router count) |
+| flow_router_one_pass | in the layout's inputs: a setting for a quick look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1: the router stops after its passes 0 and 1) left in flow/config.mk, so the final layout keeps those passes' violations | flow_violations (the flow bench's router count); planted at a release only |
 
 Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. The release run's fault check had not ended when this commit was
 made; the three faults other than the layout's were caught in CI's run of 9c4b939 (2249 s).

@@ -20,7 +20,7 @@ verdict in the CI run named below: `SIGNOFF OPEN`; the release run REL's verdict
 
 | tag | run |
 |---|---|
-| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s, every failure pending; its lane and block figures equal CI's to the digits shown here |
+| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits shown here |
 | CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed); README, "Results" |
 | FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-19, started 20:16 (tt), 20:39 (ss), 20:47 UTC (ff); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
@@ -488,4 +488,5 @@ in the README, "Faults"; in CI (9c4b939) the three faults then built were each c
 (2249 s): the DQ termination pasted twice (eye_height_err_pct 43.7 / 47.3 / 54.2 %), the CTLE
 decode's missing inverter (ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB) and the boost register left
 out of reset (logic_reset); docs/notes/faults-circuit.md. The layout fault (the router's
-one-pass setting left in flow/config.mk, caught by flow_violations) is planted at a release only.
+quick-look setting, DETAILED_ROUTE_END_ITERATION = 1, left in flow/config.mk; caught by
+flow_violations) is planted at a release only.
