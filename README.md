@@ -203,8 +203,8 @@ CI's cost: the release run above spent 76 minutes (4588 s) in its spec check, wh
 bench set: it started 14 minutes in, when a slot of the sign-off's eight came free, and ran for
 about 60 minutes. Its fault check's time is under "Faults". So CI now lists the flow bench first and
 gives the sign-off more slots than cores (`-j`, 12 on 8 cores), and the layout fault, whose rerun
-of the flow took 70 minutes in the release run, is planted at a release only (`release = true`; the release
-run catches it). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
+of the flow took 70 minutes in the release run, is planted at a release only (`release = true`; in the release
+run it timed out before it was judged: "Faults"). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
 (tests 2, spec check about 65 with the flow from the start, faults about 30 with the three
 others' benches at once), close to CI's limit of 120 and far past its aim of 30; not run in that
 form before this commit. On 2 cores it cannot finish within 120 minutes (the flow alone took
@@ -299,8 +299,15 @@ deliberate test bug), with the row that must catch it:
 | ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
 | flow_router_one_pass | in the layout's inputs: a setting for a quick look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1: the router stops after its passes 0 and 1) left in flow/config.mk, so the final layout keeps those passes' violations | flow_violations (the flow bench's router count); planted at a release only |
 
-Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. The release run's fault check had not ended when this commit was
-made; the three faults other than the layout's were caught in CI's run of 9c4b939 (2249 s).
+Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. The release run's fault check (all four at once, 3 of the 12 slots
+each, 3607 s) caught three: model_eye_height 43.7 to 54.2 % under the DQ termination pasted twice
+(2427 s), ctle_boost_lowest 6.60 to 7.03 dB under the decode slip (922 s), logic_reset 2 bits
+under the boost register out of reset (199 s). The layout fault was not judged: its rerun of the
+flow (its router stopped after pass 1 with 1,282 violations) was still in the flow's final step
+when signoff's 60-minute time-out for a fault's run stopped it, an error and no catch (signoff
+patience = N would lengthen that time-out; not tried). The release run's last line:
+`SIGNOFF FAIL vepod (not signed off): 1 passed; failed: spec, faults; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals`.
 
 ## Not built yet
 
