@@ -489,4 +489,5 @@ in the README, "Faults"; in CI (9c4b939) the three faults then built were each c
 decode's missing inverter (ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB) and the boost register left
 out of reset (logic_reset); docs/notes/faults-circuit.md. The layout fault (the router's
 quick-look setting, DETAILED_ROUTE_END_ITERATION = 1, left in flow/config.mk; caught by
-flow_violations) is planted at a release only.
+flow_violations) is planted at a release only; in REL its rerun of the flow passed the fault
+check's 60-minute time-out and was not judged (signoff/pending).
