@@ -203,7 +203,7 @@ CI's cost: the release run above spent 76 minutes (4588 s) in its spec check, wh
 bench set: it started 14 minutes in, when a slot of the sign-off's eight came free, and ran for
 about 60 minutes. Its fault check's time is under "Faults". So CI now lists the flow bench first and
 gives the sign-off more slots than cores (`-j`, 12 on 8 cores), and the layout fault, whose rerun
-of the flow took 70 minutes in the release run, is planted at a release only (`release = true`; in the release
+of the flow ran past 60 minutes in the release run, is planted at a release only (`release = true`; in the release
 run it timed out before it was judged: "Faults"). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
 (tests 2, spec check about 65 with the flow from the start, faults about 30 with the three
 others' benches at once), close to CI's limit of 120 and far past its aim of 30; not run in that

@@ -73,5 +73,5 @@ the release run; the repair after global routing took 551 s in run 3, when the c
 ended with misses, and far less once the trees were balanced. A whole flow is about an hour and
 17,400 CPU s. CI carries it once, for the flow bench, which the configuration lists first so
 that it starts first; the layout fault (tests/faults/flow_router_one_pass.patch, which stops the
-router after its passes 0 and 1) would carry it again (70 minutes in the release run), and is planted at a release
+router after its passes 0 and 1) would carry it again (past 60 minutes in the release run, where the fault check's time-out stopped it), and is planted at a release
 only. The flow bench takes every core of the machine (--cores).
