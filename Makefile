@@ -72,9 +72,9 @@ flow: $(DEPS)
 
 # The routed layout's picture (generated file: commit it with scripts/plot_layout.py), drawn by
 # KLayout's Python module ($(PYTHON_EXE), which has it) from the last `make flow`'s final GDS.
-PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW_GDS := build/flow/orfs/results/asap7/vepod_ctrl/base/6_final.gds
 layout-png:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with the klayout module)"; exit 1; }
 	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) docs/img/layout_ctrl.png
 
 # The blocks bench by hand (the sign-off's `blocks`), in build/runs/blocks-$(CORNER)

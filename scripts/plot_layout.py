@@ -32,9 +32,13 @@ def main(argv=None):
     # the kit's GDS numbers of M3, M4, M5, M6 and M7 (its layer properties file); M2, under
     # nearly every cell, would cover the picture
     ap.add_argument("--layers", default="30,40,50,60,70")
-    ap.add_argument("--lyp", default=os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
-                                                  "platforms", "asap7", "KLayout", "asap7.lyp"))
+    ap.add_argument("--lyp", default=os.path.join(os.environ.get("FLOW_HOME", ""),
+                                                  "platforms", "asap7", "KLayout", "asap7.lyp"),
+                    help="the kit's layer properties (default: under $FLOW_HOME)")
     a = ap.parse_args(argv)
+    if not os.environ.get("FLOW_HOME") and "--lyp" not in (argv or sys.argv):
+        print("plot_layout: FLOW_HOME is not set and no --lyp given", file=sys.stderr)
+        return 1
     try:
         import klayout.db as db
         import klayout.lay as lay

@@ -115,3 +115,21 @@ def test_liberty_lists_per_corner():
         flow.parse_liberty_lists("SLOW_LIB_FILES: /lib/a_SS.lib\nFAST_LIB_FILES: \n")
     with pytest.raises(flow.FlowBenchError):
         flow.parse_liberty_lists("SLOW_LIB_FILES: /lib/a_SS.lib\n")
+
+
+def test_printed_slack_keeps_its_sign_and_counts_stay_counts():
+    f = flow.figures({"slow": flow.parse_timing(timing_text(setup=-0.00004, hold=0.00004)),
+                      "fast": flow.parse_timing(timing_text(setup=12.5, hold=-3.0))}, 2)
+    got = dict(line.split(" = ") for line in flow.lines(f))
+    assert float(got["setup_slack_slow_ns"]) < 0 < float(got["hold_slack_slow_ns"])
+    assert float(got["hold_slack_fast_ns"]) == pytest.approx(-0.003)
+    assert got["route_violations"] == "2" and got["cells"] == "35351"
+
+
+def test_unset_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(flow.FlowBenchError):
+        flow.flow_home()
+    monkeypatch.setenv("FLOW_HOME", "/nonexistent/nokit-flow")
+    with pytest.raises(flow.FlowBenchError):
+        flow.flow_home()

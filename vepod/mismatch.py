@@ -560,21 +560,13 @@ class SampleLoop:
         """As LoopModel.rx_word: word position j holds the decision on bit N - 16 + j - L, taken
         by the even slicer at even j and the odd one at odd j."""
         from vepod.model import receiver as rcv
-        from vepod.model.loop import WORD, _int
+        from vepod.model.loop import WORD, rx_codes, tx_window
         k = self._bit(bit)
-        vref = _int("vref", vref, 0, 63)
-        trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
-        strobe = _int("strobe", strobe, 0, 31)
-        N = len(tx_bits)
-        if N == 0 or N % WORD:
-            raise ValueError(f"tx_bits must be a positive multiple of {WORD} long, is {N}")
+        vref, trims, strobe, N = rx_codes(tx_bits, vref, trim_e, trim_o, strobe)
         L = self.latency_bits
         kern = [self._kernel(s, strobe) for s in (0, 1)]
         first = N - WORD - L + min(int(kn[0][0]) for kn in kern) - 1
-        tail = np.asarray(tx_bits[max(0, first):], dtype=float)
-        if tail.size and not np.all((tail == 0) | (tail == 1)):
-            raise ValueError("tx_bits must hold only 0 and 1")
-        seq = np.concatenate([np.zeros(max(0, -first)), tail])      # seq[0] is bit `first`
+        seq = tx_window(tx_bits, first, float)                       # seq[0] is bit `first`
         fs, off = self.figs[k]
         out = np.empty(WORD, dtype=int)
         for s, (n, P, D) in enumerate(kern):

@@ -59,9 +59,12 @@ class FlowBenchError(RuntimeError):
 
 
 def flow_home():
-    home = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    """$FLOW_HOME, the machine's OpenROAD flow scripts; unset or without asap7, the bench fails."""
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowBenchError("FLOW_HOME is not set (the OpenROAD flow scripts' flow folder)")
+    home = pathlib.Path(os.environ["FLOW_HOME"])
     if not (home / "Makefile").is_file() or not (home / "platforms" / "asap7").is_dir():
-        raise FlowBenchError(f"no ORFS flow with the asap7 platform at {home} (set FLOW_HOME)")
+        raise FlowBenchError(f"no ORFS flow with the asap7 platform at {home} (FLOW_HOME)")
     return home
 
 
@@ -72,7 +75,7 @@ def make_args(home, work):
 
 def flow_dirs(work):
     tail = pathlib.Path("asap7") / DESIGN / "base"
-    return {k: pathlib.Path(work) / k / tail for k in ("results", "logs", "reports")}
+    return {k: pathlib.Path(work) / k / tail for k in ("results", "logs")}
 
 
 def liberty_lists(home, work):
@@ -200,6 +203,12 @@ def figures(timing, violations):
     }
 
 
+def lines(figs):
+    """The figures as `name = value` lines: counts as integers, the rest with nine significant
+    digits, so that a slack of a few fs keeps its sign (a rounded -0.0000 would meet a min of 0)."""
+    return [f"{k} = {v}" if isinstance(v, int) else f"{k} = {v:.9g}" for k, v in figs.items()]
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow"))
@@ -225,8 +234,7 @@ def main(argv=None):
     except (FlowBenchError, OSError, ValueError) as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1
-    for key, value in figs.items():
-        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    print("\n".join(lines(figs)))
     return 0
 
 

@@ -56,6 +56,26 @@ def _int(name, v, lo, hi):
     return int(v)
 
 
+def rx_codes(tx_bits, vref, trim_e, trim_o, strobe):
+    """The checked arguments of an rx_word call: (vref, (trim_e, trim_o), strobe, len(tx_bits));
+    tx_bits must be a positive multiple of a word long."""
+    vref = _int("vref", vref, 0, 63)
+    trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
+    strobe = _int("strobe", strobe, 0, 31)
+    N = len(tx_bits)
+    if N == 0 or N % WORD:
+        raise ValueError(f"tx_bits must be a positive multiple of {WORD} long, is {N}")
+    return vref, trims, strobe, N
+
+
+def tx_window(tx_bits, first, dtype):
+    """tx_bits from bit `first` on (zeros before bit 0), as dtype; only 0s and 1s."""
+    tail = np.asarray(tx_bits[max(0, first):], dtype=dtype)
+    if tail.size and not np.all((tail == 0) | (tail == 1)):
+        raise ValueError("tx_bits must hold only 0 and 1")
+    return np.concatenate([np.zeros(max(0, -first), dtype=dtype), tail])
+
+
 def _slicer(s):
     if s in (0, "e", "even"):
         return 0
@@ -171,22 +191,13 @@ class LoopModel:
 
     def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe) -> np.ndarray:
         bit = _int("bit", bit, 0, self.n_bits - 1)
-        vref = _int("vref", vref, 0, 63)
-        trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
-        strobe = _int("strobe", strobe, 0, 31)
-        N = len(tx_bits)
-        if N == 0 or N % WORD:
-            raise ValueError(f"tx_bits must be a positive multiple of {WORD} long, is {N}")
+        vref, trims, strobe, N = rx_codes(tx_bits, vref, trim_e, trim_o, strobe)
         L = self.latency_bits
         ph0 = self.phase(vref, 0, strobe)
         ph1 = self.phase(vref, 1, strobe)
         m_lo = min(ph0.m[0], ph1.m[0]) - 1
         first = N - WORD - L + m_lo            # the earliest bit any position needs
-        tail = np.asarray(tx_bits[max(0, first):], dtype=int)
-        if tail.size and not np.all((tail == 0) | (tail == 1)):
-            raise ValueError("tx_bits must hold only 0 and 1")
-        pad = max(0, -first)
-        seq = np.concatenate([np.zeros(pad, dtype=int), tail])      # seq[0] is bit `first`
+        seq = tx_window(tx_bits, first, int)   # seq[0] is bit `first`
         out = np.empty(WORD, dtype=int)
         for s, ph in ((0, ph0), (1, ph1)):
             j = np.arange(s, WORD, 2)

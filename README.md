@@ -218,7 +218,7 @@ measures it at tt.
   against the specification's rows in signoff/vepod.limits.toml, an exact copy of the locked file.
   The project writes no runner, parser or judge for what it checks. Its last line is the verdict;
   only `SIGNOFF PASS` is signed off.
-- The kit's stock OpenROAD flow scripts for asap7 ($FLOW_HOME, /opt/orfs/flow here) with the
+- The kit's stock OpenROAD flow scripts for asap7 ($FLOW_HOME, which the machine sets) with the
   machine's OpenROAD, Yosys (read_slang built in) and KLayout: the logic's flow bench
   (benches/flow), and KLayout's Python module ($PYTHON_EXE) for the layout's picture.
 - ngspice 45 with the kit's BSIM-CMG OSDI model; Icarus Verilog (the RTL's stimulus run and the
