@@ -1,11 +1,12 @@
 * driver_at_code: the driver's six pull-down and six pull-up legs, and the ODT's four pull-up legs, at
 * one pair of ZQ codes, with the pad at 0.2, 0.5 and 0.8 of VDDQ
-* The same instances as benches/driver_ron.sp (three share the code sources): Xdn with d = 0 (pull-down
-* legs on), Xup with d = 1 (pull-up legs on), both with oe = 1 through 100 ohm from the bench, and four
-* drv_pu_leg with g tied to vss (on), as the receiver's ODT. The codes come in as .param u (pull-up, the
-* active-high value; the legs take un = 31 - u, as a register's inverted outputs) and w (pull-down),
-* default 15 and 15. Each pad sits on a bench voltage source whose current gives R = V/I over the
-* leg's own voltage: the pull-down V(pad)/I, the pull-up and ODT (VDDQ - V(pad))/I.
+* The first three of benches/driver_ron.sp's instances (they share the code sources): Xdn with d = 0
+* (pull-down legs on), Xup with d = 1 (pull-up legs on), both with oe = 1 and odt = 0 through 100 ohm
+* from the bench, and four drv_pu_leg with g tied to vss (on), as the receiver's ODT. The codes come
+* in as .param u (pull-up, the active-high value; the legs take un = 31 - u, as a register's
+* inverted outputs) and w (pull-down), default 15 and 15. Each pad sits on a bench voltage source
+* whose current gives R = V/I over the leg's own voltage: the pull-down V(pad)/I, the pull-up and
+* ODT (VDDQ - V(pad))/I.
 * Method: the three pad levels are reached in one slow transient (as driver_ron.sp reaches its codes,
 * because separate op runs report singular matrices on the way: docs/notes/driver-op-singular.md): the
 * pads step to 0.2, 0.5 and 0.8 of VDDQ at 0, 500 and 1000 ps (10 ps edges) and are read 2 ps before
@@ -25,9 +26,11 @@ Vvssq vssq 0 0
 Vd0 d0s 0 0
 Vd1 d1s 0 {vdd}
 Voe oes 0 {vdd}
+Vodt odts 0 0
 Rd0 d0s d0 100
 Rd1 d1s d1 100
 Roe oes oe 100
+Rodt odts odt 100
 * code bits as static rail levels; the pull-up side takes its code active-low
 Vz0 z0 0 {vdd*(w - 2*floor(w/2))}
 Vz1 z1 0 {vdd*(floor(w/2) - 2*floor(w/4))}
@@ -43,8 +46,8 @@ Vzn4 zn4 0 {vdd*(1 - floor(u/16) + 2*floor(u/32))}
 Vpdn pdn 0 pwl(0 {0.2*vdd} 500p {0.2*vdd} 510p {0.5*vdd} 1000p {0.5*vdd} 1010p {0.8*vdd})
 Vpup pup 0 pwl(0 {0.2*vdd} 500p {0.2*vdd} 510p {0.5*vdd} 1000p {0.5*vdd} 1010p {0.8*vdd})
 Vpodt podt 0 pwl(0 {0.2*vdd} 500p {0.2*vdd} 510p {0.5*vdd} 1000p {0.5*vdd} 1010p {0.8*vdd})
-Xdn pdn d0 oe zn0 zn1 zn2 zn3 zn4 z0 z1 z2 z3 z4 vdd vddq vss vssq driver
-Xup pup d1 oe zn0 zn1 zn2 zn3 zn4 z0 z1 z2 z3 z4 vdd vddq vss vssq driver
+Xdn pdn d0 oe odt zn0 zn1 zn2 zn3 zn4 z0 z1 z2 z3 z4 vdd vddq vss vssq driver
+Xup pup d1 oe odt zn0 zn1 zn2 zn3 zn4 z0 z1 z2 z3 z4 vdd vddq vss vssq driver
 Xodt1 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 Xodt2 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 Xodt3 podt vss zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg

@@ -45,6 +45,8 @@ Vvssq vssq 0 0
 Vterm vterm 0 {vdd}
 Voe oes 0 {vdd}
 Roe oes oe {rcode}
+Vodt odts 0 0
+Rodt odts odt {rcode}
 * ZQ code bits as static rail levels (z0 the LSB). rcode is the code register's source
 * resistance: the code nets are gate-only nets that the fingers couple into while the pad moves
 * (docs/notes/driver-code-coupling.md)
@@ -94,7 +96,7 @@ Vdsrc ds 0 PWL(
 + 13337.5000p {vdd}
 + )
 Rd ds d 200
-Xdrv pad d oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq driver
+Xdrv pad d oe odt un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq driver
 * bench load: pad and ESD capacitance, lossless 40 ohm line, 60 ohm termination to VDDQ
 Cpad pad 0 200f
 Tline pad 0 far 0 Z0=40 TD=330p rel=10

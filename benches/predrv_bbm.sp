@@ -4,14 +4,20 @@
 * Legs at the first-cut code 15 (the pull-up leg takes it active-low, zn = 31 - 15 = 16), pads
 * held at VDDQ/2 by a bench source. Pattern, UI = 78.125 ps:
 * en = 1 and d = 1 0 1 1 0 0 1 1 1 0 0 0 (bit k from 100 ps + k UI), then en falls at 1100 ps
-* and d keeps toggling (1 0 1 0) to 1600 ps.
+* and d keeps toggling (1 0 1 0) to 2200 ps; odt = 0 (through 200 ohm) until it rises at 1625 ps
+* (25 ps ramp), with en still 0: the receive mode, which must hold pg low and ng low.
 * Prints (d crossing VDD/2 is the reference; gate levels 10 % and 90 % of VDD):
 *   tpd_pg_fall_ps, tpd_pg_rise_ps, tpd_ng_rise_ps, tpd_ng_fall_ps   d at 50 % to the gate at 50 %
 *   tr_pg_ps, tf_pg_ps, tr_ng_ps, tf_ng_ps                             gate 20-80 % edges
 *   bbm_on_pu_ps   d rising: ng below 10 % (pull-down off) to pg below 90 % (pull-up starts)
 *   bbm_on_pd_ps   d falling: pg above 90 % (pull-up off) to ng above 10 % (pull-down starts)
 *       both positive when the one leg is off before the other turns on
-*   pg_min_en0_v, ng_max_en0_v   pg lowest and ng highest while en = 0 (want VDD and 0)
+*   pg_min_en0_v, ng_max_en0_v   pg lowest and ng highest while en = 0, odt = 0 (want VDD and 0)
+*   tpd_odt_pg_ps  odt at 50 % to pg at 50 % (falling): the receive mode's entry, pull-up leg on
+*   pg_max_odt_v, ng_max_odt_v   pg and ng highest while odt = 1, en = 0, d toggling (from 1840 ps,
+*       before four d edges; want 0, 0)
+*   tpd_x_rise_ps, tr_x_ps       d falling at 50 % to x (the input gate's output) rising at 50 %,
+*       and x's 20-80 % rise: the edge through the odt PMOS in series (circuits/tx/predrv.sp)
 *   cin_d_ff       charge into d through Rd over its rising edge at bit 2, over VDD (one predrv)
 .include header.spice
 .include circuits/tx/predrv.sp
@@ -35,16 +41,20 @@ Vzn4 zn4 0 {vdd}
 * d: bits 1 0 1 1 0 0 1 1 1 0 0 0 from 100 ps, then 1 0 1 0 ... with en low
 Vds ds 0 PWL(0 {vdd} 165.625p {vdd} 190.625p 0 243.75p 0 268.75p {vdd}
 + 400p {vdd} 425p 0 556.25p 0 581.25p {vdd} 790.625p {vdd} 815.625p 0
-+ 1150p 0 1175p {vdd} 1250p {vdd} 1275p 0 1350p 0 1375p {vdd} 1450p {vdd} 1475p 0 1600p 0)
++ 1150p 0 1175p {vdd} 1250p {vdd} 1275p 0 1350p 0 1375p {vdd} 1450p {vdd} 1475p 0
++ 1550p 0 1575p {vdd} 1650p {vdd} 1675p 0 1750p 0 1775p {vdd} 1850p {vdd} 1875p 0
++ 1950p 0 1975p {vdd} 2050p {vdd} 2075p 0 2150p 0 2175p {vdd})
 Ves es 0 PWL(0 {vdd} 1087.5p {vdd} 1112.5p 0)
+Vos os 0 PWL(0 0 1612.5p 0 1637.5p {vdd})
 Rd ds d 200
 Re es en 200
-Xpre d en pg ng vdd vss predrv
+Ro os odt 200
+Xpre d en odt pg ng vdd vss predrv
 Xpu half pg zn0 zn1 zn2 zn3 zn4 vddq drv_pu_leg
 Xpd half ng z0 z1 z2 z3 z4 vssq drv_pd_leg
 .control
 optran 0 0 0 1p 300p 0
-tran 1p 1600p
+tran 1p 2200p
 let vq = v(vdd)[0]
 let h = vq/2
 let l10 = 0.1*vq
@@ -87,6 +97,17 @@ echo "bbm_on_pu_ps = $&bbm_on_pu_ps"
 echo "bbm_on_pd_ps = $&bbm_on_pd_ps"
 meas tran pg_min_en0_v min v(pg) from=1250p to=1600p
 meas tran ng_max_en0_v max v(ng) from=1250p to=1600p
+meas tran to1 trig v(odt) val=$&h rise=1 td=1600p targ v(pg) val=$&h fall=1 td=1600p
+let tpd_odt_pg_ps = to1*1e12
+echo "tpd_odt_pg_ps = $&tpd_odt_pg_ps"
+meas tran pg_max_odt_v max v(pg) from=1840p to=2200p
+meas tran ng_max_odt_v max v(ng) from=1840p to=2200p
+meas tran x1 trig v(d) val=$&h fall=1 td=380p targ v(xpre.x) val=$&h rise=1 td=380p
+meas tran x2 trig v(xpre.x) val=$&l20 rise=1 td=380p targ v(xpre.x) val=$&l80 rise=1 td=380p
+let tpd_x_rise_ps = x1*1e12
+let tr_x_ps = x2*1e12
+echo "tpd_x_rise_ps = $&tpd_x_rise_ps"
+echo "tr_x_ps = $&tr_x_ps"
 let idin = -i(Vds)
 meas tran qd integ idin from=230p to=360p
 let cin_d_ff = qd/vq*1e15

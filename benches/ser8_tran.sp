@@ -9,9 +9,9 @@
 *   w0 11001010 w1 01010101 w2 11111111 w3 00010000 w4 11101111 w5 00000000 w6 10000000
 *   w7 00000001 w8 01111110 w9 11111110 w10 00000111 w11 11101100 w12 10100110 w13 00101101
 *   (toggling, long runs of 0 and 1, isolated 1s and 0s inside a word and at d0 and d7, random).
-* Load on y: the six pre-drivers of the driver (circuits/tx/predrv.sp, en high, on the bench
-*   supply vddl, so that vdd carries the serialiser alone), each pg and ng on a bench capacitor
-*   standing for its leg's gate, plus six {cwire} for the wiring from y to them.
+* Load on y: the six pre-drivers of the driver (circuits/tx/predrv.sp, en high, odt low, on the
+*   bench supply vddl, so that vdd carries the serialiser alone), each pg and ng on a bench
+*   capacitor standing for its leg's gate, plus six {cwire} for the wiring from y to them.
 * Check: y is sampled at vdd/2 once per 78.125 ps UI, at tsamp after the c3 edge that launches the
 *   bit (tsamp = the measured c3-rise-to-y delay of the nominal case plus half a UI); words 1..13
 *   (104 bits) are checked, word 0 is the pipeline's start.
@@ -44,12 +44,12 @@ Xser d0 d1 d2 d3 d4 d5 d6 d7 y c1 c1b c2 c2b c3 c3b vdd vss ser8
 * vddl; each pg and ng carries a bench capacitor for its leg's data-switch gate (17 fF and 10 fF,
 * the figures circuits/tx/predrv.sp gives), so the legs themselves are not simulated
 Cw_yl y 0 {6*cwire}
-Xpd1 y vddl pg1 ng1 vddl 0 predrv
-Xpd2 y vddl pg2 ng2 vddl 0 predrv
-Xpd3 y vddl pg3 ng3 vddl 0 predrv
-Xpd4 y vddl pg4 ng4 vddl 0 predrv
-Xpd5 y vddl pg5 ng5 vddl 0 predrv
-Xpd6 y vddl pg6 ng6 vddl 0 predrv
+Xpd1 y vddl 0 pg1 ng1 vddl 0 predrv
+Xpd2 y vddl 0 pg2 ng2 vddl 0 predrv
+Xpd3 y vddl 0 pg3 ng3 vddl 0 predrv
+Xpd4 y vddl 0 pg4 ng4 vddl 0 predrv
+Xpd5 y vddl 0 pg5 ng5 vddl 0 predrv
+Xpd6 y vddl 0 pg6 ng6 vddl 0 predrv
 Cpg1 pg1 0 {cpg}
 Cng1 ng1 0 {cng}
 Cpg2 pg2 0 {cpg}

@@ -3,7 +3,8 @@
 
 At the corner each block is simulated on its own, loaded by its next stage, by the project's block
 decks, rewritten to read the corner's header and the leaf cells from signoff (vepod/bench.py):
-  driver_ron.sp        six pull-down and six pull-up legs, and the ODT's four, against the ZQ code
+  driver_ron.sp        six pull-down and six pull-up legs, the ODT's four and the driver's receive
+                       mode (odt), against the ZQ code
   vref_dc.sp           vref against code
   dly_sweep.sp         the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's
                        clock pin, all 32 strobe codes, and the even/odd skew
@@ -294,9 +295,10 @@ def sim_zq(env, u_ref, src):
 
 
 # CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
-# thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
+# thread each; docs/notes/blocks-cost.md; the driver's 46 s from its deck with the receive mode,
+# 2026-12-20, docs/notes/driver-odt-mode.md): only their order matters, for the schedule below
 TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
-               "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
+               "tx": 56, "driver": 46, "ctle": 19, "vref": 11}
 
 
 def run_tasks(tasks, n):

@@ -5,9 +5,12 @@
 *        finger i), w0..w4 (in, pull-down ZQ code), vdd vss (core),
 *        vddq vssq (I/O rails)
 * Holds: ser8 (8:1 ending in the half-rate 2:1 mux) whose output y drives the driver's data input.
+* The driver's odt (receive termination: four pull-up legs held on) is tied to vss here, so the
+*   driver always transmits or is off: tx's ports are those of docs/blocks.md, which give tx no
+*   odt; the receiver's termination is rx's own four legs.
 * A parent: it holds instances of other blocks only; y is ser8's output, with its {cwire} there.
 .subckt tx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 vdd vddq vss vssq
 xser d0 d1 d2 d3 d4 d5 d6 d7 y c1 c1b c2 c2b c3 c3b vdd vss ser8
-xdrv pad y oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq driver
+xdrv pad y oe vss un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 vdd vddq vss vssq driver
 .ends tx

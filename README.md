@@ -90,12 +90,15 @@ trapezoidal step at every corner (lane_step_fell_back 0: docs/notes/lane-cost.md
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +13.3 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | **-10.9 ps** (pending) | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +225.4 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | **-11.0 ps** (pending) | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +5.3 ps (a) | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +41.1 ps (a) | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.0 ps (a) | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +18.3 ps (a) | | |
 
-Bold: the corner at which the specification sets the row. Four rows that are built are missed,
+Bold: the corner at which the specification sets the row. (a): the four slack rows from the flow
+bench run by hand after the release run, on this commit's rtl/ and flow/ (2026-12-20, 09:08 to
+10:21 UTC, 8 cores; docs/notes/flow-bring-up.md, section 6); in the release run they were +13.3,
+-10.9, +225.4 and -11.0 ps. Two rows that are built are missed,
 each on the pending list with its cause. logic_failures: the training case's check that each
 trim lies within one code of the model's own centre misses by 3.9 to 5.6 codes (three attempts:
 docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md); the lane trains and
@@ -105,12 +108,12 @@ slicer-offset-attempt-2.md, -3.md): each sample's model now holds its own CTLE t
 reach and stands for the transistors within 6.4 mV at the trained codes; what is left is the
 training's upper vref probe, at which the trim sweep of every slicer still beyond 12 mV but one a
 corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a matter for the
-logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast: -10.9 and
--11.0 ps on the gearboxes' crossing from the word clock's word_q to the serialiser clock's data_q;
-the two clock trees are balanced by hand after the clock-tree step (flow/post_cts.tcl), on that
-step's placement estimates, and on the routed layout the word clock's tree is 77 ps faster than
-there, so the serialiser clock's, delayed to match it, arrives 83 ps late (attempt 1:
-docs/notes/flow-bring-up.md). The offsets before and after training at tt:
+logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast,
+missed in the release run by 10.9 and 11.0 ps on the gearboxes' crossing from the word clock's
+word_q to the serialiser clock's data_q (the hand balance of the two clock trees, set on the
+clock-tree step's placement estimates, left the serialiser clock's tree 83 ps late on the routed
+layout), are met since the balance aims that tree 110 ps ahead on the estimates, about 43 ps on
+the routed layout (attempt 2: docs/notes/flow-bring-up.md). The offsets before and after training at tt:
 ![slicer offsets, tt](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
@@ -312,5 +315,7 @@ liberty, arcs, reference, rebuilt, goals`.
 ## Not built yet
 
 The receive deserialiser (the logic takes received 16-bit words as inputs, and the lane compares
-the slicers' decisions in its bench), the driver's own ODT mode, and the dq_slice parent that
-joins tx and rx on one pad. Each stands in signoff/pending with its reason.
+the slicers' decisions in its bench) and the dq_slice parent that joins tx and rx on one pad. Each
+stands in signoff/pending with its reason. The driver's own ODT mode (its odt port: four pull-up
+legs held on, 60 ohm) is built and measured on its benches (docs/notes/driver-odt-mode.md), but no
+parent uses it yet: tx ties odt to vss, and the receiver terminates with its own four legs.

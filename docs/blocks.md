@@ -30,7 +30,7 @@ header.
 |---|---|---|
 | ser_latch | d q clk vdd vss | level-sensitive latch that retimes one input of a 2:1 stage |
 | ser_mux2 | d0 d1 y clk clkb vdd vss | half-rate 2:1 selector: y follows d0 while clk is high, d1 while low |
-| predrv | d en pg ng vdd vss | one leg pair's pre-driver: gates data with the enable (NAND2 input), break-before-make on the pair's own gate nets (18 devices) |
+| predrv | d en odt pg ng vdd vss | one leg pair's pre-driver: gates data with the enable and the receive mode (AOI21 input, x = not((d and en) or odt): odt = 1 holds the pull-up leg on and the pull-down leg off), break-before-make on the pair's own gate nets (20 devices) |
 | drv_pu_leg | pad g zn0 zn1 zn2 zn3 zn4 vddq | 240 ohm pull-up leg to VDDQ: data switch (gate g, low = on) and binary-weighted PMOS fingers with series resistors; zn = ZQ pull-up code, active-low (zn = 31 - u, zn_i = 0 adds finger i), driving the fingers' gates directly (6 devices) |
 | drv_pd_leg | pad g z0 z1 z2 z3 z4 vssq | 240 ohm pull-down leg to VSSQ: data switch (gate g, high = on) and binary-weighted NMOS fingers; z = ZQ pull-down code, active-high (6 devices) |
 | bias | vbn vdd vss | constant-gm bias with start-up (the thesis's bias circuit, section 3.1) |
@@ -48,9 +48,9 @@ header.
 | block | ports | holds |
 |---|---|---|
 | ser8 | d0..d7 y c1 c1b c2 c2b c3 c3b vdd vss | 8:4 at 1.6 GHz, 4:2 at 3.2 GHz, 2:1 at 6.4 GHz, with retiming latches |
-| driver | pad d oe un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); no odt port: the receiver's ODT is 4 drv_pu_leg in rx (180 devices) |
+| driver | pad d oe odt un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); odt = 1 (predrivers 1 to 4; 5 and 6 take vss) holds 4 PU legs on and every PD leg off: with oe = 0, 60 ohm to VDDQ at the pull-up code, the receive termination. tx ties odt to vss; the receiver's ODT stays 4 drv_pu_leg in rx (192 devices) |
 | dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
-| tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's) |
+| tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's; the driver's odt tied to vss) |
 | rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs | 4 ODT legs on DQ (on vddq_tdq) and 4 on each of DQS_t and DQS_c (on vddq_tdqs), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ |
 | zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
 | dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |

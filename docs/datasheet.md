@@ -22,7 +22,8 @@ verdict in the CI run named below: `SIGNOFF OPEN`; the release run REL's verdict
 |---|---|
 | REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits shown here |
 | CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed); README, "Results" |
-| FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-19, started 20:16 (tt), 20:39 (ss), 20:47 UTC (ff); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
+| FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-20, started 09:58 UTC at tt, ss and ff side by side, on the driver with its odt port (docs/notes/driver-odt-mode.md); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
+| FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on this datasheet's rtl/ and flow/ (docs/notes/flow-bring-up.md, section 6) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
 | LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
@@ -82,7 +83,8 @@ takes the received 16-bit words as inputs. No `dq_slice` parent joins tx and rx 
 - Strobe: differential DQS receiver, 5-bit delay line of switched MOS loads (32 codes).
 - Logic: sequencer with time-outs and status codes, register bus, ZQ loop, per-bit Vref, per-slicer
   trim and strobe training of 8 bits in parallel, PRBS7 generators and checkers, 16:8 gearboxes.
-- Not built: write leveling, per-bit deskew, the receive deserialiser, the driver's own ODT mode.
+- Not built: write leveling, per-bit deskew, the receive deserialiser. The driver's own ODT mode
+  is built (its odt port) but not used by tx, which ties it to vss.
 
 ## Ports and pins
 
@@ -425,29 +427,29 @@ a bit) are error-free on the model.
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-REL. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
+FLOW (REL's figures, before the balance's target moved, in brackets). The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
 check was run on this layout, and no power or IR figure is given.
 
 | figure (row, limit) | value |
 |---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
-| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 9,976, 1,282, 793, 7, 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +13.3 ps (the register bus's read path) |
-| worst hold slack, slow (flow_hold_slow, at least 0) | **-10.9 ps** (unmet: the gearbox crossing word_q to data_q) |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +225.4 ps |
-| worst hold slack, fast (flow_hold_fast, at least 0) | **-11.0 ps** (unmet: the same crossing) |
+| violations left by the detailed router (flow_violations, 0) | 0 (six passes: 10,080, 1,255, 746, 24, 1, 0; REL five: 9,976 to 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +5.3 ps (the register bus's read path; REL +13.3) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +41.1 ps (zq_cmp_i to the ZQ comparator's register; REL -10.9 on the gearbox crossing word_q to data_q) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +221.0 ps (REL +225.4) |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +18.3 ps (the PRBS generator to gear16to8's word_q, inside clk_i; REL -11.0 on the crossing) |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
-| cells with a signal pin; their area; core area; die | 35,551; 4,423 um^2; 11,804 um^2; 112.9 um square |
-| clock trees (slow, routed): mean arrival of clk_i / clk2x_i at their registers | 292.9 / 375.7 ps (clk2x_i behind nine balancing buffers) |
-| the flow's time and CPU (8 threads) | 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
+| cells with a signal pin; their area; core area; die | 35,283; 4,405 um^2; 11,804 um^2; 112.9 um square (REL 35,551; 4,423 um^2) |
+| clock trees (slow, routed): mean arrival of clk_i / clk2x_i at their registers | 292.9 / 249.8 ps (clk2x_i behind five balancing buffers; REL 292.9 / 375.7 ps behind nine) |
+| the flow's time and CPU (8 threads) | about 4,250 s, 18,900 CPU s beside other runs (detailed routing 2,397 s, 15,103 CPU s); REL 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
 500 ps before the next edge, 0 ps hold; tx_data_o 190 ps of clk2x_i's 625 ps; inputs driven by
-BUFx2, outputs loaded with 4 fF; clock uncertainty 20 ps setup, 10 ps hold. The hold misses and
-their cause (the hand balance of the two clock trees, set on placement estimates, overshoots by
-83 ps on the routed layout): docs/notes/flow-bring-up.md. The routed layout, M3 to M7
-(scripts/plot_layout.py from REL's final GDS):
+BUFx2, outputs loaded with 4 fF; clock uncertainty 20 ps setup, 10 ps hold. REL's hold misses and
+their cause (the hand balance of the two clock trees, set on placement estimates, overshot by
+83 ps on the routed layout), and the balance's new target: docs/notes/flow-bring-up.md. The routed layout, M3 to M7
+(scripts/plot_layout.py from FLOW's final GDS):
 
 ![vepod_ctrl routed, M3 to M7](img/layout_ctrl.png)
 
@@ -467,9 +469,9 @@ Not run or not built:
   serialiser, the driver or the ZQ block's comparator.
 - The temperature ends at tt process; corners other than the three above (passives spread with
   the process; no slow-device, low-resistor corner); supply steps beyond those stated.
-- Not built: the receive deserialiser, the `dq_slice` parent, the driver's own ODT mode (the controller's receive
-  termination), the DQS transmitter and the serialiser's clock generator (bench parts stand in),
-  write leveling and per-bit deskew.
+- Not built: the receive deserialiser, the `dq_slice` parent, the DQS transmitter and the
+  serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
+  driver's own ODT mode is built but not used: tx ties its odt to vss.
 - Not measured: the whole pad's capacitance, the training time's split at ss and ff, the CTLE's
   curves as a plot, a per-byte energy, standby current.
 
@@ -479,10 +481,8 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 |---|---|---|
 | logic_failures | 1 failure of 8 cases (trims 3.9 to 5.6 codes from the model's centre; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
 | slicer_offset | 40.0 mV at tt (39.4 ss, 28.6 ff; 31 to 36 of 40 slicers within 12 mV) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
-| flow_hold_slow | -10.9 ps | the gearboxes' crossing word_q (clk_i) to data_q (clk2x_i): the two clock trees balanced by hand on the clock-tree step's placement estimates, which the routed layout leaves 83 ps apart; attempt 1 (docs/notes/flow-bring-up.md) |
-| flow_hold_fast | -11.0 ps | the same crossing, the same cause; attempt 1 |
 
-Also pending, outside the rows: the driver's ODT mode and the dq_slice parent (not built). The
+Also pending, outside the rows: the dq_slice parent (not built). The
 stretch rows (timing_margin, vref_training_time) are met at every corner. Faults: REL's fault check is
 in the README, "Faults"; in CI (9c4b939) the three faults then built were each caught by their rows
 (2249 s): the DQ termination pasted twice (eye_height_err_pct 43.7 / 47.3 / 54.2 %), the CTLE

@@ -75,3 +75,42 @@ ended with misses, and far less once the trees were balanced. A whole flow is ab
 that it starts first; the layout fault (tests/faults/flow_router_one_pass.patch, which stops the
 router after its passes 0 and 1) would carry it again (past 60 minutes in the release run, where the fault check's time-out stopped it), and is planted at a release
 only. The flow bench takes every core of the machine (--cores).
+
+## 6. Hold, attempt 2: the balance aimed ahead of the routed trees
+
+Cause (section 4): the hand balance made the two trees' mean arrivals equal on the clock-tree
+step's placement estimates, and the routed, extracted layout moved clk_i's tree 69 ps nearer to
+clk2x_i's than those estimates had it, so clk2x_i's capture of the crossing word_q to data_q came
+83 ps late and its hold missed by 11 ps. The crossings between the two clocks all run from clk_i
+to clk2x_i (word_q to data_q, and the reset's release into the clk2x_i registers, which is timed
+from clk_i's falling edge); none runs back. A clk2x_i tree somewhat ahead of clk_i's adds to the
+crossing's hold and takes from the crossing's setup (625 ps less a two-input multiplexer) and from
+the reset's recovery, which the flow's repair sees and fixes on its estimates.
+
+Fix: flow/post_cts.tcl now stops adding buffers when the estimated gap is within half a buffer of
+a target of 110 ps (clk2x_i ahead), which the 69 ps seen in section 4 should leave at about 40 ps
+on the routed layout. Run by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`,
+2026-12-20 from 09:08 to 10:21 UTC on 8 cores (beside three blocks-bench figure runs and a lane
+for part of the time), on this tree's rtl/ and flow/:
+
+- the balance: 255.6 ps before, five buffers (18.5, then 31.4 ps each), 111.6 ps after, on the
+  estimates (the first four buffers as in section 2, so the runs agree up to there);
+- the clock-tree step's repair ended at -17.8 ps of setup on the reset's recovery into
+  gear16to8's output registers (margin 20 ps, 42 endpoints short of it), hold +20.0 ps; after
+  global routing and its repair setup +0.6 ps, hold +20.0 ps (both with the 20 ps margin);
+- the router's six passes: 10,080, 1,255, 746, 24, 1 and 0 violations;
+- timed by the bench on the routed, extracted layout: setup +5.3 ps slow (reg_addr_i through the
+  register bus's read multiplexer to rdata_o[12]), +221.0 ps fast; hold +41.1 ps slow (zq_cmp_i
+  to the ZQ comparator's register), +18.3 ps fast (the PRBS generator to gear16to8's word_q,
+  inside clk_i); the crossing word_q to data_q is no longer among the worst;
+- the mean arrivals at the slow corner on the routed layout (a timing session by hand on the
+  run's final database and parasitics, the project's SDC, mean_clock_arrival): clk_i 292.9 ps,
+  clk2x_i 249.8 ps, so clk2x_i 43.1 ps ahead, as aimed;
+- 35,283 cells with a signal pin, 4,404.7 um^2 of them, core 11,804.4 um^2.
+
+flow_hold_slow and flow_hold_fast are met in this run (attempt 2). The slow corner's setup slack
+fell from +13.3 to +5.3 ps, on the register bus's read path, which no clock balance touches: the
+placement moved with the five buffers. Stage times (wall, CPU s): synthesis 156 s, 161; floorplan
+65 s, 74; placement 411 s, 904; clock trees with the balance and repair 298 s, 734; global
+routing with repair 636 s, 2,652; detailed routing 2,397 s, 15,103 (slowed by the runs beside
+it); fill, merge and final report 172 s, 238; about 71 minutes in all.
