@@ -40,23 +40,26 @@ package.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/vepod.toml --release` (the release
-bars: an open item fails) in a clean clone of the project with ../shared beside it, an empty HOME
-and CI=true, after `.ci/run`'s own steps (tools, `make deps`, the channel's generator, `make test`:
-421 passed), on 8 cores, 2026-12-20, started 04:02 UTC. The clone held this commit's sources but
-for these, which changed after it: the order of the benches in signoff/vepod.toml (the flow bench
-now first) and the layout fault's `release = true`, .ci/run's `-j`, the picture script's layers,
-a comment in rtl/vepod_ctrl.sv, signoff/pending, README and the docs. Its spec check: 27 of 31
-items passed in 4588 s; of the four missed, slicer_offset and logic_failures were on the clone's
-pending list, and flow_hold_slow and flow_hold_fast, first measured in this run, were put on it
-after the run. Its fault check and its verdict line are given under "Faults".
+The table's figures are from one CI run of commit 45fa65a: `.ci/run` on a clean clone of
+45fa65a, 2026-12-20, started 10:30:56 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
+channel's generator, `make test`: 423 passed; then `signoff run signoff/vepod.toml -j 12`). Its
+spec check: 29 of 31 items passed in 3799 s; the two missed, slicer_offset and logic_failures, are
+both on the pending list. Its fault check: 3 of 3 items passed in 1328 s (model_eye_height 43.6
+to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB and logic_reset 2 bits under their faults; the layout
+fault is planted at a release only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed;
+open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. A figure that this
+run did not print is marked with the run that gave it. The release run
+(`signoff run signoff/vepod.toml --release` in a clean clone of an earlier commit, 2026-12-20,
+started 04:02 UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own record, its fault
+check and its verdict line, under "Faults".
 "Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
 here); "model" is the peak-distortion model built in the same run from that corner's block
 simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
 that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
-its extracted parasitics. The lane's figures equal, to the digits shown, those of the CI run of
-commit 9c4b939 (2026-12-19): no circuit or lane bench changed since. The lane ran on its 3 ps
-trapezoidal step at every corner (lane_step_fell_back 0: docs/notes/lane-cost.md).
+its extracted parasitics. The driver changed in this commit (its odt port, and predrv's input
+gate: docs/notes/driver-odt-mode.md), so the lane's figures are this run's own, not an earlier
+run's. The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
+docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -64,11 +67,11 @@ trapezoidal step at every corner (lane_step_fell_back 0: docs/notes/lane-cost.md
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.4 mV | **180.1 mV** | 213.1 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.91 UI |
-| the model's same-bits eye | | model | 218.0 mV, 0.88 UI | 183.6 mV, 0.83 UI | 224.6 mV, 0.93 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.2 % | 1.9 % | 5.4 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.2 % | 0.5 % | 2.5 % |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.8 mV | **179.6 mV** | 213.7 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.90 UI |
+| the model's same-bits eye | | model | 218.2 mV, 0.88 UI | 182.4 mV, 0.83 UI | 224.7 mV, 0.93 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.3 % | 1.6 % | 5.1 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.3 % | 0.4 % | 2.4 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
@@ -79,60 +82,62 @@ trapezoidal step at every corner (lane_step_fell_back 0: docs/notes/lane-cost.md
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | **40.0 mV** (pending) | 39.4 mV | 28.6 mV |
-| slicers within 12 mV after training, of 40 | | transistors | 32 | 31 | 36 |
+| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 40.0 mV | **43.2 mV** (pending) | 28.6 mV |
+| slicers within 12 mV after training, of 40 | | transistors | 32 | 29 | 36 |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
-| offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.7 / 129.0 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.59 | 0.40 | 0.71 |
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 1.78 | 1.86 | 1.80 |
+| offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.8 / 129.0 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.60 | 0.40 | 0.71 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 1.80 | 1.88 | 1.80 |
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 8 (pending) | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 8 | | |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +5.3 ps (a) | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +41.1 ps (a) | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.0 ps (a) | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +18.3 ps (a) | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +5.3 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +41.1 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.0 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +18.3 ps | | |
 
-Bold: the corner at which the specification sets the row. (a): the four slack rows from the flow
-bench run by hand after the release run, on this commit's rtl/ and flow/ (2026-12-20, 09:08 to
-10:21 UTC, 8 cores; docs/notes/flow-bring-up.md, section 6); in the release run they were +13.3,
--10.9, +225.4 and -11.0 ps. Two rows that are built are missed,
-each on the pending list with its cause. logic_failures: the training case's check that each
-trim lies within one code of the model's own centre misses by 3.9 to 5.6 codes (three attempts:
+Bold: the corner at which the specification sets the row (slicer_offset: its largest, where the
+check failed it). The four slack rows, like the rest, are this run's. Two rows that are built are
+missed, each on the pending list with its cause. logic_failures: the training case's check that each
+trim lies within one code of the model's own centre misses: in this run every trim lies 4.7 to 6.4
+codes above it (the training case's log: each trim less the model's centre); the logic bench's run
+by hand of 2026-12-19 20:18 UTC, on the former block figures, gave 3.9 to 5.6 codes (three attempts:
 docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md); the lane trains and
-runs without error on those codes at every corner. slicer_offset: 40.0 / 39.4 / 28.6 mV left after
+runs without error on those codes at every corner. slicer_offset: 40.0 / 43.2 / 28.6 mV left after
 training against 12 mV, after three attempts (docs/notes/mismatch-bench.md,
 slicer-offset-attempt-2.md, -3.md): each sample's model now holds its own CTLE transfer and trim
-reach and stands for the transistors within 6.4 mV at the trained codes; what is left is the
-training's upper vref probe, at which the trim sweep of every slicer still beyond 12 mV but one a
-corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a matter for the
-logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast,
+reach and stands for the transistors within 6.4 mV at the trained codes; what is left, as attempt
+3's runs found it, is the training's upper vref probe, at which the trim sweep of every slicer still
+beyond 12 mV but one a corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a
+matter for the logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast,
 missed in the release run by 10.9 and 11.0 ps on the gearboxes' crossing from the word clock's
 word_q to the serialiser clock's data_q (the hand balance of the two clock trees, set on the
 clock-tree step's placement estimates, left the serialiser clock's tree 83 ps late on the routed
-layout), are met since the balance aims that tree 110 ps ahead on the estimates, about 43 ps on
-the routed layout (attempt 2: docs/notes/flow-bring-up.md). The offsets before and after training at tt:
+layout), are met since the balance aims that tree 110 ps ahead on the estimates, about 43 ps on the
+routed layout (attempt 2: docs/notes/flow-bring-up.md). The offsets before and after training at tt
+(the mismatch bench's run by hand at tt for attempt 3, 2026-12-20, started 02:40 UTC; its largest
+residual, 39.977 mV, is this run's too):
 ![slicer offsets, tt](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
 generated by scripts/wire_loads.py, with its margin scan docs/img/wire_loads.png; the 1x column is
-this CI run's own output): at 0.30 fF a local net every judged row at tt and ff keeps a positive
-margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff, on the
+the output of the CI run of commit 9c4b939, 2026-12-19): at 0.30 fF a local net every judged row
+at tt and ff keeps a positive margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff, on the
 mismatch bench as it stood at attempt 1); on the
 1x codes the lane at ff makes 3 errors of 256 (its strobe code moves 10 codes with the load:
 training again clears them); at ss the strobe sweep's deck ends before the slowest code's edges
 at 0.30 fF, so ss at 2x was not measured past it (docs/notes/wire-loads-first-run.md).
 
-The codes that the logic found on each corner's model in that run (bit 0, the lane's), and the
+The codes that the logic found on each corner's model in this run (bit 0, the lane's), and the
 ZQ codes checked on the transistor zq block (zq_cmp.sp's check: the comparator at the code found
 and one step beyond; the model's comparator said the same at each):
 
 | corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1 |
 |---|---|---|---|---|---|---|
-| tt | 15, 16 | 3 | 32 | +3, +3 | 19 | 1 / 0, 0 / 1 |
-| ss | 24, 25 | 3 | 35 | +3, +2 | 19 | 1 / 0, 0 / 1 |
+| tt | 15, 16 | 3 | 32 | +4, +4 | 19 | 1 / 0, 0 / 1 |
+| ss | 24, 25 | 3 | 35 | +2, +2 | 19 | 1 / 0, 0 / 1 |
 | ff | 9, 9 | 3 | 33 | +3, +3 | 11 | 1 / 0, 0 / 1 |
 
 The strobe code is 11 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
@@ -145,16 +150,16 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | driver pull-up at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
 | ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
-| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.1 (87.2), 20.4 (19.6) | 90.5 (87.5), 85.9 (82.8), 19.3 (18.6) | 100.7 (96.4), 95.8 (91.2), 21.3 (20.6) |
+| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.0 (87.2), 20.4 (19.6) | 90.3 (87.5), 85.5 (82.9), 19.3 (18.6) | 100.7 (96.4), 95.9 (91.2), 21.4 (20.6) |
 | vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
 | even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.48 |
-| the model's worst-case (peak-distortion) eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.40 (1.78) | 2.31 (1.72) | 2.53 (1.88) |
+| the model's worst-case (peak-distortion) eye less its bounce budget | 203 mV, 0.79 UI | 160 mV, 0.71 UI | 182 mV, 0.89 UI |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.11 (1.57) | 2.12 (1.58) | 2.17 (1.61) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples, 2 workers) | 388 | 382 | 384 |
+| mismatch bench: CPU seconds (20 samples; 2 workers in the release run, not recorded in this one) | 448 | 445 | 464 |
 
 The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
-2 ps Gear step (`lane.py --reuse --plot`; this run's tt eye is 0.15 mV higher), the model's
+2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 218.8 mV), the model's
 bathtub at ss and bit 0's training trace at ss (both from that run's blocks bench at ss:
 `make plots` reads a blocks run's figures and loops files):
 
@@ -170,14 +175,17 @@ flow/vepod_ctrl.sdc: the 800 MHz word clock and the 1.6 GHz serialiser clock, 5 
 late, the ports' budgets; flow/post_cts.tcl: the two clock trees balanced by hand), then the final
 layout timed by the flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a
 time, the project's SDC read again with the tree built. The flow's `make lvs` is not run: it
-fails as installed on this machine. From the release run above: 35,551 cells with a signal pin,
-4,423 um^2 of them in a core of 11,804 um^2 (112.9 um square die), the router's five passes ending
-at 0 violations, no register clock pin unclocked and no endpoint unconstrained at either corner.
-The flow took 60 minutes and 17,400 CPU s of the run (from 04:16 to 05:17 UTC, the first 25
-minutes beside the other benches); its detailed router 29 minutes and 12,700 CPU s on 8 threads,
-five passes (9,976, then 1,282, 793, 7 and 0 violations).
+fails as installed on this machine. From this CI run: 35,283 cells with a signal pin, 4,405 um^2
+of them in a core of 11,804 um^2 (112.9 um square die), the router's six passes ending at 0
+violations (10,080, then 1,255, 746, 24, 1 and 0), no register clock pin unclocked and no endpoint
+unconstrained at either corner. The flow bench ran from 10:32 to 11:35 UTC (its first 30 minutes
+beside the other benches); the stock flow's own steps 3,702 s and 17,383 CPU s, its detailed
+router 1,786 s and 12,907 CPU s on 8 threads. In the release run: 35,551 cells and 4,423 um^2,
+five router passes (9,976, then 1,282, 793, 7 and 0 violations), the flow 60 minutes and 17,400
+CPU s, its detailed router 29 minutes and 12,700 CPU s.
 Bring-up, its misses and their fixes: docs/notes/flow-bring-up.md. The routed layout, M3 to M7
-(scripts/plot_layout.py, `make layout-png`, from that run's final GDS; generated):
+(scripts/plot_layout.py, `make layout-png`, from the final GDS of the flow bench run by hand on
+this commit's rtl/ and flow/, 2026-12-20, 09:08 to 10:21 UTC; generated):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
@@ -202,18 +210,20 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost: the release run above spent 76 minutes (4588 s) in its spec check, which the flow
-bench set: it started 14 minutes in, when a slot of the sign-off's eight came free, and ran for
-about 60 minutes. Its fault check's time is under "Faults". So CI now lists the flow bench first and
-gives the sign-off more slots than cores (`-j`, 12 on 8 cores), and the layout fault, whose rerun
-of the flow ran past 60 minutes in the release run, is planted at a release only (`release = true`; in the release
-run it timed out before it was judged: "Faults"). From those figures a CI run on 8 cores is estimated at about 95 to 110 minutes
-(tests 2, spec check about 65 with the flow from the start, faults about 30 with the three
-others' benches at once), close to CI's limit of 120 and far past its aim of 30; not run in that
-form before this commit. On 2 cores it cannot finish within 120 minutes (the flow alone took
-17,400 CPU s, its detailed router 12,700 of them). The lane deck costs 2.3 to 2.5 CPU s a compared bit
-(1.7 to 1.9 a simulated bit) against the 1.5 aimed at (docs/notes/lane-cost.md); `make lane-cost`
-measures it at tt.
+CI's cost (docs/notes/ci-time.md): the CI run of 45fa65a above took 87 minutes on 8 cores, far
+past the specification's aim of 30 and within CI's limit of 120: `make test` about 2 minutes, the
+spec check 3,799 s and the fault check 1,328 s. The flow bench sets the spec check's length (3,709 s
+and 17,383 CPU s, its detailed router 1,786 s and 12,907 CPU s on 8 threads); the simulations
+(about 8,400 CPU s: three lanes, three blocks benches, three mismatch runs, the logic) run at a
+lower scheduling priority (nice 10, signoff/vepod.toml) beside it and ended within its first 31
+minutes. The CI run of eb4cb6b, with every bench at the same priority, did not finish: its flow
+bench was stopped by its own 90-minute time-out. The layout fault, a second run of the flow, is
+planted at a release only (`release = true`). On 2 cores CI cannot finish within 120 minutes
+(about 25,800 CPU s in the spec check and 7,000 in the fault check): on signoff/pending as
+ci_time, with what would move it (a smaller vepod_ctrl: the eight bits' trainers run in step
+under one sequencer). The lane deck costs 2.11 to 2.17 CPU s a compared bit (1.57 to 1.61 a
+simulated bit) against the 1.5 aimed at (docs/notes/lane-cost.md); `make lane-cost` measures it
+at tt.
 
 ## Tools
 
@@ -307,8 +317,8 @@ each, 3607 s) caught three: model_eye_height 43.7 to 54.2 % under the DQ termina
 (2427 s), ctle_boost_lowest 6.60 to 7.03 dB under the decode slip (922 s), logic_reset 2 bits
 under the boost register out of reset (199 s). The layout fault was not judged: its rerun of the
 flow (its router stopped after pass 1 with 1,282 violations) was still in the flow's final step
-when signoff's 60-minute time-out for a fault's run stopped it, an error and no catch (signoff
-patience = N would lengthen that time-out; not tried). The release run's last line:
+when signoff's 60-minute time-out for a fault's run stopped it, an error and no catch. Since then
+signoff/vepod.toml doubles every time-out (patience = 2), which no release run has tried yet. The release run's last line:
 `SIGNOFF FAIL vepod (not signed off): 1 passed; failed: spec, faults; not applicable: logic,
 liberty, arcs, reference, rebuilt, goals`.
 

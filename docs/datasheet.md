@@ -4,7 +4,7 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+verdict in the CI run CI2 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -20,8 +20,9 @@ verdict in the CI run named below: `SIGNOFF OPEN`; the release run REL's verdict
 
 | tag | run |
 |---|---|
-| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits shown here |
-| CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed); README, "Results" |
+| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits this datasheet showed before CI2 |
+| CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed) |
+| CI2 | `.ci/run` on a clean clone of commit 45fa65a (this datasheet's sources), 2026-12-20, started 10:30:56 UTC, 8 cores, empty HOME (`make test`: 423 passed; `signoff run signoff/vepod.toml -j 12`): its spec check 29 of 31 items passed in 3799 s, slicer_offset and logic_failures missed, both on the pending list; its fault check 3 of 3 items passed in 1328 s; exit 0, `SIGNOFF OPEN`; README, "Results" |
 | FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-20, started 09:58 UTC at tt, ss and ff side by side, on the driver with its odt port (docs/notes/driver-odt-mode.md); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
 | FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on this datasheet's rtl/ and flow/ (docs/notes/flow-bring-up.md, section 6) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
@@ -203,13 +204,13 @@ other bits run. One word clock is 1.25 ns.
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 1.78 us | 1.86 us | 1.80 us | R | CI |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 1.80 us | 1.88 us | 1.80 us | R | CI2 |
 | the same, as printed by blocks runs by hand on the same codes | 1.78375 us (1427 word clocks) | 1.8625 us (1490) | 1.795 us (1436) | R | `blocks.py --corner C`, 2026-12-19 21:44 / 22:05 / 22:29 UTC (docs/notes/blocks-cost.md) |
 | power-up, ZQ, training, word clocks | 16, 26, 1384 (1427 in all) | not recorded | not recorded | R | LOG |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +3, +3, 19 | 24, 25, 3, 35, +3, +2, 19 | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +4, +4, 19 | 24, 25, 3, 35, +2, +2, 19 | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI2 |
 
 The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
-1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI).
+1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI2).
 Training trace of bit 0 on the model at ss (CI run of 2026-12-19, started 15:49 UTC, its blocks bench
 at ss; `make plots`):
 
@@ -218,7 +219,7 @@ at ss; `make plots`):
 ## Impedances after calibration
 
 Pad held at VDDQ/2 unless said; six legs for the driver, four pull-up legs for the ODT, at the codes
-the logic found (above). Given by T; run CI.
+the logic found (above). Given by T; run CI2.
 
 | figure (row, limit) | tt | ss | ff |
 |---|---|---|---|
@@ -231,14 +232,13 @@ the logic found (above). Given by T; run CI.
 | ZQ codes u, w | 15, 16 | 24, 25 | 9, 9 |
 
 Driver edges into the bench line (benches/driver_tran.sp, 40 ohm line into 60 ohm to VDDQ, T, HDR):
-pad fall 20-80 % 13.9 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.1 / 57.2 ps at tt
+pad fall 20-80 % 14.0 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.6 / 57.6 ps at tt
 (falling / rising), break-before-make 10.9 / 9.7 ps at tt, pad levels 0.700 V and 0.280 V at tt.
 
 ## CTLE curves
 
-Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load. Given by T.
-Codes 0 and 3 and the DC gains: CI. Codes 1 and 2: FIG (the CI run's printout of them is not
-recorded in the project; FIG's codes 0 and 3 equal CI's to the digits shown).
+Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load. Given by T;
+run CI2, every code and the DC gains (FIG's four codes equal CI2's to the digits shown).
 
 | boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
 |---|---|---|---|---|---|
@@ -266,7 +266,7 @@ at 6.4 GHz, 4.25 fJ a decision at tt, cm 0.40 V (benches/slicer_tran.sp, HDR).
 ## Strobe range and step
 
 From the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's clock pin, both
-slicers attached, every code. Given by T; run CI unless said.
+slicers attached, every code. Given by T; run CI2 unless said.
 
 | figure (row, limit) | tt | ss | ff |
 |---|---|---|---|
@@ -285,7 +285,7 @@ The mean step is the range over 31 codes: 3.27 / 3.67 / 3.13 ps. dqs_rx and the 
 The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
 switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
 that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (no fallback). Run CI.
+3 ps trapezoidal step at every corner (no fallback). Run CI2.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -293,21 +293,21 @@ that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 218.4 mV | **180.1 mV** | 213.1 mV | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.91 UI | T |
-| the model's same-bits eye | 218.0 mV, 0.88 UI | 183.6 mV, 0.83 UI | 224.6 mV, 0.93 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 0.2 % | 1.9 % | 5.4 % | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.2 % | 0.5 % | 2.5 % | M against T |
-| the model's worst-case eye less its bounce budget | 201 mV, 0.80 UI | 161 mV, 0.71 UI | 183 mV, 0.90 UI | M |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.59 UI | 0.40 UI | 0.71 UI | M, an estimate |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (92.1) / 91.1 (87.2) / 20.4 (19.6) mV | 90.5 (87.5) / 85.9 (82.8) / 19.3 (18.6) mV | 100.7 (96.4) / 95.8 (91.2) / 21.3 (20.6) mV | T (M) |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 218.8 mV | **179.6 mV** | 213.7 mV | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.90 UI | T |
+| the model's same-bits eye | 218.2 mV, 0.88 UI | 182.4 mV, 0.83 UI | 224.7 mV, 0.93 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 0.3 % | 1.6 % | 5.1 % | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.3 % | 0.4 % | 2.4 % | M against T |
+| the model's worst-case eye less its bounce budget | 203 mV, 0.79 UI | 160 mV, 0.71 UI | 182 mV, 0.89 UI | M |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.60 UI | 0.40 UI | 0.71 UI | M, an estimate |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (92.1) / 91.0 (87.2) / 20.4 (19.6) mV | 90.3 (87.5) / 85.5 (82.9) / 19.3 (18.6) mV | 100.7 (96.4) / 95.9 (91.2) / 21.4 (20.6) mV | T (M) |
 | vref peak-to-peak in the lane (model) | 40.4 (39.1) mV | 38.4 (36.8) mV | 41.6 (40.5) mV | T (M) |
 
 The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
 0.01 UI rms and noise of 1 mV rms assumed, less the timing budget. The lane's 256 bits prove no low
 error rate, and ngspice's devices are silent in transient (no noise, no random jitter). The
 CTLE-output eye at tt (CI run of 2026-12-19, started 15:49 UTC, on the lane's former 2 ps Gear step,
-`lane.py --reuse --plot`; this eye is 0.15 mV lower than CI's) and the model's bathtub at ss (that
+`lane.py --reuse --plot`; this eye is 218.3 mV, CI2's 218.8 mV) and the model's bathtub at ss (that
 run's blocks bench at ss):
 
 ![CTLE-output eye, transistor lane, tt](img/eye_ctle_tt.png)
@@ -317,7 +317,7 @@ run's blocks bench at ss):
 
 Energy from vdd and vddq into this lane's tx and rx over the compared bits, driver and terminations
 included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most 1.5 pJ/bit).
-Given by T; run CI. The parts add up to the whole.
+Given by T; run CI2. The parts add up to the whole.
 
 | part | tt | ss | ff |
 |---|---|---|---|
@@ -354,17 +354,17 @@ a model of each sample (its own CTLE transfer measured on its transistors, its s
 the trim's reach at its common mode, evaluated at each sampling instant: the bench's third
 attempt, docs/notes/slicer-offset-attempt-3.md); the residual is the pad-referred trip point at
 the trained codes less the mismatch-free circuit's. Given by T (offsets, residuals) and R
-(training); run REL.
+(training); run CI2.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest residual after training (slicer_offset, at most 12 mV) | **40.0 mV** | 39.4 mV | 28.6 mV |
+| largest residual after training (slicer_offset, at most 12 mV) | 40.0 mV | **43.2 mV** | 28.6 mV |
 | samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
-| residuals within 12 mV, of 40 slicers | 32 | 31 | 36 |
-| residual sigma / mean | 10.5 / -7.6 mV | 11.8 / -7.2 mV | 7.9 / -1.9 mV |
+| residuals within 12 mV, of 40 slicers | 32 | 29 | 36 |
+| residual sigma / mean | 10.6 / -7.4 mV | 12.4 / -8.4 mV | 8.0 / -1.8 mV |
 | offset at trim 0 at the slicer's input, sigma / largest | 21.4 / 53.0 mV | 22.1 / 56.5 mV | 20.9 / 50.5 mV |
 | offset at trim 0, pad-referred, sigma / largest | 57.9 / 116.4 mV | 54.9 / 101.2 mV | 61.8 / 129.0 mV |
-| residual on the model alone, largest | 38.7 mV | 38.3 mV | 26.6 mV |
+| residual on the model alone, largest | 38.7 mV | 41.3 mV | 26.6 mV |
 | transistors against the model at the trained codes, largest | 6.4 mV | 5.1 mV | 6.1 mV |
 
 The row is unmet after three attempts (48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 /
@@ -374,7 +374,7 @@ one a corner is cut at +31 codes while the eye's edge lies at +41 to +70 codes, 
 the two probes' edges comes out low; with those edges seen, the same search leaves 9.6 to 15.3 mV
 on the model (emulated, not the RTL). The offsets before and after training at tt, from the
 bench's run by hand at tt for attempt 3 (2026-12-20, started 02:40 UTC; its largest residual,
-39.977 mV, is REL's):
+39.977 mV, is REL's and CI2's):
 
 ![slicer offsets, tt](img/mismatch_tt.png)
 
@@ -412,14 +412,15 @@ timing on the kit's library come from the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 8 | R on the tt model | CI |
-| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI |
+| cases (logic_cases, at least 4) | 8 | R on the tt model | CI2 |
+| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI2 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI2 |
 | reset to done on the block figures at tt | 1427 word clocks (1.78 us); ZQ u, w 15, 16 | R | LOG |
 | reset to done on the test double / on the development figures (not simulations) | 1470 (1.84 us), 0 failures / 1482 (1.85 us), 0 failures | R | by hand; docs/regs.md, "Figures" (dates not recorded) |
 
 The training case fails its check that each trim lies within one code of the model's own centre:
-every trim lies 3.9 to 5.6 codes above it (LOG); every bit trains and 256 mission words (4096 bits
+every trim lies 3.9 to 5.6 codes above it (LOG; in CI2's training case 4.7 to 6.4 codes, each
+trim less the model's centre as its log prints them); every bit trains and 256 mission words (4096 bits
 a bit) are error-free on the model.
 
 ## The logic's layout
@@ -427,7 +428,10 @@ a bit) are error-free on the model.
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-FLOW (REL's figures, before the balance's target moved, in brackets). The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
+FLOW, and CI2's flow bench gave the same figures (period, router passes, slacks and their paths,
+cells and areas), all but the clock trees' mean arrivals, which only FLOW's timing session by hand
+measured, and the flow's time (its row). REL's figures, before the balance's target moved, in
+brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
 check was run on this layout, and no power or IR figure is given.
 
 | figure (row, limit) | value |
@@ -441,7 +445,7 @@ check was run on this layout, and no power or IR figure is given.
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
 | cells with a signal pin; their area; core area; die | 35,283; 4,405 um^2; 11,804 um^2; 112.9 um square (REL 35,551; 4,423 um^2) |
 | clock trees (slow, routed): mean arrival of clk_i / clk2x_i at their registers | 292.9 / 249.8 ps (clk2x_i behind five balancing buffers; REL 292.9 / 375.7 ps behind nine) |
-| the flow's time and CPU (8 threads) | about 4,250 s, 18,900 CPU s beside other runs (detailed routing 2,397 s, 15,103 CPU s); REL 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
+| the flow's time and CPU (8 threads) | about 4,250 s, 18,900 CPU s beside other runs (detailed routing 2,397 s, 15,103 CPU s); CI2 3,702 s, 17,383 CPU s, its first 30 minutes beside the other benches (detailed routing 1,786 s, 12,907 CPU s); REL 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
@@ -479,15 +483,18 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| logic_failures | 1 failure of 8 cases (trims 3.9 to 5.6 codes from the model's centre; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
-| slicer_offset | 40.0 mV at tt (39.4 ss, 28.6 ff; 31 to 36 of 40 slicers within 12 mV) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
+| logic_failures | 1 failure of 8 cases (CI2; trims 4.7 to 6.4 codes from the model's centre in CI2, 3.9 to 5.6 in LOG; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
+| slicer_offset | 43.2 mV at ss (40.0 tt, 28.6 ff; 29 to 36 of 40 slicers within 12 mV; CI2; REL: 40.0 mV at tt, 39.4 ss) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
 
 Also pending, outside the rows: the dq_slice parent (not built). The
 stretch rows (timing_margin, vref_training_time) are met at every corner. Faults: REL's fault check is
-in the README, "Faults"; in CI (9c4b939) the three faults then built were each caught by their rows
-(2249 s): the DQ termination pasted twice (eye_height_err_pct 43.7 / 47.3 / 54.2 %), the CTLE
-decode's missing inverter (ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB) and the boost register left
-out of reset (logic_reset); docs/notes/faults-circuit.md. The layout fault (the router's
+in the README, "Faults"; in CI2 the three faults planted outside a release were each caught by
+their rows (its fault check: 3 of 3 items passed, 1328 s): the DQ termination pasted twice
+(model_eye_height: eye_height_err_pct 43.6 / 47.3 / 53.7 % at tt / ss / ff, 1324 s), the CTLE
+decode's missing inverter (ctle_boost_lowest: ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB, 644 s)
+and the boost register left out of reset (logic_reset: 2 bits, 197 s); in CI (9c4b939) the same
+three were caught in 2249 s (eye_height_err_pct 43.7 / 47.3 / 54.2 % there);
+docs/notes/faults-circuit.md. The layout fault (the router's
 quick-look setting, DETAILED_ROUTE_END_ITERATION = 1, left in flow/config.mk; caught by
-flow_violations) is planted at a release only; in REL its rerun of the flow passed the fault
+flow_violations) is planted at a release only, so CI2 did not run it; in REL its rerun of the flow passed the fault
 check's 60-minute time-out and was not judged (signoff/pending).

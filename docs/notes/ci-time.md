@@ -1,0 +1,78 @@
+# CI's time: what it costs, and what would cut it
+
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/vepod.toml` whole: its spec check
+(every bench at every corner it applies to) and then its fault check (each planted fault's own
+run of the benches that its row needs). The specification's aim is 30 minutes; CI's limit is 120
+minutes, on a machine of 2 cores as on one of 8.
+
+## What the runs took
+
+The CI run of eb4cb6b (2026-12-20, 8 cores, `-j 12`, every bench at the same priority) did not
+finish: the spec check reached 5,400 s with the flow bench stopped by its own 90-minute time-out,
+beside eleven simulation runs, and the fault check was cut by CI's 120 minutes.
+
+In the runs since, the simulation benches run at nice 10 (signoff/vepod.toml), so the flow's
+threads come first and the simulations take what it leaves idle. A clean-clone run of 45fa65a (`bash .ci/run` with an empty HOME, started 10:30:56 UTC on 8 cores) gave, from the
+run's own logs:
+
+| part | CPU s | wall |
+|---|---|---|
+| make test (423 cases, RTL lint) | | about 2 min |
+| lane, tt / ss / ff (the blocks and the lane deck) | 1,427 / 1,409 / 1,464 | ended 30 min into the spec check |
+| blocks, tt / ss / ff | 888 / 874 / 907 | ended 19 min in |
+| mismatch, tt / ss / ff | 448 / 445 / 464 | ended 16 min in |
+| flow (detailed router alone: 12,907 CPU s, 1,786 s) | 17,383 | 3,709 s, ended 63 min into the spec check |
+| spec check in all (29 of 31 items passed) | about 25,800 | 3,799 s |
+| fault check (three faults caught; the layout fault is planted at a release only) | about 7,000 | 1,328 s |
+| CI in all (exit 0, `SIGNOFF OPEN`) | | 87 min (10:30:56 to 11:57:54 UTC) |
+
+So the simulations of the spec check cost about 8,400 CPU s and end within its first half hour;
+the flow costs about twice as much again and sets the spec check's length: its steps up to the
+router ran beside the simulations in about 28 minutes, as long as in the hand run of
+docs/notes/flow-bring-up.md (section 6), and its detailed router ran alone on 8 threads.
+
+## Two cores
+
+On 2 cores CI cannot finish within 120 minutes: the spec check alone is about 25,000 CPU s
+(12,900 s of wall time on two cores at best), and the fault check another 7,000. This is a miss
+of the project's, on signoff/pending (ci_time), not a figure of the specification.
+
+## Where the flow's time goes
+
+The detailed router is about three quarters of the flow (12,907 of 17,383 CPU s in the CI run
+above). Its six passes took 8.5, 9.9, 6.0, 2.7, 0.2 and 0.0 minutes (10,080, 1,255, 746, 24, 1
+and 0 violations left): the first three, which go over the whole design, are nearly all of it,
+so its cost follows the design's size; the first pass's violations were about 10,000 at 35 % and
+at 45 % utilisation alike (docs/notes/flow-bring-up.md). The OpenROAD flow scripts' published base metrics
+for their asap7 ibex design give 20,374 cells at synthesis and 4,743 CPU s of detailed routing:
+about 0.23 CPU s a cell, against 0.37 here for 35,283 cells.
+
+Where the cells are (Yosys's generic synthesis of each module alone, `synth -top MODULE`, run by hand
+on 2026-12-20; cells before mapping to the kit's library; the flattened vepod_ctrl has 28,714):
+
+| module | cells | instances |
+|---|---|---|
+| vref_train_bit, its own logic | 2,568 | 8 |
+| run_track | 161 | 16 (two a bit) |
+| edge_bisect | 193 | 16 (two a bit) |
+| prbs7_chk | 388 | 8 |
+| regs | 4,073 | 1 |
+| seq | 743 | 1 |
+| zq_cal | 451 | 1 |
+
+The eight bits' trainers hold about four fifths of the logic, and most of each is its own
+sequencing: a 16-bit wait counter and its compares, the phase and position registers, the trial
+and settle logic and the next-state multiplexers, the same in all eight bits, which run the same
+algorithm from the same start.
+
+## What would cut it (not tried)
+
+- One sequencer for the byte: the eight bits' sweeps run in step (one wait counter, one phase,
+  one position, one trial schedule), and each bit keeps only what is its own: its two trackers,
+  its two bisections, its windows and its codes. A bit whose early stop has come freezes its
+  trackers while the others sweep on, so that each bit finds the same codes as now; the training
+  takes the slowest bit's time in each step (vref_training_time, a stretch row at 1.80 to 1.86
+  us against 2 us, would grow). A byte-wide training engine is commonly built so; by the table
+  above it would leave about half of vepod_ctrl's cells, and the flow about half its time.
+- With the flow at a fraction of its cost, the layout fault (a second run of the flow) could be
+  planted in CI and not only at a release.
