@@ -11,14 +11,18 @@
 #    2026-12-20 balanced the two to -13.9 ps here, and on its routed, extracted layout clk_i's tree
 #    came out 69 ps nearer to clk2x_i's than these estimates had it (292.9 ps against 375.7 ps), so
 #    the crossing word_q (clk_i) to data_q (clk2x_i) missed hold by 11 ps. A target of 110 ps
-#    leaves clk2x_i about 40 ps ahead on the routed layout: the crossing's hold gains about 120 ps,
-#    its setup (625 ps less a short path) and the reset's recovery into the clk2x_i registers
-#    lose as much, which the repair below sees on the estimates.
+#    left clk2x_i 43.1 ps ahead on the routed layout of 2026-12-20 (docs/notes/flow-bring-up.md):
+#    the crossing's hold gains about 120 ps, its setup (625 ps less a short path) and the reset's
+#    recovery into the clk2x_i registers lose as much, which the repair below sees on the
+#    estimates.
 # 2. The SDC again, so that the port budgets count from the built trees' mean arrival at the
 #    registers, then the flow's own timing repair and a legal placement. The stock step's own
 #    repair is skipped (SKIP_CTS_REPAIR_TIMING = 1), since it would repair against the budgets as
 #    they stood before the tree.
-source /opt/signoff/sdc.tcl
+# the sign-off command's SDC helpers (at_mean_arrival, mean_clock_arrival): the flow bench sets
+# VEPOD_SIGNOFF_SDC to the sdc.tcl beside the signoff command on PATH (benches/flow/flow.py)
+if {![info exists ::env(VEPOD_SIGNOFF_SDC)]} { error "VEPOD_SIGNOFF_SDC is not set (the signoff command's sdc.tcl)" }
+source $::env(VEPOD_SIGNOFF_SDC)
 set ::clock_tree_built 1
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement

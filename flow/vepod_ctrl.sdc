@@ -42,7 +42,10 @@ set fast_outputs [get_ports {tx_data_o*}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
 
-source /opt/signoff/sdc.tcl
+# the sign-off command's SDC helpers (at_mean_arrival, mean_clock_arrival): the flow bench sets
+# VEPOD_SIGNOFF_SDC to the sdc.tcl beside the signoff command on PATH (benches/flow/flow.py)
+if {![info exists ::env(VEPOD_SIGNOFF_SDC)]} { error "VEPOD_SIGNOFF_SDC is not set (the signoff command's sdc.tcl)" }
+source $::env(VEPOD_SIGNOFF_SDC)
 set word [at_mean_arrival clk_i]
 set fast [at_mean_arrival clk2x_i]
 

@@ -133,3 +133,25 @@ def test_unset_flow_home_fails(monkeypatch):
     monkeypatch.setenv("FLOW_HOME", "/nonexistent/nokit-flow")
     with pytest.raises(flow.FlowBenchError):
         flow.flow_home()
+
+
+def test_signoff_sdc_found_beside_the_command(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    cmd = tmp_path / "bin" / "signoff"
+    cmd.write_text("#!/bin/sh\n")
+    (tmp_path / "sdc.tcl").write_text("# helpers\n")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: str(cmd) if name == "signoff" else None)
+    assert flow.signoff_sdc() == (tmp_path / "sdc.tcl").resolve()
+    assert flow.tool_env()["VEPOD_SIGNOFF_SDC"] == str((tmp_path / "sdc.tcl").resolve())
+
+
+def test_signoff_sdc_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow.shutil, "which", lambda name: None)
+    with pytest.raises(flow.FlowBenchError):
+        flow.signoff_sdc()
+    (tmp_path / "bin").mkdir()
+    cmd = tmp_path / "bin" / "signoff"
+    cmd.write_text("#!/bin/sh\n")
+    monkeypatch.setattr(flow.shutil, "which", lambda name: str(cmd))
+    with pytest.raises(flow.FlowBenchError):
+        flow.signoff_sdc()

@@ -3,8 +3,7 @@
 
 At the corner each block is simulated on its own, loaded by its next stage, by the project's block
 decks, rewritten to read the corner's header and the leaf cells from signoff (vepod/bench.py):
-  driver_ron.sp        six pull-down and six pull-up legs, the ODT's four and the driver's receive
-                       mode (odt), against the ZQ code
+  driver_ron.sp        six pull-down and six pull-up legs, and the ODT's four, against the ZQ code
   vref_dc.sp           vref against code
   dly_sweep.sp         the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's
                        clock pin, all 32 strobe codes, and the even/odd skew
@@ -20,8 +19,9 @@ driver sweep (the rule that the ZQ loop's result should meet within a code). Fro
 the bench builds the model of this corner (vepod.model), runs the real logic (rtl/, under cocotb and
 Verilator: benches/logic/harness.py) around that model, from reset to done (ZQ calibration, then the
 training of all 8 bits), and then measures the transistor legs again at the codes the logic found
-(benches/driver_at_code.sp) and checks the ZQ codes on the transistor zq block (zq_cmp.sp's check
-mode: the comparator decides one way at the code found and the other way one step beyond).
+(benches/driver_at_code.sp, with the driver's receive mode, odt = 1) and checks the ZQ codes on the
+transistor zq block (zq_cmp.sp's check mode: the comparator decides one way at the code found and
+the other way one step beyond).
 
 Cost (docs/notes/blocks-cost.md gives each deck's share): at tt the bench took 938 CPU s before the
 cuts that note describes (quiet machine); run side by side on the same, loaded machine, the
@@ -295,10 +295,9 @@ def sim_zq(env, u_ref, src):
 
 
 # CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
-# thread each; docs/notes/blocks-cost.md; the driver's 46 s from its deck with the receive mode,
-# 2026-12-20, docs/notes/driver-odt-mode.md): only their order matters, for the schedule below
+# thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
 TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
-               "tx": 56, "driver": 46, "ctle": 19, "vref": 11}
+               "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
 
 
 def run_tasks(tasks, n):
@@ -434,11 +433,12 @@ def run_logic(env, figures_path):
 
 
 def check_legs(env, u, w):
-    """The driver's six legs each way and the ODT's four at the codes found, pad at 0.2, 0.5 and
-    0.8 of VDDQ (benches/driver_at_code.sp)."""
+    """The driver's six legs each way, the ODT's four and the driver's receive mode (odt = 1, four
+    pull-up legs) at the codes found, pad at 0.2, 0.5 and 0.8 of VDDQ (benches/driver_at_code.sp)."""
     r = run_deck(env, "benches/driver_at_code.sp", "driver_at_code", params={"u": u, "w": w})
     return {k: r.one(k) for k in ("ron_pd_v20", "ron_pd_v50", "ron_pd_v80", "ron_pu_v20",
-                                  "ron_pu_v50", "ron_pu_v80", "odt_v20", "odt_v50", "odt_v80")}
+                                  "ron_pu_v50", "ron_pu_v80", "odt_v20", "odt_v50", "odt_v80",
+                                  "odt_drv_v20", "odt_drv_v50", "odt_drv_v80")}
 
 
 def check_zq(env, u, w):
@@ -489,6 +489,8 @@ def run_blocks(env, printer):
     printer("ron_pd_ohm", legs["ron_pd_v50"])
     printer("ron_pu_ohm", legs["ron_pu_v50"])
     printer("odt_ohm", legs["odt_v50"])
+    # the driver's receive mode at the pull-up code found, pad at VDDQ/2 (no row judges it)
+    printer("odt_drv_ohm", legs["odt_drv_v50"])
     for c in range(4):
         printer(f"ctle_boost_code{c}_db", rows[f"ctle_boost_code{c}_db"])
     for v in rows["ctle_dc_gain_db"]:

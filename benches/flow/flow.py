@@ -68,6 +68,25 @@ def flow_home():
     return home
 
 
+def signoff_sdc():
+    """The sign-off command's Tcl helpers for SDC files (at_mean_arrival, mean_clock_arrival):
+    sdc.tcl in the folder that holds the command's bin/, found from `signoff` on PATH, so that no
+    machine path is written in the project; flow/vepod_ctrl.sdc and flow/post_cts.tcl source it
+    as $VEPOD_SIGNOFF_SDC. No command or no file: the bench fails."""
+    cmd = shutil.which("signoff")
+    if cmd is None:
+        raise FlowBenchError("signoff is not on PATH (its sdc.tcl gives the SDC's at_mean_arrival)")
+    path = pathlib.Path(cmd).resolve().parents[1] / "sdc.tcl"
+    if not path.is_file():
+        raise FlowBenchError(f"no sdc.tcl beside the signoff command at {path}")
+    return path
+
+
+def tool_env():
+    """The environment of the flow and of the timing sessions: the caller's, with VEPOD_SIGNOFF_SDC."""
+    return dict(os.environ, VEPOD_SIGNOFF_SDC=str(signoff_sdc()))
+
+
 def make_args(home, work):
     return ["make", "-C", str(home), f"DESIGN_CONFIG={CONFIG}", f"FLOW_ROOT={ROOT}",
             f"WORK_HOME={work}"]
@@ -108,7 +127,7 @@ def run_flow(home, work, cores):
     log = work / "flow.log"
     with open(log, "w") as f:
         r = subprocess.run(make_args(home, work) + [f"NUM_CORES={cores}"],
-                           stdout=f, stderr=subprocess.STDOUT)
+                           stdout=f, stderr=subprocess.STDOUT, env=tool_env())
     if r.returncode != 0:
         raise FlowBenchError(f"the flow stopped (make exit {r.returncode}); see {log}")
 
@@ -164,7 +183,7 @@ def to_ns(value, time_unit):
 
 
 def time_corner(corner, libs, dirs, run):
-    env = dict(os.environ, VEPOD_ODB=str(dirs["results"] / "6_final.odb"),
+    env = dict(tool_env(), VEPOD_ODB=str(dirs["results"] / "6_final.odb"),
                VEPOD_SPEF=str(dirs["results"] / "6_final.spef"), VEPOD_SDC=str(SDC),
                VEPOD_LIBS=" ".join(libs), VEPOD_REPORT=str(run / f"timing_{corner}"))
     for key in ("VEPOD_ODB", "VEPOD_SPEF"):

@@ -52,12 +52,12 @@
 *     (40.12, 39.92; 59.88) and code 9 at ff (39.51, 39.67; 59.50), through scripts/zq_sweep.py.
 *     docs/sweeps/zq_tt.csv holds the tt table. Unchanged to the printed digits (0.0001 ohm) at
 *     every code and corner by the odt port.
-*     Receive mode through this driver (oe = 0, odt = 1, d toggling at 12.8 Gb/s), at the corner's
-*     code, pad at 0.2 / 0.5 / 0.8 of VDDQ: tt (u = 15) 60.78 / 60.02 / 59.50 ohm, ss (u = 24)
-*     61.64 / 59.87 / 58.73 ohm, ff (u = 9) 59.87 / 59.50 / 59.25 ohm; d's toggling moves it by
-*     0.011 to 0.012 ohm peak to peak. At VDDQ/2 with d held, over codes 0 to 31 it is within
-*     0.002 ohm (tt), 0.017 (ss) and 0.001 (ff) of four bare legs as rx holds them (127.4 to
-*     40.3 ohm at tt): the off legs 5 and 6 and the six off pull-downs leak that little.
+*   benches/driver_at_code.sp, the receive mode through this driver (oe = 0, odt = 1, d toggling
+*     at 12.8 Gb/s) at the lane's codes, pad at 0.2 / 0.5 / 0.8 of VDDQ: tt (u = 15) 60.78 /
+*     60.02 / 59.50 ohm, ss (u = 24) 61.64 / 59.87 / 58.73 ohm, ff (u = 9) 59.87 / 59.50 / 59.25
+*     ohm; d's toggling moves it by 0.011 to 0.012 ohm peak to peak; within 0.004 ohm of four
+*     bare legs as rx holds them, on the same deck (the off legs 5 and 6 and the six off
+*     pull-downs leak that little). The blocks bench prints it as odt_drv_ohm at every corner.
 *   benches/driver_tran.sp, 12.8 Gb/s, 40 ohm line of 330 ps into 60 ohm to VDDQ, 200 fF at the
 *     pad, codes and oe through 100 ohm, odt = 0 from a 0 V source through 100 ohm; tt at codes 15,
 *     ss at 24, ff at 9 (u = w; un = 16, 7, 22):

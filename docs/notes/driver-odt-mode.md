@@ -81,20 +81,26 @@ benches/driver_tran.sp, odt = 0 (a 0 V source through 100 ohm), codes 15 / 24 / 
 | energy per bit, vdd / vddq / termination | 30.6, 29.1, 176.0 / 30.7, 29.1, 175.7 fJ | 24.7, 22.4, 151.4 / 24.8, 22.4, 151.0 | 38.9, 36.1, 200.7 / 39.0, 36.1, 200.4 |
 
 benches/driver_ron.sp: every ron_pd, ron_pu and odt reading at every code and corner is the same
-as before to the printed digits (0.0001 ohm). The receive mode through the driver (oe = 0,
-odt = 1, d toggling at 12.8 Gb/s) at the corner's code, pad at 0.2 / 0.5 / 0.8 of VDDQ:
+as before to the printed digits (0.0001 ohm).
 
-| corner (code) | 0.2 VDDQ | 0.5 VDDQ | 0.8 VDDQ | ripple from d | rx's four legs at 0.5 VDDQ |
+The receive mode through the driver (oe = 0, odt = 1, d toggling at 12.8 Gb/s) is measured by
+benches/driver_at_code.sp at the codes found, beside the legs it already checks there, so the
+blocks bench reads it at every corner (odt_drv_ohm, at VDDQ/2; no row judges it). By hand
+(scripts/runspice.py, 2026-12-20) at the lane's codes, pad at 0.2 / 0.5 / 0.8 of VDDQ:
+
+| corner (u, w) | 0.2 VDDQ | 0.5 VDDQ | 0.8 VDDQ | ripple from d | rx's four legs at 0.5 VDDQ |
 |---|---|---|---|---|---|
-| tt (15) | 60.78 ohm | 60.02 | 59.50 | 0.011 | 60.02 |
-| ss (24) | 61.64 | 59.87 | 58.73 | 0.011 | 59.88 |
-| ff (9) | 59.87 | 59.50 | 59.25 | 0.012 | 59.50 |
+| tt (15, 16) | 60.78 ohm | 60.02 | 59.50 | 0.011 | 60.02 |
+| ss (24, 25) | 61.64 | 59.87 | 58.73 | 0.011 | 59.88 |
+| ff (9, 9) | 59.87 | 59.50 | 59.25 | 0.012 | 59.50 |
 
-Over all 32 codes at VDDQ/2 with d held, the mode is within 0.002 ohm (tt), 0.017 (ss) and 0.001
-(ff) of rx's four bare legs. The deck now costs 45.8 s CPU at tt (20.5 s before), for a third
-driver in the sweep and a 1.5 ns second run; its d is a pulse source whose first edge lies past
-the sweep, since a d toggling over the sweep, or a pulse source's breakpoints alone, took the
-run to 58 and 74 s.
+A first version measured the mode in benches/driver_ron.sp instead: a third driver in the
+32-code sweep and a second run at a code picked inside the deck by the sweep's nearest-40-ohm
+rule (the rule that scripts/zq_sweep.py and the blocks bench already hold). Over all 32 codes at
+VDDQ/2 with d held it was within 0.002 ohm (tt), 0.017 (ss) and 0.001 (ff) of rx's four bare
+legs, the same figures at the corner's code as above, and it took the deck from 20.5 to 45.8 s
+of CPU at tt; it was moved to driver_at_code.sp, which already runs at the codes found, and
+driver_ron.sp is again the sweep of the legs alone.
 
 The blocks bench at tt (`taskset -c 7 signoff sim signoff/vepod.toml blocks --corner tt`,
 2026-12-20), one run on one core, from 09:34 to 09:50 UTC, schematic figures and the model built from them. Against the
@@ -113,11 +119,13 @@ CTLE's DC gain, 1.6e-6 in vref_frac, 1 fs in the strobe delays).
 
 `taskset -c 7 make test`, 2026-12-20, after every change here: 423 passed.
 
-## Not run
+## Run afterwards, and not run
 
-The lane (benches/lane/lane.py, any corner), the blocks bench at ss and ff, `signoff run`, and
-the other decks that load the predriver (ser8_tran, ser8_skew, ser8_window: their load on y is
-the same, 0.465 fF a predriver, and they tie odt to ground). The generated block figures that the
-logic bench and the mismatch bench read (tests/cases/model/figures_tt.json,
-benches/mismatch/figures/*.json) were not regenerated: the driver's delays in them are 0.3 to
-0.7 ps early against this predriver.
+After the runs above: the block figures that the logic bench and the mismatch bench read
+(tests/cases/model/figures_tt.json, benches/mismatch/figures/*.json) were written again by
+`benches/blocks/blocks.py --corner C --figures-only` at tt, ss and ff (2026-12-20, from 09:58
+UTC); the lane at tt (`signoff sim signoff/vepod.toml lane --corner tt`, 2026-12-20 from 10:16
+UTC) gave 0 errors of 256, a 218.8 mV and 0.881 UI CTLE-output eye, 0.658 pJ a bit and the model
+within 0.26 % and 0.30 %; the CI run of 45fa65a (README, "Results") then ran every bench at every
+corner. Not run: the serialiser decks that load the predriver (ser8_tran, ser8_skew,
+ser8_window: their load on y is the same, 0.465 fF a predriver, and they tie odt to ground).
