@@ -149,6 +149,7 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | driver pull-down at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
 | driver pull-up at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
 | ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
+| the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 of VDDQ (ohm), from the CI run of e1a4b47 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
 | bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.0 (87.2), 20.4 (19.6) | 90.3 (87.5), 85.5 (82.9), 19.3 (18.6) | 100.7 (96.4), 95.9 (91.2), 21.4 (20.6) |
 | vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
@@ -224,6 +225,13 @@ ci_time, with what would move it (a smaller vepod_ctrl: the eight bits' trainers
 under one sequencer). The lane deck costs 2.11 to 2.17 CPU s a compared bit (1.57 to 1.61 a
 simulated bit) against the 1.5 aimed at (docs/notes/lane-cost.md); `make lane-cost` measures it
 at tt.
+
+The CI run of e1a4b47 (the review mends: the receive mode measured in driver_at_code.sp, the
+sign-off's sdc.tcl found from the command on PATH; `.ci/run` on a clean clone, 2026-12-20 from
+12:11:51 UTC, 8 cores, empty HOME) took 94 minutes, exit 0, `SIGNOFF OPEN`: spec check 29 of 31
+items in 4,145 s, the same two missed; fault check 3 of 3 in 1,419 s. Its flow gave the same
+figures in 4,042 s and 19,498 CPU s (its router 14,903 CPU s against 12,907 in the run of 45fa65a,
+for the same routes): the same work took about 15 % longer on this machine that time.
 
 ## Tools
 

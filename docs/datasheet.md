@@ -23,6 +23,7 @@ verdict in the CI run CI2 named below: `SIGNOFF OPEN`; the release run REL's ver
 | REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits this datasheet showed before CI2 |
 | CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed) |
 | CI2 | `.ci/run` on a clean clone of commit 45fa65a (this datasheet's sources), 2026-12-20, started 10:30:56 UTC, 8 cores, empty HOME (`make test`: 423 passed; `signoff run signoff/vepod.toml -j 12`): its spec check 29 of 31 items passed in 3799 s, slicer_offset and logic_failures missed, both on the pending list; its fault check 3 of 3 items passed in 1328 s; exit 0, `SIGNOFF OPEN`; README, "Results" |
+| CI3 | `.ci/run` on a clean clone of commit e1a4b47, 2026-12-20, started 12:11:51 UTC, 8 cores, empty HOME: exit 0 in 94 minutes, `SIGNOFF OPEN`, spec check 29 of 31 items in 4,145 s, fault check 3 of 3 in 1,419 s; its flow figures and slicer_offset equal CI2's (the other figures were not compared), and it measured the driver's receive mode at the codes found |
 | FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-20, started 09:58 UTC at tt, ss and ff side by side, on the driver with its odt port (docs/notes/driver-odt-mode.md); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
 | FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on this datasheet's rtl/ and flow/ (docs/notes/flow-bring-up.md, section 6) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
@@ -229,6 +230,7 @@ the logic found (above). Given by T; run CI2.
 | pull-down at 0.2 / 0.5 / 0.8 VDDQ | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
 | pull-up at 0.2 / 0.5 / 0.8 VDDQ | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
 | ODT at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
+| the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 VDDQ; run CI3 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
 | ZQ codes u, w | 15, 16 | 24, 25 | 9, 9 |
 
 Driver edges into the bench line (benches/driver_tran.sp, 40 ohm line into 60 ohm to VDDQ, T, HDR):

@@ -26,6 +26,9 @@ run's own logs:
 | fault check (three faults caught; the layout fault is planted at a release only) | about 7,000 | 1,328 s |
 | CI in all (exit 0, `SIGNOFF OPEN`) | | 87 min (10:30:56 to 11:57:54 UTC) |
 
+The run of e1a4b47 (12:11:51 UTC, the same benches) took 94 minutes: spec check 4,145 s, fault
+check 1,419 s; its flow 4,042 s and 19,498 CPU s for the same routes (the router 14,903 CPU s).
+
 So the simulations of the spec check cost about 8,400 CPU s and end within its first half hour;
 the flow costs about twice as much again and sets the spec check's length: its steps up to the
 router ran beside the simulations in about 28 minutes, as long as in the hand run of
