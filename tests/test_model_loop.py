@@ -140,3 +140,33 @@ def test_fast_enough_for_the_logic_bench():
             M.rx_word(b, bits[:16 * k], 30, 0, 0, BEST)
     # 2,000 word clocks of 8 bits
     assert time.process_time() - t0 < 60.0
+
+
+def test_sent_word_is_the_word_without_errors():
+    rng = np.random.default_rng(5)
+    bits = rng.integers(0, 2, 160)
+    for N in (64, 96, 160):
+        assert np.array_equal(M.sent_word(bits[:N]), M.rx_word(0, bits[:N], 30, 0, 0, BEST))
+    with pytest.raises(ValueError):
+        M.sent_word(bits[:40])
+
+
+def test_slicer_clean_is_a_trial_of_every_phase():
+    """slicer_clean against rx_word over two PRBS7 periods (every phase at each slicer), at a
+    centred code and at thresholds past each side of the eye, for both slicers; the two slicers
+    get unequal offsets so that a swapped slicer shows."""
+    from vepod.prbs import prbs7
+    m = loop(Offsets(ctle=(0.0,) * 8, even=(0.02,) + (0.0,) * 7, odd=(-0.02,) + (0.0,) * 7))
+    tx = prbs7(16 * 40).astype(int)
+    cases = 0
+    for vref in (30, 0, 63):
+        for s in (0, 1):
+            for trim in (-31, 0, 31):
+                errs = 0
+                for q in range(24, 40):
+                    w = m.rx_word(0, tx[:16 * (q + 1)], vref, trim if s == 0 else 0,
+                                  trim if s == 1 else 0, BEST)
+                    errs += int(np.sum(w[s::2] != m.sent_word(tx[:16 * (q + 1)])[s::2]))
+                assert m.slicer_clean(0, s, vref, trim, BEST) == (errs == 0)
+                cases += errs == 0
+    assert 0 < cases < 18          # both answers seen

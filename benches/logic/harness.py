@@ -3,7 +3,7 @@
 build(build_dir)               Verilator build of rtl/ with cocotb's VPI (reused while the
                                sources and the harness are unchanged)
 run_cases(build_dir, ...)      runs benches/logic/logic_cases.py; returns the cases and failures
-run_loops(figures_json_path, out_json_path, build_dir) -> dict
+run_loops(figures_json_path, out_json_path, build_dir, oracle="model") -> dict
                                ZQ calibration and the training of all 8 bits, from reset to done,
                                on LoopModel.from_figures(that file); writes what the logic found
                                (benches/logic/loops_case.py says what) to out_json_path
@@ -162,9 +162,12 @@ def run_cases(build_dir, test_dir, model="loop", figures=None, cases=None):
     return short, [n.split(".")[-1] for n in failed], figs
 
 
-def run_loops(figures_json_path, out_json_path, build_dir, model="loop"):
+def run_loops(figures_json_path, out_json_path, build_dir, model="loop", oracle="model"):
     """ZQ calibration and training of all 8 bits from reset to done on the loop model made from
-    the block figures in figures_json_path; writes and returns what the logic found."""
+    the block figures in figures_json_path; writes and returns what the logic found. oracle
+    "phase_free" runs it on models.PhaseFree of that model (loops_case.py)."""
+    if oracle not in ("model", "phase_free"):
+        raise HarnessError(f"oracle must be 'model' or 'phase_free', not {oracle!r}")
     figures_json_path = pathlib.Path(figures_json_path).resolve()
     out_json_path = pathlib.Path(out_json_path).resolve()
     if model == "loop" and not figures_json_path.is_file():
@@ -174,7 +177,7 @@ def run_loops(figures_json_path, out_json_path, build_dir, model="loop"):
         out_json_path.unlink()
     test_dir = out_json_path.parent / (out_json_path.stem + "_sim")
     env = {"VEPOD_LOGIC_MODEL": model, "VEPOD_LOGIC_FIGURES": figures_json_path,
-           "VEPOD_LOOPS_OUT": out_json_path}
+           "VEPOD_LOOPS_OUT": out_json_path, "VEPOD_LOGIC_ORACLE": oracle}
     run, failed = _test(runner, pathlib.Path(build_dir).resolve(), "loops_case", test_dir, env)
     if not run:
         raise HarnessError("the loops case did not run")

@@ -2,7 +2,9 @@
 harness.run_loops (the blocks bench calls it at each corner).
 
 Environment: VEPOD_LOGIC_MODEL and VEPOD_LOGIC_FIGURES (benches/logic/models.py) choose the
-model; VEPOD_LOOPS_OUT is the JSON file written. The test fails only when the sequence did not
+model; VEPOD_LOGIC_ORACLE = "phase_free" wraps it in models.PhaseFree (every trial's result set
+by the codes alone), "model" or unset leaves it as it is; VEPOD_LOOPS_OUT is the JSON file
+written. The test fails only when the sequence did not
 reach done within every step's time-out, or a register could not be read; a calibration or a
 training that ended on an error is reported in the file (status, error, each bit's reason) for
 the caller to judge.
@@ -10,7 +12,8 @@ the caller to judge.
 The file holds:
   status {step, done, error, code}; zq {u, w, un, sel, steps_pu, steps_pd}; boost
   bits[k] {vref, trim_e, trim_o (signed), strobe, result, reason, fail_mask, lock_try, cut,
-           vref_win_e, vref_win_o, vstar, half, t_up [e, o], t_dn [e, o], strobe_win}
+           vref_win_e, vref_win_o, vstar, half, t_up [e, o], t_dn [e, o], strobe_win,
+           status_word, win_vref_word, win_trim_word, win_strobe_word (the registers as read)}
   word_clocks {reset_to_done (counted by the bench), pwrup, zq, train, total (the logic's own
            counters)}, vref_train_us = reset_to_done x 1.25 ns
   trace: bit 0's trim searches: for each trial at the upper and the lower probe, [trim, errors of
@@ -32,7 +35,7 @@ for p in (ROOT, ROOT / "tests", HERE):
 
 import cocotb  # noqa: E402
 
-from models import make_model  # noqa: E402
+from models import PhaseFree, make_model  # noqa: E402
 from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa: E402
                 SETTINGS_RESET, TB, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
                 ZQ_TIMEOUT, PWRUP_WAIT)
@@ -77,6 +80,11 @@ async def run_loops(dut):
     out = os.environ.get("VEPOD_LOOPS_OUT")
     assert out, "VEPOD_LOOPS_OUT is not set"
     model = make_model()
+    oracle = os.environ.get("VEPOD_LOGIC_ORACLE") or "model"
+    if oracle == "phase_free":
+        model = PhaseFree(model)
+    elif oracle != "model":
+        raise ValueError(f"VEPOD_LOGIC_ORACLE must be 'model' or 'phase_free', not {oracle!r}")
     tb = TB(dut, model)
     trace = TrimTrace(dut)
     tb.monitors.append(trace)
@@ -93,6 +101,7 @@ async def run_loops(dut):
     res = {
         "model": os.environ.get("VEPOD_LOGIC_MODEL"),
         "figures": os.environ.get("VEPOD_LOGIC_FIGURES"),
+        "oracle": oracle,
         "status": st,
         "zq": {"u": z & 31, "w": (z >> 8) & 31, "un": (z >> 16) & 31, "sel": (z >> 24) & 1,
                "steps_pu": zs & 0xFF, "steps_pd": (zs >> 8) & 0xFF},

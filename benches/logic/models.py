@@ -8,7 +8,12 @@ missing variable, a missing module or file, raises: the bench never falls back b
 Wrappers for the cases that need a model the lane cannot give:
 - ShiftedZq moves the ZQ comparator's code axis (the crossing moves by -du, -dw codes), so that
   the tracking loop is seen stepping down and up in both phases;
-- HeldBit holds one DQ bit's received words at 0 (the bit's eye can't be found).
+- HeldBit holds one DQ bit's received words at 0 (the bit's eye can't be found);
+- PhaseFree makes every trial's result independent of where in the PRBS7 sequence it falls:
+  each slicer's positions of a word are right when the slicer decides every one of PRBS7's 127
+  patterns right at those codes (LoopModel.slicer_clean), and all wrong otherwise. A short trial
+  then finds what a trial of every phase finds, so the codes that the logic finds depend on its
+  algorithm alone, not on when its trials run (the known answers of two engines compare on it).
 """
 from __future__ import annotations
 
@@ -109,3 +114,27 @@ class HeldBit(_Wrap):
     def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
         word = self.m.rx_word(bit, tx_bits, vref, trim_e, trim_o, strobe)
         return np.zeros_like(np.asarray(word)) if int(bit) == self.bit else word
+
+
+class PhaseFree(_Wrap):
+    """The loop model with each trial's result set by the codes alone (module's text)."""
+
+    def __init__(self, model):
+        super().__init__(model)
+        for name in ("slicer_clean", "sent_word"):
+            if not hasattr(model, name):
+                raise ModelError(f"PhaseFree needs a model with {name} (the loop model)")
+        self._clean = {}
+
+    def clean(self, bit, slicer, vref, trim, strobe):
+        key = (int(bit), int(slicer), int(vref), int(trim), int(strobe))
+        if key not in self._clean:
+            self._clean[key] = self.m.slicer_clean(*key)
+        return self._clean[key]
+
+    def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
+        word = np.asarray(self.m.sent_word(tx_bits)).copy()
+        for s, trim in ((0, trim_e), (1, trim_o)):
+            if not self.clean(bit, s, vref, trim, strobe):
+                word[s::2] ^= 1
+        return word

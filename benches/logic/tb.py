@@ -209,19 +209,23 @@ class TB:
              "trim_o": sm_to_int(await self.read(bit_addr(k, TRIM_O))),
              "strobe": await self.read(bit_addr(k, STROBE))}
         st = await self.read(bit_addr(k, BIT_STATUS))
+        r["status_word"] = st
         r.update({"result": st & 3, "reason": (st >> 4) & 15, "fail_mask": (st >> 8) & 3,
                   "locked": (st >> 10) & 1, "lock_try": (st >> 12) & 3,
                   "cut": (st >> 16) & 0x7F})
         wv = await self.read(bit_addr(k, WIN_VREF))
+        r["win_vref_word"] = wv
         r["vref_win_e"] = [wv & 63, (wv >> 8) & 63]
         r["vref_win_o"] = [(wv >> 16) & 63, (wv >> 24) & 63]
         wt = await self.read(bit_addr(k, WIN_TRIM))
+        r["win_trim_word"] = wt
 
         def s6(x):
             return x - 64 if x & 32 else x
         r["t_up"] = [s6(wt & 63), s6((wt >> 8) & 63)]
         r["t_dn"] = [s6((wt >> 16) & 63), s6((wt >> 24) & 63)]
         ws = await self.read(bit_addr(k, WIN_STROBE))
+        r["win_strobe_word"] = ws
         r["strobe_win"] = [ws & 31, (ws >> 8) & 31]
         r["vstar"] = (ws >> 16) & 63
         r["half"] = (ws >> 24) & 63

@@ -6,6 +6,8 @@
     m.rx_word(bit, tx_bits, vref, trim_e, trim_o, strobe) -> np.ndarray of 16 ints (0/1)
     m.centre_trim(bit, slicer, vref, strobe) -> float
     m.centre_strobe(bit, vref, trim_e, trim_o) -> float
+    m.slicer_clean(bit, slicer, vref, trim, strobe) -> bool
+    m.sent_word(tx_bits) -> np.ndarray of 16 ints (0/1)
 
 Every bit has the lane's channel, driver and CTLE at the ZQ codes (u, w) and boost code given to
 from_figures (default: the codes whose tables lie nearest 40 ohm, and lane.toml's boost), with
@@ -29,7 +31,10 @@ centre_trim: over the 127 windows of a cyclic PRBS7 (what training sends), the t
 beyond +-31 when out of range) whose threshold lies midway between the lowest 1 and the highest 0
 at that strobe code. centre_strobe: the middle of the largest run of strobe codes (a float, the
 table extended along its end steps) at which both slicers, at their trims, decide every PRBS7 bit
-right; raises when there is none.
+right; raises when there is none. slicer_clean: whether that slicer, at these codes, decides
+every one of the 127 windows of a cyclic PRBS7 right (what a trial of every PRBS7 phase at the
+slicer finds error-free). sent_word: the sent bits that the word positions of rx_word's word
+carry, as they would be decided without an error (n_j above).
 """
 from __future__ import annotations
 
@@ -231,6 +236,24 @@ class LoopModel:
         centre = 0.5 * (float(np.min(y1)) + float(np.max(y0)))
         off = (self.offsets.even, self.offsets.odd)[s][bit]
         return rcv.trim_of(self.fg, centre - off)
+
+    def slicer_clean(self, bit, slicer, vref, trim, strobe) -> bool:
+        bit = _int("bit", bit, 0, self.n_bits - 1)
+        s = _slicer(slicer)
+        vref = _int("vref", vref, 0, 63)
+        trim = _int("trim", trim, -31, 31)
+        strobe = _int("strobe", strobe, 0, 31)
+        y1, y0 = self._levels(bit, self.phase(vref, s, strobe))
+        thr = rcv.trip(self.fg, trim) + (self.offsets.even, self.offsets.odd)[s][bit]
+        # rx_word decides 1 where y > thr
+        return bool(np.min(y1) > thr and np.max(y0) <= thr)
+
+    def sent_word(self, tx_bits) -> np.ndarray:
+        N = len(tx_bits)
+        if N == 0 or N % WORD:
+            raise ValueError(f"tx_bits must be a positive multiple of {WORD} long, is {N}")
+        first = N - WORD - self.latency_bits
+        return tx_window(tx_bits, first, int)[:WORD].copy()
 
     def centre_strobe(self, bit, vref, trim_e, trim_o, step=0.125) -> float:
         bit = _int("bit", bit, 0, self.n_bits - 1)

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""known_answers: what the logic finds on each corner's model, recorded as known answers.
+
+Generator of tests/cases/logic/known_answers.json (a generated file: commit it with this script
+and say which RTL made it). For each corner (tt, ss, ff) it runs the loops of vepod_ctrl from reset
+to done (benches/logic/harness.py, run_loops: ZQ calibration, then the training of all 8 bits) on
+the loop model of that corner's committed block figures (benches/mismatch/figures/CORNER.json,
+which `make mismatch-figures` writes), twice:
+
+- oracle "model": the model as it is. A trial's result depends on where in the PRBS7 sequence
+  its words fall (a short trial of 4 words shows each slicer 32 of the 127 phases), so an engine
+  whose trials run at other times may find other codes here (docs/notes/logic-trial-phase.md);
+- oracle "phase_free": benches/logic/models.py's PhaseFree, every trial's result set by the
+  codes alone (what a trial of every phase finds), so that two engines that run the same search
+  find the same codes whenever their trials run.
+
+For each it keeps the ZQ codes, the boost code, each bit's codes (vref, both trims, strobe), its
+status word and its three window words as the registers read them, the sequence's status and its
+word clocks. The file also names the RTL files and their SHA-256, the figure files' SHA-256 and
+the time of the run, so that a reader can tell which logic gave it.
+
+Usage: python benches/logic/known_answers.py [--run DIR] [--out JSON] [--corners tt,ss,ff]
+       [--jobs N]
+Cores: one a run (--jobs runs, default 3, side by side; each Verilator build makes one job).
+Exit status: 0 when every run reached done and the file was written; 1 otherwise.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import hashlib
+import json
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for p in (ROOT, ROOT / "tests", HERE):
+    if str(p) not in sys.path:
+        sys.path.insert(0, str(p))
+
+import harness  # noqa: E402
+
+OUT = ROOT / "tests" / "cases" / "logic" / "known_answers.json"
+FIGURES = ROOT / "benches" / "mismatch" / "figures"
+ORACLES = ("model", "phase_free")
+BIT_KEYS = ("vref", "trim_e", "trim_o", "strobe", "status_word", "win_vref_word",
+            "win_trim_word", "win_strobe_word")
+
+
+def sha256(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+def one(run, corner, oracle):
+    """The loops on one corner's model with one oracle; the recorded part of what they found."""
+    figs = FIGURES / f"{corner}.json"
+    out = run / f"{corner}_{oracle}" / "loops.json"
+    res = harness.run_loops(figs, out, run / f"build_{corner}_{oracle}", oracle=oracle)
+    if res["status"]["done"] != 1:
+        raise harness.HarnessError(f"{corner} {oracle}: the sequence did not reach done")
+    return {
+        "status": res["status"],
+        "zq": {k: res["zq"][k] for k in ("u", "w")},
+        "boost": res["boost"],
+        "word_clocks": res["word_clocks"],
+        "bits": [{k: b[k] for k in BIT_KEYS} for b in res["bits"]],
+    }
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default=str(ROOT / "build" / "known_answers"))
+    ap.add_argument("--out", default=str(OUT))
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--jobs", type=int, default=3)
+    a = ap.parse_args(argv)
+    run = pathlib.Path(a.run).resolve()
+    corners = [c for c in a.corners.split(",") if c]
+    for c in corners:
+        if not (FIGURES / f"{c}.json").is_file():
+            print(f"known_answers: no block figures for corner {c}", file=sys.stderr)
+            return 1
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    jobs = [(c, o) for c in corners for o in ORACLES]
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+            found = list(ex.map(lambda j: one(run, *j), jobs))
+    except (harness.HarnessError, OSError, ValueError, KeyError) as e:
+        print(f"known_answers: {e}", file=sys.stderr)
+        return 1
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "rtl"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        head, dirty = "unknown", ""
+    doc = {
+        "generated_by": "benches/logic/known_answers.py",
+        "run_started": started,
+        "rtl_commit": head + (" with rtl/ changed" if dirty else ""),
+        "rtl_sha256": {p.name: sha256(p) for p in harness.sources()},
+        "figures_sha256": {c: sha256(FIGURES / f"{c}.json") for c in corners},
+        "answers": {c: {} for c in corners},
+    }
+    for (c, o), f in zip(jobs, found):
+        doc["answers"][c][o] = f
+    out = pathlib.Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")
+    print(f"known_answers: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
