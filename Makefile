@@ -52,13 +52,17 @@ $(DEPS):
 
 deps: $(DEPS)
 
-# Each file is linted as the top of its own hierarchy; -y rtl finds the modules it instantiates
-# (one module a file, named as the file).
+# Each module's file is linted as the top of its own hierarchy; -y rtl finds the modules it
+# instantiates (one module a file, named as the file). The package of the training engine's types
+# (rtl/vref_train_pkg.sv) is read first in every run, since Verilator needs a package before its
+# users; it is linted with them, not as a top of its own.
+RTL_PKG := rtl/vref_train_pkg.sv
 lint-rtl:
 	@for f in rtl/*.sv; do \
-	  verilator --lint-only -Wall -y rtl --top-module $$(basename $$f .sv) $$f || exit 1; \
+	  [ "$$f" = "$(RTL_PKG)" ] && continue; \
+	  verilator --lint-only -Wall -y rtl --top-module $$(basename $$f .sv) $(RTL_PKG) $$f || exit 1; \
 	done
-	@echo "lint-rtl: every RTL file passes verilator --lint-only -Wall"
+	@echo "lint-rtl: every RTL module passes verilator --lint-only -Wall (with $(RTL_PKG))"
 
 # The logic's command bench (the sign-off's `logic`): builds vepod_ctrl with Verilator, runs every
 # cocotb case on the loop model at tt, then the Icarus reset test (minutes; works in build/logic).

@@ -2,9 +2,19 @@
 # units: ps and fF (the flow's design.json and the bench's printed figures stay in ns).
 #
 # Clocks: clk_i is the 800 MHz word clock; clk2x_i the serialisers' 1.6 GHz clock, whose rising
-# edges fall on clk_i's (gear16to8's header), so both start at 0 and are timed as one domain.
+# edges fall on clk_i's (gear16to8's header), so both start at 0 and are timed as one domain. The
+# flow builds a tree for each; nothing balances the two by hand.
 # Uncertainty: 20 ps for setup (the clock source's jitter and the two trees' drift between the
 # flow and a re-timing), 10 ps for hold.
+#
+# The gearboxes' crossing: the clk2x_i registers take each gearbox's word_q (on clk_i) only on the
+# clk2x_i edge half a word clock after word_q changes (gear16to8's header), so a word has 625 ps
+# of setup (the timer's default: the first clk2x_i edge after the launch) and 625 ps of hold:
+# the timer's default hold check, against the clk2x_i edge that coincides with the launch, is
+# moved back one clk2x_i cycle to the edge that took the word before (a hold multicycle of 1 at
+# the capture end), on the paths from word_q alone. The reset's release (rst_ni) into the
+# gearboxes' own synchronisers keeps its default recovery and removal checks: their timing sets
+# the clk2x_i phase of the gearboxes.
 #
 # Derate: 5 % on every cell and net delay, early and late (the specification's 5 % derate).
 #
@@ -15,7 +25,9 @@
 #   rst_ni: released after a falling edge of clk_i (gear16to8 needs it so) by the outside's reset
 #     synchroniser, 40 to 120 ps after that edge (its last register's clock-to-output, about
 #     90 ps at the slow corner for the kit's flip-flop, and a short wire); the release must reach
-#     every register before the next rising edge of clk2x_i, 625 ps after the falling edge;
+#     every clk_i register, and each gearbox's clk2x_i reset synchroniser, before the next rising
+#     edge of clk2x_i, 625 ps after the falling edge, and come after that falling edge's clk2x_i
+#     edge (removal);
 #   outputs on clk_i (register bus, status, the codes to the analog): the outside needs 500 ps
 #     before the next edge (40 %) and holds for 0 ps after it;
 #   tx_data_o on clk2x_i (to the serialisers' input register): 190 ps of the 625 ps (30 %), 0 hold.
@@ -48,6 +60,12 @@ if {![info exists ::env(VEPOD_SIGNOFF_SDC)]} { error "VEPOD_SIGNOFF_SDC is not s
 source $::env(VEPOD_SIGNOFF_SDC)
 set word [at_mean_arrival clk_i]
 set fast [at_mean_arrival clk2x_i]
+
+set gear_words [get_cells {g_tx*u_gear.word_q*}]
+if {[llength $gear_words] != 8 * 16} {
+    error "vepod_ctrl.sdc: [llength $gear_words] gearbox word registers found, not 8 x 16"
+}
+set_multicycle_path -hold 1 -end -from $gear_words -to [get_clocks clk2x_i]
 
 set_input_delay {*}$word -max 375 $word_inputs
 set_input_delay {*}$word -min 40 $word_inputs

@@ -26,6 +26,10 @@
 // bits a count covers is Width/2 times the number of word clocks that count_i was high: the
 // caller states it (vref_train counts a trial's N words; seq counts the mission's words).
 //
+// Flags: flag_even_o and flag_odd_o are 1 when their slicer made an error in the words counted
+// since the last clear (a count above 0, without its width): what a trial that only asks
+// "error-free?" needs (the byte's training reads them; the counts are for the registers).
+//
 // Sizes: Width = 16 (the word clock carries 16 bits of a 12.8 Gb/s lane at 800 MHz); CntW = 16
 // bits of count (65535 errors, far above the 8 N of any trial).
 module prbs7_chk #(
@@ -42,7 +46,9 @@ module prbs7_chk #(
   output logic             locked_o,
   output logic             word_err_o,    // the word held this cycle has a mismatch
   output logic [CntW-1:0]  err_even_o,
-  output logic [CntW-1:0]  err_odd_o
+  output logic [CntW-1:0]  err_odd_o,
+  output logic             flag_even_o,
+  output logic             flag_odd_o
 );
 
   localparam int unsigned PopW = $clog2(Width / 2 + 1);
@@ -56,6 +62,7 @@ module prbs7_chk #(
   logic             word_ok;
   logic [CntW-1:0]  cnt_even_q, cnt_even_d, cnt_odd_q, cnt_odd_d;
   logic [PopW-1:0]  pop_even, pop_odd;
+  logic             flag_even_q, flag_even_d, flag_odd_q, flag_odd_d;
 
   // The PRBS7 continuation of state_q, unrolled as in prbs7.sv.
   always_comb begin
@@ -96,14 +103,20 @@ module prbs7_chk #(
     logic [CntW:0] sum_even, sum_odd;
     sum_even = {1'b0, cnt_even_q} + (CntW+1)'(pop_even);
     sum_odd  = {1'b0, cnt_odd_q} + (CntW+1)'(pop_odd);
-    cnt_even_d = cnt_even_q;
-    cnt_odd_d  = cnt_odd_q;
+    cnt_even_d  = cnt_even_q;
+    cnt_odd_d   = cnt_odd_q;
+    flag_even_d = flag_even_q;
+    flag_odd_d  = flag_odd_q;
     if (clear_i) begin
-      cnt_even_d = '0;
-      cnt_odd_d  = '0;
+      cnt_even_d  = '0;
+      cnt_odd_d   = '0;
+      flag_even_d = 1'b0;
+      flag_odd_d  = 1'b0;
     end else if (count_i) begin
-      cnt_even_d = sum_even[CntW] ? '1 : sum_even[CntW-1:0];
-      cnt_odd_d  = sum_odd[CntW] ? '1 : sum_odd[CntW-1:0];
+      cnt_even_d  = sum_even[CntW] ? '1 : sum_even[CntW-1:0];
+      cnt_odd_d   = sum_odd[CntW] ? '1 : sum_odd[CntW-1:0];
+      flag_even_d = flag_even_q || (pop_even != '0);
+      flag_odd_d  = flag_odd_q || (pop_odd != '0);
     end
   end
 
@@ -134,6 +147,8 @@ module prbs7_chk #(
       ok_cnt_q   <= '0;
       cnt_even_q <= '0;
       cnt_odd_q  <= '0;
+      flag_even_q <= 1'b0;
+      flag_odd_q  <= 1'b0;
     end else begin
       data_q     <= data_i;
       state_q    <= state_d;
@@ -141,6 +156,8 @@ module prbs7_chk #(
       ok_cnt_q   <= ok_cnt_d;
       cnt_even_q <= cnt_even_d;
       cnt_odd_q  <= cnt_odd_d;
+      flag_even_q <= flag_even_d;
+      flag_odd_q  <= flag_odd_d;
     end
   end
 
@@ -148,5 +165,7 @@ module prbs7_chk #(
   assign word_err_o = |err_w;
   assign err_even_o = cnt_even_q;
   assign err_odd_o  = cnt_odd_q;
+  assign flag_even_o = flag_even_q;
+  assign flag_odd_o  = flag_odd_q;
 
 endmodule

@@ -1,14 +1,58 @@
-// vref_train: Vref, trim and strobe training of the byte: NumBits instances of vref_train_bit,
-// each with its own prbs7_chk on its received words, all run in parallel from one start.
+// vref_train: the byte's training engine: one sequencer for the Vref, trim and strobe training of
+// all NumBits bits, each bit on its own checker (prbs7_chk).
 //
-// The algorithm is vref_train_bit's (its header). Each bit's checker is driven by its trainer
-// while that trainer runs, and otherwise by the sequencer and the register interface (mis_*_i:
-// the mission's count, and the clear and resync commands), so the mission counts and a test's
-// counts use the same checkers.
+// What each bit keeps (its codes, its two slicers' run trackers and edge bisections, its windows
+// and its status: vref_train_pkg's bit_state_t) is a register of this engine's bank. One wait
+// counter, one step (phase), one code position and one trial schedule serve every bit: the bits
+// sweep in step, and each takes part in a step only while its own search needs it (its run
+// flag). One copy of the logic that updates a bit (vref_train_bit: the search, its header) serves
+// the eight in turn: after each trial, and at each step's end, the engine makes a pass over the
+// bits, one a word clock, in which each bit takes what the engine asks of it. A bit whose sweep
+// has ended (its early stop) leaves the sweep and freezes, trackers and all, while the others
+// sweep on; a bit whose edges are verified waits while the others verify theirs; a bit that
+// fails leaves the training. The engine moves on when no bit takes part in its step any more.
+// So each bit runs the search of vref_train_bit's header on the same trials at the same codes as
+// a trainer of its own would; only when its trials run differs (the slowest bit sets each step's
+// length), and on a lane whose errors depend on where in PRBS7 a short trial falls that can move
+// a code or two (docs/notes/logic-trial-phase.md).
 //
-// busy_o: some bit is training. ended_o: every bit has ended (trained or failed) since the last
-// start. failed_o: the bits that failed. Per-bit words (status, windows) are vref_train_bit's.
-module vref_train #(
+// Trial: set the codes, wait settle_i word clocks (0 is taken as 1), clear the checkers' counts
+// and flags in the last settle cycle, count over N words (0 is taken as 1), then take each bit's
+// error flags (StEval). Sweeps use short trials (trial_vref_i, trial_trim_i, trial_strobe_i
+// words); the verifications of the edges long ones (trial_edge_i words: 16 words, 256 bits, give
+// each slicer all 127 phases of PRBS7). In a sweep the next trial's codes are the engine's next
+// position whatever the bits found, so the pass over a trial's results runs while the next
+// trial settles and counts (its flags and code held in pass registers); the next trial's
+// evaluation waits for it when it is longer (a sweep's trial takes max(settle + N + 1,
+// NumBits) word clocks: 8 with the reset settings), and when the pass finds that no bit sweeps
+// any more, the trial under way is dropped. A verification's next codes are each bit's own, so
+// its trial waits for its pass: settle + N + NumBits + 2 word clocks. Each step's end (its
+// calculation, or the next sweep's codes) is a pass of its own, as are the lock's retries and
+// end and the start.
+//
+// Steps (tr_phase_e): lock (with up to four tries: strobe 16, 24, 8, 0, each waiting lock_wait_i
+// word clocks after the resynchronisation for every bit not yet locked), strobe centring (even
+// strobe codes 0..30), coarse vref (even codes 0..62), upper probe (trims -31..+31), lower probe
+// (trims +31..-31), strobe (0..31); then each bit's strobe window is verified and the bit has
+// trained. What each step finds, and the status words: vref_train_bit's header.
+//
+// Codes to the analog: each bit's registers, but while a bit takes part in a sweep, the code the
+// sweep moves is the engine's position (vref in the vref sweep, both trims in the trim sweeps,
+// the strobe in the two strobe sweeps). Trims leave in sign-magnitude (t5 = 1: threshold up).
+// While a bit does not train (never run, trained or failed), its codes are written through
+// we_*_i (trims in sign-magnitude).
+//
+// Each bit's checker is driven by the engine while that bit trains, and otherwise by the
+// sequencer and the register interface (mis_*_i: the mission's count, and the clear and resync
+// commands), so the mission counts and a test's counts use the same checkers.
+//
+// busy_o: the engine runs or some bit is training. ended_o: the engine has stopped and every bit
+// has ended (trained or failed) since the last start. failed_o: the bits that failed. abort_i
+// (the sequencer's training time-out) fails every bit still training with reason "stopped" (its
+// codes to their reset values) and stops the engine.
+module vref_train
+  import vref_train_pkg::*;
+#(
   parameter int unsigned NumBits = 8
 ) (
   input  logic                     clk_i,
@@ -57,18 +101,477 @@ module vref_train #(
   output logic [NumBits-1:0][31:0] win_strobe_o
 );
 
-  logic [NumBits-1:0] bit_busy, bit_ended;
+  localparam int unsigned KW = $clog2(NumBits);
+  localparam logic [KW-1:0] LastBit = KW'(NumBits - 1);
+
+  typedef enum logic [3:0] {
+    StIdle,
+    StLockSettle,
+    StLockWait,
+    StSettle,
+    StCount,
+    StEval,
+    StWait,      // a pass runs; when it has ended, the step it belongs to goes on
+    StCalc,
+    StNext
+  } tr_state_e;
+
+  tr_state_e         state_q, state_d;
+  tr_phase_e         phase_q, phase_d;
+  logic signed [6:0] pos_q, pos_d;
+  logic [15:0]       wait_q, wait_d;
+  logic [1:0]        try_q, try_d;
+  logic              vfy_q, vfy_d;       // 0 sweeping, 1 verifying the edges
+
+  // a pass over the bits: its event, the engine's step of it and after it, the trial's code, and
+  // each bit's flags (a trial's error flags; at the lock's end, e holds the checkers' lock)
+  logic              pass_q, pass_d;
+  logic [KW-1:0]     pk_q, pk_d;
+  tr_event_e         pev_q, pev_d;
+  tr_phase_e         pph_q, pph_d, pphn_q, pphn_d;
+  logic signed [6:0] ppos_q, ppos_d;
+  logic              plast_q, plast_d;
+  logic [NumBits-1:0] cap_e_q, cap_e_d, cap_o_q, cap_o_d;
+  logic              begin_pass;
+  tr_event_e         begin_ev;
+
+  bit_state_t        bank_q [NumBits];
+  bit_state_t        bank_d [NumBits];
+  bit_state_t        st_sel, st_new;
+
+  // the sweep now: its step, last code and trial length
+  logic signed [6:0] step, last_pos;
+  logic [15:0]       trial_n;
+  logic              settled, counted, lock_timeout, last;
+  logic              t_resync, t_clear, t_count;
+
+  logic [NumBits-1:0] chk_locked, alive, run_now, flag_e, flag_o, bit_ended;
+  logic               any_run, all_locked, pass_ending;
+
+  always_comb begin
+    step     = 7'sd1;
+    last_pos = 7'sd31;
+    trial_n  = trial_trim_i;
+    unique case (phase_q)
+      PhVref: begin
+        step     = 7'sd2;
+        last_pos = 7'sd62;
+        trial_n  = trial_vref_i;
+      end
+      PhTrimUp: begin
+        step     = 7'sd1;
+        last_pos = 7'sd31;
+        trial_n  = trial_trim_i;
+      end
+      PhTrimDn: begin
+        step     = -7'sd1;
+        last_pos = -7'sd31;
+        trial_n  = trial_trim_i;
+      end
+      PhStrobe: begin
+        step     = 7'sd1;
+        last_pos = 7'sd31;
+        trial_n  = trial_strobe_i;
+      end
+      PhCentre: begin
+        step     = 7'sd2;
+        last_pos = 7'sd30;
+        trial_n  = trial_strobe_i;
+      end
+      default: begin
+        step     = 7'sd1;
+        last_pos = 7'sd31;
+        trial_n  = trial_trim_i;
+      end
+    endcase
+    if (vfy_q) begin
+      trial_n = trial_edge_i;
+    end
+  end
+
+  assign settled      = ({8'd0, wait_q} + 24'd1 >= {16'd0, settle_i});
+  assign counted      = ({1'b0, wait_q} + 17'd1 >= {1'b0, trial_n});
+  assign lock_timeout = ({8'd0, wait_q} + 24'd1 >= {16'd0, lock_wait_i});
+  assign last         = (pos_q == last_pos);
+
+  // tc is -31..+31 (never -32), so the magnitude fits t4:t0
+  function automatic logic [5:0] tc_to_sm(input logic signed [5:0] tc);
+    logic [4:0] mag;
+    mag = (tc > 6'sd0) ? tc[4:0] : 5'(-tc);
+    tc_to_sm = {tc > 6'sd0, mag};
+  endfunction
+
+  function automatic logic signed [5:0] sm_to_tc(input logic [5:0] sm);
+    sm_to_tc = sm[5] ? $signed({1'b0, sm[4:0]}) : -$signed({1'b0, sm[4:0]});
+  endfunction
+
+  // a bit's state after reset: never run, its codes at their reset values
+  function automatic bit_state_t bit_reset();
+    bit_state_t r;
+    r        = '0;
+    r.ph     = PhLock;
+    r.vref   = VrefReset;
+    r.strobe = StrobeReset;
+    return r;
+  endfunction
+
+  // the step that follows an event (the status shows it from the pass on)
+  function automatic tr_phase_e next_phase(input tr_event_e ev, input tr_phase_e ph);
+    next_phase = ph;
+    if (ev == EvCentre) begin
+      next_phase = PhCentre;
+    end else if (ev == EvCalc && ph == PhCentre) begin
+      next_phase = PhVref;
+    end else if (ev == EvCalc && ph == PhVref) begin
+      next_phase = PhTrimUp;
+    end else if (ev == EvNext && ph == PhTrimUp) begin
+      next_phase = PhTrimDn;
+    end else if (ev == EvNext) begin
+      next_phase = PhStrobe;
+    end
+  endfunction
+
+  // the bit of the pass, and its next state
+  assign st_sel = bank_q[pk_q];
+
+  vref_train_bit u_step (
+    .ev_i        (pass_q ? pev_q : EvNone),
+    .st_i        (st_sel),
+    .phase_i     (pph_q),
+    .phase_n_i   (pphn_q),
+    .pos_i       (ppos_q),
+    .last_i      (plast_q),
+    .try_i       (try_q),
+    .stop_after_i(stop_after_i),
+    .locked_i    (cap_e_q[pk_q]),
+    .err_e_i     (cap_e_q[pk_q]),
+    .err_o_i     (cap_o_q[pk_q]),
+    .st_o        (st_new)
+  );
+
+  // which bits take part in the engine's step, the pass's last write counted
+  assign any_run     = |run_now;
+  assign all_locked  = ((alive & ~chk_locked) == '0);
+  assign pass_ending = !pass_q || (pk_q == LastBit);
+
+  always_comb begin
+    state_d    = state_q;
+    phase_d    = phase_q;
+    pos_d      = pos_q;
+    wait_d     = wait_q;
+    try_d      = try_q;
+    vfy_d      = vfy_q;
+    begin_pass = 1'b0;
+    begin_ev   = tr_event_e'(EvNone);
+    t_resync   = 1'b0;
+    t_clear    = 1'b0;
+    t_count    = 1'b0;
+
+    unique case (state_q)
+      StIdle: begin
+        state_d = StIdle;
+      end
+
+      StLockSettle: begin
+        wait_d = wait_q + 16'd1;
+        if (settled) begin
+          t_resync = 1'b1;
+          wait_d   = '0;
+          state_d  = StLockWait;
+        end
+      end
+
+      StLockWait: begin
+        wait_d = wait_q + 16'd1;
+        if (all_locked || lock_timeout) begin
+          // the lock ends when every bit has locked or the last try has timed out (a bit still
+          // not locked then fails); otherwise the bits not locked try the next strobe
+          begin_pass = 1'b1;
+          begin_ev   = tr_event_e'((all_locked || (try_q == 2'd3)) ? EvCentre : EvRetry);
+          wait_d     = '0;
+          state_d    = StWait;
+        end
+      end
+
+      StSettle: begin
+        wait_d = wait_q + 16'd1;
+        if (settled) begin
+          t_clear = 1'b1;
+          wait_d  = '0;
+          state_d = StCount;
+        end
+      end
+
+      StCount: begin
+        t_count = 1'b1;
+        wait_d  = wait_q + 16'd1;
+        if (counted) begin
+          wait_d  = '0;
+          state_d = StEval;
+        end
+      end
+
+      StEval: begin
+        if (!pass_ending) begin
+          // the pass over the trial before is still running
+          state_d = StEval;
+        end else if (!vfy_q && !any_run) begin
+          // no bit sweeps any more: this trial is not needed
+          state_d = StCalc;
+        end else if (!vfy_q) begin
+          // a sweep's trial: its pass runs while the next trial settles and counts
+          begin_pass = 1'b1;
+          begin_ev   = EvTrial;
+          if (last) begin
+            state_d = StWait;
+          end else begin
+            pos_d   = pos_q + step;
+            state_d = StSettle;
+          end
+        end else begin
+          // a verification's trial: the next trial's codes come from its pass
+          begin_pass = 1'b1;
+          begin_ev   = EvVtrial;
+          state_d    = StWait;
+        end
+      end
+
+      StWait: begin
+        if (!pass_q) begin
+          wait_d  = '0;
+          state_d = StSettle;
+          unique case (pev_q)
+            EvStart: begin
+              state_d = StLockSettle;
+            end
+            EvRetry: begin
+              try_d   = try_q + 2'd1;
+              state_d = StLockSettle;
+            end
+            EvCentre: begin
+              phase_d = PhCentre;
+              pos_d   = 7'sd0;
+            end
+            EvTrial: begin
+              state_d = StCalc;
+            end
+            EvVtrial: begin
+              if (!any_run) begin
+                state_d = tr_state_e'((phase_q == PhStrobe) ? StIdle : StNext);
+              end
+            end
+            EvCalc: begin
+              unique case (phase_q)
+                PhCentre: begin
+                  phase_d = PhVref;
+                  pos_d   = 7'sd0;
+                end
+                PhVref: begin
+                  phase_d = PhTrimUp;
+                  pos_d   = -7'sd31;
+                end
+                default: begin
+                  vfy_d = 1'b1;
+                end
+              endcase
+            end
+            EvNext: begin
+              vfy_d = 1'b0;
+              if (phase_q == PhTrimUp) begin
+                phase_d = PhTrimDn;
+                pos_d   = 7'sd31;
+              end else begin
+                phase_d = PhStrobe;
+                pos_d   = 7'sd0;
+              end
+            end
+            default: begin
+              state_d = StIdle;
+            end
+          endcase
+          // a step that would begin with no bit taking part ends the training (every bit has
+          // trained or failed)
+          if ((state_d == StSettle) && !any_run) begin
+            state_d = StIdle;
+          end
+        end
+      end
+
+      StCalc: begin
+        begin_pass = 1'b1;
+        begin_ev   = EvCalc;
+        state_d    = StWait;
+      end
+
+      StNext: begin
+        begin_pass = 1'b1;
+        begin_ev   = EvNext;
+        state_d    = StWait;
+      end
+
+      default: begin
+        state_d = StIdle;
+      end
+    endcase
+
+    // a sweep's pipelined pass that finds no bit sweeping any more drops the trial under way
+    if (((state_q == StSettle) || (state_q == StCount)) && !vfy_q && !pass_q && !any_run) begin
+      state_d = StCalc;
+      wait_d  = '0;
+    end
+
+    if (abort_i) begin
+      state_d    = StIdle;
+      begin_pass = 1'b0;
+    end
+
+    if (start_i) begin
+      state_d    = StWait;
+      phase_d    = PhLock;
+      pos_d      = '0;
+      wait_d     = '0;
+      try_d      = '0;
+      vfy_d      = 1'b0;
+      begin_pass = 1'b1;
+      begin_ev   = EvStart;
+    end
+  end
+
+  // the pass: its registers, and each bit's next state
+  always_comb begin
+    pass_d  = pass_q;
+    pk_d    = pk_q;
+    pev_d   = pev_q;
+    pph_d   = pph_q;
+    pphn_d  = pphn_q;
+    ppos_d  = ppos_q;
+    plast_d = plast_q;
+    cap_e_d = cap_e_q;
+    cap_o_d = cap_o_q;
+    if (pass_q) begin
+      pk_d = pk_q + KW'(1);
+      if (pk_q == LastBit) begin
+        pass_d = 1'b0;
+      end
+    end
+    if (begin_pass) begin
+      pass_d  = 1'b1;
+      pk_d    = '0;
+      pev_d   = begin_ev;
+      pph_d   = tr_phase_e'((begin_ev == EvStart) ? PhLock : phase_q);
+      pphn_d  = tr_phase_e'((begin_ev == EvStart) ? PhLock : next_phase(begin_ev, phase_q));
+      ppos_d  = pos_q;
+      plast_d = last;
+      if ((begin_ev == EvRetry) || (begin_ev == EvCentre)) begin
+        cap_e_d = chk_locked;
+        cap_o_d = '0;
+      end else begin
+        cap_e_d = flag_e;
+        cap_o_d = flag_o;
+      end
+    end
+    if (abort_i && !start_i) begin
+      pass_d = 1'b0;
+    end
+  end
+
+  always_comb begin
+    for (int k = 0; k < int'(NumBits); k++) begin
+      bit_state_t t;
+      t = bank_q[k];
+      if (pass_q && (pk_q == KW'(k))) begin
+        t = st_new;
+      end
+      if (t.result != 2'd1) begin
+        if (we_vref_i[k]) begin
+          t.vref = wdata_i;
+        end
+        if (we_trim_e_i[k]) begin
+          t.trim_e = sm_to_tc(wdata_i);
+        end
+        if (we_trim_o_i[k]) begin
+          t.trim_o = sm_to_tc(wdata_i);
+        end
+        if (we_strobe_i[k]) begin
+          t.strobe = wdata_i[4:0];
+        end
+      end
+      if (abort_i && alive[k]) begin
+        t.result = 2'd3;
+        t.reason = 4'd9;
+        t.fmask  = 2'b00;
+        t.run    = 1'b0;
+        t.ph     = phase_q;
+        t.vref   = VrefReset;
+        t.trim_e = '0;
+        t.trim_o = '0;
+        t.strobe = StrobeReset;
+      end
+      bank_d[k] = t;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q <= StIdle;
+      phase_q <= PhLock;
+      pos_q   <= '0;
+      wait_q  <= '0;
+      try_q   <= '0;
+      vfy_q   <= 1'b0;
+      pass_q  <= 1'b0;
+      pk_q    <= '0;
+      pev_q   <= tr_event_e'(EvNone);
+      pph_q   <= PhLock;
+      pphn_q  <= PhLock;
+      ppos_q  <= '0;
+      plast_q <= 1'b0;
+      cap_e_q <= '0;
+      cap_o_q <= '0;
+    end else begin
+      state_q <= state_d;
+      phase_q <= phase_d;
+      pos_q   <= pos_d;
+      wait_q  <= wait_d;
+      try_q   <= try_d;
+      vfy_q   <= vfy_d;
+      pass_q  <= pass_d;
+      pk_q    <= pk_d;
+      pev_q   <= pev_d;
+      pph_q   <= pph_d;
+      pphn_q  <= pphn_d;
+      ppos_q  <= ppos_d;
+      plast_q <= plast_d;
+      cap_e_q <= cap_e_d;
+      cap_o_q <= cap_o_d;
+    end
+  end
 
   for (genvar k = 0; k < int'(NumBits); k++) begin : g_bit
-    logic        t_resync, t_clear, t_count;
-    logic        c_resync, c_clear, c_count;
-    logic        lock_k;
+    logic        c_resync, c_clear, c_count, sweeping, run_k;
     logic        word_err_k;
     logic [15:0] err_e_k, err_o_k;
+    bit_state_t  b;
 
-    assign c_resync = bit_busy[k] ? t_resync : mis_resync_i;
-    assign c_clear  = bit_busy[k] ? t_clear : mis_clear_i;
-    assign c_count  = bit_busy[k] ? t_count : mis_count_i;
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+      if (!rst_ni) begin
+        bank_q[k] <= bit_reset();
+      end else begin
+        bank_q[k] <= bank_d[k];
+      end
+    end
+
+    assign b     = bank_q[k];
+    assign run_k = b.run;    // takes part in the engine's step (a name for benches to read)
+    assign alive[k]   = (b.result == 2'd1);
+    // which bits take part in the engine's step, the pass's last write counted
+    assign run_now[k] = (pass_q && (pk_q == KW'(k))) ? st_new.run : run_k;
+
+    // the engine's commands reach the checkers of the bits that train: the resynchronisation
+    // only those not locked yet, the trials' clear and count all of them
+    assign c_resync = alive[k] ? (t_resync && !chk_locked[k]) : mis_resync_i;
+    assign c_clear  = alive[k] ? t_clear : mis_clear_i;
+    assign c_count  = alive[k] ? t_count : mis_count_i;
 
     prbs7_chk #(
       .Width(16),
@@ -81,60 +584,45 @@ module vref_train #(
       .lock_words_i(lock_words_i),
       .clear_i     (c_clear),
       .count_i     (c_count),
-      .locked_o    (lock_k),
+      .locked_o    (chk_locked[k]),
       .word_err_o  (word_err_k),
       .err_even_o  (err_e_k),
-      .err_odd_o   (err_o_k)
+      .err_odd_o   (err_o_k),
+      .flag_even_o (flag_e[k]),
+      .flag_odd_o  (flag_o[k])
     );
 
-    vref_train_bit u_bit (
-      .clk_i         (clk_i),
-      .rst_ni        (rst_ni),
-      .start_i       (start_i),
-      .abort_i       (abort_i),
-      .settle_i      (settle_i),
-      .lock_wait_i   (lock_wait_i),
-      .trial_vref_i  (trial_vref_i),
-      .trial_trim_i  (trial_trim_i),
-      .trial_strobe_i(trial_strobe_i),
-      .trial_edge_i  (trial_edge_i),
-      .stop_after_i  (stop_after_i),
-      .chk_locked_i  (lock_k),
-      .chk_err_even_i(err_e_k),
-      .chk_err_odd_i (err_o_k),
-      .chk_resync_o  (t_resync),
-      .chk_clear_o   (t_clear),
-      .chk_count_o   (t_count),
-      .we_vref_i     (we_vref_i[k]),
-      .we_trim_e_i   (we_trim_e_i[k]),
-      .we_trim_o_i   (we_trim_o_i[k]),
-      .we_strobe_i   (we_strobe_i[k]),
-      .wdata_i       (wdata_i),
-      .vref_o        (vref_o[k]),
-      .trim_even_o   (trim_even_o[k]),
-      .trim_odd_o    (trim_odd_o[k]),
-      .strobe_o      (strobe_o[k]),
-      .busy_o        (bit_busy[k]),
-      .ended_o       (bit_ended[k]),
-      .failed_o      (failed_o[k]),
-      .reason_o      (reason_o[k]),
-      .fail_mask_o   (fail_mask_o[k]),
-      .status_o      (status_o[k]),
-      .win_vref_o    (win_vref_o[k]),
-      .win_trim_o    (win_trim_o[k]),
-      .win_strobe_o  (win_strobe_o[k])
-    );
+    // the code that a sweep moves is the engine's position while the bit takes part in it
+    assign sweeping = run_k && !vfy_q;
+    assign vref_o[k] = (sweeping && (phase_q == PhVref)) ? pos_q[5:0] : b.vref;
+    assign trim_even_o[k] = (sweeping && ((phase_q == PhTrimUp) || (phase_q == PhTrimDn)))
+                            ? tc_to_sm(pos_q[5:0]) : tc_to_sm(b.trim_e);
+    assign trim_odd_o[k]  = (sweeping && ((phase_q == PhTrimUp) || (phase_q == PhTrimDn)))
+                            ? tc_to_sm(pos_q[5:0]) : tc_to_sm(b.trim_o);
+    assign strobe_o[k] = (sweeping && ((phase_q == PhStrobe) || (phase_q == PhCentre)))
+                         ? pos_q[4:0] : b.strobe;
 
-    assign locked_o[k]   = lock_k;
-    assign err_even_o[k] = err_e_k;
-    assign err_odd_o[k]  = err_o_k;
-    assign trained_o[k]  = bit_ended[k] && !failed_o[k];
+    assign locked_o[k]    = chk_locked[k];
+    assign err_even_o[k]  = err_e_k;
+    assign err_odd_o[k]   = err_o_k;
+    assign bit_ended[k]   = (b.result == 2'd2) || (b.result == 2'd3);
+    assign failed_o[k]    = (b.result == 2'd3);
+    assign trained_o[k]   = (b.result == 2'd2);
+    assign reason_o[k]    = b.reason;
+    assign fail_mask_o[k] = b.fmask;
+    assign status_o[k]    = {5'd0, b.ph, 1'b0, b.cut, 2'd0, b.ltry, 1'b0, chk_locked[k], b.fmask,
+                             b.reason, 2'd0, b.result};
+    assign win_vref_o[k]  = {2'd0, b.vhi_o, 2'd0, b.vlo_o, 2'd0, b.vhi_e, 2'd0, b.vlo_e};
+    assign win_trim_o[k]  = {2'd0, b.tdn_o, 2'd0, b.tdn_e, 2'd0, b.tup_o, 2'd0, b.tup_e};
+    assign win_strobe_o[k] = {2'd0, b.half, 2'd0, b.vstar, 3'd0, b.shi, 3'd0, b.slo};
 
-    logic unused_word_err;
+    // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
+    logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
+    assign unused_state    = ^{b.vf, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
-  assign busy_o  = |bit_busy;
-  assign ended_o = &bit_ended;
+  assign busy_o  = (state_q != StIdle) || pass_q || (|alive);
+  assign ended_o = (state_q == StIdle) && !pass_q && (&bit_ended);
 
 endmodule

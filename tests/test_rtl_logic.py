@@ -34,7 +34,8 @@ def chk_vvp(tmp_path_factory):
 @pytest.fixture(scope="module")
 def bisect_vvp(tmp_path_factory):
     return _icarus(tmp_path_factory.mktemp("bisect"), "bisect_tb",
-                   [RTL / "edge_bisect.sv", LOGIC / "bisect_tb.sv"])
+                   [RTL / "vref_train_pkg.sv", RTL / "edge_bisect.sv",
+                    LOGIC / "bisect_tb.sv"])
 
 
 @pytest.fixture(scope="module")

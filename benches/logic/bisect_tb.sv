@@ -1,34 +1,64 @@
-// bisect_tb: edge_bisect alone, in Icarus, for its pytest cases (tests/test_rtl_logic.py).
+// bisect_tb: edge_bisect alone, in Icarus, for its pytest cases (tests/test_rtl_logic.py). The
+// bisection is combinational (its state is a register of the training engine's bank): the bench
+// holds the state, and a second instance with no load and no update gives the code, done, lost
+// and edge of the state held, which is what a trial sees.
 //
 // The bench's slicer: a long trial at code c passes when c lies on the inside of +edge (c <= edge
 // when +out is above +in, c >= edge when below). +in, +out, +limit load the bisection; one trial
 // a word clock until done or lost, at most 80. Prints `trials edge done lost`, then
 // `bisect_end = 1`. Codes may be negative.
 `timescale 1ps/1ps
-module bisect_tb;
+module bisect_tb
+  import vref_train_pkg::*;
+;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic load = 1'b0;
   logic upd = 1'b0;
   logic pass;
-  logic signed [6:0] in_c, out_c, limit_c, code, edge_c;
-  logic done, lost;
+  logic signed [6:0] in_c, out_c, limit_c, code, edge_c, code_n, edge_n;
+  logic done, lost, done_n, lost_n;
+  eb_t q, d, q_hold;
   int in_i, out_i, limit_i, edge_i, trials;
 
   edge_bisect u_eb (
-    .clk_i      (clk),
-    .rst_ni     (rst_n),
-    .load_i     (load),
-    .in_i       (in_c),
-    .out_i      (out_c),
-    .limit_i    (limit_c),
-    .upd_i      (upd),
-    .pass_i     (pass),
-    .code_o     (code),
-    .done_o     (done),
-    .lost_o     (lost),
-    .edge_o     (edge_c)
+    .load_i (load),
+    .in_i   (in_c),
+    .out_i  (out_c),
+    .limit_i(limit_c),
+    .upd_i  (upd),
+    .pass_i (pass),
+    .q_i    (q),
+    .d_o    (d),
+    .code_o (code_n),
+    .done_o (done_n),
+    .lost_o (lost_n),
+    .edge_o (edge_n)
   );
+
+  // the state held: its code (the trial's), done, lost and edge
+  edge_bisect u_now (
+    .load_i (1'b0),
+    .in_i   (in_c),
+    .out_i  (out_c),
+    .limit_i(limit_c),
+    .upd_i  (1'b0),
+    .pass_i (1'b0),
+    .q_i    (q),
+    .d_o    (q_hold),
+    .code_o (code),
+    .done_o (done),
+    .lost_o (lost),
+    .edge_o (edge_c)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      q <= '0;
+    end else begin
+      q <= d;
+    end
+  end
 
   assign pass = (out_i > in_i) ? (int'(code) <= edge_i) : (int'(code) >= edge_i);
 
@@ -52,8 +82,12 @@ module bisect_tb;
       @(negedge clk) upd = 1'b0;
       trials++;
     end
+    if (q_hold !== q) $fatal(1, "a bisection with no load and no update changed its state");
     $display("%0d %0d %0d %0d", trials, edge_c, done, lost);
     $display("bisect_end = 1");
     $finish;
   end
+
+  logic unused_next;
+  assign unused_next = ^{code_n, done_n, lost_n, edge_n};
 endmodule

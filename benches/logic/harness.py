@@ -30,8 +30,9 @@ for p in (ROOT, ROOT / "tests", HERE):
         sys.path.insert(0, str(p))
 
 # leaves first: every module of vepod_ctrl's hierarchy, one a file
-RTL = ["prbs7", "gear16to8", "prbs7_chk", "run_track", "edge_bisect", "zq_cal", "vref_train_bit",
-       "vref_train", "seq", "regs", "vepod_ctrl"]
+# (the training engine's package first: Verilator and Icarus need a package before its users)
+RTL = ["vref_train_pkg", "prbs7", "gear16to8", "prbs7_chk", "run_track", "edge_bisect", "zq_cal",
+       "vref_train_bit", "vref_train", "seq", "regs", "vepod_ctrl"]
 TOP = "vepod_ctrl"
 CASES = ["registers", "checker", "zq", "zq_directions", "training", "open_zq", "bit_held_at_0",
          "train_timeout"]

@@ -33,7 +33,7 @@ import json
 import pathlib
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -55,12 +55,17 @@ def sha256(path):
 
 
 def one(run, corner, oracle):
-    """The loops on one corner's model with one oracle; the recorded part of what they found."""
+    """The loops on one corner's model with one oracle; the recorded part of what they found.
+    Each run is a process of its own: the cocotb runner takes its simulation's settings from the
+    process's environment, so two runs in one process would mix them."""
     figs = FIGURES / f"{corner}.json"
     out = run / f"{corner}_{oracle}" / "loops.json"
     res = harness.run_loops(figs, out, run / f"build_{corner}_{oracle}", oracle=oracle)
     if res["status"]["done"] != 1:
         raise harness.HarnessError(f"{corner} {oracle}: the sequence did not reach done")
+    if res.get("oracle") != oracle or pathlib.Path(res.get("figures", "")).name != figs.name:
+        raise harness.HarnessError(f"{corner} {oracle}: the run used {res.get('oracle')} on "
+                                   f"{res.get('figures')}")
     return {
         "status": res["status"],
         "zq": {k: res["zq"][k] for k in ("u", "w")},
@@ -86,8 +91,9 @@ def main(argv=None):
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     jobs = [(c, o) for c in corners for o in ORACLES]
     try:
-        with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            found = list(ex.map(lambda j: one(run, *j), jobs))
+        with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+            found = list(ex.map(one, [run] * len(jobs), [c for c, _ in jobs],
+                                [o for _, o in jobs]))
     except (harness.HarnessError, OSError, ValueError, KeyError) as e:
         print(f"known_answers: {e}", file=sys.stderr)
         return 1

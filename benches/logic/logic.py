@@ -9,7 +9,21 @@ loops closed around the loop model, then its reset test in Icarus.
        cases = N        the cases run
        failures = N     the cases that failed (each named on standard error)
    and, from the training case, train_word_clocks (reset to done, all 8 bits).
-3. Runs the reset test (benches/logic/reset_tb.sv) in Icarus and prints
+3. Runs the known answers (benches/logic/known_answers.py's runs, tests/cases/logic/
+   known_answers.json, which records what the logic found before the byte's engine was rebuilt):
+   the loops from reset to done on the model of each corner's committed block figures
+   (benches/mismatch/figures/CORNER.json), on the phase-free oracle and on the model as it is,
+   and compares the ZQ codes and every bit's codes, status word and window words with the
+   recorded ones. On the phase-free oracle every trial's result is set by the codes alone, so the
+   same search must find the same answers: a difference there fails the case known_answers
+   (counted in cases and failures). On the model as it is the answers depend on when the trials
+   run (docs/notes/logic-trial-phase.md): its differences are printed, a listed miss with that
+   cause, and fail nothing:
+       known_answer_bits = N                  bits compared at each oracle (8 x the corners)
+       known_answer_phase_free_differ = N     of them, bits (or ZQ codes) not as recorded
+       known_answer_model_differ = N          the same on the model as it is
+       known_answer_model_differ_CORNER = N   and at each corner
+4. Runs the reset test (benches/logic/reset_tb.sv) in Icarus and prints
        reset_unknown_bits = N   output bits x or z after the reset's release
    with reset_held_unknown_bits (in reset), before_reset_unknown_bits (before it: the count
    must see the registers' x there, or the test itself is broken) and output_bits.
@@ -24,11 +38,13 @@ Exit status: 0 when the build, every case and the reset test ran to their end an
 was read (a failing case is a figure, not an exit status); 1 otherwise: a missing tool or file,
 a model or figures file that does not load, a build error, a crash, a case that did not run, a
 missing line.
-Cores: one (the Verilator build's make runs one job; each simulation is one thread).
+Cores: one for the build (its make runs one job) and the cases; the six known-answer runs go
+three at a time, one thread each.
 """
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -45,6 +61,10 @@ for p in (ROOT, ROOT / "tests", HERE):
 import harness  # noqa: E402
 
 FIGURES_TT = ROOT / "tests" / "cases" / "model" / "figures_tt.json"
+KNOWN = ROOT / "tests" / "cases" / "logic" / "known_answers.json"
+KNOWN_FIGURES = ROOT / "benches" / "mismatch" / "figures"
+KNOWN_BIT_KEYS = ("vref", "trim_e", "trim_o", "strobe", "status_word", "win_vref_word",
+                  "win_trim_word", "win_strobe_word")
 RESET_TB = HERE / "reset_tb.sv"
 RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bits",
               "reset_unknown_bits", "reset_end")
@@ -73,6 +93,73 @@ def reset_test(run_dir):
     if r.returncode != 0:
         raise LogicBenchError(f"vvp failed (exit {r.returncode}); see {run_dir}/vvp.log")
     return parse_reset(r.stdout)
+
+
+def load_known(path=KNOWN):
+    """The recorded answers: {corner: {oracle: {"zq": {u, w}, "bits": [8 dicts]}}}; raises on a
+    missing or garbled file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LogicBenchError(f"no known answers at {path}")
+    try:
+        doc = json.loads(path.read_text())
+        answers = doc["answers"]
+        for corner, by in answers.items():
+            for oracle in ("model", "phase_free"):
+                a = by[oracle]
+                if set(a["zq"]) < {"u", "w"} or len(a["bits"]) != 8:
+                    raise ValueError(f"{corner} {oracle}: no ZQ codes or not 8 bits")
+                for b in a["bits"]:
+                    for k in KNOWN_BIT_KEYS:
+                        if not isinstance(b[k], int):
+                            raise ValueError(f"{corner} {oracle}: {k} is not an integer")
+    except (ValueError, KeyError, TypeError) as e:
+        raise LogicBenchError(f"known answers {path} unreadable: {e}") from e
+    if not answers:
+        raise LogicBenchError(f"known answers {path} hold no corner")
+    return answers
+
+
+def compare_known(recorded, found):
+    """Bits (0..7) whose codes, status or window words differ, and whether the ZQ codes do."""
+    zq = any(recorded["zq"][k] != found["zq"][k] for k in ("u", "w"))
+    bits = [k for k in range(8)
+            if any(recorded["bits"][k][key] != found["bits"][k][key] for key in KNOWN_BIT_KEYS)]
+    return bits, zq
+
+
+def _known_run(job):
+    """One known-answer run (a process of its own: the cocotb runner takes its simulation's
+    settings from the process's environment, so two runs in one process would mix them)."""
+    figures, out, build, oracle = job
+    return harness.run_loops(figures, out, build, oracle=oracle)
+
+
+def known_answers(run_dir, known=KNOWN):
+    """The loops on each recorded corner's model with both oracles, against the recorded
+    answers. Returns {oracle: {corner: (differing bits, zq differs)}}."""
+    from concurrent.futures import ProcessPoolExecutor
+    answers = load_known(known)
+    run_dir = pathlib.Path(run_dir)
+    build = run_dir / "verilator"
+    harness.build(build)                    # once, before the runs share it
+    jobs = [(c, o) for c in sorted(answers) for o in ("model", "phase_free")]
+    for c, _ in jobs:
+        if not (KNOWN_FIGURES / f"{c}.json").is_file():
+            raise LogicBenchError(f"no block figures for corner {c} at {KNOWN_FIGURES}")
+    args = [(KNOWN_FIGURES / f"{c}.json", run_dir / f"{c}_{o}" / "loops.json", build, o)
+            for c, o in jobs]
+    with ProcessPoolExecutor(max_workers=3) as ex:
+        found = list(ex.map(_known_run, args))
+    out = {"model": {}, "phase_free": {}}
+    for (c, o), f in zip(jobs, found):
+        if f["status"]["done"] != 1:
+            raise LogicBenchError(f"known answers, {c} {o}: the sequence did not reach done")
+        if f.get("oracle") != o or pathlib.Path(f.get("figures", "")).name != f"{c}.json":
+            raise LogicBenchError(f"known answers, {c} {o}: the run used {f.get('oracle')} on "
+                                  f"{f.get('figures')}")
+        out[o][c] = compare_known(answers[c][o], f)
+    return out
 
 
 def parse_reset(text):
@@ -122,14 +209,41 @@ def main(argv=None):
         ran, failed, figs = harness.run_cases(run / "verilator", run / "cases", model=a.model,
                                               figures=a.figures if a.model == "loop" else None,
                                               cases=cases)
+        known = None
+        if a.model == "loop" and not cases:
+            known = known_answers(run / "known")
         reset = reset_test(run / "reset")
-    except (harness.HarnessError, LogicBenchError, OSError, ValueError) as e:
+    except (harness.HarnessError, LogicBenchError, OSError, ValueError, KeyError) as e:
         print(f"logic: {e}", file=sys.stderr)
         return 1
+    lines = []
+    if known is not None:
+        ran = list(ran) + ["known_answers"]
+        pf = known["phase_free"]
+        pf_n = sum(len(b) + int(z) for b, z in pf.values())
+        if pf_n:
+            failed = list(failed) + ["known_answers"]
+            for c, (b, z) in sorted(pf.items()):
+                print(f"logic: known answers, phase-free, {c}: bits {b} differ"
+                      + (", ZQ codes differ" if z else ""), file=sys.stderr)
+        md = known["model"]
+        lines.append(f"known_answer_bits = {8 * len(pf)}")
+        lines.append(f"known_answer_phase_free_differ = {pf_n}")
+        lines.append(f"known_answer_model_differ = {sum(len(b) + int(z) for b, z in md.values())}")
+        for c, (b, z) in sorted(md.items()):
+            lines.append(f"known_answer_model_differ_{c} = {len(b) + int(z)}")
+            if b or z:
+                print(f"logic: known answers, model as it is, {c}: bits {b} differ"
+                      + (", ZQ codes differ" if z else "")
+                      + " (a listed miss: the trials' phase, docs/notes/logic-trial-phase.md)",
+                      file=sys.stderr)
     for name in failed:
-        print(f"logic: case failed: {name} (see {run / 'cases' / 'sim.log'})", file=sys.stderr)
+        where = run / "known" if name == "known_answers" else run / "cases" / "sim.log"
+        print(f"logic: case failed: {name} (see {where})", file=sys.stderr)
     print(f"cases = {len(ran)}")
     print(f"failures = {len(failed)}")
+    for line in lines:
+        print(line)
     tr = figs.get("training")
     if tr is not None:
         print(f"train_word_clocks = {tr['word_clocks_to_done']}")

@@ -40,39 +40,47 @@ from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa:
                 SETTINGS_RESET, TB, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
                 ZQ_TIMEOUT, PWRUP_WAIT)
 
-# vref_train_bit's state and step encodings (its typedefs)
+# the byte engine's state and step encodings (vref_train's typedefs)
 ST_EVAL = 5
 PH_TRIM_UP, PH_TRIM_DN = 2, 3
 WORD_CLOCK_NS = 1.25
 
 
+def _sm(code):
+    """A trim in the slicer's sign-magnitude form (t5 = 1: +) as a signed integer."""
+    code = int(code)
+    return (code & 31) if code & 32 else -(code & 31)
+
+
 class TrimTrace:
-    """Bit 0's trainer, read at every word clock: each trial's result at the two probes."""
+    """Bit 0 in the byte engine, read at every word clock: each trial's result at the two probes
+    while bit 0 takes part in the engine's step."""
 
     def __init__(self, dut):
-        self.bit = dut.u_train.g_bit[0].u_bit
+        self.eng = dut.u_train
+        self.bit = dut.u_train.g_bit[0]
         self.chk = dut.u_train.g_bit[0].u_chk
+        self.dut = dut
         self.rows = {"upper": [], "lower": [], "upper_verify": [], "lower_verify": []}
         self.vref = {}
 
     def __call__(self, tb):
-        b = self.bit
-        if int(b.state_q.value) != ST_EVAL:
+        e, b = self.eng, self.bit
+        if int(e.state_q.value) != ST_EVAL or int(b.run_k.value) != 1:
             return
-        phase = int(b.phase_q.value)
+        phase = int(e.phase_q.value)
         if phase not in (PH_TRIM_UP, PH_TRIM_DN):
             return
         name = "upper" if phase == PH_TRIM_UP else "lower"
-        vf = int(b.vf_q.value)
-        e, o = int(self.chk.cnt_even_q.value), int(self.chk.cnt_odd_q.value)
-        te, to = int(b.trim_e_q.value), int(b.trim_o_q.value)     # 6-bit two's complement
-        te = te - 64 if te & 32 else te
-        to = to - 64 if to & 32 else to
+        vf = int(e.vfy_q.value)
+        ne, no = int(self.chk.cnt_even_q.value), int(self.chk.cnt_odd_q.value)
+        te = _sm(int(self.dut.trim_even_o.value) & 63)      # bit 0's field: the lowest 6 bits
+        to = _sm(int(self.dut.trim_odd_o.value) & 63)
         if vf == 0:
-            self.rows[name].append([te, e, o])
+            self.rows[name].append([te, ne, no])
         else:
-            self.rows[name + "_verify"].append([te, to, e, o])
-        self.vref[name] = int(b.vref_q.value)
+            self.rows[name + "_verify"].append([te, to, ne, no])
+        self.vref[name] = int(self.dut.vref_o.value) & 63
 
 
 @cocotb.test()

@@ -1,0 +1,92 @@
+// vref_train_pkg: the types of the byte's training engine (vref_train): what each bit keeps, and
+// the engine's steps and events.
+//
+// bit_state_t is one bit's part of the training, all of it registers in vref_train's bank: its
+// status fields, its codes, its windows, its two slicers' run trackers and edge bisections
+// (vref_train_bit's header says what each holds). One copy of the logic that updates it
+// (vref_train_bit) serves the eight bits in turn.
+package vref_train_pkg;
+
+  // the engine's steps (the status word's step field)
+  typedef enum logic [2:0] {
+    PhLock   = 3'd0,
+    PhVref   = 3'd1,
+    PhTrimUp = 3'd2,
+    PhTrimDn = 3'd3,
+    PhStrobe = 3'd4,
+    PhCentre = 3'd5
+  } tr_phase_e;
+
+  // what the engine asks of a bit in one of its passes over the bits
+  typedef enum logic [2:0] {
+    EvNone   = 3'd0,
+    EvRetry  = 3'd1,   // a lock try timed out and another follows
+    EvCentre = 3'd2,   // the lock ends: the strobe's centring begins
+    EvTrial  = 3'd3,   // a sweep's trial was counted
+    EvVtrial = 3'd4,   // a verification's trial was counted
+    EvCalc   = 3'd5,   // every bit's sweep has ended
+    EvNext   = 3'd6,   // every bit's trim edges at a probe are verified
+    EvStart  = 3'd7    // the training starts
+  } tr_event_e;
+
+  // a slicer's longest run of passing trials in a sweep (run_track)
+  typedef struct packed {
+    logic [5:0]        cur_len;
+    logic signed [6:0] cur_start;
+    logic [5:0]        best_len;
+    logic signed [6:0] best_start;
+    logic signed [6:0] best_end;
+    logic [5:0]        fail_run;
+  } trk_t;
+
+  // a slicer's trim edge verification (edge_bisect); its limit is the tracker's best_start
+  typedef struct packed {
+    logic signed [6:0] in;
+    logic signed [6:0] out;
+    logic              ok;
+    logic              lost;
+  } eb_t;
+
+  typedef struct packed {
+    // status
+    logic [1:0]        result;   // 0 never run, 1 running, 2 trained, 3 failed
+    logic [3:0]        reason;
+    logic [1:0]        fmask;
+    logic [6:0]        cut;
+    logic [1:0]        ltry;     // the lock try (the one that locked, once locked)
+    logic [2:0]        ph;       // the step shown in the status
+    logic              run;      // takes part in the engine's step
+    logic [1:0]        vf;       // strobe window verification: 1 its upper end, 2 its lower end
+    // codes
+    logic [5:0]        vref;
+    logic signed [5:0] trim_e;
+    logic signed [5:0] trim_o;
+    logic [4:0]        strobe;
+    // windows
+    logic [5:0]        vlo_e;
+    logic [5:0]        vhi_e;
+    logic [5:0]        vlo_o;
+    logic [5:0]        vhi_o;
+    logic [5:0]        vstar;
+    logic [5:0]        half;
+    logic signed [5:0] tup_e;
+    logic signed [5:0] tup_o;
+    logic signed [5:0] tdn_e;
+    logic signed [5:0] tdn_o;
+    logic [4:0]        slo;
+    logic [4:0]        shi;
+    // the slicers' trackers (e: the even slicer, in the strobe steps both; o: the odd slicer)
+    trk_t              trk_e;
+    trk_t              trk_o;
+    eb_t               eb_e;
+    eb_t               eb_o;
+  } bit_state_t;
+
+  // the codes' reset values (vref_train and vref_train_bit use them; the other importers, which
+  // need the types only, do not)
+  /* verilator lint_off UNUSEDPARAM */
+  localparam logic [5:0] VrefReset   = 6'd30;
+  localparam logic [4:0] StrobeReset = 5'd16;
+  /* verilator lint_on UNUSEDPARAM */
+
+endpackage
