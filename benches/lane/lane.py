@@ -21,8 +21,19 @@ Usage:
       reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER
   by hand: python benches/lane/lane.py [--corner tt] [--run DIR] [--plot PNG]
       builds its own header (the same corner table) and netlist from circuits/; by hand only,
-      --codes u,w,boost,vref,trim_e,trim_o,strobe skips the blocks and the logic, and
-      --behavioural ser8,driver,... (with --codes) swaps blocks for benches/behavioural/;
+      --codes u,w,boost,vref,trim_e,trim_o,strobe skips the blocks and the logic; with it,
+      --figures FILE gives the block figures of a blocks run at this corner (the figures.json
+      that a blocks run writes in its run folder; tests/cases/model/figures_tt.json at tt), from
+      which the run builds the model and takes the slicers' thresholds, and prints the same
+      model and agreement figures as a run inside signoff, and the slicer margins: a file that
+      is missing, garbled, or of another corner (its corner, vdd, temperature, rscale or cscale
+      not the run's) fails the run (exit 1), which never goes on without it; a run at --codes
+      without --figures prints no model figure, no agreement figure and no margin, and says so
+      on stderr; with --codes,
+      --behavioural ser8,driver,... swaps blocks for benches/behavioural/ and
+      --lead-bytes-dropped N starts the deck N bytes into the RTL's stream: neither lane is the
+      model's, so these two refuse --figures; --reuse measures the run folder's lane.dat again
+      (no simulation; the cost figures are not printed);
       --max-step-ps, --method and --options change the transient's numerics (experiments)
 Prints `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
 ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
@@ -32,6 +43,20 @@ the same sent stream, folded over the same compared bits by the same measurement
 measured bounce beside the model's, the deck's cost (lane_cpu_s, lane_bits_simulated,
 lane_cpu_s_per_bit a simulated bit, lane_cpu_s_per_compared_bit, and the transient's iterations and
 accepted and rejected time points), and more figures that no row judges.
+Slicer margins (printed beside the eye; no row judges them): for the even slicer (e) and the odd
+one (o), each at its own sampling instants, its clock's rising 50 % crossings at its clock pin
+(v(xrx.clk_e), v(xrx.clk_o)) plus the block figures' slicer_aperture_s, over the compared bits
+(the decision edge of the first compared bit and the ones after it, in turn, as the decisions are
+compared), its input vd = v(xrx.op) - v(xrx.on) (the CTLE's differential output) against its
+threshold, the block figures' slicer_trip_v at its trim (printed as slicer_thr_e_mv,
+slicer_thr_o_mv):
+    margin_S_one_mv  = lowest vd of the slicer's compared '1' bits  - threshold    (mV)
+    margin_S_zero_mv = threshold - highest vd of its compared '0' bits             (mV)
+(vepod/measure/margin.py); negative where a sample lies on the wrong side. The eye has no
+threshold; these move with the trims, vref and strobe codes. model_margin_S_one_mv and
+model_margin_S_zero_mv are the model's, by the same function on its same-bits run (its CTLE
+output, its slicers' clock edges plus the same aperture, from the edge that takes the first
+compared bit, the same thresholds; LaneModel.margins_same_bits).
 The transient (lane.toml [run]): the trapezoidal rule on a 3 ps largest step with its tolerances,
 its stimulus as B sources that set no breakpoints, the neighbours on channel_nbl; if its step
 collapses, the deck runs again on lane.toml's [fallback] (docs/notes/lane-cost.md). By hand,
@@ -443,8 +468,10 @@ def prbs_start(sent):
     fail("the RTL's stream holds no PRBS7 sequence from its generator's seed")
 
 
-def measure(run, st, sent, t_stop, vecs):
-    """Every figure of the lane from the waveforms in lane.dat."""
+def measure(run, st, sent, t_stop, vecs, slicers=None):
+    """Every figure of the lane from the waveforms in lane.dat; with slicers (slicer_thresholds:
+    the aperture and each slicer's threshold, from the block figures) each slicer's sampling
+    margin as well (lane_margins)."""
     tm, rn = st["timing"], st["run"]
     w = M.read_wrdata(run / "lane.dat", vecs)
     t = w["time"]
@@ -501,6 +528,9 @@ def measure(run, st, sent, t_stop, vecs):
         fail(f"the run ends before the compared bits' eye window (latency {lat} decisions)")
     vu = np.interp(tu, t, vd)
     e = M.eye(tu, vu, ui, t_ref, prbs[pre:pre + ncmp], list(range(0, 4)), n_phase)
+    # each slicer's sampling margin over the same compared bits, from the same first edge
+    margins = {} if slicers is None else \
+        lane_margins(t, vd, rise_e, rise_o, t_cmp0, prbs[pre:pre + ncmp], slicers)
 
     # energy from vdd and vddq into this lane's tx and rx over the compared window (the ammeters
     # read current into the lane; each supply's energy is its own voltage times that current),
@@ -559,6 +589,7 @@ def measure(run, st, sent, t_stop, vecs):
         "aggressors": aggressors,
         "ctle_eye_mv": e.height * 1e3,
         "ctle_eye_ui": e.width_ui,
+        **margins,
         "energy_pj_per_bit": M.per_bit(e_vdd + e_vddq, ncmp) * 1e12,
         "energy_vdd_pj_per_bit": M.per_bit(e_vdd, ncmp) * 1e12,
         "energy_vddq_pj_per_bit": M.per_bit(e_vddq, ncmp) * 1e12,
@@ -573,6 +604,75 @@ def measure(run, st, sent, t_stop, vecs):
         "tx_edge_phase_ps": tx_phase * 1e12,
         "even_odd_skew_ps": skew * 1e12,
     }, (tu, vu, e, ui, t_ref)
+
+
+def slicer_thresholds(fg, codes):
+    """(aperture [s], threshold of the even slicer [V], of the odd one [V]) from block figures:
+    slicer_aperture_s, and slicer_trip_v at each slicer's trim (its trip point at its input, the
+    CTLE's differential output, at the CTLE's output common mode)."""
+    from vepod.model import receiver as rcv
+    return (fg.slicer_aperture_s, rcv.trip(fg, codes["trim_e"]), rcv.trip(fg, codes["trim_o"]))
+
+
+def lane_margins(t, vd, rise_e, rise_o, t_cmp0, compared, slicers):
+    """Each slicer's sampling margin (the module's text; vepod/measure/margin.py) from the lane's
+    waveforms: vd = v(xrx.op) - v(xrx.on), each slicer sampling at its clock pin's rising 50 %
+    crossings (rise_e of clk_e, rise_o of clk_o) plus the aperture, the edge at t_cmp0 (the
+    first compared decision's) taking the first compared bit; the threshold of each at its trim.
+    Returns the printed figures (mV): margin_{e,o}_{one,zero}_mv and slicer_thr_{e,o}_mv."""
+    aperture, thr_e, thr_o = slicers
+    m = M.slicer_margins(t, vd, rise_e, rise_o, aperture, t_cmp0, compared, thr_e, thr_o)
+    return {**M.margin_figures(m), "slicer_thr_e_mv": thr_e * 1e3, "slicer_thr_o_mv": thr_o * 1e3}
+
+
+def model_figures(fg, codes, sent, rn, lane_figs):
+    """The model against the transistors at the same codes over the same bits (the module's
+    text): the model's same-bits eye, its phase, the two eye errors, its bounce, and each
+    slicer's sampling margin in the model (model_margin_*). rn: the run's sizes (lane.toml [run]
+    with any count given by hand), which the model's run takes too; lane_figs: the lane's."""
+    import dataclasses
+    from vepod.model.lane import LaneModel
+    from vepod.model.settings import Codes, LaneSettings
+    ls = dataclasses.replace(LaneSettings.from_files(), preamble_bits=rn["preamble_bits"],
+                             compared_bits=rn["compared_bits"], tail_bits=rn["tail_bits"])
+    lm = LaneModel(fg, ls)
+    c = Codes(**codes)
+    sb = lm.eye_same_bits(c, bits=sent)
+    out = {"model_ctle_eye_mv": sb.height_v * 1e3, "model_ctle_eye_ui": sb.width_ui,
+           "model_ctle_eye_phase_ui": sb.fold.phase_ui}
+    out["eye_height_err_pct"] = 100 * abs(out["model_ctle_eye_mv"] - lane_figs["ctle_eye_mv"]) \
+        / lane_figs["ctle_eye_mv"]
+    out["eye_width_err_pct"] = 100 * abs(sb.width_ui - lane_figs["ctle_eye_ui"]) \
+        / lane_figs["ctle_eye_ui"]
+    for k, v in lm.bounce(c, bits=sent).items():
+        out[f"model_{k}"] = v
+    out.update(M.margin_figures(lm.margins_same_bits(c, bits=sent), prefix="model_"))
+    return out
+
+
+def load_figures(path, corner):
+    """Block figures from a blocks run's figures.json (by hand, with --codes): a missing,
+    unreadable or garbled file fails, and so does one of another corner."""
+    from vepod.model.figures import BlockFigures
+    p = pathlib.Path(path)
+    try:
+        fg = BlockFigures.from_json(p)
+    except (OSError, ValueError) as exc:
+        fail(f"--figures: {exc}")
+    if fg.corner != corner:
+        fail(f"--figures: {p} holds corner {fg.corner}, this run is {corner}")
+    return fg
+
+
+def check_figures_env(fg, env, path):
+    """The figures' corner conditions against the run's: vdd, temperature, rscale, cscale."""
+    got = {"vdd": fg.vdd, "temp": fg.temp, "rscale": fg.rscale, "cscale": fg.cscale}
+    want = {"vdd": env.vdd, "temp": env.temp, "rscale": env.params.get("rscale"),
+            "cscale": env.params.get("cscale")}
+    bad = [f"{k} {got[k]!r} against {want[k]!r}" for k in got
+           if want[k] is None or abs(got[k] - want[k]) > 1e-9]
+    if bad:
+        fail(f"--figures: {path} is not this run's corner {env.corner}: " + ", ".join(bad))
 
 
 def plot_eye(png, data, corner, what):
@@ -621,6 +721,12 @@ def main(argv=None):
     ap.add_argument("--codes", default=None,
                     help="u,w,boost,vref,trim_e,trim_o,strobe: skip the blocks and the logic and "
                          "run the lane at these codes (by hand only)")
+    ap.add_argument("--figures", default=None,
+                    help="block figures (a blocks run's figures.json, e.g. "
+                         "tests/cases/model/figures_tt.json at tt) for the model and the "
+                         "slicers' thresholds of a run at --codes (by hand only, with --codes; "
+                         "refused with --behavioural or --lead-bytes-dropped; give figures made "
+                         "at the run's wire load with --cwire)")
     ap.add_argument("--compared", type=int, default=None,
                     help="bits compared (by hand only; signoff runs lane.toml's count)")
     ap.add_argument("--tail-bits", type=int, default=None,
@@ -655,15 +761,23 @@ def main(argv=None):
     if in_signoff and (behavioural or a.codes or a.reuse or a.compared is not None or a.options
                        or a.max_step_ps is not None or a.method is not None
                        or a.tail_bits is not None or a.lead_bytes_dropped is not None
-                       or a.cwire is not None):
-        fail("--behavioural, --codes, --reuse, --compared, --tail-bits, --lead-bytes-dropped, "
-             "--options, --max-step-ps, --method and --cwire are for runs by hand; "
-             "signoff runs the transistor lane on the codes that this run's logic finds")
-    if (behavioural or a.reuse or a.lead_bytes_dropped) and not a.codes:
+                       or a.cwire is not None or a.figures is not None):
+        fail("--behavioural, --codes, --figures, --reuse, --compared, --tail-bits, "
+             "--lead-bytes-dropped, --options, --max-step-ps, --method and --cwire are for runs "
+             "by hand; signoff runs the transistor lane on the codes that this run's logic finds")
+    if (behavioural or a.reuse or a.lead_bytes_dropped or a.figures is not None) and not a.codes:
         # (with the RTL's lead dropped the neighbours start later in their streams, which the
         # model's same-bits eye does not: no model comparison, so only with --codes)
-        fail("--behavioural, --reuse and --lead-bytes-dropped need --codes")
+        fail("--behavioural, --reuse, --lead-bytes-dropped and --figures need --codes "
+             "(without --codes the blocks bench makes this run's figures)")
+    # A run at --codes compares with the model of the block figures given: the transistor lane
+    # with the RTL's whole lead only (a lane with behavioural blocks, or with its neighbours
+    # started later in their streams, is not the model's lane)
+    if a.codes and (behavioural or a.lead_bytes_dropped) and a.figures is not None:
+        fail("--figures: the model is the transistor lane's with the RTL's whole lead; "
+             "a run with --behavioural or --lead-bytes-dropped has no model comparison")
     corner = a.corner or "tt"
+    fg = load_figures(a.figures, corner) if a.figures is not None else None
     tag = "-beh" if behavioural else ""
     run = pathlib.Path(a.run) if a.run else ROOT / "build" / "runs" / f"lane-{corner}{tag}"
     env = Env.from_environment(run, corner,
@@ -673,9 +787,16 @@ def main(argv=None):
     if behavioural:
         header, netlist = hand_setup(env.run, corner, behavioural)
     corner, vdd = env.corner, env.vdd
+    if fg is not None:
+        check_figures_env(fg, env, a.figures)
+        print(f"lane: the model and the slicers' thresholds from {a.figures} (corner "
+              f"{fg.corner})", file=sys.stderr, flush=True)
+    elif a.codes:
+        print("lane: no block figures (no --figures): this run prints no model figure, no "
+              "agreement figure and no slicer margin", file=sys.stderr, flush=True)
 
-    # The codes: by this run's logic on this run's model of this corner's blocks (benches/blocks)
-    fg = None
+    # The codes: by this run's logic on this run's model of this corner's blocks (benches/blocks),
+    # or by hand (--codes, with the block figures of --figures)
     if a.codes:
         codes = parse_codes(a.codes)
     else:
@@ -733,7 +854,8 @@ def main(argv=None):
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
         stats = tran_stats(log)
-    figs, eyedata = measure(env.run, st, sent, t_stop, vecs)
+    slicers = None if fg is None else slicer_thresholds(fg, codes)
+    figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers)
     if not a.reuse:
         # the step that gave these figures (a reused folder's is not known here: not printed)
         figs["lane_max_step_ps"] = used["max_step_ps"]
@@ -750,22 +872,10 @@ def main(argv=None):
         figs["lane_tran_rejected"] = stats["rejected"]
 
     # The model against the transistors: its same-bits eye (the same sent stream, the same
-    # compared bits, folded by the same measurement) at the same codes, and its bounce
+    # compared bits, folded by the same measurement) at the same codes, its bounce, and its
+    # slicers' sampling margins
     if fg is not None:
-        from vepod.model.lane import LaneModel
-        from vepod.model.settings import Codes
-        lm = LaneModel(fg)
-        c = Codes(**codes)
-        sb = lm.eye_same_bits(c, bits=sent)
-        figs["model_ctle_eye_mv"] = sb.height_v * 1e3
-        figs["model_ctle_eye_ui"] = sb.width_ui
-        figs["model_ctle_eye_phase_ui"] = sb.fold.phase_ui
-        figs["eye_height_err_pct"] = 100 * abs(figs["model_ctle_eye_mv"] - figs["ctle_eye_mv"]) \
-            / figs["ctle_eye_mv"]
-        figs["eye_width_err_pct"] = 100 * abs(sb.width_ui - figs["ctle_eye_ui"]) \
-            / figs["ctle_eye_ui"]
-        for k, v in lm.bounce(c, bits=sent).items():
-            figs[f"model_{k}"] = v
+        figs.update(model_figures(fg, codes, sent, st["run"], figs))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     if a.plot:

@@ -7,6 +7,8 @@
     m.eye_same_bits(codes, bits) (height_v, width_ui, fold): the model's waveform for the lane's
                                  sent bits, folded by vepod.measure.eye as benches/lane/lane.py folds
                                  the lane's (its best phase against the even clock edge in fold)
+    m.margins_same_bits(codes, bits)  each slicer's sampling margin on those bits
+                                 (vepod.measure.margin), as lane.py measures the lane's
     m.timing_margin_ui(codes)    the stretch row's estimate; m.timing_budget(codes) its terms
     m.bathtub(codes)             BER against sampling phase for each slicer
     m.bounce(codes, bits)        the bounce figures, with the names the lane prints
@@ -41,6 +43,7 @@ import typing
 import numpy as np
 
 from vepod.measure.eye import Eye, eye as fold_eye
+from vepod.measure.margin import slicer_margins
 
 from . import pda
 from . import receiver as rcv
@@ -292,6 +295,22 @@ class LaneModel:
         fold = Fold(tu=tu, vu=vu, t_ref=t_ref, ui=ui, eye=ey, phase_ui=ey.lag + ey.phase - 2.0,
                     t_cmp0=t_cmp0, compared=compared)
         return SameBits(height_v=ey.height, width_ui=ey.width_ui, fold=fold)
+
+    def margins_same_bits(self, codes, bits=None, bounce=True) -> dict:
+        """Each slicer's sampling margin over the same-bits eye's compared bits ({'e': Margin,
+        'o': Margin}, vepod.measure.margin): the model's CTLE output y on the same run, sampled
+        at each slicer's own instants (its clock edges in the run, the even one's at DQS's rising
+        far-pad crossings and the odd one's at its falling ones, plus slicer_aperture_s), from the
+        edge that takes the first compared bit (the fold's t_cmp0) on, against its threshold:
+        its trip point at its trim (receiver.trip; bit 0 has no offset beyond it). lane.py
+        measures the lane's with the same function, from its own first compared edge."""
+        c = Codes.of(codes)
+        b = self._bits(bits)
+        sb = self.eye_same_bits(c, b, bounce)
+        run = self.run(c, b, bounce)
+        f = sb.fold
+        return slicer_margins(run.t, run.y, run.clk_e, run.clk_o, run.aperture, f.t_cmp0,
+                              f.compared, rcv.trip(self.fg, c.trim_e), rcv.trip(self.fg, c.trim_o))
 
     # --- bounce and the budget -----------------------------------------------------------------
     def _window(self, run, bits):
