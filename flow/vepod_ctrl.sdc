@@ -61,7 +61,8 @@ source $::env(VEPOD_SIGNOFF_SDC)
 set word [at_mean_arrival clk_i]
 set fast [at_mean_arrival clk2x_i]
 
-set gear_words [get_cells {g_tx*u_gear.word_q*}]
+# (the registers alone: the flow's tie cells for their set pins take the registers' names)
+set gear_words [get_cells -filter "ref_name =~ DFF*" {g_tx*u_gear.word_q*}]
 if {[llength $gear_words] != 8 * 16} {
     error "vepod_ctrl.sdc: [llength $gear_words] gearbox word registers found, not 8 x 16"
 }

@@ -137,7 +137,19 @@ module vref_train
 
   bit_state_t        bank_q [NumBits];
   bit_state_t        bank_d [NumBits];
-  bit_state_t        st_sel, st_new;
+  // the pass's two stages: the bit read (its state and flags, and the pass's context, held for
+  // one word clock), then its next state written back
+  logic              rv_q, rv_d;
+  logic [KW-1:0]     rk_q, rk_d;
+  bit_state_t        r_st_q, r_st_d, st_new;
+  tr_event_e         r_ev_q, r_ev_d;
+  tr_phase_e         r_ph_q, r_ph_d, r_phn_q, r_phn_d;
+  logic signed [6:0] r_pos_q, r_pos_d;
+  logic              r_last_q, r_last_d, r_e_q, r_e_d, r_o_q, r_o_d;
+  logic [1:0]        r_try_q, r_try_d;
+  logic              r_we;
+  // a sweep's trial pass that has written its last bit and left no bit sweeping
+  logic              none_q, none_d, any_after;
 
   // the sweep now: its step, last code and trial length
   logic signed [6:0] step, last_pos;
@@ -145,8 +157,8 @@ module vref_train
   logic              settled, counted, lock_timeout, last;
   logic              t_resync, t_clear, t_count;
 
-  logic [NumBits-1:0] chk_locked, alive, run_now, flag_e, flag_o, bit_ended;
-  logic               any_run, all_locked, pass_ending;
+  logic [NumBits-1:0] chk_locked, alive, run_bits, flag_e, flag_o, bit_ended;
+  logic               any_run, all_locked, unit_free, pass_done;
 
   always_comb begin
     step     = 7'sd1;
@@ -231,28 +243,70 @@ module vref_train
     end
   endfunction
 
-  // the bit of the pass, and its next state
-  assign st_sel = bank_q[pk_q];
+  // the bit of the pass, and its next state: read in one word clock, written in the next
+  always_comb begin
+    rv_d     = pass_q;
+    rk_d     = pk_q;
+    r_st_d   = bank_q[pk_q];
+    r_ev_d   = pev_q;
+    r_ph_d   = pph_q;
+    r_phn_d  = pphn_q;
+    r_pos_d  = ppos_q;
+    r_last_d = plast_q;
+    r_try_d  = try_q;
+    r_e_d    = cap_e_q[pk_q];
+    r_o_d    = cap_o_q[pk_q];
+    if (abort_i && !start_i) begin
+      rv_d = 1'b0;
+    end
+  end
 
   vref_train_bit u_step (
-    .ev_i        (pass_q ? pev_q : EvNone),
-    .st_i        (st_sel),
-    .phase_i     (pph_q),
-    .phase_n_i   (pphn_q),
-    .pos_i       (ppos_q),
-    .last_i      (plast_q),
-    .try_i       (try_q),
+    .ev_i        (rv_q ? r_ev_q : tr_event_e'(EvNone)),
+    .st_i        (r_st_q),
+    .phase_i     (r_ph_q),
+    .phase_n_i   (r_phn_q),
+    .pos_i       (r_pos_q),
+    .last_i      (r_last_q),
+    .try_i       (r_try_q),
     .stop_after_i(stop_after_i),
-    .locked_i    (cap_e_q[pk_q]),
-    .err_e_i     (cap_e_q[pk_q]),
-    .err_o_i     (cap_o_q[pk_q]),
+    .locked_i    (r_e_q),
+    .err_e_i     (r_e_q),
+    .err_o_i     (r_o_q),
     .st_o        (st_new)
   );
 
-  // which bits take part in the engine's step, the pass's last write counted
-  assign any_run     = |run_now;
-  assign all_locked  = ((alive & ~chk_locked) == '0);
-  assign pass_ending = !pass_q || (pk_q == LastBit);
+  // a bit that does not train is left as it is (its state as read may be a word clock old)
+  assign r_we = rv_q && ((r_ev_q == EvStart) || (r_st_q.result == 2'd1));
+
+  // the engine decides on what a pass found once its last bit is written (pass_done); a new pass
+  // may begin reading while the last bit of the one before is written (unit_free)
+  assign any_run    = |run_bits;
+  assign all_locked = ((alive & ~chk_locked) == '0);
+  assign unit_free  = !pass_q || (pk_q == LastBit);
+  assign pass_done  = !pass_q && !rv_q;
+
+  // whether any bit still sweeps once the bit written now is in (for a sweep's trial pass's last
+  // bit): the flag that lets the engine drop the trial under way is a register, so the pass's
+  // result is not on the engine's decision path
+  always_comb begin
+    logic [NumBits-1:0] after;
+    after = run_bits;
+    if (r_we) begin
+      after[rk_q] = st_new.run;
+    end
+    any_after = |after;
+    none_d    = none_q;
+    if (rv_q && (r_ev_q == EvTrial) && (rk_q == LastBit)) begin
+      none_d = !any_after;
+    end
+    if (begin_pass && (begin_ev != EvTrial)) begin
+      none_d = 1'b0;
+    end
+    if (start_i || abort_i) begin
+      none_d = 1'b0;
+    end
+  end
 
   always_comb begin
     state_d    = state_q;
@@ -312,14 +366,12 @@ module vref_train
       end
 
       StEval: begin
-        if (!pass_ending) begin
-          // the pass over the trial before is still running
+        if (!unit_free) begin
+          // the pass over the trial before is still reading its bits
           state_d = StEval;
-        end else if (!vfy_q && !any_run) begin
-          // no bit sweeps any more: this trial is not needed
-          state_d = StCalc;
         end else if (!vfy_q) begin
-          // a sweep's trial: its pass runs while the next trial settles and counts
+          // a sweep's trial: its pass runs while the next trial settles and counts (a trial after
+          // the last bit has stopped is dropped once a pass has found that, below)
           begin_pass = 1'b1;
           begin_ev   = EvTrial;
           if (last) begin
@@ -337,7 +389,7 @@ module vref_train
       end
 
       StWait: begin
-        if (!pass_q) begin
+        if (pass_done) begin
           wait_d  = '0;
           state_d = StSettle;
           unique case (pev_q)
@@ -398,9 +450,12 @@ module vref_train
       end
 
       StCalc: begin
-        begin_pass = 1'b1;
-        begin_ev   = EvCalc;
-        state_d    = StWait;
+        // after every bit's last trial is written
+        if (pass_done) begin
+          begin_pass = 1'b1;
+          begin_ev   = EvCalc;
+          state_d    = StWait;
+        end
       end
 
       StNext: begin
@@ -414,10 +469,13 @@ module vref_train
       end
     endcase
 
-    // a sweep's pipelined pass that finds no bit sweeping any more drops the trial under way
-    if (((state_q == StSettle) || (state_q == StCount)) && !vfy_q && !pass_q && !any_run) begin
-      state_d = StCalc;
-      wait_d  = '0;
+    // a sweep's pass that has found no bit sweeping any more drops the trial under way
+    if (((state_q == StSettle) || (state_q == StCount) || (state_q == StEval)) && !vfy_q &&
+        none_q) begin
+      state_d    = StCalc;
+      wait_d     = '0;
+      begin_pass = 1'b0;
+      pos_d      = pos_q;
     end
 
     if (abort_i) begin
@@ -479,7 +537,7 @@ module vref_train
     for (int k = 0; k < int'(NumBits); k++) begin
       bit_state_t t;
       t = bank_q[k];
-      if (pass_q && (pk_q == KW'(k))) begin
+      if (r_we && (rk_q == KW'(k))) begin
         t = st_new;
       end
       if (t.result != 2'd1) begin
@@ -528,6 +586,18 @@ module vref_train
       plast_q <= 1'b0;
       cap_e_q <= '0;
       cap_o_q <= '0;
+      rv_q     <= 1'b0;
+      none_q   <= 1'b0;
+      rk_q     <= '0;
+      r_st_q   <= bit_reset();
+      r_ev_q   <= tr_event_e'(EvNone);
+      r_ph_q   <= PhLock;
+      r_phn_q  <= PhLock;
+      r_pos_q  <= '0;
+      r_last_q <= 1'b0;
+      r_try_q  <= '0;
+      r_e_q    <= 1'b0;
+      r_o_q    <= 1'b0;
     end else begin
       state_q <= state_d;
       phase_q <= phase_d;
@@ -544,6 +614,18 @@ module vref_train
       plast_q <= plast_d;
       cap_e_q <= cap_e_d;
       cap_o_q <= cap_o_d;
+      rv_q     <= rv_d;
+      none_q   <= none_d;
+      rk_q     <= rk_d;
+      r_st_q   <= r_st_d;
+      r_ev_q   <= r_ev_d;
+      r_ph_q   <= r_ph_d;
+      r_phn_q  <= r_phn_d;
+      r_pos_q  <= r_pos_d;
+      r_last_q <= r_last_d;
+      r_try_q  <= r_try_d;
+      r_e_q    <= r_e_d;
+      r_o_q    <= r_o_d;
     end
   end
 
@@ -564,8 +646,7 @@ module vref_train
     assign b     = bank_q[k];
     assign run_k = b.run;    // takes part in the engine's step (a name for benches to read)
     assign alive[k]   = (b.result == 2'd1);
-    // which bits take part in the engine's step, the pass's last write counted
-    assign run_now[k] = (pass_q && (pk_q == KW'(k))) ? st_new.run : run_k;
+    assign run_bits[k] = run_k;
 
     // the engine's commands reach the checkers of the bits that train: the resynchronisation
     // only those not locked yet, the trials' clear and count all of them
@@ -622,7 +703,7 @@ module vref_train
     assign unused_state    = ^{b.vf, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
-  assign busy_o  = (state_q != StIdle) || pass_q || (|alive);
-  assign ended_o = (state_q == StIdle) && !pass_q && (&bit_ended);
+  assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);
+  assign ended_o = (state_q == StIdle) && pass_done && (&bit_ended);
 
 endmodule

@@ -332,8 +332,9 @@ liberty, arcs, reference, rebuilt, goals`.
 
 ## Not built yet
 
-The receive deserialiser (the logic takes received 16-bit words as inputs, and the lane compares
-the slicers' decisions in its bench) and the dq_slice parent that joins tx and rx on one pad. Each
-stands in signoff/pending with its reason. The driver's own ODT mode (its odt port: four pull-up
+The dq_slice parent that joins tx and rx on one pad; it stands in signoff/pending with its reason.
+The receive deserialiser is not one of the specification's blocks (docs/blocks.md says why): the
+logic takes the received 16-bit words as inputs, and the lane compares the slicers' decisions in
+its bench, so none is built and none is on the pending list. The driver's own ODT mode (its odt port: four pull-up
 legs held on, 60 ohm) is built and measured on its benches (docs/notes/driver-odt-mode.md), but no
 parent uses it yet: tx ties odt to vss, and the receiver terminates with its own four legs.

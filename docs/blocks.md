@@ -71,10 +71,16 @@ header.
 vepod_ctrl (top) holds: seq (sequencer with time-outs), prbs7 (generator and checker), regs (register
 file), zq_cal (pull-up then pull-down code search on the ZQ comparator), vref_train (per-slicer trim
 search, 8 bits x 2 slicers), gear16to8 (16-bit words in, 8 bits at 1.6 GHz out to ser8).
-Built: every module above, one a file, with prbs7_chk (the checker, one a bit), run_track and
-edge_bisect (the searches' helpers), vref_train_bit (one bit's trainer) under vref_train; the
-register map is docs/regs.md. The receive deserialiser that makes 16-bit words of q_e and q_o is
-not built: the received words are vepod_ctrl inputs (rx_data_i).
+Built: every module above, one a file, with prbs7_chk (the checker, one a bit) under vref_train, the
+byte's training engine: one sequencer for the 8 bits, a bank of each bit's state
+(vref_train_pkg), and one copy of a bit's search logic (vref_train_bit, with run_track and
+edge_bisect) that serves the bits in turn; the register map is docs/regs.md.
+
+The receive deserialiser (q_e and q_o of each bit into its 16-bit words on the word clock) is not
+one of the specification's blocks: neither its blocks page nor its rows name one, and the lane's
+rows compare the slicers' decisions in the bench. vepod_ctrl takes the received words as inputs
+(rx_data_i, even positions from the even slicer), and the logic's benches drive them from the
+model; so no deserialiser is built here, and none is on the pending list.
 
 Supplies: vdd is the core supply (serialiser, pre-drivers, receiver); vddq and vssq are the I/O rails,
 reached through pkg_supply. vdd and vddq follow the corner's {vdd}. Resistors and capacitors are ideal
