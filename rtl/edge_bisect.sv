@@ -11,7 +11,8 @@
 // range). load_i starts with in_i (a code inward of the edge, taken as error-free but not yet
 // verified) and out_i (the failing code next to the edge); limit_i is the run's innermost code
 // (its tracker's best_start, which no trial moves while the edge is verified). Each long trial's
-// result (upd_i, pass_i at code_o of the state before it):
+// result (upd_i, pass_i at code_i, the code of the state before it, which the caller holds: the
+// slicer's trim, set to code_o at the load and after each update):
 //   while |out - in| > 1: the code is the middle, floor((in + out) / 2); a pass moves in to it (and
 //     verifies in), a failure moves out to it;
 //   then, if in was never verified: the code is in; a pass verifies it (done); a failure steps in
@@ -31,6 +32,7 @@ module edge_bisect
   input  logic signed [6:0] limit_i,
   input  logic              upd_i,
   input  logic              pass_i,
+  input  logic signed [6:0] code_i,
   input  eb_t               q_i,
   output eb_t               d_o,
   output logic signed [6:0] code_o,
@@ -53,9 +55,7 @@ module edge_bisect
   endfunction
 
   always_comb begin
-    logic signed [6:0] code_q;
-    code_q = probe(q_i.in, q_i.out);
-    d_o    = q_i;
+    d_o = q_i;
     if (load_i) begin
       d_o.in   = in_i;
       d_o.out  = out_i;
@@ -64,10 +64,10 @@ module edge_bisect
     end else if (upd_i && !q_i.lost && !(q_i.ok && !wide(q_i.in, q_i.out))) begin
       if (wide(q_i.in, q_i.out)) begin
         if (pass_i) begin
-          d_o.in = code_q;
+          d_o.in = code_i;
           d_o.ok = 1'b1;
         end else begin
-          d_o.out = code_q;
+          d_o.out = code_i;
         end
       end else if (pass_i) begin
         d_o.ok = 1'b1;

@@ -7,7 +7,7 @@
 // sweep in step, and each takes part in a step only while its own search needs it (its run
 // flag). One copy of the logic that updates a bit (vref_train_bit: the search, its header) serves
 // the eight in turn: after each trial, and at each step's end, the engine makes a pass over the
-// bits, one a word clock, in which each bit takes what the engine asks of it. A bit whose sweep
+// bits, one a word clock, in which each bit takes what the engine asks of it (below). A bit whose sweep
 // has ended (its early stop) leaves the sweep and freezes, trackers and all, while the others
 // sweep on; a bit whose edges are verified waits while the others verify theirs; a bit that
 // fails leaves the training. The engine moves on when no bit takes part in its step any more.
@@ -20,15 +20,20 @@
 // and flags in the last settle cycle, count over N words (0 is taken as 1), then take each bit's
 // error flags (StEval). Sweeps use short trials (trial_vref_i, trial_trim_i, trial_strobe_i
 // words); the verifications of the edges long ones (trial_edge_i words: 16 words, 256 bits, give
-// each slicer all 127 phases of PRBS7). In a sweep the next trial's codes are the engine's next
-// position whatever the bits found, so the pass over a trial's results runs while the next
-// trial settles and counts (its flags and code held in pass registers); the next trial's
-// evaluation waits for it when it is longer (a sweep's trial takes max(settle + N + 1,
-// NumBits) word clocks: 8 with the reset settings), and when the pass finds that no bit sweeps
-// any more, the trial under way is dropped. A verification's next codes are each bit's own, so
-// its trial waits for its pass: settle + N + NumBits + 2 word clocks. Each step's end (its
-// calculation, or the next sweep's codes) is a pass of its own, as are the lock's retries and
-// end and the start.
+// each slicer all 127 phases of PRBS7).
+//
+// Passes: a pass reads one bit a word clock (its state, its flags and the pass's event, held in
+// the read stage's registers) and writes that bit's next state in the word clock after, so the
+// per-bit logic lies between two registers; a pass takes NumBits word clocks to read and one
+// more to write. In a sweep the next trial's codes are the engine's next position whatever the
+// bits found, so a trial's pass runs while the next trial settles and counts, and the next
+// trial's evaluation waits only for the pass to have read its bits: a sweep's trial takes
+// max(settle + N + 1, NumBits) word clocks (8 with the reset settings). When a trial's pass has
+// written its last bit and no bit sweeps any more (a register, none_q), the trial under way is
+// dropped and the step ends once its pass is written. A verification's next codes are each
+// bit's own, so its trial waits for its pass to be written: settle + N + NumBits + 3 word clocks
+// (29). Each step's end (its calculation, or the next sweep's codes) is a pass of its own, as are
+// the lock's retries and end and the start.
 //
 // Steps (tr_phase_e): lock (with up to four tries: strobe 16, 24, 8, 0, each waiting lock_wait_i
 // word clocks after the resynchronisation for every bit not yet locked), strobe centring (even
@@ -150,6 +155,10 @@ module vref_train
   logic              r_we;
   // a sweep's trial pass that has written its last bit and left no bit sweeping
   logic              none_q, none_d, any_after;
+  // which code the engine sweeps (registers, from the engine's next state), and the position in
+  // the trims' sign-magnitude form
+  logic              sw_vref_q, sw_trim_q, sw_strobe_q;
+  logic [5:0]        pos_sm_q;
 
   // the sweep now: its step, last code and trial length
   logic signed [6:0] step, last_pos;
@@ -588,6 +597,10 @@ module vref_train
       cap_o_q <= '0;
       rv_q     <= 1'b0;
       none_q   <= 1'b0;
+      sw_vref_q   <= 1'b0;
+      sw_trim_q   <= 1'b0;
+      sw_strobe_q <= 1'b0;
+      pos_sm_q    <= '0;
       rk_q     <= '0;
       r_st_q   <= bit_reset();
       r_ev_q   <= tr_event_e'(EvNone);
@@ -616,6 +629,12 @@ module vref_train
       cap_o_q <= cap_o_d;
       rv_q     <= rv_d;
       none_q   <= none_d;
+      sw_vref_q   <= !vfy_d && (state_d != StIdle) && (phase_d == PhVref);
+      sw_trim_q   <= !vfy_d && (state_d != StIdle) &&
+                     ((phase_d == PhTrimUp) || (phase_d == PhTrimDn));
+      sw_strobe_q <= !vfy_d && (state_d != StIdle) &&
+                     ((phase_d == PhStrobe) || (phase_d == PhCentre));
+      pos_sm_q    <= tc_to_sm(pos_d[5:0]);
       rk_q     <= rk_d;
       r_st_q   <= r_st_d;
       r_ev_q   <= r_ev_d;
@@ -673,15 +692,16 @@ module vref_train
       .flag_odd_o  (flag_o[k])
     );
 
-    // the code that a sweep moves is the engine's position while the bit takes part in it
-    assign sweeping = run_k && !vfy_q;
-    assign vref_o[k] = (sweeping && (phase_q == PhVref)) ? pos_q[5:0] : b.vref;
-    assign trim_even_o[k] = (sweeping && ((phase_q == PhTrimUp) || (phase_q == PhTrimDn)))
-                            ? tc_to_sm(pos_q[5:0]) : tc_to_sm(b.trim_e);
-    assign trim_odd_o[k]  = (sweeping && ((phase_q == PhTrimUp) || (phase_q == PhTrimDn)))
-                            ? tc_to_sm(pos_q[5:0]) : tc_to_sm(b.trim_o);
-    assign strobe_o[k] = (sweeping && ((phase_q == PhStrobe) || (phase_q == PhCentre)))
-                         ? pos_q[4:0] : b.strobe;
+    // the code that a sweep moves is the engine's position while the engine sweeps and the bit
+    // trains (a bit whose own sweep has ended shows it too, with its trackers frozen: no trial
+    // reads its codes until the next step sets them); the selects and the position's
+    // sign-magnitude form are registers of their own, so that each code leaves through one
+    // multiplexer
+    assign sweeping = alive[k];
+    assign vref_o[k]      = (sw_vref_q && sweeping) ? pos_q[5:0] : b.vref;
+    assign trim_even_o[k] = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_e);
+    assign trim_odd_o[k]  = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_o);
+    assign strobe_o[k]    = (sw_strobe_q && sweeping) ? pos_q[4:0] : b.strobe;
 
     assign locked_o[k]    = chk_locked[k];
     assign err_even_o[k]  = err_e_k;

@@ -200,6 +200,8 @@ module vref_train_bit
   assign eb_out_e = end_e + outward;
   assign eb_out_o = end_o + outward;
   assign eb_load  = (ev_i == EvCalc) && alive && trim_ph;
+  // a verification's trial was at the trims, which are the bisections' codes (set to them at the
+  // load and after each update)
   assign eb_upd   = (ev_i == EvVtrial) && alive && st_i.run && trim_ph;
 
   edge_bisect u_eb_e (
@@ -209,6 +211,7 @@ module vref_train_bit
     .limit_i(start_e),
     .upd_i  (eb_upd),
     .pass_i (pass_e),
+    .code_i ({st_i.trim_e[5], st_i.trim_e}),
     .q_i    (st_i.eb_e),
     .d_o    (eb_e_d),
     .code_o (eb_code_e),
@@ -224,6 +227,7 @@ module vref_train_bit
     .limit_i(start_o),
     .upd_i  (eb_upd),
     .pass_i (pass_o),
+    .code_i ({st_i.trim_o[5], st_i.trim_o}),
     .q_i    (st_i.eb_o),
     .d_o    (eb_o_d),
     .code_o (eb_code_o),

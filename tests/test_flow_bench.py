@@ -155,3 +155,37 @@ def test_signoff_sdc_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow.shutil, "which", lambda name: str(cmd))
     with pytest.raises(flow.FlowBenchError):
         flow.signoff_sdc()
+
+
+SYNTH_STAT = """
+=== vepod_ctrl ===
+
+    22283        - wire bits
+    22452  3108.85 cells
+     3191 1.21E+03   DFFASRHQNx1_ASAP7_75t_R
+       24    7.07   DFFHQNx1_ASAP7_75t_R
+     2663  232.959   AO21x1_ASAP7_75t_R
+     1883  164.725   NAND2x1_ASAP7_75t_R
+"""
+
+
+def test_synth_stat_counts_cells_and_flops(tmp_path):
+    p = tmp_path / "synth_stat.txt"
+    p.write_text(SYNTH_STAT)
+    assert flow.synth_stat(p) == {"synth_cells": 22452, "synth_flops": 3215,
+                                  "synth_area_um2": 3108.85}
+
+
+@pytest.mark.parametrize("text", ["", "    22452  3108.85 cells\n",
+                                  SYNTH_STAT.replace("cells", "wires"),
+                                  SYNTH_STAT + "    100  3.0 cells\n"])
+def test_garbled_synth_stat_fails(tmp_path, text):
+    p = tmp_path / "synth_stat.txt"
+    p.write_text(text)
+    with pytest.raises(flow.FlowBenchError):
+        flow.synth_stat(p)
+
+
+def test_missing_synth_stat_fails(tmp_path):
+    with pytest.raises(flow.FlowBenchError):
+        flow.synth_stat(tmp_path / "none.txt")

@@ -38,7 +38,9 @@ import json
 import os
 import pathlib
 import re
+import resource
 import shutil
+import time
 import subprocess
 import sys
 
@@ -123,13 +125,47 @@ def parse_liberty_lists(text):
 
 
 def run_flow(home, work, cores):
+    """The stock flow; returns its wall and CPU seconds (make and every process under it)."""
     work.mkdir(parents=True, exist_ok=True)
     log = work / "flow.log"
+    t0, u0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as f:
         r = subprocess.run(make_args(home, work) + [f"NUM_CORES={cores}"],
                            stdout=f, stderr=subprocess.STDOUT, env=tool_env())
+    u1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     if r.returncode != 0:
         raise FlowBenchError(f"the flow stopped (make exit {r.returncode}); see {log}")
+    return {"flow_wall_s": time.monotonic() - t0,
+            "flow_cpu_s": (u1.ru_utime - u0.ru_utime) + (u1.ru_stime - u0.ru_stime)}
+
+
+def synth_stat(path):
+    """The flow's synthesis report (synth_stat.txt): its cell count and area (the `N A cells`
+    line) and its flip-flops (the cells whose name starts with DFF, each `N A NAME` line)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FlowBenchError(f"no synthesis report at {path}")
+    cells = area = None
+    flops = 0
+    for line in path.read_text().splitlines():
+        m = re.fullmatch(r"\s*(\d+)\s+([0-9.eE+-]+)\s+(\S+)\s*", line)
+        if not m:
+            continue
+        n, a, name = m.groups()
+        if name == "cells":
+            if cells is not None:
+                raise FlowBenchError(f"{path}: two cell totals")
+            try:
+                cells, area = int(n), float(a)
+            except ValueError:
+                raise FlowBenchError(f"{path}: garbled total {line.strip()!r}") from None
+        elif name.startswith("DFF"):
+            flops += int(n)
+    if cells is None:
+        raise FlowBenchError(f"{path}: no cell total")
+    if not 0 < flops < cells or not area > 0:
+        raise FlowBenchError(f"{path}: {flops} flip-flops of {cells} cells, {area} um^2")
+    return {"synth_cells": cells, "synth_flops": flops, "synth_area_um2": area}
 
 
 def route_violations(metrics_json):
@@ -241,15 +277,17 @@ def main(argv=None):
             if shutil.which(tool) is None:
                 raise FlowBenchError(f"{tool} is not on PATH")
         home = flow_home()
+        cost = {}
         if not a.reuse:
             if work.exists():
                 shutil.rmtree(work)
-            run_flow(home, work, max(1, a.cores))
+            cost = run_flow(home, work, max(1, a.cores))
         dirs = flow_dirs(work)
+        synth = synth_stat(work / "reports" / "asap7" / DESIGN / "base" / "synth_stat.txt")
         libs = liberty_lists(home, work)
         violations = route_violations(dirs["logs"] / "5_2_route.json")
         timing = {c: time_corner(c, libs[c], dirs, run) for c in CORNERS}
-        figs = figures(timing, violations)
+        figs = {**figures(timing, violations), **synth, **cost}
     except (FlowBenchError, OSError, ValueError) as e:
         print(f"flow: {e}", file=sys.stderr)
         return 1

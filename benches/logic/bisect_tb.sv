@@ -1,7 +1,8 @@
 // bisect_tb: edge_bisect alone, in Icarus, for its pytest cases (tests/test_rtl_logic.py). The
 // bisection is combinational (its state is a register of the training engine's bank): the bench
 // holds the state, and a second instance with no load and no update gives the code, done, lost
-// and edge of the state held, which is what a trial sees.
+// and edge of the state held, which is what a trial sees (and what the first takes as the trial's
+// code, as the training engine gives it the slicer's trim).
 //
 // The bench's slicer: a long trial at code c passes when c lies on the inside of +edge (c <= edge
 // when +out is above +in, c >= edge when below). +in, +out, +limit load the bisection; one trial
@@ -28,6 +29,7 @@ module bisect_tb
     .limit_i(limit_c),
     .upd_i  (upd),
     .pass_i (pass),
+    .code_i (code),
     .q_i    (q),
     .d_o    (d),
     .code_o (code_n),
@@ -44,6 +46,7 @@ module bisect_tb
     .limit_i(limit_c),
     .upd_i  (1'b0),
     .pass_i (1'b0),
+    .code_i (7'sd0),
     .q_i    (q),
     .d_o    (q_hold),
     .code_o (code),

@@ -35,7 +35,7 @@ package.
  ZQ: replica PU leg vs board 240 ohm, replica PD leg vs replica PU leg, zq_div (VDDQ/2), zq_sel,
      slicer as comparator on the word clock -> zq_cal (logic)
  vepod_ctrl: seq (power-up, ZQ, training, mission; time-outs, status), regs, prbs7 + checker a bit,
-     zq_cal, vref_train (8 bits x 2 slicers), gear16to8 a bit
+     zq_cal, vref_train (one engine for the byte's 8 bits x 2 slicers), gear16to8 a bit
 ```
 
 ## Results
@@ -282,7 +282,9 @@ other seven bits offsets drawn with a fixed seed).
   or below the board's 240 ohm next to one above; the pull-down code the one at which the
   pull-down replica is at or below the calibrated pull-up replica. The ODT takes the pull-up code.
   Each phase has a time-out; with the board resistor open the pull-up phase ends on it.
-- Training (vref_train, each bit in parallel): the checker locks on the received stream and the
+- Training (vref_train, one engine for the byte: the 8 bits sweep in step under one sequencer, each
+  on its own checker, trackers and bisections, one copy of the search logic serving them in turn;
+  a bit whose sweep has ended waits for the others): the checker locks on the received stream and the
   strobe is centred coarsely; a coarse vref scan (every second code, trims at 0) gives each slicer's window and the bit's vref, the
   midpoint of the two slicers' windows; each slicer's trim is swept at vref probes above and below
   that, and set midway between the two edges found; then the strobe code is set to the middle of

@@ -1,0 +1,70 @@
+# One training engine for the byte: what it is, what it cost, what it saved
+
+vepod_ctrl trained its 8 bits with 8 copies of one trainer (vref_train_bit as it stood at commit
+380c70e), each with its own wait counter, step, position, trial schedule and search logic. It is
+now one engine (rtl/vref_train.sv): one sequencer, a bank of each bit's state
+(rtl/vref_train_pkg.sv's bit_state_t: codes, the two slicers' trackers and bisections, windows,
+status) and one copy of a bit's search logic (rtl/vref_train_bit.sv, with run_track and
+edge_bisect, all three combinational now) that serves the bits in turn, one a word clock, in
+passes after each trial and at each step's end. The search is the same (vref_train_bit's header).
+
+## Three designs, by their cells
+
+All by hand on 2026-12-20, in scratch folders outside the project: Yosys 0.69's generic
+synthesis of the flattened vepod_ctrl (`synth -flatten`, no Liberty), and the flow's own
+synthesis (`make synth` of the kit's stock OpenROAD flow with flow/config.mk: the slow Liberty,
+ABC for speed), its report synth_stat.txt.
+
+| design | generic cells | flip-flops | the flow's synthesis: cells |
+|---|---|---|---|
+| eight trainers (commit 380c70e) | 28,714 | 3,431 | 32,025 (the CI run of 45fa65a) |
+| one sequencer, the eight bits' search logic still in parallel (the bits in lock-step, each its own trackers, bisections and calculations), 19:10 UTC | 25,523 | 3,269 | 28,618 |
+| one sequencer and one copy of the search logic for the eight (passes over the bank), 19:30 UTC | 19,495 | 3,191 | 22,109 |
+| the same with the pass in two stages (a read register between the bank and the logic), 20:10 UTC | | | 22,452 |
+
+The per-bit sequencing that the first step removed was not most of the logic: the eight copies
+of the search logic (trackers, bisections, the calculations of V*, H, the trims' and strobes'
+middles, and each register's next-state choice) were. Sharing one copy of it is what saved the
+most, at the cost of an 8:1 multiplexer on each of the 226 bits of a bit's state and a pass of 8
+word clocks after each trial.
+
+Where the 22,452 cells are (the flow's synthesis of the last row; the generic counts of each part
+alone, by hand, at about 19:35 UTC): 3,191 flip-flops in all (the kit has no flip-flop with an
+enable, so each one that holds its value has a multiplexer beside it), of them 1,808 the bank's
+(8 x 226 bits); the 8 PRBS checkers, 406 generic cells each, with the two 16-bit error counts
+that the ERR_E and ERR_O registers read; the register interface's read multiplexer, 4,073 for
+regs.sv alone (8 bits x 146 readable bits of codes, status, counts and windows); the step logic,
+2,613; about 1,650 buffers. The aim of 12,000 cells is not reached: what would move it further
+is fewer readable or kept bits (the windows, 70 bits a bit, are read only by the register map's
+WIN_* registers), not the sequencing.
+
+## The same answers
+
+On the known answers (tests/cases/logic/known_answers.json, recorded from the eight trainers by
+benches/logic/known_answers.py, 2026-12-20 19:08 UTC, and made again at 19:58 UTC with the runs
+in processes of their own, the same in every field): on the phase-free oracle every bit's codes,
+status word and window words and the ZQ codes equal the recorded ones at tt, ss and ff, for
+each of the three designs above. On the model as it is, 6 of the 8 bits differ at each corner
+for the last design (vref by a code, trims by one or two), because their trials run at other
+times (docs/notes/logic-trial-phase.md): a listed miss, which the logic bench prints.
+
+## What it costs in training time
+
+Reset to done on the known answers' models (the model as it is; the phase-free oracle in
+brackets), word clocks, by hand at about 20:14 UTC (benches/logic/known_answers.py on the last
+design):
+
+| corner | eight trainers | one engine, passes in two stages |
+|---|---|---|
+| tt | 1,442 (1,427) | 1,856 (1,824) |
+| ss | 1,502 (1,490) | 1,979 (1,886) |
+| ff | 1,436 (1,415) | 1,848 (1,816) |
+
+About 29 % more: a sweep's trial takes 8 word clocks (the pass reads one bit a word clock)
+where it took 7, a verification's trial 29 where it took 20, each step's end a pass of 9 or 10
+word clocks where it took one, and a sweep ends a trial later than it did (the engine learns that
+no bit sweeps from the pass of the trial before). vref_training_time (a stretch row, at most
+2 us) was 1.78 to 1.86 us on the blocks benches' models; it is now about 2.3 to 2.5 us, so the
+row is missed (signoff/pending). Two copies of the search logic, each serving four bits, would
+bring it back near the eight trainers' figure for about another copy's worth of cells (an
+estimate from the step logic's 2,613 generic cells); not done.
