@@ -10,6 +10,12 @@ leaves by name), and named .param values are replaced. `run_deck` runs it in a f
 fails when ngspice did not reach the deck's last line (`bench_end = 1`), since ngspice can stop early
 with exit code 0.
 
+CPU time: each child process (an ngspice run, or any command run_child starts) is timed on its own,
+from the resource usage that the kernel reports when it is reaped (os.wait4: user + system seconds
+of that process and of the processes it waited for), so runs side by side in threads are told
+apart, which a difference of getrusage(RUSAGE_CHILDREN) cannot do. DeckRun.cpu_s holds a deck's;
+inside `with cpu_ledger() as led:` every child that the same thread runs adds (name, seconds) to led.
+
 Usage (from a command bench):
     env = Env.from_environment(run_dir, corner)   # signoff's files, or a hand run's own
     out = run_deck(env, "benches/ctle_ac.sp", "ctle_ac", params={"cb0": 1})
@@ -17,11 +23,14 @@ Usage (from a command bench):
 """
 from __future__ import annotations
 
+import contextlib
 import dataclasses
 import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -166,13 +175,75 @@ def prepare_deck(text, header, netlist, leaves, params=None):
     return text
 
 
+_LOCAL = threading.local()
+
+
+@contextlib.contextmanager
+def cpu_ledger():
+    """A list that collects (name, CPU seconds) of every child process this thread runs (run_text,
+    run_child) inside the with block; ledgers nest, an inner one collects alone."""
+    ledger, outer = [], getattr(_LOCAL, "ledger", None)
+    _LOCAL.ledger = ledger
+    try:
+        yield ledger
+    finally:
+        _LOCAL.ledger = outer
+
+
+def _book(name, cpu_s):
+    ledger = getattr(_LOCAL, "ledger", None)
+    if ledger is not None:
+        ledger.append((name, cpu_s))
+
+
+def child_cpu_s(rusage):
+    """User + system seconds of a struct_rusage (one reaped child and what it waited for)."""
+    t = rusage.ru_utime + rusage.ru_stime
+    if not (t >= 0.0 and t == t):
+        raise BenchError(f"unreadable CPU time of a child process: {t!r}")
+    return t
+
+
+def run_child(args, name, cwd=None, env=None, stdout=None, timeout_s=None):
+    """Run args to its end; returns (exit code, CPU seconds of that process and of the children it
+    waited for), from os.wait4. The CPU seconds go into this thread's cpu_ledger, if any, under
+    name. stdout: a file object (stderr goes with it) or None. A child still running after
+    timeout_s seconds is killed, reaped and booked, and subprocess.TimeoutExpired is raised."""
+    p = subprocess.Popen(args, cwd=cwd, env=env, stdout=stdout,
+                         stderr=subprocess.STDOUT if stdout is not None else None)
+    deadline = None if timeout_s is None else time.monotonic() + timeout_s
+    try:
+        while True:
+            pid, status, ru = os.wait4(p.pid, 0 if deadline is None else os.WNOHANG)
+            if pid == p.pid:
+                break
+            if time.monotonic() > deadline:
+                p.kill()
+                pid, status, ru = os.wait4(p.pid, 0)
+                p.returncode = os.waitstatus_to_exitcode(status)
+                _book(name, child_cpu_s(ru))
+                raise subprocess.TimeoutExpired(args, timeout_s)
+            time.sleep(0.05)
+    except BaseException:
+        if p.returncode is None:            # interrupted before the child was reaped
+            p.kill()
+            p.wait()
+        raise
+    p.returncode = os.waitstatus_to_exitcode(status)
+    cpu = child_cpu_s(ru)
+    _book(name, cpu)
+    return p.returncode, cpu
+
+
 @dataclasses.dataclass
 class DeckRun:
-    """What one deck printed: figures in printed order, and the folder it ran in."""
+    """What one deck printed: figures in printed order, the folder it ran in, and ngspice's CPU
+    seconds (user + system, of that process alone)."""
     name: str
     folder: pathlib.Path
     figures: dict
     log: str
+    cpu_s: float = float("nan")
 
     def one(self, name):
         """The one value printed under name; raises when it is missing or printed twice."""
@@ -215,9 +286,8 @@ def run_text(env, text, filename, name, params=None, timeout_s=None):
     log = folder / "run.log"
     with open(log, "w") as f:
         try:
-            rc = subprocess.run(["ngspice", "-b", filename], cwd=folder,
-                                env=env.subprocess_env(), stdout=f,
-                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+            rc, cpu = run_child(["ngspice", "-b", filename], name, cwd=folder,
+                                env=env.subprocess_env(), stdout=f, timeout_s=timeout_s)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice did not finish (log: {log})") from None
     out = log.read_text(errors="replace")
@@ -226,4 +296,4 @@ def run_text(env, text, filename, name, params=None, timeout_s=None):
     if rc != 0 or bad or not ended:
         raise BenchError(f"{name}: ngspice did not run {filename} to its end (exit {rc}): "
                          + "; ".join(bad[:5]) + f" (log: {log})")
-    return DeckRun(name, folder, parse_figures(out), out)
+    return DeckRun(name, folder, parse_figures(out), out, cpu)

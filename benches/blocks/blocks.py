@@ -62,7 +62,7 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from vepod.bench import BenchError, Env, run_deck      # noqa: E402
+from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
 
 NCODES = 32
 DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
@@ -296,6 +296,8 @@ def sim_zq(env, u_ref, src):
 
 # CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
 # thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
+TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
+              "loops", "check_legs", "check_zq"]
 TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
                "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
 
@@ -389,11 +391,10 @@ def block_figures(env, workers=None, logic_build=None):
         "vref": (TASK_COST_S["vref"], [], lambda done: sim_vref(env, src)),
     }
     if logic_build is not None:
-        def build(done):
-            import harness
-            harness.build(logic_build)
-        tasks["logic_build"] = (TASK_COST_S["logic_build"], [], build)
-    res = run_tasks(tasks, n)
+        tasks["logic_build"] = (TASK_COST_S["logic_build"], [],
+                                lambda done: build_logic(env, logic_build))
+    cpu = {}
+    res = run_tasks({m: (c, deps, timed(m, fn, cpu)) for m, (c, deps, fn) in tasks.items()}, n)
     u0, w0 = codes40(res)
     raw.update(res["driver"])
     figs, ctle_rows = res["ctle"]
@@ -409,8 +410,36 @@ def block_figures(env, workers=None, logic_build=None):
     raw["sources"] = src
     raw["estimated"] = {}
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
-    extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra}
+    extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra,
+             "task_cpu_s": {m: cpu[m] for m in tasks}}
     return fg, rows, extra
+
+
+def timed(name, fn, cpu):
+    """fn, booking into cpu[name] the CPU seconds of the child processes it runs (each timed on
+    its own: vepod.bench.cpu_ledger), also when it fails."""
+    def run(done):
+        with cpu_ledger() as led:
+            try:
+                return fn(done)
+            finally:
+                cpu[name] = sum(c for _n, c in led)
+    return run
+
+
+def build_logic(env, build_dir):
+    """The Verilator build of the logic (benches/logic/harness.py's build) into build_dir, in a
+    child process of its own, so that its CPU time (Verilator, make and the compiler under it)
+    is timed apart from the decks that run beside it; its output goes to logic_build.log."""
+    code = ("import sys; sys.path.insert(0, sys.argv[1]); import harness; "
+            "harness.build(sys.argv[2])")
+    log = env.run / "logic_build.log"
+    with open(log, "w") as f:
+        rc, _cpu = run_child([sys.executable, "-c", code, str(ROOT / "benches" / "logic"),
+                              str(build_dir)], "logic_build", cwd=ROOT, stdout=f)
+    if rc != 0:
+        tail = log.read_text(errors="replace").strip().splitlines()[-1:] or ["(no output)"]
+        fail(f"the logic's Verilator build failed (exit {rc}): {tail[0]} (log: {log})")
 
 
 # --- the logic on the model, and the transistors at its codes ----------------------------------
@@ -470,7 +499,13 @@ def run_blocks(env, printer):
     fg, rows, extra = block_figures(env, logic_build=logic_build_dir(env))
     fpath = env.run / "figures.json"
     fg.to_json(fpath)
+    task_cpu = dict(extra["task_cpu_s"])
+    # the loops run alone (no deck runs beside them), so the change of the children's CPU time
+    # over run_logic is theirs
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     loops = run_logic(env, fpath)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    task_cpu["loops"] = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
     st = loops["status"]
     if not st.get("done"):
         fail(f"the logic did not finish: status {st}")
@@ -480,8 +515,13 @@ def run_blocks(env, printer):
              "trim_e": b0["trim_e"], "trim_o": b0["trim_o"], "strobe": b0["strobe"]}
     # the two checks at the codes found are independent: side by side
     n = max(1, min(2, len(os.sched_getaffinity(0))))
-    chk = run_tasks({"legs": (1, [], lambda done: check_legs(env, zq["u"], zq["w"])),
-                     "zq": (1, [], lambda done: check_zq(env, zq["u"], zq["w"]))}, n)
+    chk_cpu = {}
+    chk = run_tasks({"legs": (1, [], timed("legs", lambda done: check_legs(env, zq["u"], zq["w"]),
+                                           chk_cpu)),
+                     "zq": (1, [], timed("zq", lambda done: check_zq(env, zq["u"], zq["w"]),
+                                         chk_cpu))}, n)
+    task_cpu["check_legs"] = chk_cpu["legs"]
+    task_cpu["check_zq"] = chk_cpu["zq"]
     legs = chk["legs"]
     zr, unbr, wnbr = chk["zq"]
 
@@ -539,9 +579,19 @@ def run_blocks(env, printer):
     for k, v in lm.bounce(c0).items():
         printer(f"model_{k}", v)
     printer("blocks_wall_s", round(time.time() - t0, 1))
+    print_task_cpu(printer, task_cpu)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     printer("blocks_cpu_s", round(ru.ru_utime + ru.ru_stime, 1))
     return fg, loops, codes
+
+
+def print_task_cpu(printer, task_cpu):
+    """blocks_task_<task>_cpu_s for each task (its child processes' CPU seconds, each timed on its
+    own), in TASK_ORDER, then blocks_tasks_cpu_s, their sum."""
+    for m in sorted(task_cpu, key=lambda m: (TASK_ORDER.index(m) if m in TASK_ORDER
+                                             else len(TASK_ORDER), m)):
+        printer(f"blocks_task_{m}_cpu_s", round(task_cpu[m], 1))
+    printer("blocks_tasks_cpu_s", round(sum(task_cpu.values()), 1))
 
 
 def printer(name, value):
@@ -572,6 +622,7 @@ def main(argv=None):
         for k, v in rows.items():
             for x in (v if isinstance(v, list) else [v]):
                 printer(k, x)
+        print_task_cpu(printer, extra["task_cpu_s"])
         return 0
     fg, loops, codes = run_blocks(env, printer)
     if a.figures_out:
