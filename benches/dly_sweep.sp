@@ -33,6 +33,20 @@
 *   1.0 ns before), so every reading is taken over the same cycles. Against the 40 ps start (tt,
 *   all 32 codes, both with a 3 ps step, scratch runs) every delay, skew, duty, swing and current
 *   printed agreed to 0.001 ps and to the printed digits; 3 % less run.
+* Runs ended early (readall = 0, the blocks bench's mode): the bench reads the delays at every
+*   code, the even/odd skew at one code (skewcode) and the count of lost edges, so each code's run
+*   ends 30 ps after the 3rd clk_e edge that the previous code's delay predicts (the delay grows
+*   by 2.5 to 4.2 ps a code), not at 0.97 ns; the first code and the skew code run for 0.97 ns.
+*   Up to its end such a run has the same time points as the full one (the largest step is given,
+*   2 ps, and neither the first step nor any breakpoint depends on the end), so every reading is
+*   the same: at tt, codes 14 to 17 by both modes, every delay equal to the 7 digits of ngspice's
+*   meas; all 32 codes in blocks bench runs at tt, ss and ff, every delay and the skew equal to
+*   the printed digits (docs/notes/blocks-cost.md).
+*   A run ended early must hold three rising clk_e edges (counted on the waveform, before any meas),
+*   else that code runs again for 0.97 ns (strobe_runs_full_count). The supply currents, duty
+*   cycles, swings and the skews at the other codes are read with readall = 1 only. About 30 %
+*   less CPU time at tt (the runs average 0.66 ns instead of 0.97 ns; each operating point, about
+*   a quarter of a shortened run, is unchanged).
 * A 3 ps step was tried and not taken: the delays moved by +0.5 to +0.9 ps, but the largest step
 *   by +0.066 ps at ss and +0.12 ps at ff (1.6 % and 3.5 %) and the even/odd skews by up to 0.29 ps
 *   (all 32 codes, scratch runs against this deck's 2 ps, schematic, 2026-12-19).
@@ -54,6 +68,12 @@
 .include circuits/rx/dly_line.sp
 .include circuits/rx/slicer.sp
 .param code=0 amp=0.2 ibref=20u
+* readall: 1 (by hand, the default) every reading, each code a run of 0.97 ns; 0 (the blocks
+* bench) the readings the bench uses, each run ended after its 3rd clk_e edge ("Runs ended
+* early" above); skewcode: the code whose even/odd skew is read with readall = 0
+.param readall=1 skewcode=16
+.csparam preadall={readall}
+.csparam pskewcode={skewcode}
 .param cmv={vdd*(1+41.5/101.5)/2} tper=156.25p tedge=20p
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)}
@@ -100,45 +120,96 @@ Xso inp inn clk_o qo qob tz tz tz tz tz tz vdds 0 slicer
 set num_threads=1
 let nc = 32
 set first = 1
+set nfull = 0
+set skc = "$&pskewcode"
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code=$c
   reset
-  tran 1p 0.97n 0 2p
+  * the run's end: 0.97 ns; with readall = 0, 30 ps after the 3rd clk_e edge that the previous
+  * code's delay predicts (not at the first code, nor at the skew code)
+  set tend = 0.97n
+  set cut = 0
+  if preadall < 0.5
+    if $first = 0
+      if $c <> $skc
+        let te_p = 332.5e-12 + $dprev*1e-12 + 30e-12
+        set tend = "$&te_p"
+        set cut = 1
+      end
+    end
+  end
+  tran 1p $tend 0 2p
+  if $cut = 1
+    * a run ended early must hold clk_e's 3rd rising edge; else the code runs again, 0.97 ns
+    let xr = v(clk_e) gt v(vhalf)
+    let nx = length(xr)
+    let k1 = nx - 1
+    let k2 = nx - 2
+    let xa = xr[1,$&k1]
+    let xb = xr[0,$&k2]
+    let xup = (xa - xb) gt 0.5
+    let nrise = mean(xup)*length(xup)
+    if nrise < 2.5
+      reset
+      tran 1p 0.97n 0 2p
+      let nf = $nfull + 1
+      set nfull = $&nf
+    end
+  end
+  * (a meas that fails keeps an old value: each time starts at -1 and is checked)
+  let tin = -1
+  let tin1 = -1
+  let te01 = -1
+  let te1 = -1
   meas tran tin when v(dqs_t)=v(dqs_c) rise=3
   meas tran tin1 when v(dqs_t)=v(dqs_c) rise=1
   meas tran te01 when v(clk_e)=v(vhalf) rise=1
   meas tran te1 when v(clk_e)=v(vhalf) rise=3
-  meas tran tef when v(clk_e)=v(vhalf) fall=3
-  meas tran tof when v(clk_o)=v(vhalf) fall=3
-  meas tran tor when v(clk_o)=v(vhalf) rise=1 td=$&te1
-  meas tran emax max v(clk_e) from=0.345n to=0.97n
-  meas tran emin min v(clk_e) from=0.345n to=0.97n
-  meas tran irx avg i(vddr) from=0.345n to=0.97n
-  meas tran idl avg i(vddl) from=0.345n to=0.97n
+  if (tin < 0) or (tin1 < 0) or (te01 < 0) or (te1 < 0)
+    echo "dly_sweep: an edge was not found at code $c"
+    quit 1
+  end
+  set rdeo = 1
+  if preadall < 0.5
+    if $c <> $skc
+      set rdeo = 0
+    end
+  end
+  if $rdeo = 1
+    let tor = -1
+    meas tran tor when v(clk_o)=v(vhalf) rise=1 td=$&te1
+    if tor < 0
+      echo "dly_sweep: no clk_o edge after clk_e's 3rd at code $c"
+      quit 1
+    end
+  end
+  if preadall > 0.5
+    let tef = -1
+    let tof = -1
+    meas tran tef when v(clk_e)=v(vhalf) fall=3
+    meas tran tof when v(clk_o)=v(vhalf) fall=3
+    if (tef < 0) or (tof < 0)
+      echo "dly_sweep: no 3rd falling edge of clk_e or clk_o at code $c"
+      quit 1
+    end
+    meas tran emax max v(clk_e) from=0.345n to=0.97n
+    meas tran emin min v(clk_e) from=0.345n to=0.97n
+    meas tran irx avg i(vddr) from=0.345n to=0.97n
+    meas tran idl avg i(vddl) from=0.345n to=0.97n
+  end
   let d = (te1-tin)*1e12
   let dfirst = (te01-tin1)*1e12
-  let duty = (tef-te1)/156.25e-12*100
-  let skew = (tof-te1)*1e12
-  let eo = (tor-te1)*1e12 - 78.125
-  let sw = emax-emin
   echo strobe_delay_code_$c = $&d
-  echo strobe_skew_eo_code_$c = $&eo
+  if $rdeo = 1
+    let eo = (tor-te1)*1e12 - 78.125
+    echo strobe_skew_eo_code_$c = $&eo
+  end
   if $first = 1
     set d0 = $&d
     set dprev = $&d
     set stmax = -1e9
     set stmin = 1e9
-    set dumax = $&duty
-    set dumin = $&duty
-    set skmax = $&skew
-    set skmin = $&skew
-    set eomax = $&eo
-    set eomin = $&eo
-    set swmin = $&sw
-    set irxmax = $&irx
-    set idlmax = $&idl
     set nlost = 0
-    set first = 0
   else
     let st = d - $dprev
     let tmp = st - $stmax
@@ -151,55 +222,72 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     end
     set dprev = $&d
   end
-  let tmp = duty - $dumax
-  if tmp > 0
-    set dumax = $&duty
-  end
-  let tmp = duty - $dumin
-  if tmp < 0
-    set dumin = $&duty
-  end
-  let tmp = skew - $skmax
-  if tmp > 0
-    set skmax = $&skew
-  end
-  let tmp = skew - $skmin
-  if tmp < 0
-    set skmin = $&skew
-  end
-  let tmp = eo - $eomax
-  if tmp > 0
-    set eomax = $&eo
-  end
-  let tmp = eo - $eomin
-  if tmp < 0
-    set eomin = $&eo
-  end
-  let tmp = sw - $swmin
-  if tmp < 0
-    set swmin = $&sw
-  end
-  let tmp = idl - $idlmax
-  if tmp < 0
-    set idlmax = $&idl
-  end
-  let tmp = irx - $irxmax
-  if tmp < 0
-    set irxmax = $&irx
-  end
   let tmp = abs(dfirst - d) - 39.06
   if tmp > 0
     let nl = $nlost + 1
     set nlost = $&nl
   end
-  if $c = 0
-    let ie0 = -idl*1e6
-    set idl0 = $&ie0
+  if preadall > 0.5
+    let duty = (tef-te1)/156.25e-12*100
+    let skew = (tof-te1)*1e12
+    let sw = emax-emin
+    if $first = 1
+      set dumax = $&duty
+      set dumin = $&duty
+      set skmax = $&skew
+      set skmin = $&skew
+      set eomax = $&eo
+      set eomin = $&eo
+      set swmin = $&sw
+      set irxmax = $&irx
+      set idlmax = $&idl
+    end
+    let tmp = duty - $dumax
+    if tmp > 0
+      set dumax = $&duty
+    end
+    let tmp = duty - $dumin
+    if tmp < 0
+      set dumin = $&duty
+    end
+    let tmp = skew - $skmax
+    if tmp > 0
+      set skmax = $&skew
+    end
+    let tmp = skew - $skmin
+    if tmp < 0
+      set skmin = $&skew
+    end
+    let tmp = eo - $eomax
+    if tmp > 0
+      set eomax = $&eo
+    end
+    let tmp = eo - $eomin
+    if tmp < 0
+      set eomin = $&eo
+    end
+    let tmp = sw - $swmin
+    if tmp < 0
+      set swmin = $&sw
+    end
+    let tmp = idl - $idlmax
+    if tmp < 0
+      set idlmax = $&idl
+    end
+    let tmp = irx - $irxmax
+    if tmp < 0
+      set irxmax = $&irx
+    end
+    if $c = 0
+      let ie0 = -idl*1e6
+      set idl0 = $&ie0
+    end
+    if $c = 31
+      let ie31 = -idl*1e6
+      set idl31 = $&ie31
+    end
   end
-  if $c = 31
-    let ie31 = -idl*1e6
-    set idl31 = $&ie31
-  end
+  set first = 0
 end
 let rng = $dprev - $d0
 echo strobe_range_ps = $&rng
@@ -207,22 +295,27 @@ echo strobe_step_max_ps = $stmax
 echo strobe_step_min_ps = $stmin
 echo strobe_delay_min_ps = $d0
 echo strobe_delay_max_ps = $dprev
-echo strobe_clk_e_duty_min_pct = $dumin
-echo strobe_clk_e_duty_max_pct = $dumax
-echo strobe_skew_e_rise_o_fall_min_ps = $skmin
-echo strobe_skew_e_rise_o_fall_max_ps = $skmax
-echo strobe_skew_eo_min_ps = $eomin
-echo strobe_skew_eo_max_ps = $eomax
-echo strobe_clk_e_swing_min_v = $swmin
+if preadall > 0.5
+  echo strobe_clk_e_duty_min_pct = $dumin
+  echo strobe_clk_e_duty_max_pct = $dumax
+  echo strobe_skew_e_rise_o_fall_min_ps = $skmin
+  echo strobe_skew_e_rise_o_fall_max_ps = $skmax
+  echo strobe_skew_eo_min_ps = $eomin
+  echo strobe_skew_eo_max_ps = $eomax
+  echo strobe_clk_e_swing_min_v = $swmin
+end
 echo strobe_edges_lost_count = $nlost
-let i1 = -$irxmax*1e6
-let i2 = -$idlmax*1e6
-echo dqs_rx_current_max_ua = $&i1
-echo dly_line_current_max_ua = $&i2
-echo dly_line_current_code0_ua = $idl0
-echo dly_line_current_code31_ua = $idl31
-let e = (i1+i2)*1e-6*2*v(vhalf)[0]/12.8e9*1e15
-echo strobe_energy_per_bit_fj = $&e
+echo strobe_runs_full_count = $nfull
+if preadall > 0.5
+  let i1 = -$irxmax*1e6
+  let i2 = -$idlmax*1e6
+  echo dqs_rx_current_max_ua = $&i1
+  echo dly_line_current_max_ua = $&i2
+  echo dly_line_current_code0_ua = $idl0
+  echo dly_line_current_code31_ua = $idl31
+  let e = (i1+i2)*1e-6*2*v(vhalf)[0]/12.8e9*1e15
+  echo strobe_energy_per_bit_fj = $&e
+end
 echo bench_end = 1
 .endc
 .end

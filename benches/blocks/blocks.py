@@ -65,6 +65,7 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
 from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
 
 NCODES = 32
+SKEW_CODE = 16   # the strobe code whose even/odd skew the model takes
 DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
 TRIM_CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
 
@@ -139,13 +140,20 @@ def sim_vref(env, src):
 
 
 def sim_strobe(env, src):
-    """Strobe delay against code, the rows, the even/odd skew."""
-    r = run_deck(env, "benches/dly_sweep.sp", "dly_sweep")
+    """Strobe delay against code, the rows, the even/odd skew at SKEW_CODE.
+
+    The deck runs in its bench mode (readall = 0): the delays at every code, the skew at
+    SKEW_CODE and the count of lost strobe edges only, each code's run ended after the edge it
+    times (benches/dly_sweep.sp's header)."""
+    r = run_deck(env, "benches/dly_sweep.sp", "dly_sweep",
+                 params={"readall": 0, "skewcode": SKEW_CODE})
     d = [x * 1e-12 for x in table(r.figures, "strobe_delay_code_", NCODES, "{}")]
+    if r.one("strobe_edges_lost_count") != 0:
+        fail(f"dly_sweep: {r.one('strobe_edges_lost_count'):g} codes lost a strobe edge on the "
+             f"way (their 3rd clk_e edge is not the 3rd DQS edge's)")
     src["strobe_*"] = f"benches/dly_sweep.sp, {env.corner}"
-    skew = table(r.figures, "strobe_skew_eo_code_", NCODES, "{}")
     return {"strobe_delay_s": d,
-            "strobe_skew_s": skew[16] * 1e-12,
+            "strobe_skew_s": r.one(f"strobe_skew_eo_code_{SKEW_CODE}") * 1e-12,
             "strobe_dqs_pp_v": DQS_PP_V,
             "strobe_input": "pair"}, {
             "strobe_range_ps": r.one("strobe_range_ps"),
