@@ -37,7 +37,16 @@
 * Step: the output grid is 1 ps (linearize) and the internal step at most 2 ps: against a 1 ps
 *   step at tt (model_tx.sp, transistor schematic) the delays moved by 0.1 and 0.4 ps and the
 *   20-80 % times by under 0.1 ps, for two thirds of the CPU time (112 s to 77 s).
+* Run's end: by hand the run goes to 6.9 ns, the pad settled low at 6.89 ns (tx_lo_settled_v).
+*   The blocks bench reads nothing after the falling edge's incident level (2 UI after its first
+*   crossing, about 5.0 ns), so with readall = 0 the run ends at 5.3 ns and tx_lo_settled_v is not
+*   read: up to 5.3 ns the run has the same time points, and tx_pad.txt and every other figure
+*   are the same to the last digit (tt, blocks bench runs at tt, ss and ff), in about 20 % fewer
+*   Newton iterations (10193 against 12978 at tt).
 .param codeu=15 codew=15
+* readall: 1 (by hand, the default) the run to 6.9 ns; 0 (the blocks bench) to 5.3 ns
+.param readall=1
+.csparam preadall={readall}
 .include header.spice
 .include circuits/tx/ser_latch.sp
 .include circuits/tx/ser_mux2.sp
@@ -94,7 +103,11 @@ Rodt far vddq 60
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 1p 6900p 0 2p
+if preadall > 0.5
+  tran 1p 6900p 0 2p
+else
+  tran 1p 5300p 0 2p
+end
 let vs = vsupply
 * t_grid of bit 24 and bit 56
 let tg24 = 45e-12 + 22.6e-12 + 24*78.125e-12
@@ -136,7 +149,9 @@ meas tran tf20 when v(pad)=$sw20 fall=1 from=$sta
 meas tran tf50 when v(pad)=$sw50 fall=1 from=$sta
 meas tran tf80 when v(pad)=$sw80 fall=1 from=$sta
 meas tran vhi_set find v(pad) at=4400p
-meas tran vlo_set find v(pad) at=6890p
+if preadall > 0.5
+  meas tran vlo_set find v(pad) at=6890p
+end
 let d_r = (tr50 - tg24)*1e12
 let d_f = (tf50 - tg56)*1e12
 let e_r = (tr80 - tr20)*1e12
@@ -150,7 +165,9 @@ echo tx_inc_rise_v = $&vinc_r
 echo tx_hi_before_fall_v = $&vhi_f
 echo tx_inc_fall_v = $&vinc_f
 echo tx_hi_settled_v = $&vhi_set
-echo tx_lo_settled_v = $&vlo_set
+if preadall > 0.5
+  echo tx_lo_settled_v = $&vlo_set
+end
 linearize v(pad) v(far)
 wrdata tx_pad.txt v(pad) v(far)
 echo bench_end = 1

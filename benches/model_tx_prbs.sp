@@ -22,6 +22,11 @@
 *   deck's own figures were not compared between the two steps. The figures below are from runs
 *   with a 1 ps step.
 .param codeu=15 codew=15
+* readall: 1 (by hand, the default) the run to 13.17 ns and every reading; 0 (the blocks bench)
+* the run ends at 12.52 ns, past the last edge that the bench reads (its window ends at 12.5 ns),
+* and the pad's extremes are not read: the same time points up to 12.52 ns
+.param readall=1
+.csparam preadall={readall}
 .include header.spice
 .include circuits/tx/ser_latch.sp
 .include circuits/tx/ser_mux2.sp
@@ -122,11 +127,15 @@ Rodt far vddq 60
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 1p 13170p 0 2p
-meas tran vmax max v(pad) from=2n to=13n
-meas tran vmin min v(pad) from=2n to=13n
-echo tx_prbs_pad_max_v = $&vmax
-echo tx_prbs_pad_min_v = $&vmin
+if preadall > 0.5
+  tran 1p 13170p 0 2p
+  meas tran vmax max v(pad) from=2n to=13n
+  meas tran vmin min v(pad) from=2n to=13n
+  echo tx_prbs_pad_max_v = $&vmax
+  echo tx_prbs_pad_min_v = $&vmin
+else
+  tran 1p 12520p 0 2p
+end
 linearize v(pad) v(far)
 wrdata tx_prbs.txt v(pad) v(far)
 echo bench_end = 1

@@ -271,9 +271,17 @@ def sim_tx(env, u, w, t, q, src):
     lo, inc = t.one("tx_lo_before_rise_v"), t.one("tx_inc_rise_v")
     t50 = st.t_grid0 + 24 * ui + d_r
     ts = np.arange(-60e-12, 2 * ui + 1e-15, 2e-12)
+    # (np.interp would hold the end values past the waveform's ends: the step must lie inside it)
+    if not tt[0] <= t50 + ts[0] < t50 + ts[-1] <= tt[-1]:
+        fail(f"model_tx: tx_pad.txt ({tt[0]:.4g} to {tt[-1]:.4g} s) does not hold the rising "
+             f"step ({t50 + ts[0]:.4g} to {t50 + ts[-1]:.4g} s)")
     step = (np.interp(t50 + ts, tt, vp) - lo) / (inc - lo)
     prbs = columns(q.folder / "tx_prbs.txt", 3)
     tp, vpp = prbs[:, 0], prbs[:, 1]
+    # every edge of the window must be in the waveform (a run that ended early would drop some)
+    if not tp[0] <= TX_PRBS_WINDOW_S[0] < TX_PRBS_WINDOW_S[1] < tp[-1]:
+        fail(f"model_tx_prbs: tx_prbs.txt ({tp[0]:.4g} to {tp[-1]:.4g} s) does not hold the "
+             f"window {TX_PRBS_WINDOW_S} s")
     bits = st.sent_stream()[:TX_PRBS_BITS]
     hi, inc_f = t.one("tx_hi_before_fall_v"), t.one("tx_inc_fall_v")
     runs = {"rise": run_class_delays(tp, vpp, 0.5 * (lo + inc), True, bits, st.t_grid0, ui, d_r,
@@ -380,9 +388,10 @@ def block_figures(env, workers=None, logic_build=None):
         return nearest_40(d["ron_pu_ohm"]), nearest_40(d["ron_pd_ohm"])
 
     def tx_deck(deck, name):
+        # (readall = 0: each deck's run ends after the last time that this bench reads)
         def fn(done):
             u, w = codes40(done)
-            return run_deck(env, deck, name, params={"codeu": u, "codew": w})
+            return run_deck(env, deck, name, params={"codeu": u, "codew": w, "readall": 0})
         return fn
 
     tasks = {
