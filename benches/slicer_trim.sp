@@ -9,21 +9,23 @@
 * is the same cell of that grid that the 10 halvings would end in. Codes: t5 the sign (1 = positive),
 * t4:t0 the magnitude.
 * Search (fewer trials for the same result): a trial decides "above" for every vd above the
-*   threshold and "below" for every vd under it (the plain bisection rests on the same), so a cell of
-*   the bisection's own grid whose lower end decides below and whose upper end decides above holds
-*   the threshold, and halving inside it ends in the cell that the 10 halvings from [-128, +128] mV
-*   end in. The search takes such a cell around a prediction and checks both its ends (-128 and
-*   +128 mV stand as below and above, untried, as in the plain bisection); when an end decides the
-*   other way the cell moves one width that way and the new end is tried, until both ends hold;
-*   after two moves, a third one gives way to the 10 plain halvings of the whole range instead.
-*   Code -31: the whole range (the 10 plain halvings). Code -24: a 16 mV cell around -31's trip
-*   point times 24/31. Codes -16 .. 0: 4 mV cells around the straight line through the two codes
-*   before. Positive codes: 1 mV cells around minus the trip point of the code of opposite sign
-*   (the trim is nearly odd: tt -74.625 / +74.625 mV at codes -31 / +31). The trial count is printed
-*   (slicer_trim_trials_count): 92 at tt, 94 at ss and ff against the plain bisection's 170, with
-*   all 17 trip points equal to the plain bisection's at each corner (hand runs at the blocks
-*   bench's common modes 0.5822 / 0.5562 / 0.597 V, schematic, 2026-12-19; docs/notes/blocks-cost.md).
-*   A search that needs more than 40 trials for one code fails the run (it cannot need more than 16).
+*   threshold and "below" for every vd under it (the plain bisection rests on the same), so a
+*   bracket of the bisection's own grid (0.25 mV steps) whose lower end decides below and whose
+*   upper end decides above holds the threshold, and halving it down to one step ends in the cell
+*   that the 10 halvings from [-128, +128] mV end in. The search takes a bracket of width w around
+*   a prediction and checks both its ends (-128 and +128 mV stand as below and above, untried, as
+*   in the plain bisection); when the lower end decides above, the bracket moves down (that end
+*   becomes its upper end) by w, then 2w, 4w, ... until its lower end decides below, and the upper
+*   end likewise upward; then it is halved. Predictions: code -31, the whole range (the 10 plain
+*   halvings); code -24, -31's trip point times 24/31, w = 4 mV; code -16, the straight line
+*   through the two codes before, and codes -12 .. 0 the parabola through the three before,
+*   w = 0.5 mV; positive codes, the mirror of the code of opposite sign's cell (the trim is nearly
+*   odd: tt -74.625 / +74.625 mV at codes -31 / +31), w = 0.25 mV, so that an exact mirror takes
+*   two trials. The trial count is printed (slicer_trim_trials_count): 58 at tt against 92 with
+*   the cells and straight-line predictions this deck used before (fixed moves, 4 mV cells for
+*   codes -16 .. 0, 1 mV for the positive ones) and 170 for the plain bisection, with all 17 trip
+*   points equal (docs/notes/blocks-cost.md). A search that needs more than 40 trials for one code
+*   fails the run (it cannot need more than about 22).
 * Codes measured: -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31 (17 of the 63: the model
 * interpolates between them in code, which its header says; slicer_trip.sp measures all 63 by hand).
 * Common mode: the .param cm (default 0.45 V); the blocks bench sets it to the CTLE's output common
@@ -81,41 +83,53 @@ foreach cc -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31
   alter vt3 dc = $&b3
   alter vt4 dc = $&b4
   alter vt5 dc = $&b5
-  * the search in units of the grid (0.25 mV, index k = 0..1024 for -128..+128 mV): the cell
-  * [klo, khi] of width kw on the plain bisection's own grid that the prediction kp falls in
+  * the search in units of the grid (0.25 mV, index k = 0..1024 for -128..+128 mV): a bracket
+  * [klo, khi] of width kw around the prediction kp, on the plain bisection's own grid
   let kw = 1024
   let kp = 512
   if ic eq 1
-    let kw = 64
+    let kw = 16
     let kp = 512 + 4*trips[0]*code/codes[0]
   end
-  if (ic gt 1) and (code lt 0.5)
-    let kw = 16
+  if (ic eq 2) and (code lt 0.5)
+    let kw = 2
     let sl = (trips[ic-1] - trips[ic-2])/(codes[ic-1] - codes[ic-2])
     let kp = 512 + 4*(trips[ic-1] + sl*(code - codes[ic-1]))
   end
+  if (ic gt 2) and (code lt 0.5)
+    * the parabola through the three codes before
+    let kw = 2
+    let x0 = codes[ic-3]
+    let x1 = codes[ic-2]
+    let x2 = codes[ic-1]
+    let l0 = (code - x1)*(code - x2)/((x0 - x1)*(x0 - x2))
+    let l1 = (code - x0)*(code - x2)/((x1 - x0)*(x1 - x2))
+    let l2 = (code - x0)*(code - x1)/((x2 - x0)*(x2 - x1))
+    let kp = 512 + 4*(trips[ic-3]*l0 + trips[ic-2]*l1 + trips[ic-1]*l2)
+  end
   if code gt 0.5
-    let kw = 4
+    * the mirror of the code of opposite sign: its cell, mirrored
+    let kw = 1
     let kp = 512 - 4*trips[16-ic]
   end
-  let jc = floor(kp/kw)
-  if jc lt 0
-    let jc = 0
+  let klo = floor(kp - kw/2)
+  if klo lt 0
+    let klo = 0
   end
-  if jc gt 1024/kw - 1
-    let jc = 1024/kw - 1
+  if klo gt 1024 - kw
+    let klo = 1024 - kw
   end
-  let klo = jc*kw
   let khi = klo + kw
+  let step = kw
   let hiknown = 0
   let state = 0
   let ntr = 0
-  let nmv = 0
   while state lt 2.5
     let kt = -1
     if state lt 0.5
       if klo lt 0.5
         let state = 1
+        let step = kw
       else
         let kt = klo
       end
@@ -131,7 +145,7 @@ foreach cc -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31
       if khi - klo lt 1.5
         let state = 3
       else
-        let kt = (klo + khi)/2
+        let kt = floor((klo + khi)/2)
       end
     end
     if kt gt -0.5
@@ -160,22 +174,31 @@ foreach cc -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31
         let qhigh = 1
       end
       if state lt 0.5
+        * the lower end: "above" moves the bracket down, by a width that doubles each time
         if qhigh gt 0.5
           let khi = klo
-          let klo = klo - kw
           let hiknown = 1
-          let nmv = nmv + 1
+          let klo = klo - step
+          if klo lt 0
+            let klo = 0
+          end
+          let step = 2*step
         else
           let state = 1
+          let step = kw
         end
       else
         if state lt 1.5
+          * the upper end: "below" moves the bracket up, by a width that doubles each time
           if qhigh gt 0.5
             let state = 2
           else
             let klo = khi
-            let khi = khi + kw
-            let nmv = nmv + 1
+            let khi = khi + step
+            if khi gt 1024
+              let khi = 1024
+            end
+            let step = 2*step
           end
         else
           if qhigh gt 0.5
@@ -184,13 +207,6 @@ foreach cc -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31
             let klo = kt
           end
         end
-      end
-      * a third move: the prediction was far off; the plain halvings of the whole range instead
-      if (nmv gt 2.5) and (state lt 1.5)
-        let klo = 0
-        let khi = 1024
-        let state = 2
-        let nmv = 0
       end
     end
   end

@@ -93,9 +93,29 @@ def test_trip_points_are_the_plain_bisections_cells(tmp_path):
     ok, figs, log = run(tmp_path, stand_in(SMOOTH))
     assert ok, log[-2000:]
     check(figs, smooth)
-    # fewer transients than 17 x 10
+    # fewer transients than 17 x 10 (67 for this trim, whose positive codes are off the mirror
+    # of the negative ones by about one cell)
     n = figs["slicer_trim_trials_count"][0]
-    assert 17 < n < 120
+    assert 2 * 17 <= n <= 70
+
+
+def test_an_odd_trim_takes_two_trials_a_positive_code(tmp_path):
+    # exactly odd: each positive code's cell is the mirror of its negative code's, and its two
+    # ends are the only trials (8 codes x 2); 58 transients in all against 170
+    ok, figs, log = run(tmp_path, stand_in("(2.4e-3*c - 3e-7*c*c*c)"))
+    assert ok, log[-2000:]
+    check(figs, lambda c: 2.4e-3 * c - 3e-7 * c ** 3)
+    assert figs["slicer_trim_trials_count"][0] <= 60
+
+
+def test_a_rough_trim_moves_the_bracket_both_ways(tmp_path):
+    # +-0.6 mV of ripple from code to code: the predictions miss by a few cells either way and
+    # the bracket moves up and down (by widths that double) before it is halved
+    expr = f"({SMOOTH} + 0.6e-3*sin(2.1*c))"
+    ok, figs, log = run(tmp_path, stand_in(expr))
+    assert ok, log[-2000:]
+    check(figs, lambda c: smooth(c) + 0.6e-3 * math.sin(2.1 * c))
+    assert figs["slicer_trim_trials_count"][0] < 120
 
 
 def test_a_far_prediction_falls_back_to_the_whole_range(tmp_path):
