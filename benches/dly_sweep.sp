@@ -37,16 +37,17 @@
 *   code, the even/odd skew at one code (skewcode) and the count of lost edges, so each code's run
 *   ends 30 ps after the 3rd clk_e edge that the previous code's delay predicts (the delay grows
 *   by 2.5 to 4.2 ps a code), not at 0.97 ns; the first code and the skew code run for 0.97 ns.
-*   Up to its end such a run has the same time points as the full one (the largest step is given,
-*   2 ps, and neither the first step nor any breakpoint depends on the end), so every reading is
-*   the same: at tt, codes 14 to 17 by both modes, every delay equal to the 7 digits of ngspice's
-*   meas; all 32 codes in blocks bench runs at tt, ss and ff, every delay and the skew equal to
-*   the printed digits (docs/notes/blocks-cost.md).
-*   A run ended early must hold three rising clk_e edges (counted on the waveform, before any meas),
-*   else that code runs again for 0.97 ns (strobe_runs_full_count). The supply currents, duty
-*   cycles, swings and the skews at the other codes are read with readall = 1 only. About 30 %
-*   less CPU time at tt (the runs average 0.66 ns instead of 0.97 ns; each operating point, about
-*   a quarter of a shortened run, is unchanged).
+*   Up to its last step such a run has the same time points as the full one (the largest step
+*   is given, 2 ps, and neither the first step nor any breakpoint depends on the end), so every
+*   reading is the same: at tt, codes 14 to 17 by both modes, every delay equal to the 7 digits
+*   of ngspice's meas; all 32 codes in blocks bench runs at tt, ss and ff, every delay and the
+*   skew equal to the printed digits (docs/notes/blocks-cost.md). A run ended early must hold
+*   three rising clk_e edges (counted on the waveform, before any meas), else that code runs
+*   again for 0.97 ns (strobe_runs_full_count). The supply currents, duty
+*   cycles, swings and the skews at the other codes are read with readall = 1 only. Newton
+*   iterations of the 32 codes (operating points included): tt 58137 against 76445 (-24 %), ss
+*   59777 against 71266 (-16 %: its delays are the longest), ff 56393 against 79462 (-29 %); each
+*   operating point (about 450 iterations, by gmin stepping) is unchanged.
 * A 3 ps step was tried and not taken: the delays moved by +0.5 to +0.9 ps, but the largest step
 *   by +0.066 ps at ss and +0.12 ps at ff (1.6 % and 3.5 %) and the even/odd skews by up to 0.29 ps
 *   (all 32 codes, scratch runs against this deck's 2 ps, schematic, 2026-12-19).

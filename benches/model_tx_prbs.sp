@@ -24,7 +24,9 @@
 .param codeu=15 codew=15
 * readall: 1 (by hand, the default) the run to 13.17 ns and every reading; 0 (the blocks bench)
 * the run ends at 12.52 ns, past the last edge that the bench reads (its window ends at 12.5 ns),
-* and the pad's extremes are not read: the same time points up to 12.52 ns
+* and the pad's extremes are not read: the same time points up to the run's last step, which is
+* cut to end at 12.52 ns, so tx_prbs.txt is the same to 12.518 ns (only its last two 1 ps samples
+* differ; tt, ss and ff, blocks bench runs), in 5 % fewer Newton iterations
 .param readall=1
 .csparam preadall={readall}
 .include header.spice

@@ -21,11 +21,12 @@
 *   through the two codes before, and codes -12 .. 0 the parabola through the three before,
 *   w = 0.5 mV; positive codes, the mirror of the code of opposite sign's cell (the trim is nearly
 *   odd: tt -74.625 / +74.625 mV at codes -31 / +31), w = 0.25 mV, so that an exact mirror takes
-*   two trials. The trial count is printed (slicer_trim_trials_count): 58 at tt against 92 with
-*   the cells and straight-line predictions this deck used before (fixed moves, 4 mV cells for
-*   codes -16 .. 0, 1 mV for the positive ones) and 170 for the plain bisection, with all 17 trip
-*   points equal (docs/notes/blocks-cost.md). A search that needs more than 40 trials for one code
-*   fails the run (it cannot need more than about 22).
+*   two trials. The trial count is printed (slicer_trim_trials_count): 58 / 59 / 61 at tt / ss /
+*   ff against 92 / 94 / 94 with the cells and straight-line predictions this deck used before
+*   (fixed moves, 4 mV cells for codes -16 .. 0, 1 mV for the positive ones) and 170 for the plain
+*   bisection, with all 17 trip points equal at each corner (blocks bench runs at the bench's
+*   common modes, schematic, 2026-12-20; docs/notes/blocks-cost.md). A search that needs more
+*   than 40 trials for one code fails the run (it cannot need more than about 22).
 * Codes measured: -31 -24 -16 -12 -8 -4 -2 -1 0 1 2 4 8 12 16 24 31 (17 of the 63: the model
 * interpolates between them in code, which its header says; slicer_trip.sp measures all 63 by hand).
 * Common mode: the .param cm (default 0.45 V); the blocks bench sets it to the CTLE's output common

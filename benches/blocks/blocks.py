@@ -23,14 +23,19 @@ training of all 8 bits), and then measures the transistor legs again at the code
 transistor zq block (zq_cmp.sp's check mode: the comparator decides one way at the code found and
 the other way one step beyond).
 
-Cost (docs/notes/blocks-cost.md gives each deck's share): at tt the bench took 938 CPU s before the
-cuts that note describes (quiet machine); run side by side on the same, loaded machine, the
-committed benches took 1079 s and these 888 s (2026-12-19). The decks run side by side, at most 3 at
-once and no more than the cores this process may use, each ngspice on one thread; the task with the
-longest chain of work after it starts first (run_tasks: the strobe sweep, then the driver sweep
-that the tx decks and the ZQ sweep wait for), and the logic's Verilator build is made among them,
-in this run's folder, so that the loops start as soon as the figures are in. The two checks at
-the codes found run side by side.
+Cost (docs/notes/blocks-cost.md gives each task's share and the runs): the bench prints each task's
+CPU seconds (blocks_task_<task>_cpu_s: the strobe sweep, the driver sweep, each tx deck, the ZQ
+sweep, the CTLE decks, the slicer decks, vref, the logic's Verilator build, the loops and the two
+checks at the codes found; each child process timed on its own, vepod/bench.py's run_child) and
+their sum beside blocks_cpu_s. The strobe sweep and the tx decks run in their decks' bench mode
+(readall = 0: each run ends after the last time the bench reads, with the same time points up to
+there) and the slicer's trim search predicts each trip point's cell, so every figure is the same
+as with the decks' full runs. The decks run side by side, at most 3 at once and no more than the
+cores this process may use, each ngspice on one thread; the task with the longest chain of work
+after it starts first (run_tasks: the strobe sweep, then the driver sweep that the tx decks and
+the ZQ sweep wait for), and the logic's Verilator build is made among them, in this run's folder
+and in a child process of its own, so that the loops start as soon as the figures are in. The two
+checks at the codes found run side by side.
 
 Usage:
   inside signoff (command bench `blocks`): python benches/blocks/blocks.py
@@ -310,12 +315,13 @@ def sim_zq(env, u_ref, src):
             "zq_cmp_pd": table(r.figures, "zq_cmp_pd_c", NCODES)}
 
 
-# CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
-# thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
+# CPU seconds of each task at tt (blocks_task_*_cpu_s of benches/blocks/blocks.py --corner tt,
+# 2026-12-20, one ngspice thread each; docs/notes/blocks-cost.md): only their order matters, for
+# the schedule below
 TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
               "loops", "check_legs", "check_zq"]
-TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
-               "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
+TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
+               "tx": 45, "driver": 15, "ctle": 12, "vref": 8}
 
 
 def run_tasks(tasks, n):
