@@ -1,10 +1,15 @@
-# The blocks bench's cost: where its CPU time goes, what was cut, and why it is still above 600 s
+# The blocks bench's cost: where its CPU time goes, what was cut, and what is left
 
 The blocks bench (benches/blocks/blocks.py) runs at every corner in the blocks and lane benches
 and again in the sign-off's fault checks, so its CPU time is paid up to 12 times in one CI run.
 Every figure here is from the transistor schematic (no layout) or from the model built from it
 (the model_* figures); every run is named below. The aim was about 600 CPU s a corner with no
 circuit changed and no measurement eased; it was not reached (see "Why 600 s is not reached").
+
+A second round (2026-12-20, "Second round" below) made the bench print each task's CPU seconds and
+ended the long decks' runs where the bench stops reading; every printed figure and every number of
+the figures file stayed the same at tt, ss and ff. The aim of that round, 400 CPU s a corner, was
+not reached either ("Why 400 s is not reached").
 
 ## How the cost was measured
 
@@ -315,3 +320,276 @@ benches/mismatch/figures/*.json) were made by the decks before these changes and
 again from the changed decks (`blocks.py --figures-only` at tt, ss and ff, 2026-12-19 23:09 to
 23:15 UTC, transistor schematic), every number in them moved by at most 1.7e-5 of itself (tt,
 the CTLE's AC response), 1.0e-5 (ss) and 9.6e-6 (ff).
+
+## Second round (2026-12-20): each task's CPU time, and runs that end where the bench stops reading
+
+Every figure in this section is from the transistor schematic (no layout) or from the model built
+from it (model_*, timing_margin_ui, vref_train_us), from the runs named here.
+
+### How it was measured
+
+The bench now prints blocks_task_<task>_cpu_s for each of its tasks (strobe: dly_sweep.sp; driver:
+driver_ron.sp; tx: model_tx.sp; tx_prbs: model_tx_prbs.sp; zq: zq_cmp.sp's sweep; ctle: ctle_ac.sp
+and ctle_dc.sp; slicer: slicer_trim.sp and slicer_aperture.sp; vref: vref_dc.sp; logic_build: the
+logic's Verilator build; loops: the cocotb run of the loops; check_legs: driver_at_code.sp;
+check_zq: zq_cmp.sp's check mode) and blocks_tasks_cpu_s, their sum, beside blocks_cpu_s. Each child
+process is reaped with os.wait4 (vepod/bench.py, run_child), whose resource usage is that process's
+and its waited-for children's alone, so decks that run side by side in threads are told apart; the
+Verilator build runs in a child process of its own for that reason; the loops run alone, so they
+are timed by the change of RUSAGE_CHILDREN over them. In every run below blocks_tasks_cpu_s equals
+blocks_cpu_s to the printed 0.1 s, and each task's figure is within 0.08 s of the CPU time that
+the wrapper around ngspice of the first round (`/usr/bin/time`, on PATH for these runs only) wrote.
+The committed bench prints no task figures: its runs' figures per task are the wrapper's, and its
+logic build and loops are blocks_cpu_s less all the ngspice runs.
+
+Runs (all `benches/blocks/blocks.py --corner C --run build/runs/NAME`, transistor schematic):
+
+| run (folder under build/runs) | tree | corner | UTC, 2026-12-20 | cores |
+|---|---|---|---|---|
+| before-tt, before-ss, before-ff | committed (38ad2b3, a copy outside the project) | tt, ss, ff | 19:11-19:17, 19:17-19:22, 19:22-19:28 | 6 and 7 (two workers) |
+| a1-tt | this tree, before the last edit of dly_sweep.sp's checks (no effect on any run) | tt | 19:35-19:38 | 5, 6 and 7 |
+| b2-tt and a2-tt | committed (the same copy), this tree (13ed4cb, a copy outside the project) | tt | 19:45-19:55, 19:45-19:54, side by side | 5, 6 (one worker each) |
+| b2-ss and a2-ss | the same | ss | 19:55-20:05, 19:55-20:03, side by side | 5, 6 |
+| b2-ff and a2-ff | the same | ff | 20:05-20:15, 20:05-20:14, side by side | 5, 6 |
+
+The machine (8 virtual cores) was shared with other work (a synthesis run, other ngspice runs) on
+cores these runs used too, and a deck that did not change took up to a third more or less CPU time
+in one run of a side-by-side pair than in the other (zq_cmp.sp's sweep at ss: 94.1 s committed,
+70.0 s this tree; ctle at tt: 7.8 s against 12.1 s), and from one pair to the next (the strobe
+sweep at ff took 256.6 s committed in b2-ff against 181.8 s in before-ff, the same deck). So the
+decks that changed are also compared by their Newton iterations, which the load does not move:
+each deck of both trees run on its own at each corner with `rusage totiter` added (scratch runs
+through vepod/bench.py's run_text outside the project, 2026-12-20 20:17-20:40 UTC, cores 5 to 7,
+at the codes and common modes of b2-*).
+
+### CPU seconds by task
+
+| task | tt before (b2) | tt after (a2) | ss before (b2) | ss after (a2) | ff before (b2) | ff after (a2) |
+|---|---|---|---|---|---|---|
+| strobe | 174.7 | 135.8 | 164.3 | 132.6 | 256.6 | 190.0 |
+| driver | 15.1 | 15.3 | 17.7 | 17.5 | 19.3 | 20.6 |
+| tx | 47.3 | 45.2 | 49.8 | 44.1 | 50.1 | 34.9 |
+| tx_prbs | 95.3 | 88.6 | 117.1 | 104.0 | 109.8 | 116.4 |
+| zq | 64.6 | 63.7 | 94.1 | 70.0 | 69.7 | 67.1 |
+| ctle | 7.8 | 12.1 | 11.9 | 9.9 | 8.7 | 9.3 |
+| slicer | 45.6 | 33.7 | 58.6 | 52.2 | 46.8 | 35.5 |
+| vref | 6.1 | 7.6 | 6.5 | 5.5 | 6.8 | 5.5 |
+| logic_build | (with the loops) 61.8 | 43.6 | (with the loops) 58.1 | 54.9 | (with the loops) 54.8 | 44.5 |
+| loops | | 10.9 | | 11.2 | | 10.0 |
+| check_legs | 18.1 | 10.3 | 11.1 | 10.5 | 9.6 | 12.6 |
+| check_zq | 5.6 | 7.0 | 4.8 | 6.0 | 4.9 | 6.4 |
+| blocks_cpu_s | 541.9 | 473.8 | 594.0 | 518.3 | 637.1 | 552.7 |
+
+Side by side the bench took 12.6 % (tt), 12.7 % (ss) and 13.2 % (ff) less CPU time. The first
+runs of the committed tree, on a less loaded machine, took 605.4 s (before-tt), 574.1 s (before-ss)
+and 550.6 s (before-ff); a1-tt, this tree on a quiet machine, 443.8 s (strobe 127.7, tx_prbs 88.7,
+zq 62.5, logic_build 44.2, tx 33.8, slicer 28.6, driver 17.5, check_legs 10.8, loops 10.6, ctle 9.2,
+check_zq 5.2, vref 4.9).
+
+Newton iterations of the decks that changed (the runs of all 32 strobe codes summed, operating
+points included):
+
+| deck | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| dly_sweep.sp | 76445 | 58137 (-24.0 %) | 71266 | 59777 (-16.1 %) | 79462 | 56393 (-29.0 %) |
+| model_tx.sp | 12978 | 10193 (-21.5 %) | 12673 | 9871 (-22.1 %) | 12874 | 10001 (-22.3 %) |
+| model_tx_prbs.sp | 27656 | 26257 (-5.1 %) | 26489 | 25161 (-5.0 %) | 27970 | 26541 (-5.1 %) |
+| slicer_trim.sp | 59345 (92 trials) | 37429 (58) | 62254 (94) | 39076 (59) | 59682 (94) | 38712 (61) |
+
+Weighted by each deck's CPU time in the b2 runs these give 13 % less at tt, the measured saving.
+
+### What was cut (every figure the same)
+
+- **benches/dly_sweep.sp, a bench mode (readall = 0).** The bench reads every code's delay, the
+  even/odd skew at code 16 and the count of lost edges; the supply currents, duty cycles, swings
+  and the skews at the other codes are not used by it (no figure of the bench or of the figures
+  file rests on them). So each code's run ends 30 ps after the 3rd clk_e edge that the previous
+  code's delay predicts (the first code and code 16 run the full 0.97 ns), and a run ended early
+  is checked, by counting clk_e's rising crossings on the waveform before any meas, to hold three;
+  otherwise that code runs again in full (strobe_runs_full_count: 0 at tt, ss and ff). Up to its
+  last step a run has the same time points as the full one, so the readings are the same: at tt,
+  codes 14 to 17 with both modes, each delay equal to the 7 digits that ngspice's meas gives; in
+  a2-tt, a2-ss, a2-ff every delay and the skew equal b2's to the printed digits. The runs average
+  0.66 ns at tt instead of 0.97 ns, but each code's operating point (about 450 Newton iterations
+  of gmin stepping, as long as 0.26 ns of the transient) is unchanged, hence 16 to 29 % fewer
+  iterations. Every edge time now starts at -1 before its meas and is checked (a failed meas keeps
+  an old value), and blocks.py fails the bench on a lost strobe edge, which it did not check before.
+- **benches/model_tx.sp and model_tx_prbs.sp, the same bench mode.** model_tx.sp runs to 5.3 ns
+  instead of 6.9 ns (the falling edge's incident level, the last time read, is near 5.0 ns;
+  tx_lo_settled_v, at 6.89 ns, is not read): tx_pad.txt equal in every row to 5.3 ns at tt, ss and
+  ff. model_tx_prbs.sp runs to 12.52 ns instead of 13.17 ns (the run classes are read from the
+  edges before 12.5 ns; the pad's extremes, a deck figure, are not read): tx_prbs.txt equal to
+  12.518 ns, only the last two 1 ps samples differ (the run's last step is cut to its end). Every
+  run-class delay and every other tx figure in figures.json equal. blocks.py now fails when
+  tx_pad.txt does not hold the rising step that it reads (np.interp would hold the end value) or
+  tx_prbs.txt ends inside the edge window.
+- **benches/slicer_trim.sp, the trip point search.** A bracket around each code's prediction
+  whose ends are checked and which moves by widths that double (w, 2w, 4w) when an end decides the
+  other way, then is halved; predictions from the parabola through the three codes before (codes
+  -12 .. 0, 0.5 mV brackets) and, for the positive codes, the mirrored cell of the code of opposite
+  sign (one grid step, so that an exact mirror takes two trials). Under the plain bisection's own
+  premise (a trial decides above for every input above the threshold) it ends in the same cell;
+  58, 59 and 61 trials against 92, 94 and 94, all 17 trip points equal at each corner. The trial
+  counts were chosen with the committed runs' trip points (a count of each strategy's trials on
+  them, not a simulation) before the deck was changed.
+
+### Tried or weighed, and not taken
+
+- **Several strobe codes in one transient**, the code changed while the DQS runs: not run. Each
+  code's edge needs the line to hold that code while it passes (its delay is 204 to 471 ps, two
+  to three DQS cycles), so a code needs about four cycles (0.63 ns) against the 0.66 ns average of
+  a run ended early, and what is saved is the operating points (about a fifth). But the delay
+  then follows another code's history, not the operating point's: the 3rd and 5th edges after the
+  start already differ by up to 0.14 ps (the deck's header), three times the 0.014 ps that 0.5 %
+  of strobe_step_min_ps allows, and a code change moves the MOS capacitors' source nodes, which
+  follow only through their 1 Mohm bleed resistors.
+- **The operating point from the previous code's state** (alter of the code sources with no
+  reset, and the direct Newton step allowed, tt, code 16 after code 15): dynamic gmin stepping ran
+  again and took 489 iterations, as from zero, with the same delay to 7 digits. The operating
+  point stays at about 450 iterations a code (scratch runs outside the project, 19:33 UTC).
+- **A shorter lead-in for model_tx_prbs.sp** (its data two bytes earlier, 24 reset zeros before
+  the PRBS instead of 40, and the run 1.25 ns shorter; tt, a scratch run outside the project at
+  19:29 UTC, against before-tt's): the run-class delays moved by up to 0.40 ps (rising, 5+ bits)
+  and 0.06 ps (falling). The tx remembers its start for
+  longer than 1.9 ns (the pad's low level creeps by 2 mV from 2.3 to 6.9 ns in model_tx.sp), and a
+  0.03 ps change of these delays has moved a trim code before: not taken.
+- **driver_ron.sp as one DC sweep** of a swept code source (B sources for the bits, each point
+  checked to set its code; scratch runs outside the project, 19:32 to 19:43 UTC, against the
+  before-* runs' readings): 2.5 CPU s at tt against 15.1 to 19.0 s for the transient in the runs
+  above, no singular-matrix warning at tt, ss or ff, the same codes nearest 40 ohm (15/15,
+  24/24, 9/9), but every reading within 5.2e-5 (tt), 8.2e-5 (ss), 2.6e-5 (ff) of the transient's,
+  not equal (tt, code 16: 38.9540 against 38.9559 ohm). The transient is settled (with 1.2 ns
+  code slots, codes 0 to 17 at tt, all 54 readings equal those with 300 ps to the printed
+  digits), so the difference is not settling; most likely the transient keeps what the sweep's
+  history leaves on nodes that no DC path holds (not traced). Not taken:
+  the model's tables would no longer match driver_at_code.sp's readings (the same transient
+  method, the specification's rows) nor the committed tables that scripts/zq_sweep.py writes from
+  this deck (docs/sweeps), for about 3 % of the bench.
+- **The Verilator build at -O0** (OPT_FAST, OPT_SLOW and OPT_GLOBAL given to make, scratch build
+  outside the project, 19:46 UTC): 31.7 CPU s against 47.1 s for the same build as committed
+  (19:20 UTC, not side by side), the loops 11.0 s against 11.1 s, and the same codes and status
+  on a1-tt's figures. The build is benches/logic/harness.py's, not this bench's; not changed
+  here.
+- **slicer_aperture.sp's falling search from the rising one's result** (the two agree at every
+  corner: 4.92187, 6.48437, 3.51562 ps): 7 of its 21 transients, about 3 s; not done.
+
+### Why 400 s is not reached
+
+After this round, on the loaded machine of the side-by-side runs: the strobe sweep 133 to 190 s
+(a quarter of it the 32 operating points), the two tx decks 133 to 151 s (their runs fixed by the
+edges read and by the lead-in they need), the ZQ sweep 64 to 70 s (its decisions' 2 ps breakpoints,
+docs/notes/zq-bench-timestep.md), the Verilator build and the loops 55 to 66 s, the slicer 34 to
+52 s, and about 50 s for the rest: 474 to 553 s a corner (444 s on a quiet machine, a1-tt). What
+was left out above would take about 35 s more (the DC sweep for the legs, the build at -O0, the
+aperture's search, a 15 ps end margin for the strobe runs). 400 s would need more off what is left
+of the strobe sweep's runs (its operating points, which no setting tried here or in the first round
+made cheaper) or of the tx decks' runs (a shorter lead-in moved the delays by 0.4 ps), or changes
+in files that are not this bench's (the build).
+
+### The figures before and after
+
+Tolerances: the specification's block rows and the legs (ron_*, odt_*, ctle_*, strobe_*) within
+0.5 %; the codes the logic found and every count and decision (code_*, bitN_*, status_*, zq_*,
+model_zq_*, model_best_strobe) equal; the model's figures (timing_margin_ui, vref_train_us,
+model_*) within 0.5 %. The largest difference of every kind at every corner is zero: every figure
+that blocks.py printed in a2-tt, a2-ss and a2-ff equals the one in b2-tt, b2-ss and b2-ff (and in
+before-tt, before-ss and before-ff) to its printed digits, and the figures files handed to the
+model (figures.json, 4400 numbers each) are equal number for number, so no code moved. In printed
+order (the runs' cost figures are in the tables above):
+
+| figure | tt before (b2-tt) | tt after (a2-tt) | ss before (b2-ss) | ss after (a2-ss) | ff before (b2-ff) | ff after (a2-ff) |
+|---|---|---|---|---|---|---|
+| ron_pd_ohm | 38.9559 | 38.9559 | 39.3036 | 39.3036 | 39.5093 | 39.5093 |
+| ron_pu_ohm | 40.0124 | 40.0124 | 39.9213 | 39.9213 | 39.6695 | 39.6695 |
+| odt_ohm | 60.0179 | 60.0179 | 59.8762 | 59.8762 | 59.5039 | 59.5039 |
+| odt_drv_ohm | 60.0183 | 60.0183 | 59.874 | 59.874 | 59.5041 | 59.5041 |
+| ctle_boost_code0_db | 0.56597 | 0.56597 | 0.754633 | 0.754633 | 0.368036 | 0.368036 |
+| ctle_boost_code1_db | 2.3821 | 2.3821 | 2.2535 | 2.2535 | 2.35991 | 2.35991 |
+| ctle_boost_code2_db | 4.82986 | 4.82986 | 4.41372 | 4.41372 | 4.80428 | 4.80428 |
+| ctle_boost_code3_db | 7.1365 | 7.1365 | 6.74092 | 6.74092 | 6.6699 | 6.6699 |
+| ctle_dc_gain_db | -4.14256 | -4.14256 | -4.6935 | -4.6935 | -3.76924 | -3.76924 |
+| ctle_dc_gain_db | -4.08756 | -4.08756 | -4.64199 | -4.64199 | -3.71307 | -3.71307 |
+| ctle_dc_gain_db | -4.08685 | -4.08685 | -4.6413 | -4.6413 | -3.71235 | -3.71235 |
+| ctle_dc_gain_db | -4.08663 | -4.08663 | -4.64108 | -4.64108 | -3.71213 | -3.71213 |
+| strobe_range_ps | 101.328 | 101.328 | 113.83 | 113.83 | 97.081 | 97.081 |
+| strobe_step_max_ps | 3.6228 | 3.6228 | 4.1622 | 4.1622 | 3.4817 | 3.4817 |
+| strobe_step_min_ps | 2.7932 | 2.7932 | 2.5827 | 2.5827 | 2.4932 | 2.4932 |
+| timing_margin_ui | 0.596838 | 0.596838 | 0.400604 | 0.400604 | 0.708498 | 0.708498 |
+| vref_train_us | 1.8025 | 1.8025 | 1.8775 | 1.8775 | 1.795 | 1.795 |
+| status_error | 0 | 0 | 0 | 0 | 0 | 0 |
+| status_code | 0 | 0 | 0 | 0 | 0 | 0 |
+| code_u | 15 | 15 | 24 | 24 | 9 | 9 |
+| code_w | 16 | 16 | 25 | 25 | 9 | 9 |
+| code_boost | 3 | 3 | 3 | 3 | 3 | 3 |
+| code_vref | 32 | 32 | 35 | 35 | 33 | 33 |
+| code_trim_e | 4 | 4 | 2 | 2 | 3 | 3 |
+| code_trim_o | 4 | 4 | 2 | 2 | 3 | 3 |
+| code_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit0_vref | 32 | 32 | 35 | 35 | 33 | 33 |
+| bit0_trim_e | 4 | 4 | 2 | 2 | 3 | 3 |
+| bit0_trim_o | 4 | 4 | 2 | 2 | 3 | 3 |
+| bit0_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit1_vref | 31 | 31 | 33 | 33 | 31 | 31 |
+| bit1_trim_e | -1 | -1 | -1 | -1 | 0 | 0 |
+| bit1_trim_o | 1 | 1 | 3 | 3 | 2 | 2 |
+| bit1_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit2_vref | 32 | 32 | 36 | 36 | 33 | 33 |
+| bit2_trim_e | 3 | 3 | 0 | 0 | 3 | 3 |
+| bit2_trim_o | 6 | 6 | 3 | 3 | 5 | 5 |
+| bit2_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit3_vref | 32 | 32 | 35 | 35 | 33 | 33 |
+| bit3_trim_e | 2 | 2 | 0 | 0 | 2 | 2 |
+| bit3_trim_o | 3 | 3 | 2 | 2 | 3 | 3 |
+| bit3_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit4_vref | 31 | 31 | 35 | 35 | 32 | 32 |
+| bit4_trim_e | 3 | 3 | 2 | 2 | 3 | 3 |
+| bit4_trim_o | 0 | 0 | -2 | -2 | 0 | 0 |
+| bit4_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit5_vref | 33 | 33 | 37 | 37 | 34 | 34 |
+| bit5_trim_e | 6 | 6 | 5 | 5 | 5 | 5 |
+| bit5_trim_o | 8 | 8 | 7 | 7 | 7 | 7 |
+| bit5_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit6_vref | 31 | 31 | 36 | 36 | 33 | 33 |
+| bit6_trim_e | 2 | 2 | -2 | -2 | 1 | 1 |
+| bit6_trim_o | 4 | 4 | 0 | 0 | 2 | 2 |
+| bit6_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| bit7_vref | 33 | 33 | 37 | 37 | 35 | 35 |
+| bit7_trim_e | 7 | 7 | 5 | 5 | 4 | 4 |
+| bit7_trim_o | 5 | 5 | 2 | 2 | 3 | 3 |
+| bit7_strobe | 19 | 19 | 19 | 19 | 11 | 11 |
+| ron_pd_v20 | 38.4174 | 38.4174 | 38.2902 | 38.2902 | 39.2166 | 39.2166 |
+| ron_pd_v50 | 38.9559 | 38.9559 | 39.3036 | 39.3036 | 39.5093 | 39.5093 |
+| ron_pd_v80 | 39.9595 | 39.9595 | 41.3238 | 41.3238 | 40.0365 | 40.0365 |
+| ron_pu_v20 | 40.5206 | 40.5206 | 41.0955 | 41.0955 | 39.9158 | 39.9158 |
+| ron_pu_v50 | 40.0124 | 40.0124 | 39.9213 | 39.9213 | 39.6695 | 39.6695 |
+| ron_pu_v80 | 39.6704 | 39.6704 | 39.167 | 39.167 | 39.4993 | 39.4993 |
+| odt_v20 | 60.7805 | 60.7805 | 61.6399 | 61.6399 | 59.8736 | 59.8736 |
+| odt_v50 | 60.0179 | 60.0179 | 59.8762 | 59.8762 | 59.5039 | 59.5039 |
+| odt_v80 | 59.5035 | 59.5035 | 58.7354 | 58.7354 | 59.2479 | 59.2479 |
+| odt_drv_v20 | 60.7803 | 60.7803 | 61.636 | 61.636 | 59.8735 | 59.8735 |
+| odt_drv_v50 | 60.0183 | 60.0183 | 59.874 | 59.874 | 59.5041 | 59.5041 |
+| odt_drv_v80 | 59.5033 | 59.5033 | 58.7329 | 58.7329 | 59.2486 | 59.2486 |
+| zq_cmp_pu_at_u | 1 | 1 | 1 | 1 | 1 | 1 |
+| zq_cmp_pu_at_u_beyond | 0 | 0 | 0 | 0 | 0 | 0 |
+| zq_cmp_pd_at_w | 0 | 0 | 0 | 0 | 0 | 0 |
+| zq_cmp_pd_at_w_beyond | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_zq_cmp_pu_at_u | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_zq_cmp_pu_at_u_beyond | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_zq_cmp_pd_at_w | 0 | 0 | 0 | 0 | 0 | 0 |
+| model_zq_cmp_pd_at_w_beyond | 1 | 1 | 1 | 1 | 1 | 1 |
+| zq_u_beyond | 14 | 14 | 23 | 23 | 8 | 8 |
+| zq_w_beyond | 15 | 15 | 24 | 24 | 8 | 8 |
+| zq_nearest40_u | 15 | 15 | 24 | 24 | 9 | 9 |
+| zq_nearest40_w | 15 | 15 | 24 | 24 | 9 | 9 |
+| ctle_dc_compress_db | -0.587796 | -0.587796 | -0.875008 | -0.875008 | -0.595273 | -0.595273 |
+| ctle_dc_compress_db | -0.593147 | -0.593147 | -0.88084 | -0.88084 | -0.600344 | -0.600344 |
+| ctle_dc_compress_db | -0.593146 | -0.593146 | -0.880831 | -0.880831 | -0.600357 | -0.600357 |
+| ctle_dc_compress_db | -0.593129 | -0.593129 | -0.88081 | -0.88081 | -0.60035 | -0.60035 |
+| model_eye_worst_mv | 203.208 | 203.208 | 160.378 | 160.378 | 182.496 | 182.496 |
+| model_eye_worst_ui | 0.792741 | 0.792741 | 0.709153 | 0.709153 | 0.894566 | 0.894566 |
+| model_best_strobe | 19 | 19 | 19 | 19 | 10 | 10 |
+| model_bounce_tx_vssq_mv | 92.1117 | 92.1117 | 87.5218 | 87.5218 | 96.3593 | 96.3593 |
+| model_bounce_tx_vddq_mv | 87.2245 | 87.2245 | 82.8512 | 82.8512 | 91.2494 | 91.2494 |
+| model_bounce_rx_vddq_mv | 19.5886 | 19.5886 | 18.6336 | 18.6336 | 20.5501 | 20.5501 |
+| model_bounce_rx_vssq_mv | 20.2367 | 20.2367 | 19.2181 | 19.2181 | 21.2562 | 21.2562 |
+| model_vref_pp_mv | 39.096 | 39.096 | 36.8367 | 36.8367 | 40.5382 | 40.5382 |
