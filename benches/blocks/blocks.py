@@ -23,14 +23,19 @@ training of all 8 bits), and then measures the transistor legs again at the code
 transistor zq block (zq_cmp.sp's check mode: the comparator decides one way at the code found and
 the other way one step beyond).
 
-Cost (docs/notes/blocks-cost.md gives each deck's share): at tt the bench took 938 CPU s before the
-cuts that note describes (quiet machine); run side by side on the same, loaded machine, the
-committed benches took 1079 s and these 888 s (2026-12-19). The decks run side by side, at most 3 at
-once and no more than the cores this process may use, each ngspice on one thread; the task with the
-longest chain of work after it starts first (run_tasks: the strobe sweep, then the driver sweep
-that the tx decks and the ZQ sweep wait for), and the logic's Verilator build is made among them,
-in this run's folder, so that the loops start as soon as the figures are in. The two checks at
-the codes found run side by side.
+Cost (docs/notes/blocks-cost.md gives each task's share and the runs): the bench prints each task's
+CPU seconds (blocks_task_<task>_cpu_s: the strobe sweep, the driver sweep, each tx deck, the ZQ
+sweep, the CTLE decks, the slicer decks, vref, the logic's Verilator build, the loops and the two
+checks at the codes found; each child process timed on its own, vepod/bench.py's run_child) and
+their sum beside blocks_cpu_s. The strobe sweep and the tx decks run in their decks' bench mode
+(readall = 0: each run ends after the last time the bench reads, with the same time points up to
+there) and the slicer's trim search predicts each trip point's cell, so every figure is the same
+as with the decks' full runs. The decks run side by side, at most 3 at once and no more than the
+cores this process may use, each ngspice on one thread; the task with the longest chain of work
+after it starts first (run_tasks: the strobe sweep, then the driver sweep that the tx decks and
+the ZQ sweep wait for), and the logic's Verilator build is made among them, in this run's folder
+and in a child process of its own, so that the loops start as soon as the figures are in. The two
+checks at the codes found run side by side.
 
 Usage:
   inside signoff (command bench `blocks`): python benches/blocks/blocks.py
@@ -62,9 +67,10 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from vepod.bench import BenchError, Env, run_deck      # noqa: E402
+from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
 
 NCODES = 32
+SKEW_CODE = 16   # the strobe code whose even/odd skew the model takes
 DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
 TRIM_CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
 
@@ -139,13 +145,20 @@ def sim_vref(env, src):
 
 
 def sim_strobe(env, src):
-    """Strobe delay against code, the rows, the even/odd skew."""
-    r = run_deck(env, "benches/dly_sweep.sp", "dly_sweep")
+    """Strobe delay against code, the rows, the even/odd skew at SKEW_CODE.
+
+    The deck runs in its bench mode (readall = 0): the delays at every code, the skew at
+    SKEW_CODE and the count of lost strobe edges only, each code's run ended after the edge it
+    times (benches/dly_sweep.sp's header)."""
+    r = run_deck(env, "benches/dly_sweep.sp", "dly_sweep",
+                 params={"readall": 0, "skewcode": SKEW_CODE})
     d = [x * 1e-12 for x in table(r.figures, "strobe_delay_code_", NCODES, "{}")]
+    if r.one("strobe_edges_lost_count") != 0:
+        fail(f"dly_sweep: {r.one('strobe_edges_lost_count'):g} codes lost a strobe edge on the "
+             f"way (their 3rd clk_e edge is not the 3rd DQS edge's)")
     src["strobe_*"] = f"benches/dly_sweep.sp, {env.corner}"
-    skew = table(r.figures, "strobe_skew_eo_code_", NCODES, "{}")
     return {"strobe_delay_s": d,
-            "strobe_skew_s": skew[16] * 1e-12,
+            "strobe_skew_s": r.one(f"strobe_skew_eo_code_{SKEW_CODE}") * 1e-12,
             "strobe_dqs_pp_v": DQS_PP_V,
             "strobe_input": "pair"}, {
             "strobe_range_ps": r.one("strobe_range_ps"),
@@ -263,9 +276,17 @@ def sim_tx(env, u, w, t, q, src):
     lo, inc = t.one("tx_lo_before_rise_v"), t.one("tx_inc_rise_v")
     t50 = st.t_grid0 + 24 * ui + d_r
     ts = np.arange(-60e-12, 2 * ui + 1e-15, 2e-12)
+    # (np.interp would hold the end values past the waveform's ends: the step must lie inside it)
+    if not tt[0] <= t50 + ts[0] < t50 + ts[-1] <= tt[-1]:
+        fail(f"model_tx: tx_pad.txt ({tt[0]:.4g} to {tt[-1]:.4g} s) does not hold the rising "
+             f"step ({t50 + ts[0]:.4g} to {t50 + ts[-1]:.4g} s)")
     step = (np.interp(t50 + ts, tt, vp) - lo) / (inc - lo)
     prbs = columns(q.folder / "tx_prbs.txt", 3)
     tp, vpp = prbs[:, 0], prbs[:, 1]
+    # every edge of the window must be in the waveform (a run that ended early would drop some)
+    if not tp[0] <= TX_PRBS_WINDOW_S[0] < TX_PRBS_WINDOW_S[1] < tp[-1]:
+        fail(f"model_tx_prbs: tx_prbs.txt ({tp[0]:.4g} to {tp[-1]:.4g} s) does not hold the "
+             f"window {TX_PRBS_WINDOW_S} s")
     bits = st.sent_stream()[:TX_PRBS_BITS]
     hi, inc_f = t.one("tx_hi_before_fall_v"), t.one("tx_inc_fall_v")
     runs = {"rise": run_class_delays(tp, vpp, 0.5 * (lo + inc), True, bits, st.t_grid0, ui, d_r,
@@ -294,10 +315,13 @@ def sim_zq(env, u_ref, src):
             "zq_cmp_pd": table(r.figures, "zq_cmp_pd_c", NCODES)}
 
 
-# CPU seconds of each task at tt (benches/blocks/blocks.py --corner tt, 2026-12-19, one ngspice
-# thread each; docs/notes/blocks-cost.md): only their order matters, for the schedule below
-TASK_COST_S = {"strobe": 265, "tx_prbs": 150, "zq": 110, "logic_build": 67, "slicer": 75,
-               "tx": 56, "driver": 28, "ctle": 19, "vref": 11}
+# CPU seconds of each task at tt (blocks_task_*_cpu_s of benches/blocks/blocks.py --corner tt,
+# 2026-12-20, one ngspice thread each; docs/notes/blocks-cost.md): only their order matters, for
+# the schedule below
+TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
+              "loops", "check_legs", "check_zq"]
+TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
+               "tx": 45, "driver": 15, "ctle": 12, "vref": 8}
 
 
 def run_tasks(tasks, n):
@@ -370,9 +394,10 @@ def block_figures(env, workers=None, logic_build=None):
         return nearest_40(d["ron_pu_ohm"]), nearest_40(d["ron_pd_ohm"])
 
     def tx_deck(deck, name):
+        # (readall = 0: each deck's run ends after the last time that this bench reads)
         def fn(done):
             u, w = codes40(done)
-            return run_deck(env, deck, name, params={"codeu": u, "codew": w})
+            return run_deck(env, deck, name, params={"codeu": u, "codew": w, "readall": 0})
         return fn
 
     tasks = {
@@ -389,11 +414,10 @@ def block_figures(env, workers=None, logic_build=None):
         "vref": (TASK_COST_S["vref"], [], lambda done: sim_vref(env, src)),
     }
     if logic_build is not None:
-        def build(done):
-            import harness
-            harness.build(logic_build)
-        tasks["logic_build"] = (TASK_COST_S["logic_build"], [], build)
-    res = run_tasks(tasks, n)
+        tasks["logic_build"] = (TASK_COST_S["logic_build"], [],
+                                lambda done: build_logic(env, logic_build))
+    cpu = {}
+    res = run_tasks({m: (c, deps, timed(m, fn, cpu)) for m, (c, deps, fn) in tasks.items()}, n)
     u0, w0 = codes40(res)
     raw.update(res["driver"])
     figs, ctle_rows = res["ctle"]
@@ -409,8 +433,36 @@ def block_figures(env, workers=None, logic_build=None):
     raw["sources"] = src
     raw["estimated"] = {}
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
-    extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra}
+    extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra,
+             "task_cpu_s": {m: cpu[m] for m in tasks}}
     return fg, rows, extra
+
+
+def timed(name, fn, cpu):
+    """fn, booking into cpu[name] the CPU seconds of the child processes it runs (each timed on
+    its own: vepod.bench.cpu_ledger), also when it fails."""
+    def run(done):
+        with cpu_ledger() as led:
+            try:
+                return fn(done)
+            finally:
+                cpu[name] = sum(c for _n, c in led)
+    return run
+
+
+def build_logic(env, build_dir):
+    """The Verilator build of the logic (benches/logic/harness.py's build) into build_dir, in a
+    child process of its own, so that its CPU time (Verilator, make and the compiler under it)
+    is timed apart from the decks that run beside it; its output goes to logic_build.log."""
+    code = ("import sys; sys.path.insert(0, sys.argv[1]); import harness; "
+            "harness.build(sys.argv[2])")
+    log = env.run / "logic_build.log"
+    with open(log, "w") as f:
+        rc, _cpu = run_child([sys.executable, "-c", code, str(ROOT / "benches" / "logic"),
+                              str(build_dir)], "logic_build", cwd=ROOT, stdout=f)
+    if rc != 0:
+        tail = log.read_text(errors="replace").strip().splitlines()[-1:] or ["(no output)"]
+        fail(f"the logic's Verilator build failed (exit {rc}): {tail[0]} (log: {log})")
 
 
 # --- the logic on the model, and the transistors at its codes ----------------------------------
@@ -470,7 +522,13 @@ def run_blocks(env, printer):
     fg, rows, extra = block_figures(env, logic_build=logic_build_dir(env))
     fpath = env.run / "figures.json"
     fg.to_json(fpath)
+    task_cpu = dict(extra["task_cpu_s"])
+    # the loops run alone (no deck runs beside them), so the change of the children's CPU time
+    # over run_logic is theirs
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     loops = run_logic(env, fpath)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    task_cpu["loops"] = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
     st = loops["status"]
     if not st.get("done"):
         fail(f"the logic did not finish: status {st}")
@@ -480,8 +538,13 @@ def run_blocks(env, printer):
              "trim_e": b0["trim_e"], "trim_o": b0["trim_o"], "strobe": b0["strobe"]}
     # the two checks at the codes found are independent: side by side
     n = max(1, min(2, len(os.sched_getaffinity(0))))
-    chk = run_tasks({"legs": (1, [], lambda done: check_legs(env, zq["u"], zq["w"])),
-                     "zq": (1, [], lambda done: check_zq(env, zq["u"], zq["w"]))}, n)
+    chk_cpu = {}
+    chk = run_tasks({"legs": (1, [], timed("legs", lambda done: check_legs(env, zq["u"], zq["w"]),
+                                           chk_cpu)),
+                     "zq": (1, [], timed("zq", lambda done: check_zq(env, zq["u"], zq["w"]),
+                                         chk_cpu))}, n)
+    task_cpu["check_legs"] = chk_cpu["legs"]
+    task_cpu["check_zq"] = chk_cpu["zq"]
     legs = chk["legs"]
     zr, unbr, wnbr = chk["zq"]
 
@@ -539,9 +602,19 @@ def run_blocks(env, printer):
     for k, v in lm.bounce(c0).items():
         printer(f"model_{k}", v)
     printer("blocks_wall_s", round(time.time() - t0, 1))
+    print_task_cpu(printer, task_cpu)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     printer("blocks_cpu_s", round(ru.ru_utime + ru.ru_stime, 1))
     return fg, loops, codes
+
+
+def print_task_cpu(printer, task_cpu):
+    """blocks_task_<task>_cpu_s for each task (its child processes' CPU seconds, each timed on its
+    own), in TASK_ORDER, then blocks_tasks_cpu_s, their sum."""
+    for m in sorted(task_cpu, key=lambda m: (TASK_ORDER.index(m) if m in TASK_ORDER
+                                             else len(TASK_ORDER), m)):
+        printer(f"blocks_task_{m}_cpu_s", round(task_cpu[m], 1))
+    printer("blocks_tasks_cpu_s", round(sum(task_cpu.values()), 1))
 
 
 def printer(name, value):
@@ -572,6 +645,7 @@ def main(argv=None):
         for k, v in rows.items():
             for x in (v if isinstance(v, list) else [v]):
                 printer(k, x)
+        print_task_cpu(printer, extra["task_cpu_s"])
         return 0
     fg, loops, codes = run_blocks(env, printer)
     if a.figures_out:
