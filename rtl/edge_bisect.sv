@@ -80,7 +80,24 @@ module edge_bisect
     end
   end
 
-  assign code_o = probe(d_o.in, d_o.out);
+  // the next code, from the state and the trial's code directly (the same as probe(d_o.in,
+  // d_o.out) in every case above, with the probes of the two outcomes in parallel)
+  always_comb begin
+    logic signed [6:0] c_pass, c_fail, c_step;
+    c_pass = probe(code_i, q_i.out);                       // a pass moved in to the trial's code
+    c_fail = probe(q_i.in, code_i);                        // a failure moved out to it
+    c_step = q_i.in + (q_i.in - q_i.out);                  // a failure at in stepped inward
+    code_o = probe(q_i.in, q_i.out);
+    if (load_i) begin
+      code_o = probe(in_i, out_i);
+    end else if (upd_i && !q_i.lost && !(q_i.ok && !wide(q_i.in, q_i.out))) begin
+      if (wide(q_i.in, q_i.out)) begin
+        code_o = pass_i ? c_pass : c_fail;
+      end else if (!pass_i && (q_i.in != limit_i)) begin
+        code_o = c_step;                                    // not wide: the new in itself
+      end
+    end
+  end
   assign done_o = d_o.ok && !wide(d_o.in, d_o.out) && !d_o.lost;
   assign lost_o = d_o.lost;
   assign edge_o = d_o.in;

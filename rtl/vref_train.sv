@@ -549,7 +549,9 @@ module vref_train
       if (r_we && (rk_q == KW'(k))) begin
         t = st_new;
       end
-      if (t.result != 2'd1) begin
+      // register writes reach a bit that does not train (the register interface takes none while
+      // the engine runs, so they never meet a pass's write)
+      if (!alive[k]) begin
         if (we_vref_i[k]) begin
           t.vref = wdata_i;
         end
