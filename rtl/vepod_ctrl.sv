@@ -23,27 +23,30 @@
 // Register bus: regs' header and the project's register map (docs: "Vepod register map").
 // done_o and error_o: seq's header.
 //
-// Hierarchy: regs, seq, zq_cal, vref_train (8 x vref_train_bit with its run_track and edge_bisect
-// pairs, and 8 x prbs7_chk), 8 x prbs7, 8 x gear16to8. No divider; no multiply but by constants.
+// Hierarchy: regs, seq, zq_cal, vref_train (the byte's training engine: one sequencer, a bank of
+// each bit's state, one vref_train_bit with its run_track and edge_bisect pairs serving the bits
+// in turn, and 8 x prbs7_chk), 8 x prbs7, 8 x gear16to8. No divider; no multiply but by
+// constants.
 //
 // Figures (RTL, register defaults; logic bench benches/logic/logic.py: Verilator 5.046 with
-// cocotb 2.1, loops closed around the model named; runs by hand, not in a sign-off run):
-// - test double (tests/logic_double.py): 8 cases, 0 failures; all 8 bits trained from reset to
-//   done in 1470 word clocks (1.84 us: power-up 16, ZQ 41, training 1412); every trim within
-//   0.75 code of the double's centre, every strobe within 0.5 code of its window's middle.
-// - loop model (vepod.model.loop) on the development figures of benches/logic/dev_figures.py
-//   (not a simulation: the idealised known-answer set with 1.6 mV a trim code, 2.5 ps a strobe
-//   code and ZQ tables crossing at u = 15, w = 13): 8 cases, 0 failures; 1482 word clocks
-//   (1.85 us; training 1424) from reset to done; ZQ u = 15, w = 13; every trim within 0.72 code
-//   of the model's centre_trim; every strobe at the middle of the model's window within the
-//   code range (the window ran to code 31 there).
-// - the loop model on the block figures at tt (tests/cases/model/figures_tt.json; by hand,
-//   2026-12-19 20:18 UTC): 8 cases, 1 failure (the training case's check of the trims against
-//   the model's centre: signoff/pending); 1427 word clocks (1.78 us) from reset to done.
+// cocotb 2.1, loops closed around the model named; runs by hand on 2026-12-20, not in a
+// sign-off run):
+// - test double (tests/logic_double.py; 20:48 UTC): 8 cases, 0 failures; all 8 bits trained
+//   from reset to done in 1911 word clocks (2.39 us: power-up 16, ZQ 41, training 1853).
+// - the loop model on the block figures at tt (tests/cases/model/figures_tt.json; 20:35 UTC):
+//   9 cases, 1 failure (the training case's check of the trims against the model's centre: every
+//   trim 4.1 to 6.4 codes above it, signoff/pending); 1856 word clocks (2.32 us) from reset to
+//   done; the known answers: on the phase-free oracle every bit as recorded at tt, ss and ff,
+//   on the model as it is 18 of 24 bits not (the trials' phase: docs/notes/logic-trial-phase.md).
+// - the loop model on the development figures of benches/logic/dev_figures.py (20:48 UTC): the
+//   training case fails there too (every trim 17.3 to 20.8 codes above the model's centre), as it
+//   does for the eight trainers of commit 380c70e on the same figures (17.3 to 22.8, run at 20:05
+//   UTC); 2194 word clocks.
 // - Icarus 13 reset test (benches/logic/reset_tb.sv): 0 of the 301 output bits x or z after
 //   reset (all 301 before it).
-// - Yosys 0.69 generic synthesis (synth -flatten, no Liberty; a check by hand, not the flow):
-//   28.7k cells, 3431 flip-flops, no latch, longest path 39 generic gates.
+// - Cells (docs/notes/logic-byte-engine.md): Yosys 0.69 generic synthesis (synth -flatten, no
+//   Liberty) 19.5k cells, 3191 flip-flops, where the eight trainers of commit 380c70e had 28.7k
+//   and 3431; the kit's stock OpenROAD flow's synthesis: see the flow's figures below.
 // - The kit's stock OpenROAD flow on asap7 (benches/flow/flow.py, flow/; the sign-off's release run
 //   of 2026-12-20, the routed layout timed on its extracted parasitics): 35,551 cells, 4,423 um^2
 //   in an 11,804 um^2 core; 0 router violations; setup +13.3 ps (slow), +225.4 ps (fast); hold

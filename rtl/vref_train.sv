@@ -23,16 +23,17 @@
 // each slicer all 127 phases of PRBS7).
 //
 // Passes: a pass reads one bit a word clock (its state, its flags and the pass's event, held in
-// the read stage's registers) and writes that bit's next state in the word clock after, so the
-// per-bit logic lies between two registers; a pass takes NumBits word clocks to read and one
-// more to write. In a sweep the next trial's codes are the engine's next position whatever the
+// the read stage's registers), makes its next state in the word clock after (into the third
+// stage's register) and writes it to the bank in the one after that, so the per-bit logic lies
+// between two registers and the bank's eight write multiplexers after a register; a pass takes
+// NumBits word clocks to read and two more to write. In a sweep the next trial's codes are the engine's next position whatever the
 // bits found, so a trial's pass runs while the next trial settles and counts, and the next
 // trial's evaluation waits only for the pass to have read its bits: a sweep's trial takes
 // max(settle + N + 1, NumBits) word clocks (8 with the reset settings). When a trial's pass has
 // written its last bit and no bit sweeps any more (a register, none_q), the trial under way is
 // dropped and the step ends once its pass is written. A verification's next codes are each
-// bit's own, so its trial waits for its pass to be written: settle + N + NumBits + 3 word clocks
-// (29). Each step's end (its calculation, or the next sweep's codes) is a pass of its own, as are
+// bit's own, so its trial waits for its pass to be written: settle + N + NumBits + 4 word clocks
+// (30). Each step's end (its calculation, or the next sweep's codes) is a pass of its own, as are
 // the lock's retries and end and the start.
 //
 // Steps (tr_phase_e): lock (with up to four tries: strobe 16, 24, 8, 0, each waiting lock_wait_i
@@ -153,6 +154,10 @@ module vref_train
   logic              r_last_q, r_last_d, r_e_q, r_e_d, r_o_q, r_o_d;
   logic [1:0]        r_try_q, r_try_d;
   logic              r_we;
+  // the third stage: the bit's next state, registered, then written to the bank
+  logic              w_we_q, w_last_trial_q;
+  logic [KW-1:0]     wk_q;
+  bit_state_t        w_st_q;
   // a sweep's trial pass that has written its last bit and left no bit sweeping
   logic              none_q, none_d, any_after;
   // which code the engine sweeps (registers, from the engine's next state), and the position in
@@ -293,7 +298,7 @@ module vref_train
   assign any_run    = |run_bits;
   assign all_locked = ((alive & ~chk_locked) == '0);
   assign unit_free  = !pass_q || (pk_q == LastBit);
-  assign pass_done  = !pass_q && !rv_q;
+  assign pass_done  = !pass_q && !rv_q && !w_we_q && !w_last_trial_q;
 
   // whether any bit still sweeps once the bit written now is in (for a sweep's trial pass's last
   // bit): the flag that lets the engine drop the trial under way is a register, so the pass's
@@ -301,12 +306,12 @@ module vref_train
   always_comb begin
     logic [NumBits-1:0] after;
     after = run_bits;
-    if (r_we) begin
-      after[rk_q] = st_new.run;
+    if (w_we_q) begin
+      after[wk_q] = w_st_q.run;
     end
     any_after = |after;
     none_d    = none_q;
-    if (rv_q && (r_ev_q == EvTrial) && (rk_q == LastBit)) begin
+    if (w_last_trial_q) begin
       none_d = !any_after;
     end
     if (begin_pass && (begin_ev != EvTrial)) begin
@@ -546,8 +551,8 @@ module vref_train
     for (int k = 0; k < int'(NumBits); k++) begin
       bit_state_t t;
       t = bank_q[k];
-      if (r_we && (rk_q == KW'(k))) begin
-        t = st_new;
+      if (w_we_q && (wk_q == KW'(k))) begin
+        t = w_st_q;
       end
       // register writes reach a bit that does not train (the register interface takes none while
       // the engine runs, so they never meet a pass's write)
@@ -598,6 +603,10 @@ module vref_train
       cap_e_q <= '0;
       cap_o_q <= '0;
       rv_q     <= 1'b0;
+      w_we_q   <= 1'b0;
+      w_last_trial_q <= 1'b0;
+      wk_q     <= '0;
+      w_st_q   <= bit_reset();
       none_q   <= 1'b0;
       sw_vref_q   <= 1'b0;
       sw_trim_q   <= 1'b0;
@@ -630,6 +639,11 @@ module vref_train
       cap_e_q <= cap_e_d;
       cap_o_q <= cap_o_d;
       rv_q     <= rv_d;
+      w_we_q   <= r_we && !(abort_i && !start_i);
+      w_last_trial_q <= rv_q && (r_ev_q == EvTrial) && (rk_q == LastBit) &&
+                        !(abort_i && !start_i);
+      wk_q     <= rk_q;
+      w_st_q   <= st_new;
       none_q   <= none_d;
       sw_vref_q   <= !vfy_d && (state_d != StIdle) && (phase_d == PhVref);
       sw_trim_q   <= !vfy_d && (state_d != StIdle) &&

@@ -61,8 +61,8 @@ more, which the register sets). LOCK_WORDS 16 and TRIAL_EDGE 16: 16 words are 25
 each slicer (every second bit) sees all 127 phases of PRBS7, so every pattern of the sequence. The
 short sweep trials (4 words) find the edges; the long verification removes what they missed.
 The time-outs leave room for the longest run of each step: ZQ at most 16 steps of
-ZQ_SETTLE + 1 word clocks a phase; training about 1400 to 1600 word clocks on the test double and
-the loop model (see "Figures").
+ZQ_SETTLE + 1 word clocks a phase; training about 1800 to 2200 word clocks on the test double and
+the loop model with the byte's training engine (see "Figures"), within TRAIN_TIMEOUT's 4000.
 
 ## Bit registers (bit k = 0..7 at 0x80 + 16 k)
 
@@ -118,14 +118,18 @@ by hand, not in a sign-off run:
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py) | 8, 0 | 1470 (1.84 us) | 16, 41, 1412 | 15, 13 |
-| loop model, development figures (benches/logic/dev_figures.py; not a simulation) | 8, 0 | 1482 (1.85 us) | 16, 41, 1424 | 15, 13 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json; run 2026-12-19 20:18 UTC) | 8, 1 (training) | 1427 (1.78 us) | 16, 26, 1384 | 15, 16 |
+| test double (tests/logic_double.py; 2026-12-20 20:48 UTC) | 8, 0 | 1911 (2.39 us) | 16, 41, 1853 | 15, 13 |
+| loop model, development figures (benches/logic/dev_figures.py; not a simulation; 20:48 UTC) | 8, 1 (training) | 2194 (2.74 us) | 16, 21, 2156 | 16, 17 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json; 20:35 UTC) | 9, 1 (training) | 1856 (2.32 us) | 16, 26, 1813 | 15, 16 |
 
-On the double every trim came within 0.75 code of the double's centre and every strobe within
-0.5 code of the middle of its error-free window; on the loop model with the development figures
-every trim within 0.72 code of the model's centre_trim, and every strobe at the middle of the
-model's window within the code range. On the block figures at tt the training case fails: every trim lies 3.9 to 5.6 codes above
-the model's centre (see the note "Training, attempt 2: a second probe pair to measure each edge's
+The ninth case on the block figures is the known answers (the logic bench's header): on the
+phase-free oracle every bit's codes, status and windows are those that the eight trainers of
+commit 380c70e found, at tt, ss and ff. On the double every trim is within one code of the
+double's centre and every strobe within one code of the middle of its error-free window (the
+case's checks). On the development figures the training case fails: every trim lies 17.3 to
+20.8 codes above the model's centre, as the eight trainers' did on the same figures (17.3 to
+22.8 codes, run at 20:05 UTC; why these figures now fail was not looked into).
+On the block figures at tt the training case fails: every trim lies 4.1 to 6.4 codes above the
+model's centre (see the note "Training, attempt 2: a second probe pair to measure each edge's
 slope (worse; not kept)"), while every bit trains and the mission is error-free. Reset test
 (Icarus): 0 output bits unknown after reset.
