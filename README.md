@@ -173,20 +173,24 @@ bathtub at ss and bit 0's training trace at ss (both from that run's blocks benc
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 (flow/config.mk: synthesis at
 the slow Liberty, placement, clock trees, repair and routing at the slow and fast Liberty at once;
 flow/vepod_ctrl.sdc: the 800 MHz word clock and the 1.6 GHz serialiser clock, 5 % derate early and
-late, the ports' budgets; flow/post_cts.tcl: the two clock trees balanced by hand), then the final
-layout timed by the flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a
-time, the project's SDC read again with the tree built. The flow's `make lvs` is not run: it
-fails as installed on this machine. From this CI run: 35,283 cells with a signal pin, 4,405 um^2
-of them in a core of 11,804 um^2 (112.9 um square die), the router's six passes ending at 0
-violations (10,080, then 1,255, 746, 24, 1 and 0), no register clock pin unclocked and no endpoint
-unconstrained at either corner. The flow bench ran from 10:32 to 11:35 UTC (its first 30 minutes
-beside the other benches); the stock flow's own steps 3,702 s and 17,383 CPU s, its detailed
-router 1,786 s and 12,907 CPU s on 8 threads. In the release run: 35,551 cells and 4,423 um^2,
-five router passes (9,976, then 1,282, 793, 7 and 0 violations), the flow 60 minutes and 17,400
-CPU s, its detailed router 29 minutes and 12,700 CPU s.
-Bring-up, its misses and their fixes: docs/notes/flow-bring-up.md. The routed layout, M3 to M7
-(scripts/plot_layout.py, `make layout-png`, from the final GDS of the flow bench run by hand on
-this commit's rtl/ and flow/, 2026-12-20, 09:08 to 10:21 UTC; generated):
+late, the ports' budgets, the gearboxes' crossing as half a word clock of setup and of hold;
+flow/post_cts.tcl: the SDC again once the trees are built, and the flow's repair; the stock clock
+tree step builds both trees, and nothing balances them by hand), then the final layout timed by the
+flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time, the project's SDC
+read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
+machine. The byte's training engine (rtl/vref_train.sv: one sequencer and one copy of the search
+logic for the 8 bits, docs/notes/logic-byte-engine.md) took the logic from 32,025 to 23,477 cells
+at the flow's synthesis (its report synth_stat.txt; 3,682 flip-flops, 3,320 um^2). From the flow
+bench run by hand on commit 2685638's rtl/ and flow/ (2026-12-20, 21:00 to 21:40 UTC, 8 cores,
+the machine otherwise nearly idle): 27,312 cells with a signal pin, 3,606 um^2 of them in a core of
+9,458 um^2 (101.4 um square die), the router's five passes ending at 0 violations (5,716, then
+541, 208, 1 and 0), no register clock pin unclocked and no endpoint unconstrained at either corner;
+setup +28.7 ps (slow) and +251.2 ps (fast), hold +40.2 ps (slow) and +19.2 ps (fast); the
+gearboxes' crossing is none of the four worst. The flow took 2,354 s and 11,725 CPU s (the flow
+bench's flow_wall_s and flow_cpu_s), its detailed router 1,341 s and 9,518 CPU s, against 3,702 s
+and 17,383 CPU s for the eight trainers' logic in the CI run of 45fa65a: the router's first pass
+took 8 minutes as it did there, since its time follows the die's area more than its cells. The
+routed layout, M3 to M7 (scripts/plot_layout.py from that run's final GDS; generated):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
