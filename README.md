@@ -40,25 +40,26 @@ package.
 
 ## Results
 
-The table's figures are from one CI run of commit 45fa65a: `.ci/run` on a clean clone of
-45fa65a, 2026-12-20, started 10:30:56 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
-channel's generator, `make test`: 423 passed; then `signoff run signoff/vepod.toml -j 12`). Its
-spec check: 29 of 31 items passed in 3799 s; the two missed, slicer_offset and logic_failures, are
-both on the pending list. Its fault check: 3 of 3 items passed in 1328 s (model_eye_height 43.6
-to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB and logic_reset 2 bits under their faults; the layout
-fault is planted at a release only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed;
-open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. A figure that this
-run did not print is marked with the run that gave it. The release run
-(`signoff run signoff/vepod.toml --release` in a clean clone of an earlier commit, 2026-12-20,
-started 04:02 UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own record, its fault
-check and its verdict line, under "Faults".
+The table's figures are from one CI run of commit 16e767b: `.ci/run` on a clean clone of
+16e767b, 2026-12-20, started 21:42:53 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
+channel's generator, `make test`: 505 passed; then `signoff run signoff/vepod.toml -j 12`): exit 0
+in 4,186 s (70 minutes). Its spec check: 29 of 31 items passed in 2,848 s; the two missed,
+slicer_offset and logic_failures, are both on the pending list. Its fault check: 3 of 3 items
+passed in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB and
+logic_reset 2 bits under their faults; the layout fault is planted at a release only). Its last
+line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals`. A figure that this run did not print is marked with the run that
+gave it. The release run (`signoff run signoff/vepod.toml --release` in a clean clone of an earlier
+commit, 2026-12-20, started 04:02 UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own
+record, its fault check and its verdict line, under "Faults".
 "Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
 here); "model" is the peak-distortion model built in the same run from that corner's block
 simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
 that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
-its extracted parasitics. The driver changed in this commit (its odt port, and predrv's input
-gate: docs/notes/driver-odt-mode.md), so the lane's figures are this run's own, not an earlier
-run's. The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
+its extracted parasitics. The logic changed in this commit (one training engine for the byte:
+docs/notes/logic-byte-engine.md), and with it the codes that it finds on the model (at ss vref 36
+and trims +1, +1, where the eight trainers found 35 and +2, +2), so the lane's figures are this
+run's own. The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
 docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
@@ -69,8 +70,8 @@ docs/notes/lane-cost.md).
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
 | CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.8 mV | **179.6 mV** | 213.7 mV |
 | CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.90 UI |
-| the model's same-bits eye | | model | 218.2 mV, 0.88 UI | 182.4 mV, 0.83 UI | 224.7 mV, 0.93 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.3 % | 1.6 % | 5.1 % |
+| the model's same-bits eye | | model | 218.2 mV, 0.88 UI | 182.8 mV, 0.83 UI | 224.7 mV, 0.93 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.3 % | 1.8 % | 5.1 % |
 | model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.3 % | 0.4 % | 2.4 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
@@ -82,43 +83,45 @@ docs/notes/lane-cost.md).
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 40.0 mV | **43.2 mV** (pending) | 28.6 mV |
-| slicers within 12 mV after training, of 40 | | transistors | 32 | 29 | 36 |
+| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 40.0 mV | **43.6 mV** (pending) | 28.6 mV |
+| slicers within 12 mV after training, of 40 | | transistors | 31 | 31 | 36 |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.8 / 129.0 |
 | timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.60 | 0.40 | 0.71 |
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 1.80 | 1.88 | 1.80 |
-| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 8 (pending) | | |
-| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 8 | | |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.35 | 2.45 | 2.34 (missed: pending) |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 9 (pending) | | |
+| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 9 | | |
+| the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 4 | 0 / 6 | 0 / 4 |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 96.6, 112.4; 97.6, 111.6 mV (97.6, 119.6; 98.6, 119.6) | 88.6, 76.4; 88.7, 75.1 (91.2, 73.4; 91.4, 75.7) | 95.7, 112.2; 94.9, 112.2 (99.3, 126.3; 98.4, 126.6) |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +5.3 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +41.1 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.0 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +18.3 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +28.7 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +40.2 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +251.2 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.2 ps | | |
 
 Bold: the corner at which the specification sets the row (slicer_offset: its largest, where the
 check failed it). The four slack rows, like the rest, are this run's. Two rows that are built are
 missed, each on the pending list with its cause. logic_failures: the training case's check that each
-trim lies within one code of the model's own centre misses: in this run every trim lies 4.7 to 6.4
-codes above it (the training case's log: each trim less the model's centre); the logic bench's run
-by hand of 2026-12-19 20:18 UTC, on the former block figures, gave 3.9 to 5.6 codes (three attempts:
-docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md); the lane trains and
-runs without error on those codes at every corner. slicer_offset: 40.0 / 43.2 / 28.6 mV left after
-training against 12 mV, after three attempts (docs/notes/mismatch-bench.md,
-slicer-offset-attempt-2.md, -3.md): each sample's model now holds its own CTLE transfer and trim
-reach and stands for the transistors within 6.4 mV at the trained codes; what is left, as attempt
-3's runs found it, is the training's upper vref probe, at which the trim sweep of every slicer still
-beyond 12 mV but one a corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a
-matter for the logic or for the trims' reach, not the bench. flow_hold_slow and flow_hold_fast,
-missed in the release run by 10.9 and 11.0 ps on the gearboxes' crossing from the word clock's
-word_q to the serialiser clock's data_q (the hand balance of the two clock trees, set on the
-clock-tree step's placement estimates, left the serialiser clock's tree 83 ps late on the routed
-layout), are met since the balance aims that tree 110 ps ahead on the estimates, about 43 ps on the
-routed layout (attempt 2: docs/notes/flow-bring-up.md). The offsets before and after training at tt
-(the mismatch bench's run by hand at tt for attempt 3, 2026-12-20, started 02:40 UTC; its largest
-residual, 39.977 mV, is this run's too):
+trim lies within one code of the model's own centre misses: in this run every trim lies 3.7 to 6.4
+codes above it (the training case's log: each trim less the model's centre; 4.7 to 6.4 with the
+eight trainers in the CI run of 45fa65a; three attempts: docs/notes/logic-training-compression.md,
+logic-training-attempt-2.md, -3.md); the lane trains and runs without error on those codes at every
+corner. slicer_offset: 40.0 / 43.6 / 28.6 mV left after training against 12 mV (40.0 / 43.2 / 28.6
+with the eight trainers), after three attempts (docs/notes/mismatch-bench.md,
+slicer-offset-attempt-2.md, -3.md): each sample's model holds its own CTLE transfer and trim reach
+and stands for the transistors within 6.4 mV at the trained codes; what is left, as attempt 3's runs
+found it, is the training's upper vref probe, at which the trim sweep of every slicer still beyond
+12 mV but one a corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a matter
+for the logic or for the trims' reach, not the bench. vref_training_time, a stretch row, was met by
+the eight trainers (1.80 / 1.88 / 1.80 us) and is missed by the byte's engine (2.35 / 2.45 / 2.34 us),
+the cost of one copy of the search logic serving the 8 bits (docs/notes/logic-byte-engine.md). The
+flow's hold rows, which once rested on a hand balance of the two clock trees, are met with no
+balance: the gearboxes' crossing has half a word clock of setup and of hold by construction, and is
+none of the worst paths (docs/notes/flow-bring-up.md for the balance and its misses). The offsets
+before and after training at tt (the mismatch bench's run by hand at tt for attempt 3, 2026-12-20,
+started 02:40 UTC; its largest residual, 39.977 mV, is this run's too):
 ![slicer offsets, tt](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
@@ -137,7 +140,7 @@ and one step beyond; the model's comparator said the same at each):
 | corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1 |
 |---|---|---|---|---|---|---|
 | tt | 15, 16 | 3 | 32 | +4, +4 | 19 | 1 / 0, 0 / 1 |
-| ss | 24, 25 | 3 | 35 | +2, +2 | 19 | 1 / 0, 0 / 1 |
+| ss | 24, 25 | 3 | 36 | +1, +1 | 19 | 1 / 0, 0 / 1 |
 | ff | 9, 9 | 3 | 33 | +3, +3 | 11 | 1 / 0, 0 / 1 |
 
 The strobe code is 11 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
@@ -155,9 +158,9 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
 | even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.48 |
 | the model's worst-case (peak-distortion) eye less its bounce budget | 203 mV, 0.79 UI | 160 mV, 0.71 UI | 182 mV, 0.89 UI |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step | 2.11 (1.57) | 2.12 (1.58) | 2.17 (1.61) |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches; 2.11 to 2.17 (1.57 to 1.61) in the CI run of 45fa65a) | 2.45 (1.82) | 2.36 (1.76) | 2.55 (1.90) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples; 2 workers in the release run, not recorded in this one) | 448 | 445 | 464 |
+| mismatch bench: CPU seconds (20 samples) | 452 | 450 | 472 |
 
 The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
 2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 218.8 mV), the model's
@@ -215,27 +218,23 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost (docs/notes/ci-time.md): the CI run of 45fa65a above took 87 minutes on 8 cores, far
-past the specification's aim of 30 and within CI's limit of 120: `make test` about 2 minutes, the
-spec check 3,799 s and the fault check 1,328 s. The flow bench sets the spec check's length (3,709 s
-and 17,383 CPU s, its detailed router 1,786 s and 12,907 CPU s on 8 threads); the simulations
-(about 8,400 CPU s: three lanes, three blocks benches, three mismatch runs, the logic) run at a
-lower scheduling priority (nice 10, signoff/vepod.toml) beside it and ended within its first 31
-minutes. The CI run of eb4cb6b, with every bench at the same priority, did not finish: its flow
-bench was stopped by its own 90-minute time-out. The layout fault, a second run of the flow, is
-planted at a release only (`release = true`). On 2 cores CI cannot finish within 120 minutes
-(about 25,800 CPU s in the spec check and 7,000 in the fault check): on signoff/pending as
-ci_time, with what would move it (a smaller vepod_ctrl: the eight bits' trainers run in step
-under one sequencer). The lane deck costs 2.11 to 2.17 CPU s a compared bit (1.57 to 1.61 a
-simulated bit) against the 1.5 aimed at (docs/notes/lane-cost.md); `make lane-cost` measures it
-at tt.
-
-The CI run of e1a4b47 (the review mends: the receive mode measured in driver_at_code.sp, the
-sign-off's sdc.tcl found from the command on PATH; `.ci/run` on a clean clone, 2026-12-20 from
-12:11:51 UTC, 8 cores, empty HOME) took 94 minutes, exit 0, `SIGNOFF OPEN`: spec check 29 of 31
-items in 4,145 s, the same two missed; fault check 3 of 3 in 1,419 s. Its flow gave the same
-figures in 4,042 s and 19,498 CPU s (its router 14,903 CPU s against 12,907 in the run of 45fa65a,
-for the same routes): the same work took about 15 % longer on this machine that time.
+CI's cost (docs/notes/ci-time.md): the CI run of 16e767b above took 70 minutes on 8 cores, past
+the specification's aim of 30 and the project's aim of 45 for 8 cores, within CI's limit of 120:
+`make test` about 2 minutes, the spec check 2,848 s and the fault check 1,203 s, about 26,600 CPU s
+by the benches' own counts. The flow bench sets the spec check's length (2,746 s and 12,708 CPU s;
+the eight trainers' logic took 3,709 s and 17,383 CPU s in the CI run of 45fa65a, which took 87
+minutes and about 32,800 CPU s in all); the simulations run at a lower scheduling priority (nice 10,
+signoff/vepod.toml) beside it. Each bench's CPU seconds: flow 12,708; lanes 1,334 / 1,325 / 1,363
+at tt / ss / ff (each with its blocks' work); blocks 702 / 722 / 707 (each task's share printed as
+blocks_task_*_cpu_s); mismatch 452 / 450 / 472; the logic about 190 (a hand run's figure: the
+bench prints none); the faults' reruns about 6,170. The blocks bench's decks now end where the
+bench stops reading and its trip search takes fewer trials: 474 CPU s at tt side by side where it
+took 542, no printed figure moved at any corner (docs/notes/blocks-cost.md, second round), short of
+the 400 aimed at. On 2 cores CI cannot finish within 120 minutes, and the layout fault, a second run
+of the flow, is planted at a release only (`release = true`): both on signoff/pending (ci_time,
+fault_layout_timeout) with what would move them. The lane deck costs 2.36 to 2.55 CPU s a compared
+bit in this run beside the flow (2.11 to 2.17 in the run of 45fa65a; 1.5 aimed at,
+docs/notes/lane-cost.md); `make lane-cost` measures it at tt.
 
 ## Tools
 
@@ -312,6 +311,15 @@ same channel, are launched 16.5 ps after that grid, both held at the termination
 their first edge (docs/notes/lane-dqs-dc-start.md); where the slicers sample is set by the strobe
 code that the logic trains at each corner. Decisions are read half a clock period after each
 slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
+
+The gearboxes (rtl/gear16to8.sv) take each word into the serialiser clock's domain on the clk2x_i
+edge half a word clock after word_q changes, with the reset's release through a synchroniser of
+their own: no extra latency for any word, and the first word after reset (word_q's reset zeros,
+as prbs7 registers its output) is the one left out, so the RTL's bytes to ser8 are those of the
+gearbox before, byte for byte (benches/lane/stim_tb.sv in Icarus, 60 words at leads of 0, 3 and 7
+cycles, by hand on 2026-12-20 at 21:43 UTC, against commit 380c70e's gearbox). The lane deck
+therefore sees the same stimulus; the lane was measured again on it in the CI run of 16e767b ("Results": the same eyes at tt and ff, its
+same codes there, and the ss lane on the codes that the byte's engine found).
 
 ## Faults
 

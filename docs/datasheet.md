@@ -4,7 +4,7 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI2 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+verdict in the CI run CI4 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -28,6 +28,8 @@ verdict in the CI run CI2 named below: `SIGNOFF OPEN`; the release run REL's ver
 | FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on this datasheet's rtl/ and flow/ (docs/notes/flow-bring-up.md, section 6) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
 | LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
+| CI4 | `.ci/run` on a clean clone of commit 16e767b (the byte's training engine), 2026-12-20, started 21:42:53 UTC, 8 cores, empty HOME (`make test`: 505 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 4,186 s, `SIGNOFF OPEN`; spec check 29 of 31 items in 2,848 s (slicer_offset and logic_failures missed, both pending), fault check 3 of 3 in 1,203 s; the README's results table gives its figures (the rows of the specification and the codes found, which moved at ss); this datasheet's other analog figures stay tagged with the runs that gave them and were not compared with CI4's |
+| FLOW2 | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 21:00 to 21:40 UTC, 8 cores, on commit 2685638's rtl/ and flow/ (the same as 16e767b's); CI4's flow bench gave the same figures to every digit printed, in 2,746 s and 12,708 CPU s beside the other benches |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
@@ -205,10 +207,10 @@ other bits run. One word clock is 1.25 ns.
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 1.80 us | 1.88 us | 1.80 us | R | CI2 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 2.35 us | 2.45 us | 2.34 us (missed: the byte's engine; 1.80 / 1.88 / 1.80 with the eight trainers in CI2) | R | CI4 |
 | the same, as printed by blocks runs by hand on the same codes | 1.78375 us (1427 word clocks) | 1.8625 us (1490) | 1.795 us (1436) | R | `blocks.py --corner C`, 2026-12-19 21:44 / 22:05 / 22:29 UTC (docs/notes/blocks-cost.md) |
 | power-up, ZQ, training, word clocks | 16, 26, 1384 (1427 in all) | not recorded | not recorded | R | LOG |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +4, +4, 19 | 24, 25, 3, 35, +2, +2, 19 | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI2 |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +4, +4, 19 | 24, 25, 3, 36, +1, +1, 19 (CI2: 35, +2, +2) | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI4 |
 
 The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
 1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI2).
@@ -406,56 +408,65 @@ keeps a positive margin at 2x at tt and ff. Margin scan: docs/img/wire_loads.png
 
 ## The logic
 
-vepod_ctrl: regs, seq, zq_cal, vref_train (8 x vref_train_bit with run_track, edge_bisect and
-prbs7_chk), 8 x prbs7, 8 x gear16to8; one module a file, no divider. Yosys 0.69 generic synthesis
-(`synth -flatten`, no Liberty; a check by hand, not the flow; date not recorded; rtl/vepod_ctrl.sv
-header): 28.7k cells, 3431 flip-flops, no latch, longest path 39 generic gates. Cells, area and
-timing on the kit's library come from the flow (next section).
+vepod_ctrl: regs, seq, zq_cal, vref_train (the byte's training engine: one sequencer, a bank of
+each bit's state, one vref_train_bit with run_track and edge_bisect serving the 8 bits in turn,
+and 8 prbs7_chk), 8 x prbs7, 8 x gear16to8; one module a file, no divider. The engine replaced
+eight trainers (one a bit, commit 380c70e) with the same search; the known answers recorded from
+those trainers (tests/cases/logic/known_answers.json) are found again bit for bit on the
+phase-free oracle at tt, ss and ff, and on the model as it is 14 of 24 bits differ by a code or
+two, by the trials' phase (docs/notes/logic-trial-phase.md, docs/notes/logic-byte-engine.md).
+Yosys 0.69 generic synthesis (`synth -flatten`, no Liberty; by hand, 2026-12-20): 19.5k cells,
+3,191 flip-flops for the engine in one copy before its pass got its second and third stage
+(28.7k and 3,431 for the eight trainers). Cells, area and timing on the kit's library come from
+the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 8 | R on the tt model | CI2 |
-| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI2 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI2 |
-| reset to done on the block figures at tt | 1427 word clocks (1.78 us); ZQ u, w 15, 16 | R | LOG |
-| reset to done on the test double / on the development figures (not simulations) | 1470 (1.84 us), 0 failures / 1482 (1.85 us), 0 failures | R | by hand; docs/regs.md, "Figures" (dates not recorded) |
+| cases (logic_cases, at least 4) | 9 (the ninth: the known answers) | R on the tt model | CI4 |
+| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI4 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 14 | R | CI4 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI4 |
+| reset to done on the block figures at tt | 1879 word clocks (2.35 us); ZQ u, w 15, 16 | R | CI4 |
+| reset to done on the test double / on the development figures (not simulations) | 1963 (2.45 us), 0 failures / 2123 (2.65 us), the training case failing | R | by hand, 2026-12-20 22:57 UTC; docs/regs.md, "Figures" |
+| reset to done on the known answers' models, tt / ss / ff | 1879 / 1962 / 1871 word clocks (2.35 / 2.45 / 2.34 us; the eight trainers 1442 / 1502 / 1436) | R | by hand, 2026-12-20 20:58 UTC |
 
 The training case fails its check that each trim lies within one code of the model's own centre:
-every trim lies 3.9 to 5.6 codes above it (LOG; in CI2's training case 4.7 to 6.4 codes, each
-trim less the model's centre as its log prints them); every bit trains and 256 mission words (4096 bits
-a bit) are error-free on the model.
+every trim lies 3.7 to 6.4 codes above it (CI4; 4.7 to 6.4 with the eight trainers in CI2's
+training case); every bit trains and 256 mission words (4096 bits a bit) are error-free on the
+model. The training takes about 30 % longer than the eight trainers did: one copy of the search
+logic serves the 8 bits in passes of 8 word clocks (docs/notes/logic-byte-engine.md).
 
 ## The logic's layout
 
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-FLOW, and CI2's flow bench gave the same figures (period, router passes, slacks and their paths,
-cells and areas), all but the clock trees' mean arrivals, which only FLOW's timing session by hand
-measured, and the flow's time (its row). REL's figures, before the balance's target moved, in
-brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's own
-check was run on this layout, and no power or IR figure is given.
+FLOW2. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
+own check was run on this layout, and no power or IR figure is given.
 
 | figure (row, limit) | value |
 |---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
-| violations left by the detailed router (flow_violations, 0) | 0 (six passes: 10,080, 1,255, 746, 24, 1, 0; REL five: 9,976 to 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +5.3 ps (the register bus's read path; REL +13.3) |
-| worst hold slack, slow (flow_hold_slow, at least 0) | +41.1 ps (zq_cmp_i to the ZQ comparator's register; REL -10.9 on the gearbox crossing word_q to data_q) |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +221.0 ps (REL +225.4) |
-| worst hold slack, fast (flow_hold_fast, at least 0) | +18.3 ps (the PRBS generator to gear16to8's word_q, inside clk_i; REL -11.0 on the crossing) |
+| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 5,716, 541, 208, 1, 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +28.7 ps (the register bus's read path, reg_addr_i to rdata_o) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +40.2 ps (rx_data_i to a checker's input register) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +251.2 ps |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +19.2 ps (the PRBS generator to gear16to8's word_q, inside clk_i) |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
-| cells with a signal pin; their area; core area; die | 35,283; 4,405 um^2; 11,804 um^2; 112.9 um square (REL 35,551; 4,423 um^2) |
-| clock trees (slow, routed): mean arrival of clk_i / clk2x_i at their registers | 292.9 / 249.8 ps (clk2x_i behind five balancing buffers; REL 292.9 / 375.7 ps behind nine) |
-| the flow's time and CPU (8 threads) | about 4,250 s, 18,900 CPU s beside other runs (detailed routing 2,397 s, 15,103 CPU s); CI2 3,702 s, 17,383 CPU s, its first 30 minutes beside the other benches (detailed routing 1,786 s, 12,907 CPU s); REL 3,608 s, 17,415 CPU s (detailed routing 1,762 s, 12,695 CPU s) |
+| cells at the flow's synthesis (its report); flip-flops; area | 23,477; 3,682; 3,320 um^2 (the eight trainers' logic: 32,025 cells) |
+| cells with a signal pin; their area; core area; die | 27,312; 3,606 um^2; 9,458 um^2; 101.4 um square (the eight trainers' logic in CI2: 35,283; 4,405 um^2; 11,804 um^2; 112.9 um) |
+| the flow's time and CPU (8 threads) | 2,354 s, 11,725 CPU s (detailed routing 1,341 s, 9,518 CPU s); the eight trainers' logic in CI2: 3,702 s, 17,383 CPU s (detailed routing 1,786 s, 12,907 CPU s) |
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
 500 ps before the next edge, 0 ps hold; tx_data_o 190 ps of clk2x_i's 625 ps; inputs driven by
-BUFx2, outputs loaded with 4 fF; clock uncertainty 20 ps setup, 10 ps hold. REL's hold misses and
-their cause (the hand balance of the two clock trees, set on placement estimates, overshot by
-83 ps on the routed layout), and the balance's new target: docs/notes/flow-bring-up.md. The routed layout, M3 to M7
-(scripts/plot_layout.py from FLOW's final GDS):
+BUFx2, outputs loaded with 4 fF; clock uncertainty 20 ps setup, 10 ps hold. The gearboxes'
+crossing from the word clock to the serialiser clock has half a word clock of setup and of hold
+by construction (gear16to8 takes each word on the clk2x_i edge half a word clock after word_q
+changes; its clk2x_i registers leave reset through a synchroniser of their own), timed as such
+(a hold multicycle on the paths from word_q); the stock clock tree step builds both trees and
+nothing balances them by hand (the earlier balance and its misses: docs/notes/flow-bring-up.md).
+The routed layout, M3 to M7 (scripts/plot_layout.py from FLOW2's final GDS):
 
 ![vepod_ctrl routed, M3 to M7](img/layout_ctrl.png)
 
@@ -485,12 +496,14 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| logic_failures | 1 failure of 8 cases (CI2; trims 4.7 to 6.4 codes from the model's centre in CI2, 3.9 to 5.6 in LOG; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
-| slicer_offset | 43.2 mV at ss (40.0 tt, 28.6 ff; 29 to 36 of 40 slicers within 12 mV; CI2; REL: 40.0 mV at tt, 39.4 ss) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
+| logic_failures | 1 failure of 9 cases (CI4; trims 3.7 to 6.4 codes from the model's centre in CI4, 4.7 to 6.4 in CI2, 3.9 to 5.6 in LOG; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
+| slicer_offset | 43.2 mV at ss (40.0 tt, 28.6 ff; 29 to 36 of 40 slicers within 12 mV; CI2; REL: 40.0 mV at tt, 39.4 ss; CI4, on the byte's engine: 40.0 / 43.6 / 28.6 mV, 31 / 31 / 36 within 12 mV) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
 
-Also pending, outside the rows: the dq_slice parent (not built). The
-stretch rows (timing_margin, vref_training_time) are met at every corner. Faults: REL's fault check is
-in the README, "Faults"; in CI2 the three faults planted outside a release were each caught by
+Also pending, outside the rows: the dq_slice parent (not built), the stretch row
+vref_training_time (2.35 / 2.45 / 2.34 us in CI4 against 2 us; met by the eight trainers in CI2),
+CI's time and the layout fault's run. The stretch row timing_margin is met at every corner. Faults:
+REL's fault check is in the README, "Faults"; CI4's fault check: 3 of 3 items passed in 1,203 s
+(model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB, logic_reset 2 bits); in CI2 the three faults planted outside a release were each caught by
 their rows (its fault check: 3 of 3 items passed, 1328 s): the DQ termination pasted twice
 (model_eye_height: eye_height_err_pct 43.6 / 47.3 / 53.7 % at tt / ss / ff, 1324 s), the CTLE
 decode's missing inverter (ctle_boost_lowest: ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB, 644 s)

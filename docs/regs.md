@@ -118,18 +118,18 @@ by hand, not in a sign-off run:
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py; 2026-12-20 20:48 UTC) | 8, 0 | 1911 (2.39 us) | 16, 41, 1853 | 15, 13 |
-| loop model, development figures (benches/logic/dev_figures.py; not a simulation; 20:48 UTC) | 8, 1 (training) | 2194 (2.74 us) | 16, 21, 2156 | 16, 17 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json; 20:35 UTC) | 9, 1 (training) | 1856 (2.32 us) | 16, 26, 1813 | 15, 16 |
+| test double (tests/logic_double.py; by hand, 2026-12-20 22:57 UTC) | 8, 0 | 1963 (2.45 us) | 16, 41, 1905 | 15, 13 |
+| loop model, development figures (benches/logic/dev_figures.py; not a simulation; by hand, 22:57 UTC) | 8, 1 (training) | 2123 (2.65 us) | 16, 21, 2085 | 16, 17 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json; the CI run of commit 16e767b, 21:43 UTC) | 9, 1 (training) | 1879 (2.35 us) | 16, 26, 1836 | 15, 16 |
 
 The ninth case on the block figures is the known answers (the logic bench's header): on the
 phase-free oracle every bit's codes, status and windows are those that the eight trainers of
 commit 380c70e found, at tt, ss and ff. On the double every trim is within one code of the
 double's centre and every strobe within one code of the middle of its error-free window (the
 case's checks). On the development figures the training case fails: every trim lies 17.3 to
-20.8 codes above the model's centre, as the eight trainers' did on the same figures (17.3 to
+22.8 codes above the model's centre, as the eight trainers' did on the same figures (17.3 to
 22.8 codes, run at 20:05 UTC; why these figures now fail was not looked into).
-On the block figures at tt the training case fails: every trim lies 4.1 to 6.4 codes above the
+On the block figures at tt the training case fails: every trim lies 3.7 to 6.4 codes above the
 model's centre (see the note "Training, attempt 2: a second probe pair to measure each edge's
 slope (worse; not kept)"), while every bit trains and the mission is error-free. Reset test
 (Icarus): 0 output bits unknown after reset.

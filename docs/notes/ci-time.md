@@ -79,3 +79,48 @@ algorithm from the same start.
   above it would leave about half of vepod_ctrl's cells, and the flow about half its time.
 - With the flow at a fraction of its cost, the layout fault (a second run of the flow) could be
   planted in CI and not only at a release.
+
+## The run on the byte's training engine
+
+The clean-clone run of commit 16e767b (`bash .ci/run` with an empty HOME, CI=true, no standard
+input, ../shared beside it; 2026-12-20, started 21:42:53 UTC, 8 cores): exit 0 in 4,186 s (70
+minutes), `SIGNOFF OPEN`, `make test` 505 passed, spec check 29 of 31 items in 2,848 s (the same two
+missed, both pending), fault check 3 of 3 in 1,203 s. CPU seconds from the run's own logs (each
+bench's printed figure: flow_cpu_s, blocks_cpu_s, lane_cpu_s with the lane's blocks_blocks_cpu_s,
+mismatch_cpu_s; the simulators and the flow, not the benches' own Python, which no figure counts;
+the logic bench prints none, and about 190 CPU s is its hand-run figure on the same RTL):
+
+| part | CPU s | wall |
+|---|---|---|
+| make test (505 cases, RTL lint) | | about 2 min |
+| flow (the flow bench's flow_cpu_s and flow_wall_s) | 12,708 | 2,746 s, the spec check's longest bench |
+| lane, tt / ss / ff (the blocks' work and the lane deck) | 1,334 / 1,325 / 1,363 | |
+| blocks, tt / ss / ff | 702 / 722 / 707 | |
+| mismatch, tt / ss / ff | 452 / 450 / 472 | |
+| logic | about 190 | |
+| spec check in all | about 20,400 | 2,848 s |
+| fault check: the lanes' rerun under the DQ termination pasted twice, the blocks' rerun under the CTLE decode slip, the logic's under the boost register's slip | about 3,860 + 2,120 + 190 = 6,170 | 1,203 s |
+| CI in all | about 26,600 | 4,186 s |
+
+Against the runs of 45fa65a and e1a4b47 (87 and 94 minutes, about 32,800 CPU s): the flow fell from
+17,383 to 12,708 CPU s and from 3,709 to 2,746 s, which brought the spec check from about 63 to 47
+minutes; the simulations are as before. Beside the flow the blocks benches took about 700 CPU s
+each, where the same bench took 474 at tt side by side on a quieter machine (docs/notes/blocks-cost.md,
+second round): the machine's load moves a bench's CPU seconds by a third.
+
+Why the flow fell less than its cells: vepod_ctrl went from 32,025 to 23,477 cells at the flow's
+synthesis (docs/notes/logic-byte-engine.md) and the core from 11,804 to 9,458 um^2, and the detailed
+router's first pass took 8 minutes on 8 threads in both (its violations 10,080 then, 5,716 now):
+that pass goes over the whole die, so its time follows the area, which the flip-flops (3,682 of
+them, the largest cells) hold. Its second pass took 8.1 minutes (9.9 before), then 2.6, 0.9 and
+0.1 (6.0, 2.7, 0.2 and 0.0 before, six passes then and five now; the flow bench by hand, FLOW2 in
+the datasheet, whose router ran as CI's).
+
+On 2 cores: about 26,600 CPU s is more than 13,300 s of wall time at best, past CI's 120 minutes
+(ci_time on the pending list). The aims (45 minutes on 8 cores, 14,000 CPU s) are missed; the layout
+fault, a second run of the flow, stays planted at a release only.
+
+What would cut it further, not tried: a smaller die (the engine's bank, 1,808 flip-flops, and its
+pass registers, 452, are three fifths of the flip-flops; the 16-bit error counts of the checkers, which
+the registers read, another 256), a router setting that spends less on the first pass, and the
+blocks bench's 400 CPU s a corner (docs/notes/blocks-cost.md says what was left there).
