@@ -183,7 +183,10 @@ flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time
 read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
 machine. The byte's training engine (rtl/vref_train.sv: one sequencer and one copy of the search
 logic for the 8 bits, docs/notes/logic-byte-engine.md) took the logic from 32,025 to 23,477 cells
-at the flow's synthesis (its report synth_stat.txt; 3,682 flip-flops, 3,320 um^2). From the flow
+at the flow's synthesis (its report synth_stat.txt; 3,682 flip-flops, 3,320 um^2), short of the
+12,000 aimed at: most of what is left is the bits' own state (a bank of 1,808 flip-flops, each
+with the multiplexer that holds it), the checkers with their 16-bit counts, and the register
+interface's read multiplexer, not sequencing. From the flow
 bench run by hand on commit 2685638's rtl/ and flow/ (2026-12-20, 21:00 to 21:40 UTC, 8 cores,
 the machine otherwise nearly idle): 27,312 cells with a signal pin, 3,606 um^2 of them in a core of
 9,458 um^2 (101.4 um square die), the router's five passes ending at 0 violations (5,716, then
@@ -193,6 +196,8 @@ gearboxes' crossing is none of the four worst. The flow took 2,354 s and 11,725 
 bench's flow_wall_s and flow_cpu_s), its detailed router 1,341 s and 9,518 CPU s, against 3,702 s
 and 17,383 CPU s for the eight trainers' logic in the CI run of 45fa65a: the router's first pass
 took 8 minutes as it did there, since its time follows the die's area more than its cells. The
+flow's aims of 20 minutes and 5,000 CPU s on 8 cores are missed (in CI beside the other benches:
+2,746 s and 12,708 CPU s; docs/notes/ci-time.md). The
 routed layout, M3 to M7 (scripts/plot_layout.py from that run's final GDS; generated):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)

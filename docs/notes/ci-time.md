@@ -103,7 +103,7 @@ the logic bench prints none, and about 190 CPU s is its hand-run figure on the s
 | CI in all | about 26,600 | 4,186 s |
 
 Against the runs of 45fa65a and e1a4b47 (87 and 94 minutes, about 32,800 CPU s): the flow fell from
-17,383 to 12,708 CPU s and from 3,709 to 2,746 s, which brought the spec check from about 63 to 47
+17,383 to 12,708 CPU s and from 3,709 to 2,746 s (its aims, 20 minutes and 5,000 CPU s, missed), which brought the spec check from about 63 to 47
 minutes; the simulations are as before. Beside the flow the blocks benches took about 700 CPU s
 each, where the same bench took 474 at tt side by side on a quieter machine (docs/notes/blocks-cost.md,
 second round): the machine's load moves a bench's CPU seconds by a third.
