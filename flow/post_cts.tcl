@@ -5,13 +5,11 @@
 # the tree. The stock clock tree step builds both trees (clk_i's and clk2x_i's); nothing here
 # moves one against the other: the gearboxes' crossing between them has half a word clock of
 # setup and of hold (gear16to8's header, flow/vepod_ctrl.sdc).
-# the sign-off command's SDC helpers (at_mean_arrival, mean_clock_arrival): the flow bench sets
-# VEPOD_SIGNOFF_SDC to the sdc.tcl beside the signoff command on PATH (benches/flow/flow.py)
-if {![info exists ::env(VEPOD_SIGNOFF_SDC)]} { error "VEPOD_SIGNOFF_SDC is not set (the signoff command's sdc.tcl)" }
-source $::env(VEPOD_SIGNOFF_SDC)
+# The SDC sources the sign-off command's helpers itself (VEPOD_SIGNOFF_SDC); with the tree built
+# they count the budgets from the trees' mean arrival and propagate the clocks.
 set ::clock_tree_built 1
-set_propagated_clock [all_clocks]
 source $::env(VEPOD_SDC)
+set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

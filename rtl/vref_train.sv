@@ -143,8 +143,8 @@ module vref_train
 
   bit_state_t        bank_q [NumBits];
   bit_state_t        bank_d [NumBits];
-  // the pass's two stages: the bit read (its state and flags, and the pass's context, held for
-  // one word clock), then its next state written back
+  // the pass's read stage: the bit read (its state and flags, and the pass's context, held for
+  // one word clock), whose next state the third stage below then writes back
   logic              rv_q, rv_d;
   logic [KW-1:0]     rk_q, rk_d;
   bit_state_t        r_st_q, r_st_d, st_new;
@@ -257,7 +257,8 @@ module vref_train
     end
   endfunction
 
-  // the bit of the pass, and its next state: read in one word clock, written in the next
+  // the bit of the pass, and its next state: read in one word clock, made in the next, written
+  // in the one after
   always_comb begin
     rv_d     = pass_q;
     rk_d     = pk_q;

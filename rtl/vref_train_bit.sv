@@ -417,7 +417,7 @@ module vref_train_bit
         end
 
         default: begin
-          st_o.ph = st_i.ph;
+          // EvNone: nothing asked of the bit (EvStart is taken above)
         end
       endcase
 

@@ -21,7 +21,9 @@ the time of the run, so that a reader can tell which logic gave it.
 
 Usage: python benches/logic/known_answers.py [--run DIR] [--out JSON] [--corners tt,ss,ff]
        [--jobs N]
-Cores: one a run (--jobs runs, default 3, side by side; each Verilator build makes one job).
+Cores: one Verilator build first (its make runs one job), then --jobs runs (default 3) side by
+side on it, one thread each. The logic bench (benches/logic/logic.py) makes the same runs with
+run_all and compares them with the recorded file.
 Exit status: 0 when every run reached done and the file was written; 1 otherwise.
 """
 from __future__ import annotations
@@ -54,13 +56,14 @@ def sha256(path):
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
 
 
-def one(run, corner, oracle):
-    """The loops on one corner's model with one oracle; the recorded part of what they found.
-    Each run is a process of its own: the cocotb runner takes its simulation's settings from the
-    process's environment, so two runs in one process would mix them."""
+def one(run, corner, oracle, build):
+    """The loops on one corner's model with one oracle, on the Verilator build in build; the
+    recorded part of what they found. Each run is a process of its own: the cocotb runner takes
+    its simulation's settings from the process's environment, so two runs in one process would
+    mix them."""
     figs = FIGURES / f"{corner}.json"
     out = run / f"{corner}_{oracle}" / "loops.json"
-    res = harness.run_loops(figs, out, run / f"build_{corner}_{oracle}", oracle=oracle)
+    res = harness.run_loops(figs, out, build, oracle=oracle)
     if res["status"]["done"] != 1:
         raise harness.HarnessError(f"{corner} {oracle}: the sequence did not reach done")
     if res.get("oracle") != oracle or pathlib.Path(res.get("figures", "")).name != figs.name:
@@ -75,6 +78,26 @@ def one(run, corner, oracle):
     }
 
 
+def run_all(run, corners, jobs=3):
+    """Both oracles at each corner: {corner: {oracle: what one() keeps}}. One Verilator build in
+    run/verilator, then the runs, jobs at a time, each in a process of its own. Raises
+    harness.HarnessError when a corner has no committed figures or a run fails."""
+    run = pathlib.Path(run).resolve()
+    for c in corners:
+        if not (FIGURES / f"{c}.json").is_file():
+            raise harness.HarnessError(f"no block figures for corner {c} at {FIGURES}")
+    build = run / "verilator"
+    harness.build(build)                    # once, before the runs share it
+    jobs_list = [(c, o) for c in corners for o in ORACLES]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        found = list(ex.map(one, [run] * len(jobs_list), [c for c, _ in jobs_list],
+                            [o for _, o in jobs_list], [build] * len(jobs_list)))
+    out = {c: {} for c in corners}
+    for (c, o), f in zip(jobs_list, found):
+        out[c][o] = f
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "known_answers"))
@@ -84,16 +107,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     run = pathlib.Path(a.run).resolve()
     corners = [c for c in a.corners.split(",") if c]
-    for c in corners:
-        if not (FIGURES / f"{c}.json").is_file():
-            print(f"known_answers: no block figures for corner {c}", file=sys.stderr)
-            return 1
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    jobs = [(c, o) for c in corners for o in ORACLES]
     try:
-        with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-            found = list(ex.map(one, [run] * len(jobs), [c for c, _ in jobs],
-                                [o for _, o in jobs]))
+        found = run_all(run, corners, a.jobs)
     except (harness.HarnessError, OSError, ValueError, KeyError) as e:
         print(f"known_answers: {e}", file=sys.stderr)
         return 1
@@ -110,10 +126,8 @@ def main(argv=None):
         "rtl_commit": head + (" with rtl/ changed" if dirty else ""),
         "rtl_sha256": {p.name: sha256(p) for p in harness.sources()},
         "figures_sha256": {c: sha256(FIGURES / f"{c}.json") for c in corners},
-        "answers": {c: {} for c in corners},
+        "answers": found,
     }
-    for (c, o), f in zip(jobs, found):
-        doc["answers"][c][o] = f
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")

@@ -59,12 +59,10 @@ for p in (ROOT, ROOT / "tests", HERE):
         sys.path.insert(0, str(p))
 
 import harness  # noqa: E402
+import known_answers as ka  # noqa: E402
 
 FIGURES_TT = ROOT / "tests" / "cases" / "model" / "figures_tt.json"
-KNOWN = ROOT / "tests" / "cases" / "logic" / "known_answers.json"
-KNOWN_FIGURES = ROOT / "benches" / "mismatch" / "figures"
-KNOWN_BIT_KEYS = ("vref", "trim_e", "trim_o", "strobe", "status_word", "win_vref_word",
-                  "win_trim_word", "win_strobe_word")
+KNOWN = ka.OUT
 RESET_TB = HERE / "reset_tb.sv"
 RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bits",
               "reset_unknown_bits", "reset_end")
@@ -110,7 +108,7 @@ def load_known(path=KNOWN):
                 if set(a["zq"]) < {"u", "w"} or len(a["bits"]) != 8:
                     raise ValueError(f"{corner} {oracle}: no ZQ codes or not 8 bits")
                 for b in a["bits"]:
-                    for k in KNOWN_BIT_KEYS:
+                    for k in ka.BIT_KEYS:
                         if not isinstance(b[k], int):
                             raise ValueError(f"{corner} {oracle}: {k} is not an integer")
     except (ValueError, KeyError, TypeError) as e:
@@ -124,41 +122,20 @@ def compare_known(recorded, found):
     """Bits (0..7) whose codes, status or window words differ, and whether the ZQ codes do."""
     zq = any(recorded["zq"][k] != found["zq"][k] for k in ("u", "w"))
     bits = [k for k in range(8)
-            if any(recorded["bits"][k][key] != found["bits"][k][key] for key in KNOWN_BIT_KEYS)]
+            if any(recorded["bits"][k][key] != found["bits"][k][key] for key in ka.BIT_KEYS)]
     return bits, zq
 
 
-def _known_run(job):
-    """One known-answer run (a process of its own: the cocotb runner takes its simulation's
-    settings from the process's environment, so two runs in one process would mix them)."""
-    figures, out, build, oracle = job
-    return harness.run_loops(figures, out, build, oracle=oracle)
-
-
 def known_answers(run_dir, known=KNOWN):
-    """The loops on each recorded corner's model with both oracles, against the recorded
-    answers. Returns {oracle: {corner: (differing bits, zq differs)}}."""
-    from concurrent.futures import ProcessPoolExecutor
+    """The loops on each recorded corner's model with both oracles (known_answers.run_all, the
+    generator's own runs), against the recorded answers. Returns {oracle: {corner: (differing
+    bits, zq differs)}}."""
     answers = load_known(known)
-    run_dir = pathlib.Path(run_dir)
-    build = run_dir / "verilator"
-    harness.build(build)                    # once, before the runs share it
-    jobs = [(c, o) for c in sorted(answers) for o in ("model", "phase_free")]
-    for c, _ in jobs:
-        if not (KNOWN_FIGURES / f"{c}.json").is_file():
-            raise LogicBenchError(f"no block figures for corner {c} at {KNOWN_FIGURES}")
-    args = [(KNOWN_FIGURES / f"{c}.json", run_dir / f"{c}_{o}" / "loops.json", build, o)
-            for c, o in jobs]
-    with ProcessPoolExecutor(max_workers=3) as ex:
-        found = list(ex.map(_known_run, args))
+    found = ka.run_all(run_dir, sorted(answers), jobs=3)
     out = {"model": {}, "phase_free": {}}
-    for (c, o), f in zip(jobs, found):
-        if f["status"]["done"] != 1:
-            raise LogicBenchError(f"known answers, {c} {o}: the sequence did not reach done")
-        if f.get("oracle") != o or pathlib.Path(f.get("figures", "")).name != f"{c}.json":
-            raise LogicBenchError(f"known answers, {c} {o}: the run used {f.get('oracle')} on "
-                                  f"{f.get('figures')}")
-        out[o][c] = compare_known(answers[c][o], f)
+    for c in sorted(answers):
+        for o in ("model", "phase_free"):
+            out[o][c] = compare_known(answers[c][o], found[c][o])
     return out
 
 

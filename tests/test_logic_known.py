@@ -1,0 +1,66 @@
+"""The logic bench's known-answer comparison (benches/logic/logic.py: load_known, compare_known)
+against the committed file: a copy with one field changed shows exactly that bit (or the ZQ
+codes), and a missing or garbled file fails."""
+import copy
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import logic  # noqa: E402
+
+KNOWN = json.loads((ROOT / "tests" / "cases" / "logic" / "known_answers.json").read_text())
+
+
+def test_the_recorded_answers_load_and_equal_themselves():
+    answers = logic.load_known()
+    assert sorted(answers) == ["ff", "ss", "tt"]
+    for c in answers:
+        for o in ("model", "phase_free"):
+            assert logic.compare_known(answers[c][o], answers[c][o]) == ([], False)
+
+
+@pytest.mark.parametrize("bit,key,delta", [(0, "vref", 1), (7, "trim_o", -1), (3, "strobe", 2),
+                                           (5, "status_word", 1 << 4)])
+def test_a_changed_field_shows_its_bit_alone(bit, key, delta):
+    rec = KNOWN["answers"]["tt"]["phase_free"]
+    found = copy.deepcopy(rec)
+    found["bits"][bit][key] += delta
+    assert logic.compare_known(rec, found) == ([bit], False)
+    # and in the other order
+    assert logic.compare_known(found, rec) == ([bit], False)
+
+
+def test_changed_zq_codes_are_seen():
+    rec = KNOWN["answers"]["ss"]["model"]
+    found = copy.deepcopy(rec)
+    found["zq"]["w"] += 1
+    assert logic.compare_known(rec, found) == ([], True)
+
+
+def test_missing_known_answers_fail(tmp_path):
+    with pytest.raises(logic.LogicBenchError):
+        logic.load_known(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("mangle", ["not json", "drop_bit", "string_code", "no_oracle"])
+def test_garbled_known_answers_fail(tmp_path, mangle):
+    p = tmp_path / "known.json"
+    if mangle == "not json":
+        p.write_text("{answers: ")
+    else:
+        doc = copy.deepcopy(KNOWN)
+        a = doc["answers"]["ff"]
+        if mangle == "drop_bit":
+            a["model"]["bits"].pop()
+        elif mangle == "string_code":
+            a["phase_free"]["bits"][2]["trim_e"] = "3"
+        else:
+            del a["phase_free"]
+        p.write_text(json.dumps(doc))
+    with pytest.raises(logic.LogicBenchError):
+        logic.load_known(p)

@@ -447,7 +447,7 @@ Weighted by each deck's CPU time in the b2 runs these give 13 % less at tt, the 
   reset, and the direct Newton step allowed, tt, code 16 after code 15): dynamic gmin stepping ran
   again and took 489 iterations, as from zero, with the same delay to 7 digits. The operating
   point stays at about 450 iterations a code (scratch runs outside the project, 19:33 UTC).
-- **A shorter lead-in for model_tx_prbs.sp** (its data two bytes earlier, 24 reset zeros before
+- **A shorter run-in for model_tx_prbs.sp** (its data two bytes earlier, 24 reset zeros before
   the PRBS instead of 40, and the run 1.25 ns shorter; tt, a scratch run outside the project at
   19:29 UTC, against before-tt's): the run-class delays moved by up to 0.40 ps (rising, 5+ bits)
   and 0.06 ps (falling). The tx remembers its start for
@@ -477,13 +477,13 @@ Weighted by each deck's CPU time in the b2 runs these give 13 % less at tt, the 
 
 After this round, on the loaded machine of the side-by-side runs: the strobe sweep 133 to 190 s
 (a quarter of it the 32 operating points), the two tx decks 133 to 151 s (their runs fixed by the
-edges read and by the lead-in they need), the ZQ sweep 64 to 70 s (its decisions' 2 ps breakpoints,
+edges read and by the run-in of reset zeros they need), the ZQ sweep 64 to 70 s (its decisions' 2 ps breakpoints,
 docs/notes/zq-bench-timestep.md), the Verilator build and the loops 55 to 66 s, the slicer 34 to
 52 s, and about 50 s for the rest: 474 to 553 s a corner (444 s on a quiet machine, a1-tt). What
 was left out above would take about 35 s more (the DC sweep for the legs, the build at -O0, the
 aperture's search, a 15 ps end margin for the strobe runs). 400 s would need more off what is left
 of the strobe sweep's runs (its operating points, which no setting tried here or in the first round
-made cheaper) or of the tx decks' runs (a shorter lead-in moved the delays by 0.4 ps), or changes
+made cheaper) or of the tx decks' runs (a shorter run-in moved the delays by 0.4 ps), or changes
 in files that are not this bench's (the build).
 
 ### The figures before and after
