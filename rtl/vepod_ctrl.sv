@@ -48,10 +48,10 @@
 //   Liberty) 19.5k cells, 3191 flip-flops, where the eight trainers of commit 380c70e had 28.7k
 //   and 3431; the kit's stock OpenROAD flow's synthesis: see the flow's figures below.
 // - The kit's stock OpenROAD flow on asap7 (benches/flow/flow.py, flow/; the CI run of commit
-//   16e767b, the routed layout timed on its extracted parasitics, one Liberty corner at a time):
-//   23,477 cells, 3,682 flip-flops and 3,320 um^2 at the flow's synthesis (the eight trainers:
-//   32,025 cells); 27,312 cells and 3,606 um^2 routed in a 9,458 um^2 core; 0 router violations;
-//   setup +28.7 ps (slow), +251.2 ps (fast); hold +40.2 ps (slow), +19.2 ps (fast), none on the
+//   6e5c087, the routed layout timed on its extracted parasitics, one Liberty corner at a time):
+//   23,473 cells, 3,682 flip-flops and 3,310 um^2 at the flow's synthesis (the eight trainers:
+//   32,025 cells); 27,386 cells and 3,608 um^2 routed in a 9,422 um^2 core; 0 router violations;
+//   setup +38.2 ps (slow), +223.8 ps (fast); hold +39.9 ps (slow), +17.1 ps (fast), none on the
 //   gearboxes' crossing, whose trees the stock clock tree step builds with no hand balance.
 module vepod_ctrl (
   input  logic             clk_i,

@@ -43,8 +43,12 @@ package.
 The table's figures are from one CI run of commit 16e767b: `.ci/run` on a clean clone of
 16e767b, 2026-12-20, started 21:42:53 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
 channel's generator, `make test`: 505 passed; then `signoff run signoff/vepod.toml -j 12`): exit 0
-in 4,186 s (70 minutes). Its spec check: 29 of 31 items passed in 2,848 s; the two missed,
-slicer_offset and logic_failures, are both on the pending list. Its fault check: 3 of 3 items
+in 4,186 s (70 minutes), but for the four slack rows, which are from the CI run of 6e5c087 (the
+review's mends, whose flow bench re-synthesised a slightly changed engine: 2026-12-20, started
+23:06:41 UTC, the same set-up, `make test` 516 passed, exit 0 in 3,454 s, its spec check 29 of 31
+in 2,384 s and its fault check 3 of 3 in 970 s, every block, lane, mismatch and logic figure that
+this table shows equal to 16e767b's). Its spec check: 29 of 31 items passed in 2,848 s; the two
+missed, slicer_offset and logic_failures, are both on the pending list. Its fault check: 3 of 3 items
 passed in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB and
 logic_reset 2 bits under their faults; the layout fault is planted at a release only). Its last
 line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable: logic, liberty,
@@ -96,13 +100,14 @@ docs/notes/lane-cost.md).
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +28.7 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +40.2 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +251.2 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.2 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +38.2 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +39.9 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +223.8 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +17.1 ps | | |
 
 Bold: the corner at which the specification sets the row (slicer_offset: its largest, where the
-check failed it). The four slack rows, like the rest, are this run's. Two rows that are built are
+check failed it). The four slack rows are the run of 6e5c087's (16e767b's: +28.7, +40.2, +251.2 and
++19.2 ps, on the layout described below). Two rows that are built are
 missed, each on the pending list with its cause. logic_failures: the training case's check that each
 trim lies within one code of the model's own centre misses: in this run every trim lies 3.7 to 6.4
 codes above it (the training case's log: each trim less the model's centre; 4.7 to 6.4 with the
@@ -197,7 +202,11 @@ bench's flow_wall_s and flow_cpu_s), its detailed router 1,341 s and 9,518 CPU s
 and 17,383 CPU s for the eight trainers' logic in the CI run of 45fa65a: the router's first pass
 took 8 minutes as it did there, since its time follows the die's area more than its cells. The
 flow's aims of 20 minutes and 5,000 CPU s on 8 cores are missed (in CI beside the other benches:
-2,746 s and 12,708 CPU s; docs/notes/ci-time.md). The
+2,746 s and 12,708 CPU s for 16e767b, 2,335 s and 10,559 CPU s for 6e5c087; docs/notes/ci-time.md).
+The CI run of 6e5c087 synthesised the engine after a review's mends (a redundant branch of the
+bit's step dropped, post_cts.tcl's duplicate sourcing removed): 23,473 cells at synthesis, 27,386
+routed in a 9,422 um^2 core, five router passes (6,236, 524, 238, 13, 0), setup +38.2 / +223.8 ps
+and hold +39.9 / +17.1 ps at slow / fast; the picture below is of FLOW2's layout. The
 routed layout, M3 to M7 (scripts/plot_layout.py from that run's final GDS; generated):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
@@ -223,8 +232,9 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost (docs/notes/ci-time.md): the CI run of 16e767b above took 70 minutes on 8 cores, past
-the specification's aim of 30 and the project's aim of 45 for 8 cores, within CI's limit of 120:
+CI's cost (docs/notes/ci-time.md): the CI run of 16e767b above took 70 minutes on 8 cores, and the
+run of 6e5c087 58 minutes (about 22,200 CPU s, on a machine less loaded), past the specification's
+aim of 30 and the project's aim of 45 for 8 cores, within CI's limit of 120. For 16e767b:
 `make test` about 2 minutes, the spec check 2,848 s and the fault check 1,203 s, about 26,600 CPU s
 by the benches' own counts. The flow bench sets the spec check's length (2,746 s and 12,708 CPU s;
 the eight trainers' logic took 3,709 s and 17,383 CPU s in the CI run of 45fa65a, which took 87

@@ -29,6 +29,7 @@ verdict in the CI run CI4 named below: `SIGNOFF OPEN`; the release run REL's ver
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
 | LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
 | CI4 | `.ci/run` on a clean clone of commit 16e767b (the byte's training engine), 2026-12-20, started 21:42:53 UTC, 8 cores, empty HOME (`make test`: 505 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 4,186 s, `SIGNOFF OPEN`; spec check 29 of 31 items in 2,848 s (slicer_offset and logic_failures missed, both pending), fault check 3 of 3 in 1,203 s; the README's results table gives its figures (the rows of the specification and the codes found, which moved at ss); this datasheet's other analog figures stay tagged with the runs that gave them and were not compared with CI4's |
+| CI5 | `.ci/run` on a clean clone of commit 6e5c087 (the review's mends: the engine re-synthesised with a redundant branch of the bit's step dropped, post_cts.tcl's duplicate sourcing removed), 2026-12-20, started 23:06:41 UTC, 8 cores, empty HOME (`make test`: 516 passed): exit 0 in 3,454 s, `SIGNOFF OPEN`, spec check 29 of 31 in 2,384 s, fault check 3 of 3 in 970 s; its block, lane, mismatch and logic figures are CI4's (those that the README's table shows compared), its layout's below |
 | FLOW2 | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 21:00 to 21:40 UTC, 8 cores, on commit 2685638's rtl/ and flow/ (the same as 16e767b's); CI4's flow bench gave the same figures to every digit printed, in 2,746 s and 12,708 CPU s beside the other benches |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
@@ -441,21 +442,21 @@ logic serves the 8 bits in passes of 8 word clocks (docs/notes/logic-byte-engine
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-FLOW2. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
+CI5, with FLOW2's (the same as CI4's, on commit 16e767b's logic) in brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
 own check was run on this layout, and no power or IR figure is given.
 
 | figure (row, limit) | value |
 |---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
-| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 5,716, 541, 208, 1, 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +28.7 ps (the register bus's read path, reg_addr_i to rdata_o) |
-| worst hold slack, slow (flow_hold_slow, at least 0) | +40.2 ps (rx_data_i to a checker's input register) |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +251.2 ps |
-| worst hold slack, fast (flow_hold_fast, at least 0) | +19.2 ps (the PRBS generator to gear16to8's word_q, inside clk_i) |
+| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 6,236, 524, 238, 13, 0; FLOW2 5,716, 541, 208, 1, 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +38.2 ps (FLOW2 +28.7, the register bus's read path, reg_addr_i to rdata_o) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +39.9 ps (FLOW2 +40.2, rx_data_i to a checker's input register) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +223.8 ps (FLOW2 +251.2) |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +17.1 ps (FLOW2 +19.2, the PRBS generator to gear16to8's word_q, inside clk_i) |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
-| cells at the flow's synthesis (its report); flip-flops; area | 23,477; 3,682; 3,320 um^2 (the eight trainers' logic: 32,025 cells) |
-| cells with a signal pin; their area; core area; die | 27,312; 3,606 um^2; 9,458 um^2; 101.4 um square (the eight trainers' logic in CI2: 35,283; 4,405 um^2; 11,804 um^2; 112.9 um) |
-| the flow's time and CPU (8 threads) | 2,354 s, 11,725 CPU s (detailed routing 1,341 s, 9,518 CPU s); the eight trainers' logic in CI2: 3,702 s, 17,383 CPU s (detailed routing 1,786 s, 12,907 CPU s) |
+| cells at the flow's synthesis (its report); flip-flops; area | 23,473; 3,682; 3,310 um^2 (FLOW2 23,477, 3,682, 3,320 um^2; the eight trainers' logic: 32,025 cells) |
+| cells with a signal pin; their area; core area; die | 27,386; 3,608 um^2; 9,422 um^2 (FLOW2 27,312; 3,606 um^2; 9,458 um^2, 101.4 um square; the eight trainers' logic in CI2: 35,283; 4,405 um^2; 11,804 um^2; 112.9 um) |
+| the flow's time and CPU (8 threads) | 2,335 s, 10,559 CPU s beside the other benches (detailed routing 1,236 s, 8,403 CPU s); FLOW2 2,354 s, 11,725 CPU s (detailed routing 1,341 s, 9,518 CPU s); the eight trainers' logic in CI2: 3,702 s, 17,383 CPU s (detailed routing 1,786 s, 12,907 CPU s) |
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i

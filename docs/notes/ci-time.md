@@ -124,3 +124,18 @@ What would cut it further, not tried: a smaller die (the engine's bank, 1,808 fl
 pass registers, 452, are three fifths of the flip-flops; the 16-bit error counts of the checkers, which
 the registers read, another 256), a router setting that spends less on the first pass, and the
 blocks bench's 400 CPU s a corner (docs/notes/blocks-cost.md says what was left there).
+
+## The run after the review's mends
+
+The clean-clone run of commit 6e5c087 (the same set-up, 2026-12-20, started 23:06:41 UTC, 8
+cores): exit 0 in 3,454 s (58 minutes), `SIGNOFF OPEN`, `make test` 516 passed, spec check 29 of
+31 in 2,384 s, fault check 3 of 3 in 970 s. Its RTL differs from 16e767b's by a redundant branch
+of the bit's step, its post_cts.tcl by a duplicate sourcing of the SDC's helpers; its block, lane,
+mismatch and logic figures are 16e767b's, its layout a little different (23,473 cells at
+synthesis; router passes 6,236, 524, 238, 13, 0). CPU seconds by the same counts: the flow 10,559
+(2,335 s; its detailed router 8,403 CPU s in 1,236 s), the lanes 1,152 / 1,133 / 1,164, the blocks
+595 / 602 / 594, mismatch 372 / 377 / 402, the logic about 180; the spec check about 17,100; the
+faults' reruns about 3,170 (lanes) + 1,755 (blocks) + 180 (logic) = 5,100; the whole run about
+22,200. The same benches took about a sixth fewer CPU seconds than in the run of 16e767b, on the
+same code: the machine was less loaded (the CPU seconds of one bench move with the load, as said
+above), so the two runs bound what CI costs here, and neither meets the aims.
