@@ -179,7 +179,7 @@ Y1, Y0 = 0.7 - 0.49, 0.7 * 40 / 100 - 0.49
 
 @pytest.mark.parametrize("te,to", [(3, -5), (-5, 3)])
 def test_model_margins_known_answer(te, to):
-    m = M_IDEAL.margins_same_bits(Codes(15, 15, 3, 30, te, to, 0), bounce=False)
+    m = M_IDEAL.margins_same_bits(Codes(15, 15, 3, 70, te, to, 0), bounce=False)
     assert m["e"].one == pytest.approx(Y1 - 0.01 * te, abs=2e-4)
     assert m["e"].zero == pytest.approx(0.01 * te - Y0, abs=2e-4)
     assert m["o"].one == pytest.approx(Y1 - 0.01 * to, abs=2e-4)
@@ -192,7 +192,7 @@ def test_model_margins_follow_each_slicers_clock():
     # edges (3 ps before each boundary): its margins shrink, the even slicer's stay
     fg = dataclasses.replace(FG_IDEAL, strobe_skew_s=FG_IDEAL.strobe_skew_s + 36e-12)
     m = LaneModel(fg, channel=ChannelSpec(kind="ideal")).margins_same_bits(
-        Codes(15, 15, 3, 30, 0, 0, 0), bounce=False)
+        Codes(15, 15, 3, 70, 0, 0, 0), bounce=False)
     assert m["e"].one == pytest.approx(Y1, abs=2e-4)
     assert m["e"].zero == pytest.approx(-Y0, abs=2e-4)
     assert m["o"].one < Y1 - 0.05 and m["o"].zero < -Y0 - 0.05

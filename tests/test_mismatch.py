@@ -327,15 +327,15 @@ def test_sample_figures_curve_table_and_offsets():
 
 def test_model_pad_known_answers():
     fs, off = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
-    v30 = FGI.vref_frac[30] * FGI.vdd
+    v70 = FGI.vref_frac[70] * FGI.vdd
     # even at trim 0: y = 0.020 at u = 0.070; at trim +4: 0.020 + 0.020, u = 0.090
-    assert mm.model_pad(fs, 3, off, "even", 30, 0) == pytest.approx(v30 + 0.070, abs=1e-9)
-    assert mm.model_pad(fs, 3, off, "even", 30, 4) == pytest.approx(v30 + 0.090, abs=1e-9)
+    assert mm.model_pad(fs, 3, off, "even", 70, 0) == pytest.approx(v70 + 0.070, abs=1e-9)
+    assert mm.model_pad(fs, 3, off, "even", 70, 4) == pytest.approx(v70 + 0.090, abs=1e-9)
     # odd at trim -6: y = -0.010 - 0.030, u = 0.010
-    assert mm.model_pad(fs, 3, off, "odd", 30, -6) == pytest.approx(v30 + 0.010, abs=1e-9)
+    assert mm.model_pad(fs, 3, off, "odd", 70, -6) == pytest.approx(v70 + 0.010, abs=1e-9)
     with pytest.raises(mm.MismatchError, match="outside"):
         fs, off = mm.sample_figures(FGI, 3, _rx(0.0, 0.39, 0.0, 1.0))
-        mm.model_pad(fs, 3, off, "even", 30, 31)
+        mm.model_pad(fs, 3, off, "even", 70, 31)
 
 
 def test_sample_figures_refuses_garbled_models():
@@ -378,28 +378,28 @@ def test_sample_loop_bits_take_their_own_samples():
     assert sl.w.sum() == pytest.approx(1.0, abs=2e-3)
     bits = list(np.tile(prbs7(127).astype(int), 2)[:160])
     # a linear chain: the mismatch-free sample decides as the base model's bit 0
-    for args in ((30, 0, 0, 16), (30, 12, -7, 16), (40, -3, 5, 18), (30, 0, 0, 4)):
+    for args in ((70, 0, 0, 16), (70, 12, -7, 16), (80, -3, 5, 18), (70, 0, 0, 4)):
         assert list(sl.rx_word(0, bits, *args)) == list(BASE.rx_word(0, bits, *args))
-    c0e = BASE.centre_trim(0, 0, 30, 16)
-    c0o = BASE.centre_trim(0, 1, 30, 16)
-    assert sl.centre_trim(0, 0, 30, 16) == pytest.approx(c0e, abs=1e-3)
+    c0e = BASE.centre_trim(0, 0, 70, 16)
+    c0o = BASE.centre_trim(0, 1, 70, 16)
+    assert sl.centre_trim(0, 0, 70, 16) == pytest.approx(c0e, abs=1e-3)
     # bit 1: y = u - 50 mV, trips +20 / -10 mV, steps halved: the centre y_c - 50 mV is met at
     # trim (y_c - 0.070) / 0.005 (even) and (y_c - 0.040) / 0.005 (odd), y_c = 0.01 c0
-    assert sl.centre_trim(1, 0, 30, 16) == pytest.approx(2 * c0e - 14, abs=1e-3)
-    assert sl.centre_trim(1, 1, 30, 16) == pytest.approx(2 * c0o - 8, abs=1e-3)
+    assert sl.centre_trim(1, 0, 70, 16) == pytest.approx(2 * c0e - 14, abs=1e-3)
+    assert sl.centre_trim(1, 1, 70, 16) == pytest.approx(2 * c0o - 8, abs=1e-3)
     # bit 2, the other way round: y = u + 50 mV, trips -10 / +20 mV, steps doubled
-    assert sl.centre_trim(2, 0, 30, 16) == pytest.approx(0.5 * c0e + 3, abs=1e-3)
-    assert sl.centre_trim(2, 1, 30, 16) == pytest.approx(0.5 * c0o + 1.5, abs=1e-3)
+    assert sl.centre_trim(2, 0, 70, 16) == pytest.approx(0.5 * c0e + 3, abs=1e-3)
+    assert sl.centre_trim(2, 1, 70, 16) == pytest.approx(0.5 * c0o + 1.5, abs=1e-3)
     # bit 1's even threshold at trim +31 lies 175 mV above the eye's centre: all 0 there, while
     # its odd slicer keeps deciding at trim -8 (40 mV above, 35 mV below: its centre)
-    q = sl.rx_word(1, bits, 30, 31, -8, 16)
+    q = sl.rx_word(1, bits, 70, 31, -8, 16)
     L = sl.latency_bits
     assert list(q[0::2]) == [0] * 8
     assert list(q[1::2]) == bits[160 - 16 - L:160 - L][1::2]
     with pytest.raises(ValueError):
-        sl.rx_word(3, bits, 30, 0, 0, 16)
+        sl.rx_word(3, bits, 70, 0, 0, 16)
     with pytest.raises(ValueError):
-        sl.rx_word(0, bits[:150], 30, 0, 0, 16)
+        sl.rx_word(0, bits[:150], 70, 0, 0, 16)
     with pytest.raises(mm.MismatchError):
         mm.SampleLoop(BASE, [])
 
@@ -411,12 +411,12 @@ def test_sample_loop_takes_the_curve_at_each_instant():
     vout = tuple(float(u if u < 0 else 0.3 * u) for u in VIN)
     sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, mm.SampleRx(vout, 0.0, 0.0, 1.0))])
     from vepod.model.settings import Codes
-    strobe = int(round(16 - BASE.lane.sampling(Codes(15, 15, 3, 30, 0, 0, 16))["d_e"]
+    strobe = int(round(16 - BASE.lane.sampling(Codes(15, 15, 3, 70, 0, 0, 16))["d_e"]
                        * BASE.lane.ui / 3e-12))
-    y1, y0 = sl.levels(0, "even", 30, strobe)
+    y1, y0 = sl.levels(0, "even", 70, strobe)
     assert np.max(y0) == pytest.approx(-0.210, abs=2e-3)
     assert np.min(y1) == pytest.approx(0.063, abs=2e-3)
-    assert sl.centre_trim(0, "odd", 30, strobe) == pytest.approx(-7.35, abs=0.25)
+    assert sl.centre_trim(0, "odd", 70, strobe) == pytest.approx(-7.35, abs=0.25)
 
 
 def test_model_sweep_is_the_figures_grid():

@@ -24,8 +24,9 @@ def loop():
 
 def test_peak_distortion_eye_opens_at_the_lanes_codes():
     m = LaneModel(FG)
-    # the codes of the hand runs behind the dev figures (ZQ 15, 15; boost 3, vref 30, trims 0, strobe 16)
-    e = m.eye_pda(Codes(15, 15, 3, 30, 0, 0, 16))
+    # the codes of the hand runs behind the dev figures (ZQ 15, 15; boost 3, vref 70 % of VDDQ:
+    # code 70 of the 7-bit DAC, 30 of the 6-bit one; trims 0, strobe 16)
+    e = m.eye_pda(Codes(15, 15, 3, 70, 0, 0, 16))
     # the specification's slow-corner row (70 mV, 0.40 UI) holds at tt with room
     assert e.height > 0.07 and e.width_ui > 0.4
     # the CTLE's compression keeps it below the pad's swing of 0.42 V
@@ -41,13 +42,13 @@ def test_loops_train_every_bit(loop):
     bits = np.tile(prbs7(127), 6)[:16 * 40]
     L = loop.latency_bits
     for b in range(8):
-        s = int(round(loop.centre_strobe(b, 30, 0, 0)))
-        te = int(round(loop.centre_trim(b, "even", 30, s)))
-        to = int(round(loop.centre_trim(b, "odd", 30, s)))
+        s = int(round(loop.centre_strobe(b, 70, 0, 0)))
+        te = int(round(loop.centre_trim(b, "even", 70, s)))
+        to = int(round(loop.centre_trim(b, "odd", 70, s)))
         assert -31 <= te <= 31 and -31 <= to <= 31, f"bit {b}: trims {te}, {to} out of range"
-        s = int(round(loop.centre_strobe(b, 30, te, to)))
+        s = int(round(loop.centre_strobe(b, 70, te, to)))
         assert 0 <= s <= 31
-        q = loop.rx_word(b, list(bits), 30, te, to, s)
+        q = loop.rx_word(b, list(bits), 70, te, to, s)
         # at the trained codes the word holds the bits sent L earlier, give or take the whole bits
         # that the strobe's move from code 16 makes
         got = [list(bits[len(bits) - 16 - L + k:len(bits) - L + k]) for k in range(-2, 3)]

@@ -15,7 +15,7 @@ from vepod.model.settings import Codes
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FG = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_ideal.json")
 M = LaneModel(FG, channel=ChannelSpec(kind="ideal"))
-C = Codes(15, 15, 3, 30, 0, 0, 16)
+C = Codes(15, 15, 3, 70, 0, 0, 16)
 VDDQ, VOH, VOL = 0.7, 0.7, 0.7 * 40 / (40 + 60)
 
 
@@ -65,7 +65,7 @@ def test_bounce_figures_and_budget():
     assert set(b) == {"bounce_tx_vssq_mv", "bounce_tx_vddq_mv", "bounce_rx_vddq_mv",
                       "bounce_rx_vssq_mv", "vref_pp_mv"}
     assert all(v > 0 for v in b.values())
-    # vref is (110 + 30)/200 of the receive rails: it moves by 0.7 of their swing, not more
+    # vref is (70 + 70)/200 of the receive rails: it moves by 0.7 of their swing, not more
     assert b["vref_pp_mv"] <= 2 * b["bounce_rx_vddq_mv"] + 2 * b["bounce_rx_vssq_mv"]
     r = M.run(C)
     assert r.residual_v < 1e-6
@@ -99,7 +99,7 @@ def test_best_strobe_centres_the_sampling():
 
 def test_bad_codes_fail():
     with pytest.raises(ValueError):
-        M.eye_pda((15, 15, 3, 30, 0, 0))
+        M.eye_pda((15, 15, 3, 70, 0, 0))
     with pytest.raises(ValueError):
         M.eye_same_bits(C, bits=[0] * 400)          # no PRBS7 in it
     with pytest.raises(ValueError):

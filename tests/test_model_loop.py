@@ -28,7 +28,7 @@ def loop(offsets=NONE, open_zq=False, fg=None):
 M = loop()
 # The decisions' nominal bits are those strobe code 16 takes. There the sampling instant lies
 # d_e UI from the eye's centre; the strobe moves 3 ps a code, so this code centres it:
-SM = LANE.sampling(Codes(15, 15, 3, 30, 0, 0, 16))
+SM = LANE.sampling(Codes(15, 15, 3, 70, 0, 0, 16))
 BEST = int(round(16 - SM["d_e"] * LANE.ui / 3e-12))
 
 
@@ -38,7 +38,7 @@ def test_decisions_are_the_bits_after_the_latency():
     L = M.latency_bits
     assert L % 16 != 0
     for N in (64, 96, 160):
-        q = M.rx_word(0, list(bits[:N]), 30, 0, 0, BEST)
+        q = M.rx_word(0, list(bits[:N]), 70, 0, 0, BEST)
         assert q.dtype.kind == "i" and q.shape == (16,)
         assert list(q) == list(bits[N - 16 - L:N - L])
 
@@ -46,7 +46,7 @@ def test_decisions_are_the_bits_after_the_latency():
 def test_even_positions_are_the_even_slicer():
     bits = [1, 0] * 48
     # a threshold above the eye on the odd slicer alone: its positions go to 0, the even ones hold
-    q = M.rx_word(0, bits, 30, 0, 31, BEST)
+    q = M.rx_word(0, bits, 70, 0, 31, BEST)
     L = M.latency_bits
     want = np.array(bits[96 - 16 - L:96 - L])
     assert list(q[0::2]) == list(want[0::2])
@@ -57,47 +57,55 @@ def test_threshold_beyond_the_eye():
     rng = np.random.default_rng(5)
     bits = list(rng.integers(0, 2, 64))
     # the far pad swings 0.28 to 0.70 V around vref 0.49 V: +-210 mV; trims reach +-310 mV
-    assert list(M.rx_word(0, bits, 30, 31, 31, BEST)) == [0] * 16
-    assert list(M.rx_word(0, bits, 30, -31, -31, BEST)) == [1] * 16
-    # vref at its top code (0.6055 V) and a trim of -12 (-120 mV): still inside; +-31 outside
-    assert list(M.rx_word(0, bits, 63, 31, 31, BEST)) == [0] * 16
+    assert list(M.rx_word(0, bits, 70, 31, 31, BEST)) == [0] * 16
+    assert list(M.rx_word(0, bits, 70, -31, -31, BEST)) == [1] * 16
+    # vref at code 103 (0.6055 V) and a trim of +31: above the eye; at the top code 127 (0.6895 V)
+    # a trim of -31 (0.3795 V) is inside it, so a 1 and a 0 both show
+    assert list(M.rx_word(0, bits, 103, 31, 31, BEST)) == [0] * 16
+    assert list(M.rx_word(0, bits, 127, 31, 31, BEST)) == [0] * 16
+    assert 0 < sum(M.rx_word(0, bits, 127, -31, -31, BEST)) < 16
+    # the bottom code 0 (0.245 V) and a trim of -31 lie below the eye: all ones
+    assert list(M.rx_word(0, bits, 0, -31, -31, BEST)) == [1] * 16
 
 
 def test_strobe_past_the_edge_takes_the_neighbour():
     bits = list(np.random.default_rng(9).integers(0, 2, 96))
     L = M.latency_bits
-    assert list(M.rx_word(0, bits, 30, 0, 0, BEST)) == bits[96 - 16 - L:96 - L]
+    assert list(M.rx_word(0, bits, 70, 0, 0, BEST)) == bits[96 - 16 - L:96 - L]
     # code BEST - 26 samples 78 ps (one UI) earlier: the bit before each nominal one
-    q = M.rx_word(0, bits, 30, 0, 0, BEST - 26)
+    q = M.rx_word(0, bits, 70, 0, 0, BEST - 26)
     assert list(q) == bits[96 - 16 - L - 1:96 - L - 1]
 
 
 def test_centre_trim_follows_vref_and_offsets():
-    # eye centre (0.70 + 0.28)/2 = 0.49 V against vref: code 30 gives 0, code 32 -7 mV (-0.7 code)
-    assert M.centre_trim(0, "even", 30, BEST) == pytest.approx(0.0, abs=0.02)
-    assert M.centre_trim(0, "odd", 32, BEST) == pytest.approx(-0.7, abs=0.02)
+    # eye centre (0.70 + 0.28)/2 = 0.49 V against vref VDDQ (70 + code)/200: code 70 gives 0,
+    # code 72 -7 mV (-0.7 code), code 30 (0.35 V) +14 codes, code 110 (0.63 V) -14 codes
+    assert M.centre_trim(0, "even", 70, BEST) == pytest.approx(0.0, abs=0.02)
+    assert M.centre_trim(0, "odd", 72, BEST) == pytest.approx(-0.7, abs=0.02)
+    assert M.centre_trim(0, "even", 30, BEST) == pytest.approx(14.0, abs=0.02)
+    assert M.centre_trim(0, "odd", 110, BEST) == pytest.approx(-14.0, abs=0.02)
 
 
 @pytest.mark.parametrize("oe,oo", [(0.02, -0.01), (-0.01, 0.02)])
 def test_unequal_even_odd_offsets_give_unequal_centres(oe, oo):
     off = Offsets(ctle=(0.0,) * 8, even=(0.0, oe) + (0.0,) * 6, odd=(0.0, oo) + (0.0,) * 6)
     m = loop(off)
-    ce = m.centre_trim(1, "even", 30, BEST)
-    co = m.centre_trim(1, "odd", 30, BEST)
+    ce = m.centre_trim(1, "even", 70, BEST)
+    co = m.centre_trim(1, "odd", 70, BEST)
     # an offset of +20 mV asks for a threshold 20 mV lower: trim -2 (10 mV a code)
     assert ce == pytest.approx(-oe / 0.010, abs=0.02)
     assert co == pytest.approx(-oo / 0.010, abs=0.02)
     assert (ce < co) == (oe > oo)
     # bit 0 holds no offset
-    assert m.centre_trim(0, "even", 30, BEST) == pytest.approx(0.0, abs=0.02)
+    assert m.centre_trim(0, "even", 70, BEST) == pytest.approx(0.0, abs=0.02)
 
 
 def test_centre_strobe_by_hand():
-    sm = LANE.sampling(Codes(15, 15, 3, 30, 0, 0, 16))
+    sm = LANE.sampling(Codes(15, 15, 3, 70, 0, 0, 16))
     # no skew: both slicers centre where the even one's offset from the eye's centre is zero;
     # the strobe moves 3 ps a code
     want = 16 - sm["d_e"] * LANE.ui / 3e-12
-    assert M.centre_strobe(0, 30, 0, 0) == pytest.approx(want, abs=0.3)
+    assert M.centre_strobe(0, 70, 0, 0) == pytest.approx(want, abs=0.3)
 
 
 def test_zq_compare():
@@ -116,18 +124,25 @@ def test_zq_compare():
 
 def test_bad_calls_fail():
     with pytest.raises(ValueError, match="multiple of 16"):
-        M.rx_word(0, [0, 1] * 9, 30, 0, 0, 16)
+        M.rx_word(0, [0, 1] * 9, 70, 0, 0, 16)
     with pytest.raises(ValueError, match="multiple of 16"):
-        M.rx_word(0, [], 30, 0, 0, 16)
+        M.rx_word(0, [], 70, 0, 0, 16)
     with pytest.raises(ValueError, match="only 0 and 1"):
-        M.rx_word(0, [0, 2] * 16, 30, 0, 0, 16)
-    for args in ((8, 30, 0, 0, 16), (0, 64, 0, 0, 16), (0, 30, 32, 0, 16), (0, 30, 0, -32, 16),
-                 (0, 30, 0, 0, 32), (0, 30.0, 0, 0, 16)):
+        M.rx_word(0, [0, 2] * 16, 70, 0, 0, 16)
+    for args in ((8, 70, 0, 0, 16), (0, 128, 0, 0, 16), (0, -1, 0, 0, 16), (0, 70, 32, 0, 16),
+                 (0, 70, 0, -32, 16), (0, 70, 0, 0, 32), (0, 70.0, 0, 0, 16)):
         b, v, te, to, s = args
         with pytest.raises(ValueError):
             M.rx_word(b, [0] * 32, v, te, to, s)
     with pytest.raises(ValueError):
-        M.centre_trim(0, "middle", 30, 16)
+        M.centre_trim(0, "middle", 70, 16)
+    for bad in (128, -1):
+        with pytest.raises(ValueError):
+            M.centre_trim(0, "even", bad, 16)
+        with pytest.raises(ValueError):
+            M.slicer_clean(0, "even", bad, 0, 16)
+        with pytest.raises(ValueError):
+            M.centre_strobe(0, bad, 0, 0)
     with pytest.raises(ValueError):
         M.zq_compare(2, 0, 0)
 
@@ -137,7 +152,7 @@ def test_fast_enough_for_the_logic_bench():
     t0 = time.process_time()
     for k in range(1, 2001):
         for b in range(8):
-            M.rx_word(b, bits[:16 * k], 30, 0, 0, BEST)
+            M.rx_word(b, bits[:16 * k], 70, 0, 0, BEST)
     # 2,000 word clocks of 8 bits
     assert time.process_time() - t0 < 60.0
 
@@ -146,7 +161,7 @@ def test_sent_word_is_the_word_without_errors():
     rng = np.random.default_rng(5)
     bits = rng.integers(0, 2, 160)
     for N in (64, 96, 160):
-        assert np.array_equal(M.sent_word(bits[:N]), M.rx_word(0, bits[:N], 30, 0, 0, BEST))
+        assert np.array_equal(M.sent_word(bits[:N]), M.rx_word(0, bits[:N], 70, 0, 0, BEST))
     with pytest.raises(ValueError):
         M.sent_word(bits[:40])
 
@@ -159,7 +174,7 @@ def test_slicer_clean_is_a_trial_of_every_phase():
     m = loop(Offsets(ctle=(0.0,) * 8, even=(0.02,) + (0.0,) * 7, odd=(-0.02,) + (0.0,) * 7))
     tx = prbs7(16 * 40).astype(int)
     cases = 0
-    for vref in (30, 0, 63):
+    for vref in (70, 40, 103):
         for s in (0, 1):
             for trim in (-31, 0, 31):
                 errs = 0
@@ -170,3 +185,54 @@ def test_slicer_clean_is_a_trial_of_every_phase():
                 assert m.slicer_clean(0, s, vref, trim, BEST) == (errs == 0)
                 cases += errs == 0
     assert 0 < cases < 18          # both answers seen
+
+
+# --- a large offset of a bit's receive path (input_offsets_v) -----------------------------------
+def _compressing():
+    """The idealised set with a CTLE that compresses: y = 0.2 tanh(u / 0.2) over +-400 mV."""
+    vin = np.linspace(-0.4, 0.4, 401)
+    vout = tuple(float(v) for v in 0.2 * np.tanh(vin / 0.2))
+    return dataclasses.replace(FG, ctle_dc_vin_v=tuple(float(v) for v in vin),
+                               ctle_dc_vout_v=(vout,) * 4)
+
+
+def test_input_offset_acts_as_a_vref_shift_before_the_curve():
+    # 42 codes of VDDQ/200 = 3.5 mV: +147 mV at bit 1's CTLE input, -147 mV at bit 2's. The stage
+    # sees pad - vref - offset, so bit 1 at code v decides and centres as bit 0 at code v + 42,
+    # and bit 2 at v as bit 0 at v - 42, through the curve's compression (an offset taken after
+    # the curve, as the drawn ones are, would not: the test's second half)
+    off = 42 * 0.7 / 200
+    lane = LaneModel(_compressing(), channel=ChannelSpec(kind="ideal"))
+    m = LoopModel(lane, 15, 15, 3, NONE, input_offsets_v=(0.0, off, -off) + (0.0,) * 5)
+    bits = list(np.tile(np.random.default_rng(4).integers(0, 2, 127), 2)[:160])
+    for s in ("even", "odd"):
+        for v in (28, 40, 60):
+            assert m.centre_trim(1, s, v, BEST) == pytest.approx(m.centre_trim(0, s, v + 42, BEST),
+                                                                 abs=1e-9)
+            assert m.centre_trim(2, s, v + 42, BEST) == pytest.approx(m.centre_trim(0, s, v, BEST),
+                                                                      abs=1e-9)
+    assert list(m.rx_word(1, bits, 28, 3, -4, BEST)) == list(m.rx_word(0, bits, 70, 3, -4, BEST))
+    assert list(m.rx_word(2, bits, 112, 0, 0, BEST)) == list(m.rx_word(0, bits, 70, 0, 0, BEST))
+    assert m.slicer_clean(1, 0, 28, 10, BEST) and not m.slicer_clean(1, 0, 70, 10, BEST)
+    assert m.centre_strobe(1, 28, 0, 0) == pytest.approx(m.centre_strobe(0, 70, 0, 0))
+    # at the reset code (0.49 V) bit 1's stage sees the pad's 0.70 and 0.28 V less 0.637 V, its
+    # levels compressed: the centre is 0.1 (tanh(0.063 / 0.2) + tanh(-0.357 / 0.2)), 10 mV a code
+    yc = 0.1 * (np.tanh((0.70 - 0.49 - off) / 0.2) + np.tanh((0.28 - 0.49 - off) / 0.2))
+    assert m.centre_trim(0, "even", 70, BEST) == pytest.approx(0.0, abs=0.05)
+    assert m.centre_trim(1, "even", 70, BEST) == pytest.approx(yc / 0.010, abs=0.05)
+    # the same offset among the drawn ones (after the curve, through its unit DC gain) is not
+    # compressed, so it does not match bit 0 at v + 42 where the curve bends
+    lin = LoopModel(lane, 15, 15, 3, Offsets(ctle=(0.0, off) + (0.0,) * 6, even=(0.0,) * 8,
+                                            odd=(0.0,) * 8))
+    assert abs(lin.centre_trim(1, "even", 28, BEST) - m.centre_trim(1, "even", 28, BEST)) > 1.0
+
+
+def test_input_offsets_default_to_none_and_are_checked():
+    assert M.input_offsets_v == (0.0,) * 8
+    m = M.with_input_offsets([0.0, 0.15] + [0.0] * 6)
+    assert m.input_offsets_v[1] == 0.15 and m.lane is M.lane and m.offsets is M.offsets
+    assert m.centre_trim(1, "even", 70, BEST) == pytest.approx(-15.0, abs=0.05)
+    assert m.centre_trim(1, "odd", 70, BEST) == pytest.approx(-15.0, abs=0.05)  # both slicers
+    for bad in ([0.1] * 7, [0.0] * 7 + [float("nan")], [0.0] * 7 + [0.5], "none"):
+        with pytest.raises(ValueError):
+            M.with_input_offsets(bad)

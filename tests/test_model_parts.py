@@ -206,9 +206,13 @@ def test_offsets_draw():
 
 
 def test_vref():
-    assert rcv.vref_frac(FG, 30) == pytest.approx(0.7)
-    with pytest.raises(ValueError):
-        rcv.vref_frac(FG, 64)
+    # the 7-bit DAC's law, (70 + code)/200: 35 % at code 0, 70 % at 70, 98.5 % at 127
+    assert rcv.vref_frac(FG, 70) == pytest.approx(0.7)
+    assert rcv.vref_frac(FG, 0) == pytest.approx(0.35)
+    assert rcv.vref_frac(FG, 127) == pytest.approx(0.985)
+    for bad in (128, -1, 70.0):
+        with pytest.raises(ValueError):
+            rcv.vref_frac(FG, bad)
 
 
 # --- supply --------------------------------------------------------------------------------------
@@ -249,11 +253,15 @@ def test_lane_settings():
     nb = st.neighbour_bits(200)
     assert len(nb) == 7 and all(b.size == 200 for b in nb)
     with pytest.raises(ValueError):
-        Codes.of((15, 15, 3, 30, 0, 0))
+        Codes.of((15, 15, 3, 70, 0, 0))
     with pytest.raises(ValueError):
-        Codes(15, 15, 4, 30, 0, 0, 16)
+        Codes(15, 15, 4, 70, 0, 0, 16)
     with pytest.raises(ValueError):
-        Codes(15, 15, 3, 30, 0, -32, 16)
+        Codes(15, 15, 3, 70, 0, -32, 16)
+    assert Codes(15, 15, 3, 127, 0, 0, 16).vref == 127 and Codes(15, 15, 3, 0, 0, 0, 16).vref == 0
+    for bad in (128, -1):
+        with pytest.raises(ValueError):
+            Codes(15, 15, 3, bad, 0, 0, 16)
 
 
 def test_lane_settings_fail_on_a_garbled_file(tmp_path):

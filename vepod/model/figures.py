@@ -7,7 +7,7 @@ raises ValueError naming the field and the file.
 
 Codes index the tables as the blocks take them: the ZQ tables by the active-high code u (pull-up,
 and the ODT's four legs) or w (pull-down), 0..31; the slicer's trip table by the signed trim
--31..+31 (index trim + 31); the vref table by the DAC code 0..63; the strobe table by the strobe
+-31..+31 (index trim + 31); the vref table by the DAC code 0..127; the strobe table by the strobe
 code 0..31; the CTLE tables by the boost code 0..3.
 
 Fields (the blocks bench is their producer; a figures file made from hand runs says so in
@@ -37,7 +37,7 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
                                   output common mode
   slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
   slicer_clk_q_s                  clock to q
-  vref_frac[64]                   vref / VDDQ against code
+  vref_frac[128]                  vref / VDDQ against code (the 7-bit DAC)
   strobe_delay_s[32]              DQS crossing at dqs_rx's inputs to clk_e rising at the even
                                   slicer's clock pin, against code
   strobe_skew_s                   clk_o rising minus clk_e rising minus half a DQS period, with a
@@ -64,7 +64,7 @@ import numpy as np
 
 N_ZQ = 32
 N_TRIM = 63
-N_VREF = 64
+N_VREF = 128
 N_STROBE = 32
 N_BOOST = 4
 N_RUN = 5

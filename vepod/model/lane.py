@@ -50,7 +50,7 @@ from . import receiver as rcv
 from .channel import ChannelSpec
 from .figures import BlockFigures
 from .link import LinkModel, LinkRun, crossings, prbs_start
-from .settings import Codes, LaneSettings
+from .settings import VREF_RESET, Codes, LaneSettings
 
 N_PHASE = 64                  # the lane's fold: phases a UI (benches/lane/lane.py, measure)
 LAGS = range(0, 4)            # the lane's fold: lags searched from t_ref = t_cmp0 - 2 ui
@@ -137,7 +137,7 @@ class LaneModel:
     @functools.lru_cache(maxsize=16)
     def _far_steps(self, u, w):
         """DQ's far pad for a rising and a falling transition at PULSE_LEAD ui (ideal rails)."""
-        codes = Codes(u, w, 0, 30, 0, 0, 0)
+        codes = Codes(u, w, 0, VREF_RESET, 0, 0, 0)
         n = PULSE_LEAD + PULSE_UI + PULSE_TAIL
         t_stop = n * self.ui
         g, fr = self.link.dq_far(codes, [0] * PULSE_LEAD + [1] * (n - PULSE_LEAD), 0.0, t_stop)
@@ -145,14 +145,16 @@ class LaneModel:
         return g, fr, ff
 
     @functools.lru_cache(maxsize=256)
-    def _pulse(self, u, w, boost, vref) -> pda.Pulse:
+    def _pulse(self, u, w, boost, vref, u_off=0.0) -> pda.Pulse:
         """The pulse in the CTLE output's own domain: each transition's response through the whole
         chain (its static curve included), so that pda.py's superposition holds for the chain's
-        small and large signals alike to first order (an approximation where the curve bends)."""
+        small and large signals alike to first order (an approximation where the curve bends).
+        u_off [V]: a DC offset of the CTLE's input, taken before its static curve (LinkModel's
+        ctle_out), as a receive path's offset referred to the pad would be."""
         codes = Codes(u, w, boost, vref, 0, 0, 0)
         g, fr, ff = self._far_steps(u, w)
-        yr = self.link.dq_y(codes, g, fr)
-        yf = self.link.dq_y(codes, g, ff)
+        yr = self.link.dq_y(codes, g, fr, u_off)
+        yf = self.link.dq_y(codes, g, ff, u_off)
         ui = self.ui
         dt = g.dt
         k0 = int(round(PULSE_LEAD * ui / dt))
@@ -165,9 +167,12 @@ class LaneModel:
         t_pk = float(t[int(np.argmax(p.p(t)))])
         return p.edge_window(t_pk + EDGE_UI * ui, EDGE_UI * ui)
 
-    def pulse(self, codes) -> pda.Pulse:
+    def pulse(self, codes, u_off=0.0) -> pda.Pulse:
         c = Codes.of(codes)
-        return self._pulse(c.u, c.w, c.boost, c.vref)
+        u_off = float(u_off)
+        if not np.isfinite(u_off):
+            raise ValueError(f"u_off must be finite, got {u_off!r}")
+        return self._pulse(c.u, c.w, c.boost, c.vref, u_off)
 
     def _tau_grid(self, pulse, per_ui=N_PHASE):
         """Phases [s] over the pulse's main lobe, from a quarter UI before its rise to its fall."""

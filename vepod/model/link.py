@@ -280,12 +280,13 @@ class LinkModel:
         return g, gr.apply_sum([(H["far"], self.vdd * x), (H["far_t"], np.full(g.n, self.vdd))],
                                g.n)
 
-    def dq_y(self, codes, g, v_far):
-        """The CTLE output [V] for a far-pad waveform on grid g, ideal rails, at codes' vref."""
+    def dq_y(self, codes, g, v_far, u_off=0.0):
+        """The CTLE output [V] for a far-pad waveform on grid g, ideal rails, at codes' vref; u_off
+        [V] a DC offset of the CTLE's input (ctle_out)."""
         codes = Codes.of(codes)
         frac = rcv.vref_frac(self.fg, codes.vref)
         return self.ctle_out(self.ctle_response(g, codes.boost), mct.curve(self.fg, codes.boost),
-                             v_far - frac * self.vdd)
+                             v_far - frac * self.vdd, u_off)
 
     def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False) -> LinkRun:
         """The lane's waveforms for DQ's sent stream `bits` (bit n on t_grid(n)) at these codes.

@@ -2,7 +2,8 @@
 
 vref (vref_dac, a resistor string on the receiving die's rails):
     v_ref(t) = v_ssq_rx(t) + frac[code] (v_ddq_rx(t) - v_ssq_rx(t))                      [V]
-  frac from the figures (vref_frac); the string's decap split in the tap's ratio makes vref follow
+  frac from the figures (vref_frac, codes 0..127 of the 7-bit DAC, whose law is (70 + code)/200:
+  35 % to 98.5 % of VDDQ); the string's decap split in the tap's ratio makes vref follow
   the rails' bounce at every frequency the lane has (circuits/rx/vref_dac.sp: within 0.2 to 0.3 %).
 
 Slicer: decides 1 when its input y = outp - outn exceeds its threshold
@@ -31,7 +32,7 @@ import math
 
 import numpy as np
 
-from .figures import BlockFigures
+from .figures import N_VREF, BlockFigures
 
 SIGMA_VT = 0.012      # V: the specification's threshold mismatch
 
@@ -43,7 +44,7 @@ def _int(name, v, lo, hi):
 
 
 def vref_frac(fg: BlockFigures, code) -> float:
-    return float(fg.vref_frac[_int("vref code", code, 0, 63)])
+    return float(fg.vref_frac[_int("vref code", code, 0, N_VREF - 1)])
 
 
 def trip(fg: BlockFigures, trim) -> float:

@@ -7,7 +7,7 @@ and the transistor lane's can be compared bit for bit:
   neighbour k sends roll(prbs7(n + 127), -offset_k)[:n] from t_data + dq_launch (bit 0 there), as
   benches/lane/lane.py writes it; DQS toggles every UI from t_data + dq_launch + dqs_phase, its
   first bit high (so its first edge falls one UI later).
-Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..63, trims -31..+31,
+Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..127, trims -31..+31,
 strobe 0..31; the lane runs on those that the logic found on the model (benches/blocks).
 """
 from __future__ import annotations
@@ -28,6 +28,8 @@ CLOCKS_TOML = ROOT / "benches" / "lane" / "clocks.toml"
 # PRBS7 bit with lane.toml's lead_cycles = 0: a run of it in Icarus gave prbs_start = 40 (5 bytes).
 RESET_BITS = 40
 N_NEIGHBOURS = 7
+VREF_MAX = 127        # the 7-bit vref DAC's top code
+VREF_RESET = 70       # the logic's reset vref code: 70 % of VDDQ (vref = VDDQ (70 + code)/200)
 
 
 def _int(name, v, lo, hi):
@@ -39,7 +41,7 @@ def _int(name, v, lo, hi):
 @dataclasses.dataclass(frozen=True)
 class Codes:
     """One bit's codes: u, w (ZQ pull-up and pull-down, active-high, 0..31), boost (0..3), vref
-    (0..63), trim_e, trim_o (-31..+31), strobe (0..31)."""
+    (0..127), trim_e, trim_o (-31..+31), strobe (0..31)."""
     u: int
     w: int
     boost: int
@@ -52,7 +54,7 @@ class Codes:
         _int("u", self.u, 0, 31)
         _int("w", self.w, 0, 31)
         _int("boost", self.boost, 0, 3)
-        _int("vref", self.vref, 0, 63)
+        _int("vref", self.vref, 0, VREF_MAX)
         _int("trim_e", self.trim_e, -31, 31)
         _int("trim_o", self.trim_o, -31, 31)
         _int("strobe", self.strobe, 0, 31)

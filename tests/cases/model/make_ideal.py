@@ -4,7 +4,7 @@ Not a simulation: every figure is chosen so that the model's answer can be worke
 VDDQ 0.7 V; every ZQ code gives 40 ohm each way and 60 ohm of ODT; the tx's edges are 10 ps
 20-80 % with no delay; the CTLE is flat at 0 dB (H = 1 from 1 MHz to 200 GHz, no DC sweep, no
 offset); the slicer's trip point is 10 mV a trim code (-310 .. +310 mV), sampling at its clock
-edge; vref is (110 + code)/200 of VDDQ; the strobe delay is 100 ps + 3 ps a code, no skew; the
+edge; vref is (70 + code)/200 of VDDQ, codes 0..127 (the 7-bit DAC's law); the strobe delay is 100 ps + 3 ps a code, no skew; the
 ZQ sense voltages follow the 40 ohm legs (six in parallel: 240 ohm a leg).
 Run: python3 tests/cases/model/make_ideal.py
 """
@@ -29,7 +29,7 @@ fig = dict(
     ctle_in_offset_v=[0.0] * 4, ctle_cin_f=1e-18, ctle_dc_vin_v=[], ctle_dc_vout_v=[],
     slicer_trip_v=[0.010 * (k - 31) for k in range(63)], slicer_aperture_s=0.0,
     slicer_clk_q_s=40e-12,
-    vref_frac=[(110 + k) / 200 for k in range(64)],
+    vref_frac=[(70 + k) / 200 for k in range(128)],
     strobe_delay_s=[100e-12 + 3e-12 * k for k in range(32)], strobe_skew_s=0.0,
     strobe_dqs_pp_v=0.2, strobe_input="vref",
     zq_vmid_v=VDD / 2, zq_vsense_pu_v=[VDD * 240 / (240 + 240)] * 32, zq_u_ref=15,
