@@ -19,7 +19,7 @@
 //   0x04 PWRUP_WAIT    rw  [15:0] power-up wait, word clocks [16]
 //   0x05 ZQ_SETTLE     rw  [7:0] ZQ settle after each code change, word clocks [4]
 //   0x06 ZQ_TIMEOUT    rw  [15:0] time-out of each ZQ phase, word clocks [256]
-//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [4000]
+//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [8000]
 //   0x08 SETTLE        rw  [7:0] training settle after each code change, word clocks [2]
 //   0x09 LOCK_WORDS    rw  [7:0] V, consecutive error-free words that lock a checker [16]
 //                          (16 words: every phase of PRBS7 at each slicer)
@@ -41,17 +41,19 @@
 //   0x16 CYC_TRAIN     ro  [15:0] word clocks of the training step
 //   0x17 CYC_TOTAL     ro  [15:0] word clocks from leaving idle to done
 //   0x80 + 16 k, bit k (0..7):
-//     +0 VREF          rw* [5:0] vref code [30]
+//     +0 VREF          rw* [6:0] vref code [70] (vref = VDDQ (70 + code) / 200)
 //     +1 TRIM_E        rw* [5:0] even slicer's trim, sign-magnitude (t5 = 1: threshold up) [0]
 //     +2 TRIM_O        rw* [5:0] odd slicer's trim [0]
 //     +3 STROBE        rw* [4:0] strobe code [16]
 //     +4 BIT_STATUS    ro  vref_train_bit's status word
 //     +5 ERR_E         ro  [15:0] even slicer's error count (saturating)
 //     +6 ERR_O         ro  [15:0] odd slicer's error count
-//     +7 WIN_VREF      ro  [5:0] lo_e, [13:8] hi_e, [21:16] lo_o, [29:24] hi_o
+//     +7 WIN_VREF      ro  [6:0] lo_e, [14:8] hi_e, [22:16] lo_o, [30:24] hi_o (vref codes)
 //     +8 WIN_TRIM      ro  [5:0] t_up_e, [13:8] t_up_o, [21:16] t_dn_e, [29:24] t_dn_o
 //                          (two's complement)
-//     +9 WIN_STROBE    ro  [4:0] strobe lo, [12:8] strobe hi, [21:16] V*, [29:24] H
+//     +9 WIN_STROBE    ro  [4:0] strobe lo, [12:8] strobe hi, [22:16] V*, [30:24] H
+//     +A WIN_PROBE     ro  [6:0] the upper probe's vref, [14:8] the lower probe's, [18:16] the
+//                          upper probe's moves, [22:20] the lower probe's
 // The bit codes are written only while no bit trains (train_busy_i = 0), the ZQ codes only while
 // ZQ calibration does not run (zq_busy_i = 0), so a test or the lane can force them between runs.
 module regs #(
@@ -115,7 +117,7 @@ module regs #(
   input  logic [NumBits-1:0]       locked_i,
   input  logic [NumBits-1:0]       trained_i,
   input  logic [NumBits-1:0]       failed_i,
-  input  logic [NumBits-1:0][5:0]  vref_i,
+  input  logic [NumBits-1:0][6:0]  vref_i,
   input  logic [NumBits-1:0][5:0]  trim_even_i,
   input  logic [NumBits-1:0][5:0]  trim_odd_i,
   input  logic [NumBits-1:0][4:0]  strobe_i,
@@ -124,7 +126,8 @@ module regs #(
   input  logic [NumBits-1:0][15:0] err_odd_i,
   input  logic [NumBits-1:0][31:0] win_vref_i,
   input  logic [NumBits-1:0][31:0] win_trim_i,
-  input  logic [NumBits-1:0][31:0] win_strobe_i
+  input  logic [NumBits-1:0][31:0] win_strobe_i,
+  input  logic [NumBits-1:0][31:0] win_probe_i
 );
 
   localparam logic [7:0] AddrCtrl         = 8'h00;
@@ -162,6 +165,7 @@ module regs #(
   localparam logic [3:0] FldWinVref   = 4'h7;
   localparam logic [3:0] FldWinTrim   = 4'h8;
   localparam logic [3:0] FldWinStrobe = 4'h9;
+  localparam logic [3:0] FldWinProbe  = 4'ha;
 
   logic [2:0]  ctrl_q, ctrl_d;
   logic [15:0] pwrup_wait_q, pwrup_wait_d;
@@ -286,7 +290,7 @@ module regs #(
   always_comb begin
     bit_rdata = '0;
     unique case (fld)
-      FldVref:      bit_rdata = {26'd0, vref_i[bit_k]};
+      FldVref:      bit_rdata = {25'd0, vref_i[bit_k]};
       FldTrimE:     bit_rdata = {26'd0, trim_even_i[bit_k]};
       FldTrimO:     bit_rdata = {26'd0, trim_odd_i[bit_k]};
       FldStrobe:    bit_rdata = {27'd0, strobe_i[bit_k]};
@@ -296,6 +300,7 @@ module regs #(
       FldWinVref:   bit_rdata = win_vref_i[bit_k];
       FldWinTrim:   bit_rdata = win_trim_i[bit_k];
       FldWinStrobe: bit_rdata = win_strobe_i[bit_k];
+      FldWinProbe:  bit_rdata = win_probe_i[bit_k];
       default:      bit_rdata = '0;
     endcase
   end
@@ -314,7 +319,7 @@ module regs #(
       pwrup_wait_q    <= 16'd16;
       zq_settle_q     <= 8'd4;
       zq_timeout_q    <= 16'd256;
-      train_timeout_q <= 16'd4000;
+      train_timeout_q <= 16'd8000;
       settle_q        <= 8'd2;
       lock_words_q    <= 8'd16;
       lock_wait_q     <= 8'd40;

@@ -15,7 +15,7 @@
 // from the even slicer and odd positions from the odd slicer (the deserialiser, a later part, is
 // not built: these words are inputs). zq_cmp_i is the ZQ comparator (a slicer clocked on clk_i).
 //
-// Codes to the analog (all registers): per bit vref_o (6 bits), trim_even_o and trim_odd_o (6 bits,
+// Codes to the analog (all registers): per bit vref_o (7 bits), trim_even_o and trim_odd_o (6 bits,
 // sign-magnitude, t5 = 1: threshold up), strobe_o (5 bits); boost_o (2 bits); zq_u_o, zq_w_o
 // (active-high), zq_un_o = ~zq_u_o (the pull-up legs' active-low code, driver and ODT), zq_sel_o
 // (0: pull-up phase, 1: pull-down phase of the comparator's sense node).
@@ -68,7 +68,7 @@ module vepod_ctrl (
   output logic [7:0][7:0]  tx_data_o,
   input  logic [7:0][15:0] rx_data_i,
   // codes
-  output logic [7:0][5:0]  vref_o,
+  output logic [7:0][6:0]  vref_o,
   output logic [7:0][5:0]  trim_even_o,
   output logic [7:0][5:0]  trim_odd_o,
   output logic [7:0][4:0]  strobe_o,
@@ -111,7 +111,7 @@ module vepod_ctrl (
   logic [NumBits-1:0]         locked, trained, failed;
   logic [NumBits-1:0][3:0]    reason;
   logic [NumBits-1:0][1:0]    fail_mask;
-  logic [NumBits-1:0][31:0]   bit_status, win_vref, win_trim, win_strobe;
+  logic [NumBits-1:0][31:0]   bit_status, win_vref, win_trim, win_strobe, win_probe;
   logic [NumBits-1:0][15:0]   err_even, err_odd;
 
   regs #(
@@ -180,7 +180,8 @@ module vepod_ctrl (
     .err_odd_i      (err_odd),
     .win_vref_i     (win_vref),
     .win_trim_i     (win_trim),
-    .win_strobe_i   (win_strobe)
+    .win_strobe_i   (win_strobe),
+    .win_probe_i    (win_probe)
   );
 
   seq #(
@@ -267,7 +268,7 @@ module vepod_ctrl (
     .we_trim_e_i   (we_trim_e),
     .we_trim_o_i   (we_trim_o),
     .we_strobe_i   (we_strobe),
-    .wdata_i       (reg_wdata_i[5:0]),
+    .wdata_i       (reg_wdata_i[6:0]),
     .vref_o        (vref_o),
     .trim_even_o   (trim_even_o),
     .trim_odd_o    (trim_odd_o),
@@ -284,7 +285,8 @@ module vepod_ctrl (
     .status_o      (bit_status),
     .win_vref_o    (win_vref),
     .win_trim_o    (win_trim),
-    .win_strobe_o  (win_strobe)
+    .win_strobe_o  (win_strobe),
+    .win_probe_o   (win_probe)
   );
 
   for (genvar k = 0; k < int'(NumBits); k++) begin : g_tx

@@ -84,9 +84,9 @@ module vref_train
   input  logic [NumBits-1:0]       we_trim_e_i,
   input  logic [NumBits-1:0]       we_trim_o_i,
   input  logic [NumBits-1:0]       we_strobe_i,
-  input  logic [5:0]               wdata_i,
+  input  logic [6:0]               wdata_i,
   // codes
-  output logic [NumBits-1:0][5:0]  vref_o,
+  output logic [NumBits-1:0][6:0]  vref_o,
   output logic [NumBits-1:0][5:0]  trim_even_o,
   output logic [NumBits-1:0][5:0]  trim_odd_o,
   output logic [NumBits-1:0][4:0]  strobe_o,
@@ -104,7 +104,8 @@ module vref_train
   output logic [NumBits-1:0][31:0] status_o,
   output logic [NumBits-1:0][31:0] win_vref_o,
   output logic [NumBits-1:0][31:0] win_trim_o,
-  output logic [NumBits-1:0][31:0] win_strobe_o
+  output logic [NumBits-1:0][31:0] win_strobe_o,
+  output logic [NumBits-1:0][31:0] win_probe_o
 );
 
   localparam int unsigned KW = $clog2(NumBits);
@@ -126,7 +127,8 @@ module vref_train
   tr_phase_e         phase_q, phase_d;
   logic signed [6:0] pos_q, pos_d;
   logic [15:0]       wait_q, wait_d;
-  logic [1:0]        try_q, try_d;
+  logic [3:0]        try_q, try_d;
+  logic              rep_q, rep_d;       // the EvNext pass repeats its probe's sweep
   logic              vfy_q, vfy_d;       // 0 sweeping, 1 verifying the edges
 
   // a pass over the bits: its event, the engine's step of it and after it, the trial's code, and
@@ -152,7 +154,7 @@ module vref_train
   tr_phase_e         r_ph_q, r_ph_d, r_phn_q, r_phn_d;
   logic signed [6:0] r_pos_q, r_pos_d;
   logic              r_last_q, r_last_d, r_e_q, r_e_d, r_o_q, r_o_d;
-  logic [1:0]        r_try_q, r_try_d;
+  logic [3:0]        r_try_q, r_try_d;
   logic              r_we;
   // the third stage: the bit's next state, registered, then written to the bank
   logic              w_we_q, w_last_trial_q;
@@ -171,8 +173,8 @@ module vref_train
   logic              settled, counted, lock_timeout, last;
   logic              t_resync, t_clear, t_count;
 
-  logic [NumBits-1:0] chk_locked, alive, run_bits, flag_e, flag_o, bit_ended;
-  logic               any_run, all_locked, unit_free, pass_done;
+  logic [NumBits-1:0] chk_locked, alive, run_bits, redo_bits, flag_e, flag_o, bit_ended;
+  logic               any_run, any_redo, all_locked, unit_free, pass_done;
 
   always_comb begin
     step     = 7'sd1;
@@ -180,8 +182,9 @@ module vref_train
     trial_n  = trial_trim_i;
     unique case (phase_q)
       PhVref: begin
-        step     = 7'sd2;
-        last_pos = 7'sd62;
+        // the sweep's index: vref code 4 x index, 0..124
+        step     = 7'sd1;
+        last_pos = 7'sd31;
         trial_n  = trial_vref_i;
       end
       PhTrimUp: begin
@@ -241,8 +244,10 @@ module vref_train
     return r;
   endfunction
 
-  // the step that follows an event (the status shows it from the pass on)
-  function automatic tr_phase_e next_phase(input tr_event_e ev, input tr_phase_e ph);
+  // the step that follows an event (the status shows it from the pass on); an EvNext that repeats
+  // its probe's sweep stays in its step
+  function automatic tr_phase_e next_phase(input tr_event_e ev, input tr_phase_e ph,
+                                           input logic rep);
     next_phase = ph;
     if (ev == EvCentre) begin
       next_phase = PhCentre;
@@ -250,6 +255,8 @@ module vref_train
       next_phase = PhVref;
     end else if (ev == EvCalc && ph == PhVref) begin
       next_phase = PhTrimUp;
+    end else if (ev == EvNext && rep) begin
+      next_phase = ph;
     end else if (ev == EvNext && ph == PhTrimUp) begin
       next_phase = PhTrimDn;
     end else if (ev == EvNext) begin
@@ -297,6 +304,7 @@ module vref_train
   // the engine decides on what a pass found once its last bit is written (pass_done); a new pass
   // may begin reading while the last bit of the one before is written (unit_free)
   assign any_run    = |run_bits;
+  assign any_redo   = |redo_bits;
   assign all_locked = ((alive & ~chk_locked) == '0);
   assign unit_free  = !pass_q || (pk_q == LastBit);
   assign pass_done  = !pass_q && !rv_q && !w_we_q && !w_last_trial_q;
@@ -329,6 +337,7 @@ module vref_train
     pos_d      = pos_q;
     wait_d     = wait_q;
     try_d      = try_q;
+    rep_d      = rep_q;
     vfy_d      = vfy_q;
     begin_pass = 1'b0;
     begin_ev   = tr_event_e'(EvNone);
@@ -356,7 +365,7 @@ module vref_train
           // the lock ends when every bit has locked or the last try has timed out (a bit still
           // not locked then fails); otherwise the bits not locked try the next strobe
           begin_pass = 1'b1;
-          begin_ev   = tr_event_e'((all_locked || (try_q == 2'd3)) ? EvCentre : EvRetry);
+          begin_ev   = tr_event_e'((all_locked || (try_q == 4'd11)) ? EvCentre : EvRetry);
           wait_d     = '0;
           state_d    = StWait;
         end
@@ -412,7 +421,7 @@ module vref_train
               state_d = StLockSettle;
             end
             EvRetry: begin
-              try_d   = try_q + 2'd1;
+              try_d   = try_q + 4'd1;
               state_d = StLockSettle;
             end
             EvCentre: begin
@@ -438,13 +447,21 @@ module vref_train
                   pos_d   = -7'sd31;
                 end
                 default: begin
+                  // the edges' verification, or, when no bit verifies (every bit's probe moved,
+                  // or waits), straight to the step's next sweep
                   vfy_d = 1'b1;
+                  if (!any_run && (phase_q != PhStrobe)) begin
+                    state_d = StNext;
+                  end
                 end
               endcase
             end
             EvNext: begin
               vfy_d = 1'b0;
-              if (phase_q == PhTrimUp) begin
+              if (rep_q) begin
+                // the probe's sweep again, for the bits whose probe moved
+                pos_d = (phase_q == PhTrimUp) ? -7'sd31 : 7'sd31;
+              end else if (phase_q == PhTrimUp) begin
                 phase_d = PhTrimDn;
                 pos_d   = 7'sd31;
               end else begin
@@ -476,6 +493,7 @@ module vref_train
       StNext: begin
         begin_pass = 1'b1;
         begin_ev   = EvNext;
+        rep_d      = any_redo;
         state_d    = StWait;
       end
 
@@ -504,6 +522,7 @@ module vref_train
       pos_d      = '0;
       wait_d     = '0;
       try_d      = '0;
+      rep_d      = 1'b0;
       vfy_d      = 1'b0;
       begin_pass = 1'b1;
       begin_ev   = EvStart;
@@ -532,7 +551,8 @@ module vref_train
       pk_d    = '0;
       pev_d   = begin_ev;
       pph_d   = tr_phase_e'((begin_ev == EvStart) ? PhLock : phase_q);
-      pphn_d  = tr_phase_e'((begin_ev == EvStart) ? PhLock : next_phase(begin_ev, phase_q));
+      pphn_d  = tr_phase_e'((begin_ev == EvStart) ? PhLock :
+                            next_phase(begin_ev, phase_q, rep_d));
       ppos_d  = pos_q;
       plast_d = last;
       if ((begin_ev == EvRetry) || (begin_ev == EvCentre)) begin
@@ -562,10 +582,10 @@ module vref_train
           t.vref = wdata_i;
         end
         if (we_trim_e_i[k]) begin
-          t.trim_e = sm_to_tc(wdata_i);
+          t.trim_e = sm_to_tc(wdata_i[5:0]);
         end
         if (we_trim_o_i[k]) begin
-          t.trim_o = sm_to_tc(wdata_i);
+          t.trim_o = sm_to_tc(wdata_i[5:0]);
         end
         if (we_strobe_i[k]) begin
           t.strobe = wdata_i[4:0];
@@ -576,6 +596,8 @@ module vref_train
         t.reason = 4'd9;
         t.fmask  = 2'b00;
         t.run    = 1'b0;
+        t.redo   = 1'b0;
+        t.hold   = 1'b0;
         t.ph     = phase_q;
         t.vref   = VrefReset;
         t.trim_e = '0;
@@ -593,6 +615,7 @@ module vref_train
       pos_q   <= '0;
       wait_q  <= '0;
       try_q   <= '0;
+      rep_q   <= 1'b0;
       vfy_q   <= 1'b0;
       pass_q  <= 1'b0;
       pk_q    <= '0;
@@ -629,6 +652,7 @@ module vref_train
       pos_q   <= pos_d;
       wait_q  <= wait_d;
       try_q   <= try_d;
+      rep_q   <= rep_d;
       vfy_q   <= vfy_d;
       pass_q  <= pass_d;
       pk_q    <= pk_d;
@@ -683,6 +707,7 @@ module vref_train
     assign run_k = b.run;    // takes part in the engine's step (a name for benches to read)
     assign alive[k]   = (b.result == 2'd1);
     assign run_bits[k] = run_k;
+    assign redo_bits[k] = b.redo;
 
     // the engine's commands reach the checkers of the bits that train: the resynchronisation
     // only those not locked yet, the trials' clear and count all of them
@@ -715,7 +740,7 @@ module vref_train
     // sign-magnitude form are registers of their own, so that each code leaves through one
     // multiplexer
     assign sweeping = alive[k];
-    assign vref_o[k]      = (sw_vref_q && sweeping) ? pos_q[5:0] : b.vref;
+    assign vref_o[k]      = (sw_vref_q && sweeping) ? {pos_q[4:0], 2'b00} : b.vref;
     assign trim_even_o[k] = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_e);
     assign trim_odd_o[k]  = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_o);
     assign strobe_o[k]    = (sw_strobe_q && sweeping) ? pos_q[4:0] : b.strobe;
@@ -728,16 +753,17 @@ module vref_train
     assign trained_o[k]   = (b.result == 2'd2);
     assign reason_o[k]    = b.reason;
     assign fail_mask_o[k] = b.fmask;
-    assign status_o[k]    = {5'd0, b.ph, 1'b0, b.cut, 2'd0, b.ltry, 1'b0, chk_locked[k], b.fmask,
+    assign status_o[k]    = {5'd0, b.ph, 1'b0, b.cut, b.ltry, 1'b0, chk_locked[k], b.fmask,
                              b.reason, 2'd0, b.result};
-    assign win_vref_o[k]  = {2'd0, b.vhi_o, 2'd0, b.vlo_o, 2'd0, b.vhi_e, 2'd0, b.vlo_e};
+    assign win_vref_o[k]  = {1'd0, b.vhi_o, 1'd0, b.vlo_o, 1'd0, b.vhi_e, 1'd0, b.vlo_e};
     assign win_trim_o[k]  = {2'd0, b.tdn_o, 2'd0, b.tdn_e, 2'd0, b.tup_o, 2'd0, b.tup_e};
-    assign win_strobe_o[k] = {2'd0, b.half, 2'd0, b.vstar, 3'd0, b.shi, 3'd0, b.slo};
+    assign win_strobe_o[k] = {1'd0, b.half, 1'd0, b.vstar, 3'd0, b.shi, 3'd0, b.slo};
+    assign win_probe_o[k]  = {9'd0, b.mv_dn, 1'd0, b.mv_up, 1'd0, b.vdn, 1'd0, b.vup};
 
     // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
     logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
-    assign unused_state    = ^{b.vf, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
+    assign unused_state    = ^{b.vf, b.hold, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
   assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);

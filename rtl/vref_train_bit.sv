@@ -85,7 +85,7 @@ module vref_train_bit
   input  tr_phase_e         phase_n_i,    // the engine's step after it
   input  logic signed [6:0] pos_i,        // the trial's code (EvTrial)
   input  logic              last_i,       // pos_i is the sweep's last code
-  input  logic [1:0]        try_i,        // the lock try (EvRetry: the one that timed out)
+  input  logic [3:0]        try_i,        // the lock try (EvRetry: the one that timed out)
   input  logic [7:0]        stop_after_i,
   input  logic              locked_i,     // the bit's checker locked (EvRetry, EvCentre)
   input  logic              err_e_i,      // the trial's error flags (EvTrial, EvVtrial)
@@ -95,6 +95,11 @@ module vref_train_bit
 
   // edge verification at a probe: from the sweep's edge and a code EdgeSpan inward of it
   localparam logic signed [6:0] EdgeSpan = 7'sd8;
+  // a probe's move (vref codes; even, so that the probes' sum stays even), the moves allowed,
+  // and the highest vref code of the search (the coarse sweep's last code)
+  localparam logic [6:0] ProbeStep = 7'd8;
+  localparam logic [2:0] MovesMax  = 3'd7;
+  localparam logic [6:0] VrefTop   = 7'd124;
 
   logic              alive, strobe_ph, trim_ph, pass_e, pass_o, stop_e, stop_o, early_stop;
   logic              trk_clear, trk_upd, eb_load, eb_upd;
@@ -104,20 +109,32 @@ module vref_train_bit
   logic signed [6:0] eb_in_e, eb_in_o, eb_out_e, eb_out_o, outward;
   logic signed [6:0] eb_code_e, eb_code_o, eb_edge_e, eb_edge_o;
   logic              eb_done_e, eb_done_o, eb_lost_e, eb_lost_o;
-  logic [7:0]        sum4, sum4p, dsum;
-  logic [5:0]        vstar_c, h0_c, hmax_c, half_c;
+  logic [6:0]        vstar_c, h0_c, hmax_c, half_c;
   logic signed [6:0] tsum_e, tsum_o, tr_e, tr_o;
+  logic signed [5:0] tdn_now_e, tdn_now_o;
+  logic [7:0]        vmid;
   logic [5:0]        ssum, csum;
-  logic [1:0]        try_n;
+  logic [3:0]        try_n;
+  logic              repeat_step, cut_e, cut_o, none_e, none_o;
+  logic [6:0]        up_lim, dn_lim, up_out, up_in, dn_out, dn_in;
+  logic              up_out_ok, up_in_ok, dn_out_ok, dn_in_ok;
   logic              unused_bits;
 
-  // the strobe code of each lock try
+  // the strobe code of each lock try (its two low bits) and its vref code (its two high bits)
   function automatic logic [4:0] lock_strobe(input logic [1:0] t);
     unique case (t)
       2'd0:    lock_strobe = 5'd16;
       2'd1:    lock_strobe = 5'd24;
       2'd2:    lock_strobe = 5'd8;
       default: lock_strobe = 5'd0;
+    endcase
+  endfunction
+
+  function automatic logic [6:0] lock_vref(input logic [1:0] t);
+    unique case (t)
+      2'd0:    lock_vref = VrefReset;
+      2'd1:    lock_vref = 7'd30;
+      default: lock_vref = 7'd110;
     endcase
   endfunction
 
@@ -164,20 +181,45 @@ module vref_train_bit
     .d_o    (trk_o_d)
   );
 
-  // the vref calculation (step 1), from the trackers
+  // the vref calculation (step 1), from the trackers, whose positions are the sweep's index
+  // (vref code 4 x index): the mean of the four codes is the sum of the four indices, and
+  // the mean of the two windows' half widths the sum of their index widths
   always_comb begin
-    logic [5:0] lo_e, hi_e, lo_o, hi_o;
-    lo_e    = start_e[5:0];
-    hi_e    = end_e[5:0];
-    lo_o    = start_o[5:0];
-    hi_o    = end_o[5:0];
-    sum4    = {2'b0, lo_e} + {2'b0, hi_e} + {2'b0, lo_o} + {2'b0, hi_o};
-    sum4p   = sum4 + 8'd2;
-    vstar_c = sum4p[7:2];
-    dsum    = ({2'b0, hi_e} - {2'b0, lo_e}) + ({2'b0, hi_o} - {2'b0, lo_o});
-    h0_c    = dsum[7:2];
-    hmax_c  = (vstar_c < (6'd63 - vstar_c)) ? vstar_c : (6'd63 - vstar_c);
+    logic [6:0] lo_e, hi_e, lo_o, hi_o;
+    lo_e    = {2'b0, start_e[4:0]};
+    hi_e    = {2'b0, end_e[4:0]};
+    lo_o    = {2'b0, start_o[4:0]};
+    hi_o    = {2'b0, end_o[4:0]};
+    vstar_c = lo_e + hi_e + lo_o + hi_o;
+    h0_c    = (hi_e - lo_e) + (hi_o - lo_o);
+    hmax_c  = (vstar_c < (VrefTop - vstar_c)) ? vstar_c : (VrefTop - vstar_c);
     half_c  = (h0_c < hmax_c) ? h0_c : hmax_c;
+  end
+
+  // the probes' moves (steps 2 and 3): an edge at the end of the trims' range moves its probe
+  // outward, a slicer with no error-free trim inward; the limits keep the probe's parity (so the
+  // probes' sum stays even and their midpoint a code), outward within the search's codes, inward
+  // not past V*
+  assign cut_e  = (st_i.trk_e.best_len != 6'd0) && (end_e == ((phase_i == PhTrimUp) ? 7'sd31 :
+                                                                                -7'sd31));
+  assign cut_o  = (st_i.trk_o.best_len != 6'd0) && (end_o == ((phase_i == PhTrimUp) ? 7'sd31 :
+                                                                                -7'sd31));
+  assign none_e = (st_i.trk_e.best_len == 6'd0);
+  assign none_o = (st_i.trk_o.best_len == 6'd0);
+  assign up_lim = VrefTop | {6'd0, st_i.vup[0]};
+  assign dn_lim = {6'd0, st_i.vdn[0]};
+  always_comb begin
+    logic [7:0] up_t;
+    up_t      = {1'b0, st_i.vup} + {1'b0, ProbeStep};
+    up_out    = (up_t > {1'b0, up_lim}) ? up_lim : up_t[6:0];
+    up_out_ok = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax);
+    up_in     = st_i.vup - ProbeStep;
+    up_in_ok  = (st_i.vup >= st_i.vstar + ProbeStep) && (st_i.mv_up != MovesMax);
+    dn_out    = (st_i.vdn < dn_lim + ProbeStep) ? dn_lim : (st_i.vdn - ProbeStep);
+    dn_out_ok = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax);
+    dn_in     = st_i.vdn + ProbeStep;
+    dn_in_ok  = ({1'b0, st_i.vdn} + {1'b0, ProbeStep} <= {1'b0, st_i.vstar}) &&
+                (st_i.mv_dn != MovesMax);
   end
 
   // the trims' verification: from the sweep's edge (out: the next code, which failed) and a code
@@ -199,7 +241,7 @@ module vref_train_bit
   end
   assign eb_out_e = end_e + outward;
   assign eb_out_o = end_o + outward;
-  assign eb_load  = (ev_i == EvCalc) && alive && trim_ph;
+  assign eb_load  = (ev_i == EvCalc) && alive && trim_ph && !st_i.hold;
   // a verification's trial was at the trims, which are the bisections' codes (set to them at the
   // load and after each update)
   assign eb_upd   = (ev_i == EvVtrial) && alive && st_i.run && trim_ph;
@@ -238,16 +280,24 @@ module vref_train_bit
 
   // the trim and strobe calculations (steps 4, 5 and 0b); in step 4 the lower edges are the
   // bisections' (the register tdn is written in the same event)
-  assign tsum_e = {st_i.tup_e[5], st_i.tup_e} + st_i.eb_e.in;
-  assign tsum_o = {st_i.tup_o[5], st_i.tup_o} + st_i.eb_o.in;
+  // the lower edges: the bisections' (the register tdn is written in the same event), or the
+  // ones kept while the bit waited for other bits' repeated sweeps
+  assign tdn_now_e = st_i.hold ? st_i.tdn_e : st_i.eb_e.in[5:0];
+  assign tdn_now_o = st_i.hold ? st_i.tdn_o : st_i.eb_o.in[5:0];
+  assign tsum_e = {st_i.tup_e[5], st_i.tup_e} + {tdn_now_e[5], tdn_now_e};
+  assign tsum_o = {st_i.tup_o[5], st_i.tup_o} + {tdn_now_o[5], tdn_now_o};
   assign tr_e   = (tsum_e + 7'sd1) >>> 1;
   assign tr_o   = (tsum_o + 7'sd1) >>> 1;
+  assign vmid   = {1'b0, st_i.vup} + {1'b0, st_i.vdn};          // even by construction
   assign ssum   = {1'b0, st_i.slo} + {1'b0, st_i.shi} + 6'd1;
   assign csum   = {1'b0, start_e[4:0]} + {1'b0, end_e[4:0]};   // both even: csum[0] = 0
-  assign try_n  = try_i + 2'd1;
+  assign try_n  = try_i + 4'd1;
+  // the engine repeats a probe's sweep (for the bits whose probe moved) when its step after the
+  // event is the step itself
+  assign repeat_step = (phase_n_i == phase_i);
 
   // bits that the calculations drop by design: the shifted-out LSBs and the sign extensions
-  assign unused_bits = ^{dsum[1:0], sum4p[1:0], ssum[0], csum[0], tr_e[6], tr_o[6], start_e[6],
+  assign unused_bits = ^{vmid[0], ssum[0], csum[0], tr_e[6], tr_o[6], start_e[6],
                          start_o[6], end_e[6], end_o[6], eb_code_e[6], eb_code_o[6],
                          eb_edge_e, eb_edge_o, eb_done_e && eb_done_o};
 
@@ -274,19 +324,21 @@ module vref_train_bit
         EvRetry: begin
           if (!locked_i) begin
             st_o.ltry   = try_n;
-            st_o.strobe = lock_strobe(try_n);
+            st_o.strobe = lock_strobe(try_n[1:0]);
+            st_o.vref   = lock_vref(try_n[3:2]);
           end
         end
 
         EvCentre: begin
           if (!locked_i) begin
-            // no lock at any of the four tries
+            // no lock at any of the twelve tries
             st_o.ph     = st_i.ph;
             st_o.result = 2'd3;
             st_o.reason = 4'd4;
             st_o.fmask  = 2'b11;
           end else begin
-            // the strobe's centring sweep begins: even strobe codes from 0, vref 30, trims 0
+            // the strobe's centring sweep begins: even strobe codes from 0, at the vref that
+            // locked, trims 0
             st_o.run = 1'b1;
           end
         end
@@ -335,23 +387,27 @@ module vref_train_bit
         end
 
         EvCalc: begin
-          st_o.run = 1'b1;
+          st_o.run = !st_i.hold;
           unique case (phase_i)
             PhCentre: begin
               // the middle of the longest run of codes at which both slicers are error-free (the
               // strobe that locked if none is), then step 1: vref from code 0
-              st_o.strobe = (st_i.trk_e.best_len != 6'd0) ? csum[5:1] : lock_strobe(st_i.ltry);
+              st_o.strobe = (st_i.trk_e.best_len != 6'd0) ? csum[5:1] : lock_strobe(st_i.ltry[1:0]);
             end
             PhVref: begin
-              st_o.vlo_e  = start_e[5:0];
-              st_o.vhi_e  = end_e[5:0];
-              st_o.vlo_o  = start_o[5:0];
-              st_o.vhi_o  = end_o[5:0];
+              st_o.vlo_e  = {start_e[4:0], 2'b00};
+              st_o.vhi_e  = {end_e[4:0], 2'b00};
+              st_o.vlo_o  = {start_o[4:0], 2'b00};
+              st_o.vhi_o  = {end_o[4:0], 2'b00};
               st_o.vstar  = vstar_c;
               st_o.half   = half_c;
-              st_o.cut[0] = (start_e == 7'sd0) || (end_e == 7'sd62) ||
-                            (start_o == 7'sd0) || (end_o == 7'sd62);
+              st_o.cut[0] = (start_e == 7'sd0) || (end_e == 7'sd31) ||
+                            (start_o == 7'sd0) || (end_o == 7'sd31);
               st_o.cut[1] = (half_c < h0_c);
+              st_o.vup    = vstar_c + half_c;
+              st_o.vdn    = vstar_c - half_c;
+              st_o.mv_up  = 3'd0;
+              st_o.mv_dn  = 3'd0;
               st_o.vref   = vstar_c + half_c;
               st_o.trim_e = -6'sd31;
               st_o.trim_o = -6'sd31;
@@ -362,20 +418,56 @@ module vref_train_bit
               end
             end
             PhTrimUp, PhTrimDn: begin
-              // the bisections load: the first trims of the edges' verification
-              st_o.trim_e = eb_code_e[5:0];
-              st_o.trim_o = eb_code_o[5:0];
-              if (phase_i == PhTrimUp) begin
-                st_o.cut[2] = (end_e == 7'sd31);
-                st_o.cut[3] = (end_o == 7'sd31);
-              end else begin
-                st_o.cut[4] = (end_e == -7'sd31);
-                st_o.cut[5] = (end_o == -7'sd31);
-              end
-              if ((st_i.trk_e.best_len == 6'd0) || (st_i.trk_o.best_len == 6'd0)) begin
-                st_o.result = 2'd3;
-                st_o.reason = (phase_i == PhTrimUp) ? 4'd6 : 4'd7;
-                st_o.fmask  = {st_i.trk_o.best_len == 6'd0, st_i.trk_e.best_len == 6'd0};
+              if (!st_i.hold) begin
+                // the bisections load: the first trims of the edges' verification
+                st_o.trim_e = eb_code_e[5:0];
+                st_o.trim_o = eb_code_o[5:0];
+                if (phase_i == PhTrimUp) begin
+                  st_o.cut[2] = st_i.cut[2] || cut_e;
+                  st_o.cut[3] = st_i.cut[3] || cut_o;
+                end else begin
+                  st_o.cut[4] = st_i.cut[4] || cut_e;
+                  st_o.cut[5] = st_i.cut[5] || cut_o;
+                end
+                if (none_e || none_o) begin
+                  // no error-free trim: the probe moves inward, if it can
+                  st_o.run  = 1'b0;
+                  st_o.redo = 1'b1;
+                  if (phase_i == PhTrimUp) begin
+                    st_o.vup   = up_in;
+                    st_o.vref  = up_in;
+                    st_o.mv_up = st_i.mv_up + 3'd1;
+                  end else begin
+                    st_o.vdn   = dn_in;
+                    st_o.vref  = dn_in;
+                    st_o.mv_dn = st_i.mv_dn + 3'd1;
+                  end
+                  if (cut_e || cut_o ||
+                      !((phase_i == PhTrimUp) ? up_in_ok : dn_in_ok)) begin
+                    st_o.result = 2'd3;
+                    st_o.reason = (phase_i == PhTrimUp) ? 4'd6 : 4'd7;
+                    st_o.fmask  = {none_o, none_e};
+                  end
+                end else if (cut_e || cut_o) begin
+                  // an edge at the end of the trims' range is not an edge: the probe moves
+                  // outward, if it can
+                  st_o.run  = 1'b0;
+                  st_o.redo = 1'b1;
+                  if (phase_i == PhTrimUp) begin
+                    st_o.vup   = up_out;
+                    st_o.vref  = up_out;
+                    st_o.mv_up = st_i.mv_up + 3'd1;
+                  end else begin
+                    st_o.vdn   = dn_out;
+                    st_o.vref  = dn_out;
+                    st_o.mv_dn = st_i.mv_dn + 3'd1;
+                  end
+                  if (!((phase_i == PhTrimUp) ? up_out_ok : dn_out_ok)) begin
+                    st_o.result = 2'd3;
+                    st_o.reason = (phase_i == PhTrimUp) ? 4'd10 : 4'd11;
+                    st_o.fmask  = {cut_o, cut_e};
+                  end
+                end
               end
             end
             PhStrobe: begin
@@ -398,21 +490,41 @@ module vref_train_bit
         end
 
         EvNext: begin
-          // the trims' edges are verified: the next sweep
-          st_o.run = 1'b1;
-          if (phase_i == PhTrimUp) begin
-            st_o.tup_e  = st_i.eb_e.in[5:0];
-            st_o.tup_o  = st_i.eb_o.in[5:0];
-            st_o.vref   = st_i.vstar - st_i.half;
-            st_o.trim_e = 6'sd31;
-            st_o.trim_o = 6'sd31;
+          // every bit's edges at the probe are verified or its probe has moved: a bit whose probe
+          // moved sweeps it again; one whose edges are verified keeps them, and waits while
+          // the engine repeats the step for others, or takes the next sweep's codes
+          if (st_i.redo) begin
+            st_o.redo   = 1'b0;
+            st_o.run    = 1'b1;
+            st_o.trim_e = (phase_i == PhTrimUp) ? -6'sd31 : 6'sd31;
+            st_o.trim_o = (phase_i == PhTrimUp) ? -6'sd31 : 6'sd31;
           end else begin
-            st_o.tdn_e  = st_i.eb_e.in[5:0];
-            st_o.tdn_o  = st_i.eb_o.in[5:0];
-            st_o.vref   = st_i.vstar;
-            st_o.trim_e = tr_e[5:0];
-            st_o.trim_o = tr_o[5:0];
-            st_o.strobe = 5'd0;
+            if (!st_i.hold) begin
+              if (phase_i == PhTrimUp) begin
+                st_o.tup_e = st_i.eb_e.in[5:0];
+                st_o.tup_o = st_i.eb_o.in[5:0];
+              end else begin
+                st_o.tdn_e = st_i.eb_e.in[5:0];
+                st_o.tdn_o = st_i.eb_o.in[5:0];
+              end
+            end
+            if (repeat_step) begin
+              st_o.hold = 1'b1;
+              st_o.run  = 1'b0;
+            end else begin
+              st_o.hold = 1'b0;
+              st_o.run  = 1'b1;
+              if (phase_i == PhTrimUp) begin
+                st_o.vref   = st_i.vdn;
+                st_o.trim_e = 6'sd31;
+                st_o.trim_o = 6'sd31;
+              end else begin
+                st_o.vref   = vmid[7:1];
+                st_o.trim_e = tr_e[5:0];
+                st_o.trim_o = tr_o[5:0];
+                st_o.strobe = 5'd0;
+              end
+            end
           end
         end
 
@@ -424,6 +536,8 @@ module vref_train_bit
       // every way into the failed state returns the codes to their reset values
       if (st_o.result == 2'd3) begin
         st_o.run    = 1'b0;
+        st_o.redo   = 1'b0;
+        st_o.hold   = 1'b0;
         st_o.vref   = VrefReset;
         st_o.trim_e = '0;
         st_o.trim_o = '0;

@@ -53,22 +53,28 @@ package vref_train_pkg;
     logic [3:0]        reason;
     logic [1:0]        fmask;
     logic [6:0]        cut;
-    logic [1:0]        ltry;     // the lock try (the one that locked, once locked)
+    logic [3:0]        ltry;     // the lock try (the one that locked, once locked): 0..11
     logic [2:0]        ph;       // the step shown in the status
     logic              run;      // takes part in the engine's step
     logic [1:0]        vf;       // strobe window verification: 1 its upper end, 2 its lower end
+    logic              redo;     // its probe moved: the probe's sweep is repeated for this bit
+    logic              hold;     // its edges at this probe are verified: it waits while others redo
     // codes
-    logic [5:0]        vref;
+    logic [6:0]        vref;
     logic signed [5:0] trim_e;
     logic signed [5:0] trim_o;
     logic [4:0]        strobe;
     // windows
-    logic [5:0]        vlo_e;
-    logic [5:0]        vhi_e;
-    logic [5:0]        vlo_o;
-    logic [5:0]        vhi_o;
-    logic [5:0]        vstar;
-    logic [5:0]        half;
+    logic [6:0]        vlo_e;
+    logic [6:0]        vhi_e;
+    logic [6:0]        vlo_o;
+    logic [6:0]        vhi_o;
+    logic [6:0]        vstar;
+    logic [6:0]        half;
+    logic [6:0]        vup;      // the upper probe's vref
+    logic [6:0]        vdn;      // the lower probe's vref
+    logic [2:0]        mv_up;    // moves of the upper probe
+    logic [2:0]        mv_dn;    // moves of the lower probe
     logic signed [5:0] tup_e;
     logic signed [5:0] tup_o;
     logic signed [5:0] tdn_e;
@@ -85,7 +91,7 @@ package vref_train_pkg;
   // the codes' reset values (vref_train and vref_train_bit use them; the other importers, which
   // need the types only, do not)
   /* verilator lint_off UNUSEDPARAM */
-  localparam logic [5:0] VrefReset   = 6'd30;
+  localparam logic [6:0] VrefReset   = 7'd70;
   localparam logic [4:0] StrobeReset = 5'd16;
   /* verilator lint_on UNUSEDPARAM */
 
