@@ -36,11 +36,15 @@
 // (30). Each step's end (its calculation, or the next sweep's codes) is a pass of its own, as are
 // the lock's retries and end and the start.
 //
-// Steps (tr_phase_e): lock (with up to four tries: strobe 16, 24, 8, 0, each waiting lock_wait_i
-// word clocks after the resynchronisation for every bit not yet locked), strobe centring (even
-// strobe codes 0..30), coarse vref (even codes 0..62), upper probe (trims -31..+31), lower probe
-// (trims +31..-31), strobe (0..31); then each bit's strobe window is verified and the bit has
-// trained. What each step finds, and the status words: vref_train_bit's header.
+// Steps (tr_phase_e): lock (with up to twelve tries: vref 70, 30, 110, each with strobe 16, 24, 8,
+// 0, each waiting lock_wait_i word clocks after the resynchronisation for every bit not yet
+// locked), strobe centring (even strobe codes 0..30), coarse vref (codes 0, 4, .., 124: the
+// position is the index 0..31), upper probe (trims -31..+31), lower probe (trims +31..-31),
+// strobe (0..31); then each bit's strobe window is verified and the bit has trained. A probe's
+// step is repeated (its sweep, then the verification of the edges it found) while some bit's
+// probe has moved (its redo flag: an edge at the end of the trims' range, or no error-free
+// trim); the bits whose edges are verified wait (hold). What each step finds, and the status
+// words: vref_train_bit's header.
 //
 // Codes to the analog: each bit's registers, but while a bit takes part in a sweep, the code the
 // sweep moves is the engine's position (vref in the vref sweep, both trims in the trim sweeps,
@@ -763,7 +767,7 @@ module vref_train
     // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
     logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
-    assign unused_state    = ^{b.vf, b.hold, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
+    assign unused_state    = ^{b.vf, b.hold, b.in_up, b.in_dn, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
   assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);

@@ -5,48 +5,64 @@
 // clock, in each of the engine's passes.
 //
 // Codes (bit_state_t, to the analog through vref_train):
-//   vref     6-bit vref DAC code, 0..63 (reset 30)
+//   vref     7-bit vref DAC code, 0..127, vref = VDDQ (70 + code) / 200 (reset 70, 70 % of VDDQ);
+//            the search uses codes 0..125, DDR5's VrefDQ range (35 % to 97.5 % of VDDQ)
 //   trim_*   each slicer's signed trim, two's complement here, -31..+31 (reset 0); the slicer takes
 //            it in sign-magnitude (t5 = 1: the threshold moves up), vref_train converts
 //   strobe   5-bit strobe delay code, 0..31 (reset 16)
 // While the bit takes part in a sweep (run), the code that the sweep moves is the engine's
 // position, not this register (vref_train's header).
 //
-// The search, step by step (the engine's header gives the trials and their timing):
-// 0. Lock: vref 30, trims 0, strobe 16; the engine resynchronises the checkers of the bits that
-//    have not locked, and a bit locks when its checker does within lock_wait word clocks
-//    (locked_i, as the engine took it when the wait ended). A bit not locked when a try times out
-//    takes the next try's strobe (24, 8, 0: EvRetry); when the lock ends (EvCentre), a bit still
-//    not locked fails with "no lock". Its checker then runs free for the rest of the training.
-// 0b. Strobe centring (PhCentre): even strobe codes 0, 2, ..., 30; a code passes when both
-//    slicers are error-free; the strobe for steps 1 to 4 is the middle of the longest run (the
-//    strobe that locked when no code passed).
-// 1. Coarse vref search (PhVref): trims 0, vref over the even codes 0..62; for each slicer the
-//    longest run of error-free codes, [lo_s, hi_s]. V* = round((lo_e + hi_e + lo_o + hi_o) / 4),
-//    halves rounded up; H = floor(((hi_e - lo_e) + (hi_o - lo_o)) / 4), limited so that
-//    V* - H >= 0 and V* + H <= 63.
-// 2. Upper probe (PhTrimUp): vref = V* + H; both trims swept -31 to +31 together, each slicer on
-//    its own errors; t_up_s = the upper end of its longest error-free run, verified by bisection
-//    with long trials (edge_bisect: between a code 8 inward of the sweep's edge, not past the
-//    run's start, and the failing code next to it; then stepwise inward if that inner code
-//    itself fails).
-// 3. Lower probe (PhTrimDn): vref = V* - H; both trims swept +31 down to -31; t_dn_s = the lower
-//    end of the longest run, verified.
-// 4. trim_s = round((t_up_s + t_dn_s) / 2), halves rounded up (toward +31); vref = V*. With the
-//    threshold Th = vref + (offset + k t) / G, the upper edge met at V* + H and the lower edge
-//    met at V* - H put V* + (offset + k trim_s) / G at the eye's centre, whatever H is.
+// The search, step by step (the engine's header gives the trials and their timing). With the
+// threshold referred to the pad Th_s = vref + (offset_s + k t_s) / G, a slicer is error-free while
+// Th_s lies inside the eye; the search measures each slicer's two edges at two vref codes, the
+// probes, and only ever uses an edge that a sweep found inside its range.
+// 0. Lock: trims 0; twelve tries: vref 70 with strobes 16, 24, 8, 0 (tries 0..3), vref 30 with
+//    the same four (4..7), vref 110 with the same four (8..11). The engine resynchronises the
+//    checkers of the bits that have not locked, and a bit locks when its checker does within
+//    lock_wait word clocks (locked_i, as the engine took it when the wait ended). A bit not
+//    locked when a try times out takes the next try's codes (EvRetry); when the lock ends
+//    (EvCentre), a bit still not locked fails with "no lock". vref 30 and 110 lie 140 mV (at
+//    0.7 V) below and above the reset code, so a receive path offset by about 150 mV, referred to
+//    the pad, locks. Its checker then runs free for the rest of the training.
+// 0b. Strobe centring (PhCentre), at the vref that locked: even strobe codes 0, 2, ..., 30; a code
+//    passes when both slicers are error-free; the strobe for steps 1 to 4 is the middle of the
+//    longest run (the strobe that locked when no code passed).
+// 1. Coarse vref search (PhVref): trims 0, vref codes 0, 4, 8, ..., 124 (the engine's index
+//    0..31); for each slicer the longest run of error-free codes, [lo_s, hi_s]. V* = (lo_e + hi_e
+//    + lo_o + hi_o) / 4 and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4 (both whole codes, since each
+//    code is 4 x its index), H limited so that V* - H >= 0 and V* + H <= 124. The probes: vup =
+//    V* + H, vdn = V* - H (their sum 2 V*, even).
+// 2. Upper probe (PhTrimUp): vref = vup; both trims swept -31 to +31 together, each slicer on its
+//    own errors. A slicer whose run ends at +31 has not shown its edge: vup moves up by 8 codes
+//    (to 124 at most, 125 when vup is odd, so that vup + vdn stays even) and the probe's sweep is
+//    repeated for the bit; a slicer with no error-free trim moves vup down by 8 (not below V*).
+//    A probe moves one way only, four times at most: a move that cannot be made fails the bit
+//    ("an upper edge beyond the reach of vref and trims" for an edge, "no error-free trim code
+//    at the upper probe" for a slicer without one). Once both slicers' runs end inside the range,
+//    t_up_s = the upper end of the longest run, verified by bisection with long trials
+//    (edge_bisect: between a code 8 inward of the sweep's edge, not past the run's start, and the
+//    failing code next to it; then stepwise inward if that inner code itself fails).
+// 3. Lower probe (PhTrimDn): vref = vdn; both trims swept +31 down to -31; mirrored: an edge at
+//    -31 moves vdn down by 8 (to 0 at least, 1 when odd), no error-free trim up by 8 (not above
+//    V*); t_dn_s = the lower end of the longest run, verified.
+// 4. vref = (vup + vdn) / 2, trim_s = round((t_up_s + t_dn_s) / 2), halves rounded up (toward
+//    +31). The upper edge met at vup and the lower edge met at vdn put (vup + vdn) / 2 +
+//    (offset + k trim_s) / G at the eye's centre, whatever the probes' distance from V*, as long
+//    as vref is the probes' midpoint (so the probes' sum is kept even).
 // 5. Strobe (PhStrobe): at these codes the strobe swept 0..31; a code passes when both slicers
 //    are error-free; the longest run's upper end is verified with long trials (stepping down
 //    while it fails), then its lower end (stepping up); strobe = round((lo + hi) / 2), halves
 //    up. The bit has then trained.
 // Early stop (stop_after_i = E > 0): a bit's sweep ends once every slicer it tracks has a run
 // and has failed E codes since its longest run last grew (run_track's fail count); E = 0 sweeps
-// every code. A step in which a slicer has no error-free code (none in the sweep, or none left
-// when its verification reaches the run's other end) fails the bit with that step and slicer in
-// the status; the bit's codes return to their reset values. An edge that the sweep found at the
-// end of its code range (vref window at 0 or 62, t_up at +31, t_dn at -31, strobe window at 0 or
-// 31) and a limited H are flagged in the status as cut by the range. The engine's abort (the
-// sequencer's training time-out) fails a bit still training with reason "stopped" (vref_train).
+// every code. A step in which a slicer has no error-free code (none in the vref or strobe sweep,
+// or none left when its verification reaches the run's other end) fails the bit with that step
+// and slicer in the status; the bit's codes return to their reset values. The status flags a vref
+// window cut by the search's range (lo at 0 or hi at 124), a limited H, a trim edge found at the
+// end of the trims' range in some sweep of a probe (so that probe moved), and a strobe window at
+// 0 or 31. The engine's abort (the sequencer's training time-out) fails a bit still training with
+// reason "stopped" (vref_train).
 //
 // Events (vref_train_pkg's tr_event_e), each acting on a bit that trains (result 1) only; a bit
 // that does not train is left as it is, except by EvStart:
@@ -58,24 +74,32 @@
 //             and give the next trims, or the strobe window's ends step
 //   EvCalc    every bit's sweep of step phase_i has ended: its calculation, or the start of its
 //             edges' verification (the bisections' load and their first trims)
-//   EvNext    every bit's trim edges at the probe phase_i are verified: the next sweep's codes
+//   EvNext    every bit's trim edges at the probe phase_i are verified, or its probe moved: a
+//             bit whose probe moved (redo) sweeps it again, the others keep their edges and wait
+//             (hold) while the engine repeats the step (phase_n_i = phase_i), else the next
+//             sweep's codes
 // run (in the state) says whether the bit takes part in the engine's step that follows.
 //
 // Status word (vref_train builds it from the state):
 //   [1:0]   0 never run, 1 running, 2 trained, 3 failed
 //   [7:4]   reason: 0 none, 4 no lock, 5 no error-free vref code, 6 no error-free trim code at
-//           the upper probe, 7 at the lower probe, 8 no error-free strobe code, 9 stopped
+//           the upper probe, 7 at the lower probe, 8 no error-free strobe code, 9 stopped,
+//           10 an upper edge beyond the reach of vref and trims, 11 a lower edge beyond it
 //   [9:8]   failing slicers (bit 8 even, bit 9 odd; both set for the strobe step)
 //   [10]    checker locked (live)
-//   [13:12] the lock try that locked (0: strobe 16, 1: 24, 2: 8, 3: 0)
-//   [22:16] cut by the range: vref window, H limited, t_up_e, t_up_o, t_dn_e, t_dn_o, strobe window
+//   [15:12] the lock try that locked (0..11: vref 70, 30, 110 in [15:14] = 0, 1, 2, strobe 16,
+//           24, 8, 0 in [13:12] = 0..3)
+//   [22:16] cut by the range: vref window, H limited, t_up_e, t_up_o, t_dn_e, t_dn_o (found at the
+//           end of the trims' range in some sweep: that probe moved), strobe window
 //   [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe, 5 strobe centring):
 //           the engine's step as of the bit's last event (phase_n_i), the one it ended in after
 // Windows: lo/hi of each slicer's vref window, V* and H; t_up, t_dn of each slicer; the strobe
-// window's lo and hi (the register map's WIN_VREF, WIN_TRIM, WIN_STROBE).
+// window's lo and hi; the probes' codes and moves (the register map's WIN_VREF, WIN_TRIM,
+// WIN_STROBE, WIN_PROBE).
 //
-// Logic depth: the widest calculation is V* and H (a 4-input 6-bit sum, a shift, two compares
-// and a 6-bit add); the bisections' load and first probe (an add, a compare, a mux, an add) next.
+// Logic depth: the widest calculation is V* and H (a 4-input 7-bit sum, two compares and a 7-bit
+// add); the probes' moves (an add, a compare, a mux) and the bisections' load and first probe
+// (an add, a compare, a mux, an add) next.
 module vref_train_bit
   import vref_train_pkg::*;
 (
@@ -98,7 +122,7 @@ module vref_train_bit
   // a probe's move (vref codes; even, so that the probes' sum stays even), the moves allowed,
   // and the highest vref code of the search (the coarse sweep's last code)
   localparam logic [6:0] ProbeStep = 7'd8;
-  localparam logic [2:0] MovesMax  = 3'd7;
+  localparam logic [2:0] MovesMax  = 3'd4;
   localparam logic [6:0] VrefTop   = 7'd124;
 
   logic              alive, strobe_ph, trim_ph, pass_e, pass_o, stop_e, stop_o, early_stop;
@@ -212,14 +236,19 @@ module vref_train_bit
     logic [7:0] up_t;
     up_t      = {1'b0, st_i.vup} + {1'b0, ProbeStep};
     up_out    = (up_t > {1'b0, up_lim}) ? up_lim : up_t[6:0];
-    up_out_ok = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax);
+    // a probe moves one way only: a slicer that needs it back after a move (the other slicer
+    // moved it) cannot share it with the other, and the bit fails
+    up_out_ok = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax) &&
+                ((st_i.mv_up == 3'd0) || !st_i.in_up);
     up_in     = st_i.vup - ProbeStep;
-    up_in_ok  = (st_i.vup >= st_i.vstar + ProbeStep) && (st_i.mv_up != MovesMax);
+    up_in_ok  = ({1'b0, st_i.vup} >= {1'b0, st_i.vstar} + {1'b0, ProbeStep}) &&
+                (st_i.mv_up != MovesMax) && ((st_i.mv_up == 3'd0) || st_i.in_up);
     dn_out    = (st_i.vdn < dn_lim + ProbeStep) ? dn_lim : (st_i.vdn - ProbeStep);
-    dn_out_ok = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax);
+    dn_out_ok = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax) &&
+                ((st_i.mv_dn == 3'd0) || !st_i.in_dn);
     dn_in     = st_i.vdn + ProbeStep;
     dn_in_ok  = ({1'b0, st_i.vdn} + {1'b0, ProbeStep} <= {1'b0, st_i.vstar}) &&
-                (st_i.mv_dn != MovesMax);
+                (st_i.mv_dn != MovesMax) && ((st_i.mv_dn == 3'd0) || st_i.in_dn);
   end
 
   // the trims' verification: from the sweep's edge (out: the next code, which failed) and a code
@@ -408,6 +437,8 @@ module vref_train_bit
               st_o.vdn    = vstar_c - half_c;
               st_o.mv_up  = 3'd0;
               st_o.mv_dn  = 3'd0;
+              st_o.in_up  = 1'b0;
+              st_o.in_dn  = 1'b0;
               st_o.vref   = vstar_c + half_c;
               st_o.trim_e = -6'sd31;
               st_o.trim_o = -6'sd31;
@@ -437,10 +468,12 @@ module vref_train_bit
                     st_o.vup   = up_in;
                     st_o.vref  = up_in;
                     st_o.mv_up = st_i.mv_up + 3'd1;
+                    st_o.in_up = 1'b1;
                   end else begin
                     st_o.vdn   = dn_in;
                     st_o.vref  = dn_in;
                     st_o.mv_dn = st_i.mv_dn + 3'd1;
+                    st_o.in_dn = 1'b1;
                   end
                   if (cut_e || cut_o ||
                       !((phase_i == PhTrimUp) ? up_in_ok : dn_in_ok)) begin

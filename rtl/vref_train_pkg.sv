@@ -75,6 +75,8 @@ package vref_train_pkg;
     logic [6:0]        vdn;      // the lower probe's vref
     logic [2:0]        mv_up;    // moves of the upper probe
     logic [2:0]        mv_dn;    // moves of the lower probe
+    logic              in_up;    // the upper probe's moves are inward (toward V*)
+    logic              in_dn;    // the lower probe's moves are inward
     logic signed [5:0] tup_e;
     logic signed [5:0] tup_o;
     logic signed [5:0] tdn_e;
