@@ -20,7 +20,8 @@
 //   [7:4] reason: 0 none, 1 ZQ pull-up time-out, 2 ZQ pull-down time-out, 3 training time-out,
 //         4 no checker lock on bit k, 5 no error-free vref code for slicer s of bit k, 6 no
 //         error-free trim code at the upper probe, 7 at the lower probe, 8 no error-free strobe
-//         code for bit k, 9 bit k stopped
+//         code for bit k, 9 bit k stopped, 10 an upper edge of slicer s beyond the reach of
+//         vref and trims, 11 a lower edge beyond it
 //   [3:1] k, the lowest failing bit; [0] s, 0 = even slicer, 1 = odd (the even one when both)
 // Cycle counts (saturating 16 bits): cyc_pwrup_o, cyc_zq_o, cyc_train_o in each step, and
 // cyc_total_o from leaving idle to done.

@@ -34,7 +34,7 @@ codes between runs.
 | 0x04 | PWRUP_WAIT | rw | [15:0] power-up wait, word clocks [16] |
 | 0x05 | ZQ_SETTLE | rw | [7:0] ZQ settle after each code change, word clocks [4] |
 | 0x06 | ZQ_TIMEOUT | rw | [15:0] time-out of each ZQ phase, word clocks [256] |
-| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [4000] |
+| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [8000] |
 | 0x08 | SETTLE | rw | [7:0] training settle after each code change, word clocks [2] |
 | 0x09 | LOCK_WORDS | rw | [7:0] V, consecutive error-free words that lock a checker [16] |
 | 0x0A | LOCK_WAIT | rw | [7:0] word clocks allowed for lock at each strobe try [40] |
@@ -68,27 +68,29 @@ the loop model with the byte's training engine (see "Figures"), within TRAIN_TIM
 
 | offset | name | access | bits: field [reset] |
 |---|---|---|---|
-| +0 | VREF | rw* | [5:0] vref DAC code [30] |
+| +0 | VREF | rw* | [6:0] vref DAC code, vref = VDDQ (70 + code) / 200 [70] |
 | +1 | TRIM_E | rw* | [5:0] even slicer's trim, sign-magnitude: [5] sign (1: threshold up), [4:0] magnitude [0] |
 | +2 | TRIM_O | rw* | [5:0] odd slicer's trim, as TRIM_E [0] |
 | +3 | STROBE | rw* | [4:0] strobe delay code [16] |
 | +4 | BIT_STATUS | ro | the bit's status word (below) |
 | +5 | ERR_E | ro | [15:0] even slicer's error count (saturating at 65535) |
 | +6 | ERR_O | ro | [15:0] odd slicer's error count |
-| +7 | WIN_VREF | ro | [5:0] lo_e; [13:8] hi_e; [21:16] lo_o; [29:24] hi_o: the slicers' vref windows of the coarse search |
+| +7 | WIN_VREF | ro | [6:0] lo_e; [14:8] hi_e; [22:16] lo_o; [30:24] hi_o: the slicers' vref windows of the coarse search (codes) |
 | +8 | WIN_TRIM | ro | [5:0] t_up_e; [13:8] t_up_o; [21:16] t_dn_e; [29:24] t_dn_o (two's complement) |
-| +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [21:16] V*; [29:24] H |
+| +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [22:16] V*; [30:24] H |
+| +10 | WIN_PROBE | ro | [6:0] the upper probe's vref as its edges were verified; [14:8] the lower probe's; [18:16] the upper probe's moves; [22:20] the lower probe's |
 
 The error counts are the bit's checker's: during training, one trial's; in the mission, from the
 mission's start or the last CMD clear, over 8 x MISSION_WORDS bits of each slicer.
 
 BIT_STATUS: [1:0] 0 never run, 1 running, 2 trained, 3 failed; [7:4] reason: 0 none, 4 no lock,
 5 no error-free vref code, 6 no error-free trim code at the upper probe, 7 at the lower probe,
-8 no error-free strobe code, 9 stopped by the training time-out; [9:8] failing slicers (bit 8
-even, bit 9 odd); [10] checker locked (live); [13:12] the lock try that locked (0: strobe 16,
-1: 24, 2: 8, 3: 0); [22:16] cut by the code range: [16] a vref window at 0 or 62, [17] H limited,
-[18] t_up_e at +31, [19] t_up_o at +31, [20] t_dn_e at -31, [21] t_dn_o at -31, [22] the strobe
-window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
+8 no error-free strobe code, 9 stopped by the training time-out, 10 an upper edge beyond the
+reach of vref and trims, 11 a lower edge beyond it; [9:8] failing slicers (bit 8 even, bit 9
+odd); [10] checker locked (live); [15:12] the lock try that locked (0 to 11: [15:14] vref 70, 30,
+110; [13:12] strobe 16, 24, 8, 0); [22:16] cut by the code range: [16] a vref window at 0 or 124,
+[17] H limited, [18] t_up_e at +31, [19] t_up_o at +31, [20] t_dn_e at -31, [21] t_dn_o at -31
+(in some sweep of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
 5 strobe centring). A failed bit's codes return to their reset values.
 
 ## Status code (STATUS[15:8])
@@ -102,14 +104,16 @@ when both):
 | 1 | ZQ pull-up time-out (sequence halts) |
 | 2 | ZQ pull-down time-out (halts) |
 | 3 | training time-out (halts; every bit still training is stopped) |
-| 4 | no checker lock on bit k (at any of the four strobe tries) |
+| 4 | no checker lock on bit k (at any of the twelve tries: three vref codes, four strobes each) |
 | 5 | no error-free vref code for slicer s of bit k |
 | 6 | no error-free trim code at the upper probe for slicer s of bit k |
 | 7 | no error-free trim code at the lower probe |
 | 8 | no error-free strobe code for bit k |
 | 9 | bit k stopped |
+| 10 | an upper edge of slicer s of bit k beyond the reach of vref and trims |
+| 11 | a lower edge beyond it |
 
-For reasons 4 to 9 the other bits train and the mission runs; error stays 1.
+For reasons 4 to 11 the other bits train and the mission runs; error stays 1.
 
 ## Figures
 
