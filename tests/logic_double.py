@@ -10,7 +10,7 @@ whose every figure is known, so that the logic's loops can be checked against ex
   post = isi + slope max(-phi, 0): the eye closes as the phase leaves the centre. The ISI spans
   four bits, so PRBS7 (every 7-bit pattern but zeros) holds the worst case.
 - A slicer decides 1 when v > vref(code) + offset + trim_step trim (+ Gaussian noise of sigma, 0
-  by default): vref(code) = vddq (110 + code) / 200, the vref DAC's law.
+  by default): vref(code) = vddq (70 + code) / 200, the 7-bit vref DAC's law (codes 0..127).
 - Strobe code s samples at phi = (s - strobe_centre) strobe_step_ui, per slicer.
 - The received word is the tx stream delayed by a latency of whole bits (per bit, none a
   multiple of 16); even word positions come from the even slicer, odd ones from the odd slicer.
@@ -25,14 +25,16 @@ pull-down crossing at w = 13 for u = 15 (Rpd(12) > Rpu(15) = 236.2 ohm > Rpd(13)
 """
 from __future__ import annotations
 
+import copy
+
 import numpy as np
 
 VDDQ = 0.7
 
 
 def vref_volts(code):
-    """The vref DAC's law: VDDQ (110 + code) / 200."""
-    return VDDQ * (110 + np.asarray(code, dtype=float)) / 200.0
+    """The vref DAC's law: VDDQ (70 + code) / 200, code 0..127."""
+    return VDDQ * (70 + np.asarray(code, dtype=float)) / 200.0
 
 
 class LogicDouble:
@@ -69,6 +71,16 @@ class LogicDouble:
         if np.any(self.latency % 16 == 0) or np.any(self.latency < 2):
             raise ValueError("latencies must be at least 2 bits and not multiples of 16")
         self.pu_cross, self.pd_cross = float(pu_cross), float(pd_cross)
+
+    def with_input_offsets(self, offsets_v):
+        """The double with bit k's receive path offset by offsets_v[k] [V] at the pad: the stage
+        sees pad - vref - offset, so the eye's centre moves by -offset against the slicers."""
+        off = np.asarray(offsets_v, dtype=float)
+        if off.shape != (self.n_bits,) or not np.all(np.isfinite(off)):
+            raise ValueError(f"offsets_v must be {self.n_bits} finite values")
+        d = copy.copy(self)
+        d.centres = self.centres - off
+        return d
 
     @classmethod
     def from_figures(cls, figures=None, open_zq=False, seed=1, **kw):
@@ -110,7 +122,7 @@ class LogicDouble:
     def _check_codes(bit, vref, trim_e, trim_o, strobe, n_bits):
         if not 0 <= bit < n_bits:
             raise ValueError(f"bit {bit} out of range")
-        if not (0 <= vref <= 63 and -31 <= trim_e <= 31 and -31 <= trim_o <= 31
+        if not (0 <= vref <= 127 and -31 <= trim_e <= 31 and -31 <= trim_o <= 31
                 and 0 <= strobe <= 31):
             raise ValueError(f"codes out of range: vref={vref} trims={trim_e},{trim_o} "
                              f"strobe={strobe}")

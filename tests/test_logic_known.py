@@ -25,7 +25,8 @@ def test_the_recorded_answers_load_and_equal_themselves():
 
 
 @pytest.mark.parametrize("bit,key,delta", [(0, "vref", 1), (7, "trim_o", -1), (3, "strobe", 2),
-                                           (5, "status_word", 1 << 4)])
+                                           (5, "status_word", 1 << 4),
+                                           (2, "win_probe_word", 1 << 16)])
 def test_a_changed_field_shows_its_bit_alone(bit, key, delta):
     rec = KNOWN["answers"]["tt"]["phase_free"]
     found = copy.deepcopy(rec)
@@ -64,3 +65,23 @@ def test_garbled_known_answers_fail(tmp_path, mangle):
         p.write_text(json.dumps(doc))
     with pytest.raises(logic.LogicBenchError):
         logic.load_known(p)
+
+
+def test_the_file_is_generated_from_the_rtl_it_names():
+    import harness
+    assert KNOWN["generated_by"] == "benches/logic/known_answers.py"
+    assert "do not edit" in KNOWN["generated"]
+    assert sorted(KNOWN["rtl_sha256"]) == sorted(p.name for p in harness.sources())
+    for c, by in KNOWN["answers"].items():
+        for o, a in by.items():
+            for b in a["bits"]:
+                assert set(b) == set(logic.ka.BIT_KEYS), f"{c} {o}: keys {sorted(b)}"
+
+
+def test_listed_misses_are_kept_apart_from_failures():
+    failed = ["training", "offset_bits", "zq"]
+    assert logic.split_misses(failed, {"offset_bits": "cause"}) == (["training", "zq"],
+                                                                    ["offset_bits"])
+    assert logic.split_misses([], {"offset_bits": "cause"}) == ([], [])
+    assert logic.split_misses(["training"], {}) == (["training"], [])
+    assert all(isinstance(v, str) and len(v.split()) >= 3 for v in logic.LISTED_MISSES.values())

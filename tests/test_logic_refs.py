@@ -102,27 +102,27 @@ def test_find_lag_and_errors_on_the_double():
     for bit in (0, 5):
         assert refs.find_lag(m, bit) == m.latency[bit] % 127
     lag = refs.find_lag(m, 0)
-    assert refs.slicer_errors(m, 0, lag, 30, 0, 0, 16) == (0, 0)
+    assert refs.slicer_errors(m, 0, lag, 70, 0, 0, 16) == (0, 0)
     # vref far above the eye: every 1 read as 0, so the errors are the ones, at both parities
-    e, o = refs.slicer_errors(m, 0, lag, 63, 0, 0, 16)
+    e, o = refs.slicer_errors(m, 0, lag, 103, 0, 0, 16)
     assert e > 40 and o > 40
     # the odd slicer alone pushed out of the eye by its trim: the even one stays clean
-    e, o = refs.slicer_errors(m, 0, lag, 44, -31, 31, 16)
+    e, o = refs.slicer_errors(m, 0, lag, 84, -31, 31, 16)
     assert e == 0 and o > 0
 
 
 def test_find_lag_rejects_a_closed_eye():
     with pytest.raises(ValueError):
-        refs.find_lag(LogicDouble(), 0, vref=63)
+        refs.find_lag(LogicDouble(), 0, vref=103)
 
 
 def test_strobe_window_on_the_double():
     m = LogicDouble(strobe_centres_e=[16.0] * 8, strobe_centres_o=[16.0] * 8)
     lag = refs.find_lag(m, 2)
-    lo, hi, c = refs.strobe_window(m, 2, lag, 30, 0, 0)
+    lo, hi, c = refs.strobe_window(m, 2, lag, 70, 0, 0)
     assert lo < 16 < hi and abs(c - 16) <= 0.5
     m2 = LogicDouble(strobe_centres_e=[20.0] * 8, strobe_centres_o=[20.0] * 8)
-    lo2, hi2, c2 = refs.strobe_window(m2, 2, refs.find_lag(m2, 2), 30, 0, 0)
+    lo2, hi2, c2 = refs.strobe_window(m2, 2, refs.find_lag(m2, 2), 70, 0, 0)
     assert abs((c2 - c) - 4) <= 0.5                 # moves with the eye, the right way
 
 
@@ -136,42 +136,59 @@ def test_centre_trim_fallback_against_the_double():
             return m.rx_word(*a)
     lag = refs.find_lag(m, 1)
     for s in (0, 1):
-        exact = m.centre_trim(1, s, 30, 16)
-        est = refs.centre_trim(NoCentre(), 1, s, 30, 16, lag)
+        exact = m.centre_trim(1, s, 70, 16)
+        est = refs.centre_trim(NoCentre(), 1, s, 70, 16, lag)
         assert abs(est - exact) < 1.0
-    assert refs.centre_trim(m, 1, 0, 30, 16) == pytest.approx(m.centre_trim(1, 0, 30, 16))
+    assert refs.centre_trim(m, 1, 0, 70, 16) == pytest.approx(m.centre_trim(1, 0, 70, 16))
     with pytest.raises(ValueError):
-        refs.centre_trim(NoCentre(), 1, 0, 30, 16, lag=None)
+        refs.centre_trim(NoCentre(), 1, 0, 70, 16, lag=None)
 
 
 def test_double_centre_trim_sign():
     m = LogicDouble()
     # a higher vref needs a lower trim to centre the same slicer; a slicer whose offset is higher
     # (bit 0: even +8 mV, odd -7 mV) needs a lower trim
-    assert m.centre_trim(0, 0, 34, 16) < m.centre_trim(0, 0, 30, 16)
-    assert m.centre_trim(0, 0, 30, 16) < m.centre_trim(0, 1, 30, 16)
+    assert m.centre_trim(0, 0, 74, 16) < m.centre_trim(0, 0, 70, 16)
+    assert m.centre_trim(0, 0, 70, 16) < m.centre_trim(0, 1, 70, 16)
 
 
 def test_double_rejects_bad_input():
     m = LogicDouble()
     tx = np.zeros(64, dtype=int)
     with pytest.raises(ValueError):
-        m.rx_word(0, tx[:20], 30, 0, 0, 16)          # not whole words
+        m.rx_word(0, tx[:20], 70, 0, 0, 16)          # not whole words
     with pytest.raises(ValueError):
-        m.rx_word(0, tx, 64, 0, 0, 16)
+        m.rx_word(0, tx, 128, 0, 0, 16)
     with pytest.raises(ValueError):
-        m.rx_word(8, tx, 30, 0, 0, 16)
+        m.rx_word(8, tx, 70, 0, 0, 16)
     with pytest.raises(ValueError):
         m.zq_compare(2, 0, 0)
     with pytest.raises(ValueError):
         LogicDouble(latencies=[32] * 8)
 
 
+def test_double_law_and_range():
+    from logic_double import vref_volts
+    # the 7-bit DAC's law: VDDQ (70 + code)/200, 0.245 V at code 0, 0.49 V at 70, 0.6895 V at 127
+    assert float(vref_volts(0)) == pytest.approx(0.245)
+    assert float(vref_volts(70)) == pytest.approx(0.49)
+    assert float(vref_volts(127)) == pytest.approx(0.6895)
+    m = LogicDouble()
+    tx = np.zeros(64, dtype=int)
+    assert m.rx_word(0, tx, 127, 0, 0, 16).shape == (16,)
+    with pytest.raises(ValueError):
+        m.rx_word(0, tx, -1, 0, 0, 16)
+    # a centre 140 mV (40 codes) lower: code 30 centres the slicer as code 70 does the nominal one
+    lo = LogicDouble(centres=[0.35] * 8)
+    assert lo.centre_trim(2, 0, 30, 16) == pytest.approx(LogicDouble(centres=[0.49] * 8)
+                                                         .centre_trim(2, 0, 70, 16))
+
+
 def test_held_bit_wrapper():
     m = HeldBit(LogicDouble(), 3)
     tx = refs._stream(8)
-    assert not m.rx_word(3, tx, 30, 0, 0, 16).any()
-    assert m.rx_word(2, tx, 30, 0, 0, 16).any()
+    assert not m.rx_word(3, tx, 70, 0, 0, 16).any()
+    assert m.rx_word(2, tx, 70, 0, 0, 16).any()
     with pytest.raises(ValueError):
         HeldBit(LogicDouble(), 8)
 
@@ -254,3 +271,50 @@ def test_lane_settings_boost_is_the_logic_reset_value():
     m = re.findall(r"boost_q\s*<=\s*2'd(\d)\s*;", (root / "rtl" / "regs.sv").read_text())
     assert m, "no reset assignment of boost_q in rtl/regs.sv"
     assert int(m[0]) == boost
+
+
+# --- the search's arithmetic in a bit's registers ---------------------------------------------
+def _trained(**kw):
+    r = {"vref_win_e": [8, 56], "vref_win_o": [12, 60], "vstar": 34, "half": 24, "vup": 58,
+         "vdn": 10, "moves_up": 0, "moves_dn": 0, "vref": 34, "t_up": [9, 12], "t_dn": [-6, -7],
+         "trim_e": 2, "trim_o": 3, "strobe_win": [9, 22], "strobe": 16}
+    r.update(kw)
+    return r
+
+
+def test_search_errors_known_answer():
+    # V* = (8 + 56 + 12 + 60) / 4 = 34, H = (48 + 48) / 4 = 24; trims (9 - 6) / 2 = 1.5 -> 2 and
+    # (12 - 7) / 2 = 2.5 -> 3 (halves up); strobe (9 + 22) / 2 = 15.5 -> 16
+    assert refs.search_errors(_trained()) == []
+    # the upper probe moved up twice (16 codes), the lower once down: vref the new midpoint
+    assert refs.search_errors(_trained(vup=74, moves_up=2, vdn=2, moves_dn=1, vref=38)) == []
+    # the limit of H: windows 96..124 give V* 110, H 14, V* + H = 124 at the top
+    r = _trained(vref_win_e=[96, 124], vref_win_o=[96, 124], vstar=110, half=14, vup=124, vdn=96,
+                 vref=110)
+    assert refs.search_errors(r) == []
+    assert refs.search_errors(dict(r, half=16, vup=126, vdn=94)) != []      # past 124
+
+
+@pytest.mark.parametrize("bad", [
+    {"vstar": 35},                               # V* off by one
+    {"half": 23, "vdn": 11, "vup": 57},          # H off by one
+    {"vup": 66},                                 # moved without a move counted
+    {"vup": 82, "moves_up": 2},                  # 24 codes in two moves
+    {"vdn": 42, "moves_dn": 4, "vref": 50},      # a lower probe past V*
+    {"vref": 35},                                # not the probes' midpoint
+    {"vup": 59, "vref": 34},                     # an odd sum of probes
+    {"trim_e": 1},                               # half rounded down
+    {"trim_o": 2},
+    {"strobe": 15},
+    {"vref_win_e": [9, 56]},                     # not a code of the sweep
+])
+def test_search_errors_catch_each_slip(bad):
+    assert refs.search_errors(_trained(**bad)) != []
+
+
+def test_dev_figures_keep_the_seven_bit_vref_table():
+    import dev_figures
+    f = dev_figures.dev_figures()
+    assert len(f["vref_frac"]) == 128
+    assert f["vref_frac"][0] == pytest.approx(0.35) and f["vref_frac"][70] == pytest.approx(0.7)
+    assert f["vref_frac"][127] == pytest.approx(0.985)

@@ -14,7 +14,8 @@ it takes that set and changes
   odt_ohm          1.5 ron_pu_ohm
   zq_vsense_pu_v   VDDQ 240 / (6 ron_pu + 240): the ZQ pad, one leg against 240 ohm
   zq_vsense_pd_v   VDDQ Rpd / (Rpu(15) + Rpd), one leg each, zq_u_ref = 15
-so that the loop model's comparator crosses at u = 15 and, at u = 15, w = 13.
+so that the loop model's comparator crosses at u = 15 and, at u = 15, w = 13. The rest is the
+idealised set's, its vref table the 7-bit DAC's law (70 + code)/200 at codes 0..127 among them.
 Usage: python benches/logic/dev_figures.py OUT.json
 """
 from __future__ import annotations

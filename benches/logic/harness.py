@@ -34,8 +34,8 @@ for p in (ROOT, ROOT / "tests", HERE):
 RTL = ["vref_train_pkg", "prbs7", "gear16to8", "prbs7_chk", "run_track", "edge_bisect", "zq_cal",
        "vref_train_bit", "vref_train", "seq", "regs", "vepod_ctrl"]
 TOP = "vepod_ctrl"
-CASES = ["registers", "checker", "zq", "zq_directions", "training", "open_zq", "bit_held_at_0",
-         "train_timeout"]
+CASES = ["registers", "checker", "zq", "zq_directions", "training", "offset_bits", "open_zq",
+         "bit_held_at_0", "train_timeout"]
 
 
 class HarnessError(RuntimeError):

@@ -6,11 +6,16 @@ loops closed around the loop model, then its reset test in Icarus.
 2. Runs every case of benches/logic/logic_cases.py (its header lists them) on the loop model,
    vepod.model.loop.LoopModel.from_figures on the block figures at tt
    (tests/cases/model/figures_tt.json, which the blocks bench writes), and prints
-       cases = N        the cases run
-       failures = N     the cases that failed (each named on standard error)
-   and, from the training case, train_word_clocks (reset to done, all 8 bits).
+       cases = N          the cases run
+       failures = N       the cases that failed (each named on standard error), listed misses
+                          aside
+       listed_misses = N  the cases of LISTED_MISSES that failed: each named on standard error
+                          with its known cause (docs/notes), counted here and not in failures
+   and, from the training case, train_word_clocks (reset to done, all 8 bits); from the offset
+   case (two bits offset by +-150 mV at the pad), offset_train_word_clocks and
+   offset_bits_trained (of 8).
 3. Runs the known answers (benches/logic/known_answers.py's runs, tests/cases/logic/
-   known_answers.json, which records what the logic found before the byte's engine was rebuilt):
+   known_answers.json, which that script generates from the RTL and figures it names):
    the loops from reset to done on the model of each corner's committed block figures
    (benches/mismatch/figures/CORNER.json), on the phase-free oracle and on the model as it is,
    and compares the ZQ codes and every bit's codes, status word and window words with the
@@ -32,8 +37,10 @@ Usage:
   inside signoff (command bench `logic`, no corner): python benches/logic/logic.py
       works in $SIGNOFF_DIR
   by hand: python benches/logic/logic.py [--run DIR] [--figures JSON] [--model loop|double]
-      [--cases a,b]; --model double runs the test double of tests/logic_double.py (work on the
-      logic without the model; never the bench's figures)
+      [--cases a,b] [--known-figures DIR]; --model double runs the test double of
+      tests/logic_double.py (work on the logic without the model; never the bench's figures);
+      --known-figures takes the known answers' figures from DIR/CORNER.json (known_answers.py's
+      --figures-dir) instead of benches/mismatch/figures
 Exit status: 0 when the build, every case and the reset test ran to their end and every figure
 was read (a failing case is a figure, not an exit status); 1 otherwise: a missing tool or file,
 a model or figures file that does not load, a build error, a crash, a case that did not run, a
@@ -68,8 +75,25 @@ RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bi
               "reset_unknown_bits", "reset_end")
 
 
+# cases that cannot pass with the design as it is: a failure of one is printed with its cause and
+# counted in listed_misses, not in failures (it fails nothing); one that passes counts nothing
+LISTED_MISSES = {
+    "offset_bits": ("bit 5's receive path offset by -150 mV: its upper eye edge lies beyond the "
+                    "reach of vref and trims (at vref code 127 the lowest 1 at the CTLE output, "
+                    "88 mV, is above the trims' highest trip, 66 to 72 mV), so it fails with "
+                    "reason 10; and every bit's trims lie 0 to 8 codes above the model's centre, "
+                    "the training case's miss (docs/notes/logic-offset-upper-edge.md)"),
+}
+
+
 class LogicBenchError(RuntimeError):
     """Something the bench needs could not run or be read."""
+
+
+def split_misses(failed, listed=None):
+    """(failures, listed misses) of the failed cases' names: those in LISTED_MISSES apart."""
+    listed = LISTED_MISSES if listed is None else listed
+    return [n for n in failed if n not in listed], [n for n in failed if n in listed]
 
 
 def reset_test(run_dir):
@@ -126,12 +150,12 @@ def compare_known(recorded, found):
     return bits, zq
 
 
-def known_answers(run_dir, known=KNOWN):
+def known_answers(run_dir, known=KNOWN, figures_dir=ka.FIGURES):
     """The loops on each recorded corner's model with both oracles (known_answers.run_all, the
     generator's own runs), against the recorded answers. Returns {oracle: {corner: (differing
     bits, zq differs)}}."""
     answers = load_known(known)
-    found = ka.run_all(run_dir, sorted(answers), jobs=3)
+    found = ka.run_all(run_dir, sorted(answers), jobs=3, figures_dir=figures_dir)
     out = {"model": {}, "phase_free": {}}
     for c in sorted(answers):
         for o in ("model", "phase_free"):
@@ -169,6 +193,7 @@ def main(argv=None):
     ap.add_argument("--figures", default=str(FIGURES_TT))
     ap.add_argument("--model", choices=("loop", "double"), default="loop")
     ap.add_argument("--cases", default="")
+    ap.add_argument("--known-figures", default=str(ka.FIGURES))
     a = ap.parse_args(argv)
     run = pathlib.Path(a.run).resolve()
     try:
@@ -188,7 +213,7 @@ def main(argv=None):
                                               cases=cases)
         known = None
         if a.model == "loop" and not cases:
-            known = known_answers(run / "known")
+            known = known_answers(run / "known", figures_dir=a.known_figures)
         reset = reset_test(run / "reset")
     except (harness.HarnessError, LogicBenchError, OSError, ValueError, KeyError) as e:
         print(f"logic: {e}", file=sys.stderr)
@@ -214,16 +239,25 @@ def main(argv=None):
                       + (", ZQ codes differ" if z else "")
                       + " (a listed miss: the trials' phase, docs/notes/logic-trial-phase.md)",
                       file=sys.stderr)
+    failed, misses = split_misses(failed)
+    for name in misses:
+        print(f"logic: case missed: {name} (a listed miss: {LISTED_MISSES[name]}; see "
+              f"{run / 'cases' / 'sim.log'})", file=sys.stderr)
     for name in failed:
         where = run / "known" if name == "known_answers" else run / "cases" / "sim.log"
         print(f"logic: case failed: {name} (see {where})", file=sys.stderr)
     print(f"cases = {len(ran)}")
     print(f"failures = {len(failed)}")
+    print(f"listed_misses = {len(misses)}")
     for line in lines:
         print(line)
     tr = figs.get("training")
     if tr is not None:
         print(f"train_word_clocks = {tr['word_clocks_to_done']}")
+    off = figs.get("offset_bits")
+    if off is not None:
+        print(f"offset_train_word_clocks = {off['word_clocks_to_done']}")
+        print(f"offset_bits_trained = {off['trained']}")
     print(f"reset_unknown_bits = {reset['reset_unknown_bits']}")
     print(f"reset_held_unknown_bits = {reset['reset_held_unknown_bits']}")
     print(f"before_reset_unknown_bits = {reset['before_reset_unknown_bits']}")

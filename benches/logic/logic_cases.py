@@ -11,10 +11,23 @@ Cases:
 - zq:            the ZQ loop's codes equal the crossings of the model's comparator (both phases)
 - zq_directions: the same on the model's comparator with its code axis moved, so that the loop
                  steps down and then up (and up, then down) in the two phases
-- training:      from reset to done on all 8 bits: each slicer's trim within one code of the
-                 model's centre, each strobe within one code of the centre of the model's
-                 error-free strobe window, then 256 mission words (4096 bits a DQ bit, 2048 a
-                 slicer) error-free on all 8
+- training:      from reset to done on all 8 bits: every bit locked at the reset vref (tries
+                 0..3), its registers true to the search's arithmetic (refs.search_errors: V*, H,
+                 the probes, vref their midpoint, trims and strobe the midpoints of their edges),
+                 each slicer's trim within one code of the model's centre, each strobe within one
+                 code of the centre of the model's error-free strobe window, then 256 mission
+                 words (4096 bits a DQ bit, 2048 a slicer) error-free on all 8
+- offset_bits:   bit 2's receive path offset by +150 mV referred to the pad, bit 5's by -150 mV
+                 (a DC offset of each one's CTLE input, both slicers alike, as a pair of CTLE
+                 tails 50 mV apart in threshold gives: the loop model's input_offsets_v), the
+                 other bits as in training. On the model first: at the reset vref with trims 0
+                 no strobe code is error-free at either (so the old lock at vref 70 % alone never
+                 locks them), while vref 30 (bit 2) or 110 (bit 5) has some. Then from reset to
+                 done: bit 2 locked at vref 30 (tries 4..7), bit 5 at 110 (tries 8..11), the
+                 others at 70; every bit trained, its registers true to the search's arithmetic,
+                 every slicer error-free at its codes over two PRBS7 periods and centred as in
+                 training (trim within one code of the model's own centre, strobe within one
+                 code of the window's), then 256 mission words error-free on all 8
 - open_zq:       an open ZQ resistor: the pull-up time-out ends the sequence with its status and
                  the error flag, within the time-out
 - bit_held_at_0: one bit received as zeros: that bit's status says no lock, the error flag and
@@ -40,12 +53,12 @@ import cocotb  # noqa: E402
 import numpy as np  # noqa: E402
 
 import refs  # noqa: E402
-from models import HeldBit, ShiftedZq  # noqa: E402
+from models import HeldBit, ShiftedZq, with_input_offsets  # noqa: E402
 from models import make_model as _make_model  # noqa: E402
 from tb import (BIT_STATUS, BITS, BOOST, CMD, CTRL, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN,  # noqa: E402
                 CYC_ZQ, ERR_E, ERR_O, LOCK_WORDS, MISSION_WORDS, PWRUP_WAIT, N_BITS, SETTINGS_RESET, SETTINGS_WIDTH,
-                STATUS, STROBE, TB, TRAIN_TIMEOUT, TRIM_E, TRIM_O, VREF, WIN_STROBE, WIN_TRIM,
-                WIN_VREF, ZQ_CODE, ZQ_STATUS, ZQ_TIMEOUT, bit_addr)
+                STATUS, STROBE, TB, TRAIN_TIMEOUT, TRIM_E, TRIM_O, VREF, VREF_RESET, WIN_PROBE,
+                WIN_STROBE, WIN_TRIM, WIN_VREF, ZQ_CODE, ZQ_STATUS, ZQ_TIMEOUT, bit_addr)
 from vepod.prbs import prbs7  # noqa: E402
 
 PWRUP = SETTINGS_RESET[PWRUP_WAIT]
@@ -54,6 +67,9 @@ ZQ_TO = SETTINGS_RESET[ZQ_TIMEOUT]
 TRAIN_TO = SETTINGS_RESET[TRAIN_TIMEOUT]
 MAX_DONE = PWRUP + 2 * ZQ_TO + TRAIN_TO + 64     # word clocks: every step at its time-out
 MISSION_WORDS_CHECKED = 256
+# the offset case: V at the bit's CTLE input, referred to the pad, and the vref of its lock tries
+OFFSET_BITS = {2: +0.150, 5: -0.150}
+OFFSET_LOCK_VREF = {2: 30, 5: 110}
 
 
 def make_model(**kw):
@@ -124,8 +140,8 @@ async def registers(dut):
     bits = await tb.read(BITS)
     check(bits & 0xFFFF00 == 0, f"BITS 0x{bits:x}: a bit trained or failed after reset", errors)
     for k in range(N_BITS):
-        exp = {VREF: 30, TRIM_E: 0, TRIM_O: 0, STROBE: 16, ERR_E: 0, ERR_O: 0, WIN_VREF: 0,
-               WIN_TRIM: 0, WIN_STROBE: 0}
+        exp = {VREF: VREF_RESET, TRIM_E: 0, TRIM_O: 0, STROBE: 16, ERR_E: 0, ERR_O: 0,
+               WIN_VREF: 0, WIN_TRIM: 0, WIN_STROBE: 0, WIN_PROBE: 0}
         for f, v in exp.items():
             got = await tb.read(bit_addr(k, f))
             check(got == v, f"bit {k} field {f} reset value {got}, not {v}", errors)
@@ -154,7 +170,7 @@ async def registers(dut):
           "ZQ code outputs do not follow the register", errors)
     want = {}
     for k in range(N_BITS):
-        want[k] = (10 + k, -(k + 1), 2 * k + 2, 31 - k)
+        want[k] = (10 + 16 * k + k % 2, -(k + 1), 2 * k + 2, 31 - k)     # vref 10 .. 123
         v, te, to, s = want[k]
         await tb.write(bit_addr(k, VREF), v)
         await tb.write(bit_addr(k, TRIM_E), refs.int_to_sm(te))
@@ -173,13 +189,14 @@ async def registers(dut):
               errors)
     # read-only registers and holes
     for a in (STATUS, BITS, ZQ_STATUS, MISSION_WORDS, CYC_TOTAL, bit_addr(1, BIT_STATUS),
-              bit_addr(1, ERR_E), bit_addr(1, ERR_O), bit_addr(1, WIN_VREF)):
+              bit_addr(1, ERR_E), bit_addr(1, ERR_O), bit_addr(1, WIN_VREF),
+              bit_addr(1, WIN_PROBE)):
         before = await tb.read(a)
         await tb.write(a, 0xFFFFFFFF)
         got = await tb.read(a)
         check(got == before, f"read-only reg 0x{a:02x} changed by a write: {before} -> {got}",
               errors)
-    for a in (CMD, 0x18, 0x3F, 0x7F, bit_addr(0, 10), bit_addr(7, 15)):
+    for a in (CMD, 0x18, 0x3F, 0x7F, bit_addr(0, 11), bit_addr(7, 15)):
         got = await tb.read(a)
         check(got == 0, f"reg 0x{a:02x} (command or hole) reads {got}, not 0", errors)
     # while training runs, code writes are refused
@@ -191,9 +208,9 @@ async def registers(dut):
     st = (await tb.read(STATUS)) & 7
     check(st == 3, f"training did not start (step {st})", errors)
     before = await tb.read(bit_addr(2, VREF))
-    await tb.write(bit_addr(2, VREF), before ^ 0x3F)
+    await tb.write(bit_addr(2, VREF), before ^ 0x7F)
     got = await tb.read(bit_addr(2, VREF))
-    check(got != before ^ 0x3F, "a vref write was taken while the bit trained", errors)
+    check(got != before ^ 0x7F, "a vref write was taken while the bit trained", errors)
     await tb.write(ZQ_CODE, 1 | 2 << 8)      # ZQ does not run: taken
     z = await tb.read(ZQ_CODE)
     check(z & 0x1F1F == (1 | 2 << 8), f"ZQ_CODE write refused while ZQ idle: 0x{z:x}", errors)
@@ -390,6 +407,15 @@ def check_bit_against_model(model, k, r, errors, label="training"):
     return out
 
 
+def check_search(k, r, errors, label):
+    """The bit trained, and its registers true to the search's own arithmetic."""
+    check(r["result"] == 2 and r["reason"] == 0,
+          f"{label}: bit {k} result {r['result']}, reason {r['reason']}: not trained", errors)
+    if r["result"] == 2:
+        for msg in refs.search_errors(r):
+            errors.append(f"{label}: bit {k}: {msg}")
+
+
 async def mission_errors(tb, words):
     await tb.write(CMD, 1)
     await tb.clocks(words + 2)
@@ -421,6 +447,9 @@ async def training(dut):
     refs_out = []
     for k in range(N_BITS):
         dut._log.info(f"bit {k}: {res[k]}")
+        check(res[k]["lock_try"] <= 3, f"training: bit {k} locked at try {res[k]['lock_try']}, "
+              "not at the reset vref (tries 0..3)", errors)
+        check_search(k, res[k], errors, "training")
         refs_out.append(check_bit_against_model(model, k, res[k], errors))
         dut._log.info(f"bit {k} model: {refs_out[-1]}")
     n, errs = await mission_errors(tb, MISSION_WORDS_CHECKED)
@@ -482,7 +511,7 @@ async def bit_held_at_0(dut):
             check(res[k]["result"] == 3 and res[k]["reason"] == 4,
                   f"bit 3 status {res[k]}: not failed on no lock", errors)
             check((res[k]["vref"], res[k]["trim_e"], res[k]["trim_o"], res[k]["strobe"]) ==
-                  (30, 0, 0, 16), "bit 3's codes not back at their reset values", errors)
+                  (VREF_RESET, 0, 0, 16), "bit 3's codes not back at their reset values", errors)
         else:
             check(res[k]["result"] == 2, f"bit {k} not trained next to the held bit: {res[k]}",
                   errors)
@@ -512,4 +541,78 @@ async def train_timeout(dut):
         s = await tb.read(bit_addr(k, BIT_STATUS))
         check(s & 3 == 3 and (s >> 4) & 15 == 9, f"bit {k} status 0x{s:x}: not stopped", errors)
     record("train_timeout", {"word_clocks_to_done": done, "train_clocks": ct})
+    finish(dut, errors)
+
+
+# ------------------------------------------------------------------------------------------------
+def clean_strobes(model, k, lag, vref):
+    """Strobe codes at which both slicers of bit k decide two PRBS7 periods right, trims 0."""
+    return [s for s in range(32)
+            if refs.slicer_errors(model, k, lag, vref, 0, 0, s) == (0, 0)]
+
+
+@cocotb.test()
+async def offset_bits(dut):
+    """Bits 2 and 5 offset by +150 and -150 mV at the pad: they lock at vref 30 and 110, train
+    and are centred; the premise (no error-free strobe at vref 70, trims 0) checked on the model."""
+    errors = []
+    offs = [OFFSET_BITS.get(k, 0.0) for k in range(N_BITS)]
+    model = with_input_offsets(make_model(), offs)
+    premise = {}
+    for k, off in OFFSET_BITS.items():
+        v_lock = OFFSET_LOCK_VREF[k]
+        lag = refs.find_lag(model, k, v_lock)
+        at70, at_lock = clean_strobes(model, k, lag, VREF_RESET), clean_strobes(model, k, lag, v_lock)
+        premise[k] = {"offset_v": off, "clean_strobes_vref70": at70,
+                      f"clean_strobes_vref{v_lock}": at_lock}
+        check(not at70, f"offset: bit {k} ({off * 1e3:+.0f} mV) has error-free strobes {at70} at "
+              "vref 70, trims 0: the case does not need the new lock tries", errors)
+        check(bool(at_lock), f"offset: bit {k} has no error-free strobe at vref {v_lock}, trims 0",
+              errors)
+    dut._log.info(f"offset: the model's premise {premise}")
+    tb = TB(dut, model)
+    await tb.start()
+    done = await tb.wait_done(MAX_DONE)
+    st = await tb.status()
+    check(st == {"step": 4, "done": 1, "error": 0, "code": 0},
+          f"offset: status {st}, not mission without error", errors)
+    bits = await tb.read(BITS)
+    check(bits & 0xFFFFFF == 0x00FFFF, f"offset: BITS 0x{bits:x}: not all locked and trained",
+          errors)
+    res = await trained_results(tb)
+    refs_out = []
+    for k in range(N_BITS):
+        r = res[k]
+        dut._log.info(f"offset: bit {k}: {r}")
+        want = {30: 1, 110: 2}.get(OFFSET_LOCK_VREF.get(k), 0)     # the tries' group: 70, 30, 110
+        check(r["lock_try"] // 4 == want,
+              f"offset: bit {k} locked at try {r['lock_try']}, not at tries {4 * want}.."
+              f"{4 * want + 3}", errors)
+        check_search(k, r, errors, "offset")
+        if r["result"] != 2:
+            refs_out.append({})
+            continue
+        try:
+            out = check_bit_against_model(model, k, r, errors, label="offset")
+            lag = out["lag_mod_127"]
+            e, o = refs.slicer_errors(model, k, lag, r["vref"], r["trim_e"], r["trim_o"],
+                                      r["strobe"])
+            out["errors_at_codes"] = [e, o]
+            check(e == 0 and o == 0, f"offset: bit {k} makes {e} even, {o} odd errors at its "
+                  f"codes", errors)
+        except ValueError as exc:             # no lag or no window at the codes found
+            out = {"error": str(exc)}
+            errors.append(f"offset: bit {k}: {exc}")
+        refs_out.append(out)
+        dut._log.info(f"offset: bit {k} model: {out}")
+    n, errs = await mission_errors(tb, MISSION_WORDS_CHECKED)
+    check(n >= MISSION_WORDS_CHECKED, f"offset: only {n} mission words counted", errors)
+    for k, (e, o) in enumerate(errs):
+        check(e == 0 and o == 0, f"offset: mission: bit {k} made {e} even, {o} odd errors in {n} "
+              "words", errors)
+    dut._log.info(f"offset: reset to done {done} word clocks = {done * 1.25e-3:.3f} us")
+    record("offset_bits", {"word_clocks_to_done": done, "offsets_v": offs, "premise":
+                           {str(k): v for k, v in premise.items()}, "bits": res,
+                           "model": refs_out, "mission_words": n, "mission_errors": errs,
+                           "trained": sum(1 for r in res if r["result"] == 2)})
     finish(dut, errors)

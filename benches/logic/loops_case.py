@@ -11,14 +11,16 @@ the caller to judge.
 
 The file holds:
   status {step, done, error, code}; zq {u, w, un, sel, steps_pu, steps_pd}; boost
-  bits[k] {vref, trim_e, trim_o (signed), strobe, result, reason, fail_mask, lock_try, cut,
-           vref_win_e, vref_win_o, vstar, half, t_up [e, o], t_dn [e, o], strobe_win,
-           status_word, win_vref_word, win_trim_word, win_strobe_word (the registers as read)}
+  bits[k] {vref, trim_e, trim_o (signed), strobe, result, reason, fail_mask, lock_try, cut, step,
+           vref_win_e, vref_win_o, vstar, half, t_up [e, o], t_dn [e, o], strobe_win, vup, vdn,
+           moves_up, moves_dn, status_word, win_vref_word, win_trim_word, win_strobe_word,
+           win_probe_word (the registers as read: benches/logic/tb.py, TB.bit_results)}
   word_clocks {reset_to_done (counted by the bench), pwrup, zq, train, total (the logic's own
            counters)}, vref_train_us = reset_to_done x 1.25 ns
   trace: bit 0's trim searches: for each trial at the upper and the lower probe, [trim, errors of
          the even slicer, errors of the odd slicer] in the sweep (trial_trim words a trial) and in
-         the edge verification (trial_edge words), with the probe's vref code
+         the edge verification (trial_edge words), with the probe's last vref code (probe_vref)
+         and every code it took in turn (probe_vrefs: more than one when the probe moved)
 """
 from __future__ import annotations
 
@@ -37,7 +39,7 @@ import cocotb  # noqa: E402
 
 from models import PhaseFree, make_model  # noqa: E402
 from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa: E402
-                SETTINGS_RESET, TB, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
+                SETTINGS_RESET, TB, VREF_BITS, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
                 ZQ_TIMEOUT, PWRUP_WAIT)
 
 # the byte engine's state and step encodings (vref_train's typedefs)
@@ -63,6 +65,7 @@ class TrimTrace:
         self.dut = dut
         self.rows = {"upper": [], "lower": [], "upper_verify": [], "lower_verify": []}
         self.vref = {}
+        self.vrefs = {"upper": [], "lower": []}
 
     def __call__(self, tb):
         e, b = self.eng, self.bit
@@ -80,7 +83,10 @@ class TrimTrace:
             self.rows[name].append([te, ne, no])
         else:
             self.rows[name + "_verify"].append([te, to, ne, no])
-        self.vref[name] = int(self.dut.vref_o.value) & 63
+        v = int(self.dut.vref_o.value) & ((1 << VREF_BITS) - 1)   # bit 0's field: the lowest 7
+        self.vref[name] = v
+        if not self.vrefs[name] or self.vrefs[name][-1] != v:
+            self.vrefs[name].append(v)
 
 
 @cocotb.test()
@@ -117,7 +123,7 @@ async def run_loops(dut):
         "bits": bits,
         "word_clocks": {"reset_to_done": done, **cyc},
         "vref_train_us": done * WORD_CLOCK_NS * 1e-3,
-        "trace": {"bit": 0, "probe_vref": trace.vref,
+        "trace": {"bit": 0, "probe_vref": trace.vref, "probe_vrefs": trace.vrefs,
                   "trial_words": await tb.read(TRIAL_TRIM),
                   "verify_words": await tb.read(TRIAL_EDGE),
                   "columns": {"upper": ["trim", "errors_even", "errors_odd"],

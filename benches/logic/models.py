@@ -9,6 +9,9 @@ Wrappers for the cases that need a model the lane cannot give:
 - ShiftedZq moves the ZQ comparator's code axis (the crossing moves by -du, -dw codes), so that
   the tracking loop is seen stepping down and up in both phases;
 - HeldBit holds one DQ bit's received words at 0 (the bit's eye can't be found);
+- with_input_offsets gives the model's bits DC offsets of their CTLE inputs (V, referred to the
+  pad, both slicers alike): the loop model's input_offsets_v (vepod/model/loop.py), or the test
+  double's eye centres moved by as much;
 - PhaseFree makes every trial's result independent of where in the PRBS7 sequence it falls:
   each slicer's positions of a word are right when the slicer decides every one of PRBS7's 127
   patterns right at those codes (LoopModel.slicer_clean), and all wrong otherwise. A short trial
@@ -73,6 +76,14 @@ def make_model(open_zq=False, seed=1, kind=None, figures=None):
             return base
         return LoopModel(base.lane, base.u, base.w, base.boost, base.offsets, open_zq=True)
     raise ModelError(f"VEPOD_LOGIC_MODEL must be 'loop' or 'double', not {kind!r}")
+
+
+def with_input_offsets(model, offsets_v):
+    """The model with bit k's CTLE input offset by offsets_v[k] [V] (module's text); raises
+    ModelError for a model that cannot carry one."""
+    if not hasattr(model, "with_input_offsets"):
+        raise ModelError(f"{type(model).__name__} cannot carry an offset of a bit's CTLE input")
+    return model.with_input_offsets(offsets_v)
 
 
 class _Wrap:

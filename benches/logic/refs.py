@@ -13,8 +13,9 @@ the same checks serve the loop model and the test double:
 - centre_trim: the model's own centre, or, when the model does not give it, a fit over the vref
   windows that the model's decisions give at three trims.
 
-Codes: trims are signed integers here (-31..+31); sm_to_int and int_to_sm convert from and to the
-slicer's sign-magnitude form (t5 = 1: threshold up). Every function raises ValueError on input it
+Codes: vref 0..127 (the 7-bit DAC, vref = VDDQ (70 + code)/200; the logic's search sweeps 0..124
+and reset code 70); trims are signed integers here (-31..+31); sm_to_int and int_to_sm convert
+from and to the slicer's sign-magnitude form (t5 = 1: threshold up). Every function raises ValueError on input it
 cannot use, never returns a silent default.
 """
 from __future__ import annotations
@@ -33,6 +34,9 @@ from vepod.prbs import PERIOD, prbs7  # noqa: E402
 WORD = 16
 WARM_WORDS = 24         # words sent before the compared ones (beyond any lane latency here)
 COMPARE_WORDS = 16      # 256 bits: two PRBS7 periods, every phase at each slicer
+N_VREF = 128            # the vref DAC's codes
+VREF_RESET = 70         # the logic's reset vref code (70 % of VDDQ)
+VREF_SWEEP_TOP = 124    # the top code of the logic's vref search (its coarse sweep: 0, 4, .., 124)
 
 
 def sm_to_int(code):
@@ -113,7 +117,7 @@ def received(model, bit, tx, vref, trim_e, trim_o, strobe, first_word, n_words):
     return np.concatenate(out)
 
 
-def find_lag(model, bit, vref=30, trim_e=0, trim_o=0, strobe=16):
+def find_lag(model, bit, vref=VREF_RESET, trim_e=0, trim_o=0, strobe=16):
     """The received stream's delay behind the sent one, modulo the PRBS7 period, at codes
     where the bit is error-free. Raises when no delay matches every compared bit."""
     n_words = WARM_WORDS + COMPARE_WORDS
@@ -171,13 +175,14 @@ def strobe_window(model, bit, lag, vref, trim_e, trim_o):
 
 
 def _vref_window(model, bit, slicer, lag, trim, strobe, start):
-    """Error-free vref codes of one slicer around `start` at this trim: (lo, hi) or None."""
+    """Error-free vref codes of one slicer around `start` at this trim, within the logic's search
+    range 0..124: (lo, hi) or None."""
     def ok(v):
         te, to = (trim, 0) if slicer == 0 else (0, trim)
         e, o = slicer_errors(model, bit, lag, v, te, to, strobe)
         return (e if slicer == 0 else o) == 0
     if not ok(start):
-        cands = [v for v in range(64) if ok(v)]
+        cands = [v for v in range(VREF_SWEEP_TOP + 1) if ok(v)]
         if not cands:
             return None
         start = cands[len(cands) // 2]
@@ -185,7 +190,7 @@ def _vref_window(model, bit, slicer, lag, trim, strobe, start):
     while lo > 0 and ok(lo - 1):
         lo -= 1
     hi = start
-    while hi < 63 and ok(hi + 1):
+    while hi < VREF_SWEEP_TOP and ok(hi + 1):
         hi += 1
     return lo, hi
 
@@ -205,7 +210,7 @@ def centre_trim(model, bit, slicer, vref, strobe, lag=None):
     ts, cs = [], []
     for t in (-16, 0, 16):
         win = _vref_window(model, bit, slicer, lag, t, strobe, vref)
-        if win is None or win[0] == 0 or win[1] == 63:
+        if win is None or win[0] == 0 or win[1] == VREF_SWEEP_TOP:    # cut by the range
             continue
         ts.append(t)
         cs.append(0.5 * (win[0] + win[1]))
@@ -215,3 +220,47 @@ def centre_trim(model, bit, slicer, vref, strobe, lag=None):
     if slope == 0:
         raise ValueError("the vref window does not move with the trim")
     return float((vref - icpt) / slope)
+
+
+def _half_up(a, b):
+    """round((a + b) / 2), halves up (toward +inf), for integers."""
+    return (int(a) + int(b) + 1) // 2
+
+
+def search_errors(r, top=VREF_SWEEP_TOP):
+    """What in a trained bit's registers (tb.TB.bit_results) breaks the search's own arithmetic
+    (the logic's search, vref_train_bit's header): the coarse windows on codes 0, 4, .., top;
+    V* = (lo_e + hi_e + lo_o + hi_o) / 4 (halves up) and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4
+    (down), H limited to V* and top - V*; a probe that did not move at V* +- H, one that moved
+    within 8 codes a move of it, never past V*, at most 125 or down to 0; vref the probes'
+    midpoint (their sum even); each trim the midpoint of its edges and the strobe of its window
+    (halves up). A list of messages, empty when all hold."""
+    out = []
+    (lo_e, hi_e), (lo_o, hi_o) = r["vref_win_e"], r["vref_win_o"]
+    for name, v in (("lo_e", lo_e), ("hi_e", hi_e), ("lo_o", lo_o), ("hi_o", hi_o)):
+        if v % 4 or not 0 <= v <= top:
+            out.append(f"vref window end {name} = {v}: not a code of the sweep 0, 4, .., {top}")
+    if lo_e > hi_e or lo_o > hi_o:
+        out.append(f"vref windows {r['vref_win_e']}, {r['vref_win_o']} end below their start")
+    vs = (lo_e + hi_e + lo_o + hi_o + 2) // 4
+    h = min(((hi_e - lo_e) + (hi_o - lo_o)) // 4, vs, top - vs)
+    if (r["vstar"], r["half"]) != (vs, h):
+        out.append(f"V*, H = {r['vstar']}, {r['half']}; the windows give {vs}, {h}")
+    vs, h = r["vstar"], r["half"]
+    for name, p, home, mv, sign in (("upper", r["vup"], vs + h, r["moves_up"], 1),
+                                    ("lower", r["vdn"], vs - h, r["moves_dn"], -1)):
+        if mv == 0 and p != home:
+            out.append(f"the {name} probe at {p} without a move, not at V* {'+' if sign > 0 else '-'}"
+                       f" H = {home}")
+        if abs(p - home) > 8 * mv or sign * (p - vs) < 0 or not 0 <= p <= 125:
+            out.append(f"the {name} probe at {p} after {mv} move(s) from {home}: out of reach")
+    if (r["vup"] + r["vdn"]) % 2 or r["vref"] != (r["vup"] + r["vdn"]) // 2:
+        out.append(f"vref {r['vref']} is not the midpoint of the probes {r['vdn']}, {r['vup']}")
+    for s, key in ((0, "trim_e"), (1, "trim_o")):
+        want = _half_up(r["t_up"][s], r["t_dn"][s])
+        if r[key] != want:
+            out.append(f"{key} {r[key]}, the edges {r['t_dn'][s]}..{r['t_up'][s]} give {want}")
+    want = _half_up(*r["strobe_win"])
+    if r["strobe"] != want:
+        out.append(f"strobe {r['strobe']}, its window {r['strobe_win']} gives {want}")
+    return out

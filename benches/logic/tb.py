@@ -42,9 +42,11 @@ STOP_AFTER, BOOST = 0x0F, 0x10
 ZQ_CODE, ZQ_STATUS, MISSION_WORDS = 0x11, 0x12, 0x13
 CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL = 0x14, 0x15, 0x16, 0x17
 VREF, TRIM_E, TRIM_O, STROBE, BIT_STATUS, ERR_E, ERR_O = 0, 1, 2, 3, 4, 5, 6
-WIN_VREF, WIN_TRIM, WIN_STROBE = 7, 8, 9
+WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE = 7, 8, 9, 10
+VREF_BITS = 7                  # the vref DAC's code: 0..127, vref = VDDQ (70 + code)/200
+VREF_RESET = 70
 
-SETTINGS_RESET = {PWRUP_WAIT: 16, ZQ_SETTLE: 4, ZQ_TIMEOUT: 256, TRAIN_TIMEOUT: 4000,
+SETTINGS_RESET = {PWRUP_WAIT: 16, ZQ_SETTLE: 4, ZQ_TIMEOUT: 256, TRAIN_TIMEOUT: 8000,
                   SETTLE: 2, LOCK_WORDS: 16, LOCK_WAIT: 40, TRIAL_VREF: 4, TRIAL_TRIM: 4,
                   TRIAL_STROBE: 4, TRIAL_EDGE: 16, STOP_AFTER: 4, BOOST: 3}
 SETTINGS_WIDTH = {PWRUP_WAIT: 16, ZQ_SETTLE: 8, ZQ_TIMEOUT: 16, TRAIN_TIMEOUT: 16, SETTLE: 8,
@@ -116,7 +118,7 @@ class TB:
     def codes(self):
         """The codes vepod_ctrl drives now: per bit vref, signed trims, strobe; ZQ."""
         d = self.dut
-        vref = unpack(d.vref_o.value, 6, N_BITS)
+        vref = unpack(d.vref_o.value, VREF_BITS, N_BITS)
         te = [sm_to_int(c) for c in unpack(d.trim_even_o.value, 6, N_BITS)]
         to = [sm_to_int(c) for c in unpack(d.trim_odd_o.value, 6, N_BITS)]
         strobe = unpack(d.strobe_o.value, 5, N_BITS)
@@ -203,20 +205,19 @@ class TB:
                 "code": (s >> 8) & 0xFF}
 
     async def bit_results(self, k):
-        """Bit k's codes, status fields and windows, read over the bus."""
+        """Bit k's codes, status fields and windows, read over the bus (the register map's
+        BIT_STATUS, WIN_VREF, WIN_TRIM, WIN_STROBE and WIN_PROBE)."""
         r = {"vref": await self.read(bit_addr(k, VREF)),
              "trim_e": sm_to_int(await self.read(bit_addr(k, TRIM_E))),
              "trim_o": sm_to_int(await self.read(bit_addr(k, TRIM_O))),
              "strobe": await self.read(bit_addr(k, STROBE))}
         st = await self.read(bit_addr(k, BIT_STATUS))
         r["status_word"] = st
-        r.update({"result": st & 3, "reason": (st >> 4) & 15, "fail_mask": (st >> 8) & 3,
-                  "locked": (st >> 10) & 1, "lock_try": (st >> 12) & 3,
-                  "cut": (st >> 16) & 0x7F})
+        r.update(status_fields(st))
         wv = await self.read(bit_addr(k, WIN_VREF))
         r["win_vref_word"] = wv
-        r["vref_win_e"] = [wv & 63, (wv >> 8) & 63]
-        r["vref_win_o"] = [(wv >> 16) & 63, (wv >> 24) & 63]
+        r["vref_win_e"] = [wv & 127, (wv >> 8) & 127]
+        r["vref_win_o"] = [(wv >> 16) & 127, (wv >> 24) & 127]
         wt = await self.read(bit_addr(k, WIN_TRIM))
         r["win_trim_word"] = wt
 
@@ -227,6 +228,23 @@ class TB:
         ws = await self.read(bit_addr(k, WIN_STROBE))
         r["win_strobe_word"] = ws
         r["strobe_win"] = [ws & 31, (ws >> 8) & 31]
-        r["vstar"] = (ws >> 16) & 63
-        r["half"] = (ws >> 24) & 63
+        r["vstar"] = (ws >> 16) & 127
+        r["half"] = (ws >> 24) & 127
+        wp = await self.read(bit_addr(k, WIN_PROBE))
+        r["win_probe_word"] = wp
+        r["vup"], r["vdn"] = wp & 127, (wp >> 8) & 127
+        r["moves_up"], r["moves_dn"] = (wp >> 16) & 7, (wp >> 20) & 7
         return r
+
+
+def status_fields(st):
+    """A bit's status word (BIT_STATUS) as its fields: result [1:0], reason [7:4], fail_mask
+    [9:8], locked [10], lock_try [15:12] (0..11: vref 70, 30, 110 with strobes 16, 24, 8, 0),
+    cut [22:16] (the flags), step [26:24]."""
+    st = int(st)
+    return {"result": st & 3, "reason": (st >> 4) & 15, "fail_mask": (st >> 8) & 3,
+            "locked": (st >> 10) & 1, "lock_try": (st >> 12) & 15, "cut": (st >> 16) & 0x7F,
+            "step": (st >> 24) & 7}
+
+
+LOCK_TRIES = [(v, s) for v in (70, 30, 110) for s in (16, 24, 8, 0)]   # (vref, strobe) of try n
