@@ -26,6 +26,11 @@ Failure 2, every bit: the trims lie 0.1 to 7.7 codes above the model's own centr
 case's miss, signoff/pending's logic_failures: the probes' edges are measured in the pad's
 domain, the centre in the compressed CTLE output's).
 
+On the test double (tests/logic_double.py, a linear stage: `logic.py --model double --cases
+training,offset_bits,bit_held_at_0`, same RTL) the same case passes: 8 of 8 bits trained, the
+offset bits locked at tries 4..7 and 8..11, every trim within a code of the double's centre. Both
+failures come from the CTLE's compression, which the double does not have.
+
 Fix, not made (the logic and the analog ranges are not this bench's): a trim reach above the
 lowest 1 at the top code (about +40 codes at the present trim step), or a search that, when one
 edge is out of reach at every code, centres from the other edge and the eye height measured at a
