@@ -1,19 +1,21 @@
 vref_dc: vref_dac at every code (DC), range, step, monotonicity, supply current
-* The code is walked 0..63 as 64 operating points: for each code the six static code sources (0 or
-* the corner's vdd, the value of VDDQ) are set with alter, each through a 1 kohm source resistor,
-* and an operating point is solved from scratch. A DC sweep of one behavioural source decoding the
-* code lost convergence between two codes at tt and ff (docs/notes/vref-dc-sweep-bsource.md).
+* The code is walked 0..127 as 128 operating points: for each code the seven static code sources (0
+* or the corner's vdd, the value of VDDQ) are set with alter, each through a 1 kohm source
+* resistor, and an operating point is solved from scratch. A DC sweep of one behavioural source
+* decoding the code lost convergence between two codes at tt and ff
+* (docs/notes/vref-dc-sweep-bsource.md).
 * VDDQ comes from an ideal bench source (directly: its branch current is the supply current).
 * Loads on vref: two nmos_lvt nfin=8 gates (stand-ins for the CTLE's inn and the DQS receiver's
 * vref inputs), each drain through 1 kohm to vdd (distinct drain nets: two devices on the same
 * four nets gave a singular matrix), source at vss.
 * (Since the strobe became a complementary pair, dqs_rx reads DQS_t against DQS_c and no longer
 * loads vref: the second gate is now a spare load, kept so that the figures stay comparable.)
-* Prints: vref at codes 0, 30 and 63, the ratio vref/VDDQ there, the mean step (LSB), the
-* smallest and largest step, the worst INL and DNL in LSB against the end-point line, the count of
-* steps that are not positive, the worst |vref/VDDQ - (110 + code)/200| over the codes (in LSB of
-* VDDQ/200), and the current drawn from VDDQ at code 30 and its largest value over the codes
-* (the string, with the leakage of the inverters, plate drivers and tree).
+* Prints: vref at codes 0, 70 (the logic's reset code), 125 (the top of DDR5's VrefDQ range) and
+* 127, the ratio vref/VDDQ there, the mean step (LSB), the smallest and largest step, the worst INL
+* and DNL in LSB against the end-point line, the count of steps that are not positive, the worst
+* |vref/VDDQ - (70 + code)/200| over the codes (in LSB of VDDQ/200), and the current drawn from
+* VDDQ at code 70 and its largest value over the codes (the string, with the leakage of the
+* inverters, plate drivers and tree).
 .include header.spice
 .include circuits/rx/vref_dac.sp
 .param aj=7.29e-16 pj=27e-9
@@ -26,14 +28,16 @@ Vc2 c2_s 0 0
 Vc3 c3_s 0 0
 Vc4 c4_s 0 0
 Vc5 c5_s 0 0
+Vc6 c6_s 0 0
 Rc0 c0_s c0 1k
 Rc1 c1_s c1 1k
 Rc2 c2_s c2 1k
 Rc3 c3_s c3 1k
 Rc4 c4_s c4 1k
 Rc5 c5_s c5 1k
+Rc6 c6_s c6 1k
 
-Xdac vref c0 c1 c2 c3 c4 c5 vddq 0 vref_dac
+Xdac vref c0 c1 c2 c3 c4 c5 c6 vddq 0 vref_dac
 Rld_ctle vdd ld_ctle 1k
 Rld_dqs vdd ld_dqs 1k
 Nld_ctle ld_ctle vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*pj} pdej={18*pj}
@@ -61,23 +65,25 @@ op
 let vhi = v(vdd)
 set vh = "$&vhi"
 setplot const
-let vr_c = vector(64) * 0
-let ratio_c = vector(64) * 0
-let iq_c = vector(64) * 0
+let vr_c = vector(128) * 0
+let ratio_c = vector(128) * 0
+let iq_c = vector(128) * 0
 let n = 0
-while n < 64
+while n < 128
   let l0 = $vh * (n - 2 * floor(n / 2))
   let l1 = $vh * (floor(n / 2) - 2 * floor(n / 4))
   let l2 = $vh * (floor(n / 4) - 2 * floor(n / 8))
   let l3 = $vh * (floor(n / 8) - 2 * floor(n / 16))
   let l4 = $vh * (floor(n / 16) - 2 * floor(n / 32))
   let l5 = $vh * (floor(n / 32) - 2 * floor(n / 64))
+  let l6 = $vh * (floor(n / 64) - 2 * floor(n / 128))
   alter vc0 dc = $&l0
   alter vc1 dc = $&l1
   alter vc2 dc = $&l2
   alter vc3 dc = $&l3
   alter vc4 dc = $&l4
   alter vc5 dc = $&l5
+  alter vc6 dc = $&l6
   op
   let vr_c[n] = v(vref)
   let ratio_c[n] = v(vref) / v(vddq)
@@ -86,33 +92,37 @@ while n < 64
 end
 * a plot of its own with the code as its scale, for wrdata
 setplot new
-let k = vector(64)
+let k = vector(128)
 setscale k
 let vr = const.vr_c
 let ratio = const.ratio_c
 let iq = const.iq_c
-let lsb = (vr[63] - vr[0]) / 63
-let dstep = vr[1,63] - vr[0,62]
+let lsb = (vr[127] - vr[0]) / 127
+let dstep = vr[1,127] - vr[0,126]
 let line = vr[0] + k * lsb
 let inl = (vr - line) / lsb
 let dnl = dstep / lsb - 1
 let nonpos = dstep le 0
 let absinl = abs(inl)
 let absdnl = abs(dnl)
-let abserr = abs(ratio - (110 + k) / 200) * 200
+let abserr = abs(ratio - (70 + k) / 200) * 200
 wrdata vref_dc.txt vr ratio iq
 let vref_code0 = vr[0]
 echo vref_code0 = $&vref_code0
-let vref_code30 = vr[30]
-echo vref_code30 = $&vref_code30
-let vref_code63 = vr[63]
-echo vref_code63 = $&vref_code63
+let vref_code70 = vr[70]
+echo vref_code70 = $&vref_code70
+let vref_code125 = vr[125]
+echo vref_code125 = $&vref_code125
+let vref_code127 = vr[127]
+echo vref_code127 = $&vref_code127
 let ratio_code0 = ratio[0]
 echo ratio_code0 = $&ratio_code0
-let ratio_code30 = ratio[30]
-echo ratio_code30 = $&ratio_code30
-let ratio_code63 = ratio[63]
-echo ratio_code63 = $&ratio_code63
+let ratio_code70 = ratio[70]
+echo ratio_code70 = $&ratio_code70
+let ratio_code125 = ratio[125]
+echo ratio_code125 = $&ratio_code125
+let ratio_code127 = ratio[127]
+echo ratio_code127 = $&ratio_code127
 echo lsb = $&lsb
 let smin = vecmin(dstep)
 let smax = vecmax(dstep)
@@ -126,8 +136,8 @@ let nnonpos = mean(nonpos) * length(nonpos)
 echo nonmonotonic_steps = $&nnonpos
 let errmax = vecmax(abserr)
 echo transfer_err_lsb_max = $&errmax
-let supply_current_code30 = iq[30]
-echo supply_current_code30 = $&supply_current_code30
+let supply_current_code70 = iq[70]
+echo supply_current_code70 = $&supply_current_code70
 let imax = vecmax(iq)
 echo supply_current_max = $&imax
 let npts = n

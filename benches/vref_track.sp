@@ -7,20 +7,20 @@ vref_track: how vref_dac's vref follows its VDDQ when the package supply moves (
 * (Since the strobe became a complementary pair, dqs_rx reads DQS_t against DQS_c and no longer
 * loads vref: the second gate is now a spare load, kept so that the figures stay comparable.)
 * Reference for comparison (bench part, not IP): the plain arrangement, a resistive divider with
-* the DAC's own ratio and source resistance at code 30 (two resistors, set in the run to rout/0.7
-* to vddq and rout/0.3 to vssq, rout being vref's measured DC source resistance at code 30: the
-* string's tap and the tree's six switches) and the same 1 pF decoupling (times cscale) to vssq
+* the DAC's own ratio and source resistance at code 70 (two resistors, set in the run to rout/0.7
+* to vddq and rout/0.3 to vssq, rout being vref's measured DC source resistance at code 70: the
+* string's tap and the tree's seven switches) and the same 1 pF decoupling (times cscale) to vssq
 * alone, node vnaive.
 * Figures: ratio_dc_code<k>; rout_code<k> = vref's DC source resistance (ohm, from an AC current
 * into vref at 1 kHz, bench source Iinj) and pole_code<k> = the frequency where that impedance
-* falls by 3 dB (the string and tree against the decap: the slow pole); track_<f> =
-* |dvref/dVDDQ| divided by the DC ratio vref/VDDQ, at code 0, 30 and 63 and f = 100 MHz, 300 MHz,
-* 1 GHz, 3 GHz (1 = perfect tracking), with its smallest and largest value from 10 kHz to 10 GHz;
-* phase in degrees; then transients at code 30: a 20 mV step of VDDQ (20 ps edge), and 20 mV
-* peak-to-peak rings at 100 MHz and 1 GHz, each giving the worst |vref - k VDDQ| with k the DC
-* ratio, and the ring's vref swing over VDDQ swing; last, the capacitance of the pins c0, c5 and
-* vddq at code 30 from their AC current at 1 GHz (the reference node disconnected for the vddq
-* figure).
+* falls by 3 dB (the string and tree against the decap: the slow pole); track_<f> = |dvref/dVDDQ|
+* divided by the DC ratio vref/VDDQ, at code 70 (the logic's reset code), 0, 32 (the tree's slowest
+* path) and 127, and f = 100 MHz, 300 MHz, 1 GHz, 3 GHz (1 = perfect tracking), with its smallest
+* and largest value from 10 kHz to 10 GHz; phase in degrees; then transients at code 70: a 20 mV
+* step of VDDQ (20 ps edge), and 20 mV peak-to-peak rings at 100 MHz and 1 GHz, each giving the
+* worst |vref - k VDDQ| with k the DC ratio, and the ring's vref swing over VDDQ swing; last, the
+* capacitance of the pins c0, c6 and vddq at code 70 from their AC current at 1 GHz (the reference
+* node disconnected for the vddq figure).
 .include header.spice
 .include circuits/rx/vref_dac.sp
 .param aj=7.29e-16 pj=27e-9
@@ -33,17 +33,19 @@ Vdd vdd 0 {vdd}
 Vc0 c0_s 0 0
 Vc1 c1_s 0 {vdd}
 Vc2 c2_s 0 {vdd}
-Vc3 c3_s 0 {vdd}
-Vc4 c4_s 0 {vdd}
+Vc3 c3_s 0 0
+Vc4 c4_s 0 0
 Vc5 c5_s 0 0
+Vc6 c6_s 0 {vdd}
 Rc0 c0_s c0 1k
 Rc1 c1_s c1 1k
 Rc2 c2_s c2 1k
 Rc3 c3_s c3 1k
 Rc4 c4_s c4 1k
 Rc5 c5_s c5 1k
+Rc6 c6_s c6 1k
 
-Xdac vref c0 c1 c2 c3 c4 c5 vddq 0 vref_dac
+Xdac vref c0 c1 c2 c3 c4 c5 c6 vddq 0 vref_dac
 Rld_ctle vdd ld_ctle 1k
 Rld_dqs vdd ld_dqs 1k
 Nld_ctle ld_ctle vref 0 0 nmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={18*pj} pdej={18*pj}
@@ -58,27 +60,33 @@ Cn vnaive 0 {1p*cscale}
 * hits a singular matrix on a BSIM-CMG thermal node (#t) and gmin stepping follows anyway;
 * rshunt=1e12 (1 Tohm from every node to ground) ties down the thermal nodes that still gave
 * "singular matrix" at some codes of benches/vref_dc.sp (docs/notes/vref-singular-thermal-node.md)
-.option noopiter rshunt=1e12
+* gminsteps=0: each operating point (the op and each ac's) by source stepping, as in
+* benches/vref_dc.sp. On the 7-bit DAC at ff, code 32, the operating point of the second ac failed
+* with gmin stepping (dynamic, true, then source stepping from the gmin-stepped start, then the
+* transient operating point: "timestep too small", docs/notes/vref-7bit-range.md); source
+* stepping from zero converges at every code and corner of benches/vref_dc.sp.
+.option noopiter rshunt=1e12 gminsteps=0
 .control
-* --- AC at codes 30, 0, 63 (a code bit high is the corner's vdd) -----------------------------
+* --- AC at codes 70, 0, 32, 127 (a code bit high is the corner's vdd) -----------------------
 op
 let vhi = v(vdd)
 set vh = "$&vhi"
-foreach code 30 0 63
-  if $code = 0
-    alter vc1 dc = 0
-    alter vc2 dc = 0
-    alter vc3 dc = 0
-    alter vc4 dc = 0
-  end
-  if $code = 63
-    alter vc0 dc = $vh
-    alter vc1 dc = $vh
-    alter vc2 dc = $vh
-    alter vc3 dc = $vh
-    alter vc4 dc = $vh
-    alter vc5 dc = $vh
-  end
+foreach code 70 0 32 127
+  let n = $code
+  let l0 = $vh * (n - 2 * floor(n / 2))
+  let l1 = $vh * (floor(n / 2) - 2 * floor(n / 4))
+  let l2 = $vh * (floor(n / 4) - 2 * floor(n / 8))
+  let l3 = $vh * (floor(n / 8) - 2 * floor(n / 16))
+  let l4 = $vh * (floor(n / 16) - 2 * floor(n / 32))
+  let l5 = $vh * (floor(n / 32) - 2 * floor(n / 64))
+  let l6 = $vh * (floor(n / 64) - 2 * floor(n / 128))
+  alter vc0 dc = $&l0
+  alter vc1 dc = $&l1
+  alter vc2 dc = $&l2
+  alter vc3 dc = $&l3
+  alter vc4 dc = $&l4
+  alter vc5 dc = $&l5
+  alter vc6 dc = $&l6
   op
   let kdc = v(vref) / v(vddq)
   echo ratio_dc_code$code = $&kdc
@@ -93,7 +101,7 @@ foreach code 30 0 63
   meas ac fpole when zm = z3
   echo rout_code$code = $&rout
   echo pole_code$code = $&fpole
-  if $code = 30
+  if $code = 70
     let rn_t = rout / 0.7
     let rn_b = rout / 0.3
     alter rn_top = $&rn_t
@@ -122,7 +130,7 @@ foreach code 30 0 63
   let trkmax = vecmax(trk)
   echo track_min_10k_10g_code$code = $&trkmin
   echo track_max_10k_10g_code$code = $&trkmax
-  if $code = 30
+  if $code = 70
     wrdata vref_track_ac.txt trk phd
     meas ac n100m find trkn at=1e8
     meas ac n1g find trkn at=1e9
@@ -130,13 +138,18 @@ foreach code 30 0 63
     echo naive_track_1g = $&n1g
   end
 end
-* --- transients at code 30 -------------------------------------------------------------------
+* --- transients at code 70 -------------------------------------------------------------------
 alter vc0 dc = 0
+alter vc1 dc = $vh
+alter vc2 dc = $vh
+alter vc3 dc = 0
+alter vc4 dc = 0
 alter vc5 dc = 0
+alter vc6 dc = $vh
 op
 let kdc = v(vref) / v(vddq)
 set kd = "$&kdc"
-echo ratio_dc_tran_code30 = $&kdc
+echo ratio_dc_tran_code70 = $&kdc
 * a 20 mV droop of VDDQ with a 20 ps edge at 0.3 ns
 alter @vq_step[pwl] = [ 0 0 0.3n 0 0.32n -0.02 ]
 tran 1p 3n
@@ -179,18 +192,18 @@ let ring_naive = n_pp / q_pp / 0.7
 echo ring_100m_track = $&ring_track
 echo ring_100m_vref_err_max = $&ring_err_max
 echo ring_100m_naive_track = $&ring_naive
-* --- pin capacitances at code 30, from the AC current at 1 GHz (interface figures) -------------
+* --- pin capacitances at code 70, from the AC current at 1 GHz (interface figures) -------------
 alter vq_dc ac = 0
 alter vc0 ac = 1
 ac lin 1 1e9 1e9
 let c_pin_c0 = abs(imag(i(vc0))) / (2 * pi * 1e9)
 echo c_pin_c0 = $&c_pin_c0
 alter vc0 ac = 0
-alter vc5 ac = 1
+alter vc6 ac = 1
 ac lin 1 1e9 1e9
-let c_pin_c5 = abs(imag(i(vc5))) / (2 * pi * 1e9)
-echo c_pin_c5 = $&c_pin_c5
-alter vc5 ac = 0
+let c_pin_c6 = abs(imag(i(vc6))) / (2 * pi * 1e9)
+echo c_pin_c6 = $&c_pin_c6
+alter vc6 ac = 0
 alter vq_dc ac = 1
 alter rn_top = 1e12
 ac lin 1 1e9 1e9

@@ -236,3 +236,39 @@ def test_simulate_fails_on_a_second_collapse_or_another_failure(tmp_path, outcom
     with pytest.raises(lane.LaneError):
         lane.simulate(tmp_path, True, 2e-9, _writer(tmp_path), num, FALL, r)
     assert len(r.decks) == (2 if num is NUM and isinstance(outcomes[1], Exception) else 1)
+
+
+# --- rx's code pins: the deck's xrx line against rx's port list -------------------------------
+
+def _rx_ports():
+    text = (ROOT / "circuits" / "rx" / "rx.sp").read_text()
+    m = re.search(r"^\.subckt rx (.*?)\n(?!\+)", text, re.M | re.S)
+    return m.group(1).replace("\n+", " ").split()
+
+
+@pytest.mark.parametrize("code,high", [(70, {1, 2, 6}), (57, {0, 3, 4, 5}), (127, set(range(7))),
+                                       (0, set())])
+def test_xrx_carries_the_seven_vref_bits_on_rx_s_pins(tmp_path, code, high):
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": code, "trim_even": 3,
+                   "trim_odd": 3, "strobe": 19}
+    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
+    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
+    deck = (tmp_path / "lane.sp").read_text()
+    xrx = re.search(r"^xrx (.*) rx$", deck, re.M).group(1).split()
+    ports = _rx_ports()
+    assert len(xrx) == len(ports)
+    pins = dict(zip(ports, xrx))
+    assert [pins[f"c{i}"] for i in range(7)] == ["vdd_rx" if i in high else "0" for i in range(7)]
+    assert ".param strobe_code=19 vref_code=%d" % code in deck
+
+
+def test_a_vref_code_beyond_seven_bits_fails(tmp_path):
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": 128, "trim_even": 3,
+                   "trim_odd": 3, "strobe": 19}
+    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
+    with pytest.raises(Exception, match="does not fit 7 bits"):
+        lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)

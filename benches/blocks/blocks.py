@@ -70,6 +70,7 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
 from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
 
 NCODES = 32
+NVREF = 128      # vref_dac's codes: 7 bits, VDDQ (70 + code)/200
 SKEW_CODE = 16   # the strobe code whose even/odd skew the model takes
 DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
 TRIM_CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
@@ -129,17 +130,29 @@ def sim_driver(env, src):
     return {"ron_pd_ohm": t["ron_pd"], "ron_pu_ohm": t["ron_pu"], "odt_ohm": t["odt"]}
 
 
-def sim_vref(env, src):
-    """vref / VDDQ against code 0..63 (vref_dc.sp's table)."""
-    r = run_deck(env, "benches/vref_dc.sp", "vref_dc")
-    if r.one("codes_solved") != 64:
-        fail("vref_dc: not every code was solved")
-    rows = columns(r.folder / "vref_dc.txt", 6)
-    if rows.shape[0] != 64:
-        fail(f"vref_dc: {rows.shape[0]} rows, expected 64")
+def vref_table(path, solved):
+    """vref / VDDQ for code 0..NVREF-1 from vref_dc.sp's wrdata file (columns: code, vref, code,
+    ratio, code, current), checked: every code solved, NVREF rows, each ratio between 0 and 1 and
+    above the one before it (the DAC is monotonic by construction)."""
+    if solved != NVREF:
+        fail(f"vref_dc: {solved:g} codes solved, expected {NVREF}")
+    rows = columns(path, 6)
+    if rows.shape[0] != NVREF:
+        fail(f"vref_dc: {rows.shape[0]} rows, expected {NVREF}")
+    if not np.array_equal(rows[:, 0], np.arange(NVREF)):
+        fail(f"vref_dc: the rows are not codes 0 .. {NVREF - 1} in order")
     ratio = rows[:, 3]
+    if np.any(ratio <= 0) or np.any(ratio >= 1):
+        fail("vref_dc: a ratio vref/VDDQ outside 0 .. 1")
     if np.any(np.diff(ratio) <= 0):
         fail("vref_dc: vref is not monotonic in code")
+    return ratio
+
+
+def sim_vref(env, src):
+    """vref / VDDQ against code 0..NVREF-1 (vref_dc.sp's table)."""
+    r = run_deck(env, "benches/vref_dc.sp", "vref_dc")
+    ratio = vref_table(r.folder / "vref_dc.txt", r.one("codes_solved"))
     src["vref_frac"] = f"benches/vref_dc.sp, {env.corner}"
     return {"vref_frac": ratio.tolist()}
 
@@ -317,11 +330,12 @@ def sim_zq(env, u_ref, src):
 
 # CPU seconds of each task at tt (blocks_task_*_cpu_s of benches/blocks/blocks.py --corner tt,
 # 2026-12-20, one ngspice thread each; docs/notes/blocks-cost.md): only their order matters, for
-# the schedule below
+# the schedule below; vref's from benches/vref_dc.sp alone by hand at tt (scripts/runspice.py,
+# 2026-12-21) on the 7-bit DAC, 128 codes (8 s on the 6-bit one)
 TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
               "loops", "check_legs", "check_zq"]
 TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
-               "tx": 45, "driver": 15, "ctle": 12, "vref": 8}
+               "tx": 45, "driver": 15, "ctle": 12, "vref": 35}
 
 
 def run_tasks(tasks, n):

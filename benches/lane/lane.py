@@ -311,7 +311,7 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
     L.append("xch pad_tx pad_rx channel")
 
     urx = " ".join(rail(x, "vdd_rx", "0") for x in un)
-    c = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["vref"], 6, "vref"))
+    c = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["vref"], 7, "vref"))
     b = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["boost"], 2, "boost"))
     te = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_even"], "trim_even"))
     to = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_odd"], "trim_odd"))

@@ -34,7 +34,7 @@ header.
 | drv_pu_leg | pad g zn0 zn1 zn2 zn3 zn4 vddq | 240 ohm pull-up leg to VDDQ: data switch (gate g, low = on) and binary-weighted PMOS fingers with series resistors; zn = ZQ pull-up code, active-low (zn = 31 - u, zn_i = 0 adds finger i), driving the fingers' gates directly (6 devices) |
 | drv_pd_leg | pad g z0 z1 z2 z3 z4 vssq | 240 ohm pull-down leg to VSSQ: data switch (gate g, high = on) and binary-weighted NMOS fingers; z = ZQ pull-down code, active-high (6 devices) |
 | bias | vbn vdd vss | constant-gm bias with start-up (the thesis's bias circuit, section 3.1) |
-| vref_dac | vref c0 c1 c2 c3 c4 c5 vddq vssq | resistor string from RX VDDQ to VSSQ (vref = VDDQ (110 + code)/200), PMOS-only binary tap tree, decoupling split between VDDQ and VSSQ in the tap's ratio by code-driven plates |
+| vref_dac | vref c0 c1 c2 c3 c4 c5 c6 vddq vssq | resistor string from RX VDDQ to VSSQ (vref = VDDQ (70 + code)/200, code 0..127: 35 % to 98.5 % of VDDQ in 0.5 % steps; the logic uses 0..125, DDR5's VrefDQ range of 35 % to 97.5 %), binary tap tree of single switches (nmos for the lowest quarter of the taps, pmos above, a transmission gate at the top for the lower half), decoupling split between VDDQ and VSSQ in the tap's ratio by code-driven plates. Code widened from 6 bits (c0..c5, 55 % to 86.5 %) to 7 (c6 added), so that vref spans the eye at the far pad at every corner, whose levels are VDDQ and about 0.4 VDDQ (40 ohm against the 60 ohm ODT), as a POD receiver's VrefDQ range does (block header) |
 | ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage: a linear resistor Rs0 alone sets the degeneration at DC (the same DC gain at every code), and b1:b0 step three triode-switched resistor segments in series with Cs, the high-frequency branch, which set the zero and the pole; the tails take their gate from a local resistor and two stacked diodes for headroom, so vbn is no longer used (the port stays for the pin order) |
 | slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss | StrongARM latch with output SR latch and a signed offset trim t5:t0 |
 | dqs_rx | dqs_t dqs_c clk clkb vbn vdd vss | differential DQS receiver, DQS_t against DQS_c (as DDR4/5 and LPDDR strobes), to CMOS clocks |
@@ -51,7 +51,7 @@ header.
 | driver | pad d oe odt un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); odt = 1 (predrivers 1 to 4; 5 and 6 take vss) holds 4 PU legs on and every PD leg off: with oe = 0, 60 ohm to VDDQ at the pull-up code, the receive termination. tx ties odt to vss; the receiver's ODT stays 4 drv_pu_leg in rx (192 devices) |
 | dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
 | tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's; the driver's odt tied to vss) |
-| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs | 4 ODT legs on DQ (on vddq_tdq) and 4 on each of DQS_t and DQS_c (on vddq_tdqs), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ |
+| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs | 4 ODT legs on DQ (on vddq_tdq) and 4 on each of DQS_t and DQS_c (on vddq_tdqs), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ |
 | zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
 | dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |
 

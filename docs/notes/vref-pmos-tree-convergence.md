@@ -34,3 +34,7 @@ default tolerance costs no accuracy that the figures show.
 benches/vref_track.sp, benches/vref_settle.sp and benches/vref_ron.sp run with the same options.
 Open: the lane's deck holds the same tree; if its operating point fails there, the first things
 to try are the default reltol, rshunt=1e12 and noopiter, and the pivot options.
+
+Since then (7-bit block): with pmos_rvt in the whole upper half of the tree, source stepping
+failed at ff too, at every code tried; rvt at two levels only converges everywhere, and
+benches/vref_track.sp and vref_settle.sp now use gminsteps=0 as well (docs/notes/vref-7bit-range.md).

@@ -45,3 +45,7 @@ Monotonic by construction; benches/vref_dc.sp: INL 0.0001 LSB and at most 0.0004
 transfer at tt, 0.0046 and 0.0050 LSB at ss (leakage of the off switches at 95 C), 35.0 uA from
 VDDQ at tt, 46.0 uA at ff. Run times, one thread: benches/vref_dc.sp about 37 s, benches/vref_track.sp
 about 97 s at tt. Every figure with its corner: the block's header and docs/notes/vref-tracking.md.
+
+Since then: 7 bits, 35 % to 98.5 % of VDDQ, with nmos switches for the lowest quarter of the taps
+and a transmission gate at the top (283 transistors; docs/notes/vref-7bit-range.md). The figures
+above are the 6-bit block's.

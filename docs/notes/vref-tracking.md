@@ -65,3 +65,7 @@ because about 2 to 3 fF of the node's capacitance (the two load gates, wire, and
 junctions, overlap and wire, reached through the on switches) goes to ground rather than to the
 split. On a 20 mV ring that is 0.03 mV at most, against an LSB of 3.5 mV; it could be trimmed off
 the fixed vssq part once the real loads (ctle, dqs_rx) are known.
+
+Since then: the block became 7-bit (vref = VDDQ (70 + code)/200); its tracking figures at codes 0,
+32, 70 and 127 are in the block's header and docs/notes/vref-7bit-range.md. The tables above are the
+6-bit block's (codes 0, 30 and 63).
