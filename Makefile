@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane lane-cost blocks figures mismatch-figures logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
+.PHONY: help deps test lane lane-cost blocks figures mismatch-figures mismatch-groups logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -28,6 +28,9 @@ help:
 	@echo "                   (tests/cases/model/figures_tt.json, generated: commit it with its change)"
 	@echo "  make mismatch-figures  the block figures at tt, ss and ff that the mismatch bench's model"
 	@echo "                   is built from (benches/mismatch/figures/CORNER.json, generated)"
+	@echo "  make mismatch-groups  each device group's share of the trim-0 offset at the pad, at a corner"
+	@echo "                   (CORNER=tt|ss|ff; the mismatch bench's draws on one group at a time;"
+	@echo "                   by hand, not in CI; build/runs/groups-CORNER)"
 	@echo "  make logic       the logic's cocotb bench around the model, and its Icarus reset test"
 	@echo "  make flow        vepod_ctrl through the kit's stock OpenROAD flow, timed at the slow and"
 	@echo "                   fast Liberty (the sign-off's flow bench; about an hour; build/flow)"
@@ -97,6 +100,11 @@ mismatch-figures: $(DEPS)
 	  $(PY) benches/blocks/blocks.py --corner $$c --figures-only --run build/runs/figures-$$c \
 	    --figures-out benches/mismatch/figures/$$c.json || exit 1; \
 	done
+
+# Each device group's share of the mismatch bench's trim-0 offset at the pad (a by-hand analysis,
+# not a bench of the sign-off; docs/notes/mismatch-groups.md): about 600 CPU s at a corner
+mismatch-groups: $(DEPS)
+	$(PY) benches/mismatch/groups.py --corner $(CORNER) --workers 2 --run build/runs/groups-$(CORNER)
 
 test: $(DEPS) lint-rtl
 	$(PY) -m pytest -q tests
