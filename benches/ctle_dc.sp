@@ -31,7 +31,8 @@ ctle_dc: CTLE large-signal DC transfer, pad swept against vref, at each boost co
 *                               saturation is the stack's; the lower ones (Nin2_p, Nin2_n) work in
 *                               triode by construction and are not printed. Vds from the terminal
 *                               node voltages (the cards have rdsmod = 0: no series resistance
-*                               outside the I-V), Vdsat the device's own operating-point variable
+*                               outside the I-V; a tail's source is st_p or st_n, the top of its
+*                               source resistor), Vdsat the device's own operating-point variable
 *                               vdssat (BSIM-CMG). The node and device names are those of the cell.
 * The incremental gain is ngspice's deriv() of outp - outn against the sweep. A meas that finds
 * nothing prints an error, which scripts/runspice.py counts as a failed run; a gain at or below 0
@@ -117,8 +118,8 @@ foreach c 0 1 2 3
   * saturation margins: Vds - Vdsat of each input device and tail
   let m_in_p = v(outn) - v(xctle.mp) - @n.xctle.nin_p[vdssat]
   let m_in_n = v(outp) - v(xctle.mn) - @n.xctle.nin_n[vdssat]
-  let m_tl_p = v(xctle.sp) - @n.xctle.ntail_p[vdssat]
-  let m_tl_n = v(xctle.sn) - @n.xctle.ntail_n[vdssat]
+  let m_tl_p = v(xctle.sp) - v(xctle.st_p) - @n.xctle.ntail_p[vdssat]
+  let m_tl_n = v(xctle.sn) - v(xctle.st_n) - @n.xctle.ntail_n[vdssat]
   meas dc s_in_p min m_in_p from=-0.2001 to=0.2001
   meas dc s_in_n min m_in_n from=-0.2001 to=0.2001
   meas dc s_tl_p min m_tl_p from=-0.2001 to=0.2001

@@ -14,8 +14,9 @@
 * degeneration network, which the code steps):
 *   input devices: each a stack of two nmos_slvt with one gate (Nin_p over Nin2_p, Nin_n over
 *       Nin2_n), which acts as one device of twice the length; Rl_p, Rl_n to vdd
-*   tails Ntail_p, Ntail_n (nmos_lvt) on vbt; their reference: Rv from vdd into the diode Nv
-*       (node vq) stacked on the diode Ndt (node vbt), so I_tail = (ntail/ndt) (vdd - v(vq)) / Rv
+*   tails Ntail_p, Ntail_n (nmos_lvt) on vbt, each over a source resistor (Rt_p, Rt_n) to vss;
+*       their reference: Rv from vdd into the diode Nv (node vq) stacked on the diode Ndt (node
+*       vbt) over Rdt = Rt ntail/ndt, so I_tail = (ntail/ndt) (vdd - v(vq)) / Rv
 *   between the sources: Rs0 alone at DC, the same at every code; beside it the HF branch, Cs in
 *       two halves (2 Cs each, with Rby across each to set its inner node's DC level) and, between
 *       the halves, three triode segments in parallel, each a resistor in two halves around an
@@ -41,20 +42,32 @@
 *          knee at vref + 150 mV: in trial runs of benches/ctle_dc.sp (schematic, ss) the gain at
 *          +150 mV fell 0.87 dB with the stack and 0.97 dB with one 48-fin device at the same
 *          current. slvt keeps the sources at 0.22 V (ss 0.20 V) for the tails.
-*   ntail = 200 (lvt), ndt = 8: the tails run at 1.2 uA a fin (vbt 0.265 V), Vdsat 0.082 V (0.095 V
-*          at ss), against 0.115 V (0.136 V) at the bias block's 4.9 uA a fin; the tail on the pad's
-*          side then stays in saturation at vref - 150 mV (within 0.2 mV at ss).
-*   rv = 10.3 kohm, nv = 2: vq sits at ndt's and nv's two gate voltages (0.600 V tt, 0.573 V ss,
-*          0.618 V ff), so Rv carries 9.7 uA (0.100 V) at tt, 7.5 uA at ss and 14.2 uA at ff: the
-*          current grows with vdd much faster than vdd does (tail 181 / 236 / 345 uA, ss / tt / ff),
-*          and I Rl grows from ss to ff. The output common mode then spans 0.556 to 0.597 V over
-*          the corners (41 mV); the first cut, on the bias block's constant-gm current, spanned
+*   ntail = 200 (lvt), ndt = 8: the tails run at 1.2 uA a fin (vbt 0.289 V over Rt's 24 mV),
+*          Vdsat 0.082 V (0.095 V at ss), against 0.115 V (0.136 V) at the bias block's 4.9 uA a fin.
+*   rt = 100 ohm (Rdt = 25 Rt = 2.5 kohm, the same drop under the reference): source degeneration
+*          of each tail against its threshold mismatch. The stage is pseudo-differential, so a
+*          difference of the two tails' currents must flow through Rs0 and appears at the input as
+*          about (Rs0/2) dI; with a tail's current moved by gm dVt / (1 + gm Rt), I Rt = 24 mV at tt
+*          (22 mV ss, 28 mV ff) takes the tails' share of the trim-0 offset at the pad from 38.1 to
+*          24.7 mV sigma at tt (44.5 to 27.3 at ff, 30.7 to 21.2 at ss) and the spread of the output
+*          common mode that the reference's two diodes leave from 30.0 to 17.7 mV sigma at tt
+*          (benches/mismatch/groups.py, docs/notes/mismatch-groups.md). The drop comes out of the
+*          pad-side tail's Vds at vref - 150 mV, where the gain then expands: with 150 ohm the
+*          1 dB point below vref came to vref - 162 mV at ff, with 212 ohm to vref - 142 mV (inside
+*          the pad's +-150 mV), against vref - 182 mV here and vref - 272 mV with no Rt (code 3);
+*          the stage has no more headroom for degeneration (docs/notes/ctle-headroom.md).
+*   rv = 7.85 kohm, nv = 2: vq sits at ndt's and nv's two gate voltages and Rdt's drop (0.624 V
+*          tt, 0.595 V ss, 0.646 V ff), so Rv carries 9.7 uA (0.076 V) at tt, 7.4 uA at ss and
+*          14.1 uA at ff (the currents of the cell without Rt, whose 10.3 kohm had 0.100 V): the
+*          current grows with vdd much faster than vdd does (tail 181 / 235 / 344 uA, ss / tt / ff),
+*          and I Rl grows from ss to ff. The output common mode then spans 0.557 to 0.597 V over
+*          the corners (40 mV); the first cut, on the bias block's constant-gm current, spanned
 *          0.427 to 0.521 V (94 mV), since a constant-gm current makes I Rl largest at ss, the
 *          corner with the least headroom (docs/notes/ctle-cm-spread.md).
-*   rl = 500 ohm: I Rl = 0.118 V at tt; output common mode 0.582 V tt, 0.556 V ss and 0.597 V at
+*   rl = 500 ohm: I Rl = 0.118 V at tt; output common mode 0.582 V tt, 0.557 V ss and 0.597 V at
 *          ff, within the slicers' 0.35 to 0.6 V (circuits/rx/slicer.sp, header) at every corner
 *          and as high as ff allows, which sets the input devices' headroom at vref + 150 mV.
-*   rs0 = 1.1 kohm: a = gm Rs0 / 2 about 2.2, DC gain about -4.1 dB (tt); a lower DC gain leaves
+*   rs0 = 1.1 kohm: a = gm Rs0 / 2 about 2.2, DC gain about -4.2 dB (tt); a lower DC gain leaves
 *          less swing at outn at vref + 150 mV, a higher a more boost but a larger source swing.
 *   cs = 120 fF (two 240 fF halves): from the values here the code-3 zero is about 1.1 GHz and
 *          its pole about 3.2 GHz, so 6.4 GHz sits near the plateau that Rc sets (corner moves in
@@ -72,48 +85,57 @@
 *
 * Assumes: inp driven by the pad (its 200 fF and the 60 ohm ODT are the channel's); inn held by
 *          the DAC's decap (1 pF in the benches); each output loaded by two slicer inputs; vdd the
-*          core supply at the corner's value (the tail current follows vdd - v(vq), about 0.1 V;
+*          core supply at the corner's value (the tail current follows vdd - v(vq), about 0.08 V;
 *          benches/ctle_ac.sp at tt with vdd 0.71 V instead of 0.70 V: current +5 %, DC gain
-*          +0.09 dB, gain at 6.4 GHz +0.17 dB at code 3, output common mode +4 mV).
+*          +0.08 dB, gain at 6.4 GHz +0.16 dB at code 3, output common mode +4 mV).
 *
-* Figures (schematic, no layout; loads: both slicers, clock held low, trim code 0):
+* Figures (schematic, no layout; loads: both slicers, clock held low, trim code 0; runs by hand
+* through scripts/runspice.py, 2026-12-21, 01:47 to 01:51 UTC):
 *   benches/ctle_ac.sp:
 *   code          0       1       2       3
-*   tt  boost   0.57    2.38    4.83    7.14 dB  at 6.4 GHz over DC
-*       DC gain -4.14  -4.09   -4.09   -4.09 dB  gain at 6.4 GHz -3.58 / -1.71 / 0.74 / 3.05 dB
-*   ss  boost   0.75    2.25    4.41    6.74 dB
-*       DC gain -4.69  -4.64   -4.64   -4.64 dB
-*   ff  boost   0.37    2.36    4.80    6.67 dB
-*       DC gain -3.77  -3.71   -3.71   -3.71 dB
-*   peak: code 3 3.46 dB at 15.0 GHz (tt; ss 2.21 dB at 10.6 GHz, ff 4.16 dB at 21.1 GHz); code 0
-*   rises from -4.1 dB at DC to 0.77 dB at 50 GHz (tt), the source nodes' parasitic capacitance
+*   tt  boost   0.60    2.45    4.94    7.27 dB  at 6.4 GHz over DC
+*       DC gain -4.28  -4.22   -4.22   -4.22 dB  gain at 6.4 GHz -3.68 / -1.77 / 0.72 / 3.05 dB
+*   ss  boost   0.78    2.30    4.48    6.82 dB
+*       DC gain -4.79  -4.74   -4.74   -4.74 dB
+*   ff  boost   0.40    2.45    4.95    6.86 dB
+*       DC gain -3.96  -3.90   -3.90   -3.90 dB
+*   peak: code 3 3.46 dB at 15.0 GHz (tt; ss 2.19 dB at 10.6 GHz, ff 4.15 dB at 21.1 GHz); code 0
+*   rises from -4.3 dB at DC to 0.78 dB at 50 GHz (tt), the source nodes' parasitic capacitance
 *   bypassing Rs0 there, ahead of the output pole.
-*   output common mode 0.582 V tt, 0.556 V ss, 0.597 V ff; current (vdd) 0.481 mA tt, 0.370 mA ss,
-*   0.704 mA ff; input capacitance at 6.4 GHz: inp 3.4 (code 0) to 5.1 fF (code 3), inn 3.38 fF
-*   (tt; ss 3.2 to 4.6 and 3.19, ff 3.8 to 5.4 and 3.79 fF); output pole (phase of the
+*   output common mode 0.582 V tt, 0.557 V ss, 0.597 V ff; current (vdd) 0.480 mA tt, 0.369 mA ss,
+*   0.703 mA ff; input capacitance at 6.4 GHz: inp 3.2 (code 0) to 4.9 fF (code 3), inn 3.22 fF
+*   (tt; ss 3.1 to 4.6 and 3.11, ff 3.5 to 5.2 and 3.53 fF); output pole (phase of the
 *   differential output impedance at -45 degrees) 83 GHz tt, 71 GHz ss, 101 GHz ff.
-*   benches/ctle_dc.sp (inp swept against vref, 201 points over +-200 mV, every code): incremental
-*   gain over vref +-150 mV within -0.59 / +0.21 dB of its value at vref at tt, -0.88 / +0.24 dB
-*   at ss, -0.60 / +0.29 dB at ff (the four codes within 0.01 dB of each other); 1 dB first
-*   reached at vref + 172 mV tt, + 156 mV ss, + 170 mV ff, and nowhere below vref down to
-*   vref - 200 mV;
-*   input offset under 0.001 mV; outp - outn at vref -150 / +150 mV: -94 / +92 mV tt, -89 / +85 mV
-*   ss, -99 / +96 mV ff; smallest Vds - Vdsat over vref +-150 mV: upper input device on the pad's
-*   side 40 mV tt, 18 mV ss, 35 mV ff; tail on the pad's side 20 mV tt, -0.2 mV ss, 34 mV ff;
-*   the vref side 196 mV (input) and 84 mV (tail) or more.
+*   benches/ctle_dc.sp (inp swept against vref, 401 points over +-400 mV, every code): incremental
+*   gain over vref +-150 mV within -0.61 / +0.52 dB of its value at vref at tt, -0.90 / +0.46 dB
+*   at ss, -0.60 / +0.64 dB at ff (the four codes within 0.04 dB of each other; the expansion is
+*   below vref, the tail on the pad's side near its knee); 1 dB first reached at vref + 174 mV
+*   tt, + 156 mV ss, + 172 mV ff, and below vref at vref - 244 mV tt, - 222 mV ss, - 178 mV ff
+*   (code 3: - 242, - 220, - 182 mV);
+*   input offset under 0.001 mV; outp - outn at vref -150 / +150 mV: -94 / +90 mV tt, -89 / +84 mV
+*   ss, -98 / +94 mV ff; smallest Vds - Vdsat over vref +-150 mV: upper input device on the pad's
+*   side -55 mV tt, -69 mV ss, -73 mV ff (the bench as it stands gave -60, -72 and -80 mV on the
+*   cell without Rt too, not the 40, 18 and 35 mV that this header gave for it); tail on the
+*   pad's side (its drain to its source over Rt) -1 mV tt, -19 mV ss, +8 mV ff; the vref side
+*   200 mV (input) and 62 mV (tail) or more.
 *   benches/ctle_tran.sp (127 bits of PRBS7 at 12.8 Gb/s through 25 ohm into 2 pF, 7 dB down at
-*   6.4 GHz; stand-in load): eye at the pad 213 mV, 0.84 UI; at outp - outn 142 mV, 0.84 UI at
-*   code 0 and 255 mV, 0.87 UI at code 3 (tt); ss 128 mV / 0.84 UI and 220 mV / 0.82 UI; ff
-*   152 mV / 0.87 UI and 278 mV / 0.95 UI.
-*   Not run: mismatch (the CTLE's own offset, and the tail current's spread from Nv and Ndt, which
-*   set about 0.1 V across Rv: a 12 mV shift in v(vq) would move the current by about 12 %, an
-*   estimate), the temperature ends at tt process, supply steps beyond the one vdd run under
-*   "Assumes", noise.
+*   6.4 GHz; stand-in load): eye at the pad 213 mV, 0.84 UI; at outp - outn 141 mV, 0.84 UI at
+*   code 0 and 253 mV, 0.87 UI at code 3 (tt); ss 128 mV / 0.84 UI and 218 mV / 0.82 UI; ff
+*   150 mV / 0.84 UI and 275 mV / 0.95 UI.
+*   benches/mismatch/groups.py (20 seeded samples, 12 mV on every device of one group at a time,
+*   boost 3, vref code 30, trim 0; docs/notes/mismatch-groups.md): trim-0 offset at the pad,
+*   sigma / largest, tt: input devices 11.7 / 27.5 mV, tails 24.7 / 58.4 mV (38.1 / 90.2 mV
+*   with no Rt), the other CTLE devices under 0.1 mV (the reference moves the output common mode
+*   only: 17.7 mV sigma, 30.0 mV with no Rt), both slicers 36.2 / 92.0 mV, every device 50.0 /
+*   93.8 mV (57.9 / 116.4 mV with no Rt); ss and ff in the note.
+*   Not run: the mismatch bench itself (its figures files must be made again for this cell), the
+*   lane, the temperature ends at tt process, supply steps beyond the one vdd run under "Assumes",
+*   noise.
 *
 .subckt ctle inp inn outp outn b0 b1 vbn vdd vss
 .param aj=7.29e-16 pj=27e-9
 .param nin=96 ntail=200 ndt=8 nv=2 nda=11 ndb=19 ndc=141 nlog=1
-.param rl=500 rv=10.3k rs0=1.1k rbig=50k ra=1.23k rb=316 rc=43 cs=120f cbt=50f
+.param rl=500 rt=100 rv=7.85k rs0=1.1k rbig=50k ra=1.23k rb=316 rc=43 cs=120f cbt=50f
 * input devices: each a stack of two nmos_slvt with one gate (a device of twice the length);
 * outn is the drain of the inp stack, so outp - outn follows inp - inn
 Nin_p outn inp mp vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
@@ -122,14 +144,18 @@ Nin_n outp inn mn vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} pse
 Nin2_n mn inn sn vss nmos_slvt l=20n nfin={nin} asej={nin*aj} adej={nin*aj} psej={(2*nin+2)*pj} pdej={(2*nin+2)*pj}
 Rl_p vdd outn {rl*rscale}
 Rl_n vdd outp {rl*rscale}
-* tails, a wide nmos_lvt each on vbt
-Ntail_p sp vbt vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
-Ntail_n sn vbt vss vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
-* tail reference: Rv from vdd into the diode Nv (vq) stacked on the diode Ndt (vbt); the tails
-* mirror Ndt (ntail / ndt = 25), and the current follows vdd - v(vq)
+* tails, a wide nmos_lvt each on vbt over its source resistor Rt
+Ntail_p sp vbt st_p vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
+Ntail_n sn vbt st_n vss nmos_lvt l=20n nfin={ntail} asej={ntail*aj} adej={ntail*aj} psej={(2*ntail+2)*pj} pdej={(2*ntail+2)*pj}
+Rt_p st_p vss {rt*rscale}
+Rt_n st_n vss {rt*rscale}
+* tail reference: Rv from vdd into the diode Nv (vq) stacked on the diode Ndt (vbt) over Rdt; the
+* tails mirror Ndt (ntail / ndt = 25, Rdt = 25 Rt, so the same drop under each), and the current
+* follows vdd - v(vq)
 Rv vdd vq {rv*rscale}
 Nv vq vq vbt vss nmos_lvt l=20n nfin={nv} asej={nv*aj} adej={nv*aj} psej={(2*nv+2)*pj} pdej={(2*nv+2)*pj}
-Ndt vbt vbt vss vss nmos_lvt l=20n nfin={ndt} asej={ndt*aj} adej={ndt*aj} psej={(2*ndt+2)*pj} pdej={(2*ndt+2)*pj}
+Ndt vbt vbt sdt vss nmos_lvt l=20n nfin={ndt} asej={ndt*aj} adej={ndt*aj} psej={(2*ndt+2)*pj} pdej={(2*ndt+2)*pj}
+Rdt sdt vss {rt*ntail/ndt*rscale}
 Cbt vbt vss {cbt*cscale}
 * degeneration between the sources: Rs0 alone at DC (the same at every code); the HF branch, Cs
 * in two halves (2 cs each, Rby across each for its DC level) with the code's triode segments
@@ -170,6 +196,9 @@ Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
 Cw_vq vq vss {cwire}
 Cw_vbt vbt vss {cwire}
+Cw_st_p st_p vss {cwire}
+Cw_st_n st_n vss {cwire}
+Cw_sdt sdt vss {cwire}
 Cw_y_p y_p vss {cwire}
 Cw_y_n y_n vss {cwire}
 Cw_za_p za_p vss {cwire}

@@ -35,7 +35,7 @@ header.
 | drv_pd_leg | pad g z0 z1 z2 z3 z4 vssq | 240 ohm pull-down leg to VSSQ: data switch (gate g, high = on) and binary-weighted NMOS fingers; z = ZQ pull-down code, active-high (6 devices) |
 | bias | vbn vdd vss | constant-gm bias with start-up (the thesis's bias circuit, section 3.1) |
 | vref_dac | vref c0 c1 c2 c3 c4 c5 vddq vssq | resistor string from RX VDDQ to VSSQ (vref = VDDQ (110 + code)/200), PMOS-only binary tap tree, decoupling split between VDDQ and VSSQ in the tap's ratio by code-driven plates |
-| ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage: a linear resistor Rs0 alone sets the degeneration at DC (the same DC gain at every code), and b1:b0 step three triode-switched resistor segments in series with Cs, the high-frequency branch, which set the zero and the pole; the tails take their gate from a local resistor and two stacked diodes for headroom, so vbn is no longer used (the port stays for the pin order) |
+| ctle | inp inn outp outn b0 b1 vbn vdd vss | pseudo-differential source-degenerated stage: a linear resistor Rs0 alone sets the degeneration at DC (the same DC gain at every code), and b1:b0 step three triode-switched resistor segments in series with Cs, the high-frequency branch, which set the zero and the pole; the tails take their gate from a local resistor and two stacked diodes for headroom, so vbn is no longer used, and each tail has a source resistor against its threshold mismatch (the port stays for the pin order) |
 | slicer | inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss | StrongARM latch with output SR latch and a signed offset trim t5:t0 |
 | dqs_rx | dqs_t dqs_c clk clkb vbn vdd vss | differential DQS receiver, DQS_t against DQS_c (as DDR4/5 and LPDDR strobes), to CMOS clocks |
 | dly_cell | a y s sb vdd vss | one delay stage (inverter) whose load, an N and a P MOS capacitor, is switched by the code line s (P capacitor's channel) and its complement sb (N capacitor's channel), both driven by the parent once for each bit; sizes ninv, ncap, pcap set on the instance. s and sb became ports (the cell held four code inverters before) so that a cell is 4 devices, not 8 |

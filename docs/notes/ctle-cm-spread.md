@@ -37,3 +37,12 @@ no longer used by the CTLE; the port stays for the pin order. Costs, stated in t
 the current (0.37 to 0.70 mA over the corners) and the gain follow vdd within a corner
 (benches/ctle_ac.sp at tt with vdd 0.71 V: current +5 %, DC gain +0.09 dB, output common mode
 +4 mV), and the reference adds the two diodes' threshold spread to the tails' (not run: mismatch).
+
+## Since: the reference's spread measured, and the tails degenerated
+
+With 12 mV of threshold mismatch on Nv and Ndt alone (20 seeded samples, benches/mismatch/groups.py,
+tt, transistors), the output common mode moved by 30.0 mV sigma (77.5 mV largest) and no offset;
+the tails' own draws added 23.2 mV. The tails and Ndt now sit on source resistors (Rt, Rdt =
+25 Rt, circuits/rx/ctle.sp, header), which take the reference's share to 17.7 mV sigma at tt (15.0
+at ss, 19.5 at ff, from 23.5 and 35.5); the nominal common mode is as it was (0.582 / 0.557 /
+0.597 V tt / ss / ff). docs/notes/mismatch-groups.md has the runs.

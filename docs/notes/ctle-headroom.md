@@ -94,3 +94,12 @@ before because the gain is: 3.0 dB at 6.4 GHz at code 3 (tt) against 7.9 dB.
 Not run: the lane with this CTLE (the lane's eye will be smaller by about the gain's drop), the
 mismatch bench (the tail current now also depends on the two reference diodes, about 0.1 V across
 Rv), temperature ends at tt process, noise.
+
+## Since: the tails' source resistors
+
+Each tail now sits on a 100 ohm source resistor against its threshold mismatch
+(docs/notes/mismatch-groups.md). Its 22 to 28 mV come out of the pad-side tail's Vds at
+vref - 150 mV: the gain below vref expands by up to +0.64 dB (ff) within vref +-150 mV, and the
+1 dB point below vref is at vref - 244 / - 222 / - 178 mV (tt / ss / ff, code 0), against
+vref - 242 / - 220 / - 272 mV before; above vref nothing moved (+174 / +156 / +172 mV). Larger
+resistors brought the 1 dB point inside vref - 150 mV at ff (212 ohm: vref - 142 mV).
