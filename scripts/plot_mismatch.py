@@ -4,9 +4,11 @@
 Usage: python3 scripts/plot_mismatch.py MISMATCH.json [--out PNG] [--limit-mv 12]
   MISMATCH.json  what benches/mismatch/mismatch.py wrote in its run folder (mismatch.json)
 For every seed, both slicers (even: circles, odd: squares): the pad-referred offset before
-training (trim 0, vref code 30, open markers) and the residual after it (the pad-referred trip
-point at the trained codes less the mismatch-free circuit's at its own, filled markers), in mV,
-with the row's limit as dashed lines. The title names the corner and the largest |residual|.
+training (trim 0, vref code 30, open markers) and the residual after it (the trip point at the
+trained codes less the centre of the eye the slicer sees, referred to the pad by the sample's CTLE
+gain: mismatch.json's residual_pad_v, filled markers), in mV, with the row's limit as dashed
+lines. The title names the corner and the largest |residual| at the slicer's input (the row's
+figure) and at the pad.
 Exit status 0 when the plot was written, 1 on a missing or garbled file.
 """
 import argparse
@@ -24,10 +26,10 @@ def load(path):
     except json.JSONDecodeError as exc:
         raise ValueError(f"{p} is not JSON: {exc}") from None
     try:
-        rows = [(int(s["seed"]), float(s["offset_pad_v"][k]), float(s["residual_v"][k]), k)
+        rows = [(int(s["seed"]), float(s["offset_pad_v"][k]), float(s["residual_pad_v"][k]), k)
                 for s in res["samples"] for k in ("even", "odd")]
         corner = str(res["corner"])
-        worst = float(res["slicer_offset_v"])
+        worst = (float(res["slicer_offset_v"]), float(res["slicer_offset_pad_v"]))
     except (KeyError, TypeError, ValueError) as exc:
         raise ValueError(f"{p}: missing or bad entry {exc}") from None
     if not rows:
@@ -52,14 +54,14 @@ def main(argv=None):
         ax.scatter(xs, [r[1] * 1e3 for r in rows if r[3] == k], marker=mk, facecolors="none",
                    edgecolors=colour, s=22, label=f"{k}: before (trim 0, vref code 30)")
         ax.scatter(xs, [r[2] * 1e3 for r in rows if r[3] == k], marker=mk, color=colour, s=22,
-                   label=f"{k}: after training (residual)")
+                   label=f"{k}: after training (residual, at the pad)")
     for y in (a.limit_mv, -a.limit_mv):
         ax.axhline(y, color="0.4", ls="--", lw=0.8)
     ax.axhline(0, color="0.7", lw=0.6)
     ax.set_xlabel("seed")
     ax.set_ylabel("pad-referred offset (mV)")
-    ax.set_title(f"slicer offsets, transistors, {corner}: largest |residual| {worst * 1e3:.1f} mV",
-                 fontsize=9)
+    ax.set_title(f"slicer offsets, transistors, {corner}: largest |residual| {worst[0] * 1e3:.1f} mV"
+                 f" ({worst[1] * 1e3:.1f} mV at the pad)", fontsize=9)
     ax.set_xticks(sorted({r[0] for r in rows}))
     ax.tick_params(axis="x", labelsize=7)
     ax.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2, frameon=False)

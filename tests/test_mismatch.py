@@ -426,3 +426,146 @@ def test_model_sweep_is_the_figures_grid():
     vin[5] += 0.0005
     with pytest.raises(bench.MismatchBenchError, match="uniform"):
         bench.model_sweep(dataclasses.replace(FGI, ctle_dc_vin_v=tuple(vin)))
+
+
+# --- the eye at a slicer's input -------------------------------------------------------------------
+
+# a waveform whose readings between its points are known by hand (linear between them)
+EYE_T = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-10
+EYE_Y = np.array([0.10, 0.30, -0.20, -0.05, 0.20])
+EYE_AT = np.array([0.5, 1.5, 2.5, 3.5]) * 1e-10          # reads 0.20, 0.05, -0.125, 0.075
+
+
+def test_eye_centre_known_answer():
+    e = mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 1, 0, 1])
+    assert e.lowest_one_v == pytest.approx(0.05, abs=1e-12)
+    assert e.highest_zero_v == pytest.approx(-0.125, abs=1e-12)
+    assert e.centre_v == pytest.approx(-0.0375, abs=1e-12)
+    assert e.opening_v == pytest.approx(0.175, abs=1e-12)
+    assert (e.n_ones, e.n_zeros) == (3, 1) and not e.closed
+    # the same bits read in another order give the same eye (the lowest and highest, not the
+    # first or last)
+    order = [3, 2, 0, 1]
+    assert mm.eye_centre(EYE_T, EYE_Y, EYE_AT[order], np.array([1, 1, 0, 1])[order]) == e
+    # exactly at the waveform's points and ends
+    e2 = mm.eye_centre(EYE_T, EYE_Y, EYE_T[[0, 2, 4]], [1, 0, 1])
+    assert (e2.lowest_one_v, e2.highest_zero_v) == (pytest.approx(0.10), pytest.approx(-0.20))
+
+
+def test_eye_centre_swapped_levels_and_bits():
+    e = mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 1, 0, 1])
+    # the waveform's sign swapped, the bits swapped with it: the centre's sign swaps
+    f = mm.eye_centre(EYE_T, -EYE_Y, EYE_AT, [0, 0, 1, 0])
+    assert f.centre_v == pytest.approx(-e.centre_v, abs=1e-12)
+    assert f.opening_v == pytest.approx(e.opening_v, abs=1e-12)
+    # only one of them swapped: the 1s read low, the eye is closed and said to be
+    for g in (mm.eye_centre(EYE_T, -EYE_Y, EYE_AT, [1, 1, 0, 1]),
+              mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [0, 0, 1, 0])):
+        assert g.closed and g.opening_v < 0
+
+
+def test_eye_centre_reports_a_closed_eye():
+    # a '0' at 0.075 above a '1' at 0.05: no opening; the midpoint is still given
+    e = mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 1, 0, 0])
+    assert e.closed
+    assert e.opening_v == pytest.approx(-0.025, abs=1e-12)
+    assert e.centre_v == pytest.approx(0.0625, abs=1e-12)
+    # a flat line: no opening at all
+    z = mm.eye_centre(EYE_T, np.zeros(5), EYE_AT, [1, 0, 1, 0])
+    assert z.closed and z.opening_v == 0.0
+
+
+def test_eye_centre_refuses_missing_and_garbled_input():
+    with pytest.raises(mm.MismatchError, match="outside"):
+        mm.eye_centre(EYE_T, EYE_Y, [0.5e-10, 4.5e-10], [1, 0])
+    with pytest.raises(mm.MismatchError, match="outside"):
+        mm.eye_centre(EYE_T, EYE_Y, [-1e-12, 1e-10], [1, 0])
+    bad_y = EYE_Y.copy()
+    bad_y[2] = np.nan
+    with pytest.raises(mm.MismatchError, match="finite"):
+        mm.eye_centre(EYE_T, bad_y, EYE_AT, [1, 1, 0, 1])
+    with pytest.raises(mm.MismatchError, match="rise"):
+        mm.eye_centre(EYE_T[::-1], EYE_Y, EYE_AT, [1, 1, 0, 1])
+    with pytest.raises(mm.MismatchError, match="shape"):
+        mm.eye_centre(EYE_T, EYE_Y[:4], EYE_AT, [1, 1, 0, 1])
+    with pytest.raises(mm.MismatchError, match="instants"):
+        mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 1, 0])
+    with pytest.raises(mm.MismatchError, match="0 or 1"):
+        mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 2, 0, 1])
+    with pytest.raises(mm.MismatchError, match="0 or 1"):
+        mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [True, False, True, False])
+    with pytest.raises(mm.MismatchError, match="a '1' and a '0'"):
+        mm.eye_centre(EYE_T, EYE_Y, EYE_AT, [1, 1, 1, 1])
+    with pytest.raises(mm.MismatchError):
+        mm.eye_centre(EYE_T, EYE_Y, [], [])
+    with pytest.raises(mm.MismatchError, match="two points"):
+        mm.eye_centre([], [], EYE_AT, [1, 1, 0, 1])
+
+
+def test_eye_stream_holds_one_period_after_its_run_in():
+    from vepod.prbs import prbs7
+    p = prbs7(127).astype(int)
+    bits, first = mm.eye_stream(40, 17)
+    assert first == 40 and len(bits) == 40 + 127 + 17
+    assert list(bits[40:167]) == list(p)
+    # the run-in is the period's end, the tail its start: every bit read has the bits before it
+    # that a longer cyclic stream would
+    assert list(bits[:40]) == list(p[-40:])
+    assert list(bits[167:]) == list(p[:17])
+    for bad in ((-1, 0), (1.5, 0), (True, 0), (0, -2)):
+        with pytest.raises(mm.MismatchError):
+            mm.eye_stream(*bad)
+    with pytest.raises(mm.MismatchError, match="period"):
+        mm.eye_stream(8, 8, period=128)
+
+
+def test_eye_timing_instants_from_the_model_tau():
+    tau = np.zeros((2, 32))
+    tau[0] = 700e-12 + np.arange(32) * 3e-12           # even: 700 ps at code 0, 3 ps a code
+    tau[1] = 710e-12 + np.arange(32) * 3e-12           # odd: 10 ps later
+    tm = bench.EyeTiming(tau, 67.6e-12, 78.125e-12)
+    k = tm.first + np.arange(127)
+    assert tm.instants(0, 16) == pytest.approx(67.6e-12 + k * 78.125e-12 + 748e-12, abs=1e-18)
+    assert tm.instants(1, 0) == pytest.approx(67.6e-12 + k * 78.125e-12 + 710e-12, abs=1e-18)
+    assert tm.instants(1, 5) - tm.instants(0, 5) == pytest.approx(np.full(127, 10e-12),
+                                                                  abs=1e-18)
+    # the window holds every instant of every code, and the CTLE's lead before the first
+    lo = min(tm.instants(s, c).min() for s in (0, 1) for c in (0, 31))
+    hi = max(tm.instants(s, c).max() for s in (0, 1) for c in (0, 31))
+    assert tm.t0 == pytest.approx(lo - bench.EYE_LEAD_UI * 78.125e-12, abs=1e-18)
+    assert tm.t0 < lo and hi < tm.t1 < tm.t_stop
+    assert list(tm.read_bits) == list(tm.bits[tm.first:tm.first + 127])
+
+
+def test_serialiser_inputs_are_the_blocks_decks():
+    # the lane's first 21 bytes give benches/model_tx_prbs.sp's own PWL lines
+    import re
+    from vepod.model.settings import LaneSettings
+    st = LaneSettings.from_files()
+    lines = bench.serialiser_inputs(st.sent_stream()[:168], st, 100.0)
+    deck = (ROOT / "benches" / "model_tx_prbs.sp").read_text()
+
+    def pwl(text, name):
+        m = re.search(rf"(?ms)^{name} ds\d 0 pwl\((.*?)\)", text)
+        return [float(x) for x in m.group(1).replace("+", " ").split()]
+
+    text = "\n".join(lines)
+    for i in range(8):
+        assert pwl(text, f"Vd{i}") == pytest.approx(pwl(deck, f"Vd{i}"), rel=1e-9, abs=1e-15)
+    assert f"Rd7 dv7 d7 100" in lines
+    with pytest.raises(bench.MismatchBenchError, match="whole bytes"):
+        bench.serialiser_inputs([1, 0, 1], st, 100.0)
+
+
+def test_vref_code_pins():
+    assert mm.vref_code_pins(30) == [0, 1, 1, 1, 1, 0]
+    assert mm.vref_code_pins(0) == [0] * mm.VREF_CODE_BITS
+    assert mm.vref_code_pins(mm.VREF_CODES - 1) == [1] * mm.VREF_CODE_BITS
+    for bad in (-1, mm.VREF_CODES, True, 3.0):
+        with pytest.raises(mm.MismatchError):
+            mm.vref_code_pins(bad)
+    src, pins = bench.vref_pins(5)
+    assert pins == [f"c{i}" for i in range(mm.VREF_CODE_BITS)]
+    assert src[0] == "vc0 c0 0 {1*vdd}" and src[1] == "vc1 c1 0 {0*vdd}"
+    with pytest.raises(bench.MismatchBenchError):
+        bench.vref_pins(mm.VREF_CODES)

@@ -45,6 +45,23 @@ class MismatchError(ValueError):
     """A netlist, a log or a set of figures that the mismatch bench cannot use."""
 
 
+# The vref DAC's code as this module and the mismatch bench take it, in one spot: the count of its
+# pins (c0 first), the codes they give, and the logic's reset code (the offsets before training
+# are taken there). Every deck that writes the DAC's pins, every loop over its codes and every
+# check of a code's range reads these.
+VREF_CODE_BITS = 6
+VREF_CODES = 1 << VREF_CODE_BITS
+VREF_RESET_CODE = 30
+
+
+def vref_code_pins(code):
+    """The DAC's pin levels (c0 first, 0 or 1 each) for a code 0 .. VREF_CODES - 1."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or not 0 <= code < VREF_CODES:
+        raise MismatchError(f"vref code must be an integer 0..{VREF_CODES - 1}, got {code!r}")
+    return [(int(code) >> i) & 1 for i in range(VREF_CODE_BITS)]
+
+
 # --- draws -----------------------------------------------------------------------------------------
 
 def gauss(seed, instance, device) -> float:
@@ -311,6 +328,95 @@ def residuals(trained, reference):
     return out
 
 
+# --- the eye at a slicer's input -----------------------------------------------------------------
+#
+# The figure slicer_offset_mv (the specification's measurement "mismatch") sets each slicer's trip
+# point against the centre of the eye that slicer sees, both at its own input (the CTLE's
+# differential output outp - outn): the CTLE's waveform for a full period of PRBS7 read at the
+# slicer's sampling instants, one a bit, and the centre the midpoint between the lowest '1' and the
+# highest '0'. The helpers below make the stream that the bench sends (a run-in, one period, a
+# tail), read a waveform at given instants and take the eye's extremes.
+
+@dataclasses.dataclass(frozen=True)
+class EyeCentre:
+    """The eye a slicer sees over a set of bits: the lowest reading of a '1' and the highest of a
+    '0' [V], and how many of each were read. centre_v is their midpoint, opening_v the first less
+    the second; the eye is closed when that is not positive (its centre is then still their
+    midpoint, but no threshold separates the bits)."""
+    lowest_one_v: float
+    highest_zero_v: float
+    n_ones: int
+    n_zeros: int
+
+    @property
+    def centre_v(self):
+        return 0.5 * (self.lowest_one_v + self.highest_zero_v)
+
+    @property
+    def opening_v(self):
+        return self.lowest_one_v - self.highest_zero_v
+
+    @property
+    def closed(self):
+        return not self.opening_v > 0
+
+
+def eye_stream(run_in, n_tail, period=127):
+    """(bits, first): a cyclic PRBS7 (vepod.prbs, from its seed) of run_in + period + n_tail bits,
+    bit k being the generator's bit (k - run_in) mod period, so that bits first .. first + period
+    - 1 (first = run_in) hold one whole period, in the generator's order, each with the same
+    run_in bits before it and n_tail after the last as a longer cyclic stream would."""
+    from vepod.prbs import PERIOD, prbs7
+    for name, v in (("run_in", run_in), ("n_tail", n_tail), ("period", period)):
+        if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or v < 0:
+            raise MismatchError(f"{name} must be a whole number, got {v!r}")
+    if period != PERIOD:
+        raise MismatchError(f"PRBS7's period is {PERIOD} bits, not {period}")
+    seq = prbs7(PERIOD).astype(int)
+    k = np.arange(run_in + PERIOD + n_tail)
+    return seq[(k - run_in) % PERIOD], int(run_in)
+
+
+def read_at(t, y, instants):
+    """y(t) read at each of instants [s], linear between the waveform's points (t strictly rising,
+    every value finite); an instant outside [t[0], t[-1]] raises."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    x = np.asarray(instants, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MismatchError("a waveform needs two arrays of one shape, two points at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MismatchError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MismatchError("the waveform's time does not rise strictly")
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)):
+        raise MismatchError("the instants must be a non-empty list of finite times")
+    if x.min() < t[0] or x.max() > t[-1]:
+        raise MismatchError(f"instants {x.min():.6g} to {x.max():.6g} s reach outside the "
+                            f"waveform's {t[0]:.6g} to {t[-1]:.6g} s")
+    return np.interp(x, t, y)
+
+
+def eye_centre(t, y, instants, bits):
+    """The EyeCentre of waveform y(t) read at instants[i], the sampling instant of bits[i] (0 or
+    1): the lowest reading of a '1', the highest of a '0'. Raises on a garbled waveform (read_at),
+    on instants and bits of different lengths, a bit that is not 0 or 1, or bits without both a
+    '1' and a '0'. A closed eye is returned, with closed True, for the caller to report."""
+    b = np.asarray(bits)
+    x = np.asarray(instants, dtype=float)
+    if b.ndim != 1 or b.shape != x.shape:
+        raise MismatchError(f"{b.size} bits against {x.size} instants")
+    if b.dtype == bool or not np.all((b == 0) | (b == 1)):
+        raise MismatchError("each bit must be 0 or 1")
+    b = b.astype(int)
+    if not (np.any(b == 1) and np.any(b == 0)):
+        raise MismatchError("an eye needs a '1' and a '0' among its bits")
+    v = read_at(t, y, x)
+    return EyeCentre(lowest_one_v=float(np.min(v[b == 1])),
+                     highest_zero_v=float(np.max(v[b == 0])),
+                     n_ones=int(np.sum(b == 1)), n_zeros=int(np.sum(b == 0)))
+
+
 # --- the model of a sample -------------------------------------------------------------------------
 #
 # The loop model (vepod/model/loop.py) has one CTLE for all bits and takes a bit's mismatch as
@@ -318,8 +424,8 @@ def residuals(trained, reference):
 # offset it: it moves its gain, its compression and its output common mode, and the common mode
 # sets the slicer's trim reach. The model of a sample below holds what the mismatch bench measured
 # on that sample's transistors:
-#   - its CTLE's DC transfer y(u), u = inp - vref, inn at the sample's vref at code 30, on the
-#     figures' own grid (ctle_dc_vin_v): it takes the place of the figures' curve g at the boost
+#   - its CTLE's DC transfer y(u), u = inp - vref, inn at the sample's vref at the reset code
+#     (VREF_RESET_CODE), on the figures' own grid (ctle_dc_vin_v): it takes the place of the figures' curve g at the boost
 #     code (the Hammerstein model's static curve, vepod/model/ctle.py), so the sample's CTLE offset,
 #     gain and compression all act before the filter, as they do in the stage; the filter's shape
 #     H(f)/H(0) stays the figures' one;
@@ -327,7 +433,7 @@ def residuals(trained, reference):
 #     step 3), as that slicer's offset against the figures' trip at trim 0;
 #   - the trim's reach at that common mode against the figures' (trim_scale): the sample's trip
 #     table is trip(0) + scale (table(t) - table(0));
-#   - its vref DAC's error at code 30, taken as a shift of the curve (the same at every code).
+#   - its vref DAC's error at the reset code, taken as a shift of the curve (the same at every code).
 # Everything else (channel, driver, strobe, ZQ) is the figures' model. SampleLoop makes each
 # bit's decisions from it as the Hammerstein model at the sampling instant (its text).
 
@@ -336,7 +442,7 @@ class SampleRx:
     """A sample's receive side as its model takes it (the section's text). vout_v: y [V] on the
     figures' ctle_dc_vin_v; trip0_e_v, trip0_o_v [V]: each slicer's trip at trim 0 at its input;
     scale: the trim's reach against the figures' table; vref_shift_v [V]: the sample's vref at
-    code 30 less the figures'."""
+    the reset code less the figures'."""
     vout_v: tuple
     trip0_e_v: float
     trip0_o_v: float
@@ -590,7 +696,7 @@ class SampleLoop:
             idx = (np.arange(127)[:, None] + n[None, :]) % 127
             self._prbs[key] = (seq[idx], seq[(idx - 1) % 127], seq)
         win, prev, seq = self._prbs[key]
-        y = self._y(k, _int("vref", vref, 0, 63), win, prev, P, D)
+        y = self._y(k, _int("vref", vref, 0, VREF_CODES - 1), win, prev, P, D)
         return y[seq == 1], y[seq == 0]
 
     def centre_trim(self, bit, slicer, vref, strobe):

@@ -74,6 +74,37 @@ At each corner, for every sample (and the mismatch-free circuit):
     by up to 120 mV at tt; vepod/mismatch.py trim_scale, from the mismatch-free slicer's span over
     trims -16..+16 at two common modes). A trip outside its window fails the bench (at tt the
     scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
+ 7. The eye each slicer sees, at the same codes (the specification's "centre of the eye it
+    sees"). Once a run, beside the training (no sample is in it): DQ's far pad on the transistors
+    for a cyclic PRBS7 stream of 184 bits (mm.eye_stream: the period's last 40 bits as a run-in,
+    the whole period of 127 bits, then its first 17; whole bytes), made as benches/model_tx_prbs.sp
+    makes the blocks bench's tx figures: ser8 and the driver (tx) at the ZQ codes of the loop model
+    the training runs on (LoopModel.from_figures: the codes whose legs lie nearest 40 ohm, which
+    must be the codes the figures' tx decks ran at), the lane's serialiser clocks and data timing
+    (clocks.toml, lane.toml), the channel, ended in the figures' ODT at that code to VDDQ beside the
+    CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest step
+    (benches/model_tx_prbs.sp takes 2 ps, whose edges lie up to about 1 ps from 1 ps's: 9.4 mV on
+    the far pad's edges, an eye's centre moved by up to 1.7 mV at tt, 110 against 170 CPU s;
+    docs/notes/mismatch-eye-centre.md), written on a 1 ps grid. Then one transient a point (each sample and the
+    mismatch-free circuit at each distinct set of its bits' codes), one ngspice process each: the
+    point's CTLE (its own mismatch) at the boost code, inn at its DAC's value at its trained vref
+    code (an ideal source, as step 2), inp that far pad (every 2 ps, a B source), each output
+    loaded by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
+    nmos_lvt nfin=4 gate and cwire for each; against the point's own two slicers with their clock
+    held low and their trims at the trained codes the centre moved 0.015 mV, for a seventh of the
+    cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI before the first instant read
+    (an operating point there; the model's CTLE filter keeps 0.0001 of its weight beyond 8 UI) to
+    10 ps after the last, a 4 ps largest step (the eye's centre within 0.03 mV of a 1 ps step,
+    1.4 CPU s). Its outp - outn is read, linear between the computed points, at each slicer's
+    sampling instants (the sampling instants come from the model's strobe timing: LoopModel.tau,
+    the instant after a bit's grid time t_grid0 + k ui at which that slicer samples at its strobe
+    code, from DQS through dqs_rx and the delay line as the blocks' figures give them) for every
+    bit of the period, each at its own instant: what the slicer sees over two periods, since 127
+    is odd and the CTLE does not know which slicer reads it. The bits before each bit read are
+    the cyclic stream's for 40 bits; beyond that the line's DC start (the model puts the error of
+    that on an eye's centre at 0.08 mV at tt, 0.57 mV with 24 bits). The eye
+    (vepod/mismatch.py eye_centre): its lowest '1' and highest '0', their midpoint the centre; an
+    eye with no opening is counted (eye_closed_count) and its midpoint still taken.
 
 The model of a sample (vepod/mismatch.py, SampleRx, sample_figures, SampleLoop): the loop model's
 figures with the sample's own CTLE DC transfer (step 2, on the figures' grid) in place of the
@@ -90,17 +121,30 @@ attempt 2" and "Slicer offset, attempt 3"). Printed for each sample: ctle_offset
 CTLE's transfer crosses the mismatch-free one's y at u = 0), ctle_gain (its slope there), ctle_cm_v
 (its output common mode at u = 0) and model_trim_scale.
 
-The residual (the figure slicer_offset_mv): a memory-interface designer judges a receiver's offset
-at the pin, against where the receiver should decide. So the residual of a slicer in a sample is
-its pad-referred trip point (step 6: the pad voltage at which it trips, at the trained vref code
-and trim, through its own CTLE and DAC) minus the mismatch-free circuit's pad-referred trip point
-at the codes the same training found for the mismatch-free circuit on the same bit (same slicer,
-even or odd). The training's own bias on a perfect circuit (the logic's trims land a few codes
-from the model's centre even without mismatch: docs/notes/logic-training-compression.md) is in
-both and cancels; what is left is what mismatch leaves after training: the trims' and vref's
-steps, how the training lands on the sample's eye, and how the transistor slicer's trim differs
-from the model's table.
-slicer_offset_mv is the largest |residual| over both slicers and every sample (a magnitude).
+The residual (the figure slicer_offset_mv; the specification's measurement "mismatch"): for each
+slicer of each sample, both at its own input (the CTLE's differential output): its trip point at
+its trained trim (step 6: the input at which it decides 1 half the time) less the centre of the
+eye it sees there at its trained codes (step 7). What is left is the offset that training left,
+as the slicer sees it. slicer_offset_mv is the largest |residual| over both slicers and every
+sample (a magnitude); slicer_offset_pad_mv the same residuals each referred to the pad by its
+sample's CTLE small-signal gain (the slope of its DC transfer at the trained vref code where the
+transfer gives the eye's centre, step 6's sweep: ctle_gain_trained_*). Printed for each sample and
+slicer: trip_*_mv, eye_centre_*_mv, eye_lowest_one_*_mv, eye_highest_zero_*_mv (at the input),
+residual_*_mv, residual_pad_*_mv, and eye_centre_model_*_mv, where the sample's model puts the same
+centre (SampleLoop.levels at the same codes, the same period and instants; no row judges it); the
+mismatch-free circuit's the same under nominal_ for each of its bits (the training's own placing of
+a slicer on a perfect circuit).
+
+The former figure, printed beside it under another name (no row judges it):
+pad_threshold_vs_nominal_mv, the largest over both slicers and every sample of the pad-referred
+trip point (step 6: the pad voltage at which it trips, at the trained vref code and trim, through
+its own CTLE and DAC) less the mismatch-free circuit's pad-referred trip point at the codes the
+same training found for the mismatch-free circuit on the same bit (same slicer). It is not the
+residual: a sample's own CTLE moves the centre of its eye, so a slicer that sits at its eye's
+centre can score 20 mV or more on it (residual_vs_pad_threshold_corr, over both slicers of every
+sample). Each sample's pad_threshold_vs_nominal_*_mv, and its _sigma_, _mean_, _within_12mv_count,
+_worst_seed and _worst_slicer_odd, beside the residual's (residual_sigma_mv, residual_mean_mv,
+residual_within_12mv_count, worst_seed, worst_slicer_odd).
 
 Spread before training: the offsets at trim 0 and vref code 30, against the mismatch-free circuit
 (same slicer): at the slicer's input (step 3) and pad-referred (step 4): their sigma (sample
@@ -117,23 +161,27 @@ trims -16, 0 and +16 within 1 mV, and the CTLE's DC transfer within 1 mV over u 
 circuit change on the receive side that the figures do not hold fails the bench (regenerate
 them). The transmit side, channel and strobe in them are not checked here.
 
-What the residual is made of, printed beside it (no row judges these): residual_model_* the
-same residual on the model alone (where the model puts each threshold at the codes found, against
-its mismatch-free threshold at that bit's codes: the training's accuracy), residual_model_gap
-the transistors against the model there, train_trim_off_centre_max_codes the trims found against
+What the training left, printed beside (no row judges these): pad_threshold_vs_nominal_model_*
+the former figure on the model alone (where the model puts each threshold at the codes found,
+against its mismatch-free threshold at that bit's codes: the training's accuracy),
+pad_threshold_vs_nominal_model_gap the transistors against the model there,
+eye_centre_model_gap_worst_mv the transistors' eye centres against the models',
+train_trim_off_centre_max_codes the trims found against
 the model's own centre (SampleLoop.centre_trim), trim_cover_margin_* the trim codes left at the
 best vref code (the trim's range against the spread, from the model), trim_step_*_mv its steps,
 trim_table_err_max_mv the transistors' trip at the trim found against the sample model's table,
-residual_within_12mv_count and residual_model_within_12mv_count the residuals within the row's
-limit (of both slicers of every sample).
+the _within_12mv_count figures the slicers within the row's limit (of both slicers of every
+sample).
 
 Usage:
   inside signoff (command bench `mismatch`): python benches/mismatch/mismatch.py
   by hand: python benches/mismatch/mismatch.py [--corner tt] [--run DIR] [--samples N]
            [--check-path K]   (step 4 against the whole path for the first K samples, seed 0 first)
-Prints `name = value`: samples, slicer_offset_mv (the rows), the spread before training
-(offset_input_sigma_mv, offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), each
-sample's seed, offsets, codes and residuals, the checks, and the cost (mismatch_cpu_s). Writes
+Prints `name = value`: samples, slicer_offset_mv (the rows), slicer_offset_pad_mv,
+pad_threshold_vs_nominal_mv, the spread before training (offset_input_sigma_mv,
+offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), train_failed_bits, the eyes'
+figures (eye_closed_count, eye_opening_min_mv), each sample's seed, offsets, codes, trip points,
+eyes and residuals, the checks, and the cost (mismatch_cpu_s). Writes
 mismatch.json in the run folder (scripts/plot_mismatch.py plots it).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
@@ -162,7 +210,11 @@ from vepod import mismatch as mm                      # noqa: E402
 from vepod.bench import BenchError, Env, run_text     # noqa: E402
 
 N_SAMPLES = 20
-VREF_CODE0 = 30            # the logic's reset vref code: the pre-training offsets are taken there
+# the vref DAC's code (its pins, their count, the logic's reset code): vepod/mismatch.py's
+# VREF_CODE_BITS, VREF_CODES, VREF_RESET_CODE and vref_code_pins, read only through vref_pins below
+# and these two names
+VREF_CODE0 = mm.VREF_RESET_CODE  # the pre-training offsets are taken there
+VREF_CODES = mm.VREF_CODES
 N_BITS = 8
 INSTANCES = [("ctle", "ctle"), ("even", "slicer"), ("odd", "slicer"), ("vref", "vref_dac")]
 PRE = {"lo": -0.128, "hi": 0.128, "n": 9}              # trip search at trim 0 (0.5 mV)
@@ -177,6 +229,16 @@ DVT_V = 0.012
 LIMIT_V = 0.012          # the row's limit, for the count of residuals within it (printed only)
 DVT_TOL = 0.2e-3
 FIGURES = HERE / "figures"
+# the eye at each slicer's input (the residual's centre; the module's text, "The eye")
+EYE_RUN_IN = 40          # PRBS7 bits sent before the period read (the channel's tail: text)
+EYE_TAIL = 17            # bits sent after it: 40 + 127 + 17 = 184 bits, 23 whole bytes
+EYE_LEAD_UI = 12         # the eye deck starts this long before the first instant (the CTLE's memory)
+EYE_GRID_S = 2e-12       # the far pad as the eye decks' source: its points every 2 ps
+EYE_TMAX = "4p"          # the eye decks' largest step (within 0.03 mV of 1 ps: the text)
+FAR_TMAX = "1p"          # the far pad's deck's largest step (the text: 2 ps moves an eye's centre)
+TX_PARENTS = ["circuits/tx/ser8.sp", "circuits/tx/driver.sp", "circuits/tx/tx.sp"]
+TX_LEAVES = ["circuits/tx/ser_latch.sp", "circuits/tx/ser_mux2.sp", "circuits/tx/predrv.sp",
+             "circuits/tx/drv_pu_leg.sp", "circuits/tx/drv_pd_leg.sp"]
 
 
 class MismatchBenchError(RuntimeError):
@@ -226,6 +288,17 @@ def trim_levels(code):
         fail(f"trim code must be an integer -31..31, got {code!r}")
     m = abs(int(code))
     return [(m >> i) & 1 for i in range(5)] + [1 if code > 0 else 0]
+
+
+def vref_pins(code):
+    """(source lines, pin nets) that set the vref DAC's code pins c0.. to a code (the one place a
+    deck writes them; vepod/mismatch.py vref_code_pins gives the levels and checks the range)."""
+    try:
+        levels = mm.vref_code_pins(code)
+    except mm.MismatchError as exc:
+        fail(str(exc))
+    pins = [f"c{i}" for i in range(len(levels))]
+    return [f"vc{i} c{i} 0 {{{b}*vdd}}" for i, b in enumerate(levels)], pins
 
 
 # --- decks -----------------------------------------------------------------------------------------
@@ -291,16 +364,11 @@ def dac_run(env, samples, codes, name, workers=1):
     each (one deck of all 21 DACs took 94 s at tt, 21 decks of one DAC about 17 CPU s:
     docs/notes/mismatch-bench.md)."""
     def one(s):
-        c = int(codes[s.tag])
-        if not 0 <= c <= 63:
-            fail(f"vref code {c} of {s.tag} out of range")
+        c = codes[s.tag]
+        src, pins = vref_pins(c)
         lines = [f"* mismatch: the vref DAC of {s.tag} at code {c} ({name})",
                  ".include header.spice", ".option noopiter rshunt=1e12",
-                 ".include circuits/rx/vref_dac.sp", includes([s]), "vddq vddq 0 {vdd}"]
-        pins = []
-        for i in range(6):
-            lines.append(f"vc{i} c{i} 0 {{{(c >> i) & 1}*vdd}}")
-            pins.append(f"c{i}")
+                 ".include circuits/rx/vref_dac.sp", includes([s]), "vddq vddq 0 {vdd}"] + src
         lines += [f"xv vr {' '.join(pins)} vddq 0 {s.names['vref']}", ".control", "op",
                   "let x_vref = v(vr)", "echo vref = $&x_vref", "echo bench_end = 1", ".endc",
                   ".end"]
@@ -478,10 +546,8 @@ def path_deck(env, sample, vref_code, vref_v, search, trims, lo, hi, n, boost, n
              ".include circuits/rx/ctle.sp", ".include circuits/rx/slicer.sp", includes([sample]),
              ".param tper=156.25p tedge=16.7p", ".csparam vsupply={vdd}", "vdd vdd 0 {vdd}",
              f"vb0 b0 0 {{{b0}*vdd}}", f"vb1 b1 0 {{{b1}*vdd}}"]
-    pins = []
-    for i in range(6):
-        lines.append(f"vc{i} c{i} 0 {{{(vref_code >> i) & 1}*vdd}}")
-        pins.append(f"c{i}")
+    src, pins = vref_pins(vref_code)
+    lines += src
     lines += [f"xv vref {' '.join(pins)} vdd 0 {sample.names['vref']}",
               f"vpad pads 0 {vref_v:.9g}", "rpad pads pad 25",
               f"xc pad vref op on b0 b1 0 vdd 0 {sample.names['ctle']}"]
@@ -521,6 +587,135 @@ def path_deck(env, sample, vref_code, vref_v, search, trims, lo, hi, n, boost, n
     except mm.MismatchError as exc:
         fail(f"{name}: {exc} (log {r.folder / 'run.log'})")
     return vref_v + u
+
+
+# --- the eye at each slicer's input ------------------------------------------------------------------
+
+class EyeTiming:
+    """Where the eye decks read: the stream sent (mm.eye_stream), its period's bits (first ..
+    first + 126), and the model's sampling instants. tau: (2, strobe codes) [s], each slicer's
+    sampling instant after its bit's grid time (LoopModel.tau); t_grid0, ui [s]: bit k's grid time
+    is t_grid0 + k ui (LaneSettings)."""
+
+    def __init__(self, tau, t_grid0, ui):
+        self.bits, self.first = mm.eye_stream(EYE_RUN_IN, EYE_TAIL)
+        if len(self.bits) % 8:
+            fail(f"the eye's stream of {len(self.bits)} bits is not whole bytes")
+        self.tau = np.asarray(tau, dtype=float)
+        self.t_grid0, self.ui = float(t_grid0), float(ui)
+        k = self.first + np.arange(127)
+        self.k = k
+        self.read_bits = self.bits[k]
+        # one window for every strobe code: the deck from EYE_LEAD_UI before the earliest instant
+        # to 10 ps after the latest; the far pad's deck to 20 ps after that
+        self.t0 = t_grid0 + k[0] * ui + float(self.tau.min()) - EYE_LEAD_UI * ui
+        self.t1 = t_grid0 + k[-1] * ui + float(self.tau.max()) + 10e-12
+        self.t_stop = self.t1 + 20e-12
+
+    def instants(self, slicer, strobe):
+        """Slicer's (0 even, 1 odd) sampling instants [s] of the period's bits at a strobe code."""
+        return self.t_grid0 + self.k * self.ui + self.tau[slicer, int(strobe)]
+
+
+def serialiser_inputs(bits, st, rsrc):
+    """The deck's lines for ser8's inputs d0..d7 carrying bits (whole bytes): byte b (bits 8b ..
+    8b + 7, d0 first on the line) from st.data_change_s + b x 8 ui, edges of st.data_edge_s
+    (20-80 %) centred on each byte's change, a PWL from 0 to 1 scaled to vdd by a source, behind
+    rsrc ohm (benches/model_tx_prbs.sp's Vd, Ed and Rd lines, made here for the eye's stream)."""
+    from vepod.pwl import bits_to_pwl, inline
+    b = [int(x) for x in bits]
+    if not b or len(b) % 8:
+        fail(f"the serialiser takes whole bytes, got {len(b)} bits")
+    lines = []
+    for i in range(8):
+        t, v = bits_to_pwl(b[i::8], 8 * st.ui_s, st.data_change_s, st.data_edge_s, 0.0, 1.0)
+        lines += [f"Vd{i} ds{i} 0 {inline(t, v)}", f"Ed{i} dv{i} 0 ds{i} 0 {{vdd}}",
+                  f"Rd{i} dv{i} d{i} {rsrc:g}"]
+    return lines
+
+
+def far_pad(env, fg, st, u, w, timing):
+    """(t, v) [s, V]: DQ's far pad for the eye's stream, on the transistors: ser8 and the driver
+    (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel, ended in
+    the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal supplies, vddq =
+    vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text); written on a 1 ps
+    grid. Byte b of the stream (bits 8b .. 8b + 7, d0 first on the line) is on the serialiser's
+    inputs from data_change + b x 625 ps (15 ps edges behind 100 ohm, lane.toml)."""
+    import tomllib
+    lane = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    clocks = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())
+    rsrc = float(lane["timing"]["data_rsrc_ohm"])
+    bits = timing.bits
+    odt = float(fg.odt_ohm[u])
+    lines = [f"* mismatch: DQ's far pad for the eye's PRBS7 stream ({len(bits)} bits), ZQ u {u} "
+             f"w {w}", ".include header.spice"]
+    lines += [f".include {f}" for f in TX_LEAVES + TX_PARENTS]
+    lines += [".include benches/parts/channel.sp", ".include benches/parts/ser_clocks.sp",
+              "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vdd}", "Vvssq vssq 0 0"]
+    for i in range(5):
+        lines += [f"Vun{i} un{i} 0 {{vdd*{1 - ((u >> i) & 1)}}}",
+                  f"Vw{i} w{i} 0 {{vdd*{(w >> i) & 1}}}"]
+    lines += serialiser_inputs(bits, st, rsrc)
+    lines += [f"xclk c1 c1b c2 c2b c3 c3b ser_clocks {clocks['transistor']['instance_params']}",
+              "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 "
+              "w0 w1 w2 w3 w4 vdd vddq 0 vssq tx",
+              "xch pad far channel", f"Rodt far vddq {odt:.6g}", f"Ccin far 0 {fg.ctle_cin_f:.6g}",
+              ".save v(far)", ".option noopiter", ".option method=gear", ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran 1p {timing.t_stop * 1e12:.0f}p 0 {FAR_TMAX}", "linearize v(far)",
+              "wrdata far.txt v(far)", "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", "far_pad.sp", "far_pad")
+    rows = read_table(r.folder / "far.txt", 2)
+    if rows[-1, 0] < timing.t1:
+        fail(f"far_pad: far.txt ends at {rows[-1, 0]:.4g} s, before the eye's last instant")
+    return rows[:, 0], rows[:, 1]
+
+
+def eye_deck(env, sample, vref_v, boost, start, far, timing, name):
+    """(t, y): outp - outn [V] of the sample's CTLE at the boost code, inn at vref_v (an ideal
+    source at its DAC's value, as in step 2), inp the far pad (far = (t, v), resampled every
+    EYE_GRID_S into a B source, which sets no breakpoints) over timing's window, loaded on each
+    output by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
+    nmos_lvt nfin=4 gate and cwire for each slicer). t is the far pad's time: the deck runs from
+    timing.t0 (its operating point at the pad's value there) to timing.t1."""
+    b0, b1 = boost & 1, (boost >> 1) & 1
+    tf, vf = far
+    ts = np.arange(timing.t0, timing.t1 + EYE_GRID_S, EYE_GRID_S)
+    if ts[0] < tf[0] or ts[-1] > tf[-1]:
+        fail(f"{name}: the far pad ({tf[0]:.4g} to {tf[-1]:.4g} s) does not hold the eye's "
+             f"window ({ts[0]:.4g} to {ts[-1]:.4g} s)")
+    vs = np.interp(ts, tf, vf)
+    # plain numbers (a B source's expression); one more point 1 ns on holds the last level
+    pairs = [f"{a:.6e}, {b:.7g}" for a, b in zip(ts - ts[0], vs)]
+    pairs.append(f"{ts[-1] - ts[0] + 1e-9:.6e}, {vs[-1]:.7g}")
+    src = ["Bpad p 0 V = pwl(time, " + ", ".join(pairs[:4])]
+    src += ["+ , " + ", ".join(pairs[i:i + 4]) for i in range(4, len(pairs), 4)]
+    src[-1] += ")"
+    lines = [f"* mismatch: the eye at the slicers' input of sample {sample.tag} ({name})",
+             ".include header.spice",
+             "* the operating point as step 2's CTLE sweep: noopiter, rshunt 1 Gohm, the",
+             "* mismatch-free CTLE's nets as .nodeset",
+             ".option noopiter rshunt=1e9", ".param aj=7.29e-16 pj=27e-9",
+             ".include circuits/rx/ctle.sp", includes([sample]),
+             "vdd vdd 0 {vdd}", f"vb0 b0 0 {{{b0}*vdd}}", f"vb1 b1 0 {{{b1}*vdd}}",
+             f"vr r 0 {vref_v:.9g}"] + src
+    lines += [f"xc p r op on b0 b1 0 vdd 0 {sample.names['ctle']}",
+              ".nodeset " + " ".join(f"v(xc.{n})={v:.6g}" for n, v in start.items())]
+    for net in ("op", "on"):
+        for k in ("e", "o"):
+            lines += [f"Nld_{net}{k} xl_{net}{k} {net} 0 0 nmos_lvt l=20n nfin=4 asej={{4*aj}} "
+                      f"adej={{4*aj}} psej={{10*pj}} pdej={{10*pj}}",
+                      f"Cw_{net}{k} {net} 0 {{cwire}}"]
+    span_ps = round((timing.t1 - timing.t0) * 1e12, 1)
+    lines += [".save v(op) v(on)", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", f"tran 1p {span_ps:.1f}p 0 {EYE_TMAX}",
+              "wrdata eye.txt v(op) v(on)", "echo bench_end = 1", ".endc", ".end"]
+    r = run_text(env, "\n".join(lines) + "\n", f"{name}.sp", name)
+    rows = read_table(r.folder / "eye.txt", 3)
+    if rows[-1, 0] < span_ps * 1e-12 * (1 - 1e-9):
+        fail(f"{name}: eye.txt ends at {rows[-1, 0]:.6g} s, before the window's "
+             f"{span_ps * 1e-12:.6g} s")
+    return rows[:, 0] + timing.t0, rows[:, 1] - rows[:, 2]
 
 
 def run_all(jobs, workers):
@@ -620,6 +815,7 @@ def model_sweep(fg):
 def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, figures=None):
     from vepod.model import ctle as mct
     from vepod.model import receiver as rcv
+    from vepod.model.loop import LoopModel
     from vepod.model.settings import LaneSettings
     t0 = time.time()
     n_work = workers or max(1, min(3, len(os.sched_getaffinity(0))))
@@ -627,13 +823,24 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     if not sigma > 0:
         fail(f"vt_sigma must be positive, got {sigma}")
     fg, fpath = load_figures(env, figures)
-    boost = LaneSettings.from_files().boost
+    lane_st = LaneSettings.from_files()
+    boost = lane_st.boost
+    # the loop model the training runs on (its lane, ZQ and boost codes, and the slicers'
+    # sampling instants, which the eye decks read at) and the eye's stream and window
+    base = LoopModel.from_figures(fg)
+    if base.boost != boost:
+        fail(f"the loop model trains at boost {base.boost}, lane.toml's is {boost}")
+    tx_src = dict(fg.sources).get("tx_*", "")
+    if f"ZQ u {base.u} w {base.w}" not in tx_src:
+        fail(f"the figures' tx decks ran at other ZQ codes than the model's u {base.u} w "
+             f"{base.w}: {tx_src!r}")
+    timing = EyeTiming(base.tau, lane_st.t_grid0, lane_st.ui_s)
     dvt = dvt_check(env)
     samples = make_samples(env, n_samples, sigma)
     fell_back = []
     nom = samples[0]
 
-    # --- before training: vref code 30, trim 0
+    # --- before training: vref at the reset code, trim 0
     vref0 = dac_run(env, samples, {s.tag: VREF_CODE0 for s in samples}, "dac_pre", n_work)
     ct0 = ctle_run(env, samples, vref0, boost, "ctle_pre", model_sweep(fg))
     cm0 = {t: float(np.interp(0.0, c[0], c[2])) for t, c in ct0.items()}
@@ -708,10 +915,14 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                        "scale": rx[s.seed].scale}
 
     # --- training
+    # the far pad's deck (the eye's source: no sample in it) runs beside the training
     t_train = time.time()
     plan = bit_plan(n_samples)
-    runs = train(env, fpath, plan, rx, boost)
-    logic_wall = time.time() - t_train
+    with ThreadPoolExecutor(1) as side:
+        far_job = side.submit(far_pad, env, fg, lane_st, base.u, base.w, timing)
+        runs = train(env, fpath, plan, rx, boost)
+        logic_wall = time.time() - t_train
+        far = far_job.result()
     codes, nominal = {}, {}           # codes[seed]; nominal[bit] = the mismatch-free codes on a bit
     failed_bits = 0
     for g, (seeds, res) in enumerate(zip(plan, runs)):
@@ -780,14 +991,49 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     tpad1 = {p.tag: {k: pad_threshold(vref1[p.tag], ct1[p.tag], trips1[p.tag][k])
                      for k in ("even", "odd")} for p in points}
     sam = samples[1:]
-    res = mm.residuals({k: [tpad1[s.tag][k] for s in sam] for k in ("even", "odd")},
+    # the former figure (printed as pad_threshold_vs_nominal_*): each slicer's pad-referred trip
+    # point at its trained codes less the mismatch-free circuit's at the codes the same training
+    # found for it on the same bit
+    pth = mm.residuals({k: [tpad1[s.tag][k] for s in sam] for k in ("even", "odd")},
                        {k: [tpad1[ref_tag[codes[s.seed]["bit"]]][k] for s in sam]
                         for k in ("even", "odd")})
     # how far the transistor trim moved each slicer against its sample model's trim table (the
-    # figures' table scaled for the common mode at vref code 30)
+    # figures' table scaled for the common mode at the reset vref code)
     trim_err = [trips1[p.tag][k] - trips0[pre_tag[p.tag]][k]
                 - (rcv.trip(fig_s[p.seed][0], pcodes[p.tag][k]) - rcv.trip(fig_s[p.seed][0], 0))
                 for p in points for k in ("even", "odd")]
+
+    # --- the eye each slicer sees at its trained codes (the module's text, "The eye"): each
+    # point's CTLE on the far pad, read at the slicer's own instants at its strobe code; the
+    # residual is its trip point less that eye's centre, both at its input
+    start1 = ctle_start(env, boost, vref1[ref_tag[min(nominal)]], "eye_start")
+    waves = run_all([(lambda p=p: eye_deck(env, p, vref1[p.tag], boost, start1, far, timing,
+                                           f"eye_{p.tag}"))
+                     for p in points], n_work)
+    eyes, resid, resid_pad, gain1 = {}, {}, {}, {}
+    for p, (t_e, y_e) in zip(points, waves):
+        eyes[p.tag], resid[p.tag], resid_pad[p.tag], gain1[p.tag] = {}, {}, {}, {}
+        for s_i, k in enumerate(("even", "odd")):
+            try:
+                e = mm.eye_centre(t_e, y_e, timing.instants(s_i, pcodes[p.tag]["strobe"]),
+                                  timing.read_bits)
+                _, g = mm.ctle_balance(ct1[p.tag][0], ct1[p.tag][1], e.centre_v)
+            except mm.MismatchError as exc:
+                fail(f"the eye of {p.tag}'s {k} slicer: {exc} (deck {env.run / f'eye_{p.tag}'})")
+            eyes[p.tag][k] = e
+            resid[p.tag][k] = trips1[p.tag][k] - e.centre_v
+            gain1[p.tag][k] = g
+            resid_pad[p.tag][k] = resid[p.tag][k] / g
+    closed = [(p.tag, k) for p in points for k in ("even", "odd") if eyes[p.tag][k].closed]
+    # the model's own eye centre at the same codes (each point's sample model, SampleLoop.levels
+    # over the same PRBS7 period at the same instants), beside the transistors'
+    loop = mm.SampleLoop(base, [fig_s[p.seed] for p in points])
+    centre_model = {}
+    for i, p in enumerate(points):
+        centre_model[p.tag] = {}
+        for s_i, k in enumerate(("even", "odd")):
+            y1, y0 = loop.levels(i, s_i, pcodes[p.tag]["vref"], pcodes[p.tag]["strobe"])
+            centre_model[p.tag][k] = 0.5 * (float(np.min(y1)) + float(np.max(y0)))
 
     # --- the same on the model: where each sample's model puts each threshold at the codes found,
     # against the mismatch-free circuit's model at the same bit's codes (the training's accuracy
@@ -800,7 +1046,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         except mm.MismatchError as exc:
             fail(f"the model of seed {seed}, {k} slicer at vref {code}, trim {trim}: {exc}")
 
-    res_model = {k: [] for k in ("even", "odd")}
+    pth_model = {k: [] for k in ("even", "odd")}
     cover = []
     for s in sam:
         c = codes[s.seed]
@@ -810,8 +1056,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         worst_need = []
         for k in ("even", "odd"):
             target = pad_model(0, k, cb["vref"], cb[k])
-            res_model[k].append(pad_model(s.seed, k, c["vref"], c[k]) - target)
-        for v in range(64):
+            pth_model[k].append(pad_model(s.seed, k, c["vref"], c[k]) - target)
+        for v in range(VREF_CODES):
             need = []
             for k, o in (("even", of.even[0]), ("odd", of.odd[0])):
                 cbk = pad_model(0, k, cb["vref"], cb[k])
@@ -819,39 +1065,65 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                 need.append(abs(rcv.trim_of(fs, y)))
             worst_need.append(max(need))
         cover.append(31.0 - min(worst_need))
-    gap = [res[k][i] - res_model[k][i] for k in ("even", "odd") for i in range(len(sam))]
+    pth_gap = [pth[k][i] - pth_model[k][i] for k in ("even", "odd") for i in range(len(sam))]
     tab = fg.array("slicer_trip_v")
     step_in = float(np.max(np.diff(tab)))
     h0 = mct.dc_gain(fg, boost)
 
     # --- figures
-    allr = res["even"] + res["odd"]
-    iw, w = mm.worst(allr)
+    ns = len(sam)
     seeds = [s.seed for s in sam]
+    # the residual (slicer_offset_mv): both slicers of every sample, even ones first
+    allr = [resid[s.tag][k] for k in ("even", "odd") for s in sam]
+    allr_pad = [resid_pad[s.tag][k] for k in ("even", "odd") for s in sam]
+    iw, w = mm.worst(allr)
+    _, w_pad = mm.worst(allr_pad)
+    worst_seed = sam[iw % ns].seed
+    sp_res = mm.spread(allr)
+    # the former figure
+    allp = pth["even"] + pth["odd"]
+    ip, wp = mm.worst(allp)
+    sp_pth = mm.spread(allp)
+    allm = pth_model["even"] + pth_model["odd"]
     sp_in = mm.spread([off[s]["in"][k] for k in ("even", "odd") for s in seeds])
     sp_pad = mm.spread([off[s]["pad"][k] for k in ("even", "odd") for s in seeds])
-    sp_res = mm.spread(allr)
-    ns = len(sam)
-    worst_seed = sam[iw % ns].seed
+    gap_c = [eyes[s.tag][k].centre_v - centre_model[s.tag][k] for k in ("even", "odd")
+             for s in sam]
     printer("samples", ns)
     printer("slicer_offset_mv", abs(w) * 1e3)
+    printer("slicer_offset_pad_mv", abs(w_pad) * 1e3)
+    printer("pad_threshold_vs_nominal_mv", abs(wp) * 1e3)
     printer("offset_input_sigma_mv", sp_in["sigma"] * 1e3)
     printer("offset_input_max_mv", sp_in["max_abs"] * 1e3)
     printer("offset_pad_sigma_mv", sp_pad["sigma"] * 1e3)
     printer("offset_pad_max_mv", sp_pad["max_abs"] * 1e3)
     printer("residual_sigma_mv", sp_res["sigma"] * 1e3)
     printer("residual_mean_mv", sp_res["mean"] * 1e3)
-    allm = res_model["even"] + res_model["odd"]
     printer("residual_within_12mv_count", sum(abs(x) <= LIMIT_V for x in allr))
-    printer("residual_model_within_12mv_count", sum(abs(x) <= LIMIT_V for x in allm))
     printer("worst_seed", worst_seed)
     printer("worst_slicer_odd", int(iw >= ns))
+    printer("eye_closed_count", len(closed))
+    printer("eye_opening_min_mv", min(eyes[p.tag][k].opening_v for p in points
+                                      for k in ("even", "odd")) * 1e3)
+    printer("eye_centre_model_gap_worst_mv", mm.worst(gap_c)[1] * 1e3)
+    printer("residual_vs_pad_threshold_corr", float(np.corrcoef(allr, allp)[0, 1]))
+    printer("pad_threshold_vs_nominal_sigma_mv", sp_pth["sigma"] * 1e3)
+    printer("pad_threshold_vs_nominal_mean_mv", sp_pth["mean"] * 1e3)
+    printer("pad_threshold_vs_nominal_within_12mv_count", sum(abs(x) <= LIMIT_V for x in allp))
+    printer("pad_threshold_vs_nominal_model_within_12mv_count",
+            sum(abs(x) <= LIMIT_V for x in allm))
+    printer("pad_threshold_vs_nominal_worst_seed", sam[ip % ns].seed)
+    printer("pad_threshold_vs_nominal_worst_slicer_odd", int(ip >= ns))
     printer("vt_sigma_mv", sigma * 1e3)
     printer("boost", boost)
     printer("train_failed_bits", failed_bits)
     printer("trip_decks_fell_back", len(fell_back))
     printer("trip_trials_read_late", len(LATE))
     printer("trim_span_ratio_low_cm", span_cm["span"][1] / span_cm["span"][0])
+    printer("eye_zq_u", base.u)
+    printer("eye_zq_w", base.w)
+    printer("eye_bits_read", int(timing.read_bits.size))
+    printer("eye_run_in_bits", timing.first)
     for k, v in dvt.items():
         printer(f"dvt_shift_{k}_mv", v * 1e3)
     for k, v in chk.items():
@@ -868,12 +1140,25 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         printer("train_trim_off_centre_max_codes", max(cen))
     printer("trim_table_err_max_mv", max(abs(x) for x in trim_err) * 1e3)
     printer("trim_max_abs", max(abs(c[k]) for c in allc for k in ("even", "odd")))
-    printer("residual_model_worst_mv", mm.worst(res_model["even"] + res_model["odd"])[1] * 1e3)
-    printer("residual_model_gap_worst_mv", mm.worst(gap)[1] * 1e3)
+    printer("pad_threshold_vs_nominal_model_worst_mv", mm.worst(allm)[1] * 1e3)
+    printer("pad_threshold_vs_nominal_model_gap_worst_mv", mm.worst(pth_gap)[1] * 1e3)
     printer("trim_cover_margin_min_codes", min(cover))
     printer("trim_range_input_mv", min(tab[-1] - tab[31], tab[31] - tab[0]) * 1e3)
     printer("trim_step_input_max_mv", step_in * 1e3)
     printer("trim_step_pad_max_mv", step_in / h0 * 1e3)
+
+    def eye_lines(tag, prefix=""):
+        for k in ("even", "odd"):
+            e, c = eyes[tag][k], k[0]
+            printer(f"{prefix}trip_{c}_mv", trips1[tag][k] * 1e3)
+            printer(f"{prefix}eye_centre_{c}_mv", e.centre_v * 1e3)
+            printer(f"{prefix}eye_lowest_one_{c}_mv", e.lowest_one_v * 1e3)
+            printer(f"{prefix}eye_highest_zero_{c}_mv", e.highest_zero_v * 1e3)
+            printer(f"{prefix}eye_centre_model_{c}_mv", centre_model[tag][k] * 1e3)
+            printer(f"{prefix}residual_{c}_mv", resid[tag][k] * 1e3)
+            printer(f"{prefix}residual_pad_{c}_mv", resid_pad[tag][k] * 1e3)
+            printer(f"{prefix}ctle_gain_trained_{c}", gain1[tag][k])
+
     for b in sorted(nominal):
         c = nominal[b]
         printer("nominal_bit", b)
@@ -885,6 +1170,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
             printer(f"nominal_pad_post_{k[0]}_v", tpad1[ref_tag[b]][k])
             if c[f"centre_{k[0]}"] is not None:
                 printer(f"nominal_trim_off_centre_{k[0]}_codes", c[k] - c[f"centre_{k[0]}"])
+        eye_lines(ref_tag[b], "nominal_")
     for i, s in enumerate(sam):
         c = codes[s.seed]
         o = off[s.seed]
@@ -898,16 +1184,17 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         printer("ctle_gain", o["ctle_gain"])
         printer("ctle_cm_v", o["cm"])
         printer("model_trim_scale", o["scale"])
-        printer("vref_code30_err_mv", (vref0[s.tag] - vref0[nom.tag]) * 1e3)
+        printer("vref_reset_code_err_mv", (vref0[s.tag] - vref0[nom.tag]) * 1e3)
         printer("trained_vref", c["vref"])
         printer("trained_trim_e", c["even"])
         printer("trained_trim_o", c["odd"])
         printer("trained_strobe", c["strobe"])
         printer("trained_result", c["result"])
-        printer("residual_e_mv", res["even"][i] * 1e3)
-        printer("residual_o_mv", res["odd"][i] * 1e3)
-        printer("residual_model_e_mv", res_model["even"][i] * 1e3)
-        printer("residual_model_o_mv", res_model["odd"][i] * 1e3)
+        eye_lines(s.tag)
+        printer("pad_threshold_vs_nominal_e_mv", pth["even"][i] * 1e3)
+        printer("pad_threshold_vs_nominal_o_mv", pth["odd"][i] * 1e3)
+        printer("pad_threshold_vs_nominal_model_e_mv", pth_model["even"][i] * 1e3)
+        printer("pad_threshold_vs_nominal_model_o_mv", pth_model["odd"][i] * 1e3)
         printer("trim_cover_margin_codes", cover[i])
     wall = time.time() - t0
     ru_c = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -917,6 +1204,14 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("mismatch_cpu_s", round(ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
                                     + ru_s.ru_stime, 1))
 
+    def eye_json(tag):
+        return {k: {"trip_v": trips1[tag][k], "lowest_one_v": eyes[tag][k].lowest_one_v,
+                    "highest_zero_v": eyes[tag][k].highest_zero_v,
+                    "centre_v": eyes[tag][k].centre_v, "closed": eyes[tag][k].closed,
+                    "centre_model_v": centre_model[tag][k], "ctle_gain": gain1[tag][k],
+                    "residual_v": resid[tag][k], "residual_pad_v": resid_pad[tag][k]}
+                for k in ("even", "odd")}
+
     record = {
         "corner": env.corner, "vt_sigma_v": sigma, "boost": boost, "figures": str(fpath),
         "seeds": [s.seed for s in sam],
@@ -924,7 +1219,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                     "vref_pre_v": vref0[nom.tag],
                     "bits": {str(b): {"codes": nominal[b], "trip_post_v": trips1[ref_tag[b]],
                                       "pad_post_v": tpad1[ref_tag[b]],
-                                      "vref_post_v": vref1[ref_tag[b]]} for b in nominal}},
+                                      "vref_post_v": vref1[ref_tag[b]],
+                                      "eye": eye_json(ref_tag[b])} for b in nominal}},
         "samples": [{"seed": s.seed, "codes": codes[s.seed],
                      "offset_input_v": off[s.seed]["in"], "offset_pad_v": off[s.seed]["pad"],
                      "ctle_offset_in_v": off[s.seed]["ctle_in"],
@@ -933,13 +1229,21 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                      "trip_pre_v": trips0[s.tag], "trip_post_v": trips1[s.tag],
                      "pad_pre_v": tpad0[s.tag], "pad_post_v": tpad1[s.tag],
                      "vref_pre_v": vref0[s.tag], "vref_post_v": vref1[s.tag],
-                     "residual_v": {"even": res["even"][i], "odd": res["odd"][i]},
-                     "residual_model_v": {"even": res_model["even"][i], "odd": res_model["odd"][i]},
+                     "eye": eye_json(s.tag),
+                     "residual_v": {k: resid[s.tag][k] for k in ("even", "odd")},
+                     "residual_pad_v": {k: resid_pad[s.tag][k] for k in ("even", "odd")},
+                     "pad_threshold_vs_nominal_v": {"even": pth["even"][i], "odd": pth["odd"][i]},
+                     "pad_threshold_vs_nominal_model_v": {"even": pth_model["even"][i],
+                                                          "odd": pth_model["odd"][i]},
                      "trim_cover_margin_codes": cover[i]}
                     for i, s in enumerate(sam)],
         "checks": {"dvt_v": dvt, "figures_v": chk, "fell_back": fell_back, "span_cm": span_cm,
-                   "read_late": list(LATE)},
-        "slicer_offset_v": abs(w), "worst": {"seed": worst_seed, "odd": iw >= ns},
+                   "read_late": list(LATE), "eye_closed": closed},
+        "eye": {"zq_u": base.u, "zq_w": base.w, "run_in_bits": timing.first,
+                "bits_read": int(timing.read_bits.size), "window_s": [timing.t0, timing.t1]},
+        "slicer_offset_v": abs(w), "slicer_offset_pad_v": abs(w_pad),
+        "worst": {"seed": worst_seed, "odd": iw >= ns},
+        "pad_threshold_vs_nominal_v": abs(wp),
         "cost": {"wall_s": wall, "cpu_s": ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
                  + ru_s.ru_stime, "logic_wall_s": logic_wall},
     }
