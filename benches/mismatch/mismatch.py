@@ -181,7 +181,8 @@ Prints `name = value`: samples, slicer_offset_mv (the rows), slicer_offset_pad_m
 pad_threshold_vs_nominal_mv, the spread before training (offset_input_sigma_mv,
 offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), train_failed_bits, the eyes'
 figures (eye_closed_count, eye_opening_min_mv), each sample's seed, offsets, codes, trip points,
-eyes and residuals, the checks, and the cost (mismatch_cpu_s). Writes
+eyes and residuals, the checks, and the cost (mismatch_cpu_s, the bench and its children; of it,
+mismatch_far_pad_cpu_s and mismatch_eye_decks_cpu_s, step 7's decks). Writes
 mismatch.json in the run folder (scripts/plot_mismatch.py plots it).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
@@ -635,7 +636,7 @@ def serialiser_inputs(bits, st, rsrc):
 
 
 def far_pad(env, fg, st, u, w, timing):
-    """(t, v) [s, V]: DQ's far pad for the eye's stream, on the transistors: ser8 and the driver
+    """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and the driver
     (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel, ended in
     the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal supplies, vddq =
     vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text); written on a 1 ps
@@ -668,11 +669,11 @@ def far_pad(env, fg, st, u, w, timing):
     rows = read_table(r.folder / "far.txt", 2)
     if rows[-1, 0] < timing.t1:
         fail(f"far_pad: far.txt ends at {rows[-1, 0]:.4g} s, before the eye's last instant")
-    return rows[:, 0], rows[:, 1]
+    return rows[:, 0], rows[:, 1], r.cpu_s
 
 
 def eye_deck(env, sample, vref_v, boost, start, far, timing, name):
-    """(t, y): outp - outn [V] of the sample's CTLE at the boost code, inn at vref_v (an ideal
+    """(t, y, cpu_s): outp - outn [V] of the sample's CTLE at the boost code, inn at vref_v (an ideal
     source at its DAC's value, as in step 2), inp the far pad (far = (t, v), resampled every
     EYE_GRID_S into a B source, which sets no breakpoints) over timing's window, loaded on each
     output by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
@@ -715,7 +716,7 @@ def eye_deck(env, sample, vref_v, boost, start, far, timing, name):
     if rows[-1, 0] < span_ps * 1e-12 * (1 - 1e-9):
         fail(f"{name}: eye.txt ends at {rows[-1, 0]:.6g} s, before the window's "
              f"{span_ps * 1e-12:.6g} s")
-    return rows[:, 0] + timing.t0, rows[:, 1] - rows[:, 2]
+    return rows[:, 0] + timing.t0, rows[:, 1] - rows[:, 2], r.cpu_s
 
 
 def run_all(jobs, workers):
@@ -922,7 +923,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         far_job = side.submit(far_pad, env, fg, lane_st, base.u, base.w, timing)
         runs = train(env, fpath, plan, rx, boost)
         logic_wall = time.time() - t_train
-        far = far_job.result()
+        *far, far_cpu = far_job.result()
     codes, nominal = {}, {}           # codes[seed]; nominal[bit] = the mismatch-free codes on a bit
     failed_bits = 0
     for g, (seeds, res) in enumerate(zip(plan, runs)):
@@ -1011,7 +1012,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                                            f"eye_{p.tag}"))
                      for p in points], n_work)
     eyes, resid, resid_pad, gain1 = {}, {}, {}, {}
-    for p, (t_e, y_e) in zip(points, waves):
+    eye_cpu = sum(wv[2] for wv in waves)
+    for p, (t_e, y_e, _) in zip(points, waves):
         eyes[p.tag], resid[p.tag], resid_pad[p.tag], gain1[p.tag] = {}, {}, {}, {}
         for s_i, k in enumerate(("even", "odd")):
             try:
@@ -1203,6 +1205,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("mismatch_logic_wall_s", round(logic_wall, 1))
     printer("mismatch_cpu_s", round(ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
                                     + ru_s.ru_stime, 1))
+    printer("mismatch_far_pad_cpu_s", round(far_cpu, 1))
+    printer("mismatch_eye_decks_cpu_s", round(eye_cpu, 1))
 
     def eye_json(tag):
         return {k: {"trip_v": trips1[tag][k], "lowest_one_v": eyes[tag][k].lowest_one_v,
@@ -1245,7 +1249,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         "worst": {"seed": worst_seed, "odd": iw >= ns},
         "pad_threshold_vs_nominal_v": abs(wp),
         "cost": {"wall_s": wall, "cpu_s": ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
-                 + ru_s.ru_stime, "logic_wall_s": logic_wall},
+                 + ru_s.ru_stime, "logic_wall_s": logic_wall, "far_pad_cpu_s": far_cpu,
+                 "eye_decks_cpu_s": eye_cpu},
     }
     (env.run / "mismatch.json").write_text(json.dumps(record, indent=1) + "\n")
     return record

@@ -9,6 +9,11 @@ Verilator) on it, and measures the trip points again on the transistors at the c
 residual is the pad-referred trip point at the trained codes less the mismatch-free circuit's at
 the codes the same training found for it on the same bit.
 
+That residual is no longer slicer_offset_mv: the bench now prints it as
+pad_threshold_vs_nominal_mv, and slicer_offset_mv is each slicer's trip point less the centre of
+the eye it sees, both at its own input (docs/notes/mismatch-eye-centre.md). The figures below are
+the former residual's.
+
 ## Runs and figures
 
 `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, on 2 cores:
