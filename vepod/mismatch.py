@@ -425,8 +425,9 @@ def eye_centre(t, y, instants, bits):
 # sets the slicer's trim reach. The model of a sample below holds what the mismatch bench measured
 # on that sample's transistors:
 #   - its CTLE's DC transfer y(u), u = inp - vref, inn at the sample's vref at the reset code
-#     (VREF_RESET_CODE), on the figures' own grid (ctle_dc_vin_v): it takes the place of the figures' curve g at the boost
-#     code (the Hammerstein model's static curve, vepod/model/ctle.py), so the sample's CTLE offset,
+#     (VREF_RESET_CODE), on the figures' own grid (ctle_dc_vin_v): it takes the place of the
+#     figures' curve g at the boost code (the Hammerstein model's static curve,
+#     vepod/model/ctle.py), so the sample's CTLE offset,
 #     gain and compression all act before the filter, as they do in the stage; the filter's shape
 #     H(f)/H(0) stays the figures' one;
 #   - each slicer's trip point at trim 0, at the sample's CTLE output common mode (the bench's

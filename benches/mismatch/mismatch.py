@@ -83,10 +83,11 @@ At each corner, for every sample (and the mismatch-free circuit):
     must be the codes the figures' tx decks ran at), the lane's serialiser clocks and data timing
     (clocks.toml, lane.toml), the channel, ended in the figures' ODT at that code to VDDQ beside the
     CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest step
-    (benches/model_tx_prbs.sp takes 2 ps, whose edges lie up to about 1 ps from 1 ps's: 9.4 mV on
-    the far pad's edges, an eye's centre moved by up to 1.7 mV at tt, 110 against 170 CPU s;
-    docs/notes/mismatch-eye-centre.md), written on a 1 ps grid. Then one transient a point (each sample and the
-    mismatch-free circuit at each distinct set of its bits' codes), one ngspice process each: the
+    (benches/model_tx_prbs.sp takes 2 ps; the edges move by about a picosecond from one step to
+    the next, and against 0.5 ps four eyes' centres moved by up to 1.3 mV at 1 ps and 3.0 mV at
+    2 ps, at tt; 325, 170 and 110 CPU s: docs/notes/mismatch-eye-centre.md), written on a 1 ps
+    grid. Then one transient a point (each sample, and the mismatch-free circuit at each distinct
+    set of its bits' codes), one ngspice process each: the
     point's CTLE (its own mismatch) at the boost code, inn at its DAC's value at its trained vref
     code (an ideal source, as step 2), inp that far pad (every 2 ps, a B source), each output
     loaded by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
@@ -636,8 +637,8 @@ def serialiser_inputs(bits, st, rsrc):
 
 
 def far_pad(env, fg, st, u, w, timing):
-    """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and the driver
-    (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel, ended in
+    """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and
+    the driver (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel, ended in
     the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal supplies, vddq =
     vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text); written on a 1 ps
     grid. Byte b of the stream (bits 8b .. 8b + 7, d0 first on the line) is on the serialiser's
