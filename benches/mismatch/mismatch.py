@@ -85,12 +85,12 @@ At each corner, for every sample (and the mismatch-free circuit):
     CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest step
     (benches/model_tx_prbs.sp takes 2 ps; the edges move by about a picosecond from one step to
     the next, and against 0.5 ps four eyes' centres moved by up to 1.3 mV at 1 ps and 3.0 mV at
-    2 ps, at tt; 325, 170 and 110 CPU s: docs/notes/mismatch-eye-centre.md), written on a 1 ps
-    grid. Then one transient a point (each sample, and the mismatch-free circuit at each distinct
-    set of its bits' codes), one ngspice process each: the
-    point's CTLE (its own mismatch) at the boost code, inn at its DAC's value at its trained vref
-    code (an ideal source, as step 2), inp that far pad (every 2 ps, a B source), each output
-    loaded by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
+    2 ps, at tt; 325, 170 and 110 CPU s: the note "Mismatch bench: the residual against the eye
+    each slicer sees", its checks of the method), written on a 1 ps grid. Then one transient a
+    point (each sample, and the mismatch-free circuit at each distinct set of its bits' codes),
+    one ngspice process each: the point's CTLE (its own mismatch) at the boost code, inn at its
+    DAC's value at its trained vref code (an ideal source, as step 2), inp that far pad (every
+    2 ps, a B source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
     nmos_lvt nfin=4 gate and cwire for each; against the point's own two slicers with their clock
     held low and their trims at the trained codes the centre moved 0.015 mV, for a seventh of the
     cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI before the first instant read

@@ -11,8 +11,8 @@ the codes the same training found for it on the same bit.
 
 That residual is no longer slicer_offset_mv: the bench now prints it as
 pad_threshold_vs_nominal_mv, and slicer_offset_mv is each slicer's trip point less the centre of
-the eye it sees, both at its own input (docs/notes/mismatch-eye-centre.md). The figures below are
-the former residual's.
+the eye it sees, both at its own input (the note "Mismatch bench: the residual against the eye
+each slicer sees"). The figures below are the former residual's.
 
 ## Runs and figures
 
