@@ -90,8 +90,8 @@ At each corner, for every sample (and the mismatch-free circuit):
     point (each sample, and the mismatch-free circuit at each distinct set of its bits' codes),
     one ngspice process each: the point's CTLE (its own mismatch) at the boost code, inn at its
     DAC's value at its trained vref code (an ideal source, as step 2), inp that far pad (every
-    2 ps, a B source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
-    nmos_lvt nfin=4 gate and cwire for each; against the point's own two slicers with their clock
+    2 ps, a B source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp
+    and ctle_tran.sp model them (an nmos_lvt nfin=4 gate and cwire for each; against the point's own two slicers with their clock
     held low and their trims at the trained codes the centre moved 0.015 mV, for a seventh of the
     cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI before the first instant read
     (an operating point there; the model's CTLE filter keeps 0.0001 of its weight beyond 8 UI) to
