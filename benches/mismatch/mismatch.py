@@ -74,36 +74,36 @@ At each corner, for every sample (and the mismatch-free circuit):
     by up to 120 mV at tt; vepod/mismatch.py trim_scale, from the mismatch-free slicer's span over
     trims -16..+16 at two common modes). A trip outside its window fails the bench (at tt the
     scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
- 7. The eye each slicer sees, at the same codes (the specification's "centre of the eye it
-    sees"). Once a run, beside the training (no sample is in it): DQ's far pad on the transistors
-    for a cyclic PRBS7 stream of 184 bits (mm.eye_stream: the period's last 40 bits as a run-in,
-    the whole period of 127 bits, then its first 17; whole bytes), made as benches/model_tx_prbs.sp
+ 7. The eye each slicer sees, at the same codes (the specification's "centre of the eye it sees").
+    Once a run, beside the training (no sample is in it): DQ's far pad on the transistors for a
+    cyclic PRBS7 stream of 184 bits (mm.eye_stream: the period's last 40 bits as a run-in, the
+    whole period of 127 bits, then its first 17; whole bytes), made as benches/model_tx_prbs.sp
     makes the blocks bench's tx figures: ser8 and the driver (tx) at the ZQ codes of the loop model
     the training runs on (LoopModel.from_figures: the codes whose legs lie nearest 40 ohm, which
     must be the codes the figures' tx decks ran at), the lane's serialiser clocks and data timing
-    (clocks.toml, lane.toml), the channel, ended in the figures' ODT at that code to VDDQ beside the
-    CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest step
-    (benches/model_tx_prbs.sp takes 2 ps; the edges move by about a picosecond from one step to
-    the next, and against 0.5 ps four eyes' centres moved by up to 1.3 mV at 1 ps and 3.0 mV at
+    (clocks.toml, lane.toml), the channel, ended in the figures' ODT at that code to VDDQ beside
+    the CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest
+    step (benches/model_tx_prbs.sp takes 2 ps; the edges move by about a picosecond from one step
+    to the next, and against 0.5 ps four eyes' centres moved by up to 1.3 mV at 1 ps and 3.0 mV at
     2 ps, at tt; 325, 170 and 110 CPU s: the note "Mismatch bench: the residual against the eye
     each slicer sees", its checks of the method), written on a 1 ps grid. Then one transient a
-    point (each sample, and the mismatch-free circuit at each distinct set of its bits' codes),
-    one ngspice process each: the point's CTLE (its own mismatch) at the boost code, inn at its
-    DAC's value at its trained vref code (an ideal source, as step 2), inp that far pad (every
-    2 ps, a B source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp
-    and ctle_tran.sp model them (an nmos_lvt nfin=4 gate and cwire for each; against the point's own two slicers with their clock
-    held low and their trims at the trained codes the centre moved 0.015 mV, for a seventh of the
-    cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI before the first instant read
-    (an operating point there; the model's CTLE filter keeps 0.0001 of its weight beyond 8 UI) to
-    10 ps after the last, a 4 ps largest step (the eye's centre within 0.03 mV of a 1 ps step,
-    1.4 CPU s). Its outp - outn is read, linear between the computed points, at each slicer's
-    sampling instants (the sampling instants come from the model's strobe timing: LoopModel.tau,
-    the instant after a bit's grid time t_grid0 + k ui at which that slicer samples at its strobe
-    code, from DQS through dqs_rx and the delay line as the blocks' figures give them) for every
-    bit of the period, each at its own instant: what the slicer sees over two periods, since 127
-    is odd and the CTLE does not know which slicer reads it. The bits before each bit read are
-    the cyclic stream's for 40 bits; beyond that the line's DC start (the model puts the error of
-    that on an eye's centre at 0.08 mV at tt, 0.57 mV with 24 bits). The eye
+    point (each sample, and the mismatch-free circuit at each distinct set of its bits' codes), one
+    ngspice process each: the point's CTLE (its own mismatch) at the boost code, inn at its DAC's
+    value at its trained vref code (an ideal source, as step 2), inp that far pad (every 2 ps, a B
+    source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp and
+    ctle_tran.sp model them (an nmos_lvt nfin=4 gate and cwire for each; against the point's own
+    two slicers with their clock held low and their trims at the trained codes the centre moved
+    0.015 mV, for a seventh of the cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI
+    before the first instant read (an operating point there; the model's CTLE filter keeps 0.0001
+    of its weight beyond 8 UI) to 10 ps after the last, a 4 ps largest step (the eye's centre
+    within 0.03 mV of a 1 ps step, 1.4 CPU s). Its outp - outn is read, linear between the computed
+    points, at each slicer's sampling instants (the sampling instants come from the model's strobe
+    timing: LoopModel.tau, the instant after a bit's grid time t_grid0 + k ui at which that slicer
+    samples at its strobe code, from DQS through dqs_rx and the delay line as the blocks' figures
+    give them) for every bit of the period, each at its own instant: what the slicer sees over two
+    periods, since 127 is odd and the CTLE does not know which slicer reads it. The bits before
+    each bit read are the cyclic stream's for 40 bits; beyond that the line's DC start (the model
+    puts the error of that on an eye's centre at 0.08 mV at tt, 0.57 mV with 24 bits). The eye
     (vepod/mismatch.py eye_centre): its lowest '1' and highest '0', their midpoint the centre; an
     eye with no opening is counted (eye_closed_count) and its midpoint still taken.
 
@@ -234,7 +234,7 @@ FIGURES = HERE / "figures"
 # the eye at each slicer's input (the residual's centre; the module's text, "The eye")
 EYE_RUN_IN = 40          # PRBS7 bits sent before the period read (the channel's tail: text)
 EYE_TAIL = 17            # bits sent after it: 40 + 127 + 17 = 184 bits, 23 whole bytes
-EYE_LEAD_UI = 12         # the eye deck starts this long before the first instant (the CTLE's memory)
+EYE_LEAD_UI = 12         # the eye deck starts this long before its first instant (the CTLE)
 EYE_GRID_S = 2e-12       # the far pad as the eye decks' source: its points every 2 ps
 EYE_TMAX = "4p"          # the eye decks' largest step (within 0.03 mV of 1 ps: the text)
 FAR_TMAX = "1p"          # the far pad's deck's largest step (the text: 2 ps moves an eye's centre)
@@ -637,12 +637,12 @@ def serialiser_inputs(bits, st, rsrc):
 
 
 def far_pad(env, fg, st, u, w, timing):
-    """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and
-    the driver (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel, ended in
-    the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal supplies, vddq =
-    vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text); written on a 1 ps
-    grid. Byte b of the stream (bits 8b .. 8b + 7, d0 first on the line) is on the serialiser's
-    inputs from data_change + b x 625 ps (15 ps edges behind 100 ohm, lane.toml)."""
+    """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and the
+    driver (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel,
+    ended in the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal
+    supplies, vddq = vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text);
+    written on a 1 ps grid. Byte b of the stream (bits 8b .. 8b + 7, d0 first on the line) is on
+    the serialiser's inputs from data_change + b x 625 ps (15 ps edges behind 100 ohm, lane.toml)."""
     import tomllib
     lane = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
     clocks = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())
