@@ -4,7 +4,7 @@
 Usage: python3 scripts/plot_mismatch.py MISMATCH.json [--out PNG] [--limit-mv 12]
   MISMATCH.json  what benches/mismatch/mismatch.py wrote in its run folder (mismatch.json)
 For every seed, both slicers (even: circles, odd: squares): the pad-referred offset before
-training (trim 0, vref code 30, open markers) and the residual after it (the trip point at the
+training (trim 0, vref code 70, open markers) and the residual after it (the trip point at the
 trained codes less the centre of the eye the slicer sees, referred to the pad by the sample's CTLE
 gain: mismatch.json's residual_pad_v, filled markers), in mV, with the row's limit as dashed
 lines. The title names the corner and the largest |residual| at the slicer's input (the row's
@@ -52,7 +52,7 @@ def main(argv=None):
     for k, mk, dx, colour in (("even", "o", -0.15, "tab:blue"), ("odd", "s", 0.15, "tab:red")):
         xs = [r[0] + dx for r in rows if r[3] == k]
         ax.scatter(xs, [r[1] * 1e3 for r in rows if r[3] == k], marker=mk, facecolors="none",
-                   edgecolors=colour, s=22, label=f"{k}: before (trim 0, vref code 30)")
+                   edgecolors=colour, s=22, label=f"{k}: before (trim 0, vref code 70)")
         ax.scatter(xs, [r[2] * 1e3 for r in rows if r[3] == k], marker=mk, color=colour, s=22,
                    label=f"{k}: after training (residual, at the pad)")
     for y in (a.limit_mv, -a.limit_mv):

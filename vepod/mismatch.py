@@ -49,9 +49,9 @@ class MismatchError(ValueError):
 # pins (c0 first), the codes they give, and the logic's reset code (the offsets before training
 # are taken there). Every deck that writes the DAC's pins, every loop over its codes and every
 # check of a code's range reads these.
-VREF_CODE_BITS = 6
+VREF_CODE_BITS = 7
 VREF_CODES = 1 << VREF_CODE_BITS
-VREF_RESET_CODE = 30
+VREF_RESET_CODE = 70
 
 
 def vref_code_pins(code):

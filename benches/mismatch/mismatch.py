@@ -18,7 +18,7 @@ draws at |Vgs| = 0.35 V) by 12 mV, nmos and pmos alike; the bench fails unless e
 12 mV within 0.2 mV. So the copies carry delvtrand = -d, and d is the rise of |Vth|.
 
 At each corner, for every sample (and the mismatch-free circuit):
- 1. vref: the sample's vref DAC at code 30 (the logic's reset code), an operating point (vddq =
+ 1. vref: the sample's vref DAC at code 70 (the logic's reset code), an operating point (vddq =
     vdd, as in the block benches), one deck a sample.
  2. CTLE: the sample's CTLE, its inn held at that vref (a gate: no DC current, so an ideal source
     at the DAC's value is the DAC at DC), inp = vref + u swept at the boost code the logic trains
@@ -112,7 +112,7 @@ figures with the sample's own CTLE DC transfer (step 2, on the figures' grid) in
 figures' curve at the boost code, so that its CTLE offset, gain and compression act before the
 filter as in the stage; its slicers' trim-0 trips (step 3) as their offsets; the figures' trim
 table scaled for its CTLE output common mode (trim_scale, as step 6's windows); its vref's error at
-code 30 (0.000 mV in every run so far: the DAC's switches carry no DC current). The mismatch-free
+code 70 (0.000 mV in every run so far: the DAC's switches carry no DC current). The mismatch-free
 circuit's model is built the same way from its own sweeps (within the figures' check, below). Each
 decision is the Hammerstein model evaluated at the slicer's sampling instant (the far pad by
 superposition of its own transitions, the sample's curve applied at each instant, the CTLE's filter
@@ -147,7 +147,7 @@ sample). Each sample's pad_threshold_vs_nominal_*_mv, and its _sigma_, _mean_, _
 _worst_seed and _worst_slicer_odd, beside the residual's (residual_sigma_mv, residual_mean_mv,
 residual_within_12mv_count, worst_seed, worst_slicer_odd).
 
-Spread before training: the offsets at trim 0 and vref code 30, against the mismatch-free circuit
+Spread before training: the offsets at trim 0 and vref code 70, against the mismatch-free circuit
 (same slicer): at the slicer's input (step 3) and pad-referred (step 4): their sigma (sample
 standard deviation over both slicers and all samples) and largest magnitude.
 
@@ -157,7 +157,7 @@ strobe, slicer, vref, ZQ), which the blocks bench takes 790 to 980 CPU s to simu
 This bench reads them from benches/mismatch/figures/<corner>.json, the blocks bench's figures of
 that corner as committed (made by `python benches/blocks/blocks.py --corner C --figures-only
 --figures-out benches/mismatch/figures/C.json`), and checks the receive side against this run's
-mismatch-free transistors: vref at code 30 within 0.5 mV of the figures' table, the trip point at
+mismatch-free transistors: vref at code 70 within 0.5 mV of the figures' table, the trip point at
 trims -16, 0 and +16 within 1 mV, and the CTLE's DC transfer within 1 mV over u = +-150 mV. A
 circuit change on the receive side that the figures do not hold fails the bench (regenerate
 them). The transmit side, channel and strobe in them are not checked here.
