@@ -8,9 +8,10 @@ loops closed around the loop model, then its reset test in Icarus.
    (tests/cases/model/figures_tt.json, which the blocks bench writes), and prints
        cases = N          the cases run
        failures = N       the cases that failed (each named on standard error), listed misses
-                          aside
-       listed_misses = N  the cases of LISTED_MISSES that failed: each named on standard error
-                          with its known cause (docs/notes), counted here and not in failures
+                          included
+       listed_misses = N  of those, the cases of LISTED_MISSES: each named on standard error
+                          with its known cause (docs/notes); the row that judges failures is
+                          on signoff/pending while any case fails
    and, from the training case, train_word_clocks (reset to done, all 8 bits); from the offset
    case (two bits offset by +-150 mV at the pad), offset_train_word_clocks and
    offset_bits_trained (of 8).
@@ -76,7 +77,7 @@ RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bi
 
 
 # cases that cannot pass with the design as it is: a failure of one is printed with its cause and
-# counted in listed_misses, not in failures (it fails nothing); one that passes counts nothing
+# counted in failures and, apart, in listed_misses; one that passes counts in neither
 LISTED_MISSES = {
     "offset_bits": ("bit 5's receive path offset by -150 mV: its upper eye edge lies beyond the "
                     "reach of vref and trims (at vref code 127 the lowest 1 at the CTLE output, "
@@ -239,11 +240,11 @@ def main(argv=None):
                       + (", ZQ codes differ" if z else "")
                       + " (a listed miss: the trials' phase, docs/notes/logic-trial-phase.md)",
                       file=sys.stderr)
-    failed, misses = split_misses(failed)
+    others, misses = split_misses(failed)
     for name in misses:
-        print(f"logic: case missed: {name} (a listed miss: {LISTED_MISSES[name]}; see "
+        print(f"logic: case failed: {name} (a listed miss: {LISTED_MISSES[name]}; see "
               f"{run / 'cases' / 'sim.log'})", file=sys.stderr)
-    for name in failed:
+    for name in others:
         where = run / "known" if name == "known_answers" else run / "cases" / "sim.log"
         print(f"logic: case failed: {name} (see {where})", file=sys.stderr)
     print(f"cases = {len(ran)}")

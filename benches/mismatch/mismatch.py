@@ -180,7 +180,10 @@ Usage:
            [--check-path K]   (step 4 against the whole path for the first K samples, seed 0 first)
 Prints `name = value`: samples, slicer_offset_mv (the rows), slicer_offset_pad_mv,
 pad_threshold_vs_nominal_mv, the spread before training (offset_input_sigma_mv,
-offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), train_failed_bits, the eyes'
+offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), train_failed_bits, the search's
+probe moves and lock retries over the samples (train_probe_moves, train_bits_probe_moved,
+train_bits_lock_retried; per sample trained_reason, trained_lock_try, trained_moves_up and
+trained_moves_dn, vref_train_bit's status and WIN_PROBE), the eyes'
 figures (eye_closed_count, eye_opening_min_mv), each sample's seed, offsets, codes, trip points,
 eyes and residuals, the checks, and the cost (mismatch_cpu_s, the bench and its children; of it,
 mismatch_far_pad_cpu_s and mismatch_eye_decks_cpu_s, step 7's decks). Writes
@@ -941,6 +944,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
             c = {"vref": int(bit["vref"]), "even": int(bit["trim_e"]), "odd": int(bit["trim_o"]),
                  "strobe": int(bit["strobe"]), "result": int(bit["result"]),
                  "reason": int(bit["reason"]), "cut": int(bit["cut"]),
+                 "moves_up": int(bit["moves_up"]), "moves_dn": int(bit["moves_dn"]),
+                 "lock_try": int(bit["lock_try"]),
                  "centre_e": bit.get("model_centre_e"), "centre_o": bit.get("model_centre_o"),
                  "run": g, "bit": b}
             if c["result"] != 2:
@@ -1120,6 +1125,10 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("vt_sigma_mv", sigma * 1e3)
     printer("boost", boost)
     printer("train_failed_bits", failed_bits)
+    trained = list(codes.values())
+    printer("train_probe_moves", sum(c["moves_up"] + c["moves_dn"] for c in trained))
+    printer("train_bits_probe_moved", sum((c["moves_up"] + c["moves_dn"]) > 0 for c in trained))
+    printer("train_bits_lock_retried", sum(c["lock_try"] > 0 for c in trained))
     printer("trip_decks_fell_back", len(fell_back))
     printer("trip_trials_read_late", len(LATE))
     printer("trim_span_ratio_low_cm", span_cm["span"][1] / span_cm["span"][0])
@@ -1193,6 +1202,10 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         printer("trained_trim_o", c["odd"])
         printer("trained_strobe", c["strobe"])
         printer("trained_result", c["result"])
+        printer("trained_reason", c["reason"])
+        printer("trained_lock_try", c["lock_try"])
+        printer("trained_moves_up", c["moves_up"])
+        printer("trained_moves_dn", c["moves_dn"])
         eye_lines(s.tag)
         printer("pad_threshold_vs_nominal_e_mv", pth["even"][i] * 1e3)
         printer("pad_threshold_vs_nominal_o_mv", pth["odd"][i] * 1e3)
