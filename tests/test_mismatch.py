@@ -558,7 +558,9 @@ def test_serialiser_inputs_are_the_blocks_decks():
 
 
 def test_vref_code_pins():
-    assert mm.vref_code_pins(30) == [0, 1, 1, 1, 1, 0]
+    assert mm.VREF_CODE_BITS == 7 and mm.VREF_RESET_CODE == 70
+    assert mm.vref_code_pins(70) == [0, 1, 1, 0, 0, 0, 1]      # 70 = 64 + 4 + 2, c0 first
+    assert mm.vref_code_pins(30) == [0, 1, 1, 1, 1, 0, 0]
     assert mm.vref_code_pins(0) == [0] * mm.VREF_CODE_BITS
     assert mm.vref_code_pins(mm.VREF_CODES - 1) == [1] * mm.VREF_CODE_BITS
     for bad in (-1, mm.VREF_CODES, True, 3.0):
