@@ -35,7 +35,8 @@
 //    V* + H, vdn = V* - H (their sum 2 V*, even).
 // 2. Upper probe (PhTrimUp): vref = vup; both trims swept -31 to +31 together, each slicer on its
 //    own errors. A slicer whose run ends at +31 has not shown its edge: vup moves up by 8 codes
-//    (to 124 at most, 125 when vup is odd, so that vup + vdn stays even) and the probe's sweep is
+//    (to 126 at most, 127 when vup is odd, so that vup + vdn stays even: the DAC's top codes,
+//    98 % and 98.5 % of VDDQ, serve the probe, never a trained code) and the probe's sweep is
 //    repeated for the bit; a slicer with no error-free trim moves vup down by 8 (not below V*).
 //    A probe moves one way only, four times at most: a move that cannot be made fails the bit
 //    ("an upper edge beyond the reach of vref and trims" for an edge, "no error-free trim code
@@ -120,10 +121,13 @@ module vref_train_bit
   // edge verification at a probe: from the sweep's edge and a code EdgeSpan inward of it
   localparam logic signed [6:0] EdgeSpan = 7'sd8;
   // a probe's move (vref codes; even, so that the probes' sum stays even), the moves allowed,
-  // and the highest vref code of the search (the coarse sweep's last code)
+  // the highest vref code of the coarse sweep, and the highest that an upper probe may move to
+  // (126, 127 when odd: the DAC's 98 % and 98.5 % of VDDQ, above DDR5's range; a trained code,
+  // the probes' midpoint, is at most 125)
   localparam logic [6:0] ProbeStep = 7'd8;
   localparam logic [2:0] MovesMax  = 3'd4;
   localparam logic [6:0] VrefTop   = 7'd124;
+  localparam logic [6:0] ProbeTop  = 7'd126;
 
   logic              alive, strobe_ph, trim_ph, pass_e, pass_o, stop_e, stop_o, early_stop;
   logic              trk_clear, trk_upd, eb_load, eb_upd;
@@ -230,7 +234,7 @@ module vref_train_bit
                                                                                 -7'sd31));
   assign none_e = (st_i.trk_e.best_len == 6'd0);
   assign none_o = (st_i.trk_o.best_len == 6'd0);
-  assign up_lim = VrefTop | {6'd0, st_i.vup[0]};
+  assign up_lim = ProbeTop | {6'd0, st_i.vup[0]};
   assign dn_lim = {6'd0, st_i.vdn[0]};
   always_comb begin
     logic [7:0] up_t;

@@ -232,7 +232,8 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     (the logic's search, vref_train_bit's header): the coarse windows on codes 0, 4, .., top;
     V* = (lo_e + hi_e + lo_o + hi_o) / 4 (halves up) and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4
     (down), H limited to V* and top - V*; a probe that did not move at V* +- H, one that moved
-    within 8 codes a move of it, never past V*, at most 125 or down to 0; vref the probes'
+    within 8 codes a move of it, never past V*, at most 127 (the DAC's top, which an upper probe
+    may reach) or down to 0; vref the probes'
     midpoint (their sum even); each trim the midpoint of its edges and the strobe of its window
     (halves up). A list of messages, empty when all hold."""
     out = []
@@ -252,7 +253,7 @@ def search_errors(r, top=VREF_SWEEP_TOP):
         if mv == 0 and p != home:
             out.append(f"the {name} probe at {p} without a move, not at V* {'+' if sign > 0 else '-'}"
                        f" H = {home}")
-        if abs(p - home) > 8 * mv or sign * (p - vs) < 0 or not 0 <= p <= 125:
+        if abs(p - home) > 8 * mv or sign * (p - vs) < 0 or not 0 <= p <= 127:
             out.append(f"the {name} probe at {p} after {mv} move(s) from {home}: out of reach")
     if (r["vup"] + r["vdn"]) % 2 or r["vref"] != (r["vup"] + r["vdn"]) // 2:
         out.append(f"vref {r['vref']} is not the midpoint of the probes {r['vdn']}, {r['vup']}")
