@@ -7,7 +7,10 @@ blocks bench simulates the 7-bit DAC (`make figures`, `make mismatch-figures`), 
 the old DAC is made usable by this: every other figure is left as it is, vref_frac is replaced by
 the law (the old table is dropped, since it describes another circuit), and the file's `estimated`
 and `sources` say so (key vref_frac). A file whose vref table already holds 128 codes is refused,
-so a simulated table is never overwritten. Delete this script once the figures are regenerated.
+so a simulated table is never overwritten. The blocks bench's figures (tests/cases/model/
+figures_tt.json, benches/mismatch/figures) are simulated on the 7-bit DAC again; this script stays
+as the generator of the vref table of tests/cases/model/figures_tt_dev.json, a development file of
+hand runs on the 6-bit DAC.
 
 Usage: python scripts/vref_law_extend.py FILE.json [...]            (in place)
        python scripts/vref_law_extend.py --out-dir DIR FILE.json [...]   (copies in DIR)

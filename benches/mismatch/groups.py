@@ -15,7 +15,8 @@ the shifts of every other device removed (their lines as the cells give them). G
   vref     every device of the vref DAC
   all      every device (the mismatch bench's own sample: a check of this script against it)
 For each group it runs the mismatch bench's steps 1 to 4 with the bench's own functions: each
-sample's DAC at code 30 (dac_run), the CTLE's DC transfer at the trained boost code over the
+sample's DAC at the logic's reset code (dac_run; code 30 of the 6-bit DAC in the runs of
+docs/notes/mismatch-groups.md), the CTLE's DC transfer at the trained boost code over the
 figures' DC grid (ctle_run, model_sweep), both slicers' trim-0 trip points at the sample's CTLE
 output common mode (slicer_deck, 9 halvings of +-128 mV), and the pad voltage at which each slicer
 trips (pad_threshold). A sample's offset is its pad-referred trip minus the mismatch-free
@@ -25,7 +26,7 @@ slicers' inputs, the CTLE's own input offset (mm.ctle_balance: where its transfe
 mismatch-free one's output at u = 0) and its output common mode at u = 0 against the mismatch-free
 one's (group_<g>_cm_sigma_mv).
 
-Usage (from the worktree's root; by hand, ngspice one thread a run):
+Usage (from the project's root; by hand, ngspice one thread a run):
   .venv/bin/python benches/mismatch/groups.py [--corner tt] [--groups pair,tails,...]
         [--samples 20] [--workers 2] [--run DIR]
   make mismatch-groups CORNER=tt

@@ -302,15 +302,19 @@ other seven bits offsets drawn with a fixed seed).
   Each phase has a time-out; with the board resistor open the pull-up phase ends on it.
 - Training (vref_train, one engine for the byte: the 8 bits sweep in step under one sequencer, each
   on its own checker, trackers and bisections, one copy of the search logic serving them in turn;
-  a bit whose sweep has ended waits for the others): the checker locks on the received stream and the
-  strobe is centred coarsely; a coarse vref scan (every second code, trims at 0) gives each slicer's window and the bit's vref, the
-  midpoint of the two slicers' windows; each slicer's trim is swept at vref probes above and below
-  that, and set midway between the two edges found; then the strobe code is set to the middle of
-  its error-free run. The search assumes a linear path from vref to the slicer; the CTLE's
-  compression breaks that, and the trims land some codes from the model's centre (signoff/pending,
-  docs/notes/logic-training-compression.md). Two other searches were tried on the model and not
-  kept (docs/notes/logic-training-attempt-2.md, -3.md): at the trained vref the eye's inner edges at
-  the slicers lie beyond the trims' +-31 codes, so no trial can see the centre.
+  a bit whose sweep has ended waits for the others): the checker locks on the received stream, at
+  vref 70, 30 or 110 with strobe 16, 24, 8 or 0 (twelve tries, so that a receive path offset by about
+  150 mV at the pad locks), and the strobe is centred coarsely; a coarse vref scan (codes 0, 4, ..,
+  124 of the 7-bit DAC's DDR5 range, trims at 0) gives each slicer's window, V* and H; each slicer's
+  trim is swept at vref probes V* + H and V* - H, a probe moving outward while an edge lies at the
+  end of the trims' range and inward while a slicer has no error-free trim (one way only, four
+  moves at most; a move that cannot be made fails the bit with its reason), so that no edge cut by
+  a range is used; vref is set to the probes' midpoint and each trim midway between its two edges;
+  then the strobe code is set to the middle of its error-free run (docs/notes/training-reach.md).
+  The search centres the threshold in the pad's domain; the CTLE's compression puts the centre of
+  the eye at the slicer's input elsewhere, and the trims land some codes from the model's centre
+  (signoff/pending, docs/notes/logic-training-compression.md): no search within the trims' reach
+  can measure that centre.
 - Boost: not trained; the register's reset value 3, the code whose boost at 6.4 GHz is nearest the
   channel's 7.26 dB loss pad to pad.
 

@@ -44,7 +44,7 @@ The transmit half (the controller's) is an RTL 16:8 gearbox into a transistor 8:
 ends in a half-rate 2:1 mux, six pre-drivers with break-before-make, and six 240 ohm pull-up and six
 240 ohm pull-down legs (40 ohm each way). The receive half (a second instance, standing for the
 DRAM) sits at the far end of a 50 mm 40 ohm trace between two packages: 60 ohm ODT to VDDQ (four
-legs), a 6-bit resistor-string Vref DAC on the receiving die's VDDQ, a pseudo-differential
+legs), a 7-bit resistor-string Vref DAC on the receiving die's VDDQ, a pseudo-differential
 source-degenerated CTLE with four boost codes, and two StrongARM slicers, each with its own signed
 offset trim, clocked by the two edges of a delayed strobe (DQS_t against DQS_c). A ZQ block (replica
 legs, a VDDQ/2 divider and a slicer as comparator) calibrates the legs against a board 240 ohm.
@@ -81,9 +81,11 @@ takes the received 16-bit words as inputs. No `dq_slice` parent joins tx and rx 
   break-before-make per leg pair; output enable.
 - ODT: 60 ohm to VDDQ (four pull-up legs) on DQ and on each strobe pad, on the pull-up ZQ code.
 - ZQ calibration: one comparator for both phases, so the pull-down code carries none of its offset.
-- Vref DAC: 64 taps, VDDQ (110 + code)/200 (0.55 to 0.865 VDDQ), monotonic by construction.
+- Vref DAC: 128 taps, VDDQ (70 + code)/200 (0.35 to 0.985 VDDQ; DDR5's VrefDQ range 0.35 to
+  0.975 VDDQ at codes 0..125, which the training uses), monotonic by construction.
 - CTLE: one linear DC degeneration at every code; boost stepped in four codes by a high-frequency
-  branch; tails biased locally for headroom.
+  branch; tails biased locally for headroom, each with a 100 ohm source resistor against its
+  threshold mismatch.
 - Slicers: StrongARM with SR latch, 6-bit sign-magnitude trim (-31..+31) each.
 - Strobe: differential DQS receiver, 5-bit delay line of switched MOS loads (32 codes).
 - Logic: sequencer with time-outs and status codes, register bus, ZQ loop, per-bit Vref, per-slicer
@@ -116,7 +118,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | dqs_t, dqs_c | in | the strobe pair; dqs_rx input 0.19 fF each at 6.4 GHz (benches/dqs_rx_tran.sp), beside four ODT legs each |
 | q_e, q_o | out | even and odd decisions, CMOS on vdd, valid a full 156 ps clock period; each drives one small inverter in the lane |
 | un0..un4 | in | ODT pull-up code, active-low (the pull-up ZQ code) |
-| c0..c5 | in | vref code; 0.18 fF a pin (benches/vref_track.sp) |
+| c0..c6 | in | vref code (c0 the LSB; the block's header gives each pin's load, benches/vref_track.sp) |
 | b0, b1 | in | CTLE boost code, 2 b1 + b0 |
 | te0..te5, to0..to5 | in | even and odd slicer trims, t5 the sign (1 = threshold up), t4:t0 the magnitude |
 | s0..s4 | in | strobe delay code |
@@ -144,7 +146,8 @@ to d0 at the serialiser's output: 205 / 214 / 201 ps at tt / ss / ff (benches/se
 | reg_rdata_o, reg_rvalid_o | out | 32, 1 | read data, valid the cycle after a read |
 | tx_data_o | out | 8 x 8 | each bit's byte to its ser8, d0 first |
 | rx_data_i | in | 8 x 16 | each bit's received word (even positions from the even slicer) |
-| vref_o, trim_even_o, trim_odd_o | out | 8 x 6 each | per-bit vref code and slicer trims (sign-magnitude) |
+| vref_o | out | 8 x 7 | per-bit vref code |
+| trim_even_o, trim_odd_o | out | 8 x 6 each | per-bit slicer trims (sign-magnitude) |
 | strobe_o | out | 8 x 5 | per-bit strobe code |
 | boost_o | out | 2 | CTLE boost code |
 | zq_u_o, zq_un_o, zq_w_o, zq_sel_o | out | 5, 5, 5, 1 | ZQ codes (un = ~u) and the comparator's phase |
@@ -179,7 +182,7 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 |---|---|---|---|
 | ZQ pull-up u (legs take un = 31 - u) | 5 | larger = stronger; six legs 84.9 ohm (u = 0) to 26.9 ohm (u = 31) at tt (FIG, T) | 16 |
 | ZQ pull-down w | 5 | larger = stronger; six legs 80.2 to 27.8 ohm at tt (FIG, T) | 16 |
-| vref | 6 | VDDQ (110 + code)/200; 3.500 mV a step at tt, INL 0.0001 LSB, DNL 0.0002 LSB (benches/vref_dc.sp, T, HDR) | 30 (0.70 VDDQ) |
+| vref | 7 | VDDQ (70 + code)/200, codes 0..127 (the training uses 0..125, DDR5's VrefDQ range; an upper probe may reach 126, 127); 3.500 mV a step at tt, INL 0.0013 LSB, DNL 0.0004 LSB (benches/vref_dc.sp, T, HDR) | 70 (0.70 VDDQ) |
 | boost | 2 | 0 least, 3 most; not trained | 3 |
 | trim even, odd | 6 each | sign-magnitude, -31..+31; trip point at the CTLE's output common mode -74.6 to +74.6 mV at tt, +-63.1 mV ss, -90.4 to +90.6 mV ff (FIG, T) | 0 |
 | strobe | 5 | delay rises with the code, 32 codes | 16 |
@@ -187,11 +190,11 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
 registers 0x00 to 0x17: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
 error, status code), BITS, the sequence's waits and time-outs (PWRUP_WAIT 16, ZQ_SETTLE 4,
-ZQ_TIMEOUT 256, TRAIN_TIMEOUT 4000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
+ZQ_TIMEOUT 256, TRAIN_TIMEOUT 8000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
 LOCK_WAIT 40, TRIAL_VREF/TRIM/STROBE 4 words, TRIAL_EDGE 16 words, STOP_AFTER 4), BOOST, ZQ_CODE,
 ZQ_STATUS, MISSION_WORDS and the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL. Per bit k
 at 0x80 + 16 k: VREF, TRIM_E, TRIM_O, STROBE (written only while no bit trains), BIT_STATUS, ERR_E,
-ERR_O and the windows the searches found (WIN_VREF, WIN_TRIM, WIN_STROBE). The full map, with every
+ERR_O and the windows the searches found (WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE). The full map, with every
 field, reset value, status code and reason: docs/regs.md, "Vepod register map".
 
 ## Training sequence and time
@@ -199,10 +202,14 @@ field, reset value, status code and reason: docs/regs.md, "Vepod register map".
 After reset the sequence runs by itself (rtl/seq.sv): power-up wait (PWRUP_WAIT word clocks), ZQ
 calibration (pull-up code against the board's 240 ohm, then pull-down against the calibrated
 pull-up replica; an up/down loop from code 16 that ends at its first reversal, ZQ_SETTLE after each
-step, a time-out a phase), training (all 8 bits in parallel: checker lock at vref 30, trims 0, strobe
-16 and then 24, 8, 0; strobe centring; a coarse vref sweep at trims 0 for each slicer's window and the
-bit's vref; each slicer's trim swept at vref probes above and below and set midway between the two
-edges; the strobe set to the middle of its error-free run), then mission (every checker counting).
+step, a time-out a phase), training (all 8 bits in step under one engine: checker lock at trims 0
+with up to twelve tries, vref 70, 30 and 110, each with strobe 16, 24, 8 and 0, so that a receive
+path offset by about 150 mV at the pad locks; strobe centring; a coarse vref sweep over codes 0, 4,
+.., 124 at trims 0 for each slicer's window, V* and H; each slicer's trim swept at vref probes V* + H
+and V* - H, a probe moving outward while an edge lies at the end of the trims' range and inward
+while a slicer has no error-free trim, one way only, four moves at most, so that no edge cut by a
+range is used; vref set to the probes' midpoint and each trim midway between its two edges; the
+strobe set to the middle of its error-free run), then mission (every checker counting).
 A ZQ time-out or the training time-out halts with a status code; a failed bit is flagged and the
 other bits run. One word clock is 1.25 ns.
 

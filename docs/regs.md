@@ -62,7 +62,9 @@ each slicer (every second bit) sees all 127 phases of PRBS7, so every pattern of
 short sweep trials (4 words) find the edges; the long verification removes what they missed.
 The time-outs leave room for the longest run of each step: ZQ at most 16 steps of
 ZQ_SETTLE + 1 word clocks a phase; training about 1800 to 2200 word clocks on the test double and
-the loop model with the byte's training engine (see "Figures"), within TRAIN_TIMEOUT's 4000.
+the loop model with the byte's training engine (see "Figures"), and up to about 2500 with two bits
+offset by 150 mV at the pad (their extra lock tries and probe moves), within TRAIN_TIMEOUT's 8000,
+which leaves room for the twelve lock tries and four moves of each probe.
 
 ## Bit registers (bit k = 0..7 at 0x80 + 16 k)
 
@@ -122,18 +124,20 @@ by hand, not in a sign-off run:
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py; by hand, 2026-12-20 22:57 UTC) | 8, 0 | 1963 (2.45 us) | 16, 41, 1905 | 15, 13 |
-| loop model, development figures (benches/logic/dev_figures.py; not a simulation; by hand, 22:57 UTC) | 8, 1 (training) | 2123 (2.65 us) | 16, 21, 2085 | 16, 17 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json; the CI run of commit 16e767b, 21:43 UTC) | 9, 1 (training) | 1879 (2.35 us) | 16, 26, 1836 | 15, 16 |
+| test double (tests/logic_double.py; by hand, 2026-12-21 02:52 UTC) | 9, 0 | 1965 (2.46 us) | 16, 41, 1907 | 15, 13 |
+| loop model, development figures (tests/cases/model/figures_tt_dev.json, its vref table the 7-bit DAC's law, an estimate; by hand, 02:52 UTC) | 10, 2 (training, offset_bits) | 1978 (2.47 us) | 16, 21, 1940 | 16, 17 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json; by hand, 02:31 UTC) | 10, 2 (training, offset_bits) | 1860 (2.33 us) | 16, 26, 1817 | 15, 16 |
 
-The ninth case on the block figures is the known answers (the logic bench's header): on the
-phase-free oracle every bit's codes, status and windows are those that the eight trainers of
-commit 380c70e found, at tt, ss and ff. On the double every trim is within one code of the
-double's centre and every strobe within one code of the middle of its error-free window (the
-case's checks). On the development figures the training case fails: every trim lies 17.3 to
-22.8 codes above the model's centre, as the eight trainers' did on the same figures (17.3 to
-22.8 codes, run at 20:05 UTC; why these figures now fail was not looked into).
-On the block figures at tt the training case fails: every trim lies 3.7 to 6.4 codes above the
-model's centre (see the note "Training, attempt 2: a second probe pair to measure each edge's
-slope (worse; not kept)"), while every bit trains and the mission is error-free. Reset test
+The tenth case on the block figures is the known answers (the logic bench's header): on both
+oracles every bit's codes, status and windows are those that benches/logic/known_answers.py
+recorded from this logic, at tt, ss and ff. The offset case (offset_bits) offsets bit 2's receive
+path by +150 mV and bit 5's by -150 mV at the pad: on the double both lock (at tries 4..7 and
+8..11) and train; on the models the -150 mV bit locks and fails with reason 10 (a listed miss:
+docs/notes/logic-offset-upper-edge.md). On the double every trim is within one code of the
+double's centre (0.8 at most) and every strobe within one code of the middle of its error-free
+window (the case's checks). On the development figures the training case fails: every trim lies
+11.9 to 20.5 codes above the model's centre (why these figures fail so far was not looked into).
+On the block figures at tt the training case fails: every trim lies 0.5 to 8.0 codes above the
+model's centre, more the lower the bit's vref (docs/notes/training-reach.md), while every bit
+trains and the mission is error-free. Reset test
 (Icarus): 0 output bits unknown after reset.

@@ -104,3 +104,10 @@ wall time grows by less than the CPU time.
 
 Not run: the bench inside `signoff run` or CI; ss and ff through signoff sim (by hand only); the
 far pad at 0.5 ps at ss and ff; the eye against a whole transistor lane (the lane bench's deck).
+
+## After: the DDR5-range vref DAC and the search that measures every edge
+
+The figures above are the bench's new measurement on the 6-bit DAC and the former search. On the
+7-bit DAC, the search whose probes move and the degenerated CTLE tails, the same bench gives 9.78 /
+12.58 / 9.70 mV at tt / ss / ff (by hand, 2026-12-21 02:27 to 02:50 UTC): the note "Training that
+reaches the eye".
