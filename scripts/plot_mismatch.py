@@ -3,12 +3,12 @@
 
 Usage: python3 scripts/plot_mismatch.py MISMATCH.json [--out PNG] [--limit-mv 12]
   MISMATCH.json  what benches/mismatch/mismatch.py wrote in its run folder (mismatch.json)
-For every seed, both slicers (even: circles, odd: squares): the pad-referred offset before
-training (trim 0, vref code 70, open markers) and the residual after it (the trip point at the
-trained codes less the centre of the eye the slicer sees, referred to the pad by the sample's CTLE
-gain: mismatch.json's residual_pad_v, filled markers), in mV, with the row's limit as dashed
-lines. The title names the corner and the largest |residual| at the slicer's input (the row's
-figure) and at the pad.
+For every seed, both slicers (even: circles, odd: squares), both at the slicer's own input: the
+offset before training (trim 0, vref code 70: mismatch.json's offset_input_v, open markers) and
+the residual after it (the trip point at the trained codes less the centre of the eye the slicer
+sees: residual_v, filled markers), in mV, with the row's limit as dashed lines. The title names
+the corner and the largest |residual| at the slicer's input (the row's figure) and referred to the
+pad.
 Exit status 0 when the plot was written, 1 on a missing or garbled file.
 """
 import argparse
@@ -26,7 +26,7 @@ def load(path):
     except json.JSONDecodeError as exc:
         raise ValueError(f"{p} is not JSON: {exc}") from None
     try:
-        rows = [(int(s["seed"]), float(s["offset_pad_v"][k]), float(s["residual_pad_v"][k]), k)
+        rows = [(int(s["seed"]), float(s["offset_input_v"][k]), float(s["residual_v"][k]), k)
                 for s in res["samples"] for k in ("even", "odd")]
         corner = str(res["corner"])
         worst = (float(res["slicer_offset_v"]), float(res["slicer_offset_pad_v"]))
@@ -54,12 +54,12 @@ def main(argv=None):
         ax.scatter(xs, [r[1] * 1e3 for r in rows if r[3] == k], marker=mk, facecolors="none",
                    edgecolors=colour, s=22, label=f"{k}: before (trim 0, vref code 70)")
         ax.scatter(xs, [r[2] * 1e3 for r in rows if r[3] == k], marker=mk, color=colour, s=22,
-                   label=f"{k}: after training (residual, at the pad)")
+                   label=f"{k}: after training (residual)")
     for y in (a.limit_mv, -a.limit_mv):
         ax.axhline(y, color="0.4", ls="--", lw=0.8)
     ax.axhline(0, color="0.7", lw=0.6)
     ax.set_xlabel("seed")
-    ax.set_ylabel("pad-referred offset (mV)")
+    ax.set_ylabel("offset at the slicer's input (mV)")
     ax.set_title(f"slicer offsets, transistors, {corner}: largest |residual| {worst[0] * 1e3:.1f} mV"
                  f" ({worst[1] * 1e3:.1f} mV at the pad)", fontsize=9)
     ax.set_xticks(sorted({r[0] for r in rows}))

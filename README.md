@@ -40,31 +40,28 @@ package.
 
 ## Results
 
-The table's figures are from one CI run of commit 16e767b: `.ci/run` on a clean clone of
-16e767b, 2026-12-20, started 21:42:53 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
-channel's generator, `make test`: 505 passed; then `signoff run signoff/vepod.toml -j 12`): exit 0
-in 4,186 s (70 minutes), but for the four slack rows, which are from the CI run of 6e5c087 (the
-review's mends, whose flow bench re-synthesised a slightly changed engine: 2026-12-20, started
-23:06:41 UTC, the same set-up, `make test` 516 passed, exit 0 in 3,454 s, its spec check 29 of 31
-in 2,384 s and its fault check 3 of 3 in 970 s, every block, lane, mismatch and logic figure that
-this table shows equal to 16e767b's). Its spec check: 29 of 31 items passed in 2,848 s; the two
-missed, slicer_offset and logic_failures, are both on the pending list. Its fault check: 3 of 3 items
-passed in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB and
-logic_reset 2 bits under their faults; the layout fault is planted at a release only). Its last
-line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals`. A figure that this run did not print is marked with the run that
-gave it. The release run (`signoff run signoff/vepod.toml --release` in a clean clone of an earlier
-commit, 2026-12-20, started 04:02 UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own
-record, its fault check and its verdict line, under "Faults".
+The table's figures are from one CI run of commit 1811b5e: `.ci/run` on a clean clone of
+1811b5e, 2026-12-21, started 03:03:41 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
+channel's generator, `make test`: 560 passed; then `signoff run signoff/vepod.toml -j 12`): exit 0
+in 4,162 s (69 minutes). Its spec check: 29 of 31 items passed in 2,693 s; the two missed,
+slicer_offset (at ss only) and logic_failures, are both on the pending list. Its fault check: 3 of
+3 items passed in 1,348 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB and
+model_eye_height 45.1 to 51.5 % under their faults; the layout fault is planted at a release
+only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals`. A figure that this run did not print is marked
+with the run that gave it. The release run (`signoff run signoff/vepod.toml --release` in a clean
+clone of an earlier commit, 2026-12-20, started 04:02 UTC; its spec check 27 of 31 items passed in
+4588 s) keeps its own record, its fault check and its verdict line, under "Faults".
 "Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
 here); "model" is the peak-distortion model built in the same run from that corner's block
 simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
 that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
-its extracted parasitics. The logic changed in this commit (one training engine for the byte:
-docs/notes/logic-byte-engine.md), and with it the codes that it finds on the model (at ss vref 36
-and trims +1, +1, where the eight trainers found 35 and +2, +2), so the lane's figures are this
-run's own. The lane ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0:
-docs/notes/lane-cost.md).
+its extracted parasitics. This commit changed the vref DAC (7 bits, DDR5's VrefDQ range), the
+training's search and lock, the CTLE's tails and the mismatch bench's measurement
+(docs/notes/training-reach.md), and with them the codes found (at tt vref 74 of the 7-bit DAC and
+trims -1, -1, where the former search had found the 6-bit DAC's 32 and +4, +4), so every figure
+is this run's own. The lane ran on its 3 ps trapezoidal step at every corner
+(lane_step_fell_back 0: docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -72,61 +69,63 @@ docs/notes/lane-cost.md).
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 218.8 mV | **179.6 mV** | 213.7 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.90 UI |
-| the model's same-bits eye | | model | 218.2 mV, 0.88 UI | 182.8 mV, 0.83 UI | 224.7 mV, 0.93 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.3 % | 1.8 % | 5.1 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.3 % | 0.4 % | 2.4 % |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 217.1 mV | **178.2 mV** | 217.0 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.91 UI |
+| the model's same-bits eye | | model | 217.6 mV, 0.88 UI | 182.0 mV, 0.83 UI | 222.8 mV, 0.93 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.2 % | 2.1 % | 2.7 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.5 % | 0.5 % | 2.9 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
 | ODT, four pull-up legs at the pull-up code found (odt) | 54 to 66 ohm | transistors | 60.02 | 59.88 | 59.50 |
-| CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.57 | 0.75 | 0.37 |
-| CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.14 | 6.74 | 6.67 |
-| CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.14 to -4.09 | -4.69 to -4.64 | -3.77 to -3.71 |
+| CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.60 | 0.78 | 0.40 |
+| CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.27 | 6.82 | 6.86 |
+| CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.28 to -4.22 | -4.79 to -4.74 | -3.96 to -3.90 |
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 40.0 mV | **43.6 mV** (pending) | 28.6 mV |
-| slicers within 12 mV after training, of 40 | | transistors | 31 | 31 | 36 |
+| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 9.78 mV | **12.58 mV** (pending) | 9.70 mV |
+| slicers within 12 mV after training, of 40; the same residual referred to the pad (largest); the former figure, the pad-referred trip against the mismatch-free circuit's (largest) | | transistors | 40; 17.1 mV; 9.6 mV | 38; 23.5 mV; 14.1 mV | 40; 16.1 mV; 15.8 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
-| offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.4 / 53.0 mV; 57.9 / 116.4 mV | 22.1 / 56.5; 54.9 / 101.2 | 20.9 / 50.5; 61.8 / 129.0 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.60 | 0.40 | 0.71 |
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.35 | 2.45 | 2.34 (missed: pending) |
-| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 9 (pending) | | |
-| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 9 | | |
-| the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 4 | 0 / 6 | 0 / 4 |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 96.6, 112.4; 97.6, 111.6 mV (97.6, 119.6; 98.6, 119.6) | 88.6, 76.4; 88.7, 75.1 (91.2, 73.4; 91.4, 75.7) | 95.7, 112.2; 94.9, 112.2 (99.3, 126.3; 98.4, 126.6) |
+| offset before training (trim 0, vref code 70): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.8 / 55.5 mV; 50.0 / 93.8 mV | 22.5 / 58.5; 50.4 / 101.9 | 21.3 / 53.5; 50.4 / 92.8 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.56 | 0.38 | 0.66 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.33 | 2.43 | 2.26 (missed: pending) |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 2 of 10 (pending; one a listed miss) | | |
+| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
+| the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 105.0, 101.8; 105.9, 101.0 mV (106.4, 110.2; 107.5, 110.1) | 90.9, 73.1; 91.0, 71.8 (93.6, 69.7; 93.8, 72.1) | 97.5, 106.8; 100.5, 103.1 (101.1, 118.5; 104.1, 115.5) |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +38.2 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +39.9 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +223.8 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +17.1 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +27.4 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +43.7 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.9 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.7 ps | | |
 
 Bold: the corner at which the specification sets the row (slicer_offset: its largest, where the
-check failed it). The four slack rows are the run of 6e5c087's (16e767b's: +28.7, +40.2, +251.2 and
-+19.2 ps, on the layout described below). Two rows that are built are
-missed, each on the pending list with its cause. logic_failures: the training case's check that each
-trim lies within one code of the model's own centre misses: in this run every trim lies 3.7 to 6.4
-codes above it (the training case's log: each trim less the model's centre; 4.7 to 6.4 with the
-eight trainers in the CI run of 45fa65a; three attempts: docs/notes/logic-training-compression.md,
-logic-training-attempt-2.md, -3.md); the lane trains and runs without error on those codes at every
-corner. slicer_offset: 40.0 / 43.6 / 28.6 mV left after training against 12 mV (40.0 / 43.2 / 28.6
-with the eight trainers), after three attempts (docs/notes/mismatch-bench.md,
-slicer-offset-attempt-2.md, -3.md): each sample's model holds its own CTLE transfer and trim reach
-and stands for the transistors within 6.4 mV at the trained codes; what is left, as attempt 3's runs
-found it, is the training's upper vref probe, at which the trim sweep of every slicer still beyond
-12 mV but one a corner is cut at +31 codes (the eye's edge lies at +41 to +70 codes there), a matter
-for the logic or for the trims' reach, not the bench. vref_training_time, a stretch row, was met by
-the eight trainers (1.80 / 1.88 / 1.80 us) and is missed by the byte's engine (2.35 / 2.45 / 2.34 us),
-the cost of one copy of the search logic serving the 8 bits (docs/notes/logic-byte-engine.md). The
-flow's hold rows, which once rested on a hand balance of the two clock trees, are met with no
-balance: the gearboxes' crossing has half a word clock of setup and of hold by construction, and is
-none of the worst paths (docs/notes/flow-bring-up.md for the balance and its misses). The offsets
-before and after training at tt (the mismatch bench's run by hand at tt for attempt 3, 2026-12-20,
-started 02:40 UTC; its largest residual, 39.977 mV, is this run's too):
+check failed it). Two rows that are built are missed, each on the pending list with its cause.
+slicer_offset, now measured as the measurement page defines it (each slicer's trip point at its
+trained trim less the centre of the eye it sees, both at its own input, the sample's CTLE driven
+by the corner's far-pad PRBS7 waveform and read at the model's sampling instants): 9.78 / 12.58 /
+9.70 mV, met at tt and ff, 0.58 mV over at ss (seed 13's even slicer; 38 of 40 within 12 mV). It was
+40.0 / 43.6 / 28.6 mV on the former figure with the 6-bit DAC. The vref DAC now spans DDR5's VrefDQ
+range, the search moves a probe until each edge lies inside the trims' reach, and the CTLE's tails
+are degenerated (docs/notes/training-reach.md, the new attempt; docs/notes/mismatch-eye-centre.md,
+the measurement; docs/notes/mismatch-groups.md, the tails). What is left at ss is mostly a bias: the
+training runs on each sample's model, whose eye centre lies 8 to 16 mV below the transistors', and
+the mismatch-free circuit ends 8 mV below its own centre there. logic_failures: 2 of 10 cases. The
+training case's check that each trim lies within one code of the loop model's centre misses: its
+trims lie 0.5 to 8 codes above it, more the lower a bit's vref. The new offset case is a listed
+miss: a bit offset by +150 mV at the pad locks (at vref 30) and trains, one offset by -150 mV locks
+(at vref 110) but fails with reason 10, since no vref code and trim reach its upper edge
+(docs/notes/logic-offset-upper-edge.md). On the transistors the lane's bit 0 at tt sits 1.6 mV
+(even) and 2.4 mV (odd) below the centre of its eye, by its sampling margins above.
+vref_training_time, a stretch row, stays missed (2.33 / 2.43 / 2.26 us), the cost of one copy of the
+search logic serving the 8 bits (docs/notes/logic-byte-engine.md). The flow's hold rows are met with
+no hand balance of the two clock trees: the gearboxes' crossing has half a word clock of setup and
+of hold by construction, and is none of the worst paths (docs/notes/flow-bring-up.md). The offsets
+before training and the residuals after it at tt, at each slicer's input, from this run
+(`python scripts/plot_mismatch.py` on its mismatch.json):
 ![slicer offsets, tt](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
@@ -144,11 +143,11 @@ and one step beyond; the model's comparator said the same at each):
 
 | corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1 |
 |---|---|---|---|---|---|---|
-| tt | 15, 16 | 3 | 32 | +4, +4 | 19 | 1 / 0, 0 / 1 |
-| ss | 24, 25 | 3 | 36 | +1, +1 | 19 | 1 / 0, 0 / 1 |
-| ff | 9, 9 | 3 | 33 | +3, +3 | 11 | 1 / 0, 0 / 1 |
+| tt | 15, 16 | 3 | 74 | -1, -1 | 19 | 1 / 0, 0 / 1 |
+| ss | 24, 25 | 3 | 77 | -1, -1 | 19 | 1 / 0, 0 / 1 |
+| ff | 9, 9 | 3 | 74 | +1, 0 | 10 | 1 / 0, 0 / 1 |
 
-The strobe code is 11 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
+The strobe code is 10 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
 against the bench's fixed DQS launch, which the strobe training follows (the committed lane's
 12 errors at ff came from its fixed code 16). More from the same run (transistors unless said):
 
@@ -161,14 +160,14 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
 | bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.0 (87.2), 20.4 (19.6) | 90.3 (87.5), 85.5 (82.9), 19.3 (18.6) | 100.7 (96.4), 95.9 (91.2), 21.4 (20.6) |
 | vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
-| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.48 |
-| the model's worst-case (peak-distortion) eye less its bounce budget | 203 mV, 0.79 UI | 160 mV, 0.71 UI | 182 mV, 0.89 UI |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches; 2.11 to 2.17 (1.57 to 1.61) in the CI run of 45fa65a) | 2.45 (1.82) | 2.36 (1.76) | 2.55 (1.90) |
+| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.50 |
+| the model's worst-case (peak-distortion) eye less its bounce budget | 202 mV, 0.79 UI | 160 mV, 0.71 UI | 175 mV, 0.89 UI |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches) | 2.37 (1.77) | 2.23 (1.66) | 2.52 (1.88) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples) | 452 | 450 | 472 |
+| mismatch bench: CPU seconds (20 samples; of them the far pad's deck, the measurement's eye decks) | 697 (226, 48) | 658 (223, 37) | 697 (230, 48) |
 
 The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
-2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 218.8 mV), the model's
+2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 217.1 mV), the model's
 bathtub at ss and bit 0's training trace at ss (both from that run's blocks bench at ss:
 `make plots` reads a blocks run's figures and loops files):
 
@@ -188,26 +187,20 @@ flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time
 read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
 machine. The byte's training engine (rtl/vref_train.sv: one sequencer and one copy of the search
 logic for the 8 bits, docs/notes/logic-byte-engine.md) took the logic from 32,025 to 23,477 cells
-at the flow's synthesis (its report synth_stat.txt; 3,682 flip-flops, 3,320 um^2), short of the
-12,000 aimed at: most of what is left is the bits' own state (a bank of 1,808 flip-flops, each
-with the multiplexer that holds it), the checkers with their 16-bit counts, and the register
-interface's read multiplexer, not sequencing. From the flow
-bench run by hand on commit 2685638's rtl/ and flow/ (2026-12-20, 21:00 to 21:40 UTC, 8 cores,
-the machine otherwise nearly idle): 27,312 cells with a signal pin, 3,606 um^2 of them in a core of
-9,458 um^2 (101.4 um square die), the router's five passes ending at 0 violations (5,716, then
-541, 208, 1 and 0), no register clock pin unclocked and no endpoint unconstrained at either corner;
-setup +28.7 ps (slow) and +251.2 ps (fast), hold +40.2 ps (slow) and +19.2 ps (fast); the
-gearboxes' crossing is none of the four worst. The flow took 2,354 s and 11,725 CPU s (the flow
-bench's flow_wall_s and flow_cpu_s), its detailed router 1,341 s and 9,518 CPU s, against 3,702 s
-and 17,383 CPU s for the eight trainers' logic in the CI run of 45fa65a: the router's first pass
-took 8 minutes as it did there, since its time follows the die's area more than its cells. The
-flow's aims of 20 minutes and 5,000 CPU s on 8 cores are missed (in CI beside the other benches:
-2,746 s and 12,708 CPU s for 16e767b, 2,335 s and 10,559 CPU s for 6e5c087; docs/notes/ci-time.md).
-The CI run of 6e5c087 synthesised the engine after a review's mends (a redundant branch of the
-bit's step dropped, post_cts.tcl's duplicate sourcing removed): 23,473 cells at synthesis, 27,386
-routed in a 9,422 um^2 core, five router passes (6,236, 524, 238, 13, 0), setup +38.2 / +223.8 ps
-and hold +39.9 / +17.1 ps at slow / fast; the picture below is of FLOW2's layout. The
-routed layout, M3 to M7 (scripts/plot_layout.py from that run's final GDS; generated):
+at the flow's synthesis, short of the 12,000 aimed at; the search whose probes move (each bit's
+probes, their moves, the 7-bit vref fields: docs/notes/training-reach.md) took it to 25,456 cells,
+4,017 flip-flops and 3,590 um^2 in this run (its report synth_stat.txt). Most of it is the bits'
+own state (the bank, each flip-flop with the multiplexer that holds it), the checkers with their
+16-bit counts and the register interface's read multiplexer, not sequencing. This run's flow
+bench: 29,739 cells with a signal pin in a core of 10,219 um^2 (105.3 um square die), the router's
+five passes ending at 0 violations (6,310, 616, 252, 1, 0), no register clock pin unclocked and no
+endpoint unconstrained at either corner; setup +27.4 ps (slow, rst_ni to a checker's count) and
++221.9 ps (fast), hold +43.7 ps (slow) and +19.7 ps (fast), both on a gearbox's reset synchroniser
+to its neighbour's high byte. The flow took 2,586 s and 11,442 CPU s beside the other benches (its
+detailed router 1,314 s and 8,964 CPU s), against 2,335 s and 10,559 CPU s in the CI run of
+6e5c087: the router's time follows the die's area. The flow's aims of 20 minutes and 5,000 CPU s
+on 8 cores are missed (docs/notes/ci-time.md). The routed layout, M3 to M7 (scripts/plot_layout.py
+from this run's final GDS; generated):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
@@ -232,22 +225,21 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost (docs/notes/ci-time.md): the CI run of 16e767b above took 70 minutes on 8 cores, and the
-run of 6e5c087 58 minutes (about 22,200 CPU s, on a machine less loaded), past the specification's
-aim of 30 and the project's aim of 45 for 8 cores, within CI's limit of 120. For 16e767b:
-`make test` about 2 minutes, the spec check 2,848 s and the fault check 1,203 s, about 26,600 CPU s
-by the benches' own counts. The flow bench sets the spec check's length (2,746 s and 12,708 CPU s;
-the eight trainers' logic took 3,709 s and 17,383 CPU s in the CI run of 45fa65a, which took 87
-minutes and about 32,800 CPU s in all); the simulations run at a lower scheduling priority (nice 10,
-signoff/vepod.toml) beside it. Each bench's CPU seconds: flow 12,708; lanes 1,334 / 1,325 / 1,363
-at tt / ss / ff (each with its blocks' work); blocks 702 / 722 / 707 (each task's share printed as
-blocks_task_*_cpu_s); mismatch 452 / 450 / 472; the logic about 190 (a hand run's figure: the
-bench prints none); the faults' reruns about 6,170. The blocks bench's decks now end where the
-bench stops reading and its trip search takes fewer trials: 474 CPU s at tt side by side where it
+CI's cost (docs/notes/ci-time.md): the CI run of 1811b5e above took 69 minutes on 8 cores and about
+26,100 CPU s by the benches' own counts (6e5c087's 58 minutes and about 22,200, on a less loaded
+machine), past the specification's aim of 30 and the project's aim of 45 for 8 cores, within CI's
+limit of 120 on 8 cores but not on 2. For 1811b5e: `make test` about 2 minutes, the spec check
+2,693 s and the fault check 1,348 s. The flow bench sets the spec check's length (2,586 s and
+11,442 CPU s); the simulations run at a lower scheduling priority (nice 10, signoff/vepod.toml)
+beside it. Each bench's CPU seconds: flow 11,442; lanes 1,241 / 1,214 / 1,275 at tt / ss / ff (each
+with its blocks' work); blocks 639 / 644 / 638 (each task's share printed as blocks_task_*_cpu_s;
+the 7-bit DAC's 128 codes took the vref task from about 8 to 42); mismatch 697 / 658 / 697 (its new
+far-pad and eye decks about 270 of each); the logic about 180; the faults' reruns about 6,770. The
+blocks bench's decks now end where the bench stops reading and its trip search takes fewer trials: 474 CPU s at tt side by side where it
 took 542, no printed figure moved at any corner (docs/notes/blocks-cost.md, second round), short of
 the 400 aimed at. On 2 cores CI cannot finish within 120 minutes, and the layout fault, a second run
 of the flow, is planted at a release only (`release = true`): both on signoff/pending (ci_time,
-fault_layout_timeout) with what would move them. The lane deck costs 2.36 to 2.55 CPU s a compared
+fault_layout_timeout) with what would move them. The lane deck costs 2.23 to 2.52 CPU s a compared
 bit in this run beside the flow (2.11 to 2.17 in the run of 45fa65a; 1.5 aimed at,
 docs/notes/lane-cost.md); `make lane-cost` measures it at tt.
 

@@ -4,7 +4,7 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI4 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+verdict in the CI run CI6 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -30,6 +30,7 @@ verdict in the CI run CI4 named below: `SIGNOFF OPEN`; the release run REL's ver
 | LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
 | CI4 | `.ci/run` on a clean clone of commit 16e767b (the byte's training engine), 2026-12-20, started 21:42:53 UTC, 8 cores, empty HOME (`make test`: 505 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 4,186 s, `SIGNOFF OPEN`; spec check 29 of 31 items in 2,848 s (slicer_offset and logic_failures missed, both pending), fault check 3 of 3 in 1,203 s; the README's results table gives its figures (the rows of the specification and the codes found, which moved at ss); this datasheet's other analog figures stay tagged with the runs that gave them and were not compared with CI4's |
 | CI5 | `.ci/run` on a clean clone of commit 6e5c087 (the review's mends: the engine re-synthesised with a redundant branch of the bit's step dropped, post_cts.tcl's duplicate sourcing removed), 2026-12-20, started 23:06:41 UTC, 8 cores, empty HOME (`make test`: 516 passed): exit 0 in 3,454 s, `SIGNOFF OPEN`, spec check 29 of 31 in 2,384 s, fault check 3 of 3 in 970 s; its block, lane, mismatch and logic figures are CI4's (those that the README's table shows compared), its layout's below |
+| CI6 | `.ci/run` on a clean clone of commit 1811b5e (the 7-bit DDR5-range vref DAC, the search whose probes move, the lock's vref tries, the CTLE's degenerated tails, the mismatch bench's residual as the measurement page defines it), 2026-12-21, started 03:03:41 UTC, 8 cores, empty HOME (`make test`: 560 passed): exit 0 in 4,162 s, `SIGNOFF OPEN`, spec check 29 of 31 in 2,693 s (slicer_offset at ss and logic_failures missed, both pending), fault check 3 of 3 in 1,348 s; the README's results table gives its figures |
 | FLOW2 | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 21:00 to 21:40 UTC, 8 cores, on commit 2685638's rtl/ and flow/ (the same as 16e767b's); CI4's flow bench gave the same figures to every digit printed, in 2,746 s and 12,708 CPU s beside the other benches |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
@@ -215,10 +216,10 @@ other bits run. One word clock is 1.25 ns.
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 2.35 us | 2.45 us | 2.34 us (missed: the byte's engine; 1.80 / 1.88 / 1.80 with the eight trainers in CI2) | R | CI4 |
-| the same, as printed by blocks runs by hand on the same codes | 1.78375 us (1427 word clocks) | 1.8625 us (1490) | 1.795 us (1436) | R | `blocks.py --corner C`, 2026-12-19 21:44 / 22:05 / 22:29 UTC (docs/notes/blocks-cost.md) |
-| power-up, ZQ, training, word clocks | 16, 26, 1384 (1427 in all) | not recorded | not recorded | R | LOG |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 32, +4, +4, 19 | 24, 25, 3, 36, +1, +1, 19 (CI2: 35, +2, +2) | 9, 9, 3, 33, +3, +3, 11 | R (codes), T (ZQ check) | CI4 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 2.325 us | 2.4325 us | 2.25875 us (missed: the byte's engine; 1.80 / 1.88 / 1.80 with the eight trainers in CI2) | R | CI6 |
+| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 1860 word clocks (2.325 us); 2975 (3.72 us) | | | R | CI6 |
+| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 1817 (1860 in all) | not recorded | not recorded | R | the logic bench by hand, 2026-12-21 02:31 UTC |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 74, -1, -1, 19 | 24, 25, 3, 77, -1, -1, 19 | 9, 9, 3, 74, +1, 0, 10 | R (codes), T (ZQ check) | CI6 |
 
 The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
 1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI2).
@@ -250,28 +251,37 @@ pad fall 20-80 % 14.0 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.
 ## CTLE curves
 
 Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load. Given by T;
-run CI2, every code and the DC gains (FIG's four codes equal CI2's to the digits shown).
+run CI6, every code and the DC gains, on the CTLE with its tails degenerated (100 ohm under each
+tail against their threshold mismatch: docs/notes/mismatch-groups.md).
 
 | boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
 |---|---|---|---|---|---|
-| tt | 0.57 dB | 2.38 dB | 4.83 dB | 7.14 dB | -4.14 to -4.09 dB |
-| ss | 0.75 dB | 2.25 dB | 4.41 dB | 6.74 dB | -4.69 to -4.64 dB |
-| ff | 0.37 dB | 2.36 dB | 4.80 dB | 6.67 dB | -3.77 to -3.71 dB |
+| tt | 0.60 dB | 2.45 dB | 4.94 dB | 7.27 dB | -4.28 to -4.22 dB |
+| ss | 0.78 dB | 2.30 dB | 4.48 dB | 6.82 dB | -4.79 to -4.74 dB |
+| ff | 0.40 dB | 2.45 dB | 4.95 dB | 6.86 dB | -3.96 to -3.90 dB |
 
 Rows: ctle_boost_lowest (at most 1 dB), ctle_boost_highest (at least 5 dB), ctle_dc_gain (at least
 -6 dB at each code): met at every corner. Code 3 is the reset code (nearest the channel's 7.26 dB).
-Output common mode 0.582 / 0.556 / 0.597 V (FIG). From benches/ctle_ac.sp and ctle_dc.sp (T, HDR):
-code 3 peaks at 3.46 dB at 15.0 GHz (tt); supply current 0.481 / 0.370 / 0.704 mA; incremental gain
-within -0.59 / +0.21 dB of its value at vref over vref +-150 mV at tt (-0.88 / +0.24 dB ss). No plot
+Output common mode 0.582 / 0.557 / 0.597 V. From benches/ctle_ac.sp and ctle_dc.sp (T, HDR, hand
+runs of 2026-12-21 01:47 to 01:51 UTC): code 3 peaks at 3.46 dB at 15.0 GHz (tt); supply current
+0.480 / 0.369 / 0.703 mA; incremental gain within -0.61 / +0.52 dB of its value at vref over vref
++-150 mV at tt (-0.90 / +0.46 dB ss, -0.60 / +0.64 dB ff: the tails' degeneration expands the gain
+below vref, where the pad-side tail nears its knee). No plot
 of the CTLE's curves is in docs/img: the AC responses are in the FIG files (ctle_h_re, ctle_h_im).
 
 ## Vref DAC and slicers
 
-Vref DAC (T, HDR): 0.3850 V (code 0) to 0.6055 V (code 63) at tt; 35.0 / 28.0 / 46.0 uA from VDDQ
-at tt / ss / ff (benches/vref_dc.sp); vref/VDDQ over its DC ratio 0.9978 / 0.9985 / 0.9966 at 100 MHz
-and 0.9983 / 0.9994 / 0.9971 at 1 GHz at code 30; a 20 mV VDDQ step with a 20 ps edge leaves vref
-0.17 / 0.27 / 0.14 mV off during the edge (benches/vref_track.sp); a code change settles within
-0.1 LSB in 0.2 ns (benches/vref_settle.sp). Slicer (T): sampling point 4.9 / 6.5 / 3.5 ps after the
+Vref DAC (T, HDR: the block's header, hand runs of 2026-12-21 02:01 to 02:07 UTC; 283 transistors,
+a tree of nmos switches for the lowest quarter of the taps and pmos above it, docs/notes/
+vref-7bit-range.md): 0.2450 V (code 0), 0.4900 V (code 70), 0.6825 V (code 125) and 0.6895 V
+(code 127) at tt; a step of 3.500 / 3.324 / 3.675 mV at tt / ss / ff, INL 0.0013 / 0.040 / 0.0003
+LSB, DNL 0.0004 / 0.0097 / 0.0001 LSB, monotonic at every corner; 35.05 / 28.27 / 45.96 uA from
+VDDQ at code 70 (benches/vref_dc.sp); vref/VDDQ over its DC ratio 0.9974 / 0.9982 / 0.9961 at
+100 MHz and 0.9983 / 0.9993 / 0.9970 at 1 GHz at code 70; a 20 mV VDDQ step with a 20 ps edge
+leaves vref 0.22 / 0.30 / 0.21 mV off during the edge (benches/vref_track.sp); a code change
+settles within 0.1 LSB in 0.33 ns at most, and a change of every bit (64 to 63) glitches by up to
+59 LSB for under 0.33 ns, inside the training's settle of 2 word clocks (benches/vref_settle.sp).
+Slicer (T): sampling point 4.9 / 6.5 / 3.5 ps after the
 clock's mid point, clock to q 36.1 / 47.1 / 29.1 ps (FIG, at the CTLE's output common mode); 38.9 uA
 at 6.4 GHz, 4.25 fJ a decision at tt, cm 0.40 V (benches/slicer_tran.sp, HDR).
 
@@ -297,7 +307,7 @@ The mean step is the range over 31 codes: 3.27 / 3.67 / 3.13 ps. dqs_rx and the 
 The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
 switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
 that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (no fallback). Run CI2.
+3 ps trapezoidal step at every corner (no fallback). Run CI6.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -305,13 +315,13 @@ that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 218.8 mV | **179.6 mV** | 213.7 mV | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.90 UI | T |
-| the model's same-bits eye | 218.2 mV, 0.88 UI | 182.4 mV, 0.83 UI | 224.7 mV, 0.93 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 0.3 % | 1.6 % | 5.1 % | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.3 % | 0.4 % | 2.4 % | M against T |
-| the model's worst-case eye less its bounce budget | 203 mV, 0.79 UI | 160 mV, 0.71 UI | 182 mV, 0.89 UI | M |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.60 UI | 0.40 UI | 0.71 UI | M, an estimate |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 217.1 mV | **178.2 mV** | 217.0 mV | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.91 UI | T |
+| the model's same-bits eye | 217.6 mV, 0.88 UI | 182.0 mV, 0.83 UI | 222.8 mV, 0.93 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 0.2 % | 2.1 % | 2.7 % | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.5 % | 0.5 % | 2.9 % | M against T |
+| the model's worst-case eye less its bounce budget | 202 mV, 0.79 UI | 160 mV, 0.71 UI | 175 mV, 0.89 UI | M |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.56 UI | 0.38 UI | 0.66 UI | M, an estimate |
 | package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (92.1) / 91.0 (87.2) / 20.4 (19.6) mV | 90.3 (87.5) / 85.5 (82.9) / 19.3 (18.6) mV | 100.7 (96.4) / 95.9 (91.2) / 21.4 (20.6) mV | T (M) |
 | vref peak-to-peak in the lane (model) | 40.4 (39.1) mV | 38.4 (36.8) mV | 41.6 (40.5) mV | T (M) |
 
@@ -319,8 +329,8 @@ The timing margin is an estimate of the model: the eye width at 1e-12 with Gauss
 0.01 UI rms and noise of 1 mV rms assumed, less the timing budget. The lane's 256 bits prove no low
 error rate, and ngspice's devices are silent in transient (no noise, no random jitter). The
 CTLE-output eye at tt (CI run of 2026-12-19, started 15:49 UTC, on the lane's former 2 ps Gear step,
-`lane.py --reuse --plot`; this eye is 218.3 mV, CI2's 218.8 mV) and the model's bathtub at ss (that
-run's blocks bench at ss):
+`lane.py --reuse --plot`; that eye is 218.3 mV, CI6's 217.1 mV on the degenerated CTLE tails) and
+the model's bathtub at ss (that run's blocks bench at ss); neither was drawn again from CI6:
 
 ![CTLE-output eye, transistor lane, tt](img/eye_ctle_tt.png)
 ![bathtub, model, ss](img/bathtub_ss.png)
@@ -329,7 +339,7 @@ run's blocks bench at ss):
 
 Energy from vdd and vddq into this lane's tx and rx over the compared bits, driver and terminations
 included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most 1.5 pJ/bit).
-Given by T; run CI2. The parts add up to the whole.
+Given by T; run CI6 (each part equal to CI2's to the digits shown). The parts add up to the whole.
 
 | part | tt | ss | ff |
 |---|---|---|---|
@@ -363,30 +373,47 @@ block alone, loaded by its next stage). The mismatch bench reads them; the logic
 20 seeded samples (seeds 1 to 20) at each corner: delvtrand from N(0, 12 mV) on every transistor of
 the CTLE, both slicers and the vref DAC; trip points on the transistors; the training by the RTL on
 a model of each sample (its own CTLE transfer measured on its transistors, its slicers' trips and
-the trim's reach at its common mode, evaluated at each sampling instant: the bench's third
-attempt, docs/notes/slicer-offset-attempt-3.md); the residual is the pad-referred trip point at
-the trained codes less the mismatch-free circuit's. Given by T (offsets, residuals) and R
-(training); run CI2.
+the trim's reach at its common mode, evaluated at each sampling instant). The residual, as the
+measurement page defines it: each slicer's trip point at its trained trim less the centre of the
+eye it sees, both at its own input, the sample's CTLE at its trained vref code driven by the
+corner's far-pad PRBS7 waveform (the transistor tx and channel, simulated in the same bench) and
+read at the slicer's sampling instants (the model's strobe timing). Given by T (offsets, eyes,
+residuals) and R (training); run CI6.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest residual after training (slicer_offset, at most 12 mV) | 40.0 mV | **43.2 mV** | 28.6 mV |
+| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV) | 9.78 mV | **12.58 mV** | 9.70 mV |
 | samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
-| residuals within 12 mV, of 40 slicers | 32 | 29 | 36 |
-| residual sigma / mean | 10.6 / -7.4 mV | 12.4 / -8.4 mV | 8.0 / -1.8 mV |
-| offset at trim 0 at the slicer's input, sigma / largest | 21.4 / 53.0 mV | 22.1 / 56.5 mV | 20.9 / 50.5 mV |
-| offset at trim 0, pad-referred, sigma / largest | 57.9 / 116.4 mV | 54.9 / 101.2 mV | 61.8 / 129.0 mV |
-| residual on the model alone, largest | 38.7 mV | 41.3 mV | 26.6 mV |
-| transistors against the model at the trained codes, largest | 6.4 mV | 5.1 mV | 6.1 mV |
+| residuals within 12 mV, of 40 slicers | 40 | 38 | 40 |
+| residual sigma / mean | 3.7 / -4.4 mV | 4.1 / -6.2 mV | 4.7 / -3.9 mV |
+| the largest residual referred to the pad (by each CTLE's DC gain) | 17.1 mV | 23.5 mV | 16.1 mV |
+| the former figure: pad-referred trip against the mismatch-free circuit's, largest | 9.6 mV | 14.1 mV | 15.8 mV |
+| offset at trim 0 at the slicer's input, sigma / largest | 21.8 / 55.5 mV | 22.5 / 58.5 mV | 21.3 / 53.5 mV |
+| offset at trim 0 and vref code 70, pad-referred, sigma / largest | 50.0 / 93.8 mV | 50.4 / 101.9 mV | 50.4 / 92.8 mV |
+| bits whose training failed; probe moves; bits that locked at a later try | 0; 0; 0 | 0; 1; 0 | 0; 0; 0 |
+| smallest eye opening at a slicer's instants | 197.9 mV | 149.4 mV | 207.4 mV |
 
-The row is unmet after three attempts (48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 /
-157.2 mV at attempt 2; docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What is
-left: at the training's upper vref probe, the trim sweep of every slicer still beyond 12 mV but
-one a corner is cut at +31 codes while the eye's edge lies at +41 to +70 codes, so the mean of
-the two probes' edges comes out low; with those edges seen, the same search leaves 9.6 to 15.3 mV
-on the model (emulated, not the RTL). The offsets before and after training at tt, from the
-bench's run by hand at tt for attempt 3 (2026-12-20, started 02:40 UTC; its largest residual,
-39.977 mV, is REL's and CI2's):
+The row is met at tt and ff and missed at ss by 0.58 mV (pending; the first of three new attempts,
+docs/notes/training-reach.md). The three attempts before it were measured on the former figure:
+48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 / 157.2 mV at attempt 2, and 40.0 / 43.6 / 28.6 mV at
+attempt 3 (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What is left at ss is
+mostly a bias. Each sample's model puts its eye's centre 8 to 16 mV below the transistors', so the
+training leaves the mismatch-free circuit 8 mV below its own centre there. Against that, the
+search's trims land above the model's own centre.
+
+What each device group adds to the offset at trim 0, referred to the pad, sigma at tt before and
+after the tails' degeneration (docs/notes/mismatch-groups.md, benches/mismatch/groups.py by hand):
+
+| group | sigma at tt |
+|---|---|
+| CTLE input pair | 11.7 mV, then 11.7 mV |
+| CTLE tails | 38.1 mV, then 24.7 mV |
+| slicers | 35.7 mV, then 36.2 mV |
+| vref DAC | 0.000 mV, then 0.000 mV |
+| all | 57.9 mV, then 50.0 mV |
+
+The residuals at tt, at each slicer's input, from CI6's mismatch bench at tt
+(`python scripts/plot_mismatch.py` on its mismatch.json):
 
 ![slicer offsets, tt](img/mismatch_tt.png)
 
@@ -430,40 +457,44 @@ the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 9 (the ninth: the known answers) | R on the tt model | CI4 |
-| failed cases (logic_failures, 0) | **1** (training) | R on the tt model | CI4 |
-| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 14 | R | CI4 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI4 |
-| reset to done on the block figures at tt | 1879 word clocks (2.35 us); ZQ u, w 15, 16 | R | CI4 |
-| reset to done on the test double / on the development figures (not simulations) | 1963 (2.45 us), 0 failures / 2123 (2.65 us), the training case failing | R | by hand, 2026-12-20 22:57 UTC; docs/regs.md, "Figures" |
-| reset to done on the known answers' models, tt / ss / ff | 1879 / 1962 / 1871 word clocks (2.35 / 2.45 / 2.34 us; the eight trainers 1442 / 1502 / 1436) | R | by hand, 2026-12-20 20:58 UTC |
+| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | CI6 |
+| failed cases (logic_failures, 0) | **2** (training; offset_bits, a listed miss) | R on the tt model | CI6 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | CI6 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI6 |
+| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 1860 word clocks (2.325 us), ZQ u, w 15, 16; 2975 (3.72 us), 7 of 8 bits trained | R | CI6 |
+| reset to done on the test double / on the development figures (not simulations) | 1965 (2.46 us), 0 failures / 1978 (2.47 us), the training and offset cases failing | R | by hand, 2026-12-21 02:52 UTC; docs/regs.md, "Figures" |
 
-The training case fails its check that each trim lies within one code of the model's own centre:
-every trim lies 3.7 to 6.4 codes above it (CI4; 4.7 to 6.4 with the eight trainers in CI2's
-training case); every bit trains and 256 mission words (4096 bits a bit) are error-free on the
-model. The training takes about 30 % longer than the eight trainers did: one copy of the search
-logic serves the 8 bits in passes of 8 word clocks (docs/notes/logic-byte-engine.md).
+The training case fails its check that each trim lies within one code of the loop model's own
+centre: every trim lies 0.5 to 8 codes above it, more the lower a bit's vref (CI6). Every bit
+trains, and 256 mission words (4096 bits a bit) are error-free on the model. On the transistors,
+the lane's bit 0 at tt sits 1.6 mV (even) and 2.4 mV (odd) below its eye's centre, by its sampling
+margins. In the offset case, the +150 mV bit locks at vref 30 and trains; the -150 mV bit locks at
+vref 110 and fails with reason 10 (an upper edge beyond the reach of vref and trims; a listed miss,
+docs/notes/logic-offset-upper-edge.md). The training takes about 30 % longer than the eight
+trainers did: one copy of the search logic serves the 8 bits in passes of 8 word clocks
+(docs/notes/logic-byte-engine.md).
 
 ## The logic's layout
 
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-CI5, with FLOW2's (the same as CI4's, on commit 16e767b's logic) in brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
+CI6, on the search whose probes move (docs/notes/training-reach.md), with CI5's (the byte's engine
+before it) in brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
 own check was run on this layout, and no power or IR figure is given.
 
 | figure (row, limit) | value |
 |---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
-| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 6,236, 524, 238, 13, 0; FLOW2 5,716, 541, 208, 1, 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +38.2 ps (FLOW2 +28.7, the register bus's read path, reg_addr_i to rdata_o) |
-| worst hold slack, slow (flow_hold_slow, at least 0) | +39.9 ps (FLOW2 +40.2, rx_data_i to a checker's input register) |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +223.8 ps (FLOW2 +251.2) |
-| worst hold slack, fast (flow_hold_fast, at least 0) | +17.1 ps (FLOW2 +19.2, the PRBS generator to gear16to8's word_q, inside clk_i) |
+| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 6,310, 616, 252, 1, 0; CI5 6,236, 524, 238, 13, 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +27.4 ps (CI5 +38.2), rst_ni to a checker's error count |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +43.7 ps (CI5 +39.9), a gearbox's reset synchroniser to its neighbour's hi_q |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +221.9 ps (CI5 +223.8) |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +19.7 ps (CI5 +17.1), the same path as the slow corner's |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
-| cells at the flow's synthesis (its report); flip-flops; area | 23,473; 3,682; 3,310 um^2 (FLOW2 23,477, 3,682, 3,320 um^2; the eight trainers' logic: 32,025 cells) |
-| cells with a signal pin; their area; core area; die | 27,386; 3,608 um^2; 9,422 um^2 (FLOW2 27,312; 3,606 um^2; 9,458 um^2, 101.4 um square; the eight trainers' logic in CI2: 35,283; 4,405 um^2; 11,804 um^2; 112.9 um) |
-| the flow's time and CPU (8 threads) | 2,335 s, 10,559 CPU s beside the other benches (detailed routing 1,236 s, 8,403 CPU s); FLOW2 2,354 s, 11,725 CPU s (detailed routing 1,341 s, 9,518 CPU s); the eight trainers' logic in CI2: 3,702 s, 17,383 CPU s (detailed routing 1,786 s, 12,907 CPU s) |
+| cells at the flow's synthesis (its report); flip-flops; area | 25,456; 4,017; 3,590 um^2 (CI5 23,473; 3,682; 3,310 um^2; the eight trainers' logic: 32,025 cells) |
+| cells with a signal pin; core area; die | 29,739; 10,219 um^2; 105.3 um square (CI5 27,386; 9,422 um^2) |
+| the flow's time and CPU (8 threads) | 2,586 s, 11,442 CPU s beside the other benches (detailed routing 1,314 s, 8,964 CPU s); CI5 2,335 s, 10,559 CPU s |
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
@@ -474,7 +505,7 @@ by construction (gear16to8 takes each word on the clk2x_i edge half a word clock
 changes; its clk2x_i registers leave reset through a synchroniser of their own), timed as such
 (a hold multicycle on the paths from word_q); the stock clock tree step builds both trees and
 nothing balances them by hand (the earlier balance and its misses: docs/notes/flow-bring-up.md).
-The routed layout, M3 to M7 (scripts/plot_layout.py from FLOW2's final GDS):
+The routed layout, M3 to M7 (scripts/plot_layout.py from CI6's final GDS):
 
 ![vepod_ctrl routed, M3 to M7](img/layout_ctrl.png)
 
@@ -504,14 +535,16 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| logic_failures | 1 failure of 9 cases (CI4; trims 3.7 to 6.4 codes from the model's centre in CI4, 4.7 to 6.4 in CI2, 3.9 to 5.6 in LOG; attempt 3's search, not kept, 1.1 to 3.8) | at the trained vref the eye's inner edges at the slicers lie at trims +37..+54 and -44..-59, beyond the trims' +-31 at every vref code, so no search in the logic can measure the centre; it needs a trim range that spans the eye or a CTLE linear over the pad's whole swing; three attempts (docs/notes/logic-training-compression.md, logic-training-attempt-2.md, -3.md) |
-| slicer_offset | 43.2 mV at ss (40.0 tt, 28.6 ff; 29 to 36 of 40 slicers within 12 mV; CI2; REL: 40.0 mV at tt, 39.4 ss; CI4, on the byte's engine: 40.0 / 43.6 / 28.6 mV, 31 / 31 / 36 within 12 mV) | the training's upper vref probe cuts the trim sweep at +31 codes for nearly every slicer still beyond 12 mV (the eye's edge at +41 to +70 codes); the model of each sample stands for its transistors within 6.4 mV; three attempts (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md) |
+| logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 and 5 (docs/notes/training-reach.md) |
+| slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempt 4 (docs/notes/training-reach.md) |
 
 Also pending, outside the rows: the dq_slice parent (not built), the stretch row
-vref_training_time (2.35 / 2.45 / 2.34 us in CI4 against 2 us; met by the eight trainers in CI2),
+vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us; met by the eight trainers in CI2),
 CI's time and the layout fault's run. The stretch row timing_margin is met at every corner. Faults:
-REL's fault check is in the README, "Faults"; CI4's fault check: 3 of 3 items passed in 1,203 s
-(model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB, logic_reset 2 bits); in CI2 the three faults planted outside a release were each caught by
+REL's fault check is in the README, "Faults"; CI6's fault check: 3 of 3 items passed in 1,348 s
+(model_eye_height 45.1 to 51.5 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); CI4's:
+3 of 3 in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB, logic_reset
+2 bits); in CI2 the three faults planted outside a release were each caught by
 their rows (its fault check: 3 of 3 items passed, 1328 s): the DQ termination pasted twice
 (model_eye_height: eye_height_err_pct 43.6 / 47.3 / 53.7 % at tt / ss / ff, 1324 s), the CTLE
 decode's missing inverter (ctle_boost_lowest: ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB, 644 s)

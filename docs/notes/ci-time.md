@@ -139,3 +139,26 @@ faults' reruns about 3,170 (lanes) + 1,755 (blocks) + 180 (logic) = 5,100; the w
 22,200. The same benches took about a sixth fewer CPU seconds than in the run of 16e767b, on the
 same code: the machine was less loaded (the CPU seconds of one bench move with the load, as said
 above), so the two runs bound what CI costs here, and neither meets the aims.
+
+## The run on the DDR5-range vref DAC and the search whose probes move
+
+The clean-clone run of commit 1811b5e (the same set-up, 2026-12-21, started 03:03:41 UTC, 8 cores,
+the machine beside it running one flow by hand on 2 cores for its first 6 minutes): exit 0 in 4,162 s
+(69 minutes), `SIGNOFF OPEN`, `make test` 560 passed, spec check 29 of 31 in 2,693 s, fault check
+3 of 3 in 1,348 s. CPU seconds by the benches' own counts:
+
+- the flow: 11,442 (2,586 s; its detailed router 8,964 CPU s in 1,314 s). The search's state took
+  the cells at synthesis from 23,473 to 25,456 and the core from 9,422 to 10,219 um^2.
+- the lanes: 1,241 / 1,214 / 1,275 (each the blocks' work, 629 to 642, and its deck, 572 to 646).
+- the blocks: 639 / 644 / 638. Its vref task went from about 8 to 42 CPU s: 128 codes, 283
+  transistors.
+- mismatch: 697 / 658 / 697, against 372 / 377 / 402. The new measurement's far-pad deck (223 to
+  230) and eye decks (37 to 48) are most of the rise: the far pad runs at a 1 ps step, since 2 ps
+  moved an eye's centre by up to 3 mV against a row of 12.
+- the logic: about 180.
+
+That is about 19,300 for the spec check. The faults' reruns took about 4,320 (lanes) + 2,270
+(blocks) + 180 (logic) = 6,770, so the whole run took about 26,100. The run misses the aims of
+45 minutes and 14,000 CPU s by more than before, and 2 cores cannot carry it in 120 minutes.
+What would cut it stands as in the section above. On this change's part, a far pad shared with
+the blocks bench's tx_prbs deck (the same transmitter and channel) was not tried.

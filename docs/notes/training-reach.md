@@ -65,7 +65,7 @@ model.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| slicer_offset_mv (at most 12 mV) | **9.78** | **12.58** (seed 14, even) | **9.70** |
+| slicer_offset_mv (at most 12 mV) | **9.78** | **12.58** (seed 13, even) | **9.70** |
 | residuals within 12 mV, of 40 | 40 | 38 | 40 |
 | residual mean, sigma (mV) | -4.4, 3.7 | -6.2, 4.1 | -3.9, 4.7 |
 | mismatch-free circuit's even residual, per trained code set (mV) | -4.5, -5.5 | -8.1 | -4.2, -7.3 |
@@ -112,8 +112,47 @@ The offset case (offset_bits, a listed miss among the failures):
   code and trim reach the eye's upper edge (the note "Logic: a bit offset by -150 mV has an upper
   edge beyond vref and trims").
 
+## What the mismatch bench says about the two centres
+
+On each sample the bench prints three things at the slicer's input: its trip on the transistors,
+the centre of its eye on the transistors, and the centre of the eye that the sample's model gives.
+Over the 40 slicers of the runs above (tt / ss / ff, in mV):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| trip less the model's centre: mean, least, largest | +7.4, -0.4, +22.6 | +5.9, +0.4, +15.8 | +9.5, +0.8, +30.2 |
+| the transistors' centre less the model's: mean, least, largest | +11.8, +9.0, +19.1 | +12.1, +7.8, +16.4 | +13.4, +10.2, +22.4 |
+| the residual, trip less the transistors' centre: largest magnitude | 9.78 | 12.58 | 9.70 |
+
+The samples whose trips lie furthest above the model's centre are the ones whose transistor eye
+lies furthest above the model's eye, so the residual against the transistors is smaller than the
+trips' distance from the model's centre. The same holds in the lane at tt, on bit 0's trained codes
+(vref 74, trims -1 / -1; lane run above). The lowest '1' lies 105.0 mV above the even slicer's
+threshold and the highest '0' 101.8 mV below it (odd: 105.9 and 101.0 mV). So on the transistors
+that slicer sits 1.6 mV below the centre of its eye (the odd one 2.4 mV). The training case, on the
+loop model, puts the same trims 2.5 codes above that model's centre.
+
+Part of what the training case judges is therefore the loop model's centre, not the search. That
+centre is the midpoint of the loop model's lowest '1' and highest '0' over PRBS7 at the slicer's
+instant; the lane's margins measure the same on the transistors over its 256 bits. These figures were read from the runs above; no run was made on another model to
+separate the two.
+
 ## Training time
 
 vref_train_us at tt: 2.325 us, in the lane bench's blocks part, against 2.35 before. The coarse
 sweep still has 32 trials. The moves and the extra lock tries are taken only by the bits that
-need them; the offset case takes 2469 word clocks.
+need them. The offset case takes 2469 word clocks with the upper probe's top at 124, and 2975 in the
+CI run, where the -150 mV bit's probe moves once more, to 126, before it fails. The CI run of commit
+1811b5e (2026-12-21, started 03:03:41 UTC) printed the same slicer_offset, logic and lane figures as
+the runs by hand above. It gave 2.325 / 2.4325 / 2.25875 us at tt / ss / ff.
+
+## The logic's cost
+
+The search's added state (each bit's probes, their moves and two flags, the 7-bit vref fields) and
+its moves' arithmetic took vepod_ctrl from 23,473 to 25,752 cells at the flow's synthesis (4,017
+flip-flops, 3,630 um^2; synth_stat.txt). That is the flow bench by hand on the search before the
+upper probe's top moved from 124 to 126, a constant: `benches/flow/flow.py --run /tmp/flowrtl/run
+--cores 2`, 2026-12-21 01:22 to 03:09 UTC, beside the other runs on 2 cores. Its figures: 29,816
+cells placed in a core of 10,328 um^2 (9,422 before), the router's passes ending at 0 violations
+(6,485, 612, 270, 4, 0), setup +45.3 ps (slow) and +214.1 ps (fast), hold +38.2 ps (slow) and
++19.3 ps (fast), 11,556 CPU s. The CI run's flow bench gives the figures of record.
