@@ -110,7 +110,8 @@ by the corner's far-pad PRBS7 waveform and read at the model's sampling instants
 9.70 mV, met at tt and ff, 0.58 mV over at ss (seed 13's even slicer; 38 of 40 within 12 mV). It was
 40.0 / 43.6 / 28.6 mV on the former figure with the 6-bit DAC. The vref DAC now spans DDR5's VrefDQ
 range, the search moves a probe until each edge lies inside the trims' reach, and the CTLE's tails
-are degenerated (docs/notes/training-reach.md, the new attempt; docs/notes/mismatch-eye-centre.md,
+are degenerated (docs/notes/training-reach.md, new attempt 4, and attempts 5 and 6, not kept, 12.28 and
+13.15 mV at ss; docs/notes/mismatch-eye-centre.md,
 the measurement; docs/notes/mismatch-groups.md, the tails). What is left at ss is mostly a bias: the
 training runs on each sample's model, whose eye centre lies 8 to 16 mV below the transistors', and
 the mismatch-free circuit ends 8 mV below its own centre there. logic_failures: 2 of 10 cases. The

@@ -393,7 +393,7 @@ residuals) and R (training); run CI6.
 | bits whose training failed; probe moves; bits that locked at a later try | 0; 0; 0 | 0; 1; 0 | 0; 0; 0 |
 | smallest eye opening at a slicer's instants | 197.9 mV | 149.4 mV | 207.4 mV |
 
-The row is met at tt and ff and missed at ss by 0.58 mV (pending; the first of three new attempts,
+The row is met at tt and ff and missed at ss by 0.58 mV (pending; the first of three new attempts; attempts 5 and 6, not kept, gave 12.28 and 13.15 mV at ss,
 docs/notes/training-reach.md). The three attempts before it were measured on the former figure:
 48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 / 157.2 mV at attempt 2, and 40.0 / 43.6 / 28.6 mV at
 attempt 3 (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What is left at ss is
@@ -535,8 +535,8 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 and 5 (docs/notes/training-reach.md) |
-| slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempt 4 (docs/notes/training-reach.md) |
+| logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 to 6 (docs/notes/training-reach.md) |
+| slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempts 4 to 6 (docs/notes/training-reach.md; 5 and 6, not kept: 12.28 and 13.15 mV at ss) |
 
 Also pending, outside the rows: the dq_slice parent (not built), the stretch row
 vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us; met by the eight trainers in CI2),

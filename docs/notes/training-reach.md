@@ -1,4 +1,4 @@
-# Training that reaches the eye: the DDR5 vref range, probes that move, the lock's vref tries (slicer offset attempt 4, training attempts 4 and 5)
+# Training that reaches the eye: the DDR5 vref range, probes that move, the lock's vref tries (slicer offset and training, attempts 4 to 6)
 
 Rows: slicer_offset (mismatch.slicer_offset_mv, at most 12 mV) and logic_failures
 (logic.failures, none). Before this: three recorded attempts each (docs/notes/mismatch-bench.md,
@@ -111,6 +111,29 @@ The offset case (offset_bits, a listed miss among the failures):
 - the -150 mV bit locks at try 8 and fails with reason 10: with its threshold 150 mV low, no vref
   code and trim reach the eye's upper edge (the note "Logic: a bit offset by -150 mV has an upper
   edge beyond vref and trims").
+
+## Attempts 5 and 6: a nearer vref, not kept
+
+Both put each bit's coarse vref nearer its eye's centre, so that less of the centre is left to the
+trims. Each was run on a scratch copy of commit 39acb20's logic:
+
+- `benches/mismatch/mismatch.py --corner ss`, 2026-12-21, from 04:19 UTC, beside the second CI run;
+- `benches/logic/logic.py --cases training`, at 02:42 (attempt 5) and 04:36 UTC (attempt 6).
+
+Offsets and residuals are from the transistor schematic. The training is the RTL on the models.
+
+| | kept (attempt 4) | attempt 5: coarse trials of 16 words, not 4 | attempt 6: coarse sweep every 2nd code (63 trials), not every 4th |
+|---|---|---|---|
+| slicer_offset_mv at ss (at most 12) | 12.58 | 12.28 | 13.15 |
+| residuals within 12 mV at ss, of 40 | 38 | 39 | 38 |
+| residual mean, sigma at ss (mV) | -6.2, 4.1 | -6.4, 3.9 | -6.3, 4.1 |
+| training case: trims above the loop model's centre (codes) | 0.5 to 8.0 | 2 to 6 | 0.5 to 6.7 |
+| training case: reset to done (word clocks) | 1860 | 2229 | 2019 |
+
+Neither meets the row. The mean residual, the model's bias, is the same in all three; the better
+V* only moves which slicer is worst. The longer trials cost 369 word clocks (0.46 us) of training
+for 0.3 mV; the finer sweep is worse. Neither is kept. What would move the row is the model's
+far-pad eye, which lies 8 to 16 mV below the transistors' at the slicers: the training runs on it.
 
 ## What the mismatch bench says about the two centres
 
