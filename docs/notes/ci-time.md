@@ -162,3 +162,9 @@ That is about 19,300 for the spec check. The faults' reruns took about 4,320 (la
 45 minutes and 14,000 CPU s by more than before, and 2 cores cannot carry it in 120 minutes.
 What would cut it stands as in the section above. On this change's part, a far pad shared with
 the blocks bench's tx_prbs deck (the same transmitter and channel) was not tried.
+
+A second clean-clone run, of commit 39acb20 (the same code, with this run's docs; 2026-12-21, started
+04:19:40 UTC, 8 cores), took 5,257 s (88 minutes): its spec check 3,631 s and its fault check
+1,457 s. It gave every figure of the run of 1811b5e, the flow's slacks included. For its first 17
+minutes it shared the machine with two mismatch runs and a logic run by hand (the training note's
+attempts 5 and 6), which shows how CI's time moves with the load beside it.
