@@ -249,20 +249,27 @@ def replay(trials, lo, hi, n, vdd):
     return 0.5 * (a + b)
 
 
+def _curve(x, y, what, xname):
+    """x, y as float arrays of a curve y(x): one shape, two points at least, every value finite, x
+    rising strictly; else MismatchError naming the curve (what) and its abscissa (xname)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise MismatchError(f"the {what} needs two arrays of one shape, two points at least")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MismatchError(f"the {what} holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MismatchError(f"the {what}'s {xname} does not rise strictly")
+    return x, y
+
+
 # --- the path to the pad ---------------------------------------------------------------------------
 
 def refer_to_input(u, y, y_trip):
     """u where y(u) = y_trip, by linear interpolation of a DC transfer that rises strictly over its
     points (the CTLE: u = pad - vref, y = outp - outn). Raises outside the sweep or where y does not
     rise."""
-    u = np.asarray(u, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if u.ndim != 1 or u.shape != y.shape or u.size < 2:
-        raise MismatchError("the transfer needs two arrays of one shape, two points at least")
-    if not (np.all(np.isfinite(u)) and np.all(np.isfinite(y))):
-        raise MismatchError("the transfer holds a value that is not finite")
-    if np.any(np.diff(u) <= 0):
-        raise MismatchError("the transfer's input does not rise")
+    u, y = _curve(u, y, "transfer", "input")
     if np.any(np.diff(y) <= 0):
         raise MismatchError("the transfer's output does not rise strictly: no inverse")
     if not y[0] <= y_trip <= y[-1]:
@@ -380,15 +387,8 @@ def eye_stream(run_in, n_tail, period=127):
 def read_at(t, y, instants):
     """y(t) read at each of instants [s], linear between the waveform's points (t strictly rising,
     every value finite); an instant outside [t[0], t[-1]] raises."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
+    t, y = _curve(t, y, "waveform", "time")
     x = np.asarray(instants, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
-        raise MismatchError("a waveform needs two arrays of one shape, two points at least")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MismatchError("the waveform holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MismatchError("the waveform's time does not rise strictly")
     if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)):
         raise MismatchError("the instants must be a non-empty list of finite times")
     if x.min() < t[0] or x.max() > t[-1]:

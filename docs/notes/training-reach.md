@@ -174,8 +174,8 @@ the runs by hand above. It gave 2.325 / 2.4325 / 2.25875 us at tt / ss / ff.
 The search's added state (each bit's probes, their moves and two flags, the 7-bit vref fields) and
 its moves' arithmetic took vepod_ctrl from 23,473 to 25,752 cells at the flow's synthesis (4,017
 flip-flops, 3,630 um^2; synth_stat.txt). That is the flow bench by hand on the search before the
-upper probe's top moved from 124 to 126, a constant: `benches/flow/flow.py --run /tmp/flowrtl/run
---cores 2`, 2026-12-21 01:22 to 03:09 UTC, beside the other runs on 2 cores. Its figures: 29,816
+upper probe's top moved from 124 to 126, a constant: `benches/flow/flow.py --run <scratch
+folder> --cores 2`, 2026-12-21 01:22 to 03:09 UTC, beside the other runs on 2 cores. Its figures: 29,816
 cells placed in a core of 10,328 um^2 (9,422 before), the router's passes ending at 0 violations
 (6,485, 612, 270, 4, 0), setup +45.3 ps (slow) and +214.1 ps (fast), hold +38.2 ps (slow) and
 +19.3 ps (fast), 11,556 CPU s. The CI run's flow bench gives the figures of record.
