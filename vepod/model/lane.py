@@ -50,7 +50,7 @@ from . import receiver as rcv
 from .channel import ChannelSpec
 from .figures import BlockFigures
 from .link import LinkModel, LinkRun, crossings, prbs_start
-from .settings import VREF_RESET, Codes, LaneSettings
+from .settings import NEIGHBOUR_PATTERNS, VREF_RESET, Codes, LaneSettings
 
 N_PHASE = 64                  # the lane's fold: phases a UI (benches/lane/lane.py, measure)
 LAGS = range(0, 4)            # the lane's fold: lags searched from t_ref = t_cmp0 - 2 ui
@@ -181,17 +181,24 @@ class LaneModel:
         t_pk = pulse.t[k]
         return t_pk + np.arange(-per_ui * 3 // 2, per_ui * 3 // 2 + 1) * (self.ui / per_ui)
 
-    def eye_pda(self, codes) -> pda.PdaEye:
-        """The peak-distortion eye at the CTLE output (y domain, ideal rails), phases after the bit's
-        grid time."""
+    def eye_pulse(self, codes) -> pda.PdaEye:
+        """The eye of the pulse's superposition (pda.pda_eye on pulse(): the responses through the
+        whole chain, the edges' difference kept to EDGE_UI after the peak), ideal rails, phases
+        after the bit's grid time: the logic's loop model decides on this superposition, and its
+        centre is the model's timing reference (where bit n's eye is placed: sampling, the
+        same-bits fold, the bounce's window). Not a worst case: eye_pda is."""
         c = Codes.of(codes)
         pulse = self.pulse(c)
         return pda.pda_eye(pulse, _identity, self._tau_grid(pulse))
 
+    def eye_pda(self, codes) -> pda.PdaEye:
+        """The worst-case eye (placeholder: the pulse's superposition until the bound is built)."""
+        return self.eye_pulse(codes)
+
     def pulse_response(self, codes) -> PulseResponse:
         c = Codes.of(codes)
         pulse = self.pulse(c)
-        e = self.eye_pda(c)
+        e = self.eye_pulse(c)
         n, P, _ = pulse.cursors(np.array([e.centre]))
         main = int(np.nonzero(n == 0)[0][0])
         # cursors ordered earliest bit first: bit n contributes p(tau - n ui); list by k = -n
@@ -230,7 +237,7 @@ class LaneModel:
         from the eye's centre (d_e, d_o, in (-0.5, 0.5])."""
         c = Codes.of(codes)
         fg = self.fg
-        e = self.eye_pda(c)
+        e = self.eye_pulse(c)
         pr, pf, _ = self._strobe_phases(c.u, c.vref)
         d = fg.strobe_delay_s[c.strobe]
         ap = fg.slicer_aperture_s
@@ -259,31 +266,35 @@ class LaneModel:
         b = self.st.sent_stream() if bits is None else np.asarray(bits, dtype=int)
         return b
 
-    @functools.lru_cache(maxsize=8)
-    def _run_cached(self, codes: Codes, key: bytes, bounce: bool) -> LinkRun:
+    @functools.lru_cache(maxsize=12)
+    def _run_cached(self, codes: Codes, key: bytes, bounce: bool, neighbours: str) -> LinkRun:
         bits = np.frombuffer(key, dtype=np.int8).astype(int)
         p = prbs_start(bits)
-        return self.link.run(codes, bits, t_stop=self.st.t_stop(p), bounce=bounce)
+        return self.link.run(codes, bits, t_stop=self.st.t_stop(p), bounce=bounce,
+                             neighbours=neighbours)
 
-    def run(self, codes, bits=None, bounce=True) -> LinkRun:
+    def run(self, codes, bits=None, bounce=True, neighbours="phases") -> LinkRun:
         """The model's lane for DQ's sent stream (default: the lane's, settings.sent_stream), to
-        the lane run's stop time."""
+        the lane run's stop time, the neighbours sending `neighbours` (NEIGHBOUR_PATTERNS)."""
         b = self._bits(bits)
-        return self._run_cached(Codes.of(codes), b.astype(np.int8).tobytes(), bool(bounce))
+        if neighbours not in NEIGHBOUR_PATTERNS:
+            raise ValueError(f"neighbours must be one of {NEIGHBOUR_PATTERNS}, got {neighbours!r}")
+        return self._run_cached(Codes.of(codes), b.astype(np.int8).tobytes(), bool(bounce),
+                                neighbours)
 
-    def eye_same_bits(self, codes, bits=None, bounce=True) -> SameBits:
+    def eye_same_bits(self, codes, bits=None, bounce=True, neighbours="phases") -> SameBits:
         """The same-bits eye (module's text): the lane's compared bits (after prbs_start and the
         preamble), the fold from the even or odd clock edge that takes the first of them."""
         c = Codes.of(codes)
         b = self._bits(bits)
         st, ui = self.st, self.ui
-        run = self.run(c, b, bounce)
+        run = self.run(c, b, bounce, neighbours)
         p = prbs_start(b)
         prbs = b[p:]
         pre, ncmp = st.preamble_bits, st.compared_bits
         if prbs.size < pre + ncmp:
             raise ValueError(f"the sent stream holds {prbs.size} PRBS7 bits, {pre + ncmp} needed")
-        e = self.eye_pda(c)
+        e = self.eye_pulse(c)
         edges = np.concatenate([run.clk_e, run.clk_o])
         n_of = np.round((edges + run.aperture - st.t_grid0 - e.centre) / ui).astype(int)
         hit = np.nonzero(n_of == p + pre)[0]
@@ -301,7 +312,7 @@ class LaneModel:
                     t_cmp0=t_cmp0, compared=compared)
         return SameBits(height_v=ey.height, width_ui=ey.width_ui, fold=fold)
 
-    def margins_same_bits(self, codes, bits=None, bounce=True) -> dict:
+    def margins_same_bits(self, codes, bits=None, bounce=True, neighbours="phases") -> dict:
         """Each slicer's sampling margin over the same-bits eye's compared bits ({'e': Margin,
         'o': Margin}, vepod.measure.margin): the model's CTLE output y on the same run, sampled
         at each slicer's own instants (its clock edges in the run, the even one's at DQS's rising
@@ -311,8 +322,8 @@ class LaneModel:
         measures the lane's with the same function, from its own first compared edge."""
         c = Codes.of(codes)
         b = self._bits(bits)
-        sb = self.eye_same_bits(c, b, bounce)
-        run = self.run(c, b, bounce)
+        sb = self.eye_same_bits(c, b, bounce, neighbours)
+        run = self.run(c, b, bounce, neighbours)
         f = sb.fold
         return slicer_margins(run.t, run.y, run.clk_e, run.clk_o, run.aperture, f.t_cmp0,
                               f.compared, rcv.trip(self.fg, c.trim_e), rcv.trip(self.fg, c.trim_o))
@@ -323,17 +334,17 @@ class LaneModel:
         st, ui = self.st, self.ui
         p = prbs_start(bits)
         c = Codes.of(run.codes)
-        e = self.eye_pda(c)
+        e = self.eye_pulse(c)
         t0 = st.t_grid0 + (p + st.preamble_bits) * ui + e.centre - 0.5 * ui
         return t0, t0 + st.compared_bits * ui
 
-    def bounce(self, codes, bits=None) -> dict:
+    def bounce(self, codes, bits=None, neighbours="phases") -> dict:
         """The bounce figures over the compared window, in mV, with the lane's names:
         bounce_tx_vssq_mv (largest |v(vssq_tx)| against the board), bounce_tx_vddq_mv (largest
         |v(vddq_tx) - VDDQ|), bounce_rx_vddq_mv, bounce_rx_vssq_mv, vref_pp_mv."""
         c = Codes.of(codes)
         b = self._bits(bits)
-        run = self.run(c, b, True)
+        run = self.run(c, b, True, neighbours)
         t0, t1 = self._window(run, b)
         k = (run.t >= t0) & (run.t <= t1)
         v = self.fg.vdd
@@ -343,12 +354,13 @@ class LaneModel:
                 "bounce_rx_vssq_mv": 1e3 * float(np.max(np.abs(run.rx_ss[k]))),
                 "vref_pp_mv": 1e3 * float(np.ptp(run.v_ref[k]))}
 
-    def bounce_budget(self, codes, bits=None) -> dict:
-        """dv1, dv0 [V] and dt [s] of the bounce (module's text), from the lane's bits."""
+    def bounce_budget_of(self, codes, bits=None, neighbours="phases") -> dict:
+        """dv1, dv0 [V] and dt [s] of the bounce (module's text), from the lane's bits, with the
+        neighbours sending `neighbours` (NEIGHBOUR_PATTERNS)."""
         c = Codes.of(codes)
         b = self._bits(bits)
-        run = self.run(c, b, True)
-        e = self.eye_pda(c)
+        run = self.run(c, b, True, neighbours)
+        e = self.eye_pulse(c)
         st, ui = self.st, self.ui
         p = prbs_start(b)
         n = np.arange(p + st.preamble_bits, p + st.preamble_bits + st.compared_bits)
@@ -374,6 +386,25 @@ class LaneModel:
                 shifts.append(dd[np.abs(dd) < 0.5 * ui])
         sh = np.concatenate(shifts) if shifts else np.zeros(1)
         return {"dv1": dv1, "dv0": dv0, "dt": float(np.ptp(sh)) if sh.size else 0.0}
+
+    def bounce_budget(self, codes, bits=None) -> dict:
+        """The budget (module's text): each of dv1, dv0 [V] and dt [s] the largest over the
+        neighbours' patterns (NEIGHBOUR_PATTERNS: their own phases, all in phase with DQ, all
+        inverted), and for each the pattern that set it (pattern_dv1, pattern_dv0, pattern_dt;
+        the first in NEIGHBOUR_PATTERNS' order on a tie)."""
+        each = {nb: self.bounce_budget_of(codes, bits, nb) for nb in NEIGHBOUR_PATTERNS}
+        out = {}
+        for term in ("dv1", "dv0", "dt"):
+            worst = max(NEIGHBOUR_PATTERNS, key=lambda nb: (each[nb][term],
+                                                            -NEIGHBOUR_PATTERNS.index(nb)))
+            out[term] = each[worst][term]
+            out[f"pattern_{term}"] = worst
+        out["each"] = each
+        return out
+
+    def worst_neighbours(self, codes, bits=None) -> str:
+        """The neighbours' pattern that sets the budget's timing term (the lane bench runs it)."""
+        return self.bounce_budget(codes, bits)["pattern_dt"]
 
     def eye_worst(self, codes) -> tuple:
         """(height_v, width_ui): the peak-distortion eye less the bounce budget."""

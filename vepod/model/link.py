@@ -288,9 +288,11 @@ class LinkModel:
         return self.ctle_out(self.ctle_response(g, codes.boost), mct.curve(self.fg, codes.boost),
                              v_far - frac * self.vdd, u_off)
 
-    def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False) -> LinkRun:
+    def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False,
+            neighbours="phases") -> LinkRun:
         """The lane's waveforms for DQ's sent stream `bits` (bit n on t_grid(n)) at these codes.
-        only_strobe: DQ and the neighbours held low (their DC currents only), DQS alone switching."""
+        only_strobe: DQ and the neighbours held low (their DC currents only), DQS alone switching.
+        neighbours: the neighbours' pattern (settings.NEIGHBOUR_PATTERNS)."""
         codes = Codes.of(codes)
         fg, st, ui = self.fg, self.st, self.ui
         bits = md._bits("bits", bits)
@@ -309,7 +311,7 @@ class LinkModel:
                                                    initial=DQ_INITIAL)
         drivers = [(x_dq, dq_src.r_s, self._cached_link(g, dq_src.r_s, r_odt, fg.ctle_cin_f),
                     r_odt)]
-        for nb in st.neighbour_bits(bits.size):
+        for nb in st.neighbour_bits(bits.size, neighbours, bits):
             x_nb = low if only_strobe else md.source_x(t, nb, st.t_grid0, ui, bench)
             drivers.append((x_nb, BENCH_R_S, self._cached_link(g, BENCH_R_S, NEIGHBOUR_R_T, 0.0),
                             NEIGHBOUR_R_T))

@@ -5,7 +5,9 @@ and the transistor lane's can be compared bit for bit:
   t_grid(n) = data_change_s + dq_launch_s + n ui      the grid time of sent bit n (DQ; the
                                                       serialiser's latency is in the tx figures)
   neighbour k sends roll(prbs7(n + 127), -offset_k)[:n] from t_data + dq_launch (bit 0 there), as
-  benches/lane/lane.py writes it; DQS toggles every UI from t_data + dq_launch + dqs_phase, its
+  benches/lane/lane.py writes it (the neighbours' pattern "phases"); with the pattern "in_phase"
+  every neighbour sends DQ's own sent bits on the same grid, with "inverted" their complement
+  (NEIGHBOUR_PATTERNS, the byte's worst switching: all eight lines moving together); DQS toggles every UI from t_data + dq_launch + dqs_phase, its
   first bit high (so its first edge falls one UI later).
 Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..127, trims -31..+31,
 strobe 0..31; the lane runs on those that the logic found on the model (benches/blocks).
@@ -30,6 +32,8 @@ RESET_BITS = 40
 N_NEIGHBOURS = 7
 VREF_MAX = 127        # the 7-bit vref DAC's top code
 VREF_RESET = 70       # the logic's reset vref code: 70 % of VDDQ (vref = VDDQ (70 + code)/200)
+# the neighbours' patterns (module's text): their own PRBS7 phases, DQ's bits, DQ's bits inverted
+NEIGHBOUR_PATTERNS = ("phases", "in_phase", "inverted")
 
 
 def _int(name, v, lo, hi):
@@ -152,10 +156,22 @@ class LaneSettings:
         """The lane run's stop time [s]: data_change_s + (prbs_start + n_after) ui."""
         return self.data_change_s + (prbs_start + self.n_after) * self.ui_s
 
-    def neighbour_bits(self, n_bits) -> list:
-        """The 7 neighbours' streams of n_bits, as lane.py writes them."""
-        return [np.roll(prbs7(n_bits + 127), -off)[:n_bits]
-                for off in self.neighbour_offset_bits[:N_NEIGHBOURS]]
+    def neighbour_bits(self, n_bits, pattern="phases", dq_bits=None) -> list:
+        """The 7 neighbours' streams of n_bits in one of NEIGHBOUR_PATTERNS (module's text), as
+        lane.py writes them; dq_bits (DQ's sent bits, n_bits of them) for in_phase and inverted."""
+        if pattern not in NEIGHBOUR_PATTERNS:
+            raise ValueError(f"the neighbours' pattern must be one of {NEIGHBOUR_PATTERNS}, "
+                             f"got {pattern!r}")
+        if pattern == "phases":
+            return [np.roll(prbs7(n_bits + 127), -off)[:n_bits]
+                    for off in self.neighbour_offset_bits[:N_NEIGHBOURS]]
+        if dq_bits is None:
+            raise ValueError(f"the neighbours' pattern {pattern!r} needs DQ's bits")
+        b = np.asarray(dq_bits)
+        if b.ndim != 1 or b.size != n_bits or not np.all((b == 0) | (b == 1)):
+            raise ValueError(f"DQ's bits must be {n_bits} values of 0/1")
+        b = b.astype(int)
+        return [b.copy() if pattern == "in_phase" else 1 - b for _ in range(N_NEIGHBOURS)]
 
     def dqs_bits(self, t_stop) -> np.ndarray:
         """DQS_t's control bits: toggling every UI, the first high (lane.py)."""
