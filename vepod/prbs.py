@@ -36,3 +36,15 @@ def bytes_to_bits(byte_values) -> np.ndarray:
             raise ValueError(f"not a byte: {b!r}")
         out.extend((int(b) >> k) & 1 for k in range(8))
     return np.array(out, dtype=np.uint8)
+
+
+def bits_to_bytes(bits) -> list:
+    """The serialiser's input bytes that send `bits` (0/1, a whole number of bytes) in serial
+    order: the inverse of bytes_to_bits (bit 0, d0, of each byte first)."""
+    b = np.asarray(bits)
+    if b.ndim != 1 or b.size == 0 or b.size % 8:
+        raise ValueError(f"bits must be a non-empty whole number of bytes, got {b.size} bits")
+    if not np.all((b == 0) | (b == 1)):
+        raise ValueError("bits must be 0/1")
+    w = b.astype(int).reshape(-1, 8) << np.arange(8)
+    return [int(x) for x in w.sum(axis=1)]

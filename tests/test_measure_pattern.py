@@ -1,0 +1,83 @@
+"""vepod/measure/pattern.py: the opening of a `one` and a `zero` pattern over phases, on
+waveforms whose answer is known by construction."""
+import numpy as np
+import pytest
+
+from vepod.measure import pattern_opening
+
+UI = 78.125e-12
+T1, T0 = 5e-9, 12e-9          # the sampled bits' grid times
+TAU = 0.8e-9                  # the model's phase
+GRID = np.arange(0.0, 20e-9, 0.5e-12)
+
+
+def wave(peak_at_ui, y1_peak=0.10, slope=0.5, y0=-0.05, y0_slope=0.0):
+    """(t, v): v a triangle around T1 + TAU + peak_at_ui ui (y1_peak, falling `slope` V a UI either
+    side), and around T0 + TAU a line y0 + y0_slope (tau - TAU)/ui; -0.05 V elsewhere; t a
+    0.5 ps grid with the corners added (not uniform)."""
+    pk = T1 + TAU + peak_at_ui * UI
+    tb = [0.0, pk - 2 * UI, pk, pk + 2 * UI, T0 + TAU - 2 * UI, T0 + TAU + 2 * UI, 20e-9]
+    vb = [-0.05, y1_peak - 2 * slope, y1_peak, y1_peak - 2 * slope, y0 - 2 * y0_slope,
+          y0 + 2 * y0_slope, -0.05]
+    t = np.unique(np.concatenate([GRID, tb]))
+    return t, np.interp(t, tb, vb)
+
+
+@pytest.mark.parametrize("peak", [-10 / 64, 10 / 64])
+def test_known_opening_its_phase_and_width(peak):
+    o = pattern_opening(*wave(peak), T1, T0, TAU, UI)
+    assert o.open_v == pytest.approx(0.15, abs=1e-9)                 # 0.10 - (-0.05)
+    assert o.tau_best == pytest.approx(TAU + peak * UI, abs=1e-15)
+    assert o.at_model_v == pytest.approx(0.15 - 0.5 * 10 / 64, abs=1e-9)
+    assert o.width_ui == pytest.approx(0.6, abs=1e-6)                # 0.15 / 0.5 either side
+    assert o.tau.size == 97 and o.tau[48] == pytest.approx(TAU)      # 1.5 UI at ui/64
+    assert np.diff(o.tau) == pytest.approx(np.full(96, UI / 64))
+
+
+def test_a_sloping_zero_moves_the_best_phase():
+    # y1 - y0 = 0.15 - 0.5 |x| - s x (x in UI): best at x = 0, 0.15; it closes at 0.15 / (0.5 + s)
+    # on the side where s x > 0 and at 0.15 / (0.5 - s) on the other
+    for s in (0.1, -0.1):
+        t, v = wave(0.0, y0_slope=s)
+        o = pattern_opening(t, v, T1, T0, TAU, UI)
+        assert o.open_v == pytest.approx(0.15, abs=1e-9)
+        assert o.width_ui == pytest.approx(0.15 / 0.6 + 0.15 / 0.4, abs=1e-6)
+        y0 = np.interp(T0 + o.tau, t, v)
+        assert np.allclose(o.y0, y0)
+
+
+def test_swapped_patterns_do_not_open():
+    # y0 - y1 = -0.15 + 0.1 |x|: highest at the span's ends, still closed
+    o = pattern_opening(*wave(0.0, slope=0.1), T0, T1, TAU, UI)
+    assert o.open_v == pytest.approx(-0.15 + 0.1 * 0.75, abs=1e-9)
+    assert o.at_model_v == pytest.approx(-0.15, abs=1e-9)
+    assert o.width_ui == 0.0
+
+
+def test_a_half_height_is_seen():
+    a = pattern_opening(*wave(0.0), T1, T0, TAU, UI)
+    b = pattern_opening(*wave(0.0, y1_peak=0.025), T1, T0, TAU, UI)
+    assert a.open_v == pytest.approx(2 * b.open_v, abs=1e-9)
+    assert a.width_ui == pytest.approx(2 * b.width_ui, abs=1e-6)
+
+
+def test_bad_or_garbled_input_fails():
+    T, v = wave(0.0)
+    with pytest.raises(ValueError, match="end of the phases"):
+        pattern_opening(*wave(0.0, slope=0.1), T1, T0, TAU, UI)    # open over the whole span
+    with pytest.raises(ValueError, match="outside the waveform"):
+        pattern_opening(T, v, T1, 19.5e-9, TAU, UI)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError):
+        pattern_opening(T, bad, T1, T0, TAU, UI)
+    with pytest.raises(ValueError):
+        pattern_opening(T[::-1], v, T1, T0, TAU, UI)
+    with pytest.raises(ValueError):
+        pattern_opening(T, v[:-1], T1, T0, TAU, UI)
+    for kw in ({"ui": 0.0}, {"span_ui": -1.0}, {"per_ui": 2}, {"per_ui": 64.0}):
+        args = {"ui": UI, **kw}
+        with pytest.raises(ValueError):
+            pattern_opening(T, v, T1, T0, TAU, **args)
+    with pytest.raises(ValueError):
+        pattern_opening(T, v, float("nan"), T0, TAU, UI)
