@@ -9,6 +9,7 @@ import os
 import pathlib
 import re
 import subprocess
+import types
 
 import numpy as np
 import pytest
@@ -272,3 +273,185 @@ def test_a_vref_code_beyond_seven_bits_fails(tmp_path):
     st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
     with pytest.raises(Exception, match="does not fit 7 bits"):
         lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
+
+
+# --- the neighbours' patterns: the deck's neighbour sources, the model's streams -------------
+
+from vepod.model.settings import NEIGHBOUR_PATTERNS, LaneSettings   # noqa: E402
+from vepod.prbs import bytes_to_bits, prbs7                           # noqa: E402
+
+BYTES = [0] * 5 + [0x5a, 0xc3, 0x0f, 0xf0, 0x81, 0x7e, 0x33, 0xcc, 0x01, 0x80, 0xa5, 0x5a]
+
+
+def _deck_st():
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": 74, "trim_even": -1,
+                   "trim_odd": -1, "strobe": 19}
+    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
+    return st
+
+
+def _b_source_points(deck, name):
+    """(t, v) of the B source `B<name>`'s pwl(time, ...) in a deck."""
+    m = re.search(rf"^B{name} \S+ \S+ V = pwl\(time, (.*?)\)$", deck, re.M | re.S)
+    assert m, name
+    nums = [float(x) for x in re.split(r"[,\s+]+", m.group(1).replace("\n", " ")) if x]
+    return np.array(nums[0::2]), np.array(nums[1::2])
+
+
+def _levels(deck, name, t0, step, n, hi):
+    """The bits that source `name` holds at the middles of n slots of `step` from t0."""
+    t, v = _b_source_points(deck, name)
+    x = np.interp(t0 + (np.arange(n) + 0.5) * step, t, v) / hi
+    assert np.all((np.abs(x) < 1e-9) | (np.abs(x - 1) < 1e-9))
+    return np.round(x).astype(int)
+
+
+def _deck_streams(deck, st, n_bytes):
+    """DQ's bits as the deck's serialiser inputs hold them (d0..d7 a byte), and each neighbour's
+    bits on DQ's grid."""
+    t_data = st["clock"]["data_change_s"]
+    ui = st["timing"]["ui_ps"] * 1e-12
+    d = [_levels(deck, f"d{k}", t_data, 8 * ui, n_bytes, 0.7) for k in range(8)]
+    dq = bytes_to_bits([sum(d[k][i] << k for k in range(8)) for i in range(n_bytes)])
+    t_nb = t_data + st["clock"]["dq_launch_s"]
+    nbs = [_levels(deck, f"nb{k}", t_nb, ui, 8 * n_bytes, 1.0) for k in range(1, 8)]
+    return dq, nbs
+
+
+@pytest.mark.parametrize("pattern", ["phases", "in_phase", "inverted", "quiet"])
+def test_the_deck_holds_each_pattern_s_neighbour_streams(tmp_path, pattern):
+    st = _deck_st()
+    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, BYTES, set(), 2.5e-9, 0.7,
+                    pattern)
+    deck = (tmp_path / "lane.sp").read_text()
+    dq, nbs = _deck_streams(deck, st, len(BYTES))
+    sent = bytes_to_bits(BYTES)
+    assert np.array_equal(dq, sent)
+    assert len(nbs) == 7 and len(re.findall(r"^xnb\d nb\d_tx nb\d_ctl ", deck, re.M)) == 7
+    if pattern == "phases":
+        for nb, off in zip(nbs, st["timing"]["neighbour_offset_bits"]):
+            assert np.array_equal(nb, np.roll(prbs7(sent.size + 127), -off)[:sent.size])
+        assert not np.array_equal(nbs[0], nbs[1])
+    elif pattern == "in_phase":
+        assert all(np.array_equal(nb, sent) for nb in nbs)
+    elif pattern == "inverted":
+        assert all(np.array_equal(nb, 1 - sent) for nb in nbs)
+    else:
+        assert all(not nb.any() for nb in nbs)
+
+
+@pytest.mark.parametrize("pattern", NEIGHBOUR_PATTERNS)
+def test_neighbour_streams_are_the_model_s(pattern):
+    ls = LaneSettings.from_files()
+    sent = ls.sent_stream()
+    got = lane.neighbour_streams(pattern, sent, list(ls.neighbour_offset_bits))
+    want = ls.neighbour_bits(sent.size, pattern, sent)
+    assert len(got) == 7 and all(np.array_equal(a, b) for a, b in zip(got, want))
+
+
+def test_neighbour_phases_keep_their_place_when_the_lead_is_dropped():
+    sent = np.concatenate([np.zeros(16, dtype=int), prbs7(200)])
+    got = lane.neighbour_streams("phases", sent[16:], [11, 23, 37, 49, 61, 79, 97], skip=16)
+    full = lane.neighbour_streams("phases", sent, [11, 23, 37, 49, 61, 79, 97])
+    assert all(np.array_equal(g, f[16:]) for g, f in zip(got, full))
+    # in_phase follows DQ's simulated bits, whatever was dropped
+    assert np.array_equal(lane.neighbour_streams("in_phase", sent[16:], [])[3], sent[16:])
+
+
+def test_a_bad_neighbour_pattern_fails(tmp_path):
+    with pytest.raises(lane.LaneError, match="one of phases, in_phase, inverted"):
+        lane.neighbour_streams("sideways", np.array([0, 1, 1, 0]), [11] * 7)
+    with pytest.raises(lane.LaneError):
+        lane.write_deck(tmp_path, "header.spice", "cells.spice", _deck_st(), BYTES, set(),
+                        2.5e-9, 0.7, "sideways")
+    with pytest.raises(lane.LaneError):
+        lane.neighbour_streams("in_phase", np.array([0, 2, 1]), [])        # garbled DQ bits
+    with pytest.raises(lane.LaneError):
+        lane.main(["--neighbours", "sideways", "--codes", "15,16,3,74,-1,-1,19",
+                   "--run", str(tmp_path / "run")])
+    assert not (tmp_path / "run").exists()       # refused before anything ran
+
+
+def test_neighbours_and_patterns_are_refused_inside_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    for args in (["--neighbours", "in_phase"], ["--patterns", str(tmp_path / "p.json")]):
+        with pytest.raises(lane.LaneError, match="for runs by hand"):
+            lane.main(args)
+
+
+class _WorstModel:
+    def __init__(self, name):
+        self.name, self.calls = name, []
+
+    def worst_neighbours(self, codes, bits=None):
+        self.calls.append((codes, np.asarray(bits).copy()))
+        return self.name
+
+
+def test_choose_neighbours_by_hand_model_or_phases():
+    codes = {"u": 15, "w": 16, "boost": 3, "vref": 74, "trim_e": -1, "trim_o": -1, "strobe": 19}
+    sent = bytes_to_bits(BYTES)
+    m = _WorstModel("inverted")
+    assert lane.choose_neighbours("in_phase", m, codes, sent)[0] == "in_phase"
+    assert m.calls == []                                  # by hand: the model is not asked
+    assert lane.choose_neighbours(None, m, codes, sent)[0] == "inverted"
+    (c, bits), = m.calls
+    assert (c.boost, c.vref, c.trim_e) == (3, 74, -1) and np.array_equal(bits, sent)
+    assert lane.choose_neighbours(None, _WorstModel("in_phase"), codes, sent)[0] == "in_phase"
+    assert lane.choose_neighbours(None, None, codes, sent)[0] == "phases"
+    with pytest.raises(lane.LaneError):
+        lane.choose_neighbours(None, _WorstModel("sideways"), codes, sent)
+    with pytest.raises(lane.LaneError):
+        lane.choose_neighbours("sideways", None, codes, sent)
+
+
+def test_model_figures_run_the_model_with_the_lane_s_pattern():
+    from vepod.measure import Margin
+    from vepod.model.figures import BlockFigures
+    seen = []
+
+    class Model:
+        def eye_same_bits(self, c, bits=None, neighbours="phases"):
+            seen.append(("eye", neighbours))
+            return types.SimpleNamespace(height_v=0.1, width_ui=0.8,
+                                         fold=types.SimpleNamespace(phase_ui=0.1))
+
+        def bounce(self, c, bits=None, neighbours="phases"):
+            seen.append(("bounce", neighbours))
+            return {"bounce_tx_vssq_mv": 9.0}
+
+        def margins_same_bits(self, c, bits=None, neighbours="phases"):
+            seen.append(("margins", neighbours))
+            m = Margin(one=0.05, zero=0.04, thr=0.0, n_one=3, n_zero=3, one_bit=0, zero_bit=1)
+            return {"e": m, "o": m}
+    codes = {"u": 15, "w": 16, "boost": 3, "vref": 74, "trim_e": -1, "trim_o": -1, "strobe": 19}
+    fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_tt.json")
+    out = lane.model_figures(fg, codes, bytes_to_bits(BYTES), {}, {"ctle_eye_mv": 200.0,
+                             "ctle_eye_ui": 1.0}, "in_phase", Model())
+    assert seen == [("eye", "in_phase"), ("bounce", "in_phase"), ("margins", "in_phase")]
+    assert out["eye_height_err_pct"] == pytest.approx(50.0)
+    assert out["eye_width_err_pct"] == pytest.approx(20.0)
+    with pytest.raises(lane.LaneError):
+        lane.model_figures(fg, codes, bytes_to_bits(BYTES), {}, {}, "quiet", Model())
+
+
+
+
+def test_count_aggressors_needs_transitions_and_a_swing():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    ui = 78.125e-12
+
+    def nrz(n_edges, lo=0.28, hi=0.7):
+        # n_edges (even) transitions inside [1 ns, 9 ns): n_edges / 2 high bits, every second bit
+        k = np.floor((t - 1e-9) / ui).astype(int)
+        v = np.where((k % 2 == 1) & (k >= 0) & (k < n_edges), hi, lo)
+        return v.astype(float)
+    quiet = 0.28 + 0.01 * np.sin(2 * np.pi * t / 50e-12)    # ripple: many crossings, no swing
+    waves = {"v(nb1_tx)": nrz(40), "v(nb2_tx)": nrz(20), "v(nb3_tx)": nrz(18),
+             "v(nb4_tx)": quiet, "v(nb5_tx)": nrz(60, 0.28, 0.40), "v(nb6_tx)": nrz(60),
+             "v(nb7_tx)": np.full(t.size, 0.28)}
+    assert lane.count_aggressors(t, waves, 1e-9, 9e-9, 0.7) == 3     # nb1, nb2, nb6
+    with pytest.raises(lane.LaneError):
+        lane.count_aggressors(t, waves, 20e-9, 21e-9, 0.7)         # no sample in the window

@@ -11,10 +11,16 @@ Icarus) gives the serialiser's 8 inputs, which enter ser8 through a real source 
 real edges; the controller's tx (ser8 and the driver) drives the channel (package, 50 mm trace,
 package, pads); the DRAM instance's rx (ODT, vref DAC, bias, CTLE, two slicers, the DQS receiver
 and the delay line) receives it. DQS_t and DQS_c come from two 40 ohm bench drivers over matched
-channels; seven neighbour bench drivers send their own PRBS7 phases through the shared package
-supplies. The slicers' decisions, interleaved, are compared with the bits sent after one latency
-chosen on a preamble that is not counted. Last, the model's eye on the same bits at the same
-codes, set beside the lane's.
+channels; seven neighbour bench drivers switch through the shared package supplies in one of the
+neighbours' patterns (vepod/model/settings.py's NEIGHBOUR_PATTERNS, neighbour_streams): their
+own PRBS7 phases (phases), DQ's own sent bits on DQ's grid (in_phase: all eight lines moving
+together), or their complement (inverted). Inside signoff, and by hand with --figures, the lane
+runs the pattern that the model finds worst (LaneModel.worst_neighbours, the pattern that sets
+its bounce budget's timing term, for this run's sent stream and run sizes); by hand, --neighbours
+NAME sets it, and a run without block figures runs phases. The slicers' decisions, interleaved,
+are compared with the bits sent after one latency chosen on a preamble that is not counted.
+Last, the model's eye on the same bits at the same codes, its neighbours sending the same
+pattern, set beside the lane's.
 
 Usage:
   inside signoff (command bench `lane`): python benches/lane/lane.py
@@ -34,8 +40,11 @@ Usage:
       --lead-bytes-dropped N starts the deck N bytes into the RTL's stream: neither lane is the
       model's, so these two refuse --figures; --reuse measures the run folder's lane.dat again
       (no simulation; the cost figures are not printed);
-      --max-step-ps, --method and --options change the transient's numerics (experiments)
-Prints `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
+      --max-step-ps, --method and --options change the transient's numerics (experiments);
+      --neighbours phases|in_phase|inverted sets the neighbours' pattern (default above);
+      --patterns FILE (with --codes and --figures; the worst-case patterns mode below)
+Prints neighbour_pattern = K (K the pattern's index in NEIGHBOUR_PATTERNS: 0 phases, 1 in_phase,
+2 inverted; its name on stderr), and `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
 ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
 specification's measurement page; the model's eye is its same-bits eye: the model's waveform for
 the same sent stream, folded over the same compared bits by the same measurement), the codes
@@ -57,6 +66,25 @@ threshold; these move with the trims, vref and strobe codes. model_margin_S_one_
 model_margin_S_zero_mv are the model's, by the same function on its same-bits run (its CTLE
 output, its slicers' clock edges plus the same aperture, from the edge that takes the first
 compared bit, the same thresholds; LaneModel.margins_same_bits).
+aggressors counts the neighbours whose output (v(nbK_tx)) crossed the middle of its swing at
+least 20 times in the compared window, a swing of at least a quarter of vdd (count_aggressors).
+Worst-case patterns (--patterns FILE, by hand only): DQ sends, instead of the RTL's PRBS7, the
+file's cases (vepod/patterns.py: each the model's `one` and `zero` worst-case patterns,
+LaneModel.worst_patterns, with its codes and corner, which must be the run's), each pattern after
+a lead of at least 16 bits of its initial bit (the first lead 40 bits longer), the bytes built
+from those bits (vepod.prbs.bits_to_bytes); the neighbours are held low (DC only) and DQS runs
+as usual, as in the model's worst case (ideal rails, quiet neighbours). No bit errors are counted
+in this mode, and no eye, margin or energy is measured. On the CTLE output vd, at phases tau
+(ui/64 steps over 1.5 UI centred on the model's phase tau_s) after each sampled bit's grid time
+t_grid(n) = data_change + dq_launch + n ui, y1(tau) of the `one` pattern's sampled bit and y0(tau)
+of the `zero`'s (vepod/measure/pattern.py): pattern_open_mv = the largest y1 - y0,
+pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau where
+y1 - y0 > 0, ends interpolated), pattern_best_tau_ui; beside them the model's model_worst_mv and
+model_worst_ui (LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its own y1 - y0 of these
+patterns at tau_s, the file's levels) and model_stream_open_mv (the same from the model's
+waveform of the stream sent, ideal rails), and pattern_bound_ok = 1 when pattern_open_mv >=
+model_worst_mv (pattern_figures: several cases carry _cK); rate_gbps, aggressors (0 when quiet)
+and the deck's cost.
 The transient (lane.toml [run]): the trapezoidal rule on a 3 ps largest step with its tolerances,
 its stimulus as B sources that set no breakpoints, the neighbours on channel_nbl; if its step
 collapses, the deck runs again on lane.toml's [fallback] (docs/notes/lane-cost.md). By hand,
@@ -87,9 +115,11 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 from vepod import measure as M                    # noqa: E402
 from vepod.bench import BenchError, Env, cell_file, leaf_cells   # noqa: E402
 from vepod.measure import rails as R              # noqa: E402
-from vepod.prbs import bytes_to_bits, prbs7      # noqa: E402
+from vepod import patterns as PT                 # noqa: E402
+from vepod.prbs import bits_to_bytes, bytes_to_bits, prbs7   # noqa: E402
 from vepod.pwl import bits_to_pwl, inline        # noqa: E402
 from vepod import spice_progress as P             # noqa: E402
+from vepod.model.settings import NEIGHBOUR_PATTERNS   # noqa: E402
 
 SETTINGS = ROOT / "benches" / "lane" / "lane.toml"
 RTL = ["rtl/prbs7.sv", "rtl/gear16to8.sv", "benches/lane/stim_tb.sv"]
@@ -246,12 +276,53 @@ def trim_bits(signed, name):
     return code_bits(abs(signed), 5, name) + [1 if signed > 0 else 0]
 
 
+# The neighbours' patterns: NEIGHBOUR_PATTERNS (vepod/model/settings.py, the model's), and QUIET
+# (held low, their DC currents only: the --patterns mode)
+QUIET = "quiet"
+
+
+def neighbour_streams(pattern, sent, offsets, skip=0):
+    """The 7 neighbours' streams, as many bits as DQ's simulated stream `sent` (0/1), each sent
+    on DQ's grid from its first bit, in `pattern`:
+      phases    each its own PRBS7 phase: roll(prbs7(n + 127), -(offset_k + skip))[:n], offsets
+                from lane.toml's neighbour_offset_bits; skip, the bits of the RTL's stream not
+                simulated (lead_bytes_dropped), keeps their phases against DQ's PRBS
+      in_phase  DQ's simulated bits themselves (all eight lines switching together)
+      inverted  their complement
+      quiet     all low (QUIET)
+    With skip 0, the first three are LaneSettings.neighbour_bits' streams (the model's). A name
+    not among these fails."""
+    if pattern not in NEIGHBOUR_PATTERNS + (QUIET,):
+        fail(f"the neighbours' pattern must be one of {', '.join(NEIGHBOUR_PATTERNS)} "
+             f"(or {QUIET} with --patterns), got {pattern!r}")
+    b = np.asarray(sent)
+    if b.ndim != 1 or b.size == 0 or not np.all((b == 0) | (b == 1)):
+        fail("the neighbours' streams need DQ's sent bits (0/1)")
+    b = b.astype(int)
+    n = b.size
+    if pattern == "phases":
+        if len(offsets) < N_NEIGHBOURS:
+            fail(f"neighbour_offset_bits holds {len(offsets)} phases, {N_NEIGHBOURS} needed")
+        out = []
+        for k, off in enumerate(offsets[:N_NEIGHBOURS], start=1):
+            if not 0 <= off + skip < 127:
+                fail(f"neighbour {k}: offset {off} and {skip} dropped bits leave PRBS7's period")
+            out.append(np.roll(prbs7(n + 127), -(off + skip))[:n].astype(int))
+        return out
+    if pattern == "in_phase":
+        return [b.copy() for _ in range(N_NEIGHBOURS)]
+    if pattern == "inverted":
+        return [1 - b for _ in range(N_NEIGHBOURS)]
+    return [np.zeros(n, dtype=int) for _ in range(N_NEIGHBOURS)]
+
+
 def rail(bit, hi, lo):
     return hi if bit else lo
 
 
-def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
-    """The lane deck; returns the names of the vectors written to lane.dat."""
+def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, neighbours="phases"):
+    """The lane deck; returns the names of the vectors written to lane.dat. neighbours: the
+    neighbours' pattern (neighbour_streams)."""
     tm, codes = st["timing"], st["codes"]
     ui = tm["ui_ps"] * 1e-12
     t_byte = 8 * ui
@@ -353,15 +424,12 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd):
         L.append(f"xdqs_{side} dqs_{side}_tx dqs_{side}_ctl vddq_tx vssq_tx bench_drv")
         L.append(f"xchd_{side} dqs_{side}_tx dqs_{side}_rx channel")
 
-    # Seven neighbours: their own PRBS7 phases, switching with the DQ bit through the same supplies.
-    # (their phases are held against DQ's PRBS: with the RTL's first bytes not simulated, each
-    # neighbour starts as many bits into its own sequence)
-    n_bits = len(bytes_in) * 8
-    skip = 8 * st["run"]["lead_bytes_dropped"]
-    for k, off in enumerate(tm["neighbour_offset_bits"][:N_NEIGHBOURS], start=1):
-        if not 0 <= off + skip < 127:
-            fail(f"neighbour {k}: offset {off} and {skip} dropped bits leave PRBS7's period")
-        nb = np.roll(prbs7(n_bits + 127), -(off + skip))[:n_bits]
+    # Seven neighbours switching with the DQ bit through the same supplies, in the pattern
+    # `neighbours` (neighbour_streams: their own PRBS7 phases, DQ's bits, DQ's bits inverted, or
+    # held low), on DQ's grid
+    streams = neighbour_streams(neighbours, bytes_to_bits(bytes_in), tm["neighbour_offset_bits"],
+                                8 * st["run"]["lead_bytes_dropped"])
+    for k, nb in enumerate(streams, start=1):
         L.append(bits_source(f"nb{k}", f"nb{k}_ctl", "0", nb, ui,
                              t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0, bp))
         L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
@@ -568,13 +636,7 @@ def measure(run, st, sent, t_stop, vecs, slicers=None):
     prev_e = re_w[np.searchsorted(re_w, ro_w) - 1]
     skew = float(np.mean(ro_w - prev_e)) - period / 2
 
-    # aggressors: neighbours whose output made at least 20 transitions in the compared window
-    aggressors = 0
-    for k in range(1, N_NEIGHBOURS + 1):
-        v = w[f"v(nb{k}_tx)"]
-        mid = 0.5 * (np.max(v) + np.min(v))
-        if M.count_transitions(t, v, mid, t_cmp0, t_cmp1) >= 20:
-            aggressors += 1
+    aggressors = count_aggressors(t, w, t_cmp0, t_cmp1, vdd)
 
     # where DQ's edges sit at the tx pad, against the data grid (to launch neighbours and DQS on it)
     vp = w["v(pad_tx)"]
@@ -606,6 +668,125 @@ def measure(run, st, sent, t_stop, vecs, slicers=None):
     }, (tu, vu, e, ui, t_ref)
 
 
+AGGRESSOR_TRANSITIONS = 20   # an aggressor: a neighbour with this many transitions in the window,
+AGGRESSOR_SWING = 0.25       # each through the middle of a swing of at least this share of vdd
+
+
+def count_aggressors(t, w, t0, t1, vdd):
+    """The neighbours (v(nbK_tx) in the waveforms w) that switched in [t0, t1): at least
+    AGGRESSOR_TRANSITIONS crossings of the middle of their swing there, a swing of at least
+    AGGRESSOR_SWING of vdd (a neighbour held low, whose output only ripples with the supplies'
+    bounce, is no aggressor however often that ripple crosses its middle)."""
+    n = 0
+    for k in range(1, N_NEIGHBOURS + 1):
+        v = w[f"v(nb{k}_tx)"]
+        sel = (t >= t0) & (t < t1)
+        if not sel.any():
+            fail(f"no sample of neighbour {k}'s output in the window [{t0:.4g}, {t1:.4g}) s")
+        lo, hi = float(np.min(v[sel])), float(np.max(v[sel]))
+        if hi - lo >= AGGRESSOR_SWING * vdd and \
+                M.count_transitions(t, v, 0.5 * (lo + hi), t0, t1) >= AGGRESSOR_TRANSITIONS:
+            n += 1
+    return n
+
+
+# --- the --patterns mode -----------------------------------------------------------------------
+PATTERN_START_BITS = 40   # the first lead's extra bits: the RTL's reset zeros in a PRBS run
+PATTERN_SPAN_UI = 1.5     # the phases searched around the model's, per_ui a UI
+PATTERN_PER_UI = 64
+
+
+def pattern_cases(path, corner, codes):
+    """The cases of a pattern file (vepod/patterns.py), each of this run's corner and codes."""
+    try:
+        cases = PT.read_file(path)
+    except ValueError as exc:
+        fail(f"--patterns: {exc}")
+    for c in cases:
+        if c.corner != corner:
+            fail(f"--patterns: case {c.name} is of corner {c.corner}, this run is {corner}")
+        if c.codes != codes:
+            fail(f"--patterns: case {c.name}'s codes {c.codes} are not this run's {codes}")
+    return cases
+
+
+def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
+    """The --patterns mode's figures from lane.dat: rate_gbps, aggressors (over the patterns'
+    span; 0 with the neighbours held low), and for each case the opening of its `one` and `zero`
+    patterns at the CTLE output, vd = v(xrx.op) - v(xrx.on), at phases after each sampled bit's
+    grid time t_grid(n) = data_change + dq_launch + n ui (vepod/measure/pattern.py: PATTERN_SPAN_UI
+    around the model's phase, PATTERN_PER_UI a UI). Returns (figures, [PatternOpening a case])."""
+    tm = st["timing"]
+    w = M.read_wrdata(run / "lane.dat", vecs)
+    t = w["time"]
+    if t[-1] < 0.999 * t_stop:
+        fail(f"waveforms end at {t[-1]:.4g} s, before the run's stop time {t_stop:.4g} s")
+    vdd = float(np.median(w["v(vdd_rxs)"]))
+    period = M.period(t, w["v(c3)"], vdd / 2)
+    ui = tm["ui_ps"] * 1e-12
+    t_grid0 = st["clock"]["data_change_s"] + st["clock"]["dq_launch_s"]
+    vd = w["v(xrx.op)"] - w["v(xrx.on)"]
+    openings = []
+    for ci in range(n_cases):
+        got = {m.kind: m for m in marks if m.case == ci}
+        if sorted(got) != ["one", "zero"]:
+            fail(f"case {ci}: expected one `one` and one `zero` pattern in the stream")
+        m1, m0 = got["one"], got["zero"]
+        try:
+            openings.append(M.pattern_opening(t, vd, t_grid0 + m1.n * ui, t_grid0 + m0.n * ui,
+                                              m1.tau_s, ui, PATTERN_SPAN_UI, PATTERN_PER_UI))
+        except ValueError as exc:
+            fail(f"case {ci}: {exc}")
+    n_first = min(m.n for m in marks)
+    t0 = t_grid0 + (n_first - PT.LEAD_BITS) * ui
+    aggressors = count_aggressors(t, w, t0, min(t_stop, t[-1]), vdd)
+    return {"rate_gbps": round(1.0 / (period / 2) / 1e9, 3), "aggressors": aggressors}, openings
+
+
+def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
+    """The patterns' figures beside the model's (the module's text), for each case: the lane's
+    pattern_open_mv, pattern_open_at_model_tau_mv, pattern_open_ui and pattern_best_tau_ui (the
+    best phase less the model's, UI); the model's worst-case eye (LaneModel.eye_pda, ideal rails)
+    model_worst_mv and model_worst_ui, its phase model_tau_ps, its own y1 - y0 of these patterns
+    (model_pattern_open_mv, the file's level_v) and that of its waveform for the stream sent here,
+    ideal rails (model_stream_open_mv), and pattern_bound_ok = 1 when pattern_open_mv >=
+    model_worst_mv. With several cases each figure carries _cK (K the case's index) and the
+    unsuffixed ones are the case with the least pattern_open_mv less model_worst_mv
+    (pattern_worst_case), pattern_bound_ok 1 only when every case's is."""
+    from vepod.model.settings import Codes
+    c = Codes(**codes)
+    e = lm.eye_pda(c)
+    ui, t_grid0 = lm.ui, lm.st.t_grid0
+    quiet = lm.link.run(c, sent, t_stop=t_stop, bounce=False)
+    per = []
+    for ci, (case, o) in enumerate(zip(cases, openings)):
+        got = {m.kind: m for m in marks if m.case == ci}
+        ys = {k: float(np.interp(t_grid0 + got[k].n * ui + got[k].tau_s, quiet.t, quiet.y_quiet))
+              for k in ("one", "zero")}
+        open_mv = o.open_v * 1e3
+        per.append({"pattern_open_mv": open_mv,
+                    "pattern_open_at_model_tau_mv": o.at_model_v * 1e3,
+                    "pattern_open_ui": o.width_ui,
+                    "pattern_best_tau_ui": (o.tau_best - o.tau_model) / ui,
+                    "model_tau_ps": o.tau_model * 1e12,
+                    "model_worst_mv": e.height * 1e3, "model_worst_ui": e.width_ui,
+                    "model_pattern_open_mv": (case.one.level_v - case.zero.level_v) * 1e3,
+                    "model_stream_open_mv": (ys["one"] - ys["zero"]) * 1e3,
+                    "pattern_bound_ok": int(open_mv >= e.height * 1e3)})
+    out = {"pattern_cases": len(per)}
+    if len(per) == 1:
+        out.update(per[0])
+        return out
+    for k, f in enumerate(per):
+        out.update({f"{n}_c{k}": v for n, v in f.items()})
+    worst = min(range(len(per)), key=lambda k: (per[k]["pattern_open_mv"]
+                                                - per[k]["model_worst_mv"], k))
+    out.update(per[worst])
+    out["pattern_worst_case"] = worst
+    out["pattern_bound_ok"] = int(all(f["pattern_bound_ok"] for f in per))
+    return out
+
+
 def slicer_thresholds(fg, codes):
     """(aperture [s], threshold of the even slicer [V], of the odd one [V]) from block figures:
     slicer_aperture_s, and slicer_trip_v at each slicer's trim (its trip point at its input, the
@@ -625,28 +806,63 @@ def lane_margins(t, vd, rise_e, rise_o, t_cmp0, compared, slicers):
     return {**M.margin_figures(m), "slicer_thr_e_mv": thr_e * 1e3, "slicer_thr_o_mv": thr_o * 1e3}
 
 
-def model_figures(fg, codes, sent, rn, lane_figs):
-    """The model against the transistors at the same codes over the same bits (the module's
-    text): the model's same-bits eye, its phase, the two eye errors, its bounce, and each
-    slicer's sampling margin in the model (model_margin_*). rn: the run's sizes (lane.toml [run]
-    with any count given by hand), which the model's run takes too; lane_figs: the lane's."""
+def lane_model(fg, rn):
+    """The model's lane (vepod.model.lane.LaneModel) of block figures fg on the run's sizes rn
+    (lane.toml [run] with any count given by hand)."""
     import dataclasses
     from vepod.model.lane import LaneModel
-    from vepod.model.settings import Codes, LaneSettings
+    from vepod.model.settings import LaneSettings
     ls = dataclasses.replace(LaneSettings.from_files(), preamble_bits=rn["preamble_bits"],
                              compared_bits=rn["compared_bits"], tail_bits=rn["tail_bits"])
-    lm = LaneModel(fg, ls)
+    return LaneModel(fg, ls)
+
+
+def worst_neighbours(lm, codes, sent):
+    """The neighbours' pattern that the model finds worst for this run's sent stream and codes
+    (LaneModel.worst_neighbours: the one that sets its bounce budget's timing term)."""
+    from vepod.model.settings import Codes
+    name = lm.worst_neighbours(Codes(**codes), bits=sent)
+    if name not in NEIGHBOUR_PATTERNS:
+        fail(f"the model's worst neighbours' pattern {name!r} is not one of {NEIGHBOUR_PATTERNS}")
+    return name
+
+
+def choose_neighbours(given, lm, codes, sent):
+    """(pattern, why): the neighbours' pattern of a run: `given` by hand when not None, else the
+    model's worst for this stream (worst_neighbours) when the run has a model lm (block figures:
+    always inside signoff), else phases."""
+    if given is not None:
+        if given not in NEIGHBOUR_PATTERNS:
+            fail(f"--neighbours must be one of {', '.join(NEIGHBOUR_PATTERNS)}, got {given!r}")
+        return given, "given by hand"
+    if lm is not None:
+        return worst_neighbours(lm, codes, sent), "the model's worst for this stream"
+    return "phases", "no block figures: their own PRBS7 phases"
+
+
+def model_figures(fg, codes, sent, rn, lane_figs, neighbours="phases", lm=None):
+    """The model against the transistors at the same codes over the same bits, its neighbours
+    sending the lane's pattern `neighbours` (the module's text): the model's same-bits eye, its
+    phase, the two eye errors, its bounce, and each slicer's sampling margin in the model
+    (model_margin_*). rn: the run's sizes (lane.toml [run] with any count given by hand), which
+    the model's run takes too; lane_figs: the lane's; lm: a lane_model of fg and rn to reuse."""
+    from vepod.model.settings import Codes
+    if neighbours not in NEIGHBOUR_PATTERNS:
+        fail(f"the model's neighbours' pattern must be one of {NEIGHBOUR_PATTERNS}, "
+             f"got {neighbours!r}")
+    lm = lane_model(fg, rn) if lm is None else lm
     c = Codes(**codes)
-    sb = lm.eye_same_bits(c, bits=sent)
+    sb = lm.eye_same_bits(c, bits=sent, neighbours=neighbours)
     out = {"model_ctle_eye_mv": sb.height_v * 1e3, "model_ctle_eye_ui": sb.width_ui,
            "model_ctle_eye_phase_ui": sb.fold.phase_ui}
     out["eye_height_err_pct"] = 100 * abs(out["model_ctle_eye_mv"] - lane_figs["ctle_eye_mv"]) \
         / lane_figs["ctle_eye_mv"]
     out["eye_width_err_pct"] = 100 * abs(sb.width_ui - lane_figs["ctle_eye_ui"]) \
         / lane_figs["ctle_eye_ui"]
-    for k, v in lm.bounce(c, bits=sent).items():
+    for k, v in lm.bounce(c, bits=sent, neighbours=neighbours).items():
         out[f"model_{k}"] = v
-    out.update(M.margin_figures(lm.margins_same_bits(c, bits=sent), prefix="model_"))
+    out.update(M.margin_figures(lm.margins_same_bits(c, bits=sent, neighbours=neighbours),
+                                prefix="model_"))
     return out
 
 
@@ -746,6 +962,13 @@ def main(argv=None):
     ap.add_argument("--cwire", type=float, default=None,
                     help="the wire load a local net, F (by hand only, e.g. the wire-load report's "
                          "0.30 fF; the corner's is 0.15 fF)")
+    ap.add_argument("--neighbours", default=None,
+                    help="the neighbours' pattern: " + ", ".join(NEIGHBOUR_PATTERNS) + " (by hand "
+                         "only; default: the model's worst with --figures, else phases)")
+    ap.add_argument("--patterns", default=None,
+                    help="a worst-case pattern file (vepod/patterns.py) that DQ sends instead of "
+                         "the RTL's PRBS7, the neighbours held low (by hand only; needs --codes "
+                         "and --figures; no bit errors are counted)")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the run folder's existing waveforms again (by hand only; "
                          "needs --codes)")
@@ -761,10 +984,24 @@ def main(argv=None):
     if in_signoff and (behavioural or a.codes or a.reuse or a.compared is not None or a.options
                        or a.max_step_ps is not None or a.method is not None
                        or a.tail_bits is not None or a.lead_bytes_dropped is not None
-                       or a.cwire is not None or a.figures is not None):
+                       or a.cwire is not None or a.figures is not None
+                       or a.neighbours is not None or a.patterns is not None):
         fail("--behavioural, --codes, --figures, --reuse, --compared, --tail-bits, "
-             "--lead-bytes-dropped, --options, --max-step-ps, --method and --cwire are for runs "
-             "by hand; signoff runs the transistor lane on the codes that this run's logic finds")
+             "--lead-bytes-dropped, --options, --max-step-ps, --method, --cwire, --neighbours "
+             "and --patterns are for runs by hand; signoff runs the transistor lane on the codes "
+             "that this run's logic finds, its neighbours in the pattern that the model finds "
+             "worst")
+    if a.neighbours is not None and a.neighbours not in NEIGHBOUR_PATTERNS:
+        fail(f"--neighbours must be one of {', '.join(NEIGHBOUR_PATTERNS)}, got {a.neighbours!r}")
+    if a.patterns is not None:
+        if not a.codes or a.figures is None:
+            fail("--patterns needs --codes and --figures (the cases' codes and the model's "
+                 "worst case that the patterns are set beside)")
+        if behavioural or a.lead_bytes_dropped or a.neighbours is not None \
+                or a.compared is not None or a.plot:
+            fail("--patterns sends the file's patterns with the neighbours held low and counts "
+                 "no bit errors: --behavioural, --lead-bytes-dropped, --neighbours, --compared "
+                 "and --plot do not apply")
     if (behavioural or a.reuse or a.lead_bytes_dropped or a.figures is not None) and not a.codes:
         # (with the RTL's lead dropped the neighbours start later in their streams, which the
         # model's same-bits eye does not: no model comparison, so only with --codes)
@@ -837,16 +1074,32 @@ def main(argv=None):
     ui = tm["ui_ps"] * 1e-12
     # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
     # covers the lane's latency and the eye's search window.
-    n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
-    bytes_in = drop_lead(rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)), rn["lead_cycles"]),
-                         rn["lead_bytes_dropped"])
-    sent = bytes_to_bits(bytes_in)
-    n_sim = prbs_start(sent) + n_after
+    lm = None if fg is None else lane_model(fg, rn)
+    if a.patterns is not None:
+        # DQ sends the file's patterns (vepod/patterns.py); the neighbours are held low
+        cases = pattern_cases(a.patterns, corner, codes)
+        sent, marks = PT.stream(cases, start_bits=PATTERN_START_BITS, tail_bits=rn["tail_bits"])
+        bytes_in = bits_to_bytes(sent)
+        n_sim = sent.size
+        neighbours = QUIET
+        print(f"lane: DQ sends the {len(cases)} case(s) of {a.patterns} ({n_sim} bits), the "
+              "neighbours held low; no bit errors are counted in this mode", file=sys.stderr,
+              flush=True)
+    else:
+        n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
+        bytes_in = drop_lead(rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)),
+                                       rn["lead_cycles"]), rn["lead_bytes_dropped"])
+        sent = bytes_to_bits(bytes_in)
+        n_sim = prbs_start(sent) + n_after
+        neighbours, why = choose_neighbours(a.neighbours, lm, codes, sent)
+        print(f"neighbour_pattern = {NEIGHBOUR_PATTERNS.index(neighbours)}", flush=True)
+        print(f"lane: neighbours' pattern {neighbours} ({why})", file=sys.stderr, flush=True)
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
 
     def write(num):
         use(num)
-        return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd)
+        return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd,
+                          neighbours)
     vecs = write(numerics)
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -854,8 +1107,11 @@ def main(argv=None):
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
         stats = tran_stats(log)
-    slicers = None if fg is None else slicer_thresholds(fg, codes)
-    figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers)
+    if a.patterns is not None:
+        figs, openings = measure_patterns(env.run, st, t_stop, vecs, marks, len(cases))
+    else:
+        slicers = None if fg is None else slicer_thresholds(fg, codes)
+        figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers)
     if not a.reuse:
         # the step that gave these figures (a reused folder's is not known here: not printed)
         figs["lane_max_step_ps"] = used["max_step_ps"]
@@ -866,7 +1122,8 @@ def main(argv=None):
         figs["lane_cpu_s"] = round(cpu, 1)
         figs["lane_bits_simulated"] = n_sim
         figs["lane_cpu_s_per_bit"] = cpu / n_sim
-        figs["lane_cpu_s_per_compared_bit"] = cpu / figs["bits_compared"]
+        if "bits_compared" in figs:
+            figs["lane_cpu_s_per_compared_bit"] = cpu / figs["bits_compared"]
         figs["lane_tran_iterations"] = stats["iterations"]
         figs["lane_tran_points"] = stats["points"]
         figs["lane_tran_rejected"] = stats["rejected"]
@@ -874,8 +1131,10 @@ def main(argv=None):
     # The model against the transistors: its same-bits eye (the same sent stream, the same
     # compared bits, folded by the same measurement) at the same codes, its bounce, and its
     # slicers' sampling margins
-    if fg is not None:
-        figs.update(model_figures(fg, codes, sent, st["run"], figs))
+    if a.patterns is not None:
+        figs.update(pattern_figures(openings, lm, codes, cases, marks, sent, t_stop))
+    elif fg is not None:
+        figs.update(model_figures(fg, codes, sent, st["run"], figs, neighbours, lm))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     if a.plot:
