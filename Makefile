@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane lane-cost blocks figures mismatch-figures mismatch-groups logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
+.PHONY: help deps test lane lane-cost worst-patterns blocks figures mismatch-figures mismatch-groups logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -21,6 +21,10 @@ help:
 	@echo "  make lane-cost   the lane deck's cost at typical on fixed codes: its ngspice CPU seconds,"
 	@echo "                   bits simulated and compared, CPU s a compared and a simulated bit"
 	@echo "                   (a recorded measurement, gating nothing; build/runs/lanecost-tt)"
+	@echo "  make worst-patterns  the model's worst-case patterns through the transistor lane at tt"
+	@echo "                   (boost 0, 1, 3), ss and ff, beside the model's worst-case eye:"
+	@echo "                   docs/worst-patterns.md (generated; five lane runs, JOBS=N at once,"
+	@echo "                   default the cores less 2; not in CI; build/runs/worst-CASE)"
 	@echo "  make test        the project's tests (pytest, RTL lint and RTL known-answer run)"
 	@echo "  make blocks      the blocks bench at a corner (CORNER=tt|ss|ff): each block alone, the"
 	@echo "                   model, the logic's loops on it, the legs and ZQ block at the codes found"
@@ -123,6 +127,12 @@ lane-cost: $(DEPS)
 	$(PY) benches/lane/lane.py --corner tt --codes $(LANE_COST_CODES) --run build/runs/lanecost-tt \
 	  > build/runs/lanecost-tt.out
 	@grep -E '^($(LANE_COST_FIGS)) = ' build/runs/lanecost-tt.out
+
+# The model's worst-case patterns through the transistor lane (a recorded run, not in CI; the
+# report is a generated file: commit it with benches/lane/worst_patterns.py)
+JOBS ?=
+worst-patterns: $(DEPS)
+	$(PY) benches/lane/worst_patterns.py $(if $(JOBS),--jobs $(JOBS))
 
 signoff: $(DEPS)
 	signoff run signoff/vepod.toml

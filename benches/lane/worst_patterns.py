@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""worst_patterns: the model's worst-case patterns through the transistor lane, set beside the
+model's worst-case eye, for a fixed set of cases; writes docs/worst-patterns.md (generated).
+
+For each case (CASES: the lane's codes at tt at boost 0, 1 and 3 on the committed tt block
+figures, and the trained codes at ss and ff on the mismatch bench's block figures), the model
+(vepod.model.lane.LaneModel on those figures and lane.toml's settings) gives its worst-case eye
+(eye_pda: height and width, ideal rails) and the two patterns that set it at its best phase
+(worst_patterns: the 1 that sits lowest, the 0 that sits highest); they are written to a pattern
+file (vepod/patterns.py), and benches/lane/lane.py runs them through the transistor lane
+(--patterns: DQ sends the two patterns, the neighbours held low, DQS running; no bit errors are
+counted), in build/runs/worst-CASE, up to --jobs runs at once (default: the machine's cores less 2,
+at least 1), each ngspice run single-threaded. Each run's figures and CPU seconds (ngspice's, and
+the whole lane.py process's with its children) go into the report, with the date and the commit
+of the run; a case whose transistors open less than the model's worst case is listed as a miss.
+A run that fails (or prints a garbled or missing figure) fails this script (exit 1) and the report
+is not written.
+
+Usage: python benches/lane/worst_patterns.py [--jobs N] [--cases NAME,...] [--report FILE]
+(`make worst-patterns`; not part of CI: five lane runs of a few CPU minutes each)
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from vepod import patterns as PT     # noqa: E402
+
+LANE = ROOT / "benches" / "lane" / "lane.py"
+REPORT = ROOT / "docs" / "worst-patterns.md"
+RUNS = ROOT / "build" / "runs"
+TT_FIGURES = "tests/cases/model/figures_tt.json"
+# name, corner, codes (u, w, boost, vref, trim_e, trim_o, strobe), block figures
+CASES = [
+    ("tt-boost0", "tt", (15, 16, 0, 74, -1, -1, 19), TT_FIGURES),
+    ("tt-boost1", "tt", (15, 16, 1, 74, -1, -1, 19), TT_FIGURES),
+    ("tt-boost3", "tt", (15, 16, 3, 74, -1, -1, 19), TT_FIGURES),
+    ("ss", "ss", (24, 25, 3, 77, -1, -1, 19), "benches/mismatch/figures/ss.json"),
+    ("ff", "ff", (9, 9, 3, 74, 1, 0, 10), "benches/mismatch/figures/ff.json"),
+]
+KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
+# the lane's figures that the report reads; each must be printed once as a number
+NEEDED = ("pattern_open_mv", "pattern_open_at_model_tau_mv", "pattern_open_ui",
+          "pattern_best_tau_ui", "model_tau_ps", "model_worst_mv", "model_worst_ui",
+          "model_pattern_open_mv", "model_stream_open_mv", "pattern_bound_ok", "aggressors",
+          "rate_gbps", "lane_cpu_s", "lane_bits_simulated", "lane_step_fell_back")
+
+
+class WorstError(RuntimeError):
+    pass
+
+
+def parse_figures(text, needed=NEEDED):
+    """The `name = number` lines of a lane run's output; each needed name exactly once."""
+    out = {}
+    for line in text.splitlines():
+        m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
+        if not m:
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise WorstError(f"figure {m.group(1)}: {m.group(2)!r} is not a number") from None
+        if m.group(1) in out:
+            raise WorstError(f"figure {m.group(1)} printed twice")
+        out[m.group(1)] = v
+    missing = [k for k in needed if k not in out]
+    if missing:
+        raise WorstError(f"figures missing: {', '.join(missing)}")
+    return out
+
+
+def model_case(name, corner, codes, figures):
+    """(case dict for the pattern file, the model's worst-case eye) of one case."""
+    from vepod.model.figures import BlockFigures
+    from vepod.model.lane import LaneModel
+    from vepod.model.settings import Codes, LaneSettings
+    fg = BlockFigures.from_json(ROOT / figures)
+    if fg.corner != corner:
+        raise WorstError(f"case {name}: {figures} holds corner {fg.corner}, not {corner}")
+    c = Codes(*codes)
+    lm = LaneModel(fg, LaneSettings.from_files())
+    one, zero = lm.worst_patterns(c)
+    return PT.case_dict(name, corner, dict(zip(KEYS, codes)), one, zero), lm.eye_pda(c)
+
+
+def run_cases(cases, jobs, python):
+    """Run lane.py --patterns for each prepared case, up to `jobs` at once. Returns
+    {name: (exit status, CPU seconds of the whole process, its children included)}."""
+    pending = list(cases)
+    running = {}
+    done = {}
+    while pending or running:
+        while pending and len(running) < jobs:
+            cs = pending.pop(0)
+            run = RUNS / f"worst-{cs['name']}"
+            cmd = [python, str(LANE), "--corner", cs["corner"],
+                   "--codes", ",".join(str(x) for x in cs["codes"]),
+                   "--figures", cs["figures"], "--patterns", str(cs["file"]), "--run", str(run)]
+            out = open(RUNS / f"worst-{cs['name']}.out", "w")
+            err = open(RUNS / f"worst-{cs['name']}.err", "w")
+            print(f"worst_patterns: {' '.join(cmd[1:])}", file=sys.stderr, flush=True)
+            p = subprocess.Popen(cmd, cwd=ROOT, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+            running[p.pid] = (cs["name"], p, out, err)
+        pid, status, ru = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, p, out, err = running.pop(pid)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        out.close()
+        err.close()
+        done[name] = (p.returncode, ru.ru_utime + ru.ru_stime)
+        print(f"worst_patterns: {name} ended (exit {p.returncode}, "
+              f"{ru.ru_utime + ru.ru_stime:.0f} CPU s)", file=sys.stderr, flush=True)
+    return done
+
+
+def git_state():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head, bool(dirty)
+
+
+def bits_text(p):
+    """A pattern's bits as text, its sampled bit in brackets, after its initial bit's run."""
+    b = "".join(str(x) for x in p["bits"])
+    return f"({p['initial']}...) {b[:p['at']]}[{b[p['at']]}]{b[p['at'] + 1:]}"
+
+
+def report(rows, date, commit, dirty):
+    """The report's text (module's text) from the cases' rows: each a dict with name, corner,
+    codes, figures (the lane's), cpu_s (the process's), case (the pattern file's case)."""
+    L = ["# Worst-case patterns through the transistor lane",
+         "",
+         "Generated file: written by benches/lane/worst_patterns.py (`make worst-patterns`); do not "
+         "edit by hand, run it again.",
+         "",
+         f"Run on {date} at commit {commit}" + (" (with uncommitted changes)" if dirty else "")
+         + ". Each case's run folder is build/runs/worst-CASE.",
+         "",
+         "For each case the model (vepod/model, LaneModel on the case's block figures) gives its "
+         "worst-case eye at the CTLE output with ideal rails (eye_pda: height and width) and the "
+         "two patterns that set it at its best phase tau_s (worst_patterns: the 1 that sits "
+         "lowest and the 0 that sits highest). The transistor schematic (benches/lane/lane.py "
+         "--patterns: ngspice, the lane's whole transistor deck at the case's corner, no layout) "
+         "sends the two patterns on DQ, each after a lead of at least 16 bits of its initial bit, "
+         "the neighbours held low and DQS running, and measures y1 - y0 at the CTLE output "
+         "(v(xrx.op) - v(xrx.on)) at phases in ui/64 steps over 1.5 UI around tau_s after each "
+         "sampled bit's grid time. No bit errors are counted in this mode.",
+         "",
+         "Columns: the model's worst-case height and width; the transistors' opening of the "
+         "model's patterns at its best phase and at the model's phase, the best phase against the "
+         "model's, and the width over which it stays open; the model's own y1 - y0 of these "
+         "patterns at tau_s (its worst-case levels, and its waveform of the stream sent, ideal "
+         "rails); whether the transistors open no less than the model's worst case; and the CPU "
+         "seconds of the run (ngspice's, and the whole lane.py process's).",
+         "",
+         "| case | corner | codes u,w,boost,vref,trim_e,trim_o,strobe | model worst (mV) | model "
+         "worst (UI) | transistors at best phase (mV) | at model phase (mV) | best phase - model's "
+         "(UI) | transistors open (UI) | model's y1 - y0 (mV): levels / stream | transistors >= "
+         "model | ngspice CPU s | process CPU s |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for r in rows:
+        f = r["figures"]
+        ok = int(f["pattern_bound_ok"]) == 1
+        L.append(f"| {r['name']} | {r['corner']} | {','.join(str(x) for x in r['codes'])} | "
+                 f"{f['model_worst_mv']:.1f} | {f['model_worst_ui']:.3f} | "
+                 f"{f['pattern_open_mv']:.1f} | {f['pattern_open_at_model_tau_mv']:.1f} | "
+                 f"{f['pattern_best_tau_ui']:+.3f} | {f['pattern_open_ui']:.3f} | "
+                 f"{f['model_pattern_open_mv']:.1f} / {f['model_stream_open_mv']:.1f} | "
+                 f"{'yes' if ok else 'NO'} | {f['lane_cpu_s']:.0f} | {r['cpu_s']:.0f} |")
+        if not ok:
+            misses.append(r)
+    L += ["", "## Misses", ""]
+    if not misses:
+        L.append("None: in every case the transistors open the model's patterns no less than "
+                 "the model's worst case.")
+    for r in misses:
+        f = r["figures"]
+        L.append(f"- {r['name']} ({r['corner']}): the transistors open {f['pattern_open_mv']:.1f} mV "
+                 f"at their best phase ({f['pattern_open_at_model_tau_mv']:.1f} mV at the "
+                 f"model's), {f['model_worst_mv'] - f['pattern_open_mv']:.1f} mV less than the "
+                 f"model's worst case of {f['model_worst_mv']:.1f} mV.")
+    L += ["", "## The patterns", "",
+          "Each pattern as the model gives it: the initial bit held before it, then its bits, the "
+          "sampled bit in brackets; tau_s the model's phase after the sampled bit's grid time.",
+          ""]
+    for r in rows:
+        c = r["case"]
+        L.append(f"- {r['name']}: tau_s = {c['one']['tau_s'] * 1e12:.2f} ps; one "
+                 f"`{bits_text(c['one'])}`; zero `{bits_text(c['zero'])}`; "
+                 f"{int(r['figures']['lane_bits_simulated'])} bits simulated, aggressors "
+                 f"{int(r['figures']['aggressors'])}, step fell back "
+                 f"{int(r['figures']['lane_step_fell_back'])}")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) - 2))
+    ap.add_argument("--cases", default=",".join(c[0] for c in CASES))
+    ap.add_argument("--report", default=str(REPORT))
+    a = ap.parse_args(argv)
+    if a.jobs < 1:
+        raise WorstError("--jobs must be at least 1")
+    names = [n for n in a.cases.split(",") if n]
+    known = {c[0]: c for c in CASES}
+    bad = [n for n in names if n not in known]
+    if bad or not names:
+        raise WorstError(f"unknown case(s) {', '.join(bad) or '(none given)'}; known: "
+                         f"{', '.join(known)}")
+    head, dirty = git_state()
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    RUNS.mkdir(parents=True, exist_ok=True)
+    prepared = []
+    for n in names:
+        name, corner, codes, figures = known[n]
+        case, eye = model_case(name, corner, codes, figures)
+        path = RUNS / "worst-patterns" / f"{name}.json"
+        PT.write_file(path, [case], "benches/lane/worst_patterns.py (generated)")
+        print(f"worst_patterns: {name}: the model's worst case {eye.height * 1e3:.1f} mV, "
+              f"{eye.width_ui:.3f} UI; patterns in {path}", file=sys.stderr, flush=True)
+        prepared.append({"name": name, "corner": corner, "codes": codes, "figures": figures,
+                         "file": path, "case": case})
+    done = run_cases(prepared, a.jobs, sys.executable)
+    rows, failed = [], []
+    for cs in prepared:
+        rc, cpu = done[cs["name"]]
+        text = (RUNS / f"worst-{cs['name']}.out").read_text()
+        try:
+            if rc != 0:
+                raise WorstError(f"lane.py exited {rc}")
+            figs = parse_figures(text)
+        except WorstError as exc:
+            failed.append(f"{cs['name']}: {exc} (build/runs/worst-{cs['name']}.err)")
+            continue
+        rows.append({**cs, "figures": figs, "cpu_s": cpu})
+    if failed:
+        raise WorstError("runs failed, no report written: " + "; ".join(failed))
+    pathlib.Path(a.report).write_text(report(rows, date, head, dirty))
+    for r in rows:
+        f = r["figures"]
+        print(f"{r['name']}: model {f['model_worst_mv']:.1f} mV {f['model_worst_ui']:.3f} UI; "
+              f"transistors {f['pattern_open_mv']:.1f} mV ({f['pattern_open_at_model_tau_mv']:.1f} "
+              f"at the model's phase) {f['pattern_open_ui']:.3f} UI; bound "
+              f"{'met' if int(f['pattern_bound_ok']) else 'MISSED'}; {f['lane_cpu_s']:.0f} "
+              f"ngspice CPU s")
+    print(f"worst_patterns: wrote {a.report}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (WorstError, ValueError, OSError, subprocess.CalledProcessError) as exc:
+        print(f"worst_patterns: {exc}", file=sys.stderr)
+        sys.exit(1)
