@@ -151,3 +151,70 @@ def test_bad_pulse_and_phases_fail():
         pda.sequence_levels(square_pulse(), ident, [0, 2, 1], UI)
     with pytest.raises(ValueError):
         pda.eye_of_levels([0.1, 0.2], [1, 1])
+
+
+def run_edges(dr, df):
+    t = np.arange(6 * SPS + 1) * DT
+    # a slow rise with a ringing tail and a faster fall, each moved by the run before it
+    s_r = smooth_step(t, 2.5 * UI, 25e-12, 0.4) - smooth_step(t, 3.6 * UI, 10e-12, 0.03) \
+        + smooth_step(t, 4.2 * UI, 30e-12, 0.03)
+    s_f = smooth_step(t, 2.4 * UI, 12e-12, 0.4)
+    return pda.RunEdges(t=t, s_r=s_r, s_f=s_f, u0=-0.2, ui=UI, dr=dr, df=df)
+
+
+@pytest.mark.parametrize("dr,df", [((-12e-12, -6e-12, -3e-12, -1e-12, 0.0), (-8e-12, 0, 0, 0, 0)),
+                                   ((0, 0, 0, 0, 0), (-12e-12, -6e-12, -3e-12, -1e-12, 0.0)),
+                                   ((9e-12, 0, 0, 0, 0), (0, 0, 0, 0, 0))])
+def test_run_dependent_edges_dynamic_programming_against_enumeration(dr, df):
+    e = run_edges(dr, df)
+    tau = np.array([2.7 * UI, 3.0 * UI, 3.3 * UI])
+    w = pda.worst_runs(e, tau)
+    at = w.at
+    best1 = np.full(tau.size, np.inf)
+    best0 = np.full(tau.size, -np.inf)
+    for init in (0, 1):
+        for seq in itertools.product((0, 1), repeat=w.n.size):
+            b = np.array(seq)
+            u = pda.run_levels(e, b, init, tau)[at]
+            if b[at] == 1:
+                best1 = np.minimum(best1, u)
+            else:
+                best0 = np.maximum(best0, u)
+    assert w.low1 == pytest.approx(best1, abs=1e-12)
+    assert w.high0 == pytest.approx(best0, abs=1e-12)
+    # the sequences returned give the extremes
+    for i in range(tau.size):
+        assert pda.run_levels(e, w.bits1[i], int(w.init1[i]), tau[i])[at] == \
+            pytest.approx(w.low1[i], abs=1e-12)
+        assert pda.run_levels(e, w.bits0[i], int(w.init0[i]), tau[i])[at] == \
+            pytest.approx(w.high0[i], abs=1e-12)
+
+
+def test_run_shifts_close_the_eye_and_equal_edges_give_the_pulse_eye():
+    # with equal edges and no shifts: main less the ISI on each side, the textbook figure
+    pulse = square_pulse()
+    s = 0.5 * (pulse.s_r + pulse.s_f)
+    tau = np.array([2.5 * UI])
+    w = pda.worst_runs(pda.RunEdges(t=pulse.t, s_r=s, s_f=s, u0=U0, ui=UI), tau)
+    assert (w.low1 - w.high0)[0] == pytest.approx(0.17, abs=1e-9)
+    # a single 1 whose fall comes 20 ps early after it (a run of one) is shorter: sampled late in
+    # its UI, its level drops by the main cursor (the square pulse is gone 20 ps sooner)
+    late = np.array([2.9 * UI])
+    base = pda.worst_runs(pda.RunEdges(t=pulse.t, s_r=s, s_f=s, u0=U0, ui=UI), late)
+    early = pda.worst_runs(pda.RunEdges(t=pulse.t, s_r=s, s_f=s, u0=U0, ui=UI,
+                                        df=(-20e-12, 0, 0, 0, 0)), late)
+    assert early.low1[0] < base.low1[0] - 0.1
+
+
+def test_bad_run_edges_fail():
+    e = run_edges((0,) * 5, (0,) * 5)
+    with pytest.raises(ValueError):
+        pda.RunEdges(t=e.t, s_r=e.s_r, s_f=e.s_f, u0=0.0, ui=UI, dr=(0.0,) * 4)
+    with pytest.raises(ValueError):
+        pda.RunEdges(t=e.t, s_r=e.s_r, s_f=e.s_f, u0=0.0, ui=UI, df=(UI, 0, 0, 0, 0))
+    with pytest.raises(ValueError):
+        pda.RunEdges(t=e.t, s_r=e.s_r[:-1], s_f=e.s_f, u0=0.0, ui=UI)
+    with pytest.raises(ValueError):
+        pda.worst_runs(e, np.array([3 * UI, 2 * UI]))
+    with pytest.raises(ValueError):
+        pda.run_levels(e, [0, 2, 1], 0, 2.5 * UI)

@@ -45,7 +45,12 @@ Prints `name = value`: the specification's block rows (ron_pd_ohm, ron_pu_ohm, o
 ctle_boost_code0_db .. code3_db, ctle_dc_gain_db once for each code, strobe_range_ps,
 strobe_step_max_ps, strobe_step_min_ps, timing_margin_ui, vref_train_us), the codes found, and more
 figures that no row judges. Every figure comes from this run's simulations (transistor schematic)
-or from the model built from them (the names say which: model_*).
+or from the model built from them (the names say which: model_*). The model's at bit 0's codes:
+its worst-case eye (model_eye_pda_mv, _ui), that less the bounce budget (model_eye_worst_mv, _ui),
+and the budget, each term (model_budget_dv1_mv, _dv0_mv, _dt_ps) the worst over the neighbours'
+patterns with the pattern that set it (model_budget_pattern_dv1, _dv0, _dt: 0 their own PRBS7
+phases, 1 all in phase with DQ, 2 all inverted) and each pattern's own terms
+(model_budget_PATTERN_dv1_mv, ...).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
 from __future__ import annotations
@@ -526,7 +531,7 @@ def run_blocks(env, printer):
     Returns (figures, loops, codes) for the lane: codes = {u, w, boost, vref, trim_e, trim_o,
     strobe} of bit 0, the lane's bit."""
     from vepod.model.lane import LaneModel
-    from vepod.model.settings import Codes
+    from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes
     t0 = time.time()
     # the logic's Verilator build is made among the decks, in this run: a folder left by an
     # earlier run in the same place is removed first, so that nothing of it is used
@@ -609,9 +614,22 @@ def run_blocks(env, printer):
         for v in rows[k]:
             printer(k, v)
     # the model at the codes found (bit 0)
+    ep = lm.eye_pda(c0)
+    printer("model_eye_pda_mv", ep.height * 1e3)
+    printer("model_eye_pda_ui", ep.width_ui)
     h, wd = lm.eye_worst(c0)
     printer("model_eye_worst_mv", h * 1e3)
     printer("model_eye_worst_ui", wd)
+    # the bounce budget: each term the worst over the neighbours' patterns, and the pattern that
+    # set it (its index in NEIGHBOUR_PATTERNS: 0 their own phases, 1 in phase, 2 inverted)
+    bb = lm.bounce_budget(c0)
+    for nb, v in bb["each"].items():
+        printer(f"model_budget_{nb}_dv1_mv", v["dv1"] * 1e3)
+        printer(f"model_budget_{nb}_dv0_mv", v["dv0"] * 1e3)
+        printer(f"model_budget_{nb}_dt_ps", v["dt"] * 1e12)
+    for term, unit, scale in (("dv1", "mv", 1e3), ("dv0", "mv", 1e3), ("dt", "ps", 1e12)):
+        printer(f"model_budget_{term}_{unit}", bb[term] * scale)
+        printer(f"model_budget_pattern_{term}", NEIGHBOUR_PATTERNS.index(bb[f"pattern_{term}"]))
     printer("model_best_strobe", lm.best_strobe(c0))
     for k, v in lm.bounce(c0).items():
         printer(f"model_{k}", v)

@@ -2,8 +2,11 @@
 
     m = LaneModel(figures, settings)          # BlockFigures of a corner, LaneSettings
     m.pulse_response(codes)      the pulse at the CTLE output (small signal) and its cursors
-    m.eye_pda(codes)             the peak-distortion eye (pda.PdaEye), ideal rails
-    m.eye_worst(codes)           (height_v, width_ui): that eye less the bounce's budget
+    m.eye_pda(codes)             the worst-case (peak-distortion) eye (pda.PdaEye), ideal rails
+    m.worst_patterns(codes)      the sequences that set it at its best phase (WorstPattern: one, zero)
+    m.eye_pulse(codes)           the eye of the pulse's superposition: the loop model's, and the
+                                 model's timing reference (not a worst case)
+    m.eye_worst(codes)           (height_v, width_ui): the worst case less the bounce's budget
     m.eye_same_bits(codes, bits) (height_v, width_ui, fold): the model's waveform for the lane's
                                  sent bits, folded by vepod.measure.eye as benches/lane/lane.py folds
                                  the lane's (its best phase against the even clock edge in fold)
@@ -12,27 +15,50 @@
     m.timing_margin_ui(codes)    the stretch row's estimate; m.timing_budget(codes) its terms
     m.bathtub(codes)             BER against sampling phase for each slicer
     m.bounce(codes, bits)        the bounce figures, with the names the lane prints
+    m.bounce_budget(codes)       the budget, each term the worst over the neighbours' patterns
+    m.worst_neighbours(codes)    the neighbours' pattern that sets its timing term
     m.best_strobe(codes)         the strobe code that puts both slicers' sampling instants nearest
                                  the eye's centre
+The runs and eyes of the same bits take the neighbours' pattern (settings.NEIGHBOUR_PATTERNS:
+their own PRBS7 phases by default, all in phase with DQ, all inverted).
 codes = (u, w, boost, vref, trim_e, trim_o, strobe) for the bit (settings.Codes).
 
 Timing. Bit n's grid time is t_grid(n) = data_change + dq_launch + n ui (settings). The pulse's
-phases tau are times after a bit's grid time; the peak-distortion eye's centre tau_c (the middle
-of its open span) places bit n's eye at t_grid(n) + tau_c. A slicer's sampling instant is its
+phases tau are times after a bit's grid time; the centre tau_c of the pulse's superposed eye
+(eye_pulse: the middle of its open span) places bit n's eye at t_grid(n) + tau_c. A slicer's sampling instant is its
 clock edge plus slicer_aperture; decision k takes the bit whose eye centre is nearest its
 sampling instant. The strobe's clock edges come from DQS through the channel (vepod/model/link.py)
 with DQS alone switching on the package supplies (its own bounce; the byte's, which is not
 periodic, is in the budget), so best_strobe and LoopModel need no bit stream.
 
+Worst case (eye_pda). The DQ bit's rising and falling responses at the CTLE output, each from a
+long run, through the chain's linear part (the static curve's slope at 0, then H_n), with the
+tx's edges moved by the run before them (its data-dependent timing, vepod/model/driver.py's
+rise_run and fall_run): the double-edge responses of peak-distortion analysis. Superposed, they
+are exact for that linear chain, so their whole difference is kept, with no window; at each
+phase pda.worst_runs finds, by dynamic programming, the sequence with the least 1 and the one
+with the largest 0. Each of those sequences is then run through the whole chain (the static
+curve before H_n, as every waveform of the model), and its output at that phase is the worst
+case's level there. The curve compresses the upper levels more than the lower (its slope at tt,
+code 3: 0.61 at the low pad level, 0.50 at the high), so superposing responses taken through it
+would carry that difference in every past transition's slow tail, whatever level the line sits
+at when the bit is sampled; the linear part's superposition has no such term. A check that the
+sequences found are the worst for the whole chain too: no one bit changed in them lowers the
+opening by more than 0.5 mV (tests/test_model_lane_worst.py). The check against the transistors
+is the lane bench's pattern setting (make worst-patterns, docs/worst-patterns.md).
+
 Budget. The byte's bounce is a budget term, in voltage and in time: from the run of the lane's
 bits with bounce against the same run with ideal rails, at the eye's best phase, dv1 = the
 largest fall of a 1 and dv0 the largest rise of a 0 (V), and dt = the spread (latest minus
-earliest) of the shift of the CTLE output's crossings of the slicer threshold (s). eye_worst
-subtracts dv1 + dv0 from the height and dt from the width. The timing margin (the specification's
-stretch row) is the width at BER 1e-12 of the bathtub (Gaussian jitter 0.01 UI rms, noise 1 mV
-rms, worst pattern at every bit: pda.py), less the timing budget: dt, the even/odd sampling skew
-(one strobe code serves both slicers: |clk_o - clk_e - ui| at the lane's code), and half the
-largest strobe step (the code's quantisation). An estimate: it rests on those assumptions.
+earliest) of the shift of the CTLE output's crossings of the slicer threshold (s). Each term is
+the largest over the neighbours' patterns: their own PRBS7 phases (the lane's default), all in
+phase with DQ and all inverted (the byte's worst switching); bounce_budget names the pattern
+that set each. eye_worst subtracts dv1 + dv0 from the worst case's height and dt from its
+width. The timing margin (the specification's stretch row) is the width at BER 1e-12 of the
+bathtub (Gaussian jitter 0.01 UI rms, noise 1 mV rms, the worst case's levels at every phase:
+pda.py), less the timing budget: dt, the even/odd sampling skew (one strobe code serves both
+slicers: |clk_o - clk_e - ui| at the lane's code), and half the largest strobe step (the code's
+quantisation). An estimate: it rests on those assumptions.
 """
 from __future__ import annotations
 
@@ -57,7 +83,8 @@ LAGS = range(0, 4)            # the lane's fold: lags searched from t_ref = t_cm
 PULSE_UI = 64                 # UI of the pulse's grid (its responses settle well within)
 PULSE_LEAD = 4                # UI before the pulse's transition
 PULSE_TAIL = 4                # UI simulated past the pulse's grid and cut off
-EDGE_UI = 3                   # UI after the pulse's peak that the two edges' difference is kept
+EDGE_UI = 3                   # UI after the pulse's peak that its two edges' difference is kept
+                              # (the loop model's pulse; the worst case keeps the whole difference)
 JITTER_UI = 0.01              # the stretch row's assumptions
 NOISE_V = 1e-3
 BER_TARGET = 1e-12
@@ -75,6 +102,18 @@ class PulseResponse:
     t_main: float
     cursors: np.ndarray
     main: int
+
+
+@dataclasses.dataclass(frozen=True)
+class WorstPattern:
+    """One side of the worst case at a phase: bits (0/1; the sampled bit at index at), the bit
+    held long before bits[0] (initial), the phase tau_s [s] after the sampled bit's grid time,
+    and the model's CTLE output there level_v [V] (ideal rails)."""
+    bits: np.ndarray
+    at: int
+    initial: int
+    tau_s: float
+    level_v: float
 
 
 class SameBits(typing.NamedTuple):
@@ -191,9 +230,82 @@ class LaneModel:
         pulse = self.pulse(c)
         return pda.pda_eye(pulse, _identity, self._tau_grid(pulse))
 
-    def eye_pda(self, codes) -> pda.PdaEye:
-        """The worst-case eye (placeholder: the pulse's superposition until the bound is built)."""
-        return self.eye_pulse(codes)
+    @functools.lru_cache(maxsize=16)
+    def _run_edges(self, u, w, boost, vref) -> pda.RunEdges:
+        """The DQ bit's rising and falling responses at the CTLE output through the chain's
+        linear part (ctle_form "linear": the static curve's slope at 0, then H_n), each from a long
+        run, and the tx's shifts of an edge after a run of 1 .. 5+ bits against those (the
+        source's rise_run and fall_run less their long-run class): pda.RunEdges, exact
+        superposition for the linear chain."""
+        codes = Codes(u, w, boost, vref, 0, 0, 0)
+        g, fr, ff = self._far_steps(u, w)
+        link = self.link
+        form = link.ctle_form
+        try:
+            link.ctle_form = "linear"
+            yr = link.dq_y(codes, g, fr)
+            yf = link.dq_y(codes, g, ff)
+        finally:
+            link.ctle_form = form
+        ui = self.ui
+        k0 = int(round(PULSE_LEAD * ui / g.dt))
+        k1 = k0 + int(round(PULSE_UI * ui / g.dt)) + 1
+        src = link.dq_source(u, w)
+        dr = tuple(float(x - src.rise_run[-1]) for x in src.rise_run)
+        df = tuple(float(x - src.fall_run[-1]) for x in src.fall_run)
+        return pda.RunEdges(t=g.t[k0:k1] - g.t[k0], s_r=yr[k0:k1] - yr[0],
+                            s_f=yf[0] - yf[k0:k1], u0=float(yr[0]), ui=ui, dr=dr, df=df)
+
+    def _chain_levels(self, codes, bits, initial, n_lo, tau) -> np.ndarray:
+        """The whole chain's CTLE output [V] (ideal rails, the model's own form) at phases tau [s]
+        after bit 0's grid time, for `bits` on n = n_lo, n_lo + 1, .. after `initial` held long."""
+        lead = PULSE_LEAD + 4
+        seq = np.concatenate([np.full(lead, int(initial)), np.asarray(bits, dtype=int)])
+        t_stop = (seq.size + PULSE_TAIL) * self.ui
+        g, v_far = self.link.dq_far(codes, seq, 0.0, t_stop)
+        y = self.link.dq_y(codes, g, v_far)
+        return np.interp((lead - n_lo) * self.ui + np.asarray(tau, dtype=float), g.t, y)
+
+    @functools.lru_cache(maxsize=16)
+    def _worst(self, u, w, boost, vref, per_ui):
+        """(PdaEye, WorstRuns): the worst case (eye_pda's text) on the phase grid of per_ui a UI."""
+        c = Codes(u, w, boost, vref, 0, 0, 0)
+        tau = self._tau_grid(self.pulse(c), per_ui)
+        wr = pda.worst_runs(self._run_edges(u, w, boost, vref), tau)
+        levels = {}
+        for side, bits, init in ((1, wr.bits1, wr.init1), (0, wr.bits0, wr.init0)):
+            lv = np.empty(tau.size)
+            keys = [bits[i].tobytes() + bytes([int(init[i])]) for i in range(tau.size)]
+            for key in set(keys):
+                idx = np.array([i for i, k in enumerate(keys) if k == key])
+                i0 = idx[0]
+                lv[idx] = self._chain_levels(c, bits[i0], init[i0], int(wr.n[0]), tau[idx])
+            levels[side] = lv
+        op = levels[1] - levels[0]
+        best, x_lo, x_hi = pda.open_span(tau, op)
+        eye = pda.PdaEye(tau=tau, low1=levels[1], high0=levels[0], height=float(op[best]),
+                         width_ui=(x_hi - x_lo) / self.ui, tau_best=float(tau[best]),
+                         tau_lo=x_lo, tau_hi=x_hi)
+        return eye, wr
+
+    def eye_pda(self, codes, per_ui=N_PHASE) -> pda.PdaEye:
+        """The worst-case eye at the CTLE output (ideal rails), phases after the bit's grid time
+        (the module's text, "Worst case"): at each phase the sequences that give the least 1 and
+        the largest 0 of the chain's linear part with the tx's run-dependent edges (pda.worst_runs,
+        exact there), each then run through the whole chain (its static curve included), whose
+        outputs at that phase are low1 and high0; height, width and centre from their difference."""
+        c = Codes.of(codes)
+        return self._worst(c.u, c.w, c.boost, c.vref, int(per_ui))[0]
+
+    def worst_patterns(self, codes) -> tuple:
+        """(one, zero): the WorstPattern of the worst case's 1 and of its 0 at its best phase."""
+        c = Codes.of(codes)
+        eye, wr = self._worst(c.u, c.w, c.boost, c.vref, N_PHASE)
+        i = int(np.argmin(np.abs(wr.tau - eye.tau_best)))
+        return (WorstPattern(bits=wr.bits1[i].astype(int), at=wr.at, initial=int(wr.init1[i]),
+                             tau_s=float(eye.tau_best), level_v=float(eye.low1[i])),
+                WorstPattern(bits=wr.bits0[i].astype(int), at=wr.at, initial=int(wr.init0[i]),
+                             tau_s=float(eye.tau_best), level_v=float(eye.high0[i])))
 
     def pulse_response(self, codes) -> PulseResponse:
         c = Codes.of(codes)
@@ -417,9 +529,8 @@ class LaneModel:
     def bathtub(self, codes, sigma_j_ui=JITTER_UI, sigma_n=NOISE_V, target=BER_TARGET,
                 per_ui=256) -> Bathtub:
         c = Codes.of(codes)
-        pulse = self.pulse(c)
-        tau = self._tau_grid(pulse, per_ui)
-        e = pda.pda_eye(pulse, _identity, tau)
+        e = self.eye_pda(c, per_ui)
+        tau = e.tau
         out = {}
         for s, trim in (("e", c.trim_e), ("o", c.trim_o)):
             thr = rcv.trip(self.fg, trim)

@@ -29,7 +29,20 @@ side), and a Gaussian sampling jitter of sigma_j spreads it over phase:
     BER(tau) = integral of BER_v(tau + j) N(j; 0, sigma_j) dj
 This takes every bit as the worst pattern: a bound, not a rate (an estimate, with the noise and
 jitter it assumes). width_at(ber) is the span of tau around the best with BER(tau) <= ber.
-"""
+
+Edges that depend on the bits before them (worst_runs). A transmitter whose edge after a run of
+k equal bits is moved by dr_k (rising) or df_k (falling) [s] (k = 1..RUNS, the last class "RUNS or
+more") sends, for bits b_n, the superposition of its transitions
+
+    u(tau) = u0 + b_before swing + sum over rises at n of S_r(tau - n ui - dr_k(n))
+                                 - sum over falls at n of S_f(tau - n ui - df_k(n))
+
+with k(n) the length of the run that ends at bit n - 1 (the double-edge responses of
+peak-distortion analysis, each edge its own response and its own timing). S_r and S_f are kept
+whole, with no window on their difference: this is exact for a linear chain. The extremes are
+found exactly by dynamic programming over the bits with the state (last bit, its run's class):
+2 RUNS states, each with the path that reaches it, so that each phase's worst sequence is
+returned with its extreme (WorstRuns)."""
 from __future__ import annotations
 
 import dataclasses
@@ -118,6 +131,136 @@ class Pulse:
         n = np.arange(n_lo, n_hi + 1)
         tq = tau[:, None] - n[None, :] * self.ui
         return n, self.p(tq), self.d(tq)
+
+
+RUNS = 5    # run classes of the edges' timing: 1, 2, 3, 4 and 5 or more equal bits before an edge
+
+
+@dataclasses.dataclass(frozen=True)
+class RunEdges:
+    """A transmitter's responses with run-dependent edges (module's text): t [s] a uniform grid
+    from the transition's grid time, s_r and s_f [V] (each rising from 0 to the swing; s_f the
+    fall taken positive), u0 [V] the level of a long run of zeros, ui [s], and dr, df [s] the
+    edges' shifts after a run of 1 .. RUNS bits (RUNS: that many or more), against s_r and s_f."""
+    t: np.ndarray
+    s_r: np.ndarray
+    s_f: np.ndarray
+    u0: float
+    ui: float
+    dr: tuple = (0.0,) * RUNS
+    df: tuple = (0.0,) * RUNS
+
+    def __post_init__(self):
+        Pulse(t=self.t, s_r=self.s_r, s_f=self.s_f, u0=self.u0, ui=self.ui)   # the same checks
+        for n in ("dr", "df"):
+            v = np.asarray(getattr(self, n), dtype=float)
+            if v.shape != (RUNS,) or not np.all(np.isfinite(v)):
+                raise ValueError(f"RunEdges: {n} must hold {RUNS} finite shifts")
+            if np.any(np.abs(v) >= self.ui):
+                raise ValueError(f"RunEdges: a shift in {n} reaches a UI")
+
+    @property
+    def swing(self) -> float:
+        return float(0.5 * (self.s_r[-1] + self.s_f[-1]))
+
+    def _at(self, s, tq):
+        return np.interp(tq, self.t, s, left=0.0, right=float(s[-1]))
+
+
+@dataclasses.dataclass(frozen=True)
+class WorstRuns:
+    """worst_runs' answer, for each phase tau [s] (one row a phase): low1 and high0 [V] (the least u
+    with the sampled bit a 1, the largest with it a 0, u0 included), and the sequences that give
+    them: bits1, bits0 (rows of 0/1 over the bits n[0] .. n[-1], bit 0 the sampled one at index
+    at), init1, init0 (the bit held long before n[0] in each)."""
+    tau: np.ndarray
+    n: np.ndarray
+    low1: np.ndarray
+    high0: np.ndarray
+    bits1: np.ndarray
+    bits0: np.ndarray
+    init1: np.ndarray
+    init0: np.ndarray
+
+    @property
+    def at(self) -> int:
+        return int(np.nonzero(self.n == 0)[0][0])
+
+
+def run_levels(edges: RunEdges, bits, initial, tau) -> np.ndarray:
+    """u at tau [s] after the grid time of each bit of `bits` (bit i on i ui), sent after `initial`
+    held long: the superposition of worst_runs (module's text) for one given sequence."""
+    b = np.asarray(bits, dtype=int)
+    if b.ndim != 1 or b.size == 0 or not np.all((b == 0) | (b == 1)) or initial not in (0, 1):
+        raise ValueError("bits must be a non-empty sequence of 0/1 and initial 0 or 1")
+    ui = edges.ui
+    tau = np.atleast_1d(np.asarray(tau, dtype=float))
+    out = np.full((b.size, tau.size), edges.u0 + initial * edges.swing)
+    prev, run = int(initial), RUNS
+    for j, x in enumerate(b):
+        k = min(run, RUNS) - 1
+        if x != prev:
+            tq = tau[None, :] + (np.arange(b.size)[:, None] - j) * ui
+            if x == 1:
+                out += edges._at(edges.s_r, tq - edges.dr[k])
+            else:
+                out -= edges._at(edges.s_f, tq - edges.df[k])
+            run = 1
+        else:
+            run += 1
+        prev = int(x)
+    return out if out.shape[1] > 1 else out[:, 0]
+
+
+def worst_runs(edges: RunEdges, tau) -> WorstRuns:
+    """The extremes of u over every sequence at each phase tau [s] (rising grid), by dynamic
+    programming over the state (last bit, run class) (module's text), with the sequences."""
+    tau = np.atleast_1d(np.asarray(tau, dtype=float))
+    if tau.ndim != 1 or np.any(np.diff(tau) <= 0):
+        raise ValueError("tau must be a rising grid of phases")
+    ui = edges.ui
+    n_lo = int(math.floor((tau.min() - edges.t[-1]) / ui)) - 1
+    n_hi = int(math.ceil(tau.max() / ui)) + 1
+    n = np.arange(n_lo, n_hi + 1)
+    ns = 2 * RUNS                                     # state b * RUNS + (k - 1)
+    m = tau.size
+    out = {}
+    for sign, b0 in ((1.0, 1), (-1.0, 0)):
+        cost = np.full((ns, m), np.inf)
+        cost[RUNS - 1] = 0.0                          # a long run of zeros before n[0]
+        cost[2 * RUNS - 1] = sign * edges.swing       # or of ones
+        start = cost.copy()
+        back = np.zeros((n.size, ns, m), dtype=np.int8)
+        for i, nn in enumerate(n):
+            rise = np.stack([edges._at(edges.s_r, tau - nn * ui - edges.dr[k]) for k in range(RUNS)])
+            fall = np.stack([edges._at(edges.s_f, tau - nn * ui - edges.df[k]) for k in range(RUNS)])
+            new = np.full((ns, m), np.inf)
+            arg = np.zeros((ns, m), dtype=np.int8)
+            for b in ((b0,) if nn == 0 else (0, 1)):
+                for s in range(ns):
+                    pb, k = divmod(s, RUNS)
+                    if b == pb:
+                        to, c = b * RUNS + min(k + 1, RUNS - 1), cost[s]
+                    else:
+                        to = b * RUNS
+                        c = cost[s] + sign * (rise[k] if b == 1 else -fall[k])
+                    better = c < new[to]
+                    new[to] = np.where(better, c, new[to])
+                    arg[to] = np.where(better, s, arg[to])
+            cost, back[i] = new, arg
+        end = np.argmin(cost, axis=0)
+        val = sign * cost[end, np.arange(m)] + edges.u0
+        bits = np.zeros((m, n.size), dtype=np.int8)
+        st = end.copy()
+        for i in range(n.size - 1, -1, -1):
+            bits[:, i] = st // RUNS
+            st = back[i, st, np.arange(m)]
+        init = (st // RUNS).astype(np.int8)
+        if not np.all(start[st, np.arange(m)] < np.inf):
+            raise RuntimeError("worst_runs: a path does not start from a held level")
+        out[b0] = (val, bits, init)
+    return WorstRuns(tau=tau, n=n, low1=out[1][0], high0=out[0][0], bits1=out[1][1],
+                     bits0=out[0][1], init1=out[1][2], init0=out[0][2])
 
 
 def extremes(n, P, D):

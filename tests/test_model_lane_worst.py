@@ -1,0 +1,120 @@
+"""The model's worst case and its budget on the block figures of each corner
+(benches/mismatch/figures/CORNER.json, generated from blocks runs; tt's is the model's test input
+tests/cases/model/figures_tt.json): the worst case lies at or below the same-bits eye at every
+boost code, its sequences are the worst for the whole chain as well, the budget takes each term's
+worst over the neighbours' patterns, and the neighbours' streams are those patterns."""
+import pathlib
+
+import numpy as np
+import pytest
+
+from vepod.model.figures import BlockFigures
+from vepod.model.lane import LaneModel
+from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes, LaneSettings
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+# the lane's codes (u, w, boost, vref, trim_e, trim_o, strobe) at each corner in the CI run of
+# commit 1811b5e (the logic's, found on that run's model)
+LANE_CODES = {"tt": (15, 16, 3, 74, -1, -1, 19), "ss": (24, 25, 3, 77, -1, -1, 19),
+              "ff": (9, 9, 3, 74, 1, 0, 10)}
+_MODELS = {}
+
+
+def model(corner):
+    if corner not in _MODELS:
+        fg = BlockFigures.from_json(ROOT / "benches" / "mismatch" / "figures" / f"{corner}.json")
+        _MODELS[corner] = LaneModel(fg)
+    return _MODELS[corner]
+
+
+def codes(corner, boost):
+    c = LANE_CODES[corner]
+    return Codes(c[0], c[1], boost, *c[3:])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("boost", [0, 1, 2, 3])
+def test_worst_case_lies_at_or_below_the_same_bits_eye(corner, boost):
+    m = model(corner)
+    c = codes(corner, boost)
+    e = m.eye_pda(c)
+    sb = m.eye_same_bits(c, bounce=False)        # the same ideal rails as the worst case
+    assert 0 < e.height <= sb.height_v
+    assert 0 < e.width_ui <= sb.width_ui
+    # its levels are those of its own sequences through the whole chain
+    one, zero = m.worst_patterns(c)
+    assert one.bits[one.at] == 1 and zero.bits[zero.at] == 0
+    assert one.level_v - zero.level_v == pytest.approx(e.height, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_worst_case_less_the_budget_lies_below_the_bounced_eyes(corner):
+    m = model(corner)
+    c = Codes(*LANE_CODES[corner])
+    h, w = m.eye_worst(c)
+    for nb in NEIGHBOUR_PATTERNS:
+        sb = m.eye_same_bits(c, neighbours=nb)
+        assert h <= sb.height_v and w <= sb.width_ui, nb
+
+
+@pytest.mark.parametrize("boost", [0, 3])
+def test_no_one_bit_lowers_the_worst_sequences_through_the_whole_chain(boost):
+    m = model("tt")
+    c = codes("tt", boost)
+    one, zero = m.worst_patterns(c)
+    n_lo = -one.at
+
+    def level(p, bits):
+        return float(m._chain_levels(c, bits, p.initial, n_lo, np.array([p.tau_s]))[0])
+
+    assert level(one, one.bits) == pytest.approx(one.level_v, abs=1e-9)
+    for p, sign in ((one, 1.0), (zero, -1.0)):
+        worst = sign * p.level_v
+        for j in range(p.bits.size):
+            if j == p.at:
+                continue
+            b = p.bits.copy()
+            b[j] ^= 1
+            # a flipped bit may not push the sampled level further by more than 0.5 mV
+            assert sign * level(p, b) > worst - 0.5e-3, (j, sign)
+
+
+class _Budget(LaneModel):
+    """A LaneModel whose per-pattern budget is given (the worst-picking rule alone)."""
+
+    def __init__(self, each):
+        self._each = each
+
+    def bounce_budget_of(self, codes, bits=None, neighbours="phases"):
+        return self._each[neighbours]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_budget_takes_each_terms_worst_in_either_order(order):
+    a = {"dv1": 3e-3, "dv0": 1e-3, "dt": 9e-12}
+    b = {"dv1": 1e-3, "dv0": 4e-3, "dt": 14e-12}
+    q = {"dv1": 0.5e-3, "dv0": 0.5e-3, "dt": 2e-12}
+    each = {"phases": q, "in_phase": a, "inverted": b} if order == 0 else \
+        {"phases": q, "in_phase": b, "inverted": a}
+    bb = _Budget(each).bounce_budget(None)
+    assert (bb["dv1"], bb["dv0"], bb["dt"]) == (3e-3, 4e-3, 14e-12)
+    big, other = ("inverted", "in_phase") if order == 0 else ("in_phase", "inverted")
+    assert bb["pattern_dt"] == big and bb["pattern_dv0"] == big and bb["pattern_dv1"] == other
+    assert _Budget(each).worst_neighbours(None) == big
+
+
+def test_neighbour_streams_follow_the_pattern():
+    st = LaneSettings.from_files()
+    dq = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1])
+    assert all(np.array_equal(x, dq) for x in st.neighbour_bits(10, "in_phase", dq))
+    assert all(np.array_equal(x, 1 - dq) for x in st.neighbour_bits(10, "inverted", dq))
+    ph = st.neighbour_bits(10, "phases")
+    assert len(ph) == 7 and not all(np.array_equal(x, ph[0]) for x in ph)
+    with pytest.raises(ValueError):
+        st.neighbour_bits(10, "nokit")
+    with pytest.raises(ValueError):
+        st.neighbour_bits(10, "in_phase")              # DQ's bits are needed
+    with pytest.raises(ValueError):
+        st.neighbour_bits(10, "inverted", dq[:5])      # of the wrong length
+    with pytest.raises(ValueError):
+        model("tt").run(codes("tt", 3), neighbours="quiet")
