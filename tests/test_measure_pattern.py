@@ -30,6 +30,7 @@ def test_known_opening_its_phase_and_width(peak):
     assert o.tau_best == pytest.approx(TAU + peak * UI, abs=1e-15)
     assert o.at_model_v == pytest.approx(0.15 - 0.5 * 10 / 64, abs=1e-9)
     assert o.width_ui == pytest.approx(0.6, abs=1e-6)                # 0.15 / 0.5 either side
+    assert o.clipped == 0
     assert o.tau.size == 97 and o.tau[48] == pytest.approx(TAU)      # 1.5 UI at ui/64
     assert np.diff(o.tau) == pytest.approx(np.full(96, UI / 64))
 
@@ -46,12 +47,26 @@ def test_a_sloping_zero_moves_the_best_phase():
         assert np.allclose(o.y0, y0)
 
 
+@pytest.mark.parametrize("peak,lo,hi,clipped", [(0.0, -0.75, 0.75, 2), (0.5, 0.2, 0.75, 1),
+                                                 (-0.5, -0.75, -0.2, 1)])
+def test_a_span_open_to_an_end_of_the_phases_is_cut_there(peak, lo, hi, clipped):
+    # slope 0.1 V a UI: y1 - y0 = 0.15 - 0.1 |x| stays open over the whole 1.5 UI; slope 0.5 with
+    # the peak half a UI off closes at 0.3 UI from it on one side only
+    slope = 0.1 if peak == 0.0 else 0.5
+    o = pattern_opening(*wave(peak, slope=slope), T1, T0, TAU, UI)
+    assert o.clipped == clipped
+    assert o.width_ui == pytest.approx(hi - lo, abs=1e-6)
+    assert o.open_v == pytest.approx(0.15, abs=1e-9)
+    assert o.tau_best == pytest.approx(TAU + peak * UI, abs=1e-15)
+    assert pattern_opening(*wave(0.1, slope=0.5), T1, T0, TAU, UI).clipped == 0
+
+
 def test_swapped_patterns_do_not_open():
     # y0 - y1 = -0.15 + 0.1 |x|: highest at the span's ends, still closed
     o = pattern_opening(*wave(0.0, slope=0.1), T0, T1, TAU, UI)
     assert o.open_v == pytest.approx(-0.15 + 0.1 * 0.75, abs=1e-9)
     assert o.at_model_v == pytest.approx(-0.15, abs=1e-9)
-    assert o.width_ui == 0.0
+    assert o.width_ui == 0.0 and o.clipped == 0
 
 
 def test_a_half_height_is_seen():
@@ -63,8 +78,6 @@ def test_a_half_height_is_seen():
 
 def test_bad_or_garbled_input_fails():
     T, v = wave(0.0)
-    with pytest.raises(ValueError, match="end of the phases"):
-        pattern_opening(*wave(0.0, slope=0.1), T1, T0, TAU, UI)    # open over the whole span
     with pytest.raises(ValueError, match="outside the waveform"):
         pattern_opening(T, v, T1, 19.5e-9, TAU, UI)
     bad = v.copy()

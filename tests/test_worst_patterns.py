@@ -13,7 +13,8 @@ wp = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(wp)
 
 FIGS = {"pattern_open_mv": 180.0, "pattern_open_at_model_tau_mv": 170.0, "pattern_open_ui": 0.8,
-        "pattern_best_tau_ui": -0.05, "model_tau_ps": 798.0, "model_worst_mv": 160.0,
+        "pattern_open_ui_clipped": 0, "pattern_best_tau_ui": -0.05,
+        "model_tau_ps": 798.0, "model_worst_mv": 160.0,
         "model_worst_ui": 0.75, "model_pattern_open_mv": 160.0, "model_stream_open_mv": 161.0,
         "pattern_bound_ok": 1, "aggressors": 0, "rate_gbps": 12.8, "lane_cpu_s": 300.0,
         "lane_bits_simulated": 240, "lane_step_fell_back": 0}
@@ -58,3 +59,19 @@ def test_the_report_lists_a_miss(rows):
 def test_the_report_with_no_miss_says_so():
     text = wp.report([_row("a", 160.0, 160.0)], "2026-12-21", "0" * 40, True)
     assert "None: in every case" in text and "uncommitted changes" in text
+
+
+def test_the_report_lists_a_failed_run():
+    text = wp.report([_row("a", 180.0, 160.0)], "2026-12-21", "0" * 40, False,
+                     [("b", "tt", (15, 16, 1, 74, -1, -1, 19), "lane.py exited 1: no end", 369.0)])
+    failed = text.split("## Failed runs")[1].split("## Misses")[0]
+    assert "- b (tt, codes 15,16,1,74,-1,-1,19; 369 process CPU s): lane.py exited 1: no end" \
+        in failed
+    assert "None among the runs that ended" in text
+
+
+def test_a_clipped_width_is_a_lower_bound():
+    r = _row("a", 180.0, 160.0)
+    r["figures"]["pattern_open_ui_clipped"] = 1
+    line = [l for l in wp.report([r], "d", "c", False).splitlines() if l.startswith("| a ")][0]
+    assert line.split("|")[9].strip() == ">= 0.800"

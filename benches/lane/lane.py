@@ -79,7 +79,8 @@ in this mode, and no eye, margin or energy is measured. On the CTLE output vd, a
 t_grid(n) = data_change + dq_launch + n ui, y1(tau) of the `one` pattern's sampled bit and y0(tau)
 of the `zero`'s (vepod/measure/pattern.py): pattern_open_mv = the largest y1 - y0,
 pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau where
-y1 - y0 > 0, ends interpolated), pattern_best_tau_ui; beside them the model's model_worst_mv and
+y1 - y0 > 0, ends interpolated; where it is still open at an end of the 1.5 UI, cut there, a lower
+bound, and pattern_open_ui_clipped counts the ends so cut), pattern_best_tau_ui; beside them the model's model_worst_mv and
 model_worst_ui (LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its own y1 - y0 of these
 patterns at tau_s, the file's levels) and model_stream_open_mv (the same from the model's
 waveform of the stream sent, ideal rails), and pattern_bound_ok = 1 when pattern_open_mv >=
@@ -745,8 +746,9 @@ def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
 
 def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
     """The patterns' figures beside the model's (the module's text), for each case: the lane's
-    pattern_open_mv, pattern_open_at_model_tau_mv, pattern_open_ui and pattern_best_tau_ui (the
-    best phase less the model's, UI); the model's worst-case eye (LaneModel.eye_pda, ideal rails)
+    pattern_open_mv, pattern_open_at_model_tau_mv, pattern_open_ui (pattern_open_ui_clipped: its
+    ends cut at an end of the phases searched) and pattern_best_tau_ui (the best phase less the
+    model's, UI); the model's worst-case eye (LaneModel.eye_pda, ideal rails)
     model_worst_mv and model_worst_ui, its phase model_tau_ps, its own y1 - y0 of these patterns
     (model_pattern_open_mv, the file's level_v) and that of its waveform for the stream sent here,
     ideal rails (model_stream_open_mv), and pattern_bound_ok = 1 when pattern_open_mv >=
@@ -767,6 +769,7 @@ def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
         per.append({"pattern_open_mv": open_mv,
                     "pattern_open_at_model_tau_mv": o.at_model_v * 1e3,
                     "pattern_open_ui": o.width_ui,
+                    "pattern_open_ui_clipped": o.clipped,
                     "pattern_best_tau_ui": (o.tau_best - o.tau_model) / ui,
                     "model_tau_ps": o.tau_model * 1e12,
                     "model_worst_mv": e.height * 1e3, "model_worst_ui": e.width_ui,

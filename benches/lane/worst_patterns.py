@@ -13,8 +13,8 @@ counted), in build/runs/worst-CASE, up to --jobs runs at once (default: the mach
 at least 1), each ngspice run single-threaded. Each run's figures and CPU seconds (ngspice's, and
 the whole lane.py process's with its children) go into the report, with the date and the commit
 of the run; a case whose transistors open less than the model's worst case is listed as a miss.
-A run that fails (or prints a garbled or missing figure) fails this script (exit 1) and the report
-is not written.
+A run that fails (or prints a garbled or missing figure) fails this script (exit 1); the report
+is still written, the case listed among the failed runs with the run's own message.
 
 Usage: python benches/lane/worst_patterns.py [--jobs N] [--cases NAME,...] [--report FILE]
 (`make worst-patterns`; not part of CI: five lane runs of a few CPU minutes each)
@@ -49,6 +49,7 @@ CASES = [
 KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
 # the lane's figures that the report reads; each must be printed once as a number
 NEEDED = ("pattern_open_mv", "pattern_open_at_model_tau_mv", "pattern_open_ui",
+          "pattern_open_ui_clipped",
           "pattern_best_tau_ui", "model_tau_ps", "model_worst_mv", "model_worst_ui",
           "model_pattern_open_mv", "model_stream_open_mv", "pattern_bound_ok", "aggressors",
           "rate_gbps", "lane_cpu_s", "lane_bits_simulated", "lane_step_fell_back")
@@ -123,6 +124,14 @@ def run_cases(cases, jobs, python):
     return done
 
 
+def last_error(name):
+    """The last `lane: ` line of a case's stderr (its failure), the run folder's path taken out."""
+    err = (RUNS / f"worst-{name}.err").read_text(errors="replace").replace("\r", "\n")
+    lines = [l for l in err.splitlines() if l.startswith("lane: ") and "ngspice at" not in l]
+    text = lines[-1][len("lane: "):] if lines else "no message"
+    return text.replace(str(ROOT) + "/", "")
+
+
 def git_state():
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
@@ -137,9 +146,10 @@ def bits_text(p):
     return f"({p['initial']}...) {b[:p['at']]}[{b[p['at']]}]{b[p['at'] + 1:]}"
 
 
-def report(rows, date, commit, dirty):
+def report(rows, date, commit, dirty, failed=()):
     """The report's text (module's text) from the cases' rows: each a dict with name, corner,
-    codes, figures (the lane's), cpu_s (the process's), case (the pattern file's case)."""
+    codes, figures (the lane's), cpu_s (the process's), case (the pattern file's case); failed,
+    (name, corner, codes, reason, cpu_s) of each case whose run failed."""
     L = ["# Worst-case patterns through the transistor lane",
          "",
          "Generated file: written by benches/lane/worst_patterns.py (`make worst-patterns`); do not "
@@ -160,7 +170,9 @@ def report(rows, date, commit, dirty):
          "",
          "Columns: the model's worst-case height and width; the transistors' opening of the "
          "model's patterns at its best phase and at the model's phase, the best phase against the "
-         "model's, and the width over which it stays open; the model's own y1 - y0 of these "
+         "model's, and the width over which it stays open (>= where it is still open at an end "
+         "of the 1.5 UI searched: the patterns' bits before or after the sampled one differ the "
+         "same way, so the span is cut there); the model's own y1 - y0 of these "
          "patterns at tau_s (its worst-case levels, and its waveform of the stream sent, ideal "
          "rails); whether the transistors open no less than the model's worst case; and the CPU "
          "seconds of the run (ngspice's, and the whole lane.py process's).",
@@ -177,13 +189,24 @@ def report(rows, date, commit, dirty):
         L.append(f"| {r['name']} | {r['corner']} | {','.join(str(x) for x in r['codes'])} | "
                  f"{f['model_worst_mv']:.1f} | {f['model_worst_ui']:.3f} | "
                  f"{f['pattern_open_mv']:.1f} | {f['pattern_open_at_model_tau_mv']:.1f} | "
-                 f"{f['pattern_best_tau_ui']:+.3f} | {f['pattern_open_ui']:.3f} | "
+                 f"{f['pattern_best_tau_ui']:+.3f} | "
+                 f"{'>= ' if int(f['pattern_open_ui_clipped']) else ''}{f['pattern_open_ui']:.3f} | "
                  f"{f['model_pattern_open_mv']:.1f} / {f['model_stream_open_mv']:.1f} | "
                  f"{'yes' if ok else 'NO'} | {f['lane_cpu_s']:.0f} | {r['cpu_s']:.0f} |")
         if not ok:
             misses.append(r)
+    if failed:
+        L += ["", "## Failed runs", "",
+              "These cases' lane runs failed, so they have no transistor figures (this script "
+              "exits 1):", ""]
+        for name, corner, codes, why, cpu in failed:
+            L.append(f"- {name} ({corner}, codes {','.join(str(x) for x in codes)}; {cpu:.0f} "
+                     f"process CPU s): {why}")
     L += ["", "## Misses", ""]
-    if not misses:
+    if not misses and failed:
+        L.append("None among the runs that ended: in each the transistors open the model's "
+                 "patterns no less than the model's worst case.")
+    elif not misses:
         L.append("None: in every case the transistors open the model's patterns no less than "
                  "the model's worst case.")
     for r in misses:
@@ -240,15 +263,13 @@ def main(argv=None):
         text = (RUNS / f"worst-{cs['name']}.out").read_text()
         try:
             if rc != 0:
-                raise WorstError(f"lane.py exited {rc}")
+                raise WorstError(f"lane.py exited {rc}: {last_error(cs['name'])}")
             figs = parse_figures(text)
         except WorstError as exc:
-            failed.append(f"{cs['name']}: {exc} (build/runs/worst-{cs['name']}.err)")
+            failed.append((cs["name"], cs["corner"], cs["codes"], str(exc), cpu))
             continue
         rows.append({**cs, "figures": figs, "cpu_s": cpu})
-    if failed:
-        raise WorstError("runs failed, no report written: " + "; ".join(failed))
-    pathlib.Path(a.report).write_text(report(rows, date, head, dirty))
+    pathlib.Path(a.report).write_text(report(rows, date, head, dirty, failed))
     for r in rows:
         f = r["figures"]
         print(f"{r['name']}: model {f['model_worst_mv']:.1f} mV {f['model_worst_ui']:.3f} UI; "
@@ -257,6 +278,9 @@ def main(argv=None):
               f"{'met' if int(f['pattern_bound_ok']) else 'MISSED'}; {f['lane_cpu_s']:.0f} "
               f"ngspice CPU s")
     print(f"worst_patterns: wrote {a.report}", file=sys.stderr)
+    if failed:
+        raise WorstError("runs failed (listed in the report): "
+                         + "; ".join(f"{f[0]}: {f[3]}" for f in failed))
     return 0
 
 

@@ -14,9 +14,15 @@ span of tau around tau_best where the opening is positive, its two ends interpol
 between grid points, 0 when no phase opens. A 1 is expected high: swapped patterns give a
 negative opening.
 
+Two given patterns need not close within the phases searched: away from the sampled bit,
+y1 - y0 compares the patterns' neighbouring bits, and a worst-case `one` often follows a run of
+1s where the `zero` follows a run of 0s, so the difference stays positive into the bits before.
+The span is then cut at that end of the phases searched, and clipped counts the ends so cut
+(0, 1 or 2): width_ui is then the span within the phases searched, a lower bound.
+
 Raises ValueError on bad or garbled input: a non-finite number, a waveform that is not a rising
-time series, ui, span_ui or per_ui not positive, a phase of either pattern outside the waveform,
-or an open span that reaches an end of the phases searched (the width is then not measured).
+time series, ui, span_ui or per_ui not positive, or a phase of either pattern outside the
+waveform.
 """
 from __future__ import annotations
 
@@ -26,13 +32,14 @@ import numbers
 import numpy as np
 
 from .edges import _finite, waveform
-from .eye import TIE_RTOL, open_span
+from .eye import TIE_RTOL
 
 
 @dataclasses.dataclass(frozen=True)
 class PatternOpening:
     """tau (s, the phases searched), y1 and y0 there (V); open_v (V) and tau_best (s) of the
-    largest opening; at_model_v (V), the opening at tau_model; width_ui (UI)."""
+    largest opening; at_model_v (V), the opening at tau_model; width_ui (UI); clipped, the ends
+    of the open span cut at an end of the phases searched (0, 1 or 2)."""
     tau: np.ndarray
     y1: np.ndarray
     y0: np.ndarray
@@ -41,6 +48,38 @@ class PatternOpening:
     at_model_v: float
     width_ui: float
     tau_model: float
+    clipped: int
+
+
+def open_span_clipped(x, y, tie_tol):
+    """(best index, x_lo, x_hi, clipped) of an opening y (> 0 somewhere) over a rising grid x:
+    the largest y, moved to the middle of its plateau (the points within tie_tol of it), and the
+    span around it where y > 0, its ends interpolated linearly between grid points, or at an end
+    of x where y is still positive there (clipped counts those)."""
+    best = int(np.argmax(y))
+    tie = y >= y[best] - tie_tol
+    a = b = best
+    while a > 0 and tie[a - 1]:
+        a -= 1
+    while b < y.size - 1 and tie[b + 1]:
+        b += 1
+    best = (a + b) // 2
+    lo = best
+    while lo > 0 and y[lo - 1] > 0:
+        lo -= 1
+    hi = best
+    while hi < y.size - 1 and y[hi + 1] > 0:
+        hi += 1
+    clipped = 0
+    if lo == 0:
+        x_lo, clipped = float(x[0]), clipped + 1
+    else:
+        x_lo = float(x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1]))
+    if hi == y.size - 1:
+        x_hi, clipped = float(x[-1]), clipped + 1
+    else:
+        x_hi = float(x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi]))
+    return best, x_lo, x_hi, clipped
 
 
 def pattern_opening(t, v, t_one, t_zero, tau_model, ui, span_ui=1.5, per_ui=64) -> PatternOpening:
@@ -69,9 +108,8 @@ def pattern_opening(t, v, t_one, t_zero, tau_model, ui, span_ui=1.5, per_ui=64) 
         best = int(np.argmax(d))
         return PatternOpening(tau=tau, y1=y1, y0=y0, open_v=float(d[best]),
                               tau_best=float(tau[best]), at_model_v=at_model, width_ui=0.0,
-                              tau_model=tau_model)
-    best, lo, hi = open_span(tau, d, TIE_RTOL * max(float(np.ptp(v)), 1e-30),
-                             at_end="the patterns' open span reaches an end of the phases "
-                                    "searched: widen span_ui")
+                              tau_model=tau_model, clipped=0)
+    best, lo, hi, clipped = open_span_clipped(tau, d, TIE_RTOL * max(float(np.ptp(v)), 1e-30))
     return PatternOpening(tau=tau, y1=y1, y0=y0, open_v=float(d[best]), tau_best=float(tau[best]),
-                          at_model_v=at_model, width_ui=(hi - lo) / ui, tau_model=tau_model)
+                          at_model_v=at_model, width_ui=(hi - lo) / ui, tau_model=tau_model,
+                          clipped=clipped)

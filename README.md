@@ -318,7 +318,9 @@ behind 75 ohm): c2 rises 110 ps after c1 and c3 70 ps after c2, and the RTL's by
 after a c1 rise, the middles of the windows that benches/ser8_skew.sp and benches/ser8_window.sp
 measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launched on DQ's edge grid
 at the tx pad (22.6 ps after the data grid, measured in the lane at tt), so that they switch with
-it. DQS_t and DQS_c, a 6.4 GHz complementary pair from two 40 ohm bench drivers over copies of the
+it, in the pattern that the model finds worst for the run's stream at that corner (their own PRBS7
+phases, DQ's own bits, or DQ's bits inverted: the one that sets the model's bounce budget's timing
+term; printed as neighbour_pattern; docs/notes/lane-neighbour-patterns.md). DQS_t and DQS_c, a 6.4 GHz complementary pair from two 40 ohm bench drivers over copies of the
 same channel, are launched 16.5 ps after that grid, both held at the termination's level until
 their first edge (docs/notes/lane-dqs-dc-start.md); where the slicers sample is set by the strobe
 code that the logic trains at each corner. Decisions are read half a clock period after each
