@@ -75,3 +75,13 @@ def test_a_clipped_width_is_a_lower_bound():
     r["figures"]["pattern_open_ui_clipped"] = 1
     line = [l for l in wp.report([r], "d", "c", False).splitlines() if l.startswith("| a ")][0]
     assert line.split("|")[9].strip() == ">= 0.800"
+
+
+def test_the_report_flags_a_shortfall_at_the_model_s_phase():
+    r = _row("a", 180.0, 160.0)
+    r["figures"]["pattern_open_at_model_tau_mv"] = 150.0
+    text = wp.report([r, _row("b", 180.0, 160.0)], "d", "c", False)
+    table = sorted(l for l in text.splitlines() if l.startswith("| a ") or l.startswith("| b "))
+    assert [l.split("|")[12].strip() for l in table] == ["no", "yes"]
+    assert "- a (tt): 150.0 mV at the model's phase against its 160.0 mV" in text
+    assert "- b (tt): 150.0" not in text

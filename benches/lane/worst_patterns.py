@@ -170,7 +170,8 @@ def report(rows, date, commit, dirty, failed=()):
          "",
          "Columns: the model's worst-case height and width; the transistors' opening of the "
          "model's patterns at its best phase and at the model's phase, the best phase against the "
-         "model's, and the width over which it stays open (>= where it is still open at an end "
+         "model's (the largest y1 - y0 over the 1.5 UI may lie in a bit beside the sampled one, "
+         "where the two patterns also differ), and the width over which it stays open (>= where it is still open at an end "
          "of the 1.5 UI searched: the patterns' bits before or after the sampled one differ the "
          "same way, so the span is cut there); the model's own y1 - y0 of these "
          "patterns at tau_s (its worst-case levels, and its waveform of the stream sent, ideal "
@@ -180,21 +181,25 @@ def report(rows, date, commit, dirty, failed=()):
          "| case | corner | codes u,w,boost,vref,trim_e,trim_o,strobe | model worst (mV) | model "
          "worst (UI) | transistors at best phase (mV) | at model phase (mV) | best phase - model's "
          "(UI) | transistors open (UI) | model's y1 - y0 (mV): levels / stream | transistors >= "
-         "model | ngspice CPU s | process CPU s |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    misses = []
+         "model | at model phase >= model | ngspice CPU s | process CPU s |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses, misses_at_model = [], []
     for r in rows:
         f = r["figures"]
         ok = int(f["pattern_bound_ok"]) == 1
+        ok_at_model = f["pattern_open_at_model_tau_mv"] >= f["model_worst_mv"]
         L.append(f"| {r['name']} | {r['corner']} | {','.join(str(x) for x in r['codes'])} | "
                  f"{f['model_worst_mv']:.1f} | {f['model_worst_ui']:.3f} | "
                  f"{f['pattern_open_mv']:.1f} | {f['pattern_open_at_model_tau_mv']:.1f} | "
                  f"{f['pattern_best_tau_ui']:+.3f} | "
                  f"{'>= ' if int(f['pattern_open_ui_clipped']) else ''}{f['pattern_open_ui']:.3f} | "
                  f"{f['model_pattern_open_mv']:.1f} / {f['model_stream_open_mv']:.1f} | "
-                 f"{'yes' if ok else 'NO'} | {f['lane_cpu_s']:.0f} | {r['cpu_s']:.0f} |")
+                 f"{'yes' if ok else 'NO'} | {'yes' if ok_at_model else 'no'} | "
+                 f"{f['lane_cpu_s']:.0f} | {r['cpu_s']:.0f} |")
         if not ok:
             misses.append(r)
+        elif not ok_at_model:
+            misses_at_model.append(r)
     if failed:
         L += ["", "## Failed runs", "",
               "These cases' lane runs failed, so they have no transistor figures (this script "
@@ -215,6 +220,15 @@ def report(rows, date, commit, dirty, failed=()):
                  f"at their best phase ({f['pattern_open_at_model_tau_mv']:.1f} mV at the "
                  f"model's), {f['model_worst_mv'] - f['pattern_open_mv']:.1f} mV less than the "
                  f"model's worst case of {f['model_worst_mv']:.1f} mV.")
+    if misses_at_model:
+        L += ["", "Below the model's worst case at the model's own phase only (the transistors' "
+              "best phase lies elsewhere):", ""]
+    for r in misses_at_model:
+        f = r["figures"]
+        L.append(f"- {r['name']} ({r['corner']}): {f['pattern_open_at_model_tau_mv']:.1f} mV at "
+                 f"the model's phase against its {f['model_worst_mv']:.1f} mV; "
+                 f"{f['pattern_open_mv']:.1f} mV at the best phase, "
+                 f"{f['pattern_best_tau_ui']:+.3f} UI from the model's.")
     L += ["", "## The patterns", "",
           "Each pattern as the model gives it: the initial bit held before it, then its bits, the "
           "sampled bit in brackets; tau_s the model's phase after the sampled bit's grid time.",
