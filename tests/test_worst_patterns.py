@@ -85,3 +85,17 @@ def test_the_report_flags_a_shortfall_at_the_model_s_phase():
     assert [l.split("|")[12].strip() for l in table] == ["no", "yes"]
     assert "- a (tt): 150.0 mV at the model's phase against its 160.0 mV" in text
     assert "- b (tt): 150.0" not in text
+
+
+def test_results_round_trip_and_a_garbled_file_fails(tmp_path):
+    rows = [_row("a", 180.0, 160.0)]
+    failed = [("b", "tt", (15, 16, 1, 74, -1, -1, 19), "no end", 369.0)]
+    wp.save_results(tmp_path / "r.json", rows, failed, "d", "c", False)
+    back = wp.load_results(tmp_path / "r.json")
+    assert wp.report(*[back[0], back[2], back[3], back[4], back[1]]) == \
+        wp.report(rows, "d", "c", False, failed)
+    (tmp_path / "r.json").write_text("{")
+    with pytest.raises(wp.WorstError):
+        wp.load_results(tmp_path / "r.json")
+    with pytest.raises(wp.WorstError):
+        wp.load_results(tmp_path / "missing.json")

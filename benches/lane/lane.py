@@ -44,8 +44,8 @@ Usage:
       --neighbours phases|in_phase|inverted sets the neighbours' pattern (default above);
       --patterns FILE (with --codes and --figures; the worst-case patterns mode below)
 Prints neighbour_pattern = K (K the pattern's index in NEIGHBOUR_PATTERNS: 0 phases, 1 in_phase,
-2 inverted; its name on stderr), and `name = value` for bit_errors, bits_compared, rate_gbps, aggressors, ctle_eye_mv,
-ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
+2 inverted; its name on stderr), and `name = value` for bit_errors, bits_compared, rate_gbps,
+aggressors, ctle_eye_mv, ctle_eye_ui, energy_pj_per_bit, eye_height_err_pct and eye_width_err_pct (the definitions of the
 specification's measurement page; the model's eye is its same-bits eye: the model's waveform for
 the same sent stream, folded over the same compared bits by the same measurement), the codes
 (code_*, and codes_from_logic = 1 when this run's logic found them), the energy's parts, the
@@ -80,8 +80,10 @@ t_grid(n) = data_change + dq_launch + n ui, y1(tau) of the `one` pattern's sampl
 of the `zero`'s (vepod/measure/pattern.py): pattern_open_mv = the largest y1 - y0,
 pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau where
 y1 - y0 > 0, ends interpolated; where it is still open at an end of the 1.5 UI, cut there, a lower
-bound, and pattern_open_ui_clipped counts the ends so cut), pattern_best_tau_ui; beside them the model's model_worst_mv and
-model_worst_ui (LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its own y1 - y0 of these
+bound, and pattern_open_ui_clipped counts the ends so cut), pattern_best_tau_ui (the best phase
+less the model's: the largest y1 - y0 may lie in a bit beside the sampled one, where the two
+patterns differ too); beside them the model's model_worst_mv and model_worst_ui
+(LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its own y1 - y0 of these
 patterns at tau_s, the file's levels) and model_stream_open_mv (the same from the model's
 waveform of the stream sent, ideal rails), and pattern_bound_ok = 1 when pattern_open_mv >=
 model_worst_mv (pattern_figures: several cases carry _cK); rate_gbps, aggressors (0 when quiet)

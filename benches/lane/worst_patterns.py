@@ -17,12 +17,15 @@ A run that fails (or prints a garbled or missing figure) fails this script (exit
 is still written, the case listed among the failed runs with the run's own message.
 
 Usage: python benches/lane/worst_patterns.py [--jobs N] [--cases NAME,...] [--report FILE]
-(`make worst-patterns`; not part of CI: five lane runs of a few CPU minutes each)
+(`make worst-patterns`; not part of CI: five lane runs of about 7 CPU minutes each); the runs'
+results are kept in build/runs/worst-patterns/results.json, and --report-only writes the report
+again from them (no simulation; exit 1 if a run had failed)
 """
 from __future__ import annotations
 
 import argparse
 import datetime
+import json
 import os
 import pathlib
 import re
@@ -37,6 +40,7 @@ from vepod import patterns as PT     # noqa: E402
 LANE = ROOT / "benches" / "lane" / "lane.py"
 REPORT = ROOT / "docs" / "worst-patterns.md"
 RUNS = ROOT / "build" / "runs"
+RESULTS = RUNS / "worst-patterns" / "results.json"
 TT_FIGURES = "tests/cases/model/figures_tt.json"
 # name, corner, codes (u, w, boost, vref, trim_e, trim_o, strobe), block figures
 CASES = [
@@ -132,6 +136,23 @@ def last_error(name):
     return text.replace(str(ROOT) + "/", "")
 
 
+def save_results(path, rows, failed, date, commit, dirty):
+    """The runs' results (the report's input) as JSON, so that --report-only renders it again."""
+    keep = [{k: (list(v) if isinstance(v, tuple) else str(v) if isinstance(v, pathlib.Path)
+                 else v) for k, v in r.items()} for r in rows]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"date": date, "commit": commit, "dirty": dirty, "rows": keep,
+                                "failed": [list(f) for f in failed]}, indent=1) + "\n")
+
+
+def load_results(path):
+    try:
+        d = json.loads(pathlib.Path(path).read_text())
+        return d["rows"], [tuple(f) for f in d["failed"]], d["date"], d["commit"], d["dirty"]
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise WorstError(f"results {path}: {exc}") from None
+
+
 def git_state():
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                           check=True).stdout.strip()
@@ -152,8 +173,8 @@ def report(rows, date, commit, dirty, failed=()):
     (name, corner, codes, reason, cpu_s) of each case whose run failed."""
     L = ["# Worst-case patterns through the transistor lane",
          "",
-         "Generated file: written by benches/lane/worst_patterns.py (`make worst-patterns`); do not "
-         "edit by hand, run it again.",
+         "Generated file: written by benches/lane/worst_patterns.py (`make worst-patterns`); do "
+         "not edit by hand, run it again.",
          "",
          f"Run on {date} at commit {commit}" + (" (with uncommitted changes)" if dirty else "")
          + ". Each case's run folder is build/runs/worst-CASE.",
@@ -171,12 +192,13 @@ def report(rows, date, commit, dirty, failed=()):
          "Columns: the model's worst-case height and width; the transistors' opening of the "
          "model's patterns at its best phase and at the model's phase, the best phase against the "
          "model's (the largest y1 - y0 over the 1.5 UI may lie in a bit beside the sampled one, "
-         "where the two patterns also differ), and the width over which it stays open (>= where it is still open at an end "
-         "of the 1.5 UI searched: the patterns' bits before or after the sampled one differ the "
-         "same way, so the span is cut there); the model's own y1 - y0 of these "
-         "patterns at tau_s (its worst-case levels, and its waveform of the stream sent, ideal "
-         "rails); whether the transistors open no less than the model's worst case; and the CPU "
-         "seconds of the run (ngspice's, and the whole lane.py process's).",
+         "where the two patterns also differ), and the width over which it stays open (>= where "
+         "it is still open at an end of the 1.5 UI searched: the patterns' bits before or after "
+         "the sampled one differ the same way, so the span is cut there); the model's own "
+         "y1 - y0 of these patterns at tau_s (its worst-case levels, and its waveform of the "
+         "stream sent, ideal rails); whether the transistors open no less than the model's worst "
+         "case at their best phase (lane.py's pattern_bound_ok) and at the model's phase; and the "
+         "CPU seconds of the run (ngspice's, and the whole lane.py process's).",
          "",
          "| case | corner | codes u,w,boost,vref,trim_e,trim_o,strobe | model worst (mV) | model "
          "worst (UI) | transistors at best phase (mV) | at model phase (mV) | best phase - model's "
@@ -192,7 +214,8 @@ def report(rows, date, commit, dirty, failed=()):
                  f"{f['model_worst_mv']:.1f} | {f['model_worst_ui']:.3f} | "
                  f"{f['pattern_open_mv']:.1f} | {f['pattern_open_at_model_tau_mv']:.1f} | "
                  f"{f['pattern_best_tau_ui']:+.3f} | "
-                 f"{'>= ' if int(f['pattern_open_ui_clipped']) else ''}{f['pattern_open_ui']:.3f} | "
+                 f"{'>= ' if int(f['pattern_open_ui_clipped']) else ''}"
+                 f"{f['pattern_open_ui']:.3f} | "
                  f"{f['model_pattern_open_mv']:.1f} / {f['model_stream_open_mv']:.1f} | "
                  f"{'yes' if ok else 'NO'} | {'yes' if ok_at_model else 'no'} | "
                  f"{f['lane_cpu_s']:.0f} | {r['cpu_s']:.0f} |")
@@ -210,14 +233,15 @@ def report(rows, date, commit, dirty, failed=()):
     L += ["", "## Misses", ""]
     if not misses and failed:
         L.append("None among the runs that ended: in each the transistors open the model's "
-                 "patterns no less than the model's worst case.")
+                 "patterns no less than the model's worst case at their best phase.")
     elif not misses:
         L.append("None: in every case the transistors open the model's patterns no less than "
-                 "the model's worst case.")
+                 "the model's worst case at their best phase.")
     for r in misses:
         f = r["figures"]
-        L.append(f"- {r['name']} ({r['corner']}): the transistors open {f['pattern_open_mv']:.1f} mV "
-                 f"at their best phase ({f['pattern_open_at_model_tau_mv']:.1f} mV at the "
+        L.append(f"- {r['name']} ({r['corner']}): the transistors open "
+                 f"{f['pattern_open_mv']:.1f} mV at their best phase "
+                 f"({f['pattern_open_at_model_tau_mv']:.1f} mV at the "
                  f"model's), {f['model_worst_mv'] - f['pattern_open_mv']:.1f} mV less than the "
                  f"model's worst case of {f['model_worst_mv']:.1f} mV.")
     if misses_at_model:
@@ -248,7 +272,14 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 1) - 2))
     ap.add_argument("--cases", default=",".join(c[0] for c in CASES))
     ap.add_argument("--report", default=str(REPORT))
+    ap.add_argument("--report-only", action="store_true",
+                    help="write the report again from the last run's results (no simulation)")
     a = ap.parse_args(argv)
+    if a.report_only:
+        rows, failed, date, head, dirty = load_results(RESULTS)
+        pathlib.Path(a.report).write_text(report(rows, date, head, dirty, failed))
+        print(f"worst_patterns: wrote {a.report} from {RESULTS}", file=sys.stderr)
+        return 1 if failed else 0
     if a.jobs < 1:
         raise WorstError("--jobs must be at least 1")
     names = [n for n in a.cases.split(",") if n]
@@ -283,6 +314,7 @@ def main(argv=None):
             failed.append((cs["name"], cs["corner"], cs["codes"], str(exc), cpu))
             continue
         rows.append({**cs, "figures": figs, "cpu_s": cpu})
+    save_results(RESULTS, rows, failed, date, head, dirty)
     pathlib.Path(a.report).write_text(report(rows, date, head, dirty, failed))
     for r in rows:
         f = r["figures"]
