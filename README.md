@@ -320,11 +320,13 @@ measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launch
 at the tx pad (22.6 ps after the data grid, measured in the lane at tt), so that they switch with
 it, in the pattern that the model finds worst for the run's stream at that corner (their own PRBS7
 phases, DQ's own bits, or DQ's bits inverted: the one that sets the model's bounce budget's timing
-term; printed as neighbour_pattern; docs/notes/lane-neighbour-patterns.md). DQS_t and DQS_c, a 6.4 GHz complementary pair from two 40 ohm bench drivers over copies of the
-same channel, are launched 16.5 ps after that grid, both held at the termination's level until
-their first edge (docs/notes/lane-dqs-dc-start.md); where the slicers sample is set by the strobe
-code that the logic trains at each corner. Decisions are read half a clock period after each
-slicer's clock edge, and the even and odd decisions are interleaved by their edges' times.
+term; printed as neighbour_pattern; the note "Lane: the ordinary PRBS7 lane at tt with each of
+the neighbours' patterns" has all three at tt). DQS_t and DQS_c, a 6.4 GHz complementary pair from
+two 40 ohm bench drivers over copies of the same channel, are launched 16.5 ps after that grid,
+both held at the termination's level until their first edge (docs/notes/lane-dqs-dc-start.md);
+where the slicers sample is set by the strobe code that the logic trains at each corner.
+Decisions are read half a clock period after each slicer's clock edge, and the even and odd
+decisions are interleaved by their edges' times.
 
 The gearboxes (rtl/gear16to8.sv) take each word into the serialiser clock's domain on the clk2x_i
 edge half a word clock after word_q changes, with the reset's release through a synchroniser of

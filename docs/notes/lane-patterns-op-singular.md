@@ -20,12 +20,14 @@ sending their own PRBS7 phases, DQ's stream either the worst-case patterns or 40
 So it is not the patterns' stream: at boost 1 the neighbours' DC state alone (all low, as in the
 model's worst case) moves the operating point onto the warning.
 
-Cause: the trap of docs/notes/strobe-moscap-singular.md. xdum is rx's dummy delay cell on the DQS
-receiver's clkb (circuits/rx/rx.sp), whose MOS capacitors leave BSIM-CMG's internal thermal node
-without a conductance in a Newton step at some circuit states; that note already names this dummy
-among the operating points that still warned after its fix. Which instance warns moves with the
+Cause: the trap of the note "Strobe path: MOS capacitors with source and drain on one node give a
+singular first Newton step". xdum is rx's dummy delay cell on the DQS receiver's clkb
+(circuits/rx/rx.sp), whose MOS capacitors leave BSIM-CMG's internal thermal node without a
+conductance in a Newton step at some circuit states; that note already names this dummy among the
+operating points that still warned after its fix. Which instance warns moves with the
 circuit's state, here the package supplies' DC through the neighbours.
 
 Not done: no change to the circuit, the check or the stimulus (the neighbours stay low, as the
-model's worst case has them). The case stays a failed run in docs/worst-patterns.md until the
-dummy cell's capacitors are fixed as the code-line inverters' were.
+model's worst case has them). The case stays a failed run in the generated report "Worst-case
+patterns through the transistor lane" until the dummy cell's capacitors are fixed as that note's
+code-line inverters' were.
