@@ -339,7 +339,7 @@ def test_the_deck_holds_each_pattern_s_neighbour_streams(tmp_path, pattern):
     elif pattern == "inverted":
         assert all(np.array_equal(nb, 1 - sent) for nb in nbs)
     else:
-        assert all(not nb.any() for nb in nbs)
+        assert all(nb.all() for nb in nbs)                # held high
 
 
 @pytest.mark.parametrize("pattern", NEIGHBOUR_PATTERNS)

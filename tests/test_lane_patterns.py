@@ -138,8 +138,8 @@ def test_the_stream_leads_each_pattern_with_its_initial_bit():
         assert (start + p.bits.size) % 8 == 0                     # ends on a byte's boundary
         prev = ends[-1] if ends else 0
         lead = bits[prev:start]
-        assert lead.size >= (16 + 40 if not ends else 16) and np.all(lead == p.initial)
-        assert lead.size < (16 + 40 if not ends else 16) + 8
+        assert lead.size >= (PT.LEAD_BITS + 40 if not ends else PT.LEAD_BITS) and np.all(lead == p.initial)
+        assert lead.size < (PT.LEAD_BITS + 40 if not ends else PT.LEAD_BITS) + 8
         ends.append(start + p.bits.size)
     assert bits.size - ends[-1] >= 32 and np.all(bits[ends[-1]:] == bits[ends[-1] - 1])
     with pytest.raises(ValueError):
@@ -202,7 +202,8 @@ def test_measure_patterns_known_answer(tmp_path, off):
     # the middle of the flat top (the lane's, not the model's), the opening A1 - A0 there. At a
     # boundary, s after it into the sampled bit's edge, y1 = (A1 - 0.2)/2 + (A1 + 0.2) s/EDGE and
     # y0 = (A0 + 0.2)/2 + (A0 - 0.2) s/EDGE: they cross at s0 (below), the
-    # same at both ends, so the width is 1 - 2 s0/UI
+    # same at both ends; the UI searched, centred on the model's phase, cuts the span at the end
+    # it moved towards (|off|/64 UI into the bit), so the width is 1 - s0/UI - |off|/64, clipped once
     st = _settings()
     cases = _cases(DELAY + 0.5 * UI + off / 64 * UI)
     bits, marks = PT.stream(cases, start_bits=40, tail_bits=32)
@@ -212,8 +213,9 @@ def test_measure_patterns_known_answer(tmp_path, off):
     assert (o.tau_best - o.tau_model) / UI == pytest.approx(-off / 64, abs=1e-6)
     assert o.at_model_v == pytest.approx(A1 - A0, abs=1e-6)
     s0 = ((A0 + 0.2) / 2 - (A1 - 0.2) / 2) / ((A1 + 0.2) - (A0 - 0.2)) * EDGE   # 4.29 ps
-    assert o.width_ui == pytest.approx(1 - 2 * s0 / UI, abs=1e-6)
-    assert figs["aggressors"] == 0                         # held low: ripple only
+    assert o.width_ui == pytest.approx(1 - s0 / UI - abs(off) / 64, abs=1e-6)
+    assert o.clipped == 1
+    assert figs["aggressors"] == 0                         # held high: ripple only
     assert figs["rate_gbps"] == pytest.approx(12.8, rel=1e-3)
 
 

@@ -33,7 +33,10 @@ import numpy as np
 
 from vepod.model.settings import Codes
 
-LEAD_BITS = 16
+# a lead of at least the model's pulse memory (vepod/model/lane.py PULSE_UI, 64 UI) and a byte: the
+# worst case holds each pattern's initial bit long before its first, and the channel's tail of
+# the bits before the lead (the stream's start, the case before) has faded by then
+LEAD_BITS = 72
 TAU_TOL_S = 1e-14
 CODE_KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
 KINDS = ("one", "zero")

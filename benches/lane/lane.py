@@ -71,15 +71,16 @@ least 20 times in the compared window, a swing of at least a quarter of vdd (cou
 Worst-case patterns (--patterns FILE, by hand only): DQ sends, instead of the RTL's PRBS7, the
 file's cases (vepod/patterns.py: each the model's `one` and `zero` worst-case patterns,
 LaneModel.worst_patterns, with its codes and corner, which must be the run's), each pattern after
-a lead of at least 16 bits of its initial bit (the first lead 40 bits longer), the bytes built
-from those bits (vepod.prbs.bits_to_bytes); the neighbours are held low (DC only) and DQS runs
+a lead of at least 72 bits of its initial bit (the first lead 40 bits longer), the bytes built
+from those bits (vepod.prbs.bits_to_bytes); the neighbours are held high (at their terminations'
+level: no current, the nearest the lane comes to ideal rails) and DQS runs
 as usual, as in the model's worst case (ideal rails, quiet neighbours). No bit errors are counted
 in this mode, and no eye, margin or energy is measured. On the CTLE output vd, at phases tau
-(ui/64 steps over 1.5 UI centred on the model's phase tau_s) after each sampled bit's grid time
+(ui/64 steps over 1 UI centred on the model's phase tau_s: the sampled bit's own UI) after each sampled bit's grid time
 t_grid(n) = data_change + dq_launch + n ui, y1(tau) of the `one` pattern's sampled bit and y0(tau)
 of the `zero`'s (vepod/measure/pattern.py): pattern_open_mv = the largest y1 - y0,
 pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau where
-y1 - y0 > 0, ends interpolated; where it is still open at an end of the 1.5 UI, cut there, a lower
+y1 - y0 > 0, ends interpolated; where it is still open at an end of that UI, cut there, a lower
 bound, and pattern_open_ui_clipped counts the ends so cut), pattern_best_tau_ui (the best phase
 less the model's: the largest y1 - y0 may lie in a bit beside the sampled one, where the two
 patterns differ too); beside them the model's model_worst_mv and model_worst_ui
@@ -280,7 +281,7 @@ def trim_bits(signed, name):
 
 
 # The neighbours' patterns: NEIGHBOUR_PATTERNS (vepod/model/settings.py, the model's), and QUIET
-# (held low, their DC currents only: the --patterns mode)
+# (held high, at their terminations' level, drawing no current: the --patterns mode)
 QUIET = "quiet"
 
 
@@ -292,7 +293,7 @@ def neighbour_streams(pattern, sent, offsets, skip=0):
                 simulated (lead_bytes_dropped), keeps their phases against DQ's PRBS
       in_phase  DQ's simulated bits themselves (all eight lines switching together)
       inverted  their complement
-      quiet     all low (QUIET)
+      quiet     all high (QUIET: at the terminations' level, no current)
     With skip 0, the first three are LaneSettings.neighbour_bits' streams (the model's). A name
     not among these fails."""
     if pattern not in NEIGHBOUR_PATTERNS + (QUIET,):
@@ -316,7 +317,7 @@ def neighbour_streams(pattern, sent, offsets, skip=0):
         return [b.copy() for _ in range(N_NEIGHBOURS)]
     if pattern == "inverted":
         return [1 - b for _ in range(N_NEIGHBOURS)]
-    return [np.zeros(n, dtype=int) for _ in range(N_NEIGHBOURS)]
+    return [np.ones(n, dtype=int) for _ in range(N_NEIGHBOURS)]
 
 
 def rail(bit, hi, lo):
@@ -429,7 +430,7 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
 
     # Seven neighbours switching with the DQ bit through the same supplies, in the pattern
     # `neighbours` (neighbour_streams: their own PRBS7 phases, DQ's bits, DQ's bits inverted, or
-    # held low), on DQ's grid
+    # held high), on DQ's grid
     streams = neighbour_streams(neighbours, bytes_to_bits(bytes_in), tm["neighbour_offset_bits"],
                                 8 * st["run"]["lead_bytes_dropped"])
     for k, nb in enumerate(streams, start=1):
@@ -695,7 +696,8 @@ def count_aggressors(t, w, t0, t1, vdd):
 
 # --- the --patterns mode -----------------------------------------------------------------------
 PATTERN_START_BITS = 40   # the first lead's extra bits: the RTL's reset zeros in a PRBS run
-PATTERN_SPAN_UI = 1.5     # the phases searched around the model's, per_ui a UI
+PATTERN_SPAN_UI = 1.0     # the phases searched around the model's, per_ui a UI: the sampled bit's
+                          # own UI (beyond half a UI either side y1 - y0 compares the bits beside it)
 PATTERN_PER_UI = 64
 
 
@@ -715,7 +717,7 @@ def pattern_cases(path, corner, codes):
 
 def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
     """The --patterns mode's figures from lane.dat: rate_gbps, aggressors (over the patterns'
-    span; 0 with the neighbours held low), and for each case the opening of its `one` and `zero`
+    span; 0 with the neighbours held high), and for each case the opening of its `one` and `zero`
     patterns at the CTLE output, vd = v(xrx.op) - v(xrx.on), at phases after each sampled bit's
     grid time t_grid(n) = data_change + dq_launch + n ui (vepod/measure/pattern.py: PATTERN_SPAN_UI
     around the model's phase, PATTERN_PER_UI a UI). Returns (figures, [PatternOpening a case])."""
@@ -972,7 +974,7 @@ def main(argv=None):
                          "only; default: the model's worst with --figures, else phases)")
     ap.add_argument("--patterns", default=None,
                     help="a worst-case pattern file (vepod/patterns.py) that DQ sends instead of "
-                         "the RTL's PRBS7, the neighbours held low (by hand only; needs --codes "
+                         "the RTL's PRBS7, the neighbours held high (by hand only; needs --codes "
                          "and --figures; no bit errors are counted)")
     ap.add_argument("--reuse", action="store_true",
                     help="measure the run folder's existing waveforms again (by hand only; "
@@ -1004,7 +1006,7 @@ def main(argv=None):
                  "worst case that the patterns are set beside)")
         if behavioural or a.lead_bytes_dropped or a.neighbours is not None \
                 or a.compared is not None or a.plot:
-            fail("--patterns sends the file's patterns with the neighbours held low and counts "
+            fail("--patterns sends the file's patterns with the neighbours held high and counts "
                  "no bit errors: --behavioural, --lead-bytes-dropped, --neighbours, --compared "
                  "and --plot do not apply")
     if (behavioural or a.reuse or a.lead_bytes_dropped or a.figures is not None) and not a.codes:
@@ -1081,14 +1083,14 @@ def main(argv=None):
     # covers the lane's latency and the eye's search window.
     lm = None if fg is None else lane_model(fg, rn)
     if a.patterns is not None:
-        # DQ sends the file's patterns (vepod/patterns.py); the neighbours are held low
+        # DQ sends the file's patterns (vepod/patterns.py); the neighbours are held high
         cases = pattern_cases(a.patterns, corner, codes)
         sent, marks = PT.stream(cases, start_bits=PATTERN_START_BITS, tail_bits=rn["tail_bits"])
         bytes_in = bits_to_bytes(sent)
         n_sim = sent.size
         neighbours = QUIET
         print(f"lane: DQ sends the {len(cases)} case(s) of {a.patterns} ({n_sim} bits), the "
-              "neighbours held low; no bit errors are counted in this mode", file=sys.stderr,
+              "neighbours held high; no bit errors are counted in this mode", file=sys.stderr,
               flush=True)
     else:
         n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]

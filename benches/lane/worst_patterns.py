@@ -8,7 +8,7 @@ figures, and the trained codes at ss and ff on the mismatch bench's block figure
 (eye_pda: height and width, ideal rails) and the two patterns that set it at its best phase
 (worst_patterns: the 1 that sits lowest, the 0 that sits highest); they are written to a pattern
 file (vepod/patterns.py), and benches/lane/lane.py runs them through the transistor lane
-(--patterns: DQ sends the two patterns, the neighbours held low, DQS running; no bit errors are
+(--patterns: DQ sends the two patterns, the neighbours held high, DQS running; no bit errors are
 counted), in build/runs/worst-CASE, up to --jobs runs at once (default: the machine's cores less 2,
 at least 1), each ngspice run single-threaded. Each run's figures and CPU seconds (ngspice's, and
 the whole lane.py process's with its children) go into the report, with the date and the commit
@@ -184,16 +184,16 @@ def report(rows, date, commit, dirty, failed=()):
          "two patterns that set it at its best phase tau_s (worst_patterns: the 1 that sits "
          "lowest and the 0 that sits highest). The transistor schematic (benches/lane/lane.py "
          "--patterns: ngspice, the lane's whole transistor deck at the case's corner, no layout) "
-         "sends the two patterns on DQ, each after a lead of at least 16 bits of its initial bit, "
-         "the neighbours held low and DQS running, and measures y1 - y0 at the CTLE output "
-         "(v(xrx.op) - v(xrx.on)) at phases in ui/64 steps over 1.5 UI around tau_s after each "
-         "sampled bit's grid time. No bit errors are counted in this mode.",
+         "sends the two patterns on DQ, each after a lead of at least 72 bits of its initial bit, "
+         "the neighbours held high and DQS running, and measures y1 - y0 at the CTLE output "
+         "(v(xrx.op) - v(xrx.on)) at phases in ui/64 steps over 1 UI around tau_s (the sampled "
+         "bit's own UI) after each sampled bit's grid time. No bit errors are counted in this "
+         "mode.",
          "",
          "Columns: the model's worst-case height and width; the transistors' opening of the "
          "model's patterns at its best phase and at the model's phase, the best phase against the "
-         "model's (the largest y1 - y0 over the 1.5 UI may lie in a bit beside the sampled one, "
-         "where the two patterns also differ), and the width over which it stays open (>= where "
-         "it is still open at an end of the 1.5 UI searched: the patterns' bits before or after "
+         "model's (within the sampled bit's UI), and the width over which it stays open (>= where "
+         "it is still open at an end of the UI searched: the patterns' bits before or after "
          "the sampled one differ the same way, so the span is cut there); the model's own "
          "y1 - y0 of these patterns at tau_s (its worst-case levels, and its waveform of the "
          "stream sent, ideal rails); whether the transistors open no less than the model's worst "
