@@ -128,7 +128,8 @@ def test_the_stream_leads_each_pattern_with_its_initial_bit():
         one=rec([1, 1, 1, 0, 1, 1, 0, 0, 1], 4, 1), zero=rec([0, 1, 0, 0, 1], 3, 0)))]
     bits, marks = PT.stream(cases, start_bits=40, tail_bits=32)
     assert bits.size % 8 == 0
-    assert [(m.case, m.kind) for m in marks] == [(0, "one"), (0, "zero"), (1, "one"), (1, "zero")]
+    # in each case the pattern whose initial bit is a 1 first (case a's zero, case b's one)
+    assert [(m.case, m.kind) for m in marks] == [(0, "zero"), (0, "one"), (1, "one"), (1, "zero")]
     ends = []
     for m in marks:
         p = getattr(cases[m.case], m.kind)

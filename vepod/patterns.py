@@ -13,8 +13,11 @@ sampled bit's grid time at which the model's worst case lies, and the model's CT
 (level_v [V], ideal rails). In `one` the sampled bit is a 1 (the 1 that sits lowest), in `zero` a
 0 (the 0 that sits highest); the two share one phase (within TAU_TOL_S).
 
-stream(cases) is DQ's stream: for each case, `one` then `zero`, each after a lead of at least
-LEAD_BITS of its `initial` bit, the first lead longer by start_bits (the lane settles over them,
+stream(cases) is DQ's stream: for each case its two patterns, the one whose initial bit is a 1
+first (the model's lane holds DQ high before its first bit, and the transistor lane starts in the
+DC state of the stream's first bit: with a 1 first, both hold the first pattern's initial level
+since long), each after a lead of at least LEAD_BITS of its
+`initial` bit, the first lead longer by start_bits (the lane settles over them,
 as it does over the RTL's reset zeros in a PRBS run); each lead is lengthened to end its pattern
 on a byte's boundary, and the stream ends with tail_bits or more of its last bit, to a byte's
 boundary. A file that is missing, garbled or holds a pattern that breaks these rules fails
@@ -31,12 +34,13 @@ import typing
 
 import numpy as np
 
+from vepod.model.lane import WORST_UI
 from vepod.model.settings import Codes
 
-# a lead of at least the model's pulse memory (vepod/model/lane.py PULSE_UI, 64 UI) and a byte: the
-# worst case holds each pattern's initial bit long before its first, and the channel's tail of
-# the bits before the lead (the stream's start, the case before) has faded by then
-LEAD_BITS = 72
+# a lead of at least the worst case's memory (vepod/model/lane.py WORST_UI) and a byte: the worst
+# case holds each pattern's initial bit since long before its first, and the channel's tail of the
+# bits before the lead (the pattern before) has faded to a fraction of a millivolt by then
+LEAD_BITS = WORST_UI + 8
 TAU_TOL_S = 1e-14
 CODE_KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
 KINDS = ("one", "zero")
@@ -172,7 +176,7 @@ def stream(cases, start_bits=0, tail_bits=0, lead_bits=LEAD_BITS) -> tuple:
         raise ValueError("no case to send")
     bits, marks = [], []
     for ci, case in enumerate(cases):
-        for kind in KINDS:
+        for kind in sorted(KINDS, key=lambda k: -getattr(case, k).initial):
             p = getattr(case, kind)
             lead = lead_bits + (start_bits if not bits else 0)
             lead += (-(len(bits) + lead + p.bits.size)) % 8

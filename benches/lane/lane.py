@@ -71,7 +71,8 @@ least 20 times in the compared window, a swing of at least a quarter of vdd (cou
 Worst-case patterns (--patterns FILE, by hand only): DQ sends, instead of the RTL's PRBS7, the
 file's cases (vepod/patterns.py: each the model's `one` and `zero` worst-case patterns,
 LaneModel.worst_patterns, with its codes and corner, which must be the run's), each pattern after
-a lead of at least 72 bits of its initial bit (the first lead 40 bits longer), the bytes built
+a lead of at least 264 bits of its initial bit (the first lead 40 bits longer; vepod/patterns.py:
+the one whose initial bit is a 1 first), the bytes built
 from those bits (vepod.prbs.bits_to_bytes); the neighbours are held high (at their terminations'
 level: no current, the nearest the lane comes to ideal rails) and DQS runs
 as usual, as in the model's worst case (ideal rails, quiet neighbours). No bit errors are counted

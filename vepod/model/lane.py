@@ -83,6 +83,9 @@ LAGS = range(0, 4)            # the lane's fold: lags searched from t_ref = t_cm
 PULSE_UI = 64                 # UI of the pulse's grid (its responses settle well within)
 PULSE_LEAD = 4                # UI before the pulse's transition
 PULSE_TAIL = 4                # UI simulated past the pulse's grid and cut off
+WORST_UI = 256                # UI of the worst case's responses: the channel's skin-effect tail is
+                              # long (at tt the CTLE output's step is 2.2 % short of its DC swing at
+                              # 64 UI, 0.6 % at 256 UI), and the held levels are the DC ones
 EDGE_UI = 3                   # UI after the pulse's peak that its two edges' difference is kept
                               # (the loop model's pulse; the worst case keeps the whole difference)
 JITTER_UI = 0.01              # the stretch row's assumptions
@@ -174,10 +177,11 @@ class LaneModel:
 
     # --- the pulse and the peak-distortion eye ---------------------------------------------------
     @functools.lru_cache(maxsize=16)
-    def _far_steps(self, u, w):
-        """DQ's far pad for a rising and a falling transition at PULSE_LEAD ui (ideal rails)."""
+    def _far_steps(self, u, w, length_ui=PULSE_UI):
+        """DQ's far pad for a rising and a falling transition at PULSE_LEAD ui (ideal rails), over
+        length_ui UI after it (and PULSE_TAIL more, cut off by the callers)."""
         codes = Codes(u, w, 0, VREF_RESET, 0, 0, 0)
-        n = PULSE_LEAD + PULSE_UI + PULSE_TAIL
+        n = PULSE_LEAD + length_ui + PULSE_TAIL
         t_stop = n * self.ui
         g, fr = self.link.dq_far(codes, [0] * PULSE_LEAD + [1] * (n - PULSE_LEAD), 0.0, t_stop)
         _, ff = self.link.dq_far(codes, [1] * PULSE_LEAD + [0] * (n - PULSE_LEAD), 0.0, t_stop)
@@ -236,9 +240,10 @@ class LaneModel:
         linear part (ctle_form "linear": the static curve's slope at 0, then H_n), each from a long
         run, and the tx's shifts of an edge after a run of 1 .. 5+ bits against those (the
         source's rise_run and fall_run less their long-run class): pda.RunEdges, exact
-        superposition for the linear chain."""
+        superposition for the linear chain, over WORST_UI UI, with the DC levels of a long run of
+        zeros and of ones (u0, u0 + swing_dc) as the levels held before its window."""
         codes = Codes(u, w, boost, vref, 0, 0, 0)
-        g, fr, ff = self._far_steps(u, w)
+        g, fr, ff = self._far_steps(u, w, WORST_UI)
         link = self.link
         form = link.ctle_form
         try:
@@ -249,12 +254,13 @@ class LaneModel:
             link.ctle_form = form
         ui = self.ui
         k0 = int(round(PULSE_LEAD * ui / g.dt))
-        k1 = k0 + int(round(PULSE_UI * ui / g.dt)) + 1
+        k1 = k0 + int(round(WORST_UI * ui / g.dt)) + 1
         src = link.dq_source(u, w)
         dr = tuple(float(x - src.rise_run[-1]) for x in src.rise_run)
         df = tuple(float(x - src.fall_run[-1]) for x in src.fall_run)
         return pda.RunEdges(t=g.t[k0:k1] - g.t[k0], s_r=yr[k0:k1] - yr[0],
-                            s_f=yf[0] - yf[k0:k1], u0=float(yr[0]), ui=ui, dr=dr, df=df)
+                            s_f=yf[0] - yf[k0:k1], u0=float(yr[0]), ui=ui, dr=dr, df=df,
+                            swing_dc=float(yf[0] - yr[0]))
 
     def _chain_levels(self, codes, bits, initial, n_lo, tau) -> np.ndarray:
         """The whole chain's CTLE output [V] (ideal rails, the model's own form) at phases tau [s]

@@ -34,11 +34,14 @@ Edges that depend on the bits before them (worst_runs). A transmitter whose edge
 k equal bits is moved by dr_k (rising) or df_k (falling) [s] (k = 1..RUNS, the last class "RUNS or
 more") sends, for bits b_n, the superposition of its transitions
 
-    u(tau) = u0 + b_before swing + sum over rises at n of S_r(tau - n ui - dr_k(n))
-                                 - sum over falls at n of S_f(tau - n ui - df_k(n))
+    u(tau) = u0 + b_before swing_dc + sum over rises at n of S_r(tau - n ui - dr_k(n))
+                                    - sum over falls at n of S_f(tau - n ui - df_k(n))
 
 with k(n) the length of the run that ends at bit n - 1 (the double-edge responses of
-peak-distortion analysis, each edge its own response and its own timing). S_r and S_f are kept
+peak-distortion analysis, each edge its own response and its own timing), b_before the bit held
+before the window since long (swing_dc the DC difference of the two held levels: a response that
+has not settled by the grid's end would otherwise count a level held long as that response's
+last value). S_r and S_f are kept
 whole, with no window on their difference: this is exact for a linear chain. The extremes are
 found exactly by dynamic programming over the bits with the state (last bit, its run's class):
 2 RUNS states, each with the path that reaches it, so that each phase's worst sequence is
@@ -141,7 +144,8 @@ class RunEdges:
     """A transmitter's responses with run-dependent edges (module's text): t [s] a uniform grid
     from the transition's grid time, s_r and s_f [V] (each rising from 0 to the swing; s_f the
     fall taken positive), u0 [V] the level of a long run of zeros, ui [s], and dr, df [s] the
-    edges' shifts after a run of 1 .. RUNS bits (RUNS: that many or more), against s_r and s_f."""
+    edges' shifts after a run of 1 .. RUNS bits (RUNS: that many or more), against s_r and s_f;
+    swing_dc [V] the DC level of a long run of ones less u0 (None: the responses' last values)."""
     t: np.ndarray
     s_r: np.ndarray
     s_f: np.ndarray
@@ -149,6 +153,7 @@ class RunEdges:
     ui: float
     dr: tuple = (0.0,) * RUNS
     df: tuple = (0.0,) * RUNS
+    swing_dc: float | None = None
 
     def __post_init__(self):
         Pulse(t=self.t, s_r=self.s_r, s_f=self.s_f, u0=self.u0, ui=self.ui)   # the same checks
@@ -158,9 +163,15 @@ class RunEdges:
                 raise ValueError(f"RunEdges: {n} must hold {RUNS} finite shifts")
             if np.any(np.abs(v) >= self.ui):
                 raise ValueError(f"RunEdges: a shift in {n} reaches a UI")
+        if self.swing_dc is not None and not (isinstance(self.swing_dc, float)
+                                              and math.isfinite(self.swing_dc)):
+            raise ValueError("RunEdges: swing_dc must be a finite number or None")
 
     @property
     def swing(self) -> float:
+        """The held levels' difference: swing_dc, or the responses' last values' mean."""
+        if self.swing_dc is not None:
+            return float(self.swing_dc)
         return float(0.5 * (self.s_r[-1] + self.s_f[-1]))
 
     def _at(self, s, tq):
