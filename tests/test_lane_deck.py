@@ -262,6 +262,7 @@ def test_xrx_carries_the_seven_vref_bits_on_rx_s_pins(tmp_path, code, high):
     assert len(xrx) == len(ports)
     pins = dict(zip(ports, xrx))
     assert [pins[f"c{i}"] for i in range(7)] == ["vdd_rx" if i in high else "0" for i in range(7)]
+    assert ports[-1] == "odtn" and pins["odtn"] == "0"   # the DRAM side's DQ termination on
     assert ".param strobe_code=19 vref_code=%d" % code in deck
 
 

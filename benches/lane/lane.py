@@ -394,8 +394,9 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
     # rx's termination legs have supply ports of their own (DQ's, and the strobe pair's), each fed
     # from the receive die's VDDQ through an ammeter, so that the energy can be split by part
     L += ["Vmq_tdq vddq_rx vddq_tdq 0", "Vmq_tdqs vddq_rx vddq_tdqs 0"]
+    # odtn = 0: the DRAM side only receives here, so its DQ termination is always on
     L.append(f"xrx pad_rx dqs_t_rx dqs_c_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
-             "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs rx")
+             "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs 0 rx")
     # The slicers' next stage: one small inverter each (the deserialiser is not built), its
     # output a local net with the wire capacitance {cwire} that every local net of the cells
     # carries. Left with its devices' own capacitance alone, that output switched in under a

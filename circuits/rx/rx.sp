@@ -5,7 +5,8 @@
 *        te0..te5 to0..to5 (in, even and odd slicer trim, t5 the sign), s0..s4 (in, strobe delay
 *        code), vdd vss (core), vddq vssq (I/O rails of the receiving die: vddq feeds vref_dac),
 *        vddq_tdq (in, supply of the DQ pad's four ODT legs), vddq_tdqs (in, supply of the strobe
-*        pair's eight ODT legs)
+*        pair's eight ODT legs), odtn (in, DQ termination enable, static, active-low, rail levels:
+*        odtn = 0 holds the four DQ ODT legs on, 60 ohm to VDDQ; odtn at VDDQ turns them off)
 * Port changes from docs/blocks.md (pad dqs q_e q_o ... vdd vddq vss vssq):
 *   dqs became the pair dqs_t dqs_c (the specification's blocks page has the pair): dqs_rx reads
 *   DQS_t against DQS_c, and vref no longer reaches it. Against vref, each mV of the single-ended
@@ -16,11 +17,19 @@
 *   termination's and the strobe pair's termination's current apart from vref_dac's. In a chip
 *   all three join VDDQ on the die (tie vddq_tdq and vddq_tdqs to vddq); the lane feeds each
 *   from the receive die's VDDQ through an ammeter of its own.
-* Holds: the DQ ODT (four drv_pu_leg held on: 4 x 240 = 60 ohm to VDDQ), the strobe pair's ODT
-*   (four more on each of dqs_t and dqs_c), vref_dac (resistor string on this die's VDDQ), bias
-*   (constant-gm, start-up), the CTLE (pad against vref, boost b1:b0), two slicers on the CTLE
-*   output (even on clk_e, odd on clk_o, each with its own trim), dqs_rx (DQS_t against DQS_c)
-*   and dly_line (the strobe delay, code s).
+*   odtn added, as the last port: the DQ termination's enable. It drives the data gate g of the
+*   four DQ ODT legs directly (each leg's data switch is a PMOS from VDDQ, so g = 0 holds it on and
+*   g at VDDQ holds it off; no device added; odtn reaches four 280-fin gates, 1120 fins, and
+*   wants a static source from a register on the I/O rails). Where the pad only receives (the
+*   lane's DRAM side), odtn = 0 keeps the former always-on 60 ohm. dq_slice joins this block and
+*   tx on one pad: there a termination always on would load the slice's own driver with 60 ohm to
+*   VDDQ while it transmits, so the slice turns it off (odtn at VDDQ) in write and idle. The
+*   strobe pair's ODT legs stay on (g at vssq): the strobe pads are inputs here in every mode.
+* Holds: the DQ ODT (four drv_pu_leg, on while odtn = 0: 4 x 240 = 60 ohm to VDDQ), the strobe
+*   pair's ODT (four more on each of dqs_t and dqs_c, always on), vref_dac (resistor string on
+*   this die's VDDQ), bias (constant-gm, start-up), the CTLE (pad against vref, boost b1:b0),
+*   two slicers on the CTLE output (even on clk_e, odd on clk_o, each with its own trim), dqs_rx
+*   (DQS_t against DQS_c) and dly_line (the strobe delay, code s).
 * Why vref and the ODT share VDDQ: in POD the high level is VDDQ through the ODT, so when the byte's
 *   switching moves this die's VDDQ, the high level, the low level (a divider of the same VDDQ) and
 *   a vref taken from a string on the same VDDQ move together, and the slicers' threshold follows.
@@ -28,7 +37,7 @@
 *   in the eye and removes its offset in the same step.
 * A parent: instances of leaf blocks and parents only. Every net here is a leaf's output, which
 *   carries {cwire} in that leaf.
-* ODT legs hold their data gate g at vssq (on).
+* The DQ ODT legs take their data gate g from odtn; the strobe pair's hold theirs at vssq (on).
 * Figures (schematic; the lane at tt, benches/lane/lane.py --corner tt, lane.toml's codes, 256 bits
 *   compared; the run with the committed CTLE netlist, docs/notes/strobe-dqs-pair.md): 0 bit
 *   errors, energy a bit from this block's supplies: DQ ODT (vddq_tdq) 0.171 pJ, the strobe
@@ -38,11 +47,12 @@
 *   Not run after the pair: the lane at ss and ff; at no corner since vref_dac became 7-bit.
 .subckt rx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 c0 c1 c2 c3 c4 c5 c6 b0 b1
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq vddq_tdqs
-* DQ ODT: 60 ohm to VDDQ (its own supply port)
-xodt1 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
-xodt2 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
-xodt3 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
-xodt4 pad vssq un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
++ odtn
+* DQ ODT: 60 ohm to VDDQ (its own supply port) while odtn = 0
+xodt1 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt2 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt3 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
+xodt4 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
 * strobe pair's ODT: 60 ohm to VDDQ on each of dqs_t and dqs_c (their own supply port)
 xodst1 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
 xodst2 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg

@@ -51,7 +51,7 @@ header.
 | driver | pad d oe odt un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); odt = 1 (predrivers 1 to 4; 5 and 6 take vss) holds 4 PU legs on and every PD leg off: with oe = 0, 60 ohm to VDDQ at the pull-up code, the receive termination. tx ties odt to vss; the receiver's ODT stays 4 drv_pu_leg in rx (192 devices) |
 | dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
 | tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's; the driver's odt tied to vss) |
-| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs | 4 ODT legs on DQ (on vddq_tdq) and 4 on each of DQS_t and DQS_c (on vddq_tdqs), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ |
+| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn | 4 ODT legs on DQ (on vddq_tdq, their data gates on odtn: 0 = on, 60 ohm to VDDQ; VDDQ = off) and 4 on each of DQS_t and DQS_c (on vddq_tdqs, always on), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ. odtn (added last) lets dq_slice turn its DQ termination off while its own driver transmits; the lane's DRAM side ties it to 0 |
 | zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
 | dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |
 

@@ -111,7 +111,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | w0..w4 | in | pull-down ZQ code, active-high |
 | vdd, vss / vddq, vssq | supply | core (serialiser, pre-drivers) / I/O (legs) |
 
-**rx**: `pad dqs_t dqs_c q_e q_o un0..un4 c0..c5 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs`
+**rx**: `pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn`
 
 | pin | dir | meaning |
 |---|---|---|
@@ -124,6 +124,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | te0..te5, to0..to5 | in | even and odd slicer trims, t5 the sign (1 = threshold up), t4:t0 the magnitude |
 | s0..s4 | in | strobe delay code |
 | vddq_tdq, vddq_tdqs | supply | the DQ and the strobe pair's termination supplies (join vddq on a die; separate so that a bench meters them) |
+| odtn | in | DQ termination enable, static, active-low: 0 holds the four DQ ODT legs on (60 ohm to VDDQ), VDDQ turns them off; the strobe pair's termination is always on |
 
 **zq**: `zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq`: zqpad carries the board's 240 ohm to
 VSSQ; sel 0 = pull-up phase, 1 = pull-down phase; cmp = 1 when the selected node is above VDDQ/2 at
