@@ -1,0 +1,53 @@
+* dq_slice: one DQ bit of the interface, the IP as a whole: the transmit half (tx) and the receive
+*   half (rx) on one pad.
+* Ports: d0..d7 (in, 1.6 Gb/s each, d0 first on the line), c1 c1b c2 c2b c3 c3b (in, serialiser
+*        clock phases 1.6, 3.2, 6.4 GHz and complements), oe (in, output enable, static), un0..un4
+*        (in, pull-up ZQ code, active-low: un = 31 - u; shared by the driver's six pull-up legs and
+*        the ODT's four), w0..w4 (in, pull-down ZQ code, active-high), pad (inout, the DQ pad),
+*        dqs_t dqs_c (in, the strobe pair's pads), q_e q_o (out, even and odd decisions, CMOS on
+*        vdd), vc0..vc6 (in, vref code, rx's c0..c6), b0 b1 (in, CTLE boost code), te0..te5
+*        to0..to5 (in, even and odd slicer trims, t5 the sign), s0..s4 (in, strobe delay code),
+*        odtn (in, DQ termination enable, static, active-low), vdd vss (core), vddq vssq (I/O)
+* Port names: rx's vref code c0..c6 enters as vc0..vc6, since tx's clock ports c1, c2 and c3 hold
+*   those names (ngspice's names are one name space; the positions are the ones of the blocks
+*   page's order: tx's inputs, the pad, rx's pins, odtn, the supplies).
+* Modes (oe and odtn static, as a register holds them):
+*   write  oe = 1, odtn = VDDQ: the driver drives the pad (40 ohm each way at the calibrated
+*          codes), the slice's own termination off
+*   read   oe = 0, odtn = 0: the four ODT legs terminate the pad (60 ohm to VDDQ), the driver's
+*          twelve legs off; rx decides on the pad
+*   idle   oe = 0, odtn = VDDQ: every leg on the pad off, the pad high-impedance
+*   oe = 1 with odtn = 0 is not a mode: the driver would fight its own 60 ohm to VDDQ.
+* Holds: tx (ser8 and the driver, whose own odt input tx ties to vss) and rx (the DQ ODT, the
+*   strobe pair's ODT, vref_dac, bias, CTLE, two slicers, dqs_rx, dly_line), both on pad.
+*   rx's termination supplies vddq_tdq and vddq_tdqs join vddq here, as rx's header says a chip
+*   does (the lane keeps them apart only to meter them). The pull-up ZQ code un0..un4 reaches
+*   both halves: the driver's pull-up legs and the ODT legs are the same drv_pu_leg at the same
+*   code, so one calibration sets both (40 ohm for six, 60 ohm for four).
+* Why the termination is rx's and not the driver's odt mode: rx's four legs with their enable
+*   odtn add no device to the driver; the driver's own odt input (predrv 1 to 4) stays tied off in
+*   tx, as tx's ports have no odt.
+* A parent: instances only (tx and rx); every net is a port or a child's own, with its {cwire}
+*   in that child.
+* Figures (transistor schematic, no layout; benches/dq_slice_modes.sp by hand through
+*   vepod/bench.py's run_deck, 2026-12-21, at the committed codes tt u = 15 w = 16, ss 24 25,
+*   ff 9 9; pad at VDDQ/2), the slice against its blocks on benches/driver_at_code.sp (ron_pd_v50,
+*   ron_pu_v50, odt_v50) at the same codes:
+*     (ohm, tt / ss / ff)  the slice                  its block
+*     write, pull-down     38.955 / 39.310 / 39.509   38.956 / 39.304 / 39.509
+*     write, pull-up       40.016 / 39.914 / 39.678   40.012 / 39.921 / 39.670
+*     read (the ODT)       60.029 / 59.864 / 59.509   60.018 / 59.876 / 59.504
+*     idle, pad current    0.37 / 4.45 / 1.06 uA (0.23 uA at tt on a full DC operating point)
+*   Each mode within 0.012 ohm of its block. On a full DC operating point at tt (gmin stepping,
+*   not the bench's 50 ps optran) each is within 0.001 ohm (38.957, 40.012, 60.017 ohm): the rest
+*   is what the short operating point leaves unsettled, and the legs that a mode leaves off (the
+*   ODT's four in write, the driver's twelve in read) and the CTLE's input load the pad less.
+.subckt dq_slice d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4
++ w0 w1 w2 w3 w4 pad dqs_t dqs_c q_e q_o vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
+xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad oe un0 un1 un2 un3 un4
++ w0 w1 w2 w3 w4 vdd vddq vss vssq tx
+xrx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
++ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq vddq
++ odtn rx
+.ends dq_slice
