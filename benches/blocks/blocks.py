@@ -21,11 +21,13 @@ Verilator: benches/logic/harness.py) around that model, from reset to done (ZQ c
 training of all 8 bits), and then measures the transistor legs again at the codes the logic found
 (benches/driver_at_code.sp, with the driver's receive mode, odt = 1) and checks the ZQ codes on the
 transistor zq block (zq_cmp.sp's check mode: the comparator decides one way at the code found and
-the other way one step beyond).
+the other way one step beyond), and runs the whole slice at those codes (benches/dq_slice_modes.sp:
+dq_slice's pad in write, each way, in read and in idle, printed as slice_*, to set beside the legs'
+own figures).
 
 Cost (docs/notes/blocks-cost.md gives each task's share and the runs): the bench prints each task's
 CPU seconds (blocks_task_<task>_cpu_s: the strobe sweep, the driver sweep, each tx deck, the ZQ
-sweep, the CTLE decks, the slicer decks, vref, the logic's Verilator build, the loops and the two
+sweep, the CTLE decks, the slicer decks, vref, the logic's Verilator build, the loops and the three
 checks at the codes found; each child process timed on its own, vepod/bench.py's run_child) and
 their sum beside blocks_cpu_s. The strobe sweep and the tx decks run in their decks' bench mode
 (readall = 0: each run ends after the last time the bench reads, with the same time points up to
@@ -34,8 +36,8 @@ as with the decks' full runs. The decks run side by side, at most 3 at once and 
 cores this process may use, each ngspice on one thread; the task with the longest chain of work
 after it starts first (run_tasks: the strobe sweep, then the driver sweep that the tx decks and
 the ZQ sweep wait for), and the logic's Verilator build is made among them, in this run's folder
-and in a child process of its own, so that the loops start as soon as the figures are in. The two
-checks at the codes found run side by side.
+and in a child process of its own, so that the loops start as soon as the figures are in. The three
+checks at the codes found (the legs, the ZQ block, the slice) run side by side.
 
 Usage:
   inside signoff (command bench `blocks`): python benches/blocks/blocks.py
@@ -338,7 +340,7 @@ def sim_zq(env, u_ref, src):
 # the schedule below; vref's from benches/vref_dc.sp alone by hand at tt (scripts/runspice.py,
 # 2026-12-21) on the 7-bit DAC, 128 codes (8 s on the 6-bit one)
 TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
-              "loops", "check_legs", "check_zq"]
+              "loops", "check_legs", "check_zq", "check_slice"]
 TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
                "tx": 45, "driver": 15, "ctle": 12, "vref": 35}
 
@@ -512,6 +514,18 @@ def check_legs(env, u, w):
                                   "odt_drv_v20", "odt_drv_v50", "odt_drv_v80")}
 
 
+SLICE_FIGURES = ("slice_ron_pd_ohm", "slice_ron_pu_ohm", "slice_odt_ohm", "slice_idle_ua",
+                 "slice_settle_ohm")
+
+
+def check_slice(env, u, w):
+    """The whole slice (dq_slice: tx and rx on one pad) at the codes found, pad at VDDQ/2: write
+    with d all 0 (pull-down) and all 1 (pull-up), read (the ODT) and idle (the pad's leakage)
+    (benches/dq_slice_modes.sp). Returns {figure: value} of SLICE_FIGURES."""
+    r = run_deck(env, "benches/dq_slice_modes.sp", "dq_slice_modes", params={"u": u, "w": w})
+    return {k: r.one(k) for k in SLICE_FIGURES}
+
+
 def check_zq(env, u, w):
     """zq_cmp.sp's check mode at the codes found and one step beyond each: u - 1 and w - 1, the
     codes on the other side of each phase's crossing (the logic keeps, in the pull-up phase, the
@@ -555,16 +569,21 @@ def run_blocks(env, printer):
     b0 = loops["bits"][0]
     codes = {"u": zq["u"], "w": zq["w"], "boost": loops["boost"], "vref": b0["vref"],
              "trim_e": b0["trim_e"], "trim_o": b0["trim_o"], "strobe": b0["strobe"]}
-    # the two checks at the codes found are independent: side by side
-    n = max(1, min(2, len(os.sched_getaffinity(0))))
+    # the three checks at the codes found are independent: side by side
+    n = max(1, min(3, len(os.sched_getaffinity(0))))
     chk_cpu = {}
     chk = run_tasks({"legs": (1, [], timed("legs", lambda done: check_legs(env, zq["u"], zq["w"]),
                                            chk_cpu)),
                      "zq": (1, [], timed("zq", lambda done: check_zq(env, zq["u"], zq["w"]),
-                                         chk_cpu))}, n)
+                                         chk_cpu)),
+                     "slice": (1, [], timed("slice",
+                                            lambda done: check_slice(env, zq["u"], zq["w"]),
+                                            chk_cpu))}, n)
     task_cpu["check_legs"] = chk_cpu["legs"]
     task_cpu["check_zq"] = chk_cpu["zq"]
+    task_cpu["check_slice"] = chk_cpu["slice"]
     legs = chk["legs"]
+    sl = chk["slice"]
     zr, unbr, wnbr = chk["zq"]
 
     # the specification's rows
@@ -593,6 +612,9 @@ def run_blocks(env, printer):
             printer(f"bit{b}_{k}", bit[k])
     # the legs at the codes found over the pad's swing (datasheet), and the ZQ check on transistors
     for k, v in legs.items():
+        printer(k, v)
+    # the whole slice at the same codes: its pad in each mode, beside the legs' own
+    for k, v in sl.items():
         printer(k, v)
     for name, val in (("zq_cmp_pu_at_u", "zq_chk_pu_cmp_s0"),
                       ("zq_cmp_pu_at_u_beyond", "zq_chk_pu_cmp_s1"),
