@@ -362,7 +362,6 @@ liberty, arcs, reference, rebuilt, goals`.
 
 ## Not built yet
 
-The dq_slice parent that joins tx and rx on one pad; it stands in signoff/pending with its reason.
 The receive deserialiser is not one of the specification's blocks (docs/blocks.md says why): the
 logic takes the received 16-bit words as inputs, and the lane compares the slicers' decisions in
 its bench, so none is built and none is on the pending list. The driver's own ODT mode (its odt port: four pull-up

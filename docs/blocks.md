@@ -53,7 +53,7 @@ header.
 | tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's; the driver's odt tied to vss) |
 | rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn | 4 ODT legs on DQ (on vddq_tdq, their data gates on odtn: 0 = on, 60 ohm to VDDQ; VDDQ = off) and 4 on each of DQS_t and DQS_c (on vddq_tdqs, always on), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ. odtn (added last) lets dq_slice turn its DQ termination off while its own driver transmits; the lane's DRAM side ties it to 0 |
 | zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
-| dq_slice | tx and rx on one pad | the IP as a whole (not built yet: the lane joins one instance's tx to another's rx) |
+| dq_slice | d0..d7 c1 c1b c2 c2b c3 c3b oe un0..un4 w0..w4 pad dqs_t dqs_c q_e q_o vc0..vc6 b0 b1 te0..te5 to0..to5 s0..s4 odtn vdd vddq vss vssq | the IP as a whole: tx and rx on one pad (circuits/dq_slice/dq_slice.sp), rx's vddq_tdq and vddq_tdqs on vddq, the pull-up code un shared by the driver and the ODT; rx's vref code c0..c6 enters as vc0..vc6 (tx's clocks hold c1..c3). Modes: write oe = 1, odtn = VDDQ; read oe = 0, odtn = 0 (the ODT, 60 ohm); idle oe = 0, odtn = VDDQ (the pad high-impedance). The lane still joins one instance's tx to another's rx |
 
 ## Bench parts (benches/parts/, not IP)
 

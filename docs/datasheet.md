@@ -33,6 +33,7 @@ verdict in the CI run CI6 named below: `SIGNOFF OPEN`; the release run REL's ver
 | CI6 | `.ci/run` on a clean clone of commit 1811b5e (the 7-bit DDR5-range vref DAC, the search whose probes move, the lock's vref tries, the CTLE's degenerated tails, the mismatch bench's residual as the measurement page defines it), 2026-12-21, started 03:03:41 UTC, 8 cores, empty HOME (`make test`: 560 passed): exit 0 in 4,162 s, `SIGNOFF OPEN`, spec check 29 of 31 in 2,693 s (slicer_offset at ss and logic_failures missed, both pending), fault check 3 of 3 in 1,348 s; the README's results table gives its figures |
 | FLOW2 | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 21:00 to 21:40 UTC, 8 cores, on commit 2685638's rtl/ and flow/ (the same as 16e767b's); CI4's flow bench gave the same figures to every digit printed, in 2,746 s and 12,708 CPU s beside the other benches |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
+| SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -73,7 +74,9 @@ ratio, so it moves with the POD high level when the byte's switching moves that 
 
 The serialiser's clocks, the DQS transmitter, the seven neighbours, the channel and the package
 supplies are bench parts (benches/parts), not IP. The receive deserialiser is not built: vepod_ctrl
-takes the received 16-bit words as inputs. No `dq_slice` parent joins tx and rx on one pad yet.
+takes the received 16-bit words as inputs. The `dq_slice` parent joins tx and rx on one pad (write,
+read and idle through oe and rx's termination enable odtn); the lane still joins one instance's tx
+to another's rx.
 
 ## Features
 
@@ -244,6 +247,17 @@ the logic found (above). Given by T; run CI2.
 | ODT at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
 | the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 VDDQ; run CI3 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
 | ZQ codes u, w | 15, 16 | 24, 25 | 9, 9 |
+
+The whole slice (dq_slice: tx and rx on one pad, benches/dq_slice_modes.sp), pad at VDDQ/2 at the
+committed codes, T, SLICE; each within 0.012 ohm of its block's figure on benches/driver_at_code.sp
+at the same codes (38.956 / 39.304 / 39.509, 40.012 / 39.921 / 39.670, 60.018 / 59.876 / 59.504):
+
+| mode | tt | ss | ff |
+|---|---|---|---|
+| write, d = 0 (oe = 1, odtn = VDDQ): pull-down | 38.955 ohm | 39.310 ohm | 39.509 ohm |
+| write, d = 1: pull-up | 40.016 ohm | 39.914 ohm | 39.678 ohm |
+| read (oe = 0, odtn = 0): the ODT | 60.029 ohm | 59.864 ohm | 59.509 ohm |
+| idle (oe = 0, odtn = VDDQ): the pad's current | 0.37 uA | 4.45 uA | 1.06 uA |
 
 Driver edges into the bench line (benches/driver_tran.sp, 40 ohm line into 60 ohm to VDDQ, T, HDR):
 pad fall 20-80 % 14.0 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.6 / 57.6 ps at tt
@@ -526,7 +540,7 @@ Not run or not built:
   serialiser, the driver or the ZQ block's comparator.
 - The temperature ends at tt process; corners other than the three above (passives spread with
   the process; no slow-device, low-resistor corner); supply steps beyond those stated.
-- Not built: the receive deserialiser, the `dq_slice` parent, the DQS transmitter and the
+- Not built: the receive deserialiser, the DQS transmitter and the
   serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
   driver's own ODT mode is built but not used: tx ties its odt to vss.
 - Not measured: the whole pad's capacitance, the training time's split at ss and ff, the CTLE's
@@ -539,7 +553,7 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 | logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 to 6 (docs/notes/training-reach.md) |
 | slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempts 4 to 6 (docs/notes/training-reach.md; 5 and 6, not kept: 12.28 and 13.15 mV at ss) |
 
-Also pending, outside the rows: the dq_slice parent (not built), the stretch row
+Also pending, outside the rows: the stretch row
 vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us; met by the eight trainers in CI2),
 CI's time and the layout fault's run. The stretch row timing_margin is met at every corner. Faults:
 REL's fault check is in the README, "Faults"; CI6's fault check: 3 of 3 items passed in 1,348 s
