@@ -91,6 +91,8 @@ or fewer time points (the clocks' edges set most of them), neither tried.
   has no rx, the DRAM side no tx.
 - odtn's own switching (how fast the termination turns on and off, and what its 1120 fins load a
   register with) is not measured; the bench switches it through 100 ohm and reads 150 ps later.
-- The planted fault (eight DQ ODT legs) should now show on the blocks bench too, as
-  slice_odt_ohm near 30 ohm (not run), which no row judges; the row that catches it is still the
-  lane's eye.
+- The planted fault (eight DQ ODT legs, each pasted line on odtn too) shows on the slice's deck:
+  slice_odt_ohm 30.012 ohm at tt, the write figures as without it (38.956 and 40.016 ohm, since
+  odtn turns the eight legs off there); the slice's deck by hand on a copy with the patch applied,
+  2026-12-21 08:30 UTC, 23.9 CPU s. No row judges slice_odt_ohm; the row that catches the fault is
+  still the lane's eye.
