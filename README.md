@@ -362,7 +362,11 @@ liberty, arcs, reference, rebuilt, goals`.
 
 ## Not built yet
 
-The receive deserialiser is not one of the specification's blocks (docs/blocks.md says why): the
+Every block, parent, row and fault of the specification is built; dq_slice, the parent that joins
+tx and rx on one pad, is circuits/dq_slice/dq_slice.sp, checked by the blocks bench in each
+of its three modes at the codes found (benches/dq_slice_modes.sp; the note "The slice: tx and rx
+on one pad, and rx's termination enable"). The lane still joins one instance's tx
+to another's rx through the channel, not two slices. The receive deserialiser is not one of the specification's blocks (docs/blocks.md says why): the
 logic takes the received 16-bit words as inputs, and the lane compares the slicers' decisions in
 its bench, so none is built and none is on the pending list. The driver's own ODT mode (its odt port: four pull-up
 legs held on, 60 ohm) is built and measured on its benches (docs/notes/driver-odt-mode.md), but no
