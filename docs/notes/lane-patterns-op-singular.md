@@ -31,3 +31,8 @@ Not done: no change to the circuit, the check or the stimulus (the neighbours st
 model's worst case has them). The case stays a failed run in the generated report "Worst-case
 patterns through the transistor lane" until the dummy cell's capacitors are fixed as that note's
 code-line inverters' were.
+
+Later (the bench's worst-case mode with the neighbours held high, at their terminations' level,
+and 264-bit leads; make worst-patterns, 2026-12-21 from 08:30 UTC): boost 1 at tt gives the same
+warning at the same node, so the neighbours' DC level does not move it off; the case stays a
+failed run.
