@@ -106,15 +106,13 @@ def openings(t, v, ui, t_ref, sent, lag_range, n_phase) -> Openings:
     return Openings(x=x, opening=opening, bits=int(n.size), span=float(np.ptp(v)))
 
 
-def open_span(x, y, tie_tol, at_end="the open span reaches an end of the phases searched"):
-    """(best index, x_lo, x_hi) of an opening y over a rising grid x: the largest y, moved to the
-    middle of its plateau (the points within tie_tol of it), and the span around it where y > 0,
-    its ends interpolated linearly between grid points. Raises when nothing opens, or (with the
-    message at_end) when the span reaches an end of x."""
+def open_span_ends(x, y, tie_tol):
+    """(best index, x_lo, x_hi, clipped) of an opening y (> 0 somewhere) over a rising grid x: the
+    largest y, moved to the middle of its plateau (the points within tie_tol of it), and the span
+    around it where y > 0, its ends interpolated linearly between grid points, or at an end of x
+    where y is still positive there (clipped counts those ends: 0, 1 or 2)."""
     y = np.asarray(y, dtype=float)
     best = int(np.argmax(y))
-    if not y[best] > 0:
-        raise ValueError(f"no phase opens: the largest opening is {y[best]:.4g}")
     tie = y >= y[best] - tie_tol
     a = b = best
     while a > 0 and tie[a - 1]:
@@ -128,11 +126,29 @@ def open_span(x, y, tie_tol, at_end="the open span reaches an end of the phases 
     hi = best
     while hi < y.size - 1 and y[hi + 1] > 0:
         hi += 1
-    if lo == 0 or hi == y.size - 1:
+    clipped = 0
+    if lo == 0:
+        x_lo, clipped = float(x[0]), clipped + 1
+    else:
+        x_lo = float(x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1]))
+    if hi == y.size - 1:
+        x_hi, clipped = float(x[-1]), clipped + 1
+    else:
+        x_hi = float(x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi]))
+    return best, x_lo, x_hi, clipped
+
+
+def open_span(x, y, tie_tol, at_end="the open span reaches an end of the phases searched"):
+    """(best index, x_lo, x_hi) of an opening y over a rising grid x (open_span_ends). Raises when
+    nothing opens, or (with the message at_end) when the span reaches an end of x."""
+    y = np.asarray(y, dtype=float)
+    best = int(np.argmax(y))
+    if not y[best] > 0:
+        raise ValueError(f"no phase opens: the largest opening is {y[best]:.4g}")
+    best, x_lo, x_hi, clipped = open_span_ends(x, y, tie_tol)
+    if clipped:
         raise ValueError(at_end)
-    x_lo = x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1])
-    x_hi = x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi])
-    return best, float(x_lo), float(x_hi)
+    return best, x_lo, x_hi
 
 
 def eye(t, v, ui, t_ref, sent, lag_range, n_phase) -> Eye:

@@ -32,7 +32,7 @@ import numbers
 import numpy as np
 
 from .edges import _finite, waveform
-from .eye import TIE_RTOL
+from .eye import TIE_RTOL, open_span_ends
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,37 +49,6 @@ class PatternOpening:
     width_ui: float
     tau_model: float
     clipped: int
-
-
-def open_span_clipped(x, y, tie_tol):
-    """(best index, x_lo, x_hi, clipped) of an opening y (> 0 somewhere) over a rising grid x:
-    the largest y, moved to the middle of its plateau (the points within tie_tol of it), and the
-    span around it where y > 0, its ends interpolated linearly between grid points, or at an end
-    of x where y is still positive there (clipped counts those)."""
-    best = int(np.argmax(y))
-    tie = y >= y[best] - tie_tol
-    a = b = best
-    while a > 0 and tie[a - 1]:
-        a -= 1
-    while b < y.size - 1 and tie[b + 1]:
-        b += 1
-    best = (a + b) // 2
-    lo = best
-    while lo > 0 and y[lo - 1] > 0:
-        lo -= 1
-    hi = best
-    while hi < y.size - 1 and y[hi + 1] > 0:
-        hi += 1
-    clipped = 0
-    if lo == 0:
-        x_lo, clipped = float(x[0]), clipped + 1
-    else:
-        x_lo = float(x[lo - 1] + (0 - y[lo - 1]) / (y[lo] - y[lo - 1]) * (x[lo] - x[lo - 1]))
-    if hi == y.size - 1:
-        x_hi, clipped = float(x[-1]), clipped + 1
-    else:
-        x_hi = float(x[hi] + (0 - y[hi]) / (y[hi + 1] - y[hi]) * (x[hi + 1] - x[hi]))
-    return best, x_lo, x_hi, clipped
 
 
 def pattern_opening(t, v, t_one, t_zero, tau_model, ui, span_ui=1.5, per_ui=64) -> PatternOpening:
@@ -109,7 +78,7 @@ def pattern_opening(t, v, t_one, t_zero, tau_model, ui, span_ui=1.5, per_ui=64) 
         return PatternOpening(tau=tau, y1=y1, y0=y0, open_v=float(d[best]),
                               tau_best=float(tau[best]), at_model_v=at_model, width_ui=0.0,
                               tau_model=tau_model, clipped=0)
-    best, lo, hi, clipped = open_span_clipped(tau, d, TIE_RTOL * max(float(np.ptp(v)), 1e-30))
+    best, lo, hi, clipped = open_span_ends(tau, d, TIE_RTOL * max(float(np.ptp(v)), 1e-30))
     return PatternOpening(tau=tau, y1=y1, y0=y0, open_v=float(d[best]), tau_best=float(tau[best]),
                           at_model_v=at_model, width_ui=(hi - lo) / ui, tau_model=tau_model,
                           clipped=clipped)
