@@ -40,27 +40,32 @@ package.
 
 ## Results
 
-The table's figures are from one CI run of commit 1811b5e: `.ci/run` on a clean clone of
-1811b5e, 2026-12-21, started 03:03:41 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
-channel's generator, `make test`: 560 passed; then `signoff run signoff/vepod.toml -j 12`): exit 0
-in 4,162 s (69 minutes). Its spec check: 29 of 31 items passed in 2,693 s; the two missed,
-slicer_offset (at ss only) and logic_failures, are both on the pending list. Its fault check: 3 of
-3 items passed in 1,348 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB and
-model_eye_height 45.1 to 51.5 % under their faults; the layout fault is planted at a release
-only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`. A figure that this run did not print is marked
-with the run that gave it. The release run (`signoff run signoff/vepod.toml --release` in a clean
-clone of an earlier commit, 2026-12-20, started 04:02 UTC; its spec check 27 of 31 items passed in
-4588 s) keeps its own record, its fault check and its verdict line, under "Faults".
+The table's figures are from one CI run of commit 41a9de3: `.ci/run` on a clean clone of
+41a9de3, 2026-12-21, started 09:10:18 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
+channel's generator, `make test`: 663 passed; then `signoff run signoff/vepod.toml -j 12`), beside
+a release run for its first hour (stopped unfinished then, to leave the machine to CI): exit
+0 in 4,900 s (82 minutes). Its spec check: 29 of 31 items passed in 3,510 s; the two missed,
+slicer_offset (at ss only) and logic_failures, are both on the pending list. Its fault check:
+3 of 3 items passed in 1,140 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB and
+model_eye_height 45.2 to 48.6 % under their faults) (the layout fault is planted at a release only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals`. A figure
+that this run did not print is marked with the run that gave it. The release run of 2026-12-20
+(`signoff run signoff/vepod.toml --release` in a clean clone of an earlier commit, started 04:02
+UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own record, its fault check and its
+verdict line, under "Faults".
 "Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
 here); "model" is the peak-distortion model built in the same run from that corner's block
 simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
 that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
-its extracted parasitics. This commit changed the vref DAC (7 bits, DDR5's VrefDQ range), the
-training's search and lock, the CTLE's tails and the mismatch bench's measurement
-(docs/notes/training-reach.md), and with them the codes found (at tt vref 74 of the 7-bit DAC and
-trims -1, -1, where the former search had found the 6-bit DAC's 32 and +4, +4), so every figure
-is this run's own. The lane ran on its 3 ps trapezoidal step at every corner
+its extracted parasitics. This commit changed the model's worst case (the double-edge worst case
+of every pattern over 256 UI: docs/notes/model-worst-case-bound.md) and its bounce budget (each
+term the worst over the neighbours' patterns: docs/notes/model-budget-byte-switching.md), the
+lane's neighbours (the pattern that the model finds worst at each corner: all inverted at tt, all
+in phase with DQ at ss and ff, where they sent their own PRBS7 phases before), and built dq_slice
+(tx and rx on one pad, with rx's termination enable). The codes found, the blocks' figures, the
+mismatch bench's, the logic's and the flow's are those of the CI run of 1811b5e to every digit
+shown; the lane's eyes moved with the neighbours' pattern, and the model's worst case and timing
+margin with the worst case. The lane ran on its 3 ps trapezoidal step at every corner
 (lane_step_fell_back 0: docs/notes/lane-cost.md).
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
@@ -69,15 +74,17 @@ is this run's own. The lane ran on its 3 ps trapezoidal step at every corner
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 217.1 mV | **178.2 mV** | 217.0 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.88 UI | **0.84 UI** | 0.91 UI |
-| the model's same-bits eye | | model | 217.6 mV, 0.88 UI | 182.0 mV, 0.83 UI | 222.8 mV, 0.93 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.2 % | 2.1 % | 2.7 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.5 % | 0.5 % | 2.9 % |
+| the neighbours' pattern the lane ran: the model's worst for its stream at that corner (the one that sets its budget's timing term; printed, not judged) | | model | all inverted | all in phase with DQ | all in phase with DQ |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 221.2 mV | **184.3 mV** | 213.7 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.83 UI | **0.83 UI** | 0.88 UI |
+| the model's same-bits eye (its neighbours on the same pattern) | | model | 222.7 mV, 0.83 UI | 181.0 mV, 0.79 UI | 215.7 mV, 0.92 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.7 % | 1.8 % | 0.9 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.9 % | 4.1 % | 4.9 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
 | ODT, four pull-up legs at the pull-up code found (odt) | 54 to 66 ohm | transistors | 60.02 | 59.88 | 59.50 |
+| dq_slice's pad at VDDQ/2 at the codes found: write pull-down / write pull-up / read (ODT) (ohm); idle leakage (printed, not judged) | | transistors | 38.96 / 40.02 / 60.03; 0.37 uA | 39.31 / 39.91 / 59.86; 4.45 uA | 39.51 / 39.68 / 59.51; 1.06 uA |
 | CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.60 | 0.78 | 0.40 |
 | CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.27 | 6.82 | 6.86 |
 | CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.28 to -4.22 | -4.79 to -4.74 | -3.96 to -3.90 |
@@ -88,12 +95,12 @@ is this run's own. The lane ran on its 3 ps trapezoidal step at every corner
 | slicers within 12 mV after training, of 40; the same residual referred to the pad (largest); the former figure, the pad-referred trip against the mismatch-free circuit's (largest) | | transistors | 40; 17.1 mV; 9.6 mV | 38; 23.5 mV; 14.1 mV | 40; 16.1 mV; 15.8 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0, vref code 70): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.8 / 55.5 mV; 50.0 / 93.8 mV | 22.5 / 58.5; 50.4 / 101.9 | 21.3 / 53.5; 50.4 / 92.8 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.56 | 0.38 | 0.66 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.44 | **0.23** (missed: pending) | 0.62 |
 | Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.33 | 2.43 | 2.26 (missed: pending) |
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 2 of 10 (pending; one a listed miss) | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 105.0, 101.8; 105.9, 101.0 mV (106.4, 110.2; 107.5, 110.1) | 90.9, 73.1; 91.0, 71.8 (93.6, 69.7; 93.8, 72.1) | 97.5, 106.8; 100.5, 103.1 (101.1, 118.5; 104.1, 115.5) |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 106.1, 102.5; 106.9, 101.9 mV (106.9, 115.2; 107.2, 114.2) | 91.8, 78.8; 92.0, 77.8 (94.9, 69.8; 95.3, 72.6) | 94.9, 97.9; 98.8, 95.6 (98.9, 108.3; 103.3, 105.0) |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
@@ -159,13 +166,16 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
 | the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 of VDDQ (ohm), from the CI run of e1a4b47 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
-| bounce, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (92.1), 91.0 (87.2), 20.4 (19.6) | 90.3 (87.5), 85.5 (82.9), 19.3 (18.6) | 100.7 (96.4), 95.9 (91.2), 21.4 (20.6) |
-| vref peak-to-peak, lane (model) (mV) | 40.4 (39.1) | 38.4 (36.8) | 41.6 (40.5) |
-| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.50 |
-| the model's worst-case (peak-distortion) eye less its bounce budget | 202 mV, 0.79 UI | 160 mV, 0.71 UI | 175 mV, 0.89 UI |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches) | 2.37 (1.77) | 2.23 (1.66) | 2.52 (1.88) |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 148.9 (192.2), 142.5 (182.6), 29.1 (28.1) | 113.7 (128.8), 116.3 (130.0), 25.5 (24.4) | 133.7 (165.1), 132.1 (162.9), 29.7 (28.6) |
+| vref peak-to-peak, lane (model) (mV) | 56.2 (54.3) | 50.3 (47.6) | 56.7 (54.8) |
+| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.49 |
+| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, docs/notes/model-worst-case-bound.md) | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI |
+| the same less its bounce budget (the budget's terms each the worst over the neighbours' patterns) | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI |
+| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern that set each | 13.3 inverted, 14.2 in phase, 14.4 inverted | 13.7 inverted, 13.0 in phase, 16.8 in phase | 25.8 inverted, 28.9 in phase, 5.9 in phase |
+| its timing term on the neighbours' own phases / all in phase / all inverted (ps) | 7.9 / 13.3 / 14.4 | 12.1 / 16.8 / 16.1 | 2.3 / 5.9 / 5.6 |
+| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches, and for its first hour a release run) | 2.34 (1.74) | 2.38 (1.77) | 2.50 (1.86) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples; of them the far pad's deck, the measurement's eye decks) | 697 (226, 48) | 658 (223, 37) | 697 (230, 48) |
+| mismatch bench: CPU seconds (20 samples; of them the far pad's deck, the measurement's eye decks) | 758 (247, 35) | 743 (246, 38) | 764 (257, 35) |
 
 The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
 2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 217.1 mV), the model's
@@ -197,8 +207,9 @@ bench: 29,739 cells with a signal pin in a core of 10,219 um^2 (105.3 um square 
 five passes ending at 0 violations (6,310, 616, 252, 1, 0), no register clock pin unclocked and no
 endpoint unconstrained at either corner; setup +27.4 ps (slow, rst_ni to a checker's count) and
 +221.9 ps (fast), hold +43.7 ps (slow) and +19.7 ps (fast), both on a gearbox's reset synchroniser
-to its neighbour's high byte. The flow took 2,586 s and 11,442 CPU s beside the other benches (its
-detailed router 1,314 s and 8,964 CPU s), against 2,335 s and 10,559 CPU s in the CI run of
+to its neighbour's high byte. The flow took 3,067 s and 12,252 CPU s beside the other benches and,
+for its whole run, a release run's (2,586 s and 11,442 CPU s in the CI run of 1811b5e, with its
+detailed router 1,314 s and 8,964 CPU s; 2,335 s and 10,559 CPU s in the CI run of
 6e5c087: the router's time follows the die's area. The flow's aims of 20 minutes and 5,000 CPU s
 on 8 cores are missed (docs/notes/ci-time.md). The routed layout, M3 to M7 (scripts/plot_layout.py
 from this run's final GDS; generated):
@@ -226,21 +237,22 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost (docs/notes/ci-time.md): the CI run of 1811b5e above took 69 minutes on 8 cores and about
-26,100 CPU s by the benches' own counts (6e5c087's 58 minutes and about 22,200, on a less loaded
-machine), past the specification's aim of 30 and the project's aim of 45 for 8 cores, within CI's
-limit of 120 on 8 cores but not on 2. For 1811b5e: `make test` about 2 minutes, the spec check
-2,693 s and the fault check 1,348 s. The flow bench sets the spec check's length (2,586 s and
-11,442 CPU s); the simulations run at a lower scheduling priority (nice 10, signoff/vepod.toml)
-beside it. Each bench's CPU seconds: flow 11,442; lanes 1,241 / 1,214 / 1,275 at tt / ss / ff (each
-with its blocks' work); blocks 639 / 644 / 638 (each task's share printed as blocks_task_*_cpu_s;
-the 7-bit DAC's 128 codes took the vref task from about 8 to 42); mismatch 697 / 658 / 697 (its new
-far-pad and eye decks about 270 of each); the logic about 180; the faults' reruns about 6,770. The
+CI's cost (docs/notes/ci-time.md): the CI run of 41a9de3 above took 82 minutes on 8 cores, beside a
+release run for its first hour, and about 26,900 CPU s by the benches' own counts (1811b5e's 69
+minutes and about 26,100 on an otherwise idle machine), past the specification's aim of 30 and the
+project's aim of 45 for 8 cores, within CI's limit of 120 on 8 cores but not on 2. For 41a9de3:
+`make test` about 3 minutes, the spec check 3,510 s and the fault check 1,140 s. The flow bench
+sets the spec check's length (3,067 s and 12,252 CPU s beside the release run's own flow); the
+simulations run at a lower scheduling priority (nice 10, signoff/vepod.toml) beside it. Each
+bench's CPU seconds: flow 12,252; lanes 1,347 / 1,360 / 1,384 at tt / ss / ff (each with its
+blocks' work); blocks 753 / 751 / 755 (each task's share printed as blocks_task_*_cpu_s: the slice
+check 22 to 25 of them, the model's worst case, budget and timing margin about 8 more than before);
+mismatch 758 / 743 / 764; the logic about 180; the faults' reruns about 5,800. The
 blocks bench's decks now end where the bench stops reading and its trip search takes fewer trials: 474 CPU s at tt side by side where it
 took 542, no printed figure moved at any corner (docs/notes/blocks-cost.md, second round), short of
 the 400 aimed at. On 2 cores CI cannot finish within 120 minutes, and the layout fault, a second run
 of the flow, is planted at a release only (`release = true`): both on signoff/pending (ci_time,
-fault_layout_timeout) with what would move them. The lane deck costs 2.23 to 2.52 CPU s a compared
+fault_layout_timeout) with what would move them. The lane deck costs 2.34 to 2.50 CPU s a compared
 bit in this run beside the flow (2.11 to 2.17 in the run of 45fa65a; 1.5 aimed at,
 docs/notes/lane-cost.md); `make lane-cost` measures it at tt.
 

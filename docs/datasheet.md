@@ -4,7 +4,7 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI6 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -33,6 +33,9 @@ verdict in the CI run CI6 named below: `SIGNOFF OPEN`; the release run REL's ver
 | CI6 | `.ci/run` on a clean clone of commit 1811b5e (the 7-bit DDR5-range vref DAC, the search whose probes move, the lock's vref tries, the CTLE's degenerated tails, the mismatch bench's residual as the measurement page defines it), 2026-12-21, started 03:03:41 UTC, 8 cores, empty HOME (`make test`: 560 passed): exit 0 in 4,162 s, `SIGNOFF OPEN`, spec check 29 of 31 in 2,693 s (slicer_offset at ss and logic_failures missed, both pending), fault check 3 of 3 in 1,348 s; the README's results table gives its figures |
 | FLOW2 | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 21:00 to 21:40 UTC, 8 cores, on commit 2685638's rtl/ and flow/ (the same as 16e767b's); CI4's flow bench gave the same figures to every digit printed, in 2,746 s and 12,708 CPU s beside the other benches |
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
+| CI7 | `.ci/run` on a clean clone of commit 41a9de3 (the model's worst case over every pattern and its budget over the neighbours' patterns, the lane on the model's worst neighbours' pattern, dq_slice), 2026-12-21, started 09:10:18 UTC, 8 cores, empty HOME, beside a release run for its first hour (`make test`: 663 passed): exit 0 in 4,900 s, `SIGNOFF OPEN`, spec check 29 of 31 in 3,510 s (slicer_offset at ss and logic_failures missed, both pending), fault check 3 of 3 in 1,140 s; its codes, block, mismatch, logic and flow figures equal CI6's to every digit this datasheet shows; the README's results table gives its figures |
+| WP | `make worst-patterns` (benches/lane/worst_patterns.py): the model's worst-case patterns through the transistor lane, five runs side by side, 2026-12-21 from 08:30 to 09:06 UTC on commit 71bdd28's bench and model; the generated report docs/worst-patterns.md |
+| NB | the PRBS7 lane at tt by hand with each neighbours' pattern (`lane.py --corner tt --codes 15,16,3,74,-1,-1,19 --figures tests/cases/model/figures_tt.json --neighbours NAME`), 2026-12-21 on commit 33e58b6; the note "Lane: the ordinary PRBS7 lane at tt with each of the neighbours' patterns" |
 | SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
@@ -322,7 +325,8 @@ The mean step is the range over 31 codes: 3.27 / 3.67 / 3.13 ps. dqs_rx and the 
 The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
 switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
 that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (no fallback). Run CI6.
+3 ps trapezoidal step at every corner (no fallback); the neighbours on the pattern that the model
+finds worst at each corner (all inverted at tt, all in phase with DQ at ss and ff). Run CI7.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -330,15 +334,17 @@ that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 217.1 mV | **178.2 mV** | 217.0 mV | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.88 UI | **0.84 UI** | 0.91 UI | T |
-| the model's same-bits eye | 217.6 mV, 0.88 UI | 182.0 mV, 0.83 UI | 222.8 mV, 0.93 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 0.2 % | 2.1 % | 2.7 % | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.5 % | 0.5 % | 2.9 % | M against T |
-| the model's worst-case eye less its bounce budget | 202 mV, 0.79 UI | 160 mV, 0.71 UI | 175 mV, 0.89 UI | M |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.56 UI | 0.38 UI | 0.66 UI | M, an estimate |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (92.1) / 91.0 (87.2) / 20.4 (19.6) mV | 90.3 (87.5) / 85.5 (82.9) / 19.3 (18.6) mV | 100.7 (96.4) / 95.9 (91.2) / 21.4 (20.6) mV | T (M) |
-| vref peak-to-peak in the lane (model) | 40.4 (39.1) mV | 38.4 (36.8) mV | 41.6 (40.5) mV | T (M) |
+| the neighbours' pattern (the model's worst: the one that sets its budget's timing term) | all inverted | all in phase | all in phase | M |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 221.2 mV | **184.3 mV** | 213.7 mV | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.83 UI | **0.83 UI** | 0.88 UI | T |
+| the model's same-bits eye | 222.7 mV, 0.83 UI | 181.0 mV, 0.79 UI | 215.7 mV, 0.92 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 0.7 % | 1.8 % | 0.9 % | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.9 % | 4.1 % | 4.9 % | M against T |
+| the model's worst-case eye (every pattern, ideal rails) | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI | M (CI7) |
+| the same less its bounce budget | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI | M (CI7) |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.44 UI | **0.23 UI** (missed: pending) | 0.62 UI | M, an estimate (CI7) |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 148.9 (192.2) / 142.5 (182.6) / 29.1 (28.1) mV | 113.7 (128.8) / 116.3 (130.0) / 25.5 (24.4) mV | 133.7 (165.1) / 132.1 (162.9) / 29.7 (28.6) mV | T (M) |
+| vref peak-to-peak in the lane (model) | 56.2 (54.3) mV | 50.3 (47.6) mV | 56.7 (54.8) mV | T (M) |
 
 The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
 0.01 UI rms and noise of 1 mV rms assumed, less the timing budget. The lane's 256 bits prove no low
@@ -349,6 +355,37 @@ the model's bathtub at ss (that run's blocks bench at ss); neither was drawn aga
 
 ![CTLE-output eye, transistor lane, tt](img/eye_ctle_tt.png)
 ![bathtub, model, ss](img/bathtub_ss.png)
+
+### The model's worst case, its budget and its check on the transistors
+
+The worst case (M; CI7's blocks bench at the lane's codes): at each phase, the sequence with the
+lowest 1 and the one with the highest 0 of the chain's linear part, found by dynamic programming on
+the double-edge responses with the transmitter's run-dependent edges over 256 UI, each then run
+through the whole chain (docs/notes/model-worst-case-bound.md). The budget: each term the worst
+over the neighbours' patterns (their own PRBS7 phases, all in phase with DQ, all inverted;
+docs/notes/model-budget-byte-switching.md); the lane at each corner ran the pattern that set the
+timing term.
+
+| figure | tt | ss | ff | given by |
+|---|---|---|---|---|
+| worst-case eye, ideal rails | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI | M |
+| the same less the budget | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI | M |
+| budget dv1 / dv0 / dt | 13.3 / 14.2 mV / 14.4 ps | 13.7 / 13.0 mV / 16.8 ps | 25.8 / 28.9 mV / 5.9 ps | M |
+| the pattern that set dt (the lane's) | inverted | in phase | in phase | M |
+| dt on the neighbours' own phases / in phase / inverted | 7.9 / 13.3 / 14.4 ps | 12.1 / 16.8 / 16.1 ps | 2.3 / 5.9 / 5.6 ps | M |
+
+The check the field makes, not part of CI: the model's worst patterns through the transistor lane
+(`make worst-patterns`, the generated report docs/worst-patterns.md; WP: 2026-12-21 from 08:30 to
+09:06 UTC on commit 71bdd28, the model's figures files of each corner, the neighbours held high,
+each pattern after 264 bits of its initial bit):
+
+| case | the model's worst case (M) | the transistors' opening of its patterns (T) | |
+|---|---|---|---|
+| tt, boost 0 | 51.8 mV | 50.4 mV | 1.4 mV short: not a bound here (pending, worst_case_bound) |
+| tt, boost 1 | 116.6 mV | run failed at its operating point (a singular-matrix warning) | pending |
+| tt, boost 3 | 210.4 mV | 207.5 mV | 2.9 mV short (pending) |
+| ss, the trained codes | 165.3 mV | 180.5 mV | a bound |
+| ff, the trained codes | 206.0 mV | 207.0 mV | a bound |
 
 ## Energy per bit
 
@@ -552,11 +589,19 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 |---|---|---|
 | logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 to 6 (docs/notes/training-reach.md) |
 | slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempts 4 to 6 (docs/notes/training-reach.md; 5 and 6, not kept: 12.28 and 13.15 mV at ss) |
+| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | tt: the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; met at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point (WP) | on those patterns the model's own waveform lies 3.9 and 5.3 mV above the transistors' at tt: its fall lags its rise by 7 to 8 ps at the CTLE output against 12 to 13 on the transistors, and its code 3 main cursor is 268.7 mV against 253.9; attempt 1 (docs/notes/model-worst-case-bound.md) |
+| timing_margin (stretch) | 0.23 UI at ss (0.44 tt, 0.62 ff; CI7) | the bathtub on the worst case over every pattern (0.477 UI wide at 1e-12 at ss) less a bounce term of 0.215 UI from the neighbours all in phase with DQ; the worst case's eye at ss is widest at a threshold above the trained one; attempt 1 (docs/notes/model-worst-case-bound.md) |
 
 Also pending, outside the rows: the stretch row
 vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us; met by the eight trainers in CI2),
-CI's time and the layout fault's run. The stretch row timing_margin is met at every corner. Faults:
-REL's fault check is in the README, "Faults"; CI6's fault check: 3 of 3 items passed in 1,348 s
+CI's time and the layout fault's run. The stretch row timing_margin is missed at ss (0.23 UI in CI7; 0.44 and 0.62 at tt and ff), on the
+worst case over every pattern and the budget's worst neighbours' pattern (it was 0.38 on
+the former superposition); the model's worst case misses its check on the transistors at tt by 1.4
+and 2.9 mV (WP; worst_case_bound). Faults:
+REL's fault check is in the README, "Faults"; CI7's fault check: 3 of 3 items passed in 1,140 s
+(model_eye_height 45.2 to 48.6 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); a
+release run of CI7's commit was started beside it and stopped unfinished after an hour, in its
+spec check, so no release run has judged the layout fault yet; CI6's fault check: 3 of 3 items passed in 1,348 s
 (model_eye_height 45.1 to 51.5 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); CI4's:
 3 of 3 in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB, logic_reset
 2 bits); in CI2 the three faults planted outside a release were each caught by

@@ -168,3 +168,29 @@ A second clean-clone run, of commit 39acb20 (the same code, with this run's docs
 1,457 s. It gave every figure of the run of 1811b5e, the flow's slacks included. For its first 17
 minutes it shared the machine with two mismatch runs and a logic run by hand (the training note's
 attempts 5 and 6), which shows how CI's time moves with the load beside it.
+
+## The run on the worst case that bounds, the byte's worst switching and dq_slice
+
+`.ci/run` on a clean clone of 41a9de3 (2026-12-21, started 09:10:18 UTC, 8 cores, empty HOME),
+beside a release run of the same commit for its first hour (09:10 to 10:11 UTC, stopped
+unfinished then to leave the machine to CI): exit 0 at 10:31:58 UTC, 4,900 s (82 minutes);
+`make test` 663 passed in 185 s; spec check 29 of 31 in 3,510 s; fault check 3 of 3 in 1,140 s;
+`SIGNOFF OPEN`. By the benches' own counts about 26,900 CPU s: flow 12,252 (3,067 s, beside the
+release run's own flow for most of it; 11,442 in the run of 1811b5e), lanes 1,347 / 1,360 / 1,384
+(each its blocks' 748 / 751 / 744 and its deck's 599 / 609 / 640), blocks 753 / 751 / 755,
+mismatch 758 / 743 / 764, the logic about 180, the faults' reruns about 5,800 (three lanes of
+1,225 / 1,204 / 1,251, three blocks runs of 640 / 655 / 646, the logic).
+
+What this change added, by part:
+- The blocks bench's slice check (benches/dq_slice_modes.sp at the codes found, beside the legs'
+  and the ZQ block's checks): 24.6 / 23.8 / 21.9 CPU s at tt / ss / ff, in each of the twelve
+  blocks runs of a CI run (about 280 CPU s).
+- The model's worst case over 256 UI, its budget over three neighbours' patterns and the bathtub on
+  it: the blocks bench's model figures took 4.2 / 4.0 / 4.2 CPU s and take 12.7 / 9.4 / 9.7 (one
+  thread, by hand), about 100 CPU s over a CI run; the lane's choice of its neighbours' pattern
+  (the same budget) a few CPU s a lane.
+- `make test`: 560 to 663 cases, about 2 to about 3 minutes (the worst case's test at every boost
+  code at every corner about 30 s of it).
+- The lane deck on the worst neighbours' pattern costs what it did on their own phases (599 / 609 /
+  640 CPU s against 607 / 571 / 645 in the run of 1811b5e, 2.37 / 2.23 / 2.52 a compared bit).
+Not run in CI: make worst-patterns (five lane runs of 1,128 bits, 1,861 to 2,091 CPU s each).
