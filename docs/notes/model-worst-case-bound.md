@@ -120,3 +120,21 @@ lags its rise by 7 to 8 ps against 12 to 13 ps on the transistors, and its code 
 low, the opening searched over 1.5 UI) passed every case but one; it measured the bits beside the
 sampled one and a stream whose earlier bits lifted the patterns' opening by up to 8 mV in the
 model, so it is not counted. The runs cost 1,861 to 2,091 CPU s each (1,128 bits simulated).
+
+Which side errs (the same runs' waveforms read again at the model's phase beside the model's own
+waveform of the same stream, ideal rails, by a scratch script; mV at the CTLE output):
+
+| case | the 1: transistors / model | the 0: transistors / model |
+|---|---|---|
+| tt, boost 0 | 28.9 / 27.9 | -21.5 / -26.4 |
+| tt, boost 3 | 97.0 / 96.6 | -109.7 / -116.2 |
+| ss | 87.5 / 86.2 | -81.5 / -81.3 |
+| ff | 96.6 / 95.7 | -107.4 / -112.9 |
+
+The 1 agrees within 1.3 mV at every case. The error is the 0: the worst-case 0 is a single 0 after a
+long run of 1s (then a 1), and the transistors' sits 4.9 to 6.5 mV higher than the model's at tt
+and ff (0.2 mV at ss). That is the single 0 made narrower on the transistors than in the model:
+a fall after a long run that leaves later against the rise after it (the fall's lag behind the
+rise at the CTLE output, 12 to 13 ps on the transistors against 7 to 8 in the model). The next
+step is a measured rise and fall delay of the CTLE itself (its output's edges against its input's,
+by run class) in the block figures and in the model's chain; not done here.
