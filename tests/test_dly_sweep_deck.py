@@ -10,15 +10,15 @@ what the full runs give; a delay that jumps past that end must make the code run
 strobe pulse lost on the way must be counted; a clk_e that never rises must fail the run. The kit's
 devices are left out, so no model card is needed. Each run takes a few seconds.
 """
-import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import pytest
 
-from vepod.bench import FATAL, DeckRun, parse_figures
+from vepod.bench import DeckRun
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from deck_run import run_deck_text  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -82,15 +82,7 @@ def deck_text(subckts, readall):
 def run(tmp_path, subckts, readall):
     d = tmp_path / f"r{readall}"
     d.mkdir(exist_ok=True)
-    (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    (d / "deck.sp").write_text(deck_text(subckts, readall))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(d))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
-                       text=True, timeout=600)
-    log = p.stdout + p.stderr
-    ok = (p.returncode == 0 and not any(FATAL.search(l) for l in log.splitlines())
-          and re.search(r"^bench_end\s*=\s*1", log, re.MULTILINE))
-    return bool(ok), parse_figures(log), log
+    return run_deck_text(d, deck_text(subckts, readall), timeout=600)
 
 
 def delays(figs):

@@ -8,15 +8,16 @@ resistances (pull-down 40 ohm with oe high and d low, pull-up 45 ohm to VDDQ wit
 kit's devices are left out, so no model card is needed (a run of about a second). check_slice: the
 figures of a fake DeckRun, and a missing or repeated one fails.
 """
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import pytest
 
-from vepod.bench import FATAL, BenchError, DeckRun, parse_figures
+from vepod.bench import BenchError, DeckRun
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from deck_run import run_deck_text  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -115,15 +116,7 @@ def deck_text(pd=1, odt=1, drop=None):
 
 
 def run(tmp_path, text):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    (tmp_path / "deck.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
-                       text=True, timeout=300)
-    log = p.stdout + p.stderr
-    ok = (p.returncode == 0 and not any(FATAL.search(l) for l in log.splitlines())
-          and re.search(r"^bench_end\s*=\s*1", log, re.MULTILINE))
-    return bool(ok), parse_figures(log), log
+    return run_deck_text(tmp_path, text)
 
 
 def test_the_deck_reads_the_stand_in_s_known_resistances(tmp_path):

@@ -7,14 +7,14 @@ it), so every trip point has a known answer: the 0.25 mV cell of the plain bisec
 inverters) are left out, so no model card is needed. Each run takes about a second.
 """
 import math
-import os
 import pathlib
-import re
-import subprocess
+import sys
 
 import pytest
 
-from vepod.bench import FATAL, parse_figures
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from deck_run import run_deck_text  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "slicer_trim.sp"
@@ -55,15 +55,7 @@ def deck_text(subckt):
 
 
 def run(tmp_path, subckt):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    (tmp_path / "deck.sp").write_text(deck_text(subckt))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
-                       text=True, timeout=300)
-    log = p.stdout + p.stderr
-    ok = (p.returncode == 0 and not any(FATAL.search(l) for l in log.splitlines())
-          and re.search(r"^bench_end\s*=\s*1", log, re.MULTILINE))
-    return bool(ok), parse_figures(log), log
+    return run_deck_text(tmp_path, deck_text(subckt))
 
 
 def bisection_answer(thr_v):
