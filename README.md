@@ -173,6 +173,7 @@ against the bench's fixed DQS launch, which the strobe training follows (the com
 | the same less its bounce budget (the budget's terms each the worst over the neighbours' patterns) | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI |
 | the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern that set each | 13.3 inverted, 14.2 in phase, 14.4 inverted | 13.7 inverted, 13.0 in phase, 16.8 in phase | 25.8 inverted, 28.9 in phase, 5.9 in phase |
 | its timing term on the neighbours' own phases / all in phase / all inverted (ps) | 7.9 / 13.3 / 14.4 | 12.1 / 16.8 / 16.1 | 2.3 / 5.9 / 5.6 |
+| the model's worst patterns through the transistor lane (`make worst-patterns` by hand, 2026-12-21, docs/worst-patterns.md): the transistors' opening against the model's worst case (pending: worst_case_bound) | boost 0: 50.4 against 51.8 mV; boost 1: run failed at its operating point; boost 3: 207.5 against 210.4 mV | 180.5 against 165.3 mV | 207.0 against 206.0 mV |
 | lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches, and for its first hour a release run) | 2.34 (1.74) | 2.38 (1.77) | 2.50 (1.86) |
 | the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
 | mismatch bench: CPU seconds (20 samples; of them the far pad's deck, the measurement's eye decks) | 758 (247, 35) | 743 (246, 38) | 764 (257, 35) |
@@ -233,7 +234,7 @@ make test     # the tests (pytest, RTL lint, RTL known-answer runs); .ci/run cal
 Each makes its own Python environment (.venv: numpy, scipy, scikit-rf, matplotlib, pytest, cocotb)
 on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `make logic`,
 `make figures`, `make mismatch-figures`, `make signoff`, `make channel`, `make plots`,
-`make zq-sweep`, `make lane-cost`, `make wire-loads`, `make flow`, `make layout-png`). CI (`.ci/run`)
+`make zq-sweep`, `make lane-cost`, `make worst-patterns` (the model's worst patterns through the transistor lane: docs/worst-patterns.md), `make wire-loads`, `make flow`, `make layout-png`). CI (`.ci/run`)
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
