@@ -37,9 +37,10 @@ import numpy as np
 from vepod.model.lane import WORST_UI
 from vepod.model.settings import Codes
 
-# a lead of at least the worst case's memory (vepod/model/lane.py WORST_UI) and a byte: the worst
-# case holds each pattern's initial bit since long before its first, and the channel's tail of the
-# bits before the lead (the pattern before) has faded to a fraction of a millivolt by then
+# each pattern's leading run of its initial bit: at least the worst case's memory (vepod/model/
+# lane.py WORST_UI) and a byte, as the worst case holds that bit since long before the pattern's
+# first, and the channel's tail of the bits before the run (the pattern before) has faded to a
+# fraction of a millivolt by then
 LEAD_BITS = WORST_UI + 8
 TAU_TOL_S = 1e-14
 CODE_KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")

@@ -125,6 +125,7 @@ from vepod.prbs import bits_to_bytes, bytes_to_bits, prbs7   # noqa: E402
 from vepod.pwl import bits_to_pwl, inline        # noqa: E402
 from vepod import spice_progress as P             # noqa: E402
 from vepod.model.settings import NEIGHBOUR_PATTERNS   # noqa: E402
+from vepod.model.settings import neighbour_streams as model_neighbour_streams   # noqa: E402
 
 SETTINGS = ROOT / "benches" / "lane" / "lane.toml"
 RTL = ["rtl/prbs7.sv", "rtl/gear16to8.sv", "benches/lane/stim_tb.sv"]
@@ -295,30 +296,20 @@ def neighbour_streams(pattern, sent, offsets, skip=0):
       in_phase  DQ's simulated bits themselves (all eight lines switching together)
       inverted  their complement
       quiet     all high (QUIET: at the terminations' level, no current)
-    With skip 0, the first three are LaneSettings.neighbour_bits' streams (the model's). A name
-    not among these fails."""
+    The first three are vepod/model/settings.py's neighbour_streams (the model's own rule); a
+    name not among these fails."""
     if pattern not in NEIGHBOUR_PATTERNS + (QUIET,):
         fail(f"the neighbours' pattern must be one of {', '.join(NEIGHBOUR_PATTERNS)} "
              f"(or {QUIET} with --patterns), got {pattern!r}")
     b = np.asarray(sent)
     if b.ndim != 1 or b.size == 0 or not np.all((b == 0) | (b == 1)):
         fail("the neighbours' streams need DQ's sent bits (0/1)")
-    b = b.astype(int)
-    n = b.size
-    if pattern == "phases":
-        if len(offsets) < N_NEIGHBOURS:
-            fail(f"neighbour_offset_bits holds {len(offsets)} phases, {N_NEIGHBOURS} needed")
-        out = []
-        for k, off in enumerate(offsets[:N_NEIGHBOURS], start=1):
-            if not 0 <= off + skip < 127:
-                fail(f"neighbour {k}: offset {off} and {skip} dropped bits leave PRBS7's period")
-            out.append(np.roll(prbs7(n + 127), -(off + skip))[:n].astype(int))
-        return out
-    if pattern == "in_phase":
-        return [b.copy() for _ in range(N_NEIGHBOURS)]
-    if pattern == "inverted":
-        return [1 - b for _ in range(N_NEIGHBOURS)]
-    return [np.ones(n, dtype=int) for _ in range(N_NEIGHBOURS)]
+    if pattern == QUIET:
+        return [np.ones(b.size, dtype=int) for _ in range(N_NEIGHBOURS)]
+    try:
+        return model_neighbour_streams(pattern, b.size, list(offsets), b.astype(int), skip)
+    except ValueError as exc:
+        fail(str(exc))
 
 
 def rail(bit, hi, lo):

@@ -42,6 +42,34 @@ def _int(name, v, lo, hi):
     return int(v)
 
 
+def neighbour_streams(pattern, n_bits, offsets, dq_bits=None, skip=0) -> list:
+    """The 7 neighbours' streams of n_bits in one of NEIGHBOUR_PATTERNS (module's text): phases,
+    neighbour k's PRBS7 phase roll(prbs7(n + 127), -(offsets[k] + skip))[:n] (skip: bits of the
+    RTL's stream a run leaves out, which keeps the phases against DQ's PRBS); in_phase, DQ's bits
+    dq_bits; inverted, their complement. A name not among these, too few offsets, a phase past
+    PRBS7's period or DQ's bits missing or of another length fail (ValueError)."""
+    if pattern not in NEIGHBOUR_PATTERNS:
+        raise ValueError(f"the neighbours' pattern must be one of {NEIGHBOUR_PATTERNS}, "
+                         f"got {pattern!r}")
+    if pattern == "phases":
+        if len(offsets) < N_NEIGHBOURS:
+            raise ValueError(f"{len(offsets)} neighbour phases given, {N_NEIGHBOURS} needed")
+        out = []
+        for k, off in enumerate(offsets[:N_NEIGHBOURS], start=1):
+            if not 0 <= off + skip < 127:
+                raise ValueError(f"neighbour {k}: offset {off} and {skip} bits left out leave "
+                                 f"PRBS7's period")
+            out.append(np.roll(prbs7(n_bits + 127), -(off + skip))[:n_bits].astype(int))
+        return out
+    if dq_bits is None:
+        raise ValueError(f"the neighbours' pattern {pattern!r} needs DQ's bits")
+    b = np.asarray(dq_bits)
+    if b.ndim != 1 or b.size != n_bits or not np.all((b == 0) | (b == 1)):
+        raise ValueError(f"DQ's bits must be {n_bits} values of 0/1")
+    b = b.astype(int)
+    return [b.copy() if pattern == "in_phase" else 1 - b for _ in range(N_NEIGHBOURS)]
+
+
 @dataclasses.dataclass(frozen=True)
 class Codes:
     """One bit's codes: u, w (ZQ pull-up and pull-down, active-high, 0..31), boost (0..3), vref
@@ -157,21 +185,9 @@ class LaneSettings:
         return self.data_change_s + (prbs_start + self.n_after) * self.ui_s
 
     def neighbour_bits(self, n_bits, pattern="phases", dq_bits=None) -> list:
-        """The 7 neighbours' streams of n_bits in one of NEIGHBOUR_PATTERNS (module's text), as
+        """The 7 neighbours' streams of n_bits in one of NEIGHBOUR_PATTERNS (neighbour_streams), as
         lane.py writes them; dq_bits (DQ's sent bits, n_bits of them) for in_phase and inverted."""
-        if pattern not in NEIGHBOUR_PATTERNS:
-            raise ValueError(f"the neighbours' pattern must be one of {NEIGHBOUR_PATTERNS}, "
-                             f"got {pattern!r}")
-        if pattern == "phases":
-            return [np.roll(prbs7(n_bits + 127), -off)[:n_bits]
-                    for off in self.neighbour_offset_bits[:N_NEIGHBOURS]]
-        if dq_bits is None:
-            raise ValueError(f"the neighbours' pattern {pattern!r} needs DQ's bits")
-        b = np.asarray(dq_bits)
-        if b.ndim != 1 or b.size != n_bits or not np.all((b == 0) | (b == 1)):
-            raise ValueError(f"DQ's bits must be {n_bits} values of 0/1")
-        b = b.astype(int)
-        return [b.copy() if pattern == "in_phase" else 1 - b for _ in range(N_NEIGHBOURS)]
+        return neighbour_streams(pattern, n_bits, self.neighbour_offset_bits, dq_bits)
 
     def dqs_bits(self, t_stop) -> np.ndarray:
         """DQS_t's control bits: toggling every UI, the first high (lane.py)."""
