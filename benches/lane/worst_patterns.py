@@ -17,7 +17,8 @@ A run that fails (or prints a garbled or missing figure) fails this script (exit
 is still written, the case listed among the failed runs with the run's own message.
 
 Usage: python benches/lane/worst_patterns.py [--jobs N] [--cases NAME,...] [--report FILE]
-(`make worst-patterns`; not part of CI: five lane runs of about 7 CPU minutes each); the runs'
+(`make worst-patterns`; not part of CI: five lane runs of 1,128 bits, 31 to 35 CPU minutes each in
+the run of 2026-12-21); the runs'
 results are kept in build/runs/worst-patterns/results.json, and --report-only writes the report
 again from them (no simulation; exit 1 if a run had failed)
 """
