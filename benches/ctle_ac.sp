@@ -7,7 +7,7 @@ ctle_ac: CTLE small-signal gain, pad to outp - outn, at each boost code, with th
 * makes vbn (the CTLE no longer uses it, see circuits/rx/ctle.sp; it stays as in the receiver).
 * Gains are taken from the pad node inp itself, so the source impedance drops out.
 * Load (use_slicer): 1, the default, puts the two slicers there (circuits/rx/slicer.sp, clock held
-* low, trim code 0); 0 puts the stand-in of two nmos_lvt nfin=4 gates and cwire on each output. An
+* low, trim code 0); 0 puts the stand-in of two nmos_lvt nfin=6 gates and cwire on each output. An
 * earlier slicer file failed its operating point at ff (docs/notes/ctle-slicer-load.md); the slicer
 * as it stands converges at tt, ss and ff, so the slicers are the default since the CTLE's headroom
 * revision (docs/notes/ctle-headroom.md).
@@ -24,12 +24,11 @@ ctle_ac: CTLE small-signal gain, pad to outp - outn, at each boost code, with th
 .param use_slicer=1 write_ac=0
 .include header.spice
 * the slicers' operating point: skip the direct Newton step, which can print "singular matrix"
-* on a latch node (circuits/rx/slicer.sp, header), and skip gmin stepping too (gminsteps=0):
-* each operating point by source stepping. Against dynamic gmin stepping (tt, hand runs,
-* schematic, 2026-12-19) every printed figure was the same to its printed digits and the
-* responses written to ctle_ac_code<c>.txt within 2e-5 of their value, in 2.3 s of CPU against
-* 5.3 s (docs/notes/blocks-cost.md).
-.option noopiter gminsteps=0
+* on a latch node (circuits/rx/slicer.sp, header); gmin stepping, then source stepping. With
+* gmin stepping skipped too (gminsteps=0, each operating point by source stepping alone, as this
+* deck ran before) the slicer with its 7-bit trim failed its operating point at ff (source
+* stepping failed, 2026-12-21, docs/notes/slicer-wide-trim.md); with it the deck ran in 3 s there.
+.option noopiter
 .include circuits/rx/bias.sp
 .include circuits/rx/ctle.sp
 .param cb0=0 cb1=0 acp=1 acn=0 aci=0
@@ -51,17 +50,17 @@ Xctle inp inn outp outn b0 b1 vbn vddc 0 ctle
 * (the default); else the stated stand-in below (use_slicer = 0)
 .if (use_slicer == 1)
 .include circuits/rx/slicer.sp
-Xsl_e outp outn 0 qe qbe 0 0 0 0 0 0 vdd 0 slicer
-Xsl_o outp outn 0 qo qbo 0 0 0 0 0 0 vdd 0 slicer
+Xsl_e outp outn 0 qe qbe 0 0 0 0 0 0 0 vdd 0 slicer
+Xsl_o outp outn 0 qo qbo 0 0 0 0 0 0 0 vdd 0 slicer
 .else
 * slicer inputs: each output drives the input gate of the even and of the odd slicer, each
-* an nmos_lvt nfin=4 held in inversion (source at vss, drain on its own node, which the channel
+* an nmos_lvt nfin=6 held in inversion (source at vss, drain on its own node, which the channel
 * holds at vss: the largest gate capacitance) with cwire of its own
 .param aj=7.29e-16 pj=27e-9
-Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_po xl_po outp 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_ne xl_ne outn 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_no xl_no outn 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
+Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_po xl_po outp 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_ne xl_ne outn 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_no xl_no outn 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
 Cw_lpe outp 0 {cwire}
 Cw_lpo outp 0 {cwire}
 Cw_lne outn 0 {cwire}

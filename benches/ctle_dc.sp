@@ -6,7 +6,7 @@ ctle_dc: CTLE large-signal DC transfer, pad swept against vref, at each boost co
 * its headroom revision). The CTLE has a supply source of its own (vddc).
 * Load (use_slicer): 1, the default, puts the two slicers (circuits/rx/slicer.sp, clock held low,
 * trim code 0) on the outputs; 0 puts the stand-in of benches/ctle_ac.sp there instead (two
-* nmos_lvt nfin=4 gates in inversion and cwire on each output). At DC the gates draw no current, so
+* nmos_lvt nfin=6 gates in inversion and cwire on each output). At DC the gates draw no current, so
 * the load sets only the operating point's convergence, not the figures.
 * Sweep: Vdel = inp - vref from -400 mV to +400 mV in 2 mV steps, 401 points, at each code
 * c = 2*b1 + b0. For each code it prints (names end in _code<c>):
@@ -66,8 +66,8 @@ Xctle inp inn outp outn b0 b1 vbn vddc 0 ctle
 * load: the two slicers when use_slicer = 1 (the default), else the stand-in of benches/ctle_ac.sp
 .if (use_slicer == 1)
 .include circuits/rx/slicer.sp
-Xsl_e outp outn 0 qe qbe 0 0 0 0 0 0 vdd 0 slicer
-Xsl_o outp outn 0 qo qbo 0 0 0 0 0 0 vdd 0 slicer
+Xsl_e outp outn 0 qe qbe 0 0 0 0 0 0 0 vdd 0 slicer
+Xsl_o outp outn 0 qo qbo 0 0 0 0 0 0 0 vdd 0 slicer
 .else
 .param aj=7.29e-16 pj=27e-9
 Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}

@@ -3,7 +3,7 @@ ctle_tran: 12.8 Gb/s PRBS7 through an RC low-pass into the CTLE, eye at its outp
 * 12 ps from 20 % to 80 %) scaled by Epat to the far end's DC levels, 0.4 x vdd low and vdd high;
 * the channel stand-in, 25 ohm into 2 pF (one pole at 3.2 GHz, 7 dB down at 6.4 GHz like the
 * specification's trace); vref at 0.7 x vdd through 5 kohm with 1 pF to vss; the stand-in
-* slicer-input load of benches/ctle_ac.sp (its use_slicer = 0: two nmos_lvt nfin=4 gates and cwire
+* slicer-input load of benches/ctle_ac.sp (its use_slicer = 0: two nmos_lvt nfin=6 gates and cwire
 * on each output), the heavier of the two loads. The pattern: 9 bits of preamble (the end of the
 * sequence), then the 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones), which are the bits compared.
 * Prints, at codes 0 and 3 and for the pad itself (inp - inn): the best inner eye opening over
@@ -54,10 +54,10 @@ Vref refs 0 {0.7*vdd}
 Rref refs inn 5k
 Cref inn 0 1p
 Xctle inp inn outp outn b0 b1 vbn vddc 0 ctle
-Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_po xl_po outp 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_ne xl_ne outn 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
-Nld_no xl_no outn 0 0 nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={10*pj} pdej={10*pj}
+Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_po xl_po outp 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_ne xl_ne outn 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
+Nld_no xl_no outn 0 0 nmos_lvt l=20n nfin=6 asej={6*aj} adej={6*aj} psej={14*pj} pdej={14*pj}
 Cw_lpe outp 0 {cwire}
 Cw_lpo outp 0 {cwire}
 Cw_lne outn 0 {cwire}

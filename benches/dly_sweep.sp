@@ -109,8 +109,8 @@ Vcmn cmn 0 0.445
 Rcmp cmp inp 1k
 Rcmn cmn inn 1k
 Vtrim tz 0 0
-Xse inp inn clk_e qe qeb tz tz tz tz tz tz vdds 0 slicer
-Xso inp inn clk_o qo qob tz tz tz tz tz tz vdds 0 slicer
+Xse inp inn clk_e qe qeb tz tz tz tz tz tz tz vdds 0 slicer
+Xso inp inn clk_o qo qob tz tz tz tz tz tz tz vdds 0 slicer
 * only the vectors that the readings use: the same time points, less to keep (about 5 % less CPU
 * time at tt, every figure the same to the printed digits)
 .save v(dqs_t) v(dqs_c) v(clk_e) v(clk_o) v(vhalf) i(vddr) i(vddl)

@@ -98,7 +98,7 @@ Vpad pad 0 {vdd/2}
 Vdqst dqs_t 0 {vdd}
 Vdqsc dqs_c 0 {0.6*vdd}
 xs d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 pad
-+ dqs_t dqs_c q_e q_o 0 0 0 0 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
++ dqs_t dqs_c q_e q_o 0 0 0 0 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
 + odtn vdd vddq 0 0 dq_slice
 * the decisions' next stage: one small inverter each
 Nld_e_n q_e_l q_e 0 0 nmos_lvt l=20n nfin=2

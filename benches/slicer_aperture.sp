@@ -28,7 +28,7 @@ vdp ps cp pulse(0 0 100p 16.7p 16.7p 1n 2n)
 vdn ns cn pulse(0 0 100p 16.7p 16.7p 1n 2n)
 rp ps inp 1k
 rn ns inn 1k
-xs inp inn clk q qb 0 0 0 0 0 0 vdd 0 slicer
+xs inp inn clk q qb 0 0 0 0 0 0 0 vdd 0 slicer
 Nldq_n lq q 0 0 nmos_rvt l=20n nfin=3
 Nldq_p lq q vdd vdd pmos_rvt l=20n nfin=3
 Nldqb_n lqb qb 0 0 nmos_rvt l=20n nfin=3

@@ -16,7 +16,8 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
-xs inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd 0 slicer
+vt6 t6 0 0
+xs inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 vdd 0 slicer
 Nldq_n lq q 0 0 nmos_rvt l=20n nfin=3
 Nldq_p lq q vdd vdd pmos_rvt l=20n nfin=3
 Nldqb_n lqb qb 0 0 nmos_rvt l=20n nfin=3

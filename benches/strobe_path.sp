@@ -100,8 +100,8 @@ Vcmn cmn 0 0.445
 Rcmp cmp inp 1k
 Rcmn cmn inn 1k
 Vtrim tz 0 0
-Xse inp inn clk_e qe qeb tz tz tz tz tz tz vdds 0 slicer
-Xso inp inn clk_o qo qob tz tz tz tz tz tz vdds 0 slicer
+Xse inp inn clk_e qe qeb tz tz tz tz tz tz tz vdds 0 slicer
+Xso inp inn clk_o qo qob tz tz tz tz tz tz tz vdds 0 slicer
 * straight to gmin stepping at the operating point (MOS capacitors of dly_cell and the slicer:
 * docs/notes/strobe-moscap-singular.md)
 .option noopiter

@@ -100,7 +100,7 @@ xpur_b zinb vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
 xpdr_b zinb vdd w0 w1 w2 w3 w4 rampb drv_pd_leg
 xdiv_b midb vddq vssq zq_div
 xsel_b zqb zinb midb inpb innb selb vdd vss zq_sel
-xcmp_b inpb innb clk cmpb cmpbb vss vss vss vss vss vss vdd vss slicer
+xcmp_b inpb innb clk cmpb cmpbb vss vss vss vss vss vss vss vdd vss slicer
 Xresb zqb vssq zq_res
 * loads: one INVx1-sized inverter on each cmp, as in benches/zq_cmp.sp
 Nlda_n lcmpa cmpa vss vss nmos_rvt l=20n nfin=3 asej=2.187e-15 adej=2.187e-15 psej=2.16e-7 pdej=2.16e-7

@@ -53,7 +53,7 @@ Tdo t3 vss t4 vss z0=50 td={{dov}}
 Rlo t4 vss 50
 Eco clk_o vss t4 vss 2
 .ends dly_line
-.subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss
+.subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss
 Rc clk vss 1meg
 Rq q vss 1k
 Rqb qb vss 1k

@@ -1,8 +1,9 @@
 * slicer (behavioural reference, not IP): samples sign(inp - inn + offset) on clk's rising edge and
-* holds it on q (qb its complement), 8 ps clock-to-q. The trim t5:t0 (t5 sign, t4:t0 magnitude)
-* adds 1.5 mV a step to the threshold (t5 = 1 raises it). XSPICE bridges and flip-flop with their delays set small.
-.subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd vss
-Btr tr vss v = -(((v(t0)>0.35?1:0) + 2*(v(t1)>0.35?1:0) + 4*(v(t2)>0.35?1:0) + 8*(v(t3)>0.35?1:0) + 16*(v(t4)>0.35?1:0)) * (v(t5)>0.35 ? 1.5m : -1.5m))
+* holds it on q (qb its complement), 8 ps clock-to-q. The trim t6:t0 (two's complement s, t6 the sign,
+* weight -64) raises the threshold by (2 s + 1) x 1.0 mV, as the cell's law at tt. XSPICE bridges and
+* flip-flop with their delays set small.
+.subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss
+Btr tr vss v = -(2*((v(t0)>0.35?1:0) + 2*(v(t1)>0.35?1:0) + 4*(v(t2)>0.35?1:0) + 8*(v(t3)>0.35?1:0) + 16*(v(t4)>0.35?1:0) + 32*(v(t5)>0.35?1:0) - 64*(v(t6)>0.35?1:0)) + 1) * 1.0m
 Rtr tr vss 1meg
 Bd dd vss v = (v(inp) - v(inn) + v(tr)) > 0 ? 1 : 0
 Rd dd vss 1meg

@@ -75,12 +75,13 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
         sys.path.insert(0, str(p))
 
 from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
+from vepod.model.figures import TRIM_MAX, TRIM_MIN                          # noqa: E402
 
 NCODES = 32
 NVREF = 128      # vref_dac's codes: 7 bits, VDDQ (70 + code)/200
 SKEW_CODE = 16   # the strobe code whose even/odd skew the model takes
 DQS_PP_V = 0.4   # dly_sweep.sp's DQS: 200 mV peak-to-peak on each of DQS_t and DQS_c, in antiphase
-TRIM_CODES = [-31, -24, -16, -12, -8, -4, -2, -1, 0, 1, 2, 4, 8, 12, 16, 24, 31]
+TRIM_CODES = [-64, -48, -32, -24, -16, -8, -4, -2, -1, 0, 1, 3, 7, 15, 23, 31, 47, 63]   # slicer_trim.sp's
 
 
 class BlocksError(RuntimeError):
@@ -231,7 +232,7 @@ def sim_slicer(env, cm, src):
     trips = [r.one(trim_name(c)) * 1e-3 for c in TRIM_CODES]
     if np.any(np.diff(trips) <= 0):
         fail(f"slicer_trim: the trip point is not monotonic in the trim code: {trips}")
-    full = np.interp(np.arange(-31, 32), TRIM_CODES, trips)
+    full = np.interp(np.arange(TRIM_MIN, TRIM_MAX + 1), TRIM_CODES, trips)
     a = run_deck(env, "benches/slicer_aperture.sp", "slicer_aperture",
                  params={"cm": f"{cm:.4f}"})
     src["slicer_trip_v"] = (f"benches/slicer_trim.sp, {env.corner}, cm {cm:.3f} V, codes "

@@ -276,10 +276,11 @@ def code_bits(value, width, name):
 
 
 def trim_bits(signed, name):
-    """Slicer trim t5:t0: t5 the sign (1 = positive: the threshold moves up), t4:t0 the magnitude."""
-    if not -31 <= signed <= 31:
-        fail(f"trim {name}={signed} is outside -31..31")
-    return code_bits(abs(signed), 5, name) + [1 if signed > 0 else 0]
+    """Slicer trim t6:t0: a 7-bit two's complement number (t6 the sign, weight -64; the threshold
+    rises with it; circuits/rx/slicer.sp)."""
+    if isinstance(signed, bool) or not isinstance(signed, int) or not -64 <= signed <= 63:
+        fail(f"trim {name}={signed!r} is outside -64..63")
+    return code_bits(signed & 0x7F, 7, name)
 
 
 # The neighbours' patterns: NEIGHBOUR_PATTERNS (vepod/model/settings.py, the model's), and QUIET

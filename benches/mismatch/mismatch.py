@@ -91,7 +91,7 @@ At each corner, for every sample (and the mismatch-free circuit):
     ngspice process each: the point's CTLE (its own mismatch) at the boost code, inn at its DAC's
     value at its trained vref code (an ideal source, as step 2), inp that far pad (every 2 ps, a B
     source), each output loaded by the two slicers' input gates as benches/ctle_ac.sp and
-    ctle_tran.sp model them (an nmos_lvt nfin=4 gate and cwire for each; against the point's own
+    ctle_tran.sp model them (an nmos_lvt nfin=6 gate and cwire for each; against the point's own
     two slicers with their clock held low and their trims at the trained codes the centre moved
     0.015 mV, for a seventh of the cost: 1.4 against 9.6 CPU s, nominal and seed 1, tt), from 12 UI
     before the first instant read (an operating point there; the model's CTLE filter keeps 0.0001
@@ -213,6 +213,7 @@ for p in (ROOT, ROOT / "benches" / "logic", HERE):
 
 from vepod import mismatch as mm                      # noqa: E402
 from vepod.bench import BenchError, Env, run_text     # noqa: E402
+from vepod.model.figures import TRIM_MAX, TRIM_MIN   # noqa: E402
 
 N_SAMPLES = 20
 # the vref DAC's code (its pins, their count, the logic's reset code): vepod/mismatch.py's
@@ -288,11 +289,13 @@ def includes(samples):
 
 
 def trim_levels(code):
-    """The six trim pins' levels as fractions of vdd for a signed code (t5 = 1 when code > 0)."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not -31 <= code <= 31:
-        fail(f"trim code must be an integer -31..31, got {code!r}")
-    m = abs(int(code))
-    return [(m >> i) & 1 for i in range(5)] + [1 if code > 0 else 0]
+    """The seven trim pins' levels (t0 first) as fractions of vdd for a signed code: its 7-bit two's
+    complement (t6 the sign; circuits/rx/slicer.sp)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or not TRIM_MIN <= code <= TRIM_MAX:
+        fail(f"trim code must be an integer {TRIM_MIN}..{TRIM_MAX}, got {code!r}")
+    u = int(code) & 0x7F
+    return [(u >> i) & 1 for i in range(7)]
 
 
 def vref_pins(code):
@@ -479,7 +482,7 @@ def slicer_deck_at(env, sample, specs, name, tmax):
                   f"vn_{k} n_{k} cm_{k} dc 0", f"rp_{k} p_{k} ip_{k} {{rsrc}}",
                   f"rn_{k} n_{k} in_{k} {{rsrc}}"]
         tpins = []
-        for i in range(6):
+        for i in range(len(lv)):
             lines.append(f"vt{i}_{k} t{i}_{k} 0 {{{lv[i]}*vdd}}")
             tpins.append(f"t{i}_{k}")
         lines.append(f"x{k} ip_{k} in_{k} clk q_{k} qb_{k} {' '.join(tpins)} vdd 0 "
@@ -564,7 +567,7 @@ def path_deck(env, sample, vref_code, vref_v, search, trims, lo, hi, n, boost, n
             clk = "pulse(0 {vdd} 30p {tedge} {tedge} {70e-12-tedge} {tper})"
         lv = trim_levels(trims[inst])
         tp = []
-        for i in range(6):
+        for i in range(len(lv)):
             lines.append(f"vt{i}{k} t{i}{k} 0 {{{lv[i]}*vdd}}")
             tp.append(f"t{i}{k}")
         lines += [f"vclk{k} clks{k} 0 {clk}", f"rclk{k} clks{k} clk{k} 100",
@@ -681,7 +684,7 @@ def eye_deck(env, sample, vref_v, boost, start, far, timing, name):
     source at its DAC's value, as in step 2), inp the far pad (far = (t, v), resampled every
     EYE_GRID_S into a B source, which sets no breakpoints) over timing's window, loaded on each
     output by the two slicers' input gates as benches/ctle_ac.sp and ctle_tran.sp model them (an
-    nmos_lvt nfin=4 gate and cwire for each slicer). t is the far pad's time: the deck runs from
+    nmos_lvt nfin=6 gate and cwire for each slicer). t is the far pad's time: the deck runs from
     timing.t0 (its operating point at the pad's value there) to timing.t1."""
     b0, b1 = boost & 1, (boost >> 1) & 1
     tf, vf = far
@@ -708,8 +711,8 @@ def eye_deck(env, sample, vref_v, boost, start, far, timing, name):
               ".nodeset " + " ".join(f"v(xc.{n})={v:.6g}" for n, v in start.items())]
     for net in ("op", "on"):
         for k in ("e", "o"):
-            lines += [f"Nld_{net}{k} xl_{net}{k} {net} 0 0 nmos_lvt l=20n nfin=4 asej={{4*aj}} "
-                      f"adej={{4*aj}} psej={{10*pj}} pdej={{10*pj}}",
+            lines += [f"Nld_{net}{k} xl_{net}{k} {net} 0 0 nmos_lvt l=20n nfin=6 asej={{6*aj}} "
+                      f"adej={{6*aj}} psej={{14*pj}} pdej={{14*pj}}",
                       f"Cw_{net}{k} {net} 0 {{cwire}}"]
     span_ps = round((timing.t1 - timing.t0) * 1e12, 1)
     lines += [".save v(op) v(on)", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -1072,7 +1075,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                 y = float(g_s(np.array([cbk - fs.vref_frac[v] * fs.vdd]))[0]) - o
                 need.append(abs(rcv.trim_of(fs, y)))
             worst_need.append(max(need))
-        cover.append(31.0 - min(worst_need))
+        cover.append(float(TRIM_MAX) - min(worst_need))
     pth_gap = [pth[k][i] - pth_model[k][i] for k in ("even", "odd") for i in range(len(sam))]
     tab = fg.array("slicer_trip_v")
     step_in = float(np.max(np.diff(tab)))
@@ -1155,7 +1158,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("pad_threshold_vs_nominal_model_worst_mv", mm.worst(allm)[1] * 1e3)
     printer("pad_threshold_vs_nominal_model_gap_worst_mv", mm.worst(pth_gap)[1] * 1e3)
     printer("trim_cover_margin_min_codes", min(cover))
-    printer("trim_range_input_mv", min(tab[-1] - tab[31], tab[31] - tab[0]) * 1e3)
+    mid = -TRIM_MIN
+    printer("trim_range_input_mv", min(tab[-1] - tab[mid], tab[mid] - tab[0]) * 1e3)
     printer("trim_step_input_max_mv", step_in * 1e3)
     printer("trim_step_pad_max_mv", step_in / h0 * 1e3)
 

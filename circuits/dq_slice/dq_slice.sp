@@ -5,8 +5,8 @@
 *        (in, pull-up ZQ code, active-low: un = 31 - u; shared by the driver's six pull-up legs and
 *        the ODT's four), w0..w4 (in, pull-down ZQ code, active-high), pad (inout, the DQ pad),
 *        dqs_t dqs_c (in, the strobe pair's pads), q_e q_o (out, even and odd decisions, CMOS on
-*        vdd), vc0..vc6 (in, vref code, rx's c0..c6), b0 b1 (in, CTLE boost code), te0..te5
-*        to0..to5 (in, even and odd slicer trims, t5 the sign), s0..s4 (in, strobe delay code),
+*        vdd), vc0..vc6 (in, vref code, rx's c0..c6), b0 b1 (in, CTLE boost code), te0..te6
+*        to0..to6 (in, even and odd slicer trims, two's complement, t6 the sign), s0..s4 (in, strobe delay code),
 *        odtn (in, DQ termination enable, static, active-low), vdd vss (core), vddq vssq (I/O)
 * Port names: rx's vref code c0..c6 enters as vc0..vc6, since tx's clock ports c1, c2 and c3 hold
 *   those names (ngspice's names are one name space; the positions are the ones of the blocks
@@ -44,10 +44,10 @@
 *   ODT's four in write, the driver's twelve in read) and the CTLE's input load the pad less.
 .subckt dq_slice d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 pad dqs_t dqs_c q_e q_o vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
 xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 vdd vddq vss vssq tx
 xrx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq vddq
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq vddq
 + odtn rx
 .ends dq_slice

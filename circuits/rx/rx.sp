@@ -2,7 +2,7 @@
 * Ports: pad (in, the DQ pad), dqs_t dqs_c (in, the strobe pair's pads, complementary), q_e q_o
 *        (out, even and odd decisions, CMOS), un0..un4 (in, pull-up ZQ code of the ODT legs,
 *        active-low: un_i = 0 adds finger i), c0..c6 (in, vref code), b0 b1 (in, CTLE boost code),
-*        te0..te5 to0..to5 (in, even and odd slicer trim, t5 the sign), s0..s4 (in, strobe delay
+*        te0..te6 to0..to6 (in, even and odd slicer trim, two's complement, t6 the sign), s0..s4 (in, strobe delay
 *        code), vdd vss (core), vddq vssq (I/O rails of the receiving die: vddq feeds vref_dac),
 *        vddq_tdq (in, supply of the DQ pad's four ODT legs), vddq_tdqs (in, supply of the strobe
 *        pair's eight ODT legs), odtn (in, DQ termination enable, static, active-low, rail levels:
@@ -46,7 +46,7 @@
 *   docs/notes/lane-dqs-dc-start.md; +0.32 ps in benches/strobe_path.sp at tt, +0.33 ss, +0.45 ff).
 *   Not run after the pair: the lane at ss and ff; at no corner since vref_dac became 7-bit.
 .subckt rx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 c0 c1 c2 c3 c4 c5 c6 b0 b1
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq vddq_tdqs
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq vddq_tdqs
 + odtn
 * DQ ODT: 60 ohm to VDDQ (its own supply port) while odtn = 0
 xodt1 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
@@ -67,8 +67,8 @@ xvref vref c0 c1 c2 c3 c4 c5 c6 vddq vssq vref_dac
 xbias vbn vdd vss bias
 xctle pad vref op on b0 b1 vbn vdd vss ctle
 * slicers: even on clk_e, odd on clk_o
-xsle op on clk_e q_e qb_e te0 te1 te2 te3 te4 te5 vdd vss slicer
-xslo op on clk_o q_o qb_o to0 to1 to2 to3 to4 to5 vdd vss slicer
+xsle op on clk_e q_e qb_e te0 te1 te2 te3 te4 te5 te6 vdd vss slicer
+xslo op on clk_o q_o qb_o to0 to1 to2 to3 to4 to5 to6 vdd vss slicer
 * strobe path
 xdqs dqs_t dqs_c dclk dclkb vbn vdd vss dqs_rx
 xdly dclk clk_e clk_o s0 s1 s2 s3 s4 vdd vss dly_line

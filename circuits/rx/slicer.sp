@@ -55,7 +55,11 @@
 *     this cell's core, docs/notes/slicer-wide-trim.md).
 *   ndrv = 1: a group's drive inverter has as many fins as its varactor, so the net holds while dp falls
 *     (with one-fin gates, code 16 shifted less than code 15 in the former trim: docs/notes/slicer-trim-unit.md).
-*   nlog = 1: the tb inverters switch only when the code is written.
+*   tb<i>: nlog fins for groups 0 to 3, then 2, 4 and 8 for groups 4, 5 and 6 (a fin for every 8 of the
+*     driver it drives): with one fin each, the group-6 decode had not settled 100 ps after a start from
+*     0 V at ss (the trip benches' trials start so: benches/slicer_trim.sp), and the step from code -1
+*     to 0 came out 0.1 mV against 1.4 to 1.6 mV either side (scratch runs of this cell,
+*     docs/notes/slicer-wide-trim.md); the codes are static in use, so only a start needs it.
 *
 * Assumes: inp and inn driven by the CTLE outputs (about 0.9 kohm each; the benches use 1 kohm); clk a
 *   CMOS edge of about 10 ps 20-80 % (the benches: 100 ohm source); q and qb each loaded by up to one
@@ -142,8 +146,8 @@ Ndrvp_n3 en3 tb3 vdd vdd pmos_lvt l=20n nfin={8*ndrv} asej={8*ndrv*aj} adej={8*n
 Nvar_n3 en3 dn fn3 vss nmos_lvt l=20n nfin={8*nvar} asej={8*nvar*aj} adej={8*nvar*aj} psej={(2*8*nvar+2)*pj} pdej={(2*8*nvar+2)*pj}
 Rvar_n3 en3 fn3 {100*rscale}
 * bit 4 (16 fins a side): tb4 = NOT t4; ep4 = NOT t4 (on on dp when t4 = 1), en4 = NOT tb4
-Ntbn4 tb4 t4 vss vss nmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
-Ntbp4 tb4 t4 vdd vdd pmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Ntbn4 tb4 t4 vss vss nmos_rvt l=20n nfin={2*nlog} asej={2*nlog*aj} adej={2*nlog*aj} psej={(2*2*nlog+2)*pj} pdej={(2*2*nlog+2)*pj}
+Ntbp4 tb4 t4 vdd vdd pmos_rvt l=20n nfin={2*nlog} asej={2*nlog*aj} adej={2*nlog*aj} psej={(2*2*nlog+2)*pj} pdej={(2*2*nlog+2)*pj}
 Ndrvn_p4 ep4 t4 vss vss nmos_lvt l=20n nfin={16*ndrv} asej={16*ndrv*aj} adej={16*ndrv*aj} psej={(2*16*ndrv+2)*pj} pdej={(2*16*ndrv+2)*pj}
 Ndrvp_p4 ep4 t4 vdd vdd pmos_lvt l=20n nfin={16*ndrv} asej={16*ndrv*aj} adej={16*ndrv*aj} psej={(2*16*ndrv+2)*pj} pdej={(2*16*ndrv+2)*pj}
 Nvar_p4 ep4 dp fp4 vss nmos_lvt l=20n nfin={16*nvar} asej={16*nvar*aj} adej={16*nvar*aj} psej={(2*16*nvar+2)*pj} pdej={(2*16*nvar+2)*pj}
@@ -153,8 +157,8 @@ Ndrvp_n4 en4 tb4 vdd vdd pmos_lvt l=20n nfin={16*ndrv} asej={16*ndrv*aj} adej={1
 Nvar_n4 en4 dn fn4 vss nmos_lvt l=20n nfin={16*nvar} asej={16*nvar*aj} adej={16*nvar*aj} psej={(2*16*nvar+2)*pj} pdej={(2*16*nvar+2)*pj}
 Rvar_n4 en4 fn4 {100*rscale}
 * bit 5 (32 fins a side): tb5 = NOT t5; ep5 = NOT t5 (on on dp when t5 = 1), en5 = NOT tb5
-Ntbn5 tb5 t5 vss vss nmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
-Ntbp5 tb5 t5 vdd vdd pmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Ntbn5 tb5 t5 vss vss nmos_rvt l=20n nfin={4*nlog} asej={4*nlog*aj} adej={4*nlog*aj} psej={(2*4*nlog+2)*pj} pdej={(2*4*nlog+2)*pj}
+Ntbp5 tb5 t5 vdd vdd pmos_rvt l=20n nfin={4*nlog} asej={4*nlog*aj} adej={4*nlog*aj} psej={(2*4*nlog+2)*pj} pdej={(2*4*nlog+2)*pj}
 Ndrvn_p5 ep5 t5 vss vss nmos_lvt l=20n nfin={32*ndrv} asej={32*ndrv*aj} adej={32*ndrv*aj} psej={(2*32*ndrv+2)*pj} pdej={(2*32*ndrv+2)*pj}
 Ndrvp_p5 ep5 t5 vdd vdd pmos_lvt l=20n nfin={32*ndrv} asej={32*ndrv*aj} adej={32*ndrv*aj} psej={(2*32*ndrv+2)*pj} pdej={(2*32*ndrv+2)*pj}
 Nvar_p5 ep5 dp fp5 vss nmos_lvt l=20n nfin={32*nvar} asej={32*nvar*aj} adej={32*nvar*aj} psej={(2*32*nvar+2)*pj} pdej={(2*32*nvar+2)*pj}
@@ -164,8 +168,8 @@ Ndrvp_n5 en5 tb5 vdd vdd pmos_lvt l=20n nfin={32*ndrv} asej={32*ndrv*aj} adej={3
 Nvar_n5 en5 dn fn5 vss nmos_lvt l=20n nfin={32*nvar} asej={32*nvar*aj} adej={32*nvar*aj} psej={(2*32*nvar+2)*pj} pdej={(2*32*nvar+2)*pj}
 Rvar_n5 en5 fn5 {100*rscale}
 * bit 6 (64 fins a side): tb6 = NOT t6; ep6 = NOT tb6 (on on dp when t6 = 0), en6 = NOT t6
-Ntbn6 tb6 t6 vss vss nmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
-Ntbp6 tb6 t6 vdd vdd pmos_rvt l=20n nfin={nlog} asej={nlog*aj} adej={nlog*aj} psej={(2*nlog+2)*pj} pdej={(2*nlog+2)*pj}
+Ntbn6 tb6 t6 vss vss nmos_rvt l=20n nfin={8*nlog} asej={8*nlog*aj} adej={8*nlog*aj} psej={(2*8*nlog+2)*pj} pdej={(2*8*nlog+2)*pj}
+Ntbp6 tb6 t6 vdd vdd pmos_rvt l=20n nfin={8*nlog} asej={8*nlog*aj} adej={8*nlog*aj} psej={(2*8*nlog+2)*pj} pdej={(2*8*nlog+2)*pj}
 Ndrvn_p6 ep6 tb6 vss vss nmos_lvt l=20n nfin={64*ndrv} asej={64*ndrv*aj} adej={64*ndrv*aj} psej={(2*64*ndrv+2)*pj} pdej={(2*64*ndrv+2)*pj}
 Ndrvp_p6 ep6 tb6 vdd vdd pmos_lvt l=20n nfin={64*ndrv} asej={64*ndrv*aj} adej={64*ndrv*aj} psej={(2*64*ndrv+2)*pj} pdej={(2*64*ndrv+2)*pj}
 Nvar_p6 ep6 dp fp6 vss nmos_lvt l=20n nfin={64*nvar} asej={64*nvar*aj} adej={64*nvar*aj} psej={(2*64*nvar+2)*pj} pdej={(2*64*nvar+2)*pj}

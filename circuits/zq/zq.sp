@@ -23,7 +23,8 @@
 *   xpdr  drv_pd_leg, zin to VSSQ, g at vdd (on), code w: the pull-down replica, against xpur
 *   xdiv  zq_div: mid = VDDQ/2
 *   xsel  zq_sel: inp = zqpad (sel = 0) or zin (sel = 1), inn = mid, each through an equal switch
-*   xcmp  slicer, trim t5..t0 held at vss (code 0, no shift): q is cmp, qb (cmpb) unloaded
+*   xcmp  slicer, trim t6..t0 held at vss (code 0, the middle of its two's complement range: one fin more
+*         on dp than on dn, about +1 mV): q is cmp, qb (cmpb) unloaded
 * Decision sense (cmp = 1 when the selected node is above mid):
 *   pull-up phase (sel = 0): zqpad = VDDQ 240/(Rpu + 240); cmp = 1 means Rpu < 240 ohm, the leg
 *     stronger than the board's resistor (u too high); cmp goes from 0 to 1 as u rises.
@@ -45,8 +46,8 @@
 *   35 uA (benches/zq_ac.sp), whenever codes are applied. The legs' data gates are held on (no
 *   enable in this block): the logic's idle state can park un at 31 (u = 0) and w at 0, the legs'
 *   weakest codes.
-* Devices: 111 transistors (18 in the three legs, 8 in zq_sel, 85 in the slicer); 30 resistors
-*   (18 in the legs, 2 in zq_div, 10 in the slicer's trim) and 4 capacitors (2 in zq_div, 2 in
+* Devices: 105 transistors (18 in the three legs, 8 in zq_sel, 79 in the slicer); 34 resistors
+*   (18 in the legs, 2 in zq_div, 14 in the slicer's trim) and 4 capacitors (2 in zq_div, 2 in
 *   zq_sel), besides each leaf's {cwire}.
 * Figures (schematic, no layout; benches named; the pull-down phase at U = the corner's pull-up
 *   crossing; tt, ss and ff as in signoff/vepod.limits.toml):
@@ -103,5 +104,5 @@ xpur zin vssq un0 un1 un2 un3 un4 vddq drv_pu_leg
 xpdr zin vdd w0 w1 w2 w3 w4 vssq drv_pd_leg
 xdiv mid vddq vssq zq_div
 xsel zqpad zin mid inp inn sel vdd vss zq_sel
-xcmp inp inn clk cmp cmpb vss vss vss vss vss vss vdd vss slicer
+xcmp inp inn clk cmp cmpb vss vss vss vss vss vss vss vdd vss slicer
 .ends zq

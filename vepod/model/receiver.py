@@ -7,8 +7,9 @@ vref (vref_dac, a resistor string on the receiving die's rails):
   the rails' bounce at every frequency the lane has (circuits/rx/vref_dac.sp: within 0.2 to 0.3 %).
 
 Slicer: decides 1 when its input y = outp - outn exceeds its threshold
-    thr(trim) = trip[trim + 31] + off_slicer                                              [V]
-  trip from the figures (slicer_trip_v, at the CTLE's output common mode). The lane's bit (bit 0)
+    thr(trim) = trip[trim + 64] + off_slicer                                              [V]
+  trip from the figures (slicer_trip_v, trims TRIM_MIN..TRIM_MAX = -64..+63, at the CTLE's output
+  common mode). The lane's bit (bit 0)
   has no offset beyond the transistor slicer's own (the schematic has no mismatch).
 
 Offsets of the other bits (Offsets.draw): each slicer's input pair has two thresholds, each off by
@@ -32,7 +33,7 @@ import math
 
 import numpy as np
 
-from .figures import N_VREF, BlockFigures
+from .figures import N_VREF, TRIM_MAX, TRIM_MIN, BlockFigures
 
 SIGMA_VT = 0.012      # V: the specification's threshold mismatch
 
@@ -49,7 +50,7 @@ def vref_frac(fg: BlockFigures, code) -> float:
 
 def trip(fg: BlockFigures, trim) -> float:
     """The transistor slicer's trip point [V] at a signed trim code."""
-    return float(fg.slicer_trip_v[_int("trim", trim, -31, 31) + 31])
+    return float(fg.slicer_trip_v[_int("trim", trim, TRIM_MIN, TRIM_MAX) - TRIM_MIN])
 
 
 def trim_of(fg: BlockFigures, v) -> float:
@@ -58,11 +59,11 @@ def trim_of(fg: BlockFigures, v) -> float:
     tab = fg.array("slicer_trip_v")
     if np.any(np.diff(tab) <= 0):
         raise ValueError("slicer_trip_v does not rise strictly: the trim cannot be inverted")
-    codes = np.arange(-31, 32, dtype=float)
+    codes = np.arange(TRIM_MIN, TRIM_MAX + 1, dtype=float)
     if v < tab[0]:
-        return float(-31 + (v - tab[0]) / (tab[1] - tab[0]))
+        return float(TRIM_MIN + (v - tab[0]) / (tab[1] - tab[0]))
     if v > tab[-1]:
-        return float(31 + (v - tab[-1]) / (tab[-1] - tab[-2]))
+        return float(TRIM_MAX + (v - tab[-1]) / (tab[-1] - tab[-2]))
     return float(np.interp(v, tab, codes))
 
 
