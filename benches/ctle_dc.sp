@@ -10,30 +10,42 @@ ctle_dc: CTLE large-signal DC transfer, pad swept against vref, at each boost co
 * the load sets only the operating point's convergence, not the figures.
 * Sweep: Vdel = inp - vref from -400 mV to +400 mV in 2 mV steps, 401 points, at each code
 * c = 2*b1 + b0. For each code it prints (names end in _code<c>):
-*   ctle_dc_points_code<c>      the count of sweep points solved (401; fewer is an error)
+*   ctle_dc_points_code<c>      the count of sweep points solved (401)
 *   ctle_dc_ssgain_code<c>_db   small-signal gain at vref, d(outp - outn)/d(inp) at Vdel = 0 (dB)
 *   ctle_dc_compress_db_code<c> lowest incremental gain over vref +-150 mV relative to that
 *                               (dB, <= 0)
 *   ctle_dc_expand_db_code<c>   highest incremental gain over the same window relative to it
 *                               (dB, >= 0)
+*   ctle_dc_gain_m210_code<c>_db, ctle_dc_gain_p210_code<c>_db  the incremental gain at vref -210
+*                               and +210 mV (the pad's largest swing) relative to it (dB)
 *   ctle_dc_lin_lo_code<c>_mv, ctle_dc_lin_hi_code<c>_mv  the first Vdel below and above vref at
 *                               which the incremental gain leaves +-1 dB of its value at vref
 *                               (-400 or +400 when it stays within 1 dB over the whole sweep)
 *   ctle_dc_offset_code<c>_mv   input offset: Vdel where outp = outn
 *   ctle_dc_out_m150_code<c>_mv, ctle_dc_out_p150_code<c>_mv  outp - outn at vref -150 and +150 mV
+*   ctle_dc_out_m210_code<c>_mv, ctle_dc_out_p210_code<c>_mv  the same at vref -210 and +210 mV
 *   ctle_dc_out_cm_code<c>_v    output common mode at vref
-*   ctle_dc_sat_<dev>_code<c>_mv     smallest Vds - Vdsat over the whole sweep, and
-*   ctle_dc_sat150_<dev>_code<c>_mv  the same over vref +-150 mV, for dev = nin_p, ntail_p (side p,
-*                               the pad's side: the inp stack drains to outn) and nin_n, ntail_n
-*                               (side n, vref's side). Each input device of circuits/rx/ctle.sp is a
-*                               stack of two with one gate; nin_p and nin_n are the upper devices
-*                               (Nin_p: drain outn, source mp; Nin_n: drain outp, source mn), whose
-*                               saturation is the stack's; the lower ones (Nin2_p, Nin2_n) work in
-*                               triode by construction and are not printed. Vds from the terminal
-*                               node voltages (the cards have rdsmod = 0: no series resistance
-*                               outside the I-V; a tail's source is st_p or st_n, the top of its
-*                               source resistor), Vdsat the device's own operating-point variable
-*                               vdssat (BSIM-CMG). The node and device names are those of the cell.
+*   ctle_dc_sat150_<dev>_code<c>_mv     smallest Vds - Vdsat over vref +-150 mV, and
+*   ctle_dc_sat150_<dev>_at_code<c>_mv  the Vdel where it occurs; ctle_dc_sat210_<dev>_code<c>_mv
+*                               and ctle_dc_sat210_<dev>_at_code<c>_mv the same over vref +-210 mV;
+*                               for dev = nin_p, ntail_p (side p, the pad's side: the inp stack
+*                               drains to outn) and nin_n, ntail_n (side n, vref's side). Each
+*                               input device of circuits/rx/ctle.sp is a stack of two with one
+*                               gate; nin_p and nin_n are the upper devices (Nin_p: drain outn,
+*                               source mp; Nin_n: drain outp, source mn), whose saturation is the
+*                               stack's; the lower ones (Nin2_p, Nin2_n) work in triode by
+*                               construction and are not printed. Vds from the terminal node
+*                               voltages (the cards have rdsmod = 0: no series resistance outside
+*                               the I-V; a tail's source is st_p or st_n, the top of its source
+*                               resistor), Vdsat the device's own operating-point variable vdssat
+*                               (BSIM-CMG), point by point. The node and device names are those
+*                               of the cell.
+* Saved vectors: `reset` (each code's, which takes up its alterparam) drops an earlier `save`, and a
+* device quantity such as @n.xctle.nin_p[vdssat] that is not saved again reads as one value, not
+* the sweep's (docs/notes/ctle-dc-bench-reset.md). So each code saves its vectors after its reset,
+* and every vector that a figure reads is checked to hold one value a sweep point: a vector of any
+* other length, or a sweep that solved fewer points, prints an error and ends ngspice with exit
+* code 1 before any figure of that code is printed (and bench_end never is).
 * The incremental gain is ngspice's deriv() of outp - outn against the sweep. A meas that finds
 * nothing prints an error, which scripts/runspice.py counts as a failed run; a gain at or below 0
 * in the window makes the log of the compression fail the same way.
@@ -80,10 +92,21 @@ Cw_lne outn 0 {cwire}
 Cw_lno outn 0 {cwire}
 .endif
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xctle.mp) v(xctle.mn) v(xctle.sp) v(xctle.sn)
-+ @n.xctle.nin_p[vdssat] @n.xctle.nin_n[vdssat] @n.xctle.ntail_p[vdssat] @n.xctle.ntail_n[vdssat]
 set wr_vecnames
 set wr_singlescale
+* the sweep and its count of points; every vector read below must hold one value a point
+let vlo = -0.4
+let vhi = 0.4
+let vstep = 0.002
+let nsw = floor((vhi - vlo)/vstep + 0.5) + 1
+set vlo_s = $&vlo
+set vhi_s = $&vhi
+set vstep_s = $&vstep
+set nsw_s = $&nsw
+* the vectors that the figures read, each saved after each reset and checked after each sweep
+set vecs = ( v(inp) v(inn) v(outp) v(outn) v(xctle.mp) v(xctle.mn) v(xctle.sp) v(xctle.sn)
++ v(xctle.st_p) v(xctle.st_n)
++ @n.xctle.nin_p[vdssat] @n.xctle.nin_n[vdssat] @n.xctle.ntail_p[vdssat] @n.xctle.ntail_n[vdssat] )
 * the +-1 dB limits of the relative incremental gain, as ratios
 let rlo = 10^(-1/20)
 let rhi = 10^(1/20)
@@ -95,39 +118,52 @@ foreach c 0 1 2 3
   alterparam cb0 = $&b0
   alterparam cb1 = $&b1
   reset
-  dc vdel -0.4 0.4 0.002
+  * a reset drops the saves made before it: a device quantity not saved again after it holds one
+  * value, not the sweep's
+  save $vecs
+  dc vdel $vlo_s $vhi_s $vstep_s
+  foreach vec $vecs
+    let nv = 0
+    let nv = length($vec)
+    if nv <> nsw
+      echo ctle_dc: error: $vec holds $&nv values at code $c against a sweep of $nsw_s points
+      quit 1
+    end
+  end
   let x = v(inp) - v(inn)
   let npts = length(x)
-  if npts < 401
-    echo ctle_dc: error: the sweep at code $c gave fewer than 401 points
-  end
   let vd = v(outp) - v(outn)
   let g = deriv(vd)
   meas dc g0 find g at=0
   let gr = g/g0
   meas dc grmin min gr from=-0.1501 to=0.1501
   meas dc grmax max gr from=-0.1501 to=0.1501
+  meas dc grm210 find gr at=-0.21
+  meas dc grp210 find gr at=0.21
   let comp = 20*log10(grmin)
   let expd = 20*log10(grmax)
   let g0db = 20*log10(g0)
+  let grm210db = 20*log10(grm210)
+  let grp210db = 20*log10(grp210)
   meas dc voff when vd=0
   meas dc vdm find vd at=-0.15
   meas dc vdp find vd at=0.15
+  meas dc vdm210 find vd at=-0.21
+  meas dc vdp210 find vd at=0.21
   let vcm = (v(outp) + v(outn))/2
   meas dc vcm0 find vcm at=0
-  * saturation margins: Vds - Vdsat of each input device and tail
-  let m_in_p = v(outn) - v(xctle.mp) - @n.xctle.nin_p[vdssat]
-  let m_in_n = v(outp) - v(xctle.mn) - @n.xctle.nin_n[vdssat]
-  let m_tl_p = v(xctle.sp) - v(xctle.st_p) - @n.xctle.ntail_p[vdssat]
-  let m_tl_n = v(xctle.sn) - v(xctle.st_n) - @n.xctle.ntail_n[vdssat]
-  meas dc s_in_p min m_in_p from=-0.2001 to=0.2001
-  meas dc s_in_n min m_in_n from=-0.2001 to=0.2001
-  meas dc s_tl_p min m_tl_p from=-0.2001 to=0.2001
-  meas dc s_tl_n min m_tl_n from=-0.2001 to=0.2001
-  meas dc w_in_p min m_in_p from=-0.1501 to=0.1501
-  meas dc w_in_n min m_in_n from=-0.1501 to=0.1501
-  meas dc w_tl_p min m_tl_p from=-0.1501 to=0.1501
-  meas dc w_tl_n min m_tl_n from=-0.1501 to=0.1501
+  * saturation margins: Vds - Vdsat of each upper input device and tail, the smallest over
+  * vref +-150 mV and +-210 mV, and the pad's offset from vref where it occurs
+  let m_nin_p = v(outn) - v(xctle.mp) - @n.xctle.nin_p[vdssat]
+  let m_nin_n = v(outp) - v(xctle.mn) - @n.xctle.nin_n[vdssat]
+  let m_ntail_p = v(xctle.sp) - v(xctle.st_p) - @n.xctle.ntail_p[vdssat]
+  let m_ntail_n = v(xctle.sn) - v(xctle.st_n) - @n.xctle.ntail_n[vdssat]
+  foreach dev nin_p ntail_p nin_n ntail_n
+    meas dc w_{$dev} min m_{$dev} from=-0.1501 to=0.1501
+    meas dc wat_{$dev} min_at m_{$dev} from=-0.1501 to=0.1501
+    meas dc s_{$dev} min m_{$dev} from=-0.2101 to=0.2101
+    meas dc sat_{$dev} min_at m_{$dev} from=-0.2101 to=0.2101
+  end
   * the 1 dB limits: walk outward from the point nearest vref
   let i0 = 0
   let k = 0
@@ -166,34 +202,34 @@ foreach c 0 1 2 3
   let voff_mv = voff*1e3
   let vdm_mv = vdm*1e3
   let vdp_mv = vdp*1e3
+  let vdm210_mv = vdm210*1e3
+  let vdp210_mv = vdp210*1e3
   let lhi_mv = lhi*1e3
   let llo_mv = llo*1e3
-  let s_in_p_mv = s_in_p*1e3
-  let s_in_n_mv = s_in_n*1e3
-  let s_tl_p_mv = s_tl_p*1e3
-  let s_tl_n_mv = s_tl_n*1e3
-  let w_in_p_mv = w_in_p*1e3
-  let w_in_n_mv = w_in_n*1e3
-  let w_tl_p_mv = w_tl_p*1e3
-  let w_tl_n_mv = w_tl_n*1e3
   echo ctle_dc_points_code{$c} = $&npts
   echo ctle_dc_ssgain_code{$c}_db = $&g0db
   echo ctle_dc_compress_db_code{$c} = $&comp
   echo ctle_dc_expand_db_code{$c} = $&expd
+  echo ctle_dc_gain_m210_code{$c}_db = $&grm210db
+  echo ctle_dc_gain_p210_code{$c}_db = $&grp210db
   echo ctle_dc_lin_lo_code{$c}_mv = $&llo_mv
   echo ctle_dc_lin_hi_code{$c}_mv = $&lhi_mv
   echo ctle_dc_offset_code{$c}_mv = $&voff_mv
   echo ctle_dc_out_m150_code{$c}_mv = $&vdm_mv
   echo ctle_dc_out_p150_code{$c}_mv = $&vdp_mv
+  echo ctle_dc_out_m210_code{$c}_mv = $&vdm210_mv
+  echo ctle_dc_out_p210_code{$c}_mv = $&vdp210_mv
   echo ctle_dc_out_cm_code{$c}_v = $&vcm0
-  echo ctle_dc_sat_nin_p_code{$c}_mv = $&s_in_p_mv
-  echo ctle_dc_sat_ntail_p_code{$c}_mv = $&s_tl_p_mv
-  echo ctle_dc_sat_nin_n_code{$c}_mv = $&s_in_n_mv
-  echo ctle_dc_sat_ntail_n_code{$c}_mv = $&s_tl_n_mv
-  echo ctle_dc_sat150_nin_p_code{$c}_mv = $&w_in_p_mv
-  echo ctle_dc_sat150_ntail_p_code{$c}_mv = $&w_tl_p_mv
-  echo ctle_dc_sat150_nin_n_code{$c}_mv = $&w_in_n_mv
-  echo ctle_dc_sat150_ntail_n_code{$c}_mv = $&w_tl_n_mv
+  foreach dev nin_p ntail_p nin_n ntail_n
+    let w_mv = w_{$dev}*1e3
+    let wat_mv = wat_{$dev}*1e3
+    let s_mv = s_{$dev}*1e3
+    let sat_mv = sat_{$dev}*1e3
+    echo ctle_dc_sat150_{$dev}_code{$c}_mv = $&w_mv
+    echo ctle_dc_sat150_{$dev}_at_code{$c}_mv = $&wat_mv
+    echo ctle_dc_sat210_{$dev}_code{$c}_mv = $&s_mv
+    echo ctle_dc_sat210_{$dev}_at_code{$c}_mv = $&sat_mv
+  end
   if write_dc > 0.5
     let outp_v = v(outp)
     let outn_v = v(outn)
