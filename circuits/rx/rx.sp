@@ -38,13 +38,15 @@
 * A parent: instances of leaf blocks and parents only. Every net here is a leaf's output, which
 *   carries {cwire} in that leaf.
 * The DQ ODT legs take their data gate g from odtn; the strobe pair's hold theirs at vssq (on).
-* Figures (schematic; the lane at tt, benches/lane/lane.py --corner tt, lane.toml's codes, 256 bits
-*   compared; the run with the committed CTLE netlist, docs/notes/strobe-dqs-pair.md): 0 bit
-*   errors, energy a bit from this block's supplies: DQ ODT (vddq_tdq) 0.171 pJ, the strobe
-*   pair's ODT (vddq_tdqs) 0.378 pJ, vdd and vref_dac (vddq) 0.048 pJ; even/odd skew at the slicers'
-*   clock pins +2.31 ps over 3 to 20 ns (most of it the tail of the lane's DC start,
-*   docs/notes/lane-dqs-dc-start.md; +0.32 ps in benches/strobe_path.sp at tt, +0.33 ss, +0.45 ff).
-*   Not run after the pair: the lane at ss and ff; at no corner since vref_dac became 7-bit.
+* Figures: the lane's (schematic; benches/lane/lane.py at tt, ss and ff on the codes the logic
+*   found) are in the README, "Results", from the CI run of commit 41a9de3 (2026-12-21, started
+*   09:10:18 UTC), whose netlist is this one (the 7-bit vref_dac, the CTLE's tails over their
+*   source resistors, odtn): bit errors, this block's energy parts (the DQ termination, the strobe
+*   pair's termination, the rx core) and the even/odd skew in the lane; the datasheet's "Energy
+*   per bit" and "Strobe range and step" give them with the runs they name. The strobe path alone
+*   on ideal rails (benches/strobe_path.sp through scripts/runspice.py by hand, 2026-12-21, 15:05
+*   to 15:07 UTC, schematic): even/odd skew at the slicers' clock pins +0.32 ps tt, +0.33 ps ss,
+*   +0.45 ps ff.
 .subckt rx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 c0 c1 c2 c3 c4 c5 c6 b0 b1
 + te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq vddq_tdqs
 + odtn
