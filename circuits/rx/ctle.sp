@@ -90,7 +90,9 @@
 *          +0.08 dB, gain at 6.4 GHz +0.16 dB at code 3, output common mode +4 mV).
 *
 * Figures (schematic, no layout; loads: both slicers, clock held low, trim code 0; runs by hand
-* through scripts/runspice.py, 2026-12-21, 01:47 to 01:51 UTC):
+* through scripts/runspice.py, 2026-12-21, 01:47 to 01:51 UTC, but benches/ctle_dc.sp's, run again
+* on 2026-12-21 from 15:02 to 15:03 UTC after the fix of its saved vectors,
+* docs/notes/ctle-dc-bench-reset.md):
 *   benches/ctle_ac.sp:
 *   code          0       1       2       3
 *   tt  boost   0.60    2.45    4.94    7.27 dB  at 6.4 GHz over DC
@@ -111,13 +113,21 @@
 *   at ss, -0.60 / +0.64 dB at ff (the four codes within 0.04 dB of each other; the expansion is
 *   below vref, the tail on the pad's side near its knee); 1 dB first reached at vref + 174 mV
 *   tt, + 156 mV ss, + 172 mV ff, and below vref at vref - 244 mV tt, - 222 mV ss, - 178 mV ff
-*   (code 3: - 242, - 220, - 182 mV);
+*   (code 3: - 242, - 220, - 182 mV); at vref +210 / -210 mV the gain is -2.55 / +0.34 dB from its
+*   value at vref at tt, -3.25 / -0.56 dB ss, -2.85 / +1.21 dB ff (code 3);
 *   input offset under 0.001 mV; outp - outn at vref -150 / +150 mV: -94 / +90 mV tt, -89 / +84 mV
-*   ss, -98 / +94 mV ff; smallest Vds - Vdsat over vref +-150 mV: upper input device on the pad's
-*   side -55 mV tt, -69 mV ss, -73 mV ff (the bench as it stands gave -60, -72 and -80 mV on the
-*   cell without Rt too, not the 40, 18 and 35 mV that this header gave for it); tail on the
-*   pad's side (its drain to its source over Rt) -1 mV tt, -19 mV ss, +8 mV ff; the vref side
-*   200 mV (input) and 62 mV (tail) or more.
+*   ss, -98 / +94 mV ff (at -210 / +210 mV: -133 / +122, -124 / +112, -141 / +126 mV);
+*   smallest Vds - Vdsat (Vdsat point by point; code 3, the other codes within 0.3 mV), over vref
+*   +-150 mV / over +-210 mV: upper input device on the pad's side +48 / -20 mV tt, +27 / -37 mV
+*   ss, +46 / -24 mV ff, each at the window's upper end (vref + 150, + 210 mV); tail on the pad's
+*   side (its drain to its source over Rt) -2 / -35 mV tt, -19 / -48 mV ss, +8 / -29 mV ff, each
+*   at the lower end (vref - 150, - 210 mV); the vref side 179 / 171 mV (input) and 62 / 56 mV
+*   (tail) or more, least at ss. The cell without Rt (the same bench on a scratch copy of it):
+*   input +46 / -23 tt, +26 / -39 ss, +43 / -27 mV ff, tail +21 / -15, +0.5 / -31, +35 / -4 mV,
+*   so over vref +-150 mV Rt takes 20 to 27 mV (its I Rt) from the pad-side tail and gives the
+*   input device 1.5 to 3 mV. (This header gave -55 / -69 / -73 mV for the input device and -60 /
+*   -72 / -80 mV for the cell without Rt before: the bench then subtracted one Vdsat, the device's
+*   at vref + 400 mV, at every point.)
 *   benches/ctle_tran.sp (127 bits of PRBS7 at 12.8 Gb/s through 25 ohm into 2 pF, 7 dB down at
 *   6.4 GHz; stand-in load): eye at the pad 213 mV, 0.84 UI; at outp - outn 141 mV, 0.84 UI at
 *   code 0 and 253 mV, 0.87 UI at code 3 (tt); ss 128 mV / 0.84 UI and 218 mV / 0.82 UI; ff
@@ -128,8 +138,42 @@
 *   with no Rt), the other CTLE devices under 0.1 mV (the reference moves the output common mode
 *   only: 17.7 mV sigma, 30.0 mV with no Rt), both slicers 36.2 / 92.0 mV, every device 50.0 /
 *   93.8 mV (57.9 / 116.4 mV with no Rt); ss and ff in the note.
-*   Not run: the mismatch bench itself (its figures files must be made again for this cell), the
-*   lane, the temperature ends at tt process, supply steps beyond the one vdd run under "Assumes",
+*   Temperature ends (by hand, outside the sign-off, whose corners are ss at 95 C and ff at 0 C;
+*   schematic): the ff corner at 95 C and the ss corner at 0 C, each with its corner's process,
+*   supply and passives (`scripts/runspice.py BENCH --corner ff --temp 95`, and `--corner ss
+*   --temp 0`), 2026-12-21, 15:02 to 15:04 UTC:
+*   benches/ctle_ac.sp   code      0       1       2       3
+*   ff 95 C  boost               0.37    2.25    4.58    6.46 dB
+*            DC gain            -4.15   -4.09   -4.09   -4.09 dB
+*   ss 0 C   boost               0.83    2.43    4.70    7.00 dB
+*            DC gain            -4.83   -4.78   -4.78   -4.78 dB
+*   The CTLE rows hold at both ends: boost at code 0 at most 1 dB (0.37, 0.83), at code 3 at least
+*   5 dB (6.46, 7.00), DC gain at least -6 dB (-4.15, -4.83 at the lowest). Output common mode
+*   0.570 V (ff 95 C), 0.585 V (ss 0 C); current 0.840 / 0.274 mA; output pole 102 / 71 GHz.
+*   benches/ctle_dc.sp, code 3, beside the sign-off corners (the runs of the list above):
+*                                       ff 95 C      ss 0 C      tt          ss          ff
+*   gain at vref (dB)                   -4.09        -4.78       -4.22       -4.74       -3.90
+*   incremental gain at vref +210 mV,   -5.69        -1.86       -2.55       -3.25       -2.85
+*     from that at vref (dB)
+*   the same at vref -210 mV (dB)       +1.65        -2.77       +0.34       -0.56       +1.21
+*   within vref +-150 mV (dB)           -1.82/+1.15  -0.65/+0.00 -0.61/+0.49 -0.90/+0.42 -0.60/+0.62
+*   1 dB points (mV from vref)          -140/+126    -180/+176   -242/+174   -220/+156   -182/+172
+*   outp - outn at -210 / +210 mV (mV)  -143/+114    -116/+115   -133/+122   -124/+112   -141/+126
+*   output common mode (V)              0.570        0.585       0.582       0.557       0.597
+*   pad-side input, Vds - Vdsat, least  -8/-67       +87/+17     +48/-20     +27/-37     +46/-24
+*     over +-150 / +-210 mV (mV)
+*   pad-side tail, the same (mV)        -11/-44      +1/-28      -2/-35      -19/-48     +8/-29
+*   (the input's least at the window's upper end, the tail's at its lower end, at every run).
+*   At ff 95 C the current is the largest (0.84 mA), so the output common mode is lower than at ff
+*   0 C and the pad-side input device leaves saturation inside vref + 150 mV: both 1 dB points lie
+*   inside the pad's +-150 mV there (a miss of this cell's aim, not of a row of the
+*   specification). benches/ctle_tran.sp: ff 95 C pad 224 mV / 0.84 UI, code 0 145 mV / 0.84 UI,
+*   code 3 263 mV / 0.95 UI; ss 0 C pad 203 mV / 0.84 UI, code 0 127 mV / 0.87 UI, code 3 212 mV /
+*   0.82 UI.
+*   The lane (benches/lane/lane.py) and the mismatch bench (benches/mismatch/mismatch.py) run this
+*   cell inside the sign-off; their figures are in the README, "Results" (the CI run of commit
+*   41a9de3, 2026-12-21). Not run: the temperature ends at tt process, the lane or the mismatch
+*   bench at the temperature ends above, supply steps beyond the one vdd run under "Assumes",
 *   noise.
 *
 .subckt ctle inp inn outp outn b0 b1 vbn vdd vss

@@ -103,3 +103,48 @@ vref - 150 mV: the gain below vref expands by up to +0.64 dB (ff) within vref +-
 1 dB point below vref is at vref - 244 / - 222 / - 178 mV (tt / ss / ff, code 0), against
 vref - 242 / - 220 / - 272 mV before; above vref nothing moved (+174 / +156 / +172 mV). Larger
 resistors brought the 1 dB point inside vref - 150 mV at ff (212 ohm: vref - 142 mV).
+
+## 2026-12-21: the headroom figures corrected
+
+What was wrong: every Vds - Vdsat above (the "After" table's input and tail rows, and the
+figures that circuits/rx/ctle.sp's header gave since the tails' source resistors, -55 / -69 /
+-73 mV for the pad-side input device) came from a benches/ctle_dc.sp whose `reset` in its code
+loop dropped the saved Vdsat vectors, so each margin subtracted one Vdsat, the device's at the
+sweep's last point (note "CTLE DC bench: a `reset` in the code loop dropped the saved Vdsat
+vectors"). The gain, 1 dB, output and offset figures never read a device quantity and stand. The
+"Seen" table's margins (the first-cut cell, the bench as first written) were not run again and
+may carry the same fault.
+
+Corrected (benches/ctle_dc.sp as fixed, Vdsat point by point, through scripts/runspice.py by hand,
+2026-12-21 from 15:02 to 15:04 UTC, schematic, both slicers as the load; code 3, the other codes
+within 0.3 mV; the smallest Vds - Vdsat and, after the @, the pad's offset from vref where it
+occurs). "No Rt" is the cell as the "After" section describes it (a scratch copy, not kept), the
+cell is the present one:
+
+| figure (mV) | tt | ss | ff |
+|---|---|---|---|
+| pad-side upper input device, over vref +-150 mV | +48.4 @ +150 | +27.2 @ +150 | +45.8 @ +150 |
+| the same over vref +-210 mV | -20.3 @ +210 | -36.8 @ +210 | -23.6 @ +210 |
+| pad-side tail (drain to its source over Rt), over +-150 mV | -1.7 @ -150 | -19.3 @ -150 | +7.6 @ -150 |
+| the same over +-210 mV | -34.9 @ -210 | -47.8 @ -210 | -28.8 @ -210 |
+| vref side: input / tail, over +-150 mV (both @ -150) | 201.0 / 88.0 | 178.9 / 62.3 | 198.7 / 101.6 |
+| the same over +-210 mV (both @ -210) | 190.7 / 81.8 | 171.0 / 56.2 | 186.9 / 95.2 |
+| no Rt: pad-side input, over +-150 / +-210 mV | +46.3 / -22.8 | +25.6 / -38.6 | +42.9 / -27.1 |
+| no Rt: pad-side tail, over +-150 / +-210 mV | +21.2 / -14.9 | +0.5 / -30.9 | +35.0 / -4.5 |
+| no Rt: vref side, input / tail, over +-150 mV | 201.4 / 111.8 | 178.9 / 83.8 | 199.3 / 129.5 |
+
+Against the "After" table (no Rt, code 0 there): the input device has 46.6 / 25.8 / 43.2 mV of
+headroom at vref + 150 mV, not 40 / 18 / 35, and the vref-side input 201.7 / 179.0 / 199.5 mV,
+not 219 / 196 / 217; the tails' rows stand within 1 mV (21.0 / 0.3 / 34.8 and 112.0 / 84.0 /
+129.6 mV against 20 / -0.2 / 34 and 112 / 84 / 129). The same deck as it stood, swept to vref +
+200 mV, gives the table's 40 mV at tt again.
+
+So within the pad's +-150 mV the pad-side input device stays in saturation at every sign-off
+corner (least +27 mV, ss, at vref + 150 mV), with Rt or without, and the headroom that is short
+is the pad-side tail's below vref (-19 mV at ss, -2 mV at tt at vref - 150 mV; Rt takes its I Rt,
+20 to 27 mV, from it), as "Since: the tails' source resistors" says of the gain's expansion there.
+At the pad's largest swing, +-210 mV, both leave saturation at every corner, the input device by
+20 to 37 mV at vref + 210 mV and the tail by 29 to 48 mV at vref - 210 mV; the gain there is 2.55
+to 3.25 dB down above vref and -0.6 to +1.2 dB off below it (code 3). The temperature ends outside
+the sign-off (ff at 95 C, ss at 0 C) are in circuits/rx/ctle.sp's header: at ff 95 C the input
+device is at -8 mV already at vref + 150 mV.
