@@ -287,6 +287,41 @@ runs of 2026-12-21 01:47 to 01:51 UTC): code 3 peaks at 3.46 dB at 15.0 GHz (tt)
 below vref, where the pad-side tail nears its knee). No plot
 of the CTLE's curves is in docs/img: the AC responses are in the FIG files (ctle_h_re, ctle_h_im).
 
+**Temperature ends outside the sign-off.** The part's range is 0 to 95 C at every process corner;
+the sign-off's corners put ss at 95 C and ff at 0 C. The CTLE's own benches were also run at the
+other two ends, ff at 95 C and ss at 0 C, each with its corner's process, supply and passives
+(ff 0.735 V, ss 0.665 V): by-hand schematic runs (T) outside the sign-off,
+`python3 scripts/runspice.py BENCH --corner ff --temp 95` and `--corner ss --temp 0` for BENCH
+benches/ctle_ac.sp, ctle_dc.sp and ctle_tran.sp, 2026-12-21 from 15:02 to 15:04 UTC; the tt, ss and ff columns of the DC transfer are
+benches/ctle_dc.sp's runs of 15:02 to 15:03 UTC (T, the sign-off corners, by hand).
+
+| boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
+|---|---|---|---|---|---|
+| ff, 95 C | 0.37 dB | 2.25 dB | 4.58 dB | 6.46 dB | -4.15 to -4.09 dB |
+| ss, 0 C | 0.83 dB | 2.43 dB | 4.70 dB | 7.00 dB | -4.83 to -4.78 dB |
+
+The three CTLE rows hold at both ends: boost at code 0 at most 1 dB (0.37, 0.83 dB), at code 3 at
+least 5 dB (6.46, 7.00 dB), DC gain at least -6 dB (-4.83 dB at the lowest, ss 0 C, code 0).
+Output common mode 0.570 V (ff 95 C) and 0.585 V (ss 0 C); supply current 0.840 / 0.274 mA.
+
+| DC transfer, code 3 (benches/ctle_dc.sp) | ff 95 C | ss 0 C | tt | ss | ff |
+|---|---|---|---|---|---|
+| small-signal gain at vref | -4.09 dB | -4.78 dB | -4.22 dB | -4.74 dB | -3.90 dB |
+| incremental gain at vref + 210 mV, from that at vref | -5.69 dB | -1.86 dB | -2.55 dB | -3.25 dB | -2.85 dB |
+| the same at vref - 210 mV | +1.65 dB | -2.77 dB | +0.34 dB | -0.56 dB | +1.21 dB |
+| outp - outn at vref - 210 / + 210 mV | -143 / +114 mV | -116 / +115 mV | -133 / +122 mV | -124 / +112 mV | -141 / +126 mV |
+| 1 dB points, below / above vref | -140 / +126 mV | -180 / +176 mV | -242 / +174 mV | -220 / +156 mV | -182 / +172 mV |
+| output common mode | 0.570 V | 0.585 V | 0.582 V | 0.557 V | 0.597 V |
+
+At ff 95 C both 1 dB points lie inside the pad's +-150 mV (the gain within vref +-150 mV spans
+-1.82 / +1.15 dB of its value at vref): the current is the largest there, the output common mode
+lower than at ff 0 C, and the pad-side input device leaves saturation before vref + 150 mV
+(circuits/rx/ctle.sp, header). No row of the specification judges the DC transfer.
+benches/ctle_tran.sp (127 bits of PRBS7 through its one-pole stand-in channel): eye at outp - outn
+145 mV, 0.84 UI at code 0 and 263 mV, 0.95 UI at code 3 at ff 95 C (pad 224 mV, 0.84 UI); 127 mV,
+0.87 UI and 212 mV, 0.82 UI at ss 0 C (pad 203 mV, 0.84 UI). Not run at these two ends: the lane,
+the mismatch bench, the other blocks.
+
 ## Vref DAC and slicers
 
 Vref DAC (T, HDR: the block's header, hand runs of 2026-12-21 02:01 to 02:07 UTC; 283 transistors,
@@ -575,8 +610,9 @@ Not run or not built:
   analysis of the CTLE, slicers or dqs_rx.
 - Mismatch only on the CTLE, the slicers and the vref DAC: none on dqs_rx, the delay line, the
   serialiser, the driver or the ZQ block's comparator.
-- The temperature ends at tt process; corners other than the three above (passives spread with
-  the process; no slow-device, low-resistor corner); supply steps beyond those stated.
+- The temperature ends at tt process; at ff 95 C and ss 0 C the CTLE's own benches only, by hand
+  (section "CTLE curves"); corners other than the three above (passives spread with the process;
+  no slow-device, low-resistor corner); supply steps beyond those stated.
 - Not built: the receive deserialiser, the DQS transmitter and the
   serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
   driver's own ODT mode is built but not used: tx ties its odt to vss.
