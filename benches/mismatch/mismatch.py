@@ -56,10 +56,13 @@ At each corner, for every sample (and the mismatch-free circuit):
     testbench, built by benches/logic/harness.py) from reset to done, on the model of the byte's
     receivers in which each DQ bit is the model of one sample (below, and vepod/mismatch.py: the
     model of a sample, SampleLoop). vref, the trims and the strobe are per bit in the logic
-    (rtl/vref_train.sv: 8 independent vref_train_bit instances from one start, each on its own
-    checker), and every bit has the same channel, driver and strobe, so 8 samples share one
-    training run on 8 bits without meeting. The bits do differ in one thing: each sends its own
-    phase of PRBS7, and the training's short trials see different patterns, so the mismatch-free
+    (rtl/vref_train.sv: one training engine for the byte, whose one sequencer and one copy of
+    vref_train_bit's search serve the 8 bits in turn, each bit keeping its own codes, run trackers
+    and edges in the engine's bank, and its own checker), and every bit has the same channel,
+    driver and strobe, so 8 samples share one training run on 8 bits, each searching on its own
+    codes (only when its trials run depends on the others: the slowest bit sets each step's
+    length). The bits do differ in one thing: each sends its own phase of
+    PRBS7, and the training's short trials see different patterns, so the mismatch-free
     circuit does not train to the same codes on every bit (at tt vref 32, trims +3 on bits 0 to 6,
     vref 31, trims +5 on bit 7: docs/notes/mismatch-bench.md). So run 0 trains the mismatch-free
     circuit on all 8 bits, runs 1 to 3 seeds 1..8, 9..16 and 17..20 on bits 0..7, and the last
