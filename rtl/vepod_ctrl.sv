@@ -28,31 +28,8 @@
 // in turn, and 8 x prbs7_chk), 8 x prbs7, 8 x gear16to8. No divider; no multiply but by
 // constants.
 //
-// Figures (RTL, register defaults; logic bench benches/logic/logic.py: Verilator 5.046 with
-// cocotb 2.1, loops closed around the model named; 2026-12-20):
-// - test double (tests/logic_double.py; by hand, 22:57 UTC): 8 cases, 0 failures; all 8 bits
-//   trained from reset to done in 1963 word clocks (2.45 us: power-up 16, ZQ 41, training 1905).
-// - the loop model on the block figures at tt (tests/cases/model/figures_tt.json; the CI run of
-//   commit 16e767b, 21:43 UTC): 9 cases, 1 failure (the training case's check of the trims
-//   against the model's centre: every trim 3.7 to 6.4 codes above it, signoff/pending); 1879
-//   word clocks (2.35 us) from reset to done; the known answers: on the phase-free oracle every
-//   bit as recorded at tt, ss and ff, on the model as it is 14 of 24 bits not (the trials'
-//   phase: docs/notes/logic-trial-phase.md).
-// - the loop model on the development figures of benches/logic/dev_figures.py (by hand, 22:57
-//   UTC): the training case fails there too (every trim 17.3 to 22.8 codes above the model's
-//   centre), as it does for the eight trainers of commit 380c70e on the same figures (17.3 to
-//   22.8, 20:05 UTC); 2123 word clocks.
-// - Icarus 13 reset test (benches/logic/reset_tb.sv): 0 of the 301 output bits x or z after
-//   reset (all 301 before it).
-// - Cells (docs/notes/logic-byte-engine.md): Yosys 0.69 generic synthesis (synth -flatten, no
-//   Liberty) 19.5k cells, 3191 flip-flops, where the eight trainers of commit 380c70e had 28.7k
-//   and 3431; the kit's stock OpenROAD flow's synthesis: see the flow's figures below.
-// - The kit's stock OpenROAD flow on asap7 (benches/flow/flow.py, flow/; the CI run of commit
-//   6e5c087, the routed layout timed on its extracted parasitics, one Liberty corner at a time):
-//   23,473 cells, 3,682 flip-flops and 3,310 um^2 at the flow's synthesis (the eight trainers:
-//   32,025 cells); 27,386 cells and 3,608 um^2 routed in a 9,422 um^2 core; 0 router violations;
-//   setup +38.2 ps (slow), +223.8 ps (fast); hold +39.9 ps (slow), +17.1 ps (fast), none on the
-//   gearboxes' crossing, whose trees the stock clock tree step builds with no hand balance.
+// Figures (the logic bench's and the flow's, each with its run): docs/datasheet.md, "The logic"
+// and "The logic's layout".
 module vepod_ctrl (
   input  logic             clk_i,
   input  logic             clk2x_i,

@@ -561,6 +561,24 @@ docs/notes/logic-offset-upper-edge.md). The training takes about 30 % longer tha
 trainers did: one copy of the search logic serves the 8 bits in passes of 8 word clocks
 (docs/notes/logic-byte-engine.md).
 
+Earlier runs, as vepod_ctrl's header (rtl/vepod_ctrl.sv) recorded them until 2026-12-21: RTL,
+register defaults; the logic bench benches/logic/logic.py (Verilator 5.046 with cocotb 2.1, the
+loops closed around the model named), 2026-12-20. Each is of the logic as it stood at its run, before
+the runs of the table above.
+
+| earlier run's figure | value | given by | run, as the header stated it |
+|---|---|---|---|
+| the test double (tests/logic_double.py) | 8 cases, 0 failures; all 8 bits trained from reset to done in 1963 word clocks (2.45 us: power-up 16, ZQ 41, training 1905) | R | by hand, 2026-12-20 22:57 UTC |
+| the loop model on the block figures at tt (tests/cases/model/figures_tt.json) | 9 cases, 1 failure (the training case's check of the trims against the model's centre: every trim 3.7 to 6.4 codes above it); 1879 word clocks (2.35 us) from reset to done; the known answers: on the phase-free oracle every bit as recorded at tt, ss and ff, on the model as it is 14 of 24 bits not (the trials' phase: docs/notes/logic-trial-phase.md) | R on the tt model | CI4 (the CI run of commit 16e767b, 21:43 UTC) |
+| the loop model on the development figures (benches/logic/dev_figures.py) | the training case fails (every trim 17.3 to 22.8 codes above the model's centre), as it does for the eight trainers of commit 380c70e on the same figures (17.3 to 22.8, 20:05 UTC); 2123 word clocks | R | by hand, 2026-12-20 22:57 UTC |
+| Icarus 13 reset test (benches/logic/reset_tb.sv) | 0 of the 301 output bits x or z after reset (all 301 before it) | R | 2026-12-20 (no time stated) |
+
+The header's cell counts were the Yosys figures above (19.5k cells, 3,191 flip-flops; the eight
+trainers of commit 380c70e 28.7k and 3,431; docs/notes/logic-byte-engine.md) and CI5's flow
+figures, which the next section gives in brackets, with one more: CI5's 27,386 routed cells
+took 3,608 um^2 in its 9,422 um^2 core; none of its worst hold paths was on the gearboxes'
+crossing.
+
 ## The logic's layout
 
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
