@@ -137,6 +137,11 @@ def test_lane_margins_known_answer(lane_dat, thr_e, thr_o):
     assert figs["margin_o_zero_mv"] == pytest.approx((thr_o - O0) * 1e3, abs=1e-6)
     assert figs["slicer_thr_e_mv"] == pytest.approx(thr_e * 1e3)
     assert figs["slicer_thr_o_mv"] == pytest.approx(thr_o * 1e3)
+    # the threshold less the eye's centre at the slicer's instants: the even centre is at -40 mV
+    # (both even thresholds above it: positive), the odd one at +60 mV (both odd ones below it:
+    # negative), so a swapped sign fails on either slicer
+    assert figs["centre_err_e_mv"] == pytest.approx((thr_e - (WORST_E1 + E0) / 2) * 1e3, abs=1e-6)
+    assert figs["centre_err_o_mv"] == pytest.approx((thr_o - (O1 + O0) / 2) * 1e3, abs=1e-6)
     # beside the eye, in the printed order
     keys = list(figs)
     assert keys[keys.index("ctle_eye_ui") + 1] == "margin_e_one_mv"
@@ -157,7 +162,8 @@ def test_lane_margins_follow_the_odd_clock(tmp_path):
 def test_no_slicers_no_margins(lane_dat):
     run, sent, t_stop, _ = lane_dat
     figs, _ = lane.measure(run, settings(), sent, t_stop, VECS)
-    assert not [k for k in figs if "margin" in k or k.startswith("slicer_thr")]
+    assert not [k for k in figs
+                if "margin" in k or "centre_err" in k or k.startswith("slicer_thr")]
 
 
 def test_slicer_thresholds_take_each_trim_with_its_sign():
@@ -301,7 +307,7 @@ def test_a_run_at_codes_prints_the_model_and_the_margins(tmp_path, capsys, with_
     assert figs["bit_errors"] == 0 and figs["bits_compared"] == NCMP
     assert figs["codes_from_logic"] == 0
     model = [k for k in figs if k.startswith("model_") or k.endswith("_err_pct")]
-    margins = [k for k in figs if "margin" in k or k.startswith("slicer_thr")]
+    margins = [k for k in figs if "margin" in k or "centre_err" in k or k.startswith("slicer_thr")]
     if not with_figures:
         assert not model and not margins
         assert "no model figure" in cap.err
@@ -318,8 +324,15 @@ def test_a_run_at_codes_prints_the_model_and_the_margins(tmp_path, capsys, with_
             "eye_height_err_pct", "eye_width_err_pct", "model_bounce_tx_vssq_mv",
             "model_bounce_tx_vddq_mv", "model_bounce_rx_vddq_mv", "model_bounce_rx_vssq_mv",
             "model_vref_pp_mv", "model_margin_e_one_mv", "model_margin_e_zero_mv",
-            "model_margin_o_one_mv", "model_margin_o_zero_mv"}
+            "model_margin_o_one_mv", "model_margin_o_zero_mv", "model_centre_err_e_mv",
+            "model_centre_err_o_mv"}
     assert set(model) == want
+    # each slicer's threshold less its eye's centre, on the transistors and on the model
+    assert figs["centre_err_e_mv"] == pytest.approx((thr - (WORST_E1 + E0) / 2) * 1e3, rel=1e-5)
+    assert figs["centre_err_o_mv"] == pytest.approx((thr - (O1 + O0) / 2) * 1e3, rel=1e-5)
+    for s in ("e", "o"):
+        assert figs[f"model_centre_err_{s}_mv"] == pytest.approx(
+            (figs[f"model_margin_{s}_zero_mv"] - figs[f"model_margin_{s}_one_mv"]) / 2, rel=1e-4)
     assert figs["eye_height_err_pct"] == pytest.approx(
         100 * abs(figs["model_ctle_eye_mv"] - figs["ctle_eye_mv"]) / figs["ctle_eye_mv"],
         rel=1e-4)

@@ -1,9 +1,11 @@
 """vepod.measure.margin: each slicer's sampling margin at its own instants, on waveforms whose
 answer is known by construction."""
+import dataclasses
+
 import numpy as np
 import pytest
 
-from vepod.measure import margin_figures, slicer_margins
+from vepod.measure import Margin, centre_error, margin_figures, slicer_margins
 
 UI = 100e-12
 AP = 5e-12
@@ -45,7 +47,8 @@ def test_known_answer_each_slicer_its_own_threshold():
     assert m["e"].thr == 0.01 and m["o"].thr == -0.02
     f = margin_figures(m, prefix="model_")
     assert f == pytest.approx({"model_margin_e_one_mv": 110.0, "model_margin_e_zero_mv": 60.0,
-                               "model_margin_o_one_mv": 240.0, "model_margin_o_zero_mv": 80.0})
+                               "model_margin_o_one_mv": 240.0, "model_margin_o_zero_mv": 80.0,
+                               "model_centre_err_e_mv": -25.0, "model_centre_err_o_mv": -80.0})
 
 
 def test_a_sample_on_the_wrong_side_gives_a_negative_margin():
@@ -150,3 +153,51 @@ GOOD = dict(t=T, v=V, edges_e=E, edges_o=O, aperture=AP, t_first=T0, sent=BITS, 
 def test_missing_or_garbled_input_fails(change, message):
     with pytest.raises(ValueError, match=message):
         slicer_margins(**{**GOOD, **change})
+
+
+# --- the centre error: threshold less the midpoint of the lowest 1 and the highest 0 -------------
+
+@pytest.mark.parametrize("thr,err_e,err_o", [(0.05, 0.015, -0.010), (-0.05, -0.085, -0.110),
+                                             (0.035, 0.0, -0.025), (0.09, 0.055, 0.030)])
+def test_centre_error_known_answer_above_and_below_the_centre(thr, err_e, err_o):
+    # even slicer: lowest 1 0.12 V, highest 0 -0.05 V, so its centre is +0.035 V; odd slicer:
+    # lowest 1 0.22 V, highest 0 -0.10 V, centre +0.06 V. A threshold above a slicer's centre
+    # gives a positive error, one below it a negative one
+    t, v, e, o = case(LEVELS)
+    m = slicer_margins(t, v, e, o, AP, T0, BITS, thr, thr)
+    assert centre_error(m["e"]) == pytest.approx(err_e, abs=1e-12)
+    assert centre_error(m["o"]) == pytest.approx(err_o, abs=1e-12)
+
+
+def test_centre_error_from_the_margins_and_in_the_figures():
+    up = Margin(one=0.030, zero=0.090, thr=0.0, n_one=1, n_zero=1, one_bit=0, zero_bit=1)
+    down = Margin(one=0.090, zero=0.030, thr=0.0, n_one=1, n_zero=1, one_bit=0, zero_bit=1)
+    assert centre_error(up) == pytest.approx(0.030)         # the threshold 30 mV above the centre
+    assert centre_error(down) == pytest.approx(-0.030)      # and 30 mV below it
+    f = margin_figures({"e": up, "o": down}, prefix="model_")
+    assert f["model_centre_err_e_mv"] == pytest.approx(30.0)
+    assert f["model_centre_err_o_mv"] == pytest.approx(-30.0)
+    assert list(f)[-2:] == ["model_centre_err_e_mv", "model_centre_err_o_mv"]
+    # a closed eye still has a centre: lowest 1 at thr - 10 mV, highest 0 at thr + 30 mV
+    closed = dataclasses.replace(up, one=-0.010, zero=-0.030)
+    assert centre_error(closed) == pytest.approx(-0.010)
+
+
+@pytest.mark.parametrize("bad,message", [
+    ({"one": float("nan")}, "one must be finite"),
+    ({"zero": float("inf")}, "zero must be finite"),
+    ({"one": "0.03"}, "one must be a number"),
+    ({"zero": None}, "zero must be a number"),
+])
+def test_centre_error_of_a_garbled_margin_fails(bad, message):
+    m = dataclasses.replace(Margin(0.03, 0.09, 0.0, 1, 1, 0, 1), **bad)
+    with pytest.raises(ValueError, match=message):
+        centre_error(m)
+
+
+def test_centre_error_wants_a_margin_and_the_figures_both_slicers():
+    with pytest.raises(ValueError, match="wants a Margin"):
+        centre_error((0.03, 0.09))
+    m = Margin(0.03, 0.09, 0.0, 1, 1, 0, 1)
+    with pytest.raises(ValueError, match="no slicer o"):
+        margin_figures({"e": m})

@@ -61,11 +61,15 @@ threshold, the block figures' slicer_trip_v at its trim (printed as slicer_thr_e
 slicer_thr_o_mv):
     margin_S_one_mv  = lowest vd of the slicer's compared '1' bits  - threshold    (mV)
     margin_S_zero_mv = threshold - highest vd of its compared '0' bits             (mV)
-(vepod/measure/margin.py); negative where a sample lies on the wrong side. The eye has no
-threshold; these move with the trims, vref and strobe codes. model_margin_S_one_mv and
-model_margin_S_zero_mv are the model's, by the same function on its same-bits run (its CTLE
-output, its slicers' clock edges plus the same aperture, from the edge that takes the first
-compared bit, the same thresholds; LaneModel.margins_same_bits).
+    centre_err_S_mv  = threshold - (lowest '1' + highest '0') / 2
+                     = (margin_S_zero_mv - margin_S_one_mv) / 2                     (mV)
+(vepod/measure/margin.py); the margins are negative where a sample lies on the wrong side, and the
+centre error (the slicer's threshold less the centre of its eye at its own instants) positive for
+a threshold above that centre. The eye has no threshold; these move with the trims, vref and
+strobe codes. model_margin_S_one_mv, model_margin_S_zero_mv and model_centre_err_S_mv are the
+model's, by the same functions on its same-bits run (its CTLE output, its slicers' clock edges plus
+the same aperture, from the edge that takes the first compared bit, the same thresholds;
+LaneModel.margins_same_bits).
 aggressors counts the neighbours whose output (v(nbK_tx)) crossed the middle of its swing at
 least 20 times in the compared window, a swing of at least a quarter of vdd (count_aggressors).
 Worst-case patterns (--patterns FILE, by hand only): DQ sends, instead of the RTL's PRBS7, the
@@ -800,7 +804,8 @@ def lane_margins(t, vd, rise_e, rise_o, t_cmp0, compared, slicers):
     waveforms: vd = v(xrx.op) - v(xrx.on), each slicer sampling at its clock pin's rising 50 %
     crossings (rise_e of clk_e, rise_o of clk_o) plus the aperture, the edge at t_cmp0 (the
     first compared decision's) taking the first compared bit; the threshold of each at its trim.
-    Returns the printed figures (mV): margin_{e,o}_{one,zero}_mv and slicer_thr_{e,o}_mv."""
+    Returns the printed figures (mV): margin_{e,o}_{one,zero}_mv, centre_err_{e,o}_mv and
+    slicer_thr_{e,o}_mv."""
     aperture, thr_e, thr_o = slicers
     m = M.slicer_margins(t, vd, rise_e, rise_o, aperture, t_cmp0, compared, thr_e, thr_o)
     return {**M.margin_figures(m), "slicer_thr_e_mv": thr_e * 1e3, "slicer_thr_o_mv": thr_o * 1e3}
@@ -843,8 +848,8 @@ def choose_neighbours(given, lm, codes, sent):
 def model_figures(fg, codes, sent, rn, lane_figs, neighbours="phases", lm=None):
     """The model against the transistors at the same codes over the same bits, its neighbours
     sending the lane's pattern `neighbours` (the module's text): the model's same-bits eye, its
-    phase, the two eye errors, its bounce, and each slicer's sampling margin in the model
-    (model_margin_*). rn: the run's sizes (lane.toml [run] with any count given by hand), which
+    phase, the two eye errors, its bounce, and each slicer's sampling margin and centre error in
+    the model (model_margin_*, model_centre_err_*). rn: the run's sizes (lane.toml [run] with any count given by hand), which
     the model's run takes too; lane_figs: the lane's; lm: a lane_model of fg and rn to reuse."""
     from vepod.model.settings import Codes
     if neighbours not in NEIGHBOUR_PATTERNS:

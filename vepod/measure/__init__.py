@@ -5,11 +5,11 @@ from .edges import (Direction, count_transitions, crossings, edge_phase, period,
                     transition_2080)
 from .energy import energy, per_bit
 from .eye import Eye, Openings, eye, openings
-from .margin import Margin, margin_figures, slicer_margins
+from .margin import Margin, centre_error, margin_figures, slicer_margins
 from .pattern import PatternOpening, pattern_opening
 from .waves import read_wrdata
 
 __all__ = ["BitCount", "Direction", "Eye", "Margin", "Openings", "PatternOpening", "align",
-           "count", "count_transitions", "crossings", "edge_phase", "energy", "eye",
+           "centre_error", "count", "count_transitions", "crossings", "edge_phase", "energy", "eye",
            "margin_figures", "openings", "pattern_opening", "per_bit", "period", "read_wrdata",
            "sample_at", "slicer_margins", "transition_2080"]

@@ -11,7 +11,12 @@ slicer has its own threshold thr (V), where it decides 1 above. For each slicer,
     zero = thr  -  max over its compared 0-bits of v(edge + aperture)         (V)
 
 so both are positive when every one of its samples lies on the right side of its threshold, and
-one + zero is the inner opening that slicer sees at its instants. v is interpolated linearly
+one + zero is the inner opening that slicer sees at its instants. Its centre error is its threshold
+less the centre of that eye, the midpoint of its lowest 1 and highest 0 (centre_error):
+
+    centre_err = thr - (lowest 1 + highest 0) / 2  =  (zero - one) / 2                 (V)
+
+positive for a threshold above the centre (the 1 margin the smaller), negative below it. v is interpolated linearly
 between samples (need not be uniform). one_bit and zero_bit give the compared bits' indexes
 (into sent) of the lowest 1 and the highest 0 (the first of them on a tie).
 
@@ -112,12 +117,35 @@ def slicer_margins(t, v, edges_e, edges_o, aperture, t_first, sent, thr_e, thr_o
     return out
 
 
+def centre_error(m):
+    """A slicer's centre error (V) from its Margin m: its threshold less the midpoint of its lowest
+    1 and highest 0 at its sampling instants, (m.zero - m.one) / 2 (the module's text); positive
+    for a threshold above the centre. Raises ValueError when m is not a Margin or its margins are
+    not finite numbers."""
+    if not isinstance(m, Margin):
+        raise ValueError(f"centre_error wants a Margin, got {type(m).__name__}")
+    for name in ("one", "zero"):
+        x = getattr(m, name)
+        if isinstance(x, (bool, str, bytes)) or not isinstance(x, (int, float, np.number)):
+            raise ValueError(f"the margin's {name} must be a number, got {x!r}")
+        if not np.isfinite(x):
+            raise ValueError(f"the margin's {name} must be finite, got {x!r}")
+    return (float(m.zero) - float(m.one)) / 2
+
+
 def margin_figures(margins, prefix=""):
     """The printed figures (mV) of slicer_margins' result: PREFIXmargin_e_one_mv,
-    PREFIXmargin_e_zero_mv, PREFIXmargin_o_one_mv, PREFIXmargin_o_zero_mv."""
+    PREFIXmargin_e_zero_mv, PREFIXmargin_o_one_mv, PREFIXmargin_o_zero_mv, then each slicer's
+    centre error (centre_error), PREFIXcentre_err_e_mv and PREFIXcentre_err_o_mv. Raises
+    ValueError when margins lacks a slicer."""
+    missing = [s for s in ("e", "o") if s not in margins]
+    if missing:
+        raise ValueError(f"margins hold no slicer {', '.join(missing)}")
     out = {}
     for s in ("e", "o"):
         m = margins[s]
         out[f"{prefix}margin_{s}_one_mv"] = m.one * 1e3
         out[f"{prefix}margin_{s}_zero_mv"] = m.zero * 1e3
+    for s in ("e", "o"):
+        out[f"{prefix}centre_err_{s}_mv"] = centre_error(margins[s]) * 1e3
     return out
