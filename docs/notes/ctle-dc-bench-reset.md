@@ -15,7 +15,10 @@ the device's Vdsat at the last point solved, vref + 400 mV (0.206 V for the inpu
 against 0.066 V at vref - 400 mV). Each margin was then the point's Vds less that constant. The
 error grows with the sweep's reach: the same deck swept to vref + 200 mV only gives the "After"
 table's +40 mV (tt, cell without Rt; run by hand 2026-12-21, 15:08 UTC), against +46 mV point by
-point. The tails' Vdsat hardly moves with the pad, so their figures were off by under 1 mV; the
+point. The tails' Vdsat hardly moves with the pad, so their figures were off by 1.2 mV or less
+(the pad-side tail at vref - 150 mV before Rt, 20 / -0.3 / 34 mV at tt / ss / ff in the note
+"Mismatch: what each device group adds to the offset at the pad, and the CTLE's tails
+degenerated", is 21.2 / 0.5 / 35.0 mV point by point, code 3; that note is not changed); the
 pad-side input device's by 7 mV (sweep to + 200 mV) and 104 mV (to + 400 mV, tt).
 
 Fix: the deck keeps the vectors that its figures read in one list, saves that list after each
