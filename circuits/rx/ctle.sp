@@ -150,7 +150,7 @@
 *   The CTLE rows hold at both ends: boost at code 0 at most 1 dB (0.37, 0.83), at code 3 at least
 *   5 dB (6.46, 7.00), DC gain at least -6 dB (-4.15, -4.83 at the lowest). Output common mode
 *   0.570 V (ff 95 C), 0.585 V (ss 0 C); current 0.840 / 0.274 mA; output pole 102 / 71 GHz.
-*   benches/ctle_dc.sp, code 3, beside the sign-off corners (the runs of the list above):
+*   benches/ctle_dc.sp, code 3, beside the sign-off corners (their runs under "Figures" above):
 *                                       ff 95 C      ss 0 C      tt          ss          ff
 *   gain at vref (dB)                   -4.09        -4.78       -4.22       -4.74       -3.90
 *   incremental gain at vref +210 mV,   -5.69        -1.86       -2.55       -3.25       -2.85
