@@ -292,8 +292,9 @@ the sign-off's corners put ss at 95 C and ff at 0 C. The CTLE's own benches were
 other two ends, ff at 95 C and ss at 0 C, each with its corner's process, supply and passives
 (ff 0.735 V, ss 0.665 V): by-hand schematic runs (T) outside the sign-off,
 `python3 scripts/runspice.py BENCH --corner ff --temp 95` and `--corner ss --temp 0` for BENCH
-benches/ctle_ac.sp, ctle_dc.sp and ctle_tran.sp, 2026-12-21 from 15:02 to 15:04 UTC; the tt, ss and ff columns of the DC transfer are
-benches/ctle_dc.sp's runs of 15:02 to 15:03 UTC (T, the sign-off corners, by hand).
+benches/ctle_ac.sp, ctle_dc.sp and ctle_tran.sp, 2026-12-21 from 15:02 to 15:04 UTC; the tt, ss
+and ff columns of the DC transfer are benches/ctle_dc.sp's runs of 15:02 to 15:03 UTC (T, the
+sign-off corners, by hand).
 
 | boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
 |---|---|---|---|---|---|
