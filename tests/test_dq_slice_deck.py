@@ -81,7 +81,7 @@ def test_dq_slice_is_a_parent_of_a_tx_and_an_rx_on_one_pad():
 STAND_IN = """
 .subckt dq_slice d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 pad dqs_t dqs_c q_e q_o vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
-+ te0 te1 te2 te3 te4 te5 to0 to1 to2 to3 to4 to5 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
 Rd d0 vss 1meg
 Roe oe vss 1meg
 Rodtn odtn vss 1meg

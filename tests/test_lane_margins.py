@@ -173,7 +173,7 @@ def test_slicer_thresholds_take_each_trim_with_its_sign():
     assert (te, to) == pytest.approx((0.03, -0.05))
     fg = BlockFigures.from_json(FG_TT)
     _, te, to = lane.slicer_thresholds(fg, {"trim_e": 4, "trim_o": -4})
-    assert te == fg.slicer_trip_v[35] and to == fg.slicer_trip_v[27]
+    assert te == fg.slicer_trip_v[64 + 4] and to == fg.slicer_trip_v[64 - 4]
 
 
 # --- the model's margins --------------------------------------------------------------------------
@@ -313,7 +313,7 @@ def test_a_run_at_codes_prints_the_model_and_the_margins(tmp_path, capsys, with_
         assert "no model figure" in cap.err
         return
     fg = BlockFigures.from_json(FG_TT)
-    thr = fg.slicer_trip_v[4 + 31]          # trim_e = trim_o = 4
+    thr = fg.slicer_trip_v[4 + 64]          # trim_e = trim_o = 4
     assert figs["slicer_thr_e_mv"] == pytest.approx(thr * 1e3, rel=1e-5)
     assert figs["margin_e_one_mv"] == pytest.approx((WORST_E1 - thr) * 1e3, rel=1e-5)
     assert figs["margin_e_zero_mv"] == pytest.approx((thr - E0) * 1e3, rel=1e-5)

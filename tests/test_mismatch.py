@@ -251,13 +251,16 @@ def test_bit_plan():
     assert bench.bit_plan(16)[1:] == [list(range(1, 9)), list(range(9, 17))]
 
 
-def test_trim_levels_sign_magnitude():
-    assert bench.trim_levels(0) == [0, 0, 0, 0, 0, 0]
-    assert bench.trim_levels(5) == [1, 0, 1, 0, 0, 1]
-    assert bench.trim_levels(-5) == [1, 0, 1, 0, 0, 0]
-    assert bench.trim_levels(-31) == [1, 1, 1, 1, 1, 0]
-    assert bench.trim_levels(16) == [0, 0, 0, 0, 1, 1]
-    for bad in (32, -32, 1.0, True):
+def test_trim_levels_twos_complement():
+    # t0 first; t6 the sign (weight -64)
+    assert bench.trim_levels(0) == [0, 0, 0, 0, 0, 0, 0]
+    assert bench.trim_levels(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert bench.trim_levels(-5) == [1, 1, 0, 1, 1, 1, 1]       # 123
+    assert bench.trim_levels(-1) == [1, 1, 1, 1, 1, 1, 1]
+    assert bench.trim_levels(-64) == [0, 0, 0, 0, 0, 0, 1]
+    assert bench.trim_levels(63) == [1, 1, 1, 1, 1, 1, 0]
+    assert bench.trim_levels(16) == [0, 0, 0, 0, 1, 0, 0]
+    for bad in (64, -65, 1.0, True):
         with pytest.raises(bench.MismatchBenchError):
             bench.trim_levels(bad)
 
@@ -316,8 +319,8 @@ def test_sample_figures_curve_table_and_offsets():
     assert fs.ctle_dc_vout_v[3] == pytest.approx(tuple(VIN - 0.05), abs=1e-12)
     assert fs.ctle_dc_vout_v[0] == FGI.ctle_dc_vout_v[0]            # other codes untouched
     # the table scaled about trim 0, the slicers' trips at trim 0 as offsets against it
-    assert fs.slicer_trip_v[31 + 4] == pytest.approx(0.5 * 0.040)
-    assert fs.slicer_trip_v[31 - 8] == pytest.approx(-0.5 * 0.080)
+    assert fs.slicer_trip_v[64 + 4] == pytest.approx(0.5 * 0.040)
+    assert fs.slicer_trip_v[64 - 8] == pytest.approx(-0.5 * 0.080)
     assert off.even == pytest.approx((0.020,)) and off.odd == pytest.approx((-0.010,))
     assert off.ctle == (0.0,)
     # a vref 10 mV high: the stage sees u - 0.01 for the model's u
@@ -335,7 +338,7 @@ def test_model_pad_known_answers():
     assert mm.model_pad(fs, 3, off, "odd", 70, -6) == pytest.approx(v70 + 0.010, abs=1e-9)
     with pytest.raises(mm.MismatchError, match="outside"):
         fs, off = mm.sample_figures(FGI, 3, _rx(0.0, 0.39, 0.0, 1.0))
-        mm.model_pad(fs, 3, off, "even", 70, 31)
+        mm.model_pad(fs, 3, off, "even", 70, 63)
 
 
 def test_sample_figures_refuses_garbled_models():

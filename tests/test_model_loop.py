@@ -129,8 +129,8 @@ def test_bad_calls_fail():
         M.rx_word(0, [], 70, 0, 0, 16)
     with pytest.raises(ValueError, match="only 0 and 1"):
         M.rx_word(0, [0, 2] * 16, 70, 0, 0, 16)
-    for args in ((8, 70, 0, 0, 16), (0, 128, 0, 0, 16), (0, -1, 0, 0, 16), (0, 70, 32, 0, 16),
-                 (0, 70, 0, -32, 16), (0, 70, 0, 0, 32), (0, 70.0, 0, 0, 16)):
+    for args in ((8, 70, 0, 0, 16), (0, 128, 0, 0, 16), (0, -1, 0, 0, 16), (0, 70, 64, 0, 16),
+                 (0, 70, 0, -65, 16), (0, 70, 0, 0, 32), (0, 70.0, 0, 0, 16)):
         b, v, te, to, s = args
         with pytest.raises(ValueError):
             M.rx_word(b, [0] * 32, v, te, to, s)

@@ -183,12 +183,16 @@ def test_trim_inversion():
     assert rcv.trip(FG, 5) == pytest.approx(0.05)
     assert rcv.trim_of(FG, 0.05) == pytest.approx(5.0)
     assert rcv.trim_of(FG, -0.0123) == pytest.approx(-1.23)
-    assert rcv.trim_of(FG, 0.35) == pytest.approx(35.0)       # beyond the table, along its step
-    bad = dataclasses.replace(FG, slicer_trip_v=tuple([0.0] * 63))
+    assert rcv.trim_of(FG, 0.35) == pytest.approx(35.0)
+    assert rcv.trim_of(FG, 0.70) == pytest.approx(70.0)       # beyond the table, along its step
+    assert rcv.trim_of(FG, -0.70) == pytest.approx(-70.0)
+    assert rcv.trip(FG, -64) == pytest.approx(-0.64) and rcv.trip(FG, 63) == pytest.approx(0.63)
+    bad = dataclasses.replace(FG, slicer_trip_v=tuple([0.0] * 128))
     with pytest.raises(ValueError):
         rcv.trim_of(bad, 0.0)
-    with pytest.raises(ValueError):
-        rcv.trip(FG, 32)
+    for t in (64, -65):
+        with pytest.raises(ValueError):
+            rcv.trip(FG, t)
 
 
 def test_offsets_draw():
@@ -257,7 +261,7 @@ def test_lane_settings():
     with pytest.raises(ValueError):
         Codes(15, 15, 4, 70, 0, 0, 16)
     with pytest.raises(ValueError):
-        Codes(15, 15, 3, 70, 0, -32, 16)
+        Codes(15, 15, 3, 70, 0, -65, 16)
     assert Codes(15, 15, 3, 127, 0, 0, 16).vref == 127 and Codes(15, 15, 3, 0, 0, 0, 16).vref == 0
     for bad in (128, -1):
         with pytest.raises(ValueError):

@@ -36,6 +36,8 @@ import re
 
 import numpy as np
 
+from vepod.model.figures import TRIM_MIN
+
 MOS_MODEL = re.compile(r"^[np]mos_(rvt|lvt|slvt|sram)$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -495,7 +497,7 @@ def sample_figures(fg, boost, rx):
         if np.any(np.diff(y) <= 0):
             raise MismatchError("the shifted CTLE transfer does not rise strictly")
     tab = fg.array("slicer_trip_v")
-    t0 = float(tab[31])
+    t0 = float(tab[-TRIM_MIN])          # trim 0
     new_tab = t0 + rx.scale * (tab - t0)
     vout = [list(v) for v in fg.ctle_dc_vout_v]
     vout[boost] = [float(v) for v in y]

@@ -3,7 +3,7 @@
 Not a simulation: every figure is chosen so that the model's answer can be worked out by hand.
 VDDQ 0.7 V; every ZQ code gives 40 ohm each way and 60 ohm of ODT; the tx's edges are 10 ps
 20-80 % with no delay; the CTLE is flat at 0 dB (H = 1 from 1 MHz to 200 GHz, no DC sweep, no
-offset); the slicer's trip point is 10 mV a trim code (-310 .. +310 mV), sampling at its clock
+offset); the slicer's trip point is 10 mV a trim code (-640 .. +630 mV, codes -64 .. +63), sampling at its clock
 edge; vref is (70 + code)/200 of VDDQ, codes 0..127 (the 7-bit DAC's law); the strobe delay is 100 ps + 3 ps a code, no skew; the
 ZQ sense voltages follow the 40 ohm legs (six in parallel: 240 ohm a leg).
 Run: python3 tests/cases/model/make_ideal.py
@@ -27,7 +27,7 @@ fig = dict(
     ctle_f_hz=list(f), ctle_h_re=[[1.0] * f.size] * 4, ctle_h_im=[[0.0] * f.size] * 4,
     ctle_dc_gain_db=[0.0] * 4, ctle_boost_db=[0.0] * 4, ctle_out_cm_v=0.45,
     ctle_in_offset_v=[0.0] * 4, ctle_cin_f=1e-18, ctle_dc_vin_v=[], ctle_dc_vout_v=[],
-    slicer_trip_v=[0.010 * (k - 31) for k in range(63)], slicer_aperture_s=0.0,
+    slicer_trip_v=[0.010 * (k - 64) for k in range(128)], slicer_aperture_s=0.0,
     slicer_clk_q_s=40e-12,
     vref_frac=[(70 + k) / 200 for k in range(128)],
     strobe_delay_s=[100e-12 + 3e-12 * k for k in range(32)], strobe_skew_s=0.0,
