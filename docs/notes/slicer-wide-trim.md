@@ -1,0 +1,115 @@
+# Training in the figure's domain: both edges with the trim at one vref, a 7-bit linear trim
+
+Rows: slicer_offset (mismatch.slicer_offset_mv, at most 12 mV) and logic_failures (logic.failures,
+none); the design choice of the note "Training that reaches the eye" (its attempts 4 to 6)
+replaced here. Cells: circuits/rx/slicer.sp (its trim), and the search in rtl/vref_train_bit.sv.
+
+## What was wrong: the search's edges and the figure in two domains
+
+The specification's figure is each slicer's trip point less the centre of the eye it sees, both
+at its own input (the CTLE's output). The search took each slicer's upper edge with its trim at one
+vref code, vup = V* + H, and its lower edge at another, vdn = V* - H, H the half-width of the
+coarse vref window (about 30 codes, 105 mV of pad voltage at tt). vref acts at the CTLE's input:
+moving it moves every sample of the waveform along the CTLE's DC curve, so at each probe the stage
+sat at another operating point than at the trained code, with its settled levels 100 mV further
+into compression (the 1s at vdn) or into the tail's knee (the 0s at vup).
+
+On the model (the loop model of the committed tt figures, `LoopModel.slicer_clean` and
+`centre_trim`, by a scratch emulation of the search in Python, build/scratch, not kept; bit 0,
+strobe 19, 2026-12-21 14:55 to 15:05 UTC):
+
+| vref code | 64 | 70 | 76 | 82 | 88 | 94 | 100 | 106 |
+|---|---|---|---|---|---|---|---|---|
+| lowest 1 at the slicer's input (mV) | 118.7 | 108.0 | 96.1 | 83.7 | 70.9 | 56.1 | 32.6 | -2.3 |
+| highest 0 (mV) | -94.7 | -110.3 | -125.8 | -140.7 | -152.4 | -162.1 | -169.3 | -174.3 |
+
+The two edges move at different rates with vref (the lowest 1 at 1.9 mV a code at the centre and
+5.8 mV a code at the upper probe; the highest 0 at 2.6 mV a code at the centre), because the
+CTLE's boost weighs the levels before each bit against the bit itself (main tap about 2, the taps
+before it about -1 in all) and each is taken through the curve's local slope. So the trims'
+midpoint of two edges met at two vref codes is not the eye's centre at the midpoint code: the
+emulated search put the 16 slicers of the tt model 0.5 to 6.1 codes (1 to 15 mV) above their
+model's centre, as the logic bench's training case had seen on the RTL.
+
+How linear the CTLE would have to be, on the same emulation with the committed DC curves moved
+toward their tangent at vref (deviation kept: alpha):
+
+| CTLE curve | largest distance from the model's centre, 16 slicers (codes) |
+|---|---|
+| as simulated (alpha 1) | 6.06 |
+| alpha 0.5 | 2.74 |
+| alpha 0.25 | 1.05 |
+| odd part only (the even part removed, alpha 1) | 3.85 |
+| linear (alpha 0) | 0.43 |
+
+A quarter of the stage's deviation from a line over the probes' whole range (the pad up to about
+380 mV from vref, since a linear stage widens the coarse window to about 49 codes) is out of reach
+here: the pad's high level is VDDQ, which is the core supply, at the input device's gate, so its
+drain must stay within a threshold of VDDQ, and the CTLE's own bench puts the gain 2.5 dB down at
+vref + 210 mV at tt and 5.7 dB at ff 95 C (the note "CTLE DC bench: the vectors saved before a
+reset", its figures). Removing only the even part does not do it either.
+
+## The choice: the trim that acts at the slicer's input takes both edges at one vref
+
+At one vref code the eye's shape does not move, and the trim acts after the CTLE: the two edges
+it meets are the lowest 1 and the highest 0 at the slicer's own input, the figure's domain. Two
+things are needed of the trim:
+- reach: the eye's half height at the slicer's input at boost 3 (about 110 mV at tt and ff, 85 mV
+  at ss) plus the part of each slicer's own offset that the shared vref cannot take (half the even
+  and odd slicers' difference: 15 mV sigma at the slicer's input in the mismatch run of
+  ec66820 at tt, 33 mV the largest of 20 samples);
+- a linear law: the trained code is the midpoint of two edge codes about 100 codes apart, so a law
+  whose step falls toward its ends puts the midpoint off the centre by about trip''(c) w^2 / 2.
+  The former trim (31 fins on one node at a time) reached +-74.6 mV at tt with steps of 2.9 mV at
+  its middle and 2.1 mV at its ends: on a cubic fit of that law, a slicer 10 codes off its
+  trim's middle with edges 40 codes away would land 13 mV off centre.
+
+The cell's trim is now complementary (circuits/rx/slicer.sp): 7 binary groups of varactors, each on
+both dp and dn, exactly one copy of each group on, so the nodes always carry 127 fins of varactor
+in all and their difference 2 s + 1 moves the threshold in equal steps.
+
+Trim variants measured (scratch copies of the cell's core with the varactors as fixed groups, and
+then the cell itself; benches like slicer_trip.sp's and slicer_tran.sp's; 2026-12-21 15:05 to
+15:20 UTC, schematic):
+
+| variant | reach at the CTLE's output common mode, tt / ss / ff (mV) | step (mV) | clock to q, ss, 0.55 V, 5 mV |
+|---|---|---|---|
+| former trim, sign-magnitude, 31 fins a node | +-74.6 / 63.1 / 90.6 | 2.1 to 2.9 | 55.1 ps |
+| complementary, 63 fins a node (6 bits) | +-105.7 (tt) | 3.3 | |
+| complementary, 127 fins a node (7 bits), the core as it was | +-131 / 110 / 157 | 2.0 | 69.5 ps |
+| the same with nin 10, ntail 16, npred 6 | +-128 / 108 / - | 2.0 | 65.1 ps |
+| the same with nin 12, ntail 18, npred 6 (kept) | +-121 / 103.6 / 144.9 | 1.6 to 2.3 | 62.4 ps |
+
+The 127 fins a node double the dp and dn nodes' capacitance, which slowed the integration (clock
+to q at ss, 0.40 V, 5 mV: 58 to 83 ps, past the 78 ps that the lane leaves before it reads a
+decision); the core was made stronger to carry it. The 63-fin variant cannot reach the edges at
+tt. The kept cell's figures are in its header.
+
+The search on that law, emulated on the tt loop model (the same scratch emulation, a 2.0 mV a
+step law with a 3 % cubic, 128 codes): both probes start at V* and a probe whose edge lies at the
+end of the trims' range moves out by 4 codes. With a +-130 mV trim every slicer of the 8 bits,
+including a bit offset by +150 mV and one by -150 mV at the pad (which then lock at vref 30 and
+110), landed within 1.23 mV of its model's centre; with the kept +-121 mV, within 2.12 mV, four
+bits' lower probes moving once (so the RTL moves its probes by 2 codes, not 4).
+
+## A design failure met on the way: the decode settling within a trial
+
+With one-fin inverters making the decode's complements, the step from code -1 to code 0 (the
+group of 64 fins leaving dn for dp while the six smaller groups go the other way) came out 0.1 mV
+at ss against 1.4 to 1.6 mV either side, and the blocks bench's slicer_trim check stopped the run
+(not monotonic). Cause: the trim benches start each trial from 0 V and clock at 100 ps; a one-fin
+inverter charging the gates of the 64-fin group's driver had not settled by then at ss. A 65-fin
+group hid it at ss and overshot at tt and ff (3.2 and 3.8 mV steps); sizing the complement
+inverters with their loads (2, 4 and 8 fins for groups 4, 5 and 6) gave 1.39 mV at ss and 1.88 mV
+at ff at that step, in line with its neighbours. The codes are static in use; only a start from
+0 V needs the speed.
+
+## A second one: the CTLE's AC deck's operating point at ff
+
+benches/ctle_ac.sp, which loads the CTLE with both slicers, ran its operating points by source
+stepping alone (gminsteps=0). With the new cell it failed at ff (source stepping failed,
+timestep too small). With gmin stepping allowed first, it ran in 3 s; the deck says so.
+
+## Figures
+
+To follow: the mismatch bench, the logic bench and the lane on the new cell and search.
