@@ -470,6 +470,7 @@ def sample_figures(fg, boost, rx):
     text). Raises on a curve off the figures' grid, not finite or not rising strictly, a scale
     that is not positive, or a table that then does not rise."""
     from vepod.model import receiver as rcv
+    from vepod.model.figures import TRIM_MIN
     if isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost <= 3:
         raise MismatchError(f"boost code must be 0..3, got {boost!r}")
     if not fg.has_ctle_dc:
@@ -495,7 +496,7 @@ def sample_figures(fg, boost, rx):
         if np.any(np.diff(y) <= 0):
             raise MismatchError("the shifted CTLE transfer does not rise strictly")
     tab = fg.array("slicer_trip_v")
-    t0 = float(tab[31])
+    t0 = float(tab[-TRIM_MIN])                    # the trip at trim 0
     new_tab = t0 + rx.scale * (tab - t0)
     vout = [list(v) for v in fg.ctle_dc_vout_v]
     vout[boost] = [float(v) for v in y]
@@ -701,7 +702,7 @@ class SampleLoop:
         return y[seq == 1], y[seq == 0]
 
     def centre_trim(self, bit, slicer, vref, strobe):
-        """As LoopModel.centre_trim: the trim (a float, beyond +-31 when out of range) whose
+        """As LoopModel.centre_trim: the trim (a float, beyond -64..+63 when out of range) whose
         threshold lies midway between the lowest 1 and the highest 0 of levels()."""
         from vepod.model import receiver as rcv
         from vepod.model.loop import _slicer

@@ -7,8 +7,9 @@ raises ValueError naming the field and the file.
 
 Codes index the tables as the blocks take them: the ZQ tables by the active-high code u (pull-up,
 and the ODT's four legs) or w (pull-down), 0..31; the slicer's trip table by the signed trim
--31..+31 (index trim + 31); the vref table by the DAC code 0..127; the strobe table by the strobe
-code 0..31; the CTLE tables by the boost code 0..3.
+TRIM_MIN..TRIM_MAX, -64..+63 (the 7-bit two's complement code t6:t0 that the slicer takes; index
+trim - TRIM_MIN = trim + 64); the vref table by the DAC code 0..127; the strobe table by the
+strobe code 0..31; the CTLE tables by the boost code 0..3.
 
 Fields (the blocks bench is their producer; a figures file made from hand runs says so in
 `estimated` and `sources`):
@@ -33,8 +34,8 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
   ctle_dc_gain_db[4], ctle_boost_db[4], ctle_out_cm_v, ctle_in_offset_v[4] (inp - vref where the
                                   output crosses zero), ctle_cin_f (the pad's load, inp pin, 6.4 GHz)
   ctle_dc_vin_v[] (inp - vref, rising), ctle_dc_vout_v[4][]   DC transfer; both empty when not given
-  slicer_trip_v[63]               trip point of v(inp) - v(inn) against trim -31..+31, at the CTLE's
-                                  output common mode
+  slicer_trip_v[128]              trip point of v(inp) - v(inn) against trim -64..+63 (index
+                                  trim + 64), at the CTLE's output common mode
   slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
   slicer_clk_q_s                  clock to q
   vref_frac[128]                  vref / VDDQ against code (the 7-bit DAC)
@@ -63,7 +64,12 @@ import pathlib
 import numpy as np
 
 N_ZQ = 32
-N_TRIM = 63
+# the slicer's trim: a 7-bit two's complement code t6:t0, -64..+63, that the cell takes as is
+# (circuits/rx/slicer.sp); the one place that states its range (receiver, settings, loop and
+# vepod/mismatch.py take it from here)
+TRIM_MIN = -64
+TRIM_MAX = 63
+N_TRIM = TRIM_MAX - TRIM_MIN + 1
 N_VREF = 128
 N_STROBE = 32
 N_BOOST = 4

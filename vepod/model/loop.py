@@ -13,7 +13,8 @@ Every bit has the lane's channel, driver and CTLE at the ZQ codes (u, w) and boo
 from_figures (default: the codes whose tables lie nearest 40 ohm, and lane.toml's boost), with
 ideal rails (the byte's bounce is not in the loops' model); bit 0 has the transistor slicers'
 offsets only, bits 1..7 the drawn ones (receiver.Offsets.draw(8, seed)). Codes: vref 0..127 (the
-7-bit DAC), trims -31..+31, strobe 0..31; the sampling instants are those of vref code 70 (the
+7-bit DAC), trims TRIM_MIN..TRIM_MAX, -64..+63 (the slicer's 7-bit two's complement code:
+vepod/model/figures.py), strobe 0..31; the sampling instants are those of vref code 70 (the
 logic's reset code, 70 % of VDDQ).
 
 Offsets. The drawn ones (a few tens of mV) act on the levels after the CTLE's static curve: the
@@ -38,13 +39,13 @@ g(u - u_off) > trip(trim) + slicer offset. A strobe moved past a bit's edge samp
 neighbouring bit: tau moves and the cursors with it.
 
 centre_trim: over the 127 windows of a cyclic PRBS7 (what training sends), the trim (a float,
-beyond +-31 when out of range) whose threshold lies midway between the lowest 1 and the highest 0
-at that strobe code. centre_strobe: the middle of the largest run of strobe codes (a float, the
-table extended along its end steps) at which both slicers, at their trims, decide every PRBS7 bit
-right; raises when there is none. slicer_clean: whether that slicer, at these codes, decides
-every one of the 127 windows of a cyclic PRBS7 right (what a trial of every PRBS7 phase at the
-slicer finds error-free). sent_word: the sent bits that the word positions of rx_word's word
-carry, as they would be decided without an error (n_j above).
+beyond TRIM_MIN..TRIM_MAX when out of range) whose threshold lies midway between the lowest 1 and
+the highest 0 at that strobe code. centre_strobe: the middle of the largest run of strobe codes
+(a float, the table extended along its end steps) at which both slicers, at their trims, decide
+every PRBS7 bit right; raises when there is none. slicer_clean: whether that slicer, at these
+codes, decides every one of the 127 windows of a cyclic PRBS7 right (what a trial of every PRBS7
+phase at the slicer finds error-free). sent_word: the sent bits that the word positions of
+rx_word's word carry, as they would be decided without an error (n_j above).
 """
 from __future__ import annotations
 
@@ -57,7 +58,7 @@ from vepod.prbs import prbs7
 
 from . import ctle as mct
 from . import receiver as rcv
-from .figures import BlockFigures
+from .figures import TRIM_MAX, TRIM_MIN, BlockFigures
 from .lane import LaneModel
 from .settings import VREF_MAX, VREF_RESET, Codes, LaneSettings
 
@@ -75,7 +76,7 @@ def rx_codes(tx_bits, vref, trim_e, trim_o, strobe):
     """The checked arguments of an rx_word call: (vref, (trim_e, trim_o), strobe, len(tx_bits));
     tx_bits must be a positive multiple of a word long."""
     vref = _int("vref", vref, 0, VREF_MAX)
-    trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
+    trims = (_int("trim_e", trim_e, TRIM_MIN, TRIM_MAX), _int("trim_o", trim_o, TRIM_MIN, TRIM_MAX))
     strobe = _int("strobe", strobe, 0, 31)
     N = len(tx_bits)
     if N == 0 or N % WORD:
@@ -279,7 +280,7 @@ class LoopModel:
         bit = _int("bit", bit, 0, self.n_bits - 1)
         s = _slicer(slicer)
         vref = _int("vref", vref, 0, VREF_MAX)
-        trim = _int("trim", trim, -31, 31)
+        trim = _int("trim", trim, TRIM_MIN, TRIM_MAX)
         strobe = _int("strobe", strobe, 0, 31)
         y1, y0 = self._levels(bit, self.phase(vref, s, strobe, self.input_offsets_v[bit]))
         thr = rcv.trip(self.fg, trim) + (self.offsets.even, self.offsets.odd)[s][bit]
@@ -296,7 +297,8 @@ class LoopModel:
     def centre_strobe(self, bit, vref, trim_e, trim_o, step=0.125) -> float:
         bit = _int("bit", bit, 0, self.n_bits - 1)
         vref = _int("vref", vref, 0, VREF_MAX)
-        trims = (_int("trim_e", trim_e, -31, 31), _int("trim_o", trim_o, -31, 31))
+        trims = (_int("trim_e", trim_e, TRIM_MIN, TRIM_MAX),
+                 _int("trim_o", trim_o, TRIM_MIN, TRIM_MAX))
         codes = np.arange(-16.0, 48.0 + step / 2, step)
         ok = np.ones(codes.size, dtype=bool)
         for s in (0, 1):

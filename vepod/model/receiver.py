@@ -7,9 +7,11 @@ vref (vref_dac, a resistor string on the receiving die's rails):
   the rails' bounce at every frequency the lane has (circuits/rx/vref_dac.sp: within 0.2 to 0.3 %).
 
 Slicer: decides 1 when its input y = outp - outn exceeds its threshold
-    thr(trim) = trip[trim + 31] + off_slicer                                              [V]
-  trip from the figures (slicer_trip_v, at the CTLE's output common mode). The lane's bit (bit 0)
-  has no offset beyond the transistor slicer's own (the schematic has no mismatch).
+    thr(trim) = trip[trim - TRIM_MIN] + off_slicer,  trim = TRIM_MIN..TRIM_MAX (-64..+63)  [V]
+  trip from the figures (slicer_trip_v, at the CTLE's output common mode), indexed by the 7-bit
+  two's complement trim code that the slicer takes (vepod/model/figures.py, TRIM_MIN, TRIM_MAX).
+  The lane's bit (bit 0) has no offset beyond the transistor slicer's own (the schematic has no
+  mismatch).
 
 Offsets of the other bits (Offsets.draw): each slicer's input pair has two thresholds, each off by
 a normal deviate of sigma_vt (the specification's 12 mV), so the pair's offset has sigma
@@ -32,7 +34,7 @@ import math
 
 import numpy as np
 
-from .figures import N_VREF, BlockFigures
+from .figures import N_VREF, TRIM_MAX, TRIM_MIN, BlockFigures
 
 SIGMA_VT = 0.012      # V: the specification's threshold mismatch
 
@@ -48,21 +50,23 @@ def vref_frac(fg: BlockFigures, code) -> float:
 
 
 def trip(fg: BlockFigures, trim) -> float:
-    """The transistor slicer's trip point [V] at a signed trim code."""
-    return float(fg.slicer_trip_v[_int("trim", trim, -31, 31) + 31])
+    """The transistor slicer's trip point [V] at a signed trim code TRIM_MIN..TRIM_MAX:
+    trip[trim - TRIM_MIN] (module's text)."""
+    return float(fg.slicer_trip_v[_int("trim", trim, TRIM_MIN, TRIM_MAX) - TRIM_MIN])
 
 
 def trim_of(fg: BlockFigures, v) -> float:
-    """The trim code (a float) whose trip point is v [V], by linear interpolation of the table,
-    and beyond its ends along its end steps. Raises if the table does not rise strictly."""
+    """The trim code (a float) whose trip point is v [V], trip's inverse: by linear interpolation
+    of the table over TRIM_MIN..TRIM_MAX, and beyond its ends along its end steps. Raises if the
+    table does not rise strictly."""
     tab = fg.array("slicer_trip_v")
     if np.any(np.diff(tab) <= 0):
         raise ValueError("slicer_trip_v does not rise strictly: the trim cannot be inverted")
-    codes = np.arange(-31, 32, dtype=float)
+    codes = np.arange(TRIM_MIN, TRIM_MAX + 1, dtype=float)
     if v < tab[0]:
-        return float(-31 + (v - tab[0]) / (tab[1] - tab[0]))
+        return float(TRIM_MIN + (v - tab[0]) / (tab[1] - tab[0]))
     if v > tab[-1]:
-        return float(31 + (v - tab[-1]) / (tab[-1] - tab[-2]))
+        return float(TRIM_MAX + (v - tab[-1]) / (tab[-1] - tab[-2]))
     return float(np.interp(v, tab, codes))
 
 

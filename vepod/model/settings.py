@@ -9,8 +9,9 @@ and the transistor lane's can be compared bit for bit:
   every neighbour sends DQ's own sent bits on the same grid, with "inverted" their complement
   (NEIGHBOUR_PATTERNS, the byte's worst switching: all eight lines moving together); DQS toggles every UI from t_data + dq_launch + dqs_phase, its
   first bit high (so its first edge falls one UI later).
-Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..127, trims -31..+31,
-strobe 0..31; the lane runs on those that the logic found on the model (benches/blocks).
+Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..127, trims -64..+63
+(the slicer's 7-bit two's complement code: vepod/model/figures.py, TRIM_MIN and TRIM_MAX), strobe
+0..31; the lane runs on those that the logic found on the model (benches/blocks).
 """
 from __future__ import annotations
 
@@ -22,6 +23,8 @@ import tomllib
 import numpy as np
 
 from vepod.prbs import prbs7
+
+from .figures import TRIM_MAX, TRIM_MIN
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 LANE_TOML = ROOT / "benches" / "lane" / "lane.toml"
@@ -73,7 +76,7 @@ def neighbour_streams(pattern, n_bits, offsets, dq_bits=None, skip=0) -> list:
 @dataclasses.dataclass(frozen=True)
 class Codes:
     """One bit's codes: u, w (ZQ pull-up and pull-down, active-high, 0..31), boost (0..3), vref
-    (0..127), trim_e, trim_o (-31..+31), strobe (0..31)."""
+    (0..127), trim_e, trim_o (TRIM_MIN..TRIM_MAX, -64..+63), strobe (0..31)."""
     u: int
     w: int
     boost: int
@@ -87,8 +90,8 @@ class Codes:
         _int("w", self.w, 0, 31)
         _int("boost", self.boost, 0, 3)
         _int("vref", self.vref, 0, VREF_MAX)
-        _int("trim_e", self.trim_e, -31, 31)
-        _int("trim_o", self.trim_o, -31, 31)
+        _int("trim_e", self.trim_e, TRIM_MIN, TRIM_MAX)
+        _int("trim_o", self.trim_o, TRIM_MIN, TRIM_MAX)
         _int("strobe", self.strobe, 0, 31)
 
     @classmethod
