@@ -22,36 +22,40 @@
 // Pass/fail of a long trial is monotonic in the trim (the slicer's trip point rises with it), so
 // the edge found is the one a code-by-code verification finds, in log2(span) trials. code_o,
 // done_o, lost_o and edge_o are those of the next state (d_o): the trims of the next trial.
-// Codes: 7-bit signed (trims -31..+31, out one beyond the range when the run reached its end).
+// Codes: 8-bit signed: the trims' -64..+63, and out one beyond the range (+64 or -65) when the
+// run reached the range's end, where no trial failed; the trial codes (code_o) stay inside the
+// range, since a trial's code lies between in and out, never at out. An edge verified at the
+// range's end (+63 or -64: that code passed a long trial) is not an edge: the caller moves its
+// probe.
 module edge_bisect
   import vref_train_pkg::*;
 (
   input  logic              load_i,
-  input  logic signed [6:0] in_i,
-  input  logic signed [6:0] out_i,
-  input  logic signed [6:0] limit_i,
+  input  logic signed [7:0] in_i,
+  input  logic signed [7:0] out_i,
+  input  logic signed [7:0] limit_i,
   input  logic              upd_i,
   input  logic              pass_i,
-  input  logic signed [6:0] code_i,
+  input  logic signed [7:0] code_i,
   input  eb_t               q_i,
   output eb_t               d_o,
-  output logic signed [6:0] code_o,
+  output logic signed [7:0] code_o,
   output logic              done_o,
   output logic              lost_o,
-  output logic signed [6:0] edge_o
+  output logic signed [7:0] edge_o
 );
 
-  function automatic logic wide(input logic signed [6:0] a, input logic signed [6:0] b);
-    logic signed [7:0] diff;
-    diff = {b[6], b} - {a[6], a};
-    wide = (diff > 8'sd1) || (diff < -8'sd1);
+  function automatic logic wide(input logic signed [7:0] a, input logic signed [7:0] b);
+    logic signed [8:0] diff;
+    diff = {b[7], b} - {a[7], a};
+    wide = (diff > 9'sd1) || (diff < -9'sd1);
   endfunction
 
-  function automatic logic signed [6:0] probe(input logic signed [6:0] a,
-                                               input logic signed [6:0] b);
-    logic signed [7:0] sum;
-    sum = {a[6], a} + {b[6], b};
-    probe = wide(a, b) ? 7'(sum >>> 1) : a;
+  function automatic logic signed [7:0] probe(input logic signed [7:0] a,
+                                               input logic signed [7:0] b);
+    logic signed [8:0] sum;
+    sum = {a[7], a} + {b[7], b};
+    probe = wide(a, b) ? 8'(sum >>> 1) : a;
   endfunction
 
   always_comb begin
@@ -83,7 +87,7 @@ module edge_bisect
   // the next code, from the state and the trial's code directly (the same as probe(d_o.in,
   // d_o.out) in every case above, with the probes of the two outcomes in parallel)
   always_comb begin
-    logic signed [6:0] c_pass, c_fail, c_step;
+    logic signed [7:0] c_pass, c_fail, c_step;
     c_pass = probe(code_i, q_i.out);                       // a pass moved in to the trial's code
     c_fail = probe(q_i.in, code_i);                        // a failure moved out to it
     c_step = q_i.in + (q_i.in - q_i.out);                  // a failure at in stepped inward

@@ -19,7 +19,7 @@
 //   0x04 PWRUP_WAIT    rw  [15:0] power-up wait, word clocks [16]
 //   0x05 ZQ_SETTLE     rw  [7:0] ZQ settle after each code change, word clocks [4]
 //   0x06 ZQ_TIMEOUT    rw  [15:0] time-out of each ZQ phase, word clocks [256]
-//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [8000]
+//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [16000]
 //   0x08 SETTLE        rw  [7:0] training settle after each code change, word clocks [2]
 //   0x09 LOCK_WORDS    rw  [7:0] V, consecutive error-free words that lock a checker [16]
 //                          (16 words: every phase of PRBS7 at each slicer)
@@ -42,18 +42,19 @@
 //   0x17 CYC_TOTAL     ro  [15:0] word clocks from leaving idle to done
 //   0x80 + 16 k, bit k (0..7):
 //     +0 VREF          rw* [6:0] vref code [70] (vref = VDDQ (70 + code) / 200)
-//     +1 TRIM_E        rw* [5:0] even slicer's trim, sign-magnitude (t5 = 1: threshold up) [0]
-//     +2 TRIM_O        rw* [5:0] odd slicer's trim [0]
+//     +1 TRIM_E        rw* [6:0] even slicer's trim, two's complement -64..+63, the slicer's t6:t0
+//                          (t6 the sign, weight -64; the threshold rises with the code) [0]
+//     +2 TRIM_O        rw* [6:0] odd slicer's trim, as TRIM_E [0]
 //     +3 STROBE        rw* [4:0] strobe code [16]
 //     +4 BIT_STATUS    ro  vref_train_bit's status word
 //     +5 ERR_E         ro  [15:0] even slicer's error count (saturating)
 //     +6 ERR_O         ro  [15:0] odd slicer's error count
 //     +7 WIN_VREF      ro  [6:0] lo_e, [14:8] hi_e, [22:16] lo_o, [30:24] hi_o (vref codes)
-//     +8 WIN_TRIM      ro  [5:0] t_up_e, [13:8] t_up_o, [21:16] t_dn_e, [29:24] t_dn_o
-//                          (two's complement)
+//     +8 WIN_TRIM      ro  [6:0] t_up_e, [14:8] t_up_o, [22:16] t_dn_e, [30:24] t_dn_o
+//                          (two's complement, -64..+63)
 //     +9 WIN_STROBE    ro  [4:0] strobe lo, [12:8] strobe hi, [22:16] V*, [30:24] H
-//     +A WIN_PROBE     ro  [6:0] the upper probe's vref, [14:8] the lower probe's, [18:16] the
-//                          upper probe's moves, [22:20] the lower probe's
+//     +A WIN_PROBE     ro  [6:0] the upper probe's vref, [14:8] the lower probe's, [19:16] the
+//                          upper probe's moves (0..8), [23:20] the lower probe's
 // The bit codes are written only while no bit trains (train_busy_i = 0), the ZQ codes only while
 // ZQ calibration does not run (zq_busy_i = 0), so a test or the lane can force them between runs.
 module regs #(
@@ -118,8 +119,8 @@ module regs #(
   input  logic [NumBits-1:0]       trained_i,
   input  logic [NumBits-1:0]       failed_i,
   input  logic [NumBits-1:0][6:0]  vref_i,
-  input  logic [NumBits-1:0][5:0]  trim_even_i,
-  input  logic [NumBits-1:0][5:0]  trim_odd_i,
+  input  logic [NumBits-1:0][6:0]  trim_even_i,
+  input  logic [NumBits-1:0][6:0]  trim_odd_i,
   input  logic [NumBits-1:0][4:0]  strobe_i,
   input  logic [NumBits-1:0][31:0] bit_status_i,
   input  logic [NumBits-1:0][15:0] err_even_i,
@@ -291,8 +292,8 @@ module regs #(
     bit_rdata = '0;
     unique case (fld)
       FldVref:      bit_rdata = {25'd0, vref_i[bit_k]};
-      FldTrimE:     bit_rdata = {26'd0, trim_even_i[bit_k]};
-      FldTrimO:     bit_rdata = {26'd0, trim_odd_i[bit_k]};
+      FldTrimE:     bit_rdata = {25'd0, trim_even_i[bit_k]};
+      FldTrimO:     bit_rdata = {25'd0, trim_odd_i[bit_k]};
       FldStrobe:    bit_rdata = {27'd0, strobe_i[bit_k]};
       FldStatus:    bit_rdata = bit_status_i[bit_k];
       FldErrE:      bit_rdata = {16'd0, err_even_i[bit_k]};
@@ -319,7 +320,7 @@ module regs #(
       pwrup_wait_q    <= 16'd16;
       zq_settle_q     <= 8'd4;
       zq_timeout_q    <= 16'd256;
-      train_timeout_q <= 16'd8000;
+      train_timeout_q <= 16'd16000;
       settle_q        <= 8'd2;
       lock_words_q    <= 8'd16;
       lock_wait_q     <= 8'd40;

@@ -14,9 +14,11 @@
 // the eye does not end it either (the run that follows grows the longest again). clear_i starts
 // a new sweep (it wins over upd_i). The engine's start clears every tracker.
 //
-// Sizes: pos is 7-bit signed (the trim sweep's -31..+31 and the vref sweep's 0..62 fit). A sweep
-// has at most 63 trials (the trim sweeps; the vref and strobe sweeps 32), so a run's length and
-// the fail count fit 6 bits.
+// Sizes: pos is 7-bit signed (the trim sweeps' -64..+63 and the vref and strobe sweeps' 0..31
+// fit). A trim sweep has at most 65 trials (every second code, TrimStep, and +63), the vref and
+// strobe sweeps 32; a run's length takes 8 bits, so that a trim sweep of every code (128 trials,
+// a run of 128 longer than one of 127) would fit too; the fail count saturates at 63, above any
+// early stop that the sweeps use.
 module run_track
   import vref_train_pkg::*;
 (
@@ -29,10 +31,10 @@ module run_track
 );
 
   always_comb begin
-    logic [5:0]        len1;
+    logic [7:0]        len1;
     logic signed [6:0] start1;
-    len1   = q_i.cur_len + 6'd1;
-    start1 = (q_i.cur_len == 6'd0) ? pos_i : q_i.cur_start;
+    len1   = q_i.cur_len + 8'd1;
+    start1 = (q_i.cur_len == 8'd0) ? pos_i : q_i.cur_start;
     d_o    = q_i;
     if (clear_i) begin
       d_o = '0;

@@ -15,8 +15,9 @@
 // from the even slicer and odd positions from the odd slicer (the deserialiser, a later part, is
 // not built: these words are inputs). zq_cmp_i is the ZQ comparator (a slicer clocked on clk_i).
 //
-// Codes to the analog (all registers): per bit vref_o (7 bits), trim_even_o and trim_odd_o (6 bits,
-// sign-magnitude, t5 = 1: threshold up), strobe_o (5 bits); boost_o (2 bits); zq_u_o, zq_w_o
+// Codes to the analog (all registers): per bit vref_o (7 bits), trim_even_o and trim_odd_o (7 bits,
+// two's complement -64..+63, the slicer's t6:t0 as is: t6 the sign, weight -64, the threshold
+// rising with the code), strobe_o (5 bits); boost_o (2 bits); zq_u_o, zq_w_o
 // (active-high), zq_un_o = ~zq_u_o (the pull-up legs' active-low code, driver and ODT), zq_sel_o
 // (0: pull-up phase, 1: pull-down phase of the comparator's sense node).
 //
@@ -69,8 +70,8 @@ module vepod_ctrl (
   input  logic [7:0][15:0] rx_data_i,
   // codes
   output logic [7:0][6:0]  vref_o,
-  output logic [7:0][5:0]  trim_even_o,
-  output logic [7:0][5:0]  trim_odd_o,
+  output logic [7:0][6:0]  trim_even_o,
+  output logic [7:0][6:0]  trim_odd_o,
   output logic [7:0][4:0]  strobe_o,
   output logic [1:0]       boost_o,
   output logic [4:0]       zq_u_o,

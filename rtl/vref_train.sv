@@ -39,18 +39,20 @@
 // Steps (tr_phase_e): lock (with up to twelve tries: vref 70, 30, 110, each with strobe 16, 24, 8,
 // 0, each waiting lock_wait_i word clocks after the resynchronisation for every bit not yet
 // locked), strobe centring (even strobe codes 0..30), coarse vref (codes 0, 4, .., 124: the
-// position is the index 0..31), upper probe (trims -31..+31), lower probe (trims +31..-31),
-// strobe (0..31); then each bit's strobe window is verified and the bit has trained. A probe's
-// step is repeated (its sweep, then the verification of the edges it found) while some bit's
-// probe has moved (its redo flag: an edge at the end of the trims' range, or no error-free
-// trim); the bits whose edges are verified wait (hold). What each step finds, and the status
-// words: vref_train_bit's header.
+// position is the index 0..31), upper probe (trims -64, -62, .., +62, +63: every second code,
+// TrimStep), lower probe (no sweep at first: it verifies the lower edges that the upper probe's
+// sweeps found), strobe (0..31); then each bit's strobe window is verified and the bit has
+// trained. A probe's step is repeated (its sweep, then the verification of the edges it found)
+// while some bit's probe has moved (its redo flag: an edge verified at the end of the trims'
+// range); the bits whose edges are verified wait (hold). The repeated sweeps: the upper probe's
+// from -64 again, the lower probe's from trim 0 down to -64. What each step finds, and the
+// status words: vref_train_bit's header.
 //
 // Codes to the analog: each bit's registers, but while a bit takes part in a sweep, the code the
 // sweep moves is the engine's position (vref in the vref sweep, both trims in the trim sweeps,
-// the strobe in the two strobe sweeps). Trims leave in sign-magnitude (t5 = 1: threshold up).
-// While a bit does not train (never run, trained or failed), its codes are written through
-// we_*_i (trims in sign-magnitude).
+// the strobe in the two strobe sweeps). Trims leave as they are kept, 7-bit two's complement
+// (-64..+63), the slicer's t6:t0. While a bit does not train (never run, trained or failed), its
+// codes are written through we_*_i (trims in the same form, wdata_i[6:0]).
 //
 // Each bit's checker is driven by the engine while that bit trains, and otherwise by the
 // sequencer and the register interface (mis_*_i: the mission's count, and the clear and resync
@@ -91,8 +93,8 @@ module vref_train
   input  logic [6:0]               wdata_i,
   // codes
   output logic [NumBits-1:0][6:0]  vref_o,
-  output logic [NumBits-1:0][5:0]  trim_even_o,
-  output logic [NumBits-1:0][5:0]  trim_odd_o,
+  output logic [NumBits-1:0][6:0]  trim_even_o,
+  output logic [NumBits-1:0][6:0]  trim_odd_o,
   output logic [NumBits-1:0][4:0]  strobe_o,
   // checkers
   output logic [NumBits-1:0]       locked_o,
@@ -166,13 +168,11 @@ module vref_train
   bit_state_t        w_st_q;
   // a sweep's trial pass that has written its last bit and left no bit sweeping
   logic              none_q, none_d, any_after;
-  // which code the engine sweeps (registers, from the engine's next state), and the position in
-  // the trims' sign-magnitude form
+  // which code the engine sweeps (registers, from the engine's next state)
   logic              sw_vref_q, sw_trim_q, sw_strobe_q;
-  logic [5:0]        pos_sm_q;
 
   // the sweep now: its step, last code and trial length
-  logic signed [6:0] step, last_pos;
+  logic signed [6:0] step, last_pos, next_pos;
   logic [15:0]       trial_n;
   logic              settled, counted, lock_timeout, last;
   logic              t_resync, t_clear, t_count;
@@ -192,13 +192,13 @@ module vref_train
         trial_n  = trial_vref_i;
       end
       PhTrimUp: begin
-        step     = 7'sd1;
-        last_pos = 7'sd31;
+        step     = TrimStep;
+        last_pos = TrimMax;
         trial_n  = trial_trim_i;
       end
       PhTrimDn: begin
-        step     = -7'sd1;
-        last_pos = -7'sd31;
+        step     = -TrimStep;
+        last_pos = TrimMin;
         trial_n  = trial_trim_i;
       end
       PhStrobe: begin
@@ -226,17 +226,10 @@ module vref_train
   assign counted      = ({1'b0, wait_q} + 17'd1 >= {1'b0, trial_n});
   assign lock_timeout = ({8'd0, wait_q} + 24'd1 >= {16'd0, lock_wait_i});
   assign last         = (pos_q == last_pos);
-
-  // tc is -31..+31 (never -32), so the magnitude fits t4:t0
-  function automatic logic [5:0] tc_to_sm(input logic signed [5:0] tc);
-    logic [4:0] mag;
-    mag = (tc > 6'sd0) ? tc[4:0] : 5'(-tc);
-    tc_to_sm = {tc > 6'sd0, mag};
-  endfunction
-
-  function automatic logic signed [5:0] sm_to_tc(input logic [5:0] sm);
-    sm_to_tc = sm[5] ? $signed({1'b0, sm[4:0]}) : -$signed({1'b0, sm[4:0]});
-  endfunction
+  // the next position: a step on, or the sweep's last code when a step would pass it (the trim
+  // sweeps: +62, then +63)
+  assign next_pos     = (step > 7'sd0) ? ((pos_q > last_pos - step) ? last_pos : pos_q + step)
+                                       : ((pos_q < last_pos - step) ? last_pos : pos_q + step);
 
   // a bit's state after reset: never run, its codes at their reset values
   function automatic bit_state_t bit_reset();
@@ -405,7 +398,7 @@ module vref_train
           if (last) begin
             state_d = StWait;
           end else begin
-            pos_d   = pos_q + step;
+            pos_d   = next_pos;
             state_d = StSettle;
           end
         end else begin
@@ -448,7 +441,7 @@ module vref_train
                 end
                 PhVref: begin
                   phase_d = PhTrimUp;
-                  pos_d   = -7'sd31;
+                  pos_d   = TrimMin;
                 end
                 default: begin
                   // the edges' verification, or, when no bit verifies (every bit's probe moved,
@@ -463,11 +456,15 @@ module vref_train
             EvNext: begin
               vfy_d = 1'b0;
               if (rep_q) begin
-                // the probe's sweep again, for the bits whose probe moved
-                pos_d = (phase_q == PhTrimUp) ? -7'sd31 : 7'sd31;
+                // the probe's sweep again, for the bits whose probe moved: the upper probe's
+                // from -64, the lower probe's from the trims' middle (vref_train_bit's header)
+                pos_d = (phase_q == PhTrimUp) ? TrimMin : 7'sd0;
               end else if (phase_q == PhTrimUp) begin
+                // the lower probe's step begins with the verification of the lower edges that
+                // the upward sweeps found: no sweep, straight to its calculation
                 phase_d = PhTrimDn;
-                pos_d   = 7'sd31;
+                pos_d   = 7'sd0;
+                state_d = StCalc;
               end else begin
                 phase_d = PhStrobe;
                 pos_d   = 7'sd0;
@@ -586,10 +583,10 @@ module vref_train
           t.vref = wdata_i;
         end
         if (we_trim_e_i[k]) begin
-          t.trim_e = sm_to_tc(wdata_i[5:0]);
+          t.trim_e = wdata_i;
         end
         if (we_trim_o_i[k]) begin
-          t.trim_o = sm_to_tc(wdata_i[5:0]);
+          t.trim_o = wdata_i;
         end
         if (we_strobe_i[k]) begin
           t.strobe = wdata_i[4:0];
@@ -639,7 +636,6 @@ module vref_train
       sw_vref_q   <= 1'b0;
       sw_trim_q   <= 1'b0;
       sw_strobe_q <= 1'b0;
-      pos_sm_q    <= '0;
       rk_q     <= '0;
       r_st_q   <= bit_reset();
       r_ev_q   <= tr_event_e'(EvNone);
@@ -679,7 +675,6 @@ module vref_train
                      ((phase_d == PhTrimUp) || (phase_d == PhTrimDn));
       sw_strobe_q <= !vfy_d && (state_d != StIdle) &&
                      ((phase_d == PhStrobe) || (phase_d == PhCentre));
-      pos_sm_q    <= tc_to_sm(pos_d[5:0]);
       rk_q     <= rk_d;
       r_st_q   <= r_st_d;
       r_ev_q   <= r_ev_d;
@@ -739,14 +734,13 @@ module vref_train
     );
 
     // the code that a sweep moves is the engine's position while the engine sweeps and the bit
-    // trains (a bit whose own sweep has ended shows it too, with its trackers frozen: no trial
-    // reads its codes until the next step sets them); the selects and the position's
-    // sign-magnitude form are registers of their own, so that each code leaves through one
-    // multiplexer
+    // trains (a bit whose own sweep has ended, or that does not sweep in this step, shows it too,
+    // with its trackers frozen: no trial reads its codes until the next step sets them); the
+    // selects are registers of their own, so that each code leaves through one multiplexer
     assign sweeping = alive[k];
     assign vref_o[k]      = (sw_vref_q && sweeping) ? {pos_q[4:0], 2'b00} : b.vref;
-    assign trim_even_o[k] = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_e);
-    assign trim_odd_o[k]  = (sw_trim_q && sweeping) ? pos_sm_q : tc_to_sm(b.trim_o);
+    assign trim_even_o[k] = (sw_trim_q && sweeping) ? pos_q : b.trim_e;
+    assign trim_odd_o[k]  = (sw_trim_q && sweeping) ? pos_q : b.trim_o;
     assign strobe_o[k]    = (sw_strobe_q && sweeping) ? pos_q[4:0] : b.strobe;
 
     assign locked_o[k]    = chk_locked[k];
@@ -760,14 +754,14 @@ module vref_train
     assign status_o[k]    = {5'd0, b.ph, 1'b0, b.cut, b.ltry, 1'b0, chk_locked[k], b.fmask,
                              b.reason, 2'd0, b.result};
     assign win_vref_o[k]  = {1'd0, b.vhi_o, 1'd0, b.vlo_o, 1'd0, b.vhi_e, 1'd0, b.vlo_e};
-    assign win_trim_o[k]  = {2'd0, b.tdn_o, 2'd0, b.tdn_e, 2'd0, b.tup_o, 2'd0, b.tup_e};
+    assign win_trim_o[k]  = {1'd0, b.tdn_o, 1'd0, b.tdn_e, 1'd0, b.tup_o, 1'd0, b.tup_e};
     assign win_strobe_o[k] = {1'd0, b.half, 1'd0, b.vstar, 3'd0, b.shi, 3'd0, b.slo};
-    assign win_probe_o[k]  = {9'd0, b.mv_dn, 1'd0, b.mv_up, 1'd0, b.vdn, 1'd0, b.vup};
+    assign win_probe_o[k]  = {8'd0, b.mv_dn, b.mv_up, 1'd0, b.vdn, 1'd0, b.vup};
 
     // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
     logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
-    assign unused_state    = ^{b.vf, b.hold, b.in_up, b.in_dn, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
+    assign unused_state    = ^{b.vf, b.hold, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
   assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);

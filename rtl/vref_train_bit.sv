@@ -7,16 +7,20 @@
 // Codes (bit_state_t, to the analog through vref_train):
 //   vref     7-bit vref DAC code, 0..127, vref = VDDQ (70 + code) / 200 (reset 70, 70 % of VDDQ);
 //            the search uses codes 0..125, DDR5's VrefDQ range (35 % to 97.5 % of VDDQ)
-//   trim_*   each slicer's signed trim, two's complement here, -31..+31 (reset 0); the slicer takes
-//            it in sign-magnitude (t5 = 1: the threshold moves up), vref_train converts
+//   trim_*   each slicer's trim, 7-bit two's complement, -64..+63 (reset 0), the code t6:t0 that
+//            the slicer takes as is (circuits/rx/slicer.sp: t6 the sign, weight -64; the trip
+//            point rises with the code, about (2 s + 1) x 1.0 mV at tt, +-120 mV over the range,
+//            +-100 mV at ss, +-150 mV at ff, linear)
 //   strobe   5-bit strobe delay code, 0..31 (reset 16)
 // While the bit takes part in a sweep (run), the code that the sweep moves is the engine's
 // position, not this register (vref_train's header).
 //
-// The search, step by step (the engine's header gives the trials and their timing). With the
-// threshold referred to the pad Th_s = vref + (offset_s + k t_s) / G, a slicer is error-free while
-// Th_s lies inside the eye; the search measures each slicer's two edges at two vref codes, the
-// probes, and only ever uses an edge that a sweep found inside its range.
+// The search, step by step (the engine's header gives the trials and their timing). A slicer is
+// error-free while its threshold, trip(trim) + its offset at its input, lies inside the eye that
+// it sees at its input at that vref. With the trim reaching past the eye's edges, the search
+// measures both edges of each slicer with its own trim at one vref code, at the slicer's own
+// input, where the slicer's offset after training is defined (the trip point less the centre of
+// the eye the slicer sees), and uses only edges verified inside the trims' range.
 // 0. Lock: trims 0; twelve tries: vref 70 with strobes 16, 24, 8, 0 (tries 0..3), vref 30 with
 //    the same four (4..7), vref 110 with the same four (8..11). The engine resynchronises the
 //    checkers of the bits that have not locked, and a bit locks when its checker does within
@@ -31,26 +35,62 @@
 // 1. Coarse vref search (PhVref): trims 0, vref codes 0, 4, 8, ..., 124 (the engine's index
 //    0..31); for each slicer the longest run of error-free codes, [lo_s, hi_s]. V* = (lo_e + hi_e
 //    + lo_o + hi_o) / 4 and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4 (both whole codes, since each
-//    code is 4 x its index), H limited so that V* - H >= 0 and V* + H <= 124. The probes: vup =
-//    V* + H, vdn = V* - H (their sum 2 V*, even).
-// 2. Upper probe (PhTrimUp): vref = vup; both trims swept -31 to +31 together, each slicer on its
-//    own errors. A slicer whose run ends at +31 has not shown its edge: vup moves up by 8 codes
-//    (to 126 at most, 127 when vup is odd, so that vup + vdn stays even: the DAC's top codes,
-//    98 % and 98.5 % of VDDQ, serve the probe, never a trained code) and the probe's sweep is
-//    repeated for the bit; a slicer with no error-free trim moves vup down by 8 (not below V*).
-//    A probe moves one way only, four times at most: a move that cannot be made fails the bit
-//    ("an upper edge beyond the reach of vref and trims" for an edge, "no error-free trim code
-//    at the upper probe" for a slicer without one). Once both slicers' runs end inside the range,
-//    t_up_s = the upper end of the longest run, verified by bisection with long trials
-//    (edge_bisect: between a code 8 inward of the sweep's edge, not past the run's start, and the
-//    failing code next to it; then stepwise inward if that inner code itself fails).
-// 3. Lower probe (PhTrimDn): vref = vdn; both trims swept +31 down to -31; mirrored: an edge at
-//    -31 moves vdn down by 8 (to 0 at least, 1 when odd), no error-free trim up by 8 (not above
-//    V*); t_dn_s = the lower end of the longest run, verified.
+//    code is 4 x its index), H limited so that V* - H >= 0 and V* + H <= 124. H is a window
+//    readback only (WIN_STROBE). Both probes start at V*: vup = vdn = V*.
+// 2. Upper probe (PhTrimUp): vref = vup; both trims swept upward from -64 to +63 together, in
+//    steps of 2 codes (TrimStep; the last step, 62 to 63, is 1), each slicer on its own errors;
+//    for each slicer its longest error-free run [start, end]. A slicer with none fails the bit
+//    ("no error-free trim code at the upper probe": its probe could only move inward, toward
+//    V*, and it starts at V* and moves outward only). Each slicer's upper edge is verified by
+//    bisection with long trials (edge_bisect) between out, the sweep's next code after the
+//    run's end (+64, one beyond the range, when the run reached +63), and in, 16 codes below
+//    out (EdgeSpan), not below the run's start; then stepwise inward if in itself fails. A
+//    verified edge at +63 (that code passed a long trial) is not the eye's edge: vup moves up
+//    by 2 codes (ProbeStep; to 126 at most, 127 when vup is odd, so that the probes' sum stays
+//    even: the DAC's top codes, 98 % and 98.5 % of VDDQ, serve the probe, never a trained code)
+//    and the sweep, from -64 again, and the verification are repeated for the bit. The decision
+//    to move is taken on the verified edge, not on the sweep's: a short trial can pass beyond
+//    the true edge, so a run that reaches +63 in the sweep may still end inside the range.
+//    At most 8 moves (MovesMax): 16 codes, 56 mV at the pad, about 35 mV at the slicer through
+//    the CTLE's gain, beyond the trims' +-120 mV (+-100 mV at ss). That covers an edge as far
+//    out as the eye's half height at the slicer (about 110 mV at tt, 92 mV at ss: the CTLE-output
+//    eye heights 221 and 184 mV) plus 3 sigma of a slicer's offset against its bit's V* (V* takes
+//    the mean of the bit's two slicers, so that offset's sigma is the pair's 17 mV / sqrt(2), 12
+//    mV), which the trims alone do not (at tt 10 mV beyond 110 mV, at ss 8 mV), and an eye offset
+//    against V* by a vref window that the coarse sweep's range cut (a receive path offset by
+//    -150 mV at the pad took 5 moves on the model). A move that cannot be made fails the bit ("an
+//    upper edge beyond the reach of vref and trims").
+//    Each upward sweep also holds both lower edges, its runs' starts. The first sweep's, at V*
+//    (where vdn is), are kept as the lower probe's; a later sweep's, at a moved vup, replace
+//    them, with vdn = that vup, when both lie above -64 in the sweep. So a bit whose upper edges
+//    alone lay beyond the range at V* has both edges of each slicer measured at one vref code,
+//    the upper probe's last, and trains there; the lower probe follows the upper one only that
+//    way, and then never moves down (its edges lie above -64).
+//    The span: a short sweep trial (4 words, 32 of PRBS7's 127 phases at a slicer) can miss the
+//    worst patterns and pass beyond the true edge; on the loop model (the block figures with a
+//    2 mV trim step) such a trial passed at most 7.5 codes (14 mV) beyond the true edge at tt,
+//    5.7 at ff and 18.5 (29 mV) at ss (vref 66 to 78, strobe 14 to 20, every trial phase;
+//    docs/notes/logic-trim7-search.md). With out - in = 16 the bisection takes four halvings
+//    (and one more trial when none of them passed), as the former span of 8 at single-code
+//    sweeps did (out - in 9), and holds the misses of tt and ff with the sweep's step; a larger
+//    miss costs a long trial a code of the stepwise walk.
+// 3. Lower probe (PhTrimDn): vref = vdn. The step begins with no sweep: the lower edges that
+//    step 2 kept are verified as in step 2, mirrored (out, the run's start less 2, or -65 when
+//    it was -64; in, 16 above out, not above the verified upper edge). A verified edge at -64
+//    moves vdn down by 2 (to 0 at least, 1 when odd; at most 8 moves; a move that cannot be
+//    made fails the bit: "a lower edge beyond it") and the bit sweeps both trims from 0 (the
+//    middle) downward to -64 in steps of 2, the longest run's lower end then verified the same
+//    way, and so on. The sweep starts at the middle: a move shifts the eye at the slicer by
+//    about 2 trim codes, and the run at the code before reached -64 from above the middle, so
+//    the middle lies inside it; the sweep then takes 33 trials, not 64. A slicer with no
+//    error-free trim fails the bit ("no error-free trim code at the lower probe").
 // 4. vref = (vup + vdn) / 2, trim_s = round((t_up_s + t_dn_s) / 2), halves rounded up (toward
-//    +31). The upper edge met at vup and the lower edge met at vdn put (vup + vdn) / 2 +
-//    (offset + k trim_s) / G at the eye's centre, whatever the probes' distance from V*, as long
-//    as vref is the probes' midpoint (so the probes' sum is kept even).
+//    +63). With no move, or an upper probe that the lower one followed, both edges are met at
+//    one vref code and the trim is the midpoint of the eye at the slicer's input there; after a
+//    lower probe's moves the edges met at vup and vdn put (vup + vdn) / 2 + the slicer's
+//    threshold at the eye's centre in the pad's terms, as long as vref is the probes' midpoint
+//    (the probes' sum stays even: both start at V*, the lower one takes the upper one's code or
+//    moves by 2).
 // 5. Strobe (PhStrobe): at these codes the strobe swept 0..31; a code passes when both slicers
 //    are error-free; the longest run's upper end is verified with long trials (stepping down
 //    while it fails), then its lower end (stepping up); strobe = round((lo + hi) / 2), halves
@@ -60,10 +100,10 @@
 // every code. A step in which a slicer has no error-free code (none in the vref or strobe sweep,
 // or none left when its verification reaches the run's other end) fails the bit with that step
 // and slicer in the status; the bit's codes return to their reset values. The status flags a vref
-// window cut by the search's range (lo at 0 or hi at 124), a limited H, a trim edge found at the
-// end of the trims' range in some sweep of a probe (so that probe moved), and a strobe window at
-// 0 or 31. The engine's abort (the sequencer's training time-out) fails a bit still training with
-// reason "stopped" (vref_train).
+// window cut by the search's range (lo at 0 or hi at 124), a limited H, a trim edge verified at
+// the end of the trims' range at some code of a probe (so that probe moved), and a strobe window
+// at 0 or 31. The engine's abort (the sequencer's training time-out) fails a bit still training
+// with reason "stopped" (vref_train).
 //
 // Events (vref_train_pkg's tr_event_e), each acting on a bit that trains (result 1) only; a bit
 // that does not train is left as it is, except by EvStart:
@@ -72,13 +112,15 @@
 //   EvCentre  the lock ends (locked_i as the wait ended); the centring sweep begins
 //   EvTrial   a sweep's trial at pos_i (last_i: the sweep's last code) with the flags err_*_i
 //   EvVtrial  a verification's long trial with the flags err_*_i: the trims' bisections take it
-//             and give the next trims, or the strobe window's ends step
+//             and give the next trims (and, once both edges are verified, an edge at the end of
+//             the range moves the probe: redo), or the strobe window's ends step
 //   EvCalc    every bit's sweep of step phase_i has ended: its calculation, or the start of its
-//             edges' verification (the bisections' load and their first trims)
-//   EvNext    every bit's trim edges at the probe phase_i are verified, or its probe moved: a
-//             bit whose probe moved (redo) sweeps it again, the others keep their edges and wait
-//             (hold) while the engine repeats the step (phase_n_i = phase_i), else the next
-//             sweep's codes
+//             edges' verification (the bisections' load and their first trims; in step 2 the
+//             lower edges kept)
+//   EvNext    every bit's trim edges at the probe phase_i are verified, and the bits whose probe
+//             moved (redo) sweep it again, while the others keep their edges and wait (hold) as
+//             the engine repeats the step (phase_n_i = phase_i); else the next step's codes (on
+//             leaving step 2, the lower edges kept go into the trackers, for step 3 to verify)
 // run (in the state) says whether the bit takes part in the engine's step that follows.
 //
 // Status word (vref_train builds it from the state):
@@ -90,17 +132,18 @@
 //   [10]    checker locked (live)
 //   [15:12] the lock try that locked (0..11: vref 70, 30, 110 in [15:14] = 0, 1, 2, strobe 16,
 //           24, 8, 0 in [13:12] = 0..3)
-//   [22:16] cut by the range: vref window, H limited, t_up_e, t_up_o, t_dn_e, t_dn_o (found at the
-//           end of the trims' range in some sweep: that probe moved), strobe window
+//   [22:16] cut by the range: vref window, H limited, t_up_e at +63, t_up_o at +63, t_dn_e at
+//           -64, t_dn_o at -64 (verified at the end of the trims' range at some code of the
+//           probe: that probe moved), strobe window
 //   [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe, 5 strobe centring):
 //           the engine's step as of the bit's last event (phase_n_i), the one it ended in after
-// Windows: lo/hi of each slicer's vref window, V* and H; t_up, t_dn of each slicer; the strobe
-// window's lo and hi; the probes' codes and moves (the register map's WIN_VREF, WIN_TRIM,
-// WIN_STROBE, WIN_PROBE).
+// Windows: lo/hi of each slicer's vref window, V* and H; t_up, t_dn of each slicer (7-bit two's
+// complement); the strobe window's lo and hi; the probes' codes and moves (the register map's
+// WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE).
 //
 // Logic depth: the widest calculation is V* and H (a 4-input 7-bit sum, two compares and a 7-bit
-// add); the probes' moves (an add, a compare, a mux) and the bisections' load and first probe
-// (an add, a compare, a mux, an add) next.
+// add); the bisections' load and first probe (an 8-bit add, a compare, a mux, an add) and the
+// probes' moves (an add, a compare) next.
 module vref_train_bit
   import vref_train_pkg::*;
 (
@@ -118,34 +161,36 @@ module vref_train_bit
   output bit_state_t        st_o
 );
 
-  // edge verification at a probe: from the sweep's edge and a code EdgeSpan inward of it
-  localparam logic signed [6:0] EdgeSpan = 7'sd8;
+  // edge verification at a probe: between the sweep's next code after its edge (out) and a code
+  // EdgeSpan inward of it (in): four halvings (the header says why)
+  localparam logic signed [7:0] EdgeSpan = 8'sd16;
   // a probe's move (vref codes; even, so that the probes' sum stays even), the moves allowed,
   // the highest vref code of the coarse sweep, and the highest that an upper probe may move to
   // (126, 127 when odd: the DAC's 98 % and 98.5 % of VDDQ, above DDR5's range; a trained code,
   // the probes' midpoint, is at most 125)
-  localparam logic [6:0] ProbeStep = 7'd8;
-  localparam logic [2:0] MovesMax  = 3'd4;
+  localparam logic [6:0] ProbeStep = 7'd2;
+  localparam logic [3:0] MovesMax  = 4'd8;
   localparam logic [6:0] VrefTop   = 7'd124;
   localparam logic [6:0] ProbeTop  = 7'd126;
 
-  logic              alive, strobe_ph, trim_ph, pass_e, pass_o, stop_e, stop_o, early_stop;
-  logic              trk_clear, trk_upd, eb_load, eb_upd;
-  trk_t              trk_e_d, trk_o_d;
+  logic              alive, strobe_ph, trim_ph, up_ph, pass_e, pass_o, stop_e, stop_o;
+  logic              early_stop, trk_clear, trk_upd, eb_load, eb_upd;
+  trk_t              trk_e_d, trk_o_d, trk_dn_e, trk_dn_o;
   eb_t               eb_e_d, eb_o_d;
   logic signed [6:0] start_e, start_o, end_e, end_o;
-  logic signed [6:0] eb_in_e, eb_in_o, eb_out_e, eb_out_o, outward;
-  logic signed [6:0] eb_code_e, eb_code_o, eb_edge_e, eb_edge_o;
+  logic signed [7:0] range_end, lim_e, lim_o;
+  logic signed [7:0] eb_in_e, eb_in_o, eb_out_e, eb_out_o;
+  logic signed [7:0] eb_code_e, eb_code_o, eb_edge_e, eb_edge_o;
   logic              eb_done_e, eb_done_o, eb_lost_e, eb_lost_o;
   logic [6:0]        vstar_c, h0_c, hmax_c, half_c;
-  logic signed [6:0] tsum_e, tsum_o, tr_e, tr_o;
-  logic signed [5:0] tdn_now_e, tdn_now_o;
+  logic signed [7:0] tsum_e, tsum_o, tr_e, tr_o;
+  logic signed [6:0] tdn_now_e, tdn_now_o, tup_now_e, tup_now_o;
   logic [7:0]        vmid;
   logic [5:0]        ssum, csum;
   logic [3:0]        try_n;
-  logic              repeat_step, cut_e, cut_o, none_e, none_o;
-  logic [6:0]        up_lim, dn_lim, up_out, up_in, dn_out, dn_in;
-  logic              up_out_ok, up_in_ok, dn_out_ok, dn_in_ok;
+  logic              repeat_step, none_e, none_o, low_in, cut_e, cut_o;
+  logic [6:0]        up_lim, dn_lim;
+  logic              up_ok, dn_ok;
   logic              unused_bits;
 
   // the strobe code of each lock try (its two low bits) and its vref code (its two high bits)
@@ -168,7 +213,8 @@ module vref_train_bit
 
   assign alive     = (st_i.result == 2'd1);
   assign strobe_ph = (phase_i == PhStrobe) || (phase_i == PhCentre);
-  assign trim_ph   = (phase_i == PhTrimUp) || (phase_i == PhTrimDn);
+  assign up_ph     = (phase_i == PhTrimUp);
+  assign trim_ph   = up_ph || (phase_i == PhTrimDn);
   assign start_e   = st_i.trk_e.best_start;
   assign start_o   = st_i.trk_o.best_start;
   assign end_e     = st_i.trk_e.best_end;
@@ -179,9 +225,9 @@ module vref_train_bit
   assign pass_o = !err_o_i;
   // a slicer may stop its sweep when it has a run and this failing trial makes E failures since
   // its run last grew
-  assign stop_e = (st_i.trk_e.best_len != 6'd0) && !pass_e &&
+  assign stop_e = (st_i.trk_e.best_len != 8'd0) && !pass_e &&
                   ({2'b0, st_i.trk_e.fail_run} + 8'd1 >= stop_after_i);
-  assign stop_o = (st_i.trk_o.best_len != 6'd0) && !pass_o &&
+  assign stop_o = (st_i.trk_o.best_len != 8'd0) && !pass_o &&
                   ({2'b0, st_i.trk_o.fail_run} + 8'd1 >= stop_after_i);
   assign early_stop = (stop_after_i != 8'd0) && stop_e && (strobe_ph || stop_o);
 
@@ -224,56 +270,47 @@ module vref_train_bit
     half_c  = (h0_c < hmax_c) ? h0_c : hmax_c;
   end
 
-  // the probes' moves (steps 2 and 3): an edge at the end of the trims' range moves its probe
-  // outward, a slicer with no error-free trim inward; the limits keep the probe's parity (so the
-  // probes' sum stays even and their midpoint a code), outward within the search's codes, inward
-  // not past V*
-  assign cut_e  = (st_i.trk_e.best_len != 6'd0) && (end_e == ((phase_i == PhTrimUp) ? 7'sd31 :
-                                                                                -7'sd31));
-  assign cut_o  = (st_i.trk_o.best_len != 6'd0) && (end_o == ((phase_i == PhTrimUp) ? 7'sd31 :
-                                                                                -7'sd31));
-  assign none_e = (st_i.trk_e.best_len == 6'd0);
-  assign none_o = (st_i.trk_o.best_len == 6'd0);
+  // the trim sweeps (steps 2 and 3): no run, no error-free trim; an upward sweep whose runs both
+  // start above -64 holds both lower edges
+  assign none_e = (st_i.trk_e.best_len == 8'd0);
+  assign none_o = (st_i.trk_o.best_len == 8'd0);
+  assign low_in = (start_e != TrimMin) && (start_o != TrimMin);
+
+  // the probes' outward moves: each keeps its parity (so the probes' sum stays even and their
+  // midpoint a code) and the probe never passes its limit (126 or 127 up, 0 or 1 down), so a
+  // move is 2 codes whenever the probe is not at its limit; at most MovesMax moves
   assign up_lim = ProbeTop | {6'd0, st_i.vup[0]};
   assign dn_lim = {6'd0, st_i.vdn[0]};
-  always_comb begin
-    logic [7:0] up_t;
-    up_t      = {1'b0, st_i.vup} + {1'b0, ProbeStep};
-    up_out    = (up_t > {1'b0, up_lim}) ? up_lim : up_t[6:0];
-    // a probe moves one way only: a slicer that needs it back after a move (the other slicer
-    // moved it) cannot share it with the other, and the bit fails
-    up_out_ok = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax) &&
-                ((st_i.mv_up == 3'd0) || !st_i.in_up);
-    up_in     = st_i.vup - ProbeStep;
-    up_in_ok  = ({1'b0, st_i.vup} >= {1'b0, st_i.vstar} + {1'b0, ProbeStep}) &&
-                (st_i.mv_up != MovesMax) && ((st_i.mv_up == 3'd0) || st_i.in_up);
-    dn_out    = (st_i.vdn < dn_lim + ProbeStep) ? dn_lim : (st_i.vdn - ProbeStep);
-    dn_out_ok = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax) &&
-                ((st_i.mv_dn == 3'd0) || !st_i.in_dn);
-    dn_in     = st_i.vdn + ProbeStep;
-    dn_in_ok  = ({1'b0, st_i.vdn} + {1'b0, ProbeStep} <= {1'b0, st_i.vstar}) &&
-                (st_i.mv_dn != MovesMax) && ((st_i.mv_dn == 3'd0) || st_i.in_dn);
-  end
+  assign up_ok  = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax);
+  assign dn_ok  = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax);
 
-  // the trims' verification: from the sweep's edge (out: the next code, which failed) and a code
-  // EdgeSpan inward of it (in), not past the run's start (its limit)
-  assign outward = (phase_i == PhTrimUp) ? 7'sd1 : -7'sd1;
+  // the trims' verification, in 8 bits: out, the sweep's next code after its edge (the edge's
+  // code plus the sweep's step; the last step of a sweep to +63 is 1, and beyond the range's end
+  // out is the first code past it, where a trial is taken to fail); in, EdgeSpan inward of out,
+  // not past the run's start (the limit)
+  assign lim_e     = {start_e[6], start_e};
+  assign lim_o     = {start_o[6], start_o};
+  assign range_end = up_ph ? {TrimMax[6], TrimMax} : {TrimMin[6], TrimMin};
   always_comb begin
-    logic signed [6:0] in_e, in_o;
-    if (phase_i == PhTrimUp) begin
-      in_e    = end_e - EdgeSpan;
-      in_o    = end_o - EdgeSpan;
-      eb_in_e = (in_e < start_e) ? start_e : in_e;
-      eb_in_o = (in_o < start_o) ? start_o : in_o;
+    logic signed [7:0] e_e, e_o, in_e, in_o;
+    e_e = {end_e[6], end_e};
+    e_o = {end_o[6], end_o};
+    if (up_ph) begin
+      eb_out_e = (e_e + 8'sd2 > 8'sd63) ? e_e + 8'sd1 : e_e + 8'sd2;
+      eb_out_o = (e_o + 8'sd2 > 8'sd63) ? e_o + 8'sd1 : e_o + 8'sd2;
+      in_e     = eb_out_e - EdgeSpan;
+      in_o     = eb_out_o - EdgeSpan;
+      eb_in_e  = (in_e < lim_e) ? lim_e : in_e;
+      eb_in_o  = (in_o < lim_o) ? lim_o : in_o;
     end else begin
-      in_e    = end_e + EdgeSpan;
-      in_o    = end_o + EdgeSpan;
-      eb_in_e = (in_e > start_e) ? start_e : in_e;
-      eb_in_o = (in_o > start_o) ? start_o : in_o;
+      eb_out_e = (e_e - 8'sd2 < -8'sd64) ? e_e - 8'sd1 : e_e - 8'sd2;
+      eb_out_o = (e_o - 8'sd2 < -8'sd64) ? e_o - 8'sd1 : e_o - 8'sd2;
+      in_e     = eb_out_e + EdgeSpan;
+      in_o     = eb_out_o + EdgeSpan;
+      eb_in_e  = (in_e > lim_e) ? lim_e : in_e;
+      eb_in_o  = (in_o > lim_o) ? lim_o : in_o;
     end
   end
-  assign eb_out_e = end_e + outward;
-  assign eb_out_o = end_o + outward;
   assign eb_load  = (ev_i == EvCalc) && alive && trim_ph && !st_i.hold;
   // a verification's trial was at the trims, which are the bisections' codes (set to them at the
   // load and after each update)
@@ -283,10 +320,10 @@ module vref_train_bit
     .load_i (eb_load),
     .in_i   (eb_in_e),
     .out_i  (eb_out_e),
-    .limit_i(start_e),
+    .limit_i(lim_e),
     .upd_i  (eb_upd),
     .pass_i (pass_e),
-    .code_i ({st_i.trim_e[5], st_i.trim_e}),
+    .code_i ({st_i.trim_e[6], st_i.trim_e}),
     .q_i    (st_i.eb_e),
     .d_o    (eb_e_d),
     .code_o (eb_code_e),
@@ -299,10 +336,10 @@ module vref_train_bit
     .load_i (eb_load),
     .in_i   (eb_in_o),
     .out_i  (eb_out_o),
-    .limit_i(start_o),
+    .limit_i(lim_o),
     .upd_i  (eb_upd),
     .pass_i (pass_o),
-    .code_i ({st_i.trim_o[5], st_i.trim_o}),
+    .code_i ({st_i.trim_o[6], st_i.trim_o}),
     .q_i    (st_i.eb_o),
     .d_o    (eb_o_d),
     .code_o (eb_code_o),
@@ -311,16 +348,35 @@ module vref_train_bit
     .edge_o (eb_edge_o)
   );
 
-  // the trim and strobe calculations (steps 4, 5 and 0b); in step 4 the lower edges are the
-  // bisections' (the register tdn is written in the same event)
-  // the lower edges: the bisections' (the register tdn is written in the same event), or the
-  // ones kept while the bit waited for other bits' repeated sweeps
-  assign tdn_now_e = st_i.hold ? st_i.tdn_e : st_i.eb_e.in[5:0];
-  assign tdn_now_o = st_i.hold ? st_i.tdn_o : st_i.eb_o.in[5:0];
-  assign tsum_e = {st_i.tup_e[5], st_i.tup_e} + {tdn_now_e[5], tdn_now_e};
-  assign tsum_o = {st_i.tup_o[5], st_i.tup_o} + {tdn_now_o[5], tdn_now_o};
-  assign tr_e   = (tsum_e + 7'sd1) >>> 1;
-  assign tr_o   = (tsum_o + 7'sd1) >>> 1;
+  // a verified edge at the end of the trims' range (that code passed a long trial) is not an
+  // edge: its probe moves
+  assign cut_e = (eb_edge_e == range_end);
+  assign cut_o = (eb_edge_o == range_end);
+
+  // the edges as they stand at EvNext: the bisections' (the registers tup and tdn are written in
+  // the same event), or the ones kept while the bit waited for other bits' repeated sweeps
+  assign tup_now_e = st_i.hold ? st_i.tup_e : st_i.eb_e.in[6:0];
+  assign tup_now_o = st_i.hold ? st_i.tup_o : st_i.eb_o.in[6:0];
+  assign tdn_now_e = st_i.hold ? st_i.tdn_e : st_i.eb_e.in[6:0];
+  assign tdn_now_o = st_i.hold ? st_i.tdn_o : st_i.eb_o.in[6:0];
+  // the trackers for step 3, as a downward sweep would leave them: a run from the verified upper
+  // edge (best_start, the bisection's limit) down to the lower edge that an upward sweep found
+  always_comb begin
+    trk_dn_e            = '0;
+    trk_dn_e.best_len   = 8'd1;
+    trk_dn_e.best_start = tup_now_e;
+    trk_dn_e.best_end   = st_i.tdn_e;
+    trk_dn_o            = '0;
+    trk_dn_o.best_len   = 8'd1;
+    trk_dn_o.best_start = tup_now_o;
+    trk_dn_o.best_end   = st_i.tdn_o;
+  end
+
+  // the trim and strobe calculations (steps 4, 5 and 0b)
+  assign tsum_e = {st_i.tup_e[6], st_i.tup_e} + {tdn_now_e[6], tdn_now_e};
+  assign tsum_o = {st_i.tup_o[6], st_i.tup_o} + {tdn_now_o[6], tdn_now_o};
+  assign tr_e   = (tsum_e + 8'sd1) >>> 1;
+  assign tr_o   = (tsum_o + 8'sd1) >>> 1;
   assign vmid   = {1'b0, st_i.vup} + {1'b0, st_i.vdn};          // even by construction
   assign ssum   = {1'b0, st_i.slo} + {1'b0, st_i.shi} + 6'd1;
   assign csum   = {1'b0, start_e[4:0]} + {1'b0, end_e[4:0]};   // both even: csum[0] = 0
@@ -329,10 +385,10 @@ module vref_train_bit
   // event is the step itself
   assign repeat_step = (phase_n_i == phase_i);
 
-  // bits that the calculations drop by design: the shifted-out LSBs and the sign extensions
-  assign unused_bits = ^{vmid[0], ssum[0], csum[0], tr_e[6], tr_o[6], start_e[6],
-                         start_o[6], end_e[6], end_o[6], eb_code_e[6], eb_code_o[6],
-                         eb_edge_e, eb_edge_o, eb_done_e && eb_done_o};
+  // bits that the calculations drop by design: the shifted-out LSBs, the sign extensions, and
+  // the bisections' codes beyond the trims' 7 bits (a trial's code lies inside the range)
+  assign unused_bits = ^{vmid[0], ssum[0], csum[0], tr_e[7], tr_o[7], eb_code_e[7],
+                         eb_code_o[7], st_i.eb_e.in[7], st_i.eb_o.in[7]};
 
   always_comb begin
     st_o       = st_i;
@@ -385,14 +441,39 @@ module vref_train_bit
         EvVtrial: begin
           if (st_i.run && trim_ph) begin
             // the bisections have taken the trial: the trims of the next one
-            st_o.trim_e = eb_code_e[5:0];
-            st_o.trim_o = eb_code_o[5:0];
+            st_o.trim_e = eb_code_e[6:0];
+            st_o.trim_o = eb_code_o[6:0];
             if (eb_lost_e || eb_lost_o) begin
               st_o.result = 2'd3;
-              st_o.reason = (phase_i == PhTrimUp) ? 4'd6 : 4'd7;
+              st_o.reason = up_ph ? 4'd6 : 4'd7;
               st_o.fmask  = {eb_lost_o, eb_lost_e};
             end else if (eb_done_e && eb_done_o) begin
               st_o.run = 1'b0;
+              if (up_ph) begin
+                st_o.cut[2] = st_i.cut[2] || cut_e;
+                st_o.cut[3] = st_i.cut[3] || cut_o;
+              end else begin
+                st_o.cut[4] = st_i.cut[4] || cut_e;
+                st_o.cut[5] = st_i.cut[5] || cut_o;
+              end
+              if (cut_e || cut_o) begin
+                // an edge at the end of the trims' range: the probe moves outward, if it can,
+                // and its sweep is repeated
+                st_o.redo = 1'b1;
+                if (!(up_ph ? up_ok : dn_ok)) begin
+                  st_o.result = 2'd3;
+                  st_o.reason = up_ph ? 4'd10 : 4'd11;
+                  st_o.fmask  = {cut_o, cut_e};
+                end else if (up_ph) begin
+                  st_o.vup   = st_i.vup + ProbeStep;
+                  st_o.vref  = st_i.vup + ProbeStep;
+                  st_o.mv_up = st_i.mv_up + 4'd1;
+                end else begin
+                  st_o.vdn   = st_i.vdn - ProbeStep;
+                  st_o.vref  = st_i.vdn - ProbeStep;
+                  st_o.mv_dn = st_i.mv_dn + 4'd1;
+                end
+              end
             end
           end else if (st_i.run && (phase_i == PhStrobe)) begin
             // verifying the strobe window's upper end (vf 1), then its lower end (vf 2)
@@ -425,7 +506,8 @@ module vref_train_bit
             PhCentre: begin
               // the middle of the longest run of codes at which both slicers are error-free (the
               // strobe that locked if none is), then step 1: vref from code 0
-              st_o.strobe = (st_i.trk_e.best_len != 6'd0) ? csum[5:1] : lock_strobe(st_i.ltry[1:0]);
+              st_o.strobe = (st_i.trk_e.best_len != 8'd0) ? csum[5:1] :
+                                                            lock_strobe(st_i.ltry[1:0]);
             end
             PhVref: begin
               st_o.vlo_e  = {start_e[4:0], 2'b00};
@@ -437,73 +519,38 @@ module vref_train_bit
               st_o.cut[0] = (start_e == 7'sd0) || (end_e == 7'sd31) ||
                             (start_o == 7'sd0) || (end_o == 7'sd31);
               st_o.cut[1] = (half_c < h0_c);
-              st_o.vup    = vstar_c + half_c;
-              st_o.vdn    = vstar_c - half_c;
-              st_o.mv_up  = 3'd0;
-              st_o.mv_dn  = 3'd0;
-              st_o.in_up  = 1'b0;
-              st_o.in_dn  = 1'b0;
-              st_o.vref   = vstar_c + half_c;
-              st_o.trim_e = -6'sd31;
-              st_o.trim_o = -6'sd31;
-              if ((st_i.trk_e.best_len == 6'd0) || (st_i.trk_o.best_len == 6'd0)) begin
+              // both probes at V*
+              st_o.vup    = vstar_c;
+              st_o.vdn    = vstar_c;
+              st_o.mv_up  = 4'd0;
+              st_o.mv_dn  = 4'd0;
+              st_o.vref   = vstar_c;
+              st_o.trim_e = TrimMin;
+              st_o.trim_o = TrimMin;
+              if (none_e || none_o) begin
                 st_o.result = 2'd3;
                 st_o.reason = 4'd5;
-                st_o.fmask  = {st_i.trk_o.best_len == 6'd0, st_i.trk_e.best_len == 6'd0};
+                st_o.fmask  = {none_o, none_e};
               end
             end
             PhTrimUp, PhTrimDn: begin
               if (!st_i.hold) begin
                 // the bisections load: the first trims of the edges' verification
-                st_o.trim_e = eb_code_e[5:0];
-                st_o.trim_o = eb_code_o[5:0];
-                if (phase_i == PhTrimUp) begin
-                  st_o.cut[2] = st_i.cut[2] || cut_e;
-                  st_o.cut[3] = st_i.cut[3] || cut_o;
-                end else begin
-                  st_o.cut[4] = st_i.cut[4] || cut_e;
-                  st_o.cut[5] = st_i.cut[5] || cut_o;
+                st_o.trim_e = eb_code_e[6:0];
+                st_o.trim_o = eb_code_o[6:0];
+                if (up_ph && ((st_i.mv_up == 4'd0) || low_in)) begin
+                  // an upward sweep's runs' lower ends: the lower probe's edges at this code
+                  // (the first sweep's, at V*, always; a later one's when both lie above -64)
+                  st_o.tdn_e = start_e;
+                  st_o.tdn_o = start_o;
+                  st_o.vdn   = st_i.vup;
                 end
                 if (none_e || none_o) begin
-                  // no error-free trim: the probe moves inward, if it can
-                  st_o.run  = 1'b0;
-                  st_o.redo = 1'b1;
-                  if (phase_i == PhTrimUp) begin
-                    st_o.vup   = up_in;
-                    st_o.vref  = up_in;
-                    st_o.mv_up = st_i.mv_up + 3'd1;
-                    st_o.in_up = 1'b1;
-                  end else begin
-                    st_o.vdn   = dn_in;
-                    st_o.vref  = dn_in;
-                    st_o.mv_dn = st_i.mv_dn + 3'd1;
-                    st_o.in_dn = 1'b1;
-                  end
-                  if (cut_e || cut_o ||
-                      !((phase_i == PhTrimUp) ? up_in_ok : dn_in_ok)) begin
-                    st_o.result = 2'd3;
-                    st_o.reason = (phase_i == PhTrimUp) ? 4'd6 : 4'd7;
-                    st_o.fmask  = {none_o, none_e};
-                  end
-                end else if (cut_e || cut_o) begin
-                  // an edge at the end of the trims' range is not an edge: the probe moves
-                  // outward, if it can
-                  st_o.run  = 1'b0;
-                  st_o.redo = 1'b1;
-                  if (phase_i == PhTrimUp) begin
-                    st_o.vup   = up_out;
-                    st_o.vref  = up_out;
-                    st_o.mv_up = st_i.mv_up + 3'd1;
-                  end else begin
-                    st_o.vdn   = dn_out;
-                    st_o.vref  = dn_out;
-                    st_o.mv_dn = st_i.mv_dn + 3'd1;
-                  end
-                  if (!((phase_i == PhTrimUp) ? up_out_ok : dn_out_ok)) begin
-                    st_o.result = 2'd3;
-                    st_o.reason = (phase_i == PhTrimUp) ? 4'd10 : 4'd11;
-                    st_o.fmask  = {cut_o, cut_e};
-                  end
+                  // no error-free trim at the probe: it could move only inward, and it moves
+                  // outward from V* only
+                  st_o.result = 2'd3;
+                  st_o.reason = up_ph ? 4'd6 : 4'd7;
+                  st_o.fmask  = {none_o, none_e};
                 end
               end
             end
@@ -513,7 +560,7 @@ module vref_train_bit
               st_o.shi    = end_e[4:0];
               st_o.strobe = end_e[4:0];
               st_o.cut[6] = (start_e == 7'sd0) || (end_e == 7'sd31);
-              if (st_i.trk_e.best_len == 6'd0) begin
+              if (none_e) begin
                 st_o.result = 2'd3;
                 st_o.reason = 4'd8;
                 st_o.fmask  = 2'b11;
@@ -529,20 +576,22 @@ module vref_train_bit
         EvNext: begin
           // every bit's edges at the probe are verified or its probe has moved: a bit whose probe
           // moved sweeps it again; one whose edges are verified keeps them, and waits while
-          // the engine repeats the step for others, or takes the next sweep's codes
+          // the engine repeats the step for others, or takes the next step's codes
           if (st_i.redo) begin
+            // a moved probe's sweep: the upper probe's from -64 (it holds the lower edges too),
+            // the lower probe's from the trims' middle
             st_o.redo   = 1'b0;
             st_o.run    = 1'b1;
-            st_o.trim_e = (phase_i == PhTrimUp) ? -6'sd31 : 6'sd31;
-            st_o.trim_o = (phase_i == PhTrimUp) ? -6'sd31 : 6'sd31;
+            st_o.trim_e = up_ph ? TrimMin : 7'sd0;
+            st_o.trim_o = up_ph ? TrimMin : 7'sd0;
           end else begin
             if (!st_i.hold) begin
-              if (phase_i == PhTrimUp) begin
-                st_o.tup_e = st_i.eb_e.in[5:0];
-                st_o.tup_o = st_i.eb_o.in[5:0];
+              if (up_ph) begin
+                st_o.tup_e = st_i.eb_e.in[6:0];
+                st_o.tup_o = st_i.eb_o.in[6:0];
               end else begin
-                st_o.tdn_e = st_i.eb_e.in[5:0];
-                st_o.tdn_o = st_i.eb_o.in[5:0];
+                st_o.tdn_e = st_i.eb_e.in[6:0];
+                st_o.tdn_o = st_i.eb_o.in[6:0];
               end
             end
             if (repeat_step) begin
@@ -551,14 +600,19 @@ module vref_train_bit
             end else begin
               st_o.hold = 1'b0;
               st_o.run  = 1'b1;
-              if (phase_i == PhTrimUp) begin
+              if (up_ph) begin
+                // step 3 begins with the verification of the lower edges that an upward sweep
+                // found (no sweep): into the trackers
                 st_o.vref   = st_i.vdn;
-                st_o.trim_e = 6'sd31;
-                st_o.trim_o = 6'sd31;
+                st_o.run    = 1'b0;
+                st_o.trk_e  = trk_dn_e;
+                st_o.trk_o  = trk_dn_o;
+                st_o.trim_e = '0;
+                st_o.trim_o = '0;
               end else begin
                 st_o.vref   = vmid[7:1];
-                st_o.trim_e = tr_e[5:0];
-                st_o.trim_o = tr_o[5:0];
+                st_o.trim_e = tr_e[6:0];
+                st_o.trim_o = tr_o[6:0];
                 st_o.strobe = 5'd0;
               end
             end

@@ -5,6 +5,9 @@
 // status fields, its codes, its windows, its two slicers' run trackers and edge bisections
 // (vref_train_bit's header says what each holds). One copy of the logic that updates it
 // (vref_train_bit) serves the eight bits in turn.
+//
+// Trims are 7-bit two's complement everywhere, -64..+63 (TrimMin, TrimMax), the code t6:t0 that
+// the slicer takes as is (circuits/rx/slicer.sp: t6 the sign, weight -64; 0 the middle).
 package vref_train_pkg;
 
   // the engine's steps (the status word's step field)
@@ -29,20 +32,22 @@ package vref_train_pkg;
     EvStart  = 3'd7    // the training starts
   } tr_event_e;
 
-  // a slicer's longest run of passing trials in a sweep (run_track)
+  // a slicer's longest run of passing trials in a sweep (run_track); a run's length in 8 bits
+  // (run_track's header)
   typedef struct packed {
-    logic [5:0]        cur_len;
+    logic [7:0]        cur_len;
     logic signed [6:0] cur_start;
-    logic [5:0]        best_len;
+    logic [7:0]        best_len;
     logic signed [6:0] best_start;
     logic signed [6:0] best_end;
     logic [5:0]        fail_run;
   } trk_t;
 
-  // a slicer's trim edge verification (edge_bisect); its limit is the tracker's best_start
+  // a slicer's trim edge verification (edge_bisect); its limit is the tracker's best_start; 8-bit
+  // codes, since out may lie one beyond the trims' range
   typedef struct packed {
-    logic signed [6:0] in;
-    logic signed [6:0] out;
+    logic signed [7:0] in;
+    logic signed [7:0] out;
     logic              ok;
     logic              lost;
   } eb_t;
@@ -61,8 +66,8 @@ package vref_train_pkg;
     logic              hold;     // its edges at this probe are verified: it waits while others redo
     // codes
     logic [6:0]        vref;
-    logic signed [5:0] trim_e;
-    logic signed [5:0] trim_o;
+    logic signed [6:0] trim_e;
+    logic signed [6:0] trim_o;
     logic [4:0]        strobe;
     // windows
     logic [6:0]        vlo_e;
@@ -73,14 +78,12 @@ package vref_train_pkg;
     logic [6:0]        half;
     logic [6:0]        vup;      // the upper probe's vref
     logic [6:0]        vdn;      // the lower probe's vref
-    logic [2:0]        mv_up;    // moves of the upper probe
-    logic [2:0]        mv_dn;    // moves of the lower probe
-    logic              in_up;    // the upper probe's moves are inward (toward V*)
-    logic              in_dn;    // the lower probe's moves are inward
-    logic signed [5:0] tup_e;
-    logic signed [5:0] tup_o;
-    logic signed [5:0] tdn_e;
-    logic signed [5:0] tdn_o;
+    logic [3:0]        mv_up;    // moves of the upper probe (0..8)
+    logic [3:0]        mv_dn;    // moves of the lower probe
+    logic signed [6:0] tup_e;
+    logic signed [6:0] tup_o;
+    logic signed [6:0] tdn_e;
+    logic signed [6:0] tdn_o;
     logic [4:0]        slo;
     logic [4:0]        shi;
     // the slicers' trackers (e: the even slicer, in the strobe steps both; o: the odd slicer)
@@ -90,11 +93,15 @@ package vref_train_pkg;
     eb_t               eb_o;
   } bit_state_t;
 
-  // the codes' reset values (vref_train and vref_train_bit use them; the other importers, which
-  // need the types only, do not)
+  // the codes' reset values and the trims' range (vref_train and vref_train_bit use them; the
+  // other importers, which need the types only, do not)
   /* verilator lint_off UNUSEDPARAM */
-  localparam logic [6:0] VrefReset   = 7'd70;
-  localparam logic [4:0] StrobeReset = 5'd16;
+  localparam logic [6:0]        VrefReset   = 7'd70;
+  localparam logic [4:0]        StrobeReset = 5'd16;
+  localparam logic signed [6:0] TrimMin     = -7'sd64;
+  localparam logic signed [6:0] TrimMax     = 7'sd63;
+  // the trim sweeps' step (every second code; the edges' verification resolves the code between)
+  localparam logic signed [6:0] TrimStep    = 7'sd2;
   /* verilator lint_on UNUSEDPARAM */
 
 endpackage

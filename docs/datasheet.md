@@ -198,7 +198,7 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
 registers 0x00 to 0x17: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
 error, status code), BITS, the sequence's waits and time-outs (PWRUP_WAIT 16, ZQ_SETTLE 4,
-ZQ_TIMEOUT 256, TRAIN_TIMEOUT 8000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
+ZQ_TIMEOUT 256, TRAIN_TIMEOUT 16000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
 LOCK_WAIT 40, TRIAL_VREF/TRIM/STROBE 4 words, TRIAL_EDGE 16 words, STOP_AFTER 4), BOOST, ZQ_CODE,
 ZQ_STATUS, MISSION_WORDS and the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL. Per bit k
 at 0x80 + 16 k: VREF, TRIM_E, TRIM_O, STROBE (written only while no bit trains), BIT_STATUS, ERR_E,

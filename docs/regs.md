@@ -34,7 +34,7 @@ codes between runs.
 | 0x04 | PWRUP_WAIT | rw | [15:0] power-up wait, word clocks [16] |
 | 0x05 | ZQ_SETTLE | rw | [7:0] ZQ settle after each code change, word clocks [4] |
 | 0x06 | ZQ_TIMEOUT | rw | [15:0] time-out of each ZQ phase, word clocks [256] |
-| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [8000] |
+| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [16000] |
 | 0x08 | SETTLE | rw | [7:0] training settle after each code change, word clocks [2] |
 | 0x09 | LOCK_WORDS | rw | [7:0] V, consecutive error-free words that lock a checker [16] |
 | 0x0A | LOCK_WAIT | rw | [7:0] word clocks allowed for lock at each strobe try [40] |
@@ -71,16 +71,16 @@ which leaves room for the twelve lock tries and four moves of each probe.
 | offset | name | access | bits: field [reset] |
 |---|---|---|---|
 | +0 | VREF | rw* | [6:0] vref DAC code, vref = VDDQ (70 + code) / 200 [70] |
-| +1 | TRIM_E | rw* | [5:0] even slicer's trim, sign-magnitude: [5] sign (1: threshold up), [4:0] magnitude [0] |
+| +1 | TRIM_E | rw* | [6:0] even slicer's trim, two's complement -64..+63, the slicer's pins t6:t0 as they are: [6] the sign (weight -64), [5:0] weights 32..1; the threshold rises with the code, about (2 s + 1) x 1.0 mV at tt; 0 (all pins low) is the middle [0] |
 | +2 | TRIM_O | rw* | [5:0] odd slicer's trim, as TRIM_E [0] |
 | +3 | STROBE | rw* | [4:0] strobe delay code [16] |
 | +4 | BIT_STATUS | ro | the bit's status word (below) |
 | +5 | ERR_E | ro | [15:0] even slicer's error count (saturating at 65535) |
 | +6 | ERR_O | ro | [15:0] odd slicer's error count |
 | +7 | WIN_VREF | ro | [6:0] lo_e; [14:8] hi_e; [22:16] lo_o; [30:24] hi_o: the slicers' vref windows of the coarse search (codes) |
-| +8 | WIN_TRIM | ro | [5:0] t_up_e; [13:8] t_up_o; [21:16] t_dn_e; [29:24] t_dn_o (two's complement) |
-| +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [22:16] V*; [30:24] H |
-| +10 | WIN_PROBE | ro | [6:0] the upper probe's vref as its edges were verified; [14:8] the lower probe's; [18:16] the upper probe's moves; [22:20] the lower probe's |
+| +8 | WIN_TRIM | ro | [6:0] t_up_e; [14:8] t_up_o; [22:16] t_dn_e; [30:24] t_dn_o: each slicer's upper and lower edge, verified (two's complement, -64..+63) |
+| +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [22:16] V*; [30:24] H (a readback of the coarse windows' mean half width; the probes do not use it) |
+| +10 | WIN_PROBE | ro | [6:0] the upper probe's vref as its edges were verified; [14:8] the lower probe's (both start at V*, and move outward 2 codes a move); [19:16] the upper probe's moves (0..8); [23:20] the lower probe's |
 
 The error counts are the bit's checker's: during training, one trial's; in the mission, from the
 mission's start or the last CMD clear, over 8 x MISSION_WORDS bits of each slicer.
@@ -91,7 +91,7 @@ BIT_STATUS: [1:0] 0 never run, 1 running, 2 trained, 3 failed; [7:4] reason: 0 n
 reach of vref and trims, 11 a lower edge beyond it; [9:8] failing slicers (bit 8 even, bit 9
 odd); [10] checker locked (live); [15:12] the lock try that locked (0 to 11: [15:14] vref 70, 30,
 110; [13:12] strobe 16, 24, 8, 0); [22:16] cut by the code range: [16] a vref window at 0 or 124,
-[17] H limited, [18] t_up_e at +31, [19] t_up_o at +31, [20] t_dn_e at -31, [21] t_dn_o at -31
+[17] H limited, [18] t_up_e at +63, [19] t_up_o at +63, [20] t_dn_e at -64, [21] t_dn_o at -64
 (in some sweep of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
 5 strobe centring). A failed bit's codes return to their reset values.
 
