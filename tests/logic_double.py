@@ -10,7 +10,10 @@ whose every figure is known, so that the logic's loops can be checked against ex
   post = isi + slope max(-phi, 0): the eye closes as the phase leaves the centre. The ISI spans
   four bits, so PRBS7 (every 7-bit pattern but zeros) holds the worst case.
 - A slicer decides 1 when v > vref(code) + offset + trim_step trim (+ Gaussian noise of sigma, 0
-  by default): vref(code) = vddq (70 + code) / 200, the 7-bit vref DAC's law (codes 0..127).
+  by default): vref(code) = vddq (70 + code) / 200, the 7-bit vref DAC's law (codes 0..127); trim
+  -64..+63 (the slicer's 7-bit two's complement code), trim_step 2.0 mV a code, the 7-bit
+  slicer's step at tt (circuits/rx/slicer.sp), so the trims reach +-128 mV, past the eye's
+  edges (amp 75 mV).
 - Strobe code s samples at phi = (s - strobe_centre) strobe_step_ui, per slicer.
 - The received word is the tx stream delayed by a latency of whole bits (per bit, none a
   multiple of 16); even word positions come from the even slicer, odd ones from the odd slicer.
@@ -29,6 +32,8 @@ import copy
 
 import numpy as np
 
+from vepod.model.figures import TRIM_MAX, TRIM_MIN    # the slicer's trim, -64..+63
+
 VDDQ = 0.7
 
 
@@ -43,7 +48,7 @@ class LogicDouble:
     n_bits = 8
 
     def __init__(self, *, open_zq=False, seed=1, noise_v=0.0, amp=0.075, isi=0.006,
-                 slope=0.10, post2=0.003, asym=-0.004, half_width=0.55, trim_step=0.0012,
+                 slope=0.10, post2=0.003, asym=-0.004, half_width=0.55, trim_step=0.0020,
                  strobe_step_ui=0.032, centres=None, offsets_e=None, offsets_o=None,
                  strobe_centres_e=None, strobe_centres_o=None, latencies=None,
                  pu_cross=14.6, pd_cross=12.4):
@@ -122,8 +127,8 @@ class LogicDouble:
     def _check_codes(bit, vref, trim_e, trim_o, strobe, n_bits):
         if not 0 <= bit < n_bits:
             raise ValueError(f"bit {bit} out of range")
-        if not (0 <= vref <= 127 and -31 <= trim_e <= 31 and -31 <= trim_o <= 31
-                and 0 <= strobe <= 31):
+        if not (0 <= vref <= 127 and TRIM_MIN <= trim_e <= TRIM_MAX
+                and TRIM_MIN <= trim_o <= TRIM_MAX and 0 <= strobe <= 31):
             raise ValueError(f"codes out of range: vref={vref} trims={trim_e},{trim_o} "
                              f"strobe={strobe}")
 

@@ -19,18 +19,37 @@ from models import HeldBit, ModelError, ShiftedZq, make_model  # noqa: E402
 
 
 # --- codes ----------------------------------------------------------------------------------
-def test_sign_magnitude_both_ways():
-    assert refs.sm_to_int(0b100101) == 5          # t5 = 1: threshold up, +
-    assert refs.sm_to_int(0b000101) == -5
-    assert refs.sm_to_int(0b100000) == 0 and refs.sm_to_int(0) == 0
-    assert refs.int_to_sm(31) == 0b111111 and refs.int_to_sm(-31) == 0b011111
-    assert all(refs.sm_to_int(refs.int_to_sm(t)) == t for t in range(-31, 32))
-    for bad in (64, -1):
-        with pytest.raises(ValueError):
-            refs.sm_to_int(bad)
-    for bad in (32, -32):
-        with pytest.raises(ValueError):
-            refs.int_to_sm(bad)
+def test_twos_complement_known_answer():
+    # t6:t0 = 0000101 is +5; 1111011 is -5 (t6 weighs -64: -64 + 59)
+    assert refs.tc_to_int(0b0000101) == 5
+    assert refs.int_to_tc(5) == 0b0000101
+    assert refs.tc_to_int(0b1111011) == -5
+    assert refs.int_to_tc(-5) == 0b1111011
+    assert refs.tc_to_int(0) == 0 and refs.int_to_tc(0) == 0      # all pins low: the middle
+
+
+def test_twos_complement_range_ends():
+    assert refs.tc_to_int(0b1000000) == -64 and refs.int_to_tc(-64) == 0b1000000
+    assert refs.tc_to_int(0b0111111) == 63 and refs.int_to_tc(63) == 0b0111111
+    assert refs.tc_to_int(0b1111111) == -1 and refs.int_to_tc(-1) == 0b1111111
+    assert (refs.TRIM_MIN, refs.TRIM_MAX) == (-64, 63)
+
+
+def test_twos_complement_both_ways_over_the_range():
+    assert [refs.tc_to_int(refs.int_to_tc(t)) for t in range(-64, 64)] == list(range(-64, 64))
+    assert sorted(refs.int_to_tc(t) for t in range(-64, 64)) == list(range(128))
+
+
+@pytest.mark.parametrize("bad", [128, -1, 1.5, True, "5", None])
+def test_twos_complement_garbled_code_fails(bad):
+    with pytest.raises(ValueError):
+        refs.tc_to_int(bad)
+
+
+@pytest.mark.parametrize("bad", [64, -65, 2.5, False, "3", None])
+def test_twos_complement_garbled_trim_fails(bad):
+    with pytest.raises(ValueError):
+        refs.int_to_tc(bad)
 
 
 def test_pack_unpack():
@@ -257,8 +276,11 @@ def test_dev_figures_zq_crossings_and_trim_scale():
             return receiver.zq_compare(fg, sel, u, w)
     assert refs.zq_crossing_pu(Cmp()) == 15
     assert refs.zq_crossing_pd(Cmp(), 15) == 13
-    assert receiver.trip(fg, 31) == pytest.approx(0.0496)
-    assert receiver.trip(fg, -31) == pytest.approx(-0.0496)
+    # (2 s + 1) x 1.0 mV over the 7-bit trim's 128 codes
+    assert len(fg.slicer_trip_v) == 128
+    assert receiver.trip(fg, 63) == pytest.approx(0.127)
+    assert receiver.trip(fg, -64) == pytest.approx(-0.127)
+    assert receiver.trip(fg, 0) == pytest.approx(0.001)
 
 
 def test_lane_settings_boost_is_the_logic_reset_value():
@@ -275,38 +297,49 @@ def test_lane_settings_boost_is_the_logic_reset_value():
 
 # --- the search's arithmetic in a bit's registers ---------------------------------------------
 def _trained(**kw):
-    r = {"vref_win_e": [8, 56], "vref_win_o": [12, 60], "vstar": 34, "half": 24, "vup": 58,
-         "vdn": 10, "moves_up": 0, "moves_dn": 0, "vref": 34, "t_up": [9, 12], "t_dn": [-6, -7],
-         "trim_e": 2, "trim_o": 3, "strobe_win": [9, 22], "strobe": 16}
+    r = {"vref_win_e": [8, 56], "vref_win_o": [12, 60], "vstar": 34, "half": 24, "vup": 34,
+         "vdn": 34, "moves_up": 0, "moves_dn": 0, "vref": 34, "t_up": [41, 44],
+         "t_dn": [-38, -39], "trim_e": 2, "trim_o": 3, "strobe_win": [9, 22], "strobe": 16}
     r.update(kw)
     return r
 
 
 def test_search_errors_known_answer():
-    # V* = (8 + 56 + 12 + 60) / 4 = 34, H = (48 + 48) / 4 = 24; trims (9 - 6) / 2 = 1.5 -> 2 and
-    # (12 - 7) / 2 = 2.5 -> 3 (halves up); strobe (9 + 22) / 2 = 15.5 -> 16
+    # V* = (8 + 56 + 12 + 60) / 4 = 34, H = (48 + 48) / 4 = 24 (a readback); both probes at V*;
+    # trims (41 - 38) / 2 = 1.5 -> 2 and (44 - 39) / 2 = 2.5 -> 3 (halves up); strobe (9 + 22) / 2
+    # = 15.5 -> 16
     assert refs.search_errors(_trained()) == []
-    # the upper probe moved up twice (16 codes), the lower once down: vref the new midpoint
-    assert refs.search_errors(_trained(vup=74, moves_up=2, vdn=2, moves_dn=1, vref=38)) == []
-    # the limit of H: windows 96..124 give V* 110, H 14, V* + H = 124 at the top
-    r = _trained(vref_win_e=[96, 124], vref_win_o=[96, 124], vstar=110, half=14, vup=124, vdn=96,
-                 vref=110)
+    # the upper probe moved up twice (4 codes), the lower once down (2): vref the new midpoint
+    assert refs.search_errors(_trained(vup=38, moves_up=2, vdn=32, moves_dn=1, vref=35)) == []
+    # eight moves up, the most there are
+    assert refs.search_errors(_trained(vup=50, moves_up=8, vref=42)) == []
+    # the lower probe at a code the upper probe took (its sweep there held the lower edges)
+    assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=38, vref=39)) == []
+    assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=40, vref=40)) == []
+    # the limit of H: windows 96..124 give V* 110, H 14 (V* + H = 124, the top)
+    r = _trained(vref_win_e=[96, 124], vref_win_o=[96, 124], vstar=110, half=14, vup=110,
+                 vdn=110, vref=110)
     assert refs.search_errors(r) == []
-    assert refs.search_errors(dict(r, half=16, vup=126, vdn=94)) != []      # past 124
+    assert refs.search_errors(dict(r, half=16)) != []          # H past 124
 
 
 @pytest.mark.parametrize("bad", [
     {"vstar": 35},                               # V* off by one
-    {"half": 23, "vdn": 11, "vup": 57},          # H off by one
-    {"vup": 66},                                 # moved without a move counted
-    {"vup": 82, "moves_up": 2},                  # 24 codes in two moves
-    {"vdn": 42, "moves_dn": 4, "vref": 50},      # a lower probe past V*
+    {"half": 23},                                # H off by one
+    {"vup": 36, "vref": 35},                     # moved without a move counted
+    {"vup": 42, "moves_up": 2, "vref": 38},      # 8 codes in two moves
+    {"vdn": 36, "moves_dn": 1, "vref": 35},      # a lower probe moved up, past V*
+    {"vdn": 36, "vref": 35},                     # a lower probe above V* the upper never took
+    {"vup": 38, "moves_up": 2, "vdn": 40, "vref": 39},   # above the upper probe
+    {"vup": 52, "moves_up": 9, "vref": 43},      # nine moves: more than eight
     {"vref": 35},                                # not the probes' midpoint
-    {"vup": 59, "vref": 34},                     # an odd sum of probes
+    {"vup": 35, "vref": 34},                     # an odd sum of probes
     {"trim_e": 1},                               # half rounded down
     {"trim_o": 2},
     {"strobe": 15},
     {"vref_win_e": [9, 56]},                     # not a code of the sweep
+    {"t_up": [63, 44], "trim_e": 13},            # an edge at the end of the trims' range
+    {"t_dn": [-64, -39], "trim_e": -11},
 ])
 def test_search_errors_catch_each_slip(bad):
     assert refs.search_errors(_trained(**bad)) != []

@@ -233,10 +233,31 @@ def test_bisect_loses_an_edge_past_the_run(bisect_vvp):
     assert (done, lost) == (0, 1)
 
 
+@pytest.mark.parametrize("edge,most", [(62, 4), (55, 4), (48, 4), (47, 5)])
+def test_bisect_span_of_the_seven_bit_trim_near_its_top(bisect_vvp, edge, most):
+    # the search's span: the sweep's edge at +62 (+63, the range's last code, failed), the inner
+    # code 16 below out, +47: four halvings, and a fifth trial only when none of them passed (the
+    # edge at the inner code itself)
+    trials, found, done, lost = run_bisect(bisect_vvp, 47, 63, -64, edge)
+    assert (found, done, lost) == (edge, 1, 0)
+    assert trials == most
+
+
+@pytest.mark.parametrize("edge", [-63, -56, -49])
+def test_bisect_span_near_the_bottom_of_the_range(bisect_vvp, edge):
+    # a lower probe: the sweep's edge at -62 (-64 failed), the inner code 16 above out at -48
+    trials, found, done, lost = run_bisect(bisect_vvp, -48, -64, 63, edge)
+    assert (found, done, lost) == (edge, 1, 0)
+    assert trials <= 5
+
+
 def test_bisect_edge_at_the_range_end(bisect_vvp):
-    # the run reached +31 (out one beyond the range): an edge there is kept
-    trials, found, done, lost = run_bisect(bisect_vvp, 23, 32, -31, 40)
-    assert (found, done, lost) == (31, 1, 0)
+    # the run reached +63 (out one beyond the range, +64): an edge there is kept, at +63, and
+    # every trial's code lies inside the range
+    trials, found, done, lost = run_bisect(bisect_vvp, 48, 64, -64, 70)
+    assert (found, done, lost) == (63, 1, 0)
+    trials, found, done, lost = run_bisect(bisect_vvp, -49, -65, 63, -70)
+    assert (found, done, lost) == (-64, 1, 0)
 
 
 def test_generator_seeds_are_16k_phases():

@@ -6,8 +6,9 @@
 //
 // The bench's slicer: a long trial at code c passes when c lies on the inside of +edge (c <= edge
 // when +out is above +in, c >= edge when below). +in, +out, +limit load the bisection; one trial
-// a word clock until done or lost, at most 80. Prints `trials edge done lost`, then
-// `bisect_end = 1`. Codes may be negative.
+// a word clock until done or lost, at most 80; a trial's code outside the trims' -64..+63 stops
+// the bench. Prints `trials edge done lost`, then `bisect_end = 1`. Codes may be negative (8-bit
+// signed, so that out may lie one beyond the trims' range).
 `timescale 1ps/1ps
 module bisect_tb
   import vref_train_pkg::*;
@@ -17,7 +18,7 @@ module bisect_tb
   logic load = 1'b0;
   logic upd = 1'b0;
   logic pass;
-  logic signed [6:0] in_c, out_c, limit_c, code, edge_c, code_n, edge_n;
+  logic signed [7:0] in_c, out_c, limit_c, code, edge_c, code_n, edge_n;
   logic done, lost, done_n, lost_n;
   eb_t q, d, q_hold;
   int in_i, out_i, limit_i, edge_i, trials;
@@ -46,7 +47,7 @@ module bisect_tb
     .limit_i(limit_c),
     .upd_i  (1'b0),
     .pass_i (1'b0),
-    .code_i (7'sd0),
+    .code_i (8'sd0),
     .q_i    (q),
     .d_o    (q_hold),
     .code_o (code),
@@ -72,15 +73,17 @@ module bisect_tb
     if (!$value$plusargs("out=%d", out_i)) $fatal(1, "no +out");
     if (!$value$plusargs("limit=%d", limit_i)) $fatal(1, "no +limit");
     if (!$value$plusargs("edge=%d", edge_i)) $fatal(1, "no +edge");
-    in_c = 7'(in_i);
-    out_c = 7'(out_i);
-    limit_c = 7'(limit_i);
+    in_c = 8'(in_i);
+    out_c = 8'(out_i);
+    limit_c = 8'(limit_i);
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
     @(negedge clk) load = 1'b1;
     @(negedge clk) load = 1'b0;
     trials = 0;
     while (!done && !lost && trials < 80) begin
+      // a trial's code is a trim: inside -64..+63 even when out lies one beyond the range
+      if ((code > 8'sd63) || (code < -8'sd64)) $fatal(1, "a trial's code %0d is not a trim", code);
       @(negedge clk) upd = 1'b1;
       @(negedge clk) upd = 1'b0;
       trials++;

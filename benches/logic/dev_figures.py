@@ -6,8 +6,9 @@ This set lets the logic run on the loop model where those are not at hand, with 
 matter to the loops closer to the design's than the idealised known-answer set of
 tests/cases/model/figures_ideal.json (whose trim is 10 mV a code and whose ZQ tables never cross):
 it takes that set and changes
-  slicer_trip_v    1.6 mV a trim code (-49.6 .. +49.6 mV): the trim's reach is narrower than the
-                   eye, as in the design
+  slicer_trip_v    (2 s + 1) x 1.0 mV at trim s = -64..+63 (-127 .. +127 mV, 128 codes): the
+                   7-bit slicer's law at tt (circuits/rx/slicer.sp), reaching past the eye's
+                   edges as in the design
   strobe_delay_s   100 ps + 2.5 ps a code
   ron_pu_ohm       40 ohm (1 + 0.04 (14.6 - u)): six legs cross 40 ohm between u = 14 and 15
   ron_pd_ohm       40 ohm (1 + 0.04 (12.4 - w))
@@ -25,6 +26,11 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from vepod.model.figures import TRIM_MAX, TRIM_MIN  # noqa: E402
+
 IDEAL = ROOT / "tests" / "cases" / "model" / "figures_ideal.json"
 
 
@@ -35,7 +41,7 @@ def dev_figures(ideal_path=IDEAL):
     ron_pd = [40.0 * (1 + 0.04 * (12.4 - w)) for w in range(32)]
     f.update(
         ron_pu_ohm=ron_pu, ron_pd_ohm=ron_pd, odt_ohm=[1.5 * r for r in ron_pu],
-        slicer_trip_v=[0.0016 * (k - 31) for k in range(63)],
+        slicer_trip_v=[0.001 * (2 * s + 1) for s in range(TRIM_MIN, TRIM_MAX + 1)],
         strobe_delay_s=[100e-12 + 2.5e-12 * k for k in range(32)],
         zq_vsense_pu_v=[vdd * 240.0 / (6 * r + 240.0) for r in ron_pu],
         zq_u_ref=15,

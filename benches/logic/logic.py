@@ -38,16 +38,17 @@ Usage:
   inside signoff (command bench `logic`, no corner): python benches/logic/logic.py
       works in $SIGNOFF_DIR
   by hand: python benches/logic/logic.py [--run DIR] [--figures JSON] [--model loop|double]
-      [--cases a,b] [--known-figures DIR]; --model double runs the test double of
+      [--cases a,b] [--known-figures DIR] [--jobs N]; --model double runs the test double of
       tests/logic_double.py (work on the logic without the model; never the bench's figures);
       --known-figures takes the known answers' figures from DIR/CORNER.json (known_answers.py's
-      --figures-dir) instead of benches/mismatch/figures
+      --figures-dir) instead of benches/mismatch/figures; --jobs, the known-answer runs side by
+      side (default 3)
 Exit status: 0 when the build, every case and the reset test ran to their end and every figure
 was read (a failing case is a figure, not an exit status); 1 otherwise: a missing tool or file,
 a model or figures file that does not load, a build error, a crash, a case that did not run, a
 missing line.
 Cores: one for the build (its make runs one job) and the cases; the six known-answer runs go
-three at a time, one thread each.
+three at a time (--jobs), one thread each.
 """
 from __future__ import annotations
 
@@ -151,12 +152,12 @@ def compare_known(recorded, found):
     return bits, zq
 
 
-def known_answers(run_dir, known=KNOWN, figures_dir=ka.FIGURES):
+def known_answers(run_dir, known=KNOWN, figures_dir=ka.FIGURES, jobs=3):
     """The loops on each recorded corner's model with both oracles (known_answers.run_all, the
     generator's own runs), against the recorded answers. Returns {oracle: {corner: (differing
     bits, zq differs)}}."""
     answers = load_known(known)
-    found = ka.run_all(run_dir, sorted(answers), jobs=3, figures_dir=figures_dir)
+    found = ka.run_all(run_dir, sorted(answers), jobs=jobs, figures_dir=figures_dir)
     out = {"model": {}, "phase_free": {}}
     for c in sorted(answers):
         for o in ("model", "phase_free"):
@@ -195,6 +196,7 @@ def main(argv=None):
     ap.add_argument("--model", choices=("loop", "double"), default="loop")
     ap.add_argument("--cases", default="")
     ap.add_argument("--known-figures", default=str(ka.FIGURES))
+    ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args(argv)
     run = pathlib.Path(a.run).resolve()
     try:
@@ -214,7 +216,7 @@ def main(argv=None):
                                               cases=cases)
         known = None
         if a.model == "loop" and not cases:
-            known = known_answers(run / "known", figures_dir=a.known_figures)
+            known = known_answers(run / "known", figures_dir=a.known_figures, jobs=a.jobs)
         reset = reset_test(run / "reset")
     except (harness.HarnessError, LogicBenchError, OSError, ValueError, KeyError) as e:
         print(f"logic: {e}", file=sys.stderr)

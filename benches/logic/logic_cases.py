@@ -170,18 +170,20 @@ async def registers(dut):
           "ZQ code outputs do not follow the register", errors)
     want = {}
     for k in range(N_BITS):
-        want[k] = (10 + 16 * k + k % 2, -(k + 1), 2 * k + 2, 31 - k)     # vref 10 .. 123
+        # vref 10 .. 123; trims of both signs, the range's ends -64 (bit 0) and +63 (bit 7)
+        want[k] = (10 + 16 * k + k % 2, -64 if k == 0 else -(k + 1),
+                   63 if k == 7 else 2 * k + 2, 31 - k)
         v, te, to, s = want[k]
         await tb.write(bit_addr(k, VREF), v)
-        await tb.write(bit_addr(k, TRIM_E), refs.int_to_sm(te))
-        await tb.write(bit_addr(k, TRIM_O), refs.int_to_sm(to))
+        await tb.write(bit_addr(k, TRIM_E), refs.int_to_tc(te))
+        await tb.write(bit_addr(k, TRIM_O), refs.int_to_tc(to))
         await tb.write(bit_addr(k, STROBE), s)
     await tb.clocks(1)
     vref, te, to, strobe = tb.codes()
     for k in range(N_BITS):
         got = (await tb.read(bit_addr(k, VREF)),
-               refs.sm_to_int(await tb.read(bit_addr(k, TRIM_E))),
-               refs.sm_to_int(await tb.read(bit_addr(k, TRIM_O))),
+               refs.tc_to_int(await tb.read(bit_addr(k, TRIM_E))),
+               refs.tc_to_int(await tb.read(bit_addr(k, TRIM_O))),
                await tb.read(bit_addr(k, STROBE)))
         check(got == want[k], f"bit {k} codes read {got}, written {want[k]}", errors)
         check((vref[k], te[k], to[k], strobe[k]) == want[k],

@@ -38,6 +38,7 @@ for p in (ROOT, ROOT / "tests", HERE):
 import cocotb  # noqa: E402
 
 from models import PhaseFree, make_model  # noqa: E402
+from refs import TRIM_BITS, tc_to_int  # noqa: E402
 from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa: E402
                 SETTINGS_RESET, TB, VREF_BITS, TRAIN_TIMEOUT, TRIAL_EDGE, TRIAL_TRIM, ZQ_CODE, ZQ_STATUS,
                 ZQ_TIMEOUT, PWRUP_WAIT)
@@ -46,12 +47,6 @@ from tb import (BOOST, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, CYC_ZQ, N_BITS,  # noqa:
 ST_EVAL = 5
 PH_TRIM_UP, PH_TRIM_DN = 2, 3
 WORD_CLOCK_NS = 1.25
-
-
-def _sm(code):
-    """A trim in the slicer's sign-magnitude form (t5 = 1: +) as a signed integer."""
-    code = int(code)
-    return (code & 31) if code & 32 else -(code & 31)
 
 
 class TrimTrace:
@@ -77,8 +72,9 @@ class TrimTrace:
         name = "upper" if phase == PH_TRIM_UP else "lower"
         vf = int(e.vfy_q.value)
         ne, no = int(self.chk.cnt_even_q.value), int(self.chk.cnt_odd_q.value)
-        te = _sm(int(self.dut.trim_even_o.value) & 63)      # bit 0's field: the lowest 6 bits
-        to = _sm(int(self.dut.trim_odd_o.value) & 63)
+        mask = (1 << TRIM_BITS) - 1                          # bit 0's field: the lowest 7 bits
+        te = tc_to_int(int(self.dut.trim_even_o.value) & mask)
+        to = tc_to_int(int(self.dut.trim_odd_o.value) & mask)
         if vf == 0:
             self.rows[name].append([te, ne, no])
         else:

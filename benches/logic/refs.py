@@ -14,9 +14,11 @@ the same checks serve the loop model and the test double:
   windows that the model's decisions give at three trims.
 
 Codes: vref 0..127 (the 7-bit DAC, vref = VDDQ (70 + code)/200; the logic's search sweeps 0..124
-and reset code 70); trims are signed integers here (-31..+31); sm_to_int and int_to_sm convert
-from and to the slicer's sign-magnitude form (t5 = 1: threshold up). Every function raises ValueError on input it
-cannot use, never returns a silent default.
+and reset code 70); trims are signed integers here (TRIM_MIN..TRIM_MAX, -64..+63: the model's
+range, vepod/model/figures.py); tc_to_int and int_to_tc convert from and to the 7-bit two's
+complement code t6:t0 that the logic's registers and pins carry and the slicer takes (t6 the sign,
+weight -64). Every function raises ValueError on input it cannot use, never returns a silent
+default.
 """
 from __future__ import annotations
 
@@ -29,6 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from vepod.model.figures import TRIM_MAX, TRIM_MIN  # noqa: E402
 from vepod.prbs import PERIOD, prbs7  # noqa: E402
 
 WORD = 16
@@ -37,23 +40,36 @@ COMPARE_WORDS = 16      # 256 bits: two PRBS7 periods, every phase at each slice
 N_VREF = 128            # the vref DAC's codes
 VREF_RESET = 70         # the logic's reset vref code (70 % of VDDQ)
 VREF_SWEEP_TOP = 124    # the top code of the logic's vref search (its coarse sweep: 0, 4, .., 124)
+PROBE_STEP = 2          # a probe's move, vref codes (vref_train_bit's ProbeStep)
+MOVES_MAX = 8           # a probe's moves at most (MovesMax)
 
 
-def sm_to_int(code):
-    """Slicer trim, sign-magnitude 6 bits (t5 = 1: +), to a signed integer."""
-    code = int(code)
-    if not 0 <= code < 64:
-        raise ValueError(f"not a 6-bit trim code: {code}")
-    mag = code & 31
-    return mag if code & 32 else -mag
+TRIM_BITS = 7           # the trim code t6:t0
 
 
-def int_to_sm(value):
-    """Signed trim (-31..+31) to the slicer's sign-magnitude code; 0 is 0 (t5 = 0)."""
-    value = int(value)
-    if not -31 <= value <= 31:
-        raise ValueError(f"trim out of range: {value}")
-    return (32 | value) if value > 0 else -value
+def _whole(name, v):
+    """An integer (not a bool, not a float with a fraction); raises ValueError otherwise."""
+    if isinstance(v, bool) or not isinstance(v, (int, np.integer)):
+        raise ValueError(f"{name} must be an integer, got {v!r}")
+    return int(v)
+
+
+def tc_to_int(code):
+    """The 7-bit two's complement trim code t6:t0 (0..127, as a register or the pins read) to the
+    signed trim -64..+63: t6 weighs -64, t5..t0 +32..+1."""
+    code = _whole("trim code", code)
+    if not 0 <= code < (1 << TRIM_BITS):
+        raise ValueError(f"not a {TRIM_BITS}-bit trim code: {code}")
+    return code - (1 << TRIM_BITS) if code >> (TRIM_BITS - 1) else code
+
+
+def int_to_tc(value):
+    """The signed trim (TRIM_MIN..TRIM_MAX, -64..+63) to its 7-bit two's complement code t6:t0;
+    0 is 0 (all pins low)."""
+    value = _whole("trim", value)
+    if not TRIM_MIN <= value <= TRIM_MAX:
+        raise ValueError(f"trim out of range {TRIM_MIN}..{TRIM_MAX}: {value}")
+    return value & ((1 << TRIM_BITS) - 1)
 
 
 def unpack(value, width, count):
@@ -231,11 +247,13 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     """What in a trained bit's registers (tb.TB.bit_results) breaks the search's own arithmetic
     (the logic's search, vref_train_bit's header): the coarse windows on codes 0, 4, .., top;
     V* = (lo_e + hi_e + lo_o + hi_o) / 4 (halves up) and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4
-    (down), H limited to V* and top - V*; a probe that did not move at V* +- H, one that moved
-    within 8 codes a move of it, never past V*, at most 127 (the DAC's top, which an upper probe
-    may reach) or down to 0; vref the probes'
-    midpoint (their sum even); each trim the midpoint of its edges and the strobe of its window
-    (halves up). A list of messages, empty when all hold."""
+    (down), H limited to V* and top - V* (a readback only); both probes start at V* and move
+    2 codes a move, at most MOVES_MAX moves each: the upper probe outward, at V* + 2 m_up (at
+    most 127, the DAC's top, which an upper probe may reach); the lower probe either outward,
+    at V* - 2 m_dn (at least 0), or, with no move of its own, at a code that the upper probe
+    took (V* + 2 j, j <= m_up: an upward sweep there held its lower edges); vref the probes'
+    midpoint (their sum even); the edges inside the trims' range, each trim the midpoint of its
+    edges and the strobe of its window (halves up). A list of messages, empty when all hold."""
     out = []
     (lo_e, hi_e), (lo_o, hi_o) = r["vref_win_e"], r["vref_win_o"]
     for name, v in (("lo_e", lo_e), ("hi_e", hi_e), ("lo_o", lo_o), ("hi_o", hi_o)):
@@ -247,17 +265,23 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     h = min(((hi_e - lo_e) + (hi_o - lo_o)) // 4, vs, top - vs)
     if (r["vstar"], r["half"]) != (vs, h):
         out.append(f"V*, H = {r['vstar']}, {r['half']}; the windows give {vs}, {h}")
-    vs, h = r["vstar"], r["half"]
-    for name, p, home, mv, sign in (("upper", r["vup"], vs + h, r["moves_up"], 1),
-                                    ("lower", r["vdn"], vs - h, r["moves_dn"], -1)):
-        if mv == 0 and p != home:
-            out.append(f"the {name} probe at {p} without a move, not at V* {'+' if sign > 0 else '-'}"
-                       f" H = {home}")
-        if abs(p - home) > 8 * mv or sign * (p - vs) < 0 or not 0 <= p <= 127:
-            out.append(f"the {name} probe at {p} after {mv} move(s) from {home}: out of reach")
+    vs, mu, md = r["vstar"], r["moves_up"], r["moves_dn"]
+    if not 0 <= mu <= MOVES_MAX or r["vup"] != vs + PROBE_STEP * mu or not r["vup"] <= 127:
+        out.append(f"the upper probe at {r['vup']} after {mu} move(s) of {PROBE_STEP} codes from "
+                   f"V* = {vs}: not at {vs + PROBE_STEP * mu}, or more than {MOVES_MAX} moves")
+    if md:
+        ok_dn = md <= MOVES_MAX and r["vdn"] == vs - PROBE_STEP * md and r["vdn"] >= 0
+    else:
+        ok_dn = r["vdn"] in [vs + PROBE_STEP * j for j in range(mu + 1)]
+    if not ok_dn:
+        out.append(f"the lower probe at {r['vdn']} after {md} move(s) of its own from V* = {vs} "
+                   f"(the upper probe's {mu}): not a code it can take")
     if (r["vup"] + r["vdn"]) % 2 or r["vref"] != (r["vup"] + r["vdn"]) // 2:
         out.append(f"vref {r['vref']} is not the midpoint of the probes {r['vdn']}, {r['vup']}")
     for s, key in ((0, "trim_e"), (1, "trim_o")):
+        if not (TRIM_MIN < r["t_dn"][s] <= r["t_up"][s] < TRIM_MAX):
+            out.append(f"{key}'s edges {r['t_dn'][s]}..{r['t_up'][s]}: not a run inside the "
+                       f"trims' range, its ends short of {TRIM_MIN} and {TRIM_MAX}")
         want = _half_up(r["t_up"][s], r["t_dn"][s])
         if r[key] != want:
             out.append(f"{key} {r[key]}, the edges {r['t_dn'][s]}..{r['t_up'][s]} give {want}")

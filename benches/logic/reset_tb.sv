@@ -24,7 +24,7 @@ module reset_tb;
   logic        reg_rvalid;
   logic [7:0][7:0]  tx_data;
   logic [7:0][15:0] rx_data;
-  logic [7:0][5:0]  vref, trim_even, trim_odd;
+  logic [7:0][6:0]  vref, trim_even, trim_odd;
   logic [7:0][4:0]  strobe;
   logic [1:0]  boost;
   logic [4:0]  zq_u, zq_un, zq_w;
@@ -56,7 +56,7 @@ module reset_tb;
     .error_o     (error)
   );
 
-  localparam int OutBits = 32 + 1 + 64 + 3 * 48 + 40 + 2 + 3 * 5 + 1 + 1 + 1;
+  localparam int OutBits = 32 + 1 + 64 + 3 * 56 + 40 + 2 + 3 * 5 + 1 + 1 + 1;
   logic [OutBits-1:0] outs;
   assign outs = {reg_rdata, reg_rvalid, tx_data, vref, trim_even, trim_odd, strobe, boost,
                  zq_u, zq_un, zq_w, zq_sel, done, error};

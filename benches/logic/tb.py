@@ -27,7 +27,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from refs import pack, sm_to_int, unpack
+from refs import TRIM_BITS, pack, tc_to_int, unpack
 
 CLK_PS = 1248
 CLK2X_PS = 624
@@ -46,7 +46,7 @@ WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE = 7, 8, 9, 10
 VREF_BITS = 7                  # the vref DAC's code: 0..127, vref = VDDQ (70 + code)/200
 VREF_RESET = 70
 
-SETTINGS_RESET = {PWRUP_WAIT: 16, ZQ_SETTLE: 4, ZQ_TIMEOUT: 256, TRAIN_TIMEOUT: 8000,
+SETTINGS_RESET = {PWRUP_WAIT: 16, ZQ_SETTLE: 4, ZQ_TIMEOUT: 256, TRAIN_TIMEOUT: 16000,
                   SETTLE: 2, LOCK_WORDS: 16, LOCK_WAIT: 40, TRIAL_VREF: 4, TRIAL_TRIM: 4,
                   TRIAL_STROBE: 4, TRIAL_EDGE: 16, STOP_AFTER: 4, BOOST: 3}
 SETTINGS_WIDTH = {PWRUP_WAIT: 16, ZQ_SETTLE: 8, ZQ_TIMEOUT: 16, TRAIN_TIMEOUT: 16, SETTLE: 8,
@@ -119,8 +119,8 @@ class TB:
         """The codes vepod_ctrl drives now: per bit vref, signed trims, strobe; ZQ."""
         d = self.dut
         vref = unpack(d.vref_o.value, VREF_BITS, N_BITS)
-        te = [sm_to_int(c) for c in unpack(d.trim_even_o.value, 6, N_BITS)]
-        to = [sm_to_int(c) for c in unpack(d.trim_odd_o.value, 6, N_BITS)]
+        te = [tc_to_int(c) for c in unpack(d.trim_even_o.value, TRIM_BITS, N_BITS)]
+        to = [tc_to_int(c) for c in unpack(d.trim_odd_o.value, TRIM_BITS, N_BITS)]
         strobe = unpack(d.strobe_o.value, 5, N_BITS)
         return vref, te, to, strobe
 
@@ -208,8 +208,8 @@ class TB:
         """Bit k's codes, status fields and windows, read over the bus (the register map's
         BIT_STATUS, WIN_VREF, WIN_TRIM, WIN_STROBE and WIN_PROBE)."""
         r = {"vref": await self.read(bit_addr(k, VREF)),
-             "trim_e": sm_to_int(await self.read(bit_addr(k, TRIM_E))),
-             "trim_o": sm_to_int(await self.read(bit_addr(k, TRIM_O))),
+             "trim_e": tc_to_int(await self.read(bit_addr(k, TRIM_E))),
+             "trim_o": tc_to_int(await self.read(bit_addr(k, TRIM_O))),
              "strobe": await self.read(bit_addr(k, STROBE))}
         st = await self.read(bit_addr(k, BIT_STATUS))
         r["status_word"] = st
@@ -221,10 +221,8 @@ class TB:
         wt = await self.read(bit_addr(k, WIN_TRIM))
         r["win_trim_word"] = wt
 
-        def s6(x):
-            return x - 64 if x & 32 else x
-        r["t_up"] = [s6(wt & 63), s6((wt >> 8) & 63)]
-        r["t_dn"] = [s6((wt >> 16) & 63), s6((wt >> 24) & 63)]
+        r["t_up"] = [tc_to_int(wt & 127), tc_to_int((wt >> 8) & 127)]
+        r["t_dn"] = [tc_to_int((wt >> 16) & 127), tc_to_int((wt >> 24) & 127)]
         ws = await self.read(bit_addr(k, WIN_STROBE))
         r["win_strobe_word"] = ws
         r["strobe_win"] = [ws & 31, (ws >> 8) & 31]
@@ -233,7 +231,7 @@ class TB:
         wp = await self.read(bit_addr(k, WIN_PROBE))
         r["win_probe_word"] = wp
         r["vup"], r["vdn"] = wp & 127, (wp >> 8) & 127
-        r["moves_up"], r["moves_dn"] = (wp >> 16) & 7, (wp >> 20) & 7
+        r["moves_up"], r["moves_dn"] = (wp >> 16) & 15, (wp >> 20) & 15
         return r
 
 
