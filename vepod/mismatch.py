@@ -36,6 +36,8 @@ import re
 
 import numpy as np
 
+from vepod.model.figures import TRIM_MIN
+
 MOS_MODEL = re.compile(r"^[np]mos_(rvt|lvt|slvt|sram)$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -470,7 +472,6 @@ def sample_figures(fg, boost, rx):
     text). Raises on a curve off the figures' grid, not finite or not rising strictly, a scale
     that is not positive, or a table that then does not rise."""
     from vepod.model import receiver as rcv
-    from vepod.model.figures import TRIM_MIN
     if isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost <= 3:
         raise MismatchError(f"boost code must be 0..3, got {boost!r}")
     if not fg.has_ctle_dc:
