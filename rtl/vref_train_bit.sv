@@ -67,13 +67,14 @@
 //    the upper probe's last, and trains there; the lower probe follows the upper one only that
 //    way, and then never moves down (its edges lie above -64).
 //    The span: a short sweep trial (4 words, 32 of PRBS7's 127 phases at a slicer) can miss the
-//    worst patterns and pass beyond the true edge; on the loop model (the block figures with a
-//    2 mV trim step) such a trial passed at most 7.5 codes (14 mV) beyond the true edge at tt,
-//    5.7 at ff and 18.5 (29 mV) at ss (vref 66 to 78, strobe 14 to 20, every trial phase;
-//    docs/notes/logic-trim7-search.md). With out - in = 16 the bisection takes four halvings
-//    (and one more trial when none of them passed), as the former span of 8 at single-code
-//    sweeps did (out - in 9), and holds the misses of tt and ff with the sweep's step; a larger
-//    miss costs a long trial a code of the stepwise walk.
+//    worst patterns and pass beyond the true edge; on the loop model of the block figures of the
+//    7-bit trim such a trial passed at most 8.1 codes (15.5 mV) beyond the true edge at tt, 6.0
+//    at ff, and at ss 10.3 above and 20.8 (34 mV) below (vref 66 to 78, strobe 14 to 20, every
+//    trial phase; docs/notes/logic-trim7-search.md). With out - in = 16 the bisection takes four
+//    halvings (and one more trial when none of them passed), as the former span of 8 at
+//    single-code sweeps did (out - in 9), and, with the sweep's step of 2, holds a miss of up to
+//    14 codes (tt, ff, ss's upper edges); a larger miss costs a long trial a code of the
+//    stepwise walk (ss's lower edges: up to 7).
 // 3. Lower probe (PhTrimDn): vref = vdn. The step begins with no sweep: the lower edges that
 //    step 2 kept are verified as in step 2, mirrored (out, the run's start less 2, or -65 when
 //    it was -64; in, 16 above out, not above the verified upper edge). A verified edge at -64
