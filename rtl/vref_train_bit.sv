@@ -85,13 +85,20 @@
 //    about 2 trim codes, and the run at the code before reached -64 from above the middle, so
 //    the middle lies inside it; the sweep then takes 33 trials, not 64. A slicer with no
 //    error-free trim fails the bit ("no error-free trim code at the lower probe").
-// 4. vref = (vup + vdn) / 2, trim_s = round((t_up_s + t_dn_s) / 2), halves rounded up (toward
-//    +63). With no move, or an upper probe that the lower one followed, both edges are met at
+// 4. vref = (vup + vdn) / 2, trim_s = round((t_up_s + t_dn_s) / 2), halves rounded away from
+//    trim 0. With no move, or an upper probe that the lower one followed, both edges are met at
 //    one vref code and the trim is the midpoint of the eye at the slicer's input there; after a
 //    lower probe's moves the edges met at vup and vdn put (vup + vdn) / 2 + the slicer's
 //    threshold at the eye's centre in the pad's terms, as long as vref is the probes' midpoint
 //    (the probes' sum stays even: both start at V*, the lower one takes the upper one's code or
-//    moves by 2).
+//    moves by 2). Halves away from 0: the slicer's trip steps are smaller near code 0 than at
+//    the range's ends at every corner (the blocks bench's tables of the 7-bit trim: 1.75 against
+//    2.0 mV at tt, 1.25 to 1.75 against 1.69 at ss, 1.75 to 2.25 against 2.41 at ff), so the
+//    midpoint in codes of two edges either side of 0 lies nearer 0 than the code of their
+//    midpoint in volts, by about half a code for an eye centred 5 codes off 0. On the loop
+//    model's known-answer runs (tt, ss, ff, both oracles) halves rounded up left the trims 1.0
+//    to 1.5 codes from the model's centre at worst (+0.3 to +1.0 on average), halves away from 0
+//    0.85 (-0.2 to +0.2; docs/notes/logic-trim7-search.md).
 // 5. Strobe (PhStrobe): at these codes the strobe swept 0..31; a code passes when both slicers
 //    are error-free; the longest run's upper end is verified with long trials (stepping down
 //    while it fails), then its lower end (stepping up); strobe = round((lo + hi) / 2), halves
@@ -376,8 +383,10 @@ module vref_train_bit
   // the trim and strobe calculations (steps 4, 5 and 0b)
   assign tsum_e = {st_i.tup_e[6], st_i.tup_e} + {tdn_now_e[6], tdn_now_e};
   assign tsum_o = {st_i.tup_o[6], st_i.tup_o} + {tdn_now_o[6], tdn_now_o};
-  assign tr_e   = (tsum_e + 8'sd1) >>> 1;
-  assign tr_o   = (tsum_o + 8'sd1) >>> 1;
+  // halves away from 0: a negative odd sum rounds down (the arithmetic shift's floor), a
+  // positive one up
+  assign tr_e   = (tsum_e + $signed({7'd0, !tsum_e[7]})) >>> 1;
+  assign tr_o   = (tsum_o + $signed({7'd0, !tsum_o[7]})) >>> 1;
   assign vmid   = {1'b0, st_i.vup} + {1'b0, st_i.vdn};          // even by construction
   assign ssum   = {1'b0, st_i.slo} + {1'b0, st_i.shi} + 6'd1;
   assign csum   = {1'b0, start_e[4:0]} + {1'b0, end_e[4:0]};   // both even: csum[0] = 0

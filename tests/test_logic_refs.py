@@ -306,13 +306,16 @@ def _trained(**kw):
 
 def test_search_errors_known_answer():
     # V* = (8 + 56 + 12 + 60) / 4 = 34, H = (48 + 48) / 4 = 24 (a readback); both probes at V*;
-    # trims (41 - 38) / 2 = 1.5 -> 2 and (44 - 39) / 2 = 2.5 -> 3 (halves up); strobe (9 + 22) / 2
-    # = 15.5 -> 16
+    # trims (41 - 38) / 2 = 1.5 -> 2 and (44 - 39) / 2 = 2.5 -> 3 (halves away from 0); strobe
+    # (9 + 22) / 2 = 15.5 -> 16 (halves up)
     assert refs.search_errors(_trained()) == []
     # the upper probe moved up twice (4 codes), the lower once down (2): vref the new midpoint
     assert refs.search_errors(_trained(vup=38, moves_up=2, vdn=32, moves_dn=1, vref=35)) == []
     # eight moves up, the most there are
     assert refs.search_errors(_trained(vup=50, moves_up=8, vref=42)) == []
+    # a negative half rounds away from 0: (41 - 44) / 2 = -1.5 -> -2
+    assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-2)) == []
+    assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-1)) != []     # halves up
     # the lower probe at a code the upper probe took (its sweep there held the lower edges)
     assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=38, vref=39)) == []
     assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=40, vref=40)) == []

@@ -243,6 +243,12 @@ def _half_up(a, b):
     return (int(a) + int(b) + 1) // 2
 
 
+def _half_away(a, b):
+    """round((a + b) / 2), halves away from 0, for integers (the trims' rounding)."""
+    s = int(a) + int(b)
+    return (s + 1) // 2 if s >= 0 else -((1 - s) // 2)
+
+
 def search_errors(r, top=VREF_SWEEP_TOP):
     """What in a trained bit's registers (tb.TB.bit_results) breaks the search's own arithmetic
     (the logic's search, vref_train_bit's header): the coarse windows on codes 0, 4, .., top;
@@ -253,7 +259,8 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     at V* - 2 m_dn (at least 0), or, with no move of its own, at a code that the upper probe
     took (V* + 2 j, j <= m_up: an upward sweep there held its lower edges); vref the probes'
     midpoint (their sum even); the edges inside the trims' range, each trim the midpoint of its
-    edges and the strobe of its window (halves up). A list of messages, empty when all hold."""
+    edges (halves away from 0) and the strobe the midpoint of its window (halves up). A list of
+    messages, empty when all hold."""
     out = []
     (lo_e, hi_e), (lo_o, hi_o) = r["vref_win_e"], r["vref_win_o"]
     for name, v in (("lo_e", lo_e), ("hi_e", hi_e), ("lo_o", lo_o), ("hi_o", hi_o)):
@@ -282,7 +289,7 @@ def search_errors(r, top=VREF_SWEEP_TOP):
         if not (TRIM_MIN < r["t_dn"][s] <= r["t_up"][s] < TRIM_MAX):
             out.append(f"{key}'s edges {r['t_dn'][s]}..{r['t_up'][s]}: not a run inside the "
                        f"trims' range, its ends short of {TRIM_MIN} and {TRIM_MAX}")
-        want = _half_up(r["t_up"][s], r["t_dn"][s])
+        want = _half_away(r["t_up"][s], r["t_dn"][s])
         if r[key] != want:
             out.append(f"{key} {r[key]}, the edges {r['t_dn'][s]}..{r['t_up'][s]} give {want}")
     want = _half_up(*r["strobe_win"])
