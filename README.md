@@ -311,16 +311,16 @@ other seven bits offsets drawn with a fixed seed).
   a bit whose sweep has ended waits for the others): the checker locks on the received stream, at
   vref 70, 30 or 110 with strobe 16, 24, 8 or 0 (twelve tries, so that a receive path offset by about
   150 mV at the pad locks), and the strobe is centred coarsely; a coarse vref scan (codes 0, 4, ..,
-  124 of the 7-bit DAC's DDR5 range, trims at 0) gives each slicer's window, V* and H; each slicer's
-  trim is swept at vref probes V* + H and V* - H, a probe moving outward while an edge lies at the
-  end of the trims' range and inward while a slicer has no error-free trim (one way only, four
-  moves at most; a move that cannot be made fails the bit with its reason), so that no edge cut by
-  a range is used; vref is set to the probes' midpoint and each trim midway between its two edges;
-  then the strobe code is set to the middle of its error-free run (docs/notes/training-reach.md).
-  The search centres the threshold in the pad's domain; the CTLE's compression puts the centre of
-  the eye at the slicer's input elsewhere, and the trims land some codes from the model's centre
-  (signoff/pending, docs/notes/logic-training-compression.md): no search within the trims' reach
-  can measure that centre.
+  124 of the 7-bit DAC's DDR5 range, trims at 0) gives each slicer's window and V*; both vref probes
+  start at V*, where each slicer's 7-bit trim (-64..+63, about +-120 mV at tt) is swept upward
+  over its whole range, which holds both its edges; each edge is verified by bisection with long
+  trials, and a probe moves outward by 2 codes (eight moves at most; a move that cannot be made
+  fails the bit with its reason) only while a verified edge lies at the end of the trims' range,
+  the lower probe taking the upper one's code when its sweep there holds the lower edges; vref is
+  set to the probes' midpoint and each trim midway between its two edges; then the strobe code is
+  set to the middle of its error-free run (docs/notes/logic-trim7-search.md). So both edges of
+  each slicer are measured with its own trim at one vref code, at the slicer's input, where the
+  slicer's offset after training is defined.
 - Boost: not trained; the register's reset value 3, the code whose boost at 6.4 GHz is nearest the
   channel's 7.26 dB loss pad to pad.
 

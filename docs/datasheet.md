@@ -37,6 +37,8 @@ verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's ver
 | WP | `make worst-patterns` (benches/lane/worst_patterns.py): the model's worst-case patterns through the transistor lane, five runs side by side, 2026-12-21 from 08:30 to 09:06 UTC on commit 71bdd28's bench and model; the generated report docs/worst-patterns.md |
 | NB | the PRBS7 lane at tt by hand with each neighbours' pattern (`lane.py --corner tt --codes 15,16,3,74,-1,-1,19 --figures tests/cases/model/figures_tt.json --neighbours NAME`), 2026-12-21 on commit 33e58b6; the note "Lane: the ordinary PRBS7 lane at tt with each of the neighbours' patterns" |
 | SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
+| FIG7 | the block figures of commit b2d85f7 on the slicer's 7-bit trim: `make figures` and `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21 from 15:21 to 15:30 UTC, tt, ss and ff, schematic (tests/cases/model/figures_tt.json, benches/mismatch/figures) |
+| LOG7 | the logic bench by hand on the search of the 7-bit trim, `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 15:52 UTC, loop model on FIG7's tt figures; its known answers `benches/logic/known_answers.py --jobs 2`, 15:51 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 15:58 UTC; docs/notes/logic-trim7-search.md |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -93,7 +95,7 @@ to another's rx.
 - CTLE: one linear DC degeneration at every code; boost stepped in four codes by a high-frequency
   branch; tails biased locally for headroom, each with a 100 ohm source resistor against its
   threshold mismatch.
-- Slicers: StrongARM with SR latch, 6-bit sign-magnitude trim (-31..+31) each.
+- Slicers: StrongARM with SR latch, 7-bit two's complement trim (-64..+63) each.
 - Strobe: differential DQS receiver, 5-bit delay line of switched MOS loads (32 codes).
 - Logic: sequencer with time-outs and status codes, register bus, ZQ loop, per-bit Vref, per-slicer
   trim and strobe training of 8 bits in parallel, PRBS7 generators and checkers, 16:8 gearboxes.
@@ -117,7 +119,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | w0..w4 | in | pull-down ZQ code, active-high |
 | vdd, vss / vddq, vssq | supply | core (serialiser, pre-drivers) / I/O (legs) |
 
-**rx**: `pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn`
+**rx**: `pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te6 to0..to6 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn`
 
 | pin | dir | meaning |
 |---|---|---|
@@ -127,7 +129,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | un0..un4 | in | ODT pull-up code, active-low (the pull-up ZQ code) |
 | c0..c6 | in | vref code (c0 the LSB; the block's header gives each pin's load, benches/vref_track.sp) |
 | b0, b1 | in | CTLE boost code, 2 b1 + b0 |
-| te0..te5, to0..to5 | in | even and odd slicer trims, t5 the sign (1 = threshold up), t4:t0 the magnitude |
+| te0..te6, to0..to6 | in | even and odd slicer trims, two's complement -64..+63: t6 the sign (weight -64), t5:t0 weights 32..1; the threshold rises with the code |
 | s0..s4 | in | strobe delay code |
 | vddq_tdq, vddq_tdqs | supply | the DQ and the strobe pair's termination supplies (join vddq on a die; separate so that a bench meters them) |
 | odtn | in | DQ termination enable, static, active-low: 0 holds the four DQ ODT legs on (60 ohm to VDDQ), VDDQ turns them off; the strobe pair's termination is always on |
@@ -155,7 +157,7 @@ to d0 at the serialiser's output: 205 / 214 / 201 ps at tt / ss / ff (benches/se
 | tx_data_o | out | 8 x 8 | each bit's byte to its ser8, d0 first |
 | rx_data_i | in | 8 x 16 | each bit's received word (even positions from the even slicer) |
 | vref_o | out | 8 x 7 | per-bit vref code |
-| trim_even_o, trim_odd_o | out | 8 x 6 each | per-bit slicer trims (sign-magnitude) |
+| trim_even_o, trim_odd_o | out | 8 x 7 each | per-bit slicer trims (two's complement, the slicer's t6:t0) |
 | strobe_o | out | 8 x 5 | per-bit strobe code |
 | boost_o | out | 2 | CTLE boost code |
 | zq_u_o, zq_un_o, zq_w_o, zq_sel_o | out | 5, 5, 5, 1 | ZQ codes (un = ~u) and the comparator's phase |
@@ -192,7 +194,7 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 | ZQ pull-down w | 5 | larger = stronger; six legs 80.2 to 27.8 ohm at tt (FIG, T) | 16 |
 | vref | 7 | VDDQ (70 + code)/200, codes 0..127 (the training uses 0..125, DDR5's VrefDQ range; an upper probe may reach 126, 127); 3.500 mV a step at tt, INL 0.0013 LSB, DNL 0.0004 LSB (benches/vref_dc.sp, T, HDR) | 70 (0.70 VDDQ) |
 | boost | 2 | 0 least, 3 most; not trained | 3 |
-| trim even, odd | 6 each | sign-magnitude, -31..+31; trip point at the CTLE's output common mode -74.6 to +74.6 mV at tt, +-63.1 mV ss, -90.4 to +90.6 mV ff (FIG, T) | 0 |
+| trim even, odd | 7 each | two's complement, -64..+63 (t6 the sign, weight -64); trip point at the CTLE's output common mode -121.9 to +121.9 mV at tt, +-103.6 mV ss, +-144.9 mV ff (FIG7, T) | 0 |
 | strobe | 5 | delay rises with the code, 32 codes | 16 |
 
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
@@ -213,20 +215,23 @@ pull-up replica; an up/down loop from code 16 that ends at its first reversal, Z
 step, a time-out a phase), training (all 8 bits in step under one engine: checker lock at trims 0
 with up to twelve tries, vref 70, 30 and 110, each with strobe 16, 24, 8 and 0, so that a receive
 path offset by about 150 mV at the pad locks; strobe centring; a coarse vref sweep over codes 0, 4,
-.., 124 at trims 0 for each slicer's window, V* and H; each slicer's trim swept at vref probes V* + H
-and V* - H, a probe moving outward while an edge lies at the end of the trims' range and inward
-while a slicer has no error-free trim, one way only, four moves at most, so that no edge cut by a
-range is used; vref set to the probes' midpoint and each trim midway between its two edges; the
-strobe set to the middle of its error-free run), then mission (every checker counting).
+.., 124 at trims 0 for each slicer's window, V* and H; both vref probes at V*, where each slicer's
+trim is swept upward over -64..+63 (every second code), which gives both its edges; each edge
+verified by bisection with long trials, a probe moving outward by 2 codes, eight moves at most,
+only while a verified edge lies at the end of the trims' range, the lower probe taking the upper
+one's code when its sweep there holds the lower edges; vref set to the probes' midpoint and each
+trim midway between its two edges, halves away from 0; the strobe set to the middle of its
+error-free run; docs/notes/logic-trim7-search.md), then mission (every checker counting).
 A ZQ time-out or the training time-out halts with a status code; a failed bit is flagged and the
 other bits run. One word clock is 1.25 ns.
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us) | 2.325 us | 2.4325 us | 2.25875 us (missed: the byte's engine; 1.80 / 1.88 / 1.80 with the eight trainers in CI2) | R | CI6 |
-| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 1860 word clocks (2.325 us); 2975 (3.72 us) | | | R | CI6 |
-| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 1817 (1860 in all) | not recorded | not recorded | R | the logic bench by hand, 2026-12-21 02:31 UTC |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 74, -1, -1, 19 | 24, 25, 3, 77, -1, -1, 19 | 9, 9, 3, 74, +1, 0, 10 | R (codes), T (ZQ check) | CI6 |
+| Vref training of all 8 bits, reset to done, the search of the 7-bit trim (vref_training_time, stretch: at most 2 us), by the loops on each corner's block figures | 2.625 us (2100 word clocks; the lower probe moved once on 4 bits) | 2.1425 us (1714) | 2.08125 us (1665) | R | LOG7 (its known-answer runs, the model as it is; the blocks benches' loops were not run) |
+| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 2100 word clocks (2.625 us); 6747 (8.43 us), 8 of 8 bits trained | | | R | LOG7 |
+| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 2057 (2100 in all) | 16, 96, 1601 (1714) | 16, 91, 1557 (1665) | R | LOG7 |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 74, -6, -6, 18 | 24, 25, 3, 78, -4, -4, 18 | 9, 9, 3, 76, -7, -7, 9 | R | LOG7 |
+| the former search (the 6-bit trim, probes at V* +- H): training, reset to done; bit 0's codes | 2.325 / 2.4325 / 2.25875 us; 15, 16, 3, 74, -1, -1, 19 at tt | | | R | CI6 |
 
 The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
 1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI2).
@@ -453,7 +458,7 @@ block alone, loaded by its next stage). The mismatch bench reads them; the logic
 | tx: pad step 20-80 %, rise / fall (channel ended in 60 ohm) | 26.0 / 15.8 ps | 34.5 / 17.3 ps | 20.6 / 15.2 ps |
 | CTLE input capacitance at 6.4 GHz | 5.05 fF | 4.64 fF | 5.40 fF |
 | CTLE output common mode | 0.582 V | 0.556 V | 0.597 V |
-| slicer trip range (trim -31..+31) | -74.6..+74.6 mV | -63.1..+63.1 mV | -90.4..+90.6 mV |
+| slicer trip range (trim -64..+63; FIG7) | -121.9..+121.9 mV | -103.6..+103.6 mV | -144.9..+144.9 mV |
 | legs at VDDQ/2, codes 0 and 31: pull-down / pull-up / ODT (ohm) | 80.2-27.8 / 84.9-26.9 / 127.4-40.3 | 97.2-35.2 / 103.1-34.7 / 154.7-52.1 | 64.2-22.1 / 67.7-21.0 / 101.6-31.5 |
 
 ## Mismatch
@@ -545,22 +550,27 @@ the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | CI6 |
-| failed cases (logic_failures, 0) | **2** (training; offset_bits, a listed miss) | R on the tt model | CI6 |
-| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | CI6 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 301) | R | CI6 |
-| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 1860 word clocks (2.325 us), ZQ u, w 15, 16; 2975 (3.72 us), 7 of 8 bits trained | R | CI6 |
-| reset to done on the test double / on the development figures (not simulations) | 1965 (2.46 us), 0 failures / 1978 (2.47 us), the training and offset cases failing | R | by hand, 2026-12-21 02:52 UTC; docs/regs.md, "Figures" |
+| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | LOG7 |
+| failed cases (logic_failures, 0) | **1** (offset_bits, a listed miss) | R on the tt model | LOG7 |
+| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | 0.85 codes (1.60 mV, bit 2 even) | R on the tt model | LOG7 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | LOG7 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 325) | R | LOG7 |
+| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 2100 word clocks (2.625 us), ZQ u, w 15, 16; 6747 (8.43 us), 8 of 8 bits trained | R | LOG7 |
+| reset to done on the test double (not a simulation) | 1562 (1.95 us); 1 failure (the training case: one trim exactly one code from the double's centre) | R | LOG7 |
+| the former search (the 6-bit trim): failed cases; reset to done at tt | 2 (training: trims 0.5 to 8 codes above the model's centre; offset_bits); 1860 word clocks | R on the former tt model | CI6 |
 
-The training case fails its check that each trim lies within one code of the loop model's own
-centre: every trim lies 0.5 to 8 codes above it, more the lower a bit's vref (CI6). Every bit
-trains, and 256 mission words (4096 bits a bit) are error-free on the model. On the transistors,
-the lane's bit 0 at tt sits 1.6 mV (even) and 2.4 mV (odd) below its eye's centre, by its sampling
-margins. In the offset case, the +150 mV bit locks at vref 30 and trains; the -150 mV bit locks at
-vref 110 and fails with reason 10 (an upper edge beyond the reach of vref and trims; a listed miss,
-docs/notes/logic-offset-upper-edge.md). The training takes about 30 % longer than the eight
-trainers did: one copy of the search logic serves the 8 bits in passes of 8 word clocks
-(docs/notes/logic-byte-engine.md).
+On the search of the 7-bit trim the training case passes (LOG7): every bit locks at the reset
+vref and trains, every trim lies within 0.85 codes of the loop model's own centre, every strobe
+within a code of its window's middle, and 256 mission words (4096 bits a bit) are error-free. In
+the offset case both offset bits lock (vref 30 and 110), train and are centred within 0.7 codes:
+the -150 mV bit after five moves of its upper probe, where its edges now lie inside the trims'
+reach. The case fails on bit 1, which has no offset: its even trim lies 1.01 codes from the
+model's centre (its lower probe moved once; a listed miss, docs/notes/logic-trim7-search.md). The
+former search left every trim 0.5 to 8 codes above the model's centre, and the -150 mV bit failed
+with reason 10 (CI6; docs/notes/logic-offset-upper-edge.md). The lane on this logic's codes was
+not run: the lane's margins of the former codes (bit 0 at tt 1.6 mV even, 2.4 mV odd below its
+eye's centre, CI6) are the former search's. One copy of the search logic serves the 8 bits in
+passes of 8 word clocks (docs/notes/logic-byte-engine.md).
 
 Earlier runs, as vepod_ctrl's header (rtl/vepod_ctrl.sv) recorded them until 2026-12-21: RTL,
 register defaults; the logic bench benches/logic/logic.py (Verilator 5.046 with cocotb 2.1, the

@@ -61,10 +61,11 @@ more, which the register sets). LOCK_WORDS 16 and TRIAL_EDGE 16: 16 words are 25
 each slicer (every second bit) sees all 127 phases of PRBS7, so every pattern of the sequence. The
 short sweep trials (4 words) find the edges; the long verification removes what they missed.
 The time-outs leave room for the longest run of each step: ZQ at most 16 steps of
-ZQ_SETTLE + 1 word clocks a phase; training about 1800 to 2200 word clocks on the test double and
-the loop model with the byte's training engine (see "Figures"), and up to about 2500 with two bits
-offset by 150 mV at the pad (their extra lock tries and probe moves), within TRAIN_TIMEOUT's 8000,
-which leaves room for the twelve lock tries and four moves of each probe.
+ZQ_SETTLE + 1 word clocks a phase; training about 1550 to 2100 word clocks on the test double and
+the loop model at tt, ss and ff (see "Figures"), and about 6750 with two bits offset by 150 mV at
+the pad (their extra lock tries, and five moves of one upper probe). TRAIN_TIMEOUT's 16000 leaves
+room for the twelve lock tries and eight moves of each probe: about 11,000 word clocks
+(docs/notes/logic-trim7-search.md).
 
 ## Bit registers (bit k = 0..7 at 0x80 + 16 k)
 
@@ -92,7 +93,7 @@ reach of vref and trims, 11 a lower edge beyond it; [9:8] failing slicers (bit 8
 odd); [10] checker locked (live); [15:12] the lock try that locked (0 to 11: [15:14] vref 70, 30,
 110; [13:12] strobe 16, 24, 8, 0); [22:16] cut by the code range: [16] a vref window at 0 or 124,
 [17] H limited, [18] t_up_e at +63, [19] t_up_o at +63, [20] t_dn_e at -64, [21] t_dn_o at -64
-(in some sweep of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
+(an edge verified there at some code of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
 5 strobe centring). A failed bit's codes return to their reset values.
 
 ## Status code (STATUS[15:8])
@@ -120,24 +121,30 @@ For reasons 4 to 11 the other bits train and the mission runs; error stays 1.
 ## Figures
 
 Logic bench (benches/logic/logic.py, RTL under Verilator with cocotb, register defaults above),
-by hand, not in a sign-off run:
+by hand, not in a sign-off run (docs/notes/logic-trim7-search.md has the runs and each bit's
+codes):
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py; by hand, 2026-12-21 02:52 UTC) | 9, 0 | 1965 (2.46 us) | 16, 41, 1907 | 15, 13 |
-| loop model, development figures (tests/cases/model/figures_tt_dev.json, its vref table the 7-bit DAC's law, an estimate; by hand, 02:52 UTC) | 10, 2 (training, offset_bits) | 1978 (2.47 us) | 16, 21, 1940 | 16, 17 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json; by hand, 02:31 UTC) | 10, 2 (training, offset_bits) | 1860 (2.33 us) | 16, 26, 1817 | 15, 16 |
+| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 15:58 UTC) | 9, 1 (training) | 1562 (1.95 us) | 16, 41, 1504 | 15, 13 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run build/runs/logic --jobs 2`, 15:52 UTC) | 10, 1 (offset_bits, a listed miss) | 2100 (2.625 us) | 16, 26, 2057 | 15, 16 |
 
 The tenth case on the block figures is the known answers (the logic bench's header): on both
 oracles every bit's codes, status and windows are those that benches/logic/known_answers.py
-recorded from this logic, at tt, ss and ff. The offset case (offset_bits) offsets bit 2's receive
-path by +150 mV and bit 5's by -150 mV at the pad: on the double both lock (at tries 4..7 and
-8..11) and train; on the models the -150 mV bit locks and fails with reason 10 (a listed miss:
-docs/notes/logic-offset-upper-edge.md). On the double every trim is within one code of the
-double's centre (0.8 at most) and every strobe within one code of the middle of its error-free
-window (the case's checks). On the development figures the training case fails: every trim lies
-11.9 to 20.5 codes above the model's centre (why these figures fail so far was not looked into).
-On the block figures at tt the training case fails: every trim lies 0.5 to 8.0 codes above the
-model's centre, more the lower the bit's vref (docs/notes/training-reach.md), while every bit
-trains and the mission is error-free. Reset test
-(Icarus): 0 output bits unknown after reset.
+recorded from this logic (15:51 UTC), at tt, ss and ff. On the block figures at tt the training
+case passes: every bit locks at the reset vref and trains, every trim lies within 0.85 codes
+(1.60 mV) of the loop model's centre and every strobe within one code of the middle of its
+error-free window, and the mission is error-free. The offset case (offset_bits) offsets bit 2's
+receive path by +150 mV and bit 5's by -150 mV at the pad. Both lock (at tries 4 and 8), train and
+are centred within 0.7 codes: bit 5 after five moves of its upper probe, which its lower probe
+follows. The case fails on bit 1, which has no offset: its even trim lies 1.01 codes from the
+model's centre (a listed miss, docs/notes/logic-trim7-search.md). On the double the offset case
+passes. The training case fails on one slicer, bit 5's odd one, whose trim lies one code from the
+double's centre to the last digit of the floating point. There an eye edge of the double's whole-mV
+figures falls exactly on a trim's threshold, and a half is rounded away from 0. Reset test
+(Icarus): 0 of 325 output bits unknown after reset.
+
+The former figures (the 6-bit sign-magnitude trim, the probes at V* +- H), by hand on 2026-12-21:
+the double 9 cases, 0 failures, 1965 word clocks (02:52 UTC); the loop model on the former block
+figures at tt 10 cases, 2 failures (training: every trim 0.5 to 8.0 codes above the model's
+centre; offset_bits: the -150 mV bit failed with reason 10), 1860 word clocks (02:31 UTC).

@@ -35,3 +35,15 @@ Fix, not made (the logic and the analog ranges are not this bench's): a trim rea
 lowest 1 at the top code (about +40 codes at the present trim step), or a search that, when one
 edge is out of reach at every code, centres from the other edge and the eye height measured at a
 code where both edges show; or a CTLE linear over the pad's whole swing.
+
+## Since: the 7-bit trim
+
+The slicer's trim is now 7-bit, about +-120 mV at tt, and the search measures both edges of each
+slicer at one vref code (docs/notes/logic-trim7-search.md). On the committed block figures of the
+7-bit trim (`benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 15:52 UTC, RTL
+on the model), bit 5 locks at try 8, and its upper probe moves five times, from V* 105 to 115,
+where its lower probe follows it. It trains at vref 115, trims +2 and +5, -0.12 and +0.03 codes
+from the model's centre. Bit 2 locks at try 4 and trains, -0.54 and -0.70 codes from it. Failure 1
+above is gone. The case still fails, on bit 1, which has no offset: its even trim lies 1.01 codes
+from the model's centre (its lower probe moved once; the note above gives why). It stays a listed
+miss with that reason.

@@ -179,3 +179,8 @@ folder> --cores 2`, 2026-12-21 01:22 to 03:09 UTC, beside the other runs on 2 co
 cells placed in a core of 10,328 um^2 (9,422 before), the router's passes ending at 0 violations
 (6,485, 612, 270, 4, 0), setup +45.3 ps (slow) and +214.1 ps (fast), hold +38.2 ps (slow) and
 +19.3 ps (fast), 11,556 CPU s. The CI run's flow bench gives the figures of record.
+
+## Since
+
+The slicer's trim is now 7-bit (about +-120 mV at tt), and the search measures both edges of each
+slicer with its own trim at one vref code: docs/notes/logic-trim7-search.md.
