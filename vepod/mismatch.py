@@ -497,7 +497,7 @@ def sample_figures(fg, boost, rx):
         if np.any(np.diff(y) <= 0):
             raise MismatchError("the shifted CTLE transfer does not rise strictly")
     tab = fg.array("slicer_trip_v")
-    t0 = float(tab[-TRIM_MIN])          # trim 0
+    t0 = float(tab[-TRIM_MIN])                    # the trip at trim 0
     new_tab = t0 + rx.scale * (tab - t0)
     vout = [list(v) for v in fg.ctle_dc_vout_v]
     vout[boost] = [float(v) for v in y]
@@ -703,7 +703,7 @@ class SampleLoop:
         return y[seq == 1], y[seq == 0]
 
     def centre_trim(self, bit, slicer, vref, strobe):
-        """As LoopModel.centre_trim: the trim (a float, beyond +-31 when out of range) whose
+        """As LoopModel.centre_trim: the trim (a float, beyond -64..+63 when out of range) whose
         threshold lies midway between the lowest 1 and the highest 0 of levels()."""
         from vepod.model import receiver as rcv
         from vepod.model.loop import _slicer

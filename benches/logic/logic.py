@@ -38,16 +38,17 @@ Usage:
   inside signoff (command bench `logic`, no corner): python benches/logic/logic.py
       works in $SIGNOFF_DIR
   by hand: python benches/logic/logic.py [--run DIR] [--figures JSON] [--model loop|double]
-      [--cases a,b] [--known-figures DIR]; --model double runs the test double of
+      [--cases a,b] [--known-figures DIR] [--jobs N]; --model double runs the test double of
       tests/logic_double.py (work on the logic without the model; never the bench's figures);
       --known-figures takes the known answers' figures from DIR/CORNER.json (known_answers.py's
-      --figures-dir) instead of benches/mismatch/figures
+      --figures-dir) instead of benches/mismatch/figures; --jobs, the known-answer runs side by
+      side (default 3)
 Exit status: 0 when the build, every case and the reset test ran to their end and every figure
 was read (a failing case is a figure, not an exit status); 1 otherwise: a missing tool or file,
 a model or figures file that does not load, a build error, a crash, a case that did not run, a
 missing line.
 Cores: one for the build (its make runs one job) and the cases; the six known-answer runs go
-three at a time, one thread each.
+three at a time (--jobs), one thread each.
 """
 from __future__ import annotations
 
@@ -79,11 +80,12 @@ RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bi
 # cases that cannot pass with the design as it is: a failure of one is printed with its cause and
 # counted in failures and, apart, in listed_misses; one that passes counts in neither
 LISTED_MISSES = {
-    "offset_bits": ("bit 5's receive path offset by -150 mV: its upper eye edge lies beyond the "
-                    "reach of vref and trims (at vref code 127 the lowest 1 at the CTLE output, "
-                    "88 mV, is above the trims' highest trip, 66 to 72 mV), so it fails with "
-                    "reason 10; and every bit's trims lie 0 to 8 codes above the model's centre, "
-                    "the training case's miss (docs/notes/logic-offset-upper-edge.md)"),
+    "offset_bits": ("both offset bits lock, train and are centred within 0.7 codes (the "
+                    "-150 mV bit after five moves of its upper probe, which its lower probe "
+                    "followed), but bit 1, which has no offset, sets its even trim 1.01 codes "
+                    "above the model's centre: its lower probe moved once, so its two edges were "
+                    "met 2 vref codes apart, and the trip's steps are smaller near code 0 than "
+                    "at the edges' codes (docs/notes/logic-trim7-search.md)"),
 }
 
 
@@ -151,12 +153,12 @@ def compare_known(recorded, found):
     return bits, zq
 
 
-def known_answers(run_dir, known=KNOWN, figures_dir=ka.FIGURES):
+def known_answers(run_dir, known=KNOWN, figures_dir=ka.FIGURES, jobs=3):
     """The loops on each recorded corner's model with both oracles (known_answers.run_all, the
     generator's own runs), against the recorded answers. Returns {oracle: {corner: (differing
     bits, zq differs)}}."""
     answers = load_known(known)
-    found = ka.run_all(run_dir, sorted(answers), jobs=3, figures_dir=figures_dir)
+    found = ka.run_all(run_dir, sorted(answers), jobs=jobs, figures_dir=figures_dir)
     out = {"model": {}, "phase_free": {}}
     for c in sorted(answers):
         for o in ("model", "phase_free"):
@@ -195,6 +197,7 @@ def main(argv=None):
     ap.add_argument("--model", choices=("loop", "double"), default="loop")
     ap.add_argument("--cases", default="")
     ap.add_argument("--known-figures", default=str(ka.FIGURES))
+    ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args(argv)
     run = pathlib.Path(a.run).resolve()
     try:
@@ -214,7 +217,7 @@ def main(argv=None):
                                               cases=cases)
         known = None
         if a.model == "loop" and not cases:
-            known = known_answers(run / "known", figures_dir=a.known_figures)
+            known = known_answers(run / "known", figures_dir=a.known_figures, jobs=a.jobs)
         reset = reset_test(run / "reset")
     except (harness.HarnessError, LogicBenchError, OSError, ValueError, KeyError) as e:
         print(f"logic: {e}", file=sys.stderr)
