@@ -36,16 +36,22 @@
 *     midpoint of the two edge codes. With the load switched between the nodes the total stays constant,
 *     so each step moves the threshold by the same amount: the former sign-magnitude trim (31 fins on one
 *     node at a time) reached +-75 mV at this common mode with steps falling from 2.9 to 2.1 mV toward its
-*     ends; this one reaches about +-130 mV in steps of about 2.0 mV, within 3.5 % of a line at its ends.
+*     ends; this one reaches about +-122 mV in steps of about 1.9 mV at this common mode (tt), within a few
+*     per cent of a line.
 *     A capacitive trim: it draws no static current and leaves the input pair and the clock load unchanged.
 *
 * Sizing (reasons; figures are the benches' at tt unless named):
-*   nin = 8 (slvt): slvt keeps the pair on at 0.35 V common mode; 8 fins with ntail = 12 (lvt) bring dp to
-*     vdd/2 about 11 ps after the clock's mid point at cm 0.4 V, against 14 ps with nin 6, ntail 8; more fins
-*     gave little (nin 10, ntail 16: 2.5 ps sooner) for more clock and input load.
+*   nin = 12 (slvt), ntail = 18 (lvt): slvt keeps the pair on at 0.35 V common mode. The trim's 127 fins
+*     on each of dp and dn double those nodes' capacitance; with the former pair (nin 8, ntail 12) clock
+*     to q at ss, 0.55 V, 5 mV went from 55.1 to 69.5 ps (and 83 ps at 0.40 V, past the 78 ps half
+*     period), with nin 10, ntail 16 to 65.1 ps, with nin 12, ntail 18 to 62.4 ps (figures below); the
+*     larger pair costs some trim reach (the pair's drains add to the nodes: +-131 mV at tt with nin 8,
+*     +-128 with nin 10, +-122 with nin 12, at 0.58 V) and input capacitance (0.75 against 0.50 fF with
+*     the clock high, tt).
 *   nlat = 4, nplat = 3: regeneration of about 10 ps from dp to lp; 6/4 or 3/3 were no faster.
-*   npre = 2 (lp, ln), npred = 4 (dp, dn): both nodes are back at vdd before the next edge at 6.4 GHz with
-*     the trim's 127 fins on each node (figures below).
+*   npre = 2 (lp, ln), npred = 6 (dp, dn): both nodes are back at vdd before the next edge at 6.4 GHz with
+*     the trim's 127 fins on each node (the trip at code 0 is the same after a cycle decided low or
+*     high: figures below).
 *   nbn = 2, nbp = 4: the buffer's rising output (PMOS) is on the decision path.
 *   nsrn = 3, nsrp = 6: NOR2 with a two-PMOS stack; the output that rises waits for the other to fall.
 *   nvar = 1: one fin is the smallest unit; 127 fins a node (groups 1 .. 64) give 128 codes of about 2.0 mV
@@ -65,8 +71,45 @@
 *   CMOS edge of about 10 ps 20-80 % (the benches: 100 ohm source); q and qb each loaded by up to one
 *   INVx1-sized inverter (nfin = 3 rvt) and its wire. The code is static while the slicer runs.
 *
-* Figures (schematic, no layout; benches named; trim code 0 unless said):
-*   FIGURES
+* Figures (schematic, no layout; by hand through scripts/runspice.py, 2026-12-21, 15:35 to 16:15 UTC,
+* unless named; trim code 0 unless said):
+*   benches/slicer_trip.sp (all 128 codes, cm 0.45 V; trip point of v(inp) - v(inn), 13 halvings of
+*   +-256 mV, to 0.0625 mV):
+*                 trip at s = -64 / -1 / 0 / +1 / +63 (mV)      steps (mV)     range from the middle   cm 0.35 V / 0.60 V
+*     tt    -86.16 / -0.59 / +0.59 / +1.91 / +86.16        1.19 to 1.44   +-86.2 mV               +-61.0 / +-126.9 mV
+*     ss    -78.78 / -0.53 / +0.53 / +1.78 / +78.78        1.06 to 1.31   +-78.8 mV               +-57.5 / +-114.4 mV
+*     ff    -99.09 / -0.66 / +0.66 / +2.16 / +99.09        1.31 to 1.69   +-99.1 mV               +-70.2 / +-145.7 mV
+*     no step is negative or zero (127 steps each); the middle is the mean of codes -1 and 0 (one fin
+*     of difference either way); memory: the trip at code 0 after a cycle decided low or high is the
+*     same to the search's resolution at each corner.
+*   benches/slicer_trim.sp at the CTLE's output common mode (the blocks bench's 18 codes, make figures
+*   and make mismatch-figures, 15:21 to 15:30 UTC): +-121.9 mV at tt (0.582 V), +-103.6 mV at ss
+*   (0.557 V), +-144.9 mV at ff (0.597 V), about 1.9, 1.6 and 2.3 mV a step.
+*   benches/slicer_tran.sp (6.4 GHz, alternating inputs, 16 decisions at +-10 and +-5 mV and 8 at +-2
+*   and +-1 mV at each common mode; all decided right at tt, ss and ff):
+*                        clk-to-q (ps) at 10 / 5 / 2 / 1 mV     resolve (ps) at 10 / 5 / 1 mV   vdd current, energy
+*     tt cm 0.40 V       56.3 / 58.2 / 61.4 / 64.6             39.5 / 41.5 / 47.7              74.9 uA, 8.20 fJ a decision
+*     tt cm 0.55 V       47.1 / 49.1 / 52.5 / 57.0             30.4 / 32.4 / 39.3              78.3 uA, 8.56 fJ
+*     ss cm 0.40 V       68.5 / 71.2 / 75.2 / 79.2             46.4 / 49.1 / 56.4              66.4 uA, 6.89 fJ
+*     ss cm 0.55 V       59.6 / 62.4 / 66.7 / 71.8             37.6 / 40.1 / 47.2              69.7 uA, 7.24 fJ
+*     ff cm 0.40 V       48.5 / 50.1 / 52.6 / 55.3             35.0 / 36.6 / 41.8              88.0 uA, 10.11 fJ
+*     ff cm 0.55 V       39.4 / 41.0 / 43.7 / 48.1             26.0 / 27.5 / 33.7              91.7 uA, 10.54 fJ
+*     clk-to-q: clk at vdd/2 to the later of q and qb at vdd/2; resolve: clk at vdd/2 to ap + an at vdd/2.
+*     Against the former cell (8-fin pair, 31-fin one-sided trim) clock to q is 7 to 13 ps later: at ss,
+*     0.40 V and 1 mV it is 79.2 ps against the 78 ps of a clock period's half, so a decision read half a
+*     period after its edge (the lane's reading) can come late on a 1 mV input at ss and 0.40 V; the
+*     CTLE's output common mode is 0.56 V at ss (the 0.55 V row: 71.8 ps), and the decision is made (the
+*     latch buffered) within 56.4 ps, inside the clock-high half. Clock pin (large signal): 1.84 fF tt,
+*     1.62 fF ss, 2.17 fF ff at 0.40 V; kickback behind 1 kohm: common mode up to 28 mV (tt, 0.55 V),
+*     39 mV (ff), differential up to 1.8 mV tt, 2.9 mV ff.
+*   benches/slicer_cap.sp, small signal at 6.4 GHz (inputs at 0.45 V): inp 0.26 fF in reset, 0.75 fF with
+*     the clock held high (tt); ss 0.24 / 0.63 fF; ff 0.28 / 0.91 fF. clk 1.46 fF (reset) and 1.56 fF (high)
+*     tt; ss 1.25 / 1.34; ff 1.74 / 1.89 fF. The slicer-input stand-in of the CTLE and mismatch decks is
+*     two nmos_lvt gates of 6 fins (the pair's 12 fins; 4 for the former 8).
+*   benches/slicer_aperture.sp (the blocks bench, same runs): sampling 7.9 ps after the clock's mid point
+*     at tt, 9.8 ps ss, 6.5 ps ff; clock to q 42.8 / 54.5 / 35.6 ps.
+*   Not run: mismatch on this cell beyond the mismatch bench (docs/notes/slicer-wide-trim.md), the
+*   temperature ends at tt process, supply steps, noise.
 *
 .subckt slicer inp inn clk q qb t0 t1 t2 t3 t4 t5 t6 vdd vss
 .param aj=7.29e-16 pj=27e-9
