@@ -1,4 +1,4 @@
-"""The model's channel: the scikit-rf cascade against vepod/channel.py's ABCD, its loss, its DC
+"""The model's channel: the scikit-rf cascade against the ABCD product, its loss, its DC
 resistance, and a driven link's levels."""
 import numpy as np
 import pytest
@@ -10,16 +10,28 @@ F = np.linspace(0.0, 40e9, 161)
 
 
 @pytest.mark.parametrize("kind", ["rlgc", "ladder", "ideal"])
-def test_cascade_matches_the_reference_abcd(kind):
+def test_cascade_matches_the_abcd_product(kind):
     spec = mc.ChannelSpec(kind=kind)
-    M = mc.abcd(F, spec)
-    R = mc.abcd_reference(F, spec)
+    M = mc.networks(F, spec)["channel"].a
+    R = mc.abcd(F, spec)
     assert np.max(np.abs(M - R) / (np.abs(R) + 1e-12)) < 1e-5
+
+
+def test_the_ladder_is_the_default_and_finite_past_its_cut_off():
+    # the model's grid reaches 410 GHz (ui / 64); the ladder's S-parameters overflow there
+    f = np.linspace(0.0, 410e9, 41)
+    M = mc.abcd(f)
+    assert mc.ChannelSpec().kind == "ladder"
+    assert np.all(np.isfinite(M))
+    H = mc.link_transfer(f, M, mc.Link(40.0, 60.0, 5e-15))
+    assert all(np.all(np.isfinite(v)) for v in H.values())
+    # far above the cut-off nothing passes
+    assert abs(H["far"][-1]) < 1e-20
 
 
 def test_trace_loss_is_the_fit():
     tp = ch.TraceParams()
-    net = mc.networks(np.array([tp.f_ref]))["trace"]
+    net = mc.networks(np.array([tp.f_ref]), mc.ChannelSpec(kind="rlgc"))["trace"]
     s21 = ch.s21_of_abcd(net.a, tp.z0)
     assert float(ch.loss_db(s21[0])) == pytest.approx(tp.loss_db, abs=1e-6)
 
@@ -27,20 +39,25 @@ def test_trace_loss_is_the_fit():
 def test_rlgc_against_the_ladder_the_lane_simulates():
     # channel.sp's header: 7.258 dB pad to pad at 6.4 GHz (ladder); the law's line a little less
     f = np.array([6.4e9])
-    il_r = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f), 40.0))[0])
-    il_l = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f, mc.ChannelSpec(kind="ladder")), 40.0))[0])
+    rlgc = mc.ChannelSpec(kind="rlgc")
+    il_r = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f, rlgc), 40.0))[0])
+    il_l = float(ch.loss_db(ch.s21_of_abcd(mc.abcd(f), 40.0))[0])
     assert il_l == pytest.approx(7.258, abs=0.002)
     assert abs(il_r - il_l) < 0.05
     fb = np.linspace(0.1e9, 20e9, 200)
-    lr = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb), 40.0))
-    ll = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb, mc.ChannelSpec(kind="ladder")), 40.0))
+    lr = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb, rlgc), 40.0))
+    ll = ch.loss_db(ch.s21_of_abcd(mc.abcd(fb), 40.0))
     assert np.max(np.abs(lr - ll)) < 0.2
 
 
 def test_dc_resistance():
     tp, pk = ch.TraceParams(), ch.PackageParams()
-    # the trace's r0 over its length and each package's route resistance
-    assert mc.r_dc() == pytest.approx(tp.r0 * tp.length + 2 * pk.route_r, abs=2e-3)
+    # the law's line: the trace's r0 over its length and each package's route resistance
+    assert mc.r_dc(mc.ChannelSpec(kind="rlgc")) == pytest.approx(
+        tp.r0 * tp.length + 2 * pk.route_r, abs=2e-3)
+    # the ladder (channel.sp's header): 1.333 ohm of trace, r0 and the skin law's tail below
+    # its cells' band, and the packages' 0.2 ohm
+    assert mc.r_dc() == pytest.approx(1.333 + 2 * pk.route_r, abs=1e-3)
 
 
 @pytest.mark.parametrize("r_s,r_t", [(40.0, 60.0), (60.0, 40.0)])
@@ -80,3 +97,17 @@ def test_bad_input_fails():
         mc.Link(40.0, float("nan"))
     with pytest.raises(ValueError):
         mc.link_transfer(F, mc.abcd(F)[:-1], mc.Link(40.0, 60.0))
+
+
+@pytest.mark.parametrize("kind", ["rlgc", "ladder", "ideal"])
+def test_near_pad_share_of_the_far_rail(kind):
+    # H_near_t = R_s / (R_t delta), from AD - BC = 1, against its form before the identity
+    f = np.linspace(0.0, 20e9, 81)
+    M = mc.abcd(f, mc.ChannelSpec(kind=kind))
+    link = mc.Link(38.0, 61.0, 5e-15)
+    H = mc.link_transfer(f, M, link)
+    A, B = M[:, 0, 0], M[:, 0, 1]
+    yl = 1 / link.r_t + 2j * np.pi * f * link.c_load
+    direct = (A + B * yl) * H["far_t"] - B / link.r_t
+    assert np.max(np.abs(H["near_t"] - direct)) < 1e-9
+    assert np.max(np.abs(M[:, 0, 0] * M[:, 1, 1] - M[:, 0, 1] * M[:, 1, 0] - 1)) < 1e-9

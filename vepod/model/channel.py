@@ -1,7 +1,10 @@
-"""The channel as scikit-rf networks: pad, package, trace, package, pad, cascaded.
+"""The channel: pad, package, trace, package, pad, cascaded: ABCD matrices and scikit-rf networks.
 
-The trace follows the RLGC law that vepod/channel.py fits (M. A. Ahad, "Design of an Adaptive Cable
-Equalizer Using 0.5 um CMOS Process", M.S. thesis, University of Tennessee, 2002, section 2.2):
+The trace is the lumped ladder that benches/parts/channel.sp holds (kind = "ladder", the default:
+the netlist that the lane, the tx decks and the mismatch bench's far pad simulate), element for
+element as vepod/channel.py writes it, or the RLGC law that the ladder is fitted to (kind =
+"rlgc"; M. A. Ahad, "Design of an Adaptive Cable Equalizer Using 0.5 um CMOS Process", M.S. thesis,
+University of Tennessee, 2002, section 2.2):
 
     alpha(w) = k1 sqrt(w) + k2 w            (equation 2.24)   [Np/m], w in rad/s
 
@@ -11,11 +14,22 @@ written as R(f), L(f), G(f), C(f) for skrf.media.DistributedCircuit:
 
     R = Re Z,  L = Im Z / w,  G = Re Y,  C = Im Y / w
 
-The packages are vepod.channel.abcd_package (3 LC route sections, ball and via), the pads a shunt
-C of pad_c at each die end. kind = "ladder" puts vepod.channel's lumped ladder (the netlist
-benches/parts/channel.sp holds, which the lane simulates) in the trace's place instead; kind =
-"ideal" is a lossless line of Z0 and the trace's delay with no pads or packages (a known-answer
-case for the tests).
+kind = "ideal" is a lossless line of Z0 and the trace's delay with no pads or packages (a
+known-answer case for the tests). The packages are vepod.channel.abcd_package (3 LC route
+sections, ball and via), the pads a shunt C of pad_c at each die end.
+
+The model takes the ladder because the law's line is not the netlist: driven from the transistor
+tx's own Thevenin source (its pad voltage plus R_s times its pad current), the far pad of the
+ladder's ABCD lies within 0.2 mV of the transistor far pad's lowest 1 and 2.7 mV of its highest 0
+at the sampling instants at tt (1.2 mV rms over the eye's window), the law's line 0.9 and 4.1 mV
+(2.8 mV rms; the note "Model: the far pad's channel, the tx's edges and the start", step 4):
+the ladder's group delay departs from the line's by up to 10 ps at 20 GHz (channel.sp's header),
+and its DC resistance holds the skin law's tail below 100 kHz (1.533 ohm pad to pad against
+1.346).
+
+abcd() multiplies the parts' ABCD matrices (vepod/channel.py's functions); networks() gives the
+same parts as scikit-rf networks (S-parameters at port impedance Z0), whose conversion overflows
+above the ladder's LC cut-off (76 GHz), where the ABCD products stay finite.
 
 A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near pad), and at port 2
 (the far pad) a termination R_t to a rail v_t in parallel with C_load. With the cascade's ABCD
@@ -23,7 +37,12 @@ A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near 
 
     delta   = A + B Y_L + R_s (C + D Y_L)
     v_far   = (v_s + (B + R_s D) v_t / R_t) / delta                  (H_far, H_far_t)
-    v_near  = (A + B Y_L) v_far - B v_t / R_t                       (H_near, H_near_t)
+    v_near  = (A + B Y_L) v_far - B v_t / R_t
+            = ((A + B Y_L) v_s + R_s v_t / R_t) / delta              (H_near, H_near_t)
+
+the last line by AD - BC = 1 (every part is reciprocal): written so, H_near_t holds no difference
+of two large terms, which above the ladder's cut-off (|A| to 1e90 at 150 GHz) would leave only
+rounding.
 
 At DC a low source gives v_far = v_t (R_s + R_dc) / (R_s + R_dc + R_t) (the POD low level) and
 v_s = v_t gives v_far = v_t (the high level).
@@ -47,11 +66,11 @@ KINDS = ("rlgc", "ladder", "ideal")
 
 @dataclasses.dataclass(frozen=True)
 class ChannelSpec:
-    """Which channel: the trace's parameters, the package's, and the trace's form (rlgc: the
-    analytic RLGC line; ladder: vepod.channel's lumped ladder, as channel.sp)."""
+    """Which channel: the trace's parameters, the package's, and the trace's form (ladder, the
+    default: vepod.channel's lumped ladder, as channel.sp; rlgc: the analytic RLGC line)."""
     trace: ch.TraceParams = ch.TraceParams()
     package: ch.PackageParams = ch.PackageParams()
-    kind: str = "rlgc"
+    kind: str = "ladder"
     ladder: ch.LadderParams = ch.LadderParams()
 
     def __post_init__(self):
@@ -129,13 +148,8 @@ def networks(f, spec: ChannelSpec = ChannelSpec()) -> dict:
 
 
 def abcd(f, spec: ChannelSpec = ChannelSpec()) -> np.ndarray:
-    """ABCD (n, 2, 2) of the whole channel at f [Hz], from the cascaded networks."""
-    return networks(f, spec)["channel"].a
-
-
-def abcd_reference(f, spec: ChannelSpec = ChannelSpec()) -> np.ndarray:
-    """The same channel from vepod/channel.py's own ABCD functions (pad, package, line or ladder,
-    package, pad), for the check of the cascade."""
+    """ABCD (n, 2, 2) of the whole channel at f [Hz]: pad, package, line or ladder, package, pad,
+    multiplied from vepod/channel.py's own ABCD functions (networks() holds the same parts)."""
     f, fe = _freq(f)
     tp, pk = spec.trace, spec.package
     if spec.kind == "ideal":
@@ -186,5 +200,5 @@ def link_transfer(f, M, link: Link) -> dict:
     delta = A + B * yl + link.r_s * (C + D * yl)
     h_far = 1.0 / delta
     h_far_t = (B + link.r_s * D) * gt / delta
-    k = A + B * yl
-    return {"far": h_far, "far_t": h_far_t, "near": k * h_far, "near_t": k * h_far_t - B * gt}
+    return {"far": h_far, "far_t": h_far_t, "near": (A + B * yl) * h_far,
+            "near_t": link.r_s * gt * h_far}
