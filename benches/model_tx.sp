@@ -25,7 +25,7 @@
 * Prints: tx_delay_rise_ps, tx_delay_fall_ps (t_grid to the 50 % crossing), tx_rise_2080_ps,
 *   tx_fall_2080_ps, the levels (tx_lo_before_rise_v, tx_inc_rise_v, tx_hi_before_fall_v,
 *   tx_inc_fall_v), tx_hi_settled_v and tx_lo_settled_v (the pad at the end of each long run), and
-*   writes tx_pad.txt (time, v(pad), v(far) on a 1 ps grid) in the run folder.
+*   writes tx_pad.txt (time, v(pad), v(far), i_pad on a 1 ps grid) in the run folder.
 * Figures (hand runs, transistor schematic, the lane's ZQ codes tt 15, ss 24, ff 9):
 *              delay rise / fall     20-80 % rise / fall    low before rise, incident
 *   tt         393.1 / 397.4 ps      25.9 / 15.7 ps         0.263 V, 0.630 V
@@ -92,11 +92,16 @@ Rd7 ds d7 100
 xclk c1 c1b c2 c2b c3 c3b ser_clocks td1=200p td2=310p td3=380p
 xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 w0 w1 w2 w3 w4
 + vdd vddq 0 vssq tx
-xch pad far channel
+* Vi_pad: a 0 V source between the tx's pad and the channel; its current i_pad (out of the tx
+* into the channel) with v(pad) gives the tx's Thevenin source, v_pad + R_s i_pad (the blocks
+* bench's tx_vs_* figures); with it the figures printed moved in their sixth digit at most
+* (model_tx.sp at tt, ss and ff, model_tx_prbs.sp at tt; hand runs, 2026-12-21)
+Vi_pad pad pad_ch 0
+xch pad_ch far channel
 Rodt far vddq 60
 * only the vectors that the readings use: the same time points, less to keep (about 5 % less
 * CPU time, the written file and every figure the same)
-.save v(pad) v(far)
+.save v(pad) v(far) i(Vi_pad)
 .option noopiter
 .option method=gear
 .control
@@ -168,8 +173,9 @@ echo tx_hi_settled_v = $&vhi_set
 if preadall > 0.5
   echo tx_lo_settled_v = $&vlo_set
 end
-linearize v(pad) v(far)
-wrdata tx_pad.txt v(pad) v(far)
+let i_pad = i(Vi_pad)
+linearize v(pad) v(far) i_pad
+wrdata tx_pad.txt v(pad) v(far) i_pad
 echo bench_end = 1
 .endc
 .end

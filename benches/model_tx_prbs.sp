@@ -4,8 +4,8 @@
 * the lane's sent stream (benches/lane/lane.toml's RTL run: 40 reset zeros, then PRBS7 from its
 * seed), bytes 0 to 20 (d0 first), each input's PWL 0 to 1 scaled to vdd by a bench source
 * (Ed0..Ed7), 15 ps 20-80 % edges centred on each byte change at 45 ps + b x 625 ps, behind 100 ohm.
-* Writes tx_prbs.txt (time, v(pad), v(far) on a 1 ps grid) in the run folder; prints the pad's
-* levels. The PWL lines below were written with vepod/pwl.py (bits_to_pwl) from
+* Writes tx_prbs.txt (time, v(pad), v(far), i_pad on a 1 ps grid) in the run folder; prints the
+* pad's levels. The PWL lines below were written with vepod/pwl.py (bits_to_pwl) from
 * vepod/model/settings.py's LaneSettings.sent_stream(), bits 0..167.
 * Run: python3 scripts/runspice.py benches/model_tx_prbs.sp --corner ss -D codeu=24 -D codew=24
 * Figures (hand runs, transistor schematic, ZQ tt 15, ss 24, ff 9): pad 0.262 to 0.702 V tt,
@@ -114,7 +114,12 @@ Rd7 dv7 d7 100
 xclk c1 c1b c2 c2b c3 c3b ser_clocks td1=200p td2=310p td3=380p
 xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 w0 w1 w2 w3 w4
 + vdd vddq 0 vssq tx
-xch pad far channel
+* Vi_pad: a 0 V source between the tx's pad and the channel; its current i_pad (out of the tx
+* into the channel) with v(pad) gives the tx's Thevenin source, v_pad + R_s i_pad (the blocks
+* bench's tx_vs_* figures); with it the figures printed moved in their sixth digit at most
+* (model_tx.sp at tt, ss and ff, model_tx_prbs.sp at tt; hand runs, 2026-12-21)
+Vi_pad pad pad_ch 0
+xch pad_ch far channel
 Rodt far vddq 60
 * One run of this stream after benches/model_tx.sp's long runs (one operating point and
 * 16.9 ns for the two decks' 20.1 ns) was tried and not taken: the delays by run class moved by
@@ -122,7 +127,7 @@ Rodt far vddq 60
 * (docs/notes/blocks-cost.md).
 * only the vectors that the readings use: the same time points, less to keep (about 5 % less
 * CPU time, the written file and every figure the same)
-.save v(pad) v(far)
+.save v(pad) v(far) i(Vi_pad)
 .option noopiter
 .option method=gear
 .control
@@ -138,8 +143,9 @@ if preadall > 0.5
 else
   tran 1p 12520p 0 2p
 end
-linearize v(pad) v(far)
-wrdata tx_prbs.txt v(pad) v(far)
+let i_pad = i(Vi_pad)
+linearize v(pad) v(far) i_pad
+wrdata tx_prbs.txt v(pad) v(far) i_pad
 echo bench_end = 1
 .endc
 .end

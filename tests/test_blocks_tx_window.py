@@ -25,8 +25,8 @@ TX = {"tx_delay_rise_ps": [393.6], "tx_delay_fall_ps": [398.3], "tx_rise_2080_ps
 def wave(path, t_end, ramp_at):
     t = np.arange(0, t_end + 0.5e-12, 1e-12)
     v = 0.263 + (0.629 - 0.263) * np.clip((t - ramp_at) / 30e-12 + 0.5, 0, 1)
-    path.write_text("time v(pad) v(far)\n"
-                    + "\n".join(f"{a:.6e} {b:.6e} {b:.6e}" for a, b in zip(t, v)) + "\n")
+    path.write_text("time v(pad) v(far) i_pad\n"
+                    + "\n".join(f"{a:.6e} {b:.6e} {b:.6e} 0" for a, b in zip(t, v)) + "\n")
 
 
 def runs(tmp_path, pad_end, prbs_end):
@@ -40,17 +40,17 @@ def runs(tmp_path, pad_end, prbs_end):
 
 
 def env():
-    return type("E", (), {"corner": "tt"})()
+    return type("E", (), {"corner": "tt", "vdd": 0.7})()
 
 
 def test_a_pad_waveform_that_ends_before_the_rising_step_is_read_fails(tmp_path):
     # the step is read to 2 UI after the rising edge's 50 % time (about 2.49 ns)
     t, q = runs(tmp_path, 2.45e-9, 12.52e-9)
     with pytest.raises(blocks.BlocksError, match="does not hold the rising step"):
-        blocks.sim_tx(env(), 15, 15, t, q, {})
+        blocks.sim_tx(env(), 15, 15, t, q, {}, 40.0)
 
 
 def test_a_prbs_waveform_that_ends_inside_the_window_fails(tmp_path):
     t, q = runs(tmp_path, 5.3e-9, 12.4e-9)
     with pytest.raises(blocks.BlocksError, match="does not hold the window"):
-        blocks.sim_tx(env(), 15, 15, t, q, {})
+        blocks.sim_tx(env(), 15, 15, t, q, {}, 40.0)

@@ -99,3 +99,28 @@ def test_garbled_file(tmp_path):
     p.write_text("[1, 2]")
     with pytest.raises(ValueError, match="JSON object"):
         BlockFigures.from_json(p)
+
+
+def tx_source(r):
+    """The ideal file with a tx source: cosine edges of 40 ps on a grid of 161 points."""
+    tau = [(k - 60) * 1e-12 for k in range(161)]
+    e = [0.5 * (1 - math.cos(math.pi * min(max(t / 40e-12 + 0.5, 0.0), 1.0))) for t in tau]
+    r.update(tx_vs_t_s=tau, tx_vs_rise=e, tx_vs_fall=e, tx_vs_delay_run_rise_s=[3.9e-10] * 5,
+             tx_vs_delay_run_fall_s=[3.95e-10] * 5)
+    return r
+
+
+def test_tx_source_is_optional_and_checked():
+    assert not BlockFigures.from_dict(raw()).has_tx_source
+    fg = BlockFigures.from_dict(tx_source(raw()))
+    assert fg.has_tx_source and len(fg.tx_vs_rise) == 161
+    for field, bad, match in (("tx_vs_rise", lambda e: e[:-1], "tx_vs_rise must hold 161"),
+                              ("tx_vs_fall", lambda e: [1.0 - x for x in e], "from 0 at"),
+                              ("tx_vs_t_s", lambda t: t[::-1], "tx_vs_t_s must rise"),
+                              ("tx_vs_t_s", lambda t: [x + 70e-12 for x in t], "before the"),
+                              ("tx_vs_delay_run_fall_s", lambda d: d[:4], "must hold 5"),
+                              ("tx_vs_delay_run_rise_s", lambda d: [], "must hold 5")):
+        r = tx_source(raw())
+        r[field] = bad(r[field])
+        with pytest.raises(ValueError, match=match):
+            BlockFigures.from_dict(r)

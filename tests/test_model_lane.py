@@ -115,3 +115,18 @@ def test_a_complementary_strobe_crosses_where_the_single_one_crosses_vref():
     assert b["parity_e"] == a["parity_e"]
     assert abs(b["d_e"] - a["d_e"]) * M.ui < 3e-12
     assert abs(b["d_o"] - a["d_o"]) * M.ui < 3e-12
+
+
+def test_dq_far_holds_the_level_before_the_first_bit():
+    # a lossless matched line: the far pad sits at the held level until the first edge arrives
+    # (the tx's delay and the line's), then at VOL for the zeros
+    bits = [0] * 40
+    g, held = M.link.dq_far(C, bits, 1e-9, 50 * M.ui)
+    g1, high = M.link.dq_far(C, bits, 1e-9, 50 * M.ui, initial=1)
+    early = g.t < 0.9e-9
+    late = (g.t > 2.5e-9) & (g.t < g.t[-1] - 0.2e-9)
+    assert held[early] == pytest.approx(VOL, abs=5e-4)
+    assert high[early] == pytest.approx(VOH, abs=5e-4)
+    assert high[late] == pytest.approx(VOL, abs=5e-4)
+    # the grid's FFT period outlasts the run by the channel's memory (link.FAR_MEMORY_S)
+    assert g.nfft * g.dt > 50 * M.ui + 100e-9

@@ -272,3 +272,43 @@ def test_lane_settings_fail_on_a_garbled_file(tmp_path):
     p.write_text("[codes\n")
     with pytest.raises(ValueError):
         LaneSettings.from_files(lane_toml=p)
+
+
+def cosine_table(t0100, lo=-60e-12, hi=100e-12, step=0.5e-12):
+    tau = np.arange(lo, hi + step / 2, step)
+    return tau, md.Edge(0.0, t0100).e(tau)
+
+
+def test_a_measured_edge_is_its_table_and_checked():
+    tau, e = cosine_table(30e-12)
+    te = md.TableEdge(t50=5e-12, tau=tuple(tau), table=tuple(e))
+    assert te.half == pytest.approx(100e-12)
+    assert te.e(np.array([-1e-9, -15e-12, 0.0, 15e-12, 1e-9])) == pytest.approx(
+        [0.0, 0.0, 0.5, 1.0, 1.0])
+    for tau_b, e_b in ((tau[::-1], e), (tau, e[::-1]), (tau + 70e-12, e), (tau[:5], e[:5]),
+                       (tau, np.where(tau > 0, np.nan, e))):
+        with pytest.raises(ValueError):
+            md.TableEdge(t50=0.0, tau=tuple(tau_b), table=tuple(e_b))
+
+
+def test_measured_source_places_each_class_at_its_delay():
+    tau, e = cosine_table(30e-12)
+    dr = [380e-12, 384e-12, 384.5e-12, 385e-12, 386e-12]
+    df = [391e-12, 395e-12, 396e-12, 396e-12, 396.5e-12]
+    src = md.measured_source(40.0, tau, e, e, dr, df)
+    # the long run's class sets each edge's middle, the others shift from it
+    assert (src.rise.t50, src.fall.t50) == pytest.approx((386e-12, 396.5e-12))
+    assert src.rise_run == pytest.approx([-6e-12, -2e-12, -1.5e-12, -1e-12, 0.0])
+    assert src.fall_run[0] == pytest.approx(-5.5e-12)
+    # a measured cosine places the pad's source exactly as the cosine edge would
+    cos = md.Source(rise=md.Edge(386e-12, 30e-12), fall=md.Edge(396.5e-12, 30e-12), r_s=40.0,
+                    rise_run=src.rise_run, fall_run=src.fall_run)
+    t = np.arange(0, 20 * UI, 0.25e-12)
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 0]
+    xa = md.source_x(t, bits, 0.0, UI, src, initial=1)
+    xb = md.source_x(t, bits, 0.0, UI, cos, initial=1)
+    assert np.max(np.abs(xa - xb)) < 1e-3
+    # bit 1 rises after a one-bit run of 0s: 380 ps after its grid time
+    assert np.interp(UI + 380e-12, t, xa) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(ValueError):
+        md.measured_source(40.0, tau, e, e, dr[:4], df)

@@ -11,8 +11,10 @@ decks, rewritten to read the corner's header and the leaf cells from signoff (ve
   ctle_dc.sp           its large-signal DC transfer at each code, and its input offset
   slicer_trim.sp       the slicer's trip point against trim, at the CTLE's output common mode
   slicer_aperture.sp   where after its clock's mid point the slicer takes its sample; clock to q
-  model_tx.sp          the serialiser and driver into the channel: the pad's edges after long runs
-  model_tx_prbs.sp     the same on the lane's first PRBS7 bytes: the edges' data-dependent timing
+  model_tx.sp          the serialiser and driver into the channel: the pad's edges after long runs,
+                       and with the pad's current the tx's Thevenin source, its edges' shapes
+  model_tx_prbs.sp     the same on the lane's first PRBS7 bytes: the edges' data-dependent timing,
+                       at the pad and at the source's centroids
   zq_cmp.sp            the ZQ block: the sense voltages and decisions against code, both phases
 The tx decks and the ZQ sweep run at the code whose six legs are nearest 40 ohm in this run's
 driver sweep (the rule that the ZQ loop's result should meet within a code). From these figures
@@ -244,6 +246,12 @@ def sim_slicer(env, cm, src):
 
 TX_PRBS_BITS = 168          # model_tx_prbs.sp's bits: sent bits 0..167 of the lane's stream
 TX_PRBS_WINDOW_S = (4e-9, 12.5e-9)   # the PRBS edges read
+# the tx's Thevenin source (tx_vs_*): an edge's centroid is the mean of its crossing times of these
+# fractions of VDDQ (the midpoint rule, in 20 steps, for the integral over the level of the time
+# it is crossed: the edge's time weighted by dv_s/dt); its table runs from 60 ps before the
+# centroid to 100 ps after it (the falling edge's foot ends some 45 ps after it at ss), every ps
+TX_VS_LEVELS = 0.025 + 0.05 * np.arange(20)
+TX_VS_TAU_S = np.arange(-60, 101) * 1e-12
 
 
 def run_class_delays(t, v, level, rising, bits, t_grid0, ui, d0, window):
@@ -282,26 +290,74 @@ def run_class_delays(t, v, level, rising, bits, t_grid0, ui, d0, window):
     return out
 
 
-def sim_tx(env, u, w, t, q, src):
+def edge_crossings(t, v, vdd, rising, t_near, ui):
+    """The times [s] at which v's rising (falling) edge nearest t_near crosses each level of
+    TX_VS_LEVELS x vdd: for each level, the crossing in that direction nearest t_near. An edge that
+    does not cross a level within half a UI of t_near fails."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    out = []
+    for q in TX_VS_LEVELS:
+        sg = v - q * vdd
+        neg = sg < 0
+        k = np.nonzero(neg[:-1] != neg[1:])[0]
+        k = k[neg[k] == rising]
+        tc = t[k] - sg[k] / (sg[k + 1] - sg[k]) * (t[k + 1] - t[k])
+        if tc.size == 0 or np.min(np.abs(tc - t_near)) > ui / 2:
+            fail(f"the tx's source has no {'rising' if rising else 'falling'} crossing of "
+                 f"{q:.3f} VDDQ within half a UI of {t_near:.4g} s")
+        out.append(float(tc[np.argmin(np.abs(tc - t_near))]))
+    return np.array(out)
+
+
+def source_edge(t, vs, vdd, rising, t_near, ui):
+    """(crossings [s], table): the source's edge nearest t_near, its crossing of each level
+    (edge_crossings), and its shape on TX_VS_TAU_S from its centroid (their mean), from 0 (its
+    level at the table's start) to 1 (at its end)."""
+    tq = edge_crossings(t, vs, vdd, rising, t_near, ui)
+    tc = float(np.mean(tq))
+    if not t[0] <= tc + TX_VS_TAU_S[0] < tc + TX_VS_TAU_S[-1] <= t[-1]:
+        fail(f"the tx's source waveform ({t[0]:.4g} to {t[-1]:.4g} s) does not hold its edge's "
+             f"table about {tc:.4g} s")
+    w = np.interp(tc + TX_VS_TAU_S, t, vs)
+    if abs(w[-1] - w[0]) < 0.5 * vdd:
+        fail(f"the tx's source moves {w[-1] - w[0]:.3g} V over its edge's table, not a swing")
+    return tq, (w - w[0]) / (w[-1] - w[0])
+
+
+def centroid_delays(t, vs, vdd, rising, bits, t_grid0, ui, d0, window):
+    """The mean delay [s] from each edge's grid time to its centroid, by the run before it
+    (classes 1 .. RUN_CLASSES): the mean over TX_VS_LEVELS of run_class_delays at each level,
+    d0[k] the long-run edge's delay to its crossing of level k (each crossing is then taken for
+    the edge whose own crossing of that level it lies nearest, however late the falling edge's
+    foot crosses the lowest levels)."""
+    return np.mean([run_class_delays(t, vs, q * vdd, rising, bits, t_grid0, ui, d, window)
+                    for q, d in zip(TX_VS_LEVELS, d0)], axis=0).tolist()
+
+
+def sim_tx(env, u, w, t, q, src, r_s):
     """The tx pad's edges into the channel at codes u, w, from the DeckRuns t (model_tx.sp) and q
     (model_tx_prbs.sp): delays from the lane's data grid, 20-80 % times, the rising step's shape,
-    and the delays after runs of 1 .. 5+ bits (PRBS7)."""
+    the delays after runs of 1 .. 5+ bits (PRBS7), and the tx's own Thevenin source behind r_s
+    [ohm] (Ron_pd at w), v_s = v_pad + r_s i_pad: its long-run edges' shapes and its edges'
+    centroids by run class."""
     from vepod.model.settings import LaneSettings
     st = LaneSettings.from_files()
-    pad = columns(t.folder / "tx_pad.txt", 3)
+    pad = columns(t.folder / "tx_pad.txt", 4)
     tt, vp = pad[:, 0], pad[:, 1]
     ui = st.ui_s
+    vdd = env.vdd
     # the long-run rising edge is bit 24's (the deck's data: bytes 0 to 2 zero, then ones)
     d_r, d_f = t.one("tx_delay_rise_ps") * 1e-12, t.one("tx_delay_fall_ps") * 1e-12
     lo, inc = t.one("tx_lo_before_rise_v"), t.one("tx_inc_rise_v")
-    t50 = st.t_grid0 + 24 * ui + d_r
+    tg24, tg56 = st.t_grid0 + 24 * ui, st.t_grid0 + 56 * ui
+    t50 = tg24 + d_r
     ts = np.arange(-60e-12, 2 * ui + 1e-15, 2e-12)
     # (np.interp would hold the end values past the waveform's ends: the step must lie inside it)
     if not tt[0] <= t50 + ts[0] < t50 + ts[-1] <= tt[-1]:
         fail(f"model_tx: tx_pad.txt ({tt[0]:.4g} to {tt[-1]:.4g} s) does not hold the rising "
              f"step ({t50 + ts[0]:.4g} to {t50 + ts[-1]:.4g} s)")
     step = (np.interp(t50 + ts, tt, vp) - lo) / (inc - lo)
-    prbs = columns(q.folder / "tx_prbs.txt", 3)
+    prbs = columns(q.folder / "tx_prbs.txt", 4)
     tp, vpp = prbs[:, 0], prbs[:, 1]
     # every edge of the window must be in the waveform (a run that ended early would drop some)
     if not tp[0] <= TX_PRBS_WINDOW_S[0] < TX_PRBS_WINDOW_S[1] < tp[-1]:
@@ -313,6 +369,15 @@ def sim_tx(env, u, w, t, q, src):
                                      TX_PRBS_WINDOW_S),
             "fall": run_class_delays(tp, vpp, 0.5 * (hi + inc_f), False, bits, st.t_grid0, ui,
                                      d_f, TX_PRBS_WINDOW_S)}
+    # the tx's Thevenin source: its long-run edges (model_tx.sp), its edges' centroids (the PRBS)
+    vs = vp + r_s * pad[:, 3]
+    x_r, e_r = source_edge(tt, vs, vdd, True, t50, ui)
+    x_f, e_f = source_edge(tt, vs, vdd, False, tg56 + d_f, ui)
+    vsq = vpp + r_s * prbs[:, 3]
+    cents = {"rise": centroid_delays(tp, vsq, vdd, True, bits, st.t_grid0, ui, x_r - tg24,
+                                     TX_PRBS_WINDOW_S),
+             "fall": centroid_delays(tp, vsq, vdd, False, bits, st.t_grid0, ui, x_f - tg56,
+                                     TX_PRBS_WINDOW_S)}
     src["tx_*"] = f"benches/model_tx.sp and model_tx_prbs.sp, {env.corner}, ZQ u {u} w {w}"
     return {"tx_delay_s": d_r, "tx_delay_fall_s": d_f,
             "tx_rise_2080_s": t.one("tx_rise_2080_ps") * 1e-12,
@@ -320,7 +385,10 @@ def sim_tx(env, u, w, t, q, src):
             "tx_load": "benches/parts/channel.sp ended in 60 ohm to VDDQ, ideal supplies, "
                        "the lane's clocks",
             "tx_step_t_s": ts.tolist(), "tx_step_v": step.tolist(),
-            "tx_delay_run_rise_s": runs["rise"], "tx_delay_run_fall_s": runs["fall"]}
+            "tx_delay_run_rise_s": runs["rise"], "tx_delay_run_fall_s": runs["fall"],
+            "tx_vs_t_s": TX_VS_TAU_S.tolist(), "tx_vs_rise": e_r.tolist(),
+            "tx_vs_fall": e_f.tolist(), "tx_vs_delay_run_rise_s": cents["rise"],
+            "tx_vs_delay_run_fall_s": cents["fall"]}
 
 
 def sim_zq(env, u_ref, src):
@@ -446,7 +514,8 @@ def block_figures(env, workers=None, logic_build=None):
     figs, rows = res["strobe"]
     raw.update(figs)
     rows.update(ctle_rows)
-    raw.update(sim_tx(env, u0, w0, res["tx"], res["tx_prbs"], src))
+    raw.update(sim_tx(env, u0, w0, res["tx"], res["tx_prbs"], src,
+                      res["driver"]["ron_pd_ohm"][w0]))
     figs, zq_extra = res["zq"]
     raw.update(figs)
     raw.update(res["slicer"])

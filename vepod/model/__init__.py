@@ -3,8 +3,8 @@
 figures   BlockFigures: the blocks' simulated figures at one corner (the model's parameters)
 settings  the lane bench's timing, streams and codes (benches/lane/lane.toml, clocks.toml)
 grid      the time and frequency grids and linear responses on them
-channel   the channel as scikit-rf networks (pads, packages, RLGC trace) and a driven link
-driver    the transmitter: Thevenin source behind Ron, its edges fitted to the tx figures
+channel   the channel (pads, packages, channel.sp's ladder or the RLGC law) and a driven link
+driver    the transmitter: Thevenin source behind Ron, its edges the tx's own (measured)
 ctle      the CTLE's measured AC response and large-signal DC transfer
 receiver  vref DAC, slicer trip against trim, per-bit offsets, ZQ comparator
 supply    the package supply network (pkg_supply) and the byte's bounce

@@ -8,21 +8,36 @@ source (as benches/parts/bench_drv.sp is, and as the tx's six legs are taken to 
 and it draws i_dd = x (v_dd - v_pad) / R_s from its VDDQ and returns i_ss = (1 - x)(v_pad - v_ss)
 / R_s into its VSSQ. x(t) for a bit sequence b_n on the grid t_n = t0 + n ui is a sum of edges:
 
-    x(t) = b_(-1) + sum over n of (b_n - b_(n-1)) e_dir(t - t_n - t50_dir)            (source_x)
+    x(t) = b_(-1) + sum over n of (b_n - b_(n-1)) e_dir(t - t_n - t50_dir - s_dir(r_n))  (source_x)
 
-with e_dir the rising or falling edge's shape, 0 to 1, centred (50 %) on 0: a raised cosine of
-0-100 % duration T, e(t) = (1 - cos(pi (t/T + 1/2))) / 2 for |t| < T/2 (20-80 % = 0.4097 T), or
-a linear ramp (20-80 % = 0.6 T; the bench drivers' control, vepod/pwl.py).
+with e_dir the rising or falling edge's shape, 0 to 1, about its middle t50_dir, and s_dir(r_n) its
+shift by the class r_n of the run of equal bits before it (1, 2, 3, 4, 5 or more: RUN_CLASSES).
+The shapes: a raised cosine of 0-100 % duration T, e(t) = (1 - cos(pi (t/T + 1/2))) / 2 for
+|t| < T/2 (20-80 % = 0.4097 T), a linear ramp (20-80 % = 0.6 T; the bench drivers' control,
+vepod/pwl.py), or a measured edge (TableEdge: a table about the edge's centroid).
 
-The DQ driver's R_s is Ron_pd at its w code (the far-end low level is then exact; the high level
-is VDDQ whatever Ron_pu is), its two edges raised cosines fitted (fit_source) so that the model's
-own near-pad waveform into the lane's channel shows the tx figures: the incident step's 20-80 %
-time (tx_rise_2080_s, tx_fall_2080_s) and its 50 % crossing (tx_delay_s, tx_delay_fall_s after
-the bit's grid time), read as benches/model_tx.sp reads them (levels 40 ps before the first
-crossing of a quarter of the step, and 2 UI after it).
-Not modelled: Ron_pu's difference from Ron_pd in the edges' dynamics, the legs' own output
-capacitance beyond what the fitted edge holds, and the pre-drivers' gate drive moving with the
-bounce of VSSQ against the core ground (only the rails' levels move the edge here).
+The DQ driver (the tx) is its own Thevenin source, measured (measured_source): R_s = Ron_pd at
+its w code, and from the tx decks' pad voltage and current into the lane's channel (the blocks
+bench, benches/model_tx.sp and model_tx_prbs.sp: v_s = v_pad + R_s i_pad, which is exact for that
+load whatever R_s is, and a source of the same shape behind R_s gives the same pad into any
+load to the extent that the tx is a Thevenin source), the shape of each direction's long-run
+edge, and each run class's delay from the bit's grid time to the edge's centroid. The centroid
+(the mean of the edge's crossing times of 2.5 %, 7.5 % .. 97.5 % of VDDQ: the time weighted by
+dv_s/dt) is where a low-pass far end puts an edge, to first order: the tx's falling edge ends in
+a slow foot (20 to 80 % in 12 ps, the last 20 % in 25 ps more, at tt) and its rising edge has a
+shoulder near half swing, so a crossing of one level misplaces them against the far pad by up to
+5 ps (the note "Model: the far pad's channel, the tx's edges and the start", step 5). Figures
+made before the tx decks wrote the pad's current (the development file, the ideal one) give the
+DQ driver raised cosines fitted (fit_source) so that the model's own near-pad step into the
+lane's channel shows the tx figures' 20-80 % time and 50 % crossing (tx_rise_2080_s,
+tx_fall_2080_s, tx_delay_s, tx_delay_fall_s, read as benches/model_tx.sp reads them), and run
+shifts fitted at the near pad (fit_runs).
+Not modelled: Ron_pu's difference from Ron_pd (0.12 ohm at VDDQ/2 at tt; the high level is
+VDDQ whatever it is), an edge's shape after a short run (one shape a direction: the long run's),
+a delay's dependence on more than the run before the edge (the run before that moves the tx's
+falling edge after a one-bit run by up to 2.6 ps at ss) or on the bit's place in the
+serialiser's byte (up to 5 ps on a rising edge at tt), and the pre-drivers' gate drive moving
+with the bounce of VSSQ against the core ground (only the rails' levels move the edge here).
 """
 from __future__ import annotations
 
@@ -63,6 +78,11 @@ class Edge:
     def t2080(self) -> float:
         return self.t0100 * (COSINE_2080 if self.shape == "cosine" else LINEAR_2080)
 
+    @property
+    def half(self) -> float:
+        """How far [s] from its middle the edge moves (it is 0 before and 1 after)."""
+        return self.t0100 / 2
+
     def e(self, t) -> np.ndarray:
         """The edge's shape, 0 to 1, at t [s] from its middle."""
         u = np.clip(np.asarray(t, dtype=float) / self.t0100 + 0.5, 0.0, 1.0)
@@ -72,13 +92,46 @@ class Edge:
 
 
 @dataclasses.dataclass(frozen=True)
+class TableEdge:
+    """A measured edge: its shape e (0 to 1) on the grid tau [s] from its centroid, held at 0
+    before tau[0] and at 1 after tau[-1]; t50 [s] its centroid after the bit's grid time."""
+    t50: float
+    tau: tuple
+    table: tuple
+
+    def __post_init__(self):
+        if isinstance(self.t50, bool) or not isinstance(self.t50, numbers.Real) \
+                or not math.isfinite(self.t50):
+            raise ValueError(f"t50 must be a finite number, got {self.t50!r}")
+        tau = np.asarray(self.tau, dtype=float)
+        e = np.asarray(self.table, dtype=float)
+        if tau.ndim != 1 or tau.size < 8 or e.shape != tau.shape:
+            raise ValueError("a measured edge needs a time grid of 8 points or more and a value "
+                             "at each")
+        if not (np.all(np.isfinite(tau)) and np.all(np.isfinite(e))):
+            raise ValueError("a measured edge must hold finite numbers")
+        if np.any(np.diff(tau) <= 0) or not tau[0] < 0 < tau[-1]:
+            raise ValueError("a measured edge's grid must rise strictly and hold its centroid")
+        if abs(e[0]) > 1e-9 or abs(e[-1] - 1) > 1e-9:
+            raise ValueError("a measured edge must run from 0 at its grid's start to 1 at its end")
+
+    @property
+    def half(self) -> float:
+        return float(max(-self.tau[0], self.tau[-1]))
+
+    def e(self, t) -> np.ndarray:
+        """The edge's shape, 0 to 1, at t [s] from its centroid."""
+        return np.interp(np.asarray(t, dtype=float), self.tau, self.table)
+
+
+@dataclasses.dataclass(frozen=True)
 class Source:
-    """A driver: its rising and falling edges and its output resistance r_s [ohm]; rise_run and
-    fall_run [s] move an edge's middle by the length of the run of bits before it (1, 2, 3, 4,
-    5 or more: RUN_CLASSES), the data-dependent timing of the transistor tx (fit_runs); zero for a
-    bench driver."""
-    rise: Edge
-    fall: Edge
+    """A driver: its rising and falling edges (Edge or TableEdge) and its output resistance r_s
+    [ohm]; rise_run and fall_run [s] move an edge's middle by the length of the run of bits before
+    it (1, 2, 3, 4, 5 or more: RUN_CLASSES), the data-dependent timing of the transistor tx
+    (measured_source, fit_runs); zero for a bench driver."""
+    rise: Edge | TableEdge
+    fall: Edge | TableEdge
     r_s: float
     rise_run: tuple = (0.0,) * 5
     fall_run: tuple = (0.0,) * 5
@@ -98,6 +151,21 @@ def bench_source(edge_2080, r_s=40.0) -> Source:
     centred on the bit boundaries (vepod/pwl.py), behind r_s."""
     e = Edge(t50=0.0, t0100=edge_2080 / LINEAR_2080, shape="linear")
     return Source(rise=e, fall=e, r_s=r_s)
+
+
+def measured_source(r_s, tau, rise, fall, delay_rise, delay_fall) -> Source:
+    """The tx as its own Thevenin source behind r_s [ohm] (the module's text): its long-run edges'
+    shapes rise, fall (0 to 1) on tau [s] from their centroids, and the delays [s] from a bit's
+    grid time to its edge's centroid after a run of 1, 2, 3, 4, 5 or more equal bits (the last
+    class is the long run's: each edge's t50, and the shifts are the other classes' against it)."""
+    for name, d in (("delay_rise", delay_rise), ("delay_fall", delay_fall)):
+        if len(d) != RUN_CLASSES:
+            raise ValueError(f"{name} must hold {RUN_CLASSES} delays, one a run class")
+    dr = [float(x) for x in delay_rise]
+    df = [float(x) for x in delay_fall]
+    return Source(rise=TableEdge(t50=dr[-1], tau=tuple(tau), table=tuple(rise)),
+                  fall=TableEdge(t50=df[-1], tau=tuple(tau), table=tuple(fall)), r_s=r_s,
+                  rise_run=tuple(x - dr[-1] for x in dr), fall_run=tuple(x - df[-1] for x in df))
 
 
 def _bits(name, bits):
@@ -121,7 +189,7 @@ def source_x(t, bits, t0, ui, src: Source, initial=None) -> np.ndarray:
     seq = np.concatenate([[prev], b])
     d = np.diff(seq)
     runs = run_lengths(b, prev)
-    half = max(src.rise.t0100, src.fall.t0100) / 2 + max(map(abs, src.rise_run + src.fall_run))
+    half = max(src.rise.half, src.fall.half) + max(map(abs, src.rise_run + src.fall_run))
     dt = t[1] - t[0] if t.size > 1 else 1.0
     for n in np.nonzero(d)[0]:
         edge, shift = (src.rise, src.rise_run) if d[n] > 0 else (src.fall, src.fall_run)

@@ -29,6 +29,17 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
                                   run of 1, 2, 3, 4, or 5 or more equal bits: the mean time from
                                   the bit's grid time to the pad's crossing of the long-run edge's
                                   50 % level, over the edges between 4 and 12.5 ns
+  tx_vs_t_s[], tx_vs_rise[], tx_vs_fall[], tx_vs_delay_run_rise_s[5], tx_vs_delay_run_fall_s[5]
+                                  (or all empty; absent from files made before the tx decks wrote
+                                  the pad's current) the tx's own Thevenin source into tx_load,
+                                  v_s = v_pad + R_s i_pad with R_s = ron_pd_ohm at the tx decks'
+                                  w: its long-run rising and falling edges (benches/model_tx.sp,
+                                  bits 24 and 56), each normalised from 0 at the grid's start to 1
+                                  at its end, on tx_vs_t_s from the edge's centroid (the mean of
+                                  its crossing times of 2.5 %, 7.5 % .. 97.5 % of VDDQ); and for
+                                  model_tx_prbs.sp's edges between 4 and 12.5 ns the mean delay
+                                  from the bit's grid time to the edge's centroid after a run of
+                                  1, 2, 3, 4, or 5 or more equal bits (vepod/model/driver.py)
   ctle_f_hz[] (rising, > 0), ctle_h_re[4][], ctle_h_im[4][]   AC, pad to outp - outn, slicers as load
   ctle_dc_gain_db[4], ctle_boost_db[4], ctle_out_cm_v, ctle_in_offset_v[4] (inp - vref where the
                                   output crosses zero), ctle_cin_f (the pad's load, inp pin, 6.4 GHz)
@@ -69,6 +80,8 @@ N_STROBE = 32
 N_BOOST = 4
 N_RUN = 5
 STROBE_INPUTS = ("vref", "pair")
+TX_VS = ("tx_vs_t_s", "tx_vs_rise", "tx_vs_fall", "tx_vs_delay_run_rise_s",
+         "tx_vs_delay_run_fall_s")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -113,6 +126,11 @@ class BlockFigures:
     zq_vsense_pu_v: tuple
     zq_u_ref: int
     zq_vsense_pd_v: tuple
+    tx_vs_t_s: tuple = ()
+    tx_vs_rise: tuple = ()
+    tx_vs_fall: tuple = ()
+    tx_vs_delay_run_rise_s: tuple = ()
+    tx_vs_delay_run_fall_s: tuple = ()
     estimated: tuple = ()
     sources: tuple = ()
 
@@ -138,7 +156,7 @@ class BlockFigures:
             raise ValueError(f"{where}: the figures must be a JSON object, "
                              f"got {type(raw).__name__}")
         names = [f.name for f in dataclasses.fields(cls)]
-        optional = {"estimated", "sources"}
+        optional = {"estimated", "sources", *TX_VS}
         missing = [n for n in names if n not in raw and n not in optional]
         if missing:
             raise ValueError(f"{where}: missing field(s) {', '.join(missing)}")
@@ -150,7 +168,7 @@ class BlockFigures:
             if n not in raw:
                 continue
             v = raw[n]
-            if n in optional:
+            if n in ("estimated", "sources"):
                 if not isinstance(v, dict) or not all(isinstance(k, str) and isinstance(x, str)
                                                       for k, x in v.items()):
                     raise ValueError(f"{where}: {n} must map names to text")
@@ -192,6 +210,11 @@ class BlockFigures:
     @property
     def has_ctle_dc(self) -> bool:
         return len(self.ctle_dc_vin_v) > 0
+
+    @property
+    def has_tx_source(self) -> bool:
+        """Whether the figures hold the tx's own Thevenin source (tx_vs_*)."""
+        return len(self.tx_vs_t_s) > 0
 
 
 def _freeze(v):
@@ -261,6 +284,7 @@ def _validate(fg: BlockFigures, where):
     if a.size != b.size or a.size not in (0, N_RUN):
         raise ValueError(f"tx_delay_run_rise_s and tx_delay_run_fall_s must hold {N_RUN} values "
                          f"each, or be empty together")
+    _validate_tx_source(fg)
     f = _vector("ctle_f_hz", fg.ctle_f_hz, min_len=8)
     if f[0] <= 0:
         raise ValueError("ctle_f_hz must be positive")
@@ -293,3 +317,20 @@ def _validate(fg: BlockFigures, where):
         v = getattr(fg, n)
         if not isinstance(v, tuple) or not all(isinstance(p, tuple) and len(p) == 2 for p in v):
             raise ValueError(f"{n} must be pairs of (name, text)")
+
+
+def _validate_tx_source(fg: BlockFigures):
+    """tx_vs_*: all empty, or a rising grid of 8 points or more that holds the centroid (0), two
+    edges on it from 0 to 1, and the run classes' delays."""
+    if all(len(getattr(fg, n)) == 0 for n in TX_VS):
+        return
+    t = _vector("tx_vs_t_s", fg.tx_vs_t_s, min_len=8)
+    _rising("tx_vs_t_s", t)
+    if not t[0] < 0 < t[-1]:
+        raise ValueError("tx_vs_t_s must run from before the edges' centroid to after it")
+    for n in ("tx_vs_rise", "tx_vs_fall"):
+        e = _vector(n, getattr(fg, n), t.size)
+        if abs(e[0]) > 1e-9 or abs(e[-1] - 1) > 1e-9:
+            raise ValueError(f"{n} must run from 0 at the grid's start to 1 at its end")
+    for n in ("tx_vs_delay_run_rise_s", "tx_vs_delay_run_fall_s"):
+        _vector(n, getattr(fg, n), N_RUN)

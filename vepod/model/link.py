@@ -2,12 +2,21 @@
 pads, vref, the CTLE output and the strobe's sampling clocks, on the lane bench's own time grid.
 
 Drivers on the transmit die (each a Thevenin source, vepod/model/driver.py): DQ (the tx: R_s =
-Ron_pd(w), edges fitted to the tx figures, with their data-dependent delays; high before its
-first bit), the 7 neighbours and DQS_t (bench drivers of 40 ohm,
+Ron_pd(w), its edges the tx's own Thevenin source as the tx decks measure it, each edge's
+centroid at its run class's delay, or for figures without that source the edges fitted to the
+tx figures; high before its first bit), the 7 neighbours and DQS_t (bench drivers of 40 ohm,
 15 ps edges, on the lane's grids; DQS_c as well when the strobe input is a pair). Each drives
-its own copy of the channel (vepod/model/channel.py) into the receive die: DQ and DQS into the
-ODT (odt_ohm at u) to the receive VDDQ, beside the receiver's input capacitance; the neighbours
-into 60 ohm to the receive VDDQ (the lane's bench resistors).
+its own copy of the channel (vepod/model/channel.py: channel.sp's ladder) into the receive die:
+DQ and DQS into the ODT (odt_ohm at u) to the receive VDDQ, beside the receiver's input
+capacitance; the neighbours into 60 ohm to the receive VDDQ (the lane's bench resistors).
+
+DQ's far pad alone (dq_far, ideal rails: what the pulses, the worst case and the mismatch bench's
+sample models rest on) is taken on a grid whose FFT period outlasts the run by FAR_MEMORY_S
+(100 ns): the channel's skin-effect tail is long (at tt the far pad is still 10.9 mV above its DC
+low level 64 UI after a fall, 3.7 mV 400 UI after it), and with the default 20 ns the tail's wrap
+put the far pad of the mismatch bench's eye stream 0.90 mV above channel.sp's in ngspice on
+average, for the same source, against 0.09 mV with 100 ns (the note "Model: the far pad's
+channel, the tx's edges and the start", step 2).
 
 Bounce (vepod/model/supply.py): the transmit die's rails move with the drivers' rail currents and
 the receive die's with the terminations' currents; the rails move the drivers' sources (v_s = v_ss
@@ -58,6 +67,7 @@ DQ_INITIAL = 1
 TX_LOAD_R_T = 60.0            # ohm: the tx figures' load, the channel ended in 60 ohm (model_tx.sp)
 TX_RUN_BITS = 168             # the tx figures' PRBS: the lane's sent stream, bits 0..167
 TX_RUN_WINDOW = (4e-9, 12.5e-9)   # s: the edges those figures average
+FAR_MEMORY_S = 100e-9         # s: how long dq_far's FFT period outlasts its run (module's text)
 
 
 def prbs_start(sent) -> int:
@@ -143,12 +153,18 @@ class LinkModel:
 
     @functools.lru_cache(maxsize=16)
     def dq_source(self, u, w) -> md.Source:
-        """The DQ driver at codes u, w: R_s = Ron_pd(w), edges fitted (driver.fit_source) into the
-        tx figures' load (the lane's channel ended in 60 ohm to VDDQ, ideal rails) on a grid of
-        its own; then, when the figures hold them, the edges' shifts by the run before them
-        (driver.fit_runs) so that the model's pad shows the tx's data-dependent delays for the
-        figures' PRBS (the lane's sent stream, bits 0..167)."""
+        """The DQ driver at codes u, w, R_s = Ron_pd(w): when the figures hold the tx's own
+        Thevenin source (tx_vs_*), that source (driver.measured_source: the long-run edges'
+        shapes, each edge's centroid at its run class's delay). Otherwise edges fitted
+        (driver.fit_source) into the tx figures' load (the lane's channel ended in 60 ohm to
+        VDDQ, ideal rails) on a grid of its own; then, when the figures hold them, the edges'
+        shifts by the run before them (driver.fit_runs) so that the model's pad shows the tx's
+        data-dependent delays for the figures' PRBS (the lane's sent stream, bits 0..167)."""
         fg = self.fg
+        if fg.has_tx_source:
+            return md.measured_source(fg.ron_pd_ohm[w], fg.tx_vs_t_s, fg.tx_vs_rise,
+                                      fg.tx_vs_fall, fg.tx_vs_delay_run_rise_s,
+                                      fg.tx_vs_delay_run_fall_s)
         g = gr.Grid.for_run(self.ui, 16 * self.ui)
         link = mc.Link(r_s=fg.ron_pd_ohm[w], r_t=TX_LOAD_R_T, c_load=0.0)
         H1 = self.link_responses(g, link)
@@ -268,14 +284,15 @@ class LinkModel:
             return h0 * (gr.apply(hc, u_in) - u_off) + float(gcurve(np.array([0.0]))[0])
         raise ValueError(f"unknown CTLE form {form!r}")
 
-    def dq_far(self, codes, bits, t0, t_stop):
+    def dq_far(self, codes, bits, t0, t_stop, initial=None):
         """(grid, v_far): DQ alone with ideal rails, its far pad [V] for bits on the grid t0 + n ui,
-        the driver holding bit 0's level before t0."""
+        the driver holding `initial` (default: bit 0's level) long before t0; the grid's FFT
+        period outlasts t_stop by FAR_MEMORY_S (the channel's skin-effect tail)."""
         codes = Codes.of(codes)
         fg = self.fg
-        g = gr.Grid.for_run(self.ui, t_stop)
+        g = gr.Grid.for_run(self.ui, t_stop, memory=FAR_MEMORY_S)
         src = self.dq_source(codes.u, codes.w)
-        x = md.source_x(g.t, bits, t0, self.ui, src)
+        x = md.source_x(g.t, bits, t0, self.ui, src, initial=initial)
         H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
         return g, gr.apply_sum([(H["far"], self.vdd * x), (H["far_t"], np.full(g.n, self.vdd))],
                                g.n)
