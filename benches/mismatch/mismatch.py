@@ -79,8 +79,8 @@ At each corner, for every sample (and the mismatch-free circuit):
     scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
  7. The eye each slicer sees, at the same codes (the specification's "centre of the eye it sees").
     Once a run, beside the training (no sample is in it): DQ's far pad on the transistors for a
-    cyclic PRBS7 stream of 184 bits (mm.eye_stream: the period's last 40 bits as a run-in, the
-    whole period of 127 bits, then its first 17; whole bytes), made as benches/model_tx_prbs.sp
+    cyclic PRBS7 stream of 528 bits (mm.eye_stream: three whole periods, 381 bits, as a run-in,
+    the period of 127 bits read, then its first 20; whole bytes), made as benches/model_tx_prbs.sp
     makes the blocks bench's tx figures: ser8 and the driver (tx) at the ZQ codes of the loop model
     the training runs on (LoopModel.from_figures: the codes whose legs lie nearest 40 ohm, which
     must be the codes the figures' tx decks ran at), the lane's serialiser clocks and data timing
@@ -105,8 +105,13 @@ At each corner, for every sample (and the mismatch-free circuit):
     samples at its strobe code, from DQS through dqs_rx and the delay line as the blocks' figures
     give them) for every bit of the period, each at its own instant: what the slicer sees over two
     periods, since 127 is odd and the CTLE does not know which slicer reads it. The bits before
-    each bit read are the cyclic stream's for 40 bits; beyond that the line's DC start (the model
-    puts the error of that on an eye's centre at 0.08 mV at tt, 0.57 mV with 24 bits). The eye
+    each bit read are the cyclic stream's for 381 bits; beyond that the tx's pad held high, the
+    deck's start. The channel's skin-effect tail is long: on the model (LinkModel.dq_far on the
+    committed figures, against the same stream with 12 periods before it, by a scratch script on
+    2026-12-21, 16:35 UTC), the period's lowest 1 and highest 0 lie +4.9 and +2.9 mV off that
+    steady state at tt with 40 bits of run-in (+4.4 / +2.6 ss, +5.4 / +4.7 ff), +2.2 and +1.7 mV
+    with 167, and +1.0 and +0.9 mV with 381 (+0.9 / +0.8 ss, +1.1 / +1.0 ff). The deck's cost
+    grows with its bits (about 1 CPU s a bit at its 1 ps step). The eye
     (vepod/mismatch.py eye_centre): its lowest '1' and highest '0', their midpoint the centre; an
     eye with no opening is counted (eye_closed_count) and its midpoint still taken.
 
@@ -239,8 +244,8 @@ LIMIT_V = 0.012          # the row's limit, for the count of residuals within it
 DVT_TOL = 0.2e-3
 FIGURES = HERE / "figures"
 # the eye at each slicer's input (the residual's centre; the module's text, "The eye")
-EYE_RUN_IN = 40          # PRBS7 bits sent before the period read (the channel's tail: text)
-EYE_TAIL = 17            # bits sent after it: 40 + 127 + 17 = 184 bits, 23 whole bytes
+EYE_RUN_IN = 381         # PRBS7 bits sent before the period read (the channel's tail: text)
+EYE_TAIL = 20            # bits sent after it: 381 + 127 + 20 = 528 bits, 66 whole bytes
 EYE_LEAD_UI = 12         # the eye deck starts this long before its first instant (the CTLE)
 EYE_GRID_S = 2e-12       # the far pad as the eye decks' source: its points every 2 ps
 EYE_TMAX = "4p"          # the eye decks' largest step (within 0.03 mV of 1 ps: the text)
