@@ -19,7 +19,7 @@
 //   0x04 PWRUP_WAIT    rw  [15:0] power-up wait, word clocks [16]
 //   0x05 ZQ_SETTLE     rw  [7:0] ZQ settle after each code change, word clocks [4]
 //   0x06 ZQ_TIMEOUT    rw  [15:0] time-out of each ZQ phase, word clocks [256]
-//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [16000]
+//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [32000]
 //   0x08 SETTLE        rw  [7:0] training settle after each code change, word clocks [2]
 //   0x09 LOCK_WORDS    rw  [7:0] V, consecutive error-free words that lock a checker [16]
 //                          (16 words: every phase of PRBS7 at each slicer)
@@ -320,7 +320,7 @@ module regs #(
       pwrup_wait_q    <= 16'd16;
       zq_settle_q     <= 8'd4;
       zq_timeout_q    <= 16'd256;
-      train_timeout_q <= 16'd16000;
+      train_timeout_q <= 16'd32000;
       settle_q        <= 8'd2;
       lock_words_q    <= 8'd16;
       lock_wait_q     <= 8'd40;

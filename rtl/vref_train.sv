@@ -41,12 +41,14 @@
 // locked), strobe centring (even strobe codes 0..30), coarse vref (codes 0, 4, .., 124: the
 // position is the index 0..31), upper probe (trims -64, -62, .., +62, +63: every second code,
 // TrimStep), lower probe (no sweep at first: it verifies the lower edges that the upper probe's
-// sweeps found), strobe (0..31); then each bit's strobe window is verified and the bit has
-// trained. A probe's step is repeated (its sweep, then the verification of the edges it found)
-// while some bit's probe has moved (its redo flag: an edge verified at the end of the trims'
-// range); the bits whose edges are verified wait (hold). The repeated sweeps: the upper probe's
-// from -64 again, the lower probe's from trim 0 down to -64. What each step finds, and the
-// status words: vref_train_bit's header.
+// sweeps found), the upper edges at the lower probe (step 3b, no sweep: only when some bit's
+// upper probe may follow its moved lower probe), strobe (0..31); then each bit's strobe window
+// is verified and the bit has trained. A probe's step is repeated (its sweep, then the
+// verification of the edges it found) while some bit's probe has moved (its redo flag: an edge
+// verified at the end of the trims' range); the bits whose edges are verified wait (hold). The
+// repeated sweeps: the upper probe's from -64 again while some bit that moved may still have its
+// lower probe follow (its fol flag), from trim 0 up otherwise; the lower probe's from trim 0 down
+// to -64. What each step finds, and the status words: vref_train_bit's header.
 //
 // Codes to the analog: each bit's registers, but while a bit takes part in a sweep, the code the
 // sweep moves is the engine's position (vref in the vref sweep, both trims in the trim sweeps,
@@ -135,6 +137,9 @@ module vref_train
   logic [15:0]       wait_q, wait_d;
   logic [3:0]        try_q, try_d;
   logic              rep_q, rep_d;       // the EvNext pass repeats its probe's sweep
+  logic              full_q, full_d;     // ... the upper probe's from -64 (a bit that redoes it
+                                         // may still have its lower probe follow it)
+  logic              fol_q, fol_d;       // the EvNext pass leaving the lower probe enters step 3b
   logic              vfy_q, vfy_d;       // 0 sweeping, 1 verifying the edges
 
   // a pass over the bits: its event, the engine's step of it and after it, the trial's code, and
@@ -177,8 +182,9 @@ module vref_train
   logic              settled, counted, lock_timeout, last;
   logic              t_resync, t_clear, t_count;
 
-  logic [NumBits-1:0] chk_locked, alive, run_bits, redo_bits, flag_e, flag_o, bit_ended;
-  logic               any_run, any_redo, all_locked, unit_free, pass_done;
+  logic [NumBits-1:0] chk_locked, alive, run_bits, redo_bits, full_bits, fw_bits, flag_e, flag_o;
+  logic [NumBits-1:0] bit_ended;
+  logic               any_run, any_redo, any_full, any_fw, all_locked, unit_free, pass_done;
 
   always_comb begin
     step     = 7'sd1;
@@ -244,7 +250,7 @@ module vref_train
   // the step that follows an event (the status shows it from the pass on); an EvNext that repeats
   // its probe's sweep stays in its step
   function automatic tr_phase_e next_phase(input tr_event_e ev, input tr_phase_e ph,
-                                           input logic rep);
+                                           input logic rep, input logic fol);
     next_phase = ph;
     if (ev == EvCentre) begin
       next_phase = PhCentre;
@@ -256,6 +262,8 @@ module vref_train
       next_phase = ph;
     end else if (ev == EvNext && ph == PhTrimUp) begin
       next_phase = PhTrimDn;
+    end else if (ev == EvNext && ph == PhTrimDn && fol) begin
+      next_phase = PhTrimFol;
     end else if (ev == EvNext) begin
       next_phase = PhStrobe;
     end
@@ -302,6 +310,8 @@ module vref_train
   // may begin reading while the last bit of the one before is written (unit_free)
   assign any_run    = |run_bits;
   assign any_redo   = |redo_bits;
+  assign any_full   = |(redo_bits & full_bits);
+  assign any_fw     = |fw_bits;
   assign all_locked = ((alive & ~chk_locked) == '0);
   assign unit_free  = !pass_q || (pk_q == LastBit);
   assign pass_done  = !pass_q && !rv_q && !w_we_q && !w_last_trial_q;
@@ -335,6 +345,8 @@ module vref_train
     wait_d     = wait_q;
     try_d      = try_q;
     rep_d      = rep_q;
+    full_d     = full_q;
+    fol_d      = fol_q;
     vfy_d      = vfy_q;
     begin_pass = 1'b0;
     begin_ev   = tr_event_e'(EvNone);
@@ -456,13 +468,20 @@ module vref_train
             EvNext: begin
               vfy_d = 1'b0;
               if (rep_q) begin
-                // the probe's sweep again, for the bits whose probe moved: the upper probe's
-                // from -64, the lower probe's from the trims' middle (vref_train_bit's header)
-                pos_d = (phase_q == PhTrimUp) ? TrimMin : 7'sd0;
+                // the probe's sweep again, for the bits whose probe moved: the upper probe's from
+                // -64 when one of them may still have its lower probe follow it, else, as the
+                // lower probe's, from the trims' middle (vref_train_bit's header)
+                pos_d = ((phase_q == PhTrimUp) && full_q) ? TrimMin : 7'sd0;
               end else if (phase_q == PhTrimUp) begin
                 // the lower probe's step begins with the verification of the lower edges that
                 // the upward sweeps found: no sweep, straight to its calculation
                 phase_d = PhTrimDn;
+                pos_d   = 7'sd0;
+                state_d = StCalc;
+              end else if ((phase_q == PhTrimDn) && fol_q) begin
+                // step 3b: the upper edges verified at the lower probe, for the bits whose upper
+                // probe may follow their lower one: no sweep
+                phase_d = PhTrimFol;
                 pos_d   = 7'sd0;
                 state_d = StCalc;
               end else begin
@@ -495,6 +514,8 @@ module vref_train
         begin_pass = 1'b1;
         begin_ev   = EvNext;
         rep_d      = any_redo;
+        full_d     = any_full;
+        fol_d      = !any_redo && (phase_q == PhTrimDn) && any_fw;
         state_d    = StWait;
       end
 
@@ -524,6 +545,8 @@ module vref_train
       wait_d     = '0;
       try_d      = '0;
       rep_d      = 1'b0;
+      full_d     = 1'b0;
+      fol_d      = 1'b0;
       vfy_d      = 1'b0;
       begin_pass = 1'b1;
       begin_ev   = EvStart;
@@ -553,7 +576,7 @@ module vref_train
       pev_d   = begin_ev;
       pph_d   = tr_phase_e'((begin_ev == EvStart) ? PhLock : phase_q);
       pphn_d  = tr_phase_e'((begin_ev == EvStart) ? PhLock :
-                            next_phase(begin_ev, phase_q, rep_d));
+                            next_phase(begin_ev, phase_q, rep_d, fol_d));
       ppos_d  = pos_q;
       plast_d = last;
       if ((begin_ev == EvRetry) || (begin_ev == EvCentre)) begin
@@ -617,6 +640,8 @@ module vref_train
       wait_q  <= '0;
       try_q   <= '0;
       rep_q   <= 1'b0;
+      full_q  <= 1'b0;
+      fol_q   <= 1'b0;
       vfy_q   <= 1'b0;
       pass_q  <= 1'b0;
       pk_q    <= '0;
@@ -653,6 +678,8 @@ module vref_train
       wait_q  <= wait_d;
       try_q   <= try_d;
       rep_q   <= rep_d;
+      full_q  <= full_d;
+      fol_q   <= fol_d;
       vfy_q   <= vfy_d;
       pass_q  <= pass_d;
       pk_q    <= pk_d;
@@ -707,6 +734,10 @@ module vref_train
     assign alive[k]   = (b.result == 2'd1);
     assign run_bits[k] = run_k;
     assign redo_bits[k] = b.redo;
+    // a bit whose upper probe's sweep, repeated, starts at -64 (its lower probe may still follow
+    // it), and one whose upper probe may follow its moved lower one (step 3b)
+    assign full_bits[k] = b.fol;
+    assign fw_bits[k]   = alive[k] && (b.mv_up == 4'd0) && (b.mv_dn != 4'd0);
 
     // the engine's commands reach the checkers of the bits that train: the resynchronisation
     // only those not locked yet, the trials' clear and count all of them
@@ -761,7 +792,7 @@ module vref_train
     // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
     logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
-    assign unused_state    = ^{b.vf, b.hold, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
+    assign unused_state    = ^{b.vf, b.hold, b.fw, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
   end
 
   assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);

@@ -46,26 +46,47 @@
 //    run's end (+64, one beyond the range, when the run reached +63), and in, 16 codes below
 //    out (EdgeSpan), not below the run's start; then stepwise inward if in itself fails. A
 //    verified edge at +63 (that code passed a long trial) is not the eye's edge: vup moves up
-//    by 2 codes (ProbeStep; to 126 at most, 127 when vup is odd, so that the probes' sum stays
-//    even: the DAC's top codes, 98 % and 98.5 % of VDDQ, serve the probe, never a trained code)
-//    and the sweep, from -64 again, and the verification are repeated for the bit. The decision
-//    to move is taken on the verified edge, not on the sweep's: a short trial can pass beyond
-//    the true edge, so a run that reaches +63 in the sweep may still end inside the range.
-//    At most 8 moves (MovesMax): 16 codes, 56 mV at the pad, about 35 mV at the slicer through
-//    the CTLE's gain, beyond the trims' +-120 mV (+-100 mV at ss). That covers an edge as far
-//    out as the eye's half height at the slicer (about 110 mV at tt, 92 mV at ss: the CTLE-output
-//    eye heights 221 and 184 mV) plus 3 sigma of a slicer's offset against its bit's V* (V* takes
-//    the mean of the bit's two slicers, so that offset's sigma is the pair's 17 mV / sqrt(2), 12
-//    mV), which the trims alone do not (at tt 10 mV beyond 110 mV, at ss 8 mV), and an eye offset
-//    against V* by a vref window that the coarse sweep's range cut (a receive path offset by
-//    -150 mV at the pad took 5 moves on the model). A move that cannot be made fails the bit ("an
-//    upper edge beyond the reach of vref and trims").
+//    (2 codes a move for the first 4 moves, ProbeStep and MovesNear, then 4, ProbeStepFar; to
+//    126 at most, 127 when vup is odd, so that the probes' sum stays even: the DAC's top codes,
+//    98 % and 98.5 % of VDDQ, serve the probe, never a trained code) and the sweep and the
+//    verification are repeated for the bit. The decision to move is taken on the verified edge,
+//    not on the sweep's: a short trial can pass beyond the true edge, so a run that reaches +63
+//    in the sweep may still end inside the range. A move that cannot be made (the probe at its
+//    limit, or MovesMax moves made) fails the bit ("an upper edge beyond the reach of vref and
+//    trims").
 //    Each upward sweep also holds both lower edges, its runs' starts. The first sweep's, at V*
 //    (where vdn is), are kept as the lower probe's; a later sweep's, at a moved vup, replace
-//    them, with vdn = that vup, when both lie above -64 in the sweep. So a bit whose upper edges
-//    alone lay beyond the range at V* has both edges of each slicer measured at one vref code,
-//    the upper probe's last, and trains there; the lower probe follows the upper one only that
-//    way, and then never moves down (its edges lie above -64).
+//    them, with vdn = that vup, when both lie above -64 in that sweep and in every sweep of the
+//    bit before it (fol). So a bit whose upper edges alone lay beyond the range at V* has both
+//    edges of each slicer measured at one vref code, the upper probe's last, and trains there;
+//    the lower probe follows the upper one only that way, and then never moves down (its edges
+//    lie above -64). Once a sweep's run has reached -64, the lower probe cannot follow (the eye
+//    sits lower at every code further up), and the bit's later sweeps need only its upper
+//    edges: a repeated upward sweep runs from -64 while some bit whose probe moved may still
+//    have its lower probe follow (one position serves every bit), and from trim 0, the middle,
+//    otherwise (33 trials, not 65; the run at the code before reached +63, and a move shifts the
+//    eye at the slicer by a few trim codes, so the sweep from the middle still meets the edge).
+//    At most 12 moves (MovesMax): four of 2 codes, then eight of 4, 40 codes in all, 140 mV at
+//    the pad (3.5 mV a code), about 86 mV at the slicer through the CTLE's gain (0.61 at tt).
+//    The reach: the mismatch bench's samples (20 a corner, tt, ss and ff, their saved models
+//    trained again on this logic; docs/notes/logic-trim7-search.md) needed up to 26 codes (seed
+//    2 at ss, its upper probe; at tt 23 up and 22 down). That sample's CTLE has a high gain (0.71
+//    at tt against 0.61) and a low output common mode (0.518 V against 0.570 V at tt, where the
+//    trim reaches +-108 mV, not +-121), and its slicers' offsets lie 62 mV apart at their input:
+//    its eye at the slicer is 161 trim codes tall, wider than the trims' 128, so no vref code
+//    holds its four edges, and each probe must go where its own edges come within the range.
+//    Eight moves of 2 (16 codes) failed it and seed 20 at tt and ss. 40 codes hold 1.5 times
+//    the farthest need seen. The step: a move costs a sweep and a verification (about 440 word
+//    clocks from the middle, 700 from -64); most probes that move need 8 codes or less, and take
+//    the first code of 2 that holds their edges; beyond 8 codes a step of 4 halves the count of
+//    moves (26 codes: 9 moves, not 13) and lands at most 2 codes beyond that code (the trained
+//    vref, the probes' midpoint, a code at most). A probe that jumps by its measured need was
+//    not built: an edge beyond the range is not measured (the range's end passed; how far
+//    beyond it the edge lies is not known), and the rate at which an edge moves with vref
+//    differs between the upper and the lower edges and between corners (the CTLE's
+//    compression: on seed 2's model at tt, between vref 52 and 100, 0.95 trim codes a vref code
+//    for the upper edges, 1.6 for the lower), so a jump from the other edges could pass the code
+//    that holds the edges, which a step of 2 or 4 cannot by more than the step.
 //    The span: a short sweep trial (4 words, 32 of PRBS7's 127 phases at a slicer) can miss the
 //    worst patterns and pass beyond the true edge; on the loop model of the block figures of the
 //    7-bit trim such a trial passed at most 8.1 codes (15.5 mV) beyond the true edge at tt, 6.0
@@ -78,20 +99,44 @@
 // 3. Lower probe (PhTrimDn): vref = vdn. The step begins with no sweep: the lower edges that
 //    step 2 kept are verified as in step 2, mirrored (out, the run's start less 2, or -65 when
 //    it was -64; in, 16 above out, not above the verified upper edge). A verified edge at -64
-//    moves vdn down by 2 (to 0 at least, 1 when odd; at most 8 moves; a move that cannot be
-//    made fails the bit: "a lower edge beyond it") and the bit sweeps both trims from 0 (the
-//    middle) downward to -64 in steps of 2, the longest run's lower end then verified the same
-//    way, and so on. The sweep starts at the middle: a move shifts the eye at the slicer by
-//    about 2 trim codes, and the run at the code before reached -64 from above the middle, so
-//    the middle lies inside it; the sweep then takes 33 trials, not 64. A slicer with no
-//    error-free trim fails the bit ("no error-free trim code at the lower probe").
+//    moves vdn down (2 codes a move for the first 4 moves, then 4; to 0 at least, 1 when odd;
+//    at most 12 moves; a move that cannot be made fails the bit: "a lower edge beyond it") and
+//    the bit sweeps both trims from 0 (the middle) downward to -64 in steps of 2, the longest
+//    run's lower end then verified the same way, and so on. The sweep starts at the middle: a
+//    move shifts the eye at the slicer by a few trim codes, and the run at the code before
+//    reached -64 from above the middle, so the middle lies inside it; the sweep then takes 33
+//    trials, not 65. A slicer with no error-free trim fails the bit ("no error-free trim code at
+//    the lower probe").
+// 3b. The upper probe follows a moved lower probe (PhTrimFol, no sweep): a bit whose upper probe
+//    never moved (its upper edges lay inside the range at V*) and whose lower probe moved
+//    verifies its upper edges again at vdn, each by bisection with long trials between in, the
+//    upper edge verified at V* (at a lower vref the eye sits higher at the slicer, so that code
+//    passes there too), and out +64, one beyond the range (the limit: the lower edge verified
+//    at vdn). When both lie below +63, vup = vdn and t_up are those edges: both edges of each
+//    slicer are met at one vref code, the lower probe's last, as when the lower probe follows
+//    the upper one. An edge verified at +63 (no code holds the four edges: above vdn a lower
+//    edge lies beyond -64, at vdn an upper one beyond +63), or lost (a long trial failed at
+//    every code down to the lower edge, which a lane's noise could make happen), leaves the upper
+//    probe at V* with its edges there. The bits that do not follow wait. The step costs about 5
+//    long trials (150 word clocks) once, where sweeps that held the upper edges at each of the
+//    lower probe's moves would cost 32 more trials (260 word clocks) a move.
+//    So a bit's edges are met at one vref code whenever one code of the probes' path holds all
+//    four (the edges move monotonically with vref), but for two cases: the lower probe follows
+//    the upper one on the sweep's lower ends, so a lower edge within a short trial's miss of -64
+//    leaves the probes apart; and a move of 4 steps over one code, which may be the one.
 // 4. vref = (vup + vdn) / 2, trim_s = round((t_up_s + t_dn_s) / 2), halves rounded away from
-//    trim 0. With no move, or an upper probe that the lower one followed, both edges are met at
-//    one vref code and the trim is the midpoint of the eye at the slicer's input there; after a
-//    lower probe's moves the edges met at vup and vdn put (vup + vdn) / 2 + the slicer's
-//    threshold at the eye's centre in the pad's terms, as long as vref is the probes' midpoint
-//    (the probes' sum stays even: both start at V*, the lower one takes the upper one's code or
-//    moves by 2). Halves away from 0: the slicer's trip steps are smaller near code 0 than at
+//    trim 0. With no move, or a probe that the other one followed, both edges are met at one
+//    vref code and the trim is the midpoint of the eye at the slicer's input there. A bit whose
+//    probes moved apart (no code holds its four edges) has its upper edges met at vup and its
+//    lower ones at vdn; (vup + vdn) / 2 + the slicer's threshold then lies at the eye's centre
+//    in the pad's terms only as far as the CTLE is linear between the probes, as long as vref is
+//    the probes' midpoint (the probes' sum stays even: both start at V*, and a probe takes the
+//    other one's code or moves by 2 or 4). The stage compresses: the upper edges move more slowly
+//    with vref than the lower ones, so such a trim lands above the eye's centre by about half
+//    the difference of the two rates times half the probes' distance (seed 2 of the mismatch
+//    bench at tt: (1.6 - 0.95) / 2 x 24 = 8 codes; probes 48 codes apart, its trims 8.4 and 9.8
+//    codes above its model's centre). Only a trim wider than the eye would remove that.
+//    Halves away from 0: the slicer's trip steps are smaller near code 0 than at
 //    the range's ends at every corner (the blocks bench's tables of the 7-bit trim: 1.75 against
 //    2.0 mV at tt, 1.25 to 1.75 against 1.69 at ss, 1.75 to 2.25 against 2.41 at ff), so the
 //    midpoint in codes of two edges either side of 0 lies nearer 0 than the code of their
@@ -124,11 +169,14 @@
 //             the range moves the probe: redo), or the strobe window's ends step
 //   EvCalc    every bit's sweep of step phase_i has ended: its calculation, or the start of its
 //             edges' verification (the bisections' load and their first trims; in step 2 the
-//             lower edges kept)
+//             lower edges kept, and whether the lower probe may still follow)
 //   EvNext    every bit's trim edges at the probe phase_i are verified, and the bits whose probe
 //             moved (redo) sweep it again, while the others keep their edges and wait (hold) as
 //             the engine repeats the step (phase_n_i = phase_i); else the next step's codes (on
-//             leaving step 2, the lower edges kept go into the trackers, for step 3 to verify)
+//             leaving step 2, the lower edges kept go into the trackers, for step 3 to verify;
+//             on leaving step 3 for step 3b, a bit whose upper probe may follow takes the
+//             trackers of its verification, the others wait; on leaving step 3 or 3b for the
+//             strobe, the calculation of step 4)
 // run (in the state) says whether the bit takes part in the engine's step that follows.
 //
 // Status word (vref_train builds it from the state):
@@ -143,7 +191,8 @@
 //   [22:16] cut by the range: vref window, H limited, t_up_e at +63, t_up_o at +63, t_dn_e at
 //           -64, t_dn_o at -64 (verified at the end of the trims' range at some code of the
 //           probe: that probe moved), strobe window
-//   [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe, 5 strobe centring):
+//   [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe, 5 strobe centring,
+//           6 the upper edges at the lower probe, step 3b):
 //           the engine's step as of the bit's last event (phase_n_i), the one it ended in after
 // Windows: lo/hi of each slicer's vref window, V* and H; t_up, t_dn of each slicer (7-bit two's
 // complement); the strobe window's lo and hi; the probes' codes and moves (the register map's
@@ -151,7 +200,7 @@
 //
 // Logic depth: the widest calculation is V* and H (a 4-input 7-bit sum, two compares and a 7-bit
 // add); the bisections' load and first probe (an 8-bit add, a compare, a mux, an add) and the
-// probes' moves (an add, a compare) next.
+// probes' moves (a compare of the move count, an 8-bit add, a compare, a mux) next.
 module vref_train_bit
   import vref_train_pkg::*;
 (
@@ -172,18 +221,21 @@ module vref_train_bit
   // edge verification at a probe: between the sweep's next code after its edge (out) and a code
   // EdgeSpan inward of it (in): four halvings (the header says why)
   localparam logic signed [7:0] EdgeSpan = 8'sd16;
-  // a probe's move (vref codes; even, so that the probes' sum stays even), the moves allowed,
-  // the highest vref code of the coarse sweep, and the highest that an upper probe may move to
-  // (126, 127 when odd: the DAC's 98 % and 98.5 % of VDDQ, above DDR5's range; a trained code,
-  // the probes' midpoint, is at most 125)
-  localparam logic [6:0] ProbeStep = 7'd2;
-  localparam logic [3:0] MovesMax  = 4'd8;
-  localparam logic [6:0] VrefTop   = 7'd124;
-  localparam logic [6:0] ProbeTop  = 7'd126;
+  // a probe's moves (vref codes; even, so that the probes' sum stays even): ProbeStep for the
+  // first MovesNear moves, ProbeStepFar after them, at most MovesMax moves (8 + 8 x 4 = 40
+  // codes; the header says why); the highest vref code of the coarse sweep, and the highest
+  // that an upper probe may move to (126, 127 when odd: the DAC's 98 % and 98.5 % of VDDQ, above
+  // DDR5's range; a trained code, the probes' midpoint, is at most 125)
+  localparam logic [7:0] ProbeStep    = 8'd2;
+  localparam logic [7:0] ProbeStepFar = 8'd4;
+  localparam logic [3:0] MovesNear    = 4'd4;
+  localparam logic [3:0] MovesMax     = 4'd12;
+  localparam logic [6:0] VrefTop      = 7'd124;
+  localparam logic [6:0] ProbeTop     = 7'd126;
 
-  logic              alive, strobe_ph, trim_ph, up_ph, pass_e, pass_o, stop_e, stop_o;
-  logic              early_stop, trk_clear, trk_upd, eb_load, eb_upd;
-  trk_t              trk_e_d, trk_o_d, trk_dn_e, trk_dn_o;
+  logic              alive, strobe_ph, trim_ph, up_ph, dn_ph, fol_ph, up_dir, pass_e, pass_o;
+  logic              stop_e, stop_o, early_stop, trk_clear, trk_upd, eb_load, eb_upd, follow;
+  trk_t              trk_e_d, trk_o_d, trk_dn_e, trk_dn_o, trk_up_e, trk_up_o;
   eb_t               eb_e_d, eb_o_d;
   logic signed [6:0] start_e, start_o, end_e, end_o;
   logic signed [7:0] range_end, lim_e, lim_o;
@@ -192,8 +244,9 @@ module vref_train_bit
   logic              eb_done_e, eb_done_o, eb_lost_e, eb_lost_o;
   logic [6:0]        vstar_c, h0_c, hmax_c, half_c;
   logic signed [7:0] tsum_e, tsum_o, tr_e, tr_o;
-  logic signed [6:0] tdn_now_e, tdn_now_o, tup_now_e, tup_now_o;
-  logic [7:0]        vmid;
+  logic signed [6:0] tdn_now_e, tdn_now_o, tup_now_e, tup_now_o, tup_c_e, tup_c_o;
+  logic [6:0]        vup_c;
+  logic [7:0]        vmid, up_step, dn_step, up_next, dn_next;
   logic [5:0]        ssum, csum;
   logic [3:0]        try_n;
   logic              repeat_step, none_e, none_o, low_in, cut_e, cut_o;
@@ -222,7 +275,12 @@ module vref_train_bit
   assign alive     = (st_i.result == 2'd1);
   assign strobe_ph = (phase_i == PhStrobe) || (phase_i == PhCentre);
   assign up_ph     = (phase_i == PhTrimUp);
-  assign trim_ph   = up_ph || (phase_i == PhTrimDn);
+  assign dn_ph     = (phase_i == PhTrimDn);
+  assign fol_ph    = (phase_i == PhTrimFol);
+  assign trim_ph   = up_ph || dn_ph || fol_ph;
+  // the edges verified upward (the upper edges): at the upper probe, and at the lower probe that
+  // the upper one follows
+  assign up_dir    = up_ph || fol_ph;
   assign start_e   = st_i.trk_e.best_start;
   assign start_o   = st_i.trk_o.best_start;
   assign end_e     = st_i.trk_e.best_end;
@@ -283,27 +341,45 @@ module vref_train_bit
   assign none_e = (st_i.trk_e.best_len == 8'd0);
   assign none_o = (st_i.trk_o.best_len == 8'd0);
   assign low_in = (start_e != TrimMin) && (start_o != TrimMin);
+  // step 3b: the upper probe, which never moved, may follow a lower probe that did
+  assign follow = (st_i.mv_up == 4'd0) && (st_i.mv_dn != 4'd0);
 
   // the probes' outward moves: each keeps its parity (so the probes' sum stays even and their
   // midpoint a code) and the probe never passes its limit (126 or 127 up, 0 or 1 down), so a
-  // move is 2 codes whenever the probe is not at its limit; at most MovesMax moves
-  assign up_lim = ProbeTop | {6'd0, st_i.vup[0]};
-  assign dn_lim = {6'd0, st_i.vdn[0]};
-  assign up_ok  = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax);
-  assign dn_ok  = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax);
+  // move is its step (2 codes for the first MovesNear moves, 4 after) or, nearer the limit than
+  // that, the rest of the way to it; at most MovesMax moves
+  assign up_lim  = ProbeTop | {6'd0, st_i.vup[0]};
+  assign dn_lim  = {6'd0, st_i.vdn[0]};
+  assign up_ok   = (st_i.vup != up_lim) && (st_i.mv_up != MovesMax);
+  assign dn_ok   = (st_i.vdn != dn_lim) && (st_i.mv_dn != MovesMax);
+  assign up_step = (st_i.mv_up < MovesNear) ? ProbeStep : ProbeStepFar;
+  assign dn_step = (st_i.mv_dn < MovesNear) ? ProbeStep : ProbeStepFar;
+  assign up_next = ({1'b0, st_i.vup} + up_step > {1'b0, up_lim}) ? {1'b0, up_lim} :
+                                                                  {1'b0, st_i.vup} + up_step;
+  assign dn_next = ({1'b0, st_i.vdn} < {1'b0, dn_lim} + dn_step) ? {1'b0, dn_lim} :
+                                                                  {1'b0, st_i.vdn} - dn_step;
 
   // the trims' verification, in 8 bits: out, the sweep's next code after its edge (the edge's
   // code plus the sweep's step; the last step of a sweep to +63 is 1, and beyond the range's end
   // out is the first code past it, where a trial is taken to fail); in, EdgeSpan inward of out,
-  // not past the run's start (the limit)
+  // not past the run's start (the limit). Step 3b has no sweep: in is the upper edge verified at
+  // V* (at a lower vref the eye sits higher, so that code passes there too), out +64, the limit
+  // the lower edge verified at the lower probe
   assign lim_e     = {start_e[6], start_e};
   assign lim_o     = {start_o[6], start_o};
-  assign range_end = up_ph ? {TrimMax[6], TrimMax} : {TrimMin[6], TrimMin};
+  assign range_end = up_dir ? {TrimMax[6], TrimMax} : {TrimMin[6], TrimMin};
   always_comb begin
     logic signed [7:0] e_e, e_o, in_e, in_o;
     e_e = {end_e[6], end_e};
     e_o = {end_o[6], end_o};
-    if (up_ph) begin
+    in_e = '0;
+    in_o = '0;
+    if (fol_ph) begin
+      eb_out_e = 8'sd64;
+      eb_out_o = 8'sd64;
+      eb_in_e  = {st_i.tup_e[6], st_i.tup_e};
+      eb_in_o  = {st_i.tup_o[6], st_i.tup_o};
+    end else if (up_dir) begin
       eb_out_e = (e_e + 8'sd2 > 8'sd63) ? e_e + 8'sd1 : e_e + 8'sd2;
       eb_out_o = (e_o + 8'sd2 > 8'sd63) ? e_o + 8'sd1 : e_o + 8'sd2;
       in_e     = eb_out_e - EdgeSpan;
@@ -362,11 +438,17 @@ module vref_train_bit
   assign cut_o = (eb_edge_o == range_end);
 
   // the edges as they stand at EvNext: the bisections' (the registers tup and tdn are written in
-  // the same event), or the ones kept while the bit waited for other bits' repeated sweeps
+  // the same event), or the ones kept while the bit waited for other bits' repeated sweeps: at
+  // the upper probe (tup_now, step 2), at the lower probe (tdn_now, step 3), and the upper edges
+  // of the calculation (tup_c: in step 3b the ones verified at the lower probe, when the upper
+  // probe follows it) with the upper probe's code (vup_c)
   assign tup_now_e = st_i.hold ? st_i.tup_e : st_i.eb_e.in[6:0];
   assign tup_now_o = st_i.hold ? st_i.tup_o : st_i.eb_o.in[6:0];
-  assign tdn_now_e = st_i.hold ? st_i.tdn_e : st_i.eb_e.in[6:0];
-  assign tdn_now_o = st_i.hold ? st_i.tdn_o : st_i.eb_o.in[6:0];
+  assign tdn_now_e = (dn_ph && !st_i.hold) ? st_i.eb_e.in[6:0] : st_i.tdn_e;
+  assign tdn_now_o = (dn_ph && !st_i.hold) ? st_i.eb_o.in[6:0] : st_i.tdn_o;
+  assign tup_c_e   = (fol_ph && st_i.fw) ? st_i.eb_e.in[6:0] : st_i.tup_e;
+  assign tup_c_o   = (fol_ph && st_i.fw) ? st_i.eb_o.in[6:0] : st_i.tup_o;
+  assign vup_c     = (fol_ph && st_i.fw) ? st_i.vdn : st_i.vup;
   // the trackers for step 3, as a downward sweep would leave them: a run from the verified upper
   // edge (best_start, the bisection's limit) down to the lower edge that an upward sweep found
   always_comb begin
@@ -379,15 +461,27 @@ module vref_train_bit
     trk_dn_o.best_start = tup_now_o;
     trk_dn_o.best_end   = st_i.tdn_o;
   end
+  // the trackers for step 3b: a run from the lower edge verified at the lower probe (best_start,
+  // the bisection's limit) up to the upper edge verified at V*
+  always_comb begin
+    trk_up_e            = '0;
+    trk_up_e.best_len   = 8'd1;
+    trk_up_e.best_start = tdn_now_e;
+    trk_up_e.best_end   = st_i.tup_e;
+    trk_up_o            = '0;
+    trk_up_o.best_len   = 8'd1;
+    trk_up_o.best_start = tdn_now_o;
+    trk_up_o.best_end   = st_i.tup_o;
+  end
 
   // the trim and strobe calculations (steps 4, 5 and 0b)
-  assign tsum_e = {st_i.tup_e[6], st_i.tup_e} + {tdn_now_e[6], tdn_now_e};
-  assign tsum_o = {st_i.tup_o[6], st_i.tup_o} + {tdn_now_o[6], tdn_now_o};
+  assign tsum_e = {tup_c_e[6], tup_c_e} + {tdn_now_e[6], tdn_now_e};
+  assign tsum_o = {tup_c_o[6], tup_c_o} + {tdn_now_o[6], tdn_now_o};
   // halves away from 0: a negative odd sum rounds down (the arithmetic shift's floor), a
   // positive one up
   assign tr_e   = (tsum_e + $signed({7'd0, !tsum_e[7]})) >>> 1;
   assign tr_o   = (tsum_o + $signed({7'd0, !tsum_o[7]})) >>> 1;
-  assign vmid   = {1'b0, st_i.vup} + {1'b0, st_i.vdn};          // even by construction
+  assign vmid   = {1'b0, vup_c} + {1'b0, st_i.vdn};             // even by construction
   assign ssum   = {1'b0, st_i.slo} + {1'b0, st_i.shi} + 6'd1;
   assign csum   = {1'b0, start_e[4:0]} + {1'b0, end_e[4:0]};   // both even: csum[0] = 0
   assign try_n  = try_i + 4'd1;
@@ -398,7 +492,8 @@ module vref_train_bit
   // bits that the calculations drop by design: the shifted-out LSBs, the sign extensions, and
   // the bisections' codes beyond the trims' 7 bits (a trial's code lies inside the range)
   assign unused_bits = ^{vmid[0], ssum[0], csum[0], tr_e[7], tr_o[7], eb_code_e[7],
-                         eb_code_o[7], st_i.eb_e.in[7], st_i.eb_o.in[7]};
+                         eb_code_o[7], st_i.eb_e.in[7], st_i.eb_o.in[7], up_next[7],
+                         dn_next[7]};
 
   always_comb begin
     st_o       = st_i;
@@ -453,7 +548,17 @@ module vref_train_bit
             // the bisections have taken the trial: the trims of the next one
             st_o.trim_e = eb_code_e[6:0];
             st_o.trim_o = eb_code_o[6:0];
-            if (eb_lost_e || eb_lost_o) begin
+            if (fol_ph) begin
+              // step 3b: the upper edges at the lower probe; one lost or verified at +63 (a long
+              // trial passed where a short one had failed) leaves the upper probe where it was
+              if (eb_lost_e || eb_lost_o) begin
+                st_o.run = 1'b0;
+                st_o.fw  = 1'b0;
+              end else if (eb_done_e && eb_done_o) begin
+                st_o.run = 1'b0;
+                st_o.fw  = !(cut_e || cut_o);
+              end
+            end else if (eb_lost_e || eb_lost_o) begin
               st_o.result = 2'd3;
               st_o.reason = up_ph ? 4'd6 : 4'd7;
               st_o.fmask  = {eb_lost_o, eb_lost_e};
@@ -475,12 +580,12 @@ module vref_train_bit
                   st_o.reason = up_ph ? 4'd10 : 4'd11;
                   st_o.fmask  = {cut_o, cut_e};
                 end else if (up_ph) begin
-                  st_o.vup   = st_i.vup + ProbeStep;
-                  st_o.vref  = st_i.vup + ProbeStep;
+                  st_o.vup   = up_next[6:0];
+                  st_o.vref  = up_next[6:0];
                   st_o.mv_up = st_i.mv_up + 4'd1;
                 end else begin
-                  st_o.vdn   = st_i.vdn - ProbeStep;
-                  st_o.vref  = st_i.vdn - ProbeStep;
+                  st_o.vdn   = dn_next[6:0];
+                  st_o.vref  = dn_next[6:0];
                   st_o.mv_dn = st_i.mv_dn + 4'd1;
                 end
               end
@@ -534,6 +639,8 @@ module vref_train_bit
               st_o.vdn    = vstar_c;
               st_o.mv_up  = 4'd0;
               st_o.mv_dn  = 4'd0;
+              st_o.fol    = 1'b1;
+              st_o.fw     = 1'b0;
               st_o.vref   = vstar_c;
               st_o.trim_e = TrimMin;
               st_o.trim_o = TrimMin;
@@ -543,19 +650,25 @@ module vref_train_bit
                 st_o.fmask  = {none_o, none_e};
               end
             end
-            PhTrimUp, PhTrimDn: begin
+            PhTrimUp, PhTrimDn, PhTrimFol: begin
               if (!st_i.hold) begin
                 // the bisections load: the first trims of the edges' verification
                 st_o.trim_e = eb_code_e[6:0];
                 st_o.trim_o = eb_code_o[6:0];
-                if (up_ph && ((st_i.mv_up == 4'd0) || low_in)) begin
+                if (up_ph && ((st_i.mv_up == 4'd0) || (st_i.fol && low_in))) begin
                   // an upward sweep's runs' lower ends: the lower probe's edges at this code
-                  // (the first sweep's, at V*, always; a later one's when both lie above -64)
+                  // (the first sweep's, at V*, always; a later one's when both lie above -64
+                  // and every sweep before it held them too)
                   st_o.tdn_e = start_e;
                   st_o.tdn_o = start_o;
                   st_o.vdn   = st_i.vup;
                 end
-                if (none_e || none_o) begin
+                // whether the lower probe may still follow: a sweep whose run reached -64 ends
+                // it, for every code further up (the eye sits lower there)
+                if (up_ph) begin
+                  st_o.fol = st_i.fol && low_in;
+                end
+                if (!fol_ph && (none_e || none_o)) begin
                   // no error-free trim at the probe: it could move only inward, and it moves
                   // outward from V* only
                   st_o.result = 2'd3;
@@ -588,20 +701,24 @@ module vref_train_bit
           // moved sweeps it again; one whose edges are verified keeps them, and waits while
           // the engine repeats the step for others, or takes the next step's codes
           if (st_i.redo) begin
-            // a moved probe's sweep: the upper probe's from -64 (it holds the lower edges too),
-            // the lower probe's from the trims' middle
+            // a moved probe's sweep (its trims are the engine's position, which starts it: the
+            // upper probe's from -64 while some bit's lower probe may still follow, else, as the
+            // lower probe's, from the trims' middle)
             st_o.redo   = 1'b0;
             st_o.run    = 1'b1;
-            st_o.trim_e = up_ph ? TrimMin : 7'sd0;
-            st_o.trim_o = up_ph ? TrimMin : 7'sd0;
           end else begin
             if (!st_i.hold) begin
               if (up_ph) begin
                 st_o.tup_e = st_i.eb_e.in[6:0];
                 st_o.tup_o = st_i.eb_o.in[6:0];
-              end else begin
+              end else if (dn_ph) begin
                 st_o.tdn_e = st_i.eb_e.in[6:0];
                 st_o.tdn_o = st_i.eb_o.in[6:0];
+              end else if (st_i.fw) begin
+                // step 3b: the upper probe has followed the lower one
+                st_o.tup_e = st_i.eb_e.in[6:0];
+                st_o.tup_o = st_i.eb_o.in[6:0];
+                st_o.vup   = st_i.vdn;
               end
             end
             if (repeat_step) begin
@@ -619,6 +736,18 @@ module vref_train_bit
                 st_o.trk_o  = trk_dn_o;
                 st_o.trim_e = '0;
                 st_o.trim_o = '0;
+              end else if (phase_n_i == PhTrimFol) begin
+                // step 3b (no sweep): a bit whose upper probe may follow its moved lower one
+                // verifies its upper edges at the lower probe (the trackers: their limits, the
+                // lower edges); the others wait
+                st_o.run = 1'b0;
+                if (follow) begin
+                  st_o.fw    = 1'b1;
+                  st_o.trk_e = trk_up_e;
+                  st_o.trk_o = trk_up_o;
+                end else begin
+                  st_o.hold = 1'b1;
+                end
               end else begin
                 st_o.vref   = vmid[7:1];
                 st_o.trim_e = tr_e[6:0];

@@ -12,12 +12,13 @@ package vref_train_pkg;
 
   // the engine's steps (the status word's step field)
   typedef enum logic [2:0] {
-    PhLock   = 3'd0,
-    PhVref   = 3'd1,
-    PhTrimUp = 3'd2,
-    PhTrimDn = 3'd3,
-    PhStrobe = 3'd4,
-    PhCentre = 3'd5
+    PhLock    = 3'd0,
+    PhVref    = 3'd1,
+    PhTrimUp  = 3'd2,
+    PhTrimDn  = 3'd3,
+    PhStrobe  = 3'd4,
+    PhCentre  = 3'd5,
+    PhTrimFol = 3'd6    // the upper edges at a moved lower probe, which the upper one follows
   } tr_phase_e;
 
   // what the engine asks of a bit in one of its passes over the bits
@@ -64,6 +65,9 @@ package vref_train_pkg;
     logic [1:0]        vf;       // strobe window verification: 1 its upper end, 2 its lower end
     logic              redo;     // its probe moved: the probe's sweep is repeated for this bit
     logic              hold;     // its edges at this probe are verified: it waits while others redo
+    logic              fol;      // its lower probe may still follow its upper one: a moved upper
+                                 // probe's sweep starts at -64 (vref_train_bit's header, step 2)
+    logic              fw;       // its upper probe follows its moved lower one (step 3b)
     // codes
     logic [6:0]        vref;
     logic signed [6:0] trim_e;
@@ -78,7 +82,7 @@ package vref_train_pkg;
     logic [6:0]        half;
     logic [6:0]        vup;      // the upper probe's vref
     logic [6:0]        vdn;      // the lower probe's vref
-    logic [3:0]        mv_up;    // moves of the upper probe (0..8)
+    logic [3:0]        mv_up;    // moves of the upper probe (0..12)
     logic [3:0]        mv_dn;    // moves of the lower probe
     logic signed [6:0] tup_e;
     logic signed [6:0] tup_o;

@@ -311,8 +311,13 @@ def test_search_errors_known_answer():
     assert refs.search_errors(_trained()) == []
     # the upper probe moved up twice (4 codes), the lower once down (2): vref the new midpoint
     assert refs.search_errors(_trained(vup=38, moves_up=2, vdn=32, moves_dn=1, vref=35)) == []
-    # eight moves up, the most there are
-    assert refs.search_errors(_trained(vup=50, moves_up=8, vref=42)) == []
+    # moves of 2 codes, then of 4 after the fourth: eight moves up are 8 + 16 codes, and twelve,
+    # the most there are, 8 + 32
+    assert refs.search_errors(_trained(vup=58, moves_up=8, vref=46)) == []
+    assert refs.search_errors(_trained(vup=74, moves_up=12, vref=54)) == []
+    assert refs.search_errors(_trained(vdn=14, moves_dn=7, vref=24)) == []      # 8 + 12 down
+    # the upper probe followed a moved lower probe (a downward sweep there held its upper edges)
+    assert refs.search_errors(_trained(vup=30, vdn=30, moves_dn=2, vref=30)) == []
     # a negative half rounds away from 0: (41 - 44) / 2 = -1.5 -> -2
     assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-2)) == []
     assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-1)) != []     # halves up
@@ -326,6 +331,20 @@ def test_search_errors_known_answer():
     assert refs.search_errors(dict(r, half=16)) != []          # H past 124
 
 
+def test_probe_code_steps_and_limits():
+    assert [refs.probe_code(60, m, True) for m in range(7)] == [60, 62, 64, 66, 68, 72, 76]
+    assert [refs.probe_code(60, m, False) for m in range(7)] == [60, 58, 56, 54, 52, 48, 44]
+    # never past the limits of the probe's own parity: 126 or 127 up, 0 or 1 down
+    assert refs.probe_code(120, 6, True) == 126 and refs.probe_code(121, 6, True) == 127
+    assert refs.probe_code(123, 5, True) == 127            # 125, 127, then the limit holds
+    assert refs.probe_code(8, 6, False) == 0 and refs.probe_code(9, 6, False) == 1
+    assert refs.probe_code(14, 4, False) == 6 and refs.probe_code(14, 5, False) == 2
+    assert refs.probe_code(14, 6, False) == 0                # 2, then the limit 0
+    for bad in ((-1, 1, True), (128, 0, True), (60, -1, False), (60.0, 1, True)):
+        with pytest.raises(ValueError):
+            refs.probe_code(*bad)
+
+
 @pytest.mark.parametrize("bad", [
     {"vstar": 35},                               # V* off by one
     {"half": 23},                                # H off by one
@@ -334,7 +353,11 @@ def test_search_errors_known_answer():
     {"vdn": 36, "moves_dn": 1, "vref": 35},      # a lower probe moved up, past V*
     {"vdn": 36, "vref": 35},                     # a lower probe above V* the upper never took
     {"vup": 38, "moves_up": 2, "vdn": 40, "vref": 39},   # above the upper probe
-    {"vup": 52, "moves_up": 9, "vref": 43},      # nine moves: more than eight
+    {"vup": 42, "moves_up": 5, "vref": 38},      # a fifth move of 2 codes, not 4
+    {"vup": 78, "moves_up": 13, "vref": 56},     # thirteen moves: more than twelve
+    {"vup": 30, "vdn": 30, "vref": 30},          # at a lower code with no move of either probe
+    {"vup": 32, "vdn": 30, "moves_dn": 2, "vref": 31},   # neither its own code nor the lower's
+    {"vup": 30, "vdn": 30, "moves_up": 1, "moves_dn": 2, "vref": 30},  # followed, yet moved
     {"vref": 35},                                # not the probes' midpoint
     {"vup": 35, "vref": 34},                     # an odd sum of probes
     {"trim_e": 1},                               # half rounded down

@@ -40,8 +40,11 @@ COMPARE_WORDS = 16      # 256 bits: two PRBS7 periods, every phase at each slice
 N_VREF = 128            # the vref DAC's codes
 VREF_RESET = 70         # the logic's reset vref code (70 % of VDDQ)
 VREF_SWEEP_TOP = 124    # the top code of the logic's vref search (its coarse sweep: 0, 4, .., 124)
-PROBE_STEP = 2          # a probe's move, vref codes (vref_train_bit's ProbeStep)
-MOVES_MAX = 8           # a probe's moves at most (MovesMax)
+PROBE_STEP = 2          # a probe's first moves, vref codes (vref_train_bit's ProbeStep) ...
+MOVES_NEAR = 4          # ... for this many moves (MovesNear)
+PROBE_STEP_FAR = 4      # then this (ProbeStepFar)
+MOVES_MAX = 12          # a probe's moves at most (MovesMax)
+PROBE_TOP = 126         # an upper probe's highest code (127 when odd; ProbeTop)
 
 
 TRIM_BITS = 7           # the trim code t6:t0
@@ -249,18 +252,33 @@ def _half_away(a, b):
     return (s + 1) // 2 if s >= 0 else -((1 - s) // 2)
 
 
+def probe_code(vstar, moves, up):
+    """A probe's vref code after `moves` outward moves from V* (vref_train_bit's text): 2 codes
+    a move for the first MOVES_NEAR moves, PROBE_STEP_FAR after them, never past the probe's
+    limit of its own parity (PROBE_TOP or PROBE_TOP + 1 up, 0 or 1 down)."""
+    v, moves = _whole("V*", vstar), _whole("moves", moves)
+    if not 0 <= v < N_VREF or moves < 0:
+        raise ValueError(f"V* {v} or moves {moves} out of range")
+    for m in range(moves):
+        step = PROBE_STEP if m < MOVES_NEAR else PROBE_STEP_FAR
+        v = min(v + step, PROBE_TOP | (v & 1)) if up else max(v - step, v & 1)
+    return v
+
+
 def search_errors(r, top=VREF_SWEEP_TOP):
     """What in a trained bit's registers (tb.TB.bit_results) breaks the search's own arithmetic
     (the logic's search, vref_train_bit's header): the coarse windows on codes 0, 4, .., top;
     V* = (lo_e + hi_e + lo_o + hi_o) / 4 (halves up) and H = ((hi_e - lo_e) + (hi_o - lo_o)) / 4
     (down), H limited to V* and top - V* (a readback only); both probes start at V* and move
-    2 codes a move, at most MOVES_MAX moves each: the upper probe outward, at V* + 2 m_up (at
-    most 127, the DAC's top, which an upper probe may reach); the lower probe either outward,
-    at V* - 2 m_dn (at least 0), or, with no move of its own, at a code that the upper probe
-    took (V* + 2 j, j <= m_up: an upward sweep there held its lower edges); vref the probes'
-    midpoint (their sum even); the edges inside the trims' range, each trim the midpoint of its
-    edges (halves away from 0) and the strobe the midpoint of its window (halves up). A list of
-    messages, empty when all hold."""
+    outward (probe_code: 2 codes a move, 4 after MOVES_NEAR moves), at most MOVES_MAX moves
+    each: the upper probe at probe_code(V*, m_up, up) (at most 127, the DAC's top, which an
+    upper probe may reach) or, with no move of its own, at the code of a lower probe that
+    moved (it followed that probe: a downward sweep there held its upper edges); the lower
+    probe at probe_code(V*, m_dn, down) (at least 0) or, with no move of its own, at a code that
+    the upper probe took (probe_code(V*, j, up), j <= m_up: an upward sweep there held its lower
+    edges); vref the probes' midpoint (their sum even); the edges inside the trims' range, each
+    trim the midpoint of its edges (halves away from 0) and the strobe the midpoint of its
+    window (halves up). A list of messages, empty when all hold."""
     out = []
     (lo_e, hi_e), (lo_o, hi_o) = r["vref_win_e"], r["vref_win_o"]
     for name, v in (("lo_e", lo_e), ("hi_e", hi_e), ("lo_o", lo_o), ("hi_o", hi_o)):
@@ -273,13 +291,18 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     if (r["vstar"], r["half"]) != (vs, h):
         out.append(f"V*, H = {r['vstar']}, {r['half']}; the windows give {vs}, {h}")
     vs, mu, md = r["vstar"], r["moves_up"], r["moves_dn"]
-    if not 0 <= mu <= MOVES_MAX or r["vup"] != vs + PROBE_STEP * mu or not r["vup"] <= 127:
-        out.append(f"the upper probe at {r['vup']} after {mu} move(s) of {PROBE_STEP} codes from "
-                   f"V* = {vs}: not at {vs + PROBE_STEP * mu}, or more than {MOVES_MAX} moves")
+    if not (0 <= mu <= MOVES_MAX and 0 <= md <= MOVES_MAX):
+        out.append(f"moves {mu} up, {md} down: more than {MOVES_MAX}, or negative")
+        return out
+    want_up = probe_code(vs, mu, True)
+    followed = mu == 0 and md > 0 and r["vup"] == r["vdn"]
+    if r["vup"] != want_up and not followed:
+        out.append(f"the upper probe at {r['vup']} after {mu} move(s) from V* = {vs}: not at "
+                   f"{want_up}, nor (with no move of its own) at a moved lower probe's code")
     if md:
-        ok_dn = md <= MOVES_MAX and r["vdn"] == vs - PROBE_STEP * md and r["vdn"] >= 0
+        ok_dn = r["vdn"] == probe_code(vs, md, False)
     else:
-        ok_dn = r["vdn"] in [vs + PROBE_STEP * j for j in range(mu + 1)]
+        ok_dn = r["vdn"] in [probe_code(vs, j, True) for j in range(mu + 1)]
     if not ok_dn:
         out.append(f"the lower probe at {r['vdn']} after {md} move(s) of its own from V* = {vs} "
                    f"(the upper probe's {mu}): not a code it can take")
