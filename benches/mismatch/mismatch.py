@@ -754,8 +754,9 @@ def bit_plan(n_samples):
 def train(env, figures_path, plan, rx, boost):
     """The logic's training on each bit's sample model, one run a list of plan; rx[seed] the
     sample's model (mm.SampleRx), boost the CTLE code it was measured at. Returns [{status, boost,
-    bits}] for each run (benches/mismatch/train_case.py writes them)."""
-    import harness
+    bits}] for each run (benches/mismatch/train_case.py writes them; benches/mismatch/retrain.py
+    runs the same step again on the groups.json written here)."""
+    import retrain
     build = env.run / "logic_build"
     out = env.run / "training"
     if out.exists():
@@ -766,25 +767,12 @@ def train(env, figures_path, plan, rx, boost):
     cfg.write_text(json.dumps({"figures": str(figures_path), "boost": boost, "out": str(out),
                                "groups": groups}, indent=1))
     try:
-        runner = harness.build(build)
-        run, failed = harness._test(runner, build, "train_case", out / "sim",
-                                    {"VEPOD_MISMATCH_GROUPS": cfg})
-    except harness.HarnessError as exc:
-        fail(f"training: {exc}")
+        return retrain.run_groups(cfg, build, out, len(plan))
+    except retrain.RetrainError as exc:
+        fail(str(exc))
     finally:
         # the Verilator build (about 150 MB) served this run alone
         shutil.rmtree(build, ignore_errors=True)
-    if failed:
-        fail(f"training: cases failed: {failed}; see {out / 'sim' / 'sim.log'}")
-    if len(run) != len(plan):
-        fail(f"training: {len(run)} runs reported, {len(plan)} planned")
-    res = []
-    for g in range(len(plan)):
-        p = out / f"group_{g}.json"
-        if not p.is_file():
-            fail(f"training: run {g} wrote no {p}")
-        res.append(json.loads(p.read_text()))
-    return res
 
 
 # --- the bench -------------------------------------------------------------------------------------
