@@ -54,7 +54,7 @@
 //                          (two's complement, -64..+63)
 //     +9 WIN_STROBE    ro  [4:0] strobe lo, [12:8] strobe hi, [22:16] V*, [30:24] H
 //     +A WIN_PROBE     ro  [6:0] the upper probe's vref, [14:8] the lower probe's, [19:16] the
-//                          upper probe's moves (0..8), [23:20] the lower probe's
+//                          upper probe's moves (0..12), [23:20] the lower probe's
 // The bit codes are written only while no bit trains (train_busy_i = 0), the ZQ codes only while
 // ZQ calibration does not run (zq_busy_i = 0), so a test or the lane can force them between runs.
 module regs #(
