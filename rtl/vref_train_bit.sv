@@ -77,10 +77,12 @@
 //    holds its four edges, and each probe must go where its own edges come within the range.
 //    Eight moves of 2 (16 codes) failed it and seed 20 at tt and ss. 40 codes hold 1.5 times
 //    the farthest need seen. The step: a move costs a sweep and a verification (about 440 word
-//    clocks from the middle, 700 from -64); most probes that move need 8 codes or less, and take
-//    the first code of 2 that holds their edges; beyond 8 codes a step of 4 halves the count of
-//    moves (26 codes: 9 moves, not 13) and lands at most 2 codes beyond that code (the trained
-//    vref, the probes' midpoint, a code at most). A probe that jumps by its measured need was
+//    clocks from the middle, 700 from -64); more than half the probes that move need 8 codes or
+//    less (27 of the samples' 46), and take the first code of 2 that holds their edges; beyond 8
+//    codes a step of 4 halves the count of moves (26 codes: 9 moves, not 13) and lands at most 2
+//    codes beyond that code (the trained vref, the probes' midpoint, a code at most; where the
+//    probes end apart, a trim up to about 0.6 codes further from the eye's centre, step 4's
+//    text; where one code holds the edges, nothing). A probe that jumps by its measured need was
 //    not built: an edge beyond the range is not measured (the range's end passed; how far
 //    beyond it the edge lies is not known), and the rate at which an edge moves with vref
 //    differs between the upper and the lower edges and between corners (the CTLE's
