@@ -80,12 +80,9 @@ RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bi
 # cases that cannot pass with the design as it is: a failure of one is printed with its cause and
 # counted in failures and, apart, in listed_misses; one that passes counts in neither
 LISTED_MISSES = {
-    "offset_bits": ("both offset bits lock, train and are centred within 0.7 codes (the "
-                    "-150 mV bit after five moves of its upper probe, which its lower probe "
-                    "followed), but bit 1, which has no offset, sets its even trim 1.01 codes "
-                    "above the model's centre: its lower probe moved once, so its two edges were "
-                    "met 2 vref codes apart, and the trip's steps are smaller near code 0 than "
-                    "at the edges' codes (docs/notes/logic-trim7-search.md)"),
+    # none: offset_bits, listed until the upper probe followed a moved lower probe, passes
+    # (docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the
+    # lower one")
 }
 
 

@@ -314,9 +314,11 @@ other seven bits offsets drawn with a fixed seed).
   124 of the 7-bit DAC's DDR5 range, trims at 0) gives each slicer's window and V*; both vref probes
   start at V*, where each slicer's 7-bit trim (-64..+63, about +-120 mV at tt) is swept upward
   over its whole range, which holds both its edges; each edge is verified by bisection with long
-  trials, and a probe moves outward by 2 codes (eight moves at most; a move that cannot be made
-  fails the bit with its reason) only while a verified edge lies at the end of the trims' range,
-  the lower probe taking the upper one's code when its sweep there holds the lower edges; vref is
+  trials, and a probe moves outward, 2 codes a move for its first four moves and 4 after them
+  (twelve moves at most; a move that cannot be made fails the bit with its reason), only while a
+  verified edge lies at the end of the trims' range, the lower probe taking the upper one's code
+  when its sweeps there hold the lower edges, and an upper probe that never moved taking a moved
+  lower probe's code when its upper edges, verified again there, lie inside the range; vref is
   set to the probes' midpoint and each trim midway between its two edges; then the strobe code is
   set to the middle of its error-free run (docs/notes/logic-trim7-search.md). So both edges of
   each slicer are measured with its own trim at one vref code, at the slicer's input, where the

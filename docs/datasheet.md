@@ -39,6 +39,8 @@ verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's ver
 | SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
 | FIG7 | the block figures of commit b2d85f7 on the slicer's 7-bit trim: `make figures` and `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21 from 15:21 to 15:30 UTC, tt, ss and ff, schematic (tests/cases/model/figures_tt.json, benches/mismatch/figures) |
 | LOG7 | the logic bench by hand on the search of the 7-bit trim, `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 15:52 UTC, loop model on FIG7's tt figures; its known answers `benches/logic/known_answers.py --jobs 2`, 15:51 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 15:58 UTC; docs/notes/logic-trim7-search.md |
+| LOG8 | the logic bench by hand on the search whose upper probe follows a moved lower probe (commit 85e8193, the logic of da6e9fa), `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 17:11 UTC, loop model on FIG7's tt figures; its known answers regenerated, `benches/logic/known_answers.py --jobs 2`, 17:10 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 17:03 UTC; docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the lower one" |
+| MMR | the mismatch bench's training step alone on the sample models that its run by hand at tt, ss and ff of 2026-12-21 16:09 UTC saved (that run on the logic of ab33755, FIG7's figures), `benches/mismatch/retrain.py RUN --figures benches/mismatch/figures/C.json --compare`, on the logic of da6e9fa, 16:59 (tt, ss) and 17:03 UTC (ff); the RTL on each sample's model, no transistor; the same note |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -200,7 +202,7 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
 registers 0x00 to 0x17: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
 error, status code), BITS, the sequence's waits and time-outs (PWRUP_WAIT 16, ZQ_SETTLE 4,
-ZQ_TIMEOUT 256, TRAIN_TIMEOUT 16000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
+ZQ_TIMEOUT 256, TRAIN_TIMEOUT 32000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
 LOCK_WAIT 40, TRIAL_VREF/TRIM/STROBE 4 words, TRIAL_EDGE 16 words, STOP_AFTER 4), BOOST, ZQ_CODE,
 ZQ_STATUS, MISSION_WORDS and the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL. Per bit k
 at 0x80 + 16 k: VREF, TRIM_E, TRIM_O, STROBE (written only while no bit trains), BIT_STATUS, ERR_E,
@@ -217,9 +219,11 @@ with up to twelve tries, vref 70, 30 and 110, each with strobe 16, 24, 8 and 0, 
 path offset by about 150 mV at the pad locks; strobe centring; a coarse vref sweep over codes 0, 4,
 .., 124 at trims 0 for each slicer's window, V* and H; both vref probes at V*, where each slicer's
 trim is swept upward over -64..+63 (every second code), which gives both its edges; each edge
-verified by bisection with long trials, a probe moving outward by 2 codes, eight moves at most,
-only while a verified edge lies at the end of the trims' range, the lower probe taking the upper
-one's code when its sweep there holds the lower edges; vref set to the probes' midpoint and each
+verified by bisection with long trials, a probe moving outward by 2 codes a move for its first
+four moves and 4 after them, twelve moves at most, only while a verified edge lies at the end of
+the trims' range, the lower probe taking the upper one's code when its sweeps there hold the lower
+edges, and an upper probe that never moved taking a moved lower probe's code when its upper edges,
+verified again there, lie inside the range; vref set to the probes' midpoint and each
 trim midway between its two edges, halves away from 0; the strobe set to the middle of its
 error-free run; docs/notes/logic-trim7-search.md), then mission (every checker counting).
 A ZQ time-out or the training time-out halts with a status code; a failed bit is flagged and the
@@ -227,10 +231,11 @@ other bits run. One word clock is 1.25 ns.
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done, the search of the 7-bit trim (vref_training_time, stretch: at most 2 us), by the loops on each corner's block figures | 2.625 us (2100 word clocks; the lower probe moved once on 4 bits) | 2.1425 us (1714) | 2.08125 us (1665) | R | LOG7 (its known-answer runs, the model as it is; the blocks benches' loops were not run) |
-| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 2100 word clocks (2.625 us); 6747 (8.43 us), 8 of 8 bits trained | | | R | LOG7 |
-| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 2057 (2100 in all) | 16, 96, 1601 (1714) | 16, 91, 1557 (1665) | R | LOG7 |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 74, -6, -6, 18 | 24, 25, 3, 78, -4, -4, 18 | 9, 9, 3, 76, -7, -7, 9 | R | LOG7 |
+| Vref training of all 8 bits, reset to done, the search of the 7-bit trim (vref_training_time, stretch: at most 2 us), by the loops on each corner's block figures | 2.805 us (2244 word clocks; the lower probe moved once on 4 bits, and their upper probe followed it) | 2.1425 us (1714) | 2.08125 us (1665) | R | LOG8 (its known-answer runs, the model as it is; the blocks benches' loops were not run) |
+| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 2244 word clocks (2.805 us); 6891 (8.61 us), 8 of 8 bits trained | | | R | LOG8 |
+| the same on the mismatch bench's samples, 20 a corner (the longest of its four training runs, 8 bits each) | 8514 word clocks; every bit trained (2 failed before, reason 10) | 8576; every bit trained (2 failed before) | 7098; every bit trained | R on each sample's model | MMR |
+| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 2201 (2244 in all) | 16, 96, 1601 (1714) | 16, 91, 1557 (1665) | R | LOG8 |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 73, -5, -5, 18 | 24, 25, 3, 78, -4, -4, 18 | 9, 9, 3, 76, -7, -7, 9 | R | LOG8 |
 | the former search (the 6-bit trim, probes at V* +- H): training, reset to done; bit 0's codes | 2.325 / 2.4325 / 2.25875 us; 15, 16, 3, 74, -1, -1, 19 at tt | | | R | CI6 |
 
 The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
@@ -550,27 +555,32 @@ the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | LOG7 |
-| failed cases (logic_failures, 0) | **1** (offset_bits, a listed miss) | R on the tt model | LOG7 |
-| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | 0.85 codes (1.60 mV, bit 2 even) | R on the tt model | LOG7 |
-| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | LOG7 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 325) | R | LOG7 |
-| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 2100 word clocks (2.625 us), ZQ u, w 15, 16; 6747 (8.43 us), 8 of 8 bits trained | R | LOG7 |
-| reset to done on the test double (not a simulation) | 1562 (1.95 us); 1 failure (the training case: one trim exactly one code from the double's centre) | R | LOG7 |
+| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | LOG8 |
+| failed cases (logic_failures, 0) | 0 (LOG7: 1, offset_bits, then a listed miss) | R on the tt model | LOG8 |
+| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | 0.85 codes (1.60 mV, bit 2 even) | R on the tt model | LOG8 |
+| the offset case: largest distance of a trim from the model's centre (at most 1 code) | 0.84 codes (1.58 mV, bit 1 even; LOG7 1.01) | R on the tt model | LOG8 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | LOG8 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 325) | R | LOG8 |
+| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 2244 word clocks (2.805 us), ZQ u, w 15, 16; 6891 (8.61 us), 8 of 8 bits trained | R | LOG8 |
+| reset to done on the test double (not a simulation) | 1562 (1.95 us); 1 failure (the training case: one trim exactly one code from the double's centre) | R | LOG8 |
 | the former search (the 6-bit trim): failed cases; reset to done at tt | 2 (training: trims 0.5 to 8 codes above the model's centre; offset_bits); 1860 word clocks | R on the former tt model | CI6 |
 
-On the search of the 7-bit trim the training case passes (LOG7): every bit locks at the reset
-vref and trains, every trim lies within 0.85 codes of the loop model's own centre, every strobe
-within a code of its window's middle, and 256 mission words (4096 bits a bit) are error-free. In
-the offset case both offset bits lock (vref 30 and 110), train and are centred within 0.7 codes:
-the -150 mV bit after five moves of its upper probe, where its edges now lie inside the trims'
-reach. The case fails on bit 1, which has no offset: its even trim lies 1.01 codes from the
-model's centre (its lower probe moved once; a listed miss, docs/notes/logic-trim7-search.md). The
-former search left every trim 0.5 to 8 codes above the model's centre, and the -150 mV bit failed
-with reason 10 (CI6; docs/notes/logic-offset-upper-edge.md). The lane on this logic's codes was
-not run: the lane's margins of the former codes (bit 0 at tt 1.6 mV even, 2.4 mV odd below its
-eye's centre, CI6) are the former search's. One copy of the search logic serves the 8 bits in
-passes of 8 word clocks (docs/notes/logic-byte-engine.md).
+On the search of the 7-bit trim the training case passes (LOG8): every bit locks at the reset vref
+and trains, every trim lies within 0.85 codes of the loop model's own centre, every strobe within a
+code of its window's middle, and 256 mission words (4096 bits a bit) are error-free. The offset case
+passes: both offset bits lock (vref 30 and 110), train and are centred within 0.7 codes, the -150 mV
+bit after five moves of its upper probe, which its lower probe follows; bit 1, which has no offset
+and whose lower probe moves once, has its upper probe follow it, so its edges are met at one vref
+code and its trims lie 0.84 and 0.44 codes from the model's centre (LOG7: 1.01, its edges met 2
+codes apart; docs/notes/logic-trim7-search.md). On the mismatch bench's samples (MMR) every bit of
+the 20 at tt, ss and ff trains; the two whose eye at the slicer is taller than the trims' range
+(seeds 2 and 20: no vref code holds their four edges) train with their probes apart, their trims 4.5
+to 9.8 codes above their model's centre, and their residuals on the transistors were not measured.
+The former search left every trim 0.5 to 8 codes above the model's centre, and the -150 mV bit
+failed with reason 10 (CI6; docs/notes/logic-offset-upper-edge.md). The lane on this logic's codes
+was not run: the lane's margins of the former codes (bit 0 at tt 1.6 mV even, 2.4 mV odd below its
+eye's centre, CI6) are the former search's. One copy of the search logic serves the 8 bits in passes
+of 8 word clocks (docs/notes/logic-byte-engine.md).
 
 Earlier runs, as vepod_ctrl's header (rtl/vepod_ctrl.sv) recorded them until 2026-12-21: RTL,
 register defaults; the logic bench benches/logic/logic.py (Verilator 5.046 with cocotb 2.1, the
@@ -652,13 +662,15 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| logic_failures | 2 failures of 10 cases (CI6: the training case, its trims 0.5 to 8 codes above the loop model's centre; the offset case, a listed miss; before the offset case, 1 of 9 with trims 3.7 to 6.4 codes high in CI4) | the search centres the threshold in the pad's domain while the model's centre is that of the compressed eye at the slicer's input, which no search within the trims' reach can measure; a bit offset by -150 mV at the pad locks but has its upper edge beyond every vref code and trim (reason 10); on the transistors the lane's bit 0 sits 1.6 / 2.4 mV below its eye's centre at tt; attempts 1 to 3 and new attempts 4 to 6 (docs/notes/training-reach.md) |
 | slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempts 4 to 6 (docs/notes/training-reach.md; 5 and 6, not kept: 12.28 and 13.15 mV at ss) |
 | worst_case_bound (the project's own row: the model's worst case checked on the transistors) | tt: the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; met at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point (WP) | on those patterns the model's own waveform lies 3.9 and 5.3 mV above the transistors' at tt: its fall lags its rise by 7 to 8 ps at the CTLE output against 12 to 13 on the transistors, and its code 3 main cursor is 268.7 mV against 253.9; attempt 1 (docs/notes/model-worst-case-bound.md) |
 | timing_margin (stretch) | 0.23 UI at ss (0.44 tt, 0.62 ff; CI7) | the bathtub on the worst case over every pattern (0.477 UI wide at 1e-12 at ss) less a bounce term of 0.215 UI from the neighbours all in phase with DQ; the worst case's eye at ss is widest at a threshold above the trained one; attempt 1 (docs/notes/model-worst-case-bound.md) |
 
-Also pending, outside the rows: the stretch row
-vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us; met by the eight trainers in CI2),
+logic_failures left the pending list: 0 of 10 cases fail by hand on the search whose upper probe
+follows a moved lower probe (LOG8; 2 of 10 in CI6 and CI7 on the search before it; CI has not run
+this logic). Also pending, outside the rows: the stretch row
+vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us, 2.805 / 2.1425 / 2.08125 us by hand
+in LOG8; met by the eight trainers in CI2),
 CI's time and the layout fault's run. The stretch row timing_margin is missed at ss (0.23 UI in CI7; 0.44 and 0.62 at tt and ff), on the
 worst case over every pattern and the budget's worst neighbours' pattern (it was 0.38 on
 the former superposition); the model's worst case misses its check on the transistors at tt by 1.4

@@ -34,7 +34,7 @@ codes between runs.
 | 0x04 | PWRUP_WAIT | rw | [15:0] power-up wait, word clocks [16] |
 | 0x05 | ZQ_SETTLE | rw | [7:0] ZQ settle after each code change, word clocks [4] |
 | 0x06 | ZQ_TIMEOUT | rw | [15:0] time-out of each ZQ phase, word clocks [256] |
-| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [16000] |
+| 0x07 | TRAIN_TIMEOUT | rw | [15:0] time-out of the training step, word clocks [32000] |
 | 0x08 | SETTLE | rw | [7:0] training settle after each code change, word clocks [2] |
 | 0x09 | LOCK_WORDS | rw | [7:0] V, consecutive error-free words that lock a checker [16] |
 | 0x0A | LOCK_WAIT | rw | [7:0] word clocks allowed for lock at each strobe try [40] |
@@ -61,11 +61,14 @@ more, which the register sets). LOCK_WORDS 16 and TRIAL_EDGE 16: 16 words are 25
 each slicer (every second bit) sees all 127 phases of PRBS7, so every pattern of the sequence. The
 short sweep trials (4 words) find the edges; the long verification removes what they missed.
 The time-outs leave room for the longest run of each step: ZQ at most 16 steps of
-ZQ_SETTLE + 1 word clocks a phase; training about 1550 to 2100 word clocks on the test double and
-the loop model at tt, ss and ff (see "Figures"), and about 6750 with two bits offset by 150 mV at
-the pad (their extra lock tries, and five moves of one upper probe). TRAIN_TIMEOUT's 16000 leaves
-room for the twelve lock tries and eight moves of each probe: about 11,000 word clocks
-(docs/notes/logic-trim7-search.md).
+ZQ_SETTLE + 1 word clocks a phase; training about 1550 to 2250 word clocks on the test double and
+the loop model at tt, ss and ff (see "Figures"), about 6900 with two bits offset by 150 mV at
+the pad (their extra lock tries, five moves of one upper probe and three of another bit's lower
+probe), and up to about 8600 on the mismatch bench's samples (both probes of one bit moving
+eight times or so). TRAIN_TIMEOUT's 32000 leaves room for the longest training: the twelve lock
+tries and twelve moves of each probe, about 15,500 word clocks, 18,000 with ss's longest edge
+verifications (docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe
+following the lower one").
 
 ## Bit registers (bit k = 0..7 at 0x80 + 16 k)
 
@@ -81,7 +84,7 @@ room for the twelve lock tries and eight moves of each probe: about 11,000 word 
 | +7 | WIN_VREF | ro | [6:0] lo_e; [14:8] hi_e; [22:16] lo_o; [30:24] hi_o: the slicers' vref windows of the coarse search (codes) |
 | +8 | WIN_TRIM | ro | [6:0] t_up_e; [14:8] t_up_o; [22:16] t_dn_e; [30:24] t_dn_o: each slicer's upper and lower edge, verified (two's complement, -64..+63) |
 | +9 | WIN_STROBE | ro | [4:0] strobe window lo; [12:8] hi; [22:16] V*; [30:24] H (a readback of the coarse windows' mean half width; the probes do not use it) |
-| +10 | WIN_PROBE | ro | [6:0] the upper probe's vref as its edges were verified; [14:8] the lower probe's (both start at V*, and move outward 2 codes a move); [19:16] the upper probe's moves (0..8); [23:20] the lower probe's |
+| +10 | WIN_PROBE | ro | [6:0] the upper probe's vref as its edges were verified; [14:8] the lower probe's (both start at V* and move outward, 2 codes a move for the first 4 moves and 4 after them; a probe that never moved may take the other one's code, where its edges were verified too); [19:16] the upper probe's moves (0..12); [23:20] the lower probe's |
 
 The error counts are the bit's checker's: during training, one trial's; in the mission, from the
 mission's start or the last CMD clear, over 8 x MISSION_WORDS bits of each slicer.
@@ -94,7 +97,8 @@ odd); [10] checker locked (live); [15:12] the lock try that locked (0 to 11: [15
 110; [13:12] strobe 16, 24, 8, 0); [22:16] cut by the code range: [16] a vref window at 0 or 124,
 [17] H limited, [18] t_up_e at +63, [19] t_up_o at +63, [20] t_dn_e at -64, [21] t_dn_o at -64
 (an edge verified there at some code of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
-5 strobe centring). A failed bit's codes return to their reset values.
+5 strobe centring, 6 the upper edges verified at a moved lower probe). A failed bit's codes
+return to their reset values.
 
 ## Status code (STATUS[15:8])
 
@@ -126,23 +130,24 @@ codes):
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 15:58 UTC) | 9, 1 (training) | 1562 (1.95 us) | 16, 41, 1504 | 15, 13 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run build/runs/logic --jobs 2`, 15:52 UTC) | 10, 1 (offset_bits, a listed miss) | 2100 (2.625 us) | 16, 26, 2057 | 15, 16 |
+| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 17:03 UTC) | 9, 1 (training) | 1562 (1.95 us) | 16, 41, 1504 | 15, 13 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run build/runs/logic --jobs 2`, 17:11 UTC) | 10, 0 | 2244 (2.805 us) | 16, 26, 2201 | 15, 16 |
 
-The tenth case on the block figures is the known answers (the logic bench's header): on both
-oracles every bit's codes, status and windows are those that benches/logic/known_answers.py
-recorded from this logic (15:51 UTC), at tt, ss and ff. On the block figures at tt the training
-case passes: every bit locks at the reset vref and trains, every trim lies within 0.85 codes
-(1.60 mV) of the loop model's centre and every strobe within one code of the middle of its
-error-free window, and the mission is error-free. The offset case (offset_bits) offsets bit 2's
-receive path by +150 mV and bit 5's by -150 mV at the pad. Both lock (at tries 4 and 8), train and
-are centred within 0.7 codes: bit 5 after five moves of its upper probe, which its lower probe
-follows. The case fails on bit 1, which has no offset: its even trim lies 1.01 codes from the
-model's centre (a listed miss, docs/notes/logic-trim7-search.md). On the double the offset case
-passes. The training case fails on one slicer, bit 5's odd one, whose trim lies one code from the
-double's centre to the last digit of the floating point. There an eye edge of the double's whole-mV
-figures falls exactly on a trim's threshold, and a half is rounded away from 0. Reset test
-(Icarus): 0 of 325 output bits unknown after reset.
+The tenth case on the block figures is the known answers (the logic bench's header): on both oracles
+every bit's codes, status and windows are those that benches/logic/known_answers.py recorded from
+this logic (17:10 UTC), at tt, ss and ff. On the block figures at tt the training case passes: every
+bit locks at the reset vref and trains, every trim lies within 0.85 codes (1.60 mV) of the loop
+model's centre and every strobe within one code of the middle of its error-free window, and the
+mission is error-free. The offset case (offset_bits) offsets bit 2's receive path by +150 mV and bit
+5's by -150 mV at the pad. Both lock (at tries 4 and 8), train and are centred within 0.7 codes: bit
+5 after five moves of its upper probe, which its lower probe follows. It passes: bit 1, which has no
+offset and whose lower probe moves once, has its upper probe follow it, and its trims lie within
+0.84 codes (1.58 mV) of the model's centre (before the upper probe followed, 1.01 codes, a listed
+miss; docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the lower
+one"). On the double the offset case passes. The training case fails on one slicer, bit 5's odd one,
+whose trim lies one code from the double's centre to the last digit of the floating point. There an
+eye edge of the double's whole-mV figures falls exactly on a trim's threshold, and a half is rounded
+away from 0. Reset test (Icarus): 0 of 325 output bits unknown after reset.
 
 The former figures (the 6-bit sign-magnitude trim, the probes at V* +- H), by hand on 2026-12-21:
 the double 9 cases, 0 failures, 1965 word clocks (02:52 UTC); the loop model on the former block

@@ -47,3 +47,8 @@ from the model's centre. Bit 2 locks at try 4 and trains, -0.54 and -0.70 codes 
 above is gone. The case still fails, on bit 1, which has no offset: its even trim lies 1.01 codes
 from the model's centre (its lower probe moved once; the note above gives why). It stays a listed
 miss with that reason.
+
+Later the same day the upper probe came to follow a moved lower probe (its upper edges verified
+again there), and the case passes: bit 1's edges are met at one vref code, 67, and its trims lie
+0.84 and 0.44 codes from the model's centre (docs/notes/logic-trim7-search.md, "The probes'
+reach, and the upper probe following the lower one"). offset_bits is no longer a listed miss.

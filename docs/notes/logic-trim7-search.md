@@ -3,7 +3,9 @@
 Rows: logic_failures (logic.failures, none) and vref_training_time (stretch, at most 2 us).
 Before this: the training case's trims lay 0.5 to 8 codes above the loop model's centre, and the
 offset case's -150 mV bit failed with reason 10 (docs/notes/training-reach.md,
-docs/notes/logic-offset-upper-edge.md).
+docs/notes/logic-offset-upper-edge.md). The sections up to "What was not run" are the search as
+first built; the last section, "The probes' reach, and the upper probe following the lower one",
+changes its probes' moves and time-out and adds the upper probe's following.
 
 ## What changed
 
@@ -162,6 +164,192 @@ bits lock at tries 4 and 8 and train. LOG7 is the bench's figure, and the double
   (its cells, area and timing: the search's state grew by 8-bit run lengths, 8-bit bisection codes,
   7-bit trims and edges, and 4-bit move counts, and lost two flags). No CI run.
 - No transistor run of the trained codes.
-- The upper probe following a moved lower probe (the mirror of the rule above) was not built: it
-  would need a full sweep at each lower move, and the upper edges verified again in the lower
-  probe's step. It is what would bring bit 1 of the offset case within a code.
+- The upper probe following a moved lower probe (the mirror of the rule above) was not built
+  here; it was later, without a sweep (the last section).
+
+## The probes' reach, and the upper probe following the lower one
+
+Later on 2026-12-21 (the logic of commit da6e9fa). Two things fell short of the search above.
+
+1. The mismatch bench, run by hand at tt, ss and ff at 16:09 UTC (MM1 below), had 2 bits of 20
+   fail training at tt and at ss with reason 10 (seeds 2 and 20: an upper edge beyond vref and
+   trims after 8 moves). Seed 2's CTLE has a high gain (0.71 at tt against 0.61 for the
+   mismatch-free circuit) and a low output common mode (0.518 V against 0.570 V at tt, where the
+   trim reaches +-108 mV, not +-121), and its slicers' offsets lie 62 mV apart at their input
+   (-37.5 and +24.5 mV). On its model at V* = 76 its even slicer's upper edge lies at trim +89 and
+   its odd slicer's lower edge at -107: its eye at the slicer is 161 trim codes tall, against the
+   trims' 128, so no vref code holds its four edges, and each probe must go where its own edges
+   come within the range: 23 codes up and 22 down at tt, 26 up at ss. Eight moves of 2 reach 16.
+2. The logic bench's offset case (offset_bits, a listed miss): bit 1, with no offset, landed
+   1.01 codes (1.90 mV) from the model's centre, its lower probe moved once and its upper one not,
+   so its edges were met 2 vref codes apart (LOG7 above).
+
+### What changed
+
+rtl/vref_train_bit.sv's header has the search step by step; in short:
+
+- A probe moves 2 codes a move for its first 4 moves, then 4, at most 12 moves: 40 codes, 140 mV
+  at the pad, about 86 mV at the slicer. 40 codes hold 1.5 times the farthest need of the
+  samples (26 codes). More than half the probes that move need 8 codes or less (27 of the
+  samples' 46 moved probes in MMR) and still take the first code of 2 that holds their edges;
+  beyond that a step of 4 halves the count of moves (26 codes: 9 moves, not 13) and lands at most
+  2 codes further out. A probe that jumps by its measured need
+  was not built: an edge beyond the range is not measured, only that the range's end passed, and
+  the rate at which an edge moves with vref differs between the upper and the lower edges (on
+  seed 2's model at tt, between vref 52 and 100: 0.95 trim codes a vref code for its upper
+  edges, 1.6 for its lower ones) and between corners.
+- Step 3b, the mirror of the lower probe following the upper one: a bit whose upper probe never
+  moved and whose lower probe did verifies its upper edges again at the lower probe, with long
+  trials and no sweep: a bisection between the upper edge verified at V* (at a lower vref the eye
+  sits higher, so that code passes there too) and +64. When both lie below +63 the upper probe
+  takes the lower one's code, and both edges of each slicer are met there. This costs about 5
+  long trials once (144 word clocks in the training case below), where a sweep holding the upper
+  edges at each lower move would take 32 more trials (260 word clocks) a move. A first version
+  did take that sweep (from +63 down at each lower move, the upper edges its runs' starts): the
+  same codes in the training and offset cases, 2501 and 7658 word clocks against 2244 and 6891.
+- A repeated upward sweep starts at trim 0 once no bit whose upper probe moved may still have its
+  lower probe follow (a bit's flag fol: every upward sweep it made held both lower edges), and at
+  -64 otherwise: 33 trials, not 65, for the bits whose upward sweeps reached -64. The lower
+  probe now follows a moved upper probe only while every upward sweep of the bit held its lower
+  edges, not just the last one.
+- TRAIN_TIMEOUT's reset 32000 word clocks (was 16000). The longest training: the twelve lock
+  tries (about 570 word clocks beyond the first), about 1600 without a move, twelve rounds of the
+  upper probe from -64 (about 690 each: the offset case's five) and twelve of the lower probe
+  (about 410 each: 33 trials of 8 word clocks and about 5 long trials of 30), and step 3b: about
+  15,500 word clocks; at ss, where a short trial can pass 20.8 codes beyond a lower edge, each
+  lower verification may take 7 long trials more, about 18,000. 32000 is 1.8 times that. The
+  longest training seen, on the samples below, took 8576 (ss).
+- refs.search_errors and refs.probe_code (benches/logic/refs.py) check the probes' codes by the
+  new steps, and the upper probe at a moved lower probe's code when it followed.
+
+So a bit's edges are met at one vref code whenever one code of the probes' path holds all four,
+but for two cases, not built: the lower probe follows the upper one on the sweep's lower ends
+(short trials), so a lower edge within a short trial's miss of -64 there leaves the probes apart;
+and a move of 4 steps over one code, which may be the one that holds them.
+
+### Runs
+
+- MM1: the mismatch bench by hand (benches/mismatch/mismatch.py, run folders build/runs/mm1-C),
+  tt, ss and ff, 2026-12-21 16:09 UTC, on the logic of commit ab33755 (MMR on that logic found
+  every bit as MM1 had) and the block figures FIG7: the transistors for the samples, the RTL on
+  each sample's model for the training. Its folders keep each sample's model
+  (training/groups.json) and what the logic found (training/group_G.json).
+- MMR: benches/mismatch/retrain.py (new: the bench's training step alone on a run's saved
+  models, no transistor) on MM1's saved models with --figures benches/mismatch/figures/C.json
+  (FIG7's, the files MM1 read, which its recorded path no longer holds) and --compare, the RTL
+  on each sample's model. On the logic of ab33755 (16:24 UTC, tt and ss) it found every bit as
+  MM1 had (saved_differ_bits 0). On the logic of da6e9fa (commit fe2d723): 16:59 UTC (tt, ss),
+  17:03 UTC (ff).
+- The model's need (the probes' distance to the first code whose edges all lie inside the range,
+  on each sample's model at its V*): computed by hand, 16:19 UTC, with SampleLoop.levels and
+  receiver.trim_of; the script was not kept.
+- LOG8: `benches/logic/logic.py --run build/runs/logic --jobs 2`, 17:11 UTC on commit 85e8193
+  (the logic of da6e9fa; the commits after it changed header text only), FIG7's tt figures; RTL
+  on the model. KA8: its known answers regenerated, `benches/logic/known_answers.py --jobs 2`,
+  17:10 UTC (tt, ss, ff, both oracles; the same answers as its first regeneration at 16:49 UTC,
+  before those header edits). DBL8: `logic.py --model double --run build/runs/logic-double`,
+  17:03 UTC on the logic of da6e9fa, the test double (not a simulation). Before them, 16:27 UTC,
+  the training and offset cases alone on the first version of step 3b (above), not kept.
+- MMR, the logic bench and the known answers all ran on the logic of da6e9fa: MMR's figures are
+  that logic's, which the later commits did not change.
+
+### Figures
+
+The mismatch bench's samples (MM1 before, MMR after; RTL on each sample's model; 32 bits a corner:
+the 20 samples and 12 of the mismatch-free circuit; moves over all bits; the distance is each
+trained slicer's trim less its sample model's centre at its trained codes, train_case's
+model_centre):
+
+| | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bits failed | 2 (seeds 2, 20: reason 10) | 0 | 2 (seeds 2, 20: reason 10) | 0 | 0 | 0 |
+| probe moves in all; most up / down | 66; 8 / 6 | 76; 8 / 8 | 69; 8 / 5 | 78; 9 / 7 | 28; 7 / 7 | 26; 6 / 6 |
+| longest training run, reset to done (word clocks) | 8717 | 8514 | 8807 | 8576 | 9296 | 7098 |
+| largest distance from the model's centre (codes) | 2.31 | 9.84 (seed 2) | 3.41 | 9.71 (seed 2) | 8.15 (seed 2) | 8.15 (seed 2) |
+| the same without seeds 2 and 20 | 2.31 | 2.31 | 3.41 | 3.69 | 1.36 | 1.36 |
+
+The need on the samples' models, and the moves made (codes up / down from V*):
+
+| sample | model's need | before (MM1) | after (MMR) | vref, trims' distance (even, odd) after |
+|---|---|---|---|---|
+| seed 2 at tt | 23 / 22 | 16 / 0, failed | 24 / 24 (8 / 8 moves) | 76; +8.41, +9.84 |
+| seed 20 at tt | 19 / 15 | 16 / 0, failed | 20 / 16 (7 / 6) | 77; +5.21, +4.51 |
+| seed 2 at ss | 26 / 19 | 16 / 0, failed | 28 / 20 (9 / 7) | 84; +9.65, +9.71 |
+| seed 20 at ss | 20 / 13 | 16 / 0, failed | 20 / 16 (7 / 6) | 83; +5.94, +5.51 |
+| seed 2 at ff | 14 / 14 | 14 / 14 (7 / 7) | 16 / 16 (6 / 6) | 75; +6.51, +8.15 |
+
+Every bit of the 20 samples trains at tt, ss and ff. Seeds 2 and 20 train with their probes apart,
+since no code holds their four edges, and their trims land 4.5 to 9.8 codes above their model's
+centre: the upper edges, met at vup, move more slowly with vref than the lower ones, met at vdn,
+so the midpoint lies above the centre by about half the rates' difference times half the probes'
+distance ((1.6 - 0.95) / 2 x 24 = 8 codes for seed 2 at tt). At about 2 mV a code at tt (1.6 at
+ss) that is 9 to 20 mV at the slicer, past the slicer_offset row's 12 mV; those residuals were
+not measured (the
+transistor steps of the mismatch bench were not run on these codes). Seed 2 at ff already trained
+that way in MM1, to the same trims. The other samples whose probes end apart (seeds 3, 5, 10,
+11, 14, 17, 19 at tt and ss; 20 at ff) lie within 2.3 codes of their centre at tt, 3.7 at ss and
+4.2 at ff. The step of 4 costs something there: it put seed 14's lower probe at ss and seed 20's at
+ff 2 codes further out than steps of 2 would have, and their trims 0.6 codes further from the
+centre (+3.69 and +2.43 against +3.01 and +1.76; +4.19 and +2.85 against +3.61 and +2.27), and
+seed 17's upper probe at ss (0.45 codes); it brought seed 5's even trim at tt from +1.73 to
++0.90. Where one code holds the edges it costs nothing of the centring (the offset case's bit 5
+below). Seed 1 at tt, whose lower probe moved once, now has its upper probe follow: +0.01 and
+-0.11 codes, against -0.01 and +0.87; so do seeds 5 and 14 at ff (+1.02 / -0.18 and +0.70 /
++0.29, against +1.10 / -0.11 and +1.18 / +0.81). The training runs take less time than before,
+though two more bits move farther: the upper probe's repeated sweeps start at the middle once
+their lower probe cannot follow.
+
+The logic bench (LOG8): 10 cases, 0 failures; offset_bits passes and leaves LISTED_MISSES. The
+known answers are KA8's own, so they match by construction. The training case passes: every bit
+locks at the reset vref and trains; the trims, each less the loop model's centre at the trained
+codes, in codes and through the tt trip table in mV:
+
+| bit | vref (V*; probes; moves up/down) | even | odd |
+|---|---|---|---|
+| 0 | 73 (75; 73, 73; 0/1) | -0.31 (-0.58 mV) | -0.26 (-0.49 mV) |
+| 1 | 66 (68; 66, 66; 0/1) | -0.32 (-0.61 mV) | +0.22 (+0.39 mV) |
+| 2 | 74 (74; 74, 74; 0/0) | **+0.85 (+1.60 mV)** | -0.26 (-0.48 mV) |
+| 3 | 72 (72; 72, 72; 0/0) | -0.25 (-0.48 mV) | -0.17 (-0.32 mV) |
+| 4 | 69 (71; 69, 69; 0/1) | -0.27 (-0.47 mV) | +0.48 (+0.91 mV) |
+| 5 | 76 (76; 76, 76; 0/0) | -0.21 (-0.40 mV) | +0.80 (+1.39 mV) |
+| 6 | 71 (73; 71, 71; 0/1) | -0.04 (-0.08 mV) | -0.00 (-0.01 mV) |
+| 7 | 75 (75; 75, 75; 0/0) | -0.66 (-1.15 mV) | -0.10 (-0.19 mV) |
+
+The largest distance is 0.85 codes (1.60 mV, bit 2's even slicer, which did not move), as in LOG7.
+The four bits whose lower probe moved once now have their upper probe follow, and their trims lie
+within 0.48 codes (LOG7: up to 0.84). Strobe 18 on every bit.
+
+The offset case (LOG8): every bit trains, every slicer lies within 0.84 codes of the model's
+centre, and the mission is error-free. Bit 1 lands +0.84 / +0.44 codes (+1.58 / +0.82 mV): its
+lower probe moved once (V* 69) and its upper probe followed, so both edges were met at 67 (LOG7:
++1.01 codes, its edges at 69 and 67). Bit 2 (+150 mV, lock try 4): vref 30, -0.54 / -0.70. Bit 4
+(lower probe moved three times, V* 74, the upper one followed): vref 68, -0.56 / -0.72. Bit 5
+(-150 mV, lock try 8): V* 105, its upper probe moved five times (2, 2, 2, 2, 4: to 117) and its
+lower probe followed; +0.41 / -0.53.
+
+Time, reset to done (power-up 16 and ZQ 26 word clocks at tt included; KA8, the model as it is):
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| the model as it is (KA8; LOG8's training case at tt) | 2244 (2.805 us): the lower probe moved once on 4 bits, their upper probe followed | 1714 (2.1425 us), no move | 1665 (2.08125 us), no move |
+| the phase-free oracle (KA8) | 2633 (3.29 us), up to 2 lower moves | 1714 | 1619 |
+| the offset case (LOG8) | 6891 (8.61 us) | | |
+| the test double (DBL8): training, offset case | 1562 (1.95 us); 2027 | | |
+
+vref_train_us at tt, as the lane bench's blocks part would print it (the same loops on the same
+tt figures, the model as it is): 2.805 us, against 2.625 us in KA7 and the stretch row's 2 us;
+step 3b costs the 144 word clocks between them. That run was not made: the figure is KA8's. At ss
+and ff no probe moves on the committed figures, and the time is KA7's.
+
+The test double (DBL8): 9 cases, 1 failure, the training case, as in DBL7 (bit 5's odd trim -3
+against the double's centre -2.00, one code to the last digit); its offset case passes.
+
+### What was not run
+
+- The mismatch bench's transistor steps on the new codes (slicer_offset: the residuals of the
+  trims found), the lane, the blocks bench's loops (its vref_train_us), the flow on this logic
+  (the state grew by two flags a bit, the engine by two; the bit's step by a phase and a mux
+  of the probes' steps) and CI.
+- A lower probe that follows on verified edges (it would take a long verification at each moved
+  upper probe's code), and a measure of the rates to correct the midpoint of a bit whose probes
+  are apart.
