@@ -181,6 +181,8 @@ Usage:
   inside signoff (command bench `mismatch`): python benches/mismatch/mismatch.py
   by hand: python benches/mismatch/mismatch.py [--corner tt] [--run DIR] [--samples N]
            [--check-path K]   (step 4 against the whole path for the first K samples, seed 0 first)
+  step 5 alone, again, on the sample models a run saved (RUN/training/groups.json), with the logic
+  as it is: python benches/mismatch/retrain.py RUN (its header)
 Prints `name = value`: samples, slicer_offset_mv (the rows), slicer_offset_pad_mv,
 pad_threshold_vs_nominal_mv, the spread before training (offset_input_sigma_mv,
 offset_input_max_mv, offset_pad_sigma_mv, offset_pad_max_mv), train_failed_bits, the search's
