@@ -19,7 +19,7 @@
 //   0x04 PWRUP_WAIT    rw  [15:0] power-up wait, word clocks [16]
 //   0x05 ZQ_SETTLE     rw  [7:0] ZQ settle after each code change, word clocks [4]
 //   0x06 ZQ_TIMEOUT    rw  [15:0] time-out of each ZQ phase, word clocks [256]
-//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [16000]
+//   0x07 TRAIN_TIMEOUT rw  [15:0] time-out of the training step, word clocks [32000]
 //   0x08 SETTLE        rw  [7:0] training settle after each code change, word clocks [2]
 //   0x09 LOCK_WORDS    rw  [7:0] V, consecutive error-free words that lock a checker [16]
 //                          (16 words: every phase of PRBS7 at each slicer)
@@ -54,7 +54,7 @@
 //                          (two's complement, -64..+63)
 //     +9 WIN_STROBE    ro  [4:0] strobe lo, [12:8] strobe hi, [22:16] V*, [30:24] H
 //     +A WIN_PROBE     ro  [6:0] the upper probe's vref, [14:8] the lower probe's, [19:16] the
-//                          upper probe's moves (0..8), [23:20] the lower probe's
+//                          upper probe's moves (0..12), [23:20] the lower probe's
 // The bit codes are written only while no bit trains (train_busy_i = 0), the ZQ codes only while
 // ZQ calibration does not run (zq_busy_i = 0), so a test or the lane can force them between runs.
 module regs #(
@@ -320,7 +320,7 @@ module regs #(
       pwrup_wait_q    <= 16'd16;
       zq_settle_q     <= 8'd4;
       zq_timeout_q    <= 16'd256;
-      train_timeout_q <= 16'd16000;
+      train_timeout_q <= 16'd32000;
       settle_q        <= 8'd2;
       lock_words_q    <= 8'd16;
       lock_wait_q     <= 8'd40;
