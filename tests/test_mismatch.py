@@ -378,7 +378,7 @@ def test_sample_loop_bits_take_their_own_samples():
                               mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5)),
                               mm.sample_figures(FGI, 3, _rx(-0.05, -0.010, 0.020, 2.0))])
     assert sl.n_bits == 3 and sl.latency_bits == BASE.latency_bits
-    assert sl.w.sum() == pytest.approx(1.0, abs=2e-3)
+    assert sl.base.weights.sum() == pytest.approx(1.0, abs=1e-12)   # the taps and their rest
     bits = list(np.tile(prbs7(127).astype(int), 2)[:160])
     # a linear chain: the mismatch-free sample decides as the base model's bit 0
     for args in ((70, 0, 0, 16), (70, 12, -7, 16), (80, -3, 5, 18), (70, 0, 0, 4)):

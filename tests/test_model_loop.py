@@ -236,3 +236,52 @@ def test_input_offsets_default_to_none_and_are_checked():
     for bad in ([0.1] * 7, [0.0] * 7 + [float("nan")], [0.0] * 7 + [0.5], "none"):
         with pytest.raises(ValueError):
             M.with_input_offsets(bad)
+
+
+# --- the committed tt figures: what the loops decide on against the model's own waveform ---------
+def test_levels_and_rx_word_are_the_models_waveform_at_tt():
+    """LoopModel.levels (the CTLE's output in its cyclic steady state, in closed form) against the
+    model's own CTLE output (LinkModel.dq_y) on dq_far over 32 periods of PRBS7, the mean of the
+    runs held at 0 and at 1 before them (their starts cancel: tests/test_model_farpad.py), at
+    both slicers' instants at strobe 19, the last period but one: within 0.05 mV. rx_word's
+    output (y_word) over a PRBS7 stream longer than the far pad's tail against levels: within
+    0.25 mV (its far pad's superposition within 0.1 mV, and the CTLE's taps take the rest of its
+    unit DC gain, 8.6e-4, on the mean of g over their 17 UI, which swings about the pattern's
+    mean: 0.15 mV at most at tt), and rx_word decides every bit right at a threshold 1 mV inside
+    each side of the eye."""
+    from vepod.model import farpad
+    from vepod.model.settings import VREF_RESET
+    from vepod.prbs import prbs7
+    fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_tt.json")
+    m = LoopModel.from_figures(fg)
+    link, ui = m.lane.link, m.lane.ui
+    seq = prbs7(127).astype(int)
+    strobe, K = 19, 32
+    codes = Codes(m.u, m.w, m.boost, VREF_RESET, 0, 0, strobe)
+    runs = [link.dq_far(codes, np.tile(seq, K), 0.0, (K * 127 + 2) * ui, initial=i)
+            for i in (0, 1)]
+    g = runs[0][0]
+    y = link.dq_y(codes, g, 0.5 * (runs[0][1] + runs[1][1]))
+    stream = np.tile(seq, (farpad.TAIL_UI + 4 * 127) // 127 + 1)
+    stream = stream[:stream.size // 16 * 16]
+    n_words = stream.size // 16
+    stage, _ = m._stage(0, VREF_RESET)
+    for s in (0, 1):
+        tau = m.tau[s, strobe]
+        ref = np.interp(((K - 2) * 127 + np.arange(127)) * ui + tau, g.t, y)
+        y1, y0 = m.levels(0, s, VREF_RESET, strobe)
+        lv = np.empty(127)
+        lv[seq == 1], lv[seq == 0] = y1, y0
+        assert np.max(np.abs(lv - ref)) < 0.05e-3
+        got = {}
+        for q in range(n_words - 18, n_words + 1):
+            w = m.y_word(stage, stream[:16 * q], strobe)
+            n = 16 * q - 16 + np.arange(16) - m.latency_bits
+            for j in range(s, 16, 2):
+                got[int(n[j]) % 127] = w[j]
+        assert sorted(got) == list(range(127))
+        yw = np.array([got[i] for i in range(127)])
+        assert np.max(np.abs(yw - lv)) < 0.25e-3
+        # rx_word's output against thresholds 1 mV inside each side of the levels' eye
+        for thr in (np.min(y1) - 1e-3, np.max(y0) + 1e-3):
+            assert np.all((yw > thr) == (seq == 1))

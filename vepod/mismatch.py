@@ -437,8 +437,9 @@ def eye_centre(t, y, instants, bits):
 #   - the trim's reach at that common mode against the figures' (trim_scale): the sample's trip
 #     table is trip(0) + scale (table(t) - table(0));
 #   - its vref DAC's error at the reset code, taken as a shift of the curve (the same at every code).
-# Everything else (channel, driver, strobe, ZQ) is the figures' model. SampleLoop makes each
-# bit's decisions from it as the Hammerstein model at the sampling instant (its text).
+# Everything else (channel, driver, strobe, ZQ, the far pad and the CTLE's filter) is the
+# figures' model. SampleLoop makes each bit's decisions from it as the Hammerstein model at the
+# sampling instant (its text), on the loop model's far pad.
 
 @dataclasses.dataclass(frozen=True)
 class SampleRx:
@@ -552,42 +553,31 @@ def ctle_balance(vin, vout, y_ref):
 
 class SampleLoop:
     """The byte's receivers for the logic's loops, each bit the model of its own sample, with the
-    interface of vepod.model.loop.LoopModel that the logic's testbench calls (rx_word, zq_compare,
-    centre_trim, n_bits, fg).
+    interface of vepod.model.loop.LoopModel that the logic's testbench and the mismatch bench call
+    (rx_word, zq_compare, levels, centre_trim, n_bits, fg, latency_bits, tau).
 
     base   a LoopModel of the corner's figures: its lane (channel, driver, strobe), ZQ and boost
-           codes, the slicers' sampling instants (tau, one a strobe code) and latency, which every
-           bit shares (a sample's mismatch is on the receive side alone)
+           codes, the slicers' sampling instants (tau, one a strobe code) and latency, its far pad
+           (vepod/model/farpad.py: every bit sent, with the tx's run-dependent edges, over the
+           channel's whole tail) and its CTLE's filter, which every bit shares (a sample's
+           mismatch is on the receive side alone)
     bits   [(BlockFigures, receiver.Offsets of one bit)], one a bit (sample_figures)
 
-    How a decision is made (module's text, the model of a sample). LoopModel superposes pulses
-    taken through the CTLE's static curve, exact for a linear chain and close for the mismatch-free
-    stage (its transfer nearly odd about its balance point). A mismatched stage's is not: one side
-    compresses, its rising and falling transitions' responses part by up to 90 mV at the sampling
-    instant, and superposed over a pattern those differences add up to some 100 mV that its
-    waveform (and its transistors') does not have (the note "Slicer offset, attempt 2"). So here
-    each decision is the Hammerstein model itself, evaluated at the sampling instant t:
-        u(t') = pad(t') - vref,  pad(t') = pad_low + sum_n b_n P(t' - n ui)
-                                            + sum_n |b_n - b_(n-1)| D(t' - n ui)
-        y(t)  = g(u_low) + sum_k w_k (g(u(t - d_k)) - g(u_low))
-    the far pad by superposition of its own rise and fall (the channel is linear: exact but for the
-    driver's run-dependent edges, as LoopModel's pulses), g the sample's curve, and the weights w_k
-    the CTLE's filter H(f)/H(0) (its impulse response on the model's grid: point by point from one
-    UI before the instant, the measured kernel is not causal, to FINE_UI after it, then summed over
-    blocks of 8 a UI to MEMORY_UI; they sum to its unit DC gain within 2e-3). Against the same
-    Hammerstein waveform computed by the model's own FFT convolution on its grid, the eye's levels
-    at the sampling instants agree within 0.5 mV (the note "Slicer offset, attempt 3").
-    The threshold: the sample's trip table and its slicers' offsets (sample_figures)."""
-
-    FINE_UI = 2
-    MEMORY_UI = 16
-    TAPS_PER_UI = 8
+    How a decision is made (module's text, the model of a sample): as LoopModel decides (its
+    module's text, "Decisions"), the Hammerstein model at the sampling instant, with the sample's
+    own curve g_k (its transistors' DC transfer, which takes the sample's CTLE offset, gain and
+    compression before the filter), its vref and its trip table:
+        y(t) = sum_i h_i g_k(v(t - i dt) - v_ref)
+    v the far pad of the bits sent, h the CTLE's taps; levels and centre_trim take the far pad's
+    and the CTLE's cyclic steady state on PRBS7 in closed form (LoopModel.y_cyclic). A
+    mismatched stage compresses one side, so its rising and falling transitions' responses part
+    at the CTLE's output, which a superposition of pulses taken through its curve would add up
+    over a pattern (some 100 mV: the note "Slicer offset, attempt 2"); the curve at each instant
+    of the waveform has no such term. The threshold: the sample's trip table and its slicers'
+    offsets (sample_figures)."""
 
     def __init__(self, base, bits):
-        from scipy import fft as sfft
         from vepod.model import ctle as mct
-        from vepod.model import pda
-        from vepod.model.lane import PULSE_LEAD, PULSE_UI
         if not bits:
             raise MismatchError("a sample loop needs one bit or more")
         self.base = base
@@ -595,31 +585,6 @@ class SampleLoop:
         self.n_bits = len(bits)
         self.latency_bits = base.latency_bits
         self.tau = base.tau
-        lane = base.lane
-        ui = lane.ui
-        g, fr, ff = lane._far_steps(base.u, base.w)
-        per = int(round(ui / g.dt))
-        if abs(per * g.dt - ui) > 1e-6 * ui or per % self.TAPS_PER_UI:
-            raise MismatchError(f"the model's grid ({per} points a UI) does not take "
-                                f"{self.TAPS_PER_UI} taps a UI")
-        k0 = int(round(PULSE_LEAD * ui / g.dt))
-        k1 = k0 + int(round(PULSE_UI * ui / g.dt)) + 1
-        # the far pad's rise from its low level and fall from its high level, from the
-        # transition's grid time (as LaneModel._pulse takes them, before the CTLE)
-        self.pad = pda.Pulse(t=g.t[k0:k1] - g.t[k0], s_r=fr[k0:k1] - fr[0],
-                             s_f=ff[0] - ff[k0:k1], u0=float(fr[0]), ui=ui)
-        h = sfft.irfft(lane.link.ctle_response(g, base.boost).spec, n=g.nfft)
-        A, F, K = per, self.FINE_UI * per, self.MEMORY_UI * per
-        r = per // self.TAPS_PER_UI
-        if A + K > g.nfft // 2:
-            raise MismatchError("the CTLE's memory is longer than the model's grid")
-        blocks = h[F:K].reshape(-1, r)
-        self.w = np.concatenate([h[g.nfft - A:], h[:F], blocks.sum(axis=1)])
-        self.delay = np.concatenate([np.arange(-A, F, dtype=float),
-                                     F + np.arange(blocks.shape[0]) * r + 0.5 * (r - 1)]) * g.dt
-        if abs(self.w.sum() - 1.0) > 2e-3:
-            raise MismatchError(f"the CTLE's weights sum to {self.w.sum():.4f}, not its unit DC "
-                                f"gain")
         self.figs = []
         self.curves = []
         for fs, off in bits:
@@ -627,24 +592,7 @@ class SampleLoop:
                 raise MismatchError("each bit takes the offsets of one bit")
             self.figs.append((fs, off))
             self.curves.append(mct.curve(fs, base.boost))
-        self._kern = {}
-        self._prbs = {}
-
-    def _kernel(self, s, code):
-        """(n, P, D): the bits n (offsets from the sampled one) that reach slicer s's taps at a
-        strobe code, and the pad's P and D at each tap (bits by taps)."""
-        from vepod.model.loop import WORD
-        key = (s, code)
-        if key not in self._kern:
-            n, P, D = self.pad.cursors(self.tau[s, code] - self.delay)
-            keep = np.nonzero(np.any(np.abs(P) > 1e-7, axis=0)
-                              | np.any(np.abs(D) > 1e-7, axis=0))[0]
-            lo, hi = keep[0], keep[-1] + 1
-            n, P, D = n[lo:hi], P[:, lo:hi], D[:, lo:hi]
-            if n[-1] > self.latency_bits - WORD:
-                raise MismatchError("the CTLE's taps reach bits not yet sent at a decision")
-            self._kern[key] = (n, P.T.copy(), D.T.copy())
-        return self._kern[key]
+        self._cyc = {}
 
     def _bit(self, bit):
         if isinstance(bit, bool) or not isinstance(bit, (int, np.integer)) \
@@ -652,15 +600,17 @@ class SampleLoop:
             raise ValueError(f"bit must be an integer 0..{self.n_bits - 1}, got {bit!r}")
         return int(bit)
 
-    def _y(self, k, vref, win, prev, P, D):
-        """Bit k's CTLE output [V] for rows of bits win (at the kernel's offsets n) and the bits
-        before each, prev."""
+    def _stage(self, k, vref):
+        """g_k of the far pad at a vref code: the sample's curve on pad - v_ref (its vref_frac)."""
         fs = self.figs[k][0]
-        v = fs.vref_frac[vref] * fs.vdd
-        pad = self.pad.u0 + win @ P + np.abs(win - prev) @ D
+        v_ref = fs.vref_frac[vref] * fs.vdd
         c = self.curves[k]
-        low = float(c(np.array([self.pad.u0 - v]))[0])
-        return low + (c(pad - v) - low) @ self.w
+        return lambda v: c(v - v_ref)
+
+    def _threshold(self, k, s, trim):
+        from vepod.model import receiver as rcv
+        fs, off = self.figs[k]
+        return rcv.trip(fs, trim) + (off.even, off.odd)[s][0]
 
     def zq_compare(self, sel, u, w):
         return self.base.zq_compare(sel, u, w)
@@ -668,38 +618,26 @@ class SampleLoop:
     def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe):
         """As LoopModel.rx_word: word position j holds the decision on bit N - 16 + j - L, taken
         by the even slicer at even j and the odd one at odd j."""
-        from vepod.model import receiver as rcv
-        from vepod.model.loop import WORD, rx_codes, tx_window
+        from vepod.model.loop import WORD, rx_codes
         k = self._bit(bit)
         vref, trims, strobe, N = rx_codes(tx_bits, vref, trim_e, trim_o, strobe)
-        L = self.latency_bits
-        kern = [self._kernel(s, strobe) for s in (0, 1)]
-        first = N - WORD - L + min(int(kn[0][0]) for kn in kern) - 1
-        seq = tx_window(tx_bits, first, float)                       # seq[0] is bit `first`
-        fs, off = self.figs[k]
-        out = np.empty(WORD, dtype=int)
-        for s, (n, P, D) in enumerate(kern):
-            j = np.arange(s, WORD, 2)
-            cols = (N - WORD + j - L)[:, None] + n[None, :] - first
-            y = self._y(k, vref, seq[cols], seq[cols - 1], P, D)
-            thr = rcv.trip(fs, trims[s]) + (off.even, off.odd)[s][0]
-            out[j] = (y > thr).astype(int)
-        return out
+        y = self.base.y_word(self._stage(k, vref), tx_bits, strobe)
+        thr = np.array([self._threshold(k, s, trims[s]) for s in (0, 1)])
+        return (y > thr[np.arange(WORD) % 2]).astype(int)
 
     def levels(self, bit, slicer, vref, strobe):
         """(y of the 1s, y of the 0s) [V] of bit's slicer over the 127 windows of a cyclic PRBS7
-        (what training sends)."""
+        (what training sends): the CTLE's output in its cyclic steady state at the instants."""
         from vepod.model.loop import _int, _slicer
         from vepod.prbs import prbs7
         k = self._bit(bit)
-        n, P, D = self._kernel(_slicer(slicer), _int("strobe", strobe, 0, 31))
-        key = (int(n[0]), int(n[-1]))
-        if key not in self._prbs:
-            seq = prbs7(127).astype(float)
-            idx = (np.arange(127)[:, None] + n[None, :]) % 127
-            self._prbs[key] = (seq[idx], seq[(idx - 1) % 127], seq)
-        win, prev, seq = self._prbs[key]
-        y = self._y(k, _int("vref", vref, 0, VREF_CODES - 1), win, prev, P, D)
+        s = _slicer(slicer)
+        strobe = _int("strobe", strobe, 0, 31)
+        vref = _int("vref", vref, 0, VREF_CODES - 1)
+        if (k, vref) not in self._cyc:
+            self._cyc[(k, vref)] = self.base.y_cyclic(self._stage(k, vref))
+        y = self.base.at_instants(self._cyc[(k, vref)], self.tau[s, strobe])
+        seq = prbs7(127).astype(int)
         return y[seq == 1], y[seq == 0]
 
     def centre_trim(self, bit, slicer, vref, strobe):

@@ -117,9 +117,11 @@ filter as in the stage; its slicers' trim-0 trips (step 3) as their offsets; the
 table scaled for its CTLE output common mode (trim_scale, as step 6's windows); its vref's error at
 code 70 (0.000 mV in every run so far: the DAC's switches carry no DC current). The mismatch-free
 circuit's model is built the same way from its own sweeps (within the figures' check, below). Each
-decision is the Hammerstein model evaluated at the slicer's sampling instant (the far pad by
-superposition of its own transitions, the sample's curve applied at each instant, the CTLE's filter
-as a convolution), not LoopModel's superposition of pulses through the curve, which closed one side
+decision is the Hammerstein model evaluated at the slicer's sampling instant, as the loop model
+decides (vepod/model/loop.py: the far pad by superposition of every bit sent, with the tx's
+run-dependent edges, over the channel's whole tail; the sample's curve applied at each instant;
+the CTLE's filter as taps), and its levels (SampleLoop.levels) the same in their cyclic steady
+state on PRBS7, in closed form. A superposition of pulses taken through the curve closed one side
 of a mismatched stage's eye by up to 122 mV against its transistors (the notes "Slicer offset,
 attempt 2" and "Slicer offset, attempt 3"). Printed for each sample: ctle_offset_in_mv (where its
 CTLE's transfer crosses the mismatch-free one's y at u = 0), ctle_gain (its slope there), ctle_cm_v

@@ -10,6 +10,7 @@ receiver  vref DAC, slicer trip against trim, per-bit offsets, ZQ comparator
 supply    the package supply network (pkg_supply) and the byte's bounce
 link      the lane's waveforms: 8 drivers, DQS, bounce, CTLE output, sampling clocks
 pda       peak distortion, eyes, bathtub and the timing margin
+farpad    DQ's far pad for the loops' decisions: every bit sent, over the channel's whole tail
 lane      LaneModel: what the lane and blocks benches call
 loop      LoopModel: what the logic's cocotb bench calls each word clock
 """

@@ -83,6 +83,12 @@ class Edge:
         """How far [s] from its middle the edge moves (it is 0 before and 1 after)."""
         return self.t0100 / 2
 
+    @property
+    def moment(self) -> float:
+        """The edge's first moment [s] after the bit's grid time, the integral of t de: its
+        middle, the shapes being symmetric about it."""
+        return float(self.t50)
+
     def e(self, t) -> np.ndarray:
         """The edge's shape, 0 to 1, at t [s] from its middle."""
         u = np.clip(np.asarray(t, dtype=float) / self.t0100 + 0.5, 0.0, 1.0)
@@ -118,6 +124,18 @@ class TableEdge:
     @property
     def half(self) -> float:
         return float(max(-self.tau[0], self.tau[-1]))
+
+    @property
+    def moment(self) -> float:
+        """The edge's first moment [s] after the bit's grid time, the integral of t de (where a
+        low-pass far end puts it): t50 plus the table's own, tau[-1] less the integral of e over
+        tau. The blocks bench's centroid, the mean of the crossing times of 2.5 .. 97.5 % (t50),
+        is the same for an edge that rises through each level once; the tx's differ by 0.1 ps
+        (rising) and 0.7 ps (falling) at tt, which a far pad 16 UI and more after the edges
+        shows (vepod/model/farpad.py)."""
+        tau = np.asarray(self.tau, dtype=float)
+        e = np.asarray(self.table, dtype=float)
+        return float(self.t50 + tau[-1] - np.sum(0.5 * (e[1:] + e[:-1]) * np.diff(tau)))
 
     def e(self, t) -> np.ndarray:
         """The edge's shape, 0 to 1, at t [s] from its centroid."""

@@ -1,9 +1,10 @@
 """The model's time and frequency grids, and linear responses on them.
 
 Every waveform of the model lives on one uniform time grid t_i = i dt (dt = ui / 64, as the lane's
-eye is folded, i = 0 .. n - 1). A linear block is a transfer function H(f), evaluated on the grid
-f_k = k / (N dt), k = 0 .. N/2, of an FFT N points long (N at least twice n and a power of two,
-so that the period N dt outlasts the run and the block's own memory). Its step response is
+eye is folded, i = 0 .. n - 1; the far pad's slow tail alone on ui / 2, vepod/model/lane.py). A
+linear block is a transfer function H(f), evaluated on the grid f_k = k / (N dt), k = 0 .. N/2,
+of an FFT N points long (N at least twice n and a power of two, so that the period N dt outlasts
+the run and the block's own memory). Its step response is
 
     s(t_i) = sum over m <= i of h(t_m) dt,   h(t_m) = (1/dt) IFFT(H)_m      [unit: H's]
 
@@ -12,9 +13,11 @@ and a waveform x(t) that starts in its DC state gives
     y(t) = H(0) x(0) + integral of h(t - tau) (x(tau) - x(0)) dtau               (apply)
 
 a linear convolution done by FFT on the padded grid (x - x(0) is zero before 0 and in the padding),
-so nothing wraps into the run while h lasts less than (N - n) dt. Above
-f_roll the transfer functions are tapered to zero at the grid's Nyquist frequency by a raised
-cosine (no signal of the lane has content there: its fastest edges are about 12 ps 20-80 %).
+so nothing wraps into the run while h lasts less than (N - n) dt. A waveform repeated forever with
+the FFT's period (a cyclic pattern, N its samples of one period) gives the periodic convolution,
+its steady state in closed form (cyclic). Above f_roll the transfer functions are tapered to zero
+at the grid's Nyquist frequency by a raised cosine (no signal of the lane has content there: its
+fastest edges are about 12 ps 20-80 %; on a coarser grid f_roll is three quarters of Nyquist).
 """
 from __future__ import annotations
 
@@ -48,12 +51,16 @@ class Grid:
             raise ValueError(f"f_roll {self.f_roll!r} must lie below the Nyquist frequency")
 
     @classmethod
-    def for_run(cls, ui, t_stop, memory=20e-9):
-        """The grid for a run to t_stop [s] at ui/64, its FFT long enough for t_stop + memory."""
-        dt = ui / SAMPLES_PER_UI
+    def for_run(cls, ui, t_stop, memory=20e-9, per_ui=SAMPLES_PER_UI):
+        """The grid for a run to t_stop [s] at ui/per_ui (64 but for a slow waveform's long
+        run), its FFT long enough for t_stop + memory; f_roll is 150 GHz, or three quarters of
+        the Nyquist frequency where that lies lower."""
+        if isinstance(per_ui, bool) or not isinstance(per_ui, numbers.Integral) or per_ui < 2:
+            raise ValueError(f"per_ui must be an integer of 2 or more, got {per_ui!r}")
+        dt = ui / per_ui
         n = int(np.ceil(t_stop / dt)) + 1
         nfft = 1 << int(np.ceil(np.log2(max(2 * n, (t_stop + memory) / dt))))
-        return cls(dt=dt, n=n, nfft=nfft)
+        return cls(dt=dt, n=n, nfft=nfft, f_roll=min(150e9, 0.375 / dt))
 
     @property
     def t(self) -> np.ndarray:
@@ -132,6 +139,16 @@ def apply_sum(pairs, n) -> np.ndarray:
     if acc is None:
         raise ValueError("apply_sum: nothing to apply")
     return dc + sfft.irfft(acc, n=g.nfft)[:n]
+
+
+def cyclic(r: Response, x) -> np.ndarray:
+    """y of a waveform x repeated forever with the grid's FFT period (x given on its nfft
+    samples: one period): the periodic convolution h * x, H(0) on x's mean included."""
+    x = np.asarray(x, dtype=float)
+    g = r.grid
+    if x.shape != (g.nfft,):
+        raise ValueError(f"x must hold one period of the grid's {g.nfft} samples, holds {x.shape}")
+    return sfft.irfft(sfft.rfft(x) * r.spec, n=g.nfft)
 
 
 def spectrum(g: Grid, x):

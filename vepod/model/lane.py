@@ -4,8 +4,9 @@
     m.pulse_response(codes)      the pulse at the CTLE output (small signal) and its cursors
     m.eye_pda(codes)             the worst-case (peak-distortion) eye (pda.PdaEye), ideal rails
     m.worst_patterns(codes)      the sequences that set it at its best phase (WorstPattern: one, zero)
-    m.eye_pulse(codes)           the eye of the pulse's superposition: the loop model's, and the
-                                 model's timing reference (not a worst case)
+    m.eye_pulse(codes)           the eye of the pulse's superposition: the model's timing
+                                 reference (not a worst case)
+    m.far_pad(u, w)              DQ's far pad for the loops' decisions (vepod/model/farpad.py)
     m.eye_worst(codes)           (height_v, width_ui): the worst case less the bounce's budget
     m.eye_same_bits(codes, bits) (height_v, width_ui, fold): the model's waveform for the lane's
                                  sent bits, folded by vepod.measure.eye as benches/lane/lane.py folds
@@ -71,6 +72,7 @@ import numpy as np
 from vepod.measure.eye import Eye, eye as fold_eye
 from vepod.measure.margin import slicer_margins
 
+from . import farpad
 from . import pda
 from . import receiver as rcv
 from .channel import ChannelSpec
@@ -86,8 +88,13 @@ PULSE_TAIL = 4                # UI simulated past the pulse's grid and cut off
 WORST_UI = 256                # UI of the worst case's responses: the channel's skin-effect tail is
                               # long (at tt the CTLE output's step is 2.2 % short of its DC swing at
                               # 64 UI, 0.6 % at 256 UI), and the held levels are the DC ones
+TAIL_PER_UI = 2               # points a UI of the far pad's slow tail (_far_tail)
+TAIL_MEMORY_UI = 32768        # UI by which the slow tail's FFT period outlasts its run
+TAIL_END_UI = 256             # UI of the slow tail's run past farpad.TAIL_UI (at ui/2 its last
+                              # UI ring by the grid's taper: 0.2 uV 64 UI before its end, 4 nV
+                              # 256 UI before it, at tt)
 EDGE_UI = 3                   # UI after the pulse's peak that its two edges' difference is kept
-                              # (the loop model's pulse; the worst case keeps the whole difference)
+                              # (the pulse; the worst case keeps the whole difference)
 JITTER_UI = 0.01              # the stretch row's assumptions
 NOISE_V = 1e-3
 BER_TARGET = 1e-12
@@ -187,6 +194,41 @@ class LaneModel:
         _, ff = self.link.dq_far(codes, [1] * PULSE_LEAD + [0] * (n - PULSE_LEAD), 0.0, t_stop)
         return g, fr, ff
 
+    @functools.lru_cache(maxsize=16)
+    def _far_tail(self, u, w):
+        """(dt, S): the far pad's mean step S = (S_r + S_f) / 2 [V] from the edge's grid time on a
+        grid of dt = ui / TAIL_PER_UI over farpad.TAIL_UI + TAIL_END_UI UI (ideal rails; its slow
+        tail alone is read, from farpad.JOIN_UI to farpad.TAIL_UI + 1 UI), on an FFT period
+        TAIL_MEMORY_UI longer, so that the run's end does not wrap onto its start (at tt the step
+        is still 140 uV short of its DC swing 16384 UI after the edge and 22 uV after 32768 UI)."""
+        codes = Codes(u, w, 0, VREF_RESET, 0, 0, 0)
+        n = PULSE_LEAD + farpad.TAIL_UI + TAIL_END_UI
+        t_stop = n * self.ui
+        per = TAIL_PER_UI
+        kw = dict(per_ui=per, memory=TAIL_MEMORY_UI * self.ui)
+        g, fr = self.link.dq_far(codes, [0] * PULSE_LEAD + [1] * (n - PULSE_LEAD), 0.0, t_stop,
+                                 **kw)
+        _, ff = self.link.dq_far(codes, [1] * PULSE_LEAD + [0] * (n - PULSE_LEAD), 0.0, t_stop,
+                                 **kw)
+        k0 = PULSE_LEAD * per
+        return g.dt, 0.5 * ((fr[k0:] - fr[0]) + (ff[0] - ff[k0:]))
+
+    @functools.lru_cache(maxsize=16)
+    def far_pad(self, u, w) -> farpad.FarPad:
+        """DQ's far pad at codes u, w as the loops take it (vepod/model/farpad.py, ideal rails):
+        the far steps over WORST_UI that the worst case takes, the slow tail to farpad.TAIL_UI
+        (_far_tail), and the tx's run shifts and its long-run edges' first moments (dq_source)."""
+        g, fr, ff = self._far_steps(u, w, WORST_UI)
+        k0 = int(round(PULSE_LEAD * self.ui / g.dt))
+        dt_tail, s_tail = self._far_tail(u, w)
+        low, high = self.link.dq_far_dc(Codes(u, w, 0, VREF_RESET, 0, 0, 0))
+        src = self.link.dq_source(u, w)
+        rise_end, fall_end = src.rise_run[-1], src.fall_run[-1]
+        return farpad.FarPad.from_steps(
+            self.ui, low, high - low, fr[k0:] - fr[0], ff[0] - ff[k0:], s_tail, dt_tail,
+            [x - rise_end for x in src.rise_run], [x - fall_end for x in src.fall_run],
+            0.5 * ((src.rise.moment + rise_end) - (src.fall.moment + fall_end)))
+
     @functools.lru_cache(maxsize=256)
     def _pulse(self, u, w, boost, vref, u_off=0.0) -> pda.Pulse:
         """The pulse in the CTLE output's own domain: each transition's response through the whole
@@ -227,9 +269,9 @@ class LaneModel:
     def eye_pulse(self, codes) -> pda.PdaEye:
         """The eye of the pulse's superposition (pda.pda_eye on pulse(): the responses through the
         whole chain, the edges' difference kept to EDGE_UI after the peak), ideal rails, phases
-        after the bit's grid time: the logic's loop model decides on this superposition, and its
-        centre is the model's timing reference (where bit n's eye is placed: sampling, the
-        same-bits fold, the bounce's window). Not a worst case: eye_pda is."""
+        after the bit's grid time: its centre is the model's timing reference (where bit n's eye
+        is placed: sampling, the same-bits fold, the bounce's window). Not a worst case: eye_pda
+        is; nor what the logic's loop model decides on (far_pad, vepod/model/loop.py)."""
         c = Codes.of(codes)
         pulse = self.pulse(c)
         return pda.pda_eye(pulse, _identity, self._tau_grid(pulse))

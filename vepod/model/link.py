@@ -10,13 +10,17 @@ its own copy of the channel (vepod/model/channel.py: channel.sp's ladder) into t
 DQ and DQS into the ODT (odt_ohm at u) to the receive VDDQ, beside the receiver's input
 capacitance; the neighbours into 60 ohm to the receive VDDQ (the lane's bench resistors).
 
-DQ's far pad alone (dq_far, ideal rails: what the pulses, the worst case and the mismatch bench's
-sample models rest on) is taken on a grid whose FFT period outlasts the run by FAR_MEMORY_S
+DQ's far pad alone (dq_far, ideal rails: what the pulses, the worst case and the loops' far pad,
+vepod/model/farpad.py, rest on) is taken on a grid whose FFT period outlasts the run by FAR_MEMORY_S
 (100 ns): the channel's skin-effect tail is long (at tt the far pad is still 10.9 mV above its DC
 low level 64 UI after a fall, 3.7 mV 400 UI after it), and with the default 20 ns the tail's wrap
 put the far pad of the mismatch bench's eye stream 0.90 mV above channel.sp's in ngspice on
 average, for the same source, against 0.09 mV with 100 ns (the note "Model: the far pad's
-channel, the tx's edges and the start", step 2).
+channel, the tx's edges and the start", step 2). Its cyclic steady state for bits sent over and
+over (dq_far_cyclic: what the loops' levels take) is the period's source x through H_far at the
+period's harmonics, in closed form: the channel's whole tail folded onto the period; dq_far over
+130 periods of PRBS7 lies 0.06 mV above it at tt (its start not yet settled: the far pad's step is
+still 0.14 mV short of its DC swing 16384 UI after an edge).
 
 Bounce (vepod/model/supply.py): the transmit die's rails move with the drivers' rail currents and
 the receive die's with the terminations' currents; the rails move the drivers' sources (v_s = v_ss
@@ -135,8 +139,8 @@ class LinkModel:
 
     @functools.lru_cache(maxsize=4)
     def _abcd(self, nfft, dt):
-        g = gr.Grid(dt=dt, n=nfft // 2, nfft=nfft)
-        return mc.abcd(g.f, self.spec)
+        """The channel's ABCD on the frequencies of an FFT of nfft points at dt (Grid.f)."""
+        return mc.abcd(np.arange(nfft // 2 + 1) / (nfft * dt), self.spec)
 
     def link_responses(self, g: gr.Grid, link: mc.Link) -> dict:
         M = self._abcd(g.nfft, g.dt)
@@ -284,18 +288,63 @@ class LinkModel:
             return h0 * (gr.apply(hc, u_in) - u_off) + float(gcurve(np.array([0.0]))[0])
         raise ValueError(f"unknown CTLE form {form!r}")
 
-    def dq_far(self, codes, bits, t0, t_stop, initial=None):
+    def dq_far(self, codes, bits, t0, t_stop, initial=None, per_ui=gr.SAMPLES_PER_UI,
+               memory=FAR_MEMORY_S):
         """(grid, v_far): DQ alone with ideal rails, its far pad [V] for bits on the grid t0 + n ui,
         the driver holding `initial` (default: bit 0's level) long before t0; the grid's FFT
-        period outlasts t_stop by FAR_MEMORY_S (the channel's skin-effect tail)."""
+        period outlasts t_stop by `memory` [s] (default FAR_MEMORY_S: the channel's skin-effect
+        tail). per_ui: the grid's points a UI (Grid.for_run; fewer only for a slow tail read long
+        after the edges)."""
         codes = Codes.of(codes)
         fg = self.fg
-        g = gr.Grid.for_run(self.ui, t_stop, memory=FAR_MEMORY_S)
+        g = gr.Grid.for_run(self.ui, t_stop, memory=memory, per_ui=per_ui)
         src = self.dq_source(codes.u, codes.w)
         x = md.source_x(g.t, bits, t0, self.ui, src, initial=initial)
         H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
         return g, gr.apply_sum([(H["far"], self.vdd * x), (H["far_t"], np.full(g.n, self.vdd))],
                                g.n)
+
+    def dq_far_dc(self, codes) -> tuple:
+        """(low, high): DQ's far pad [V] after a long run of zeros and of ones, ideal rails."""
+        codes = Codes.of(codes)
+        src = self.dq_source(codes.u, codes.w)
+        f0 = np.array([0.0])
+        H = mc.link_transfer(f0, mc.abcd(f0, self.spec),
+                             mc.Link(src.r_s, self.fg.odt_ohm[codes.u], self.fg.ctle_cin_f))
+        low = float(H["far_t"][0].real) * self.vdd
+        return low, low + float(H["far"][0].real) * self.vdd
+
+    def cyclic_grid(self, n_bits) -> gr.Grid:
+        """The grid of one period of n_bits bits sent over and over: ui/64, its FFT one period
+        long (nfft = 64 n_bits), so that its frequencies are the period's harmonics."""
+        if isinstance(n_bits, bool) or not isinstance(n_bits, (int, np.integer)) or n_bits < 1:
+            raise ValueError(f"a period must hold one bit or more, got {n_bits!r}")
+        per = gr.SAMPLES_PER_UI
+        return gr.Grid(dt=self.ui / per, n=per * int(n_bits) // 2, nfft=per * int(n_bits))
+
+    def dq_far_cyclic(self, codes, bits):
+        """(grid, v_far): DQ alone with ideal rails, its far pad [V] in the cyclic steady state of
+        `bits` sent over and over (bit n on n ui), over one period (t = k dt, k = 0 .. nfft - 1 of
+        cyclic_grid): the period's source x (each edge's run class taken cyclically) through
+        H_far at the period's harmonics, in closed form, with the channel's whole tail. dq_far
+        over ever more periods tends to it (the module's text)."""
+        codes = Codes.of(codes)
+        b = md._bits("bits", bits)
+        fg = self.fg
+        g = self.cyclic_grid(b.size)
+        n = g.nfft
+        src = self.dq_source(codes.u, codes.w)
+        # the period after enough periods that every edge reaching it and the run before each
+        # are in the sequence, and one after it
+        reach = max(abs(e.t50) + e.half for e in (src.rise, src.fall)) \
+            + max(map(abs, src.rise_run + src.fall_run))
+        k = 2 + int(np.ceil((reach + md.RUN_CLASSES * self.ui) / (b.size * self.ui)))
+        t = np.arange((k + 1) * n) * g.dt
+        x = md.source_x(t, np.tile(b, k + 1), 0.0, self.ui, src,
+                        initial=int(b[-1]))[(k - 1) * n:k * n]
+        H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
+        v = gr.cyclic(H["far"], self.vdd * x) + H["far_t"].h0 * self.vdd
+        return g, v
 
     def dq_y(self, codes, g, v_far, u_off=0.0):
         """The CTLE output [V] for a far-pad waveform on grid g, ideal rails, at codes' vref; u_off

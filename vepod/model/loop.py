@@ -4,6 +4,7 @@
     m.n_bits                                   # 8
     m.zq_compare(sel, u, w) -> int             # vepod/model/receiver.py, zq_compare
     m.rx_word(bit, tx_bits, vref, trim_e, trim_o, strobe) -> np.ndarray of 16 ints (0/1)
+    m.levels(bit, slicer, vref, strobe) -> (y of the 1s, y of the 0s) over a cyclic PRBS7 [V]
     m.centre_trim(bit, slicer, vref, strobe) -> float
     m.centre_strobe(bit, vref, trim_e, trim_o) -> float
     m.slicer_clean(bit, slicer, vref, trim, strobe) -> bool
@@ -18,52 +19,71 @@ vepod/model/figures.py), strobe 0..31; the sampling instants are those of vref c
 logic's reset code, 70 % of VDDQ).
 
 Offsets. The drawn ones (a few tens of mV) act on the levels after the CTLE's static curve: the
-CTLE's, through its DC gain (u_off in the formula below), the slicers' at their inputs. A large
-offset of a bit's receive path referred to the pad (input_offsets_v[bit], V; none by default), such
-as a pair of CTLE tails far apart in threshold gives, is a DC offset of the CTLE's input, common
-to both slicers: it is taken before the static curve, in the bit's own pulse (LaneModel.pulse's
-u_off), so that the curve compresses the levels where it would (the stage sees pad - vref - offset:
-a bit offset by +150 mV needs vref 150 mV lower to be centred).
+CTLE's, through its DC gain (H(0) u_ctle in the formula below), the slicers' at their inputs. A
+large offset of a bit's receive path referred to the pad (input_offsets_v[bit], V; none by
+default), such as a pair of CTLE tails far apart in threshold gives, is a DC offset of the CTLE's
+input, common to both slicers: it is taken before the static curve (u_off below), so that the
+curve compresses the levels where it would (the stage sees pad - vref - offset: a bit offset by
++150 mV needs vref 150 mV lower to be centred).
 
 Decisions. Word position j (0..15) of the word the deserialiser delivers when len(tx_bits) = N
 bits have been sent holds the decision on the bit of index n_j = N - 16 + j - L (L = latency_bits,
 a whole number of bits: the bits from a bit's grid time to the decision that takes it at strobe
 code 16, plus the deserialiser's one word), taken by the even slicer at even j, the odd one at
-odd j. That slicer samples at tau(strobe) after bit n_j's grid time (LaneModel.sampling, with the
-strobe delay table read at the code), where the CTLE's linear output is
+odd j. That slicer samples at t = tau(strobe) after bit n_j's grid time (LaneModel.sampling, with
+the strobe delay table read at the code), where the CTLE's output is the model's own Hammerstein
+form (vepod/model/ctle.py) on the model's grid (dt = ui/64):
 
-    u = u0(vref) + sum_m b_(n_j + m) P_m(tau) + sum_m |b_(n_j + m) - b_(n_j + m - 1)| D_m(tau)
+    y(t) = sum_k w_k g(v(t - k dt) - v_ref - u_off) - H(0) u_ctle                         [V]
 
-(vepod/model/pda.py; bits before the first are 0, the line's reset state), and decides 1 when
-g(u - u_off) > trip(trim) + slicer offset. A strobe moved past a bit's edge samples the
-neighbouring bit: tau moves and the cursors with it.
+v is the far pad of the bits sent (vepod/model/farpad.py: the superposition of every bit with the
+tx's run-dependent edges, over the channel's whole tail; bits before the first are 0, the line's
+reset state), g the CTLE's static curve, and w_k the taps of its filter H_n = H / H(0) (its
+impulse response on the grid from CTLE_UI before the instant to CTLE_LEAD_UI after it, the
+measured kernel being not causal, each with an equal share of the rest of its unit DC gain, which
+they so take on the mean of g over their span: 8.6e-4 at tt, code 3; ctle_weights). y is read
+between the grid's points along the line, as the model's waveform is; the slicer decides 1 when
+y > trip(trim) + slicer offset. A strobe moved past a bit's edge samples the neighbouring bit.
 
-centre_trim: over the 127 windows of a cyclic PRBS7 (what training sends), the trim (a float,
-beyond TRIM_MIN..TRIM_MAX when out of range) whose threshold lies midway between the lowest 1 and
-the highest 0 at that strobe code. centre_strobe: the middle of the largest run of strobe codes
-(a float, the table extended along its end steps) at which both slicers, at their trims, decide
-every PRBS7 bit right; raises when there is none. slicer_clean: whether that slicer, at these
-codes, decides every one of the 127 windows of a cyclic PRBS7 right (what a trial of every PRBS7
-phase at the slicer finds error-free). sent_word: the sent bits that the word positions of
-rx_word's word carry, as they would be decided without an error (n_j above).
+Levels. centre_trim, slicer_clean and centre_strobe decide on what training sends, a cyclic
+PRBS7: there the far pad and the CTLE's output are their cyclic steady state in closed form
+(LinkModel.dq_far_cyclic: one period's source through H_far at the period's harmonics; y the
+same through H_n: y_cyclic), read at the 127 instants n ui + tau (levels). The far pad's
+superposition (rx_word's) on a long PRBS7 stream meets it within 0.1 mV at the instants
+(tests/test_model_loop.py).
+
+centre_trim: over the 127 windows of a cyclic PRBS7, the trim (a float, beyond TRIM_MIN..TRIM_MAX
+when out of range) whose threshold lies midway between the lowest 1 and the highest 0 at that
+strobe code. centre_strobe: the middle of the largest run of strobe codes (a float, the table
+extended along its end steps) at which both slicers, at their trims, decide every PRBS7 bit
+right; raises when there is none. slicer_clean: whether that slicer, at these codes, decides
+every one of the 127 windows of a cyclic PRBS7 right (what a trial of every PRBS7 phase at the
+slicer finds error-free). sent_word: the sent bits that the word positions of rx_word's word
+carry, as they would be decided without an error (n_j above).
 """
 from __future__ import annotations
 
-import dataclasses
 import math
 
 import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+from scipy import fft as sfft
 
 from vepod.prbs import prbs7
 
 from . import ctle as mct
+from . import farpad
+from . import grid as gr
 from . import receiver as rcv
 from .figures import TRIM_MAX, TRIM_MIN, BlockFigures
-from .lane import LaneModel
+from .lane import WORST_UI, LaneModel
 from .settings import VREF_MAX, VREF_RESET, Codes, LaneSettings
 
 WORD = 16
 N_BITS = 8
+CTLE_UI = 8             # UI of the CTLE's taps after an instant (its kernel's memory)
+CTLE_LEAD_UI = 1         # UI of them before it (the measured kernel is not causal)
+CTLE_REST_MAX = 2e-3     # the largest part of the CTLE's unit DC gain left beyond its taps
 
 
 def _int(name, v, lo, hi):
@@ -122,15 +142,6 @@ def nearest_40(table) -> int:
     return int(np.argmin(np.abs(np.asarray(table, dtype=float) - 40.0)))
 
 
-@dataclasses.dataclass(frozen=True)
-class _Phase:
-    """Cursors at one sampling phase: bit offsets m (rising), P and D (V)."""
-    m: np.ndarray
-    P: np.ndarray
-    D: np.ndarray
-    y0: float
-
-
 class LoopModel:
     """The byte's receivers for the logic's loops (module's text)."""
 
@@ -155,7 +166,6 @@ class LoopModel:
         self._tau16 = (sm["tau_e"], sm["tau_o"])
         delays = fg.array("strobe_delay_s")
         self.tau = np.stack([t + (delays - d16) for t in self._tau16])     # (2, 32)
-        self._cache = {}
         t_lat = max(self._tau16) + fg.slicer_clk_q_s
         lat = WORD + int(math.ceil(t_lat / ui))
         # even positions take the even slicer: L must have the parity of the even slicer's bits
@@ -163,11 +173,19 @@ class LoopModel:
             lat += 1
         self.latency_bits = lat
         self.parity_e = sm["parity_e"]
-        m_hi = max(int(self.phase(VREF_RESET, s, c, uo).m[-1]) for s in (0, 1) for c in (0, 31)
-                   for uo in sorted(set(self.input_offsets_v)))
-        if m_hi > lat - WORD:
-            raise ValueError("the pulse's precursors reach past the latency (bits not yet sent)")
-        self._prbs_windows = {}
+        self.curve = mct.curve(fg, self.boost)
+        self.pad = lane.far_pad(self.u, self.w)
+        self.dt = ui / farpad.PER_UI
+        self.weights = ctle_weights(lane, self.u, self.w, self.boost)
+        # the taps of a word's last decision reach CTLE_LEAD_UI past its instant, into the rows
+        # of bits up to `reach` after its bit: those must have been sent (N - 1 - L + reach < N)
+        reach = (float(self.tau.max()) / self.dt + 1 + CTLE_LEAD_UI * farpad.PER_UI) \
+            / farpad.PER_UI
+        if int(math.floor(reach)) > lat:
+            raise ValueError("the CTLE's taps reach past the latency (bits not yet sent)")
+        self._cyc_grid, self._cyc_far = lane.link.dq_far_cyclic(codes, prbs7(127).astype(int))
+        self._cyc_ctle = lane.link.ctle_response(self._cyc_grid, self.boost)
+        self._cyc_y = {}
 
     @classmethod
     def from_figures(cls, figures: BlockFigures, open_zq=False, seed=1, settings=None, zq=None,
@@ -186,47 +204,66 @@ class LoopModel:
         return LoopModel(self.lane, self.u, self.w, self.boost, self.offsets, self.open_zq,
                          input_offsets_v)
 
-    # --- cursors -------------------------------------------------------------------------------
-    def pulse(self, vref, u_off=0.0):
-        """The pulse (LaneModel.pulse) at this vref code and the loop's ZQ and boost codes, with a
-        DC offset u_off [V] of the CTLE's input."""
-        return self.lane.pulse(Codes(self.u, self.w, self.boost, vref, 0, 0, 16), u_off)
+    # --- the CTLE's output (module's text) -----------------------------------------------------
+    def _stage(self, bit, vref):
+        """(g of the far pad for bit's stage at a vref code, the DC offset after the filter)."""
+        v_ref = rcv.vref_frac(self.fg, vref) * self.fg.vdd + self.input_offsets_v[bit]
+        return (lambda v: self.curve(v - v_ref)), self.h0 * self.offsets.ctle[bit]
 
-    def _phase_tau(self, vref, tau, u_off=0.0) -> _Phase:
-        pulse = self.pulse(vref, u_off)
-        n, P, D = pulse.cursors(np.array([tau]))
-        # bit n (earlier n < 0) contributes p(tau - n ui): offset m = n from the sampled bit
-        keep = (np.abs(P[0]) > 1e-7) | (np.abs(D[0]) > 1e-7)
-        idx = np.nonzero(keep)[0]
-        lo, hi = idx[0], idx[-1] + 1
-        return _Phase(m=n[lo:hi], P=P[0][lo:hi], D=D[0][lo:hi], y0=pulse.u0)
+    def y_word(self, stage, tx_bits, strobe) -> np.ndarray:
+        """The CTLE's output [V] at the WORD decisions of a word (module's text, "Decisions"), g
+        of the far pad being stage(v): the far pad of tx_bits (zeros before them) on the grid's
+        rows that the taps of the word's instants reach, g on them, the taps at each instant's
+        two neighbouring grid points and the line between them."""
+        N = len(tx_bits)
+        per = farpad.PER_UI
+        n = N - WORD + np.arange(WORD) - self.latency_bits
+        x = (n * self.lane.ui + self.tau[np.arange(WORD) % 2, strobe]) / self.dt
+        i = np.floor(x).astype(int)
+        k_lag = self.weights.size - 1 - CTLE_LEAD_UI * per    # taps after the instant
+        row_lo = int(i.min() - k_lag) // per
+        row_hi = int(i.max() + 1 + CTLE_LEAD_UI * per) // per
+        r0 = farpad.TAIL_UI + 1                      # the rows' bits and the TAIL_UI + 1 before
+        seq = tx_window(tx_bits, row_lo - r0, np.int8)[:row_hi - row_lo + r0 + 1]
+        g = stage(self.pad.rows(seq, r0)).ravel()
+        win = sliding_window_view(g, self.weights.size)
+        j = i - row_lo * per - k_lag
+        y0, y1 = win[j] @ self.weights, win[j + 1] @ self.weights
+        return y0 + (x - i) * (y1 - y0)
 
-    def phase(self, vref, s, code, u_off=0.0) -> _Phase:
-        """Cursors of slicer s (0 even, 1 odd) at an integer strobe code, cached; u_off [V] the
-        CTLE input's offset (a bit's input_offsets_v)."""
-        key = (vref, s, code, float(u_off))
-        if key not in self._cache:
-            self._cache[key] = self._phase_tau(vref, self.tau[s, code], u_off)
-        return self._cache[key]
+    def y_cyclic(self, stage) -> np.ndarray:
+        """The CTLE's output [V] over one period of a cyclic PRBS7 (on the cyclic grid, from bit
+        0's grid time), g of the far pad being stage(v): its steady state in closed form."""
+        return gr.cyclic(self._cyc_ctle, stage(self._cyc_far))
 
-    def _phase_at(self, vref, s, code_f, u_off=0.0) -> _Phase:
-        """Cursors at a continuous strobe code (the table extended along its end steps)."""
+    def at_instants(self, y_cyc, tau) -> np.ndarray:
+        """y_cyc read at the 127 instants n ui + tau [s] after the period's start (bit n's)."""
+        g = self._cyc_grid
+        period = g.nfft * g.dt
+        t = (np.arange(127) * self.lane.ui + tau) % period
+        return np.interp(t, np.arange(g.nfft) * g.dt, y_cyc, period=period)
+
+    def _levels_at(self, bit, vref, tau):
+        key = (vref, self.input_offsets_v[bit])
+        if key not in self._cyc_y:
+            stage, _ = self._stage(bit, vref)
+            self._cyc_y[key] = self.y_cyclic(stage)
+        _, after = self._stage(bit, vref)
+        y = self.at_instants(self._cyc_y[key], tau) - after
+        seq = prbs7(127).astype(int)
+        return y[seq == 1], y[seq == 0]
+
+    def _tau_at(self, s, code_f) -> float:
+        """Slicer s's instant [s] at a continuous strobe code (the table extended along its end
+        steps)."""
         d = self.fg.array("strobe_delay_s")
-        c = np.arange(32.0)
         if code_f < 0:
             dd = d[0] + code_f * (d[1] - d[0])
         elif code_f > 31:
             dd = d[31] + (code_f - 31) * (d[31] - d[30])
         else:
-            dd = float(np.interp(code_f, c, d))
-        return self._phase_tau(vref, self._tau16[s] + dd - d[16], u_off)
-
-    def _y(self, ph: _Phase, windows, bit):
-        """y for bit windows (rows: bits at offsets ph.m[0]-1 .. ph.m[-1]); the CTLE's input offset
-        enters through the stage's DC gain."""
-        b = windows[:, 1:]
-        prev = windows[:, :-1]
-        return ph.y0 + b @ ph.P + np.abs(b - prev) @ ph.D - self.h0 * self.offsets.ctle[bit]
+            dd = float(np.interp(code_f, np.arange(32.0), d))
+        return self._tau16[s] + dd - d[16]
 
     # --- the logic's calls ---------------------------------------------------------------------
     def zq_compare(self, sel, u, w) -> int:
@@ -235,54 +272,31 @@ class LoopModel:
     def rx_word(self, bit, tx_bits, vref, trim_e, trim_o, strobe) -> np.ndarray:
         bit = _int("bit", bit, 0, self.n_bits - 1)
         vref, trims, strobe, N = rx_codes(tx_bits, vref, trim_e, trim_o, strobe)
-        L = self.latency_bits
-        uo = self.input_offsets_v[bit]
-        ph0 = self.phase(vref, 0, strobe, uo)
-        ph1 = self.phase(vref, 1, strobe, uo)
-        m_lo = min(ph0.m[0], ph1.m[0]) - 1
-        first = N - WORD - L + m_lo            # the earliest bit any position needs
-        seq = tx_window(tx_bits, first, int)   # seq[0] is bit `first`
-        out = np.empty(WORD, dtype=int)
-        for s, ph in ((0, ph0), (1, ph1)):
-            j = np.arange(s, WORD, 2)
-            n = N - WORD + j - L
-            cols = n[:, None] + np.arange(ph.m[0] - 1, ph.m[-1] + 1)[None, :] - first
-            y = self._y(ph, seq[cols], bit)
-            thr = rcv.trip(self.fg, trims[s]) + (self.offsets.even, self.offsets.odd)[s][bit]
-            out[j] = (y > thr).astype(int)
-        return out
+        stage, after = self._stage(bit, vref)
+        y = self.y_word(stage, tx_bits, strobe) - after
+        thr = np.array([rcv.trip(self.fg, trims[s]) + (self.offsets.even, self.offsets.odd)[s][bit]
+                        for s in (0, 1)])
+        return (y > thr[np.arange(WORD) % 2]).astype(int)
 
-    def _prbs(self, ph: _Phase):
-        key = (int(ph.m[0]), int(ph.m[-1]))
-        if key not in self._prbs_windows:
-            seq = prbs7(127).astype(int)
-            m = np.arange(ph.m[0] - 1, ph.m[-1] + 1)
-            idx = (np.arange(127)[:, None] + m[None, :]) % 127
-            self._prbs_windows[key] = (seq[idx], seq)
-        return self._prbs_windows[key]
-
-    def _levels(self, bit, ph: _Phase):
-        win, seq = self._prbs(ph)
-        y = self._y(ph, win, bit)
-        return y[seq == 1], y[seq == 0]
-
-    def centre_trim(self, bit, slicer, vref, strobe) -> float:
+    def levels(self, bit, slicer, vref, strobe):
+        """(y of the 1s, y of the 0s) [V] of bit's slicer over the 127 windows of a cyclic PRBS7
+        (what training sends): the CTLE's output in its cyclic steady state at the instants."""
         bit = _int("bit", bit, 0, self.n_bits - 1)
         s = _slicer(slicer)
         vref = _int("vref", vref, 0, VREF_MAX)
         strobe = _int("strobe", strobe, 0, 31)
-        y1, y0 = self._levels(bit, self.phase(vref, s, strobe, self.input_offsets_v[bit]))
+        return self._levels_at(bit, vref, self.tau[s, strobe])
+
+    def centre_trim(self, bit, slicer, vref, strobe) -> float:
+        y1, y0 = self.levels(bit, slicer, vref, strobe)
         centre = 0.5 * (float(np.min(y1)) + float(np.max(y0)))
-        off = (self.offsets.even, self.offsets.odd)[s][bit]
+        off = (self.offsets.even, self.offsets.odd)[_slicer(slicer)][bit]
         return rcv.trim_of(self.fg, centre - off)
 
     def slicer_clean(self, bit, slicer, vref, trim, strobe) -> bool:
-        bit = _int("bit", bit, 0, self.n_bits - 1)
-        s = _slicer(slicer)
-        vref = _int("vref", vref, 0, VREF_MAX)
         trim = _int("trim", trim, TRIM_MIN, TRIM_MAX)
-        strobe = _int("strobe", strobe, 0, 31)
-        y1, y0 = self._levels(bit, self.phase(vref, s, strobe, self.input_offsets_v[bit]))
+        y1, y0 = self.levels(bit, slicer, vref, strobe)
+        s = _slicer(slicer)
         thr = rcv.trip(self.fg, trim) + (self.offsets.even, self.offsets.odd)[s][bit]
         # rx_word decides 1 where y > thr
         return bool(np.min(y1) > thr and np.max(y0) <= thr)
@@ -304,8 +318,7 @@ class LoopModel:
         for s in (0, 1):
             thr = rcv.trip(self.fg, trims[s]) + (self.offsets.even, self.offsets.odd)[s][bit]
             for i, c in enumerate(codes):
-                y1, y0 = self._levels(bit, self._phase_at(vref, s, c,
-                                                          self.input_offsets_v[bit]))
+                y1, y0 = self._levels_at(bit, vref, self._tau_at(s, c))
                 ok[i] &= bool(np.min(y1) > thr and np.max(y0) < thr)
         if not ok.any():
             raise ValueError(f"no strobe code lets both slicers of bit {bit} decide every bit "
@@ -323,3 +336,18 @@ class LoopModel:
         if a == 0 or b == codes.size:
             raise ValueError("the open strobe codes reach an end of the range searched")
         return float(0.5 * (codes[a] + codes[b - 1]))
+
+
+def ctle_weights(lane: LaneModel, u, w, boost) -> np.ndarray:
+    """The CTLE's taps (module's text), earliest sample first: h_k dt of H_n at k = CTLE_UI ..
+    -CTLE_LEAD_UI samples of ui/64 before the instant (on the far steps' grid, whose FFT outlasts
+    the kernel), each plus an equal share of the rest of its unit DC gain, so that they take
+    that rest on the mean of g over their span. Raises when the rest exceeds CTLE_REST_MAX."""
+    g, _, _ = lane._far_steps(u, w, WORST_UI)
+    h = sfft.irfft(lane.link.ctle_response(g, boost).spec, n=g.nfft)
+    per = farpad.PER_UI
+    taps = np.concatenate([h[:CTLE_UI * per + 1][::-1], h[g.nfft - CTLE_LEAD_UI * per:][::-1]])
+    rest = 1.0 - float(taps.sum())
+    if abs(rest) > CTLE_REST_MAX:
+        raise ValueError(f"the CTLE's taps sum to {1 - rest:.4f}, not its unit DC gain")
+    return taps + rest / taps.size
