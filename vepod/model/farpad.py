@@ -20,13 +20,15 @@ Memory. The channel's skin-effect tail is long (the model at tt on tests/cases/m
 figures_tt.json: the far pad's step is 12.4 mV short of its DC swing 64 UI after the edge,
 2.26 mV after 1024 UI and 0.15 mV after 16384 UI), so p is kept to TAIL_UI, each term on the
 finest grid it needs:
-- lags 0 .. EDGE_UI: each bit's p and e whole, at each of the grid's PER_UI phases of a UI;
+- lags 0 .. EDGE_UI: each bit's p and e whole, at each of the grid's PER_UI phases of a UI (but
+  for the first lags, the channel's delay, where they are below QUIET_V);
 - lags EDGE_UI + 1 .. FAR_UI: each bit's p and its edge's time term (below), at the start of the
   row and of the next one, along the line between (the curvature of p across a UI: 10 uV at most
   on a held level at tt);
 - lags FAR_UI + 1 .. TAIL_UI: the same, with the edges' shifts by their runs left out (c alone),
-  taken on every FAR_EVERY-th row and along the line between rows (the bit that enters them moves
-  the far pad by p at FAR_UI + 1, 1.7 uV at tt);
+  counted in blocks of FAR_BLOCK bits against the kernels' mean over each block (p changes by
+  2 % across one), on every FAR_EVERY-th row and along the line between rows (the bit that enters
+  them moves the far pad by p at FAR_UI + 1, 1.7 uV at tt);
 - beyond TAIL_UI the rest of p, swing - S(TAIL_UI ui), on the share of 1s among the oldest REST_UI
   bits (a level held since longer, or a pattern's mean).
 Beyond EDGE_UI each edge's response is the mean step's moved by the edge's own time against it,
@@ -63,6 +65,9 @@ JOIN_UI = 200          # lag [UI] from which S is the slow tail's step (the fine
 FAR_UI = 1024          # lags [UI] to which each row's bits are its own (the far ones: linear)
 TAIL_UI = 16384        # lags [UI] to which p is kept (the step's tail: the module's text)
 FAR_EVERY = 32         # rows between two on which the far bits are taken (linear between)
+FAR_BLOCK = 16         # the far bits are counted in blocks of this many, against p's mean there
+QUIET_V = 1e-6         # V: the fine kernels below this at the first lags (the channel's delay;
+                       # the fine steps' numerical floor there: 0.15 uV at tt)
 REST_UI = 512          # the oldest bits whose share of 1s takes the rest beyond TAIL_UI
 SETTLED_V = 0.5e-3     # V: how near its DC swing the step must lie after TAIL_UI (the rest is
                        # taken on the oldest bits' share of 1s: the module's text)
@@ -90,10 +95,10 @@ KIND_OF_CODE = _kind_of_code()
 def _codes(b) -> np.ndarray:
     """sum_i b_(n-i) 2^i (i = 0 .. RUNS) for each bit of b (int8 0/1), bits[0] held before it."""
     n = b.size
-    held = np.concatenate([np.full(RUNS, b[0], dtype=np.int8), b])
-    code = np.zeros(n, dtype=np.int64)
-    for i in range(RUNS + 1):
-        code += held[RUNS - i:RUNS - i + n].astype(np.int64) << i
+    held = np.concatenate([np.full(RUNS, b[0], dtype=np.uint8), b.view(np.uint8)])
+    code = held[RUNS:].copy()
+    for i in range(1, RUNS + 1):
+        code |= held[RUNS - i:RUNS - i + n] << i
     return code
 
 
@@ -118,14 +123,17 @@ def kinds(bits) -> np.ndarray:
 @dataclasses.dataclass(frozen=True)
 class FarPad:
     """The far pad's superposition (module's text), ready for rows(): ui [s], u0 [V], and the
-    kernels, earliest lag first (as a window of bits meets them): fine (EDGE_UI + 1, N_STATES,
-    PER_UI), b p + e_j of a bit in each state at lags EDGE_UI .. 0 at each phase; near (n, 2) of
-    a bit and of its edge's s_j delta_j [s] at lags FAR_UI .. EDGE_UI + 1, and far (n, 2) of a
-    bit and of its edge (|b_n - b_(n-1)|, c alone) at lags TAIL_UI .. FAR_UI + 1, each at the
-    row's start and the next row's; rest (2,) p's sum beyond TAIL_UI there; s_delta (N_KINDS,)
-    s_j delta_j [s] of each kind (0 for none)."""
+    kernels, earliest lag first (as a window of bits meets them): fine (lags, N_STATES, PER_UI),
+    b p + e_j of a bit in each state at lags EDGE_UI .. quiet at each phase (the lags below quiet,
+    the channel's delay, hold none above QUIET_V); near (4, n) of
+    a bit at the row's start and at the next row's, then of its edge's s_j delta_j [s] at both,
+    at lags FAR_UI .. EDGE_UI + 1; far (4, n) the same of a bit and of its edge (|b_n -
+    b_(n-1)|, c alone) at lags TAIL_UI .. FAR_UI + 1, each the mean over a block of FAR_BLOCK;
+    rest (2,) p's sum beyond TAIL_UI at both;
+    s_delta (N_KINDS,) s_j delta_j [s] of each kind (0 for none)."""
     ui: float
     u0: float
+    quiet: int
     fine: np.ndarray
     near: np.ndarray
     far: np.ndarray
@@ -199,15 +207,19 @@ class FarPad:
         # near and far: at the row's start and the next row's
         ph = np.array([0.0, ui])
         lag = np.arange(FAR_UI, EDGE_UI, -1)
-        near = np.concatenate([p(lag, ph), kd(lag, ph)])
+        near = np.concatenate([p(lag, ph).T, kd(lag, ph).T])
         lag = np.arange(TAIL_UI, FAR_UI, -1)
-        far = np.concatenate([p(lag, ph), c_half * kd(lag, ph)])
+        far = np.concatenate([p(lag, ph).T, c_half * kd(lag, ph).T])
+        far = far.reshape(4, -1, FAR_BLOCK).mean(axis=2)
+        loud = np.nonzero(np.max(np.abs(fine), axis=(1, 2)) >= QUIET_V)[0]
+        quiet = int(EDGE_UI - loud[-1]) if loud.size else EDGE_UI + 1
+        fine = fine[:EDGE_UI - quiet + 1]
         rest = swing - s_all(TAIL_UI * ui + ph)
         s_delta = np.zeros(N_KINDS)
         s_delta[1:1 + RUNS] = [c_half + float(x) for x in dr]
         s_delta[1 + RUNS:] = [c_half - float(x) for x in df]
-        return cls(ui=float(ui), u0=float(u0), fine=fine, near=near, far=far, rest=rest,
-                   s_delta=s_delta)
+        return cls(ui=float(ui), u0=float(u0), quiet=quiet, fine=fine, near=near, far=far,
+                   rest=rest, s_delta=s_delta)
 
     def rows(self, bits, r0) -> np.ndarray:
         """The far pad [V] on rows r0 .. len(bits) - 1 (row r: r ui + phi ui / PER_UI after bit 0's
@@ -224,27 +236,40 @@ class FarPad:
                              f"bit and before the last, is {r0!r} of {n}")
         if not np.all((b == 0) | (b == 1)):
             raise ValueError("bits must hold only 0 and 1")
-        b = b.astype(np.int8)
+        return self._rows(b.astype(np.int8), r0)
+
+    def _rows(self, b, r0) -> np.ndarray:
+        """rows() for bits already checked, as int8."""
+        n = b.size
         bf = b.astype(float)
         count = n - r0
         # the states (kinds and levels) of the bits of lags to FAR_UI (from the RUNS before them)
         lo = r0 - FAR_UI
         kind = KIND_OF_CODE[_codes(b[lo - RUNS:])[RUNS:]]
         state = kind + N_KINDS * ((kind == 0) & (b[lo:] == 1))
-        lags = _windows(state, FAR_UI - EDGE_UI, count, EDGE_UI + 1)
-        fine = self.fine[np.arange(EDGE_UI + 1)[None, :], lags].sum(axis=1)
+        k = self.fine.shape[0]                         # lags EDGE_UI .. quiet
+        lags = np.arange(k) * N_STATES + _windows(state, FAR_UI - EDGE_UI, count, k)
+        fine = np.einsum("ijk->ik", np.take(self.fine.reshape(-1, PER_UI), lags, axis=0))
+        # the near bits (lags to FAR_UI): each row a window, the kernels along them
         width = FAR_UI - EDGE_UI
-        ends = _windows(bf, lo, count, width) @ self.near[:width] \
-            + _windows(self.s_delta[kind], 0, count, width) @ self.near[width:]
-        # the far bits and edges on every FAR_EVERY-th row and the last, along the line between
-        edge = np.abs(np.diff(bf[r0 - TAIL_UI - 1:n - FAR_UI - 1]))
-        at = np.unique(np.append(np.arange(r0, n, FAR_EVERY), n - 1))
+        a, sd = bf[lo:lo + count + width - 1], self.s_delta[kind][:count + width - 1]
+        ends = np.stack([np.correlate(a, self.near[k], "valid")
+                         + np.correlate(sd, self.near[2 + k], "valid") for k in (0, 1)], axis=1)
+        # the far bits and edges on every FAR_EVERY-th row from r0 and one at or past the last
+        # (its far bits are sent), in blocks counted once, along the line between the rows
+        step = -(-(n - 1 - r0) // FAR_BLOCK) * FAR_BLOCK
+        at = np.unique(np.append(np.arange(r0, r0 + step, FAR_EVERY), r0 + step))
+        lo = r0 - TAIL_UI
+        hi = r0 + step - FAR_UI
+        ones = bf[lo:hi].reshape(-1, FAR_BLOCK) @ np.ones(FAR_BLOCK)
+        edges = np.abs(np.diff(bf[lo - 1:hi])).reshape(-1, FAR_BLOCK) @ np.ones(FAR_BLOCK)
         far = np.empty((at.size, 2))
-        width = TAIL_UI - FAR_UI
+        blocks = (TAIL_UI - FAR_UI) // FAR_BLOCK
         for i, r in enumerate(at):
-            share = float(np.mean(bf[r - TAIL_UI:r - TAIL_UI + REST_UI]))
-            far[i] = bf[r - TAIL_UI:r - FAR_UI] @ self.far[:width] \
-                + edge[r - r0:r - r0 + width] @ self.far[width:] + share * self.rest
+            q = (r - r0) // FAR_BLOCK
+            share = bf[r - TAIL_UI:r - TAIL_UI + REST_UI].sum() / REST_UI
+            far[i] = self.far[:2] @ ones[q:q + blocks] + self.far[2:] @ edges[q:q + blocks] \
+                + share * self.rest
         rr = np.arange(r0, n)
         ends = ends + np.stack([np.interp(rr, at, far[:, k]) for k in (0, 1)], axis=1)
         ph = np.arange(PER_UI) / PER_UI

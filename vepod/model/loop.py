@@ -225,10 +225,9 @@ class LoopModel:
         row_hi = int(i.max() + 1 + CTLE_LEAD_UI * per) // per
         r0 = farpad.TAIL_UI + 1                      # the rows' bits and the TAIL_UI + 1 before
         seq = tx_window(tx_bits, row_lo - r0, np.int8)[:row_hi - row_lo + r0 + 1]
-        g = stage(self.pad.rows(seq, r0)).ravel()
-        win = sliding_window_view(g, self.weights.size)
-        j = i - row_lo * per - k_lag
-        y0, y1 = win[j] @ self.weights, win[j + 1] @ self.weights
+        g = stage(self.pad._rows(seq, r0)).ravel()    # tx_window checked the bits
+        win = sliding_window_view(g, self.weights.size + 1)[i - row_lo * per - k_lag]
+        y0, y1 = win[:, :-1] @ self.weights, win[:, 1:] @ self.weights
         return y0 + (x - i) * (y1 - y0)
 
     def y_cyclic(self, stage) -> np.ndarray:
