@@ -80,12 +80,12 @@ RESET_KEYS = ("output_bits", "before_reset_unknown_bits", "reset_held_unknown_bi
 # cases that cannot pass with the design as it is: a failure of one is printed with its cause and
 # counted in failures and, apart, in listed_misses; one that passes counts in neither
 LISTED_MISSES = {
-    "offset_bits": ("both offset bits lock, train and are centred within 0.7 codes (the "
-                    "-150 mV bit after five moves of its upper probe, which its lower probe "
-                    "followed), but bit 1, which has no offset, sets its even trim 1.01 codes "
-                    "above the model's centre: its lower probe moved once, so its two edges were "
-                    "met 2 vref codes apart, and the trip's steps are smaller near code 0 than "
-                    "at the edges' codes (docs/notes/logic-trim7-search.md)"),
+    "offset_bits": ("on the loop model's far pad over the channel's whole tail the case's "
+                    "premise fails for bit 2 (+150 mV at the pad): it has error-free strobes at "
+                    "the reset vref with trims 0, so it locks at try 0, not 4..7, and sets its "
+                    "trims 1.5 and 1.4 codes above the model's centre; bit 5 (-150 mV) locks at "
+                    "vref 110 but its upper edge lies beyond every vref code and trim (reason "
+                    "10), so it does not train (docs/notes/model-loop-far-pad.md)"),
 }
 
 
