@@ -23,7 +23,7 @@ Prints `name = value` for each slicer s (e, o), in mV:
       highest 0's, the largest one; KIND far_rx (rx_word's far pad), far_cyc (levels'), y_rx,
       y_cyc
   cpu_s   the run's CPU time
-Cores: one (it sets one thread for numpy's BLAS). About 30 CPU s at tt.
+Cores: one (it sets one thread for numpy's BLAS). About 25 CPU s a corner.
 Exit status: 0 when every figure was measured, 1 when a file is missing or garbled, 2 for bad
 arguments.
 """

@@ -183,8 +183,8 @@ def test_the_loops_far_pad_is_the_cyclic_steady_state():
     periods, and at the even slicer's 127 instants at strobe 19 the mean, the lowest 1 and the
     highest 0 within 0.1 mV (the module's text: the two grids' steps meet within 30 uV, the
     edges' first-order terms beyond 24 UI, the lines across a UI and between rows). The pulses
-    over 64 UI that the loops took before lay 6 to 17 mV low there (the note "Model: the loop
-    model's far pad")."""
+    over 64 UI that the loops took before lay 6 to 17 mV low there (the note "Model: the far pad
+    that the loops decide on, and its cyclic steady state")."""
     codes, g, v = _cyclic()
     ui = M.lane.ui
     seq = np.tile(SEQ, (fp.TAIL_UI + 4 * 127) // 127 + 1)

@@ -48,9 +48,10 @@ y > trip(trim) + slicer offset. A strobe moved past a bit's edge samples the nei
 Levels. centre_trim, slicer_clean and centre_strobe decide on what training sends, a cyclic
 PRBS7: there the far pad and the CTLE's output are their cyclic steady state in closed form
 (LinkModel.dq_far_cyclic: one period's source through H_far at the period's harmonics; y the
-same through H_n: y_cyclic), read at the 127 instants n ui + tau (levels). The far pad's
-superposition (rx_word's) on a long PRBS7 stream meets it within 0.1 mV at the instants
-(tests/test_model_loop.py).
+same through H_n: y_cyclic), read at the 127 instants n ui + tau (levels). On a long PRBS7
+stream rx_word's far pad meets it within 0.1 mV (tests/test_model_farpad.py) and its CTLE output
+within 0.25 mV (tests/test_model_loop.py; 0.21 mV at most at tt, ss and ff: the note "Model: the
+far pad that the loops decide on, and its cyclic steady state").
 
 centre_trim: over the 127 windows of a cyclic PRBS7, the trim (a float, beyond TRIM_MIN..TRIM_MAX
 when out of range) whose threshold lies midway between the lowest 1 and the highest 0 at that
