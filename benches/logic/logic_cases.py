@@ -17,17 +17,21 @@ Cases:
                  each slicer's trim within one code of the model's centre, each strobe within one
                  code of the centre of the model's error-free strobe window, then 256 mission
                  words (4096 bits a DQ bit, 2048 a slicer) error-free on all 8
-- offset_bits:   bit 2's receive path offset by +150 mV referred to the pad, bit 5's by -150 mV
-                 (a DC offset of each one's CTLE input, both slicers alike, as a pair of CTLE
-                 tails 50 mV apart in threshold gives: the loop model's input_offsets_v), the
-                 other bits as in training. On the model first: at the reset vref with trims 0
-                 no strobe code is error-free at either (so the old lock at vref 70 % alone never
-                 locks them), while vref 30 (bit 2) or 110 (bit 5) has some. Then from reset to
-                 done: bit 2 locked at vref 30 (tries 4..7), bit 5 at 110 (tries 8..11), the
-                 others at 70; every bit trained, its registers true to the search's arithmetic,
-                 every slicer error-free at its codes over two PRBS7 periods and centred as in
-                 training (trim within one code of the model's own centre, strobe within one
-                 code of the window's), then 256 mission words error-free on all 8
+- offset_bits:   bits 1 and 2's receive paths offset by +200 and +150 mV referred to the pad, bits
+                 5 and 6's by -150 and -200 mV (a DC offset of each one's CTLE input, both
+                 slicers alike, as a pair of CTLE tails far apart in threshold gives: the loop
+                 model's input_offsets_v; +-200 mV is about 4 sigma of the trim-0 offset at the
+                 pad), the other bits as in training. On the model first: at the reset vref with
+                 trims 0 no strobe code is error-free at bits 1 and 6 (so the old lock at vref
+                 70 % alone never locks them), while vref 30 (bit 1) or 110 (bit 6) has some.
+                 Then from reset to done: bit 1 locked at vref 30 (tries 4..7), bit 6 at 110
+                 (tries 8..11), the unoffset bits at 70, bits 2 and 5 at any try (at +-150 mV the
+                 loop model's eye, over the channel's whole tail, can still be open at vref 70:
+                 docs/notes/slicer-wide-trim.md); every bit trained, its registers true to the
+                 search's arithmetic, every slicer error-free at its codes over two PRBS7 periods
+                 and centred as in training (trim within one code of the model's own centre,
+                 strobe within one code of the window's), then 256 mission words error-free on
+                 all 8
 - open_zq:       an open ZQ resistor: the pull-up time-out ends the sequence with its status and
                  the error flag, within the time-out
 - bit_held_at_0: one bit received as zeros: that bit's status says no lock, the error flag and
@@ -68,8 +72,9 @@ TRAIN_TO = SETTINGS_RESET[TRAIN_TIMEOUT]
 MAX_DONE = PWRUP + 2 * ZQ_TO + TRAIN_TO + 64     # word clocks: every step at its time-out
 MISSION_WORDS_CHECKED = 256
 # the offset case: V at the bit's CTLE input, referred to the pad, and the vref of its lock tries
-OFFSET_BITS = {2: +0.150, 5: -0.150}
-OFFSET_LOCK_VREF = {2: 30, 5: 110}
+OFFSET_BITS = {1: +0.200, 2: +0.150, 5: -0.150, 6: -0.200}
+# the bits whose offset must need the lock's other vref codes (the premise, checked on the model)
+OFFSET_LOCK_VREF = {1: 30, 6: 110}
 
 
 def make_model(**kw):
@@ -555,14 +560,16 @@ def clean_strobes(model, k, lag, vref):
 
 @cocotb.test()
 async def offset_bits(dut):
-    """Bits 2 and 5 offset by +150 and -150 mV at the pad: they lock at vref 30 and 110, train
-    and are centred; the premise (no error-free strobe at vref 70, trims 0) checked on the model."""
+    """Bits 1, 2, 5 and 6 offset by +200, +150, -150 and -200 mV at the pad: every bit trains and is
+    centred; bits 1 and 6 lock at vref 30 and 110 (their premise, no error-free strobe at vref 70 with
+    trims 0, checked on the model), the others at whichever lock try first finds their eye (at
+    +-150 mV the loop model's eye, over the channel's whole tail, can still be open at vref 70)."""
     errors = []
     offs = [OFFSET_BITS.get(k, 0.0) for k in range(N_BITS)]
     model = with_input_offsets(make_model(), offs)
     premise = {}
-    for k, off in OFFSET_BITS.items():
-        v_lock = OFFSET_LOCK_VREF[k]
+    for k, v_lock in OFFSET_LOCK_VREF.items():
+        off = OFFSET_BITS[k]
         lag = refs.find_lag(model, k, v_lock)
         at70, at_lock = clean_strobes(model, k, lag, VREF_RESET), clean_strobes(model, k, lag, v_lock)
         premise[k] = {"offset_v": off, "clean_strobes_vref70": at70,
@@ -587,9 +594,10 @@ async def offset_bits(dut):
         r = res[k]
         dut._log.info(f"offset: bit {k}: {r}")
         want = {30: 1, 110: 2}.get(OFFSET_LOCK_VREF.get(k), 0)     # the tries' group: 70, 30, 110
-        check(r["lock_try"] // 4 == want,
-              f"offset: bit {k} locked at try {r['lock_try']}, not at tries {4 * want}.."
-              f"{4 * want + 3}", errors)
+        if k in OFFSET_LOCK_VREF or k not in OFFSET_BITS:
+            check(r["lock_try"] // 4 == want,
+                  f"offset: bit {k} locked at try {r['lock_try']}, not at tries {4 * want}.."
+                  f"{4 * want + 3}", errors)
         check_search(k, r, errors, "offset")
         if r["result"] != 2:
             refs_out.append({})
