@@ -110,6 +110,50 @@ benches/ctle_ac.sp, which loads the CTLE with both slicers, ran its operating po
 stepping alone (gminsteps=0). With the new cell it failed at ff (source stepping failed,
 timestep too small). With gmin stepping allowed first, it ran in 3 s; the deck says so.
 
+## What the trim does not reach, and the probes' moves
+
+On the mismatch bench's samples the eye at the slicer's input is taller than on the nominal
+circuit where the sample's CTLE has more gain (seed 2 at tt: 0.714 against 0.62, a 241 mV eye on
+the transistors, 268 mV on its model), and the trims' reach shrinks where its output common mode is
+lower (0.518 V: 0.89 of the figures' reach). On such a sample no vref code holds all four edges,
+and the probes move apart: the search then meets the two edges at two vref codes again, with the
+error of the former search in proportion to their distance. The logic's moves (2 codes for the
+first four, then 4, at most 12) are the note "Logic: the search of the 7-bit trim", its section
+on the probes' reach.
+
 ## Figures
 
-To follow: the mismatch bench, the logic bench and the lane on the new cell and search.
+Runs by hand on 2026-12-21 (UTC), `benches/mismatch/mismatch.py --corner C --run build/runs/X`
+(transistor schematic for the trips and the eyes; the training the RTL on each sample's model),
+`benches/lane/lane.py --corner C`, `benches/logic/logic.py` (the RTL on the tt model):
+
+| run | what it had | slicer_offset_mv tt / ss / ff | mismatch-free circuit's residual (mV) | bits failed |
+|---|---|---|---|---|
+| the CI run of ec66820 | the former trim and search | 9.78 / 12.58 / 9.70 | -4.5 / -8.1 / -4.2 | 0 / 0 / 0 |
+| mm1, 16:09 | the 7-bit trim, both edges at one vref, 8 moves of 2 codes | 48.46 / 60.58 / 23.08 | -10.3 / -10.6 / -10.2 | 2 / 2 / 0 |
+| mm2 (tt), 17:03 | with the model's far pad made to match the transistors' (the note "Model: the far pad's channel, the tx's edges and the start") and three periods of run-in in the eye's stream | 46.53 (tt) | -6.8 | 2 |
+| mm3, 17:48 | with the moves of 2 then 4 codes (at most 12), the upper probe following a moved lower one, and the loop and sample models on the far pad over the channel's whole tail (the note "Model: the loops' far pad over the channel's whole tail") | 12.14 / 9.35 / 16.43 | -3.4 / -3.1 / -3.6 | 0 / 0 / 0 |
+
+In mm3, 39, 40 and 38 of the 40 slicers lie within 12 mV at tt, ss and ff (residual mean -2.8 /
+-2.7 / -5.0 mV, sigma 3.5 / 4.9 / 3.9 mV); the largest residuals sit on the samples whose CTLE
+offset is largest and whose training moved vref the furthest (seed 3: -55 mV of CTLE offset at tt,
+-62 at ff, vref 85: -12.1 mV at tt, -16.4 mV at ff), where the gap between the transistors' eye
+centre and the sample model's is largest (10.3 mV at tt, 14.3 at ff, against about 3 mV for the
+mismatch-free circuit): the sample models took each sample's CTLE transfer at the DAC's code 70
+and moved it along pad - vref, while the transistors' transfer at a vref 60 mV higher is another
+curve (seed 3's at its trained vref lies +14.9 and -12.0 mV off the moved curve at u = -0.2 and
++0.2 V). The note "Mismatch bench: the sample's CTLE at its own vref" takes that up.
+
+The logic bench (RTL on the tt model, 17:59 UTC, `logic.py --run build/runs/logic-m4`): 10 cases,
+0 failures. The training case's trims within 0.85 codes of the model's centre; the offset case
+(bits at +200, +150, -150 and -200 mV at the pad) trains every bit, the +-200 mV bits lock at vref
+30 and 110, and every slicer lies within one code of its model's centre (bit 1, +200 mV: -4 and 0
+against -4.48 and +0.06; bit 6, -200 mV: -1 and +2 against -0.58 and +2.49). Training from reset
+to done: 1682 word clocks (2.10 us) on the training case, 10615 on the offset case.
+
+The lane at tt, ss and ff (16:35 and 17:06 UTC, on the logic as it was before the loop model's far
+pad and the probes' second rule; transistor schematic, 256 bits compared): 0 errors at each
+corner; the CTLE-output eye 219.6 / 183.5 / 209.4 mV and 0.83 / 0.83 / 0.88 UI; energy 0.66 /
+0.58 / 0.76 pJ/bit; model against lane 0.9 / 1.8 / 4.9 % (height) and 0.6 / 2.7 / 2.9 % (width);
+each slicer's threshold less its eye's centre at its sampling instants, on the transistors -9.6 /
+-6.9 / -11.5 mV (even) and on the model -1.2 / -8.3 / -7.4 mV.
