@@ -46,8 +46,8 @@ A quarter of the stage's deviation from a line over the probes' whole range (the
 380 mV from vref, since a linear stage widens the coarse window to about 49 codes) is out of reach
 here: the pad's high level is VDDQ, which is the core supply, at the input device's gate, so its
 drain must stay within a threshold of VDDQ, and the CTLE's own bench puts the gain 2.5 dB down at
-vref + 210 mV at tt and 5.7 dB at ff 95 C (the note "CTLE DC bench: the vectors saved before a
-reset", its figures). Removing only the even part does not do it either.
+vref + 210 mV at tt and 5.7 dB at ff 95 C (the note "CTLE DC bench: a `reset` in the code loop dropped the saved Vdsat vectors", its
+figures). Removing only the even part does not do it either.
 
 ## The choice: the trim that acts at the slicer's input takes both edges at one vref
 
@@ -132,7 +132,7 @@ Runs by hand on 2026-12-21 (UTC), `benches/mismatch/mismatch.py --corner C --run
 | the CI run of ec66820 | the former trim and search | 9.78 / 12.58 / 9.70 | -4.5 / -8.1 / -4.2 | 0 / 0 / 0 |
 | mm1, 16:09 | the 7-bit trim, both edges at one vref, 8 moves of 2 codes | 48.46 / 60.58 / 23.08 | -10.3 / -10.6 / -10.2 | 2 / 2 / 0 |
 | mm2 (tt), 17:03 | with the model's far pad made to match the transistors' (the note "Model: the far pad's channel, the tx's edges and the start") and three periods of run-in in the eye's stream | 46.53 (tt) | -6.8 | 2 |
-| mm3, 17:48 | with the moves of 2 then 4 codes (at most 12), the upper probe following a moved lower one, and the loop and sample models on the far pad over the channel's whole tail (the note "Model: the loops' far pad over the channel's whole tail") | 12.14 / 9.35 / 16.43 | -3.4 / -3.1 / -3.6 | 0 / 0 / 0 |
+| mm3, 17:48 | with the moves of 2 then 4 codes (at most 12), the upper probe following a moved lower one, and the loop and sample models on the far pad over the channel's whole tail (the note "Model: the far pad that the loops decide on, and its cyclic steady state") | 12.14 / 9.35 / 16.43 | -3.4 / -3.1 / -3.6 | 0 / 0 / 0 |
 
 In mm3, 39, 40 and 38 of the 40 slicers lie within 12 mV at tt, ss and ff (residual mean -2.8 /
 -2.7 / -5.0 mV, sigma 3.5 / 4.9 / 3.9 mV); the largest residuals sit on the samples whose CTLE
