@@ -46,8 +46,8 @@ A quarter of the stage's deviation from a line over the probes' whole range (the
 380 mV from vref, since a linear stage widens the coarse window to about 49 codes) is out of reach
 here: the pad's high level is VDDQ, which is the core supply, at the input device's gate, so its
 drain must stay within a threshold of VDDQ, and the CTLE's own bench puts the gain 2.5 dB down at
-vref + 210 mV at tt and 5.7 dB at ff 95 C (the note "CTLE DC bench: a `reset` in the code loop dropped the saved Vdsat vectors", its
-figures). Removing only the even part does not do it either.
+vref + 210 mV at tt and 5.7 dB at ff 95 C (the note "CTLE DC bench: a `reset` in the code loop
+dropped the saved Vdsat vectors", its figures). Removing only the even part does not do it either.
 
 ## The choice: the trim that acts at the slicer's input takes both edges at one vref
 
