@@ -342,6 +342,12 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
     # MOS capacitors (dly_cell) give the first direct Newton step of the operating point a singular
     # matrix; gmin stepping from the start reaches the same point (docs/notes/strobe-moscap-singular.md)
     L.append(".option noopiter")
+    # 1 Tohm from every node to ground, which reaches the BSIM-CMG thermal nodes (#t) that the cards
+    # (shmod = 0) leave all but floating: with the slicer's 7-bit trim the lane at ss stopped 22.9 ns
+    # in on "singular matrix: check node n.xrx.xslo.nvar_n6#t" (a 64-fin trim varactor;
+    # docs/notes/slicer-wide-trim.md, as docs/notes/vref-singular-thermal-node.md found for the vref
+    # benches); 1 nA at 1 V moves no figure the lane prints
+    L.append(".option rshunt=1e12")
     # The integration method and tolerances of the step in use (lane.toml [run], or its
     # [fallback]; docs/notes/lane-cost.md): the trapezoidal rule for the run, Gear for the
     # fallback. In the lane's bring-up the trapezoidal rule's step collapsed

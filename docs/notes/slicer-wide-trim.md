@@ -110,6 +110,16 @@ benches/ctle_ac.sp, which loads the CTLE with both slicers, ran its operating po
 stepping alone (gminsteps=0). With the new cell it failed at ff (source stepping failed,
 timestep too small). With gmin stepping allowed first, it ran in 3 s; the deck says so.
 
+## A third: a trim varactor's thermal node in the lane at ss
+
+The lane at ss (`benches/lane/lane.py --corner ss`, 2026-12-21 18:30 UTC, on the codes vref 80,
+trims -3 and -3, strobe 17) stopped 22.9 ns into its 26.9 ns transient on `singular matrix: check
+node n.xrx.xslo.nvar_n6#t`: the thermal node of the odd slicer's 64-fin varactor on dn, which the
+kit's cards (shmod = 0) leave all but floating, as the note "vref_dac benches: \"singular matrix\"
+on a BSIM-CMG thermal node" found for the vref benches. The same lane with the codes of an hour
+before (vref 79, trims -4) had run through. Fix, as there: `.option rshunt=1e12` in the lane's
+deck (1 Tohm from every node to ground).
+
 ## What the trim does not reach, and the probes' moves
 
 On the mismatch bench's samples the eye at the slicer's input is taller than on the nominal
