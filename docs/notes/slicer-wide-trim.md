@@ -115,8 +115,8 @@ timestep too small). With gmin stepping allowed first, it ran in 3 s; the deck s
 The lane at ss (`benches/lane/lane.py --corner ss`, 2026-12-21 18:30 UTC, on the codes vref 80,
 trims -3 and -3, strobe 17) stopped 22.9 ns into its 26.9 ns transient on `singular matrix: check
 node n.xrx.xslo.nvar_n6#t`: the thermal node of the odd slicer's 64-fin varactor on dn, which the
-kit's cards (shmod = 0) leave all but floating, as the note "vref_dac benches: \"singular matrix\"
-on a BSIM-CMG thermal node" found for the vref benches. The same lane with the codes of an hour
+kit's cards (shmod = 0) leave all but floating, as the note titled vref_dac benches: "singular matrix"
+on a BSIM-CMG thermal node found for the vref benches. The same lane with the codes of an hour
 before (vref 79, trims -4) had run through. Fix, as there: `.option rshunt=1e12` in the lane's
 deck (1 Tohm from every node to ground).
 
