@@ -296,9 +296,21 @@ FGI = _ideal_with_curve()
 VIN = np.array(FGI.ctle_dc_vin_v)
 
 
-def _rx(shift=0.0, e=0.0, o=0.0, scale=1.0, vref=0.0):
-    """A sample whose CTLE is the ideal one with an input offset `shift` (y = u - shift)."""
-    return mm.SampleRx(tuple(float(x) for x in VIN - shift), e, o, scale, vref)
+CODES3 = (0, mm.VREF_RESET_CODE, mm.VREF_CODES - 1)
+
+
+def _rx(shift=0.0, e=0.0, o=0.0, scale=1.0, vref=0.0, codes=CODES3):
+    """A sample whose CTLE is the ideal one with an input offset `shift` (y = u - shift) at every
+    vref code measured."""
+    curve = tuple(float(x) for x in VIN - shift)
+    return mm.SampleRx(codes, (curve,) * len(codes), e, o, scale, vref)
+
+
+def _family(curves, e=0.0, o=0.0, scale=1.0, vref=0.0):
+    """A sample measured at the codes of {code: y on VIN}."""
+    codes = tuple(sorted(curves))
+    return mm.SampleRx(codes, tuple(tuple(float(x) for x in curves[c]) for c in codes), e, o,
+                       scale, vref)
 
 
 def test_shift_curve_and_balance_known_answers():
@@ -314,8 +326,71 @@ def test_shift_curve_and_balance_known_answers():
         mm.ctle_balance(u, y, 0.2)
 
 
+def test_vref_interp_known_answer():
+    # gain 0.5 at vref 0.40 V, 0.7 at 0.50 V, both through 0 at u = 0; at 0.425 V (w = 0.25),
+    # each read at the same pad voltage: 0.75 * 0.5 (u + 0.025) + 0.25 * 0.7 (u - 0.075)
+    # = 0.55 u - 3.75 mV (at each u instead: 0.55 u; w the other way round: 0.65 u - 36.25 mV;
+    # the shifts' sign swapped: 0.55 u + 3.75 mV)
+    u = np.linspace(-0.2, 0.2, 201)
+    y = mm.vref_interp(u, [0.40, 0.50], [0.5 * u, 0.7 * u], 0.425)
+    inner = np.abs(u) <= 0.1
+    assert y[inner] == pytest.approx((0.55 * u - 0.00375)[inner], abs=1e-12)
+    assert y[100] == pytest.approx(-0.00375, abs=1e-12)
+    # at a measured vref, its own curve; three vrefs: the two around x
+    assert mm.vref_interp(u, [0.40, 0.50], [0.5 * u, 0.7 * u], 0.50) == pytest.approx(0.7 * u)
+    y3 = mm.vref_interp(u, [0.30, 0.40, 0.50], [0.1 * u, 0.5 * u, 0.7 * u], 0.425)
+    assert y3 == pytest.approx(y, abs=1e-12)
+
+
+def test_vref_interp_exact_for_a_moved_curve_and_a_linear_one():
+    # a compressed curve that moves along u with vref (y(u; x) = f(u + x - 0.45)): exact at
+    # vrefs between the two measured; and one linear in vref at each pad voltage p = x + u,
+    # y = a(p) + x b(p), also exact (the shifts 10 and 30 mV are whole steps of the grid)
+    u = np.round(np.linspace(-0.4, 0.4, 401), 12)
+
+    def f(v):
+        return np.where(v < 0, v, 0.3 * v)
+
+    xa, xb, x = 0.40, 0.44, 0.41
+    y = mm.vref_interp(u, [xa, xb], [f(u + xa - 0.45), f(u + xb - 0.45)], x)
+    inner = np.abs(u) <= 0.35
+    assert y[inner] == pytest.approx(f(u + x - 0.45)[inner], abs=1e-12)
+
+    def fam(xx):
+        p = xx + u
+        return 0.6 * (p - 0.5) + xx * 0.5 * (p - 0.5) ** 2
+
+    y = mm.vref_interp(u, [xa, xb], [fam(xa), fam(xb)], x)
+    assert y[inner] == pytest.approx(fam(x)[inner], abs=1e-12)
+
+
+def test_vref_interp_refuses_garbled_input():
+    u = np.linspace(-0.2, 0.2, 21)
+    ok = [0.5 * u, 0.7 * u]
+    with pytest.raises(mm.MismatchError, match="outside"):
+        mm.vref_interp(u, [0.40, 0.50], ok, 0.51)
+    with pytest.raises(mm.MismatchError, match="outside"):
+        mm.vref_interp(u, [0.40, 0.50], ok, math.nan)
+    with pytest.raises(mm.MismatchError, match="rise strictly"):
+        mm.vref_interp(u, [0.50, 0.40], ok, 0.45)
+    with pytest.raises(mm.MismatchError, match="two measured"):
+        mm.vref_interp(u, [0.40], ok[:1], 0.40)
+    with pytest.raises(mm.MismatchError, match="shape"):
+        mm.vref_interp(u, [0.40, 0.50], [0.5 * u, 0.7 * u[:-1]], 0.45)
+    with pytest.raises(mm.MismatchError, match="shape"):
+        mm.vref_interp(u, [0.40, 0.50, 0.60], ok, 0.45)
+    bad = 0.7 * u
+    bad[3] = math.nan
+    with pytest.raises(mm.MismatchError, match="finite"):
+        mm.vref_interp(u, [0.40, 0.50], [0.5 * u, bad], 0.45)
+    with pytest.raises(mm.MismatchError, match="rise"):
+        mm.vref_interp(u[::-1], [0.40, 0.50], ok, 0.45)
+
+
 def test_sample_figures_curve_table_and_offsets():
-    fs, off = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
+    m = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
+    fs, off = m.fg, m.offsets
+    assert m.boost == 3
     assert fs.ctle_dc_vout_v[3] == pytest.approx(tuple(VIN - 0.05), abs=1e-12)
     assert fs.ctle_dc_vout_v[0] == FGI.ctle_dc_vout_v[0]            # other codes untouched
     # the table scaled about trim 0, the slicers' trips at trim 0 as offsets against it
@@ -323,30 +398,64 @@ def test_sample_figures_curve_table_and_offsets():
     assert fs.slicer_trip_v[64 - 8] == pytest.approx(-0.5 * 0.080)
     assert off.even == pytest.approx((0.020,)) and off.odd == pytest.approx((-0.010,))
     assert off.ctle == (0.0,)
-    # a vref 10 mV high: the stage sees u - 0.01 for the model's u
-    fs, _ = mm.sample_figures(FGI, 3, _rx(0.0, vref=0.010))
-    assert np.array(fs.ctle_dc_vout_v[3])[200] == pytest.approx(-0.010, abs=1e-12)
+    # a vref 10 mV high: the stage sees u - 0.01 for the model's u, at every code
+    m = mm.sample_figures(FGI, 3, _rx(0.0, vref=0.010))
+    assert np.array(m.fg.ctle_dc_vout_v[3])[200] == pytest.approx(-0.010, abs=1e-12)
+    for code in (0, 33, 70, 127):
+        assert m.curve(code).vout[200] == pytest.approx(-0.010, abs=1e-12)
+
+
+def test_sample_model_curve_between_the_codes_measured():
+    # offsets 0 at codes 0 and 70, 40 mV at code 110, 20 mV again at 127: at code 90 (w = 0.5 on
+    # the figures' vref) 20 mV, at 80 10 mV, at 35 none, at 118 (w = 8/17 from 110) 30.59 mV
+    m = mm.sample_figures(FGI, 3, _family({0: VIN, 70: VIN, 110: VIN - 0.040, 127: VIN - 0.020}))
+    for code, s in ((90, 0.020), (80, 0.010), (35, 0.0), (110, 0.040),
+                    (118, 0.040 - 0.020 * 8 / 17)):
+        assert m.curve(code).vout[150:251] == pytest.approx(VIN[150:251] - s, abs=1e-12)
+    # the reset code's curve is the one measured there, and the figures carry it
+    assert m.curve(70).vout == pytest.approx(VIN, abs=1e-12)
+    assert m.fg.ctle_dc_vout_v[3] == pytest.approx(tuple(VIN), abs=1e-12)
+    for bad in (-1, 128, 70.0, True):
+        with pytest.raises(mm.MismatchError):
+            m.curve(bad)
 
 
 def test_model_pad_known_answers():
-    fs, off = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
+    m = mm.sample_figures(FGI, 3, _rx(0.05, 0.020, -0.010, 0.5))
     v70 = FGI.vref_frac[70] * FGI.vdd
     # even at trim 0: y = 0.020 at u = 0.070; at trim +4: 0.020 + 0.020, u = 0.090
-    assert mm.model_pad(fs, 3, off, "even", 70, 0) == pytest.approx(v70 + 0.070, abs=1e-9)
-    assert mm.model_pad(fs, 3, off, "even", 70, 4) == pytest.approx(v70 + 0.090, abs=1e-9)
+    assert mm.model_pad(m, "even", 70, 0) == pytest.approx(v70 + 0.070, abs=1e-9)
+    assert mm.model_pad(m, "even", 70, 4) == pytest.approx(v70 + 0.090, abs=1e-9)
     # odd at trim -6: y = -0.010 - 0.030, u = 0.010
-    assert mm.model_pad(fs, 3, off, "odd", 70, -6) == pytest.approx(v70 + 0.010, abs=1e-9)
+    assert mm.model_pad(m, "odd", 70, -6) == pytest.approx(v70 + 0.010, abs=1e-9)
+    # the curve at the code asked: 40 mV of offset at code 110, 20 at code 90
+    m = mm.sample_figures(FGI, 3, _family({0: VIN, 70: VIN, 110: VIN - 0.040, 127: VIN}))
+    v90 = FGI.vref_frac[90] * FGI.vdd
+    assert mm.model_pad(m, "even", 90, 0) == pytest.approx(v90 + 0.020, abs=1e-9)
+    assert mm.model_pad(m, "odd", 70, 0) == pytest.approx(v70, abs=1e-9)
     with pytest.raises(mm.MismatchError, match="outside"):
-        fs, off = mm.sample_figures(FGI, 3, _rx(0.0, 0.39, 0.0, 1.0))
-        mm.model_pad(fs, 3, off, "even", 70, 63)
+        m = mm.sample_figures(FGI, 3, _rx(0.0, 0.39, 0.0, 1.0))
+        mm.model_pad(m, "even", 70, 63)
 
 
 def test_sample_figures_refuses_garbled_models():
     import dataclasses
-    for bad in (mm.SampleRx(tuple(VIN[:-1]), 0.0, 0.0, 1.0),              # off the grid
-                mm.SampleRx(tuple(np.r_[VIN[:200], VIN[199:400]]), 0.0, 0.0, 1.0),  # flat
-                mm.SampleRx(tuple(np.r_[VIN[:-1], np.nan]), 0.0, 0.0, 1.0),
-                mm.SampleRx(tuple(VIN), 0.0, math.inf, 1.0),
+    ok = tuple(float(x) for x in VIN)
+    flat = tuple(float(x) for x in np.r_[VIN[:200], VIN[199:400]])
+    nan = tuple(float(x) for x in np.r_[VIN[:-1], np.nan])
+    for bad in (mm.SampleRx(CODES3, (ok, tuple(VIN[:-1]), ok), 0.0, 0.0, 1.0),  # off the grid
+                mm.SampleRx(CODES3, (ok, ok, flat), 0.0, 0.0, 1.0),            # flat at one code
+                mm.SampleRx(CODES3, (nan, ok, ok), 0.0, 0.0, 1.0),
+                mm.SampleRx(CODES3, (ok, ok), 0.0, 0.0, 1.0),                  # a curve missing
+                mm.SampleRx(CODES3, (ok, ok, ok, ok), 0.0, 0.0, 1.0),
+                mm.SampleRx(CODES3, (ok, ok, ()), 0.0, 0.0, 1.0),
+                mm.SampleRx((), (), 0.0, 0.0, 1.0),
+                mm.SampleRx((70,), (ok,), 0.0, 0.0, 1.0),                      # one code
+                mm.SampleRx(CODES3, (ok, ok, ok), 0.0, math.inf, 1.0),
+                _rx(codes=(0, 70, 120)), _rx(codes=(10, 70, 127)),             # short of 0..127
+                _rx(codes=(0, 60, 127)),                                       # no reset code
+                _rx(codes=(0, 70, 70, 127)), _rx(codes=(0, 127, 70)),
+                _rx(codes=(0, 70, 128)), _rx(codes=(0.0, 70, 127)),
                 _rx(scale=0.0), _rx(scale=-1.0), _rx(vref=0.5)):
         with pytest.raises(mm.MismatchError):
             mm.sample_figures(FGI, 3, bad)
@@ -354,10 +463,20 @@ def test_sample_figures_refuses_garbled_models():
         mm.sample_figures(dataclasses.replace(FGI, ctle_dc_vin_v=(), ctle_dc_vout_v=()), 3, _rx())
     with pytest.raises(mm.MismatchError):
         mm.sample_figures(FGI, 4, _rx())
-    with pytest.raises(mm.MismatchError, match="missing or bad"):
-        mm.SampleRx.from_json({"vout_v": [0.0], "trip0_e_v": 0.0, "scale": 1.0})
     rx = _rx(0.01, 0.002, -0.003, 0.9, 0.001)
     assert mm.SampleRx.from_json(rx.to_json()) == rx
+    # a saved model with an entry missing or garbled, or of one code (the form before the
+    # models held several: one curve, no codes)
+    old = {"vout_v": list(ok), "trip0_e_v": 0.0, "trip0_o_v": 0.0, "scale": 1.0,
+           "vref_shift_v": 0.0}
+    good = rx.to_json()
+    for bad in (old, {**old, "codes": [70]}, {**good, "codes": [0, 70.5, 127]},
+                {**good, "codes": [0, True, 127]}, {**good, "vout_v": [[0.0, "x"]]},
+                {**good, "codes": "0,70,127"},
+                {k: v for k, v in good.items() if k != "vout_v"},
+                {k: v for k, v in good.items() if k != "trip0_o_v"}):
+        with pytest.raises(mm.MismatchError, match="missing or bad"):
+            mm.SampleRx.from_json(bad)
 
 
 def _base_ideal():
@@ -412,7 +531,8 @@ def test_sample_loop_takes_the_curve_at_each_instant():
     # sits at vref +-210 mV at the eye's centre, so the levels are +63 and -210 mV and the
     # centre -73.5 mV, trim -7.35 (10 mV steps), whatever the transitions before
     vout = tuple(float(u if u < 0 else 0.3 * u) for u in VIN)
-    sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, mm.SampleRx(vout, 0.0, 0.0, 1.0))])
+    sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, _family({0: vout, 70: vout,
+                                                                127: vout}))])
     from vepod.model.settings import Codes
     strobe = int(round(16 - BASE.lane.sampling(Codes(15, 15, 3, 70, 0, 0, 16))["d_e"]
                        * BASE.lane.ui / 3e-12))
@@ -420,6 +540,35 @@ def test_sample_loop_takes_the_curve_at_each_instant():
     assert np.max(y0) == pytest.approx(-0.210, abs=2e-3)
     assert np.min(y1) == pytest.approx(0.063, abs=2e-3)
     assert sl.centre_trim(0, "odd", 70, strobe) == pytest.approx(-7.35, abs=0.25)
+
+
+def test_sample_loop_takes_the_curve_at_the_vref_code():
+    # offsets 0 at codes 0 and 70 and 40 mV at code 110 (y = u - 0.04): at code 90 the model's
+    # curve is y = u - 0.020, so its centre lies 20 mV lower than the mismatch-free one's at the
+    # same code, 2 trims of 10 mV, and its levels 20 mV lower; at code 70 it is the
+    # mismatch-free one
+    fam = _family({0: VIN, 70: VIN, 110: VIN - 0.040, 127: VIN - 0.040})
+    sl = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, _rx()), mm.sample_figures(FGI, 3, fam)])
+    for slicer in (0, 1):
+        c0 = sl.centre_trim(0, slicer, 90, 16)
+        assert sl.centre_trim(1, slicer, 90, 16) == pytest.approx(c0 - 2.0, abs=1e-6)
+        assert sl.centre_trim(1, slicer, 70, 16) == pytest.approx(sl.centre_trim(0, slicer, 70, 16),
+                                                                abs=1e-6)
+    y1a, y0a = sl.levels(0, 0, 90, 16)
+    y1b, y0b = sl.levels(1, 0, 90, 16)
+    assert y1b == pytest.approx(y1a - 0.020, abs=1e-9)
+    assert y0b == pytest.approx(y0a - 0.020, abs=1e-9)
+    # its decisions at code 90 are those of a sample measured with y = u - 0.020 at every code
+    same = mm.SampleLoop(BASE, [mm.sample_figures(FGI, 3, _rx(0.020))])
+    from vepod.prbs import prbs7
+    bits = list(np.tile(prbs7(127).astype(int), 2)[:160])
+    for args in ((90, 0, 0, 16), (90, -5, 3, 16), (90, 3, -4, 18)):
+        assert list(sl.rx_word(1, bits, *args)) == list(same.rx_word(0, bits, *args))
+    with pytest.raises(mm.MismatchError, match="SampleModel"):
+        mm.SampleLoop(BASE, [(FGI, None)])
+    m4 = mm.sample_figures(FGI, 2, _rx())
+    with pytest.raises(mm.MismatchError, match="boost"):
+        mm.SampleLoop(BASE, [m4])
 
 
 def test_model_sweep_is_the_figures_grid():

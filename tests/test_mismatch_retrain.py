@@ -15,8 +15,12 @@ spec.loader.exec_module(rt)
 FIGURES = ROOT / "benches" / "mismatch" / "figures"
 
 
+RX = {"codes": [0, 70, 127], "vout_v": [[-0.1, 0.0, 0.1]] * 3, "trip0_e_v": 0.001,
+      "trip0_o_v": -0.002, "scale": 1.0, "vref_shift_v": 0.0}
+
+
 def _saved(n_runs=2, figures=FIGURES / "tt.json"):
-    groups = [[{"seed": 8 * g + k, "rx": {"scale": 1.0}} for k in range(8)]
+    groups = [[{"seed": 8 * g + k, "rx": dict(RX)} for k in range(8)]
               for g in range(n_runs)]
     return {"figures": str(figures), "boost": 3, "out": "/elsewhere/training", "groups": groups}
 
@@ -52,11 +56,17 @@ def test_load_groups_refuses_a_garbled_configuration(tmp_path):
     p = tmp_path / "groups.json"
     p.write_text(json.dumps(_saved()))
     assert len(rt.load_groups(p)["groups"]) == 2
-    bad = [_saved(), _saved(), _saved(), _saved()]
+    bad = [_saved() for _ in range(7)]
     bad[0]["groups"][1] = bad[0]["groups"][1][:7]                 # 7 bits
     bad[1]["groups"][0][3]["seed"] = "3"                           # a seed that is text
     del bad[2]["groups"][0][0]["rx"]                               # no sample model
     del bad[3]["boost"]
+    # a sample model of one vref code (saved before the models held several), one whose curves
+    # are missing, and one with a code that is not an integer
+    bad[4]["groups"][1][2]["rx"] = {k: v for k, v in RX.items() if k != "codes"}
+    bad[4]["groups"][1][2]["rx"]["vout_v"] = [-0.1, 0.0, 0.1]
+    del bad[5]["groups"][0][5]["rx"]["vout_v"]
+    bad[6]["groups"][0][0]["rx"]["codes"] = [0, 70.5, 127]
     for doc in bad + [{"groups": []}]:
         p.write_text(json.dumps(doc))
         with pytest.raises(rt.RetrainError):

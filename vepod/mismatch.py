@@ -426,27 +426,82 @@ def eye_centre(t, y, instants, bits):
 # offset it: it moves its gain, its compression and its output common mode, and the common mode
 # sets the slicer's trim reach. The model of a sample below holds what the mismatch bench measured
 # on that sample's transistors:
-#   - its CTLE's DC transfer y(u), u = inp - vref, inn at the sample's vref at the reset code
-#     (VREF_RESET_CODE), on the figures' own grid (ctle_dc_vin_v): it takes the place of the
-#     figures' curve g at the boost code (the Hammerstein model's static curve,
-#     vepod/model/ctle.py), so the sample's CTLE offset,
-#     gain and compression all act before the filter, as they do in the stage; the filter's shape
-#     H(f)/H(0) stays the figures' one;
-#   - each slicer's trip point at trim 0, at the sample's CTLE output common mode (the bench's
-#     step 3), as that slicer's offset against the figures' trip at trim 0;
+#   - its CTLE's DC transfer y(u; vref), u = inp - vref: measured at several vref codes (the
+#     bench's step 2: inn held at the sample's vref at each code, inp = vref + u over the figures'
+#     own grid ctle_dc_vin_v), and at any other code taken between the two measured codes around
+#     it (vref_interp: linear in vref at each pad voltage). It takes the place of the figures'
+#     curve g at the boost code (the Hammerstein model's static curve, vepod/model/ctle.py) at
+#     the vref code the model is evaluated at, so the sample's CTLE offset, gain and compression
+#     act before the filter, as they do in the stage, and change with vref as the transistors'
+#     do; the filter's shape H(f)/H(0) stays the figures' one. A transfer measured at one code
+#     and moved along u for the others (the model before) was up to 15 mV off the transistors'
+#     at a trained vref 63 mV from the reset code's, at u = -0.2 V (seed 3, tt: the note
+#     "Mismatch bench: each sample's CTLE transfer at its own vref");
+#   - each slicer's trip point at trim 0, at the sample's CTLE output common mode at the reset
+#     code and u = 0 (the bench's step 3), as that slicer's offset against the figures' trip at
+#     trim 0;
 #   - the trim's reach at that common mode against the figures' (trim_scale): the sample's trip
 #     table is trip(0) + scale (table(t) - table(0));
-#   - its vref DAC's error at the reset code, taken as a shift of the curve (the same at every code).
+#   - its vref DAC's error at the reset code (VREF_RESET_CODE), taken as a shift of its vref at
+#     every code (0.000 mV in every run so far: the DAC's switches carry no DC current).
 # Everything else (channel, driver, strobe, ZQ, the far pad and the CTLE's filter) is the
 # figures' model. SampleLoop makes each bit's decisions from it as the Hammerstein model at the
 # sampling instant (its text), on the loop model's far pad.
 
+def vref_interp(vin, x_nodes, curves, x):
+    """The CTLE's DC transfer y(u) [V] at vref x [V], from the transfers curves[j] measured at vref
+    x_nodes[j] (rising strictly), each on the grid vin of u = inp - vref [V] (rising strictly):
+    between the two measured vrefs x_a <= x <= x_b around x, linear in vref at each pad voltage
+    inp = x + u:
+        y_x(u) = (1 - w) y_a(u + x - x_a) + w y_b(u + x - x_b),   w = (x - x_a) / (x_b - x_a)
+    each curve read between its points, and along its end steps beyond them (shift_curve). It is
+    exact for a transfer that moves along u with vref (the model that took one code for all) and
+    for one linear in vref at each pad voltage; at a measured vref it is that curve. Why at each
+    pad voltage and not at each u: over 20 samples, every 5 codes, at tt, ss and ff, the curves at
+    the codes between those measured every 10 codes were met within 0.98 mV this way and within
+    2.07 mV at each u, over u = +-0.2 V (the note "Mismatch bench: each sample's CTLE transfer at
+    its own vref"). Raises on a garbled grid or curve, or an x outside the measured vrefs."""
+    try:
+        u = np.asarray(vin, dtype=float)
+        xs = np.asarray(x_nodes, dtype=float)
+        ys = np.asarray(curves, dtype=float)
+    except (TypeError, ValueError):
+        raise MismatchError("the CTLE transfers or their vrefs are not arrays of one shape "
+                            "each") from None
+    _curve(u, u, "CTLE transfer's grid", "input")
+    if xs.ndim != 1 or xs.size < 2 or not np.all(np.isfinite(xs)):
+        raise MismatchError("the CTLE transfers need two measured vrefs or more, all finite")
+    if np.any(np.diff(xs) <= 0):
+        raise MismatchError("the measured vrefs do not rise strictly")
+    if ys.ndim != 2 or ys.shape != (xs.size, u.size):
+        raise MismatchError(f"the CTLE transfers must be one a measured vref ({xs.size}) on the "
+                            f"grid's {u.size} points, got the shape {ys.shape}")
+    if not np.all(np.isfinite(ys)):
+        raise MismatchError("a CTLE transfer holds a value that is not finite")
+    x = float(x)
+    if not (math.isfinite(x) and xs[0] - 1e-12 <= x <= xs[-1] + 1e-12):
+        raise MismatchError(f"vref {x:.6g} V lies outside the measured {xs[0]:.6g} to "
+                            f"{xs[-1]:.6g} V")
+    j = int(np.clip(np.searchsorted(xs, x, side="right") - 1, 0, xs.size - 2))
+    w = (x - xs[j]) / (xs[j + 1] - xs[j])
+    if w <= 0.0:
+        return ys[j].copy()
+    if w >= 1.0:
+        return ys[j + 1].copy()
+    return ((1.0 - w) * shift_curve(u, ys[j], xs[j] - x)
+            + w * shift_curve(u, ys[j + 1], xs[j + 1] - x))
+
+
 @dataclasses.dataclass(frozen=True)
 class SampleRx:
-    """A sample's receive side as its model takes it (the section's text). vout_v: y [V] on the
-    figures' ctle_dc_vin_v; trip0_e_v, trip0_o_v [V]: each slicer's trip at trim 0 at its input;
-    scale: the trim's reach against the figures' table; vref_shift_v [V]: the sample's vref at
-    the reset code less the figures'."""
+    """A sample's receive side as its model takes it (the section's text). codes: the vref codes
+    at which its CTLE was measured, rising strictly, from 0 to VREF_CODES - 1 (so that every code
+    the logic can set lies between two of them) and holding VREF_RESET_CODE; vout_v: one y [V] a
+    code, each on the figures' ctle_dc_vin_v, u = inp - the sample's vref at that code; trip0_e_v,
+    trip0_o_v [V]: each slicer's trip at trim 0 at its input; scale: the trim's reach against the
+    figures' table; vref_shift_v [V]: the sample's vref at the reset code less the figures' (the
+    sample's vref at every code is the figures' plus this)."""
+    codes: tuple
     vout_v: tuple
     trip0_e_v: float
     trip0_o_v: float
@@ -454,63 +509,133 @@ class SampleRx:
     vref_shift_v: float = 0.0
 
     def to_json(self):
-        return {"vout_v": list(self.vout_v), "trip0_e_v": self.trip0_e_v,
-                "trip0_o_v": self.trip0_o_v, "scale": self.scale,
+        return {"codes": list(self.codes), "vout_v": [list(v) for v in self.vout_v],
+                "trip0_e_v": self.trip0_e_v, "trip0_o_v": self.trip0_o_v, "scale": self.scale,
                 "vref_shift_v": self.vref_shift_v}
 
     @classmethod
     def from_json(cls, d):
         try:
-            return cls(tuple(float(x) for x in d["vout_v"]), float(d["trip0_e_v"]),
-                       float(d["trip0_o_v"]), float(d["scale"]), float(d["vref_shift_v"]))
+            codes, vout = d["codes"], d["vout_v"]
+            if not isinstance(codes, list) or not isinstance(vout, list) \
+                    or not all(isinstance(v, list) for v in vout):
+                raise TypeError("codes must be a list, vout_v a list of curves (one a code)")
+            if any(isinstance(c, bool) or not isinstance(c, int) for c in codes):
+                raise TypeError(f"the codes must be integers, got {codes!r}")
+            return cls(tuple(codes), tuple(tuple(float(x) for x in v) for v in vout),
+                       float(d["trip0_e_v"]), float(d["trip0_o_v"]), float(d["scale"]),
+                       float(d["vref_shift_v"]))
         except (KeyError, TypeError, ValueError) as exc:
             raise MismatchError(f"a sample's model with a missing or bad entry: {exc}") from None
 
 
+class SampleModel:
+    """One sample's model on the corner's figures (sample_figures builds it; the section's text).
+
+    fg       the figures with the sample's trip table, and at the boost code its CTLE curve at the
+             reset code (for a reader of the figures alone; the model's curve at a code is
+             curve(code))
+    offsets  its slicers' trips at trim 0 against that table (receiver.Offsets of one bit)
+    boost    the CTLE code its transfers were measured at
+    curve(code)  its CTLE's static curve at a vref code, on the model's u = pad - the figures'
+             vref at that code (a vepod.model.ctle.Curve on the figures' grid)"""
+
+    def __init__(self, fg, offsets, boost, rx):
+        self.fg = fg
+        self.offsets = offsets
+        self.boost = boost
+        self.rx = rx
+        self._vin = fg.array("ctle_dc_vin_v")
+        self._x = np.array([fg.vref_frac[c] * fg.vdd for c in rx.codes], dtype=float)
+        self._y = np.array(rx.vout_v, dtype=float)
+        self._curves = {}
+
+    def curve(self, code):
+        """The sample's CTLE curve at vref code `code` (0 .. VREF_CODES - 1): its transfers
+        between the measured codes around it (vref_interp, at the figures' vref of each code),
+        moved by its vref's shift onto the model's u."""
+        from vepod.model import ctle as mct
+        vref_code_pins(code)                          # an integer code in range, or raises
+        code = int(code)
+        if code not in self._curves:
+            y = vref_interp(self._vin, self._x, self._y, self.fg.vref_frac[code] * self.fg.vdd)
+            # the model's u is pad - vref(code) with the figures' vref; the sample's vref is
+            # vref_shift higher, so its stage sees u - shift
+            if self.rx.vref_shift_v != 0.0:
+                y = shift_curve(self._vin, y, self.rx.vref_shift_v)
+            if np.any(np.diff(y) <= 0):
+                raise MismatchError(f"the sample's CTLE transfer at vref code {code} does not "
+                                    f"rise strictly")
+            self._curves[code] = mct.Curve(vin=self._vin, vout=y)
+        return self._curves[code]
+
+
 def sample_figures(fg, boost, rx):
-    """(BlockFigures, receiver.Offsets of one bit): the figures with the sample's CTLE curve at the
-    boost code and its trip table, and the slicers' offsets against that table (the section's
-    text). Raises on a curve off the figures' grid, not finite or not rising strictly, a scale
-    that is not positive, or a table that then does not rise."""
+    """The SampleModel of one sample: the figures with its trip table, its slicers' offsets against
+    that table and its CTLE's transfers at the measured vref codes (the section's text). Raises on
+    codes that are not integers rising strictly from 0 to VREF_CODES - 1 through VREF_RESET_CODE,
+    a curve missing or off the figures' grid, not finite or not rising strictly, a scale that is
+    not positive, or a vref shift off the grid."""
     from vepod.model import receiver as rcv
     if isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost <= 3:
         raise MismatchError(f"boost code must be 0..3, got {boost!r}")
     if not fg.has_ctle_dc:
         raise MismatchError("the figures hold no CTLE DC transfer to take a sample's in place of")
     vin = fg.array("ctle_dc_vin_v")
-    y = np.asarray(rx.vout_v, dtype=float)
-    if y.shape != vin.shape:
-        raise MismatchError(f"the sample's CTLE transfer has {y.size} points, the figures' grid "
-                            f"{vin.size}")
+    codes = list(rx.codes)
+    for c in codes:
+        vref_code_pins(c)                             # each an integer 0 .. VREF_CODES - 1
+    if len(codes) < 2 or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise MismatchError(f"the sample's vref codes must rise strictly, two or more: {codes}")
+    if codes[0] != 0 or codes[-1] != VREF_CODES - 1:
+        raise MismatchError(f"the sample's vref codes {codes} do not span the DAC's 0 .. "
+                            f"{VREF_CODES - 1}: a code beyond them would have no curve")
+    if VREF_RESET_CODE not in codes:
+        raise MismatchError(f"the sample's vref codes {codes} leave out the reset code "
+                            f"{VREF_RESET_CODE}, where its trips and offsets were measured")
+    if len(rx.vout_v) != len(codes):
+        raise MismatchError(f"{len(rx.vout_v)} CTLE transfers for {len(codes)} vref codes")
+    ys = []
+    for c, v in zip(codes, rx.vout_v):
+        y = np.asarray(v, dtype=float)
+        if y.shape != vin.shape:
+            raise MismatchError(f"the sample's CTLE transfer at vref code {c} has {y.size} "
+                                f"points, the figures' grid {vin.size}")
+        if not np.all(np.isfinite(y)):
+            raise MismatchError(f"the sample's CTLE transfer at vref code {c} holds a value that "
+                                f"is not finite")
+        if np.any(np.diff(y) <= 0):
+            raise MismatchError(f"the sample's CTLE transfer at vref code {c} does not rise "
+                                f"strictly")
+        ys.append(y)
     vals = (rx.trip0_e_v, rx.trip0_o_v, rx.scale, rx.vref_shift_v)
-    if not (np.all(np.isfinite(y)) and all(math.isfinite(v) for v in vals)):
+    if not all(math.isfinite(v) for v in vals):
         raise MismatchError("a sample's model holds a value that is not finite")
-    if np.any(np.diff(y) <= 0):
-        raise MismatchError("the sample's CTLE transfer does not rise strictly")
     if not rx.scale > 0:
         raise MismatchError(f"the trim's scale must be positive, got {rx.scale}")
-    # the model's u is pad - vref(code) with the figures' vref; the sample's vref is vref_shift
-    # higher, so its stage sees u - shift
-    if rx.vref_shift_v != 0.0:
-        if abs(rx.vref_shift_v) > 0.25 * (vin[-1] - vin[0]):
-            raise MismatchError(f"a vref shift of {rx.vref_shift_v * 1e3:.1f} mV is off the grid")
-        y = shift_curve(vin, y, rx.vref_shift_v)
-        if np.any(np.diff(y) <= 0):
-            raise MismatchError("the shifted CTLE transfer does not rise strictly")
+    if abs(rx.vref_shift_v) > 0.25 * (vin[-1] - vin[0]):
+        raise MismatchError(f"a vref shift of {rx.vref_shift_v * 1e3:.1f} mV is off the grid")
     tab = fg.array("slicer_trip_v")
     t0 = float(tab[-TRIM_MIN])                    # the trip at trim 0
     new_tab = t0 + rx.scale * (tab - t0)
+    y0 = ys[codes.index(VREF_RESET_CODE)]
+    if rx.vref_shift_v != 0.0:
+        y0 = shift_curve(vin, y0, rx.vref_shift_v)
+        if np.any(np.diff(y0) <= 0):
+            raise MismatchError("the shifted CTLE transfer does not rise strictly")
     vout = [list(v) for v in fg.ctle_dc_vout_v]
-    vout[boost] = [float(v) for v in y]
+    vout[boost] = [float(v) for v in y0]
     src = dict(fg.sources)
     src["ctle_dc_vout_v, slicer_trip_v"] = ("a mismatch sample's model: its transistors' CTLE DC "
-                                            "transfer and trim-0 trips (vepod/mismatch.py)")
+                                            "transfer at the reset vref code and trim-0 trips "
+                                            "(vepod/mismatch.py; its curve at each vref code is "
+                                            "SampleModel.curve)")
     fs = dataclasses.replace(fg, ctle_dc_vout_v=tuple(tuple(v) for v in vout),
                              slicer_trip_v=tuple(float(v) for v in new_tab),
                              sources=tuple(src.items()))
     off = rcv.Offsets(ctle=(0.0,), even=(float(rx.trip0_e_v) - t0,),
                       odd=(float(rx.trip0_o_v) - t0,))
-    return fs, off
+    return SampleModel(fs, off, boost, rx)
 
 
 def shift_curve(vin, vout, du):
@@ -526,18 +651,19 @@ def shift_curve(vin, vout, du):
     return out
 
 
-def model_pad(fg_s, boost, offsets, slicer, code, trim):
-    """The pad voltage [V] at which the model of a sample (sample_figures) puts a slicer's
-    threshold at a vref code and trim, through its CTLE's DC curve: vref + g^-1(thr)."""
-    from vepod.model import ctle as mct
+def model_pad(model, slicer, code, trim):
+    """The pad voltage [V] at which the model of a sample (a SampleModel) puts a slicer's
+    threshold at a vref code and trim, through its CTLE's DC curve at that code:
+    vref + g_code^-1(thr)."""
     from vepod.model import receiver as rcv
-    off = (offsets.even, offsets.odd)[0 if slicer in (0, "even") else 1][0]
-    thr = rcv.trip(fg_s, trim) + off
-    curve = mct.curve(fg_s, boost)
+    off = (model.offsets.even, model.offsets.odd)[0 if slicer in (0, "even") else 1][0]
+    thr = rcv.trip(model.fg, trim) + off
+    curve = model.curve(code)
     if not curve.vout[0] <= thr <= curve.vout[-1]:
         raise MismatchError(f"a threshold of {thr * 1e3:.1f} mV lies outside the sample's CTLE "
-                            f"transfer")
-    return rcv.vref_frac(fg_s, code) * fg_s.vdd + float(curve.inverse(np.array([thr]))[0])
+                            f"transfer at vref code {code}")
+    return rcv.vref_frac(model.fg, code) * model.fg.vdd \
+        + float(curve.inverse(np.array([thr]))[0])
 
 
 def ctle_balance(vin, vout, y_ref):
@@ -561,13 +687,14 @@ class SampleLoop:
            (vepod/model/farpad.py: every bit sent, with the tx's run-dependent edges, over the
            channel's whole tail) and its CTLE's filter, which every bit shares (a sample's
            mismatch is on the receive side alone)
-    bits   [(BlockFigures, receiver.Offsets of one bit)], one a bit (sample_figures)
+    bits   [SampleModel], one a bit (sample_figures), each measured at base's boost code
 
     How a decision is made (module's text, the model of a sample): as LoopModel decides (its
     module's text, "Decisions"), the Hammerstein model at the sampling instant, with the sample's
-    own curve g_k (its transistors' DC transfer, which takes the sample's CTLE offset, gain and
-    compression before the filter), its vref and its trip table:
-        y(t) = sum_i h_i g_k(v(t - i dt) - v_ref)
+    own curve g_k,c at the vref code c evaluated (its transistors' DC transfer at that vref,
+    SampleModel.curve, which takes the sample's CTLE offset, gain and compression before the
+    filter as they are at that vref), its vref and its trip table:
+        y(t) = sum_i h_i g_k,c(v(t - i dt) - v_ref(c))
     v the far pad of the bits sent, h the CTLE's taps; levels and centre_trim take the far pad's
     and the CTLE's cyclic steady state on PRBS7 in closed form (LoopModel.y_cyclic). A
     mismatched stage compresses one side, so its rising and falling transitions' responses part
@@ -577,7 +704,6 @@ class SampleLoop:
     offsets (sample_figures)."""
 
     def __init__(self, base, bits):
-        from vepod.model import ctle as mct
         if not bits:
             raise MismatchError("a sample loop needs one bit or more")
         self.base = base
@@ -585,13 +711,16 @@ class SampleLoop:
         self.n_bits = len(bits)
         self.latency_bits = base.latency_bits
         self.tau = base.tau
-        self.figs = []
-        self.curves = []
-        for fs, off in bits:
-            if off.n_bits != 1:
+        self.models = []
+        for m in bits:
+            if not isinstance(m, SampleModel):
+                raise MismatchError("each bit takes a SampleModel (sample_figures)")
+            if m.offsets.n_bits != 1:
                 raise MismatchError("each bit takes the offsets of one bit")
-            self.figs.append((fs, off))
-            self.curves.append(mct.curve(fs, base.boost))
+            if m.boost != base.boost:
+                raise MismatchError(f"a sample measured at boost {m.boost}, the loop model "
+                                    f"trains at {base.boost}")
+            self.models.append(m)
         self._cyc = {}
 
     def _bit(self, bit):
@@ -601,16 +730,17 @@ class SampleLoop:
         return int(bit)
 
     def _stage(self, k, vref):
-        """g_k of the far pad at a vref code: the sample's curve on pad - v_ref (its vref_frac)."""
-        fs = self.figs[k][0]
-        v_ref = fs.vref_frac[vref] * fs.vdd
-        c = self.curves[k]
+        """g_k,c of the far pad at vref code c: the sample's curve at that code on pad - v_ref
+        (its vref_frac)."""
+        m = self.models[k]
+        v_ref = m.fg.vref_frac[vref] * m.fg.vdd
+        c = m.curve(vref)
         return lambda v: c(v - v_ref)
 
     def _threshold(self, k, s, trim):
         from vepod.model import receiver as rcv
-        fs, off = self.figs[k]
-        return rcv.trip(fs, trim) + (off.even, off.odd)[s][0]
+        m = self.models[k]
+        return rcv.trip(m.fg, trim) + (m.offsets.even, m.offsets.odd)[s][0]
 
     def zq_compare(self, sel, u, w):
         return self.base.zq_compare(sel, u, w)
@@ -646,6 +776,6 @@ class SampleLoop:
         from vepod.model import receiver as rcv
         from vepod.model.loop import _slicer
         y1, y0 = self.levels(bit, slicer, vref, strobe)
-        fs, off = self.figs[self._bit(bit)]
+        m = self.models[self._bit(bit)]
         centre = 0.5 * (float(np.min(y1)) + float(np.max(y0)))
-        return rcv.trim_of(fs, centre - (off.even, off.odd)[_slicer(slicer)][0])
+        return rcv.trim_of(m.fg, centre - (m.offsets.even, m.offsets.odd)[_slicer(slicer)][0])

@@ -28,7 +28,19 @@ At each corner, for every sample (and the mismatch-free circuit):
     (ctle_dc_vin_v: -400 .. +400 mV in 2 mV steps at every corner so far), since each sample's
     transfer then takes the place of the figures' curve in its model (step 5), and the training's
     vref probes put the pad up to about 300 mV from vref; after training, -240 .. +240 mV in 4 mV
-    steps (only the trip points' referral to the pad needs it).
+    steps (only the trip points' referral to the pad and step 6's check of the models need it).
+    Before training the same sweep also runs at the other vref codes of CTLE_CODES (every 10
+    codes from 0 to 120, and 127: 14 codes with the reset code), one deck of all samples a code,
+    inn at the figures' vref at the code plus the sample's own shift at the reset code (its DAC's
+    error; no DAC deck at those codes: on 20 samples at tt and ff, the DAC at 17 codes from 0 to
+    127 was within 0.003 mV of that, and at ss code 20 one sample's DAC met "singular matrix"),
+    because a sample's transfer does not just move along u when vref moves: between code 70 and
+    code 88 (+63 mV) seed 3's moves by +14.9 mV at u = -0.2 V and -12.0 mV at +0.2 V at tt, and
+    between codes 70 and 0 by up to 117 mV (the note "Mismatch bench: each sample's CTLE transfer
+    at its own vref"). Its model takes the transfer at any code between the two measured around
+    it, linear in vref at each pad voltage (vepod/mismatch.py vref_interp): every 10 codes, the
+    curves measured at the codes in between (every 5) were met within 0.98 mV over u = +-0.2 V,
+    at tt, ss and ff on 20 samples. The 13 added decks cost about 4 CPU s each (3 to 5 s).
  3. Trip points at each slicer's own input, trim 0: as benches/slicer_trip.sp does: the
     differential input held static around the common mode (the sample's CTLE output common mode
     at u = 0, from step 2), through 500 ohm x rscale on each side (the CTLE's load resistors, its
@@ -77,6 +89,11 @@ At each corner, for every sample (and the mismatch-free circuit):
     by up to 120 mV at tt; vepod/mismatch.py trim_scale, from the mismatch-free slicer's span over
     trims -16..+16 at two common modes). A trip outside its window fails the bench (at tt the
     scaled prediction was within 2.1 mV, the unscaled one 11 mV: docs/notes/mismatch-bench.md).
+    The check of the models' curves (printed, no row judges it): each point's model curve at its
+    trained vref code (SampleModel.curve, from step 2's codes) against its transistors' transfer
+    from this step's sweep at the same pad voltages (inn at its DAC's value at that code), the
+    largest difference over u = +-200 mV (ctle_model_err_trained_mv; the same for the reset
+    code's curve moved along u, the model before, ctle_reset_curve_err_trained_mv).
  7. The eye each slicer sees, at the same codes (the specification's "centre of the eye it sees").
     Once a run, beside the training (no sample is in it): DQ's far pad on the transistors for a
     cyclic PRBS7 stream of 528 bits (mm.eye_stream: three whole periods, 381 bits, as a run-in,
@@ -115,22 +132,24 @@ At each corner, for every sample (and the mismatch-free circuit):
     (vepod/mismatch.py eye_centre): its lowest '1' and highest '0', their midpoint the centre; an
     eye with no opening is counted (eye_closed_count) and its midpoint still taken.
 
-The model of a sample (vepod/mismatch.py, SampleRx, sample_figures, SampleLoop): the loop model's
-figures with the sample's own CTLE DC transfer (step 2, on the figures' grid) in place of the
-figures' curve at the boost code, so that its CTLE offset, gain and compression act before the
-filter as in the stage; its slicers' trim-0 trips (step 3) as their offsets; the figures' trim
-table scaled for its CTLE output common mode (trim_scale, as step 6's windows); its vref's error at
-code 70 (0.000 mV in every run so far: the DAC's switches carry no DC current). The mismatch-free
-circuit's model is built the same way from its own sweeps (within the figures' check, below). Each
-decision is the Hammerstein model evaluated at the slicer's sampling instant, as the loop model
-decides (vepod/model/loop.py: the far pad by superposition of every bit sent, with the tx's
-run-dependent edges, over the channel's whole tail; the sample's curve applied at each instant;
-the CTLE's filter as taps), and its levels (SampleLoop.levels) the same in their cyclic steady
-state on PRBS7, in closed form. A superposition of pulses taken through the curve closed one side
-of a mismatched stage's eye by up to 122 mV against its transistors (the notes "Slicer offset,
-attempt 2" and "Slicer offset, attempt 3"). Printed for each sample: ctle_offset_in_mv (where its
-CTLE's transfer crosses the mismatch-free one's y at u = 0), ctle_gain (its slope there), ctle_cm_v
-(its output common mode at u = 0) and model_trim_scale.
+The model of a sample (vepod/mismatch.py, SampleRx, sample_figures, SampleModel, SampleLoop): the
+loop model's figures with the sample's own CTLE DC transfer at the vref code evaluated (step 2's
+sweeps at the codes of CTLE_CODES, on the figures' grid, and between them linear in vref at each pad
+voltage: SampleModel.curve) in place of the figures' curve at the boost code, so that its CTLE
+offset, gain and compression act before the filter as in the stage, and as they are at that vref;
+its slicers' trim-0 trips (step 3) as their offsets; the figures' trim table scaled for its CTLE
+output common mode at the reset code (trim_scale, as step 6's windows); its vref's error at code 70
+(0.000 mV in every run so far: the DAC's switches carry no DC current), the same at every code. The
+mismatch-free circuit's model is built the same way from its own sweeps (within the figures' check,
+below, at the reset code). Each decision is the Hammerstein model evaluated at the slicer's sampling
+instant, as the loop model decides (vepod/model/loop.py: the far pad by superposition of every bit
+sent, with the tx's run-dependent edges, over the channel's whole tail; the sample's curve at the
+vref code applied at each instant; the CTLE's filter as taps), and its levels (SampleLoop.levels)
+the same in their cyclic steady state on PRBS7, in closed form. A superposition of pulses taken
+through the curve closed one side of a mismatched stage's eye by up to 122 mV against its
+transistors (the notes "Slicer offset, attempt 2" and "Slicer offset, attempt 3"). Printed for each
+sample: ctle_offset_in_mv (where its CTLE's transfer crosses the mismatch-free one's y at u = 0),
+ctle_gain (its slope there), ctle_cm_v (its output common mode at u = 0) and model_trim_scale.
 
 The residual (the figure slicer_offset_mv; the specification's measurement "mismatch"): for each
 slicer of each sample, both at its own input (the CTLE's differential output): its trip point at
@@ -197,8 +216,12 @@ probe moves and lock retries over the samples (train_probe_moves, train_bits_pro
 train_bits_lock_retried; per sample trained_reason, trained_lock_try, trained_moves_up and
 trained_moves_dn, vref_train_bit's status and WIN_PROBE), the eyes'
 figures (eye_closed_count, eye_opening_min_mv), each sample's seed, offsets, codes, trip points,
-eyes and residuals, the checks, and the cost (mismatch_cpu_s, the bench and its children; of it,
-mismatch_far_pad_cpu_s and mismatch_eye_decks_cpu_s, step 7's decks). Writes
+eyes and residuals, the models' curves against the transistors' at the trained codes
+(ctle_model_codes, the codes measured; ctle_model_err_trained_max_mv and its worst seed,
+ctle_reset_curve_err_trained_max_mv; per point ctle_model_err_trained_mv and
+ctle_reset_curve_err_trained_mv), the checks, and the cost (mismatch_cpu_s, the bench and its
+children; of it, mismatch_far_pad_cpu_s and mismatch_eye_decks_cpu_s, step 7's decks, and
+mismatch_ctle_codes_cpu_s, step 2's sweeps at the codes beside the reset code). Writes
 mismatch.json in the run folder (scripts/plot_mismatch.py plots it).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
@@ -224,7 +247,7 @@ for p in (ROOT, ROOT / "benches" / "logic", HERE):
         sys.path.insert(0, str(p))
 
 from vepod import mismatch as mm                      # noqa: E402
-from vepod.bench import BenchError, Env, run_text     # noqa: E402
+from vepod.bench import BenchError, Env, cpu_ledger, run_text     # noqa: E402
 from vepod.model.figures import TRIM_MAX, TRIM_MIN   # noqa: E402
 
 N_SAMPLES = 20
@@ -238,6 +261,10 @@ INSTANCES = [("ctle", "ctle"), ("even", "slicer"), ("odd", "slicer"), ("vref", "
 PRE = {"lo": -0.128, "hi": 0.128, "n": 9}              # trip search at trim 0 (0.5 mV)
 POST_HALF, POST_N = 0.008, 6                           # around the predicted trip (0.25 mV)
 U_SWEEP = (-0.240, 0.240, 0.004)                       # the CTLE's DC sweep of inp - vref
+# the vref codes of step 2's sweeps before training (the samples' models: the module's text): every
+# 10 codes and the last, the reset code among them
+CTLE_CODES = tuple(range(0, VREF_CODES, 10)) + (VREF_CODES - 1,)
+CTLE_CHECK_U = 0.200     # step 6's check of the models' curves at the trained codes, over +-u
 CHECK_TRIMS = (-16, 16)                                # the mismatch-free deck's trim checks
 CM_LOW = 0.12                                          # ... also this far below its common mode
 TMAX = ("2p", "1p")                                    # the trials' largest step; 1 ps if 2 fails
@@ -852,6 +879,23 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     vref0 = dac_run(env, samples, {s.tag: VREF_CODE0 for s in samples}, "dac_pre", n_work)
     ct0 = ctle_run(env, samples, vref0, boost, "ctle_pre", model_sweep(fg))
     cm0 = {t: float(np.interp(0.0, c[0], c[2])) for t, c in ct0.items()}
+    # the same sweep at the other codes of CTLE_CODES, one deck of all samples a code, inn at the
+    # figures' vref at the code plus the sample's shift at the reset code (its DAC's error; the
+    # module's text, step 2)
+    shift0 = {t: vref0[t] - fg.vref_frac[VREF_CODE0] * fg.vdd for t in vref0}
+
+    def sweep_at(c):
+        with cpu_ledger() as led:
+            out = ctle_run(env, samples, {t: fg.vref_frac[c] * fg.vdd + shift0[t] for t in vref0},
+                           boost, f"ctle_pre_c{c:03d}", model_sweep(fg))
+        return out, sum(x for _, x in led)
+
+    extra = [c for c in CTLE_CODES if c != VREF_CODE0]
+    if VREF_CODE0 not in CTLE_CODES:
+        fail(f"the CTLE's sweep codes {CTLE_CODES} leave out the reset code {VREF_CODE0}")
+    swept = run_all([(lambda c=c: sweep_at(c)) for c in extra], n_work)
+    ct_codes = {VREF_CODE0: ct0, **{c: r[0] for c, r in zip(extra, swept)}}
+    ctle_codes_cpu = sum(r[1] for r in swept)
 
     def pre_specs(s):
         sp = [(k, k, 0, PRE["lo"], PRE["hi"], PRE["n"], cm0[s.tag]) for k in ("even", "odd")]
@@ -908,7 +952,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     off, rx, fig_s = {}, {}, {}
     for s in samples:
         rx[s.seed] = mm.SampleRx(
-            vout_v=tuple(float(v) for v in ct0[s.tag][1]),
+            codes=CTLE_CODES,
+            vout_v=tuple(tuple(float(v) for v in ct_codes[c][s.tag][1]) for c in CTLE_CODES),
             trip0_e_v=float(trips0[s.tag]["even"]), trip0_o_v=float(trips0[s.tag]["odd"]),
             scale=mm.trim_scale(cm0[s.tag], *span_cm["cm"], *span_cm["span"]),
             vref_shift_v=float(vref0[s.tag] - fg.vref_frac[VREF_CODE0] * fg.vdd))
@@ -1010,8 +1055,25 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     # how far the transistor trim moved each slicer against its sample model's trim table (the
     # figures' table scaled for the common mode at the reset vref code)
     trim_err = [trips1[p.tag][k] - trips0[pre_tag[p.tag]][k]
-                - (rcv.trip(fig_s[p.seed][0], pcodes[p.tag][k]) - rcv.trip(fig_s[p.seed][0], 0))
+                - (rcv.trip(fig_s[p.seed].fg, pcodes[p.tag][k]) - rcv.trip(fig_s[p.seed].fg, 0))
                 for p in points for k in ("even", "odd")]
+    # each point's model curve at its trained vref code (SampleModel.curve, between the codes
+    # measured before training) against its transistors' transfer there (this step's sweep, inn
+    # at its DAC's value at that code), over u = +-CTLE_CHECK_U; and the same for the curve that
+    # the model took before it held several codes: the reset code's moved along u
+    ctle_err, ctle_err_reset = {}, {}
+    for p in points:
+        c = pcodes[p.tag]["vref"]
+        u1, y1 = ct1[p.tag][0], ct1[p.tag][1]
+        win = np.abs(u1) <= CTLE_CHECK_U + 1e-9
+        um = vref1[p.tag] + u1[win] - fg.vref_frac[c] * fg.vdd     # the model's u at those pads
+        try:
+            ym = fig_s[p.seed].curve(c)(um)
+        except mm.MismatchError as exc:
+            fail(f"the model of {p.tag} at vref code {c}: {exc}")
+        y70 = mct.curve(fig_s[p.seed].fg, boost)(um)               # the reset code's curve
+        ctle_err[p.tag] = float(np.max(np.abs(ym - y1[win])))
+        ctle_err_reset[p.tag] = float(np.max(np.abs(y70 - y1[win])))
 
     # --- the eye each slicer sees at its trained codes (the module's text, "The eye"): each
     # point's CTLE on the far pad, read at the slicer's own instants at its strobe code; the
@@ -1051,9 +1113,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     # on the model), and whether some vref code lets both trims reach that target (the trim's
     # range)
     def pad_model(seed, k, code, trim):
-        fs, of = fig_s[seed]
         try:
-            return mm.model_pad(fs, boost, of, k, code, trim)
+            return mm.model_pad(fig_s[seed], k, code, trim)
         except mm.MismatchError as exc:
             fail(f"the model of seed {seed}, {k} slicer at vref {code}, trim {trim}: {exc}")
 
@@ -1062,8 +1123,8 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     for s in sam:
         c = codes[s.seed]
         cb = nominal[c["bit"]]
-        fs, of = fig_s[s.seed]
-        g_s = mct.curve(fs, boost)
+        ms = fig_s[s.seed]
+        fs, of = ms.fg, ms.offsets
         worst_need = []
         for k in ("even", "odd"):
             target = pad_model(0, k, cb["vref"], cb[k])
@@ -1072,7 +1133,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
             need = []
             for k, o in (("even", of.even[0]), ("odd", of.odd[0])):
                 cbk = pad_model(0, k, cb["vref"], cb[k])
-                y = float(g_s(np.array([cbk - fs.vref_frac[v] * fs.vdd]))[0]) - o
+                y = float(ms.curve(v)(np.array([cbk - fs.vref_frac[v] * fs.vdd]))[0]) - o
                 need.append(abs(rcv.trim_of(fs, y)))
             worst_need.append(max(need))
         cover.append(float(TRIM_MAX) - min(worst_need))
@@ -1158,12 +1219,19 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
     printer("pad_threshold_vs_nominal_model_worst_mv", mm.worst(allm)[1] * 1e3)
     printer("pad_threshold_vs_nominal_model_gap_worst_mv", mm.worst(pth_gap)[1] * 1e3)
     printer("trim_cover_margin_min_codes", min(cover))
+    printer("ctle_model_codes", len(CTLE_CODES))
+    worst_ct = max(points, key=lambda p: ctle_err[p.tag])
+    printer("ctle_model_err_trained_max_mv", ctle_err[worst_ct.tag] * 1e3)
+    printer("ctle_model_err_trained_worst_seed", worst_ct.seed)
+    printer("ctle_reset_curve_err_trained_max_mv", max(ctle_err_reset.values()) * 1e3)
     mid = -TRIM_MIN
     printer("trim_range_input_mv", min(tab[-1] - tab[mid], tab[mid] - tab[0]) * 1e3)
     printer("trim_step_input_max_mv", step_in * 1e3)
     printer("trim_step_pad_max_mv", step_in / h0 * 1e3)
 
     def eye_lines(tag, prefix=""):
+        printer(f"{prefix}ctle_model_err_trained_mv", ctle_err[tag] * 1e3)
+        printer(f"{prefix}ctle_reset_curve_err_trained_mv", ctle_err_reset[tag] * 1e3)
         for k in ("even", "odd"):
             e, c = eyes[tag][k], k[0]
             printer(f"{prefix}trip_{c}_mv", trips1[tag][k] * 1e3)
@@ -1225,6 +1293,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                                     + ru_s.ru_stime, 1))
     printer("mismatch_far_pad_cpu_s", round(far_cpu, 1))
     printer("mismatch_eye_decks_cpu_s", round(eye_cpu, 1))
+    printer("mismatch_ctle_codes_cpu_s", round(ctle_codes_cpu, 1))
 
     def eye_json(tag):
         return {k: {"trip_v": trips1[tag][k], "lowest_one_v": eyes[tag][k].lowest_one_v,
@@ -1236,6 +1305,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
 
     record = {
         "corner": env.corner, "vt_sigma_v": sigma, "boost": boost, "figures": str(fpath),
+        "ctle_codes": list(CTLE_CODES),
         "seeds": [s.seed for s in sam],
         "nominal": {"trip_pre_v": trips0[nom.tag], "pad_pre_v": tpad0[nom.tag],
                     "vref_pre_v": vref0[nom.tag],
@@ -1260,7 +1330,9 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
                      "trim_cover_margin_codes": cover[i]}
                     for i, s in enumerate(sam)],
         "checks": {"dvt_v": dvt, "figures_v": chk, "fell_back": fell_back, "span_cm": span_cm,
-                   "read_late": list(LATE), "eye_closed": closed},
+                   "read_late": list(LATE), "eye_closed": closed,
+                   "ctle_model_err_trained_v": ctle_err,
+                   "ctle_reset_curve_err_trained_v": ctle_err_reset},
         "eye": {"zq_u": base.u, "zq_w": base.w, "run_in_bits": timing.first,
                 "bits_read": int(timing.read_bits.size), "window_s": [timing.t0, timing.t1]},
         "slicer_offset_v": abs(w), "slicer_offset_pad_v": abs(w_pad),
@@ -1268,7 +1340,7 @@ def run_mismatch(env, printer, n_samples=N_SAMPLES, workers=None, check_path=0, 
         "pad_threshold_vs_nominal_v": abs(wp),
         "cost": {"wall_s": wall, "cpu_s": ru_c.ru_utime + ru_c.ru_stime + ru_s.ru_utime
                  + ru_s.ru_stime, "logic_wall_s": logic_wall, "far_pad_cpu_s": far_cpu,
-                 "eye_decks_cpu_s": eye_cpu},
+                 "eye_decks_cpu_s": eye_cpu, "ctle_codes_cpu_s": ctle_codes_cpu},
     }
     (env.run / "mismatch.json").write_text(json.dumps(record, indent=1) + "\n")
     return record

@@ -4,12 +4,13 @@ on the sample models that a run of the bench saved, with the logic (rtl/) as it 
 
 A run of the mismatch bench writes RUN/training/groups.json (the corner's block figures, the boost
 code, and for each training run the 8 bits' samples: seed and model, vepod.mismatch.SampleRx,
-measured on that run's transistors) and RUN/training/group_G.json (what the logic found then).
-This script builds the logic (benches/logic/harness.py) and runs benches/mismatch/train_case.py on
-those same models again: no transistor is simulated, so a change of the search can be tried on the
-samples that the bench measured. The figures file is the one that groups.json names, unless
---figures gives another (it must hold the same corner; the saved path may have been regenerated
-since the run, so a replay names the file it took).
+measured on that run's transistors: its CTLE's DC transfers at several vref codes among them) and
+RUN/training/group_G.json (what the logic found then). This script builds the logic
+(benches/logic/harness.py) and runs benches/mismatch/train_case.py on those same models again: no
+transistor is simulated, so a change of the search can be tried on the samples that the bench
+measured. The figures file is the one that groups.json names, unless --figures gives another (it
+must hold the same corner; the saved path may have been regenerated since the run, so a replay names
+the file it took).
 
 Prints `name = value`:
     runs, bits                       training runs, and the bits they trained (samples and the
@@ -69,7 +70,10 @@ def groups_path(arg):
 
 
 def load_groups(path):
-    """The saved configuration {figures, boost, out, groups}; raises on a garbled one."""
+    """The saved configuration {figures, boost, out, groups}; raises on a garbled one, and on a
+    sample model that vepod.mismatch.SampleRx does not read (one saved before the models held
+    their CTLE's transfer at several vref codes among them)."""
+    from vepod import mismatch as mm
     try:
         cfg = json.loads(pathlib.Path(path).read_text())
         groups = cfg["groups"]
@@ -85,6 +89,10 @@ def load_groups(path):
                     raise ValueError(f"run {g}: a seed that is not an integer: {b['seed']!r}")
                 if not isinstance(b["rx"], dict):
                     raise ValueError(f"run {g}, seed {b['seed']}: no sample model")
+                try:
+                    mm.SampleRx.from_json(b["rx"])
+                except mm.MismatchError as exc:
+                    raise ValueError(f"run {g}, seed {b['seed']}: {exc}") from None
     except (ValueError, KeyError, TypeError) as e:
         raise RetrainError(f"{path}: not a saved training ({e})") from e
     return cfg

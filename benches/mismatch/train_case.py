@@ -4,16 +4,17 @@ mismatch bench (benches/mismatch/mismatch.py, step 5 of its text).
 Environment: VEPOD_MISMATCH_GROUPS, a JSON file {figures, boost, out, groups}: figures the block
 figures of the corner (vepod.model.figures), boost the CTLE code the bench measured at, out the
 folder written, groups a list of training runs, each 8 bits of {seed, rx}: rx the model of that
-bit's sample as vepod.mismatch.SampleRx holds it (its CTLE's DC transfer on the figures' grid, its
-slicers' trips at trim 0, the trim's scale at its common mode, its vref's shift), all measured by
-the bench on that sample's transistors. One cocotb test a run (train_group_<g>), in order, each
-from reset to done as benches/logic/loops_case.py runs the loops (benches/logic/tb.py's testbench
-and time-outs), on vepod.mismatch.SampleLoop: the lane, ZQ and boost codes of
-LoopModel.from_figures on those figures, each bit with its own sample's figures
-(vepod.mismatch.sample_figures). Each test writes out/group_<g>.json: {status, boost, bits} with
-bits[k] as tb.bit_results reads them, and, for a bit that trained, model_centre_e and
-model_centre_o: the sample model's centre_trim at the bit's vref and strobe (the model's own
-centre, a float code), to set beside the trims the logic found.
+bit's sample as vepod.mismatch.SampleRx holds it (its CTLE's DC transfers on the figures' grid at
+the vref codes measured, its slicers' trips at trim 0, the trim's scale at its common mode, its
+vref's shift), all measured by the bench on that sample's transistors. One cocotb test a run
+(train_group_<g>), in order, each from reset to done as benches/logic/loops_case.py runs the loops
+(benches/logic/tb.py's testbench and time-outs), on vepod.mismatch.SampleLoop: the lane, ZQ and
+boost codes of LoopModel.from_figures on those figures, each bit with its own sample's model
+(vepod.mismatch.sample_figures: a SampleModel, whose CTLE curve is the one at the vref code
+evaluated). Each test writes out/group_<g>.json: {status, boost, bits} with bits[k] as
+tb.bit_results reads them, and, for a bit that trained, model_centre_e and model_centre_o: the
+sample model's centre_trim at the bit's vref and strobe (the model's own centre, a float code), to
+set beside the trims the logic found.
 A test fails when the sequence did not reach done within its time-outs, a register could not be
 read or a sample's model could not be built; a bit whose training ended on an error is reported
 in the file for the bench to judge.
@@ -68,7 +69,7 @@ def _base():
 
 
 def _sample(seed, rx):
-    """The figures and offsets of one sample's model (built once a seed)."""
+    """One sample's model, a vepod.mismatch.SampleModel (built once a seed)."""
     from vepod import mismatch as mm
     base = _base()
     if seed not in _BASE["fig"]:
