@@ -167,3 +167,31 @@ corner; the CTLE-output eye 219.6 / 183.5 / 209.4 mV and 0.83 / 0.83 / 0.88 UI; 
 0.58 / 0.76 pJ/bit; model against lane 0.9 / 1.8 / 4.9 % (height) and 0.6 / 2.7 / 2.9 % (width);
 each slicer's threshold less its eye's centre at its sampling instants, on the transistors -9.6 /
 -6.9 / -11.5 mV (even) and on the model -1.2 / -8.3 / -7.4 mV.
+
+## Which pattern each sees, and what the byte's switching moves
+
+- The training's trials: the loop model (vepod/model/loop.py) has ideal rails and no neighbours,
+  so the logic centres each slicer on the eye of a quiet byte, in the blocks and lane benches'
+  loops, in the logic bench and, on each sample's model, in the mismatch bench.
+- The mismatch bench's figure (slicer_offset): its far pad is DQ alone on ideal supplies, so the
+  figure is taken on a quiet byte as well.
+- The lane's figures: the transistor lane runs the neighbours' pattern that the model finds worst
+  for its stream at that corner (inverted at tt, in phase at ss and ff in the runs above), whose
+  bounce moves both the levels and the slicers' instants.
+
+What that moves, on the model (LaneModel.margins_same_bits at the lane's codes of the runs above,
+each slicer's threshold less its eye's centre, even / odd, mV; vepod.measure.margin.centre_error;
+by a scratch script on the committed block figures, 2026-12-21 19:10 UTC):
+
+| | ideal rails | the neighbours' own phases | all in phase | all inverted |
+|---|---|---|---|---|
+| tt (vref 73, trims -3, strobe 17) | +0.5 / +0.1 | -1.1 / -1.5 | +1.6 / +1.1 | -2.1 / -1.7 |
+| ss (vref 80, trims -3, strobe 17) | -2.1 / -0.3 | -0.5 / +0.4 | -0.3 / +1.5 | -5.1 / -4.5 |
+| ff (vref 71, trims -1, strobe 9) | -0.4 / -0.9 | -3.7 / -3.2 | -6.2 / -5.9 | -0.0 / -0.8 |
+
+So on the quiet byte the trained slicers lie within about 2 mV of their eye's centre on the model
+at each corner, and the byte's switching moves that centre by up to 6 mV (ff, all in phase). The
+transistor lane at ff on that pattern put them 10.0 and 9.7 mV below its centre (the run of 18:30
+UTC), at tt on all inverted 5.0 and 5.4 mV, at ss on all in phase 0.3 and 0.1 mV above. A training
+that saw the byte's switching (the neighbours sending during the trials) would centre on that eye
+instead; it is not built.
