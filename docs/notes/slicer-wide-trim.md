@@ -161,12 +161,15 @@ The logic bench (RTL on the tt model, 17:59 UTC, `logic.py --run build/runs/logi
 against -4.48 and +0.06; bit 6, -200 mV: -1 and +2 against -0.58 and +2.49). Training from reset
 to done: 1682 word clocks (2.10 us) on the training case, 10615 on the offset case.
 
-The lane at tt, ss and ff (16:35 and 17:06 UTC, on the logic as it was before the loop model's far
-pad and the probes' second rule; transistor schematic, 256 bits compared): 0 errors at each
-corner; the CTLE-output eye 219.6 / 183.5 / 209.4 mV and 0.83 / 0.83 / 0.88 UI; energy 0.66 /
-0.58 / 0.76 pJ/bit; model against lane 0.9 / 1.8 / 4.9 % (height) and 0.6 / 2.7 / 2.9 % (width);
-each slicer's threshold less its eye's centre at its sampling instants, on the transistors -9.6 /
--6.9 / -11.5 mV (even) and on the model -1.2 / -8.3 / -7.4 mV.
+The lane at tt, ss and ff on the final logic and models (`lane.py --corner C`, 2026-12-21, tt and
+ff from 18:29 UTC, ss from 18:45 UTC with the deck's rshunt below; transistor schematic, 256 bits
+compared): 0 errors at each corner; the CTLE-output eye 216.0 / 181.2 / 210.0 mV and 0.83 / 0.83 /
+0.88 UI; energy 0.66 / 0.58 / 0.76 pJ/bit; model against lane 4.8 / 3.2 / 3.5 % (height) and 2.1
+/ 2.5 / 3.0 % (width); each slicer's threshold less its eye's centre at its sampling instants, on
+the transistors -5.0 and -5.4 / +0.3 and +0.1 / -10.0 and -9.7 mV (even and odd), on the model -2.1
+and -1.7 / -0.3 and +1.5 / -6.2 and -5.9 mV (its own lane waveform, the neighbours on the same
+pattern: the section below). The codes: vref 73, trims -3 / -3, strobe 17 at tt; 80, -3 / -3, 17 at
+ss; 71, -1 / -1, 9 at ff.
 
 ## Which pattern each sees, and what the byte's switching moves
 
