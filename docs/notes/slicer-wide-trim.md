@@ -92,6 +92,21 @@ including a bit offset by +150 mV and one by -150 mV at the pad (which then lock
 110), landed within 1.23 mV of its model's centre; with the kept +-121 mV, within 2.12 mV, four
 bits' lower probes moving once (so the RTL moves its probes by 2 codes, not 4).
 
+## The CTLE's tails' source resistors, judged again
+
+The tails' 100 ohm source resistors (circuits/rx/ctle.sp) were added to cut the trim-0 offset at
+the pad, which the training removes anyway; they cost the pad-side tail's headroom below vref. On
+the CTLE DC bench's corrected figures (the note "CTLE DC bench: a `reset` in the code loop dropped
+the saved Vdsat vectors"), the pad-side tail's smallest Vds - Vdsat over vref +-150 mV is -1.7 /
+-19.3 / +7.6 mV at tt / ss / ff with them and +21.2 / +0.5 / +35.0 mV without, and over +-210 mV
+-34.9 / -47.8 / -28.8 mV with them. Judged on what the training leaves: with both edges taken at
+one vref, the CTLE's compression no longer moves the trained slicer off its eye's centre (the
+figures below), so the headroom they cost does not reach the figure; judged on the offset they
+leave at trim 0, they keep the tails' share of it at the pad at 24.7 mV sigma against 38.1 mV
+without (tt, the note "Mismatch: what each device group adds"), which keeps a 4-sigma receive path
+within the lock's vref tries (+-140 mV about the reset code) and the DAC's range. They stay; the
+CTLE was not changed here.
+
 ## A design failure met on the way: the decode settling within a trial
 
 With one-fin inverters making the decode's complements, the step from code -1 to code 0 (the
