@@ -103,9 +103,11 @@ the saved Vdsat vectors"), the pad-side tail's smallest Vds - Vdsat over vref +-
 one vref, the CTLE's compression no longer moves the trained slicer off its eye's centre (the
 figures below), so the headroom they cost does not reach the figure; judged on the offset they
 leave at trim 0, they keep the tails' share of it at the pad at 24.7 mV sigma against 38.1 mV
-without (tt, the note "Mismatch: what each device group adds"), which keeps a 4-sigma receive path
-within the lock's vref tries (+-140 mV about the reset code) and the DAC's range. They stay; the
-CTLE was not changed here.
+without (tt, the note "Mismatch: what each device group adds"): about 50 mV of total sigma at the
+pad with them and about 58 mV without, so a 4-sigma receive path lies near 200 mV from the reset
+code with them and near 230 mV without, against the lock's tries at +-140 mV and the DAC's top at
+vref code 127 (the logic bench's offset case trains bits at +-200 mV, none was tried at 230). They
+stay; the CTLE was not changed here.
 
 ## A design failure met on the way: the decode settling within a trial
 
