@@ -26,7 +26,11 @@
 // the read stage's registers), makes its next state in the word clock after (into the third
 // stage's register) and writes it to the bank in the one after that, so the per-bit logic lies
 // between two registers and the bank's eight write multiplexers after a register; a pass takes
-// NumBits word clocks to read and two more to write. In a sweep the next trial's codes are the engine's next position whatever the
+// NumBits word clocks to read and two more to write. The state written goes to the bank with the
+// widths of its two bisections at its trims (vref_train_pkg's eb_widths), made from it in the
+// write stage, which the step's bisections start from when the bit is next read (vref_train_bit's
+// header, "Logic depth"); they hold for every bit that trains, since only the pass writes such a
+// bit's state. In a sweep the next trial's codes are the engine's next position whatever the
 // bits found, so a trial's pass runs while the next trial settles and counts, and the next
 // trial's evaluation waits only for the pass to have read its bits: a sweep's trial takes
 // max(settle + N + 1, NumBits) word clocks (8 with the reset settings). When a trial's pass has
@@ -170,7 +174,7 @@ module vref_train
   // the third stage: the bit's next state, registered, then written to the bank
   logic              w_we_q, w_last_trial_q;
   logic [KW-1:0]     wk_q;
-  bit_state_t        w_st_q;
+  bit_state_t        w_st_q, w_st_wr;
   // a sweep's trial pass that has written its last bit and left no bit sweeping
   logic              none_q, none_d, any_after;
   // which code the engine sweeps (registers, from the engine's next state)
@@ -592,12 +596,21 @@ module vref_train
     end
   end
 
+  // the state that the pass writes, with the widths of its bisections at its trims (what the
+  // step's bisections start from when the bit is next read: vref_train_pkg's eb_widths), made
+  // here from the state written, so that they hold for every bit that trains
+  always_comb begin
+    w_st_wr     = w_st_q;
+    w_st_wr.w_e = eb_widths(w_st_q.eb_e.in, w_st_q.eb_e.out, {w_st_q.trim_e[6], w_st_q.trim_e});
+    w_st_wr.w_o = eb_widths(w_st_q.eb_o.in, w_st_q.eb_o.out, {w_st_q.trim_o[6], w_st_q.trim_o});
+  end
+
   always_comb begin
     for (int k = 0; k < int'(NumBits); k++) begin
       bit_state_t t;
       t = bank_q[k];
       if (w_we_q && (wk_q == KW'(k))) begin
-        t = w_st_q;
+        t = w_st_wr;
       end
       // register writes reach a bit that does not train (the register interface takes none while
       // the engine runs, so they never meet a pass's write)
@@ -790,9 +803,11 @@ module vref_train
     assign win_probe_o[k]  = {8'd0, b.mv_dn, b.mv_up, 1'd0, b.vdn, 1'd0, b.vup};
 
     // what the pass alone reads: the strobe verification's phase, the trackers, the bisections
+    // and their widths
     logic unused_word_err, unused_state;
     assign unused_word_err = word_err_k;
-    assign unused_state    = ^{b.vf, b.hold, b.fw, b.trk_e, b.trk_o, b.eb_e, b.eb_o};
+    assign unused_state    = ^{b.vf, b.hold, b.fw, b.trk_e, b.trk_o, b.eb_e, b.eb_o, b.w_e,
+                               b.w_o};
   end
 
   assign busy_o  = (state_q != StIdle) || !pass_done || (|alive);

@@ -200,9 +200,19 @@
 // complement); the strobe window's lo and hi; the probes' codes and moves (the register map's
 // WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE).
 //
-// Logic depth: the widest calculation is V* and H (a 4-input 7-bit sum, two compares and a 7-bit
-// add); the bisections' load and first probe (an 8-bit add, a compare, a mux, an add) and the
-// probes' moves (a compare of the move count, an 8-bit add, a compare, a mux) next.
+// Logic depth (the step lies between the engine's read and write registers: one word clock, 1.25 ns
+// at the slow corner). The bisections' next states, codes, done, lost and cut come from
+// edge_bisect, each outcome's made in parallel and the trial's result selecting late, from the
+// widths that the engine keeps with each state (vref_train_pkg's eb_widths, made when the state is
+// written to the bank), so that between a long trial's result and the probe's move and the failed
+// state's codes lie selects and equality compares, no difference of two codes; a verification's
+// load (in, out and its first code) is made beside the updates (eb_first), each direction's and
+// step 3b's in parallel, the first code from the run's edge and start directly. The widest
+// calculation left is V* and H (a 4-input 7-bit sum, two compares and a 7-bit add). Before these
+// forms the step's longest path ran from a bisection's state through its width compare, its next
+// state, that state's width compare and edge compare, to the probe's move and the failed state's
+// codes, and missed the word clock at the slow corner (docs/notes/logic-trim7-search.md, "Timing of
+// the search's step"); every form gives the same next state for every input.
 module vref_train_bit
   import vref_train_pkg::*;
 (
@@ -238,11 +248,12 @@ module vref_train_bit
   logic              alive, strobe_ph, trim_ph, up_ph, dn_ph, fol_ph, up_dir, pass_e, pass_o;
   logic              stop_e, stop_o, early_stop, trk_clear, trk_upd, eb_load, eb_upd, follow;
   trk_t              trk_e_d, trk_o_d, trk_dn_e, trk_dn_o, trk_up_e, trk_up_o;
-  eb_t               eb_e_d, eb_o_d;
+  eb_t               eb_e_d, eb_o_d, bs_e_d, bs_o_d;
   logic signed [6:0] start_e, start_o, end_e, end_o;
   logic signed [7:0] range_end, lim_e, lim_o;
   logic signed [7:0] eb_in_e, eb_in_o, eb_out_e, eb_out_o;
-  logic signed [7:0] eb_code_e, eb_code_o, eb_edge_e, eb_edge_o;
+  logic signed [7:0] eb_code_e, eb_code_o, eb_edge_e, eb_edge_o, ld_code_e, ld_code_o;
+  logic signed [7:0] bs_code_e, bs_code_o;
   logic              eb_done_e, eb_done_o, eb_lost_e, eb_lost_o;
   logic [6:0]        vstar_c, h0_c, hmax_c, half_c;
   logic signed [7:0] tsum_e, tsum_o, tr_e, tr_o;
@@ -272,6 +283,46 @@ module vref_train_bit
       2'd1:    lock_vref = 7'd30;
       default: lock_vref = 7'd110;
     endcase
+  endfunction
+
+  // a verification's in, out and first trial code, {in, out, probe(in, out)} (edge_bisect's
+  // probe: the middle when in and out lie more than one code apart, else in), from the run's edge
+  // (the tracker's best_end) and its start (the limit), in one direction: upward, out is the edge
+  // plus the sweep's step (+1 from +62 or +63) and in EdgeSpan below out, not below the limit;
+  // mirrored downward (-1 from -63 or -64). The first code is made from the edge and the limit
+  // directly, beside in and out, not from them: EdgeSpan apart (in not clipped) it is out -+ 8;
+  // clipped at the limit it is the probe of the limit and out, whose width is that of the edge
+  // less the limit plus the step. The same values as the chain out, in, probe(in, out) in 8 bits
+  // (every sum here fits: out lies within -66..+65)
+  function automatic logic [23:0] eb_first(input logic signed [6:0] edge_c,
+                                            input logic signed [6:0] lim_c, input logic up);
+    logic signed [8:0] e9, l9, step, w;
+    logic signed [7:0] in_c, out_c, code_c, mid;
+    logic              end_c, clip;
+    e9    = 9'(edge_c);
+    l9    = 9'(lim_c);
+    // the sweep's step after the edge: 2 codes, 1 from the range's last two codes
+    end_c = up ? (edge_c >= 7'sd62) : (edge_c <= -7'sd63);
+    step  = up ? (end_c ? 9'sd1 : 9'sd2) : (end_c ? -9'sd1 : -9'sd2);
+    out_c = 8'(e9 + step);
+    // out less the limit; in is clipped at the limit when it lies less than EdgeSpan from out
+    w     = e9 - l9 + step;
+    clip  = up ? (w < 9'(EdgeSpan)) : (w > -9'(EdgeSpan));
+    mid   = 8'((l9 + e9 + step) >>> 1);
+    if (clip) begin
+      in_c   = 8'(lim_c);
+      code_c = ((w > 9'sd1) || (w < -9'sd1)) ? mid : 8'(lim_c);
+    end else begin
+      in_c   = up ? 8'(e9 + step - 9'(EdgeSpan)) : 8'(e9 + step + 9'(EdgeSpan));
+      code_c = up ? 8'(e9 + step - 9'sd8) : 8'(e9 + step + 9'sd8);
+    end
+    eb_first = {in_c, out_c, code_c};
+  endfunction
+
+  // step 3b's: in the upper edge verified at V*, out +64, one beyond the range
+  function automatic logic [23:0] eb_first_fol(input logic signed [6:0] tup_c);
+    eb_first_fol = {8'(tup_c), 8'sd64,
+                    (tup_c != TrimMax) ? 8'((9'(tup_c) + 9'sd64) >>> 1) : 8'(tup_c)};
   endfunction
 
   assign alive     = (st_i.result == 2'd1);
@@ -370,40 +421,25 @@ module vref_train_bit
   assign lim_e     = {start_e[6], start_e};
   assign lim_o     = {start_o[6], start_o};
   assign range_end = up_dir ? {TrimMax[6], TrimMax} : {TrimMin[6], TrimMin};
-  always_comb begin
-    logic signed [7:0] e_e, e_o, in_e, in_o;
-    e_e = {end_e[6], end_e};
-    e_o = {end_o[6], end_o};
-    in_e = '0;
-    in_o = '0;
-    if (fol_ph) begin
-      eb_out_e = 8'sd64;
-      eb_out_o = 8'sd64;
-      eb_in_e  = {st_i.tup_e[6], st_i.tup_e};
-      eb_in_o  = {st_i.tup_o[6], st_i.tup_o};
-    end else if (up_dir) begin
-      eb_out_e = (e_e + 8'sd2 > 8'sd63) ? e_e + 8'sd1 : e_e + 8'sd2;
-      eb_out_o = (e_o + 8'sd2 > 8'sd63) ? e_o + 8'sd1 : e_o + 8'sd2;
-      in_e     = eb_out_e - EdgeSpan;
-      in_o     = eb_out_o - EdgeSpan;
-      eb_in_e  = (in_e < lim_e) ? lim_e : in_e;
-      eb_in_o  = (in_o < lim_o) ? lim_o : in_o;
-    end else begin
-      eb_out_e = (e_e - 8'sd2 < -8'sd64) ? e_e - 8'sd1 : e_e - 8'sd2;
-      eb_out_o = (e_o - 8'sd2 < -8'sd64) ? e_o - 8'sd1 : e_o - 8'sd2;
-      in_e     = eb_out_e + EdgeSpan;
-      in_o     = eb_out_o + EdgeSpan;
-      eb_in_e  = (in_e > lim_e) ? lim_e : in_e;
-      eb_in_o  = (in_o > lim_o) ? lim_o : in_o;
-    end
-  end
+  // each direction's and step 3b's made in parallel, the step's phase selecting late
+  assign {eb_in_e, eb_out_e, ld_code_e} = fol_ph ? eb_first_fol(st_i.tup_e) :
+                                          up_ph  ? eb_first(end_e, start_e, 1'b1) :
+                                                   eb_first(end_e, start_e, 1'b0);
+  assign {eb_in_o, eb_out_o, ld_code_o} = fol_ph ? eb_first_fol(st_i.tup_o) :
+                                          up_ph  ? eb_first(end_o, start_o, 1'b1) :
+                                                   eb_first(end_o, start_o, 1'b0);
   assign eb_load  = (ev_i == EvCalc) && alive && trim_ph && !st_i.hold;
   // a verification's trial was at the trims, which are the bisections' codes (set to them at the
   // load and after each update)
   assign eb_upd   = (ev_i == EvVtrial) && alive && st_i.run && trim_ph;
 
+  // the bisections take the long trials' updates alone; a load (EvCalc, never with an update) is
+  // made here, its in, out and first code from eb_first, beside the updates, so that the updates'
+  // done, lost and cut, which the step reads in EvVtrial alone, do not pass through the load's in
+  // and out. A verified edge at the end of the trims' range, range_end (that code passed a long
+  // trial), is not an edge: cut, and its probe moves; the bisection makes cut beside its edge
   edge_bisect u_eb_e (
-    .load_i (eb_load),
+    .load_i (1'b0),
     .in_i   (eb_in_e),
     .out_i  (eb_out_e),
     .limit_i(lim_e),
@@ -411,15 +447,18 @@ module vref_train_bit
     .pass_i (pass_e),
     .code_i ({st_i.trim_e[6], st_i.trim_e}),
     .q_i    (st_i.eb_e),
-    .d_o    (eb_e_d),
-    .code_o (eb_code_e),
+    .w_i    (st_i.w_e),
+    .end_i  (range_end),
+    .d_o    (bs_e_d),
+    .code_o (bs_code_e),
     .done_o (eb_done_e),
     .lost_o (eb_lost_e),
-    .edge_o (eb_edge_e)
+    .edge_o (eb_edge_e),
+    .at_end_o(cut_e)
   );
 
   edge_bisect u_eb_o (
-    .load_i (eb_load),
+    .load_i (1'b0),
     .in_i   (eb_in_o),
     .out_i  (eb_out_o),
     .limit_i(lim_o),
@@ -427,17 +466,34 @@ module vref_train_bit
     .pass_i (pass_o),
     .code_i ({st_i.trim_o[6], st_i.trim_o}),
     .q_i    (st_i.eb_o),
-    .d_o    (eb_o_d),
-    .code_o (eb_code_o),
+    .w_i    (st_i.w_o),
+    .end_i  (range_end),
+    .d_o    (bs_o_d),
+    .code_o (bs_code_o),
     .done_o (eb_done_o),
     .lost_o (eb_lost_o),
-    .edge_o (eb_edge_o)
+    .edge_o (eb_edge_o),
+    .at_end_o(cut_o)
   );
 
-  // a verified edge at the end of the trims' range (that code passed a long trial) is not an
-  // edge: its probe moves
-  assign cut_e = (eb_edge_e == range_end);
-  assign cut_o = (eb_edge_o == range_end);
+  // a loaded bisection (edge_bisect's load: in and out, neither verified nor lost) and its first
+  // code, or the bisection's own next state and code
+  always_comb begin
+    eb_e_d      = bs_e_d;
+    eb_o_d      = bs_o_d;
+    eb_code_e   = bs_code_e;
+    eb_code_o   = bs_code_o;
+    if (eb_load) begin
+      eb_e_d      = '0;
+      eb_e_d.in   = eb_in_e;
+      eb_e_d.out  = eb_out_e;
+      eb_o_d      = '0;
+      eb_o_d.in   = eb_in_o;
+      eb_o_d.out  = eb_out_o;
+      eb_code_e   = ld_code_e;
+      eb_code_o   = ld_code_o;
+    end
+  end
 
   // the edges as they stand at EvNext: the bisections' (the registers tup and tdn are written in
   // the same event), or the ones kept while the bit waited for other bits' repeated sweeps: at
@@ -491,11 +547,12 @@ module vref_train_bit
   // event is the step itself
   assign repeat_step = (phase_n_i == phase_i);
 
-  // bits that the calculations drop by design: the shifted-out LSBs, the sign extensions, and
-  // the bisections' codes beyond the trims' 7 bits (a trial's code lies inside the range)
+  // bits that the calculations drop by design: the shifted-out LSBs, the sign extensions, the
+  // bisections' codes beyond the trims' 7 bits (a trial's code lies inside the range), and their
+  // edges (the step reads whether an edge is cut, not the edge)
   assign unused_bits = ^{vmid[0], ssum[0], csum[0], tr_e[7], tr_o[7], eb_code_e[7],
                          eb_code_o[7], st_i.eb_e.in[7], st_i.eb_o.in[7], up_next[7],
-                         dn_next[7]};
+                         dn_next[7], eb_edge_e, eb_edge_o};
 
   always_comb begin
     st_o       = st_i;

@@ -3,8 +3,9 @@
 //
 // bit_state_t is one bit's part of the training, all of it registers in vref_train's bank: its
 // status fields, its codes, its windows, its two slicers' run trackers and edge bisections
-// (vref_train_bit's header says what each holds). One copy of the logic that updates it
-// (vref_train_bit) serves the eight bits in turn.
+// (vref_train_bit's header says what each holds), and the bisections' widths at the slicers'
+// trims (eb_widths), which the engine makes when it writes the state. One copy of the logic that
+// updates it (vref_train_bit) serves the eight bits in turn.
 //
 // Trims are 7-bit two's complement everywhere, -64..+63 (TrimMin, TrimMax), the code t6:t0 that
 // the slicer takes as is (circuits/rx/slicer.sp: t6 the sign, weight -64; 0 the middle).
@@ -53,6 +54,19 @@ package vref_train_pkg;
     logic              lost;
   } eb_t;
 
+  // what a bisection's next state turns on that its state and the trial's code c alone set
+  // (eb_widths of its in, out and c): whether in and out lie more than one code apart (io),
+  // whether c and out do (co: after a pass, which moves in to c) and in and c do (ic: after a
+  // failure, which moves out to c), and whether out lies above in (ou). The engine makes them
+  // from a bit's state when it writes the state to its bank (vref_train), so that edge_bisect
+  // starts from them
+  typedef struct packed {
+    logic io;
+    logic co;
+    logic ic;
+    logic ou;
+  } eb_w_t;
+
   typedef struct packed {
     // status
     logic [1:0]        result;   // 0 never run, 1 running, 2 trained, 3 failed
@@ -95,6 +109,10 @@ package vref_train_pkg;
     trk_t              trk_o;
     eb_t               eb_e;
     eb_t               eb_o;
+    // eb_widths of each bisection at its slicer's trim (the trial's code), made by the engine
+    // when it writes the state to its bank; they hold for every bit that trains (result 1)
+    eb_w_t             w_e;
+    eb_w_t             w_o;
   } bit_state_t;
 
   // the codes' reset values and the trims' range (vref_train and vref_train_bit use them; the
@@ -107,5 +125,22 @@ package vref_train_pkg;
   // the trim sweeps' step (every second code; the edges' verification resolves the code between)
   localparam logic signed [6:0] TrimStep    = 7'sd2;
   /* verilator lint_on UNUSEDPARAM */
+
+  // whether two codes of a bisection lie more than one code apart (9-bit, so that no difference
+  // of two 8-bit codes wraps)
+  function automatic logic eb_wide(input logic signed [7:0] a, input logic signed [7:0] b);
+    logic signed [8:0] diff;
+    diff    = {b[7], b} - {a[7], a};
+    eb_wide = (diff > 9'sd1) || (diff < -9'sd1);
+  endfunction
+
+  // the widths of a bisection whose in and out are a and b at trial code c (eb_w_t)
+  function automatic eb_w_t eb_widths(input logic signed [7:0] a, input logic signed [7:0] b,
+                                      input logic signed [7:0] c);
+    eb_widths.io = eb_wide(a, b);
+    eb_widths.co = eb_wide(c, b);
+    eb_widths.ic = eb_wide(a, c);
+    eb_widths.ou = (b > a);
+  endfunction
 
 endpackage
