@@ -456,3 +456,66 @@ def test_count_aggressors_needs_transitions_and_a_swing():
     assert lane.count_aggressors(t, waves, 1e-9, 9e-9, 0.7) == 3     # nb1, nb2, nb6
     with pytest.raises(lane.LaneError):
         lane.count_aggressors(t, waves, 20e-9, 21e-9, 0.7)         # no sample in the window
+
+
+# --- The operating point's shunt (lane.probe_op), with a stand-in for ngspice ------------------
+
+def _shunt_writer(folder):
+    write = _writer(folder)
+    st_seen = []
+
+    def write_shunt(shunt):
+        st_seen.append(shunt)
+        write(NUM)
+        deck = (folder / "lane.sp").read_text()
+        (folder / "lane.sp").write_text(deck.replace(
+            re.search(r"^\.option rshunt=\S+$", deck, re.M).group(0), f".option rshunt={shunt:.3g}"))
+    return write_shunt, st_seen
+
+
+def test_probe_op_keeps_the_first_clean_shunt(tmp_path):
+    write, seen = _shunt_writer(tmp_path)
+    outcomes = ["Warning: singular matrix:  check node n.x1.nvar_p0#t", "", "never"]
+    decks = []
+
+    def runner(run, hand, k):
+        decks.append((run / "lane.sp").read_text())
+        return outcomes[k - 1]
+    shunt, probes = lane.probe_op(tmp_path, True, [1e10, 3e9, 1e9], write, runner)
+    assert (shunt, probes) == (3e9, 2) and seen == [1e10, 3e9]
+    assert ".option rshunt=1e+10" in decks[0] and ".option rshunt=3e+09" in decks[1]
+
+
+def test_probe_op_fails_when_no_shunt_is_clean(tmp_path):
+    write, seen = _shunt_writer(tmp_path)
+    with pytest.raises(lane.LaneError, match="3e\\+09 ohm: Error: op failed"):
+        lane.probe_op(tmp_path, True, [1e10, 3e9], write,
+                      lambda run, hand, k: ["singular matrix", "Error: op failed"][k - 1])
+    assert seen == [1e10, 3e9]
+
+
+def test_the_deck_takes_the_first_shunt_of_lane_toml(tmp_path):
+    _writer(tmp_path)(NUM)
+    first = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())["run"]["op_shunts_ohm"][0]
+    deck = (tmp_path / "lane.sp").read_text()
+    assert re.findall(r"^\.option rshunt=(\S+)$", deck, re.M) == [f"{first:.3g}"]
+
+
+def test_op_probe_deck_stops_the_transient_and_writes_no_data(tmp_path):
+    _writer(tmp_path)(NUM)
+    deck = (tmp_path / "lane.sp").read_text()
+    probe = lane.op_probe_deck(deck)
+    assert re.findall(r"^tran .*$", probe, re.M) == ["tran 1e-12 1e-10 0 3e-12"]
+    assert not re.search(r"^(wrdata|rusage) ", probe, re.M)
+    assert re.search(r"^echo bench_end = 1$", probe, re.M)
+    # everything else is the deck's own
+    strip = lambda t: [l for l in t.splitlines() if not re.match(r"(tran|wrdata|rusage) ", l)]
+    assert strip(probe) == strip(deck)
+
+
+@pytest.mark.parametrize("cut", [r"^tran .*\n", r"^wrdata .*\n"])
+def test_op_probe_deck_fails_on_a_deck_without_its_lines(tmp_path, cut):
+    _writer(tmp_path)(NUM)
+    deck = re.sub(cut, "", (tmp_path / "lane.sp").read_text(), flags=re.M)
+    with pytest.raises(lane.LaneError):
+        lane.op_probe_deck(deck)

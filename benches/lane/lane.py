@@ -342,12 +342,13 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
     # MOS capacitors (dly_cell) give the first direct Newton step of the operating point a singular
     # matrix; gmin stepping from the start reaches the same point (docs/notes/strobe-moscap-singular.md)
     L.append(".option noopiter")
-    # 1 Tohm from every node to ground, which reaches the BSIM-CMG thermal nodes (#t) that the cards
-    # (shmod = 0) leave all but floating: with the slicer's 7-bit trim the lane at ss stopped 22.9 ns
-    # in on "singular matrix: check node n.xrx.xslo.nvar_n6#t" (a 64-fin trim varactor;
-    # docs/notes/slicer-wide-trim.md, as docs/notes/vref-singular-thermal-node.md found for the vref
-    # benches); 1 nA at 1 V moves no figure the lane prints
-    L.append(".option rshunt=1e12")
+    # A shunt from every node to ground (st["rshunt_ohm"], the first of lane.toml's op_shunts_ohm
+    # whose operating point is clean: probe_op). The MOS capacitors (the slicer's trim varactors,
+    # the delay cells' loads) hold internal nodes that hang on the model's 1 mohm source and drain
+    # resistances alone, and the operating point's factorisation may find one of them singular; which
+    # one, and whether, turns on the trims and the corner, not on the circuit's state
+    # (docs/notes/lane-op-singular.md). 10 pS to 1 nS at 0.7 V moves no figure the lane prints.
+    L.append(f".option rshunt={st.get('rshunt_ohm', st['run']['op_shunts_ohm'][0]):.3g}")
     # The integration method and tolerances of the step in use (lane.toml [run], or its
     # [fallback]; docs/notes/lane-cost.md): the trapezoidal rule for the run, Gear for the
     # fallback. In the lane's bring-up the trapezoidal rule's step collapsed
@@ -495,6 +496,64 @@ def run_ngspice(run, hand, t_stop):
         raise kind(f"ngspice did not run the lane to its end (exit {rc}): "
                    + "; ".join(bad[:5]) + f" (log: {log})")
     return text
+
+
+OP_PROBE_STOP_S = 100e-12   # the probe's transient: its operating point and 100 ps past it
+
+
+def probe_op(run, hand, shunts, write, runner=None):
+    """Find a shunt (ohm, from `shunts` in order) on which the lane's transient operating point is
+    clean: for each, write the deck (write(shunt) writes lane.sp) and run a copy of it, lane_op.sp,
+    whose transient stops OP_PROBE_STOP_S in and writes no data; the first whose log has no error,
+    "singular matrix" or "timestep too small" line is kept. Each probe's log is kept as
+    lane_op_<k>.log. Returns (the shunt, the number of probes run); fails when none is clean.
+    The probe's operating point is the full run's: the same deck, options and sources."""
+    runner = run_op_probe if runner is None else runner
+    tried = []
+    for k, shunt in enumerate(shunts, start=1):
+        write(shunt)
+        bad = runner(run, hand, k)
+        if not bad:
+            return shunt, k
+        tried.append(f"{shunt:.3g} ohm: {bad}")
+        print(f"lane: the operating point on a {shunt:.3g} ohm shunt was not clean ({bad})",
+              file=sys.stderr, flush=True)
+    raise LaneError("no shunt of lane.toml's op_shunts_ohm gave a clean operating point: "
+                    + "; ".join(tried))
+
+
+def op_probe_deck(text):
+    """lane.sp's text as the operating-point probe's: its one tran line stopped OP_PROBE_STOP_S
+    in (step and largest step kept), its rusage and wrdata lines dropped; anything else as it is."""
+    tran = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+    if len(tran.findall(text)) != 1:
+        raise LaneError("lane.sp has no single tran line for the operating-point probe")
+    text = tran.sub(lambda m: f"tran {m.group(1)} {OP_PROBE_STOP_S:.4g} 0 {m.group(3)}", text)
+    text, n = re.subn(r"^(rusage|wrdata) .*\n", "", text, flags=re.M)
+    if n != 2:
+        raise LaneError("lane.sp has not one rusage and one wrdata line for the probe to drop")
+    return text
+
+
+def run_op_probe(run, hand, k):
+    """Run lane.sp's probe copy (lane_op.sp: the transient stopped OP_PROBE_STOP_S in, no wrdata)
+    and return its first bad lines joined, or "" when it ran clean to its end."""
+    (run / "lane_op.sp").write_text(op_probe_deck((run / "lane.sp").read_text()))
+    env = dict(os.environ)
+    if hand:
+        env["SPICE_USERINIT_DIR"] = str(run)
+    log = run / f"lane_op_{k}.log"
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", "lane_op.sp"], cwd=run, env=env, stdout=fh,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    out = log.read_text(errors="replace")
+    bad = [l.strip() for l in out.splitlines()
+           if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
+    if rc != 0 and not bad:
+        bad = [f"exit {rc}"]
+    if not bad and not re.search(r"^bench_end\s*=\s*1", out, re.M):
+        bad = ["no bench_end line"]
+    return "; ".join(bad[:3])
 
 
 def simulate(run, hand, t_stop, write, numerics, fallback, runner=None):
@@ -1112,9 +1171,15 @@ def main(argv=None):
         use(num)
         return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd,
                           neighbours)
+    st["rshunt_ohm"] = rn["op_shunts_ohm"][0]
     vecs = write(numerics)
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        def write_shunt(shunt):
+            st["rshunt_ohm"] = shunt
+            write(numerics)
+        shunt, probes = probe_op(env.run, env.hand, rn["op_shunts_ohm"], write_shunt)
         log, used, fell_back = simulate(env.run, env.hand, t_stop, write, numerics, fallback)
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
@@ -1128,6 +1193,9 @@ def main(argv=None):
         # the step that gave these figures (a reused folder's is not known here: not printed)
         figs["lane_max_step_ps"] = used["max_step_ps"]
         figs["lane_step_fell_back"] = fell_back
+        # the shunt the run used and how many operating-point probes found it (probe_op)
+        figs["lane_rshunt_ohm"] = shunt
+        figs["lane_op_probes"] = probes
         # the deck's cost: ngspice's CPU seconds (both runs' after a fallback) for each bit
         # simulated (reset zeros included) and for each bit compared; the transient's Newton
         # iterations and accepted and rejected time points (of the run that gave the figures)

@@ -135,7 +135,9 @@ node n.xrx.xslo.nvar_n6#t`: the thermal node of the odd slicer's 64-fin varactor
 kit's cards (shmod = 0) leave all but floating, as the note titled vref_dac benches: "singular matrix"
 on a BSIM-CMG thermal node found for the vref benches. The same lane with the codes of an hour
 before (vref 79, trims -4) had run through. Fix, as there: `.option rshunt=1e12` in the lane's
-deck (1 Tohm from every node to ground).
+deck (1 Tohm from every node to ground). That fix did not hold: the clean-clone CI run then
+failed the lane's operating point at tt; the lane now chooses its shunt by a probe of its operating
+point (the note titled Lane: the operating point's singular matrix with the slicer's 7-bit trim).
 
 ## What the trim does not reach, and the probes' moves
 
