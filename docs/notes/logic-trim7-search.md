@@ -353,3 +353,45 @@ against the double's centre -2.00, one code to the last digit); its offset case 
 - A lower probe that follows on verified edges (it would take a long verification at each moved
   upper probe's code), and a measure of the rates to correct the midpoint of a bit whose probes
   are apart.
+
+## Timing of the search's step
+
+**Seen.** The clean-clone CI run of the search above (2026-12-21, 8 cores) missed
+flow_setup_slow by 118.6 ps: the worst setup slack at the slow Liberty on the final layout was
+-0.1186 ns. A flow run by hand on the same RTL (build/runs/flow1, 2026-12-21 afternoon, stopped
+after the clock trees) had -154 ps there, on the path from the engine's read register
+(u_train.r_st_q) through one bit's step (vref_train_bit and its two edge_bisect instances) to the
+third stage's register (w_st_q). The step's depth came from the bisection: its next code, done
+and lost were made from its next state (d_o), which itself waited for the trial's result and for
+the comparisons of in, out and the trial's code that chose each outcome.
+
+**Fix** (the step's logic, the same next state for every input):
+- edge_bisect makes its next code, done, lost and whether its edge lies at the range's end
+  (at_end_o, new) from the state and the trial's code directly, each outcome's in parallel, the
+  trial's result selecting late. What they need of in, out and the code (whether in and out, the
+  code and out, and in and the code lie more than one code apart, and whether out lies above in:
+  vref_train_pkg's eb_widths) comes in with the state.
+- The engine makes those widths when it writes a bit's state to its bank (bit_state_t's w_e,
+  w_o, made in the write stage), so the step's word clock starts from them.
+- vref_train_bit makes a verification's load (in, out, first code) beside the updates, each
+  direction and step 3b in parallel.
+
+**Checks.**
+- A SAT miter (Yosys `miter -equiv`, then `sat -prove`) of the new edge_bisect and
+  vref_train_bit against those before the change, with the widths made from the state as the
+  engine makes them: both proved equal for every input and state (a scratch script, not
+  committed; run again by hand on 2026-12-21 at 21:50 UTC). With one term of the new
+  edge_bisect planted wrong (the update's `lost` condition negated) both proofs failed, so the
+  proof is not vacuous. The engine's own change (the widths written with the state) is outside
+  the miter; the known answers (benches/logic/known_answers.py, regenerated on the new RTL:
+  every answer as before, only the RTL files' SHA-256 moved) and the logic bench cover it.
+- bisect_tb checks at_end_o against the edge it stands for, each word clock.
+- The flow bench by hand (`benches/flow/flow.py --run build/runs/flow2 --cores 6`, 2026-12-21
+  21:08 to 21:37 UTC, beside other runs): setup +37.4 ps at the slow Liberty and +205.7 ps at
+  the fast, hold +46.0 ps (slow) and +17.9 ps (fast), 0 route violations, period 1.25 ns;
+  27,879 cells, 4,286 flip-flops and 3,910 um^2 at synthesis (27,221 cells before), 32,199
+  cells and a core of 11,116.5 um^2 on the final layout; 1,732 s and 6,482 CPU s. The global
+  router's repair had left +7.7 ps at the slow corner with its 20 ps margin asked for.
+
+**What it leaves.** 37.4 ps of setup margin at the slow corner is 3 % of the word clock; the
+next change to the step meets the same path.
