@@ -380,7 +380,7 @@ the comparisons of in, out and the trial's code that chose each outcome.
 - A SAT miter (Yosys `miter -equiv`, then `sat -prove`) of the new edge_bisect and
   vref_train_bit against those before the change, with the widths made from the state as the
   engine makes them: both proved equal for every input and state (a scratch script, not
-  committed; run again by hand on 2026-12-21 at 21:50 UTC). With one term of the new
+  committed; run again by hand on 2026-12-21 at 21:41 UTC). With one term of the new
   edge_bisect planted wrong (the update's `lost` condition negated) both proofs failed, so the
   proof is not vacuous. The engine's own change (the widths written with the state) is outside
   the miter; the known answers (benches/logic/known_answers.py, regenerated on the new RTL:
