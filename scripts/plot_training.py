@@ -5,9 +5,11 @@ Usage: python3 scripts/plot_training.py LOOPS.json [--out PNG] [--slicer even|od
   LOOPS.json  what benches/logic/harness.py's run_loops wrote (the blocks bench leaves it in its
               run folder as loops.json): bit 0's trials at the upper and the lower vref probe.
 The plot shows, for bit 0's chosen slicer, the errors counted in each sweep trial against its trim
-code at the upper probe (vref = V* + H: the region ends at its upper edge, t_up) and at the lower
-probe (vref = V* - H: the region starts at its lower edge, t_dn), the two edges the logic found,
-and the trim it set, (t_up + t_dn) / 2, at vref = V* (rtl/vref_train_bit.sv).
+code at each vref probe (both start at V*, where one sweep over the trims holds both edges; a
+probe that moved has a sweep of its own: docs/notes/logic-trim7-search.md), the verification's
+long trials (crosses), the two edges the logic found (t_dn, t_up) and the trim it set,
+(t_up + t_dn) / 2, at the probes' midpoint (rtl/vref_train_bit.sv). A lower probe with no sweep
+of its own is one that never left the upper probe's code(s); any other empty sweep is an error.
 Exit status 0 when the plot was written, 1 on a missing or garbled file.
 """
 import argparse
@@ -26,9 +28,12 @@ def load(path):
         raise ValueError(f"{p} is not JSON: {exc}") from None
     try:
         tr, bit = res["trace"], res["bits"][res["trace"]["bit"]]
-        for k in ("upper", "lower"):
-            if not tr[k]:
-                raise ValueError(f"{p}: the trace holds no trials at the {k} probe")
+        if not tr["upper"]:
+            raise ValueError(f"{p}: the trace holds no trials at the upper probe")
+        if not tr["lower"] and tr["probe_vrefs"]["lower"] != tr["probe_vrefs"]["upper"]:
+            raise ValueError(f"{p}: the trace holds no trials at the lower probe, which moved "
+                             f"(codes {tr['probe_vrefs']['lower']} against the upper's "
+                             f"{tr['probe_vrefs']['upper']})")
         return res, tr, bit
     except (KeyError, IndexError, TypeError) as exc:
         raise ValueError(f"{p}: missing entry {exc}") from None
@@ -48,9 +53,15 @@ def main(argv=None):
 
     fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=110)
     for k, colour in (("upper", "tab:red"), ("lower", "tab:blue")):
-        rows = sorted(tr[k], key=lambda r: r[0])
-        ax.plot([r[0] for r in rows], [r[1 + s] for r in rows], "o-", ms=3, lw=0.8, color=colour,
-                label=f"{k} probe, vref code {tr['probe_vref'].get(k, '?')}")
+        if tr[k]:
+            rows = sorted(tr[k], key=lambda r: r[0])
+            both = "" if tr["lower"] else " (both probes)"
+            ax.plot([r[0] for r in rows], [r[1 + s] for r in rows], "o-", ms=3, lw=0.8,
+                    color=colour, label=f"{k} probe's sweep{both}, vref codes {tr['probe_vrefs'][k]}")
+        ver = tr.get(f"{k}_verify") or []
+        if ver:
+            ax.plot([r[s] for r in ver], [r[2 + s] for r in ver], "x", ms=5, color=colour,
+                    label=f"{k} edge's verification ({tr.get('verify_words', '?')} words)")
     t_up, t_dn, trim = bit["t_up"][s], bit["t_dn"][s], bit[f"trim_{'e' if s == 0 else 'o'}"]
     ax.axvline(t_up, color="tab:red", ls="--", lw=0.8, label=f"t_up = {t_up}")
     ax.axvline(t_dn, color="tab:blue", ls="--", lw=0.8, label=f"t_dn = {t_dn}")
@@ -58,7 +69,7 @@ def main(argv=None):
     ax.set_xlabel(f"bit 0, {a.slicer} slicer: trim code")
     ax.set_ylabel(f"errors in a trial ({tr.get('trial_words', '?')} words)")
     corner = pathlib.Path(res.get("figures") or "").parent.name
-    ax.set_title(f"Training trace on the model ({corner}): trim search at the two vref probes",
+    ax.set_title(f"Training trace on the model ({corner}): bit 0's trim search at its vref probes",
                  fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, loc="upper center")
