@@ -285,3 +285,24 @@ def test_levels_and_rx_word_are_the_models_waveform_at_tt():
         # rx_word's output against thresholds 1 mV inside each side of the levels' eye
         for thr in (np.min(y1) - 1e-3, np.max(y0) + 1e-3):
             assert np.all((yw > thr) == (seq == 1))
+
+
+def test_ctle_taps_grow_until_their_rest_is_small(monkeypatch):
+    """ctle_weights on the tt block figures: at boost 3 the kernel is CTLE_UI long; boost 1
+    settles more slowly and gets more UI of taps (16 at tt against 8); both sum to the unit DC
+    gain. With the longest kernel
+    held at CTLE_UI, boost 1 cannot be built: it fails, never truncates."""
+    from vepod.model import loop as L
+    fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_tt.json")
+    lane = LaneModel(fg)
+    per = 64
+    w3 = L.ctle_weights(lane, 15, 16, 3)
+    w1 = L.ctle_weights(lane, 15, 16, 1)
+    assert w3.size == (L.CTLE_UI + L.CTLE_LEAD_UI) * per + 1
+    assert w1.size == (16 + L.CTLE_LEAD_UI) * per + 1
+    for w in (w1, w3):
+        assert w.sum() == pytest.approx(1.0, abs=1e-12)
+    monkeypatch.setattr(L, "CTLE_UI_MAX", L.CTLE_UI)
+    with pytest.raises(ValueError, match="sum to"):
+        L.ctle_weights(lane, 15, 16, 1)
+    assert L.ctle_weights(lane, 15, 16, 3).size == w3.size

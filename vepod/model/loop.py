@@ -41,7 +41,9 @@ tx's run-dependent edges, over the channel's whole tail; bits before the first a
 reset state), g the CTLE's static curve, and w_k the taps of its filter H_n = H / H(0) (its
 impulse response on the grid from CTLE_UI before the instant to CTLE_LEAD_UI after it, the
 measured kernel being not causal, each with an equal share of the rest of its unit DC gain, which
-they so take on the mean of g over their span: 8.6e-4 at tt, code 3; ctle_weights). y is read
+they so take on the mean of g over their span: 8.6e-4 at tt, code 3; ctle_weights). A code whose
+response settles more slowly gets more taps before the instant, a UI at a time up to
+CTLE_UI_MAX, until that rest is within CTLE_REST_MAX (boost 1 at ss: 24 UI). y is read
 between the grid's points along the line, as the model's waveform is; the slicer decides 1 when
 y > trip(trim) + slicer offset. A strobe moved past a bit's edge samples the neighbouring bit.
 
@@ -82,7 +84,9 @@ from .settings import VREF_MAX, VREF_RESET, Codes, LaneSettings
 
 WORD = 16
 N_BITS = 8
-CTLE_UI = 8             # UI of the CTLE's taps after an instant (its kernel's memory)
+CTLE_UI = 8             # UI of the CTLE's taps after an instant (its kernel's memory): the least
+CTLE_UI_MAX = 64        # the most: the taps grow a UI at a time until their rest is within
+                        # CTLE_REST_MAX (boost 3 needs 8 at every corner, boost 1 at ss 24)
 CTLE_LEAD_UI = 1         # UI of them before it (the measured kernel is not causal)
 CTLE_REST_MAX = 2e-3     # the largest part of the CTLE's unit DC gain left beyond its taps
 
@@ -339,15 +343,23 @@ class LoopModel:
 
 
 def ctle_weights(lane: LaneModel, u, w, boost) -> np.ndarray:
-    """The CTLE's taps (module's text), earliest sample first: h_k dt of H_n at k = CTLE_UI ..
+    """The CTLE's taps (module's text), earliest sample first: h_k dt of H_n at k = n_ui ..
     -CTLE_LEAD_UI samples of ui/64 before the instant (on the far steps' grid, whose FFT outlasts
     the kernel), each plus an equal share of the rest of its unit DC gain, so that they take
-    that rest on the mean of g over their span. Raises when the rest exceeds CTLE_REST_MAX."""
+    that rest on the mean of g over their span. n_ui is the least whole number of UI from
+    CTLE_UI up whose rest is within CTLE_REST_MAX: a code whose response settles more slowly
+    (boost 1 and 2 have a longer tail than 3) gets a longer kernel. Raises when even
+    CTLE_UI_MAX leaves more."""
     g, _, _ = lane._far_steps(u, w, WORST_UI)
     h = sfft.irfft(lane.link.ctle_response(g, boost).spec, n=g.nfft)
     per = farpad.PER_UI
-    taps = np.concatenate([h[:CTLE_UI * per + 1][::-1], h[g.nfft - CTLE_LEAD_UI * per:][::-1]])
-    rest = 1.0 - float(taps.sum())
-    if abs(rest) > CTLE_REST_MAX:
-        raise ValueError(f"the CTLE's taps sum to {1 - rest:.4f}, not its unit DC gain")
-    return taps + rest / taps.size
+    if (CTLE_UI_MAX + CTLE_LEAD_UI) * per + 1 > g.nfft:
+        raise ValueError("the far steps' grid is shorter than the CTLE's longest kernel")
+    lead = h[g.nfft - CTLE_LEAD_UI * per:][::-1]
+    for n_ui in range(CTLE_UI, CTLE_UI_MAX + 1):
+        taps = np.concatenate([h[:n_ui * per + 1][::-1], lead])
+        rest = 1.0 - float(taps.sum())
+        if abs(rest) <= CTLE_REST_MAX:
+            return taps + rest / taps.size
+    raise ValueError(f"the CTLE's taps over {CTLE_UI_MAX} UI sum to {1 - rest:.4f}, not its "
+                     "unit DC gain")
