@@ -12,7 +12,7 @@ the row without a clean fail, so signoff counted no catch.
 before the instant and 1 UI after it, each tap taking an equal share of what the taps leave of
 the unit DC gain, and the model refuses a rest above 2e-3. Boost 3 settles within 8 UI at every
 corner (rest 8.6e-4 at tt), but the codes whose response settles more slowly do not: run by hand
-on the committed block figures (the same day, about 22:30 UTC, the model alone), the loop model
+on the committed block figures (the same day, about 22:20 UTC, the model alone), the loop model
 could not be built at boost 1 at tt, ss or ff (taps summing to 1.0256, 1.0526, 1.0058) nor at
 boost 2 at ss (1.0127). The fault turns code 3 into about code 2, which at ss is one of those.
 The logic's loops run at boost 3, so no run of the design had met it.
@@ -25,6 +25,6 @@ fault at ss boost 3 12 UI. tests/test_model_loop.py checks the lengths at tt, th
 that a kernel held at 8 UI fails at boost 1 instead of truncating.
 
 **Check.** The blocks bench at ss on a copy with the fault's patch applied (`signoff sim
-signoff/vepod.toml blocks --corner ss`, by hand, 2026-12-21 about 22:40 UTC, schematic): it ran
+signoff/vepod.toml blocks --corner ss`, by hand, 2026-12-21 from 22:24 to 22:28 UTC, schematic): it ran
 to its end, ctle_boost_lowest 6.70 dB (missed, as the fault should make it) and
 ctle_boost_highest 4.48 dB. The fault check itself is judged by the next CI run.
