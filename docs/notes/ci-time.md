@@ -194,3 +194,27 @@ What this change added, by part:
 - The lane deck on the worst neighbours' pattern costs what it did on their own phases (599 / 609 /
   640 CPU s against 607 / 571 / 645 in the run of 1811b5e, 2.37 / 2.23 / 2.52 a compared bit).
 Not run in CI: make worst-patterns (five lane runs of 1,128 bits, 1,861 to 2,091 CPU s each).
+
+## The run on the 7-bit trim, the search at one vref and the restructured step
+
+`.ci/run` on a clean clone of f173bca (2026-12-21, started 21:40:55 UTC, 8 cores, empty HOME; a
+by-hand model run of at most two ngspice processes beside it): exit 1 in 2,596 s (43 minutes);
+`make test` 758 passed; spec check 31 of 31 in 1,737 s; fault check 2 of 3 in 727 s (the CTLE
+decode fault uncaught at ss: the note "Loop model: a CTLE kernel too short for the slower boost
+codes, and a fault left uncaught"). By the benches' own counts: the flow 6,657 CPU s (1,647 s);
+the lanes 645 / 632 / 648 at tt / ss / ff (each its blocks' 327 and its deck's 318 / 305 / 319,
+the operating point's probes included: one at tt and ff, three at ss); the blocks 328 / 327 / 329;
+mismatch 654 / 621 / 608 (its far pad 314 / 307 / 310, its eye decks 21 / 20 / 21, the CTLE at
+14 vref codes 28 / 28 / 28); the logic about 250. That is about 11,700 for the spec check. The
+faults' reruns: three lanes of 688 / 660 / 696, three blocks runs of 327 / about 300 (stopped at
+its loops) / 329, the logic about 250: about 3,250. About 14,950 CPU s in all.
+
+Against the run of 41a9de3 (82 minutes, about 26,900 CPU s, beside a release run for its first
+hour): the flow took 6,657 CPU s against 12,252 (the restructured step of the training engine
+leaves the router less to repair: 1,647 s against 3,067), the blocks bench 328 against 753, the
+lane deck 318 against 599 (1.24 CPU s a compared bit against 2.34), the mismatch bench 654
+against 758 with its far pad's run-in of 381 bits and its CTLE at 14 vref codes added. The blocks
+and lane figures moved the most; how much of that was the release run beside the earlier one
+(both runs' counts are CPU seconds, but a machine with every core busy runs each thread slower)
+was not measured. The wall time, 43 minutes, is within the aim of 45 for 8 cores; the CPU
+seconds, about 14,950, are past the 14,000 that 2 cores could carry in 120 minutes.
