@@ -40,33 +40,16 @@ package.
 
 ## Results
 
-The table's figures are from one CI run of commit 41a9de3: `.ci/run` on a clean clone of
-41a9de3, 2026-12-21, started 09:10:18 UTC, on 8 cores with an empty HOME (tools, `make deps`, the
-channel's generator, `make test`: 663 passed; then `signoff run signoff/vepod.toml -j 12`), beside
-a release run for its first hour (stopped unfinished then, to leave the machine to CI): exit
-0 in 4,900 s (82 minutes). Its spec check: 29 of 31 items passed in 3,510 s; the two missed,
-slicer_offset (at ss only) and logic_failures, are both on the pending list. Its fault check:
-3 of 3 items passed in 1,140 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB and
-model_eye_height 45.2 to 48.6 % under their faults) (the layout fault is planted at a release only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`. A figure
-that this run did not print is marked with the run that gave it. The release run of 2026-12-20
-(`signoff run signoff/vepod.toml --release` in a clean clone of an earlier commit, started 04:02
-UTC; its spec check 27 of 31 items passed in 4588 s) keeps its own record, its fault check and its
-verdict line, under "Faults".
-"Transistors" is the transistor schematic (no layout extracted; no analog layout exists on ASAP7
-here); "model" is the peak-distortion model built in the same run from that corner's block
-simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing its loops around
-that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD flow and timed on
-its extracted parasitics. This commit changed the model's worst case (the double-edge worst case
-of every pattern over 256 UI: docs/notes/model-worst-case-bound.md) and its bounce budget (each
-term the worst over the neighbours' patterns: docs/notes/model-budget-byte-switching.md), the
-lane's neighbours (the pattern that the model finds worst at each corner: all inverted at tt, all
-in phase with DQ at ss and ff, where they sent their own PRBS7 phases before), and built dq_slice
-(tx and rx on one pad, with rx's termination enable). The codes found, the blocks' figures, the
-mismatch bench's, the logic's and the flow's are those of the CI run of 1811b5e to every digit
-shown; the lane's eyes moved with the neighbours' pattern, and the model's worst case and timing
-margin with the worst case. The lane ran on its 3 ps trapezoidal step at every corner
-(lane_step_fell_back 0: docs/notes/lane-cost.md).
+The figures are from one CI run, **CI f173bca**: `.ci/run` on a clean clone of commit f173bca,
+2026-12-21, started 21:40:55 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
+generator, `make test`: 758 passed; then `signoff run signoff/vepod.toml -j 12`): @@CIEXIT@@. Its
+spec check: 31 of 31 items passed in 1,737 s; its fault check: @@FAULTS@@. Its last line:
+@@VERDICT@@. "Transistors" is the transistor schematic (no layout extracted; no analog layout
+exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
+corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
+its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
+flow and timed on its extracted parasitics. Bold: the corner at which the specification sets the
+row.
 
 | figure (row of the specification) | limit | from | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -74,118 +57,118 @@ margin with the worst case. The lane ran on its 3 ps trapezoidal step at every c
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| the neighbours' pattern the lane ran: the model's worst for its stream at that corner (the one that sets its budget's timing term; printed, not judged) | | model | all inverted | all in phase with DQ | all in phase with DQ |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 221.2 mV | **184.3 mV** | 213.7 mV |
+| the neighbours' pattern the lane ran: the model's worst for its stream at that corner (printed, not judged) | | model | all inverted | all in phase with DQ | all in phase with DQ |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 216.0 mV | **181.2 mV** | 210.0 mV |
 | CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.83 UI | **0.83 UI** | 0.88 UI |
-| the model's same-bits eye (its neighbours on the same pattern) | | model | 222.7 mV, 0.83 UI | 181.0 mV, 0.79 UI | 215.7 mV, 0.92 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 0.7 % | 1.8 % | 0.9 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.9 % | 4.1 % | 4.9 % |
-| energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.57 | 0.76 |
+| the model's same-bits eye (its neighbours on the same pattern) | | model | 226.5 mV, 0.84 UI | 187.1 mV, 0.81 UI | 217.4 mV, 0.90 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 4.8 % | 3.2 % | 3.5 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 2.1 % | 2.5 % | 3.0 % |
+| energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.58 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
 | ODT, four pull-up legs at the pull-up code found (odt) | 54 to 66 ohm | transistors | 60.02 | 59.88 | 59.50 |
-| dq_slice's pad at VDDQ/2 at the codes found: write pull-down / write pull-up / read (ODT) (ohm); idle leakage (printed, not judged) | | transistors | 38.96 / 40.02 / 60.03; 0.37 uA | 39.31 / 39.91 / 59.86; 4.45 uA | 39.51 / 39.68 / 59.51; 1.06 uA |
-| CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.60 | 0.78 | 0.40 |
-| CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.27 | 6.82 | 6.86 |
+| dq_slice's pad at VDDQ/2 at the codes found: write pull-down / write pull-up / read (ODT) (ohm); idle leakage (printed, not judged) | | transistors | 38.96 / 40.02 / 60.03; 0.37 uA | 39.31 / 39.91 / 59.86; 4.44 uA | 39.51 / 39.68 / 59.51; 1.06 uA |
+| CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.60 | 0.78 | 0.39 |
+| CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.27 | 6.82 | 6.85 |
 | CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.28 to -4.22 | -4.79 to -4.74 | -3.96 to -3.90 |
-| strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.3 | 113.8 | 97.1 |
-| largest strobe step (strobe_step) | at most 5 ps | transistors | 3.62 | 4.16 | 3.48 |
-| smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.79 | 2.58 | 2.49 |
-| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on the model (mismatch bench) | 9.78 mV | **12.58 mV** (pending) | 9.70 mV |
-| slicers within 12 mV after training, of 40; the same residual referred to the pad (largest); the former figure, the pad-referred trip against the mismatch-free circuit's (largest) | | transistors | 40; 17.1 mV; 9.6 mV | 38; 23.5 mV; 14.1 mV | 40; 16.1 mV; 15.8 mV |
+| strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.4 | 113.8 | 97.1 |
+| largest strobe step (strobe_step) | at most 5 ps | transistors | 3.65 | 4.16 | 3.54 |
+| smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.74 | 2.57 | 2.48 |
+| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on each sample's model (mismatch bench) | 8.41 mV | 9.10 mV | 10.67 mV |
+| slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -3.1, 2.2 mV; 12.6 mV | 40; -2.7, 4.0 mV; 17.0 mV | 40; -4.5, 2.5 mV; 15.1 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
-| offset before training (trim 0, vref code 70): at the slicer's input, sigma / largest; referred to the pad | | transistors | 21.8 / 55.5 mV; 50.0 / 93.8 mV | 22.5 / 58.5; 50.4 / 101.9 | 21.3 / 53.5; 50.4 / 92.8 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.44 | **0.23** (missed: pending) | 0.62 |
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.33 | 2.43 | 2.26 (missed: pending) |
-| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 2 of 10 (pending; one a listed miss) | | |
+| offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.45 | **0.26** | 0.58 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.10 (missed) | 2.21 (missed) | 2.09 (missed) |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 0 of 10 | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 106.1, 102.5; 106.9, 101.9 mV (106.9, 115.2; 107.2, 114.2) | 91.8, 78.8; 92.0, 77.8 (94.9, 69.8; 95.3, 72.6) | 94.9, 97.9; 98.8, 95.6 (98.9, 108.3; 103.3, 105.0) |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 112.4, 102.3; 113.3, 102.2 mV (115.2, 111.0; 114.6, 111.2) | 90.0, 88.7; 90.2, 88.4 (90.8, 90.3; 90.9, 93.9) | 109.8, 89.8; 109.8, 90.4 (112.6, 100.1; 112.4, 100.7) |
+| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -5.0, -5.5 mV (-2.1, -1.7) | -0.7, -0.9 (-0.3, +1.5) | -10.0, -9.7 (-6.2, -5.9) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +27.4 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +43.7 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +221.9 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.7 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +37.4 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +46.0 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +205.7 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +17.9 ps | | |
 
-Bold: the corner at which the specification sets the row (slicer_offset: its largest, where the
-check failed it). Two rows that are built are missed, each on the pending list with its cause.
-slicer_offset, now measured as the measurement page defines it (each slicer's trip point at its
-trained trim less the centre of the eye it sees, both at its own input, the sample's CTLE driven
-by the corner's far-pad PRBS7 waveform and read at the model's sampling instants): 9.78 / 12.58 /
-9.70 mV, met at tt and ff, 0.58 mV over at ss (seed 13's even slicer; 38 of 40 within 12 mV). It was
-40.0 / 43.6 / 28.6 mV on the former figure with the 6-bit DAC. The vref DAC now spans DDR5's VrefDQ
-range, the search moves a probe until each edge lies inside the trims' reach, and the CTLE's tails
-are degenerated (docs/notes/training-reach.md, new attempt 4, and attempts 5 and 6, not kept, 12.28 and
-13.15 mV at ss; docs/notes/mismatch-eye-centre.md,
-the measurement; docs/notes/mismatch-groups.md, the tails). What is left at ss is mostly a bias: the
-training runs on each sample's model, whose eye centre lies 8 to 16 mV below the transistors', and
-the mismatch-free circuit ends 8 mV below its own centre there. logic_failures: 2 of 10 cases. The
-training case's check that each trim lies within one code of the loop model's centre misses: its
-trims lie 0.5 to 8 codes above it, more the lower a bit's vref. The new offset case is a listed
-miss: a bit offset by +150 mV at the pad locks (at vref 30) and trains, one offset by -150 mV locks
-(at vref 110) but fails with reason 10, since no vref code and trim reach its upper edge
-(docs/notes/logic-offset-upper-edge.md). On the transistors the lane's bit 0 at tt sits 1.6 mV
-(even) and 2.4 mV (odd) below the centre of its eye, by its sampling margins above.
-vref_training_time, a stretch row, stays missed (2.33 / 2.43 / 2.26 us), the cost of one copy of the
-search logic serving the 8 bits (docs/notes/logic-byte-engine.md). The flow's hold rows are met with
-no hand balance of the two clock trees: the gearboxes' crossing has half a word clock of setup and
-of hold by construction, and is none of the worst paths (docs/notes/flow-bring-up.md). The offsets
-before training and the residuals after it at tt, at each slicer's input, from this run
-(`python scripts/plot_mismatch.py` on its mismatch.json):
-![slicer offsets, tt](docs/img/mismatch_tt.png)
+### What is missed
 
-Wire loads doubled (`make wire-loads`, a recorded run outside CI: [docs/wire-loads.md](docs/wire-loads.md),
-generated by scripts/wire_loads.py, with its margin scan docs/img/wire_loads.png; the 1x column is
-the output of the CI run of commit 9c4b939, 2026-12-19): at 0.30 fF a local net every judged row
-at tt and ff keeps a positive margin on the codes found again, and slicer_offset stays unmet (43.5 mV tt, 55.7 mV ff, on the
-mismatch bench as it stood at attempt 1); on the
-1x codes the lane at ff makes 3 errors of 256 (its strobe code moves 10 codes with the load:
-training again clears them); at ss the strobe sweep's deck ends before the slowest code's edges
-at 0.30 fF, so ss at 2x was not measured past it (docs/notes/wire-loads-first-run.md).
+Every row of the specification is built. What is missed, each on [signoff/pending](signoff/pending)
+with its best figure:
 
-The codes that the logic found on each corner's model in this run (bit 0, the lane's), and the
-ZQ codes checked on the transistor zq block (zq_cmp.sp's check: the comparator at the code found
-and one step beyond; the model's comparator said the same at each):
+- **vref_training_time** (a stretch row): 2.10 / 2.21 / 2.09 us against 2 us. The search of the
+  7-bit trim sweeps every second trim code and verifies each edge by bisection; one copy of the
+  search logic serves the 8 bits in turn. Notes: [Logic: the search of the 7-bit trim, both edges
+  of each slicer at one vref code](docs/notes/logic-trim7-search.md), [One training engine for the
+  byte](docs/notes/logic-byte-engine.md).
+- **worst_case_bound** (the model's worst case, checked on the transistors the field's way): at tt
+  the transistors open 1.4 mV (boost 0) and 2.9 mV (boost 3) more than the model's worst case for
+  its own worst patterns, since the model gives every CTLE edge the same delay; the CTLE's edges by
+  the run before them are not in the model yet, and the check was not run again on today's model.
+  Note: [Model: the peak-distortion eye was not a bound](docs/notes/model-worst-case-bound.md).
+- **ci_time**: @@CITIME@@ Note: [CI's time](docs/notes/ci-time.md).
+- **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
+  judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
-| corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1 |
+Not a row, but an aim: each slicer's threshold within 3 mV of its eye's centre on the transistors
+and on the model. Met at ss; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
+the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see the byte
+quiet (no neighbour switching in the loops), while the lane's eye is taken with all seven
+neighbours on the model's worst pattern, whose bounce moves the levels; and the CTLE's run-
+dependent edges move the transistors' centre from the model's. Note: [Training in the figure's
+domain](docs/notes/slicer-wide-trim.md).
+
+### Codes, and more from the same run
+
+The codes that the logic found on each corner's model (bit 0, the lane's), and the ZQ codes
+checked on the transistor zq block (the comparator at the code found and one step beyond; the
+model's comparator beside it):
+
+| corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1: transistors (model) |
 |---|---|---|---|---|---|---|
-| tt | 15, 16 | 3 | 74 | -1, -1 | 19 | 1 / 0, 0 / 1 |
-| ss | 24, 25 | 3 | 77 | -1, -1 | 19 | 1 / 0, 0 / 1 |
-| ff | 9, 9 | 3 | 74 | +1, 0 | 10 | 1 / 0, 0 / 1 |
+| tt | 15, 16 | 3 | 73 | -3, -3 | 17 | 0 / 0, 0 / 1 (1 / 0, 0 / 1) |
+| ss | 24, 25 | 3 | 80 | -3, -3 | 17 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
+| ff | 9, 9 | 3 | 71 | -1, -1 | 9 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
 
-The strobe code is 10 at ff against 19 at tt and ss: the faster tx puts DQ's edges earlier
-against the bench's fixed DQS launch, which the strobe training follows (the committed lane's
-12 errors at ff came from its fixed code 16). More from the same run (transistors unless said):
+At tt the transistor comparator reads 0 at u = 15 as well as at u - 1: the six pull-up legs are
+40.01 ohm there, one leg 240.07 ohm, 0.03 % above the board's 240 ohm, inside the comparator's
+own offset; the model's comparator reads 1. The loop ends at its first reversal either way, on
+the code whose legs lie nearest 240 ohm.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| driver pull-down at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
-| driver pull-up at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
-| ODT at 0.2 / 0.5 / 0.8 of VDDQ (ohm) | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
-| the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 of VDDQ (ohm), from the CI run of e1a4b47 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
-| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.048 | 0.027 / 0.024 / 0.148 / 0.337 / 0.037 | 0.043 / 0.038 / 0.196 / 0.411 / 0.068 |
-| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 148.9 (192.2), 142.5 (182.6), 29.1 (28.1) | 113.7 (128.8), 116.3 (130.0), 25.5 (24.4) | 133.7 (165.1), 132.1 (162.9), 29.7 (28.6) |
-| vref peak-to-peak, lane (model) (mV) | 56.2 (54.3) | 50.3 (47.6) | 56.7 (54.8) |
-| even/odd skew in the lane (ps) | +0.49 | +0.52 | +0.49 |
-| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, docs/notes/model-worst-case-bound.md) | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI |
-| the same less its bounce budget (the budget's terms each the worst over the neighbours' patterns) | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI |
-| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern that set each | 13.3 inverted, 14.2 in phase, 14.4 inverted | 13.7 inverted, 13.0 in phase, 16.8 in phase | 25.8 inverted, 28.9 in phase, 5.9 in phase |
-| its timing term on the neighbours' own phases / all in phase / all inverted (ps) | 7.9 / 13.3 / 14.4 | 12.1 / 16.8 / 16.1 | 2.3 / 5.9 / 5.6 |
-| the model's worst patterns through the transistor lane (`make worst-patterns` by hand, 2026-12-21, docs/worst-patterns.md): the transistors' opening against the model's worst case (pending: worst_case_bound) | boost 0: 50.4 against 51.8 mV; boost 1: run failed at its operating point; boost 3: 207.5 against 210.4 mV | 180.5 against 165.3 mV | 207.0 against 206.0 mV |
-| lane deck: CPU seconds a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step (this run beside the flow and eleven other benches, and for its first hour a release run) | 2.34 (1.74) | 2.38 (1.77) | 2.50 (1.86) |
-| the same before this run's deck (2 ps Gear step, PWL sources), CI of 2026-12-19 15:49 UTC | 6.3 (4.69) | 5.6 (4.17) | 6.3 (4.68) |
-| mismatch bench: CPU seconds (20 samples; of them the far pad's deck, the measurement's eye decks) | 758 (247, 35) | 743 (246, 38) | 764 (257, 35) |
+| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.052 | 0.027 / 0.024 / 0.148 / 0.337 / 0.040 | 0.043 / 0.038 / 0.196 / 0.411 / 0.073 |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 148.9 (140.3), 142.5 (134.8), 29.1 (28.9) | 113.7 (107.9), 116.3 (109.2), 25.5 (25.0) | 133.7 (126.1), 132.1 (120.8), 29.7 (29.3) |
+| vref peak-to-peak, lane (model) (mV) | 56.1 (55.6) | 50.3 (48.8) | 56.6 (56.0) |
+| even/odd skew in the lane (ps) | +0.28 | +0.25 | +0.29 |
+| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case) | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI |
+| the same less its bounce budget (each term the worst over the neighbours' patterns) | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI |
+| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern that set each | 4.5 in phase, 7.6 inverted, 13.3 inverted | 18.1 in phase, 19.4 inverted, 16.9 in phase | 27.7 inverted, 31.8 in phase, 6.7 in phase |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.24 (0.92); 10 Gohm (1) | 1.19 (0.89); 1 Gohm (3) | 1.25 (0.93); 10 Gohm (1) |
 
-The eye at the CTLE output at tt, from the CI run of 2026-12-19 15:49 UTC on the lane's former
-2 ps Gear step (`lane.py --reuse --plot`; that eye is 218.3 mV, this run's 217.1 mV), the model's
-bathtub at ss and bit 0's training trace at ss (both from that run's blocks bench at ss:
-`make plots` reads a blocks run's figures and loops files):
+The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
+Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
+operating point's singular matrix with the slicer's 7-bit trim"): at ss the first two probes
+printed a singular-matrix line. The model's worst patterns through the transistor lane (`make
+worst-patterns`, docs/worst-patterns.md) are of the model before its far pad changed, and were not
+run again.
 
-![CTLE-output eye, transistor lane, tt](docs/img/eye_ctle_tt.png)
-![bathtub, model, ss](docs/img/bathtub_ss.png)
-![training trace, model, ss](docs/img/training_ss.png)
+The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI f173bca's lane folder at tt),
+the model's bathtub at ss and bit 0's training trace at ss (`scripts/plot_bathtub.py` and
+`scripts/plot_training.py` on CI f173bca's blocks bench at ss: its figures.json and loops.json),
+and the offsets before and after training at tt at each slicer's input (`scripts/plot_mismatch.py`
+on CI f173bca's mismatch.json at tt):
+
+![CTLE-output eye, transistor lane, tt, CI f173bca](docs/img/eye_ctle_tt.png)
+![bathtub, model, ss, CI f173bca](docs/img/bathtub_ss.png)
+![training trace, model, ss, CI f173bca](docs/img/training_ss.png)
+![slicer offsets, tt, CI f173bca](docs/img/mismatch_tt.png)
+
+Wire loads doubled (`make wire-loads`, a recorded run outside CI, of commit 9c4b939, 2026-12-19:
+[docs/wire-loads.md](docs/wire-loads.md)) predates the 7-bit trim and the search of today, and was
+not run again.
 
 ### The logic's layout
 
@@ -197,29 +180,23 @@ flow/post_cts.tcl: the SDC again once the trees are built, and the flow's repair
 tree step builds both trees, and nothing balances them by hand), then the final layout timed by the
 flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time, the project's SDC
 read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
-machine. The byte's training engine (rtl/vref_train.sv: one sequencer and one copy of the search
-logic for the 8 bits, docs/notes/logic-byte-engine.md) took the logic from 32,025 to 23,477 cells
-at the flow's synthesis, short of the 12,000 aimed at; the search whose probes move (each bit's
-probes, their moves, the 7-bit vref fields: docs/notes/training-reach.md) took it to 25,456 cells,
-4,017 flip-flops and 3,590 um^2 in this run (its report synth_stat.txt). Most of it is the bits'
-own state (the bank, each flip-flop with the multiplexer that holds it), the checkers with their
-16-bit counts and the register interface's read multiplexer, not sequencing. This run's flow
-bench: 29,739 cells with a signal pin in a core of 10,219 um^2 (105.3 um square die), the router's
-five passes ending at 0 violations (6,310, 616, 252, 1, 0), no register clock pin unclocked and no
-endpoint unconstrained at either corner; setup +27.4 ps (slow, rst_ni to a checker's count) and
-+221.9 ps (fast), hold +43.7 ps (slow) and +19.7 ps (fast), both on a gearbox's reset synchroniser
-to its neighbour's high byte. The flow took 3,067 s and 12,252 CPU s beside the other benches and,
-for its whole run, a release run's (2,586 s and 11,442 CPU s in the CI run of 1811b5e, with its
-detailed router 1,314 s and 8,964 CPU s; 2,335 s and 10,559 CPU s in the CI run of
-6e5c087: the router's time follows the die's area. The flow's aims of 20 minutes and 5,000 CPU s
-on 8 cores are missed (docs/notes/ci-time.md). The routed layout, M3 to M7 (scripts/plot_layout.py
-from this run's final GDS; generated):
+machine. In CI f173bca: 27,879 cells, 4,286 flip-flops and 3,910 um^2 at synthesis; 32,199 cells
+with a signal pin in a core of 11,116.5 um^2 on the final layout; 0 violations left by the router;
+no register clock pin unclocked and no endpoint unconstrained at either corner; setup +37.4 ps
+(slow) and +205.7 ps (fast), hold +46.0 ps (slow) and +17.9 ps (fast). The flow took 1,647 s and
+6,657 CPU s. The bit's step of the training engine was restructured for the slow corner's word
+clock (the run before missed setup by 118.6 ps; the note "Logic: the search of the 7-bit trim",
+section "Timing of the search's step"). Most of the area is the bits' own state (the bank, each
+flip-flop with the multiplexer that holds it), the checkers with their 16-bit counts and the
+register interface's read multiplexer, not sequencing (the note "One training engine for the
+byte"). The routed layout, M3 to M7 (scripts/plot_layout.py from a flow run's final GDS;
+generated, from CI f173bca's final GDS):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. The
-project's verdict today is `SIGNOFF OPEN`: every row not yet met, and every part of the
-specification not yet built, is listed in [signoff/pending](signoff/pending), which CI prints.
+project's verdict today is `SIGNOFF OPEN`: every row not yet met is listed in
+[signoff/pending](signoff/pending), which CI prints.
 
 ## Two commands
 
@@ -238,24 +215,7 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-CI's cost (docs/notes/ci-time.md): the CI run of 41a9de3 above took 82 minutes on 8 cores, beside a
-release run for its first hour, and about 26,900 CPU s by the benches' own counts (1811b5e's 69
-minutes and about 26,100 on an otherwise idle machine), past the specification's aim of 30 and the
-project's aim of 45 for 8 cores, within CI's limit of 120 on 8 cores but not on 2. For 41a9de3:
-`make test` about 3 minutes, the spec check 3,510 s and the fault check 1,140 s. The flow bench
-sets the spec check's length (3,067 s and 12,252 CPU s beside the release run's own flow); the
-simulations run at a lower scheduling priority (nice 10, signoff/vepod.toml) beside it. Each
-bench's CPU seconds: flow 12,252; lanes 1,347 / 1,360 / 1,384 at tt / ss / ff (each with its
-blocks' work); blocks 753 / 751 / 755 (each task's share printed as blocks_task_*_cpu_s: the slice
-check 22 to 25 of them, the model's worst case, budget and timing margin about 8 more than before);
-mismatch 758 / 743 / 764; the logic about 180; the faults' reruns about 5,800. The
-blocks bench's decks now end where the bench stops reading and its trip search takes fewer trials: 474 CPU s at tt side by side where it
-took 542, no printed figure moved at any corner (docs/notes/blocks-cost.md, second round), short of
-the 400 aimed at. On 2 cores CI cannot finish within 120 minutes, and the layout fault, a second run
-of the flow, is planted at a release only (`release = true`): both on signoff/pending (ci_time,
-fault_layout_timeout) with what would move them. The lane deck costs 2.34 to 2.50 CPU s a compared
-bit in this run beside the flow (2.11 to 2.17 in the run of 45fa65a; 1.5 aimed at,
-docs/notes/lane-cost.md); `make lane-cost` measures it at tt.
+@@CICOST@@
 
 ## Tools
 

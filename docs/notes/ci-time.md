@@ -210,8 +210,9 @@ faults' reruns: three lanes of 688 / 660 / 696, three blocks runs of 327 / about
 its loops) / 329, the logic about 250: about 3,250. About 14,950 CPU s in all.
 
 Against the run of 41a9de3 (82 minutes, about 26,900 CPU s, beside a release run for its first
-hour): the flow took 6,657 CPU s against 12,252 (the restructured step of the training engine
-leaves the router less to repair: 1,647 s against 3,067), the blocks bench 328 against 753, the
+hour): the flow took 6,657 CPU s against 12,252 (1,647 s against 3,067; the engine's step and the die
+changed between them, and which of the changes or the load set the difference was not measured),
+the blocks bench 328 against 753, the
 lane deck 318 against 599 (1.24 CPU s a compared bit against 2.34), the mismatch bench 654
 against 758 with its far pad's run-in of 381 bits and its CTLE at 14 vref codes added. The blocks
 and lane figures moved the most; how much of that was the release run beside the earlier one
