@@ -4,7 +4,11 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's verdict is in the README, "Faults" (the rows unmet are in "What was not run, and the rows unmet").
+verdict in the CI run CI8 named below: `SIGNOFF FAIL` (not signed off), its spec check 31 of 31 items
+passed and its fault check 2 of 3 (the CTLE decode fault went uncaught at ss, since fixed: the note
+[Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
+uncaught](notes/loop-ctle-kernel-length.md)); the project's verdict stays `SIGNOFF OPEN`, the rows
+unmet in "What was not run, and the rows unmet"; the release run REL's verdict is in the README, "Faults".
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -20,12 +24,12 @@ verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's ver
 
 | tag | run |
 |---|---|
-| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: this datasheet's sources but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits this datasheet showed before CI2 |
+| REL | `signoff run signoff/vepod.toml --release` in a clean clone after `.ci/run`'s own steps (421 tests passed), 2026-12-20, started 04:02 UTC, 8 cores, empty HOME, CI=true: the sources of that day but for the bench order, the layout fault's release flag, .ci/run's `-j`, signoff/pending and the docs (README, "Results"); its spec check 27 of 31 items passed in 4588 s (the two flow hold rows, first measured there, were put on the pending list after it); its lane and block figures equal CI's to the digits this datasheet showed before CI2 |
 | CI | `.ci/run` on a clean clone of commit 9c4b939, 2026-12-19, started 23:20 UTC, 8 cores: `signoff run signoff/vepod.toml` at tt, ss and ff side by side (78 minutes, exit 0, `SIGNOFF OPEN`, 23 of 31 items passed) |
-| CI2 | `.ci/run` on a clean clone of commit 45fa65a (this datasheet's sources), 2026-12-20, started 10:30:56 UTC, 8 cores, empty HOME (`make test`: 423 passed; `signoff run signoff/vepod.toml -j 12`): its spec check 29 of 31 items passed in 3799 s, slicer_offset and logic_failures missed, both on the pending list; its fault check 3 of 3 items passed in 1328 s; exit 0, `SIGNOFF OPEN`; README, "Results" |
+| CI2 | `.ci/run` on a clean clone of commit 45fa65a, 2026-12-20, started 10:30:56 UTC, 8 cores, empty HOME (`make test`: 423 passed; `signoff run signoff/vepod.toml -j 12`): its spec check 29 of 31 items passed in 3799 s, slicer_offset and logic_failures missed, both on the pending list; its fault check 3 of 3 items passed in 1328 s; exit 0, `SIGNOFF OPEN`; README, "Results" |
 | CI3 | `.ci/run` on a clean clone of commit e1a4b47, 2026-12-20, started 12:11:51 UTC, 8 cores, empty HOME: exit 0 in 94 minutes, `SIGNOFF OPEN`, spec check 29 of 31 items in 4,145 s, fault check 3 of 3 in 1,419 s; its flow figures and slicer_offset equal CI2's (the other figures were not compared), and it measured the driver's receive mode at the codes found |
 | FIG | the blocks bench writing its block figures, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-20, started 09:58 UTC at tt, ss and ff side by side, on the driver with its odt port (docs/notes/driver-odt-mode.md); files benches/mismatch/figures/C.json (tt also tests/cases/model/figures_tt.json, the same file) |
-| FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on this datasheet's rtl/ and flow/ (docs/notes/flow-bring-up.md, section 6) |
+| FLOW | the flow bench by hand, `benches/flow/flow.py --run <scratch folder> --cores 8`, 2026-12-20 from 09:08 to 10:21 UTC, 8 cores, beside other runs for part of it, on the rtl/ and flow/ of that day (docs/notes/flow-bring-up.md, section 6) |
 | MM | `taskset -c 3,4 signoff sim signoff/vepod.toml mismatch --corner C`, 2026-12-19, started 22:26 (tt), 22:11 (ss), 22:31 UTC (ff); docs/notes/mismatch-bench.md |
 | LOG | `benches/logic/logic.py --run build/runs/training-base` (what `make logic` runs), 2026-12-19 20:18 UTC, loop model on tests/cases/model/figures_tt.json; docs/regs.md, "Figures" |
 | CI4 | `.ci/run` on a clean clone of commit 16e767b (the byte's training engine), 2026-12-20, started 21:42:53 UTC, 8 cores, empty HOME (`make test`: 505 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 4,186 s, `SIGNOFF OPEN`; spec check 29 of 31 items in 2,848 s (slicer_offset and logic_failures missed, both pending), fault check 3 of 3 in 1,203 s; the README's results table gives its figures (the rows of the specification and the codes found, which moved at ss); this datasheet's other analog figures stay tagged with the runs that gave them and were not compared with CI4's |
@@ -41,6 +45,9 @@ verdict in the CI run CI7 named below: `SIGNOFF OPEN`; the release run REL's ver
 | LOG7 | the logic bench by hand on the search of the 7-bit trim, `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 15:52 UTC, loop model on FIG7's tt figures; its known answers `benches/logic/known_answers.py --jobs 2`, 15:51 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 15:58 UTC; docs/notes/logic-trim7-search.md |
 | LOG8 | the logic bench by hand on the search whose upper probe follows a moved lower probe (commit 85e8193, the logic of da6e9fa), `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 17:11 UTC, loop model on FIG7's tt figures; its known answers regenerated, `benches/logic/known_answers.py --jobs 2`, 17:10 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 17:03 UTC; docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the lower one" |
 | MMR | the mismatch bench's training step alone on the sample models that its run by hand at tt, ss and ff of 2026-12-21 16:09 UTC saved (that run on the logic of ab33755, FIG7's figures), `benches/mismatch/retrain.py RUN --figures benches/mismatch/figures/C.json --compare`, on the logic of da6e9fa, 16:59 (tt, ss) and 17:03 UTC (ff); the RTL on each sample's model, no transistor; the same note |
+| CI8 | `.ci/run` on a clean clone of commit f173bca (the slicer's 7-bit two's complement trim, the search of both edges of each slicer at one vref code with its step restructured for the slow corner, the model's and the loops' far pad, each mismatch sample's CTLE transfer at its own vref, the lane's operating-point shunt probe), 2026-12-21, started 21:40:55 UTC, 8 cores, empty HOME (`make test`: 758 passed; `signoff run signoff/vepod.toml -j 12`): spec check 31 of 31 items passed in 1,737 s; fault check 2 of 3 in 727 s (the CTLE decode fault uncaught: the loop model's CTLE kernel too short at ss under it, since fixed); exit 1 in 2,596 s, last line `SIGNOFF FAIL vepod (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; of its benches' output folders its lane at tt, its blocks at ss and its mismatch bench at tt were kept (the next CI run cleared the rest), so its figures at the other corners are those of its log and of the README's results table, which gives CI8's figures (there "CI f173bca"); the lane at tt runs the blocks bench's steps again before its deck, and the block figures at tt below are that run's |
+| FIG8 | the block figures of commit 0480097 (the tx's Thevenin source for the model's far pad): `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21, started 15:55 UTC, tt, ss and ff, schematic, files benches/mismatch/figures/C.json, and `make figures`, 16:06 UTC, tests/cases/model/figures_tt.json (the same file as tt's); its tt and ss files equal CI8's in every field, and its ff figures that the README's table shows (CTLE boost, strobe) equal CI8's; used below for ff's block figures only |
+| LOG9 | the logic bench by hand on the loop model's far pad and the offset case with bits at +-200 mV beside those at +-150 mV, `logic.py --run build/runs/logic-m4`, 2026-12-21 17:59 UTC, RTL on the tt model; the note [Training in the figure's domain: both edges with the trim at one vref, a 7-bit linear trim](notes/slicer-wide-trim.md), "Figures"; its training case 1682 word clocks from reset to done, as in CI8 |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -125,7 +132,7 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 
 | pin | dir | meaning |
 |---|---|---|
-| pad | in | the DQ pad (0.28 V to VDDQ at DC); CTLE input 3.4 (code 0) to 5.1 fF (code 3) at 6.4 GHz (benches/ctle_ac.sp) beside the ODT legs; the whole pad's capacitance is not measured (the bench puts 200 fF of pad and ESD on it) |
+| pad | in | the DQ pad (0.28 V to VDDQ at DC); CTLE input 3.2 (code 0) to 4.9 fF (code 3) at 6.4 GHz at tt (benches/ctle_ac.sp, HDR; 4.91 fF at code 3 in CI8, the slicers' wider input pair as its load) beside the ODT legs; the whole pad's capacitance is not measured (the bench puts 200 fF of pad and ESD on it) |
 | dqs_t, dqs_c | in | the strobe pair; dqs_rx input 0.19 fF each at 6.4 GHz (benches/dqs_rx_tran.sp), beside four ODT legs each |
 | q_e, q_o | out | even and odd decisions, CMOS on vdd, valid a full 156 ps clock period; each drives one small inverter in the lane |
 | un0..un4 | in | ODT pull-up code, active-low (the pull-up ZQ code) |
@@ -138,8 +145,9 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 
 **zq**: `zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq`: zqpad carries the board's 240 ohm to
 VSSQ; sel 0 = pull-up phase, 1 = pull-down phase; cmp = 1 when the selected node is above VDDQ/2 at
-the last rising clk (the 800 MHz word clock), resolved within 51 ps at worst (ss) and at its rail
-within 0.4 ns (benches/zq_cmp.sp, HDR).
+the last rising clk (the 800 MHz word clock). Its resolve time was measured only on the slicer
+before its 7-bit trim (the block's header) and is not given here; CI8 checked its decisions
+at the codes found (section "Training sequence and time").
 
 **Transmit clocking** (the bench supplies it; a clock generator must meet it): c2 rises 110 ps after
 c1, c3 70 ps after c2; the data change 470 ps after a c1 rise. Zero wrong bits of 104 for a data
@@ -192,11 +200,11 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 
 | code | bits | law | reset |
 |---|---|---|---|
-| ZQ pull-up u (legs take un = 31 - u) | 5 | larger = stronger; six legs 84.9 ohm (u = 0) to 26.9 ohm (u = 31) at tt (FIG, T) | 16 |
-| ZQ pull-down w | 5 | larger = stronger; six legs 80.2 to 27.8 ohm at tt (FIG, T) | 16 |
+| ZQ pull-up u (legs take un = 31 - u) | 5 | larger = stronger; six legs 84.9 ohm (u = 0) to 26.9 ohm (u = 31) at tt (CI8, T) | 16 |
+| ZQ pull-down w | 5 | larger = stronger; six legs 80.2 to 27.8 ohm at tt (CI8, T) | 16 |
 | vref | 7 | VDDQ (70 + code)/200, codes 0..127 (the training uses 0..125, DDR5's VrefDQ range; an upper probe may reach 126, 127); 3.500 mV a step at tt, INL 0.0013 LSB, DNL 0.0004 LSB (benches/vref_dc.sp, T, HDR) | 70 (0.70 VDDQ) |
 | boost | 2 | 0 least, 3 most; not trained | 3 |
-| trim even, odd | 7 each | two's complement, -64..+63 (t6 the sign, weight -64); trip point at the CTLE's output common mode -121.9 to +121.9 mV at tt, +-103.6 mV ss, +-144.9 mV ff (FIG7, T) | 0 |
+| trim even, odd | 7 each | two's complement, -64..+63 (t6 the sign, weight -64); trip point at the CTLE's output common mode -121.9 to +121.9 mV at tt, +-103.6 mV ss (CI8, T), +-144.9 mV ff (FIG8, T), about 1.9 / 1.6 / 2.3 mV a step | 0 |
 | strobe | 5 | delay rises with the code, 32 codes | 16 |
 
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
@@ -227,50 +235,66 @@ verified again there, lie inside the range; vref set to the probes' midpoint and
 trim midway between its two edges, halves away from 0; the strobe set to the middle of its
 error-free run; docs/notes/logic-trim7-search.md), then mission (every checker counting).
 A ZQ time-out or the training time-out halts with a status code; a failed bit is flagged and the
-other bits run. One word clock is 1.25 ns.
+other bits run. One word clock is 1.25 ns. The bit's step was restructured for the slow corner's
+word clock (each outcome of the bisection made in parallel from the state, the widths it needs
+written with the bit's state), with the same next state for every input, proved so by a SAT miter
+against the step before (the note [Logic: the search of the 7-bit trim, both edges of each slicer
+at one vref code](notes/logic-trim7-search.md), "Timing of the search's step"). The loops decide
+on the model's far pad over the channel's whole tail in its cyclic steady state (the note [Model:
+the far pad that the loops decide on, and its cyclic steady state](notes/model-loop-far-pad.md)).
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done, the search of the 7-bit trim (vref_training_time, stretch: at most 2 us), by the loops on each corner's block figures | 2.805 us (2244 word clocks; the lower probe moved once on 4 bits, and their upper probe followed it) | 2.1425 us (1714) | 2.08125 us (1665) | R | LOG8 (its known-answer runs, the model as it is; the blocks benches' loops were not run) |
-| the same, by the logic bench on the tt block figures; with two bits offset by +-150 mV at the pad | 2244 word clocks (2.805 us); 6891 (8.61 us), 8 of 8 bits trained | | | R | LOG8 |
-| the same on the mismatch bench's samples, 20 a corner (the longest of its four training runs, 8 bits each) | 8514 word clocks; every bit trained (2 failed before, reason 10) | 8576; every bit trained (2 failed before) | 7098; every bit trained | R on each sample's model | MMR |
-| power-up, ZQ, training, word clocks (logic bench, tt figures) | 16, 26, 2201 (2244 in all) | 16, 96, 1601 (1714) | 16, 91, 1557 (1665) | R | LOG8 |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 73, -5, -5, 18 | 24, 25, 3, 78, -4, -4, 18 | 9, 9, 3, 76, -7, -7, 9 | R | LOG8 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us), by the blocks benches' loops on each corner's block figures | 2.1025 us (1682 word clocks; no probe moved on any bit) | 2.20625 us (1765; no probe moved) | 2.09 us (1672) | R | CI8 (missed at every corner: pending) |
+| power-up, ZQ, training, word clocks | 16, 26, 1639 (1682 in all) | 16, 96, 1652 (1765) | not kept (1672 in all) | R | CI8 |
+| the logic bench on the tt block figures, the training case; the offset case (bits at +200, +150, -150 and -200 mV at the pad) | 1682 word clocks (2.10 us); 10615, 8 of 8 bits trained | | | R | CI8; the offset case LOG9 |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 73, -3, -3, 17 | 24, 25, 3, 80, -3, -3, 17 | 9, 9, 3, 71, -1, -1, 9 | R | CI8 |
+| the mismatch bench's samples, 20 at tt: bits whose training failed; probe moves (bits that moved); bits that locked at a later try | 0; 81 (11 bits); 0 | not kept | not kept | R on each sample's model | CI8 |
 | the former search (the 6-bit trim, probes at V* +- H): training, reset to done; bit 0's codes | 2.325 / 2.4325 / 2.25875 us; 15, 16, 3, 74, -1, -1, 19 at tt | | | R | CI6 |
 
-The ZQ codes were checked on the transistor zq block at the code found and one step beyond (cmp
-1 / 0 at u / u-1 and 0 / 1 at w / w-1 at every corner; the model's comparator said the same; CI2).
-Training trace of bit 0 on the model at ss (CI run of 2026-12-19, started 15:49 UTC, its blocks bench
-at ss; `make plots`):
+Without a probe's move the search takes 1500 to 1600 word clocks of training, 2.1 us from reset
+with power-up and ZQ; each round of the lower probe's moves adds about 400 and the upper probe's
+following about 150 (the same note, "The probes' reach, and the upper probe following the lower
+one"). The ZQ codes were checked on the transistor zq block at the code found and one step beyond
+(CI8): the comparator reads 1 / 0 at u / u-1 and 0 / 1 at w / w-1 at ss and ff, and the model's
+comparator the same at every corner; at tt the transistor comparator reads 0 at u = 15 as at
+u - 1 (0 / 1 at w / w-1): one pull-up leg is 240.07 ohm there, 0.03 % above the board's 240 ohm,
+inside the comparator's own offset, and the loop ends at its first reversal either way, on the code
+whose legs lie nearest 240 ohm. Training trace of bit 0 on the model at ss (`scripts/plot_training.py`
+on CI8's blocks bench at ss, its figures.json and loops.json; the probes at V*, one sweep holding
+both edges, the verifications' trials marked):
 
-![training trace, model, ss](img/training_ss.png)
+![training trace, model, ss, CI8](img/training_ss.png)
 
 ## Impedances after calibration
 
 Pad held at VDDQ/2 unless said; six legs for the driver, four pull-up legs for the ODT, at the codes
-the logic found (above). Given by T; run CI2.
+the logic found (above). Given by T; run CI8 at tt and ss and at ff at VDDQ/2; ff at 0.2 and 0.8
+VDDQ CI2 and CI3 (the same codes, 9 and 9, and the same legs: CI8's figures at tt and ss equal
+CI2's to every digit shown; CI8's ff folder was not kept).
 
 | figure (row, limit) | tt | ss | ff |
 |---|---|---|---|
 | driver pull-down (driver_pulldown, 36 to 44 ohm) | 38.96 ohm | 39.30 ohm | 39.51 ohm |
 | driver pull-up (driver_pullup, 36 to 44 ohm) | 40.01 ohm | 39.92 ohm | 39.67 ohm |
 | ODT (odt, 54 to 66 ohm) | 60.02 ohm | 59.88 ohm | 59.50 ohm |
-| pull-down at 0.2 / 0.5 / 0.8 VDDQ | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 |
-| pull-up at 0.2 / 0.5 / 0.8 VDDQ | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 |
-| ODT at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 |
-| the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 VDDQ; run CI3 | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 |
+| pull-down at 0.2 / 0.5 / 0.8 VDDQ | 38.42 / 38.96 / 39.96 | 38.29 / 39.30 / 41.32 | 39.22 / 39.51 / 40.04 (CI2) |
+| pull-up at 0.2 / 0.5 / 0.8 VDDQ | 40.52 / 40.01 / 39.67 | 41.10 / 39.92 / 39.17 | 39.92 / 39.67 / 39.50 (CI2) |
+| ODT at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.88 / 58.74 | 59.87 / 59.50 / 59.25 (CI2) |
+| the driver's receive mode (oe = 0, odt = 1, d toggling) at 0.2 / 0.5 / 0.8 VDDQ | 60.78 / 60.02 / 59.50 | 61.64 / 59.87 / 58.73 | 59.87 / 59.50 / 59.25 (CI3) |
 | ZQ codes u, w | 15, 16 | 24, 25 | 9, 9 |
 
 The whole slice (dq_slice: tx and rx on one pad, benches/dq_slice_modes.sp), pad at VDDQ/2 at the
-committed codes, T, SLICE; each within 0.012 ohm of its block's figure on benches/driver_at_code.sp
-at the same codes (38.956 / 39.304 / 39.509, 40.012 / 39.921 / 39.670, 60.018 / 59.876 / 59.504):
+codes found, T, CI8 (ff to the README's two decimals); at tt and ss each within 0.012 ohm of its
+block's figure on benches/driver_at_code.sp at the same codes (38.956 / 39.304, 40.012 / 39.921,
+60.018 / 59.876):
 
 | mode | tt | ss | ff |
 |---|---|---|---|
-| write, d = 0 (oe = 1, odtn = VDDQ): pull-down | 38.955 ohm | 39.310 ohm | 39.509 ohm |
-| write, d = 1: pull-up | 40.016 ohm | 39.914 ohm | 39.678 ohm |
-| read (oe = 0, odtn = 0): the ODT | 60.029 ohm | 59.864 ohm | 59.509 ohm |
-| idle (oe = 0, odtn = VDDQ): the pad's current | 0.37 uA | 4.45 uA | 1.06 uA |
+| write, d = 0 (oe = 1, odtn = VDDQ): pull-down | 38.955 ohm | 39.310 ohm | 39.51 ohm |
+| write, d = 1: pull-up | 40.016 ohm | 39.914 ohm | 39.68 ohm |
+| read (oe = 0, odtn = 0): the ODT | 60.029 ohm | 59.864 ohm | 59.51 ohm |
+| idle (oe = 0, odtn = VDDQ): the pad's current | 0.37 uA | 4.44 uA | 1.06 uA |
 
 Driver edges into the bench line (benches/driver_tran.sp, 40 ohm line into 60 ohm to VDDQ, T, HDR):
 pad fall 20-80 % 14.0 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.6 / 57.6 ps at tt
@@ -278,24 +302,27 @@ pad fall 20-80 % 14.0 / 15.4 / 13.4 ps, rise 25.4 / 33.6 / 20.5 ps, d to pad 62.
 
 ## CTLE curves
 
-Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load. Given by T;
-run CI6, every code and the DC gains, on the CTLE with its tails degenerated (100 ohm under each
-tail against their threshold mismatch: docs/notes/mismatch-groups.md).
+Pad (single-ended, vref at its DC value) to outp - outn, both slicers as the load (their input
+pair of 12 fins with the 7-bit trim). Given by T; run CI8 at tt and ss, every code; at ff CI8 for
+codes 0 and 3 and the DC gains, FIG8 for codes 1 and 2.
 
 | boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
 |---|---|---|---|---|---|
 | tt | 0.60 dB | 2.45 dB | 4.94 dB | 7.27 dB | -4.28 to -4.22 dB |
 | ss | 0.78 dB | 2.30 dB | 4.48 dB | 6.82 dB | -4.79 to -4.74 dB |
-| ff | 0.40 dB | 2.45 dB | 4.95 dB | 6.86 dB | -3.96 to -3.90 dB |
+| ff | 0.39 dB | 2.45 dB (FIG8) | 4.95 dB (FIG8) | 6.85 dB | -3.96 to -3.90 dB |
 
 Rows: ctle_boost_lowest (at most 1 dB), ctle_boost_highest (at least 5 dB), ctle_dc_gain (at least
 -6 dB at each code): met at every corner. Code 3 is the reset code (nearest the channel's 7.26 dB).
-Output common mode 0.582 / 0.557 / 0.597 V. From benches/ctle_ac.sp and ctle_dc.sp (T, HDR, hand
-runs of 2026-12-21 01:47 to 01:51 UTC): code 3 peaks at 3.46 dB at 15.0 GHz (tt); supply current
+Output common mode 0.582 / 0.557 V (CI8), 0.597 V (FIG8); incremental gain at code 3 within
+-0.61 dB of its value at vref at tt and -0.90 dB at ss over vref +-150 mV (CI8's
+ctle_dc_compress_db, -0.605 to -0.611 dB at tt over the four codes, -0.891 to -0.897 at ss). From
+benches/ctle_ac.sp and ctle_dc.sp (T, HDR, hand runs of 2026-12-21 01:47 to 01:51 UTC, on the
+slicer before its 7-bit trim): code 3 peaks at 3.46 dB at 15.0 GHz (tt); supply current
 0.480 / 0.369 / 0.703 mA; incremental gain within -0.61 / +0.52 dB of its value at vref over vref
 +-150 mV at tt (-0.90 / +0.46 dB ss, -0.60 / +0.64 dB ff: the tails' degeneration expands the gain
 below vref, where the pad-side tail nears its knee). No plot
-of the CTLE's curves is in docs/img: the AC responses are in the FIG files (ctle_h_re, ctle_h_im).
+of the CTLE's curves is in docs/img: the AC responses are in the figures files (ctle_h_re, ctle_h_im).
 
 **Temperature ends outside the sign-off.** The part's range is 0 to 95 C at every process corner;
 the sign-off's corners put ss at 95 C and ff at 0 C. The CTLE's own benches were also run at the
@@ -304,7 +331,8 @@ other two ends, ff at 95 C and ss at 0 C, each with its corner's process, supply
 `python3 scripts/runspice.py BENCH --corner ff --temp 95` and `--corner ss --temp 0` for BENCH
 benches/ctle_ac.sp, ctle_dc.sp and ctle_tran.sp, 2026-12-21 from 15:02 to 15:04 UTC; the tt, ss
 and ff columns of the DC transfer are benches/ctle_dc.sp's runs of 15:02 to 15:03 UTC (T, the
-sign-off corners, by hand).
+sign-off corners, by hand); all of them on the slicer before its 7-bit trim (the CTLE's load), not
+run again.
 
 | boost at 6.4 GHz over DC | code 0 | code 1 | code 2 | code 3 | DC gain, codes 0..3 |
 |---|---|---|---|---|---|
@@ -345,34 +373,52 @@ VDDQ at code 70 (benches/vref_dc.sp); vref/VDDQ over its DC ratio 0.9974 / 0.998
 leaves vref 0.22 / 0.30 / 0.21 mV off during the edge (benches/vref_track.sp); a code change
 settles within 0.1 LSB in 0.33 ns at most, and a change of every bit (64 to 63) glitches by up to
 59 LSB for under 0.33 ns, inside the training's settle of 2 word clocks (benches/vref_settle.sp).
-Slicer (T): sampling point 4.9 / 6.5 / 3.5 ps after the
-clock's mid point, clock to q 36.1 / 47.1 / 29.1 ps (FIG, at the CTLE's output common mode); 38.9 uA
-at 6.4 GHz, 4.25 fJ a decision at tt, cm 0.40 V (benches/slicer_tran.sp, HDR).
+Slicers (T): the 7-bit two's complement trim (circuits/rx/slicer.sp, header; the note [Training in
+the figure's domain: both edges with the trim at one vref, a 7-bit linear trim](notes/slicer-wide-trim.md)):
+complementary binary-weighted MOS varactors on the two drain nodes, 127 fins on each whatever the
+code, so every step moves the threshold by the same amount. Its reach at the CTLE's output common
+mode, trim -64..+63 (benches/slicer_trim.sp's 18 codes, linear between them): +-121.9 mV at tt
+(0.582 V) and +-103.6 mV at ss (0.557 V), CI8; +-144.9 mV at ff (0.597 V), FIG8; about 1.9, 1.6
+and 2.3 mV a step. At 0.45 V common mode over all 128 codes: +-86.2 / +-78.8 / +-99.1 mV, steps
+1.19 to 1.44 mV at tt, none negative or zero at any corner (benches/slicer_trip.sp, HDR). Sampling
+point 7.9 / 9.8 ps after the clock's mid point and clock to q 42.8 / 54.5 ps at tt / ss (CI8, at
+the CTLE's output common mode), 6.5 and 35.6 ps at ff (FIG8). 74.9 uA from vdd at 6.4 GHz, 8.20 fJ
+a decision at tt, cm 0.40 V; clock to q at 1 mV 79.2 ps at ss and 0.40 V, 71.8 ps at 0.55 V (near
+the CTLE's 0.56 V there) against the clock period's half of 78 ps, the decision itself (the latch
+buffered) made within 56.4 ps (benches/slicer_tran.sp, HDR).
 
 ## Strobe range and step
 
 From the DQS_t/DQS_c crossing at dqs_rx's inputs to clk_e at the even slicer's clock pin, both
-slicers attached, every code. Given by T; run CI2 unless said.
+slicers attached (the slicer of the 7-bit trim), every code. Given by T; run CI8
+(the delays and the symmetric skew at ff FIG8).
 
 | figure (row, limit) | tt | ss | ff |
 |---|---|---|---|
-| range, code 31 less code 0 (strobe_range, at least 78 ps) | 101.3 ps | 113.8 ps | 97.1 ps |
-| largest step (strobe_step, at most 5 ps) | 3.62 ps | 4.16 ps | 3.48 ps |
-| smallest step (strobe_monotonic, at least 0 ps) | 2.79 ps | 2.58 ps | 2.49 ps |
-| delay at code 0 and code 31 (FIG) | 264.3, 365.6 ps | 357.5, 471.3 ps | 204.2, 301.2 ps |
-| even/odd skew, symmetric DQS at dqs_rx (FIG) | -0.06 ps | -0.58 ps | +0.61 ps |
-| even/odd skew in the lane | +0.49 ps | +0.52 ps | +0.48 ps |
+| range, code 31 less code 0 (strobe_range, at least 78 ps) | 101.4 ps | 113.8 ps | 97.1 ps |
+| largest step (strobe_step, at most 5 ps) | 3.65 ps | 4.16 ps | 3.54 ps |
+| smallest step (strobe_monotonic, at least 0 ps) | 2.74 ps | 2.57 ps | 2.48 ps |
+| delay at code 0 and code 31 | 265.4, 366.8 ps | 359.0, 472.8 ps | 205.1, 302.2 ps (FIG8) |
+| even/odd skew, symmetric DQS at dqs_rx | -0.25 ps | -0.84 ps | +0.38 ps (FIG8) |
+| even/odd skew in the lane | +0.28 ps | +0.25 ps | +0.29 ps |
 
 The mean step is the range over 31 codes: 3.27 / 3.67 / 3.13 ps. dqs_rx and the delay line draw
-148.4 uA and 98.0 to 128.4 uA at tt (15.1 fJ a bit; benches/dly_sweep.sp, T, HDR).
+148.4 uA and 98.0 to 128.4 uA at tt (15.1 fJ a bit; benches/dly_sweep.sp, T, HDR; that header
+takes a slicer's clock pin as about 1.1 to 1.3 fF, the cell's before its 7-bit trim, against
+1.46 fF now at tt in reset).
 
 ## Eyes and margins
 
 The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
 switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
 that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (no fallback); the neighbours on the pattern that the model
-finds worst at each corner (all inverted at tt, all in phase with DQ at ss and ff). Run CI7.
+3 ps trapezoidal step at every corner (lane_step_fell_back 0); the neighbours on the pattern that
+the model finds worst for its stream at each corner (all inverted at tt, all in phase with DQ at ss
+and ff). Its operating point runs on the first node-to-ground shunt of six whose probe (a copy of
+the deck stopped 100 ps in) ran clean: 10 Gohm at tt and ff (the first probe), 1 Gohm at ss (the
+third; the first two printed a singular-matrix line), which draw 0.07 and 0.7 nA a node (the note
+[Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
+Run CI8.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -380,64 +426,92 @@ finds worst at each corner (all inverted at tt, all in phase with DQ at ss and f
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| the neighbours' pattern (the model's worst: the one that sets its budget's timing term) | all inverted | all in phase | all in phase | M |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 221.2 mV | **184.3 mV** | 213.7 mV | T |
+| the neighbours' pattern (the model's worst for the lane's stream) | all inverted | all in phase | all in phase | M |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 216.0 mV | **181.2 mV** | 210.0 mV | T |
 | CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.83 UI | **0.83 UI** | 0.88 UI | T |
-| the model's same-bits eye | 222.7 mV, 0.83 UI | 181.0 mV, 0.79 UI | 215.7 mV, 0.92 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 0.7 % | 1.8 % | 0.9 % | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.9 % | 4.1 % | 4.9 % | M against T |
-| the model's worst-case eye (every pattern, ideal rails) | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI | M (CI7) |
-| the same less its bounce budget | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI | M (CI7) |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.44 UI | **0.23 UI** (missed: pending) | 0.62 UI | M, an estimate (CI7) |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 148.9 (192.2) / 142.5 (182.6) / 29.1 (28.1) mV | 113.7 (128.8) / 116.3 (130.0) / 25.5 (24.4) mV | 133.7 (165.1) / 132.1 (162.9) / 29.7 (28.6) mV | T (M) |
-| vref peak-to-peak in the lane (model) | 56.2 (54.3) mV | 50.3 (47.6) mV | 56.7 (54.8) mV | T (M) |
+| the model's same-bits eye (its neighbours on the same pattern) | 226.5 mV, 0.84 UI | 187.1 mV, 0.81 UI | 217.4 mV, 0.90 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 4.8 % | 3.2 % | 3.5 % | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 2.1 % | 2.5 % | 3.0 % | M against T |
+| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 112.4, 102.3; 113.3, 102.2 mV | 90.0, 88.7; 90.2, 88.4 mV | 109.8, 89.8; 109.8, 90.4 mV | T |
+| the same on the model's lane waveform | 115.2, 111.0; 114.6, 111.2 mV | 90.8, 90.3; 90.9, 93.9 mV | 112.6, 100.1; 112.4, 100.7 mV | M |
+| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -5.0, -5.5 mV | -0.7, -0.9 mV | -10.0, -9.7 mV | T |
+| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | -2.1, -1.7 mV | -0.3, +1.5 mV | -6.2, -5.9 mV | M |
+| the model's worst-case eye (every pattern, ideal rails) | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI | M |
+| the same less its bounce budget | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI | M |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.45 UI | **0.26 UI** (met) | 0.58 UI | M, an estimate |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 148.9 (140.3) / 142.5 (134.8) / 29.1 (28.9) mV | 113.7 (107.9) / 116.3 (109.2) / 25.5 (25.0) mV | 133.7 (126.1) / 132.1 (120.8) / 29.7 (29.3) mV | T (M) |
+| vref peak-to-peak in the lane (model) | 56.1 (55.6) mV | 50.3 (48.8) mV | 56.6 (56.0) mV | T (M) |
+| lane deck: CPU s a compared bit (a simulated bit) | 1.24 (0.92) | 1.19 (0.89) | 1.25 (0.93) | T |
+
+The aim of each slicer's threshold within 3 mV of its eye's centre is met at ss, on the
+transistors and on the model; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
+the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see a quiet byte
+(the loop model has ideal rails and no neighbours), while the lane's eye is taken with the seven
+neighbours on the model's worst pattern, whose bounce moves the levels and the instants; the
+CTLE's run-dependent edges, which the model does not carry, move the transistors' centre from the
+model's (the note on the wide trim, "Which pattern each sees, and what the byte's switching
+moves").
 
 The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
-0.01 UI rms and noise of 1 mV rms assumed, less the timing budget. The lane's 256 bits prove no low
-error rate, and ngspice's devices are silent in transient (no noise, no random jitter). The
-CTLE-output eye at tt (CI run of 2026-12-19, started 15:49 UTC, on the lane's former 2 ps Gear step,
-`lane.py --reuse --plot`; that eye is 218.3 mV, CI6's 217.1 mV on the degenerated CTLE tails) and
-the model's bathtub at ss (that run's blocks bench at ss); neither was drawn again from CI6:
+0.01 UI rms and noise of 1 mV rms assumed, on the worst case over every pattern, less the timing
+budget. The lane's 256 bits prove no low error rate, and ngspice's devices are silent in
+transient (no noise, no random jitter). The CTLE-output eye at tt (`lane.py --reuse --plot` on
+CI8's lane folder at tt) and the model's bathtub at ss (`scripts/plot_bathtub.py` on CI8's blocks
+bench at ss, its figures.json):
 
-![CTLE-output eye, transistor lane, tt](img/eye_ctle_tt.png)
-![bathtub, model, ss](img/bathtub_ss.png)
+![CTLE-output eye, transistor lane, tt, CI8](img/eye_ctle_tt.png)
+![bathtub, model, ss, CI8](img/bathtub_ss.png)
 
 ### The model's worst case, its budget and its check on the transistors
 
-The worst case (M; CI7's blocks bench at the lane's codes): at each phase, the sequence with the
-lowest 1 and the one with the highest 0 of the chain's linear part, found by dynamic programming on
-the double-edge responses with the transmitter's run-dependent edges over 256 UI, each then run
-through the whole chain (docs/notes/model-worst-case-bound.md). The budget: each term the worst
-over the neighbours' patterns (their own PRBS7 phases, all in phase with DQ, all inverted;
+The model's far pad is the ladder channel driven by the tx's own Thevenin source with its
+measured run-dependent edges, from the level held before a stream (the note [Model: the far pad's
+channel, the tx's edges and the start; within 0.7 mV mean of the transistors](notes/model-far-pad.md));
+the loops decide on that far pad over the channel's whole tail, and the loop model's CTLE kernel
+grows from 8 UI (up to 64) until its taps hold the unit DC gain within 2e-3, which leaves boost 3,
+the code the logic trains at, at 8 UI at every corner (the note [Loop model: a CTLE kernel too
+short for the slower boost codes, and a fault left uncaught](notes/loop-ctle-kernel-length.md)); CI8
+ran before that fix, which leaves every figure at boost 3 as it was.
+
+The worst case (M; CI8's blocks bench at the lane's codes, tt from the lane's own blocks run): at
+each phase, the sequence with the lowest 1 and the one with the highest 0 of the chain's linear
+part, found by dynamic programming on the double-edge responses with the transmitter's
+run-dependent edges over 256 UI, each then run through the whole chain
+(docs/notes/model-worst-case-bound.md). The budget: each term the worst over the neighbours'
+patterns (their own PRBS7 phases, all in phase with DQ, all inverted;
 docs/notes/model-budget-byte-switching.md); the lane at each corner ran the pattern that set the
 timing term.
 
 | figure | tt | ss | ff | given by |
 |---|---|---|---|---|
-| worst-case eye, ideal rails | 210.4 mV, 0.90 UI | 165.3 mV, 0.83 UI | 206.0 mV, 0.91 UI | M |
-| the same less the budget | 182.9 mV, 0.72 UI | 138.6 mV, 0.62 UI | 151.3 mV, 0.84 UI | M |
-| budget dv1 / dv0 / dt | 13.3 / 14.2 mV / 14.4 ps | 13.7 / 13.0 mV / 16.8 ps | 25.8 / 28.9 mV / 5.9 ps | M |
-| the pattern that set dt (the lane's) | inverted | in phase | in phase | M |
-| dt on the neighbours' own phases / in phase / inverted | 7.9 / 13.3 / 14.4 ps | 12.1 / 16.8 / 16.1 ps | 2.3 / 5.9 / 5.6 ps | M |
+| worst-case eye, ideal rails | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI | M |
+| the same less the budget | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI | M |
+| budget dv1 / dv0 / dt | 4.5 / 7.6 mV / 13.3 ps | 18.1 / 19.4 mV / 16.9 ps | 27.7 / 31.8 mV / 6.7 ps | M |
+| the pattern that set dv1 / dv0 / dt | in phase / inverted / inverted | in phase / inverted / in phase | inverted / in phase / in phase | M |
+| dt on the neighbours' own phases / in phase / inverted | 8.2 / 13.2 / 13.3 ps | 12.8 / 16.9 / 16.6 ps | not kept | M |
+| dv1 / dv0 on the neighbours' own phases | 2.8 / 4.0 mV | 10.1 / 14.0 mV | not kept | M |
 
 The check the field makes, not part of CI: the model's worst patterns through the transistor lane
 (`make worst-patterns`, the generated report docs/worst-patterns.md; WP: 2026-12-21 from 08:30 to
 09:06 UTC on commit 71bdd28, the model's figures files of each corner, the neighbours held high,
-each pattern after 264 bits of its initial bit):
+each pattern after 264 bits of its initial bit). It is of the model before its far pad and the
+loops' far pad changed, and was not run again on this design; the model's worst case beside it is
+that model's, not CI8's above:
 
-| case | the model's worst case (M) | the transistors' opening of its patterns (T) | |
+| case | the former model's worst case (M, WP) | the transistors' opening of its patterns (T, WP) | |
 |---|---|---|---|
-| tt, boost 0 | 51.8 mV | 50.4 mV | 1.4 mV short: not a bound here (pending, worst_case_bound) |
+| tt, boost 0 | 51.8 mV | 50.4 mV | 1.4 mV short: not a bound there (pending, worst_case_bound) |
 | tt, boost 1 | 116.6 mV | run failed at its operating point (a singular-matrix warning) | pending |
 | tt, boost 3 | 210.4 mV | 207.5 mV | 2.9 mV short (pending) |
-| ss, the trained codes | 165.3 mV | 180.5 mV | a bound |
-| ff, the trained codes | 206.0 mV | 207.0 mV | a bound |
+| ss, the codes trained then | 165.3 mV | 180.5 mV | a bound |
+| ff, the codes trained then | 206.0 mV | 207.0 mV | a bound |
 
 ## Energy per bit
 
 Energy from vdd and vddq into this lane's tx and rx over the compared bits, driver and terminations
 included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most 1.5 pJ/bit).
-Given by T; run CI6 (each part equal to CI2's to the digits shown). The parts add up to the whole.
+Given by T; run CI8 (tt from its lane folder: 0.6618 pJ/bit, 0.0840 from vdd and 0.5778 from
+vddq; ss and ff to the README's three decimals). The parts add up to the whole.
 
 | part | tt | ss | ff |
 |---|---|---|---|
@@ -445,81 +519,114 @@ Given by T; run CI6 (each part equal to CI2's to the digits shown). The parts ad
 | DQ driver legs, tx VDDQ | 0.031 | 0.024 | 0.038 |
 | DQ termination (ODT), rx VDDQ | 0.173 | 0.148 | 0.196 |
 | strobe pair's termination, rx VDDQ | 0.372 | 0.337 | 0.411 |
-| rx core (vdd, and vref_dac on VDDQ) | 0.048 | 0.037 | 0.068 |
-| **total, pJ/bit** | **0.66** | 0.57 | 0.76 |
+| rx core (vdd, and vref_dac on VDDQ) | 0.052 | 0.040 | 0.073 |
+| **total, pJ/bit** | **0.66** | 0.58 | 0.76 |
+
+The rx core's share grew from CI6's 0.048 / 0.037 / 0.068 with the slicers' larger input pair and
+the trim's 127 varactor fins on each drain node (the slicer's header: 74.9 uA at 6.4 GHz at tt,
+against 38.9 uA before).
 
 The lane carries one DQ bit and the whole strobe pair, so the strobe termination's share is charged
 to that one bit; a byte's eight bits would share it. The project gives no per-byte figure.
 
 ## Block figures written by the blocks bench
 
-The figures files from which the model is built, written by the blocks bench (run FIG; T, each
-block alone, loaded by its next stage). The mismatch bench reads them; the logic bench reads tt's.
+The figures files from which the model is built, written by the blocks bench (T, each block alone,
+loaded by its next stage): tt and ss CI8 (tt from the lane's own blocks run), ff FIG8. The
+mismatch bench reads them; the logic bench reads tt's.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| tx: data grid to pad 50 %, rising / falling edge, after a long run | 393.2 / 397.8 ps | 409.7 / 423.3 ps | 381.0 / 382.8 ps |
-| tx: rising edges after runs of 1 / 5 or more bits | 376.0 / 392.1 ps | 386.0 / 406.8 ps | 369.7 / 380.4 ps |
-| tx: pad step 20-80 %, rise / fall (channel ended in 60 ohm) | 26.0 / 15.8 ps | 34.5 / 17.3 ps | 20.6 / 15.2 ps |
-| CTLE input capacitance at 6.4 GHz | 5.05 fF | 4.64 fF | 5.40 fF |
-| CTLE output common mode | 0.582 V | 0.556 V | 0.597 V |
-| slicer trip range (trim -64..+63; FIG7) | -121.9..+121.9 mV | -103.6..+103.6 mV | -144.9..+144.9 mV |
+| tx: data grid to pad 50 %, rising / falling edge, after a long run | 393.6 / 398.3 ps | 410.1 / 424.0 ps | 381.2 / 383.2 ps |
+| tx: rising edges after runs of 1 / 5 or more bits | 376.2 / 392.4 ps | 386.3 / 407.2 ps | 369.9 / 380.6 ps |
+| tx: falling edges after runs of 1 / 5 or more bits | 391.3 / 396.9 ps | 411.7 / 422.4 ps | 377.8 / 381.9 ps |
+| tx's Thevenin source (the model's far-pad driver): data grid to each edge's centroid, rising / falling, after runs of 1 / 5 or more bits | 380.0 / 386.1, 391.4 / 396.3 ps | 392.7 / 403.6, 411.5 / 421.6 ps | 371.1 / 375.4, 378.2 / 381.4 ps |
+| tx: pad step 20-80 %, rise / fall (channel ended in 60 ohm) | 26.0 / 15.8 ps | 34.5 / 17.3 ps | 20.7 / 15.2 ps |
+| CTLE input capacitance at 6.4 GHz | 4.91 fF | 4.56 fF | 5.18 fF |
+| CTLE output common mode | 0.582 V | 0.557 V | 0.597 V |
+| slicer trip range (trim -64..+63, at that common mode) | -121.9..+121.9 mV | -103.6..+103.6 mV | -144.9..+144.9 mV |
+| slicer sampling point after the clock's mid point; clock to q | 7.9 ps; 42.8 ps | 9.8 ps; 54.5 ps | 6.5 ps; 35.6 ps |
 | legs at VDDQ/2, codes 0 and 31: pull-down / pull-up / ODT (ohm) | 80.2-27.8 / 84.9-26.9 / 127.4-40.3 | 97.2-35.2 / 103.1-34.7 / 154.7-52.1 | 64.2-22.1 / 67.7-21.0 / 101.6-31.5 |
+
+The tx figures are of benches/model_tx.sp and model_tx_prbs.sp at ZQ u = w (15, 24, 9). The
+Thevenin source is v_pad + Ron_pd(w) i_pad from the same decks, which the model's far pad drives
+the ladder channel with; each of its edges is placed at its centroid, the mean of its crossings of
+2.5 to 97.5 % of VDDQ (the note on the model's far pad, "Fix").
 
 ## Mismatch
 
 20 seeded samples (seeds 1 to 20) at each corner: delvtrand from N(0, 12 mV) on every transistor of
 the CTLE, both slicers and the vref DAC; trip points on the transistors; the training by the RTL on
-a model of each sample (its own CTLE transfer measured on its transistors, its slicers' trips and
-the trim's reach at its common mode, evaluated at each sampling instant). The residual, as the
-measurement page defines it: each slicer's trip point at its trained trim less the centre of the
-eye it sees, both at its own input, the sample's CTLE at its trained vref code driven by the
-corner's far-pad PRBS7 waveform (the transistor tx and channel, simulated in the same bench) and
-read at the slicer's sampling instants (the model's strobe timing). Given by T (offsets, eyes,
-residuals) and R (training); run CI6.
+a model of each sample: its own CTLE transfer measured on its transistors at 14 vref codes (0, 10,
+.., 120 and 127) and taken at the code it is evaluated at, between them by interpolation at each
+pad voltage (the note [Mismatch bench: each sample's CTLE transfer at its own
+vref](notes/mismatch-sample-vref.md)), its slicers' trips and the trim's reach at its common mode,
+the loops' far pad over the channel's whole tail, evaluated at each sampling instant. The
+residual, as the measurement page defines it: each slicer's trip point at its trained trim less the
+centre of the eye it sees, both at its own input, the sample's CTLE at its trained vref code driven
+by the corner's far-pad PRBS7 waveform (the transistor tx and channel, simulated in the same bench,
+after a run-in of 381 bits) and read at the slicer's sampling instants (the model's strobe timing).
+Given by T (offsets, eyes, residuals) and R (training); run CI8 (ss and ff: the figures of its log
+and of the README's table; the rest of their folders was not kept).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV) | 9.78 mV | **12.58 mV** | 9.70 mV |
+| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV) | 8.41 mV (seed 20, odd) | 9.10 mV | 10.67 mV |
 | samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
-| residuals within 12 mV, of 40 slicers | 40 | 38 | 40 |
-| residual sigma / mean | 3.7 / -4.4 mV | 4.1 / -6.2 mV | 4.7 / -3.9 mV |
-| the largest residual referred to the pad (by each CTLE's DC gain) | 17.1 mV | 23.5 mV | 16.1 mV |
-| the former figure: pad-referred trip against the mismatch-free circuit's, largest | 9.6 mV | 14.1 mV | 15.8 mV |
-| offset at trim 0 at the slicer's input, sigma / largest | 21.8 / 55.5 mV | 22.5 / 58.5 mV | 21.3 / 53.5 mV |
-| offset at trim 0 and vref code 70, pad-referred, sigma / largest | 50.0 / 93.8 mV | 50.4 / 101.9 mV | 50.4 / 92.8 mV |
-| bits whose training failed; probe moves; bits that locked at a later try | 0; 0; 0 | 0; 1; 0 | 0; 0; 0 |
-| smallest eye opening at a slicer's instants | 197.9 mV | 149.4 mV | 207.4 mV |
+| residuals within 12 mV, of 40 slicers | 40 | 40 | 40 |
+| residual sigma / mean | 2.2 / -3.1 mV | 4.0 / -2.7 mV | 2.5 / -4.5 mV |
+| the largest residual referred to the pad (by each CTLE's DC gain) | 12.6 mV | 17.0 mV | 15.1 mV |
+| offset at trim 0 at the slicer's input, sigma / largest | 20.3 / 47.5 mV | 20.9 / 50.5 mV | 19.9 / 45.0 mV |
+| offset at trim 0, referred to the pad, sigma / largest | 48.4 / 86.4 mV | 48.3 / 94.0 mV | 49.0 / 90.2 mV |
+| the former figure: pad-referred trip against the mismatch-free circuit's, largest | 17.0 mV | not kept | not kept |
+| the mismatch-free circuit's residual (its 8 bits) | -1.4 to -3.6 mV | not kept | not kept |
+| largest gap between the transistors' eye centre and the sample model's | 9.0 mV | not kept | not kept |
+| each sample's model curve at its trained code against its transistors' transfer, over +-200 mV at the pad, largest | 0.22 mV (seed 13) | not kept | not kept |
+| bits whose training failed; probe moves (bits that moved); bits that locked at a later try | 0; 81 (11); 0 | not kept | not kept |
+| smallest eye opening at a slicer's instants | 196.9 mV | not kept | not kept |
 
-The row is met at tt and ff and missed at ss by 0.58 mV (pending; the first of three new attempts; attempts 5 and 6, not kept, gave 12.28 and 13.15 mV at ss,
-docs/notes/training-reach.md). The three attempts before it were measured on the former figure:
-48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 / 157.2 mV at attempt 2, and 40.0 / 43.6 / 28.6 mV at
-attempt 3 (docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What is left at ss is
-mostly a bias. Each sample's model puts its eye's centre 8 to 16 mV below the transistors', so the
-training leaves the mismatch-free circuit 8 mV below its own centre there. Against that, the
-search's trims land above the model's own centre.
+The row is met at every corner (CI6: 9.78 / 12.58 / 9.70 mV, missed at ss; the former figure
+before it: 48.2 / 45.9 / 48.2 mV at attempt 1, 137.7 / 130.4 / 157.2 mV at attempt 2, 40.0 / 43.6 /
+28.6 mV at attempt 3: docs/notes/mismatch-bench.md, slicer-offset-attempt-2.md, -3.md). What met
+it: both edges of each slicer measured with its own trim at one vref code, at the slicer's input
+where the figure is defined, on the 7-bit trim whose reach holds both (the note [Training in the
+figure's domain: both edges with the trim at one vref, a 7-bit linear
+trim](notes/slicer-wide-trim.md)); the model's and the loops' far pad (the model's far pad within
+0.7 mV of the transistors' on average over the eye's window at every corner: the note on the
+model's far pad, "Figures before and after"); and each sample's CTLE transfer at its own
+vref, which the code-70 curve moved along pad - vref missed by up to 16.5 mV at tt
+(ctle_reset_curve_err_trained_max_mv, CI8). The largest gaps left (9.0 mV at tt) are on samples
+whose curve is within 0.22 mV at their trained code, so their cause is not the DC transfer; the
+model keeps the figures' CTLE filter shape for every sample (the note on each sample's CTLE
+transfer, "What it leaves"). At tt the probes moved on 11 bits (81 moves in all; a probe moves
+while a verified edge lies at the end of the trims' range, as where a sample's eye at the slicer is
+taller than the trim's reach at its common mode); every bit trained.
 
 What each device group adds to the offset at trim 0, referred to the pad, sigma at tt before and
-after the tails' degeneration (docs/notes/mismatch-groups.md, benches/mismatch/groups.py by hand):
+after the tails' degeneration (docs/notes/mismatch-groups.md, benches/mismatch/groups.py by hand,
+vref code 30, on the slicer before its 7-bit trim; the slicers' share and the whole path's were
+not measured again on the slicer of today, whose whole-path figure in CI8 is the table's 48.4 mV
+above):
 
 | group | sigma at tt |
 |---|---|
 | CTLE input pair | 11.7 mV, then 11.7 mV |
 | CTLE tails | 38.1 mV, then 24.7 mV |
-| slicers | 35.7 mV, then 36.2 mV |
 | vref DAC | 0.000 mV, then 0.000 mV |
-| all | 57.9 mV, then 50.0 mV |
 
-The residuals at tt, at each slicer's input, from CI6's mismatch bench at tt
-(`python scripts/plot_mismatch.py` on its mismatch.json):
+The offsets before and after training at tt, at each slicer's input, from CI8's mismatch bench at
+tt (`scripts/plot_mismatch.py` on its mismatch.json):
 
-![slicer offsets, tt](img/mismatch_tt.png)
+![slicer offsets, tt, CI8](img/mismatch_tt.png)
 
 ## Wire loads doubled
 
 Every row that judges the transistors, at 0.15 fF (1x, the CI run's own output) and 0.30 fF (2x) on
 every local net, the circuits unchanged (run WL; T, M where the row is the model's). "2x, 1x codes":
-the lane at 0.30 fF on the codes found at 0.15 fF. Full table: docs/wire-loads.md.
+the lane at 0.30 fF on the codes found at 0.15 fF. Full table: docs/wire-loads.md. WL ran on commit
+9c4b939, before the 7-bit vref DAC, the CTLE's degenerated tails, the slicer's 7-bit
+trim, the search of today and the model's far pad; `make wire-loads` was not run again on this
+design, so this section is of the design as it was then.
 
 | figure | tt 1x | tt 2x | tt 2x, 1x codes | ff 1x | ff 2x | ff 2x, 1x codes |
 |---|---|---|---|---|---|---|
@@ -544,43 +651,36 @@ keeps a positive margin at 2x at tt and ff. Margin scan: docs/img/wire_loads.png
 vepod_ctrl: regs, seq, zq_cal, vref_train (the byte's training engine: one sequencer, a bank of
 each bit's state, one vref_train_bit with run_track and edge_bisect serving the 8 bits in turn,
 and 8 prbs7_chk), 8 x prbs7, 8 x gear16to8; one module a file, no divider. The engine replaced
-eight trainers (one a bit, commit 380c70e) with the same search; the known answers recorded from
-those trainers (tests/cases/logic/known_answers.json) are found again bit for bit on the
-phase-free oracle at tt, ss and ff, and on the model as it is 14 of 24 bits differ by a code or
-two, by the trials' phase (docs/notes/logic-trial-phase.md, docs/notes/logic-byte-engine.md).
-Yosys 0.69 generic synthesis (`synth -flatten`, no Liberty; by hand, 2026-12-20): 19.5k cells,
-3,191 flip-flops for the engine in one copy before its pass got its second and third stage
-(28.7k and 3,431 for the eight trainers). Cells, area and timing on the kit's library come from
-the flow (next section).
+eight trainers (one a bit, commit 380c70e); its search is now that of the 7-bit trim, both edges
+of each slicer at one vref code, with the bit's step restructured for the slow corner's word clock
+(the same next state for every input; section "Training sequence and time"). The known answers
+(tests/cases/logic/known_answers.json, benches/logic/known_answers.py) were regenerated on the
+restructured step and the loop model's far pad (every answer as before the restructuring); CI8
+found each again on the phase-free oracle and on the model as it is at tt, ss and ff.
+Yosys 0.69 generic synthesis (`synth -flatten`, no Liberty; by hand, 2026-12-20, on the engine as
+it was then): 19.5k cells, 3,191 flip-flops for the engine in one copy before its pass got its
+second and third stage (28.7k and 3,431 for the eight trainers). Cells, area and timing on the
+kit's library come from the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | LOG8 |
-| failed cases (logic_failures, 0) | 0 (LOG7: 1, offset_bits, then a listed miss) | R on the tt model | LOG8 |
-| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | 0.85 codes (1.60 mV, bit 2 even) | R on the tt model | LOG8 |
-| the offset case: largest distance of a trim from the model's centre (at most 1 code) | 0.84 codes (1.58 mV, bit 1 even; LOG7 1.01) | R on the tt model | LOG8 |
-| known answers: bits not as recorded, phase-free oracle / the model as it is (of 24) | 0 / 0 (recorded from this logic by benches/logic/known_answers.py) | R | LOG8 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 (of 325) | R | LOG8 |
-| reset to done on the block figures at tt; with bits 2 and 5 offset by +150 and -150 mV at the pad | 2244 word clocks (2.805 us), ZQ u, w 15, 16; 6891 (8.61 us), 8 of 8 bits trained | R | LOG8 |
-| reset to done on the test double (not a simulation) | 1562 (1.95 us); 1 failure (the training case: one trim exactly one code from the double's centre) | R | LOG8 |
+| cases (logic_cases, at least 4) | 10 (the known answers and the offset case among them) | R on the tt model | CI8 |
+| failed cases (logic_failures, 0) | 0 | R on the tt model | CI8 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | 0 / 0 at tt, ss and ff | R on the committed block figures' models | CI8 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 | R | CI8 |
+| the training case: reset to done on the block figures at tt | 1682 word clocks (2.10 us) | R on the tt model | CI8 |
+| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | within 0.85 codes | R on the tt model | LOG9 |
+| the offset case (bits at +200, +150, -150 and -200 mV at the pad): reset to done; the trims against the model's centre | 10615 word clocks (13.27 us), every bit trained, the +-200 mV bits locked at vref 30 and 110; every slicer within one code (bit 1, +200 mV: -4 and 0 against -4.48 and +0.06; bit 6, -200 mV: -1 and +2 against -0.58 and +2.49) | R on the tt model | LOG9 |
 | the former search (the 6-bit trim): failed cases; reset to done at tt | 2 (training: trims 0.5 to 8 codes above the model's centre; offset_bits); 1860 word clocks | R on the former tt model | CI6 |
 
-On the search of the 7-bit trim the training case passes (LOG8): every bit locks at the reset vref
-and trains, every trim lies within 0.85 codes of the loop model's own centre, every strobe within a
-code of its window's middle, and 256 mission words (4096 bits a bit) are error-free. The offset case
-passes: both offset bits lock (vref 30 and 110), train and are centred within 0.7 codes, the -150 mV
-bit after five moves of its upper probe, which its lower probe follows; bit 1, which has no offset
-and whose lower probe moves once, has its upper probe follow it, so its edges are met at one vref
-code and its trims lie 0.84 and 0.44 codes from the model's centre (LOG7: 1.01, its edges met 2
-codes apart; docs/notes/logic-trim7-search.md). On the mismatch bench's samples (MMR) every bit of
-the 20 at tt, ss and ff trains; the two whose eye at the slicer is taller than the trims' range
-(seeds 2 and 20: no vref code holds their four edges) train with their probes apart, their trims 4.5
-to 9.8 codes above their model's centre, and their residuals on the transistors were not measured.
-The former search left every trim 0.5 to 8 codes above the model's centre, and the -150 mV bit
-failed with reason 10 (CI6; docs/notes/logic-offset-upper-edge.md). The lane on this logic's codes
-was not run: the lane's margins of the former codes (bit 0 at tt 1.6 mV even, 2.4 mV odd below its
-eye's centre, CI6) are the former search's. One copy of the search logic serves the 8 bits in passes
-of 8 word clocks (docs/notes/logic-byte-engine.md).
+On the search of the 7-bit trim the training case and the offset case pass (CI8: 10 cases, 0
+failures). In CI8's blocks benches' loops at tt and ss every one of the 8 bits locks at its first
+try (vref 70, strobe 16) and no probe moves; at tt bit 0's edges lie at trims -60 and +55 (even
+and odd alike) at vref 73, its trims -3 midway, halves away from 0. The former search left every
+trim 0.5 to 8 codes above the model's centre, and the -150 mV bit failed with reason 10 (CI6;
+docs/notes/logic-offset-upper-edge.md). One copy of the search logic serves the 8 bits in passes
+of 8 word clocks (docs/notes/logic-byte-engine.md). The figures of LOG7, LOG8 and MMR (the search
+on the loop model before its far pad) are not repeated here: the model under them changed.
 
 Earlier runs, as vepod_ctrl's header (rtl/vepod_ctrl.sv) recorded them until 2026-12-21: RTL,
 register defaults; the logic bench benches/logic/logic.py (Verilator 5.046 with cocotb 2.1, the
@@ -596,7 +696,7 @@ the runs of the table above.
 
 The header's cell counts were the Yosys figures above (19.5k cells, 3,191 flip-flops; the eight
 trainers of commit 380c70e 28.7k and 3,431; docs/notes/logic-byte-engine.md) and CI5's flow
-figures, which the next section gives in brackets, with one more: CI5's 27,386 routed cells
+figures: 23,473 cells, 3,682 flip-flops and 3,310 um^2 at synthesis; 27,386 routed cells that
 took 3,608 um^2 in its 9,422 um^2 core; none of its worst hold paths was on the gearboxes'
 crossing.
 
@@ -605,22 +705,32 @@ crossing.
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-CI6, on the search whose probes move (docs/notes/training-reach.md), with CI5's (the byte's engine
-before it) in brackets. The flow's `make lvs` is not run (it fails as installed); no DRC other than the router's
-own check was run on this layout, and no power or IR figure is given.
+CI8, on the search of the 7-bit trim with the bit's step restructured for the slow corner's word
+clock (the run of the step before it missed flow_setup_slow by 118.6 ps: the note [Logic: the
+search of the 7-bit trim, both edges of each slicer at one vref code](notes/logic-trim7-search.md),
+"Timing of the search's step"), with CI6's (the search whose probes move, on the 6-bit trim) in
+brackets. CI8's flow folder was not kept: its figures are those of its sign-off report and of the
+README's table, and its worst paths are not given. The flow's `make lvs` is not run (it fails as
+installed); no DRC other than the router's own check was run on this layout, and no power or IR
+figure is given.
 
 | figure (row, limit) | value |
 |---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) |
-| violations left by the detailed router (flow_violations, 0) | 0 (five passes: 6,310, 616, 252, 1, 0; CI5 6,236, 524, 238, 13, 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +27.4 ps (CI5 +38.2), rst_ni to a checker's error count |
-| worst hold slack, slow (flow_hold_slow, at least 0) | +43.7 ps (CI5 +39.9), a gearbox's reset synchroniser to its neighbour's hi_q |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +221.9 ps (CI5 +223.8) |
-| worst hold slack, fast (flow_hold_fast, at least 0) | +19.7 ps (CI5 +17.1), the same path as the slow corner's |
+| violations left by the detailed router (flow_violations, 0) | 0 (CI6 0, after five passes: 6,310, 616, 252, 1, 0) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +37.4 ps (CI6 +27.4) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +46.0 ps (CI6 +43.7) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +205.7 ps (CI6 +221.9) |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +17.9 ps (CI6 +19.7) |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 |
-| cells at the flow's synthesis (its report); flip-flops; area | 25,456; 4,017; 3,590 um^2 (CI5 23,473; 3,682; 3,310 um^2; the eight trainers' logic: 32,025 cells) |
-| cells with a signal pin; core area; die | 29,739; 10,219 um^2; 105.3 um square (CI5 27,386; 9,422 um^2) |
-| the flow's time and CPU (8 threads) | 2,586 s, 11,442 CPU s beside the other benches (detailed routing 1,314 s, 8,964 CPU s); CI5 2,335 s, 10,559 CPU s |
+| cells at the flow's synthesis (its report); flip-flops; area | 27,879; 4,286; 3,910 um^2 (CI6 25,456; 4,017; 3,590 um^2; the eight trainers' logic: 32,025 cells) |
+| cells with a signal pin; core area | 32,199; 11,116.5 um^2 (CI6 29,739; 10,219 um^2, its die 105.3 um square) |
+| the flow's time and CPU (8 threads) | 1,647 s, 6,657 CPU s beside the other benches (CI6 2,586 s, 11,442 CPU s) |
+
+37.4 ps of setup margin at the slow corner is 3 % of the word clock; the next change to the
+step meets the same path (the note's section). Most of the area is the bits' own state (the bank,
+each flip-flop with the multiplexer that holds it), the checkers with their 16-bit counts and the
+register interface's read multiplexer, not sequencing (docs/notes/logic-byte-engine.md).
 
 Port budgets (the SDC's header): inputs on clk_i 40 to 375 ps of the 1.25 ns from the registers'
 mean clock arrival; rst_ni released 40 to 120 ps after a falling edge of clk_i; outputs on clk_i
@@ -631,63 +741,70 @@ by construction (gear16to8 takes each word on the clk2x_i edge half a word clock
 changes; its clk2x_i registers leave reset through a synchroniser of their own), timed as such
 (a hold multicycle on the paths from word_q); the stock clock tree step builds both trees and
 nothing balances them by hand (the earlier balance and its misses: docs/notes/flow-bring-up.md).
-The routed layout, M3 to M7 (scripts/plot_layout.py from CI6's final GDS):
+The routed layout, M3 to M7 (scripts/plot_layout.py from CI8's final GDS):
 
-![vepod_ctrl routed, M3 to M7](img/layout_ctrl.png)
+![vepod_ctrl routed, M3 to M7, CI8](img/layout_ctrl.png)
 
 ## What was not run, and the rows unmet
 
 Not run or not built:
 
 - No analog layout on ASAP7, so no extraction of the analog blocks and no DRC or LVS of them; every
-  analog figure is the schematic's, with estimated wire loads (0.15 fF; 0.30 fF in WL).
+  analog figure is the schematic's, with estimated wire loads (0.15 fF; 0.30 fF in WL). The only
+  layout is the logic's (section "The logic's layout").
 - No silicon.
+- `make worst-patterns` (the model's worst patterns through the transistor lane) and `make
+  wire-loads` were not run again on this design: docs/worst-patterns.md (WP) is of the model before
+  its far pad and the loops' far pad changed, and docs/wire-loads.md (WL) of commit 9c4b939.
 - No long error-rate run: 256 bits compared (344 simulated) at each corner, 768 compared in all;
   this proves no low error rate. The 1e-12 timing margin is a model estimate (0.01 UI rms jitter,
   1 mV rms noise assumed). The model's mission check covers 4096 bits a bit (R on M).
 - No transient noise or random jitter (ngspice's devices are silent in transient); no noise
   analysis of the CTLE, slicers or dqs_rx.
 - Mismatch only on the CTLE, the slicers and the vref DAC: none on dqs_rx, the delay line, the
-  serialiser, the driver or the ZQ block's comparator.
+  serialiser, the driver or the ZQ block's comparator; the device groups' shares not measured again
+  on the slicer of today.
 - The temperature ends at tt process; at ff 95 C and ss 0 C the CTLE's own benches only, by hand
-  (section "CTLE curves"); corners other than the three above (passives spread with the process;
-  no slow-device, low-resistor corner); supply steps beyond those stated.
+  (section "CTLE curves"), on the slicer before its 7-bit trim; corners other than the three above
+  (passives spread with the process; no slow-device, low-resistor corner); supply steps beyond
+  those stated.
 - Not built: the receive deserialiser, the DQS transmitter and the
   serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
-  driver's own ODT mode is built but not used: tx ties its odt to vss.
-- Not measured: the whole pad's capacitance, the training time's split at ss and ff, the CTLE's
-  curves as a plot, a per-byte energy, standby current.
+  driver's own ODT mode is built but not used: tx ties its odt to vss. A training that sees the
+  byte's switching (the neighbours sending during the trials) is not built.
+- Not measured: the whole pad's capacitance, the CTLE's curves as a plot, a per-byte energy,
+  standby current.
+- Not kept from CI8: its output folders but the lane at tt, the blocks bench at ss and the mismatch
+  bench at tt (the next CI run cleared them), so the training time's split at ff, the mismatch
+  bench's details at ss and ff, dt by pattern at ff and the flow's worst paths are not given.
 
 Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| slicer_offset | 12.58 mV at ss (9.78 tt, 9.70 ff; 38 / 40 / 40 of 40 slicers within 12 mV; CI6, the measurement page's residual at the slicer's input; the former figure 40.0 / 43.6 / 28.6 mV in CI4) | met at tt and ff; at ss mostly a bias: each sample's model puts its eye's centre 8 to 16 mV below the transistors', and the training on that model leaves the mismatch-free circuit 8 mV below its own centre; attempts 1 to 3 on the former figure, new attempts 4 to 6 (docs/notes/training-reach.md; 5 and 6, not kept: 12.28 and 13.15 mV at ss) |
-| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | tt: the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; met at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point (WP) | on those patterns the model's own waveform lies 3.9 and 5.3 mV above the transistors' at tt: its fall lags its rise by 7 to 8 ps at the CTLE output against 12 to 13 on the transistors, and its code 3 main cursor is 268.7 mV against 253.9; attempt 1 (docs/notes/model-worst-case-bound.md) |
-| timing_margin (stretch) | 0.23 UI at ss (0.44 tt, 0.62 ff; CI7) | the bathtub on the worst case over every pattern (0.477 UI wide at 1e-12 at ss) less a bounce term of 0.215 UI from the neighbours all in phase with DQ; the worst case's eye at ss is widest at a threshold above the trained one; attempt 1 (docs/notes/model-worst-case-bound.md) |
+| vref_training_time (stretch, at most 2 us) | 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (CI8, R; the blocks benches' loops, no probe moved at tt or ss) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; what would move it is a sweep of fewer codes (every fourth code with a wider bisection) or two copies of the search logic, neither tried (docs/notes/logic-trim7-search.md, docs/notes/logic-byte-engine.md) |
+| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | on the model before its far pad (WP): tt, the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; a bound at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point | on those patterns the model's waveform lay 3.9 and 5.3 mV above the transistors' at tt, all of it on the 0 side: the CTLE's fall lags its rise by 12 to 13 ps on the transistors against 7 to 8 in the model; the CTLE's edges by run class are not in the model yet; the check was not run again on today's model; attempt 1 (docs/notes/model-worst-case-bound.md) |
+| ci_time (45 minutes on 8 cores, 14,000 CPU s) | CI8: 2,596 s (43 minutes), within the wall-time aim; about 14,950 CPU s by the benches' own counts (the flow 6,657, three lanes about 1,925, three blocks benches about 985, three mismatch runs about 1,880, the logic about 250; the faults' reruns about 3,250), past the 14,000 | the note [CI's time: what it costs, and what would cut it](notes/ci-time.md), "The run on the 7-bit trim, the search at one vref and the restructured step"; what would move it: fewer flip-flops, a cheaper router setting, cheaper blocks benches, none tried |
+| fault_layout_timeout | no release run has judged the layout fault | the release run of 2026-12-20 (REL) stopped its rerun of the flow at signoff's 60-minute time-out for a fault's run; the configuration now doubles every time-out (patience = 2), which no release run has tried; a release run of commit 41a9de3 beside CI7 was stopped unfinished in its spec check |
 
-logic_failures left the pending list: 0 of 10 cases fail by hand on the search whose upper probe
-follows a moved lower probe (LOG8; 2 of 10 in CI6 and CI7 on the search before it; CI has not run
-this logic). Also pending, outside the rows: the stretch row
-vref_training_time (2.33 / 2.43 / 2.26 us in CI6 against 2 us, 2.805 / 2.1425 / 2.08125 us by hand
-in LOG8; met by the eight trainers in CI2),
-CI's time and the layout fault's run. The stretch row timing_margin is missed at ss (0.23 UI in CI7; 0.44 and 0.62 at tt and ff), on the
-worst case over every pattern and the budget's worst neighbours' pattern (it was 0.38 on
-the former superposition); the model's worst case misses its check on the transistors at tt by 1.4
-and 2.9 mV (WP; worst_case_bound). Faults:
-REL's fault check is in the README, "Faults"; CI7's fault check: 3 of 3 items passed in 1,140 s
-(model_eye_height 45.2 to 48.6 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); a
-release run of CI7's commit was started beside it and stopped unfinished after an hour, in its
-spec check, so no release run has judged the layout fault yet; CI6's fault check: 3 of 3 items passed in 1,348 s
-(model_eye_height 45.1 to 51.5 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); CI4's:
-3 of 3 in 1,203 s (model_eye_height 43.6 to 53.7 %, ctle_boost_lowest 6.60 to 7.03 dB, logic_reset
-2 bits); in CI2 the three faults planted outside a release were each caught by
-their rows (its fault check: 3 of 3 items passed, 1328 s): the DQ termination pasted twice
-(model_eye_height: eye_height_err_pct 43.6 / 47.3 / 53.7 % at tt / ss / ff, 1324 s), the CTLE
-decode's missing inverter (ctle_boost_lowest: ctle_boost_code0_db 7.03 / 6.62 / 6.60 dB, 644 s)
-and the boost register left out of reset (logic_reset: 2 bits, 197 s); in CI (9c4b939) the same
-three were caught in 2249 s (eye_height_err_pct 43.7 / 47.3 / 54.2 % there);
-docs/notes/faults-circuit.md. The layout fault (the router's
-quick-look setting, DETAILED_ROUTE_END_ITERATION = 1, left in flow/config.mk; caught by
-flow_violations) is planted at a release only, so CI2 did not run it; in REL its rerun of the flow passed the fault
-check's 60-minute time-out and was not judged (signoff/pending).
+Left the pending list since CI7: slicer_offset, met at every corner (8.41 / 9.10 / 10.67 mV, 40 of
+40 slicers within 12 mV at each; CI8, section "Mismatch"); timing_margin, met (0.45 / 0.26 / 0.58
+UI, 0.264 UI at ss against 0.25; CI8); logic_failures, met (0 of 10 cases; CI8).
+
+Faults: CI8's fault check passed 2 of 3 items in 727 s. The DQ termination pasted twice was caught
+by model_eye_height (49.1 to 54.0 %, 54.0 % at tt) and the boost register left out of reset by
+logic_reset (2 bits). The CTLE decode's missing inverter went uncaught: at tt and ff the blocks
+bench gave ctle_boost_code0_db 7.16 and 6.78 dB, past the row's 1 dB, but at ss it stopped in its
+loops case (the loop model's CTLE kernel of 8 UI could not hold the unit DC gain for the code the
+fault makes, about code 2), so the row had no value at ss and signoff counted no catch. The loop
+model now lengthens the kernel up to 64 UI; the blocks bench at ss on a copy with the fault's patch,
+by hand (2026-12-21, 22:24 to 22:28 UTC, schematic), ran to its end with ctle_boost_lowest 6.70 dB,
+missed as the fault should make it; the fault check itself is judged by the next CI run (the note
+[Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
+uncaught](notes/loop-ctle-kernel-length.md)). Earlier fault checks: CI7 3 of 3 in 1,140 s
+(model_eye_height 45.2 to 48.6 %, ctle_boost_lowest 6.70 to 7.16 dB, logic_reset 2 bits); CI6 3
+of 3 in 1,348 s; CI4 3 of 3 in 1,203 s; CI2 3 of 3 in 1328 s; CI (9c4b939) the same three in 2249
+s; REL's fault check is in the README, "Faults" (docs/notes/faults-circuit.md). The layout fault
+(the router's quick-look setting, DETAILED_ROUTE_END_ITERATION = 1, left in flow/config.mk; caught
+by flow_violations) is planted at a release only, so no CI run has run it; in REL its rerun of the
+flow passed the fault check's 60-minute time-out and was not judged (signoff/pending).
