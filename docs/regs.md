@@ -130,24 +130,21 @@ codes):
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 17:03 UTC) | 9, 1 (training) | 1562 (1.95 us) | 16, 41, 1504 | 15, 13 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run build/runs/logic --jobs 2`, 17:11 UTC) | 10, 0 | 2244 (2.805 us) | 16, 26, 2201 | 15, 16 |
+| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 22:44 UTC) | 9, 2 (training, offset_bits) | 1383 (1.73 us) | 16, 41, 1325 | 15, 13 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run <folder> --jobs 1`, 22:39 UTC) | 10, 0 | 1426 (1.78 us) | 16, 26, 1383 | 15, 16 |
 
 The tenth case on the block figures is the known answers (the logic bench's header): on both oracles
 every bit's codes, status and windows are those that benches/logic/known_answers.py recorded from
-this logic (17:10 UTC), at tt, ss and ff. On the block figures at tt the training case passes: every
-bit locks at the reset vref and trains, every trim lies within 0.85 codes (1.60 mV) of the loop
-model's centre and every strobe within one code of the middle of its error-free window, and the
-mission is error-free. The offset case (offset_bits) offsets bit 2's receive path by +150 mV and bit
-5's by -150 mV at the pad. Both lock (at tries 4 and 8), train and are centred within 0.7 codes: bit
-5 after five moves of its upper probe, which its lower probe follows. It passes: bit 1, which has no
-offset and whose lower probe moves once, has its upper probe follow it, and its trims lie within
-0.84 codes (1.58 mV) of the model's centre (before the upper probe followed, 1.01 codes, a listed
-miss; docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the lower
-one"). On the double the offset case passes. The training case fails on one slicer, bit 5's odd one,
-whose trim lies one code from the double's centre to the last digit of the floating point. There an
-eye edge of the double's whole-mV figures falls exactly on a trim's threshold, and a half is rounded
-away from 0. Reset test (Icarus): 0 of 325 output bits unknown after reset.
+this logic (22:38 UTC), at tt, ss and ff; the trim sweeps' step of 4 left every trained code as the
+step of 2 had it (docs/notes/logic-trim7-search.md, "The sweeps every fourth code"). On the block
+figures at tt the training case and the offset case (bits at +200, +150, -150 and -200 mV at the
+pad) pass; the offset case trains in 7415 word clocks, 8 of 8 bits. Reset test (Icarus): 0 of 325
+output bits unknown after reset. On the double two cases fail, on this logic and on the step of 2
+alike (run by hand at 22:44 UTC on each): the training case on one slicer, bit 5's odd one, whose
+trim lies one code from the double's centre (an eye edge of the double's whole-mV figures falls
+exactly on a trim's threshold, and a half is rounded away from 0), and the offset case in the
+double's own code (`no latency makes the received stream error-free at vref 30` for bit 1, which
+has no offset), since the offset case's bits moved to +-200 and +-150 mV; not analysed further.
 
 The former figures (the 6-bit sign-magnitude trim, the probes at V* +- H), by hand on 2026-12-21:
 the double 9 cases, 0 failures, 1965 word clocks (02:52 UTC); the loop model on the former block

@@ -395,3 +395,33 @@ the comparisons of in, out and the trial's code that chose each outcome.
 
 **What it leaves.** 37.4 ps of setup margin at the slow corner is 3 % of the word clock; the
 next change to the step meets the same path.
+
+## The sweeps every fourth code
+
+**Why.** vref_training_time (a stretch row, at most 2 us) was missed in the clean-clone CI run of
+f173bca: 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (the blocks benches' loops), 1682 word clocks
+at tt on the logic bench. Each trim sweep trial takes 8 word clocks and the first upward sweep
+65 of them (every second code from -64, then +63): about 520 word clocks of the 1682.
+
+**Change.** TrimStep 4 (vref_train_pkg): the sweeps take -64, -60, .., +60, +63 upward (33
+trials) and 0, -4, .., -64 downward (17 from the middle). A verification's out, the code after the
+run's edge that the sweep tried and failed, was edge + 2 (+1 from +62 and +63) in eb_first
+(vref_train_bit), written for the step of 2; it is now the sweep's next code for any step: edge +
+TrimStep, +63 from +60 to +62, +64 from +63, mirrored downward. With TrimStep 4 and the former out
+(edge + 2, a code the sweep never tried), the known answers moved trims by one code on 17 of the 48
+slicers on the model oracle and 25 of 48 on the phase-free one (a first try, not kept); with out as the sweep's next code every
+trained code is as before. The bisection's span (EdgeSpan, 16) is unchanged: from out it now holds a
+short trial's miss of up to 12 codes (14 with the step of 2), and a larger one costs a long trial a
+code of the stepwise walk, as before.
+
+**Runs** (by hand, 2026-12-21, the RTL on the model; beside a CI run):
+- Known answers (benches/logic/known_answers.py --jobs 4, 22:38 UTC, on the committed block
+  figures at tt, ss and ff): every bit's vref, trims, strobe and status as recorded before at every
+  corner on both oracles; the windows' words and the word clocks moved. Reset to done on the model
+  oracle 1682 -> 1426 (tt), 1765 -> 1510 (ss), 1672 -> 1425 (ff); on the phase-free oracle 2215 ->
+  1831, 2260 -> 1876, 1627 -> 1388.
+- Logic bench (benches/logic/logic.py --jobs 1, 22:39 UTC, loop model on the tt block figures): 10
+  cases, 0 failures; training 1426 word clocks (1.78 us), the offset case 7415 (10615 before), 8 of
+  8 bits trained.
+- @@MMSS@@
+- @@FLOW@@
