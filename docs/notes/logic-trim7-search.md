@@ -423,5 +423,14 @@ code of the stepwise walk, as before.
 - Logic bench (benches/logic/logic.py --jobs 1, 22:39 UTC, loop model on the tt block figures): 10
   cases, 0 failures; training 1426 word clocks (1.78 us), the offset case 7415 (10615 before), 8 of
   8 bits trained.
-- @@MMSS@@
-- @@FLOW@@
+- The mismatch bench at ss (`signoff sim signoff/vepod.toml mismatch --corner ss`, started 22:39
+  UTC, transistor schematic, training on each sample's model): slicer_offset 9.10003 mV, as on the
+  step of 2 in the CI run of f173bca to every digit; residual mean -2.708 mV against -2.720; no
+  bit failed to train; 641 CPU s. tt and ff were not run by hand (CI runs them).
+- The flow bench (`benches/flow/flow.py --cores 4`, 22:39 to 23:23 UTC, beside a CI run and the
+  mismatch run): 0 violations; setup +6.5 ps at the slow Liberty (the register interface's read
+  path, reg_addr_i[4] to u_regs.rdata_o[2], an input port's budget; +37.4 ps on the step of 2,
+  whose worst was elsewhere), +205.0 ps at the fast; hold +49.3 ps (slow) and +19.2 ps (fast);
+  27,917 cells at synthesis (27,879), 32,316 on the final layout (32,199); 2,653 s and 6,773
+  CPU s. The register read path's slack moved with the placement, not with the engine's logic;
+  6.5 ps is 0.5 % of the word clock, and the next change to the logic may take it.
