@@ -114,8 +114,8 @@ with its best figure:
 
 Not a row, but an aim: each slicer's threshold within 3 mV of its eye's centre on the transistors
 and on the model. Met at ss; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
-the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see the byte
-quiet (no neighbour switching in the loops), while the lane's eye is taken with all seven
+the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see a quiet byte
+(the loop model has ideal rails and no neighbours), while the lane's eye is taken with all seven
 neighbours on the model's worst pattern, whose bounce moves the levels; and the CTLE's run-
 dependent edges move the transistors' centre from the model's. Note: [Training in the figure's
 domain](docs/notes/slicer-wide-trim.md).

@@ -432,5 +432,6 @@ code of the stepwise walk, as before.
   path, reg_addr_i[4] to u_regs.rdata_o[2], an input port's budget; +37.4 ps on the step of 2,
   whose worst was elsewhere), +205.0 ps at the fast; hold +49.3 ps (slow) and +19.2 ps (fast);
   27,917 cells at synthesis (27,879), 32,316 on the final layout (32,199); 2,653 s and 6,773
-  CPU s. The register read path's slack moved with the placement, not with the engine's logic;
-  6.5 ps is 0.5 % of the word clock, and the next change to the logic may take it.
+  CPU s. Why the register read path's slack moved by some 30 ps (the layout changed as a whole:
+  placement, trees and routes) was not analysed; 6.5 ps is 0.5 % of the word clock, and the next
+  change to the logic may take it.
