@@ -40,11 +40,18 @@ package.
 
 ## Results
 
-The figures are from one CI run, **CI f173bca**: `.ci/run` on a clean clone of commit f173bca,
-2026-12-21, started 21:40:55 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
-generator, `make test`: 758 passed; then `signoff run signoff/vepod.toml -j 12`): @@CIEXIT@@. Its
-spec check: 31 of 31 items passed in 1,737 s; its fault check: @@FAULTS@@. Its last line:
-@@VERDICT@@. "Transistors" is the transistor schematic (no layout extracted; no analog layout
+The figures are from one CI run, **CI 9c6c000**: `.ci/run` on a clean clone of commit 9c6c000,
+2026-12-21, started 22:30:52 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
+generator, `make test`: 759 passed; then `signoff run signoff/vepod.toml -j 12`), beside by-hand
+runs of a mismatch bench and a flow bench for most of it: exit 0 in 3,314 s (55 minutes). Its spec
+check: 31 of 31 items passed in 2,253 s; its fault check: 3 of 3 in 894 s (logic_reset 2 bits
+unknown under the boost register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the boost
+decode slip, model_eye_height 49.1 to 54.0 % under the DQ termination pasted twice; the layout
+fault is planted at a release only). Its last line: `SIGNOFF PASS vepod: 3 passed; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals`. The run before it, of f173bca (the same design
+but the loop model's CTLE kernel), printed every figure below to the digit and failed its fault
+check (the note "Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
+uncaught"); the plots below are drawn from its files. "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
 its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
@@ -108,7 +115,9 @@ with its best figure:
   its own worst patterns, since the model gives every CTLE edge the same delay; the CTLE's edges by
   the run before them are not in the model yet, and the check was not run again on today's model.
   Note: [Model: the peak-distortion eye was not a bound](docs/notes/model-worst-case-bound.md).
-- **ci_time**: @@CITIME@@ Note: [CI's time](docs/notes/ci-time.md).
+- **ci_time**: the clean-clone run of f173bca took 43 minutes on 8 cores, within the 45 aimed at,
+  but about 14,950 CPU s by the benches' own counts, past the 14,000 that 2 cores could carry in
+  120 minutes (CI 9c6c000 took 55 minutes beside by-hand runs). Note: [CI's time](docs/notes/ci-time.md).
 - **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
@@ -194,9 +203,11 @@ generated, from CI f173bca's final GDS):
 
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
-Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. The
-project's verdict today is `SIGNOFF OPEN`: every row not yet met is listed in
-[signoff/pending](signoff/pending), which CI prints.
+Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. CI
+9c6c000's last line is `SIGNOFF PASS`: every row of the specification met at every corner it
+applies to, but the stretch row vref_training_time, which signoff prints as missed and does not
+fail; what is not met beyond the rows (the model's worst case against the transistors, CI's time,
+the layout fault's release run) is listed in [signoff/pending](signoff/pending), which CI prints.
 
 ## Two commands
 
@@ -215,7 +226,17 @@ on first use. `make` alone lists the other targets (`make blocks CORNER=ss`, `ma
 installs what is missing, rebuilds the channel from its generator, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-@@CICOST@@
+CI's cost (the note "CI's time: what it costs, and what would cut it"): the clean-clone run of
+f173bca took 43 minutes on 8 cores, with a small by-hand model run beside it, and about 14,950 CPU
+s by the benches' own counts: `make test` about 2 minutes; the spec check 1,737 s (the flow bench
+6,657 CPU s; the lanes 645 / 632 / 648 at tt / ss / ff, each its blocks' work and its deck; the
+blocks benches 328 / 327 / 329; the mismatch runs 654 / 621 / 608; the logic about 250); the fault
+check 727 s (about 3,250 CPU s). CI 9c6c000 above took 55 minutes beside by-hand runs of a flow and
+a mismatch bench. That is within CI's limit of 120 minutes and the project's aim of 45 on 8 cores,
+past the specification's aim of 30; 2 cores would need some 125 minutes for its CPU seconds: on
+signoff/pending (ci_time). The layout fault, a second run of the flow, is planted at a release only
+(`release = true`): fault_layout_timeout. The lane deck costs 1.19 to 1.25 CPU s a compared bit in
+the run of f173bca (docs/notes/lane-cost.md); `make lane-cost` measures it at tt.
 
 ## Tools
 
@@ -325,15 +346,19 @@ deliberate test bug), with the row that must catch it:
 | ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
 | flow_router_one_pass | in the layout's inputs: a setting for a quick look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1: the router stops after its passes 0 and 1) left in flow/config.mk, so the final layout keeps those passes' violations | flow_violations (the flow bench's router count); planted at a release only |
 
-Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. The release run's fault check (all four at once, 3 of the 12 slots
-each, 3607 s) caught three: model_eye_height 43.7 to 54.2 % under the DQ termination pasted twice
-(2427 s), ctle_boost_lowest 6.60 to 7.03 dB under the decode slip (922 s), logic_reset 2 bits
-under the boost register out of reset (199 s). The layout fault was not judged: its rerun of the
-flow (its router stopped after pass 1 with 1,282 violations) was still in the flow's final step
-when signoff's 60-minute time-out for a fault's run stopped it, an error and no catch. Since then
-signoff/vepod.toml doubles every time-out (patience = 2), which no release run has tried yet. The release run's last line:
-`SIGNOFF FAIL vepod (not signed off): 1 passed; failed: spec, faults; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals`.
+Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. In CI 9c6c000
+the fault check caught all three that CI plants (3 of 3 items in 894 s): logic_reset 2 bits unknown
+after reset under the boost register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the
+decode slip, model_eye_height 49.1 to 54.0 % under the DQ termination pasted twice. In the run of
+f173bca before it the decode slip went uncaught, since the loop model could not be built at ss
+under it and the blocks bench stopped there (the note "Loop model: a CTLE kernel too short for the
+slower boost codes, and a fault left uncaught"). The layout fault is planted at a release only; the
+one release run so far (2026-12-20, `signoff run signoff/vepod.toml --release` in a clean clone of
+an earlier commit) caught the three circuit and logic faults but stopped its rerun of the flow at
+signoff's 60-minute time-out for a fault's run (its router stopped after pass 1 with 1,282
+violations), an error and no catch; signoff/vepod.toml now doubles every time-out (patience = 2),
+which no release run has tried yet. That run's last line: `SIGNOFF FAIL vepod (not signed off): 1
+passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 ## Not built yet
 
