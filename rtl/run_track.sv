@@ -15,7 +15,7 @@
 // a new sweep (it wins over upd_i). The engine's start clears every tracker.
 //
 // Sizes: pos is 7-bit signed (the trim sweeps' -64..+63 and the vref and strobe sweeps' 0..31
-// fit). A trim sweep has at most 33 trials (every fourth code, TrimStep, and +63), the vref and
+// fit). A trim sweep has at most 65 trials (every second code, TrimStep, and +63), the vref and
 // strobe sweeps 32; a run's length takes 8 bits, so that a trim sweep of every code (128 trials,
 // a run of 128 longer than one of 127) would fit too; the fail count saturates at 63, above any
 // early stop that the sweeps use.

@@ -43,7 +43,7 @@
 // Steps (tr_phase_e): lock (with up to twelve tries: vref 70, 30, 110, each with strobe 16, 24, 8,
 // 0, each waiting lock_wait_i word clocks after the resynchronisation for every bit not yet
 // locked), strobe centring (even strobe codes 0..30), coarse vref (codes 0, 4, .., 124: the
-// position is the index 0..31), upper probe (trims -64, -60, .., +60, +63: every fourth code,
+// position is the index 0..31), upper probe (trims -64, -62, .., +62, +63: every second code,
 // TrimStep), lower probe (no sweep at first: it verifies the lower edges that the upper probe's
 // sweeps found), the upper edges at the lower probe (step 3b, no sweep: only when some bit's
 // upper probe may follow its moved lower probe), strobe (0..31); then each bit's strobe window

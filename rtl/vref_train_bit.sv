@@ -38,7 +38,7 @@
 //    code is 4 x its index), H limited so that V* - H >= 0 and V* + H <= 124. H is a window
 //    readback only (WIN_STROBE). Both probes start at V*: vup = vdn = V*.
 // 2. Upper probe (PhTrimUp): vref = vup; both trims swept upward from -64 to +63 together, in
-//    steps of 4 codes (TrimStep; the last step, 60 to 63, is 3), each slicer on its own errors;
+//    steps of 2 codes (TrimStep; the last step, 62 to 63, is 1), each slicer on its own errors;
 //    for each slicer its longest error-free run [start, end]. A slicer with none fails the bit
 //    ("no error-free trim code at the upper probe": its probe could only move inward, toward
 //    V*, and it starts at V* and moves outward only). Each slicer's upper edge is verified by
@@ -64,7 +64,7 @@
 //    sits lower at every code further up), and the bit's later sweeps need only its upper
 //    edges: a repeated upward sweep runs from -64 while some bit whose probe moved may still
 //    have its lower probe follow (one position serves every bit), and from trim 0, the middle,
-//    otherwise (17 trials, not 33; the run at the code before reached +63, and a move shifts the
+//    otherwise (33 trials, not 65; the run at the code before reached +63, and a move shifts the
 //    eye at the slicer by a few trim codes, so the sweep from the middle still meets the edge).
 //    At most 12 moves (MovesMax): four of 2 codes, then eight of 4, 40 codes in all, 140 mV at
 //    the pad (3.5 mV a code), about 86 mV at the slicer through the CTLE's gain (0.61 at tt).
@@ -95,19 +95,19 @@
 //    at ff, and at ss 10.3 above and 20.8 (34 mV) below (vref 66 to 78, strobe 14 to 20, every
 //    trial phase; docs/notes/logic-trim7-search.md). With out - in = 16 the bisection takes four
 //    halvings (and one more trial when none of them passed), as the former span of 8 at
-//    single-code sweeps did (out - in 9), and, with the sweep's step of 4, holds a miss of up to
-//    12 codes (tt, ff, ss's upper edges, as seen with the step of 2); a larger miss costs a long trial a code of the
+//    single-code sweeps did (out - in 9), and, with the sweep's step of 2, holds a miss of up to
+//    14 codes (tt, ff, ss's upper edges); a larger miss costs a long trial a code of the
 //    stepwise walk (ss's lower edges: up to 7).
 // 3. Lower probe (PhTrimDn): vref = vdn. The step begins with no sweep: the lower edges that
-//    step 2 kept are verified as in step 2, mirrored (out, the run's start less 4, or -65 when
+//    step 2 kept are verified as in step 2, mirrored (out, the run's start less 2, or -65 when
 //    it was -64; in, 16 above out, not above the verified upper edge). A verified edge at -64
 //    moves vdn down (2 codes a move for the first 4 moves, then 4; to 0 at least, 1 when odd;
 //    at most 12 moves; a move that cannot be made fails the bit: "a lower edge beyond it") and
-//    the bit sweeps both trims from 0 (the middle) downward to -64 in steps of 4, the longest
+//    the bit sweeps both trims from 0 (the middle) downward to -64 in steps of 2, the longest
 //    run's lower end then verified the same way, and so on. The sweep starts at the middle: a
 //    move shifts the eye at the slicer by a few trim codes, and the run at the code before
-//    reached -64 from above the middle, so the middle lies inside it; the sweep then takes 17
-//    trials, not 33. A slicer with no error-free trim fails the bit ("no error-free trim code at
+//    reached -64 from above the middle, so the middle lies inside it; the sweep then takes 33
+//    trials, not 65. A slicer with no error-free trim fails the bit ("no error-free trim code at
 //    the lower probe").
 // 3b. The upper probe follows a moved lower probe (PhTrimFol, no sweep): a bit whose upper probe
 //    never moved (its upper edges lay inside the range at V*) and whose lower probe moved
@@ -288,8 +288,8 @@ module vref_train_bit
   // a verification's in, out and first trial code, {in, out, probe(in, out)} (edge_bisect's
   // probe: the middle when in and out lie more than one code apart, else in), from the run's edge
   // (the tracker's best_end) and its start (the limit), in one direction: upward, out is the edge
-  // plus the sweep's step (to +63 from +60 .. +62, +64 from +63) and in EdgeSpan below out, not
-  // below the limit; mirrored downward (to -64 from -61 .. -63, -65 from -64). The first code is made from the edge and the limit
+  // plus the sweep's step (+1 from +62 or +63) and in EdgeSpan below out, not below the limit;
+  // mirrored downward (-1 from -63 or -64). The first code is made from the edge and the limit
   // directly, beside in and out, not from them: EdgeSpan apart (in not clipped) it is out -+ 8;
   // clipped at the limit it is the probe of the limit and out, whose width is that of the edge
   // less the limit plus the step. The same values as the chain out, in, probe(in, out) in 8 bits
@@ -301,13 +301,9 @@ module vref_train_bit
     logic              end_c, clip;
     e9    = 9'(edge_c);
     l9    = 9'(lim_c);
-    // the sweep's step after the edge: TrimStep codes, less from the range's last codes (an
-    // upward sweep ends at +63, then +64, one beyond it; a downward one at -64, then -65)
-    end_c = up ? (edge_c > TrimMax - TrimStep) : (edge_c < TrimMin + TrimStep);
-    step  = up ? (end_c ? ((edge_c == TrimMax) ? 9'sd1 : 9'(TrimMax) - e9)
-                        : 9'(TrimStep))
-               : (end_c ? ((edge_c == TrimMin) ? -9'sd1 : 9'(TrimMin) - e9)
-                        : -9'(TrimStep));
+    // the sweep's step after the edge: 2 codes, 1 from the range's last two codes
+    end_c = up ? (edge_c >= 7'sd62) : (edge_c <= -7'sd63);
+    step  = up ? (end_c ? 9'sd1 : 9'sd2) : (end_c ? -9'sd1 : -9'sd2);
     out_c = 8'(e9 + step);
     // out less the limit; in is clipped at the limit when it lies less than EdgeSpan from out
     w     = e9 - l9 + step;

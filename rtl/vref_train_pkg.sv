@@ -122,8 +122,8 @@ package vref_train_pkg;
   localparam logic [4:0]        StrobeReset = 5'd16;
   localparam logic signed [6:0] TrimMin     = -7'sd64;
   localparam logic signed [6:0] TrimMax     = 7'sd63;
-  // the trim sweeps' step (every fourth code; the edges' verification resolves the codes between)
-  localparam logic signed [6:0] TrimStep    = 7'sd4;
+  // the trim sweeps' step (every second code; the edges' verification resolves the code between)
+  localparam logic signed [6:0] TrimStep    = 7'sd2;
   /* verilator lint_on UNUSEDPARAM */
 
   // whether two codes of a bisection lie more than one code apart (9-bit, so that no difference

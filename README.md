@@ -294,7 +294,7 @@ other seven bits offsets drawn with a fixed seed).
   150 mV at the pad locks), and the strobe is centred coarsely; a coarse vref scan (codes 0, 4, ..,
   124 of the 7-bit DAC's DDR5 range, trims at 0) gives each slicer's window and V*; both vref probes
   start at V*, where each slicer's 7-bit trim (-64..+63, about +-120 mV at tt) is swept upward
-  over its whole range (every fourth code, then +63), which holds both its edges; each edge is verified by bisection with long
+  over its whole range (every second code, then +63), which holds both its edges; each edge is verified by bisection with long
   trials, and a probe moves outward, 2 codes a move for its first four moves and 4 after them
   (twelve moves at most; a move that cannot be made fails the bit with its reason), only while a
   verified edge lies at the end of the trims' range, the lower probe taking the upper one's code

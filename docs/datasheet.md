@@ -226,7 +226,7 @@ step, a time-out a phase), training (all 8 bits in step under one engine: checke
 with up to twelve tries, vref 70, 30 and 110, each with strobe 16, 24, 8 and 0, so that a receive
 path offset by about 150 mV at the pad locks; strobe centring; a coarse vref sweep over codes 0, 4,
 .., 124 at trims 0 for each slicer's window, V* and H; both vref probes at V*, where each slicer's
-trim is swept upward over -64..+63 (every fourth code, then +63), which gives both its edges; each edge
+trim is swept upward over -64..+63 (every second code), which gives both its edges; each edge
 verified by bisection with long trials, a probe moving outward by 2 codes a move for its first
 four moves and 4 after them, twelve moves at most, only while a verified edge lies at the end of
 the trims' range, the lower probe taking the upper one's code when its sweeps there hold the lower

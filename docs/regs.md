@@ -125,26 +125,25 @@ For reasons 4 to 11 the other bits train and the mission runs; error stays 1.
 ## Figures
 
 Logic bench (benches/logic/logic.py, RTL under Verilator with cocotb, register defaults above),
-by hand, not in a sign-off run (docs/notes/logic-trim7-search.md has the runs and each bit's
+the double by hand, the loop model in a sign-off run (docs/notes/logic-trim7-search.md has the runs and each bit's
 codes):
 
 | model | cases, failures | reset to done (word clocks) | power-up, ZQ, training | ZQ u, w |
 |---|---|---|---|---|
-| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 22:44 UTC) | 9, 2 (training, offset_bits) | 1383 (1.73 us) | 16, 41, 1325 | 15, 13 |
-| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; `--run <folder> --jobs 1`, 22:39 UTC) | 10, 0 | 1426 (1.78 us) | 16, 26, 1383 | 15, 16 |
+| test double (tests/logic_double.py, not a simulation; `--model double`, 2026-12-21 22:43 UTC) | 9, 2 (training, offset_bits) | 1562 (1.95 us) | 16, 41, 1504 | 15, 13 |
+| loop model, block figures at tt (tests/cases/model/figures_tt.json, of the 7-bit trim; the logic bench of the clean-clone CI run of 9c6c000, 2026-12-21 22:30 UTC) | 10, 0 | 1682 (2.10 us) | | 15, 16 |
 
 The tenth case on the block figures is the known answers (the logic bench's header): on both oracles
 every bit's codes, status and windows are those that benches/logic/known_answers.py recorded from
-this logic (22:38 UTC), at tt, ss and ff; the trim sweeps' step of 4 left every trained code as the
-step of 2 had it (docs/notes/logic-trim7-search.md, "The sweeps every fourth code"). On the block
-figures at tt the training case and the offset case (bits at +200, +150, -150 and -200 mV at the
-pad) pass; the offset case trains in 7415 word clocks, 8 of 8 bits. Reset test (Icarus): 0 of 325
-output bits unknown after reset. On the double two cases fail, on this logic and on the step of 2
-alike (run by hand at 22:44 UTC on each): the training case on one slicer, bit 5's odd one, whose
-trim lies one code from the double's centre (an eye edge of the double's whole-mV figures falls
-exactly on a trim's threshold, and a half is rounded away from 0), and the offset case in the
-double's own code (`no latency makes the received stream error-free at vref 30` for bit 1, which
-has no offset), since the offset case's bits moved to +-200 and +-150 mV; not analysed further.
+this logic, at tt, ss and ff (0 bits differing in that CI run). On the block figures at tt the
+training case and the offset case (bits at +200, +150, -150 and -200 mV at the pad) pass; the offset
+case trains in 10615 word clocks, 8 of 8 bits. Reset test (Icarus): 0 of 325 output bits unknown
+after reset. On the double two cases fail (by hand): the training case on one slicer, bit 5's odd
+one, whose trim lies one code from the double's centre (an eye edge of the double's whole-mV
+figures falls exactly on a trim's threshold, and a half is rounded away from 0), and the offset
+case in the double's own code (`no latency makes the received stream error-free at vref 30` for
+bit 1, which has no offset), since the offset case's bits moved to +-200 and +-150 mV; not analysed
+further.
 
 The former figures (the 6-bit sign-magnitude trim, the probes at V* +- H), by hand on 2026-12-21:
 the double 9 cases, 0 failures, 1965 word clocks (02:52 UTC); the loop model on the former block

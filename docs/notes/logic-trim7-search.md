@@ -396,14 +396,28 @@ the comparisons of in, out and the trial's code that chose each outcome.
 **What it leaves.** 37.4 ps of setup margin at the slow corner is 3 % of the word clock; the
 next change to the step meets the same path.
 
-## The sweeps every fourth code
+## The sweeps every fourth code (tried, not kept)
+
+**Outcome.** The change below trained every bit to the same codes as before in the known answers
+and the logic bench and met vref_training_time in the clean-clone CI run of its commit (93688e9,
+2026-12-21, started 23:30:04 UTC, 8 cores: the blocks benches' loops 1.7825 / 1.8875 / 1.78125 us
+at tt / ss / ff), but that run's mismatch bench stopped at tt: `the mismatch-free circuit trained
+to different codes on bit 5 in runs 0 and 3` (its even trim -3 in one run, -2 in the other, the
+loop model's centre at -2.47, and all else alike), so slicer_offset and slicer_offset_samples gave
+no value at tt and the spec check failed (29 of 31). The mismatch bench trains the mismatch-free
+circuit beside other samples in four runs of 8 bits, and with one copy of the search logic a bit's
+trials fall at times that the other bits set; with the step of 4 one of its edges came out a code
+apart between two runs. Why a long verification trial did not give the same edge in both was not
+found in the time there was. The change was taken out again; the engine sweeps every second code
+as before. It stands as a recorded attempt on vref_training_time, with its figures.
+
 
 **Why.** vref_training_time (a stretch row, at most 2 us) was missed in the clean-clone CI run of
 f173bca: 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (the blocks benches' loops), 1682 word clocks
 at tt on the logic bench. Each trim sweep trial takes 8 word clocks and the first upward sweep
 65 of them (every second code from -64, then +63): about 520 word clocks of the 1682.
 
-**Change.** TrimStep 4 (vref_train_pkg): the sweeps take -64, -60, .., +60, +63 upward (33
+**Change** (not kept). TrimStep 4 (vref_train_pkg): the sweeps take -64, -60, .., +60, +63 upward (33
 trials) and 0, -4, .., -64 downward (17 from the middle). A verification's out, the code after the
 run's edge that the sweep tried and failed, was edge + 2 (+1 from +62 and +63) in eb_first
 (vref_train_bit), written for the step of 2; it is now the sweep's next code for any step: edge +
