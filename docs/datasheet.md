@@ -4,11 +4,14 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI8 named below: `SIGNOFF FAIL` (not signed off), its spec check 31 of 31 items
-passed and its fault check 2 of 3 (the CTLE decode fault went uncaught at ss, since fixed: the note
-[Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
-uncaught](notes/loop-ctle-kernel-length.md)); the project's verdict stays `SIGNOFF OPEN`, the rows
-unmet in "What was not run, and the rows unmet"; the release run REL's verdict is in the README, "Faults".
+verdict in the CI run CI9 named below: `SIGNOFF PASS` (spec check 31 of 31 items, fault check 3 of
+3); the run before it, CI8, of the same design but the loop model's CTLE kernel, printed the same
+figures and failed its fault check (the CTLE decode fault uncaught at ss: the note [Loop model: a
+CTLE kernel too short for the slower boost codes, and a fault left
+uncaught](notes/loop-ctle-kernel-length.md)). What is not met beyond the rows (the stretch row
+vref_training_time, the model's worst case against the transistors, CI's time, the layout fault's
+release run) is in "What was not run, and the rows unmet"; the release run REL's verdict is in the
+README, "Faults".
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -46,6 +49,7 @@ unmet in "What was not run, and the rows unmet"; the release run REL's verdict i
 | LOG8 | the logic bench by hand on the search whose upper probe follows a moved lower probe (commit 85e8193, the logic of da6e9fa), `benches/logic/logic.py --run build/runs/logic --jobs 2`, 2026-12-21 17:11 UTC, loop model on FIG7's tt figures; its known answers regenerated, `benches/logic/known_answers.py --jobs 2`, 17:10 UTC, on FIG7's tt, ss and ff figures; the test double `logic.py --model double`, 17:03 UTC; docs/notes/logic-trim7-search.md, "The probes' reach, and the upper probe following the lower one" |
 | MMR | the mismatch bench's training step alone on the sample models that its run by hand at tt, ss and ff of 2026-12-21 16:09 UTC saved (that run on the logic of ab33755, FIG7's figures), `benches/mismatch/retrain.py RUN --figures benches/mismatch/figures/C.json --compare`, on the logic of da6e9fa, 16:59 (tt, ss) and 17:03 UTC (ff); the RTL on each sample's model, no transistor; the same note |
 | CI8 | `.ci/run` on a clean clone of commit f173bca (the slicer's 7-bit two's complement trim, the search of both edges of each slicer at one vref code with its step restructured for the slow corner, the model's and the loops' far pad, each mismatch sample's CTLE transfer at its own vref, the lane's operating-point shunt probe), 2026-12-21, started 21:40:55 UTC, 8 cores, empty HOME (`make test`: 758 passed; `signoff run signoff/vepod.toml -j 12`): spec check 31 of 31 items passed in 1,737 s; fault check 2 of 3 in 727 s (the CTLE decode fault uncaught: the loop model's CTLE kernel too short at ss under it, since fixed); exit 1 in 2,596 s, last line `SIGNOFF FAIL vepod (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`; of its benches' output folders its lane at tt, its blocks at ss and its mismatch bench at tt were kept (the next CI run cleared the rest), so its figures at the other corners are those of its log and of the README's results table, which gives CI8's figures (there "CI f173bca"); the lane at tt runs the blocks bench's steps again before its deck, and the block figures at tt below are that run's |
+| CI9 | `.ci/run` on a clean clone of commit 9c6c000 (CI8's design with the loop model's CTLE kernel grown until its taps hold its unit DC gain), 2026-12-21, started 22:30:52 UTC, 8 cores, empty HOME, beside by-hand runs of a flow and a mismatch bench (`make test`: 759 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 3,314 s, `SIGNOFF PASS`; spec check 31 of 31 in 2,253 s, fault check 3 of 3 in 894 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB, model_eye_height 49.1 to 54.0 % under their faults); its blocks bench at ss, lane at tt and mismatch bench at tt printed every line of CI8's but the times (every line compared), and the figures this datasheet takes from the other corners' lanes, blocks and mismatch benches, the logic and the flow equal CI8's (those compared one by one) |
 | FIG8 | the block figures of commit 0480097 (the tx's Thevenin source for the model's far pad): `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21, started 15:55 UTC, tt, ss and ff, schematic, files benches/mismatch/figures/C.json, and `make figures`, 16:06 UTC, tests/cases/model/figures_tt.json (the same file as tt's); its tt and ss files equal CI8's in every field, and its ff figures that the README's table shows (CTLE boost, strobe) equal CI8's; used below for ff's block figures only |
 | LOG9 | the logic bench by hand on the loop model's far pad and the offset case with bits at +-200 mV beside those at +-150 mV, `logic.py --run build/runs/logic-m4`, 2026-12-21 17:59 UTC, RTL on the tt model; the note [Training in the figure's domain: both edges with the trim at one vref, a 7-bit linear trim](notes/slicer-wide-trim.md), "Figures"; its training case 1682 word clocks from reset to done, as in CI8 |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
@@ -782,7 +786,7 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| vref_training_time (stretch, at most 2 us) | 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (CI8, R; the blocks benches' loops, no probe moved at tt or ss) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; what would move it is a sweep of fewer codes (every fourth code with a wider bisection) or two copies of the search logic, neither tried (docs/notes/logic-trim7-search.md, docs/notes/logic-byte-engine.md) |
+| vref_training_time (stretch, at most 2 us) | 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (CI8, R; the blocks benches' loops, no probe moved at tt or ss) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
 | worst_case_bound (the project's own row: the model's worst case checked on the transistors) | on the model before its far pad (WP): tt, the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; a bound at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point | on those patterns the model's waveform lay 3.9 and 5.3 mV above the transistors' at tt, all of it on the 0 side: the CTLE's fall lags its rise by 12 to 13 ps on the transistors against 7 to 8 in the model; the CTLE's edges by run class are not in the model yet; the check was not run again on today's model; attempt 1 (docs/notes/model-worst-case-bound.md) |
 | ci_time (45 minutes on 8 cores, 14,000 CPU s) | CI8: 2,596 s (43 minutes), within the wall-time aim; about 14,950 CPU s by the benches' own counts (the flow 6,657, three lanes about 1,925, three blocks benches about 985, three mismatch runs about 1,880, the logic about 250; the faults' reruns about 3,250), past the 14,000 | the note [CI's time: what it costs, and what would cut it](notes/ci-time.md), "The run on the 7-bit trim, the search at one vref and the restructured step"; what would move it: fewer flip-flops, a cheaper router setting, cheaper blocks benches, none tried |
 | fault_layout_timeout | no release run has judged the layout fault | the release run of 2026-12-20 (REL) stopped its rerun of the flow at signoff's 60-minute time-out for a fault's run; the configuration now doubles every time-out (patience = 2), which no release run has tried; a release run of commit 41a9de3 beside CI7 was stopped unfinished in its spec check |
