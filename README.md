@@ -107,7 +107,9 @@ with its best figure:
 
 - **vref_training_time** (a stretch row): 2.10 / 2.21 / 2.09 us against 2 us. The search of the
   7-bit trim sweeps every second trim code and verifies each edge by bisection; one copy of the
-  search logic serves the 8 bits in turn. Notes: [Logic: the search of the 7-bit trim, both edges
+  search logic serves the 8 bits in turn. Sweeping every fourth code met the row in the CI run of
+  93688e9 (1.78 to 1.89 us, every code trained as before) but its mismatch bench stopped at tt,
+  the mismatch-free circuit's bit 5 trained a code apart in two of its runs: taken out. Notes: [Logic: the search of the 7-bit trim, both edges
   of each slicer at one vref code](docs/notes/logic-trim7-search.md), [One training engine for the
   byte](docs/notes/logic-byte-engine.md).
 - **worst_case_bound** (the model's worst case, checked on the transistors the field's way): at tt
