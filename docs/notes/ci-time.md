@@ -219,3 +219,12 @@ and lane figures moved the most; how much of that was the release run beside the
 (both runs' counts are CPU seconds, but a machine with every core busy runs each thread slower)
 was not measured. The wall time, 43 minutes, is within the aim of 45 for 8 cores; the CPU
 seconds, about 14,950, are past the 14,000 that 2 cores could carry in 120 minutes.
+
+The next clean-clone run, of 9c6c000 (the loop model's CTLE kernel grown until its taps hold its
+unit DC gain; 2026-12-21, started 22:30:52 UTC, 8 cores, empty HOME), shared the machine with
+by-hand runs of the flow bench (4 cores) and a mismatch bench for most of its length: exit 0 in
+3,314 s (55 minutes), `SIGNOFF PASS`; spec check 31 of 31 in 2,253 s, fault check 3 of 3 in 894
+s. By the benches' own counts: the flow 6,890 CPU s (1,865 s); the lanes' decks 362 / 352 / 377
+CPU s; the blocks 339 / 341 / 337; mismatch 703 / 670 / 669. The same benches took 3 to 16 % more
+CPU seconds than in the run of f173bca on the same work, which is what the load beside them costs
+each thread; its 12 minutes more wall time are that load's.
