@@ -226,5 +226,5 @@ by-hand runs of the flow bench (4 cores) and a mismatch bench for most of its le
 3,314 s (55 minutes), `SIGNOFF PASS`; spec check 31 of 31 in 2,253 s, fault check 3 of 3 in 894
 s. By the benches' own counts: the flow 6,890 CPU s (1,865 s); the lanes' decks 362 / 352 / 377
 CPU s; the blocks 339 / 341 / 337; mismatch 703 / 670 / 669. The same benches took 3 to 16 % more
-CPU seconds than in the run of f173bca on the same work, which is what the load beside them costs
-each thread; its 12 minutes more wall time are that load's.
+CPU seconds than in the run of f173bca on the same work, and the run 12 minutes more wall time;
+the load beside it is the likely cause of both, not measured apart.
