@@ -51,7 +51,11 @@ fault is planted at a release only). Its last line: `SIGNOFF PASS vepod: 3 passe
 logic, liberty, arcs, reference, rebuilt, goals`. The run before it, of f173bca (the same design
 but the loop model's CTLE kernel), printed every figure below to the digit and failed its fault
 check (the note "Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
-uncaught"); the plots below are drawn from its files. "Transistors" is the transistor schematic (no layout extracted; no analog layout
+uncaught"); the plots below are drawn from its files. The clean-clone CI run of 67750f0 (the same code as
+9c6c000, the docs since; started 2026-12-22 00:10:35 UTC, 8 cores, empty HOME, an idle machine:
+`make test` 759 passed) printed every line of 9c6c000's spec check but the times (every bench's
+output compared), exit 0 in 2,605 s (43 minutes), spec check 31 of 31 in 1,649 s, fault check 3 of
+3 in 796 s, `SIGNOFF PASS`. "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
 its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
