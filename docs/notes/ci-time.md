@@ -228,3 +228,11 @@ s. By the benches' own counts: the flow 6,890 CPU s (1,865 s); the lanes' decks 
 CPU s; the blocks 339 / 341 / 337; mismatch 703 / 670 / 669. The same benches took 3 to 16 % more
 CPU seconds than in the run of f173bca on the same work, and the run 12 minutes more wall time;
 the load beside it is the likely cause of both, not measured apart.
+
+The run of 67750f0 (the same code as 9c6c000; 2026-12-22, started 00:10:35 UTC, 8 cores, empty
+HOME, nothing run beside it): exit 0 in 2,605 s (43 minutes), `SIGNOFF PASS`; `make test` 759
+passed in 124 s; spec check 31 of 31 in 1,649 s; fault check 3 of 3 in 796 s. By the benches' own
+counts: the flow 6,867 CPU s (1,562 s); the lanes 741 / 707 / 731 (each its blocks' 375 to 377 and
+its deck's 366 / 332 / 354); the blocks 377 / 374 / 374; mismatch 736 / 689 / 696. The spec
+check's benches took about 12,470 CPU s, some 6 % more than in the run of f173bca on the same
+work; with the faults' reruns, about 15,900.
