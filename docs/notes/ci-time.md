@@ -234,5 +234,5 @@ HOME, nothing run beside it): exit 0 in 2,605 s (43 minutes), `SIGNOFF PASS`; `m
 passed in 124 s; spec check 31 of 31 in 1,649 s; fault check 3 of 3 in 796 s. By the benches' own
 counts: the flow 6,867 CPU s (1,562 s); the lanes 741 / 707 / 731 (each its blocks' 375 to 377 and
 its deck's 366 / 332 / 354); the blocks 377 / 374 / 374; mismatch 736 / 689 / 696. The spec
-check's benches took about 12,470 CPU s, some 6 % more than in the run of f173bca on the same
-work; with the faults' reruns, about 15,900.
+check's benches took about 12,540 CPU s, some 7 % more than in the run of f173bca on the same
+work; with the faults' reruns (three lanes, three blocks runs and the logic again, estimated from the spec check's counts, not read from their own), about 16,000.
