@@ -519,3 +519,14 @@ def test_op_probe_deck_fails_on_a_deck_without_its_lines(tmp_path, cut):
     deck = re.sub(cut, "", (tmp_path / "lane.sp").read_text(), flags=re.M)
     with pytest.raises(lane.LaneError):
         lane.op_probe_deck(deck)
+
+
+@pytest.mark.parametrize("line,fatal", [
+    ("Warning: singular matrix:  check node n.xrx.xslo.nvar_p0#t", True),
+    ("Error: Transient op failed, timestep too small", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 9e-15", True),
+    ("Error: no such vector v(q_x)", True),
+    ("bench_end = 1", False),
+    ("Note: Simulation executed from .control section", False)])
+def test_log_faults_marks_what_fails_a_run(line, fatal):
+    assert lane.log_faults(f"Circuit: lane\n{line}\nbench_end = 1\n") == ([line] if fatal else [])

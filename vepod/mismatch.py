@@ -558,16 +558,24 @@ class SampleModel:
         vref_code_pins(code)                          # an integer code in range, or raises
         code = int(code)
         if code not in self._curves:
-            y = vref_interp(self._vin, self._x, self._y, self.fg.vref_frac[code] * self.fg.vdd)
-            # the model's u is pad - vref(code) with the figures' vref; the sample's vref is
-            # vref_shift higher, so its stage sees u - shift
-            if self.rx.vref_shift_v != 0.0:
-                y = shift_curve(self._vin, y, self.rx.vref_shift_v)
-            if np.any(np.diff(y) <= 0):
-                raise MismatchError(f"the sample's CTLE transfer at vref code {code} does not "
-                                    f"rise strictly")
+            y = _sample_curve(self._vin, self._x, self._y, self.fg.vref_frac[code] * self.fg.vdd,
+                              self.rx.vref_shift_v, code)
             self._curves[code] = mct.Curve(vin=self._vin, vout=y)
         return self._curves[code]
+
+
+def _sample_curve(vin, x_nodes, curves, x, vref_shift_v, code):
+    """A sample's CTLE transfer at vref x [V] (vref code `code`) on the model's u: its measured
+    transfers between the codes around it (vref_interp), moved by its vref's shift (the model's u
+    is pad - vref(code) with the figures' vref; the sample's vref is vref_shift higher, so its
+    stage sees u - shift). Raises when the result does not rise strictly."""
+    y = vref_interp(vin, x_nodes, curves, x)
+    if vref_shift_v != 0.0:
+        y = shift_curve(vin, y, vref_shift_v)
+    if np.any(np.diff(y) <= 0):
+        raise MismatchError(f"the sample's CTLE transfer at vref code {code} does not rise "
+                            f"strictly")
+    return y
 
 
 def sample_figures(fg, boost, rx):
@@ -618,11 +626,9 @@ def sample_figures(fg, boost, rx):
     tab = fg.array("slicer_trip_v")
     t0 = float(tab[-TRIM_MIN])                    # the trip at trim 0
     new_tab = t0 + rx.scale * (tab - t0)
-    y0 = ys[codes.index(VREF_RESET_CODE)]
-    if rx.vref_shift_v != 0.0:
-        y0 = shift_curve(vin, y0, rx.vref_shift_v)
-        if np.any(np.diff(y0) <= 0):
-            raise MismatchError("the shifted CTLE transfer does not rise strictly")
+    # the curve at the reset code, as SampleModel.curve makes it there
+    y0 = _sample_curve(vin, [fg.vref_frac[c] * fg.vdd for c in codes], ys,
+                       fg.vref_frac[VREF_RESET_CODE] * fg.vdd, rx.vref_shift_v, VREF_RESET_CODE)
     vout = [list(v) for v in fg.ctle_dc_vout_v]
     vout[boost] = [float(v) for v in y0]
     src = dict(fg.sources)

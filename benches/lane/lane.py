@@ -122,7 +122,7 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from vepod import measure as M                    # noqa: E402
-from vepod.bench import BenchError, Env, cell_file, leaf_cells   # noqa: E402
+from vepod.bench import FATAL, BenchError, Env, cell_file, leaf_cells   # noqa: E402
 from vepod.measure import rails as R              # noqa: E402
 from vepod import patterns as PT                 # noqa: E402
 from vepod.prbs import bits_to_bytes, bytes_to_bits, prbs7   # noqa: E402
@@ -470,6 +470,13 @@ class StepCollapse(LaneError):
     """ngspice's transient stopped with its step collapsed ("timestep too small")."""
 
 
+def log_faults(text):
+    """The lines of an ngspice log that make its run a failure: vepod.bench.FATAL's (an error, an
+    abort, a collapsed step, a singular matrix, a vector, node or subcircuit not found), as every
+    command bench's decks are read."""
+    return [l for l in text.splitlines() if FATAL.search(l)]
+
+
 def run_ngspice(run, hand, t_stop):
     """Run lane.sp in the run folder; ngspice's output, less its progress records, goes to
     lane.log. By hand the run's .spiceinit drops `set norefvalue`, so that ngspice writes its
@@ -489,8 +496,7 @@ def run_ngspice(run, hand, t_stop):
     except P.ProgressError as exc:
         raise LaneError(f"ngspice's output: {exc} (log: {log})") from None
     text = log.read_text(errors="replace")
-    bad = [l for l in text.splitlines()
-           if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
+    bad = log_faults(text)
     if rc != 0 or bad or not re.search(r"^bench_end\s*=\s*1", text, re.M):
         kind = StepCollapse if re.search(r"timestep too small", text, re.I) else LaneError
         raise kind(f"ngspice did not run the lane to its end (exit {rc}): "
@@ -504,8 +510,8 @@ OP_PROBE_STOP_S = 100e-12   # the probe's transient: its operating point and 100
 def probe_op(run, hand, shunts, write, runner=None):
     """Find a shunt (ohm, from `shunts` in order) on which the lane's transient operating point is
     clean: for each, write the deck (write(shunt) writes lane.sp) and run a copy of it, lane_op.sp,
-    whose transient stops OP_PROBE_STOP_S in and writes no data; the first whose log has no error,
-    "singular matrix" or "timestep too small" line is kept. Each probe's log is kept as
+    whose transient stops OP_PROBE_STOP_S in and writes no data; the first whose log has no line
+    that log_faults marks (an error, a singular matrix, a collapsed step, ...) is kept. Each probe's log is kept as
     lane_op_<k>.log. Returns (the shunt, the number of probes run); fails when none is clean.
     The probe's operating point is the full run's: the same deck, options and sources."""
     runner = run_op_probe if runner is None else runner
@@ -547,8 +553,7 @@ def run_op_probe(run, hand, k):
         rc = subprocess.run(["ngspice", "-b", "lane_op.sp"], cwd=run, env=env, stdout=fh,
                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     out = log.read_text(errors="replace")
-    bad = [l.strip() for l in out.splitlines()
-           if re.search(r"(^|\s)(error|aborted|timestep too small|singular matrix)", l, re.I)]
+    bad = [l.strip() for l in log_faults(out)]
     if rc != 0 and not bad:
         bad = [f"exit {rc}"]
     if not bad and not re.search(r"^bench_end\s*=\s*1", out, re.M):
@@ -1171,7 +1176,6 @@ def main(argv=None):
         use(num)
         return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd,
                           neighbours)
-    st["rshunt_ohm"] = rn["op_shunts_ohm"][0]
     vecs = write(numerics)
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
