@@ -76,7 +76,7 @@ for p in (ROOT, ROOT / "scripts", ROOT / "benches" / "logic"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
-from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck      # noqa: E402
+from vepod.bench import BenchError, Env, cpu_ledger, run_child, run_deck, run_text  # noqa: E402,E501
 from vepod.model.figures import TRIM_MAX, TRIM_MIN                          # noqa: E402
 
 NCODES = 32
@@ -404,12 +404,229 @@ def sim_zq(env, u_ref, src):
             "zq_cmp_pd": table(r.figures, "zq_cmp_pd_c", NCODES)}
 
 
+# --- the boost's two sides (sim_ctle_runs) ------------------------------------------------------
+# The transistor CTLE (circuits/rx/ctle.sp, every boost code) driven by the model's own far pad
+# for a fixed pattern, against the model's own CTLE output for the same far pad
+# (vepod/model/ctle.py, "The boost's two sides"): the share of the boost's excursion over code 0's
+# response that the stage does not give, below and above it (ctle_cut_fall, ctle_cut_rise). The
+# pattern: 8 zeros (the line held low since long before), the 127 bits of PRBS7, 64 ones, a single
+# 0, 8 ones, 64 zeros, a single 1, 4 zeros: every run of PRBS7 each way and an edge after a long
+# run each way. The run lasts CTLE_RUN_TAIL_UI past the last bit: the CTLE's output lags the
+# sent bits by some 10 UI.
+CTLE_RUN_LONG = 64           # bits of the long runs
+CTLE_RUN_T0_S = 0.2e-9       # s: bit 0's grid time in the deck
+CTLE_RUN_TAIL_UI = 12        # UI the run lasts past the last bit
+CTLE_RUN_R_S = 25.0          # ohm: the far pad's Thevenin resistance (60 ohm ODT beside the 40 ohm
+                             # trace, as benches/ctle_ac.sp takes it)
+CTLE_RUN_STEP = "3p"         # the deck's time step (the lane's; 2 ps and 1 ps moved no edge of it
+                             # by more than 0.02 ps at tt, code 3: docs/notes/model-ctle-run-edges.md)
+CTLE_RUN_PWL_TOL_V = 0.2e-3  # V: the PWL's points, on a 1 ps grid, kept where a chord would err more
+CTLE_CUT_FIRST_BIT = 8       # the fit's window: from this bit's eye (the line held low before it)
+CTLE_CUT_HALF_UI = 0.25      # the fit takes the waveform within this of each eye's centre
+CTLE_CUT_MAX = 0.9           # a cut beyond +-this is not a fit of this form: the bench fails
+
+
+def ctle_run_bits():
+    """The deck's fixed pattern (the block's text above), a 0/1 array, after 0 held long."""
+    from vepod.prbs import prbs7
+    long = CTLE_RUN_LONG
+    return np.concatenate([[0] * 8, prbs7(127), [1] * long, [0], [1] * 8, [0] * long, [1],
+                           [0] * 4]).astype(int)
+
+
+def pwl_points(t, v, tol=CTLE_RUN_PWL_TOL_V, step=1e-12):
+    """(tp, vp): v(t) on a grid of `step` from t[0] (integer multiples of it: the source's
+    breakpoints then fall on the deck's steps), thinned to the points where the chord from the
+    last kept point to the next would miss a sample by more than tol [V]."""
+    t1 = np.arange(0.0, t[-1], step)
+    v1 = np.interp(t1, t, v)
+    keep, i, n = [0], 0, t1.size
+    while i < n - 1:
+        j = i + 1
+        while j + 1 < n and j - i < 500:
+            k = np.arange(i, j + 2)
+            chord = v1[i] + (v1[j + 1] - v1[i]) * (k - i) / (j + 1 - i)
+            if np.max(np.abs(chord - v1[k])) > tol:
+                break
+            j += 1
+        keep.append(j)
+        i = j
+    return t1[keep], v1[keep]
+
+
+
+def eye_phase(t, y, bits, t0, ui, first, last, lags=24, per_ui=64):
+    """The phase [s] after each bit's grid time t0 + n ui at which y's eye over bits first ..
+    last - 1 is the most open (the least 1 less the largest 0), searched over 0 .. lags UI in
+    steps of ui / per_ui; raises when no phase opens it."""
+    b = np.asarray(bits[first:last], dtype=int)
+    if not (b == 1).any() or not (b == 0).any():
+        fail("ctle_runs: the eye's bits need 1s and 0s")
+    n = np.arange(first, last)
+    best, tau = -np.inf, None
+    for d in np.arange(0.0, lags * ui, ui / per_ui):
+        v = np.interp(t0 + n * ui + d, t, y)
+        o = float(np.min(v[b == 1]) - np.max(v[b == 0]))
+        if o > best:
+            best, tau = o, float(d)
+    if not best > 0:
+        fail("ctle_runs: the model's own eye is closed at every phase")
+    return tau
+
+
+def ctle_cut_fit(t_tr, y_tr, t, y_m, y_0, bits, t0, ui, t_end):
+    """(cut_fall, cut_rise, rms_before_v, rms_after_v): the least-squares fit of the transistor
+    CTLE's output y_tr (on t_tr) by the model's form y_0 + c(y_m - y_0) (vepod/model/ctle.py; y_m
+    the plain Hammerstein output, y_0 code 0's filter on the same curve, both on t), over the
+    points within CTLE_CUT_HALF_UI of each eye's centre (eye_phase on y_m) from bit
+    CTLE_CUT_FIRST_BIT to a UI before t_end. y_tr - y_m = -cut_fall min(x, 0) - cut_rise
+    max(x, 0), x = y_m - y_0, is linear in the two cuts. Raises on a waveform that does not
+    reach t_end, a window without both signs of x, or a cut beyond CTLE_CUT_MAX."""
+    t_tr, y_tr = np.asarray(t_tr, dtype=float), np.asarray(y_tr, dtype=float)
+    if t_tr.ndim != 1 or t_tr.shape != y_tr.shape or t_tr.size < 16 \
+            or not np.all(np.isfinite(y_tr)) or np.any(np.diff(t_tr) <= 0):
+        fail("ctle_runs: the transistor waveform is not a finite series of rising times")
+    if t_tr[-1] < t_end - 5e-12:
+        fail(f"ctle_runs: the transistor waveform ends at {t_tr[-1] * 1e9:.4f} ns, before "
+             f"{t_end * 1e9:.4f} ns")
+    tau = eye_phase(t, y_m, bits, t0, ui, CTLE_CUT_FIRST_BIT, len(bits) - 1)
+    ph = (t - t0 - tau) / ui
+    ph = ph - np.round(ph)
+    k = (t >= t0 + CTLE_CUT_FIRST_BIT * ui + tau - ui / 2) & (t <= t_end - ui) \
+        & (np.abs(ph) <= CTLE_CUT_HALF_UI)
+    x = (y_m - y_0)[k]
+    if not ((x < 0).any() and (x > 0).any()):
+        fail("ctle_runs: the boost's excursion has one sign only in the fit's window")
+    e = np.interp(t[k], t_tr, y_tr) - y_m[k]
+    a = np.stack([-np.minimum(x, 0.0), -np.maximum(x, 0.0)], axis=1)
+    sol, *_ = np.linalg.lstsq(a, e, rcond=None)
+    fall, rise = float(sol[0]), float(sol[1])
+    if not (abs(fall) <= CTLE_CUT_MAX and abs(rise) <= CTLE_CUT_MAX):
+        fail(f"ctle_runs: cuts {fall:.3f} / {rise:.3f} beyond +-{CTLE_CUT_MAX}: not this form")
+    res = e - a @ sol
+    return fall, rise, float(np.sqrt(np.mean(e ** 2))), float(np.sqrt(np.mean(res ** 2)))
+
+
+def ctle_runs_deck(pwl_text, vinn, t_stop, step=CTLE_RUN_STEP):
+    """The deck (text): the pad source (pwl_text, the far pad's open-circuit voltage) through
+    CTLE_RUN_R_S into the CTLE's inp, vref at vinn [V] through 5 kohm with 1 pF to vss (as
+    benches/ctle_ac.sp and ctle_dc.sp take it), the slicers' stand-in load of benches/ctle_ac.sp
+    (use_slicer = 0: each output drives two nmos_lvt nfin=6 gates, cwire each), a transient at
+    each boost code 0..3, outp - outn written to ctle_runs_code<c>.txt."""
+    return f"""ctle_runs: the CTLE at each boost code driven by the model's far pad
+* written by benches/blocks/blocks.py (sim_ctle_runs); bench parts (behavioural, not IP): the pad
+* source and its Thevenin resistance, vref's DC source and its RC, the stand-in slicer load
+.include header.spice
+.include circuits/rx/bias.sp
+.include circuits/rx/ctle.sp
+.param cb0=0 cb1=0
+.param aj=7.29e-16 pj=27e-9
+Vdd vdd 0 {{vdd}}
+Vdd_ctle vddc 0 {{vdd}}
+Vb0 b0 0 {{cb0*vdd}}
+Vb1 b1 0 {{cb1*vdd}}
+Xbias vbn vdd 0 bias
+Vpad pads 0 {pwl_text}
+Rpad pads inp {CTLE_RUN_R_S:g}
+Vref refs 0 dc {vinn:.6f}
+Rref refs inn 5k
+Cref inn 0 1p
+Xctle inp inn outp outn b0 b1 vbn vddc 0 ctle
+Nld_pe xl_pe outp 0 0 nmos_lvt l=20n nfin=6 asej={{6*aj}} adej={{6*aj}} psej={{14*pj}} pdej={{14*pj}}
+Nld_po xl_po outp 0 0 nmos_lvt l=20n nfin=6 asej={{6*aj}} adej={{6*aj}} psej={{14*pj}} pdej={{14*pj}}
+Nld_ne xl_ne outn 0 0 nmos_lvt l=20n nfin=6 asej={{6*aj}} adej={{6*aj}} psej={{14*pj}} pdej={{14*pj}}
+Nld_no xl_no outn 0 0 nmos_lvt l=20n nfin=6 asej={{6*aj}} adej={{6*aj}} psej={{14*pj}} pdej={{14*pj}}
+Cw_lpe outp 0 {{cwire}}
+Cw_lpo outp 0 {{cwire}}
+Cw_lne outn 0 {{cwire}}
+Cw_lno outn 0 {{cwire}}
+.control
+set num_threads=1
+set wr_singlescale
+foreach c 0 1 2 3
+  let b0 = $c - 2*floor($c/2)
+  let b1 = floor($c/2)
+  alterparam cb0 = $&b0
+  alterparam cb1 = $&b1
+  reset
+  tran {step} {t_stop:.6e}
+  linearize v(outp) v(outn)
+  let d = v(outp) - v(outn)
+  let tend = time[length(time) - 1]*1e9
+  echo ctle_runs_tend_code{{$c}}_ns = $&tend
+  wrdata ctle_runs_code{{$c}}.txt d
+end
+echo bench_end = 1
+.endc
+"""
+
+
+
+def sim_ctle_runs(env, fg, u, w, src):
+    """The boost's two sides at every boost code (the block's text above), from the figures fg of
+    this run (the far pad at the tx decks' codes u, w; the CTLE's AC and DC figures for the
+    model's own output; fg's own cuts, if any, are not used). Returns (figures, rows):
+    ctle_cut_fall[4], ctle_cut_rise[4] (code 0's 0); the rows: each code's cuts and the fit's
+    rms error before and after them (mV), and the vref code."""
+    import textwrap
+    from vepod.model import ctle as mct
+    from vepod.model import grid as gr
+    from vepod.model.link import LinkModel
+    from vepod.model.settings import Codes, LaneSettings
+    st = LaneSettings.from_files()
+    ui = st.ui_s
+    link = LinkModel(fg, st)
+    bits = ctle_run_bits()
+    t0 = CTLE_RUN_T0_S
+    t_stop = t0 + (bits.size + CTLE_RUN_TAIL_UI) * ui
+    # vref: the code nearest the far pad's DC mid level (where the training centres it)
+    low, high = link.dq_far_dc(Codes(u, w, 0, 0, 0, 0, 0))
+    frac = np.array(fg.vref_frac)
+    code = int(np.argmin(np.abs(frac * fg.vdd - 0.5 * (low + high))))
+    vinn = float(frac[code] * fg.vdd)
+    g, v = link.dq_far(Codes(u, w, 0, code, 0, 0, 0), bits, t0, t_stop, initial=0)
+    t = g.t
+    # the open-circuit source whose pad, behind CTLE_RUN_R_S into the model's linear input
+    # capacitance ctle_cin_f, is the model's far pad: v_oc = v + R C dv/dt
+    voc = v + CTLE_RUN_R_S * fg.ctle_cin_f * np.gradient(v, t)
+    tp, vp = pwl_points(t, voc)
+    pts = " ".join(f"{round(a * 1e12)}p {b:.6f}" for a, b in zip(tp, vp))
+    pwl = "pwl(\n" + "\n".join("+ " + ln for ln in textwrap.wrap(pts, 96)) + "\n+ )"
+    r = run_text(env, ctle_runs_deck(pwl, vinn, t_stop), "ctle_runs.sp", "ctle_runs")
+    fall, rise = [0.0], [0.0]
+    rows = {"ctle_runs_vref_code": code}
+    h0 = link.ctle_response(g, 0)
+    for c in range(4):
+        if abs(r.one(f"ctle_runs_tend_code{c}_ns") * 1e-9 - t_stop) > 5e-12:
+            fail(f"ctle_runs: code {c}'s transient ended at "
+                 f"{r.one(f'ctle_runs_tend_code{c}_ns'):.4f} ns, not at its stop time")
+        if c == 0:
+            continue
+        rw = columns(r.folder / f"ctle_runs_code{c}.txt", 2)
+        x = mct.curve(fg, c)(v - vinn)
+        y_m = gr.apply(link.ctle_response(g, c), x)
+        y_0 = gr.apply(h0, x)
+        cf, cr, before, after = ctle_cut_fit(rw[:, 0], rw[:, 1], t, y_m, y_0, bits, t0, ui,
+                                             t_stop)
+        fall.append(cf)
+        rise.append(cr)
+        rows[f"ctle_cut_fall_code{c}"] = cf
+        rows[f"ctle_cut_rise_code{c}"] = cr
+        rows[f"ctle_cut_fit_rms_before_code{c}_mv"] = before * 1e3
+        rows[f"ctle_cut_fit_rms_after_code{c}_mv"] = after * 1e3
+    src["ctle_cut_*"] = (
+        f"sim_ctle_runs (benches/blocks/blocks.py: circuits/rx/ctle.sp driven by the model's far "
+        f"pad at ZQ u {u} w {w} through {CTLE_RUN_R_S:g} ohm, vref code {code}, the slicers' "
+        f"stand-in load), {env.corner}, fitted against the model's own CTLE output")
+    return {"ctle_cut_fall": fall, "ctle_cut_rise": rise}, rows
+
+
 # CPU seconds of each task at tt (blocks_task_*_cpu_s of benches/blocks/blocks.py --corner tt,
 # 2026-12-20, one ngspice thread each; docs/notes/blocks-cost.md): only their order matters, for
 # the schedule below; vref's from benches/vref_dc.sp alone by hand at tt (scripts/runspice.py,
 # 2026-12-21) on the 7-bit DAC, 128 codes (8 s on the 6-bit one)
-TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "logic_build",
-              "loops", "check_legs", "check_zq", "check_slice"]
+TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "ctle_runs",
+              "logic_build", "loops", "check_legs", "check_zq", "check_slice"]
 TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
                "tx": 45, "driver": 15, "ctle": 12, "vref": 35}
 
@@ -524,8 +741,14 @@ def block_figures(env, workers=None, logic_build=None):
     raw["sources"] = src
     raw["estimated"] = {}
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
+    # the boost's two sides need the model's far pad, so every other figure first
+    cut_figs, cut_rows = timed("ctle_runs", lambda done: sim_ctle_runs(env, fg, u0, w0, src),
+                               cpu)(None)
+    raw.update(cut_figs)
+    raw["sources"] = src
+    fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
     extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra,
-             "task_cpu_s": {m: cpu[m] for m in tasks}}
+             "task_cpu_s": {m: cpu[m] for m in [*tasks, "ctle_runs"]}, "ctle_runs": cut_rows}
     return fg, rows, extra
 
 
@@ -705,6 +928,9 @@ def run_blocks(env, printer):
     for k in ("ctle_dc_compress_db",):
         for v in rows[k]:
             printer(k, v)
+    # the boost's two sides (sim_ctle_runs)
+    for k, v in extra["ctle_runs"].items():
+        printer(k, v)
     # the model at the codes found (bit 0)
     ep = lm.eye_pda(c0)
     printer("model_eye_pda_mv", ep.height * 1e3)
@@ -769,6 +995,8 @@ def main(argv=None):
         for k, v in rows.items():
             for x in (v if isinstance(v, list) else [v]):
                 printer(k, x)
+        for k, v in extra["ctle_runs"].items():
+            printer(k, v)
         print_task_cpu(printer, extra["task_cpu_s"])
         return 0
     fg, loops, codes = run_blocks(env, printer)

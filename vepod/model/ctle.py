@@ -23,6 +23,20 @@ compresses the levels and lets the filter boost the compressed steps. Against be
 (the block's own transient, PRBS7 through a one-pole stand-in) both give its eye heights within
 2.5 % at tt, ss and ff, and the linear stage (ctle_form "linear") 15 % too high; against the
 lane's CTLE-output waveform at tt the Hammerstein form is the closer (30 mV rms against 43 mV).
+
+The boost's two sides. The stage gives a falling edge's boosted excursion less than the filter
+does: driven by the model's own far pad (benches/blocks/blocks.py, sim_ctle_runs), the transistor
+CTLE's 0 after a 1 sat 10 to 17 mV above the Hammerstein form's at tt, code 3, its 1s within 0.5
+to 4.5 mV, and the long runs' levels within 0.6 mV (docs/notes/model-ctle-boost-sides.md). So the
+boost's excursion, the output less what code 0's filter gives on the same g,
+
+    y = y_0 + c(y - y_0),   y_0 = H_n,0 * g(u_in - u_off)
+    c(x) = (1 - cut_fall) x for x < 0,   (1 - cut_rise) x for x >= 0                       [V]
+
+with H_n,0 code 0's unit-DC response and cut_fall, cut_rise the figures' ctle_cut_fall and
+ctle_cut_rise at the code (code 0's are 0: its own excursion is the reference). H_n - H_n,0 has no
+DC gain, so every settled level stays g's, and the small-signal response about a level is H_n
+on the side of each swing's excursion scaled. Figures without the cuts give the plain form.
 """
 from __future__ import annotations
 
@@ -80,6 +94,13 @@ class Curve:
         if np.any(np.diff(self.vout) <= 0):
             raise ValueError("the CTLE's DC transfer does not rise strictly: no inverse")
         return np.interp(y, self.vout, self.vin)
+
+
+def cut(x, fall, rise) -> np.ndarray:
+    """c(x) of the module's text "The boost's two sides": the boost's excursion x [V] over code 0's
+    response, its negative part scaled by 1 - fall and its positive part by 1 - rise."""
+    x = np.asarray(x, dtype=float)
+    return np.where(x < 0, (1.0 - fall) * x, (1.0 - rise) * x)
 
 
 def curve(fg: BlockFigures, boost, linear=False) -> Curve:

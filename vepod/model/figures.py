@@ -45,6 +45,12 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
   ctle_dc_gain_db[4], ctle_boost_db[4], ctle_out_cm_v, ctle_in_offset_v[4] (inp - vref where the
                                   output crosses zero), ctle_cin_f (the pad's load, inp pin, 6.4 GHz)
   ctle_dc_vin_v[] (inp - vref, rising), ctle_dc_vout_v[4][]   DC transfer; both empty when not given
+  ctle_cut_fall[4], ctle_cut_rise[4]  (or both empty; absent from files made before) the share of
+                                  the boost's excursion that the stage does not give, below and
+                                  above the code-0 response: the transistor CTLE driven by the
+                                  model's far pad against the model's form (vepod/model/ctle.py,
+                                  "The boost's two sides"; benches/blocks/blocks.py, sim_ctle_runs);
+                                  code 0's are 0 by definition, each -1 < x < 1
   slicer_trip_v[128]              trip point of v(inp) - v(inn) against trim -64..+63 (index
                                   trim + 64), at the CTLE's output common mode
   slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
@@ -88,6 +94,7 @@ N_RUN = 5
 STROBE_INPUTS = ("vref", "pair")
 TX_VS = ("tx_vs_t_s", "tx_vs_rise", "tx_vs_fall", "tx_vs_delay_run_rise_s",
          "tx_vs_delay_run_fall_s")
+CTLE_CUT = ("ctle_cut_fall", "ctle_cut_rise")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -137,6 +144,8 @@ class BlockFigures:
     tx_vs_fall: tuple = ()
     tx_vs_delay_run_rise_s: tuple = ()
     tx_vs_delay_run_fall_s: tuple = ()
+    ctle_cut_fall: tuple = ()
+    ctle_cut_rise: tuple = ()
     estimated: tuple = ()
     sources: tuple = ()
 
@@ -162,7 +171,7 @@ class BlockFigures:
             raise ValueError(f"{where}: the figures must be a JSON object, "
                              f"got {type(raw).__name__}")
         names = [f.name for f in dataclasses.fields(cls)]
-        optional = {"estimated", "sources", *TX_VS}
+        optional = {"estimated", "sources", *TX_VS, *CTLE_CUT}
         missing = [n for n in names if n not in raw and n not in optional]
         if missing:
             raise ValueError(f"{where}: missing field(s) {', '.join(missing)}")
@@ -216,6 +225,18 @@ class BlockFigures:
     @property
     def has_ctle_dc(self) -> bool:
         return len(self.ctle_dc_vin_v) > 0
+
+    @property
+    def has_ctle_cut(self) -> bool:
+        """Whether the figures hold the boost's two sides (ctle_cut_*)."""
+        return len(self.ctle_cut_fall) > 0
+
+    def ctle_cut(self, boost) -> tuple:
+        """(fall, rise): the boost code's cut of its excursion below and above the code-0
+        response, (0, 0) when the figures hold none (the plain Hammerstein form)."""
+        if not self.has_ctle_cut:
+            return 0.0, 0.0
+        return float(self.ctle_cut_fall[boost]), float(self.ctle_cut_rise[boost])
 
     @property
     def has_tx_source(self) -> bool:
@@ -291,6 +312,7 @@ def _validate(fg: BlockFigures, where):
         raise ValueError(f"tx_delay_run_rise_s and tx_delay_run_fall_s must hold {N_RUN} values "
                          f"each, or be empty together")
     _validate_tx_source(fg)
+    _validate_ctle_cut(fg)
     f = _vector("ctle_f_hz", fg.ctle_f_hz, min_len=8)
     if f[0] <= 0:
         raise ValueError("ctle_f_hz must be positive")
@@ -323,6 +345,19 @@ def _validate(fg: BlockFigures, where):
         v = getattr(fg, n)
         if not isinstance(v, tuple) or not all(isinstance(p, tuple) and len(p) == 2 for p in v):
             raise ValueError(f"{n} must be pairs of (name, text)")
+
+
+def _validate_ctle_cut(fg: BlockFigures):
+    """ctle_cut_*: both empty, or both N_BOOST shares within (-1, 1), code 0's zero (a negative
+    cut is a side that the stage boosts more than the filter)."""
+    if all(len(getattr(fg, n)) == 0 for n in CTLE_CUT):
+        return
+    for n in CTLE_CUT:
+        a = _vector(n, getattr(fg, n), N_BOOST)
+        if np.any(np.abs(a) >= 1):
+            raise ValueError(f"{n} must lie within (-1, 1), got {list(a)}")
+        if a[0] != 0:
+            raise ValueError(f"{n}[0] must be 0: code 0 is the reference of the boost's excursion")
 
 
 def _validate_tx_source(fg: BlockFigures):

@@ -40,7 +40,15 @@ are exact for that linear chain, so their whole difference is kept, with no wind
 phase pda.worst_runs finds, by dynamic programming, the sequence with the least 1 and the one
 with the largest 0. Each of those sequences is then run through the whole chain (the static
 curve before H_n, as every waveform of the model), and its output at that phase is the worst
-case's level there. The curve compresses the upper levels more than the lower (its slope at tt,
+case's level there. At the best phase the two sequences are then searched locally through the
+whole chain (_flip_search): one bit at a time among the FLIP_BEFORE before the sampled one and
+those after it, each change kept when it pushes the level further (by more than FLIP_MIN_V), for
+up to FLIP_PASSES passes; where the opening's best phase then moves, the new one is searched as
+well (FLIP_PHASES at most). The linear part's extremes and the whole chain's part where the chain
+is not linear in the bits: the boost's two sides (vepod/model/ctle.py) cut a fall's excursion more
+than a rise's, so at tt, code 3, the linear part's highest 0 came after a 1 while the whole chain
+put the same 0 after a 0 about 10 mV higher (the note "Model: the boost's two sides"). The curve
+compresses the upper levels more than the lower (its slope at tt,
 code 3: 0.61 at the low pad level, 0.50 at the high), so superposing responses taken through it
 would carry that difference in every past transition's slow tail, whatever level the line sits
 at when the bit is sampled; the linear part's superposition has no such term. A check that the
@@ -93,6 +101,11 @@ TAIL_MEMORY_UI = 32768        # UI by which the slow tail's FFT period outlasts 
 TAIL_END_UI = 256             # UI of the slow tail's run past farpad.TAIL_UI (at ui/2 its last
                               # UI ring by the grid's taper: 0.2 uV 64 UI before its end, 4 nV
                               # 256 UI before it, at tt)
+FLIP_BEFORE = 16              # bits before the sampled one that the worst case's local search
+                              # changes (with every bit after it)
+FLIP_PASSES = 3               # passes of that search at most
+FLIP_PHASES = 4               # best phases searched at most (each new best phase is searched)
+FLIP_MIN_V = 1e-6             # V: the least move of a level that a change must give to be kept
 EDGE_UI = 3                   # UI after the pulse's peak that its two edges' difference is kept
                               # (the pulse; the worst case keeps the whole difference)
 JITTER_UI = 0.01              # the stretch row's assumptions
@@ -314,6 +327,30 @@ class LaneModel:
         y = self.link.dq_y(codes, g, v_far)
         return np.interp((lead - n_lo) * self.ui + np.asarray(tau, dtype=float), g.t, y)
 
+    def _flip_search(self, codes, bits, initial, n_lo, tau, at, sign, level):
+        """(bits, level): the sequence with the sampled bit at index `at` whose whole-chain level
+        at tau [s] (_chain_levels) lies furthest in the direction -sign (a 1 lowest for sign +1, a
+        0 highest for sign -1) among bits and the sequences reached from it by changing one bit
+        at a time among the FLIP_BEFORE bits before the sampled one and every bit after it, each
+        change kept when it moves the level by more than FLIP_MIN_V that way (FLIP_PASSES passes
+        at most); level [V] is bits' own."""
+        b = np.asarray(bits).copy()
+        lo = max(0, at - FLIP_BEFORE)
+        for _ in range(FLIP_PASSES):
+            moved = False
+            for j in range(lo, b.size):
+                if j == at:
+                    continue
+                b[j] ^= 1
+                lv = float(self._chain_levels(codes, b, initial, n_lo, np.array([tau]))[0])
+                if sign * (level - lv) > FLIP_MIN_V:
+                    level, moved = lv, True
+                else:
+                    b[j] ^= 1
+            if not moved:
+                break
+        return b, level
+
     @functools.lru_cache(maxsize=16)
     def _worst(self, u, w, boost, vref, per_ui):
         """(PdaEye, WorstRuns): the worst case (eye_pda's text) on the phase grid of per_ui a UI."""
@@ -331,6 +368,23 @@ class LaneModel:
             levels[side] = lv
         op = levels[1] - levels[0]
         best, x_lo, x_hi = pda.open_span(tau, op)
+        # the local search at the best phase (the module's text, "Worst case"): one-bit changes
+        # of each side's sequence near the sampled bit, through the whole chain, until none
+        # pushes its level further; then the best phase again, until it is one already searched
+        bits = {1: wr.bits1.copy(), 0: wr.bits0.copy()}
+        init = {1: wr.init1, 0: wr.init0}
+        n_lo = int(wr.n[0])
+        searched = set()
+        while best not in searched and len(searched) < FLIP_PHASES:
+            searched.add(best)
+            for side, sign in ((1, 1.0), (0, -1.0)):
+                b, lv = self._flip_search(c, bits[side][best], int(init[side][best]), n_lo,
+                                          float(tau[best]), wr.at, sign,
+                                          float(levels[side][best]))
+                bits[side][best], levels[side][best] = b, lv
+            op = levels[1] - levels[0]
+            best, x_lo, x_hi = pda.open_span(tau, op)
+        wr = dataclasses.replace(wr, bits1=bits[1], bits0=bits[0])
         eye = pda.PdaEye(tau=tau, low1=levels[1], high0=levels[0], height=float(op[best]),
                          width_ui=(x_hi - x_lo) / self.ui, tau_best=float(tau[best]),
                          tau_lo=x_lo, tau_hi=x_hi)

@@ -38,7 +38,8 @@ GHz), so the model solves (1 - J) r = f0 by GMRES; the largest |r - (f0 + J r)| 
 kept as `residual_v`, and a run whose residual exceeds RESIDUAL_MAX (2 mV) raises.
 
 Receiver: v_ref = v_ss_rx + frac (v_dd_rx - v_ss_rx); the CTLE output y = H_n * g(v_far_dq -
-v_ref - u_off) (vepod/model/ctle.py; ctle_form picks another form). y_quiet is the same with
+v_ref - u_off), its boost's excursion over code 0's cut on each side by the figures' ctle_cut_*
+(vepod/model/ctle.py; ctle_form picks another form). y_quiet is the same with
 ideal rails (the bounce's budget compares the two).
 Strobe: DQS_t's far pad crosses vref (or DQS_c), rising at t_r,k and falling at t_f,k; the even
 slicer's clock rises at t_r,k + strobe_delay[code] and the odd one's at t_f,k + strobe_delay[code]
@@ -201,7 +202,7 @@ class LinkModel:
                            fg.tx_delay_run_fall_s, lv[0], lv[1], TX_RUN_WINDOW,
                            initial=DQ_INITIAL)
 
-    @functools.lru_cache(maxsize=8)
+    @functools.lru_cache(maxsize=16)
     def ctle_response(self, g, boost) -> gr.Response:
         h = mct.h_of(self.fg, boost, g.f)
         return gr.response(g, h / mct.dc_gain(self.fg, boost))
@@ -274,13 +275,21 @@ class LinkModel:
                              f"residual {res:.3g} V)")
         return r, res
 
-    def ctle_out(self, hc, gcurve, u_in, u_off=0.0):
-        """The CTLE's output [V] for its input u_in = v_pad - v_ref [V] on hc's grid, in the form
-        self.ctle_form (vepod/model/ctle.py): hammerstein g then H_n (the default), wiener H_n then
-        g, or linear (g's slope at 0 and its value there)."""
+    def ctle_out(self, g, boost, gcurve, u_in, u_off=0.0):
+        """The CTLE's output [V] for its input u_in = v_pad - v_ref [V] on grid g at a boost code,
+        in the form self.ctle_form (vepod/model/ctle.py): hammerstein g then H_n, with the boost's
+        two sides when the figures hold them (the default), wiener H_n then g, or linear (g's
+        slope at 0 and its value there, then H_n)."""
         form = self.ctle_form
+        hc = self.ctle_response(g, boost)
         if form == "hammerstein":
-            return gr.apply(hc, gcurve(u_in - u_off))
+            x = gcurve(u_in - u_off)
+            y = gr.apply(hc, x)
+            fall, rise = self.fg.ctle_cut(boost)
+            if fall == 0.0 and rise == 0.0:
+                return y
+            y0 = gr.apply(self.ctle_response(g, 0), x)
+            return y0 + mct.cut(y - y0, fall, rise)
         if form == "wiener":
             return gcurve(gr.apply(hc, u_in) - u_off)
         if form == "linear":
@@ -351,7 +360,7 @@ class LinkModel:
         [V] a DC offset of the CTLE's input (ctle_out)."""
         codes = Codes.of(codes)
         frac = rcv.vref_frac(self.fg, codes.vref)
-        return self.ctle_out(self.ctle_response(g, codes.boost), mct.curve(self.fg, codes.boost),
+        return self.ctle_out(g, codes.boost, mct.curve(self.fg, codes.boost),
                              v_far - frac * self.vdd, u_off)
 
     def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False,
@@ -427,10 +436,9 @@ class LinkModel:
         frac = rcv.vref_frac(fg, codes.vref)
         v_ref = rx_ss + frac * (rx_dd - rx_ss)
         v_ref_quiet = np.full(n, frac * vdd)
-        hc = self.ctle_response(g, codes.boost)
         gcurve = mct.curve(fg, codes.boost)
-        y = self.ctle_out(hc, gcurve, far[0] - v_ref, u_off)
-        y_quiet = self.ctle_out(hc, gcurve, quiet_far - v_ref_quiet, u_off)
+        y = self.ctle_out(g, codes.boost, gcurve, far[0] - v_ref, u_off)
+        y_quiet = self.ctle_out(g, codes.boost, gcurve, quiet_far - v_ref_quiet, u_off)
         dqs_far = far[-2] - far[-1] if pair else far[-1] - v_ref
         rise, fall = crossings(t, dqs_far)
         d = fg.strobe_delay_s[codes.strobe]
