@@ -241,7 +241,8 @@ def test_input_offsets_default_to_none_and_are_checked():
 # --- the committed tt figures: what the loops decide on against the model's own waveform ---------
 def test_levels_and_rx_word_are_the_models_waveform_at_tt():
     """LoopModel.levels (the CTLE's output in its cyclic steady state, in closed form) against the
-    model's own CTLE output (LinkModel.dq_y) on dq_far over 32 periods of PRBS7, the mean of the
+    model's own CTLE output in its plain form (LinkModel.dq_y on the figures without the boost's
+    two sides) on dq_far over 32 periods of PRBS7, the mean of the
     runs held at 0 and at 1 before them (their starts cancel: tests/test_model_farpad.py), at
     both slicers' instants at strobe 19, the last period but one: within 0.05 mV. rx_word's
     output (y_word) over a PRBS7 stream longer than the far pad's tail against levels: within
@@ -254,7 +255,11 @@ def test_levels_and_rx_word_are_the_models_waveform_at_tt():
     from vepod.prbs import prbs7
     fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_tt.json")
     m = LoopModel.from_figures(fg)
-    link, ui = m.lane.link, m.lane.ui
+    # the loops take the plain Hammerstein form (loop.py's text): the reference is the model's
+    # waveform on the same figures without the boost's two sides, which these figures hold
+    assert fg.has_ctle_cut and fg.ctle_cut(m.boost) != (0.0, 0.0)
+    plain = dataclasses.replace(fg, ctle_cut_fall=(), ctle_cut_rise=())
+    link, ui = LaneModel(plain).link, m.lane.ui
     seq = prbs7(127).astype(int)
     strobe, K = 19, 32
     codes = Codes(m.u, m.w, m.boost, VREF_RESET, 0, 0, strobe)

@@ -16,6 +16,10 @@ decks, rewritten to read the corner's header and the leaf cells from signoff (ve
   model_tx_prbs.sp     the same on the lane's first PRBS7 bytes: the edges' data-dependent timing,
                        at the pad and at the source's centroids
   zq_cmp.sp            the ZQ block: the sense voltages and decisions against code, both phases
+  ctle_runs.sp         (written by this bench, once the figures above are in) the CTLE at each
+                       boost code driven by the model's own far pad for a fixed pattern, against
+                       the model's CTLE output for the same pad: the boost's two sides
+                       (ctle_cut_fall, ctle_cut_rise; sim_ctle_runs)
 The tx decks and the ZQ sweep run at the code whose six legs are nearest 40 ohm in this run's
 driver sweep (the rule that the ZQ loop's result should meet within a code). From these figures
 the bench builds the model of this corner (vepod.model), runs the real logic (rtl/, under cocotb and
@@ -29,8 +33,9 @@ own figures).
 
 Cost (docs/notes/blocks-cost.md gives each task's share and the runs): the bench prints each task's
 CPU seconds (blocks_task_<task>_cpu_s: the strobe sweep, the driver sweep, each tx deck, the ZQ
-sweep, the CTLE decks, the slicer decks, vref, the logic's Verilator build, the loops and the three
-checks at the codes found; each child process timed on its own, vepod/bench.py's run_child) and
+sweep, the CTLE decks, the slicer decks, vref, the boost's two sides (ctle_runs: about 23 CPU s,
+after the others, since it drives the CTLE with this corner's model far pad), the logic's
+Verilator build, the loops and the three checks at the codes found; each child process timed on its own, vepod/bench.py's run_child) and
 their sum beside blocks_cpu_s. The strobe sweep and the tx decks run in their decks' bench mode
 (readall = 0: each run ends after the last time the bench reads, with the same time points up to
 there) and the slicer's trim search predicts each trip point's cell, so every figure is the same

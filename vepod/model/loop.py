@@ -43,10 +43,14 @@ impulse response on the grid from CTLE_UI before the instant to CTLE_LEAD_UI aft
 measured kernel being not causal, each with an equal share of the rest of its unit DC gain, which
 they so take on the mean of g over their span: 8.6e-4 at tt, code 3; ctle_weights). A code whose
 response settles more slowly gets more taps before the instant, a UI at a time up to
-CTLE_UI_MAX, until that rest is within CTLE_REST_MAX (boost 1 at ss: 24 UI). When the
-figures hold the boost's two sides (ctle_cut_*), code 0's taps w0_k over the same span give y_0,
-and y is y_0 + c(y - y_0) at each grid point (vepod/model/ctle.py). y is read
-between the grid's points along the line, as the model's waveform is; the slicer decides 1 when
+CTLE_UI_MAX, until that rest is within CTLE_REST_MAX (boost 1 at ss: 24 UI). The loops take
+the plain Hammerstein form: the boost's two sides that the figures may hold (ctle_cut_*, which
+the lane model's waveforms and its worst case carry: vepod/model/ctle.py) are left out here.
+Trained on a loop model with them, the transistor lane's slicers at ss landed +5.0 and +4.8 mV
+above their eye's centre (-0.7 and -0.9 mV on the plain form), and the logic bench's offset case
+failed (its +150 mV bit's trims, whose edges the search takes at the centring strobe, lay 1.1
+codes from the model's centre at the final strobe): the note "Model: the boost's two sides".
+y is read between the grid's points along the line, as the model's waveform is; the slicer decides 1 when
 y > trip(trim) + slicer offset. A strobe moved past a bit's edge samples the neighbouring bit.
 
 Levels. centre_trim, slicer_clean and centre_strobe decide on what training sends, a cyclic
@@ -184,17 +188,6 @@ class LoopModel:
         self.pad = lane.far_pad(self.u, self.w)
         self.dt = ui / farpad.PER_UI
         self.weights = ctle_weights(lane, self.u, self.w, self.boost)
-        # the boost's two sides (vepod/model/ctle.py): code 0's taps over the same span
-        self.cut = fg.ctle_cut(self.boost)
-        self.weights0 = None
-        if self.cut != (0.0, 0.0):
-            per = farpad.PER_UI
-            span = (self.weights.size - 1) // per - CTLE_LEAD_UI
-            w0 = ctle_weights(lane, self.u, self.w, 0, n_min=span)
-            if w0.size > self.weights.size:
-                self.weights = ctle_weights(lane, self.u, self.w, self.boost,
-                                            n_min=(w0.size - 1) // per - CTLE_LEAD_UI)
-            self.weights0 = w0
         # the taps of a word's last decision reach CTLE_LEAD_UI past its instant, into the rows
         # of bits up to `reach` after its bit: those must have been sent (N - 1 - L + reach < N)
         reach = (float(self.tau.max()) / self.dt + 1 + CTLE_LEAD_UI * farpad.PER_UI) \
@@ -203,7 +196,6 @@ class LoopModel:
             raise ValueError("the CTLE's taps reach past the latency (bits not yet sent)")
         self._cyc_grid, self._cyc_far = lane.link.dq_far_cyclic(codes, prbs7(127).astype(int))
         self._cyc_ctle = lane.link.ctle_response(self._cyc_grid, self.boost)
-        self._cyc_ctle0 = lane.link.ctle_response(self._cyc_grid, 0)
         self._cyc_y = {}
 
     @classmethod
@@ -247,21 +239,12 @@ class LoopModel:
         g = stage(self.pad._rows(seq, r0)).ravel()    # tx_window checked the bits
         win = sliding_window_view(g, self.weights.size + 1)[i - row_lo * per - k_lag]
         y0, y1 = win[:, :-1] @ self.weights, win[:, 1:] @ self.weights
-        if self.weights0 is not None:
-            b0, b1 = win[:, :-1] @ self.weights0, win[:, 1:] @ self.weights0
-            y0 = b0 + mct.cut(y0 - b0, *self.cut)
-            y1 = b1 + mct.cut(y1 - b1, *self.cut)
         return y0 + (x - i) * (y1 - y0)
 
     def y_cyclic(self, stage) -> np.ndarray:
         """The CTLE's output [V] over one period of a cyclic PRBS7 (on the cyclic grid, from bit
         0's grid time), g of the far pad being stage(v): its steady state in closed form."""
-        x = stage(self._cyc_far)
-        y = gr.cyclic(self._cyc_ctle, x)
-        if self.weights0 is None:
-            return y
-        y0 = gr.cyclic(self._cyc_ctle0, x)
-        return y0 + mct.cut(y - y0, *self.cut)
+        return gr.cyclic(self._cyc_ctle, stage(self._cyc_far))
 
     def at_instants(self, y_cyc, tau) -> np.ndarray:
         """y_cyc read at the 127 instants n ui + tau [s] after the period's start (bit n's)."""
@@ -365,12 +348,12 @@ class LoopModel:
         return float(0.5 * (codes[a] + codes[b - 1]))
 
 
-def ctle_weights(lane: LaneModel, u, w, boost, n_min=CTLE_UI) -> np.ndarray:
+def ctle_weights(lane: LaneModel, u, w, boost) -> np.ndarray:
     """The CTLE's taps (module's text), earliest sample first: h_k dt of H_n at k = n_ui ..
     -CTLE_LEAD_UI samples of ui/64 before the instant (on the far steps' grid, whose FFT outlasts
     the kernel), each plus an equal share of the rest of its unit DC gain, so that they take
     that rest on the mean of g over their span. n_ui is the least whole number of UI from
-    n_min (default CTLE_UI) up whose rest is within CTLE_REST_MAX: a code whose response settles more slowly
+    CTLE_UI up whose rest is within CTLE_REST_MAX: a code whose response settles more slowly
     (boost 1 and 2 have a longer tail than 3) gets a longer kernel. Raises when even
     CTLE_UI_MAX leaves more."""
     g, _, _ = lane._far_steps(u, w, WORST_UI)
@@ -379,7 +362,7 @@ def ctle_weights(lane: LaneModel, u, w, boost, n_min=CTLE_UI) -> np.ndarray:
     if (CTLE_UI_MAX + CTLE_LEAD_UI) * per + 1 > g.nfft:
         raise ValueError("the far steps' grid is shorter than the CTLE's longest kernel")
     lead = h[g.nfft - CTLE_LEAD_UI * per:][::-1]
-    for n_ui in range(n_min, CTLE_UI_MAX + 1):
+    for n_ui in range(CTLE_UI, CTLE_UI_MAX + 1):
         taps = np.concatenate([h[:n_ui * per + 1][::-1], lead])
         rest = 1.0 - float(taps.sum())
         if abs(rest) <= CTLE_REST_MAX:

@@ -116,24 +116,29 @@ with its best figure:
   the mismatch-free circuit's bit 5 trained a code apart in two of its runs: taken out. Notes: [Logic: the search of the 7-bit trim, both edges
   of each slicer at one vref code](docs/notes/logic-trim7-search.md), [One training engine for the
   byte](docs/notes/logic-byte-engine.md).
-- **worst_case_bound** (the model's worst case, checked on the transistors the field's way): at tt
-  the transistors open 1.4 mV (boost 0) and 2.9 mV (boost 3) more than the model's worst case for
-  its own worst patterns, since the model gives every CTLE edge the same delay; the CTLE's edges by
-  the run before them are not in the model yet, and the check was not run again on today's model.
-  Note: [Model: the peak-distortion eye was not a bound](docs/notes/model-worst-case-bound.md).
+- **worst_case_bound** (the model's worst case, checked on the transistors the field's way:
+  make worst-patterns, 2026-12-22, transistor schematic): a bound at tt for boost 1 and 3, at ss
+  and at ff, but not at tt for boost 0, where the transistors open the model's worst patterns
+  52.1 mV against its 56.6 mV. The model now carries the CTLE's boost with its two sides (a fall's
+  boosted excursion 12 to 19 % smaller than the filter's, fitted on the transistor CTLE), which
+  brought boost 3 and boost 1 within the bound; code 0 is that form's reference, so nothing moves
+  boost 0. Three attempts are recorded. Note: [Model: the boost's two
+  sides](docs/notes/model-ctle-boost-sides.md) and the two before it.
 - **ci_time**: the clean-clone run of f173bca took 43 minutes on 8 cores, within the 45 aimed at,
   but about 14,950 CPU s by the benches' own counts, past the 14,000 that 2 cores could carry in
   120 minutes (CI 9c6c000 took 55 minutes beside by-hand runs). Note: [CI's time](docs/notes/ci-time.md).
 - **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
-Not a row, but an aim: each slicer's threshold within 3 mV of its eye's centre on the transistors
-and on the model. Met at ss; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
-the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see a quiet byte
-(the loop model has ideal rails and no neighbours), while the lane's eye is taken with all seven
-neighbours on the model's worst pattern, whose bounce moves the levels; and the CTLE's run-
-dependent edges move the transistors' centre from the model's. Note: [Training in the figure's
-domain](docs/notes/slicer-wide-trim.md).
+- **centre_aim** (not a row, an aim): each slicer's threshold within 3 mV of its eye's centre on
+  the transistors and on the model. Met at ss; at tt and ff the transistors' thresholds sit 5.0 to
+  10.0 mV below the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see
+  a quiet byte (the loop model has ideal rails and no neighbours), while the lane's eye is taken
+  with all seven neighbours on the model's worst pattern, whose bounce moves the levels. Training
+  on the model with the boost's two sides moved the transistors' thresholds by under 0.2 mV at tt
+  and ff and 5.7 mV the wrong way at ss, so the loops keep the plain form. Notes: [Training in the
+  figure's domain](docs/notes/slicer-wide-trim.md), [Model: the boost's two
+  sides](docs/notes/model-ctle-boost-sides.md).
 
 ### Codes, and more from the same run
 

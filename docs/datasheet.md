@@ -42,6 +42,8 @@ README, "Faults".
 | WL | `make wire-loads` (scripts/wire_loads.py), by hand, 2026-12-19 from 23:20 UTC, commit 9c4b939; docs/wire-loads.md |
 | CI7 | `.ci/run` on a clean clone of commit 41a9de3 (the model's worst case over every pattern and its budget over the neighbours' patterns, the lane on the model's worst neighbours' pattern, dq_slice), 2026-12-21, started 09:10:18 UTC, 8 cores, empty HOME, beside a release run for its first hour (`make test`: 663 passed): exit 0 in 4,900 s, `SIGNOFF OPEN`, spec check 29 of 31 in 3,510 s (slicer_offset at ss and logic_failures missed, both pending), fault check 3 of 3 in 1,140 s; its codes, block, mismatch, logic and flow figures equal CI6's to every digit this datasheet shows; the README's results table gives its figures |
 | WP | `make worst-patterns` (benches/lane/worst_patterns.py): the model's worst-case patterns through the transistor lane, five runs side by side, 2026-12-21 from 08:30 to 09:06 UTC on commit 71bdd28's bench and model; the generated report docs/worst-patterns.md |
+| WP2 | `make worst-patterns JOBS=4` again, 2026-12-22 from 02:49 to 03:32 UTC on commit e5b6a06 (the model with the boost's two sides, its figures files as committed; four runs at once beside by-hand lane runs); the generated report docs/worst-patterns.md is this run's |
+| CUT | the blocks bench writing its block figures with the boost's two sides, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-22 from 02:39 UTC at tt, ss and ff side by side on commit e5b6a06's code; files benches/mismatch/figures/C.json and tests/cases/model/figures_tt.json; every other figure equal to the files committed before to every digit |
 | NB | the PRBS7 lane at tt by hand with each neighbours' pattern (`lane.py --corner tt --codes 15,16,3,74,-1,-1,19 --figures tests/cases/model/figures_tt.json --neighbours NAME`), 2026-12-21 on commit 33e58b6; the note "Lane: the ordinary PRBS7 lane at tt with each of the neighbours' patterns" |
 | SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
 | FIG7 | the block figures of commit b2d85f7 on the slicer's 7-bit trim: `make figures` and `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21 from 15:21 to 15:30 UTC, tt, ss and ff, schematic (tests/cases/model/figures_tt.json, benches/mismatch/figures) |
@@ -451,10 +453,11 @@ The aim of each slicer's threshold within 3 mV of its eye's centre is met at ss,
 transistors and on the model; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
 the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see a quiet byte
 (the loop model has ideal rails and no neighbours), while the lane's eye is taken with the seven
-neighbours on the model's worst pattern, whose bounce moves the levels and the instants; the
-CTLE's run-dependent edges, which the model does not carry, move the transistors' centre from the
-model's (the note on the wide trim, "Which pattern each sees, and what the byte's switching
-moves").
+neighbours on the model's worst pattern, whose bounce moves the levels and the instants (the note
+on the wide trim, "Which pattern each sees, and what the byte's switching moves"). Trained on a
+loop model with the CTLE's boost with its two sides, the transistors' thresholds moved by under
+0.2 mV at tt and ff and 5.7 mV away from the centre at ss (the note "Model: the boost's two
+sides"), so the loops keep the plain form (pending, centre_aim).
 
 The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
 0.01 UI rms and noise of 1 mV rms assumed, on the worst case over every pattern, less the timing
@@ -496,19 +499,37 @@ timing term.
 | dv1 / dv0 on the neighbours' own phases | 2.8 / 4.0 mV | 10.1 / 14.0 mV | not kept | M |
 
 The check the field makes, not part of CI: the model's worst patterns through the transistor lane
-(`make worst-patterns`, the generated report docs/worst-patterns.md; WP: 2026-12-21 from 08:30 to
-09:06 UTC on commit 71bdd28, the model's figures files of each corner, the neighbours held high,
-each pattern after 264 bits of its initial bit). It is of the model before its far pad and the
-loops' far pad changed, and was not run again on this design; the model's worst case beside it is
-that model's, not CI8's above:
+(`make worst-patterns`, the generated report docs/worst-patterns.md; WP2: 2026-12-22 from 02:49 to
+03:32 UTC on commit e5b6a06, the committed figures files of each corner, which hold the CTLE's
+boost with its two sides, the neighbours held high, each pattern after 264 bits of its initial
+bit). The model's worst case beside it is that run's, at the run's fixed codes, not CI9's above;
+the former run (WP: 2026-12-21, commit 71bdd28, the model before its far pad changed and before
+the boost's two sides) in brackets:
 
-| case | the former model's worst case (M, WP) | the transistors' opening of its patterns (T, WP) | |
+| case | the model's worst case (M, WP2) | the transistors' opening of its patterns, best phase / the model's (T, WP2) | |
 |---|---|---|---|
-| tt, boost 0 | 51.8 mV | 50.4 mV | 1.4 mV short: not a bound there (pending, worst_case_bound) |
-| tt, boost 1 | 116.6 mV | run failed at its operating point (a singular-matrix warning) | pending |
-| tt, boost 3 | 210.4 mV | 207.5 mV | 2.9 mV short (pending) |
-| ss, the codes trained then | 165.3 mV | 180.5 mV | a bound |
-| ff, the codes trained then | 206.0 mV | 207.0 mV | a bound |
+| tt, boost 0 | 56.6 mV (51.8) | 52.1 / 50.3 mV (50.4) | 4.5 mV short: not a bound there (pending, worst_case_bound) |
+| tt, boost 1 | 118.6 mV (116.6) | 124.4 / 123.9 mV (the run failed at its operating point) | a bound |
+| tt, boost 3 | 206.6 mV (210.4) | 213.2 / 206.7 mV (207.5) | a bound, by 0.1 mV at the model's phase |
+| ss, 24,25,3,77,-1,-1,19 | 160.8 mV (165.3) | 173.7 / 173.7 mV (180.5) | a bound |
+| ff, 9,9,3,74,1,0,10 | 204.0 mV (206.0) | 208.3 / 203.1 mV (207.0) | a bound at the best phase |
+
+The boost's two sides (the model's CTLE; the note "Model: the boost's two sides"): the stage gives
+a falling edge's boosted excursion less than its small-signal response does. The blocks bench
+fits, at each corner and code, the share of the boost's excursion over code 0's response that
+the transistor CTLE does not give below and above it (ctle_cut_fall, ctle_cut_rise), on the
+transistor CTLE driven by the model's own far pad (M against T, the blocks bench's figures runs
+of 2026-12-22 02:39 UTC, whose figures files are committed):
+
+| corner | code 1 fall / rise | code 2 | code 3 | the model's CTLE output less the transistors', rms, code 3: the plain form / with the cuts |
+|---|---|---|---|---|
+| tt | 0.171 / 0.015 | 0.140 / 0.035 | 0.155 / 0.040 | 5.80 / 2.33 mV |
+| ss | 0.194 / 0.022 | 0.155 / 0.044 | 0.169 / 0.049 | 5.49 / 2.54 mV |
+| ff | 0.164 / 0.020 | 0.120 / 0.029 | 0.121 / 0.022 | 4.21 / 2.13 mV |
+
+The lane model's waveforms and its worst case carry the cuts; the loops' model, on which the
+logic trains, keeps the plain form (trained on the cuts, the transistors' thresholds at ss moved
+5.7 mV away from their eye's centre, and the logic bench's offset case failed).
 
 ## Energy per bit
 
@@ -757,9 +778,9 @@ Not run or not built:
   analog figure is the schematic's, with estimated wire loads (0.15 fF; 0.30 fF in WL). The only
   layout is the logic's (section "The logic's layout").
 - No silicon.
-- `make worst-patterns` (the model's worst patterns through the transistor lane) and `make
-  wire-loads` were not run again on this design: docs/worst-patterns.md (WP) is of the model before
-  its far pad and the loops' far pad changed, and docs/wire-loads.md (WL) of commit 9c4b939.
+- `make worst-patterns` (the model's worst patterns through the transistor lane) ran on the
+  model with the boost's two sides (WP2), at its fixed codes; `make wire-loads` was not run again
+  on this design: docs/wire-loads.md (WL) is of commit 9c4b939.
 - No long error-rate run: 256 bits compared (344 simulated) at each corner, 768 compared in all;
   this proves no low error rate. The 1e-12 timing margin is a model estimate (0.01 UI rms jitter,
   1 mV rms noise assumed). The model's mission check covers 4096 bits a bit (R on M).
@@ -787,7 +808,8 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 | row | best figure | reason |
 |---|---|---|
 | vref_training_time (stretch, at most 2 us) | 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (CI8, R; the blocks benches' loops, no probe moved at tt or ss) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
-| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | on the model before its far pad (WP): tt, the transistors open the model's worst patterns 50.4 mV (boost 0) and 207.5 mV (boost 3) against its 51.8 and 210.4 mV; a bound at ss (180.5 against 165.3) and ff (207.0 against 206.0); boost 1's run failed at its operating point | on those patterns the model's waveform lay 3.9 and 5.3 mV above the transistors' at tt, all of it on the 0 side: the CTLE's fall lags its rise by 12 to 13 ps on the transistors against 7 to 8 in the model; the CTLE's edges by run class are not in the model yet; the check was not run again on today's model; attempt 1 (docs/notes/model-worst-case-bound.md) |
+| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | WP2 (section "The model's worst case"): a bound at tt for boost 1 (124.4 mV against 118.6) and boost 3 (213.2 against 206.6), at ss (173.7 against 160.8) and ff (208.3 against 204.0); at tt, boost 0, 52.1 mV against the model's 56.6 (WP, the model before its far pad: 50.4 against 51.8) | three attempts: the double-edge worst case of the linear part (docs/notes/model-worst-case-bound.md), the CTLE's edges by run class (measured, not kept: docs/notes/model-ctle-run-edges.md), the boost's two sides (kept in the lane model: docs/notes/model-ctle-boost-sides.md); code 0 is that form's reference, so nothing moves boost 0 |
+| centre_aim (the project's own aim: each slicer's threshold within 3 mV of its eye's centre) | met at ss; tt -5.0 / -5.5 mV (model -2.1 / -1.7), ff -10.0 / -9.7 (-6.2 / -5.9) (CI9, T and M) | the training sees a quiet byte, the lane's eye the byte's switching; three attempts: the search of both edges at the slicer (docs/notes/logic-trim7-search.md), the CTLE's edges by run class, the boost's two sides in the loops (moved the transistors' thresholds by under 0.2 mV at tt and ff, 5.7 mV away at ss: not kept) |
 | ci_time (45 minutes on 8 cores, 14,000 CPU s) | CI8: 2,596 s (43 minutes), within the wall-time aim; about 14,950 CPU s by the benches' own counts (the flow 6,657, three lanes about 1,925, three blocks benches about 985, three mismatch runs about 1,880, the logic about 250; the faults' reruns about 3,250), past the 14,000 | the note [CI's time: what it costs, and what would cut it](notes/ci-time.md), "The run on the 7-bit trim, the search at one vref and the restructured step"; what would move it: fewer flip-flops, a cheaper router setting, cheaper blocks benches, none tried |
 | fault_layout_timeout | no release run has judged the layout fault | the release run of 2026-12-20 (REL) stopped its rerun of the flow at signoff's 60-minute time-out for a fault's run; the configuration now doubles every time-out (patience = 2), which no release run has tried; a release run of commit 41a9de3 beside CI7 was stopped unfinished in its spec check |
 

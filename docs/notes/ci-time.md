@@ -236,3 +236,13 @@ counts: the flow 6,867 CPU s (1,562 s); the lanes 741 / 707 / 731 (each its bloc
 its deck's 366 / 332 / 354); the blocks 377 / 374 / 374; mismatch 736 / 689 / 696. The spec
 check's benches took about 12,540 CPU s, some 7 % more than in the run of f173bca on the same
 work; with the faults' reruns (three lanes, three blocks runs and the logic again, estimated from the spec check's counts, not read from their own), about 16,000.
+
+The boost's two sides (commit e5b6a06 and after; docs/notes/model-ctle-boost-sides.md) add one
+deck to the blocks bench: ctle_runs.sp, the transistor CTLE at four codes driven by the model's
+far pad, 22.8 / 22.3 / 23.6 CPU s at tt / ss / ff in the figures runs of 2026-12-22 02:39 UTC
+(blocks --figures-only, the three corners side by side: the block decks 323.1 / 317.0 / 314.9 CPU
+s with it, about 300 without), run after the other decks, so about 23 s of wall time a blocks run
+too. The blocks bench's work runs up to 12 times a CI run (the blocks and lane benches at three
+corners, and the faults' reruns): about 270 CPU s more a CI run. The model's worst
+case, searched one bit at a time at its best phase, took 5.4 / 5.3 / 6.9 s at tt / ss / ff against
+5.0 / 2.7 / 3.0 s (scratch script, 03:25 UTC), inside the benches' processes.
