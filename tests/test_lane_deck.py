@@ -309,14 +309,16 @@ def _levels(deck, name, t0, step, n, hi):
     return np.round(x).astype(int)
 
 
-def _deck_streams(deck, st, n_bytes):
+def _deck_streams(deck, st, n_bytes, nb_delay_s=None):
     """DQ's bits as the deck's serialiser inputs hold them (d0..d7 a byte), and each neighbour's
-    bits on DQ's grid."""
+    bits on DQ's grid moved by nb_delay_s (default lane.toml's neighbour_delay_ps)."""
+    if nb_delay_s is None:
+        nb_delay_s = st["timing"]["neighbour_delay_ps"] * 1e-12
     t_data = st["clock"]["data_change_s"]
     ui = st["timing"]["ui_ps"] * 1e-12
     d = [_levels(deck, f"d{k}", t_data, 8 * ui, n_bytes, 0.7) for k in range(8)]
     dq = bytes_to_bits([sum(d[k][i] << k for k in range(8)) for i in range(n_bytes)])
-    t_nb = t_data + st["clock"]["dq_launch_s"]
+    t_nb = t_data + st["clock"]["dq_launch_s"] + nb_delay_s
     nbs = [_levels(deck, f"nb{k}", t_nb, ui, 8 * n_bytes, 1.0) for k in range(1, 8)]
     return dq, nbs
 
@@ -341,6 +343,22 @@ def test_the_deck_holds_each_pattern_s_neighbour_streams(tmp_path, pattern):
         assert all(np.array_equal(nb, 1 - sent) for nb in nbs)
     else:
         assert all(nb.all() for nb in nbs)                # held high
+
+
+@pytest.mark.parametrize("delay_ps", [250.0, 410.0])
+def test_the_neighbours_leave_with_dqs_transmit_latency(tmp_path, delay_ps):
+    """The neighbours' bit n starts nb_delay_s after DQ's grid time of bit n: read at that delay
+    their streams are DQ's (in phase); read a UI earlier they are DQ's a bit later."""
+    st = _deck_st()
+    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, BYTES, set(), 2.5e-9, 0.7,
+                    "in_phase", delay_ps * 1e-12)
+    deck = (tmp_path / "lane.sp").read_text()
+    sent = bytes_to_bits(BYTES)
+    _, nbs = _deck_streams(deck, st, len(BYTES), delay_ps * 1e-12)
+    assert all(np.array_equal(nb, sent) for nb in nbs)
+    ui = st["timing"]["ui_ps"] * 1e-12
+    _, early = _deck_streams(deck, st, len(BYTES), delay_ps * 1e-12 - ui)
+    assert np.array_equal(early[0][1:], sent[:-1]) and not np.array_equal(early[0], sent)
 
 
 @pytest.mark.parametrize("pattern", NEIGHBOUR_PATTERNS)

@@ -80,13 +80,15 @@ def test_no_one_bit_lowers_the_worst_sequences_through_the_whole_chain(boost):
 
 
 class _Budget(LaneModel):
-    """A LaneModel whose per-pattern budget is given (the worst-picking rule alone)."""
+    """A LaneModel whose budget terms are given (the worst-picking rule alone): each[pattern] at
+    every skew but those in skewed[(pattern, skew_ui)]."""
 
-    def __init__(self, each):
+    def __init__(self, each, skewed=None):
         self._each = each
+        self._skewed = skewed or {}
 
-    def bounce_budget_of(self, codes, bits=None, neighbours="phases"):
-        return self._each[neighbours]
+    def bounce_budget_of(self, codes, bits=None, neighbours="phases", skew_ui=0.0):
+        return self._skewed.get((neighbours, skew_ui), self._each[neighbours])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -100,7 +102,56 @@ def test_budget_takes_each_terms_worst_in_either_order(order):
     assert (bb["dv1"], bb["dv0"], bb["dt"]) == (3e-3, 4e-3, 14e-12)
     big, other = ("inverted", "in_phase") if order == 0 else ("in_phase", "inverted")
     assert bb["pattern_dt"] == big and bb["pattern_dv0"] == big and bb["pattern_dv1"] == other
+    # every skew gives the same terms here: the one nearest 0 is named
+    assert bb["skew_dt_ui"] == 0.0 and bb["skew_dv1_ui"] == 0.0
     assert _Budget(each).worst_neighbours(None) == big
+
+
+@pytest.mark.parametrize("skews", [(-0.5, 0.75), (0.75, -0.5)])
+def test_budget_takes_the_worst_skew_and_names_it(skews):
+    """A skewed case that is worse sets the term and its skew is named; the lane's pattern is
+    still the worst aligned one (skew 0)."""
+    q = {"dv1": 0.5e-3, "dv0": 0.5e-3, "dt": 2e-12}
+    a = {"dv1": 3e-3, "dv0": 1e-3, "dt": 9e-12}
+    b = {"dv1": 1e-3, "dv0": 4e-3, "dt": 14e-12}
+    hi, lo = skews
+    skewed = {("in_phase", hi): {"dv1": 6e-3, "dv0": 1e-3, "dt": 20e-12},
+              ("inverted", lo): {"dv1": 1e-3, "dv0": 5e-3, "dt": 15e-12}}
+    m = _Budget({"phases": q, "in_phase": a, "inverted": b}, skewed)
+    bb = m.bounce_budget(None)
+    assert (bb["dv1"], bb["dv0"], bb["dt"]) == (6e-3, 5e-3, 20e-12)
+    assert (bb["pattern_dv1"], bb["skew_dv1_ui"]) == ("in_phase", hi)
+    assert (bb["pattern_dv0"], bb["skew_dv0_ui"]) == ("inverted", lo)
+    assert (bb["pattern_dt"], bb["skew_dt_ui"]) == ("in_phase", hi)
+    assert bb["each"]["in_phase"] == a                  # the aligned terms
+    assert m.worst_neighbours(None) == "inverted"       # 14 ps aligned against 9
+
+
+def test_the_neighbours_switch_with_dq_at_the_pads():
+    """On the committed tt figures, a neighbour sending DQ's bits crosses its tx pad's mid level
+    within 3 ps of DQ (the neighbours launched with DQ's transmit latency), and a skew of a
+    quarter UI moves it that much later; inverted, it crosses the other way at the same time."""
+    from vepod import measure as W
+    fg = BlockFigures.from_json(ROOT / "tests" / "cases" / "model" / "figures_tt.json")
+    m = LaneModel(fg)
+    c = Codes(15, 16, 3, 73, 0, 0, 17)
+    ui = m.ui
+
+    def lag(pattern, skew):
+        r = m.link.run(c, m._bits(None), bounce=False, neighbours=pattern, skew_s=skew * ui)
+        k = r.t > 3e-9
+        t, a, b = r.t[k], r.v_near[k], r.v_near_nb1[k]
+        xa = W.crossings(t, a, 0.5 * (a.max() + a.min()), "both")
+        xb = W.crossings(t, b, 0.5 * (b.max() + b.min()), "both")
+        j = np.clip(np.searchsorted(xb, xa), 1, xb.size - 1)
+        near = np.where(np.abs(xb[j] - xa) < np.abs(xb[j - 1] - xa), xb[j], xb[j - 1])
+        d = near - xa
+        return float(np.median(d[np.abs(d) < 0.5 * ui]))
+    assert abs(lag("in_phase", 0.0)) < 3e-12
+    assert abs(lag("inverted", 0.0)) < 3e-12
+    assert lag("in_phase", 0.25) == pytest.approx(0.25 * ui + lag("in_phase", 0.0), abs=1e-12)
+    with pytest.raises(ValueError, match="skew"):
+        m.link.run(c, m._bits(None), bounce=False, neighbours="in_phase", skew_s=5 * ui)
 
 
 def test_neighbour_streams_follow_the_pattern():

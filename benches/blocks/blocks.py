@@ -57,8 +57,9 @@ figures that no row judges. Every figure comes from this run's simulations (tran
 or from the model built from them (the names say which: model_*). The model's at bit 0's codes:
 its worst-case eye (model_eye_pda_mv, _ui), that less the bounce budget (model_eye_worst_mv, _ui),
 and the budget, each term (model_budget_dv1_mv, _dv0_mv, _dt_ps) the worst over the neighbours'
-patterns with the pattern that set it (model_budget_pattern_dv1, _dv0, _dt: 0 their own PRBS7
-phases, 1 all in phase with DQ, 2 all inverted) and each pattern's own terms
+patterns, aligned with DQ at the pads and the last two at skews of -1 to +1 UI, with the pattern
+and the skew that set it (model_budget_pattern_dv1, _dv0, _dt: 0 their own PRBS7 phases, 1 all in
+phase with DQ, 2 all inverted; model_budget_skew_dv1_ui, ...) and each pattern's own terms aligned
 (model_budget_PATTERN_dv1_mv, ...).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
@@ -953,6 +954,7 @@ def run_blocks(env, printer):
     for term, unit, scale in (("dv1", "mv", 1e3), ("dv0", "mv", 1e3), ("dt", "ps", 1e12)):
         printer(f"model_budget_{term}_{unit}", bb[term] * scale)
         printer(f"model_budget_pattern_{term}", NEIGHBOUR_PATTERNS.index(bb[f"pattern_{term}"]))
+        printer(f"model_budget_skew_{term}_ui", bb[f"skew_{term}_ui"])
     printer("model_best_strobe", lm.best_strobe(c0))
     for k, v in lm.bounce(c0).items():
         printer(f"model_{k}", v)

@@ -13,11 +13,16 @@ package, pads); the DRAM instance's rx (ODT, vref DAC, bias, CTLE, two slicers, 
 and the delay line) receives it. DQS_t and DQS_c come from two 40 ohm bench drivers over matched
 channels; seven neighbour bench drivers switch through the shared package supplies in one of the
 neighbours' patterns (vepod/model/settings.py's NEIGHBOUR_PATTERNS, neighbour_streams): their
-own PRBS7 phases (phases), DQ's own sent bits on DQ's grid (in_phase: all eight lines moving
-together), or their complement (inverted). Inside signoff, and by hand with --figures, the lane
-runs the pattern that the model finds worst (LaneModel.worst_neighbours, the pattern that sets
-its bounce budget's timing term, for this run's sent stream and run sizes); by hand, --neighbours
-NAME sets it, and a run without block figures runs phases. The slicers' decisions, interleaved,
+own PRBS7 phases (phases), DQ's own sent bits (in_phase: all eight lines moving together), or
+their complement (inverted), launched with DQ's transmit latency so that their bit n leaves their
+pads with DQ's bit n (vepod/model/link.py, neighbour_delay_s: the block figures' tx delay less a
+bench driver's own delay to its pad; printed as neighbour_delay_ps; a run by hand without block
+figures takes lane.toml's neighbour_delay_ps, tt's). With in_phase or inverted the lane prints
+nb_align_ps, the first neighbour's tx pad crossing less DQ's (pad_alignment). Inside signoff, and
+by hand with --figures, the lane runs the aligned pattern that the model finds worst
+(LaneModel.worst_neighbours, the pattern with the largest timing term of its bounce budget at
+skew 0, for this run's sent stream and run sizes); by hand, --neighbours NAME sets it, and a run
+without block figures runs phases. The slicers' decisions, interleaved,
 are compared with the bits sent after one latency chosen on a preamble that is not counted.
 Last, the model's eye on the same bits at the same codes, its neighbours sending the same
 pattern, set beside the lane's.
@@ -321,9 +326,11 @@ def rail(bit, hi, lo):
     return hi if bit else lo
 
 
-def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, neighbours="phases"):
+def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, neighbours="phases",
+               nb_delay_s=None):
     """The lane deck; returns the names of the vectors written to lane.dat. neighbours: the
-    neighbours' pattern (neighbour_streams)."""
+    neighbours' pattern (neighbour_streams); nb_delay_s: their launch after DQ's grid time [s]
+    (neighbour_delay; default lane.toml's neighbour_delay_ps)."""
     tm, codes = st["timing"], st["codes"]
     ui = tm["ui_ps"] * 1e-12
     t_byte = 8 * ui
@@ -435,12 +442,16 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
 
     # Seven neighbours switching with the DQ bit through the same supplies, in the pattern
     # `neighbours` (neighbour_streams: their own PRBS7 phases, DQ's bits, DQ's bits inverted, or
-    # held high), on DQ's grid
+    # held high), on DQ's grid moved by DQ's transmit latency, so that their bit n leaves their
+    # pads with DQ's bit n (a bench driver's pad follows its control at once)
+    if nb_delay_s is None:
+        nb_delay_s = tm["neighbour_delay_ps"] * 1e-12
     streams = neighbour_streams(neighbours, bytes_to_bits(bytes_in), tm["neighbour_offset_bits"],
                                 8 * st["run"]["lead_bytes_dropped"])
     for k, nb in enumerate(streams, start=1):
         L.append(bits_source(f"nb{k}", f"nb{k}_ctl", "0", nb, ui,
-                             t_data + st['clock']['dq_launch_s'], edge, 0.0, 1.0, bp))
+                             t_data + st['clock']['dq_launch_s'] + nb_delay_s, edge, 0.0, 1.0,
+                             bp))
         L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
         # a ladder (lane.toml's neighbour_channel): no T line, whose breakpoints add time points
         # (docs/notes/channel-tran-points.md)
@@ -608,6 +619,25 @@ def prbs_start(sent):
     fail("the RTL's stream holds no PRBS7 sequence from its generator's seed")
 
 
+def pad_alignment(t, v_dq, v_nb, t0, t1, ui):
+    """The median [s] over v_dq's crossings of its mid level in [t0, t1] of v_nb's nearest
+    crossing of its own mid level less it (either direction), each within half a UI; raises when
+    fewer than 8 of DQ's crossings have one (the neighbour does not switch with DQ)."""
+    xd = M.crossings(t, v_dq, 0.5 * (np.max(v_dq) + np.min(v_dq)), "both")
+    xn = M.crossings(t, v_nb, 0.5 * (np.max(v_nb) + np.min(v_nb)), "both")
+    xd = xd[(xd >= t0) & (xd <= t1)]
+    if xd.size < 8 or xn.size < 2:
+        fail("too few crossings of DQ's or the neighbour's tx pad in the compared window")
+    j = np.clip(np.searchsorted(xn, xd), 1, xn.size - 1)
+    near = np.where(np.abs(xn[j] - xd) < np.abs(xn[j - 1] - xd), xn[j], xn[j - 1])
+    d = near - xd
+    d = d[np.abs(d) < 0.5 * ui]
+    if d.size < 8:
+        fail("the first neighbour does not switch with DQ at the tx pads (fewer than 8 of DQ's "
+             "crossings have one of its own within half a UI)")
+    return float(np.median(d))
+
+
 def measure(run, st, sent, t_stop, vecs, slicers=None):
     """Every figure of the lane from the waveforms in lane.dat; with slicers (slicer_thresholds:
     the aperture and each slicer's threshold, from the block figures) each slicer's sampling
@@ -715,6 +745,12 @@ def measure(run, st, sent, t_stop, vecs, slicers=None):
     xs = M.crossings(t, vp, 0.5 * (np.max(vp) + np.min(vp)), "both")
     ph = 2 * np.pi * ((xs - st["clock"]["data_change_s"]) / ui % 1.0)
     tx_phase = (np.angle(np.mean(np.exp(1j * ph))) / (2 * np.pi) % 1.0) * ui
+    # the neighbours against DQ at the tx pads, when they send DQ's bits or their complement: the
+    # median over DQ's crossings in the compared window of the first neighbour's nearest crossing
+    # less DQ's (nb_align_ps; not printed for their own PRBS7 phases, whose edges are others)
+    align = {}
+    if st.get("neighbours") in ("in_phase", "inverted"):
+        align["nb_align_ps"] = pad_alignment(t, vp, w["v(nb1_tx)"], t_cmp0, t_cmp1, ui) * 1e12
 
     return {
         "bit_errors": cnt.errors,
@@ -736,6 +772,7 @@ def measure(run, st, sent, t_stop, vecs, slicers=None):
         "latency_decisions": lat,
         "ctle_eye_phase_ui": e.lag + e.phase - 2.0,
         "tx_edge_phase_ps": tx_phase * 1e12,
+        **align,
         "even_odd_skew_ps": skew * 1e12,
     }, (tu, vu, e, ui, t_ref)
 
@@ -1171,11 +1208,21 @@ def main(argv=None):
         print(f"neighbour_pattern = {NEIGHBOUR_PATTERNS.index(neighbours)}", flush=True)
         print(f"lane: neighbours' pattern {neighbours} ({why})", file=sys.stderr, flush=True)
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
+    # the neighbours' launch: DQ's transmit latency at this corner (the block figures'), or
+    # lane.toml's for a run by hand without them
+    if lm is not None:
+        nb_delay_s, nb_why = lm.link.neighbour_delay_s, "this corner's tx figures"
+    else:
+        nb_delay_s, nb_why = tm["neighbour_delay_ps"] * 1e-12, "lane.toml, no block figures"
+    print(f"neighbour_delay_ps = {nb_delay_s * 1e12:.2f}", flush=True)
+    print(f"lane: the neighbours launched {nb_delay_s * 1e12:.1f} ps after DQ's grid ({nb_why})",
+          file=sys.stderr, flush=True)
+    st["neighbours"] = neighbours
 
     def write(num):
         use(num)
         return write_deck(env.run, header, netlist, st, bytes_in, behavioural, t_stop, vdd,
-                          neighbours)
+                          neighbours, nb_delay_s)
     vecs = write(numerics)
     if not a.reuse:
         cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -60,9 +60,11 @@ Budget. The byte's bounce is a budget term, in voltage and in time: from the run
 bits with bounce against the same run with ideal rails, at the eye's best phase, dv1 = the
 largest fall of a 1 and dv0 the largest rise of a 0 (V), and dt = the spread (latest minus
 earliest) of the shift of the CTLE output's crossings of the slicer threshold (s). Each term is
-the largest over the neighbours' patterns: their own PRBS7 phases (the lane's default), all in
-phase with DQ and all inverted (the byte's worst switching); bounce_budget names the pattern
-that set each. eye_worst subtracts dv1 + dv0 from the worst case's height and dt from its
+the largest over the neighbours' patterns, launched with DQ's transmit latency so that they switch
+with DQ at the pads (LinkModel.neighbour_delay_s): their own PRBS7 phases (the lane's default),
+all in phase with DQ and all inverted (the byte's worst switching), the last two also at the
+skews SKEWS_UI against DQ (-1 to +1 UI in quarter UI); bounce_budget names the pattern and the
+skew that set each. eye_worst subtracts dv1 + dv0 from the worst case's height and dt from its
 width. The timing margin (the specification's stretch row) is the width at BER 1e-12 of the
 bathtub (Gaussian jitter 0.01 UI rms, noise 1 mV rms, the worst case's levels at every phase:
 pda.py), less the timing budget: dt, the even/odd sampling skew (one strobe code serves both
@@ -101,6 +103,8 @@ TAIL_MEMORY_UI = 32768        # UI by which the slow tail's FFT period outlasts 
 TAIL_END_UI = 256             # UI of the slow tail's run past farpad.TAIL_UI (at ui/2 its last
                               # UI ring by the grid's taper: 0.2 uV 64 UI before its end, 4 nV
                               # 256 UI before it, at tt)
+SKEWS_UI = tuple(k / 4 for k in range(-4, 5))   # the neighbours' skews against DQ at the pads
+                              # that the budget takes its worst over (in_phase and inverted)
 FLIP_BEFORE = 16              # bits before the sampled one that the worst case's local search
                               # changes (with every bit after it)
 FLIP_PASSES = 3               # passes of that search at most
@@ -480,21 +484,23 @@ class LaneModel:
         b = self.st.sent_stream() if bits is None else np.asarray(bits, dtype=int)
         return b
 
-    @functools.lru_cache(maxsize=12)
-    def _run_cached(self, codes: Codes, key: bytes, bounce: bool, neighbours: str) -> LinkRun:
+    @functools.lru_cache(maxsize=32)
+    def _run_cached(self, codes: Codes, key: bytes, bounce: bool, neighbours: str,
+                    skew_ui: float = 0.0) -> LinkRun:
         bits = np.frombuffer(key, dtype=np.int8).astype(int)
         p = prbs_start(bits)
         return self.link.run(codes, bits, t_stop=self.st.t_stop(p), bounce=bounce,
-                             neighbours=neighbours)
+                             neighbours=neighbours, skew_s=skew_ui * self.ui)
 
-    def run(self, codes, bits=None, bounce=True, neighbours="phases") -> LinkRun:
+    def run(self, codes, bits=None, bounce=True, neighbours="phases", skew_ui=0.0) -> LinkRun:
         """The model's lane for DQ's sent stream (default: the lane's, settings.sent_stream), to
-        the lane run's stop time, the neighbours sending `neighbours` (NEIGHBOUR_PATTERNS)."""
+        the lane run's stop time, the neighbours sending `neighbours` (NEIGHBOUR_PATTERNS),
+        aligned with DQ at the pads and moved by skew_ui [UI] (LinkModel.run)."""
         b = self._bits(bits)
         if neighbours not in NEIGHBOUR_PATTERNS:
             raise ValueError(f"neighbours must be one of {NEIGHBOUR_PATTERNS}, got {neighbours!r}")
         return self._run_cached(Codes.of(codes), b.astype(np.int8).tobytes(), bool(bounce),
-                                neighbours)
+                                neighbours, float(skew_ui))
 
     def eye_same_bits(self, codes, bits=None, bounce=True, neighbours="phases") -> SameBits:
         """The same-bits eye (module's text): the lane's compared bits (after prbs_start and the
@@ -568,12 +574,13 @@ class LaneModel:
                 "bounce_rx_vssq_mv": 1e3 * float(np.max(np.abs(run.rx_ss[k]))),
                 "vref_pp_mv": 1e3 * float(np.ptp(run.v_ref[k]))}
 
-    def bounce_budget_of(self, codes, bits=None, neighbours="phases") -> dict:
+    def bounce_budget_of(self, codes, bits=None, neighbours="phases", skew_ui=0.0) -> dict:
         """dv1, dv0 [V] and dt [s] of the bounce (module's text), from the lane's bits, with the
-        neighbours sending `neighbours` (NEIGHBOUR_PATTERNS)."""
+        neighbours sending `neighbours` (NEIGHBOUR_PATTERNS) at skew_ui [UI] from DQ at the
+        pads."""
         c = Codes.of(codes)
         b = self._bits(bits)
-        run = self.run(c, b, True, neighbours)
+        run = self.run(c, b, True, neighbours, skew_ui)
         e = self.eye_pulse(c)
         st, ui = self.st, self.ui
         p = prbs_start(b)
@@ -603,22 +610,35 @@ class LaneModel:
 
     def bounce_budget(self, codes, bits=None) -> dict:
         """The budget (module's text): each of dv1, dv0 [V] and dt [s] the largest over the
-        neighbours' patterns (NEIGHBOUR_PATTERNS: their own phases, all in phase with DQ, all
-        inverted), and for each the pattern that set it (pattern_dv1, pattern_dv0, pattern_dt;
-        the first in NEIGHBOUR_PATTERNS' order on a tie)."""
-        each = {nb: self.bounce_budget_of(codes, bits, nb) for nb in NEIGHBOUR_PATTERNS}
+        neighbours' patterns aligned at the pads (NEIGHBOUR_PATTERNS: their own phases, all in
+        phase with DQ, all inverted) and over the skews SKEWS_UI of the last two, with the pattern
+        and the skew that set it (pattern_dv1, skew_dv1_ui, ...; on a tie the first pattern in
+        NEIGHBOUR_PATTERNS' order, then the skew nearest 0, then the earlier). each: every
+        pattern's terms aligned (skew 0); each_skew: {(pattern, skew): terms}."""
+        cases = [(nb, 0.0) for nb in NEIGHBOUR_PATTERNS]
+        cases += [(nb, k) for nb in NEIGHBOUR_PATTERNS if nb != "phases" for k in SKEWS_UI
+                  if k != 0.0]
+        every = {case: self.bounce_budget_of(codes, bits, *case) for case in cases}
+
+        def rank(term):
+            return lambda case: (every[case][term], -NEIGHBOUR_PATTERNS.index(case[0]),
+                                 -abs(case[1]), -case[1])
         out = {}
         for term in ("dv1", "dv0", "dt"):
-            worst = max(NEIGHBOUR_PATTERNS, key=lambda nb: (each[nb][term],
-                                                            -NEIGHBOUR_PATTERNS.index(nb)))
-            out[term] = each[worst][term]
-            out[f"pattern_{term}"] = worst
-        out["each"] = each
+            worst = max(cases, key=rank(term))
+            out[term] = every[worst][term]
+            out[f"pattern_{term}"] = worst[0]
+            out[f"skew_{term}_ui"] = worst[1]
+        out["each"] = {nb: every[(nb, 0.0)] for nb in NEIGHBOUR_PATTERNS}
+        out["each_skew"] = every
         return out
 
     def worst_neighbours(self, codes, bits=None) -> str:
-        """The neighbours' pattern that sets the budget's timing term (the lane bench runs it)."""
-        return self.bounce_budget(codes, bits)["pattern_dt"]
+        """The neighbours' pattern, aligned at the pads (skew 0), whose timing term is the largest
+        (the lane bench runs it; only the three aligned runs are made)."""
+        each = {nb: self.bounce_budget_of(codes, bits, nb) for nb in NEIGHBOUR_PATTERNS}
+        return max(NEIGHBOUR_PATTERNS, key=lambda nb: (each[nb]["dt"],
+                                                       -NEIGHBOUR_PATTERNS.index(nb)))
 
     def eye_worst(self, codes) -> tuple:
         """(height_v, width_ui): the peak-distortion eye less the bounce budget."""

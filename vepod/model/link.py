@@ -111,6 +111,7 @@ class LinkRun:
     rx_dd: np.ndarray
     rx_ss: np.ndarray
     i_dq_dd: np.ndarray           # DQ driver's current from the transmit VDDQ
+    v_near_nb1: np.ndarray        # the first neighbour's near (tx) pad
     clk_e: np.ndarray             # even / odd slicer clock edges (rising, 50 %)
     clk_o: np.ndarray
     aperture: float
@@ -363,11 +364,40 @@ class LinkModel:
         return self.ctle_out(g, codes.boost, mct.curve(self.fg, codes.boost),
                              v_far - frac * self.vdd, u_off)
 
+    @functools.cached_property
+    def bench_pad_delay_s(self) -> float:
+        """[s] from a bench driver's control edge (its 50 % point) to its near pad's crossing of
+        the middle of its swing, into the neighbours' channel and termination (ideal rails): the
+        pad's own RC, which a bench driver adds to its control's timing."""
+        ui = self.ui
+        g = gr.Grid.for_run(ui, 64 * ui, memory=4e-9)
+        t0 = 8 * ui
+        bench = md.bench_source(self.st.data_edge_s, BENCH_R_S)
+        x = md.source_x(g.t, [0] * 8 + [1] * 56, 0.0, ui, bench)
+        H = self._cached_link(g, BENCH_R_S, NEIGHBOUR_R_T, 0.0)
+        vn = gr.apply_sum([(H["near"], self.vdd * x), (H["near_t"], np.full(g.n, self.vdd))], g.n)
+        k = (g.t > t0 - 2 * ui) & (g.t < t0 + 40 * ui)
+        lo, hi = float(vn[k][0]), float(vn[k][-1])
+        xs = crossings(g.t[k], vn[k], 0.5 * (lo + hi))[0]
+        if xs.size != 1:
+            raise ValueError("a bench driver's step crosses the middle of its swing more than once")
+        return float(xs[0]) - t0
+
+    @property
+    def neighbour_delay_s(self) -> float:
+        """d_nb [s]: when the neighbours' bit n starts at their controls after DQ's grid time of
+        bit n: DQ's transmit latency (the mean of tx_delay_s and tx_delay_fall_s, to DQ's pad:
+        vepod/model/settings.py's text) less a bench driver's own delay to its pad
+        (bench_pad_delay_s), so that a neighbour sending DQ's bits switches with DQ at the pads."""
+        return 0.5 * (float(self.fg.tx_delay_s) + float(self.fg.tx_delay_fall_s)) \
+            - self.bench_pad_delay_s
+
     def run(self, codes, bits, t_stop=None, bounce=True, u_off=0.0, only_strobe=False,
-            neighbours="phases") -> LinkRun:
+            neighbours="phases", skew_s=0.0) -> LinkRun:
         """The lane's waveforms for DQ's sent stream `bits` (bit n on t_grid(n)) at these codes.
         only_strobe: DQ and the neighbours held low (their DC currents only), DQS alone switching.
-        neighbours: the neighbours' pattern (settings.NEIGHBOUR_PATTERNS)."""
+        neighbours: the neighbours' pattern (settings.NEIGHBOUR_PATTERNS), launched at
+        t_grid(n) + neighbour_delay_s + skew_s [s] (skew_s > 0: later than DQ at the pads)."""
         codes = Codes.of(codes)
         fg, st, ui = self.fg, self.st, self.ui
         bits = md._bits("bits", bits)
@@ -386,8 +416,12 @@ class LinkModel:
                                                    initial=DQ_INITIAL)
         drivers = [(x_dq, dq_src.r_s, self._cached_link(g, dq_src.r_s, r_odt, fg.ctle_cin_f),
                     r_odt)]
+        skew_s = float(skew_s)
+        if not np.isfinite(skew_s) or abs(skew_s) > 4 * ui:
+            raise ValueError(f"the neighbours' skew must be finite and within 4 UI, got {skew_s!r}")
+        t_nb0 = st.t_grid0 + self.neighbour_delay_s + skew_s
         for nb in st.neighbour_bits(bits.size, neighbours, bits):
-            x_nb = low if only_strobe else md.source_x(t, nb, st.t_grid0, ui, bench)
+            x_nb = low if only_strobe else md.source_x(t, nb, t_nb0, ui, bench)
             drivers.append((x_nb, BENCH_R_S, self._cached_link(g, BENCH_R_S, NEIGHBOUR_R_T, 0.0),
                             NEIGHBOUR_R_T))
         dqs = st.dqs_bits(t_stop)
@@ -446,6 +480,6 @@ class LinkModel:
         i_dq_dd = x0 * (tx_dd - near[0]) / r0s
         return LinkRun(t=t, codes=codes, v_near=near[0], v_far=far[0], v_ref=v_ref, y=y,
                        y_quiet=y_quiet, dqs_far=dqs_far, tx_dd=tx_dd, tx_ss=tx_ss, rx_dd=rx_dd,
-                       rx_ss=rx_ss, i_dq_dd=i_dq_dd, clk_e=rise + d,
+                       rx_ss=rx_ss, i_dq_dd=i_dq_dd, v_near_nb1=near[1], clk_e=rise + d,
                        clk_o=fall + d + fg.strobe_skew_s, aperture=fg.slicer_aperture_s,
                        residual_v=residual)

@@ -4,10 +4,14 @@ The model places its bits, neighbours and strobe on the lane's own time grid, so
 and the transistor lane's can be compared bit for bit:
   t_grid(n) = data_change_s + dq_launch_s + n ui      the grid time of sent bit n (DQ; the
                                                       serialiser's latency is in the tx figures)
-  neighbour k sends roll(prbs7(n + 127), -offset_k)[:n] from t_data + dq_launch (bit 0 there), as
-  benches/lane/lane.py writes it (the neighbours' pattern "phases"); with the pattern "in_phase"
-  every neighbour sends DQ's own sent bits on the same grid, with "inverted" their complement
-  (NEIGHBOUR_PATTERNS, the byte's worst switching: all eight lines moving together); DQS toggles every UI from t_data + dq_launch + dqs_phase, its
+  neighbour k sends roll(prbs7(n + 127), -offset_k)[:n] from t_data + dq_launch + d_nb (bit 0
+  there), as benches/lane/lane.py writes it (the neighbours' pattern "phases"); with the pattern
+  "in_phase" every neighbour sends DQ's own sent bits, with "inverted" their complement
+  (NEIGHBOUR_PATTERNS, the byte's worst switching: all eight lines moving together). d_nb is DQ's
+  transmit latency, the mean of the tx figures' tx_delay_s and tx_delay_fall_s (the serialiser
+  and driver, from the grid to the pad's 50 % crossing), since a bench driver's pad follows its
+  control at once: so bit n of an in-phase neighbour leaves its pad with DQ's bit n
+  (LinkModel.neighbour_delay_s), and a skew moves them against it; DQS toggles every UI from t_data + dq_launch + dqs_phase, its
   first bit high (so its first edge falls one UI later).
 Codes (`Codes`) are one bit's: u, w (ZQ, active-high), boost 0..3, vref 0..127, trims -64..+63
 (the slicer's 7-bit two's complement code: vepod/model/figures.py, TRIM_MIN and TRIM_MAX), strobe
