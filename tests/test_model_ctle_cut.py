@@ -147,3 +147,12 @@ def test_a_garbled_or_short_waveform_fails():
         bb.ctle_cut_fit(t, y_tr, t, y_m, y_m - np.abs(y_m) - 1e-3, bits, t0, UI, t_end)
     with pytest.raises(bb.BlocksError, match="not this form"):
         bb.ctle_cut_fit(t, y_0 + 3.0 * (y_m - y_0), t, y_m, y_0, bits, t0, UI, t_end)
+
+
+@pytest.mark.parametrize("boost_db,want", [
+    ((0.60, 2.45, 4.94, 7.27), (True, True, True)),      # the design at tt (benches/ctle_ac.sp)
+    ((7.10, 7.20, 6.90, 4.90), (False, False, False)),   # code 0 boosting most (a slipped decode)
+    ((0.60, 1.55, 1.65, 7.27), (False, True, True)),     # 0.95 dB over code 0 is too little
+])
+def test_the_cuts_premise_is_a_boost_over_code_0(boost_db, want):
+    assert tuple(bb.cut_premise(boost_db, c) for c in (1, 2, 3)) == want

@@ -429,6 +429,16 @@ CTLE_RUN_PWL_TOL_V = 0.2e-3  # V: the PWL's points, on a 1 ps grid, kept where a
 CTLE_CUT_FIRST_BIT = 8       # the fit's window: from this bit's eye (the line held low before it)
 CTLE_CUT_HALF_UI = 0.25      # the fit takes the waveform within this of each eye's centre
 CTLE_CUT_MAX = 0.9           # a cut beyond +-this is not a fit of this form: the bench fails
+CTLE_CUT_MIN_BOOST_DB = 1.0  # the form's premise: a code boosts at least this much more than code 0
+                             # at 6.4 GHz (ctle_boost_db), else its excursion over code 0's response
+                             # is no boost and its cuts are 0 (ctle_cut_premise_codeC = 0): at the
+                             # design's codes 1.85, 4.34 and 6.67 dB at tt
+
+
+def cut_premise(boost_db, code):
+    """Whether the boost's two sides can be fitted at a code: it boosts at least
+    CTLE_CUT_MIN_BOOST_DB more than code 0 (the form's reference: vepod/model/ctle.py)."""
+    return float(boost_db[code]) - float(boost_db[0]) >= CTLE_CUT_MIN_BOOST_DB
 
 
 def ctle_run_bits():
@@ -571,8 +581,9 @@ def sim_ctle_runs(env, fg, u, w, src):
     """The boost's two sides at every boost code (the block's text above), from the figures fg of
     this run (the far pad at the tx decks' codes u, w; the CTLE's AC and DC figures for the
     model's own output; fg's own cuts, if any, are not used). Returns (figures, rows):
-    ctle_cut_fall[4], ctle_cut_rise[4] (code 0's 0); the rows: each code's cuts and the fit's
-    rms error before and after them (mV), and the vref code."""
+    ctle_cut_fall[4], ctle_cut_rise[4] (code 0's 0, and 0 at a code whose premise fails:
+    cut_premise); the rows: each code's premise, its cuts and the fit's rms error before and
+    after them (mV), and the vref code."""
     import textwrap
     from vepod.model import ctle as mct
     from vepod.model import grid as gr
@@ -606,6 +617,17 @@ def sim_ctle_runs(env, fg, u, w, src):
             fail(f"ctle_runs: code {c}'s transient ended at "
                  f"{r.one(f'ctle_runs_tend_code{c}_ns'):.4f} ns, not at its stop time")
         if c == 0:
+            continue
+        rows[f"ctle_cut_premise_code{c}"] = int(cut_premise(fg.ctle_boost_db, c))
+        if not cut_premise(fg.ctle_boost_db, c):
+            # code 0's response is no reference here: its excursion is not a boost
+            print(f"blocks: ctle_runs: code {c} boosts {fg.ctle_boost_db[c]:.2f} dB against code "
+                  f"0's {fg.ctle_boost_db[0]:.2f} dB, less than {CTLE_CUT_MIN_BOOST_DB:g} dB more: "
+                  f"its cuts are 0 (the plain form)", file=sys.stderr, flush=True)
+            fall.append(0.0)
+            rise.append(0.0)
+            rows[f"ctle_cut_fall_code{c}"] = 0.0
+            rows[f"ctle_cut_rise_code{c}"] = 0.0
             continue
         rw = columns(r.folder / f"ctle_runs_code{c}.txt", 2)
         x = mct.curve(fg, c)(v - vinn)

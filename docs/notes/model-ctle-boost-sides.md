@@ -95,6 +95,26 @@ cuts; the transistors / the Hammerstein form / with the cuts):
 At ss the fit over all samples cuts the single 0 after a long run 7 mV too much, and the eye at
 ss comes out 4.4 mV below the transistors' (it was 5.5 mV above).
 
+## A planted fault that the fit stopped (CI run of 8e18438)
+
+The clean-clone CI run of 8e18438 (2026-12-22, started 03:36:25 UTC, 8 cores, empty HOME, by-hand
+runs beside it) passed its spec check (31 of 31 in 2,145 s) and failed its fault check (2 of 3 in
+796 s): under the planted slip in the CTLE's boost decode (tests/faults/ctle_boost_decode_inverter.patch:
+code 0 boosts about as much as code 3 should), the blocks bench stopped in sim_ctle_runs ("cuts
+21.707 / 5.804 beyond +-0.9: not this form") before it printed its rows, so the row that catches
+the slip, ctle_boost_lowest, had no value at any corner. Cause: the form measures a code's
+excursion over code 0's response, and with code 0 boosting as much as the others that excursion is
+next to nothing, and a fit of its share ill-posed. Fix: the form's premise is checked first
+(blocks.py, cut_premise): a code whose boost at 6.4 GHz (ctle_boost_db) is not at least 1 dB over
+code 0's has cuts of 0 (the plain form) and prints ctle_cut_premise_codeC = 0; a fit out of form
+where the premise holds still stops the bench. The design's codes lie 1.85, 4.34 and 6.67 dB over
+code 0 at tt. By hand (2026-12-22 04:40 UTC), `blocks.py --corner tt --figures-only` with that
+patch on a copy of the tree ran to its end: codes 1, 2 and 3 boost 7.19, 7.27 and 4.94 dB against
+code 0's 7.16 dB, so every cut is 0 and ctle_boost_code0_db prints 7.16 dB, the value that fails
+ctle_boost_lowest (at most 1 dB); the whole bench and the fault check were not run by hand (the
+next CI run's fault check is the test). tests/test_model_ctle_cut.py checks cut_premise on the
+design's boosts, on the slipped decode's, and on a code 0.95 dB over code 0.
+
 ## The worst case
 
 The worst case's dynamic programme runs on the chain's linear part, which has no cut. With the
