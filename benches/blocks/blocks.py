@@ -860,11 +860,14 @@ def check_zq(env, u, w):
     return r, unbr, wnbr
 
 
-def run_blocks(env, printer):
+def run_blocks(env, printer, budget=True):
     """The whole blocks bench at env's corner; printer(name, value) prints a figure.
 
     Returns (figures, loops, codes) for the lane: codes = {u, w, boost, vref, trim_e, trim_o,
-    strobe} of bit 0, the lane's bit."""
+    strobe} of bit 0, the lane's bit. budget=False (the lane bench's own blocks run, whose
+    figures no row judges) leaves out the figures that rest on the model's bounce budget over the
+    neighbours' skews (timing_margin_ui, model_eye_worst_*, model_budget_*: 19 runs of the
+    model's lane, about 125 CPU s at tt), which the blocks bench at the same corner prints."""
     from vepod.model.lane import LaneModel
     from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes
     t0 = time.time()
@@ -921,7 +924,9 @@ def run_blocks(env, printer):
         printer(k, rows[k])
     lm = LaneModel(fg)
     c0 = Codes(**codes)
-    printer("timing_margin_ui", lm.timing_margin_ui(c0))
+    model_cpu0 = time.process_time()
+    if budget:
+        printer("timing_margin_ui", lm.timing_margin_ui(c0))
     printer("vref_train_us", loops["vref_train_us"])
     # the codes the logic found, and its status
     printer("status_error", int(bool(st.get("error"))))
@@ -963,23 +968,30 @@ def run_blocks(env, printer):
     ep = lm.eye_pda(c0)
     printer("model_eye_pda_mv", ep.height * 1e3)
     printer("model_eye_pda_ui", ep.width_ui)
-    h, wd = lm.eye_worst(c0)
-    printer("model_eye_worst_mv", h * 1e3)
-    printer("model_eye_worst_ui", wd)
-    # the bounce budget: each term the worst over the neighbours' patterns, and the pattern that
-    # set it (its index in NEIGHBOUR_PATTERNS: 0 their own phases, 1 in phase, 2 inverted)
-    bb = lm.bounce_budget(c0)
-    for nb, v in bb["each"].items():
-        printer(f"model_budget_{nb}_dv1_mv", v["dv1"] * 1e3)
-        printer(f"model_budget_{nb}_dv0_mv", v["dv0"] * 1e3)
-        printer(f"model_budget_{nb}_dt_ps", v["dt"] * 1e12)
-    for term, unit, scale in (("dv1", "mv", 1e3), ("dv0", "mv", 1e3), ("dt", "ps", 1e12)):
-        printer(f"model_budget_{term}_{unit}", bb[term] * scale)
-        printer(f"model_budget_pattern_{term}", NEIGHBOUR_PATTERNS.index(bb[f"pattern_{term}"]))
-        printer(f"model_budget_skew_{term}_ui", bb[f"skew_{term}_ui"])
+    if budget:
+        h, wd = lm.eye_worst(c0)
+        printer("model_eye_worst_mv", h * 1e3)
+        printer("model_eye_worst_ui", wd)
+        # the bounce budget: each term the worst over the neighbours' patterns and skews, and the
+        # pattern that set it (its index in NEIGHBOUR_PATTERNS: 0 their own phases, 1 in phase,
+        # 2 inverted) and its skew
+        bb = lm.bounce_budget(c0)
+        for nb, v in bb["each"].items():
+            printer(f"model_budget_{nb}_dv1_mv", v["dv1"] * 1e3)
+            printer(f"model_budget_{nb}_dv0_mv", v["dv0"] * 1e3)
+            printer(f"model_budget_{nb}_dt_ps", v["dt"] * 1e12)
+        for term, unit, scale in (("dv1", "mv", 1e3), ("dv0", "mv", 1e3), ("dt", "ps", 1e12)):
+            printer(f"model_budget_{term}_{unit}", bb[term] * scale)
+            printer(f"model_budget_pattern_{term}",
+                    NEIGHBOUR_PATTERNS.index(bb[f"pattern_{term}"]))
+            printer(f"model_budget_skew_{term}_ui", bb[f"skew_{term}_ui"])
+    else:
+        print("blocks: the lane's own blocks run: no timing margin, budget or worst eye less the "
+              "budget (the blocks bench prints them)", file=sys.stderr, flush=True)
     printer("model_best_strobe", lm.best_strobe(c0))
     for k, v in lm.bounce(c0).items():
         printer(f"model_{k}", v)
+    printer("model_cpu_s", round(time.process_time() - model_cpu0, 1))
     printer("blocks_wall_s", round(time.time() - t0, 1))
     print_task_cpu(printer, task_cpu)
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

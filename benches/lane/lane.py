@@ -449,9 +449,10 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
     streams = neighbour_streams(neighbours, bytes_to_bits(bytes_in), tm["neighbour_offset_bits"],
                                 8 * st["run"]["lead_bytes_dropped"])
     for k, nb in enumerate(streams, start=1):
+        # held high (the bus idles high into its terminations) until their first bit
         L.append(bits_source(f"nb{k}", f"nb{k}_ctl", "0", nb, ui,
                              t_data + st['clock']['dq_launch_s'] + nb_delay_s, edge, 0.0, 1.0,
-                             bp))
+                             bp, initial=1))
         L.append(f"xnb{k} nb{k}_tx nb{k}_ctl vddq_tx vssq_tx bench_drv")
         # a ladder (lane.toml's neighbour_channel): no T line, whose breakpoints add time points
         # (docs/notes/channel-tran-points.md)
@@ -1151,7 +1152,8 @@ def main(argv=None):
         codes = parse_codes(a.codes)
     else:
         import blocks  # benches/blocks/blocks.py: each block alone, the model, the logic's loops
-        fg, _loops, codes = blocks.run_blocks(env, lambda k, v: blocks.printer(f"blocks_{k}", v))
+        fg, _loops, codes = blocks.run_blocks(env, lambda k, v: blocks.printer(f"blocks_{k}", v),
+                                              budget=False)
     st["codes"] = {"zq_pu": codes["u"], "zq_pd": codes["w"], "boost": codes["boost"],
                    "vref": codes["vref"], "trim_even": codes["trim_e"],
                    "trim_odd": codes["trim_o"], "strobe": codes["strobe"]}

@@ -421,7 +421,8 @@ class LinkModel:
             raise ValueError(f"the neighbours' skew must be finite and within 4 UI, got {skew_s!r}")
         t_nb0 = st.t_grid0 + self.neighbour_delay_s + skew_s
         for nb in st.neighbour_bits(bits.size, neighbours, bits):
-            x_nb = low if only_strobe else md.source_x(t, nb, t_nb0, ui, bench)
+            # held high until their first bit, as the lane holds them (the bus idles high)
+            x_nb = low if only_strobe else md.source_x(t, nb, t_nb0, ui, bench, initial=1)
             drivers.append((x_nb, BENCH_R_S, self._cached_link(g, BENCH_R_S, NEIGHBOUR_R_T, 0.0),
                             NEIGHBOUR_R_T))
         dqs = st.dqs_bits(t_stop)

@@ -8,7 +8,8 @@ and the transistor lane's can be compared bit for bit:
   there), as benches/lane/lane.py writes it (the neighbours' pattern "phases"); with the pattern
   "in_phase" every neighbour sends DQ's own sent bits, with "inverted" their complement
   (NEIGHBOUR_PATTERNS, the byte's worst switching: all eight lines moving together). d_nb is DQ's
-  transmit latency, the mean of the tx figures' tx_delay_s and tx_delay_fall_s (the serialiser
+  transmit latency (each held high, the bus's idle level, until its first bit), the mean of the
+  tx figures' tx_delay_s and tx_delay_fall_s (the serialiser
   and driver, from the grid to the pad's 50 % crossing), since a bench driver's pad follows its
   control at once: so bit n of an in-phase neighbour leaves its pad with DQ's bit n
   (LinkModel.neighbour_delay_s), and a skew moves them against it; DQS toggles every UI from t_data + dq_launch + dqs_phase, its

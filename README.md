@@ -40,22 +40,20 @@ package.
 
 ## Results
 
-The figures are from one CI run, **CI 9c6c000**: `.ci/run` on a clean clone of commit 9c6c000,
-2026-12-21, started 22:30:52 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
-generator, `make test`: 759 passed; then `signoff run signoff/vepod.toml -j 12`), beside by-hand
-runs of a mismatch bench and a flow bench for most of it: exit 0 in 3,314 s (55 minutes). Its spec
-check: 31 of 31 items passed in 2,253 s; its fault check: 3 of 3 in 894 s (logic_reset 2 bits
-unknown under the boost register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the boost
-decode slip, model_eye_height 49.1 to 54.0 % under the DQ termination pasted twice; the layout
-fault is planted at a release only). Its last line: `SIGNOFF PASS vepod: 3 passed; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`. The run before it, of f173bca (the same design
-but the loop model's CTLE kernel), printed every figure below to the digit and failed its fault
-check (the note "Loop model: a CTLE kernel too short for the slower boost codes, and a fault left
-uncaught"); the plots below are drawn from its files. The clean-clone CI run of 67750f0 (the same code as
-9c6c000, the docs since; started 2026-12-22 00:10:35 UTC, 8 cores, empty HOME, an idle machine:
-`make test` 759 passed) printed every line of 9c6c000's spec check but the times (every bench's
-output compared), exit 0 in 2,605 s (43 minutes), spec check 31 of 31 in 1,649 s, fault check 3 of
-3 in 796 s, `SIGNOFF PASS`. "Transistors" is the transistor schematic (no layout extracted; no analog layout
+The figures are from one CI run, **CI 89f8d2b**: `.ci/run` on a clean clone of commit 89f8d2b
+(the CTLE's boost with its two sides in the lane model, the neighbours aligned with DQ at the pads),
+2026-12-22, started 04:51:10 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
+generator, `make test`: 791 passed; then `signoff run signoff/vepod.toml -j 12`), beside two
+by-hand lane runs at tt for most of it: its spec check 31 of 31 items passed in 1,938 s; its fault
+check 2 of 3 in 1,009 s, exit 1, `SIGNOFF FAIL`: under the DQ termination pasted twice the lane at tt found no clean operating point on any of its six shunts (the neighbours' own phases set their drivers at time 0, where before, all inverted, they sat high), so model_eye_height had no value there; the neighbours are since held high until their first bit, and by hand the same faulty lane at tt then found its operating point on the second shunt. The run before it, of 8e18438 (the boost's two sides, the neighbours five bits
+off; 2026-12-22 03:36 UTC), passed its spec check (31 of 31) with the lanes' transistor figures of
+CI 9c6c000 to every digit, and failed its fault check: under the planted boost-decode slip the new
+fit stopped the blocks bench before its rows (the note "Model: the boost's two sides"); the fit
+now needs a code's boost over code 0. The commit after 89f8d2b holds these docs, the neighbours held
+high until their first bit (in the lane and the model), and the lane bench's own blocks run without
+the budget over the skews, which no row judges; holding the neighbours high before their first bit
+changes the lane's and the model's first 0.4 ns, so the lanes' figures of the next run may differ
+from this table's (not run when this was written). "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
 its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
@@ -68,12 +66,12 @@ row.
 | bits compared after a 16-bit preamble (prbs_bits_tt, prbs_bits) | at least 254 | transistors | **256** | 256 | 256 |
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
-| the neighbours' pattern the lane ran: the model's worst for its stream at that corner (printed, not judged) | | model | all inverted | all in phase with DQ | all in phase with DQ |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 216.0 mV | **181.2 mV** | 210.0 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.83 UI | **0.83 UI** | 0.88 UI |
-| the model's same-bits eye (its neighbours on the same pattern) | | model | 226.5 mV, 0.84 UI | 187.1 mV, 0.81 UI | 217.4 mV, 0.90 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 4.8 % | 3.2 % | 3.5 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 2.1 % | 2.5 % | 3.0 % |
+| the neighbours' pattern the lane ran, aligned with DQ at the pads: the model's worst for its stream at that corner (printed, not judged) | | model | their own phases | their own phases | their own phases |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 216.8 mV | **173.4 mV** | 220.8 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.91 UI | **0.82 UI** | 0.90 UI |
+| the model's same-bits eye (its neighbours on the same pattern) | | model | 224.3 mV, 0.90 UI | 172.6 mV, 0.81 UI | 223.9 mV, 0.90 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.5 % | 0.5 % | 1.4 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.7 % | 0.6 % | 0.7 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.58 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
@@ -89,14 +87,14 @@ row.
 | slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -3.1, 2.2 mV; 12.6 mV | 40; -2.7, 4.0 mV; 17.0 mV | 40; -4.5, 2.5 mV; 15.1 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.45 | **0.26** | 0.58 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.49 | **0.33** | 0.54 |
 | Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.10 (missed) | 2.21 (missed) | 2.09 (missed) |
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 0 of 10 | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 112.4, 102.3; 113.3, 102.2 mV (115.2, 111.0; 114.6, 111.2) | 90.0, 88.7; 90.2, 88.4 (90.8, 90.3; 90.9, 93.9) | 109.8, 89.8; 109.8, 90.4 (112.6, 100.1; 112.4, 100.7) |
-| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -5.0, -5.5 mV (-2.1, -1.7) | -0.7, -0.9 (-0.3, +1.5) | -10.0, -9.7 (-6.2, -5.9) |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 110.6, 102.5; 111.6, 102.4 mV (111.5, 111.6; 112.4, 111.5) | 90.0, 82.5; 90.1, 82.4 (91.4, 80.1; 91.4, 80.6) | 112.6, 101.7; 112.5, 101.7 (113.0, 110.7; 113.9, 110.7) |
+| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -4.0, -4.6 mV (+0.0, -0.5) | -3.8, -3.9 (-5.7, -5.4) | -5.5, -5.4 (-1.2, -1.6) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
 | worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +37.4 ps | | |
@@ -131,14 +129,16 @@ with its best figure:
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
 - **centre_aim** (not a row, an aim): each slicer's threshold within 3 mV of its eye's centre on
-  the transistors and on the model. Met at ss; at tt and ff the transistors' thresholds sit 5.0 to
-  10.0 mV below the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see
-  a quiet byte (the loop model has ideal rails and no neighbours), while the lane's eye is taken
-  with all seven neighbours on the model's worst pattern, whose bounce moves the levels. Training
-  on the model with the boost's two sides moved the transistors' thresholds by under 0.2 mV at tt
-  and ff and 5.7 mV the wrong way at ss, so the loops keep the plain form. Notes: [Training in the
-  figure's domain](docs/notes/slicer-wide-trim.md), [Model: the boost's two
-  sides](docs/notes/model-ctle-boost-sides.md).
+  the transistors and on the model. With the neighbours aligned at the pads the transistors'
+  thresholds sit 3.8 to 5.5 mV below the centre of the lane's eye at every corner (-4.0 / -4.6 at
+  tt, -3.8 / -3.9 at ss, -5.5 / -5.4 at ff; before, -5.0 to -10.0 at tt and ff and -0.7 at ss),
+  the model's within 0.5 mV at tt, 1.6 at ff and 5.7 at ss. The training's trials see a quiet byte
+  (the loop model has ideal rails and no neighbours), while the lane's eye is taken with the
+  neighbours switching. Training on the model with the boost's two sides moved the transistors'
+  thresholds by under 0.2 mV at tt and ff and 5.7 mV the wrong way at ss, so the loops keep the
+  plain form. Notes: [Training in the figure's domain](docs/notes/slicer-wide-trim.md), [Model:
+  the boost's two sides](docs/notes/model-ctle-boost-sides.md), [Lane and model: the byte's
+  switching aligned at the pads](docs/notes/lane-neighbour-alignment.md).
 
 ### Codes, and more from the same run
 
@@ -159,31 +159,33 @@ the code whose legs lie nearest 240 ohm.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.052 | 0.027 / 0.024 / 0.148 / 0.337 / 0.040 | 0.043 / 0.038 / 0.196 / 0.411 / 0.073 |
-| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 148.9 (140.3), 142.5 (134.8), 29.1 (28.9) | 113.7 (107.9), 116.3 (109.2), 25.5 (25.0) | 133.7 (126.1), 132.1 (120.8), 29.7 (29.3) |
-| vref peak-to-peak, lane (model) (mV) | 56.1 (55.6) | 50.3 (48.8) | 56.6 (56.0) |
-| even/odd skew in the lane (ps) | +0.28 | +0.25 | +0.29 |
-| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case) | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI |
-| the same less its bounce budget (each term the worst over the neighbours' patterns) | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI |
-| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern that set each | 4.5 in phase, 7.6 inverted, 13.3 inverted | 18.1 in phase, 19.4 inverted, 16.9 in phase | 27.7 inverted, 31.8 in phase, 6.7 in phase |
-| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.24 (0.92); 10 Gohm (1) | 1.19 (0.89); 1 Gohm (3) | 1.25 (0.93); 10 Gohm (1) |
+| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.052 | 0.027 / 0.023 / 0.148 / 0.337 / 0.040 | 0.043 / 0.038 / 0.196 / 0.411 / 0.073 |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 93.6 (90.2), 88.7 (85.6), 20.6 (20.4) | 89.6 (86.5), 83.5 (80.5), 19.6 (19.5) | 98.9 (94.7), 98.7 (91.5), 22.2 (21.5) |
+| vref peak-to-peak, lane (model) (mV) | 41.4 (40.7) | 38.7 (38.4) | 44.2 (43.2) |
+| even/odd skew in the lane (ps) | +0.27 | +0.24 | +0.28 |
+| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, searched one bit at a time at its best phase) | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI |
+| the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI |
+| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 49.6 inverted -0.5, 49.0 inverted -0.5, 9.9 in phase +0.75 | 41.7 inverted -0.5, 41.9 in phase +0.5, 11.5 inverted -1 | 48.4 inverted -0.5, 50.7 inverted -0.5, 8.5 in phase +0.75 |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.82 (1.36); 1 Gohm (3) | 1.53 (1.14); 10 Gohm (1) | 1.62 (1.20); 10 Gohm (1) |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
 Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
 operating point's singular matrix with the slicer's 7-bit trim"): at ss the first two probes
-printed a singular-matrix line. The model's worst patterns through the transistor lane (`make
-worst-patterns`, docs/worst-patterns.md) are of the model before its far pad changed, and were not
-run again.
+printed a singular-matrix line (at tt in this run). The model's worst patterns through the
+transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22 on commit e5b6a06,
+with the neighbours held high): a bound at tt for boost 1 and 3, at ss and at ff, 4.5 mV short
+at tt for boost 0 (pending, worst_case_bound).
 
-The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI f173bca's lane folder at tt),
+The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 89f8d2b's lane folder at tt),
 the model's bathtub at ss and bit 0's training trace at ss (`scripts/plot_bathtub.py` and
-`scripts/plot_training.py` on CI f173bca's blocks bench at ss: its figures.json and loops.json),
-and the offsets before and after training at tt at each slicer's input (`scripts/plot_mismatch.py`
-on CI f173bca's mismatch.json at tt):
+`scripts/plot_training.py` on CI 89f8d2b's blocks bench at ss: its figures.json and loops.json;
+the trace is the same as CI f173bca's to the pixel), and the offsets before and after training at
+tt at each slicer's input (`scripts/plot_mismatch.py` on CI f173bca's mismatch.json at tt, whose
+figures CI 89f8d2b's mismatch bench printed again to every digit):
 
-![CTLE-output eye, transistor lane, tt, CI f173bca](docs/img/eye_ctle_tt.png)
-![bathtub, model, ss, CI f173bca](docs/img/bathtub_ss.png)
-![training trace, model, ss, CI f173bca](docs/img/training_ss.png)
+![CTLE-output eye, transistor lane, tt, CI 89f8d2b](docs/img/eye_ctle_tt.png)
+![bathtub, model, ss, CI 89f8d2b](docs/img/bathtub_ss.png)
+![training trace, model, ss, CI 89f8d2b](docs/img/training_ss.png)
 ![slicer offsets, tt, CI f173bca](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI, of commit 9c4b939, 2026-12-19:
@@ -323,12 +325,15 @@ other seven bits offsets drawn with a fixed seed).
 The serialiser's phases come from the bench (benches/parts/ser_clocks.sp, pulses with 12 ps edges
 behind 75 ohm): c2 rises 110 ps after c1 and c3 70 ps after c2, and the RTL's bytes change 470 ps
 after a c1 rise, the middles of the windows that benches/ser8_skew.sp and benches/ser8_window.sp
-measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launched on DQ's edge grid
-at the tx pad (22.6 ps after the data grid, measured in the lane at tt), so that they switch with
-it, in the pattern that the model finds worst for the run's stream at that corner (their own PRBS7
-phases, DQ's own bits, or DQ's bits inverted: the one that sets the model's bounce budget's timing
-term; printed as neighbour_pattern; the note "Lane: the ordinary PRBS7 lane at tt with each of
-the neighbours' patterns" has all three at tt). DQS_t and DQS_c, a 6.4 GHz complementary pair from
+measured at tt (docs/notes/ser-clock-phases.md). The seven neighbours are launched DQ's transmit
+latency after the data grid, less a bench driver's own delay to its pad (389.0 ps at tt, 410.0 at
+ss, 375.2 at ff, from each corner's tx figures; printed as neighbour_delay_ps), so that their bit n
+leaves their pads with DQ's bit n (the note "Lane and model: the byte's switching aligned at the
+pads"; before, they were five bits early), each held high, the bus's idle level, until its first bit, in the aligned pattern that the model finds worst for
+the run's stream at that corner (their own PRBS7 phases, DQ's own bits, or DQ's bits inverted: the
+one with the largest timing term of the model's bounce budget at skew 0; printed as
+neighbour_pattern). The model's budget also takes in-phase and inverted neighbours at skews of -1
+to +1 UI. DQS_t and DQS_c, a 6.4 GHz complementary pair from
 two 40 ohm bench drivers over copies of the same channel, are launched 16.5 ps after that grid,
 both held at the termination's level until their first edge (docs/notes/lane-dqs-dc-start.md);
 where the slicers sample is set by the strobe code that the logic trains at each corner.

@@ -44,6 +44,8 @@ README, "Faults".
 | WP | `make worst-patterns` (benches/lane/worst_patterns.py): the model's worst-case patterns through the transistor lane, five runs side by side, 2026-12-21 from 08:30 to 09:06 UTC on commit 71bdd28's bench and model; the generated report docs/worst-patterns.md |
 | WP2 | `make worst-patterns JOBS=4` again, 2026-12-22 from 02:49 to 03:32 UTC on commit e5b6a06 (the model with the boost's two sides, its figures files as committed; four runs at once beside by-hand lane runs); the generated report docs/worst-patterns.md is this run's |
 | CUT | the blocks bench writing its block figures with the boost's two sides, `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-22 from 02:39 UTC at tt, ss and ff side by side on commit e5b6a06's code; files benches/mismatch/figures/C.json and tests/cases/model/figures_tt.json; every other figure equal to the files committed before to every digit |
+| CI10 | `.ci/run` on a clean clone of commit 8e18438 (the CTLE's boost with its two sides in the lane model), 2026-12-22, started 03:36:25 UTC, 8 cores, empty HOME, beside by-hand runs (`make test`: 780 passed): exit 1 in 3,132 s, `SIGNOFF FAIL`: spec check 31 of 31 in 2,145 s, every lane's transistor figure CI9's to every digit; fault check 2 of 3 in 796 s (the boost-decode slip stopped the blocks bench's new fit before its rows: the note "Model: the boost's two sides") |
+| CI11 | `.ci/run` on a clean clone of commit 89f8d2b (the neighbours aligned with DQ at the pads, the budget over their skews, the fit's premise), 2026-12-22, started 04:51:10 UTC, 8 cores, empty HOME, beside two by-hand lanes (`make test`: 791 passed): spec check 31 of 31 in 1,938 s; fault check 2 of 3 in 1,009 s, exit 1, `SIGNOFF FAIL`: under the DQ termination pasted twice the lane at tt found no clean operating point on any of its six shunts (the neighbours' own phases set their drivers at time 0, where before, all inverted, they sat high), so model_eye_height had no value there; the neighbours are since held high until their first bit, and by hand the same faulty lane at tt then found its operating point on the second shunt; the README's results table gives its figures |
 | NB | the PRBS7 lane at tt by hand with each neighbours' pattern (`lane.py --corner tt --codes 15,16,3,74,-1,-1,19 --figures tests/cases/model/figures_tt.json --neighbours NAME`), 2026-12-21 on commit 33e58b6; the note "Lane: the ordinary PRBS7 lane at tt with each of the neighbours' patterns" |
 | SLICE | benches/dq_slice_modes.sp and benches/driver_at_code.sp by hand through vepod/bench.py's `Env.from_environment` and `run_deck` (the blocks bench's own way), 2026-12-21 at 08:21 UTC, tt, ss and ff side by side on a machine running other work, at the committed codes (tt u = 15, w = 16; ss 24, 25; ff 9, 9) |
 | FIG7 | the block figures of commit b2d85f7 on the slicer's 7-bit trim: `make figures` and `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21 from 15:21 to 15:30 UTC, tt, ss and ff, schematic (tests/cases/model/figures_tt.json, benches/mismatch/figures) |
@@ -418,13 +420,16 @@ takes a slicer's clock pin as about 1.1 to 1.3 fF, the cell's before its 7-bit t
 The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
 switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
 that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (lane_step_fell_back 0); the neighbours on the pattern that
-the model finds worst for its stream at each corner (all inverted at tt, all in phase with DQ at ss
-and ff). Its operating point runs on the first node-to-ground shunt of six whose probe (a copy of
-the deck stopped 100 ps in) ran clean: 10 Gohm at tt and ff (the first probe), 1 Gohm at ss (the
-third; the first two printed a singular-matrix line), which draw 0.07 and 0.7 nA a node (the note
+3 ps trapezoidal step at every corner (lane_step_fell_back 0). The neighbours are launched with
+DQ's transmit latency, so that they switch with DQ at the pads (388.96 / 410.03 / 375.21 ps after
+the data grid at tt / ss / ff: the note "Lane and model: the byte's switching aligned at the
+pads"), on the aligned pattern that the model finds worst for its stream at each corner (their own
+PRBS7 phases at every corner). Its operating point runs on the first node-to-ground shunt of six
+whose probe (a copy of the deck stopped 100 ps in) ran clean: 1 Gohm at tt (the third probe; the
+first two printed a singular-matrix line), 10 Gohm at ss and ff (the first) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
-Run CI8.
+Run CI11; in brackets, CI9's (the neighbours five bits off, the model without the boost's two
+sides) where the figure moved.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -432,42 +437,41 @@ Run CI8.
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| the neighbours' pattern (the model's worst for the lane's stream) | all inverted | all in phase | all in phase | M |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 216.0 mV | **181.2 mV** | 210.0 mV | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.83 UI | **0.83 UI** | 0.88 UI | T |
-| the model's same-bits eye (its neighbours on the same pattern) | 226.5 mV, 0.84 UI | 187.1 mV, 0.81 UI | 217.4 mV, 0.90 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 4.8 % | 3.2 % | 3.5 % | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 2.1 % | 2.5 % | 3.0 % | M against T |
-| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 112.4, 102.3; 113.3, 102.2 mV | 90.0, 88.7; 90.2, 88.4 mV | 109.8, 89.8; 109.8, 90.4 mV | T |
-| the same on the model's lane waveform | 115.2, 111.0; 114.6, 111.2 mV | 90.8, 90.3; 90.9, 93.9 mV | 112.6, 100.1; 112.4, 100.7 mV | M |
-| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -5.0, -5.5 mV | -0.7, -0.9 mV | -10.0, -9.7 mV | T |
-| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | -2.1, -1.7 mV | -0.3, +1.5 mV | -6.2, -5.9 mV | M |
-| the model's worst-case eye (every pattern, ideal rails) | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI | M |
-| the same less its bounce budget | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI | M |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.45 UI | **0.26 UI** (met) | 0.58 UI | M, an estimate |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 148.9 (140.3) / 142.5 (134.8) / 29.1 (28.9) mV | 113.7 (107.9) / 116.3 (109.2) / 25.5 (25.0) mV | 133.7 (126.1) / 132.1 (120.8) / 29.7 (29.3) mV | T (M) |
-| vref peak-to-peak in the lane (model) | 56.1 (55.6) mV | 50.3 (48.8) mV | 56.6 (56.0) mV | T (M) |
-| lane deck: CPU s a compared bit (a simulated bit) | 1.24 (0.92) | 1.19 (0.89) | 1.25 (0.93) | T |
+| the neighbours' pattern, aligned at the pads (the model's worst for the lane's stream) | their own phases (all inverted) | their own phases (all in phase) | their own phases (all in phase) | M |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 216.8 mV (216.0) | **173.4 mV** (181.2) | 220.8 mV (210.0) | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.91 UI (0.83) | **0.82 UI** (0.83) | 0.90 UI (0.88) | T |
+| the model's same-bits eye (its neighbours on the same pattern) | 224.3 mV, 0.90 UI | 172.6 mV, 0.81 UI | 223.9 mV, 0.90 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 3.5 % (4.8) | 0.5 % (3.2) | 1.4 % (3.5) | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.7 % (2.1) | 0.6 % (2.5) | 0.7 % (3.0) | M against T |
+| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 110.6, 102.5; 111.6, 102.4 mV | 90.0, 82.5; 90.1, 82.4 mV | 112.6, 101.7; 112.5, 101.7 mV | T |
+| the same on the model's lane waveform | 111.5, 111.6; 112.4, 111.5 mV | 91.4, 80.1; 91.4, 80.6 mV | 113.0, 110.7; 113.9, 110.7 mV | M |
+| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -4.0, -4.6 mV (-5.0, -5.5) | -3.8, -3.9 mV (-0.7, -0.9) | -5.5, -5.4 mV (-10.0, -9.7) | T |
+| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | +0.0, -0.5 mV | -5.7, -5.4 mV | -1.2, -1.6 mV | M |
+| the model's worst-case eye (every pattern, ideal rails) | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI | M |
+| the same less its bounce budget (the neighbours' patterns and skews) | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI | M |
+| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.49 UI (0.45) | **0.33 UI** (0.26) (met) | 0.54 UI (0.58) | M, an estimate |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 93.6 (90.2) / 88.7 (85.6) / 20.6 (20.4) mV | 89.6 (86.5) / 83.5 (80.5) / 19.6 (19.5) mV | 98.9 (94.7) / 98.7 (91.5) / 22.2 (21.5) mV | T (M) |
+| vref peak-to-peak in the lane (model) | 41.4 (40.7) mV | 38.7 (38.4) mV | 44.2 (43.2) mV | T (M) |
+| lane deck: CPU s a compared bit (a simulated bit) | 1.82 (1.36) | 1.53 (1.14) | 1.62 (1.20) | T |
 
-The aim of each slicer's threshold within 3 mV of its eye's centre is met at ss, on the
-transistors and on the model; at tt and ff the transistors' thresholds sit 5.0 to 10.0 mV below
-the centre of the lane's eye, the model's 1.7 to 6.2 mV. The training's trials see a quiet byte
-(the loop model has ideal rails and no neighbours), while the lane's eye is taken with the seven
-neighbours on the model's worst pattern, whose bounce moves the levels and the instants (the note
-on the wide trim, "Which pattern each sees, and what the byte's switching moves"). Trained on a
-loop model with the CTLE's boost with its two sides, the transistors' thresholds moved by under
-0.2 mV at tt and ff and 5.7 mV away from the centre at ss (the note "Model: the boost's two
-sides"), so the loops keep the plain form (pending, centre_aim).
+The aim of each slicer's threshold within 3 mV of its eye's centre is missed at every corner on
+the transistors, by 0.8 to 2.5 mV (3.8 to 5.5 mV from the centre), and at ss on the model; the
+training's trials see a quiet byte (the loop model has ideal rails and no neighbours), while the
+lane's eye is taken with the neighbours switching, aligned, in their own phases, whose bounce moves
+the levels and the instants. Trained on a loop model with the CTLE's boost with its two sides, the
+transistors' thresholds moved by under 0.2 mV at tt and ff and 5.7 mV away from the centre at ss
+(the note "Model: the boost's two sides"), so the loops keep the plain form (pending, centre_aim).
+The lane deck's CPU seconds a bit rose with the machine's load (two by-hand lanes beside CI11).
 
 The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
 0.01 UI rms and noise of 1 mV rms assumed, on the worst case over every pattern, less the timing
 budget. The lane's 256 bits prove no low error rate, and ngspice's devices are silent in
 transient (no noise, no random jitter). The CTLE-output eye at tt (`lane.py --reuse --plot` on
-CI8's lane folder at tt) and the model's bathtub at ss (`scripts/plot_bathtub.py` on CI8's blocks
+CI11's lane folder at tt) and the model's bathtub at ss (`scripts/plot_bathtub.py` on CI11's blocks
 bench at ss, its figures.json):
 
-![CTLE-output eye, transistor lane, tt, CI8](img/eye_ctle_tt.png)
-![bathtub, model, ss, CI8](img/bathtub_ss.png)
+![CTLE-output eye, transistor lane, tt, CI11](img/eye_ctle_tt.png)
+![bathtub, model, ss, CI11](img/bathtub_ss.png)
 
 ### The model's worst case, its budget and its check on the transistors
 
@@ -480,23 +484,29 @@ the code the logic trains at, at 8 UI at every corner (the note [Loop model: a C
 short for the slower boost codes, and a fault left uncaught](notes/loop-ctle-kernel-length.md)); CI8
 ran before that fix, which leaves every figure at boost 3 as it was.
 
-The worst case (M; CI8's blocks bench at the lane's codes, tt from the lane's own blocks run): at
-each phase, the sequence with the lowest 1 and the one with the highest 0 of the chain's linear
-part, found by dynamic programming on the double-edge responses with the transmitter's
-run-dependent edges over 256 UI, each then run through the whole chain
-(docs/notes/model-worst-case-bound.md). The budget: each term the worst over the neighbours'
-patterns (their own PRBS7 phases, all in phase with DQ, all inverted;
-docs/notes/model-budget-byte-switching.md); the lane at each corner ran the pattern that set the
-timing term.
+The worst case (M; CI11's blocks bench at the lane's codes): at each phase, the sequence with the
+lowest 1 and the one with the highest 0 of the chain's linear part, found by dynamic programming
+on the double-edge responses with the transmitter's run-dependent edges over 256 UI, each then run
+through the whole chain (docs/notes/model-worst-case-bound.md), and at the best phase searched one
+bit at a time through the whole chain (the boost's two sides bend the chain: the note "Model: the
+boost's two sides"). The budget: each term the worst over the neighbours' patterns aligned with DQ
+at the pads (their own PRBS7 phases, all in phase with DQ, all inverted) and over in phase and
+inverted at skews of -1 to +1 UI in quarter UI (the note "Lane and model: the byte's switching
+aligned at the pads"); the lane at each corner ran the aligned pattern with the largest timing
+term.
 
 | figure | tt | ss | ff | given by |
 |---|---|---|---|---|
-| worst-case eye, ideal rails | 209.7 mV, 0.91 UI | 169.6 mV, 0.83 UI | 205.4 mV, 0.92 UI | M |
-| the same less the budget | 197.5 mV, 0.74 UI | 132.0 mV, 0.61 UI | 145.8 mV, 0.84 UI | M |
-| budget dv1 / dv0 / dt | 4.5 / 7.6 mV / 13.3 ps | 18.1 / 19.4 mV / 16.9 ps | 27.7 / 31.8 mV / 6.7 ps | M |
-| the pattern that set dv1 / dv0 / dt | in phase / inverted / inverted | in phase / inverted / in phase | inverted / in phase / in phase | M |
-| dt on the neighbours' own phases / in phase / inverted | 8.2 / 13.2 / 13.3 ps | 12.8 / 16.9 / 16.6 ps | not kept | M |
-| dv1 / dv0 on the neighbours' own phases | 2.8 / 4.0 mV | 10.1 / 14.0 mV | not kept | M |
+| worst-case eye, ideal rails | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI | M |
+| the same less the budget | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI | M |
+| budget dv1 / dv0 / dt | 49.6 / 49.0 mV / 9.9 ps | 41.7 / 41.9 mV / 11.5 ps | 48.4 / 50.7 mV / 8.5 ps | M |
+| the pattern and skew that set dv1 / dv0 / dt | inverted -0.5 UI / inverted -0.5 / in phase +0.75 | inverted -0.5 / in phase +0.5 / inverted -1 | inverted -0.5 / inverted -0.5 / in phase +0.75 | M |
+| aligned (skew 0): dt on the neighbours' own phases / in phase / inverted | 7.9 / 3.4 / 1.8 ps | 9.4 / 6.2 / 3.0 ps | 7.3 / 1.9 / 1.2 ps | M |
+| aligned: dv1 / dv0 on their own phases / in phase / inverted | 2.0 / 1.8, 1.7 / 4.3, 5.1 / 1.7 mV | 2.0 / 2.9, 3.9 / 6.3, 4.5 / 0.5 mV | 2.0 / 1.8, 0.0 / 2.5, 5.5 / 2.7 mV | M |
+
+The voltage terms come from a half-UI skew, which puts the neighbours' edges and the rails' ring
+on DQ's sampling instant; aligned, the byte's switching moves the levels at the eye's centre by
+6.3 mV at most. The timing margin takes dt alone.
 
 The check the field makes, not part of CI: the model's worst patterns through the transistor lane
 (`make worst-patterns`, the generated report docs/worst-patterns.md; WP2: 2026-12-22 from 02:49 to

@@ -246,3 +246,18 @@ too. The blocks bench's work runs up to 12 times a CI run (the blocks and lane b
 corners, and the faults' reruns): about 270 CPU s more a CI run. The model's worst
 case, searched one bit at a time at its best phase, took 5.4 / 5.3 / 6.9 s at tt / ss / ff against
 5.0 / 2.7 / 3.0 s (scratch script, 03:25 UTC), inside the benches' processes.
+
+The clean-clone run of 8e18438 (the boost's two sides; 2026-12-22, started 03:36:25 UTC, 8 cores,
+empty HOME, by-hand lanes, worst-pattern runs and tests beside it for part of it): exit 1 in
+3,132 s (52 minutes); spec check 31 of 31 in 2,145 s, fault check 2 of 3 in 796 s. Its blocks
+benches: 458.2 / 455.3 / 462.9 CPU s (tt / ss / ff, children only; the ctle_runs deck 24.8 / 24.3
+/ 26.6 of it), against 377 / 374 / 374 in the run of 67750f0 on an idle machine: the deck, the load
+beside it, or both. The run of 89f8d2b (the neighbours aligned, the budget over 19 runs of the
+model's lane; started 04:51:10 UTC, two by-hand lanes beside it): exit 1 in 3,222 s (54 minutes);
+spec check 31 of 31 in 1,938 s, fault check 2 of 3 in 1,009 s; blocks 414.6 / 408.0 / 410.7 CPU s
+(children only); the lanes' decks 466.8 / 391.1 / 414.5 CPU s. The budget over the skews runs in
+the bench's own process (not in those counts): about 125 CPU s at tt more than the aligned
+patterns alone (a scratch timing beside that run: 3 runs 21.8 s, 16 more 124.6 s); the blocks
+bench prints model_cpu_s, its process's own seconds on the model's figures, from the commit
+after 89f8d2b, whose lane bench no longer computes the budget in its own blocks run.
+

@@ -27,6 +27,26 @@ and not with the byte.
   runs), and with in_phase or inverted prints nb_align_ps, the first neighbour's tx pad crossing
   of its mid level less DQ's (the median over DQ's crossings in the compared window).
 
+## A fault that the start stopped (CI run of 89f8d2b)
+
+The clean-clone CI run of 89f8d2b (2026-12-22, started 04:51:10 UTC, 8 cores, empty HOME, two
+by-hand lanes beside it) passed its spec check (31 of 31 in 1,938 s) and failed its fault check (2
+of 3 in 1,009 s): under the DQ termination pasted twice (tests/faults/rx_dq_odt_pasted_twice.patch)
+the lane at tt found no clean operating point on any of its six shunts ("singular matrix" on the
+slicers' trim varactors' internal nodes: the note "Lane: the operating point's singular matrix"),
+so model_eye_height had no value at tt. The same fault at the same codes had run in every CI run
+before. Cause: the operating point is taken at time 0, and with the aligned pattern the lane now
+runs (the neighbours' own phases) the neighbours' drivers there sat at their streams' first bits,
+some low, drawing current through their terminations, where before (all inverted, DQ's first bits
+the reset zeros) they all sat high; the matrix of that operating point is the one whose
+conditioning the shunts cannot mend. Fix: each neighbour is held high (the bus's idle level, no
+current into its termination) until its first bit, in the deck (bits_source's initial level) and
+in the model (source_x's). By hand, that faulty lane at tt (its CI run's block figures and codes,
+`lane.py --codes 15,16,3,73,-3,-3,17 --figures <the fault run's figures.json>` on a copy of the
+tree with the patch, 05:52 UTC) found a clean operating point on its second shunt (3 Gohm); its
+transient was stopped there, unfinished, to leave the machine to the next CI run, which checks
+the fault.
+
 ## Checks
 
 - tests/test_model_lane_worst.py: on the committed tt figures, a neighbour sending DQ's bits
@@ -66,5 +86,63 @@ sampling instant; half a UI of skew puts them on the sampling instant itself, wh
 a 0 rises by about 49 mV. The lane runs the aligned pattern whose timing term is the largest: at
 tt their own phases (7.9 ps).
 
-The budget took 152 CPU s at tt in that script (the machine loaded by a CI run: load average 40
-on 8 cores), against 3 runs before; quiet-machine figures are in "Cost" below.
+## The lane on the aligned neighbours
+
+`benches/lane/lane.py --corner C` by hand at tt, ss and ff side by side, 2026-12-22 from 04:35 UTC,
+on commit f5a876f with main's 90ba37a merged (89f8d2b's code), transistor schematic, 256 bits
+compared, each its own blocks run (the logic on each corner's model: the codes of CI 9c6c000 at
+every corner). The model picks the neighbours' own phases, aligned, at every corner (their
+timing term the largest aligned: 7.9 ps at tt); before, inverted at tt and in phase at ss and ff,
+five bits off. Beside each, CI 8e18438's lane (the neighbours five bits off; its transistor
+figures equal CI 9c6c000's):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| neighbour_delay_ps (d_nb) | 388.96 | 410.03 | 375.21 |
+| bit errors of 256 | 0 (0) | 0 (0) | 0 (0) |
+| CTLE-output eye, transistors | 216.8 mV, 0.907 UI (216.0, 0.827) | 173.4 mV, 0.815 UI (181.2, 0.828) | 220.8 mV, 0.898 UI (210.0, 0.875) |
+| the model's same-bits eye | 224.3 mV, 0.900 UI | 172.6 mV, 0.810 UI | 223.9 mV, 0.904 UI |
+| model against lane, height / width | 3.48 / 0.74 % (3.93 / 2.02) | 0.47 / 0.61 % (1.36 / 2.10) | 1.38 / 0.75 % (2.95 / 2.57) |
+| each slicer's threshold less its eye's centre, even / odd, transistors | -4.01 / -4.57 mV (-5.04 / -5.54) | -3.78 / -3.88 (-0.68 / -0.88) | -5.47 / -5.43 (-10.03 / -9.73) |
+| the same on the model | +0.02 / -0.46 mV (-2.34 / -1.73) | -5.65 / -5.43 (-2.79 / -1.02) | -1.17 / -1.58 (-6.31 / -6.00) |
+| tx VSSQ / tx VDDQ / rx VDDQ bounce, transistors (model) | 93.6 (90.2) / 88.7 (85.6) / 20.6 (20.4) mV | 89.6 (86.5) / 83.5 (80.5) / 19.6 (19.5) | 98.9 (94.7) / 98.7 (91.5) / 22.2 (21.5) |
+| vref peak-to-peak, transistors (model) | 41.4 (40.7) mV | 38.7 (38.4) | 44.2 (43.2) |
+| energy per bit | 0.662 pJ | 0.576 | 0.761 |
+| timing margin (the lane's blocks run, model) | 0.487 UI (0.444) | 0.335 (0.261) | 0.543 (0.564) |
+| the budget dv1 / dv0 / dt, and the pattern and skew that set each | 49.6 inverted -0.5 / 49.0 inverted -0.5 / 9.9 ps in phase +0.75 | 41.7 inverted -0.5 / 41.9 in phase +0.5 / 11.5 inverted -1 | 48.4 inverted -0.5 / 50.7 inverted -0.5 / 8.5 in phase +0.75 |
+| the worst case less the budget (model_eye_worst) | 107.7 mV, 0.787 UI (197.1, 0.743) | 77.9 mV, 0.682 UI (125.6, 0.608) | 103.8 mV, 0.806 UI (171.3, 0.827) |
+| lane deck CPU s (ngspice) | 429.4 | 350.5 | 392.5 |
+
+Every row of the specification that the lane judges is met at each corner. The rails' bounce on
+the pattern that the lane runs now agrees within 7.4 % (tx VDDQ at ff) and within 4 % elsewhere. The thresholds' distance from their eye's centre on the
+transistors is 3.8 to 5.5 mV at every corner (it was 0.7 to 10.0): the lane's eye and the
+training's (a quiet byte) now differ by the neighbours' own phases, aligned, which move the
+levels less than the former patterns did at tt and ff and more at ss.
+
+The other two aligned patterns at tt, by hand (`lane.py --corner tt --codes 15,16,3,73,-3,-3,17
+--figures tests/cases/model/figures_tt.json --neighbours NAME`, 2026-12-22 from 04:51 UTC beside
+a CI run, at nice 15; commit 89f8d2b's code; transistor schematic, 256 bits compared):
+
+| figure | in_phase | inverted |
+|---|---|---|
+| nb_align_ps (the first neighbour's tx pad crossing less DQ's) | +0.47 | +6.39 |
+| bit errors of 256 | 0 | 0 |
+| CTLE-output eye, transistors (model) | 219.2 mV, 0.926 UI (225.0, 0.954) | 222.8 mV, 0.943 UI (225.7, 0.966) |
+| model against lane, height / width | 2.64 / 3.08 % | 1.30 / 2.45 % |
+| tx VSSQ / tx VDDQ / rx VDDQ bounce, transistors (model) | 147.7 (143.6) / 142.1 (137.3) / 29.1 (28.8) mV | 107.0 (103.7) / 101.6 (100.9) / 23.0 (22.7) mV |
+| vref peak-to-peak, transistors (model) | 57.2 (56.5) mV | 43.4 (43.7) mV |
+| threshold less the eye's centre, even / odd, transistors (model) | -4.84 / -5.48 (-1.35 / -1.69) mV | -2.61 / -3.15 (+1.20 / +0.89) mV |
+| lane deck CPU s | 424.1 | 427.5 |
+
+In phase, the neighbour crosses its pad 0.47 ps after DQ on the transistors; inverted, 6.4 ps
+after (DQ's falls lag its rises at the pad by 4.7 ps in the tx figures, and the inverted
+neighbour's edges pair each of DQ's rises with a fall of its own). With the neighbours aligned the
+model's rails bounce within 3.4 % of the transistors' on all three patterns at tt; ss and ff were
+run on their own phases only (within 7.4 %, above). The former factor of 1.4 to 2.1 was seen on
+the inverted pattern five bits off, which was not run again, so its cause (the bench drivers'
+current, the die's decoupling or the package branch) was not found
+here: aligned, the factor is gone on every pattern run.
+
+The budget's voltage terms come from a half-UI skew that puts the neighbours' edges (and the
+rails' ring) on DQ's sampling instant; aligned (skew 0) they are 1.7 to 5.1 mV at tt. The eye
+less the budget is a figure that no row judges; the timing margin takes dt alone.

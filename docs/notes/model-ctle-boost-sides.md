@@ -140,9 +140,10 @@ The budget at ff halves (dv1 27.7 -> 14.3 mV, dv0 31.2 -> 17.4 mV, all neighbour
 not through the cuts' own size: the cuts move the model's timing reference (the pulse's eye
 centre) 4.9 ps later there (786.1 -> 791.0 ps), and the budget, read at that phase, is steep in
 it: on the plain form, 4 ps earlier and later give dv1 39.2 and 16.7 mV (dv0 42.6 and 20.5). The
-bounce that sets it comes 5 UI off DQ's own edges (the neighbours' launch: the issue of the
-byte's alignment at the pads), and at 4 GHz; the budget of a phase so near an edge is not a
-robust figure, which the byte's alignment at the pads will change anyway. Not changed here.
+bounce that sets it came from neighbours launched five bits off DQ at the pads, and rings at
+4 GHz; the budget of a phase so near an edge is not a robust figure. The neighbours are since
+aligned at the pads and the budget taken over their skews (the note "Lane and model: the byte's
+switching aligned at the pads"), which replaces these figures.
 
 ## The worst case through the transistors (make worst-patterns)
 
