@@ -867,7 +867,8 @@ def run_blocks(env, printer, budget=True):
     strobe} of bit 0, the lane's bit. budget=False (the lane bench's own blocks run, whose
     figures no row judges) leaves out the figures that rest on the model's bounce budget over the
     neighbours' skews (timing_margin_ui, model_eye_worst_*, model_budget_*: 19 runs of the
-    model's lane, about 125 CPU s at tt), which the blocks bench at the same corner prints."""
+    model's lane; the model's figures took 29 to 32 CPU s in all in a CI run), which the blocks
+    bench at the same corner prints."""
     from vepod.model.lane import LaneModel
     from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes
     t0 = time.time()

@@ -40,20 +40,21 @@ package.
 
 ## Results
 
-The figures are from one CI run, **CI 89f8d2b**: `.ci/run` on a clean clone of commit 89f8d2b
-(the CTLE's boost with its two sides in the lane model, the neighbours aligned with DQ at the pads),
-2026-12-22, started 04:51:10 UTC, on 8 cores with an empty HOME (tools, `make deps`, the channel's
-generator, `make test`: 791 passed; then `signoff run signoff/vepod.toml -j 12`), beside two
-by-hand lane runs at tt for most of it: its spec check 31 of 31 items passed in 1,938 s; its fault
-check 2 of 3 in 1,009 s, exit 1, `SIGNOFF FAIL`: under the DQ termination pasted twice the lane at tt found no clean operating point on any of its six shunts (the neighbours' own phases set their drivers at time 0, where before, all inverted, they sat high), so model_eye_height had no value there; the neighbours are since held high until their first bit, and by hand the same faulty lane at tt then found its operating point on the second shunt. The run before it, of 8e18438 (the boost's two sides, the neighbours five bits
-off; 2026-12-22 03:36 UTC), passed its spec check (31 of 31) with the lanes' transistor figures of
-CI 9c6c000 to every digit, and failed its fault check: under the planted boost-decode slip the new
-fit stopped the blocks bench before its rows (the note "Model: the boost's two sides"); the fit
-now needs a code's boost over code 0. The commit after 89f8d2b holds these docs, the neighbours held
-high until their first bit (in the lane and the model), and the lane bench's own blocks run without
-the budget over the skews, which no row judges; holding the neighbours high before their first bit
-changes the lane's and the model's first 0.4 ns, so the lanes' figures of the next run may differ
-from this table's (not run when this was written). "Transistors" is the transistor schematic (no layout extracted; no analog layout
+The figures are from one CI run, **CI 6b362ee**: `.ci/run` on a clean clone of commit 6b362ee
+(the CTLE's boost with its two sides in the lane model, the neighbours aligned with DQ at the pads
+and held high until their first bit), 2026-12-22, started 05:53:35 UTC, on 8 cores with an empty
+HOME (tools, `make deps`, the channel's generator, `make test`: 791 passed; then `signoff run
+signoff/vepod.toml -j 12`), nothing run beside it: its spec check 31 of 31 items passed in 2,000
+s; its fault check 3 of 3 items passed in 857 s (the boost-decode slip, the boost register out of reset and the DQ termination pasted twice, each caught; the layout fault is planted at a release only); exit 0 in 3,147 s (52 minutes). Its last line: `SIGNOFF PASS vepod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two runs before it: of 8e18438 (the
+boost's two sides, the neighbours five bits off; 2026-12-22 03:36 UTC), spec check 31 of 31 with
+the lanes' transistor figures of CI 9c6c000 to every digit, fault check 2 of 3: under the planted
+boost-decode slip the new fit stopped the blocks bench before its rows (the note "Model: the
+boost's two sides"); of 89f8d2b (the neighbours aligned; 04:51 UTC), spec check 31 of 31, fault
+check 2 of 3: under the DQ termination pasted twice the lane at tt found no clean operating point
+(the neighbours' first bits at time 0; the note "Lane and model: the byte's switching aligned at
+the pads"). Each was mended in the commit after it. The model's rows of this table equal CI
+89f8d2b's to every digit shown; the lanes' moved by up to 0.8 mV and 0.01 UI with the neighbours'
+start. The commit after 6b362ee holds these docs and one docstring only. "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
 its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
@@ -67,11 +68,11 @@ row.
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
 | the neighbours' pattern the lane ran, aligned with DQ at the pads: the model's worst for its stream at that corner (printed, not judged) | | model | their own phases | their own phases | their own phases |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 216.8 mV | **173.4 mV** | 220.8 mV |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 217.1 mV | **173.4 mV** | 220.8 mV |
 | CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.91 UI | **0.82 UI** | 0.90 UI |
 | the model's same-bits eye (its neighbours on the same pattern) | | model | 224.3 mV, 0.90 UI | 172.6 mV, 0.81 UI | 223.9 mV, 0.90 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.5 % | 0.5 % | 1.4 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.7 % | 0.6 % | 0.7 % |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.3 % | 0.5 % | 1.4 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.7 % | 0.6 % | 0.9 % |
 | energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.58 | 0.76 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
@@ -93,8 +94,8 @@ row.
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 110.6, 102.5; 111.6, 102.4 mV (111.5, 111.6; 112.4, 111.5) | 90.0, 82.5; 90.1, 82.4 (91.4, 80.1; 91.4, 80.6) | 112.6, 101.7; 112.5, 101.7 (113.0, 110.7; 113.9, 110.7) |
-| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -4.0, -4.6 mV (+0.0, -0.5) | -3.8, -3.9 (-5.7, -5.4) | -5.5, -5.4 (-1.2, -1.6) |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 109.8, 103.1; 110.8, 102.9 mV (111.5, 111.6; 112.4, 111.5) | 90.2, 82.2; 90.4, 82.1 (91.4, 80.1; 91.4, 80.6) | 112.6, 101.8; 112.5, 101.8 (113.0, 110.7; 113.9, 110.7) |
+| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -3.4, -3.9 mV (+0.0, -0.5) | -4.0, -4.2 (-5.6, -5.4) | -5.4, -5.3 (-1.2, -1.6) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
 | worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +37.4 ps | | |
@@ -122,17 +123,18 @@ with its best figure:
   brought boost 3 and boost 1 within the bound; code 0 is that form's reference, so nothing moves
   boost 0. Three attempts are recorded. Note: [Model: the boost's two
   sides](docs/notes/model-ctle-boost-sides.md) and the two before it.
-- **ci_time**: the clean-clone run of f173bca took 43 minutes on 8 cores, within the 45 aimed at,
-  but about 14,950 CPU s by the benches' own counts, past the 14,000 that 2 cores could carry in
-  120 minutes (CI 9c6c000 took 55 minutes beside by-hand runs). Note: [CI's time](docs/notes/ci-time.md).
+- **ci_time**: the clean-clone run of 6b362ee took 52 minutes on 8 cores with nothing beside it,
+  past the 45 aimed at (f173bca's and 67750f0's took 43), and CI's CPU seconds are past the
+  14,000 that 2 cores could carry in 120 minutes (about 16,000 in the run of 67750f0; the flow
+  alone 8,034 in this one). Note: [CI's time](docs/notes/ci-time.md).
 - **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
 - **centre_aim** (not a row, an aim): each slicer's threshold within 3 mV of its eye's centre on
   the transistors and on the model. With the neighbours aligned at the pads the transistors'
-  thresholds sit 3.8 to 5.5 mV below the centre of the lane's eye at every corner (-4.0 / -4.6 at
-  tt, -3.8 / -3.9 at ss, -5.5 / -5.4 at ff; before, -5.0 to -10.0 at tt and ff and -0.7 at ss),
-  the model's within 0.5 mV at tt, 1.6 at ff and 5.7 at ss. The training's trials see a quiet byte
+  thresholds sit 3.4 to 5.4 mV below the centre of the lane's eye at every corner (-3.4 / -3.9 at
+  tt, -4.0 / -4.2 at ss, -5.4 / -5.3 at ff; before, -5.0 to -10.0 at tt and ff and -0.7 at ss),
+  the model's within 0.5 mV at tt, 1.6 at ff and 5.6 at ss. The training's trials see a quiet byte
   (the loop model has ideal rails and no neighbours), while the lane's eye is taken with the
   neighbours switching. Training on the model with the boost's two sides moved the transistors'
   thresholds by under 0.2 mV at tt and ff and 5.7 mV the wrong way at ss, so the loops keep the
@@ -160,30 +162,30 @@ the code whose legs lie nearest 240 ohm.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.052 | 0.027 / 0.023 / 0.148 / 0.337 / 0.040 | 0.043 / 0.038 / 0.196 / 0.411 / 0.073 |
-| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 93.6 (90.2), 88.7 (85.6), 20.6 (20.4) | 89.6 (86.5), 83.5 (80.5), 19.6 (19.5) | 98.9 (94.7), 98.7 (91.5), 22.2 (21.5) |
-| vref peak-to-peak, lane (model) (mV) | 41.4 (40.7) | 38.7 (38.4) | 44.2 (43.2) |
-| even/odd skew in the lane (ps) | +0.27 | +0.24 | +0.28 |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 93.5 (90.2), 88.9 (85.6), 20.6 (20.4) | 89.2 (86.4), 83.2 (80.5), 19.6 (19.5) | 98.9 (94.7), 98.6 (91.5), 22.1 (21.5) |
+| vref peak-to-peak, lane (model) (mV) | 41.4 (40.7) | 38.6 (38.4) | 44.2 (43.2) |
+| even/odd skew in the lane (ps) | +0.28 | +0.25 | +0.28 |
 | the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, searched one bit at a time at its best phase) | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI |
 | the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI |
 | the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 49.6 inverted -0.5, 49.0 inverted -0.5, 9.9 in phase +0.75 | 41.7 inverted -0.5, 41.9 in phase +0.5, 11.5 inverted -1 | 48.4 inverted -0.5, 50.7 inverted -0.5, 8.5 in phase +0.75 |
-| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.82 (1.36); 1 Gohm (3) | 1.53 (1.14); 10 Gohm (1) | 1.62 (1.20); 10 Gohm (1) |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.77 (1.32); 10 Gohm (1) | 1.63 (1.22); 3 Gohm (2) | 1.82 (1.36); 10 Gohm (1) |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
 Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
 operating point's singular matrix with the slicer's 7-bit trim"): at ss the first two probes
-printed a singular-matrix line (at tt in this run). The model's worst patterns through the
+printed a singular-matrix line (at ss in this run). The model's worst patterns through the
 transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22 on commit e5b6a06,
 with the neighbours held high): a bound at tt for boost 1 and 3, at ss and at ff, 4.5 mV short
 at tt for boost 0 (pending, worst_case_bound).
 
-The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 89f8d2b's lane folder at tt),
+The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 6b362ee's lane folder at tt),
 the model's bathtub at ss and bit 0's training trace at ss (`scripts/plot_bathtub.py` and
 `scripts/plot_training.py` on CI 89f8d2b's blocks bench at ss: its figures.json and loops.json;
 the trace is the same as CI f173bca's to the pixel), and the offsets before and after training at
 tt at each slicer's input (`scripts/plot_mismatch.py` on CI f173bca's mismatch.json at tt, whose
 figures CI 89f8d2b's mismatch bench printed again to every digit):
 
-![CTLE-output eye, transistor lane, tt, CI 89f8d2b](docs/img/eye_ctle_tt.png)
+![CTLE-output eye, transistor lane, tt, CI 6b362ee](docs/img/eye_ctle_tt.png)
 ![bathtub, model, ss, CI 89f8d2b](docs/img/bathtub_ss.png)
 ![training trace, model, ss, CI 89f8d2b](docs/img/training_ss.png)
 ![slicer offsets, tt, CI f173bca](docs/img/mismatch_tt.png)

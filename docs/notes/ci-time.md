@@ -256,8 +256,12 @@ beside it, or both. The run of 89f8d2b (the neighbours aligned, the budget over 
 model's lane; started 04:51:10 UTC, two by-hand lanes beside it): exit 1 in 3,222 s (54 minutes);
 spec check 31 of 31 in 1,938 s, fault check 2 of 3 in 1,009 s; blocks 414.6 / 408.0 / 410.7 CPU s
 (children only); the lanes' decks 466.8 / 391.1 / 414.5 CPU s. The budget over the skews runs in
-the bench's own process (not in those counts): about 125 CPU s at tt more than the aligned
-patterns alone (a scratch timing beside that run: 3 runs 21.8 s, 16 more 124.6 s); the blocks
-bench prints model_cpu_s, its process's own seconds on the model's figures, from the commit
-after 89f8d2b, whose lane bench no longer computes the budget in its own blocks run.
+the bench's own process (not in those counts): a scratch timing beside that run, on a loaded
+machine (load average 6 to 40), gave 21.8 s for the 3 aligned runs and 124.6 s for the 16 skewed
+ones at tt; the blocks bench prints model_cpu_s (its process's own seconds on every model figure
+at the codes found) from the commit after 89f8d2b, whose lane bench no longer computes the budget
+in its own blocks run. The run of 6b362ee (started 05:53:35 UTC, 8 cores, empty HOME, nothing
+beside it): spec check 31 of 31 in 2,000 s, fault check 3 of 3 items passed in 857 s (the boost-decode slip, the boost register out of reset and the DQ termination pasted twice, each caught; the layout fault is planted at a release only); exit 0 in 3,147 s (52 minutes); model_cpu_s 29.0 / 30.0 / 31.6
+(tt / ss / ff), so the budget over the skews costs tens of seconds a blocks run, not hundreds;
+blocks 450.3 / 453.5 / 463.5 CPU s (children), the flow 8,034 CPU s (1,840 s).
 
