@@ -170,3 +170,31 @@ def test_transition_2080_bad_input_fails():
         M.transition_2080(t, np.zeros_like(t), 0.0, 0.0, 0.0)
     with pytest.raises(ValueError):
         M.transition_2080(t, np.full_like(t, np.nan), 0.0, 1.0, 0.0)
+
+
+# --- nearest_offsets: each time's nearest partner ---------------------------------------------
+def test_nearest_offsets_of_known_lags_either_way():
+    from vepod.measure import nearest_offsets
+    a = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-9
+    b = a + np.array([3e-12, -5e-12, 7e-12, -2e-12])
+    assert nearest_offsets(a, b, 20e-12) == pytest.approx([3e-12, -5e-12, 7e-12, -2e-12])
+    # swapped: the signs flip, the same pairs
+    assert nearest_offsets(b, a, 20e-12) == pytest.approx([-3e-12, 5e-12, -7e-12, 2e-12])
+    # outside the window: dropped, not clipped
+    assert nearest_offsets(a, b, 6e-12) == pytest.approx([3e-12, -5e-12, -2e-12])
+
+
+def test_nearest_offsets_picks_the_nearer_of_two_and_takes_a_single_partner():
+    from vepod.measure import nearest_offsets
+    assert nearest_offsets([1.0], [0.2, 1.3], 1.0) == pytest.approx([0.3])
+    assert nearest_offsets([1.0], [0.8, 1.3], 1.0) == pytest.approx([-0.2])
+    assert nearest_offsets([1.0, 2.0], [1.5], 1.0) == pytest.approx([0.5, -0.5])
+    assert nearest_offsets([], [1.0], 1.0).size == 0
+
+
+@pytest.mark.parametrize("a,b,w", [([2.0, 1.0], [1.0], 1.0), ([1.0], [[1.0]], 1.0),
+                                   ([1.0], [1.0], float("nan"))])
+def test_nearest_offsets_of_garbled_input_fails(a, b, w):
+    from vepod.measure import nearest_offsets
+    with pytest.raises(ValueError):
+        nearest_offsets(a, b, w)

@@ -143,10 +143,7 @@ def test_the_neighbours_switch_with_dq_at_the_pads():
         t, a, b = r.t[k], r.v_near[k], r.v_near_nb1[k]
         xa = W.crossings(t, a, 0.5 * (a.max() + a.min()), "both")
         xb = W.crossings(t, b, 0.5 * (b.max() + b.min()), "both")
-        j = np.clip(np.searchsorted(xb, xa), 1, xb.size - 1)
-        near = np.where(np.abs(xb[j] - xa) < np.abs(xb[j - 1] - xa), xb[j], xb[j - 1])
-        d = near - xa
-        return float(np.median(d[np.abs(d) < 0.5 * ui]))
+        return float(np.median(W.nearest_offsets(xa, xb, 0.5 * ui)))
     assert abs(lag("in_phase", 0.0)) < 3e-12
     assert abs(lag("inverted", 0.0)) < 3e-12
     assert lag("in_phase", 0.25) == pytest.approx(0.25 * ui + lag("in_phase", 0.0), abs=1e-12)

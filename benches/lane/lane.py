@@ -629,20 +629,18 @@ def pad_alignment(t, v_dq, v_nb, t0, t1, ui):
     xd = xd[(xd >= t0) & (xd <= t1)]
     if xd.size < 8 or xn.size < 2:
         fail("too few crossings of DQ's or the neighbour's tx pad in the compared window")
-    j = np.clip(np.searchsorted(xn, xd), 1, xn.size - 1)
-    near = np.where(np.abs(xn[j] - xd) < np.abs(xn[j - 1] - xd), xn[j], xn[j - 1])
-    d = near - xd
-    d = d[np.abs(d) < 0.5 * ui]
+    d = M.nearest_offsets(xd, xn, 0.5 * ui)
     if d.size < 8:
         fail("the first neighbour does not switch with DQ at the tx pads (fewer than 8 of DQ's "
              "crossings have one of its own within half a UI)")
     return float(np.median(d))
 
 
-def measure(run, st, sent, t_stop, vecs, slicers=None):
+def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
     """Every figure of the lane from the waveforms in lane.dat; with slicers (slicer_thresholds:
     the aperture and each slicer's threshold, from the block figures) each slicer's sampling
-    margin as well (lane_margins)."""
+    margin as well (lane_margins); with neighbours in_phase or inverted (the pattern the deck
+    ran), the neighbours' alignment with DQ at the tx pads (pad_alignment)."""
     tm, rn = st["timing"], st["run"]
     w = M.read_wrdata(run / "lane.dat", vecs)
     t = w["time"]
@@ -750,7 +748,7 @@ def measure(run, st, sent, t_stop, vecs, slicers=None):
     # median over DQ's crossings in the compared window of the first neighbour's nearest crossing
     # less DQ's (nb_align_ps; not printed for their own PRBS7 phases, whose edges are others)
     align = {}
-    if st.get("neighbours") in ("in_phase", "inverted"):
+    if neighbours in ("in_phase", "inverted"):
         align["nb_align_ps"] = pad_alignment(t, vp, w["v(nb1_tx)"], t_cmp0, t_cmp1, ui) * 1e12
 
     return {
@@ -1219,7 +1217,6 @@ def main(argv=None):
     print(f"neighbour_delay_ps = {nb_delay_s * 1e12:.2f}", flush=True)
     print(f"lane: the neighbours launched {nb_delay_s * 1e12:.1f} ps after DQ's grid ({nb_why})",
           file=sys.stderr, flush=True)
-    st["neighbours"] = neighbours
 
     def write(num):
         use(num)
@@ -1241,7 +1238,7 @@ def main(argv=None):
         figs, openings = measure_patterns(env.run, st, t_stop, vecs, marks, len(cases))
     else:
         slicers = None if fg is None else slicer_thresholds(fg, codes)
-        figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers)
+        figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers, neighbours)
     if not a.reuse:
         # the step that gave these figures (a reused folder's is not known here: not printed)
         figs["lane_max_step_ps"] = used["max_step_ps"]

@@ -71,6 +71,24 @@ def crossings(t, v, level, direction=Direction.BOTH) -> np.ndarray:
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def nearest_offsets(a, b, within) -> np.ndarray:
+    """For each time in a (s, rising), the nearest time in b (rising) less it, kept where that
+    offset lies within +-within (s, exclusive); empty when either is empty."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    within = _finite("within", within)
+    if a.ndim != 1 or b.ndim != 1 or np.any(np.diff(a) < 0) or np.any(np.diff(b) < 0):
+        raise ValueError("a and b must be rising 1-D arrays of times")
+    if a.size == 0 or b.size == 0:
+        return np.zeros(0)
+    if b.size == 1:
+        d = b[0] - a
+    else:
+        j = np.clip(np.searchsorted(b, a), 1, b.size - 1)
+        d = np.where(np.abs(b[j] - a) < np.abs(b[j - 1] - a), b[j], b[j - 1]) - a
+    return d[np.abs(d) < within]
+
+
 def count_transitions(t, v, level, t0, t1) -> int:
     """Number of crossings of level, either way, at times in [t0, t1).
 

@@ -80,6 +80,7 @@ import typing
 import numpy as np
 
 from vepod.measure.eye import Eye, eye as fold_eye
+from vepod.measure.edges import nearest_offsets
 from vepod.measure.margin import slicer_margins
 
 from . import farpad
@@ -596,15 +597,8 @@ class LaneModel:
         tq, yq, yb = run.t[k], run.y_quiet[k], run.y[k]
         rq, fq = crossings(tq, yq, thr)
         rb, fb = crossings(tq, yb, thr)
-        shifts = []
-        for a, bb in ((rq, rb), (fq, fb)):
-            if a.size and bb.size:
-                j = np.searchsorted(bb, a)
-                j = np.clip(j, 1, bb.size - 1) if bb.size > 1 else np.zeros_like(j)
-                near = np.where(np.abs(bb[j] - a) < np.abs(bb[j - 1] - a), bb[j], bb[j - 1]) \
-                    if bb.size > 1 else bb[j]
-                dd = near - a
-                shifts.append(dd[np.abs(dd) < 0.5 * ui])
+        shifts = [nearest_offsets(a, bb, 0.5 * ui) for a, bb in ((rq, rb), (fq, fb))
+                  if a.size and bb.size]
         sh = np.concatenate(shifts) if shifts else np.zeros(1)
         return {"dv1": dv1, "dv0": dv0, "dt": float(np.ptp(sh)) if sh.size else 0.0}
 
@@ -614,7 +608,7 @@ class LaneModel:
         phase with DQ, all inverted) and over the skews SKEWS_UI of the last two, with the pattern
         and the skew that set it (pattern_dv1, skew_dv1_ui, ...; on a tie the first pattern in
         NEIGHBOUR_PATTERNS' order, then the skew nearest 0, then the earlier). each: every
-        pattern's terms aligned (skew 0); each_skew: {(pattern, skew): terms}."""
+        pattern's terms aligned (skew 0)."""
         cases = [(nb, 0.0) for nb in NEIGHBOUR_PATTERNS]
         cases += [(nb, k) for nb in NEIGHBOUR_PATTERNS if nb != "phases" for k in SKEWS_UI
                   if k != 0.0]
@@ -630,7 +624,6 @@ class LaneModel:
             out[f"pattern_{term}"] = worst[0]
             out[f"skew_{term}_ui"] = worst[1]
         out["each"] = {nb: every[(nb, 0.0)] for nb in NEIGHBOUR_PATTERNS}
-        out["each_skew"] = every
         return out
 
     def worst_neighbours(self, codes, bits=None) -> str:
