@@ -33,7 +33,8 @@
 * cost 10 to 18 ms.
 * Sources: the serialiser's clocks are benches/parts/ser_clocks.sp (pulse sources behind 75 ohm,
 *   the bench's phases: c2 110 ps after c1, c3 70 ps after c2); DQS_t at VDDQ and DQS_c at 0.6 VDDQ
-*   on ideal sources (static; the strobe pair's ODT draws from them); the other codes static mid
+*   on ideal sources (static; the strobe pair's ODT draws from them in read); the
+*   terminations' supplies on vddq, as a chip ties them; the other codes static mid
 *   values at rail levels: vref 64, boost 2, both trims 0, strobe 16. q_e and q_o each drive one
 *   2-fin inverter with {cwire} on its output, as in the lane.
 * Prints: slice_ron_pd_ohm, slice_ron_pu_ohm, slice_odt_ohm (ohm, pad at VDDQ/2), slice_idle_ua
@@ -99,7 +100,7 @@ Vdqst dqs_t 0 {vdd}
 Vdqsc dqs_c 0 {0.6*vdd}
 xs d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4 w0 w1 w2 w3 w4 pad
 + dqs_t dqs_c q_e q_o 0 0 0 0 0 0 hi 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
-+ odtn vdd vddq 0 0 dq_slice
++ odtn vdd vddq 0 0 vddq vddq dq_slice
 * the decisions' next stage: one small inverter each
 Nld_e_n q_e_l q_e 0 0 nmos_lvt l=20n nfin=2
 Nld_e_p q_e_l q_e vdd vdd pmos_lvt l=20n nfin=2

@@ -40,6 +40,10 @@
 //   0x15 CYC_ZQ        ro  [15:0] word clocks of the ZQ step
 //   0x16 CYC_TRAIN     ro  [15:0] word clocks of the training step
 //   0x17 CYC_TOTAL     ro  [15:0] word clocks from leaving idle to done
+//   0x18 MODE          rw  [1:0] the byte's slices' mode [0]: 0 idle, 1 write, 2 read; 3 is
+//                          taken as 0 (idle). slice_mode turns it into the slices' oe and odtn,
+//                          never both driving and terminating, with one word clock of idle
+//                          between write and read either way
 //   0x80 + 16 k, bit k (0..7):
 //     +0 VREF          rw* [6:0] vref code [70] (vref = VDDQ (70 + code) / 200)
 //     +1 TRIM_E        rw* [6:0] even slicer's trim, two's complement -64..+63, the slicer's t6:t0
@@ -88,6 +92,7 @@ module regs #(
   output logic [15:0]              trial_edge_o,
   output logic [7:0]               stop_after_o,
   output logic [1:0]               boost_o,
+  output logic [1:0]               mode_o,
   // code writes
   input  logic                     zq_busy_i,
   input  logic                     train_busy_i,
@@ -155,6 +160,7 @@ module regs #(
   localparam logic [7:0] AddrCycZq        = 8'h15;
   localparam logic [7:0] AddrCycTrain     = 8'h16;
   localparam logic [7:0] AddrCycTotal     = 8'h17;
+  localparam logic [7:0] AddrMode         = 8'h18;
 
   localparam logic [3:0] FldVref      = 4'h0;
   localparam logic [3:0] FldTrimE     = 4'h1;
@@ -182,6 +188,7 @@ module regs #(
   logic [15:0] trial_edge_q, trial_edge_d;
   logic [7:0]  stop_after_q, stop_after_d;
   logic [1:0]  boost_q, boost_d;
+  logic [1:0]  mode_q, mode_d;
   logic [31:0] rdata_q, rdata_d;
   logic        rvalid_q, rvalid_d;
 
@@ -216,6 +223,7 @@ module regs #(
     trial_edge_d    = trial_edge_q;
     stop_after_d    = stop_after_q;
     boost_d         = boost_q;
+    mode_d          = mode_q;
     if (wr && !bit_area) begin
       unique case (addr_i)
         AddrCtrl:         ctrl_d          = wdata_i[2:0];
@@ -232,6 +240,7 @@ module regs #(
         AddrTrialEdge:    trial_edge_d    = wdata_i[15:0];
         AddrStopAfter:    stop_after_d    = wdata_i[7:0];
         AddrBoost:        boost_d         = wdata_i[1:0];
+        AddrMode:         mode_d          = (wdata_i[1:0] == 2'd3) ? 2'd0 : wdata_i[1:0];
         default:          ctrl_d          = ctrl_q;
       endcase
     end
@@ -276,6 +285,7 @@ module regs #(
       AddrTrialEdge:    glb_rdata = {16'd0, trial_edge_q};
       AddrStopAfter:    glb_rdata = {24'd0, stop_after_q};
       AddrBoost:        glb_rdata = {30'd0, boost_q};
+      AddrMode:         glb_rdata = {30'd0, mode_q};
       AddrZqCode:       glb_rdata = {7'd0, zq_sel_i, 3'd0, ~zq_u_i, 3'd0, zq_w_i, 3'd0, zq_u_i};
       AddrZqStatus:     glb_rdata = {12'd0, zq_timeout_pd_i, zq_timeout_pu_i, zq_done_i,
                                      zq_busy_i, zq_steps_pd_i, zq_steps_pu_i};
@@ -330,6 +340,7 @@ module regs #(
       trial_edge_q    <= 16'd16;
       stop_after_q    <= 8'd4;
       boost_q         <= 2'd3;
+      mode_q          <= 2'd0;
       rdata_q         <= '0;
       rvalid_q        <= 1'b0;
     end else begin
@@ -347,6 +358,7 @@ module regs #(
       trial_edge_q    <= trial_edge_d;
       stop_after_q    <= stop_after_d;
       boost_q         <= boost_d;
+      mode_q          <= mode_d;
       rdata_q         <= rdata_d;
       rvalid_q        <= rvalid_d;
     end
@@ -370,5 +382,6 @@ module regs #(
   assign trial_edge_o    = trial_edge_q;
   assign stop_after_o    = stop_after_q;
   assign boost_o         = boost_q;
+  assign mode_o          = mode_q;
 
 endmodule

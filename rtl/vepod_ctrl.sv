@@ -21,10 +21,15 @@
 // (active-high), zq_un_o = ~zq_u_o (the pull-up legs' active-low code, driver and ODT), zq_sel_o
 // (0: pull-up phase, 1: pull-down phase of the comparator's sense node).
 //
+// The slices' mode: oe_o and odt_n_o, shared by the byte's eight dq_slices, from regs' MODE
+// through slice_mode (its header: never oe_o = 1 with odt_n_o = 0, one word clock of idle between
+// write and read). MODE is the register interface's alone (reset: idle); the sequence does not
+// set it.
+//
 // Register bus: regs' header and the project's register map (docs: "Vepod register map").
 // done_o and error_o: seq's header.
 //
-// Hierarchy: regs, seq, zq_cal, vref_train (the byte's training engine: one sequencer, a bank of
+// Hierarchy: regs, slice_mode, seq, zq_cal, vref_train (the byte's training engine: one sequencer, a bank of
 // each bit's state, one vref_train_bit with its run_track and edge_bisect pairs serving the bits
 // in turn, and 8 x prbs7_chk), 8 x prbs7, 8 x gear16to8. No divider; no multiply but by
 // constants.
@@ -55,6 +60,9 @@ module vepod_ctrl (
   output logic [4:0]       zq_un_o,
   output logic [4:0]       zq_w_o,
   output logic             zq_sel_o,
+  // the byte's slices' mode pins (slice_mode: never driving and terminating at once)
+  output logic             oe_o,
+  output logic             odt_n_o,
   input  logic             zq_cmp_i,
   // sequence
   output logic             done_o,
@@ -72,6 +80,7 @@ module vepod_ctrl (
   logic [15:0] pwrup_wait, zq_timeout, train_timeout, trial_vref, trial_trim, trial_strobe;
   logic [15:0] trial_edge;
   logic [7:0]  zq_settle, settle, lock_words, lock_wait, stop_after;
+  logic [1:0]  slice_mode_q;
   // code writes
   logic                we_zq_u, we_zq_w;
   logic [NumBits-1:0]  we_vref, we_trim_e, we_trim_o, we_strobe;
@@ -121,6 +130,7 @@ module vepod_ctrl (
     .trial_edge_o   (trial_edge),
     .stop_after_o   (stop_after),
     .boost_o        (boost_o),
+    .mode_o         (slice_mode_q),
     .zq_busy_i      (zq_busy),
     .train_busy_i   (train_busy),
     .we_zq_u_o      (we_zq_u),
@@ -160,6 +170,14 @@ module vepod_ctrl (
     .win_trim_i     (win_trim),
     .win_strobe_i   (win_strobe),
     .win_probe_i    (win_probe)
+  );
+
+  slice_mode u_slice_mode (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .mode_i (slice_mode_q),
+    .oe_o   (oe_o),
+    .odt_n_o(odt_n_o)
   );
 
   seq #(

@@ -62,7 +62,8 @@ def test_the_deck_holds_one_dq_slice_and_prints_the_five_figures():
 def test_dq_slice_is_a_parent_of_a_tx_and_an_rx_on_one_pad():
     ports = slice_ports()
     assert len(ports) == len(set(p.lower() for p in ports))
-    assert ports[-5:] == ["odtn", "vdd", "vddq", "vss", "vssq"] and "pad" in ports
+    assert ports[-7:] == ["odtn", "vdd", "vddq", "vss", "vssq", "vddq_tdq", "vddq_tdqs"]
+    assert "pad" in ports
     body, inside = [], False
     for l in joined(SLICE.read_text()):
         if l.lower().startswith(".subckt dq_slice"):
@@ -75,19 +76,20 @@ def test_dq_slice_is_a_parent_of_a_tx_and_an_rx_on_one_pad():
     assert all(b[0][0].lower() == "x" for b in body)
     tx, rx = sorted(body, key=lambda b: b[-1])[::-1]
     assert tx[15] == "pad" and rx[1] == "pad"                  # both halves on the one pad
-    assert rx[-4:] == ["vddq", "vddq", "odtn", "rx"]     # termination supplies on vddq, odtn last
+    assert rx[-4:] == ["vddq_tdq", "vddq_tdqs", "odtn", "rx"]   # the terminations' supplies, odtn
 
 
 STAND_IN = """
 .subckt dq_slice d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 pad dqs_t dqs_c q_e q_o vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
 + te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
++ vddq_tdq vddq_tdqs
 Rd d0 vss 1meg
 Roe oe vss 1meg
 Rodtn odtn vss 1meg
 Bpad pad vss I = {pd}*v(pad)/40*u(v(oe) - 0.35)*u(0.35 - v(d0))
 + - (v(vddq) - v(pad))/45*u(v(oe) - 0.35)*u(v(d0) - 0.35)
-+ - {odt}*(v(vddq) - v(pad))/60*u(0.35 - v(odtn)) + v(pad)/2meg
++ - {odt}*(v(vddq_tdq) - v(pad))/60*u(0.35 - v(odtn)) + v(pad)/2meg
 Rq q_e vss 1k
 Rqo q_o vss 1k
 .ends dq_slice

@@ -239,17 +239,24 @@ def test_simulate_fails_on_a_second_collapse_or_another_failure(tmp_path, outcom
     assert len(r.decks) == (2 if num is NUM and isinstance(outcomes[1], Exception) else 1)
 
 
-# --- rx's code pins: the deck's xrx line against rx's port list -------------------------------
+# --- the two slices' pins: the deck's xctl and xdram lines against dq_slice's port list --------
 
-def _rx_ports():
-    text = (ROOT / "circuits" / "rx" / "rx.sp").read_text()
-    m = re.search(r"^\.subckt rx (.*?)\n(?!\+)", text, re.M | re.S)
+def _slice_ports():
+    text = (ROOT / "circuits" / "dq_slice" / "dq_slice.sp").read_text()
+    m = re.search(r"^\.subckt dq_slice (.*?)\n(?!\+)", text, re.M | re.S)
     return m.group(1).replace("\n+", " ").split()
+
+
+def _slice_pins(deck, name):
+    line = re.search(rf"^{name} (.*) dq_slice$", deck, re.M).group(1).split()
+    ports = _slice_ports()
+    assert len(line) == len(ports)
+    return dict(zip(ports, line))
 
 
 @pytest.mark.parametrize("code,high", [(70, {1, 2, 6}), (57, {0, 3, 4, 5}), (127, set(range(7))),
                                        (0, set())])
-def test_xrx_carries_the_seven_vref_bits_on_rx_s_pins(tmp_path, code, high):
+def test_the_dram_slice_carries_the_seven_vref_bits_and_reads(tmp_path, code, high):
     st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
     st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
     st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": code, "trim_even": 3,
@@ -257,13 +264,41 @@ def test_xrx_carries_the_seven_vref_bits_on_rx_s_pins(tmp_path, code, high):
     st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
     lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
     deck = (tmp_path / "lane.sp").read_text()
-    xrx = re.search(r"^xrx (.*) rx$", deck, re.M).group(1).split()
-    ports = _rx_ports()
-    assert len(xrx) == len(ports)
-    pins = dict(zip(ports, xrx))
-    assert [pins[f"c{i}"] for i in range(7)] == ["vdd_rx" if i in high else "0" for i in range(7)]
-    assert ports[-1] == "odtn" and pins["odtn"] == "0"   # the DRAM side's DQ termination on
+    pins = _slice_pins(deck, "xdram")
+    assert [pins[f"vc{i}"] for i in range(7)] == ["vdd_rx" if i in high else "0" for i in range(7)]
+    # read: the driver off, the terminations on, on the receive die's rails and meters
+    assert pins["oe"] == "0" and pins["odtn"] == "0" and pins["pad"] == "pad_rx"
+    assert (pins["vddq"], pins["vssq"], pins["vdd"]) == ("vddq_rxl", "vssq_rx", "vdd_rx")
+    assert (pins["vddq_tdq"], pins["vddq_tdqs"]) == ("vddq_tdq", "vddq_tdqs")
+    assert (pins["q_e"], pins["q_o"]) == ("q_e", "q_o")
+    # its serialiser held still: data 0, each clock low and its complement high
+    assert [pins[f"d{k}"] for k in range(8)] == ["0"] * 8
+    assert [pins[n] for n in ("c1", "c1b", "c2", "c2b", "c3", "c3b")] == ["0", "vdd_rx"] * 3
     assert ".param strobe_code=19 vref_code=%d" % code in deck
+
+
+def test_the_controller_slice_writes_with_its_receive_half_idle(tmp_path):
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": 74, "trim_even": 3,
+                   "trim_odd": 3, "strobe": 19}
+    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
+    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
+    deck = (tmp_path / "lane.sp").read_text()
+    pins = _slice_pins(deck, "xctl")
+    # write: the driver on, the terminations off at the transmit die's VDDQ
+    assert pins["oe"] == "vdd_tx" and pins["odtn"] == "vddq_txl" and pins["pad"] == "pad_tx"
+    assert pins["vddq_tdq"] == pins["vddq_tdqs"] == pins["vddq"] == "vddq_txl"
+    assert [pins[f"d{k}"] for k in range(8)] == [f"d{k}" for k in range(8)]
+    # the pull-up code active-low (u = 15: un = 16), the pull-down as it is (w = 16)
+    assert [pins[f"un{k}"] for k in range(5)] == ["0", "0", "0", "0", "vdd_tx"]
+    assert [pins[f"w{k}"] for k in range(5)] == ["0", "0", "0", "0", "vdd_tx"]
+    # the idle receive half: static codes, the strobe pads apart at rail levels, outputs unused
+    assert (pins["dqs_t"], pins["dqs_c"]) == ("vdd_tx", "0")
+    assert all(pins[n] == "0" for n in pins if n[:2] in ("vc", "te", "to") or n[:1] in "bs"
+               and n[1:].isdigit())
+    assert pins["q_e"] not in ("q_e", "q_o") and pins["q_o"] not in ("q_e", "q_o")
+    assert len(re.findall(r" dq_slice$", deck, re.M)) == 2
 
 
 def test_a_vref_code_beyond_seven_bits_fails(tmp_path):

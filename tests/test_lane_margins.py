@@ -37,10 +37,10 @@ PRE, NCMP, TAIL = 16, 64, 32
 # levels at the bit's centre: the even slicer's bits (even n) and the odd one's (odd n)
 E1, E0, O1, O0 = 0.10, -0.14, 0.20, -0.08
 WORST_E1 = 0.06          # one compared even '1', lower than the others
-VECS = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
-        "v(xrx.on)", "v(pad_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)", "v(vddq_brd)", "v(vdd_txs)",
+VECS = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xdram.xrx.clk_e)", "v(xdram.xrx.clk_o)", "v(xdram.xrx.op)",
+        "v(xdram.xrx.on)", "v(pad_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)", "v(vddq_brd)", "v(vdd_txs)",
         "v(vdd_rxs)", "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)", "i(Vmq_tdq)",
-        "i(Vmq_tdqs)", "v(vddq_tx)", "v(vssq_tx)", "v(vddq_rx)", "v(vssq_rx)", "v(xrx.vref)"] \
+        "i(Vmq_tdqs)", "v(vddq_tx)", "v(vssq_tx)", "v(vddq_rx)", "v(vssq_rx)", "v(xdram.xrx.vref)"] \
     + [f"v(nb{k}_tx)" for k in range(1, 8)]
 
 
@@ -91,13 +91,13 @@ def synthetic_lane(run, odd_late=0.0):
     w["v(c3)"] = square(t, 0.3e-9, 2 * UI)
     w["v(pad_tx)"] = np.interp(t, bt, [VDD * (x > 0) for x in bv])
     w["v(q_e)"], w["v(q_o)"] = q["e"], q["o"]
-    w["v(xrx.clk_e)"], w["v(xrx.clk_o)"] = clk_e, clk_o
-    w["v(xrx.op)"], w["v(xrx.on)"] = 0.45 + vd / 2, 0.45 - vd / 2
+    w["v(xdram.xrx.clk_e)"], w["v(xdram.xrx.clk_o)"] = clk_e, clk_o
+    w["v(xdram.xrx.op)"], w["v(xdram.xrx.on)"] = 0.45 + vd / 2, 0.45 - vd / 2
     for v in ("v(vddq_brd)", "v(vdd_txs)", "v(vdd_rxs)", "v(vddq_tx)", "v(vddq_rx)"):
         w[v] = np.full_like(t, VDD)
     for i in ("i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)", "i(Vmq_tdq)", "i(Vmq_tdqs)"):
         w[i] = np.full_like(t, 1e-3)
-    w["v(xrx.vref)"] = np.full_like(t, 0.49)
+    w["v(xdram.xrx.vref)"] = np.full_like(t, 0.49)
     for k in range(1, 8):
         w[f"v(nb{k}_tx)"] = square(t, 0.2e-9 + k * 5e-12, 2 * UI)
     cols = np.column_stack([t] + [w[v] for v in VECS])

@@ -155,7 +155,7 @@ UI = 78.125e-12
 DELAY = 0.8e-9        # from a bit's grid time to its level at the CTLE output (its start)
 EDGE = 20e-12
 A1, A0 = 0.06, -0.10  # the sampled `one` bit's level, the sampled `zero` bit's
-VECS = ["v(c3)", "v(xrx.op)", "v(xrx.on)", "v(vdd_rxs)"] + [f"v(nb{k}_tx)" for k in range(1, 8)]
+VECS = ["v(c3)", "v(xdram.xrx.op)", "v(xdram.xrx.on)", "v(vdd_rxs)"] + [f"v(nb{k}_tx)" for k in range(1, 8)]
 
 
 def _settings():
@@ -181,7 +181,7 @@ def _synthetic(run, cases, marks, bits, st, nb_switch=False):
         bv += [lv[n - 1], lv[n]]
     vd = np.interp(t, bt, bv)
     w = {"time": t, "v(c3)": 0.35 + 0.35 * np.sign(np.sin(np.pi * t / UI + 0.1)),
-         "v(xrx.op)": 0.45 + vd / 2, "v(xrx.on)": 0.45 - vd / 2, "v(vdd_rxs)": np.full(t.size, 0.7)}
+         "v(xdram.xrx.op)": 0.45 + vd / 2, "v(xdram.xrx.on)": 0.45 - vd / 2, "v(vdd_rxs)": np.full(t.size, 0.7)}
     for k in range(1, 8):
         w[f"v(nb{k}_tx)"] = (0.49 + 0.21 * np.sign(np.sin(np.pi * t / UI + k))) if nb_switch \
             else 0.28 + 1e-3 * np.sin(2 * np.pi * t / 40e-12)

@@ -8,9 +8,11 @@ to done around that model (ZQ calibration and the training of all 8 bits), and t
 and ZQ block checked at the codes found; its figures are printed with the prefix blocks_. Then the
 lane deck at bit 0's codes (bit 0 is the lane's bit): the RTL (prbs7 into gear16to8, run in
 Icarus) gives the serialiser's 8 inputs, which enter ser8 through a real source resistance with
-real edges; the controller's tx (ser8 and the driver) drives the channel (package, 50 mm trace,
-package, pads); the DRAM instance's rx (ODT, vref DAC, bias, CTLE, two slicers, the DQS receiver
-and the delay line) receives it. DQS_t and DQS_c come from two 40 ohm bench drivers over matched
+real edges. Each end of the lane is a whole dq_slice (tx and rx on one pad): the controller's
+slice writes, its tx (ser8 and the driver) driving the channel (package, 50 mm trace, package,
+pads) with its receive half idle on the same pad (terminations off); the DRAM's slice reads, its
+rx (ODT, vref DAC, bias, CTLE, two slicers, the DQS receiver and the delay line) receiving it
+with its transmit half off on the same pad (docs/notes/lane-slice-both-ends.md). DQS_t and DQS_c come from two 40 ohm bench drivers over matched
 channels; seven neighbour bench drivers switch through the shared package supplies in one of the
 neighbours' patterns (vepod/model/settings.py's NEIGHBOUR_PATTERNS, neighbour_streams): their
 own PRBS7 phases (phases), DQ's own sent bits (in_phase: all eight lines moving together), or
@@ -59,9 +61,9 @@ lane_cpu_s_per_bit a simulated bit, lane_cpu_s_per_compared_bit, and the transie
 accepted and rejected time points), and more figures that no row judges.
 Slicer margins (printed beside the eye; no row judges them): for the even slicer (e) and the odd
 one (o), each at its own sampling instants, its clock's rising 50 % crossings at its clock pin
-(v(xrx.clk_e), v(xrx.clk_o)) plus the block figures' slicer_aperture_s, over the compared bits
+(v(xdram.xrx.clk_e), v(xdram.xrx.clk_o)) plus the block figures' slicer_aperture_s, over the compared bits
 (the decision edge of the first compared bit and the ones after it, in turn, as the decisions are
-compared), its input vd = v(xrx.op) - v(xrx.on) (the CTLE's differential output) against its
+compared), its input vd = v(xdram.xrx.op) - v(xdram.xrx.on) (the CTLE's differential output) against its
 threshold, the block figures' slicer_trip_v at its trim (printed as slicer_thr_e_mv,
 slicer_thr_o_mv):
     margin_S_one_mv  = lowest vd of the slicer's compared '1' bits  - threshold    (mV)
@@ -140,7 +142,9 @@ SETTINGS = ROOT / "benches" / "lane" / "lane.toml"
 RTL = ["rtl/prbs7.sv", "rtl/gear16to8.sv", "benches/lane/stim_tb.sv"]
 # Parents, included by the deck in this order (signoff's netlist holds the leaves only).
 PARENTS = ["circuits/tx/ser8.sp", "circuits/tx/driver.sp", "circuits/tx/tx.sp",
-           "circuits/rx/dly_line.sp", "circuits/rx/rx.sp"]
+           "circuits/rx/dly_line.sp", "circuits/rx/rx.sp", "circuits/dq_slice/dq_slice.sp"]
+# the DRAM slice's receive half, whose nodes the measurements read
+RX = "xdram.xrx"
 PARTS = ["benches/parts/channel.sp", "benches/parts/pkg_supply.sp",
          "benches/parts/bench_drv.sp", "benches/parts/ser_clocks.sp"]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -392,22 +396,38 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
     w = code_bits(codes["zq_pd"], 5, "zq_pd")
     utx = " ".join(rail(x, "vdd_tx", "0") for x in un)
     wtx = " ".join(rail(x, "vdd_tx", "0") for x in w)
-    L.append("xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad_tx vdd_tx "
-             f"{utx} {wtx} vdd_tx vddq_txl 0 vssq_tx tx")
-    L.append("xch pad_tx pad_rx channel")
-
+    # The two ends of the lane are each a whole dq_slice (circuits/dq_slice/dq_slice.sp: tx and rx
+    # on one pad), in the write's two modes (docs/notes/lane-slice-both-ends.md):
+    # - the controller's slice (xctl) writes: oe high, odtn at its VDDQ (its DQ and strobe
+    #   terminations off); its receive half sits idle on the pad it drives, at static codes (vref,
+    #   boost, trims and strobe 0), its strobe pads held apart at rail levels (dqs_t at vdd, dqs_c
+    #   at 0: gates only, with the strobe termination off), so dqs_rx, the delay line and the
+    #   slicers hold still; its decisions drive nothing
+    # - the DRAM's slice (xdram) reads: oe low (tx's twelve driver legs off), odtn = 0 (its DQ and
+    #   strobe terminations on, 60 ohm to VDDQ); its serialiser's inputs and clocks held static
+    #   (data 0, each clock low and its complement high)
+    # Each slice's supplies are the ones its half had alone: the controller's on the transmit
+    # die's rails (its terminations' supplies on that die's VDDQ, behind the same ammeter), the
+    # DRAM's on the receive die's, its terminations' supplies through ammeters of their own so
+    # that the energy can be split by part.
     urx = " ".join(rail(x, "vdd_rx", "0") for x in un)
+    wrx = " ".join(rail(x, "vdd_rx", "0") for x in w)
     c = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["vref"], 7, "vref"))
     b = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["boost"], 2, "boost"))
     te = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_even"], "trim_even"))
     to = " ".join(rail(x, "vdd_rx", "0") for x in trim_bits(codes["trim_odd"], "trim_odd"))
     s = " ".join(rail(x, "vdd_rx", "0") for x in code_bits(codes["strobe"], 5, "strobe"))
+    idle_codes = " ".join(["0"] * (7 + 2 + 7 + 7 + 5))
+    L.append("xctl d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b vdd_tx "
+             f"{utx} {wtx} pad_tx vdd_tx 0 q_e_ctl q_o_ctl {idle_codes} vddq_txl "
+             "vdd_tx vddq_txl 0 vssq_tx vddq_txl vddq_txl dq_slice")
+    L.append("xch pad_tx pad_rx channel")
     # rx's termination legs have supply ports of their own (DQ's, and the strobe pair's), each fed
-    # from the receive die's VDDQ through an ammeter, so that the energy can be split by part
+    # from the receive die's VDDQ through an ammeter
     L += ["Vmq_tdq vddq_rx vddq_tdq 0", "Vmq_tdqs vddq_rx vddq_tdqs 0"]
-    # odtn = 0: the DRAM side only receives here, so its DQ termination is always on
-    L.append(f"xrx pad_rx dqs_t_rx dqs_c_rx q_e q_o {urx} {c} {b} {te} {to} {s} "
-             "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs 0 rx")
+    L.append("xdram 0 0 0 0 0 0 0 0 0 vdd_rx 0 vdd_rx 0 vdd_rx 0 "
+             f"{urx} {wrx} pad_rx dqs_t_rx dqs_c_rx q_e q_o {c} {b} {te} {to} {s} 0 "
+             "vdd_rx vddq_rxl 0 vssq_rx vddq_tdq vddq_tdqs dq_slice")
     # The slicers' next stage: one small inverter each (the deserialiser is not built), its
     # output a local net with the wire capacitance {cwire} that every local net of the cells
     # carries. Left with its devices' own capacitance alone, that output switched in under a
@@ -459,10 +479,10 @@ def write_deck(run, header, netlist, st, bytes_in, behavioural, t_stop, vdd, nei
         L.append(f"xchn{k} nb{k}_tx nb{k}_rx {st['parts']['neighbour_channel']}")
         L.append(f"Rodt{k} nb{k}_rx vddq_rx 60")
 
-    vecs = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xrx.clk_e)", "v(xrx.clk_o)", "v(xrx.op)",
-            "v(xrx.on)", "v(pad_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)", "v(vddq_brd)", "v(vdd_txs)",
+    vecs = ["v(c3)", "v(pad_tx)", "v(q_e)", "v(q_o)", "v(xdram.xrx.clk_e)", "v(xdram.xrx.clk_o)", "v(xdram.xrx.op)",
+            "v(xdram.xrx.on)", "v(pad_rx)", "v(dqs_t_rx)", "v(dqs_c_rx)", "v(vddq_brd)", "v(vdd_txs)",
             "v(vdd_rxs)", "i(Vmv_tx)", "i(Vmv_rx)", "i(Vmq_tx)", "i(Vmq_rx)", "i(Vmq_tdq)",
-            "i(Vmq_tdqs)", "v(vddq_tx)", "v(vssq_tx)", "v(vddq_rx)", "v(vssq_rx)", "v(xrx.vref)"]
+            "i(Vmq_tdqs)", "v(vddq_tx)", "v(vssq_tx)", "v(vddq_rx)", "v(vssq_rx)", "v(xdram.xrx.vref)"]
     vecs += [f"v(nb{k}_tx)" for k in range(1, N_NEIGHBOURS + 1)]
     step = st["run"]["step_ps"] * 1e-12
     tmax = st["run"].get("max_step_ps", st["run"]["step_ps"]) * 1e-12
@@ -656,8 +676,8 @@ def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
 
     # decisions: each slicer read half a clock period after its clock's rising edge
     t0 = rn["settle_ps"] * 1e-12
-    rise_e = M.crossings(t, w["v(xrx.clk_e)"], half, "rise")
-    rise_o = M.crossings(t, w["v(xrx.clk_o)"], half, "rise")
+    rise_e = M.crossings(t, w["v(xdram.xrx.clk_e)"], half, "rise")
+    rise_o = M.crossings(t, w["v(xdram.xrx.clk_o)"], half, "rise")
     rise_e = rise_e[(rise_e > t0) & (rise_e + period < t[-1])]
     rise_o = rise_o[(rise_o > t0) & (rise_o + period < t[-1])]
     q_e = M.sample_at(t, w["v(q_e)"], rise_e + period / 2, half)
@@ -689,7 +709,7 @@ def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
 
     # CTLE output eye over the compared bits, labelled by the sent bits; the search spans two UI
     # either side of the sampling edges
-    vd = w["v(xrx.op)"] - w["v(xrx.on)"]
+    vd = w["v(xdram.xrx.op)"] - w["v(xdram.xrx.on)"]
     n_phase = 64
     t_ref = t_cmp0 - 2 * ui
     tu = np.arange(t_ref - ui, t_ref + (ncmp + 6) * ui, ui / n_phase)
@@ -701,11 +721,13 @@ def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
     margins = {} if slicers is None else \
         lane_margins(t, vd, rise_e, rise_o, t_cmp0, prbs[pre:pre + ncmp], slicers)
 
-    # energy from vdd and vddq into this lane's tx and rx over the compared window (the ammeters
+    # energy from vdd and vddq into this lane's two slices over the compared window (the ammeters
     # read current into the lane; each supply's energy is its own voltage times that current),
-    # by part: tx from vdd (serialiser, pre-drivers), the DQ driver's legs from the transmit die's
-    # vddq, the DQ ODT and the strobe pair's ODT from the receive die's vddq, rx from vdd with
-    # vref_dac (rx's own vddq port); the parts add up to the whole
+    # by part: the controller's slice from vdd (serialiser, pre-drivers, and its idle receive
+    # half's core: bias, CTLE, slicers, strobe path) and from vddq (the DQ driver's legs, its idle
+    # receive half's vref_dac, its terminations' legs off), the DQ ODT and the strobe pair's ODT
+    # from the receive die's vddq, the DRAM's slice from vdd and vddq besides them (rx's core with
+    # vref_dac, and its transmit half off); the parts add up to the whole
     def part(v, i):
         return M.energy(t, w[v], w[i], t_cmp0, t_cmp1)
     e_drv_vdd = part("v(vdd_txs)", "i(Vmv_tx)")
@@ -725,7 +747,7 @@ def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
         "bounce_tx_vddq_mv": bounce_mv("v(vddq_tx)", "v(vddq_brd)"),
         "bounce_rx_vddq_mv": bounce_mv("v(vddq_rx)", "v(vddq_brd)"),
         "bounce_rx_vssq_mv": bounce_mv("v(vssq_rx)"),
-        "vref_pp_mv": R.peak_to_peak(t, w["v(xrx.vref)"], t_cmp0, t_cmp1) * 1e3,
+        "vref_pp_mv": R.peak_to_peak(t, w["v(xdram.xrx.vref)"], t_cmp0, t_cmp1) * 1e3,
     }
 
     # the even/odd skew over the compared window: each clk_o rising edge less the clk_e rising
@@ -762,11 +784,11 @@ def measure(run, st, sent, t_stop, vecs, slicers=None, neighbours=None):
         "energy_pj_per_bit": M.per_bit(e_vdd + e_vddq, ncmp) * 1e12,
         "energy_vdd_pj_per_bit": M.per_bit(e_vdd, ncmp) * 1e12,
         "energy_vddq_pj_per_bit": M.per_bit(e_vddq, ncmp) * 1e12,
-        "energy_drv_vdd_pj_per_bit": M.per_bit(e_drv_vdd, ncmp) * 1e12,
-        "energy_drv_vddq_pj_per_bit": M.per_bit(e_drv_vddq, ncmp) * 1e12,
+        "energy_ctl_vdd_pj_per_bit": M.per_bit(e_drv_vdd, ncmp) * 1e12,
+        "energy_ctl_vddq_pj_per_bit": M.per_bit(e_drv_vddq, ncmp) * 1e12,
         "energy_term_dq_pj_per_bit": M.per_bit(e_term_dq, ncmp) * 1e12,
         "energy_term_dqs_pj_per_bit": M.per_bit(e_term_dqs, ncmp) * 1e12,
-        "energy_rx_core_pj_per_bit": M.per_bit(e_rx_vdd + e_rx_vddq, ncmp) * 1e12,
+        "energy_dram_core_pj_per_bit": M.per_bit(e_rx_vdd + e_rx_vddq, ncmp) * 1e12,
         **bounces,
         "latency_decisions": lat,
         "ctle_eye_phase_ui": e.lag + e.phase - 2.0,
@@ -822,7 +844,7 @@ def pattern_cases(path, corner, codes):
 def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
     """The --patterns mode's figures from lane.dat: rate_gbps, aggressors (over the patterns'
     span; 0 with the neighbours held high), and for each case the opening of its `one` and `zero`
-    patterns at the CTLE output, vd = v(xrx.op) - v(xrx.on), at phases after each sampled bit's
+    patterns at the CTLE output, vd = v(xdram.xrx.op) - v(xdram.xrx.on), at phases after each sampled bit's
     grid time t_grid(n) = data_change + dq_launch + n ui (vepod/measure/pattern.py: PATTERN_SPAN_UI
     around the model's phase, PATTERN_PER_UI a UI). Returns (figures, [PatternOpening a case])."""
     tm = st["timing"]
@@ -834,7 +856,7 @@ def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
     period = M.period(t, w["v(c3)"], vdd / 2)
     ui = tm["ui_ps"] * 1e-12
     t_grid0 = st["clock"]["data_change_s"] + st["clock"]["dq_launch_s"]
-    vd = w["v(xrx.op)"] - w["v(xrx.on)"]
+    vd = w["v(xdram.xrx.op)"] - w["v(xdram.xrx.on)"]
     openings = []
     for ci in range(n_cases):
         got = {m.kind: m for m in marks if m.case == ci}
@@ -908,7 +930,7 @@ def slicer_thresholds(fg, codes):
 
 def lane_margins(t, vd, rise_e, rise_o, t_cmp0, compared, slicers):
     """Each slicer's sampling margin (the module's text; vepod/measure/margin.py) from the lane's
-    waveforms: vd = v(xrx.op) - v(xrx.on), each slicer sampling at its clock pin's rising 50 %
+    waveforms: vd = v(xdram.xrx.op) - v(xdram.xrx.on), each slicer sampling at its clock pin's rising 50 %
     crossings (rise_e of clk_e, rise_o of clk_o) plus the aperture, the edge at t_cmp0 (the
     first compared decision's) taking the first compared bit; the threshold of each at its trim.
     Returns the printed figures (mV): margin_{e,o}_{one,zero}_mv, centre_err_{e,o}_mv and

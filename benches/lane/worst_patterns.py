@@ -189,7 +189,7 @@ def report(rows, date, commit, dirty, failed=()):
          "lead of at least 264 bits of its initial bit (the worst case's memory of 256 UI and a "
          "byte), "
          "the neighbours held high and DQS running, and measures y1 - y0 at the CTLE output "
-         "(v(xrx.op) - v(xrx.on)) at phases in ui/64 steps over 1 UI around tau_s (the sampled "
+         "(v(xdram.xrx.op) - v(xdram.xrx.on)) at phases in ui/64 steps over 1 UI around tau_s (the sampled "
          "bit's own UI) after each sampled bit's grid time. No bit errors are counted in this "
          "mode.",
          "",

@@ -38,6 +38,11 @@ Cases:
                  status code name it, the other 7 train and run error-free
 - train_timeout: a training time-out shorter than the training: halt with its status code, every
                  bit stopped, within the time-out
+- slice_mode:    the slices' mode pins (oe_o, odt_n_o) from MODE: its reset (idle), every change
+                 between idle, write, read and the reserved 3 (each from each), the pins sampled at
+                 every word clock: never oe_o = 1 with odt_n_o = 0, a write's oe_o up two clocks
+                 after the write is taken at most, one clock at least of both off between write
+                 and read either way, MODE read back (3 as 0)
 Figures that the command bench prints are written to $VEPOD_LOGIC_OUT (JSON), one file a case.
 """
 from __future__ import annotations
@@ -54,12 +59,13 @@ for p in (ROOT, ROOT / "tests", HERE):
         sys.path.insert(0, str(p))
 
 import cocotb  # noqa: E402
+from cocotb.triggers import RisingEdge  # noqa: E402
 import numpy as np  # noqa: E402
 
 import refs  # noqa: E402
 from models import HeldBit, ShiftedZq, with_input_offsets  # noqa: E402
 from models import make_model as _make_model  # noqa: E402
-from tb import (BIT_STATUS, BITS, BOOST, CMD, CTRL, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN,  # noqa: E402
+from tb import (BIT_STATUS, BITS, BOOST, CMD, CTRL, CYC_PWRUP, CYC_TOTAL, CYC_TRAIN, MODE,  # noqa: E402
                 CYC_ZQ, ERR_E, ERR_O, LOCK_WORDS, MISSION_WORDS, PWRUP_WAIT, N_BITS, SETTINGS_RESET, SETTINGS_WIDTH,
                 STATUS, STROBE, TB, TRAIN_TIMEOUT, TRIM_E, TRIM_O, VREF, VREF_RESET, WIN_PROBE,
                 WIN_STROBE, WIN_TRIM, WIN_VREF, ZQ_CODE, ZQ_STATUS, ZQ_TIMEOUT, bit_addr)
@@ -203,7 +209,7 @@ async def registers(dut):
         got = await tb.read(a)
         check(got == before, f"read-only reg 0x{a:02x} changed by a write: {before} -> {got}",
               errors)
-    for a in (CMD, 0x18, 0x3F, 0x7F, bit_addr(0, 11), bit_addr(7, 15)):
+    for a in (CMD, 0x19, 0x3F, 0x7F, bit_addr(0, 11), bit_addr(7, 15)):
         got = await tb.read(a)
         check(got == 0, f"reg 0x{a:02x} (command or hole) reads {got}, not 0", errors)
     # while training runs, code writes are refused
@@ -625,4 +631,58 @@ async def offset_bits(dut):
                            {str(k): v for k, v in premise.items()}, "bits": res,
                            "model": refs_out, "mission_words": n, "mission_errors": errs,
                            "trained": sum(1 for r in res if r["result"] == 2)})
+    finish(dut, errors)
+
+
+# ------------------------------------------------------------------------------------------------
+@cocotb.test()
+async def slice_mode(dut):
+    """The slices' mode pins from MODE (slice_mode's header): never driving and terminating at
+    once, break before make, read back."""
+    errors = []
+    tb = TB(dut, make_model())
+    await tb.start()
+    await tb.write(CTRL, 0)                 # the sequence stopped: MODE is the bus's alone
+    pins = []                               # (oe_o, odt_n_o) at every word clock's rising edge
+
+    async def sample(n):
+        for _ in range(n):
+            await RisingEdge(dut.clk_i)
+            pins.append((int(dut.oe_o.value), int(dut.odt_n_o.value)))
+
+    async def set_mode(m):
+        """Write MODE (taken at a rising edge), then sample 6 word clocks; returns the pins from
+        the edge after the one that took the write."""
+        await tb.write(m_addr, m)
+        start = len(pins)
+        await sample(6)
+        return pins[start:]
+
+    m_addr = MODE
+    got = await tb.read(MODE)
+    check(got == 0, f"MODE reset value {got}, not 0 (idle)", errors)
+    await sample(1)
+    check(pins[-1] == (0, 1), f"pins after reset {pins[-1]}, not idle (oe 0, odt_n 1)", errors)
+    state = {0: (0, 1), 1: (1, 1), 2: (0, 0), 3: (0, 1)}
+    for a in (0, 1, 2, 3):
+        for b in (0, 1, 2, 3):
+            if a == b:
+                continue
+            await set_mode(a)
+            seq = await set_mode(b)
+            back = await tb.read(MODE)
+            check(back == (0 if b == 3 else b), f"MODE: wrote {b}, read {back}", errors)
+            check(seq[-1] == state[b], f"{a} -> {b}: pins settle at {seq[-1]}, not {state[b]}",
+                  errors)
+            if b == 1:
+                k = next((i for i, p in enumerate(seq) if p[0] == 1), None)
+                check(k is not None and k <= 2, f"{a} -> 1: oe_o up {k} clocks late", errors)
+            if {a, b} == {1, 2}:
+                check((0, 1) in seq, f"{a} -> {b}: no clock with both off: {seq}", errors)
+    await tb.write(MODE, 1)
+    await tb.write(MODE, 2)                 # one clock apart: write, then read at once
+    await sample(4)
+    bad = [p for p in pins if p == (1, 0)]
+    check(not bad, f"oe_o = 1 with odt_n_o = 0 at {len(bad)} of {len(pins)} clocks", errors)
+    check(len(pins) > 60, f"only {len(pins)} clocks sampled", errors)
     finish(dut, errors)

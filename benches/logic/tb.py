@@ -41,6 +41,7 @@ TRIAL_VREF, TRIAL_TRIM, TRIAL_STROBE, TRIAL_EDGE = 0x0B, 0x0C, 0x0D, 0x0E
 STOP_AFTER, BOOST = 0x0F, 0x10
 ZQ_CODE, ZQ_STATUS, MISSION_WORDS = 0x11, 0x12, 0x13
 CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL = 0x14, 0x15, 0x16, 0x17
+MODE = 0x18                    # the slices' mode: 0 idle, 1 write, 2 read (3 taken as 0)
 VREF, TRIM_E, TRIM_O, STROBE, BIT_STATUS, ERR_E, ERR_O = 0, 1, 2, 3, 4, 5, 6
 WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE = 7, 8, 9, 10
 VREF_BITS = 7                  # the vref DAC's code: 0..127, vref = VDDQ (70 + code)/200

@@ -7,21 +7,25 @@
 *        dqs_t dqs_c (in, the strobe pair's pads), q_e q_o (out, even and odd decisions, CMOS on
 *        vdd), vc0..vc6 (in, vref code, rx's c0..c6), b0 b1 (in, CTLE boost code), te0..te6
 *        to0..to6 (in, even and odd slicer trims, two's complement, t6 the sign), s0..s4 (in, strobe delay code),
-*        odtn (in, DQ termination enable, static, active-low), vdd vss (core), vddq vssq (I/O)
+*        odtn (in, the DQ and strobe terminations' enable, static, active-low), vdd vss (core),
+*        vddq vssq (I/O), vddq_tdq vddq_tdqs (in, the supplies of the DQ pad's four ODT legs and of
+*        the strobe pair's eight: a chip ties both to vddq)
 * Port names: rx's vref code c0..c6 enters as vc0..vc6, since tx's clock ports c1, c2 and c3 hold
 *   those names (ngspice's names are one name space; the positions are the ones of the blocks
-*   page's order: tx's inputs, the pad, rx's pins, odtn, the supplies).
+*   page's order: tx's inputs, the pad, rx's pins, odtn, the supplies, the terminations'
+*   supplies last).
 * Modes (oe and odtn static, as a register holds them):
 *   write  oe = 1, odtn = VDDQ: the driver drives the pad (40 ohm each way at the calibrated
-*          codes), the slice's own termination off
-*   read   oe = 0, odtn = 0: the four ODT legs terminate the pad (60 ohm to VDDQ), the driver's
-*          twelve legs off; rx decides on the pad
-*   idle   oe = 0, odtn = VDDQ: every leg on the pad off, the pad high-impedance
+*          codes), the slice's own terminations off (the DQ pad's and the strobe pair's)
+*   read   oe = 0, odtn = 0: the four ODT legs terminate the pad (60 ohm to VDDQ), the strobe
+*          pair's eight its two pads, the driver's twelve legs off; rx decides on the pad
+*   idle   oe = 0, odtn = VDDQ: every leg on the pads off, the pads high-impedance
 *   oe = 1 with odtn = 0 is not a mode: the driver would fight its own 60 ohm to VDDQ.
 * Holds: tx (ser8 and the driver, whose own odt input tx ties to vss) and rx (the DQ ODT, the
 *   strobe pair's ODT, vref_dac, bias, CTLE, two slicers, dqs_rx, dly_line), both on pad.
-*   rx's termination supplies vddq_tdq and vddq_tdqs join vddq here, as rx's header says a chip
-*   does (the lane keeps them apart only to meter them). The pull-up ZQ code un0..un4 reaches
+*   rx's termination supplies vddq_tdq and vddq_tdqs are ports of the slice, as they are of rx:
+*   a chip joins them to vddq, as rx's header says; the lane keeps them apart only to meter the
+*   terminations' energy apart from the rest of the slice's. The pull-up ZQ code un0..un4 reaches
 *   both halves: the driver's pull-up legs and the ODT legs are the same drv_pu_leg at the same
 *   code, so one calibration sets both (40 ohm for six, 60 ohm for four).
 * Why the termination is rx's and not the driver's odt mode: rx's four legs with their enable
@@ -45,9 +49,10 @@
 .subckt dq_slice d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 pad dqs_t dqs_c q_e q_o vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
 + te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 odtn vdd vddq vss vssq
++ vddq_tdq vddq_tdqs
 xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad oe un0 un1 un2 un3 un4
 + w0 w1 w2 w3 w4 vdd vddq vss vssq tx
 xrx pad dqs_t dqs_c q_e q_o un0 un1 un2 un3 un4 vc0 vc1 vc2 vc3 vc4 vc5 vc6 b0 b1
-+ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq vddq
-+ odtn rx
++ te0 te1 te2 te3 te4 te5 te6 to0 to1 to2 to3 to4 to5 to6 s0 s1 s2 s3 s4 vdd vddq vss vssq vddq_tdq
++ vddq_tdqs odtn rx
 .ends dq_slice

@@ -5,8 +5,9 @@
 *        te0..te6 to0..to6 (in, even and odd slicer trim, two's complement, t6 the sign), s0..s4 (in, strobe delay
 *        code), vdd vss (core), vddq vssq (I/O rails of the receiving die: vddq feeds vref_dac),
 *        vddq_tdq (in, supply of the DQ pad's four ODT legs), vddq_tdqs (in, supply of the strobe
-*        pair's eight ODT legs), odtn (in, DQ termination enable, static, active-low, rail levels:
-*        odtn = 0 holds the four DQ ODT legs on, 60 ohm to VDDQ; odtn at VDDQ turns them off)
+*        pair's eight ODT legs), odtn (in, the DQ and strobe terminations' enable, static,
+*        active-low, rail levels: odtn = 0 holds the four DQ ODT legs on, 60 ohm to VDDQ, and the
+*        strobe pair's eight, 60 ohm on each pad; odtn at VDDQ turns all twelve off)
 * Port changes from docs/blocks.md (pad dqs q_e q_o ... vdd vddq vss vssq):
 *   dqs became the pair dqs_t dqs_c (the specification's blocks page has the pair): dqs_rx reads
 *   DQS_t against DQS_c, and vref no longer reaches it. Against vref, each mV of the single-ended
@@ -24,9 +25,15 @@
 *   lane's DRAM side), odtn = 0 keeps the former always-on 60 ohm. dq_slice joins this block and
 *   tx on one pad: there a termination always on would load the slice's own driver with 60 ohm to
 *   VDDQ while it transmits, so the slice turns it off (odtn at VDDQ) in write and idle. The
-*   strobe pair's ODT legs stay on (g at vssq): the strobe pads are inputs here in every mode.
+*   strobe pair's ODT legs take the same odtn: a slice that writes sends the strobe as well (its
+*   byte's strobe transmitter drives those pads), and a termination left on would load that
+*   transmitter with 60 ohm to VDDQ on each pad; in idle the strobe pads are off too. With g at
+*   vssq (on in every mode) the controller's slice in the lane, whose receive half sits idle
+*   while it writes, would have drawn 11.7 mA from VDDQ on a strobe pad held low, or left dqs_rx
+*   at balance with both pads held at VDDQ (docs/notes/lane-slice-both-ends.md). odtn now reaches
+*   twelve 280-fin gates, 3360 fins.
 * Holds: the DQ ODT (four drv_pu_leg, on while odtn = 0: 4 x 240 = 60 ohm to VDDQ), the strobe
-*   pair's ODT (four more on each of dqs_t and dqs_c, always on), vref_dac (resistor string on
+*   pair's ODT (four more on each of dqs_t and dqs_c, on while odtn = 0), vref_dac (resistor string on
 *   this die's VDDQ), bias (constant-gm, start-up), the CTLE (pad against vref, boost b1:b0),
 *   two slicers on the CTLE output (even on clk_e, odd on clk_o, each with its own trim), dqs_rx
 *   (DQS_t against DQS_c) and dly_line (the strobe delay, code s).
@@ -37,7 +44,7 @@
 *   in the eye and removes its offset in the same step.
 * A parent: instances of leaf blocks and parents only. Every net here is a leaf's output, which
 *   carries {cwire} in that leaf.
-* The DQ ODT legs take their data gate g from odtn; the strobe pair's hold theirs at vssq (on).
+* The DQ ODT legs and the strobe pair's take their data gate g from odtn: one mode for the pads.
 * Figures: the lane's (schematic; benches/lane/lane.py at tt, ss and ff on the codes the logic
 *   found) are in the README, "Results", from the CI run of commit 41a9de3 (2026-12-21, started
 *   09:10:18 UTC), whose netlist is this one (the 7-bit vref_dac, the CTLE's tails over their
@@ -56,14 +63,15 @@ xodt2 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
 xodt3 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
 xodt4 pad odtn un0 un1 un2 un3 un4 vddq_tdq drv_pu_leg
 * strobe pair's ODT: 60 ohm to VDDQ on each of dqs_t and dqs_c (their own supply port)
-xodst1 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodst2 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodst3 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodst4 dqs_t vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodsc1 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodsc2 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodsc3 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
-xodsc4 dqs_c vssq un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+* while odtn = 0, as the DQ pad's
+xodst1 dqs_t odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst2 dqs_t odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst3 dqs_t odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodst4 dqs_t odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc1 dqs_c odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc2 dqs_c odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc3 dqs_c odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
+xodsc4 dqs_c odtn un0 un1 un2 un3 un4 vddq_tdqs drv_pu_leg
 * reference, bias, equaliser
 xvref vref c0 c1 c2 c3 c4 c5 c6 vddq vssq vref_dac
 xbias vbn vdd vss bias

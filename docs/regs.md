@@ -51,6 +51,7 @@ codes between runs.
 | 0x15 | CYC_ZQ | ro | [15:0] word clocks of the ZQ step |
 | 0x16 | CYC_TRAIN | ro | [15:0] word clocks of the training step |
 | 0x17 | CYC_TOTAL | ro | [15:0] word clocks from leaving idle to done |
+| 0x18 | MODE | rw | [1:0] the byte's slices' mode [0]: 0 idle, 1 write, 2 read (3 is taken as 0). rtl/slice_mode.sv turns it into the slices' oe and odtn pins (vepod_ctrl's oe_o and odt_n_o), never oe = 1 with odtn = 0, and one word clock with both off between write and read either way (the logic bench's slice_mode case) |
 
 The reset values' reasons: run = 1 starts the sequence by itself after reset. BOOST 3 is the code
 whose boost at 6.4 GHz is nearest the channel's 7.26 dB loss (not trained). ZQ codes start at
