@@ -78,7 +78,7 @@ def test_a_half_height_is_seen():
 
 def test_bad_or_garbled_input_fails():
     T, v = wave(0.0)
-    with pytest.raises(ValueError, match="outside the waveform"):
+    with pytest.raises(ValueError, match="outside its waveform"):
         pattern_opening(T, v, T1, 19.5e-9, TAU, UI)
     bad = v.copy()
     bad[100] = np.nan
@@ -94,3 +94,49 @@ def test_bad_or_garbled_input_fails():
             pattern_opening(T, v, T1, T0, TAU, **args)
     with pytest.raises(ValueError):
         pattern_opening(T, v, float("nan"), T0, TAU, UI)
+
+
+# --- each pattern in a run of its own (zero_wave) -------------------------------------------------
+
+def split(peak, **kw):
+    """wave()'s two patterns in two runs of their own: the `one`'s run holds the triangle around
+    T1 + TAU and -0.05 V elsewhere; the `zero`'s run (on a grid of its own, 0.7 ps) the line around
+    T0 + TAU and a level far from both elsewhere, so that reading the wrong run is seen."""
+    t, v = wave(peak, **kw)
+    one = (t, np.where(np.abs(t - (T1 + TAU)) < 3 * UI, v, -0.05))
+    t0 = np.arange(0.0, 20e-9, 0.7e-12)
+    v0 = np.where(np.abs(t0 - (T0 + TAU)) < 3 * UI, np.interp(t0, t, v), 0.3)
+    return one, (t0, v0)
+
+
+@pytest.mark.parametrize("peak", [-10 / 64, 10 / 64])
+def test_two_runs_give_the_one_run_s_answer(peak):
+    (t, v), zero = split(peak)
+    o = pattern_opening(t, v, T1, T0, TAU, UI, zero_wave=zero)
+    assert o.open_v == pytest.approx(0.15, abs=1e-9)
+    assert o.tau_best == pytest.approx(TAU + peak * UI, abs=1e-15)
+    assert o.width_ui == pytest.approx(0.6, abs=1e-6)
+    assert np.allclose(o.y0, -0.05)                       # read from the zero's own run
+
+
+def test_two_runs_swapped_do_not_open():
+    # the zero's run given as the one's and the other way round: y1 - y0 at T1 reads 0.3 - ...
+    (t, v), (t0, v0) = split(0.0, slope=0.1)
+    o = pattern_opening(t0, v0, T0, T1, TAU, UI, zero_wave=(t, v))
+    assert o.open_v == pytest.approx(-0.15 + 0.1 * 0.75, abs=1e-9)
+    assert o.width_ui == 0.0
+    # the zero's run read at the one's time: its level far from both, the opening off by 0.35 V
+    o = pattern_opening(t, v, T1, T1, TAU, UI, zero_wave=(t0, v0))
+    assert o.open_v == pytest.approx(0.10 - 0.3, abs=1e-9)
+
+
+def test_a_garbled_or_short_zero_run_fails():
+    (t, v), (t0, v0) = split(0.0)
+    bad = v0.copy()
+    bad[10] = np.inf
+    for zw in ((t0, bad), (t0, v0[:-1]), (t0[::-1], v0), (t0,), "x", None.__class__):
+        with pytest.raises(ValueError):
+            pattern_opening(t, v, T1, T0, TAU, UI, zero_wave=zw)
+    short = t0 < T0 + TAU
+    with pytest.raises(ValueError, match="zero pattern's phases"):
+        pattern_opening(t, v, T1, T0, TAU, UI, zero_wave=(t0[short], v0[short]))
