@@ -13,15 +13,24 @@ sampled bit's grid time at which the model's worst case lies, and the model's CT
 (level_v [V], ideal rails). In `one` the sampled bit is a 1 (the 1 that sits lowest), in `zero` a
 0 (the 0 that sits highest); the two share one phase (within TAU_TOL_S).
 
-stream(cases) is DQ's stream: for each case its two patterns, the one whose initial bit is a 1
-first (the model's lane holds DQ high before its first bit, and the transistor lane starts in the
-DC state of the stream's first bit: with a 1 first, both hold the first pattern's initial level
-since long), each after a lead of at least LEAD_BITS of its
-`initial` bit, the first lead longer by start_bits (the lane settles over them,
-as it does over the RTL's reset zeros in a PRBS run); each lead is lengthened to end its pattern
-on a byte's boundary, and the stream ends with tail_bits or more of its last bit, to a byte's
-boundary. A file that is missing, garbled or holds a pattern that breaks these rules fails
-(ValueError).
+streams(cases) are DQ's streams, one for each pattern, each sent in a lane run of its own
+(benches/lane/lane.py --patterns): the pattern after a lead of its `initial` bit, the lead
+START_BITS or more, and TAIL_BITS or more of its last bit after it, to a byte's boundary. The
+model's worst case holds each pattern's initial bit since forever before its first bit
+(LaneModel._worst: pda.worst_runs from the DC levels of a long run, and the whole chain's run of
+the pattern after that bit held long); the lane run starts from its operating point with the
+initial bit held (the serialiser's inputs at the stream's first byte, its latches set to the
+initial bit: lane.py, hold_serialiser), so that every bit before the pattern's first is the
+initial bit since forever, as in the model. Two patterns in one stream could not both start so:
+the second would follow the first's tail, and the CTLE output's step is still 2.5 mV short of its
+DC swing 264 UI after it and 1.6 mV at 513 UI (the model at tt; docs/notes/
+lane-patterns-dc-start.md). The lead is therefore only what the lane
+needs besides: a whole first byte of the initial bit (the byte that the serialiser's inputs hold
+at the operating point and before the data start). A case's two streams put their sampled bits
+at one index n and have one length, so that the two runs differ in DQ's bits alone (the strobe,
+the clocks and the neighbours the same at both sampled bits); n is the least index that leaves
+both leads at least START_BITS long with the pattern that has the most bits from its sampled one
+on ending on a byte's boundary. A pattern or case that breaks these rules fails (ValueError).
 """
 from __future__ import annotations
 
@@ -34,14 +43,20 @@ import typing
 
 import numpy as np
 
-from vepod.model.lane import WORST_UI
 from vepod.model.settings import Codes
 
-# each pattern's leading run of its initial bit: at least the worst case's memory (vepod/model/
-# lane.py WORST_UI) and a byte, as the worst case holds that bit since long before the pattern's
-# first, and the channel's tail of the bits before the run (the pattern before) has faded to a
-# fraction of a millivolt by then
-LEAD_BITS = WORST_UI + 8
+# a stream's lead: at least one byte of the pattern's initial bit, the serialiser's first byte,
+# which its inputs hold at the operating point and until the data start (the module's text); the
+# bits before the pattern are all its initial bit, so a longer lead changes nothing that the model
+# holds (its worst case has no strobe; in the model the strobe's shift of DQ's CTLE output at tt,
+# boost 0, stayed within 0.1 uV from 128 bits on, and a sampled bit lies about 258 bits in:
+# docs/notes/lane-patterns-dc-start.md)
+START_BITS = 8
+# a stream's tail past its pattern: a byte; the pattern's own bits after its sampled one reach
+# past the model's phase (pda.worst_runs' window ends a UI beyond the latest phase), and the
+# phases read (half a UI either side of tau_s) must lie inside the run (the lane's measurement
+# fails otherwise)
+TAIL_BITS = 8
 TAU_TOL_S = 1e-14
 CODE_KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
 KINDS = ("one", "zero")
@@ -63,11 +78,15 @@ class Case(typing.NamedTuple):
     zero: Pattern
 
 
-class Mark(typing.NamedTuple):
-    """A sampled bit in the stream: its case's index, kind ('one' or 'zero'), its index n in the
-    stream, and the phase tau_s [s] of the model's worst case after its grid time."""
+class Stream(typing.NamedTuple):
+    """One pattern's stream, sent in a lane run of its own: its case's index, kind ('one' or
+    'zero'), bits (np.ndarray of 0/1, a whole number of bytes, bits[0] the initial bit), initial
+    (the bit that the run holds before bits[0], at its operating point), n (the index of the
+    sampled bit in bits) and the phase tau_s [s] of the model's worst case after its grid time."""
     case: int
     kind: str
+    bits: np.ndarray
+    initial: int
     n: int
     tau_s: float
 
@@ -167,23 +186,35 @@ def read_file(path) -> list:
     return [case_of(f"pattern file {p}, case {i}", c) for i, c in enumerate(d["cases"])]
 
 
-def stream(cases, start_bits=0, tail_bits=0, lead_bits=LEAD_BITS) -> tuple:
-    """(bits, marks): DQ's stream (np.ndarray of 0/1, a whole number of bytes) and a Mark for each
-    pattern's sampled bit (module's text)."""
-    for name, v in (("start_bits", start_bits), ("tail_bits", tail_bits)):
-        _int(name, v, 0, 10**6)
-    _int("lead_bits", lead_bits, LEAD_BITS, 10**6)
+def case_streams(case, index=0, start_bits=START_BITS, tail_bits=TAIL_BITS) -> tuple:
+    """(one, zero): the Stream of each of a case's two patterns (the module's text); index, the
+    case's index that the streams carry."""
+    _int("start_bits", start_bits, START_BITS, 10**6)
+    _int("tail_bits", tail_bits, 0, 10**6)
+    _int("index", index, 0, 10**6)
+    pats = (("one", case.one), ("zero", case.zero))
+    after = max(p.bits.size - p.at for _, p in pats)        # the sampled bit and those after it
+    n = max(start_bits + p.at for _, p in pats)
+    n += (-(n + after)) % 8
+    length = n + after + tail_bits
+    length += (-length) % 8
+    out = []
+    for kind, p in pats:
+        pattern_of(f"case {index}: {kind}", p, kind)     # a swapped or garbled record fails here
+        start = n - p.at
+        b = np.full(length, int(p.bits[-1]), dtype=int)
+        b[:start] = p.initial
+        b[start:start + p.bits.size] = p.bits
+        if start < 8 or np.any(b[:8] != p.initial) or b[n] != (kind == "one"):
+            raise ValueError(f"case {index}: the {kind} stream does not hold its pattern from its "
+                             "held initial bit")
+        out.append(Stream(case=index, kind=kind, bits=b, initial=p.initial, n=n, tau_s=p.tau_s))
+    return tuple(out)
+
+
+def streams(cases, start_bits=START_BITS, tail_bits=TAIL_BITS) -> list:
+    """The Streams of every case's two patterns, case by case, `one` before `zero` (the module's
+    text)."""
     if not cases:
         raise ValueError("no case to send")
-    bits, marks = [], []
-    for ci, case in enumerate(cases):
-        for kind in sorted(KINDS, key=lambda k: -getattr(case, k).initial):
-            p = getattr(case, kind)
-            lead = lead_bits + (start_bits if not bits else 0)
-            lead += (-(len(bits) + lead + p.bits.size)) % 8
-            bits += [p.initial] * lead
-            marks.append(Mark(case=ci, kind=kind, n=len(bits) + p.at, tau_s=p.tau_s))
-            bits += [int(x) for x in p.bits]
-    tail = tail_bits + (-(len(bits) + tail_bits)) % 8
-    bits += [bits[-1]] * tail
-    return np.array(bits, dtype=int), marks
+    return [s for i, c in enumerate(cases) for s in case_streams(c, i, start_bits, tail_bits)]

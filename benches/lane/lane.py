@@ -79,26 +79,42 @@ aggressors counts the neighbours whose output (v(nbK_tx)) crossed the middle of 
 least 20 times in the compared window, a swing of at least a quarter of vdd (count_aggressors).
 Worst-case patterns (--patterns FILE, by hand only): DQ sends, instead of the RTL's PRBS7, the
 file's cases (vepod/patterns.py: each the model's `one` and `zero` worst-case patterns,
-LaneModel.worst_patterns, with its codes and corner, which must be the run's), each pattern after
-a lead of at least 264 bits of its initial bit (the first lead 40 bits longer; vepod/patterns.py:
-the one whose initial bit is a 1 first), the bytes built
-from those bits (vepod.prbs.bits_to_bytes); the neighbours are held high (at their terminations'
-level: no current, the nearest the lane comes to ideal rails) and DQS runs
-as usual, as in the model's worst case (ideal rails, quiet neighbours). No bit errors are counted
-in this mode, and no eye, margin or energy is measured. On the CTLE output vd, at phases tau
-(ui/64 steps over 1 UI centred on the model's phase tau_s: the sampled bit's own UI) after each sampled bit's grid time
-t_grid(n) = data_change + dq_launch + n ui, y1(tau) of the `one` pattern's sampled bit and y0(tau)
-of the `zero`'s (vepod/measure/pattern.py): pattern_open_mv = the largest y1 - y0,
-pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau where
-y1 - y0 > 0, ends interpolated; where it is still open at an end of that UI, cut there, a lower
-bound, and pattern_open_ui_clipped counts the ends so cut), pattern_best_tau_ui (the best phase
-less the model's: the largest y1 - y0 may lie in a bit beside the sampled one, where the two
-patterns differ too); beside them the model's model_worst_mv and model_worst_ui
-(LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its own y1 - y0 of these
-patterns at tau_s, the file's levels) and model_stream_open_mv (the same from the model's
-waveform of the stream sent, ideal rails), and pattern_bound_ok = 1 when pattern_open_mv >=
-model_worst_mv (pattern_figures: several cases carry _cK); rate_gbps, aggressors (0 when quiet)
-and the deck's cost.
+LaneModel.worst_patterns, with its codes and corner, which must be the run's), each pattern in a
+run of its own from the state that the model's worst case assumes: its initial bit held since
+forever. The run's stream (vepod/patterns.py, streams) is the pattern after a lead of at least a
+byte of its initial bit, then a byte or more of its last bit; the bytes are built from those bits
+(vepod.prbs.bits_to_bytes), which the serialiser's inputs hold from the first byte at the
+operating point until the data start; ser8's latches are set to the initial bit there by an .ic
+(hold_serialiser: left free they held the tx pad high under all-zero inputs,
+docs/notes/lane-patterns-dc-start.md), and each run checks that its tx pad stays at that bit's
+level until the stream's first other bit (held_start; a run that did not start so fails). The
+neighbours are held high throughout (at their terminations' level: no current, the nearest the
+lane comes to ideal rails) and DQS runs as usual, both lines high until their first edge; a
+case's two runs put their sampled bits at one index and are of one length, so that they differ in
+DQ's bits alone. Two patterns one after the other in one run do not compare with the model: the
+second follows the first's tail, and the model's CTLE output after a step is still 2.5 mV short
+of its DC level 264 UI on and 1.6 mV at 513 UI (tt; docs/notes/lane-patterns-dc-start.md). Each
+run goes in its own folder inside the run folder (one, zero; c<K>_one, c<K>_zero with several
+cases), with its own operating-point probe and fallback. No bit errors are counted in this mode,
+and no eye, margin or energy is measured. On the CTLE output vd, at phases tau (ui/64 steps over
+1 UI centred on the model's phase tau_s: the sampled bit's own UI) after each sampled bit's grid
+time t_grid(n) =
+data_change + dq_launch + n ui in its run, y1(tau) of the `one` pattern's sampled bit (its run)
+and y0(tau) of the `zero`'s (its run; vepod/measure/pattern.py): pattern_open_mv = the largest
+y1 - y0, pattern_open_at_model_tau_mv (at tau_s), pattern_open_ui (the span around the best tau
+where y1 - y0 > 0, ends interpolated; where it is still open at an end of that UI, cut there, a
+lower bound of the span, and pattern_open_ui_clipped counts the ends so cut),
+pattern_best_tau_ui (the best phase less the model's: the largest y1 - y0 may lie in a bit
+beside the sampled one, where the two patterns differ too); beside them the model's
+model_worst_mv and model_worst_ui (LaneModel.eye_pda), model_tau_ps, model_pattern_open_mv (its
+own y1 - y0 of these patterns at tau_s, the file's levels) and model_stream_open_mv (the same
+from the model's waveform of the streams sent, each from its held initial bit, ideal rails: it
+matches the levels when the streams start as the worst case does), and pattern_not_refuted = 1
+when pattern_open_mv >= model_worst_mv (a one-sided check: the model's worst case is not refuted
+by the transistors on its own patterns; pattern_figures: several cases carry _cK);
+pattern_start_pad_v_<run> (the tx pad at time 0), rate_gbps, aggressors (0 when quiet) and the
+runs' cost (pattern_cost: lane_decks, lane_bits_simulated, lane_cpu_s and the rest summed over
+the runs, and each run's with _<run> after the name).
 The transient (lane.toml [run]): the trapezoidal rule on a 3 ps largest step with its tolerances,
 its stimulus as B sources that set no breakpoints, the neighbours on channel_nbl; if its step
 collapses, the deck runs again on lane.toml's [fallback] (docs/notes/lane-cost.md). By hand,
@@ -799,10 +815,19 @@ def count_aggressors(t, w, t0, t1, vdd):
 
 
 # --- the --patterns mode -----------------------------------------------------------------------
-PATTERN_START_BITS = 40   # the first lead's extra bits: the RTL's reset zeros in a PRBS run
 PATTERN_SPAN_UI = 1.0     # the phases searched around the model's, per_ui a UI: the sampled bit's
                           # own UI (beyond half a UI either side y1 - y0 compares the bits beside it)
 PATTERN_PER_UI = 64
+# The serialiser in write_deck's deck: its tx instance xtx, tx.sp's ser8 instance xser; keep in
+# step with write_deck's tx instance line. ser8's 14 latches (circuits/tx/ser8.sp): their outputs.
+# A path that names none of the deck's nodes leaves the latches free: ngspice only warns, and
+# ic_check fails the run on that warning (held_start would see the free start too).
+SER8_PATH = "xtx.xser"
+SER8_LATCHES = ("q0", "q1", "q2", "q3", "q4", "q5", "q6", "q7", "r0", "r1", "r2", "r3", "u0",
+                "u1")
+PAD_SWING = 0.25          # the tx pad's least swing over a run (share of vdd) for held_start
+PAD_HELD = 0.10           # the tx pad's largest spread before the first bit that is not the
+                          # initial one (share of its swing over the run): held_start
 
 
 def pattern_cases(path, corner, codes):
@@ -819,60 +844,199 @@ def pattern_cases(path, corner, codes):
     return cases
 
 
-def measure_patterns(run, st, t_stop, vecs, marks, n_cases):
-    """The --patterns mode's figures from lane.dat: rate_gbps, aggressors (over the patterns'
-    span; 0 with the neighbours held high), and for each case the opening of its `one` and `zero`
-    patterns at the CTLE output, vd = v(xrx.op) - v(xrx.on), at phases after each sampled bit's
-    grid time t_grid(n) = data_change + dq_launch + n ui (vepod/measure/pattern.py: PATTERN_SPAN_UI
-    around the model's phase, PATTERN_PER_UI a UI). Returns (figures, [PatternOpening a case])."""
+def deck_name(stream, n_cases):
+    """A pattern's run folder (inside the run's): its kind, with c<K>_ before it when the file
+    holds several cases."""
+    return stream.kind if n_cases == 1 else f"c{stream.case}_{stream.kind}"
+
+
+def deck_stop(st, stream):
+    """A pattern run's stop time [s]: the data's start and the stream's bits."""
+    return st["clock"]["data_change_s"] + stream.bits.size * st["timing"]["ui_ps"] * 1e-12
+
+
+def hold_serialiser(run, initial):
+    """Set ser8's latches to the bit `initial` at the operating point of run/lane.sp: an .ic line
+    (each latch output at vdd or 0) before the deck's .control. Without a transient `uic`,
+    ngspice holds those nodes there while it finds the operating point and lets them go at time
+    0, so the run starts in the state that a long run of `initial` leaves. Left free, the latches
+    that each mux reads while its clock stands still (the holding ones) took a state of the
+    operating point's own, and the tx pad sat high at time 0 under all-zero inputs, falling 0.45 ns
+    in when the serialiser delivered its first bit (the `one` run of tt boost 0 by hand;
+    docs/notes/lane-patterns-dc-start.md)."""
+    if initial not in (0, 1):
+        fail(f"the serialiser's held bit must be 0 or 1, got {initial!r}")
+    deck = run / "lane.sp"
+    text = deck.read_text()
+    if text.count("\n.control\n") != 1:
+        fail(f"{deck}: expected one .control line to put the serialiser's .ic before")
+    level = "{vdd}" if initial else "0"
+    ic = [f"* ser8's latches at the held bit {initial} at the operating point "
+          "(benches/lane/lane.py, hold_serialiser)",
+          ".ic " + " ".join(f"v({SER8_PATH}.{n})={level}" for n in SER8_LATCHES)]
+    deck.write_text(text.replace("\n.control\n", "\n" + "\n".join(ic) + "\n.control\n"))
+
+
+IC_ABSENT = re.compile(r"IC on non-existent node", re.IGNORECASE)
+
+
+def ic_check(text, where):
+    """Fail when an ngspice log says that an .ic named a node the deck does not hold: ngspice then
+    warns, ignores it and exits 0 (vepod.bench.FATAL does not take that line), and the serialiser's
+    latches would be left free (SER8_PATH out of step with write_deck's tx instance)."""
+    bad = [l.strip() for l in text.splitlines() if IC_ABSENT.search(l)]
+    if bad:
+        fail(f"{where}: the serialiser's .ic names nodes that the deck does not hold "
+             f"(SER8_PATH {SER8_PATH!r} out of step with write_deck's tx instance?): {bad[0]}")
+
+
+def held_start(t, v_pad, stream, t_grid0, ui, vdd):
+    """Check that a pattern run started from its held initial bit: the tx pad v_pad, from time 0
+    to the grid time of the stream's first bit that is not its initial one (the pad cannot show
+    that bit sooner), stays on the initial bit's side of the middle of its swing over the run and
+    within PAD_HELD of that swing; the swing must be at least PAD_SWING of vdd (else the start
+    cannot be checked). Returns the pad's voltage at time 0 [V]; fails otherwise."""
+    from vepod.measure.edges import waveform
+    t, v_pad = waveform(t, v_pad)
+    other = np.nonzero(stream.bits != stream.initial)[0]
+    t_end = t_grid0 + (int(other[0]) if other.size else stream.bits.size) * ui
+    lo, hi = float(np.min(v_pad)), float(np.max(v_pad))
+    if hi - lo < PAD_SWING * vdd:
+        fail(f"the {stream.kind} run's tx pad swings {hi - lo:.3g} V, less than "
+             f"{PAD_SWING} vdd: its held start cannot be checked")
+    w = v_pad[t <= t_end]
+    if w.size == 0:
+        fail(f"the {stream.kind} run's waveforms hold no sample before {t_end:.4g} s")
+    mid = 0.5 * (lo + hi)
+    side = np.min(w) > mid if stream.initial else np.max(w) < mid
+    if not side or np.ptp(w) > PAD_HELD * (hi - lo):
+        fail(f"the {stream.kind} run's tx pad moves from {np.min(w):.3g} to {np.max(w):.3g} V "
+             f"before {t_end:.4g} s (its swing {lo:.3g} to {hi:.3g} V): the run did not start "
+             f"from its held bit {stream.initial} (SER8_PATH {SER8_PATH!r}?)")
+    return float(w[0])
+
+
+def pattern_wave(run, st, vecs, stream):
+    """One pattern run's waveforms from run/lane.dat: (t, vd) with vd = v(xrx.op) - v(xrx.on), the
+    CTLE output, and its figures: the rate from the 6.4 GHz clock, the aggressors over the run
+    from the data's grid start (0 with the neighbours held high) and the tx pad at time 0
+    (held_start, which checks the held start)."""
     tm = st["timing"]
+    ui = tm["ui_ps"] * 1e-12
+    t_stop = deck_stop(st, stream)
     w = M.read_wrdata(run / "lane.dat", vecs)
     t = w["time"]
     if t[-1] < 0.999 * t_stop:
-        fail(f"waveforms end at {t[-1]:.4g} s, before the run's stop time {t_stop:.4g} s")
+        fail(f"{run.name}: waveforms end at {t[-1]:.4g} s, before the run's stop time "
+             f"{t_stop:.4g} s")
     vdd = float(np.median(w["v(vdd_rxs)"]))
-    period = M.period(t, w["v(c3)"], vdd / 2)
-    ui = tm["ui_ps"] * 1e-12
     t_grid0 = st["clock"]["data_change_s"] + st["clock"]["dq_launch_s"]
-    vd = w["v(xrx.op)"] - w["v(xrx.on)"]
+    pad0 = held_start(t, w["v(pad_tx)"], stream, t_grid0, ui, vdd)
+    period = M.period(t, w["v(c3)"], vdd / 2)
+    return t, w["v(xrx.op)"] - w["v(xrx.on)"], {
+        "rate_gbps": round(1.0 / (period / 2) / 1e9, 3),
+        "aggressors": count_aggressors(t, w, t_grid0, min(t_stop, t[-1]), vdd),
+        "pad_start_v": pad0}
+
+
+def measure_patterns(st, vecs, decks, folders):
+    """The --patterns mode's figures from each pattern run's lane.dat (decks: vepod/patterns.py's
+    Streams; folders: their run folders): rate_gbps (every run's the same, within 0.1 %),
+    aggressors (the most of any run), pattern_start_pad_v_<deck> (held_start), and for each case
+    the opening of its `one` and `zero` patterns at the CTLE output, y1 from the `one`'s run and
+    y0 from the `zero`'s, at phases after each sampled bit's grid time t_grid(n) = data_change +
+    dq_launch + n ui in its run (vepod/measure/pattern.py: PATTERN_SPAN_UI around the model's
+    phase, PATTERN_PER_UI a UI). Returns (figures, [PatternOpening a case])."""
+    if len(decks) != len(folders) or not decks:
+        fail("--patterns: one run folder for each pattern's stream is needed")
+    ui = st["timing"]["ui_ps"] * 1e-12
+    t_grid0 = st["clock"]["data_change_s"] + st["clock"]["dq_launch_s"]
+    n_cases = len({s.case for s in decks})
+    waves, figs = {}, {"aggressors": 0}
+    for s, run in zip(decks, folders):
+        t, vd, f = pattern_wave(run, st, vecs, s)
+        waves[(s.case, s.kind)] = (t, vd, s)
+        rate = figs.setdefault("rate_gbps", f["rate_gbps"])
+        if abs(f["rate_gbps"] - rate) > 1e-3 * rate:
+            fail(f"{run.name}: its rate {f['rate_gbps']} Gb/s is not the first run's {rate}")
+        figs["aggressors"] = max(figs["aggressors"], f["aggressors"])
+        figs[f"pattern_start_pad_v_{deck_name(s, n_cases)}"] = f["pad_start_v"]
     openings = []
     for ci in range(n_cases):
-        got = {m.kind: m for m in marks if m.case == ci}
-        if sorted(got) != ["one", "zero"]:
-            fail(f"case {ci}: expected one `one` and one `zero` pattern in the stream")
-        m1, m0 = got["one"], got["zero"]
+        if (ci, "one") not in waves or (ci, "zero") not in waves:
+            fail(f"case {ci}: expected one `one` and one `zero` pattern run")
+        t1, v1, s1 = waves[(ci, "one")]
+        t0, v0, s0 = waves[(ci, "zero")]
         try:
-            openings.append(M.pattern_opening(t, vd, t_grid0 + m1.n * ui, t_grid0 + m0.n * ui,
-                                              m1.tau_s, ui, PATTERN_SPAN_UI, PATTERN_PER_UI))
+            openings.append(M.pattern_opening(t1, v1, t_grid0 + s1.n * ui, t_grid0 + s0.n * ui,
+                                              s1.tau_s, ui, PATTERN_SPAN_UI, PATTERN_PER_UI,
+                                              zero_wave=(t0, v0)))
         except ValueError as exc:
             fail(f"case {ci}: {exc}")
-    n_first = min(m.n for m in marks)
-    t0 = t_grid0 + (n_first - PT.LEAD_BITS) * ui
-    aggressors = count_aggressors(t, w, t0, min(t_stop, t[-1]), vdd)
-    return {"rate_gbps": round(1.0 / (period / 2) / 1e9, 3), "aggressors": aggressors}, openings
+    return figs, openings
 
 
-def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
+def pattern_cost(names, decks, cost):
+    """The pattern runs' cost figures: for each run (names[k], decks[k], cost[k]: cpu_s,
+    max_step_ps, fell_back, rshunt_ohm, op_probes, stats) its ngspice CPU seconds, bits, step and
+    shunt with _<deck> after the name, and over all runs lane_decks, lane_bits_simulated,
+    lane_cpu_s, lane_cpu_s_per_bit, lane_step_fell_back (the runs that fell back), lane_op_probes
+    and the transient's iterations and accepted and rejected time points."""
+    if not (len(names) == len(decks) == len(cost)) or not names:
+        fail("pattern_cost: one cost record for each pattern run is needed")
+    out = {"lane_decks": len(names)}
+    for name, s, c in zip(names, decks, cost):
+        out[f"lane_cpu_s_{name}"] = round(c["cpu_s"], 1)
+        out[f"lane_bits_simulated_{name}"] = int(s.bits.size)
+        out[f"lane_max_step_ps_{name}"] = c["max_step_ps"]
+        out[f"lane_rshunt_ohm_{name}"] = c["rshunt_ohm"]
+    bits = sum(int(s.bits.size) for s in decks)
+    cpu = sum(c["cpu_s"] for c in cost)
+    out.update({"lane_bits_simulated": bits, "lane_cpu_s": round(cpu, 1),
+                "lane_cpu_s_per_bit": cpu / bits,
+                "lane_step_fell_back": sum(int(c["fell_back"]) for c in cost),
+                "lane_op_probes": sum(int(c["op_probes"]) for c in cost)})
+    for k in TRAN_STATS:
+        out[f"lane_tran_{k}"] = sum(int(c["stats"][k]) for c in cost)
+    return out
+
+
+def model_stream_level(lm, codes, stream):
+    """The model's CTLE output [V] (ideal rails, DQ alone, the whole chain: LinkModel.dq_far and
+    dq_y, as the worst case's levels are run) at the stream's sampled bit, tau_s after its grid
+    time, for the stream sent after its initial bit held since forever (the run's start)."""
+    from vepod.model.settings import Codes
+    c = Codes(**codes)
+    ui = lm.ui
+    g, v_far = lm.link.dq_far(c, stream.bits, 0.0, (stream.bits.size + 4) * ui,
+                              initial=stream.initial)
+    y = lm.link.dq_y(c, g, v_far)
+    return float(np.interp(stream.n * ui + stream.tau_s, g.t, y))
+
+
+def pattern_figures(openings, lm, codes, cases, decks):
     """The patterns' figures beside the model's (the module's text), for each case: the lane's
     pattern_open_mv, pattern_open_at_model_tau_mv, pattern_open_ui (pattern_open_ui_clipped: its
     ends cut at an end of the phases searched) and pattern_best_tau_ui (the best phase less the
     model's, UI); the model's worst-case eye (LaneModel.eye_pda, ideal rails)
     model_worst_mv and model_worst_ui, its phase model_tau_ps, its own y1 - y0 of these patterns
-    (model_pattern_open_mv, the file's level_v) and that of its waveform for the stream sent here,
-    ideal rails (model_stream_open_mv), and pattern_bound_ok = 1 when pattern_open_mv >=
-    model_worst_mv. With several cases each figure carries _cK (K the case's index) and the
-    unsuffixed ones are the case with the least pattern_open_mv less model_worst_mv
-    (pattern_worst_case), pattern_bound_ok 1 only when every case's is."""
+    (model_pattern_open_mv, the file's level_v) and that of its waveform for the streams sent
+    here, each from its held initial bit (model_stream_open_mv, model_stream_level), and
+    pattern_not_refuted = 1 when pattern_open_mv >= model_worst_mv (a one-sided check: the
+    transistors open the model's own worst patterns no less than its worst case). With several
+    cases each figure carries _cK (K the case's index) and the unsuffixed ones are the case with
+    the least pattern_open_mv less model_worst_mv (pattern_worst_case), pattern_not_refuted 1
+    only when every case's is."""
     from vepod.model.settings import Codes
     c = Codes(**codes)
     e = lm.eye_pda(c)
-    ui, t_grid0 = lm.ui, lm.st.t_grid0
-    quiet = lm.link.run(c, sent, t_stop=t_stop, bounce=False)
+    ui = lm.ui
     per = []
     for ci, (case, o) in enumerate(zip(cases, openings)):
-        got = {m.kind: m for m in marks if m.case == ci}
-        ys = {k: float(np.interp(t_grid0 + got[k].n * ui + got[k].tau_s, quiet.t, quiet.y_quiet))
-              for k in ("one", "zero")}
+        got = {s.kind: s for s in decks if s.case == ci}
+        if sorted(got) != ["one", "zero"]:
+            fail(f"case {ci}: expected one `one` and one `zero` stream")
+        ys = {k: model_stream_level(lm, codes, got[k]) for k in ("one", "zero")}
         open_mv = o.open_v * 1e3
         per.append({"pattern_open_mv": open_mv,
                     "pattern_open_at_model_tau_mv": o.at_model_v * 1e3,
@@ -883,7 +1047,7 @@ def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
                     "model_worst_mv": e.height * 1e3, "model_worst_ui": e.width_ui,
                     "model_pattern_open_mv": (case.one.level_v - case.zero.level_v) * 1e3,
                     "model_stream_open_mv": (ys["one"] - ys["zero"]) * 1e3,
-                    "pattern_bound_ok": int(open_mv >= e.height * 1e3)})
+                    "pattern_not_refuted": int(open_mv >= e.height * 1e3)})
     out = {"pattern_cases": len(per)}
     if len(per) == 1:
         out.update(per[0])
@@ -894,8 +1058,68 @@ def pattern_figures(openings, lm, codes, cases, marks, sent, t_stop):
                                                 - per[k]["model_worst_mv"], k))
     out.update(per[worst])
     out["pattern_worst_case"] = worst
-    out["pattern_bound_ok"] = int(all(f["pattern_bound_ok"] for f in per))
+    out["pattern_not_refuted"] = int(all(f["pattern_not_refuted"] for f in per))
     return out
+
+
+def run_patterns(path, env, header, netlist, st, codes, lm, numerics, fallback, use, reuse=False):
+    """The --patterns mode (the module's text): each pattern of the file's cases in a run of its
+    own (vepod/patterns.py streams), in a folder of the run's (deck_name), from its held initial
+    bit (hold_serialiser), the neighbours held high; each run's operating point probed (probe_op)
+    and its transient run (simulate, with the fallback); then the figures (measure_patterns,
+    pattern_cost, pattern_figures). reuse: measure the run folders' lane.dat again (no
+    simulation, no cost figure). use(num) puts numerics into st. Returns the figures."""
+    ui = st["timing"]["ui_ps"] * 1e-12
+    cases = pattern_cases(path, env.corner, codes)
+    decks = PT.streams(cases)
+    names = [deck_name(s, len(cases)) for s in decks]
+    nb_delay_s = lm.link.neighbour_delay_s
+    print(f"neighbour_delay_ps = {nb_delay_s * 1e12:.2f}", flush=True)
+    sizes = ", ".join(f"{n} {s.bits.size} bits" for n, s in zip(names, decks))
+    print(f"lane: DQ sends the {len(cases)} case(s) of {path}, each pattern in a run of its own "
+          f"from its held initial bit ({sizes}), the neighbours held high; no bit errors are "
+          "counted in this mode", file=sys.stderr, flush=True)
+    folders, cost = [], []
+    vecs = None
+    for s, name in zip(decks, names):
+        run = env.run / name
+        run.mkdir(parents=True, exist_ok=True)
+        folders.append(run)
+        t_stop = deck_stop(st, s)
+        bytes_in = bits_to_bytes(s.bits)
+
+        def write(num, run=run, bytes_in=bytes_in, t_stop=t_stop, initial=s.initial):
+            use(num)
+            v = write_deck(run, header, netlist, st, bytes_in, set(), t_stop, env.vdd, QUIET,
+                           nb_delay_s)
+            hold_serialiser(run, initial)
+            return v
+        vecs = write(numerics)
+        if reuse:
+            continue
+        if env.hand:
+            shutil.copyfile(env.run / ".spiceinit", run / ".spiceinit")
+        print(f"lane: the {name} pattern's run ({s.bits.size} bits, held bit {s.initial}) in "
+              f"{run}", file=sys.stderr, flush=True)
+        cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        def write_shunt(shunt, write=write):
+            st["rshunt_ohm"] = shunt
+            write(numerics)
+        shunt, probes = probe_op(run, env.hand, st["run"]["op_shunts_ohm"], write_shunt)
+        probe_log = run / f"lane_op_{probes}.log"
+        ic_check(probe_log.read_text(errors="replace"), probe_log)
+        log, used, fell_back = simulate(run, env.hand, t_stop, write, numerics, fallback)
+        ic_check(log, run / "lane.log")
+        cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cost.append({"cpu_s": (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime),
+                     "max_step_ps": used["max_step_ps"], "fell_back": fell_back,
+                     "rshunt_ohm": shunt, "op_probes": probes, "stats": tran_stats(log)})
+    figs, openings = measure_patterns(st, vecs, decks, folders)
+    if not reuse:
+        figs.update(pattern_cost(names, decks, cost))
+    figs.update(pattern_figures(openings, lm, codes, cases, decks))
+    return figs
 
 
 def slicer_thresholds(fg, codes):
@@ -1110,10 +1334,11 @@ def main(argv=None):
             fail("--patterns needs --codes and --figures (the cases' codes and the model's "
                  "worst case that the patterns are set beside)")
         if behavioural or a.lead_bytes_dropped or a.neighbours is not None \
-                or a.compared is not None or a.plot:
-            fail("--patterns sends the file's patterns with the neighbours held high and counts "
-                 "no bit errors: --behavioural, --lead-bytes-dropped, --neighbours, --compared "
-                 "and --plot do not apply")
+                or a.compared is not None or a.tail_bits is not None or a.plot:
+            fail("--patterns sends each of the file's patterns in a run of its own with the "
+                 "neighbours held high and counts no bit errors: --behavioural, "
+                 "--lead-bytes-dropped, --neighbours, --compared, --tail-bits and --plot do not "
+                 "apply")
     if (behavioural or a.reuse or a.lead_bytes_dropped or a.figures is not None) and not a.codes:
         # (with the RTL's lead dropped the neighbours start later in their streams, which the
         # model's same-bits eye does not: no model comparison, so only with --codes)
@@ -1185,28 +1410,25 @@ def main(argv=None):
     use(numerics)
     rn, tm = st["run"], st["timing"]
     ui = tm["ui_ps"] * 1e-12
-    # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
-    # covers the lane's latency and the eye's search window.
     lm = None if fg is None else lane_model(fg, rn)
     if a.patterns is not None:
-        # DQ sends the file's patterns (vepod/patterns.py); the neighbours are held high
-        cases = pattern_cases(a.patterns, corner, codes)
-        sent, marks = PT.stream(cases, start_bits=PATTERN_START_BITS, tail_bits=rn["tail_bits"])
-        bytes_in = bits_to_bytes(sent)
-        n_sim = sent.size
-        neighbours = QUIET
-        print(f"lane: DQ sends the {len(cases)} case(s) of {a.patterns} ({n_sim} bits), the "
-              "neighbours held high; no bit errors are counted in this mode", file=sys.stderr,
-              flush=True)
-    else:
-        n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
-        bytes_in = drop_lead(rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)),
-                                       rn["lead_cycles"]), rn["lead_bytes_dropped"])
-        sent = bytes_to_bits(bytes_in)
-        n_sim = prbs_start(sent) + n_after
-        neighbours, why = choose_neighbours(a.neighbours, lm, codes, sent)
-        print(f"neighbour_pattern = {NEIGHBOUR_PATTERNS.index(neighbours)}", flush=True)
-        print(f"lane: neighbours' pattern {neighbours} ({why})", file=sys.stderr, flush=True)
+        # each of the file's patterns in a run of its own, from its held initial bit
+        # (vepod/patterns.py, run_patterns); the neighbours are held high
+        figs = run_patterns(a.patterns, env, header, netlist, st, codes, lm, numerics, fallback,
+                            use, a.reuse)
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
+        return 0
+    # Size the run by count: the reset zeros, the preamble, the compared bits and a tail that
+    # covers the lane's latency and the eye's search window.
+    n_after = rn["preamble_bits"] + rn["compared_bits"] + rn["tail_bits"]
+    bytes_in = drop_lead(rtl_bytes(env.run, int(np.ceil((n_after + 64) / 16)),
+                                   rn["lead_cycles"]), rn["lead_bytes_dropped"])
+    sent = bytes_to_bits(bytes_in)
+    n_sim = prbs_start(sent) + n_after
+    neighbours, why = choose_neighbours(a.neighbours, lm, codes, sent)
+    print(f"neighbour_pattern = {NEIGHBOUR_PATTERNS.index(neighbours)}", flush=True)
+    print(f"lane: neighbours' pattern {neighbours} ({why})", file=sys.stderr, flush=True)
     t_stop = st["clock"]["data_change_s"] + n_sim * ui
     # the neighbours' launch: DQ's transmit latency at this corner (the block figures'), or
     # lane.toml's for a run by hand without them
@@ -1234,11 +1456,8 @@ def main(argv=None):
         cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
         stats = tran_stats(log)
-    if a.patterns is not None:
-        figs, openings = measure_patterns(env.run, st, t_stop, vecs, marks, len(cases))
-    else:
-        slicers = None if fg is None else slicer_thresholds(fg, codes)
-        figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers, neighbours)
+    slicers = None if fg is None else slicer_thresholds(fg, codes)
+    figs, eyedata = measure(env.run, st, sent, t_stop, vecs, slicers, neighbours)
     if not a.reuse:
         # the step that gave these figures (a reused folder's is not known here: not printed)
         figs["lane_max_step_ps"] = used["max_step_ps"]
@@ -1261,9 +1480,7 @@ def main(argv=None):
     # The model against the transistors: its same-bits eye (the same sent stream, the same
     # compared bits, folded by the same measurement) at the same codes, its bounce, and its
     # slicers' sampling margins
-    if a.patterns is not None:
-        figs.update(pattern_figures(openings, lm, codes, cases, marks, sent, t_stop))
-    elif fg is not None:
+    if fg is not None:
         figs.update(model_figures(fg, codes, sent, st["run"], figs, neighbours, lm))
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
