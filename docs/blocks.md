@@ -51,9 +51,9 @@ header.
 | driver | pad d oe odt un0..un4 w0..w4 vdd vddq vss vssq | 6 predrivers (one a leg pair), 6 PU legs (code un = 31 - u, active-low, the register's inverted output), 6 PD legs (code w, active-high); odt = 1 (predrivers 1 to 4; 5 and 6 take vss) holds 4 PU legs on and every PD leg off: with oe = 0, 60 ohm to VDDQ at the pull-up code, the receive termination. tx ties odt to vss; the receiver's ODT stays 4 drv_pu_leg in rx (192 devices) |
 | dly_line | a clk_e clk_o s0..s4 vdd vss | 18 dly_cells in binary groups (s4: 8 cells, s3: 4, s2: 2, s1: 2, s0: 2), no decoder (each code bit switches its own cells); 10 dly_cells as 8-fin code-line inverters (sb and st of each bit) and dly_split; clk_o is the complement of clk_e (128 devices) |
 | tx | d0..d7 c1 c1b c2 c2b c3 c3b pad oe un0..un4 w0..w4 vdd vddq vss vssq | ser8 and driver (un active-low, as the driver's; the driver's odt tied to vss) |
-| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn | 4 ODT legs on DQ (on vddq_tdq, their data gates on odtn: 0 = on, 60 ohm to VDDQ; VDDQ = off) and 4 on each of DQS_t and DQS_c (on vddq_tdqs, always on), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ. odtn (added last) lets dq_slice turn its DQ termination off while its own driver transmits; the lane's DRAM side ties it to 0 |
+| rx | pad dqs_t dqs_c q_e q_o un0..un4 c0..c6 b0 b1 te0..te5 to0..to5 s0..s4 vdd vddq vss vssq vddq_tdq vddq_tdqs odtn | 4 ODT legs on DQ (on vddq_tdq, their data gates on odtn: 0 = on, 60 ohm to VDDQ; VDDQ = off) and 4 on each of DQS_t and DQS_c (on vddq_tdqs, their data gates on odtn too), code un active-low; vref_dac (code c), bias, ctle (boost b), two slicers (trims te, to: t5 the sign, 1 = threshold up), dqs_rx, dly_line (strobe code s), a dly_cell as dqs_rx's clkb load. The terminations' own supply ports let the lane meter them; in a chip they join VDDQ. odtn (added last) lets dq_slice turn its terminations (the DQ pad's and the strobe pair's) off while it writes; the lane's DRAM slice ties it to 0 |
 | zq | zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq | a pull-up replica leg against the board's 240 ohm on the zq pad, a pull-down replica against a second pull-up replica (the inner node zin), zq_div, zq_sel, and a slicer (trim 0) as the comparator on the word clock: cmp = 1 when the selected node is above mid |
-| dq_slice | d0..d7 c1 c1b c2 c2b c3 c3b oe un0..un4 w0..w4 pad dqs_t dqs_c q_e q_o vc0..vc6 b0 b1 te0..te5 to0..to5 s0..s4 odtn vdd vddq vss vssq | the IP as a whole: tx and rx on one pad (circuits/dq_slice/dq_slice.sp), rx's vddq_tdq and vddq_tdqs on vddq, the pull-up code un shared by the driver and the ODT; rx's vref code c0..c6 enters as vc0..vc6 (tx's clocks hold c1..c3). Modes: write oe = 1, odtn = VDDQ; read oe = 0, odtn = 0 (the ODT, 60 ohm); idle oe = 0, odtn = VDDQ (the pad high-impedance). The lane still joins one instance's tx to another's rx |
+| dq_slice | d0..d7 c1 c1b c2 c2b c3 c3b oe un0..un4 w0..w4 pad dqs_t dqs_c q_e q_o vc0..vc6 b0 b1 te0..te5 to0..to5 s0..s4 odtn vdd vddq vss vssq vddq_tdq vddq_tdqs | the IP as a whole: tx and rx on one pad (circuits/dq_slice/dq_slice.sp), rx's terminations' supplies vddq_tdq and vddq_tdqs as ports (a chip ties them to vddq; the lane meters them), the pull-up code un shared by the driver and the ODT; rx's vref code c0..c6 enters as vc0..vc6 (tx's clocks hold c1..c3). Modes: write oe = 1, odtn = VDDQ; read oe = 0, odtn = 0 (the ODT, 60 ohm); idle oe = 0, odtn = VDDQ (the pad high-impedance); the logic's MODE register and slice_mode give oe and odtn, never oe = 1 with odtn = 0. The lane runs a dq_slice at each end: the controller's writing, the DRAM's reading (docs/notes/lane-slice-both-ends.md) |
 
 ## Bench parts (benches/parts/, not IP)
 
@@ -69,7 +69,8 @@ header.
 ## Logic (rtl/, SystemVerilog, 800 MHz word clock)
 
 vepod_ctrl (top) holds: seq (sequencer with time-outs), prbs7 (generator and checker), regs (register
-file), zq_cal (pull-up then pull-down code search on the ZQ comparator), vref_train (per-slicer trim
+file), slice_mode (the byte's slices' oe and odtn from the MODE register: never driving and
+terminating at once, one word clock of both off between write and read), zq_cal (pull-up then pull-down code search on the ZQ comparator), vref_train (per-slicer trim
 search, 8 bits x 2 slicers), gear16to8 (16-bit words in, 8 bits at 1.6 GHz out to ser8).
 Built: every module above, one a file, with prbs7_chk (the checker, one a bit) under vref_train, the
 byte's training engine: one sequencer for the 8 bits, a bank of each bit's state
