@@ -1,30 +1,41 @@
 """The model's worst case and its budget on the block figures of each corner
 (benches/mismatch/figures/CORNER.json, generated from blocks runs; tt's is the model's test input
-tests/cases/model/figures_tt.json): the worst case lies at or below the same-bits eye at every
-boost code, its sequences are the worst for the whole chain as well, the budget takes each term's
-worst over the neighbours' patterns, and the neighbours' streams are those patterns."""
+tests/cases/model/figures_tt.json): at every corner and boost code the worst case lies at or below
+the same-bits eye, and no sequence tried through the model's own chain (each single change of the
+worst sequences within the local search's reach, and the same-bits stream's own worst bits) opens
+less; the budget takes each term's worst over the neighbours' patterns, and the neighbours'
+streams are those patterns."""
 import pathlib
 
 import numpy as np
 import pytest
 
 from vepod.model.figures import BlockFigures
-from vepod.model.lane import LaneModel
+from vepod.model.lane import FLIP_BEFORE, FLIP_MIN_V, LaneModel
+from vepod.model.link import DQ_INITIAL, prbs_start
 from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes, LaneSettings
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss", "ff")
 # the lane's codes (u, w, boost, vref, trim_e, trim_o, strobe) at each corner in the CI run of
 # commit 1811b5e (the logic's, found on that run's model)
 LANE_CODES = {"tt": (15, 16, 3, 74, -1, -1, 19), "ss": (24, 25, 3, 77, -1, -1, 19),
               "ff": (9, 9, 3, 74, 1, 0, 10)}
-_MODELS = {}
 
 
-def model(corner):
-    if corner not in _MODELS:
-        fg = BlockFigures.from_json(ROOT / "benches" / "mismatch" / "figures" / f"{corner}.json")
-        _MODELS[corner] = LaneModel(fg)
-    return _MODELS[corner]
+@pytest.fixture(scope="module")
+def model():
+    """model(corner): one LaneModel a corner for the whole module. The model is deterministic, so
+    one instance serves every test, and its caches hold the worst cases that the tests share."""
+    made = {}
+
+    def get(corner):
+        if corner not in made:
+            fg = BlockFigures.from_json(ROOT / "benches" / "mismatch" / "figures"
+                                        / f"{corner}.json")
+            made[corner] = LaneModel(fg)
+        return made[corner]
+    return get
 
 
 def codes(corner, boost):
@@ -32,9 +43,9 @@ def codes(corner, boost):
     return Codes(c[0], c[1], boost, *c[3:])
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("boost", [0, 1, 2, 3])
-def test_worst_case_lies_at_or_below_the_same_bits_eye(corner, boost):
+def test_worst_case_lies_at_or_below_the_same_bits_eye(model, corner, boost):
     m = model(corner)
     c = codes(corner, boost)
     e = m.eye_pda(c)
@@ -47,8 +58,8 @@ def test_worst_case_lies_at_or_below_the_same_bits_eye(corner, boost):
     assert one.level_v - zero.level_v == pytest.approx(e.height, abs=1e-12)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_worst_case_less_the_budget_lies_below_the_bounced_eyes(corner):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_worst_case_less_the_budget_lies_below_the_bounced_eyes(model, corner):
     m = model(corner)
     c = Codes(*LANE_CODES[corner])
     h, w = m.eye_worst(c)
@@ -57,26 +68,59 @@ def test_worst_case_less_the_budget_lies_below_the_bounced_eyes(corner):
         assert h <= sb.height_v and w <= sb.width_ui, nb
 
 
-@pytest.mark.parametrize("boost", [0, 3])
-def test_no_one_bit_lowers_the_worst_sequences_through_the_whole_chain(boost):
-    m = model("tt")
-    c = codes("tt", boost)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("boost", [0, 1, 2, 3])
+def test_no_tried_sequence_opens_less_than_the_worst_case(model, corner, boost):
+    """At the worst case's best phase, through the model's own chain (LaneModel._chain_levels,
+    ideal rails): every single change of the worst 1's and the worst 0's sequences among the
+    FLIP_BEFORE bits before the sampled one and every bit after it (the local search's reach),
+    and the same-bits stream's lowest 1 and highest 0 there (the lane's sent bits up to each, and
+    as many after it as the worst sequences hold), each against the other side's worst level,
+    opens no less than the worst case. Tolerance FLIP_MIN_V (1 uV): the search keeps a change
+    only when it moves a level by more than that (on the committed figures some bits after the
+    sampled one move the 1 by up to 0.9 uV, which it leaves)."""
+    m = model(corner)
+    c = codes(corner, boost)
+    e = m.eye_pda(c)
     one, zero = m.worst_patterns(c)
-    n_lo = -one.at
+    assert one.tau_s == zero.tau_s == e.tau_best and one.at == zero.at
+    tau = np.array([e.tau_best])
 
-    def level(p, bits):
-        return float(m._chain_levels(c, bits, p.initial, n_lo, np.array([p.tau_s]))[0])
+    def level(bits, initial, n_lo):
+        return float(m._chain_levels(c, bits, initial, n_lo, tau)[0])
 
-    assert level(one, one.bits) == pytest.approx(one.level_v, abs=1e-9)
-    for p, sign in ((one, 1.0), (zero, -1.0)):
-        worst = sign * p.level_v
-        for j in range(p.bits.size):
+    # the worst case's levels are its own sequences' through the chain
+    assert level(one.bits, one.initial, -one.at) == pytest.approx(one.level_v, abs=1e-12)
+    assert level(zero.bits, zero.initial, -zero.at) == pytest.approx(zero.level_v, abs=1e-12)
+    assert one.level_v - zero.level_v == pytest.approx(e.height, abs=1e-12)
+    tried = []                                    # (what, opening [V])
+    for p, other, sign in ((one, zero, 1.0), (zero, one, -1.0)):
+        assert p.at >= FLIP_BEFORE and p.bits.size > p.at + 1
+        for j in range(p.at - FLIP_BEFORE, p.bits.size):
             if j == p.at:
                 continue
             b = p.bits.copy()
             b[j] ^= 1
-            # a flipped bit may not push the sampled level further by more than 0.5 mV
-            assert sign * level(p, b) > worst - 0.5e-3, (j, sign)
+            lv = level(b, p.initial, -p.at)
+            tried.append((f"bit {j - p.at:+d} of the worst {int(sign > 0)}",
+                          sign * (lv - other.level_v)))
+    # the same-bits stream (the lane's sent bits, ideal rails) at the same phase
+    st = m.st
+    sent = st.sent_stream()
+    run = m.run(c, sent, bounce=False)
+    n = prbs_start(sent) + st.preamble_bits + np.arange(st.compared_bits)
+    y = np.interp(st.t_grid0 + n * m.ui + e.tau_best, run.t, run.y)
+    ones = sent[n] == 1
+    after = one.bits.size - one.at - 1
+    for k, other, sign in ((n[ones][np.argmin(y[ones])], zero, 1.0),
+                           (n[~ones][np.argmax(y[~ones])], one, -1.0)):
+        lv = level(sent[:k + 1 + after], DQ_INITIAL, -int(k))
+        # the same bits through the lane's run: within 0.5 mV of the chain (another grid)
+        assert lv == pytest.approx(float(y[n == k][0]), abs=0.5e-3)
+        tried.append((f"the same-bits stream's bit {k}", sign * (lv - other.level_v)))
+    assert len(tried) == 2 * (FLIP_BEFORE + after) + 2
+    low = [(what, op) for what, op in tried if op < e.height - FLIP_MIN_V]
+    assert not low, (corner, boost, e.height, low)
 
 
 class _Budget(LaneModel):
@@ -151,7 +195,7 @@ def test_the_neighbours_switch_with_dq_at_the_pads():
         m.link.run(c, m._bits(None), bounce=False, neighbours="in_phase", skew_s=5 * ui)
 
 
-def test_neighbour_streams_follow_the_pattern():
+def test_neighbour_streams_follow_the_pattern(model):
     st = LaneSettings.from_files()
     dq = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1])
     assert all(np.array_equal(x, dq) for x in st.neighbour_bits(10, "in_phase", dq))

@@ -42,19 +42,26 @@ with the largest 0. Each of those sequences is then run through the whole chain 
 curve before H_n, as every waveform of the model), and its output at that phase is the worst
 case's level there. At the best phase the two sequences are then searched locally through the
 whole chain (_flip_search): one bit at a time among the FLIP_BEFORE before the sampled one and
-those after it, each change kept when it pushes the level further (by more than FLIP_MIN_V), for
-up to FLIP_PASSES passes; where the opening's best phase then moves, the new one is searched as
-well (FLIP_PHASES at most). The linear part's extremes and the whole chain's part where the chain
-is not linear in the bits: the boost's two sides (vepod/model/ctle.py) cut a fall's excursion more
-than a rise's, so at tt, code 3, the linear part's highest 0 came after a 1 while the whole chain
-put the same 0 after a 0 about 10 mV higher (the note "Model: the boost's two sides"). The curve
-compresses the upper levels more than the lower (its slope at tt,
-code 3: 0.61 at the low pad level, 0.50 at the high), so superposing responses taken through it
-would carry that difference in every past transition's slow tail, whatever level the line sits
-at when the bit is sampled; the linear part's superposition has no such term. A check that the
-sequences found are the worst for the whole chain too: no one bit changed in them lowers the
-opening by more than 0.5 mV (tests/test_model_lane_worst.py). The check against the transistors
-is the lane bench's pattern setting (make worst-patterns, docs/worst-patterns.md).
+those after it, each change kept when it pushes the level further (by more than FLIP_MIN_V), pass
+after pass until a whole pass keeps none. A sequence that a search changes is run through the
+chain at every phase and replaces the sequence of each phase where it lies further (a sequence is
+a valid one at every phase, and the best one found near a phase is often the worst at the phases
+beside it); then the best phase again, searched in turn, until both of its sequences are outcomes
+of a search there (FLIP_SEARCHES at most: an error beyond; a search of the first few best phases
+alone left the last one unsearched: the note "Model: the worst case's search"). The linear
+part's extremes and the whole chain's part where the chain is not linear in the bits: the
+boost's two sides (vepod/model/ctle.py) cut a fall's excursion more than a rise's, so at tt, code
+3, the linear part's highest 0 came after a 1 while the whole chain put the same 0 after a 0
+about 10 mV higher (the note "Model: the boost's two sides"). The curve compresses the upper
+levels more than the lower (its slope at tt, code 3: 0.61 at the low pad level, 0.50 at the
+high), so superposing responses taken through it would carry that difference in every past
+transition's slow tail, whatever level the line sits at when the bit is sampled; the linear
+part's superposition has no such term. A check that the
+sequences found are the worst for the whole chain too: at every corner and boost code of the
+committed figures, no one bit changed in them within the search's reach, nor the same-bits
+stream's own worst bits, opens less than the worst case by more than FLIP_MIN_V
+(tests/test_model_lane_worst.py). The check against the transistors is the lane bench's pattern
+setting (make worst-patterns, docs/worst-patterns.md).
 
 Budget. The byte's bounce is a budget term, in voltage and in time: from the run of the lane's
 bits with bounce against the same run with ideal rails, at the eye's best phase, dv1 = the
@@ -108,8 +115,11 @@ SKEWS_UI = tuple(k / 4 for k in range(-4, 5))   # the neighbours' skews against 
                               # that the budget takes its worst over (in_phase and inverted)
 FLIP_BEFORE = 16              # bits before the sampled one that the worst case's local search
                               # changes (with every bit after it)
-FLIP_PASSES = 3               # passes of that search at most
-FLIP_PHASES = 4               # best phases searched at most (each new best phase is searched)
+FLIP_PASSES = 16              # passes of one search at most before it is taken as not settling
+                              # (an error; 1 to 4 settle one on the committed figures)
+FLIP_SEARCHES = 48            # searches (of one side at one phase) at most before the worst
+                              # case is taken as not settling (an error; 2 to 6 settle it on the
+                              # committed figures)
 FLIP_MIN_V = 1e-6             # V: the least move of a level that a change must give to be kept
 EDGE_UI = 3                   # UI after the pulse's peak that its two edges' difference is kept
                               # (the pulse; the worst case keeps the whole difference)
@@ -337,8 +347,10 @@ class LaneModel:
         at tau [s] (_chain_levels) lies furthest in the direction -sign (a 1 lowest for sign +1, a
         0 highest for sign -1) among bits and the sequences reached from it by changing one bit
         at a time among the FLIP_BEFORE bits before the sampled one and every bit after it, each
-        change kept when it moves the level by more than FLIP_MIN_V that way (FLIP_PASSES passes
-        at most); level [V] is bits' own."""
+        change kept when it moves the level by more than FLIP_MIN_V that way, pass after pass
+        until a whole pass keeps none (a local extreme: no one change moves it by more than
+        FLIP_MIN_V); level [V] is bits' own. RuntimeError when FLIP_PASSES passes do not settle
+        it."""
         b = np.asarray(bits).copy()
         lo = max(0, at - FLIP_BEFORE)
         for _ in range(FLIP_PASSES):
@@ -353,12 +365,19 @@ class LaneModel:
                 else:
                     b[j] ^= 1
             if not moved:
-                break
-        return b, level
+                return b, level
+        raise RuntimeError(f"the worst case's local search did not settle in {FLIP_PASSES} "
+                           f"passes at {tau:.4g} s")
 
     @functools.lru_cache(maxsize=16)
     def _worst(self, u, w, boost, vref, per_ui):
-        """(PdaEye, WorstRuns): the worst case (eye_pda's text) on the phase grid of per_ui a UI."""
+        """(PdaEye, WorstRuns): the worst case (eye_pda's text) on the phase grid of per_ui a UI.
+        The local search (the module's text, "Worst case"): at the opening's best phase, each
+        side's sequence there is searched (_flip_search) unless it is already the outcome of a
+        search at that phase; a sequence that a search changes is run through the chain at every
+        phase and replaces, at each phase where it lies further, that phase's sequence and level;
+        then the best phase again, until both of its sequences are outcomes of searches there
+        (RuntimeError after FLIP_SEARCHES searches)."""
         c = Codes(u, w, boost, vref, 0, 0, 0)
         tau = self._tau_grid(self.pulse(c), per_ui)
         wr = pda.worst_runs(self._run_edges(u, w, boost, vref), tau)
@@ -371,25 +390,40 @@ class LaneModel:
                 i0 = idx[0]
                 lv[idx] = self._chain_levels(c, bits[i0], init[i0], int(wr.n[0]), tau[idx])
             levels[side] = lv
-        op = levels[1] - levels[0]
-        best, x_lo, x_hi = pda.open_span(tau, op)
-        # the local search at the best phase (the module's text, "Worst case"): one-bit changes
-        # of each side's sequence near the sampled bit, through the whole chain, until none
-        # pushes its level further; then the best phase again, until it is one already searched
         bits = {1: wr.bits1.copy(), 0: wr.bits0.copy()}
-        init = {1: wr.init1, 0: wr.init0}
+        init = {1: wr.init1.copy(), 0: wr.init0.copy()}
         n_lo = int(wr.n[0])
-        searched = set()
-        while best not in searched and len(searched) < FLIP_PHASES:
-            searched.add(best)
-            for side, sign in ((1, 1.0), (0, -1.0)):
-                b, lv = self._flip_search(c, bits[side][best], int(init[side][best]), n_lo,
-                                          float(tau[best]), wr.at, sign,
-                                          float(levels[side][best]))
-                bits[side][best], levels[side][best] = b, lv
+        settled = set()                 # (phase index, side, sequence): outcomes of a search there
+
+        def key(i, side):
+            return i, side, bits[side][i].tobytes() + bytes([int(init[side][i])])
+
+        searches = 0
+        while True:
             op = levels[1] - levels[0]
             best, x_lo, x_hi = pda.open_span(tau, op)
-        wr = dataclasses.replace(wr, bits1=bits[1], bits0=bits[0])
+            todo = [(side, sign) for side, sign in ((1, 1.0), (0, -1.0))
+                    if key(best, side) not in settled]
+            if not todo:
+                break
+            for side, sign in todo:
+                if searches >= FLIP_SEARCHES:
+                    raise RuntimeError(f"the worst case's local search did not settle in "
+                                       f"{FLIP_SEARCHES} searches (codes {c})")
+                searches += 1
+                b0, i0 = bits[side][best], int(init[side][best])
+                b, lv = self._flip_search(c, b0, i0, n_lo, float(tau[best]), wr.at, sign,
+                                          float(levels[side][best]))
+                if not np.array_equal(b, b0):
+                    every = self._chain_levels(c, b, i0, n_lo, tau)
+                    further = sign * (levels[side] - every) > 0
+                    further[best] = True
+                    every[best] = lv
+                    levels[side][further] = every[further]
+                    bits[side][further] = b
+                    init[side][further] = i0
+                settled.add(key(best, side))
+        wr = dataclasses.replace(wr, bits1=bits[1], bits0=bits[0], init1=init[1], init0=init[0])
         eye = pda.PdaEye(tau=tau, low1=levels[1], high0=levels[0], height=float(op[best]),
                          width_ui=(x_hi - x_lo) / self.ui, tau_best=float(tau[best]),
                          tau_lo=x_lo, tau_hi=x_hi)
