@@ -9,6 +9,7 @@ import pytest
 from vepod.measure.eye import eye as fold_eye
 from vepod.model.channel import ChannelSpec
 from vepod.model.figures import BlockFigures
+from vepod.model import pda
 from vepod.model.lane import LaneModel
 from vepod.model.settings import Codes
 
@@ -45,6 +46,48 @@ def test_lossless_eyes_are_the_level_difference():
     sb = M.eye_same_bits(C, bounce=False)
     assert sb.height_v == pytest.approx(VOH - VOL, abs=1e-5)
     assert sb.width_ui == pytest.approx(1.0, abs=0.02)
+
+
+def isi_figures(fp_hz=5e9):
+    """figures_ideal with ISI of the test's own: the CTLE a single pole at fp_hz (H = 1 / (1 + j f /
+    fp), every code; its table from 1 kHz, since below its first point the CTLE holds its DC gain
+    and a pole's phase there, 2e-4 rad at 1 MHz, would leave a tail longer than the grid's FFT
+    period), the tx's rise 20 ps and its fall 10 ps (20-80 %), and its edges' delays after a run
+    of 1 .. 5 bits -6, -3, -1.5, -0.5, 0 ps (rises) and +4, +2, +1, +0.5, 0 ps (falls)."""
+    f = np.geomspace(1e3, 400e9, 240)
+    h = 1 / (1 + 1j * f / fp_hz)
+    return dataclasses.replace(
+        FG, ctle_f_hz=tuple(f), ctle_h_re=(tuple(h.real),) * 4, ctle_h_im=(tuple(h.imag),) * 4,
+        tx_rise_2080_s=20e-12, tx_fall_2080_s=10e-12,
+        tx_delay_run_rise_s=(-6e-12, -3e-12, -1.5e-12, -0.5e-12, 0.0),
+        tx_delay_run_fall_s=(4e-12, 2e-12, 1e-12, 0.5e-12, 0.0))
+
+
+def test_lossless_line_with_isi_superposes_its_double_edges():
+    """The lossless line with ISI (isi_figures: a 5 GHz pole after the pad, unequal edges shifted
+    by the run before them). The ideal CTLE has no static curve beyond its DC gain, so the chain is
+    linear and the worst case's double-edge responses (LaneModel._run_edges: the rise's and the
+    fall's responses, their shifts dr, df after each run class) superpose exactly to the chain's
+    own waveform (LaneModel._chain_levels): for a sequence holding a rise and a fall after a run
+    of each class (1, 1, 2, 2, .. 5, 5, 7, 7 bits), every bit's level a quarter UI before the
+    eye's centre, at it and a quarter UI after it agrees within 0.3 mV (the superposition moves
+    each response by a shift through linear interpolation on the grid of ui/64, 1.2 ps, where the
+    chain moves the edge itself: 0.10 mV seen, on the edges' slopes). The edges differ (their
+    shifts by up to 5.5 ps, their responses by tens of mV), so a rise's response or shifts taken
+    for a fall's, or a shift of the wrong sign, moves some level by 36 to 42 mV (seen)."""
+    m = LaneModel(isi_figures(), channel=ChannelSpec(kind="ideal"))
+    e = m._run_edges(C.u, C.w, C.boost, C.vref)
+    assert np.max(np.abs(np.subtract(e.dr, e.df))) > 2e-12
+    assert np.max(np.abs(e.s_r - e.s_f)) > 0.02
+    runs = [1, 1, 2, 2, 3, 3, 4, 4, 5, 5, 7, 7]
+    bits = np.concatenate([[1 - i % 2] * r for i, r in enumerate(runs)] + [[0] * 8])
+    n = int(sum(runs))
+    phases = m.eye_pulse(C).centre + np.array([-0.25, 0.0, 0.25]) * m.ui
+    sup = pda.run_levels(e, bits, 0, phases)[:n]                   # (bit, phase)
+    tau = (phases[None, :] + np.arange(n)[:, None] * m.ui).ravel()
+    chain = m._chain_levels(C, bits, 0, 0, tau).reshape(n, phases.size)
+    assert np.ptp(chain) > 0.3                                      # an open eye, with ISI
+    assert np.max(np.abs(sup - chain)) < 0.3e-3
 
 
 def test_same_bits_fold_is_the_lane_fold():
