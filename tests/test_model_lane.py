@@ -1,5 +1,6 @@
 """LaneModel on the idealised block set and a lossless, matched channel: its DC levels and eyes are
-known by hand (VOH = VDDQ, VOL = VDDQ Ron / (Ron + Rodt), the eye their difference)."""
+known by hand (VOH = VDDQ, VOL = VDDQ Ron / (Ron + Rodt), the eye their difference); the timing
+margin about each slicer's own sampling instant on bathtubs whose edges are set by hand."""
 import dataclasses
 import pathlib
 
@@ -10,7 +11,7 @@ from vepod.measure.eye import eye as fold_eye
 from vepod.model.channel import ChannelSpec
 from vepod.model.figures import BlockFigures
 from vepod.model import pda
-from vepod.model.lane import LaneModel
+from vepod.model.lane import Bathtub, LaneModel, sampling_margin
 from vepod.model.settings import Codes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -131,6 +132,149 @@ def test_bathtub_picks_the_worse_slicer(te, to):
     tm = M.timing_margin_ui(dataclasses.replace(C, trim_e=te, trim_o=to))
     budget = M.timing_budget(dataclasses.replace(C, trim_e=te, trim_o=to))
     assert tm == pytest.approx(narrow - sum(budget.values()))
+
+
+# a bathtub set by hand: log10 BER -20 on [a, b] (UI), rising 100 a UI beyond, so that its span at
+# 1e-12 is [a - 0.08, b + 0.08] (the ramp is linear in log10 BER: width_at's interpolation is exact)
+TAU_UI = np.arange(-256, 257) / 256
+
+
+def hand_ber(a, b):
+    beyond = np.maximum(0.0, np.maximum(a - TAU_UI, TAU_UI - b))
+    return np.minimum(0.5, 10.0 ** (-20 + 100 * beyond))
+
+
+def test_sampling_margin_by_hand():
+    """Span at 1e-12: [-0.38, +0.42] (width 0.80, middle +0.02). An instant at the middle keeps
+    the whole width; moved 0.15 UI later it has 0.25 UI on its right and 0.55 on its left:
+    margin 2 x 0.25 = 0.50 (the width less twice the offset); moved 0.15 earlier (-0.13), 0.25
+    on its left: 0.50 again, the other side. Outside the span (0.50) it is negative: 2 x -0.08."""
+    ber = hand_ber(-0.30, 0.34)
+    mid = sampling_margin(TAU_UI, ber, 1e-12, 0.02)
+    assert (mid.lo_ui, mid.hi_ui) == (pytest.approx(-0.38, abs=1e-9), pytest.approx(0.42, abs=1e-9))
+    assert mid.margin_ui == pytest.approx(0.80, abs=1e-9)
+    assert mid.offset_ui == pytest.approx(0.0, abs=1e-9)
+    late = sampling_margin(TAU_UI, ber, 1e-12, 0.17)
+    assert (late.left_ui, late.right_ui) == (pytest.approx(0.55, abs=1e-9),
+                                             pytest.approx(0.25, abs=1e-9))
+    assert late.offset_ui == pytest.approx(0.15, abs=1e-9)
+    assert late.margin_ui == pytest.approx(0.50, abs=1e-9)
+    early = sampling_margin(TAU_UI, ber, 1e-12, -0.13)
+    assert (early.left_ui, early.right_ui) == (pytest.approx(0.25, abs=1e-9),
+                                               pytest.approx(0.55, abs=1e-9))
+    assert early.offset_ui == pytest.approx(-0.15, abs=1e-9)
+    assert early.margin_ui == pytest.approx(0.50, abs=1e-9)
+    # the span is not centred on 0: an instant mirrored about 0 (a swapped sign) gives another
+    assert sampling_margin(TAU_UI, ber, 1e-12, -0.17).margin_ui == pytest.approx(0.42, abs=1e-9)
+    outside = sampling_margin(TAU_UI, ber, 1e-12, 0.50)
+    assert outside.right_ui == pytest.approx(-0.08, abs=1e-9)
+    assert outside.margin_ui == pytest.approx(-0.16, abs=1e-9)
+    # a bathtub that never reaches the target has no margin
+    assert sampling_margin(TAU_UI, np.full(TAU_UI.size, 1e-6), 1e-12, 0.0).margin_ui == 0.0
+
+
+def test_sampling_margin_garbled_input_fails():
+    ber = hand_ber(-0.30, 0.34)
+    with pytest.raises(ValueError, match="rising"):
+        sampling_margin(TAU_UI[::-1], ber, 1e-12, 0.0)
+    with pytest.raises(ValueError, match="error rate"):
+        sampling_margin(TAU_UI, ber[:-1], 1e-12, 0.0)
+    with pytest.raises(ValueError, match="error rate"):
+        sampling_margin(TAU_UI, np.r_[ber[:-1], np.nan], 1e-12, 0.0)
+    with pytest.raises(ValueError, match="error rate"):
+        sampling_margin(TAU_UI, ber * 4, 1e-12, 0.0)
+    with pytest.raises(ValueError, match="target"):
+        sampling_margin(TAU_UI, ber, 0.0, 0.0)
+    with pytest.raises(ValueError, match="off the"):
+        sampling_margin(TAU_UI, ber, 1e-12, 1.5)
+    with pytest.raises(ValueError, match="off the"):
+        sampling_margin(TAU_UI, ber, 1e-12, float("nan"))
+
+
+class _Strobe:
+    """Block figures holding only a strobe's delays (timing_budget's quantisation)."""
+
+    def __init__(self, delays_s):
+        self._d = np.asarray(delays_s, dtype=float)
+
+    def array(self, name):
+        assert name == "strobe_delay_s"
+        return self._d
+
+
+class _Timing(LaneModel):
+    """A LaneModel whose bathtub, sampling instants and bounce term are given (the margin's rule
+    alone)."""
+
+    def __init__(self, bathtub, sampling, dt_s):
+        self.ui = M.ui
+        self.fg = _Strobe([100e-12, 103e-12, 107e-12, 110e-12])    # largest step 4 ps
+        self._bt, self._sm, self._dt = bathtub, sampling, dt_s
+
+    def bathtub(self, codes, *args, **kw):
+        return self._bt
+
+    def sampling(self, codes):
+        return self._sm
+
+    def bounce_budget(self, codes, bits=None):
+        return {"dt": self._dt}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_timing_margin_is_the_worse_slicer_about_its_own_instant(order):
+    """Slicer A: span [-0.38, 0.42] (width 0.80), sampled 0.17 UI after the bathtub's centre:
+    margin 2 x 0.25 = 0.50. Slicer B: span [-0.34, 0.38] (width 0.72, the narrower), sampled at
+    +0.03: margin 2 x 0.35 = 0.70. A is the worse, though B is narrower. The bathtub's centre lies
+    10.3 UI after the bit's grid time, where sampling() places its instants (tau_e, tau_o). Budget:
+    bounce 5 ps (0.064 UI), skew |0.13 - 0.10| = 0.03 UI, half the largest strobe step (4 ps) =
+    0.0256 UI, and offset_ui = 0.72 - 0.50 = 0.22: margin 0.50 - 0.064 - 0.03 - 0.0256 = 0.3804,
+    which is also the narrower width less the four terms. Either slicer may be A."""
+    ui = M.ui
+    centre = 10.3 * ui
+    a, b = hand_ber(-0.30, 0.34), hand_ber(-0.26, 0.30)
+    at_a, at_b = 0.17, 0.03
+    ber_e, ber_o, at_e, at_o = (a, b, at_a, at_b) if order == 0 else (b, a, at_b, at_a)
+    w_e, w_o = (0.80, 0.72) if order == 0 else (0.72, 0.80)
+    bt = Bathtub(tau_ui=TAU_UI, ber_e=ber_e, ber_o=ber_o, width_e_ui=w_e, width_o_ui=w_o,
+                 target=1e-12, centre_s=centre)
+    sm = {"tau_e": centre + at_e * ui, "tau_o": centre + at_o * ui, "d_e": 0.10, "d_o": 0.13,
+          "parity_e": 0, "parity_o": 1}
+    m = _Timing(bt, sm, 5e-12)
+    st = m.slicer_timing(C)
+    worse, other = ("e", "o") if order == 0 else ("o", "e")
+    assert st[worse].margin_ui == pytest.approx(0.50, abs=1e-9)
+    assert st[other].margin_ui == pytest.approx(0.70, abs=1e-9)
+    assert st[worse].at_ui == pytest.approx(0.17, abs=1e-9)
+    tb = m.timing_budget(C)
+    assert tb == pytest.approx({"bounce_ui": 5e-12 / ui, "skew_ui": 0.03,
+                                "strobe_step_ui": 2e-12 / ui, "offset_ui": 0.22}, abs=1e-9)
+    tm = m.timing_margin_ui(C)
+    assert tm == pytest.approx(0.50 - 5e-12 / ui - 0.03 - 2e-12 / ui, abs=1e-9)
+    assert tm == pytest.approx(min(w_e, w_o) - sum(tb.values()), abs=1e-9)
+    # a bathtub without its centre cannot place the instants
+    m._bt = Bathtub(tau_ui=TAU_UI, ber_e=ber_e, ber_o=ber_o, width_e_ui=w_e, width_o_ui=w_o,
+                    target=1e-12)
+    with pytest.raises(ValueError, match="off the"):
+        m.timing_margin_ui(C)
+
+
+def test_the_sampling_instant_moves_with_the_strobe_on_the_bathtub():
+    """On the lossless lane the strobe's delay grows 3 ps a code (figures_ideal.json): two codes
+    later, each slicer's instant lies 6 ps (0.0768 UI) later on the bathtub's axis, its right
+    side 0.0768 UI shorter and its margin 2 x 0.0768 UI smaller (the span unchanged)."""
+    s0 = M.best_strobe(C)
+    t0 = M.slicer_timing(dataclasses.replace(C, strobe=s0))
+    t2 = M.slicer_timing(dataclasses.replace(C, strobe=s0 + 2))
+    step = 6e-12 / M.ui
+    for s in ("e", "o"):
+        a, b = t0[s], t2[s]
+        # the best code centres it within half a code (1.5 ps) of the worst case's centre
+        assert abs(a.at_ui) <= 1.6e-12 / M.ui
+        assert b.at_ui - a.at_ui == pytest.approx(step, abs=1e-6)
+        assert (b.lo_ui, b.hi_ui) == (a.lo_ui, a.hi_ui)
+        assert a.right_ui - b.right_ui == pytest.approx(step, abs=1e-6)
+        assert a.margin_ui - b.margin_ui == pytest.approx(2 * step, abs=1e-6)
 
 
 def test_best_strobe_centres_the_sampling():

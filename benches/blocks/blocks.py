@@ -60,7 +60,12 @@ and the budget, each term (model_budget_dv1_mv, _dv0_mv, _dt_ps) the worst over 
 patterns, aligned with DQ at the pads and the last two at skews of -1 to +1 UI, with the pattern
 and the skew that set it (model_budget_pattern_dv1, _dv0, _dt: 0 their own PRBS7 phases, 1 all in
 phase with DQ, 2 all inverted; model_budget_skew_dv1_ui, ...) and each pattern's own terms aligned
-(model_budget_PATTERN_dv1_mv, ...).
+(model_budget_PATTERN_dv1_mv, ...). The timing margin's terms [UI] (vepod/model/lane.py, "Budget"):
+the narrower slicer's width at 1e-12 (model_timing_width_ui) and the terms whose sum
+timing_margin_ui takes from it (model_timing_bounce_ui, _skew_ui, _strobe_step_ui, _offset_ui: the
+last the cost of the slicers' sampling offsets, each counting twice), and each slicer's sampling
+instant less its bathtub's middle (model_timing_offset_e_ui, _o_ui, signed) and its margin about
+that instant (model_timing_margin_e_ui, _o_ui).
 Exit status: 0 when every simulation ran to its end and every figure was measured; 1 otherwise.
 """
 from __future__ import annotations
@@ -866,9 +871,9 @@ def run_blocks(env, printer, budget=True):
     Returns (figures, loops, codes) for the lane: codes = {u, w, boost, vref, trim_e, trim_o,
     strobe} of bit 0, the lane's bit. budget=False (the lane bench's own blocks run, whose
     figures no row judges) leaves out the figures that rest on the model's bounce budget over the
-    neighbours' skews (timing_margin_ui, model_eye_worst_*, model_budget_*: 19 runs of the
-    model's lane; the model's figures took 29 to 32 CPU s in all in a CI run), which the blocks
-    bench at the same corner prints."""
+    neighbours' skews (timing_margin_ui, model_timing_*, model_eye_worst_*, model_budget_*: 19
+    runs of the model's lane; the model's figures took 29 to 32 CPU s in all in a CI run), which
+    the blocks bench at the same corner prints."""
     from vepod.model.lane import LaneModel
     from vepod.model.settings import NEIGHBOUR_PATTERNS, Codes
     t0 = time.time()
@@ -928,6 +933,16 @@ def run_blocks(env, printer, budget=True):
     model_cpu0 = time.process_time()
     if budget:
         printer("timing_margin_ui", lm.timing_margin_ui(c0))
+        # its terms [UI]: the margin is the narrower slicer's width at 1e-12 less their sum
+        # (offset_ui: the width the slicers' sampling offsets cost, each counting twice); each
+        # slicer's instant less its bathtub's middle (signed) and its margin about that instant
+        bt = lm.bathtub(c0)
+        printer("model_timing_width_ui", min(bt.width_e_ui, bt.width_o_ui))
+        for k, v in lm.timing_budget(c0).items():
+            printer(f"model_timing_{k}", v)
+        for side, slt in lm.slicer_timing(c0).items():
+            printer(f"model_timing_offset_{side}_ui", slt.offset_ui)
+            printer(f"model_timing_margin_{side}_ui", slt.margin_ui)
     printer("vref_train_us", loops["vref_train_us"])
     # the codes the logic found, and its status
     printer("status_error", int(bool(st.get("error"))))

@@ -15,6 +15,8 @@
                                  (vepod.measure.margin), as lane.py measures the lane's
     m.timing_margin_ui(codes)    the stretch row's estimate; m.timing_budget(codes) its terms
     m.bathtub(codes)             BER against sampling phase for each slicer
+    m.slicer_timing(codes)       each slicer's margin about its own sampling instant
+                                 (sampling_margin: 2 min(left, right) on its bathtub)
     m.bounce(codes, bits)        the bounce figures, with the names the lane prints
     m.bounce_budget(codes)       the budget, each term the worst over the neighbours' patterns
     m.worst_neighbours(codes)    the neighbours' pattern that sets its timing term
@@ -72,11 +74,24 @@ with DQ at the pads (LinkModel.neighbour_delay_s): their own PRBS7 phases (the l
 all in phase with DQ and all inverted (the byte's worst switching), the last two also at the
 skews SKEWS_UI against DQ (-1 to +1 UI in quarter UI); bounce_budget names the pattern and the
 skew that set each. eye_worst subtracts dv1 + dv0 from the worst case's height and dt from its
-width. The timing margin (the specification's stretch row) is the width at BER 1e-12 of the
-bathtub (Gaussian jitter 0.01 UI rms, noise 1 mV rms, the worst case's levels at every phase:
-pda.py), less the timing budget: dt, the even/odd sampling skew (one strobe code serves both
-slicers: |clk_o - clk_e - ui| at the lane's code), and half the largest strobe step (the code's
-quantisation). An estimate: it rests on those assumptions.
+width. The timing margin (the specification's stretch row) rests on each slicer's bathtub (Gaussian
+jitter 0.01 UI rms, noise 1 mV rms, the worst case's levels at every phase: pda.py): its span at BER
+1e-12, read about the slicer's own sampling instant. sampling() gives the instant as tau_e (tau_o)
+after the grid time of the bit the slicer takes, the axis of eye_pda's phases, so on the bathtub
+(phases after the worst case's centre) it lies at (tau_e - centre) / ui; on the committed figures at
+the known answers' codes (tests/cases/logic/known_answers.json, the model oracle) that is -0.008,
++0.014 and +0.032 UI for the even slicer at tt, ss and ff, -0.011, +0.003 and +0.037 for the odd
+(the model, working tree of branch wt-b on b3d19aa, 2026-12-22; the bathtubs' own middles lie
+-0.012, -0.026 and -0.002 UI from that centre). The slicer can only use the side nearer its instant,
+so its margin is 2 min(left, right), left and right the span's ends' distances from the instant: the
+span's width less twice the instant's offset from its middle (an offset counts twice). The timing
+margin is the worse slicer's, less the timing budget: dt, the even/odd sampling skew (one strobe
+code serves both slicers: |clk_o - clk_e - ui| at the lane's code) and half the largest strobe step
+(the code's quantisation). The model's own instants at the lane's code already hold the model's skew
+and the code's residue, so these two terms count them a second time (on the safe side).
+timing_budget names the offsets' cost as offset_ui (the narrower width less the worse slicer's
+margin), so that the margin is the narrower width less the sum of its terms. An estimate: it rests
+on those assumptions.
 """
 from __future__ import annotations
 
@@ -177,14 +192,65 @@ class Fold:
 
 @dataclasses.dataclass(frozen=True)
 class Bathtub:
-    """BER against phase: tau_ui (phases after the eye's centre, UI), ber_e, ber_o (each slicer's
-    threshold), and each one's width at the target [UI]."""
+    """BER against phase: tau_ui (phases after the worst case's centre centre_s, UI), ber_e, ber_o
+    (each slicer's threshold), each one's width at the target [UI] and that span's ends (edges_e_ui,
+    edges_o_ui: (lo, hi) on tau_ui; nan where the BER never reaches the target), and centre_s [s]:
+    eye_pda's centre, after the bit's grid time (sampling()'s tau_e and tau_o lie on the same
+    axis: tau_ui = (tau - centre_s) / ui)."""
     tau_ui: np.ndarray
     ber_e: np.ndarray
     ber_o: np.ndarray
     width_e_ui: float
     width_o_ui: float
     target: float
+    centre_s: float = float("nan")
+    edges_e_ui: tuple = (float("nan"), float("nan"))
+    edges_o_ui: tuple = (float("nan"), float("nan"))
+
+
+class SlicerTiming(typing.NamedTuple):
+    """One slicer's timing on its bathtub (sampling_margin), in UI on the bathtub's tau_ui: at (its
+    sampling instant), lo and hi (the span's ends at the target), left = at - lo, right = hi - at,
+    offset = at less the span's middle, and margin = 2 min(left, right) = (hi - lo) - 2 |offset|."""
+    at_ui: float
+    lo_ui: float
+    hi_ui: float
+    left_ui: float
+    right_ui: float
+    offset_ui: float
+    margin_ui: float
+
+
+def sampling_margin(tau_ui, ber, target, at_ui) -> SlicerTiming:
+    """A slicer's timing margin about its own sampling instant at_ui [UI] on a bathtub (ber
+    against tau_ui [UI], rising): the span around the lowest BER where BER <= target (pda.width_at,
+    its ends interpolated in log10 BER), and margin = 2 min(at - lo, hi - at): the slicer samples at
+    at_ui, so a timing error can only use the nearer side, and an offset from the span's middle
+    counts twice (margin = width - 2 |offset|). Negative when at_ui lies outside the span; 0 (lo,
+    hi, left, right and offset nan) when the BER never reaches the target (width_at's width 0).
+    Raises on a grid that is not rising, a BER not on it or not in [0, 1], a target not in (0, 1),
+    or an instant off the grid."""
+    tau_ui = np.asarray(tau_ui, dtype=float)
+    ber = np.asarray(ber, dtype=float)
+    if tau_ui.ndim != 1 or tau_ui.size < 4 or not np.all(np.isfinite(tau_ui)) \
+            or np.any(np.diff(tau_ui) <= 0):
+        raise ValueError("sampling_margin: tau_ui must be a rising grid of 4 or more phases")
+    if ber.shape != tau_ui.shape or not np.all(np.isfinite(ber)) \
+            or np.any((ber < 0) | (ber > 1)):
+        raise ValueError("sampling_margin: ber must be an error rate in [0, 1] at each phase")
+    if not (isinstance(target, (int, float)) and 0 < target < 1):
+        raise ValueError(f"sampling_margin: target must lie in (0, 1), got {target!r}")
+    at = float(at_ui)
+    if not (np.isfinite(at) and tau_ui[0] <= at <= tau_ui[-1]):
+        raise ValueError(f"sampling_margin: the sampling instant {at_ui!r} UI lies off the "
+                         f"bathtub's phases ({tau_ui[0]:.3f} to {tau_ui[-1]:.3f} UI)")
+    width, lo, hi = pda.width_at(tau_ui, ber, target, 1.0)
+    nan = float("nan")
+    if not width > 0:
+        return SlicerTiming(at, nan, nan, nan, nan, nan, 0.0)
+    left, right = at - lo, hi - at
+    return SlicerTiming(at, float(lo), float(hi), float(left), float(right),
+                        float(at - 0.5 * (lo + hi)), float(2 * min(left, right)))
 
 
 def _identity(u):
@@ -677,6 +743,9 @@ class LaneModel:
     # --- bathtub and timing margin -------------------------------------------------------------
     def bathtub(self, codes, sigma_j_ui=JITTER_UI, sigma_n=NOISE_V, target=BER_TARGET,
                 per_ui=256) -> Bathtub:
+        """Each slicer's BER against phase (pda.py: the worst case's levels at every phase of
+        eye_pda on per_ui phases a UI, its threshold at its trim, Gaussian noise sigma_n [V] and
+        jitter sigma_j_ui [UI] rms), on phases after the worst case's centre."""
         c = Codes.of(codes)
         e = self.eye_pda(c, per_ui)
         tau = e.tau
@@ -684,21 +753,47 @@ class LaneModel:
         for s, trim in (("e", c.trim_e), ("o", c.trim_o)):
             thr = rcv.trip(self.fg, trim)
             ber = pda.with_jitter(tau, pda.ber_v(e, thr, sigma_n), sigma_j_ui * self.ui)
-            w, _, _ = pda.width_at(tau, ber, target, self.ui)
-            out[s] = (ber, w)
+            w, lo, hi = pda.width_at(tau, ber, target, self.ui)
+            out[s] = (ber, w, ((lo - e.centre) / self.ui, (hi - e.centre) / self.ui))
         return Bathtub(tau_ui=(tau - e.centre) / self.ui, ber_e=out["e"][0], ber_o=out["o"][0],
-                       width_e_ui=out["e"][1], width_o_ui=out["o"][1], target=target)
+                       width_e_ui=out["e"][1], width_o_ui=out["o"][1], target=target,
+                       centre_s=float(e.centre), edges_e_ui=out["e"][2], edges_o_ui=out["o"][2])
+
+    def slicer_timing(self, codes) -> dict:
+        """{'e': SlicerTiming, 'o': SlicerTiming}: each slicer's margin about its own sampling
+        instant (sampling_margin) on its bathtub: sampling()'s tau_e, tau_o (after the grid time
+        of the bit each takes, the axis of eye_pda's tau) put on the bathtub's tau_ui by its
+        centre_s."""
+        c = Codes.of(codes)
+        bt = self.bathtub(c)
+        sm = self.sampling(c)
+        return {s: sampling_margin(bt.tau_ui, ber, bt.target,
+                                   (sm[f"tau_{s}"] - bt.centre_s) / self.ui)
+                for s, ber in (("e", bt.ber_e), ("o", bt.ber_o))}
 
     def timing_budget(self, codes) -> dict:
-        """The timing budget's terms [UI]: bounce (dt), even/odd skew, strobe quantisation."""
+        """The timing budget's terms [UI] (module's text, "Budget"): bounce (dt), even/odd skew,
+        strobe quantisation, and offset_ui: the width the slicers' sampling offsets cost, the
+        narrower slicer's width at the target less the worse slicer's margin about its own
+        instant (slicer_timing: each offset from its bathtub's middle counts twice), so that
+        timing_margin_ui is the narrower width less the sum of the terms."""
         c = Codes.of(codes)
         sm = self.sampling(c)
         skew = abs(_wrap(sm["d_o"] - sm["d_e"]))
         steps = np.diff(self.fg.array("strobe_delay_s"))
+        bt = self.bathtub(c)
+        st = self.slicer_timing(c)
+        offset = min(bt.width_e_ui, bt.width_o_ui) - min(st["e"].margin_ui, st["o"].margin_ui)
         return {"bounce_ui": self.bounce_budget(c)["dt"] / self.ui, "skew_ui": float(skew),
-                "strobe_step_ui": float(np.max(np.abs(steps))) / 2 / self.ui}
+                "strobe_step_ui": float(np.max(np.abs(steps))) / 2 / self.ui,
+                "offset_ui": float(offset)}
 
     def timing_margin_ui(self, codes) -> float:
-        """The width at BER 1e-12 (the worse slicer) less the timing budget (an estimate)."""
-        bt = self.bathtub(codes)
-        return min(bt.width_e_ui, bt.width_o_ui) - sum(self.timing_budget(codes).values())
+        """The stretch row's estimate (module's text, "Budget"): the worse slicer's margin about its
+        own sampling instant at BER 1e-12 (slicer_timing: 2 min(left, right), an offset counting
+        twice) less the other terms of the budget (bounce, even/odd skew, strobe quantisation)."""
+        c = Codes.of(codes)
+        st = self.slicer_timing(c)
+        tb = self.timing_budget(c)
+        return min(st["e"].margin_ui, st["o"].margin_ui) \
+            - (tb["bounce_ui"] + tb["skew_ui"] + tb["strobe_step_ui"])
