@@ -5,9 +5,9 @@ the model's own chain, run at every corner and boost code of the committed block
 (benches/mismatch/figures, at the codes of tests/test_model_lane_worst.py) instead of at tt alone
 with 0.5 mV allowed, failed at four of the twelve: one bit changed in the worst 0 lowered the
 opening by 0.91 mV at tt, code 1 (bit -4), 0.48 mV at tt, code 3 (bit -1), 1.81 mV at ff, code 2
-(bit -2); at ss, code 3, the mended search below finds the opening 1.7 mV lower than the old
-one did (the model, working tree of branch wt-b on b3d19aa, 2026-12-22, by a scratch script on
-the model; the old check at tt, codes 0 and 3, passed within its 0.5 mV).
+(bit -2) and 1.67 mV at ss, code 3 (bit -2) (the model, working tree of branch wt-b on b3d19aa,
+2026-12-22: a scratch script on the model, and the new test run on the old search in a scratch
+copy of the tree; the old check at tt, codes 0 and 3, passed within its 0.5 mV).
 
 Cause. The local search (LaneModel._flip_search) ran at the opening's best phase, then at the new
 best phase where that moved, four phases at most, each phase for itself. Each search lowered the
