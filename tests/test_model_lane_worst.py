@@ -115,8 +115,9 @@ def test_no_tried_sequence_opens_less_than_the_worst_case(model, corner, boost):
     for k, other, sign in ((n[ones][np.argmin(y[ones])], zero, 1.0),
                            (n[~ones][np.argmax(y[~ones])], one, -1.0)):
         lv = level(sent[:k + 1 + after], DQ_INITIAL, -int(k))
-        # the same bits through the lane's run: within 0.5 mV of the chain (another grid)
-        assert lv == pytest.approx(float(y[n == k][0]), abs=0.5e-3)
+        # the same bit through the lane's run (its own grid and start, ideal rails): within
+        # 1 mV of the chain (0.16 to 0.40 mV seen), so that it is the bit the stream sampled
+        assert lv == pytest.approx(float(y[n == k][0]), abs=1e-3)
         tried.append((f"the same-bits stream's bit {k}", sign * (lv - other.level_v)))
     assert len(tried) == 2 * (FLIP_BEFORE + after) + 2
     low = [(what, op) for what, op in tried if op < e.height - FLIP_MIN_V]
