@@ -111,3 +111,58 @@ def test_near_pad_share_of_the_far_rail(kind):
     direct = (A + B * yl) * H["far_t"] - B / link.r_t
     assert np.max(np.abs(H["near_t"] - direct)) < 1e-9
     assert np.max(np.abs(M[:, 0, 0] * M[:, 1, 1] - M[:, 0, 1] * M[:, 1, 0] - 1)) < 1e-9
+
+
+def test_near_pad_capacitance_on_a_quarter_wave_line():
+    # hand-worked: the ideal line (Z0 = 40 ohm) a quarter wave long (A = D = 0, B = j Z0,
+    # C = j / Z0), R_s = 40 ohm, R_t = 60 ohm to v_t = 0, C_near with w C_near R_s = 1. The line
+    # turns the far load into Z_in = Z0^2 / R_t = 26.67 ohm at the near pad, so
+    #   v_near = v_s / (1 + R_s (j / R_s + R_t / Z0^2)) = v_s / (2.5 + 1j)
+    #   v_far  = v1 / (j Z0 / R_t) = -1.5j v_near
+    # A factor of 2 in C_near gives v_s / (2.5 + 2j); the same C at the far end instead (swapped
+    # ends) turns into an inductance at the near pad: Y_L = 1/60 + j/40, Z_in = Z0^2 Y_L =
+    # (40/3)(2 + 3j), v_near = v_s Z_in / (R_s + Z_in) = v_s (2 + 3j) / (5 + 3j).
+    tp = ch.TraceParams()
+    assert tp.z0 == 40.0
+    fq = 1.0 / (4 * tp.tpd * tp.length)
+    f = np.array([fq])
+    M = mc.abcd(f, mc.ChannelSpec(kind="ideal"))
+    assert abs(M[0, 0, 0]) < 1e-9 and M[0, 0, 1] == pytest.approx(40j)
+    c = 1.0 / (2 * np.pi * fq * 40.0)
+    H = mc.link_transfer(f, M, mc.Link(40.0, 60.0, c_near=c))
+    near = 1.0 / (2.5 + 1j)
+    assert H["near"][0] == pytest.approx(near, abs=1e-9)
+    assert H["far"][0] == pytest.approx(-1.5j * near, abs=1e-9)
+    assert H["near"][0] == pytest.approx(0.344828 - 0.137931j, abs=1e-6)
+    double = mc.link_transfer(f, M, mc.Link(40.0, 60.0, c_near=2 * c))
+    assert double["near"][0] == pytest.approx(1.0 / (2.5 + 2j), abs=1e-9)
+    swapped = mc.link_transfer(f, M, mc.Link(40.0, 60.0, c_load=c))
+    assert swapped["near"][0] == pytest.approx((2 + 3j) / (5 + 3j), abs=1e-9)
+    for other in (double, swapped, mc.link_transfer(f, M, mc.Link(40.0, 60.0))):
+        assert abs(other["near"][0] - near) > 0.05
+
+
+@pytest.mark.parametrize("kind", ["rlgc", "ladder", "ideal"])
+def test_near_pad_capacitance_is_a_shunt_before_the_channel(kind):
+    # the shunt's own ABCD [[1, 0], [jwC, 1]] multiplied in before the channel, driven with no
+    # c_near, gives the same four responses
+    f = np.linspace(0.0, 20e9, 81)
+    M = mc.abcd(f, mc.ChannelSpec(kind=kind))
+    c_near = 130e-15
+    S = np.zeros_like(M)
+    S[:, 0, 0] = S[:, 1, 1] = 1.0
+    S[:, 1, 0] = 2j * np.pi * f * c_near
+    a = mc.link_transfer(f, M, mc.Link(39.0, 60.0, 300e-15, c_near=c_near))
+    b = mc.link_transfer(f, S @ M, mc.Link(39.0, 60.0, 300e-15))
+    for key in ("far", "far_t", "near", "near_t"):
+        assert np.max(np.abs(a[key] - b[key])) < 1e-9, key
+    # and the near pad's capacitance moves every response above DC
+    c = mc.link_transfer(f, M, mc.Link(39.0, 60.0, 300e-15))
+    assert np.max(np.abs(a["far"][1:] - c["far"][1:])) > 1e-3
+    assert abs(a["far"][0] - c["far"][0]) < 1e-12
+
+
+def test_bad_near_pad_capacitance_fails():
+    for bad in (-1e-15, float("nan"), 2e-9, True, "1e-15"):
+        with pytest.raises(ValueError):
+            mc.Link(40.0, 60.0, c_near=bad)

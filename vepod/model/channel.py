@@ -31,18 +31,25 @@ abcd() multiplies the parts' ABCD matrices (vepod/channel.py's functions); netwo
 same parts as scikit-rf networks (S-parameters at port impedance Z0), whose conversion overflows
 above the ladder's LC cut-off (76 GHz), where the ABCD products stay finite.
 
-A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near pad), and at port 2
-(the far pad) a termination R_t to a rail v_t in parallel with C_load. With the cascade's ABCD
-[[A, B], [C, D]] and Y_L = 1/R_t + jw C_load:
+A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near pad) with a shunt
+C_near beside it (the near pad's capacitance beyond the source's own: the idle receive half of a
+slice that transmits), and at port 2 (the far pad) a termination R_t to a rail v_t in parallel with
+C_load. With the cascade's ABCD [[A, B], [C, D]] (v1 = A v2 + B i2, i1 = C v2 + D i2, i2 out of
+port 2 into the far pad's load), Y_L = 1/R_t + jw C_load and Y_N = jw C_near, the far load gives
+i2 = Y_L v2 - v_t / R_t and the source v_s = v1 + R_s (i1 + Y_N v1), so with k = 1 + R_s Y_N:
 
-    delta   = A + B Y_L + R_s (C + D Y_L)
-    v_far   = (v_s + (B + R_s D) v_t / R_t) / delta                  (H_far, H_far_t)
+    delta   = k (A + B Y_L) + R_s (C + D Y_L)
+    v_far   = (v_s + (k B + R_s D) v_t / R_t) / delta                (H_far, H_far_t)
     v_near  = (A + B Y_L) v_far - B v_t / R_t
             = ((A + B Y_L) v_s + R_s v_t / R_t) / delta              (H_near, H_near_t)
 
-the last line by AD - BC = 1 (every part is reciprocal): written so, H_near_t holds no difference
+the last line by AD - BC = 1 (every part is reciprocal): the v_t term's numerator is
+(A + B Y_L)(k B + R_s D) - B delta = R_s (AD - BC) = R_s. Written so, H_near_t holds no difference
 of two large terms, which above the ladder's cut-off (|A| to 1e90 at 150 GHz) would leave only
-rounding.
+rounding. C_near = 0 (k = 1) is the driven channel without it. The same as the source v_s / k
+behind R_s / k (the Thevenin equivalent of the source with C_near) into the channel alone, and as
+the shunt's own ABCD [[1, 0], [Y_N, 1]] multiplied in before the channel's with C_near = 0 (both
+checked in tests/test_model_channel.py).
 
 At DC a low source gives v_far = v_t (R_s + R_dc) / (R_s + R_dc + R_t) (the POD low level) and
 v_s = v_t gives v_far = v_t (the high level).
@@ -171,11 +178,13 @@ def r_dc(spec: ChannelSpec = ChannelSpec()) -> float:
 
 @dataclasses.dataclass(frozen=True)
 class Link:
-    """A driven channel: source resistance r_s [ohm], termination r_t [ohm] to the far rail, and
-    c_load [F] at the far pad beside it (the receiver's input)."""
+    """A driven channel: source resistance r_s [ohm], termination r_t [ohm] to the far rail,
+    c_load [F] at the far pad beside it (the receiver's input), and c_near [F] at the near pad
+    beside the source (what the near pad holds beyond the source's own)."""
     r_s: float
     r_t: float
     c_load: float = 0.0
+    c_near: float = 0.0
 
     def __post_init__(self):
         for n in ("r_s", "r_t"):
@@ -183,9 +192,10 @@ class Link:
             if isinstance(v, bool) or not isinstance(v, numbers.Real) or not v > 0 \
                     or not np.isfinite(v):
                 raise ValueError(f"{n} must be a finite positive resistance, got {v!r}")
-        if isinstance(self.c_load, bool) or not isinstance(self.c_load, numbers.Real) \
-                or not 0 <= self.c_load < 1e-9:
-            raise ValueError(f"c_load must be a capacitance in [0, 1 nF), got {self.c_load!r}")
+        for n in ("c_load", "c_near"):
+            v = getattr(self, n)
+            if isinstance(v, bool) or not isinstance(v, numbers.Real) or not 0 <= v < 1e-9:
+                raise ValueError(f"{n} must be a capacitance in [0, 1 nF), got {v!r}")
 
 
 def link_transfer(f, M, link: Link) -> dict:
@@ -196,9 +206,11 @@ def link_transfer(f, M, link: Link) -> dict:
         raise ValueError("link_transfer: M must be (n, 2, 2) on f")
     A, B, C, D = M[:, 0, 0], M[:, 0, 1], M[:, 1, 0], M[:, 1, 1]
     gt = 1.0 / link.r_t
-    yl = gt + 1j * 2 * np.pi * f * link.c_load
-    delta = A + B * yl + link.r_s * (C + D * yl)
+    w = 2 * np.pi * f
+    yl = gt + 1j * w * link.c_load
+    k = 1.0 + link.r_s * 1j * w * link.c_near
+    delta = k * (A + B * yl) + link.r_s * (C + D * yl)
     h_far = 1.0 / delta
-    h_far_t = (B + link.r_s * D) * gt / delta
+    h_far_t = (k * B + link.r_s * D) * gt / delta
     return {"far": h_far, "far_t": h_far_t, "near": (A + B * yl) * h_far,
             "near_t": link.r_s * gt * h_far}
