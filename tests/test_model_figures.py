@@ -124,3 +124,44 @@ def test_tx_source_is_optional_and_checked():
         r[field] = bad(r[field])
         with pytest.raises(ValueError, match=match):
             BlockFigures.from_dict(r)
+
+
+def test_pad_capacitances_are_optional_and_fall_back():
+    # files made before the slice's pad capacitances: the far pad's load is the CTLE's input
+    # alone and the near pad holds nothing; written back, the file holds no such keys
+    fg = BlockFigures.from_dict(raw())
+    assert not fg.has_pad_c
+    assert fg.far_pad_c_f == fg.ctle_cin_f
+    assert fg.near_pad_c_f == 0.0
+    assert "slice_pad_c_read_f" not in fg.to_dict()
+
+
+def test_pad_capacitances_round_trip(tmp_path):
+    r = raw()
+    r["slice_pad_c_read_f"] = 303.7e-15
+    r["slice_pad_c_idle_rx_f"] = 127.3e-15
+    fg = BlockFigures.from_dict(r)
+    assert fg.has_pad_c
+    assert fg.far_pad_c_f == 303.7e-15 and fg.near_pad_c_f == 127.3e-15
+    again = BlockFigures.from_json(fg.to_json(tmp_path / "f.json"))
+    assert again == fg
+
+
+@pytest.mark.parametrize("read,idle", [(303.7e-15, None), (None, 127.3e-15), (-3e-13, 1e-13),
+                                       (303.7, 1e-13), (float("nan"), 1e-13), (3e-13, "1e-13"),
+                                       (3e-13, True)])
+def test_garbled_pad_capacitances(read, idle):
+    r = raw()
+    for k, v in (("slice_pad_c_read_f", read), ("slice_pad_c_idle_rx_f", idle)):
+        if v is not None:
+            r[k] = v
+    with pytest.raises(ValueError, match="slice_pad_c"):
+        BlockFigures.from_dict(r)
+
+
+def test_a_null_pad_capacitance_fails():
+    r = raw()
+    r["slice_pad_c_read_f"] = None
+    r["slice_pad_c_idle_rx_f"] = None
+    with pytest.raises(ValueError, match="slice_pad_c_read_f"):
+        BlockFigures.from_dict(r)

@@ -51,6 +51,16 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
                                   model's far pad against the model's form (vepod/model/ctle.py,
                                   "The boost's two sides"; benches/blocks/blocks.py, sim_ctle_runs);
                                   code 0's are 0 by definition, each -1 < x < 1
+  slice_pad_c_read_f, slice_pad_c_idle_rx_f   (or both absent, in files made before them) the
+                                  pad's small-signal capacitance Im(Y)/w at 6.4 GHz, at its mean
+                                  level in the lane (benches/slice_pad_c.sp, at the tx decks'
+                                  codes): the DRAM's dq_slice in read mode (oe = 0, odtn = 0: the
+                                  ODT on, the driver's twelve legs off, the CTLE's input), the
+                                  far pad's load; and rx alone with its ODT off (odtn at VDDQ),
+                                  what the near pad holds beyond the tx's own (which its
+                                  Thevenin source tx_vs_* holds). Without them the far pad's
+                                  load is ctle_cin_f and the near pad has none (far_pad_c_f,
+                                  near_pad_c_f)
   slicer_trip_v[128]              trip point of v(inp) - v(inn) against trim -64..+63 (index
                                   trim + 64), at the CTLE's output common mode
   slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
@@ -95,6 +105,8 @@ STROBE_INPUTS = ("vref", "pair")
 TX_VS = ("tx_vs_t_s", "tx_vs_rise", "tx_vs_fall", "tx_vs_delay_run_rise_s",
          "tx_vs_delay_run_fall_s")
 CTLE_CUT = ("ctle_cut_fall", "ctle_cut_rise")
+PAD_C = ("slice_pad_c_read_f", "slice_pad_c_idle_rx_f")
+PAD_C_MAX_F = 1e-9     # F: a pad capacitance must lie below this (the model's Link takes no more)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -146,6 +158,8 @@ class BlockFigures:
     tx_vs_delay_run_fall_s: tuple = ()
     ctle_cut_fall: tuple = ()
     ctle_cut_rise: tuple = ()
+    slice_pad_c_read_f: float | None = None
+    slice_pad_c_idle_rx_f: float | None = None
     estimated: tuple = ()
     sources: tuple = ()
 
@@ -171,7 +185,7 @@ class BlockFigures:
             raise ValueError(f"{where}: the figures must be a JSON object, "
                              f"got {type(raw).__name__}")
         names = [f.name for f in dataclasses.fields(cls)]
-        optional = {"estimated", "sources", *TX_VS, *CTLE_CUT}
+        optional = {"estimated", "sources", *TX_VS, *CTLE_CUT, *PAD_C}
         missing = [n for n in names if n not in raw and n not in optional]
         if missing:
             raise ValueError(f"{where}: missing field(s) {', '.join(missing)}")
@@ -188,6 +202,9 @@ class BlockFigures:
                                                       for k, x in v.items()):
                     raise ValueError(f"{where}: {n} must map names to text")
                 kw[n] = tuple(sorted(v.items()))
+            elif n in PAD_C and v is None:
+                raise ValueError(f"{where}: {n} must be a capacitance in F (leave it out when "
+                                 f"not measured), got null")
             else:
                 kw[n] = _freeze(v)
         try:
@@ -199,6 +216,8 @@ class BlockFigures:
         out = {}
         for f in dataclasses.fields(self):
             v = getattr(self, f.name)
+            if f.name in PAD_C and v is None:
+                continue            # absent, as in files made before them
             out[f.name] = dict(v) if f.name in ("estimated", "sources") else _thaw(v)
         return out
 
@@ -237,6 +256,23 @@ class BlockFigures:
         if not self.has_ctle_cut:
             return 0.0, 0.0
         return float(self.ctle_cut_fall[boost]), float(self.ctle_cut_rise[boost])
+
+    @property
+    def has_pad_c(self) -> bool:
+        """Whether the figures hold the slice's pad capacitances (slice_pad_c_*)."""
+        return self.slice_pad_c_read_f is not None
+
+    @property
+    def far_pad_c_f(self) -> float:
+        """[F] the far pad's load beside the ODT: the DRAM slice's pad in read mode when the
+        figures hold it, else the CTLE's input capacitance alone (ctle_cin_f)."""
+        return float(self.slice_pad_c_read_f) if self.has_pad_c else float(self.ctle_cin_f)
+
+    @property
+    def near_pad_c_f(self) -> float:
+        """[F] what the near pad holds beyond the tx's own Thevenin source: the controller's
+        receive half idle (rx, ODT off) when the figures hold it, else 0."""
+        return float(self.slice_pad_c_idle_rx_f) if self.has_pad_c else 0.0
 
     @property
     def has_tx_source(self) -> bool:
@@ -313,6 +349,7 @@ def _validate(fg: BlockFigures, where):
                          f"each, or be empty together")
     _validate_tx_source(fg)
     _validate_ctle_cut(fg)
+    _validate_pad_c(fg)
     f = _vector("ctle_f_hz", fg.ctle_f_hz, min_len=8)
     if f[0] <= 0:
         raise ValueError("ctle_f_hz must be positive")
@@ -358,6 +395,19 @@ def _validate_ctle_cut(fg: BlockFigures):
             raise ValueError(f"{n} must lie within (-1, 1), got {list(a)}")
         if a[0] != 0:
             raise ValueError(f"{n}[0] must be 0: code 0 is the reference of the boost's excursion")
+
+
+def _validate_pad_c(fg: BlockFigures):
+    """slice_pad_c_*: both absent (None), or both capacitances in (0, PAD_C_MAX_F)."""
+    vals = [getattr(fg, n) for n in PAD_C]
+    if all(v is None for v in vals):
+        return
+    for n, v in zip(PAD_C, vals):
+        if v is None:
+            raise ValueError(f"{n} is missing: the slice's pad capacitances come together "
+                             f"({', '.join(PAD_C)})")
+        if not 0 < _number(n, v) < PAD_C_MAX_F:
+            raise ValueError(f"{n} must be a capacitance in (0, {PAD_C_MAX_F:g} F), got {v!r}")
 
 
 def _validate_tx_source(fg: BlockFigures):
