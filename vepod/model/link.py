@@ -7,8 +7,15 @@ centroid at its run class's delay, or for figures without that source the edges 
 tx figures; high before its first bit), the 7 neighbours and DQS_t (bench drivers of 40 ohm,
 15 ps edges, on the lane's grids; DQS_c as well when the strobe input is a pair). Each drives
 its own copy of the channel (vepod/model/channel.py: channel.sp's ladder) into the receive die:
-DQ and DQS into the ODT (odt_ohm at u) to the receive VDDQ, beside the receiver's input
-capacitance; the neighbours into 60 ohm to the receive VDDQ (the lane's bench resistors).
+DQ into the ODT (odt_ohm at u) to the receive VDDQ beside the far pad's capacitance, with the near
+pad's beside its source (dq_link: both ends are slices; BlockFigures.far_pad_c_f, the DRAM's slice
+in read mode, its ODT on, its driver's twelve legs off and its CTLE's input, and near_pad_c_f, the
+controller's receive half idle, its ODT off, beside the tx whose own capacitance its Thevenin
+source already holds; for figures without them the CTLE's input capacitance alone and nothing at
+the near pad); DQS into the ODT with no capacitance at either pad, and the neighbours into 60 ohm
+to the receive VDDQ (the lane's bench resistors), as before: their pads are bench parts. The near
+pad's capacitance draws its current through R_s, so it is in the drivers' rail currents below;
+its own return current goes to the model's ground, not to the transmit die's rails.
 
 DQ's far pad alone (dq_far, ideal rails: what the pulses, the worst case and the loops' far pad,
 vepod/model/farpad.py, rest on) is taken on a grid whose FFT period outlasts the run by FAR_MEMORY_S
@@ -150,12 +157,20 @@ class LinkModel:
         return {k: gr.response(g, v) for k, v in H.items()}
 
     @functools.lru_cache(maxsize=16)
-    def _cached_link(self, g, r_s, r_t, c_load):
-        return self.link_responses(g, mc.Link(r_s, r_t, c_load))
+    def _cached_link(self, g, r_s, r_t, c_load, c_near=0.0):
+        return self.link_responses(g, mc.Link(r_s, r_t, c_load, c_near))
 
-    def dq_link(self, codes: Codes) -> mc.Link:
-        return mc.Link(r_s=self.fg.ron_pd_ohm[codes.w], r_t=self.fg.odt_ohm[codes.u],
-                       c_load=self.fg.ctle_cin_f)
+    def dq_link(self, codes: Codes, r_s=None) -> mc.Link:
+        """DQ's driven channel at codes: R_s = Ron_pd(w) (or r_s [ohm]), the ODT at u, and the far
+        and near pads' capacitances from the figures (BlockFigures.far_pad_c_f, near_pad_c_f)."""
+        fg = self.fg
+        return mc.Link(r_s=fg.ron_pd_ohm[codes.w] if r_s is None else r_s,
+                       r_t=fg.odt_ohm[codes.u], c_load=fg.far_pad_c_f, c_near=fg.near_pad_c_f)
+
+    def _dq_responses(self, g, codes: Codes, r_s) -> dict:
+        """DQ's link responses on grid g (dq_link, R_s = r_s: the DQ source's), cached."""
+        k = self.dq_link(codes, r_s)
+        return self._cached_link(g, k.r_s, k.r_t, k.c_load, k.c_near)
 
     @functools.lru_cache(maxsize=16)
     def dq_source(self, u, w) -> md.Source:
@@ -306,11 +321,10 @@ class LinkModel:
         tail). per_ui: the grid's points a UI (Grid.for_run; fewer only for a slow tail read long
         after the edges)."""
         codes = Codes.of(codes)
-        fg = self.fg
         g = gr.Grid.for_run(self.ui, t_stop, memory=memory, per_ui=per_ui)
         src = self.dq_source(codes.u, codes.w)
         x = md.source_x(g.t, bits, t0, self.ui, src, initial=initial)
-        H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
+        H = self._dq_responses(g, codes, src.r_s)
         return g, gr.apply_sum([(H["far"], self.vdd * x), (H["far_t"], np.full(g.n, self.vdd))],
                                g.n)
 
@@ -319,8 +333,7 @@ class LinkModel:
         codes = Codes.of(codes)
         src = self.dq_source(codes.u, codes.w)
         f0 = np.array([0.0])
-        H = mc.link_transfer(f0, mc.abcd(f0, self.spec),
-                             mc.Link(src.r_s, self.fg.odt_ohm[codes.u], self.fg.ctle_cin_f))
+        H = mc.link_transfer(f0, mc.abcd(f0, self.spec), self.dq_link(codes, src.r_s))
         low = float(H["far_t"][0].real) * self.vdd
         return low, low + float(H["far"][0].real) * self.vdd
 
@@ -340,7 +353,6 @@ class LinkModel:
         over ever more periods tends to it (the module's text)."""
         codes = Codes.of(codes)
         b = md._bits("bits", bits)
-        fg = self.fg
         g = self.cyclic_grid(b.size)
         n = g.nfft
         src = self.dq_source(codes.u, codes.w)
@@ -352,7 +364,7 @@ class LinkModel:
         t = np.arange((k + 1) * n) * g.dt
         x = md.source_x(t, np.tile(b, k + 1), 0.0, self.ui, src,
                         initial=int(b[-1]))[(k - 1) * n:k * n]
-        H = self._cached_link(g, src.r_s, fg.odt_ohm[codes.u], fg.ctle_cin_f)
+        H = self._dq_responses(g, codes, src.r_s)
         v = gr.cyclic(H["far"], self.vdd * x) + H["far_t"].h0 * self.vdd
         return g, v
 
@@ -414,8 +426,7 @@ class LinkModel:
         # the transmit die's drivers: (x, R_s, responses, R_t)
         x_dq = low if only_strobe else md.source_x(t, bits, st.t_grid0, ui, dq_src,
                                                    initial=DQ_INITIAL)
-        drivers = [(x_dq, dq_src.r_s, self._cached_link(g, dq_src.r_s, r_odt, fg.ctle_cin_f),
-                    r_odt)]
+        drivers = [(x_dq, dq_src.r_s, self._dq_responses(g, codes, dq_src.r_s), r_odt)]
         skew_s = float(skew_s)
         if not np.isfinite(skew_s) or abs(skew_s) > 4 * ui:
             raise ValueError(f"the neighbours' skew must be finite and within 4 UI, got {skew_s!r}")
