@@ -16,13 +16,16 @@ decks, rewritten to read the corner's header and the leaf cells from signoff (ve
   model_tx_prbs.sp     the same on the lane's first PRBS7 bytes: the edges' data-dependent timing,
                        at the pad and at the source's centroids
   zq_cmp.sp            the ZQ block: the sense voltages and decisions against code, both phases
+  slice_pad_c.sp       the pad's small-signal capacitance at its mean level in the lane: the DRAM's
+                       dq_slice in read mode (the model's far pad), rx alone with its ODT off (what
+                       the controller's near pad holds beside its tx) and with it on (slice_pad_c_*)
   ctle_runs.sp         (written by this bench, once the figures above are in) the CTLE at each
                        boost code driven by the model's own far pad for a fixed pattern, against
                        the model's CTLE output for the same pad: the boost's two sides
                        (ctle_cut_fall, ctle_cut_rise; sim_ctle_runs)
-The tx decks and the ZQ sweep run at the code whose six legs are nearest 40 ohm in this run's
-driver sweep (the rule that the ZQ loop's result should meet within a code). From these figures
-the bench builds the model of this corner (vepod.model), runs the real logic (rtl/, under cocotb and
+The tx decks, the pads' capacitance and the ZQ sweep run at the code whose six legs are nearest
+40 ohm in this run's driver sweep (the rule that the ZQ loop's result should meet within a code).
+From these figures the bench builds the model of this corner (vepod.model), runs the real logic (rtl/, under cocotb and
 Verilator: benches/logic/harness.py) around that model, from reset to done (ZQ calibration, then the
 training of all 8 bits), and then measures the transistor legs again at the codes the logic found
 (benches/driver_at_code.sp, with the driver's receive mode, odt = 1) and checks the ZQ codes on the
@@ -69,6 +72,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import resource
 import shutil
 import sys
@@ -398,6 +402,157 @@ def sim_tx(env, u, w, t, q, src, r_s):
             "tx_vs_delay_run_fall_s": cents["fall"]}
 
 
+# --- the pads' capacitance (benches/slice_pad_c.sp) -------------------------------------------
+# The model's far pad is the DRAM's dq_slice in read mode and its near pad the controller's slice in
+# write mode, whose tx the Thevenin source holds: the deck measures the pad's admittance of the
+# slice in read mode, of rx alone with its ODT off (what the near pad adds beside the tx) and of rx
+# alone with its ODT on (to set beside the CTLE's input alone, ctle_cin_f), each at the pad's mean
+# level in the lane, at the tx decks' codes (the driver sweep's nearest 40 ohm, since these figures
+# go into the model that the loops then run on: the ZQ loop's codes are not known yet, and it meets
+# these within a code).
+PAD_C_DUTS = (("read", 0), ("idle_rx", 1), ("rx_read", 2))   # (name, the deck's dut)
+PAD_C_AT_HZ = 6.4e9          # the figure's frequency (Nyquist of 12.8 Gb/s)
+PAD_C_BAND_HZ = (1e9, 6.4e9)  # the band over which its spread is given
+PAD_C_VREF = 64              # the deck's vref code: 0.67 VDDQ, some 20 mV below the pads' mean
+                             # level, so that the CTLE's output and the evaluating slicer are decided
+                             # (at code 70, 1 mV from the pad, C moved by 0.02 fF and the operating
+                             # point took a third more Newton iterations)
+PAD_C_DECK = "benches/slice_pad_c.sp"
+# the shunts from every node to ground tried in turn (none first, then the lane's op_shunts_ohm,
+# benches/lane/lane.toml) until the operating point is clean: at ss, rx idle at u = w = 24, gmin
+# stepping failed with none and source stepping printed "singular matrix" at a delay cell's MOS
+# capacitor (docs/notes/slice-pad-c-op.md); 1 nS at most beside the pad's 4 mS of jwC at 6.4 GHz
+PAD_C_SHUNTS_OHM = (None, 1e10, 3e9, 1e9, 3e10, 1e11, 3e8)
+OP_TROUBLE = re.compile(r"singular matrix|stepping failed|op failed|timestep too small",
+                        re.IGNORECASE)
+
+
+def with_shunt(text, shunt_ohm):
+    """The deck's text with `.option rshunt=shunt_ohm` after its `.option noopiter` line (None:
+    the text as it is); a deck without that line fails."""
+    if shunt_ohm is None:
+        return text
+    lines = text.splitlines()
+    k = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".option noopiter"]
+    if len(k) != 1:
+        fail(f"{PAD_C_DECK}: expected one '.option noopiter' line, found {len(k)}")
+    lines.insert(k[0] + 1, f".option rshunt={float(shunt_ohm):.3g}")
+    return "\n".join(lines) + "\n"
+
+
+def pad_c_run(env, name, params):
+    """(DeckRun, shunt [ohm] or None): benches/slice_pad_c.sp run as name with params, on the
+    first of PAD_C_SHUNTS_OHM whose operating point is clean; a run that fails for another
+    reason fails at once, and so does the last shunt's."""
+    text = (ROOT / PAD_C_DECK).read_text()
+    tried = []
+    for shunt in PAD_C_SHUNTS_OHM:
+        try:
+            return run_text(env, with_shunt(text, shunt), "slice_pad_c.sp", name, params), shunt
+        except BenchError as exc:
+            log = env.run / name / "run.log"
+            seen = str(exc) + (log.read_text(errors="replace") if log.is_file() else "")
+            if not OP_TROUBLE.search(seen):
+                raise
+            tried.append(f"rshunt {shunt!r}: {exc}")
+    fail(f"{name}: no clean operating point with any shunt of {PAD_C_SHUNTS_OHM}: "
+         + " | ".join(tried))
+
+
+def pad_levels(ron_pd_ohm, odt_ohm, r_dc_ohm):
+    """(far, near): the far and near pads' mean levels in the lane as fractions of VDDQ, the middle
+    of the POD swing: the high level VDDQ (the driver's pull-up and the ODT on one rail), the low
+    level the divider of the pull-down ron_pd_ohm, the channel's DC resistance r_dc_ohm and the ODT
+    odt_ohm to VDDQ, (ron_pd + r_dc) / (ron_pd + r_dc + odt) at the far pad, ron_pd / (...) at
+    the near one."""
+    for n, v in (("ron_pd_ohm", ron_pd_ohm), ("odt_ohm", odt_ohm), ("r_dc_ohm", r_dc_ohm)):
+        if not (isinstance(v, (int, float, np.floating)) and np.isfinite(v) and v >= 0):
+            fail(f"pad_levels: {n} must be a finite resistance, got {v!r}")
+    if not (ron_pd_ohm > 0 and odt_ohm > 0):
+        fail("pad_levels: the pull-down and the ODT must be positive resistances")
+    tot = ron_pd_ohm + r_dc_ohm + odt_ohm
+    return 0.5 * (1 + (ron_pd_ohm + r_dc_ohm) / tot), 0.5 * (1 + ron_pd_ohm / tot)
+
+
+def pad_capacitance(rows, at_hz=PAD_C_AT_HZ, band=PAD_C_BAND_HZ):
+    """The pad's capacitance from its admittance: rows (n, 3) of frequency [Hz], G = Re(Y) and
+    B = Im(Y) [S] (benches/slice_pad_c.sp's file, Y the current into the DUT over the pad's
+    voltage). C = B / (2 pi f). Returns {c_f: C at at_hz [F], c_min_f, c_max_f over band,
+    spread: (c_max - c_min) / c_f, g_s: G at at_hz [S]}. Fails when the rows are not finite, not
+    rising in frequency, do not cover band, hold no point at at_hz, or give C <= 0 anywhere in
+    band (the current's sign the other way, or no capacitance)."""
+    a = np.asarray(rows, dtype=float)
+    if a.ndim != 2 or a.shape[1] != 3 or a.shape[0] < 4:
+        fail(f"slice_pad_c: expected 4 or more rows of (f, G, B), got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        fail("slice_pad_c: the admittance is not finite")
+    f, g, b = a[:, 0], a[:, 1], a[:, 2]
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        fail("slice_pad_c: the frequencies must be positive and rise")
+    tol = 1e-6
+    if f[0] > band[0] * (1 + tol) or f[-1] < band[1] * (1 - tol):
+        fail(f"slice_pad_c: the sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover "
+             f"{band[0]:.4g} to {band[1]:.4g} Hz")
+    k = int(np.argmin(np.abs(f - at_hz)))
+    if abs(f[k] - at_hz) > tol * at_hz:
+        fail(f"slice_pad_c: no point at {at_hz:.4g} Hz (nearest {f[k]:.6g} Hz)")
+    c = b / (2 * np.pi * f)
+    inb = (f >= band[0] * (1 - tol)) & (f <= band[1] * (1 + tol))
+    if np.any(c[inb] <= 0):
+        fail(f"slice_pad_c: C <= 0 in the band (lowest {np.min(c[inb]):.4g} F): not a "
+             f"capacitance, or the current's sign taken the other way")
+    cmin, cmax = float(np.min(c[inb])), float(np.max(c[inb]))
+    return {"c_f": float(c[k]), "c_min_f": cmin, "c_max_f": cmax,
+            "spread": (cmax - cmin) / float(c[k]), "g_s": float(g[k])}
+
+
+def sim_pad_c(env, u, w, ron_pd_ohm, odt_ohm, src):
+    """The pads' capacitance at codes u, w (benches/slice_pad_c.sp, one run a DUT): each DUT's
+    pad_capacitance, at the pad levels of pad_levels (ron_pd_ohm, odt_ohm: the driver sweep's at
+    w and u; the model's channel's DC resistance). Returns ({name: pad_capacitance}, (far, near))
+    for the names of PAD_C_DUTS."""
+    from vepod.model import channel as mc
+    far, near = pad_levels(float(ron_pd_ohm), float(odt_ohm), mc.r_dc())
+    out, shunts = {}, []
+    for name, dut in PAD_C_DUTS:
+        lvl = near if name == "idle_rx" else far
+        r, shunt = pad_c_run(env, f"slice_pad_c_{name}",
+                             {"dut": dut, "u": u, "w": w, "vpad": f"{lvl:.6f}", "vref": PAD_C_VREF})
+        out[name] = pad_capacitance(columns(r.folder / "slice_pad_c.txt", 3))
+        out[name]["rshunt_ohm"] = 0.0 if shunt is None else float(shunt)
+        shunts.append(f"{name} {'none' if shunt is None else f'{shunt:.3g} ohm'}")
+    src["slice_pad_c_*"] = (f"{PAD_C_DECK}, {env.corner}, ZQ u {u} w {w}, vref code "
+                            f"{PAD_C_VREF}, boost 3, pad at {far:.4f} VDDQ (read, rx alone with "
+                            f"its ODT on) and {near:.4f} VDDQ (rx idle), C = Im(Y)/w at "
+                            f"{PAD_C_AT_HZ / 1e9:g} GHz; shunts {', '.join(shunts)}")
+    return out, (far, near)
+
+
+def pad_c_rows(pc, levels, ctle_cin_f):
+    """The printed figures of sim_pad_c's result pc at levels (far, near): each DUT's C at
+    PAD_C_AT_HZ (fF) and its spread over PAD_C_BAND_HZ (percent of it), the read mode's
+    resistance 1/G there; the DRAM pad's tx legs off (read less rx alone with its ODT on) and the
+    ODT on's own (rx alone with its ODT on less the CTLE's input, ctle_cin_f [F]: what the model
+    left out for rx alone); the levels."""
+    rows = {}
+    for name, _dut in PAD_C_DUTS:
+        rows[f"slice_pad_c_{name}_ff"] = pc[name]["c_f"] * 1e15
+    for name, _dut in PAD_C_DUTS:
+        rows[f"slice_pad_c_{name}_spread_pct"] = pc[name]["spread"] * 100
+    rows["slice_pad_c_tx_off_ff"] = (pc["read"]["c_f"] - pc["rx_read"]["c_f"]) * 1e15
+    rows["slice_pad_c_odt_on_ff"] = (pc["rx_read"]["c_f"] - ctle_cin_f) * 1e15
+    rows["slice_pad_c_lacked_ff"] = (pc["read"]["c_f"] - ctle_cin_f) * 1e15
+    if not pc["read"]["g_s"] > 0:
+        fail(f"slice_pad_c: the read mode's conductance {pc['read']['g_s']:.4g} S is not that "
+             f"of a termination")
+    rows["slice_pad_r_read_ohm"] = 1.0 / pc["read"]["g_s"]
+    rows["slice_pad_level_far_frac"] = levels[0]
+    rows["slice_pad_level_near_frac"] = levels[1]
+    for name, _dut in PAD_C_DUTS:
+        rows[f"slice_pad_c_{name}_rshunt_ohm"] = pc[name].get("rshunt_ohm", 0.0)
+    return rows
+
+
 def sim_zq(env, u_ref, src):
     """The ZQ block's sense voltages against code in both phases (the pull-down phase at u_ref)."""
     r = run_deck(env, "benches/zq_cmp.sp", "zq_sweep", params={"mode": 0, "ucode": u_ref})
@@ -653,10 +808,11 @@ def sim_ctle_runs(env, fg, u, w, src):
 # 2026-12-20, one ngspice thread each; docs/notes/blocks-cost.md): only their order matters, for
 # the schedule below; vref's from benches/vref_dc.sp alone by hand at tt (scripts/runspice.py,
 # 2026-12-21) on the 7-bit DAC, 128 codes (8 s on the 6-bit one)
-TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "ctle_runs",
-              "logic_build", "loops", "check_legs", "check_zq", "check_slice"]
+# pad_c's from benches/slice_pad_c.sp's three runs by hand at tt (2026-12-22), 14 s
+TASK_ORDER = ["strobe", "driver", "tx", "tx_prbs", "zq", "ctle", "slicer", "vref", "pad_c",
+              "ctle_runs", "logic_build", "loops", "check_legs", "check_zq", "check_slice"]
 TASK_COST_S = {"strobe": 136, "tx_prbs": 89, "zq": 64, "logic_build": 44, "slicer": 34,
-               "tx": 45, "driver": 15, "ctle": 12, "vref": 35}
+               "tx": 45, "driver": 15, "ctle": 12, "vref": 35, "pad_c": 14}
 
 
 def run_tasks(tasks, n):
@@ -735,6 +891,12 @@ def block_figures(env, workers=None, logic_build=None):
             return run_deck(env, deck, name, params={"codeu": u, "codew": w, "readall": 0})
         return fn
 
+    def pad_c_task(done):
+        # at the tx decks' codes, the pads at the levels of the driver sweep's legs there
+        u, w = codes40(done)
+        d = done["driver"]
+        return sim_pad_c(env, u, w, d["ron_pd_ohm"][w], d["odt_ohm"][u], src)
+
     tasks = {
         "strobe": (TASK_COST_S["strobe"], [], lambda done: sim_strobe(env, src)),
         "driver": (TASK_COST_S["driver"], [], lambda done: sim_driver(env, src)),
@@ -747,6 +909,7 @@ def block_figures(env, workers=None, logic_build=None):
         "slicer": (TASK_COST_S["slicer"], ["ctle"],
                    lambda done: sim_slicer(env, done["ctle"][0]["ctle_out_cm_v"], src)),
         "vref": (TASK_COST_S["vref"], [], lambda done: sim_vref(env, src)),
+        "pad_c": (TASK_COST_S["pad_c"], ["driver"], pad_c_task),
     }
     if logic_build is not None:
         tasks["logic_build"] = (TASK_COST_S["logic_build"], [],
@@ -766,6 +929,10 @@ def block_figures(env, workers=None, logic_build=None):
     raw.update(figs)
     raw.update(res["slicer"])
     raw.update(res["vref"])
+    pc, levels = res["pad_c"]
+    raw["slice_pad_c_read_f"] = pc["read"]["c_f"]
+    raw["slice_pad_c_idle_rx_f"] = pc["idle_rx"]["c_f"]
+    pad_rows = pad_c_rows(pc, levels, raw["ctle_cin_f"])
     raw["sources"] = src
     raw["estimated"] = {}
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
@@ -776,7 +943,8 @@ def block_figures(env, workers=None, logic_build=None):
     raw["sources"] = src
     fg = BlockFigures.from_dict(json.loads(json.dumps(raw)), where=f"blocks at {env.corner}")
     extra = {"zq_nearest40_u": u0, "zq_nearest40_w": w0, **zq_extra,
-             "task_cpu_s": {m: cpu[m] for m in [*tasks, "ctle_runs"]}, "ctle_runs": cut_rows}
+             "task_cpu_s": {m: cpu[m] for m in [*tasks, "ctle_runs"]}, "ctle_runs": cut_rows,
+             "pad_c": pad_rows}
     return fg, rows, extra
 
 
@@ -943,6 +1111,9 @@ def run_blocks(env, printer, budget=True):
     # the whole slice at the same codes: its pad in each mode, beside the legs' own
     for k, v in sl.items():
         printer(k, v)
+    # the pads' capacitance (at the tx decks' codes, zq_nearest40_*: the model's figures)
+    for k, v in extra["pad_c"].items():
+        printer(k, v)
     for name, val in (("zq_cmp_pu_at_u", "zq_chk_pu_cmp_s0"),
                       ("zq_cmp_pu_at_u_beyond", "zq_chk_pu_cmp_s1"),
                       ("zq_cmp_pd_at_w", "zq_chk_pd_cmp_s0"),
@@ -1038,6 +1209,8 @@ def main(argv=None):
             for x in (v if isinstance(v, list) else [v]):
                 printer(k, x)
         for k, v in extra["ctle_runs"].items():
+            printer(k, v)
+        for k, v in extra["pad_c"].items():
             printer(k, v)
         print_task_cpu(printer, extra["task_cpu_s"])
         return 0
