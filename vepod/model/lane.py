@@ -43,8 +43,12 @@ curve before H_n, as every waveform of the model), and its output at that phase 
 case's level there. At the best phase the two sequences are then searched locally through the
 whole chain (_flip_search): one bit at a time among the FLIP_BEFORE before the sampled one and
 those after it, each change kept when it pushes the level further (by more than FLIP_MIN_V), for
-up to FLIP_PASSES passes; where the opening's best phase then moves, the new one is searched as
-well (FLIP_PHASES at most). The linear part's extremes and the whole chain's part where the chain
+up to FLIP_PASSES passes; a sequence so found is then run at every phase and taken at each phase
+where it lies further than that phase's own (else the best phase stepped on by one grid point a
+search, ui/64, to a neighbour still holding the linear part's sequence, and at tt on the block
+figures with the slice's pad capacitances four searches ended on a phase not searched, its 0
+2.2 mV short of the worst: docs/notes/model-pad-capacitance.md); where the opening's best phase
+then moves, the new one is searched as well (FLIP_PHASES at most). The linear part's extremes and the whole chain's part where the chain
 is not linear in the bits: the boost's two sides (vepod/model/ctle.py) cut a fall's excursion more
 than a rise's, so at tt, code 3, the linear part's highest 0 came after a 1 while the whole chain
 put the same 0 after a 0 about 10 mV higher (the note "Model: the boost's two sides"). The curve
@@ -377,19 +381,28 @@ class LaneModel:
         # of each side's sequence near the sampled bit, through the whole chain, until none
         # pushes its level further; then the best phase again, until it is one already searched
         bits = {1: wr.bits1.copy(), 0: wr.bits0.copy()}
-        init = {1: wr.init1, 0: wr.init0}
+        init = {1: wr.init1.copy(), 0: wr.init0.copy()}
         n_lo = int(wr.n[0])
         searched = set()
         while best not in searched and len(searched) < FLIP_PHASES:
             searched.add(best)
             for side, sign in ((1, 1.0), (0, -1.0)):
-                b, lv = self._flip_search(c, bits[side][best], int(init[side][best]), n_lo,
-                                          float(tau[best]), wr.at, sign,
+                b0, i0 = bits[side][best].copy(), int(init[side][best])
+                b, lv = self._flip_search(c, b0, i0, n_lo, float(tau[best]), wr.at, sign,
                                           float(levels[side][best]))
                 bits[side][best], levels[side][best] = b, lv
+                if np.array_equal(b, b0):
+                    continue
+                # the sequence found is one at every phase: where its level lies further than
+                # a phase's own, it is that phase's (so that the best phase does not step on to
+                # a neighbour that still holds the linear part's sequence)
+                at_all = self._chain_levels(c, b, i0, n_lo, tau)
+                worse = sign * (levels[side] - at_all) > FLIP_MIN_V
+                bits[side][worse], levels[side][worse] = b, at_all[worse]
+                init[side][worse] = i0
             op = levels[1] - levels[0]
             best, x_lo, x_hi = pda.open_span(tau, op)
-        wr = dataclasses.replace(wr, bits1=bits[1], bits0=bits[0])
+        wr = dataclasses.replace(wr, bits1=bits[1], bits0=bits[0], init1=init[1], init0=init[0])
         eye = pda.PdaEye(tau=tau, low1=levels[1], high0=levels[0], height=float(op[best]),
                          width_ui=(x_hi - x_lo) / self.ui, tau_best=float(tau[best]),
                          tau_lo=x_lo, tau_hi=x_hi)
