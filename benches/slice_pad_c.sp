@@ -40,8 +40,22 @@
 *   DUT. Then ac lin from 1 GHz to 6.4 GHz in 0.2 GHz steps (28 points). The blocks bench
 *   (pad_capacitance) reads slice_pad_c.txt: C = Im(Y)/(2 pi f) at 6.4 GHz, its spread over the
 *   band, and G = Re(Y).
+* Operating point retried: where gmin stepping fails or prints "singular matrix" (at ss for both rx
+*   runs), the blocks bench runs the deck again with a shunt from every node to ground (pad_c_run:
+*   .option rshunt, the lane's list), which moved no C by more than 0.0002 fF where both ran
+*   (docs/notes/slice-pad-c-op.md).
 * Writes slice_pad_c.txt (wrdata, a name line, then the columns frequency [Hz], Re(Y), Im(Y) [S]),
 *   then prints bench_end = 1.
+* Figures (transistor schematic, no layout; the blocks bench's figures runs, benches/blocks/blocks.py
+*   --corner C --figures-only, 2026-12-22 from 09:02 UTC, working tree of branch wt-a at commit
+*   535df40's sources; the codes tt u = w = 15, ss 24, ff 9), C at 6.4 GHz, tt / ss / ff:
+*     dut 0, read        303.53 / 302.29 / 311.01 fF
+*     dut 1, rx idle     127.25 / 129.09 / 126.88 fF
+*     dut 2, rx read      26.12 /  22.12 /  32.80 fF   (ctle_cin_f 4.91 / 4.56 / 5.18 fF)
+*   C's spread over 1 to 6.4 GHz: 3.2 % at most for duts 0 and 1 (falling with f), 6.6 % for dut 2
+*   (rising); docs/notes/model-pad-capacitance.md has the rest.
+* Cost: 3 to 7 CPU s a run at tt (13.6 s for the three, hand runs at 08:45 UTC; 18 to 24 s inside the
+*   figures runs beside the other decks), more where an operating point is retried (34 s at ss).
 .param dut=0 u=15 w=16 vpad=0.7014 vref=64
 .include header.spice
 .include circuits/tx/ser_latch.sp

@@ -2,7 +2,7 @@
 
 benches/slice_pad_c.sp measures the pad's admittance of the slice in read mode and of rx alone
 (ODT off, ODT on) by an AC sweep, so it needs the DC operating point of a circuit that holds the
-CTLE, the slicers and the strobe path. Runs by hand on 2026-12-22 from 08:20 UTC through
+CTLE, the slicers and the strobe path. Runs by hand on 2026-12-22 from 08:30 to 08:56 UTC through
 vepod/bench.py's run_text (the corner headers that scripts/runspice.py writes), transistor
 schematic; ngspice-45, one thread.
 
