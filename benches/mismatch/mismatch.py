@@ -102,7 +102,8 @@ At each corner, for every sample (and the mismatch-free circuit):
     the training runs on (LoopModel.from_figures: the codes whose legs lie nearest 40 ohm, which
     must be the codes the figures' tx decks ran at), the lane's serialiser clocks and data timing
     (clocks.toml, lane.toml), the channel, ended in the figures' ODT at that code to VDDQ beside
-    the CTLE's input capacitance (ctle_cin_f), ideal supplies (vddq = vdd), gear, a 1 ps largest
+    the far pad's capacitance (far_pad_c_f: the DRAM slice's pad in read mode), the near pad with
+    the controller's idle receive half's (near_pad_c_f), ideal supplies (vddq = vdd), gear, a 1 ps largest
     step (benches/model_tx_prbs.sp takes 2 ps; the edges move by about a picosecond from one step
     to the next, and against 0.5 ps four eyes' centres moved by up to 1.3 mV at 1 ps and 3.0 mV at
     2 ps, at tt; 325, 170 and 110 CPU s: the note "Mismatch bench: the residual against the eye
@@ -684,7 +685,9 @@ def serialiser_inputs(bits, st, rsrc):
 def far_pad(env, fg, st, u, w, timing):
     """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and the
     driver (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel,
-    ended in the figures' ODT at code u to VDDQ beside the CTLE's input capacitance (ideal
+    ended in the figures' ODT at code u to VDDQ beside the far pad's capacitance (far_pad_c_f: the
+    DRAM slice's pad in read mode, or the CTLE's input alone in figures without it), the near pad
+    carrying the controller's idle receive half (near_pad_c_f), as the model's link does (ideal
     supplies, vddq = vdd), as benches/model_tx_prbs.sp makes the tx figures' pad (its text);
     written on a 1 ps grid. Byte b of the stream (bits 8b .. 8b + 7, d0 first on the line) is on
     the serialiser's inputs from data_change + b x 625 ps (15 ps edges behind 100 ohm, lane.toml)."""
@@ -706,7 +709,8 @@ def far_pad(env, fg, st, u, w, timing):
     lines += [f"xclk c1 c1b c2 c2b c3 c3b ser_clocks {clocks['transistor']['instance_params']}",
               "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 "
               "w0 w1 w2 w3 w4 vdd vddq 0 vssq tx",
-              "xch pad far channel", f"Rodt far vddq {odt:.6g}", f"Ccin far 0 {fg.ctle_cin_f:.6g}",
+              f"Cnear pad 0 {fg.near_pad_c_f:.6g}", "xch pad far channel",
+              f"Rodt far vddq {odt:.6g}", f"Cfar far 0 {fg.far_pad_c_f:.6g}",
               ".save v(far)", ".option noopiter", ".option method=gear", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"tran 1p {timing.t_stop * 1e12:.0f}p 0 {FAR_TMAX}", "linearize v(far)",
