@@ -2,8 +2,9 @@
 """worst_patterns: the model's worst-case patterns through the transistor lane, set beside the
 model's worst-case eye, for a fixed set of cases; writes docs/worst-patterns.md (generated).
 
-For each case (CASES: the lane's codes at tt at boost 0, 1 and 3 on the committed tt block
-figures, and the trained codes at ss and ff on the mismatch bench's block figures), the model
+For each case (CASES: bit 0's trained codes, the known answers of the logic on the committed
+block figures (tests/cases/logic/known_answers.json, the model oracle), at tt at boost 0, 1 and 3
+on the committed tt block figures, and at ss and ff on the mismatch bench's), the model
 (vepod.model.lane.LaneModel on those figures and lane.toml's settings) gives its worst-case eye
 (eye_pda: height and width, ideal rails) and the two patterns that set it at its best phase
 (worst_patterns: the 1 that sits lowest, the 0 that sits highest); they are written to a pattern
@@ -52,13 +53,27 @@ REPORT = ROOT / "docs" / "worst-patterns.md"
 RUNS = ROOT / "build" / "runs"
 RESULTS = RUNS / "worst-patterns" / "results.json"
 TT_FIGURES = "tests/cases/model/figures_tt.json"
-# name, corner, codes (u, w, boost, vref, trim_e, trim_o, strobe), block figures
+KNOWN = ROOT / "tests" / "cases" / "logic" / "known_answers.json"
+
+
+def known_codes(corner, boost=None):
+    """Bit 0's codes (u, w, boost, vref, trim_e, trim_o, strobe) that the logic finds on the
+    committed block figures at `corner` (the known answers, the model oracle:
+    benches/logic/known_answers.py), with the boost code replaced by `boost` when given."""
+    a = json.loads(KNOWN.read_text())["answers"][corner]["model"]
+    b0 = a["bits"][0]
+    return (int(a["zq"]["u"]), int(a["zq"]["w"]), int(a["boost"] if boost is None else boost),
+            int(b0["vref"]), int(b0["trim_e"]), int(b0["trim_o"]), int(b0["strobe"]))
+
+
+# name, corner, codes (u, w, boost, vref, trim_e, trim_o, strobe), block figures: bit 0's trained
+# codes at each corner, and at tt also at boost 0 and 1
 CASES = [
-    ("tt-boost0", "tt", (15, 16, 0, 74, -1, -1, 19), TT_FIGURES),
-    ("tt-boost1", "tt", (15, 16, 1, 74, -1, -1, 19), TT_FIGURES),
-    ("tt-boost3", "tt", (15, 16, 3, 74, -1, -1, 19), TT_FIGURES),
-    ("ss", "ss", (24, 25, 3, 77, -1, -1, 19), "benches/mismatch/figures/ss.json"),
-    ("ff", "ff", (9, 9, 3, 74, 1, 0, 10), "benches/mismatch/figures/ff.json"),
+    ("tt-boost0", "tt", known_codes("tt", 0), TT_FIGURES),
+    ("tt-boost1", "tt", known_codes("tt", 1), TT_FIGURES),
+    ("tt-boost3", "tt", known_codes("tt", 3), TT_FIGURES),
+    ("ss", "ss", known_codes("ss"), "benches/mismatch/figures/ss.json"),
+    ("ff", "ff", known_codes("ff"), "benches/mismatch/figures/ff.json"),
 ]
 KEYS = ("u", "w", "boost", "vref", "trim_e", "trim_o", "strobe")
 # the lane's figures that the report reads; each must be printed once as a number
