@@ -28,9 +28,24 @@
 *   terminations' energy apart from the rest of the slice's. The pull-up ZQ code un0..un4 reaches
 *   both halves: the driver's pull-up legs and the ODT legs are the same drv_pu_leg at the same
 *   code, so one calibration sets both (40 ohm for six, 60 ohm for four).
-* Why the termination is rx's and not the driver's odt mode: rx's four legs with their enable
-*   odtn add no device to the driver; the driver's own odt input (predrv 1 to 4) stays tied off in
-*   tx, as tx's ports have no odt.
+* The termination: rx's four DQ legs (odtn), not the driver's odt mode (predrv 1 to 4 holding four
+*   of its pull-up legs on; tx ties that input off, as tx's ports have no odt). The pad's
+*   capacitance and the eye were the reasons weighed (benches/slice_pad_c.sp, the blocks bench's
+*   pad task, transistor schematic, 2026-12-22 09:02 to 09:11 UTC): the specification's block list
+*   puts the DQ legs in rx and the odt mode in the driver, so the pad holds both whichever
+*   terminates; the choice alone moves nothing. What would move the eye is the driver's odt mode
+*   with rx's DQ legs taken out: rx's four legs off add 122 fF at the controller's pad (127.3 fF
+*   of rx idle at tt, 129.1 ss, 126.9 ff, the CTLE's input 4.6 to 5.2 fF of it), on they add
+*   about 21 fF beside the driver's twelve off at the DRAM's. On the model (the committed figures,
+*   bit 0's known-answer codes, by hand 2026-12-22 09:35 UTC) the 122 fF at the near pad cost
+*   3.6 / 2.6 / 1.1 mV of the same-bits eye at tt / ss / ff (218.0 against 221.6 mV at tt) and
+*   4.3 / 3.7 / 2.5 mV of the worst case: under 2 %, against a deviation from the block list and
+*   a termination current that would then share the driver's supply. Not built; rx's legs also
+*   keep their own supply port, so the lane meters the termination's energy apart.
+* Interlock: nothing in the cell keeps oe = 1 from odtn = 0; the logic does: the byte's MODE
+*   register (0 idle, 1 write, 2 read) drives oe and odtn through rtl/slice_mode.sv, two
+*   flip-flops that never hold oe = 1 with odtn = 0 and pass one word clock with both off between
+*   write and read either way (the logic bench's slice_mode case walks every change).
 * A parent: instances only (tx and rx); every net is a port or a child's own, with its {cwire}
 *   in that child.
 * Figures (transistor schematic, no layout; benches/dq_slice_modes.sp by hand through
