@@ -299,3 +299,45 @@ def test_pad_c_run_fails_when_no_shunt_gives_a_clean_point(monkeypatch, tmp_path
     with pytest.raises(BlocksError, match="no clean operating point"):
         blocks.pad_c_run(FakeEnv(tmp_path), "slice_pad_c_read", {"dut": 0})
     assert len(shunts) == len(blocks.PAD_C_SHUNTS_OHM)
+
+
+# --- pad_branch_fit: a capacitance beside a branch ------------------------------------------------
+
+def branch_rows(g0, ca, cb, rb):
+    w = 2 * np.pi * F
+    y = g0 + 1j * w * ca + 1j * w * cb / (1 + 1j * w * rb * cb)
+    return np.stack([F, y.real, y.imag], axis=1)
+
+
+@pytest.mark.parametrize("g0,ca,cb,rb", [(1 / 60, 40e-15, 270e-15, 16.0),
+                                         (0.0, 5e-15, 130e-15, 33.0),
+                                         (1 / 60, 270e-15, 40e-15, 60.0)])
+def test_pad_branch_fit_recovers_a_known_shunt(g0, ca, cb, rb):
+    ft = blocks.pad_branch_fit(branch_rows(g0, ca, cb, rb))
+    assert ft["g0_s"] == pytest.approx(g0, abs=1e-6)
+    assert ft["ca_f"] == pytest.approx(ca, rel=0.01, abs=0.3e-15)
+    assert ft["cb_f"] == pytest.approx(cb, rel=0.01)
+    assert ft["rb_ohm"] == pytest.approx(rb, rel=0.01)
+    assert ft["err"] < 1e-4
+
+
+def test_pad_branch_fit_of_a_capacitance_alone_puts_it_all_in_the_pad():
+    ft = blocks.pad_branch_fit(rows_of(1 / 60, np.full(F.size, 300e-15)))
+    w = 2 * np.pi * F[-1]
+    c_eff = ft["ca_f"] + ft["cb_f"] / (1 + (w * ft["rb_ohm"] * ft["cb_f"]) ** 2)
+    assert c_eff == pytest.approx(300e-15, rel=1e-3)
+    assert ft["err"] < 1e-3
+
+
+def test_pad_branch_fit_fails_on_a_shape_it_cannot_take_or_garbled_rows():
+    # a capacitance behind an inductance (C rising with f) is no capacitance beside a branch
+    w = 2 * np.pi * F
+    y = 1 / 60 + 1j * w * 300e-15 / (1 - w ** 2 * 1e-9 * 300e-15)
+    with pytest.raises(BlocksError):
+        blocks.pad_branch_fit(np.stack([F, y.real, y.imag], axis=1), tol=1e-3)
+    bad = branch_rows(1 / 60, 40e-15, 270e-15, 16.0)
+    bad[3, 2] = np.nan
+    with pytest.raises(BlocksError):
+        blocks.pad_branch_fit(bad)
+    with pytest.raises(BlocksError):
+        blocks.pad_branch_fit(branch_rows(1 / 60, 40e-15, 270e-15, 16.0)[:, :2])

@@ -511,6 +511,63 @@ def pad_capacitance(rows, at_hz=PAD_C_AT_HZ, band=PAD_C_BAND_HZ):
             "spread": (cmax - cmin) / float(c[k]), "g_s": float(g[k])}
 
 
+PAD_FIT_TOL = 0.01   # the largest |Y_fit - Y| over the band, as a share of the largest |Im Y|
+
+
+def pad_branch_fit(rows, band=PAD_C_BAND_HZ, tol=PAD_FIT_TOL):
+    """The pad's admittance over band fitted as a capacitance beside a branch:
+
+        Y(w) = G0 + jw c_a + jw c_b / (1 + jw r_b c_b)
+
+    (least squares on the real and imaginary parts, each point weighted alike): the legs that a
+    slice holds off on its pad put their drains behind their fingers' series resistors, so their
+    capacitance loses effect and gains a conductance as f rises (at tt in read mode C fell from
+    311.6 to 303.5 fF over 1 to 6.4 GHz while 1/G fell from 60.0 to 53.9 ohm; a capacitance
+    alone has neither). rows as pad_capacitance's. Returns {ca_f, cb_f, rb_ohm, g0_s, err: the
+    largest |Y_fit - Y| over the band as a share of the largest |Im Y|}. Fails on rows that
+    pad_capacitance refuses, a fit that does not converge, a parameter at its bound, or err above
+    tol."""
+    from scipy.optimize import least_squares
+    pad_capacitance(rows, at_hz=band[1], band=band)       # the same checks of the rows
+    a = np.asarray(rows, dtype=float)
+    tol_f = 1e-6
+    inb = (a[:, 0] >= band[0] * (1 - tol_f)) & (a[:, 0] <= band[1] * (1 + tol_f))
+    f, y = a[inb, 0], a[inb, 1] + 1j * a[inb, 2]
+    if f.size < 4:
+        fail(f"pad_branch_fit: {f.size} points in the band, 4 or more needed")
+    wv = 2 * np.pi * f
+    scale = float(np.max(np.abs(y.imag)))
+    c0 = float(np.mean(y.imag / wv))
+    # parameters in units that keep them near 1: g0 [S / scale], c_a and c_b [share of c0],
+    # r_b [ohm]
+    hi = (10.0, 4.0, 4.0, 1e3)
+
+    def model(p):
+        g0, ca, cb, rb = p[0] * scale, p[1] * c0, p[2] * c0, p[3]
+        return g0 + 1j * wv * ca + 1j * wv * cb / (1 + 1j * wv * rb * cb)
+
+    def res(p):
+        d = (model(p) - y) / scale
+        return np.concatenate([d.real, d.imag])
+
+    g_lo = float(max(y.real[0], 0.0)) / scale
+    sol = least_squares(res, [g_lo, 0.1, 0.9, 15.0], bounds=((0, 0, 0, 0), hi), x_scale="jac",
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=2000)
+    if not sol.success:
+        fail(f"pad_branch_fit: the fit did not converge ({sol.message})")
+    # r_b tells only where the branch holds capacitance (a pad of capacitance alone leaves it
+    # free)
+    if any(sol.x[i] >= 0.999 * hi[i] for i in range(3)) or \
+            (sol.x[2] > 0.01 and sol.x[3] >= 0.999 * hi[3]):
+        fail(f"pad_branch_fit: a parameter sits at its bound ({list(sol.x)})")
+    err = float(np.max(np.abs(model(sol.x) - y))) / scale
+    if err > tol:
+        fail(f"pad_branch_fit: the fit is off by {err:.3%} of the admittance, more than "
+             f"{tol:.1%}")
+    return {"g0_s": float(sol.x[0] * scale), "ca_f": float(sol.x[1] * c0),
+            "cb_f": float(sol.x[2] * c0), "rb_ohm": float(sol.x[3]), "err": err}
+
+
 def sim_pad_c(env, u, w, ron_pd_ohm, odt_ohm, src):
     """The pads' capacitance at codes u, w (benches/slice_pad_c.sp, one run a DUT): each DUT's
     pad_capacitance, at the pad levels of pad_levels (ron_pd_ohm, odt_ohm: the driver sweep's at
@@ -523,13 +580,19 @@ def sim_pad_c(env, u, w, ron_pd_ohm, odt_ohm, src):
         lvl = near if name == "idle_rx" else far
         r, shunt = pad_c_run(env, f"slice_pad_c_{name}",
                              {"dut": dut, "u": u, "w": w, "vpad": f"{lvl:.6f}", "vref": PAD_C_VREF})
-        out[name] = pad_capacitance(columns(r.folder / "slice_pad_c.txt", 3))
+        rows_y = columns(r.folder / "slice_pad_c.txt", 3)
+        out[name] = pad_capacitance(rows_y)
+        if name in ("read", "idle_rx"):
+            out[name]["fit"] = pad_branch_fit(rows_y)
         out[name]["rshunt_ohm"] = 0.0 if shunt is None else float(shunt)
         shunts.append(f"{name} {'none' if shunt is None else f'{shunt:.3g} ohm'}")
     src["slice_pad_c_*"] = (f"{PAD_C_DECK}, {env.corner}, ZQ u {u} w {w}, vref code "
                             f"{PAD_C_VREF}, boost 3, pad at {far:.4f} VDDQ (read, rx alone with "
                             f"its ODT on) and {near:.4f} VDDQ (rx idle), C = Im(Y)/w at "
-                            f"{PAD_C_AT_HZ / 1e9:g} GHz; shunts {', '.join(shunts)}")
+                            f"{PAD_C_AT_HZ / 1e9:g} GHz, and read's and rx idle's admittance over "
+                            f"{PAD_C_BAND_HZ[0] / 1e9:g} to {PAD_C_BAND_HZ[1] / 1e9:g} GHz fitted "
+                            f"as a capacitance beside a branch (pad_branch_fit); shunts "
+                            f"{', '.join(shunts)}")
     return out, (far, near)
 
 
@@ -551,6 +614,15 @@ def pad_c_rows(pc, levels, ctle_cin_f):
         fail(f"slice_pad_c: the read mode's conductance {pc['read']['g_s']:.4g} S is not that "
              f"of a termination")
     rows["slice_pad_r_read_ohm"] = 1.0 / pc["read"]["g_s"]
+    for name, short in (("read", "read"), ("idle_rx", "idle")):
+        ft = pc[name].get("fit")
+        if ft is None:
+            fail(f"slice_pad_c: no fit of the {name} pad's admittance")
+        rows[f"slice_pad_{short}_ca_ff"] = ft["ca_f"] * 1e15
+        rows[f"slice_pad_{short}_cb_ff"] = ft["cb_f"] * 1e15
+        rows[f"slice_pad_{short}_rb_ohm"] = ft["rb_ohm"]
+        rows[f"slice_pad_{short}_fit_err_pct"] = ft["err"] * 100
+    rows["slice_pad_read_fit_r0_ohm"] = 1.0 / pc["read"]["fit"]["g0_s"]
     rows["slice_pad_level_far_frac"] = levels[0]
     rows["slice_pad_level_near_frac"] = levels[1]
     for name, _dut in PAD_C_DUTS:
@@ -937,6 +1009,11 @@ def block_figures(env, workers=None, logic_build=None):
     pc, levels = res["pad_c"]
     raw["slice_pad_c_read_f"] = pc["read"]["c_f"]
     raw["slice_pad_c_idle_rx_f"] = pc["idle_rx"]["c_f"]
+    for name, short in (("read", "read"), ("idle_rx", "idle")):
+        ft = pc[name]["fit"]
+        raw[f"slice_pad_{short}_ca_f"] = ft["ca_f"]
+        raw[f"slice_pad_{short}_cb_f"] = ft["cb_f"]
+        raw[f"slice_pad_{short}_rb_ohm"] = ft["rb_ohm"]
     pad_rows = pad_c_rows(pc, levels, raw["ctle_cin_f"])
     raw["sources"] = src
     raw["estimated"] = {}

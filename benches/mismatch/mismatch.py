@@ -682,6 +682,16 @@ def serialiser_inputs(bits, st, rsrc):
     return lines
 
 
+def pad_shunt_lines(tag, node, shunt):
+    """The netlist lines of a pad's shunt (c_a [F], c_b [F], r_b [ohm]: BlockFigures.far_pad_shunt
+    or near_pad_shunt) on node: c_a to ground, and c_b behind r_b to ground when c_b > 0."""
+    ca, cb, rb = (float(x) for x in shunt)
+    lines = [f"C{tag}_a {node} 0 {ca:.6g}"]
+    if cb > 0:
+        lines += [f"R{tag}_b {node} {tag}_b {max(rb, 1e-6):.6g}", f"C{tag}_b {tag}_b 0 {cb:.6g}"]
+    return lines
+
+
 def far_pad(env, fg, st, u, w, timing):
     """(t, v, cpu_s) [s, V, s]: DQ's far pad for the eye's stream, on the transistors: ser8 and the
     driver (tx) at ZQ codes u, w, the lane's serialiser clocks and data timing, into the channel,
@@ -709,8 +719,8 @@ def far_pad(env, fg, st, u, w, timing):
     lines += [f"xclk c1 c1b c2 c2b c3 c3b ser_clocks {clocks['transistor']['instance_params']}",
               "xtx d0 d1 d2 d3 d4 d5 d6 d7 c1 c1b c2 c2b c3 c3b pad vdd un0 un1 un2 un3 un4 "
               "w0 w1 w2 w3 w4 vdd vddq 0 vssq tx",
-              f"Cnear pad 0 {fg.near_pad_c_f:.6g}", "xch pad far channel",
-              f"Rodt far vddq {odt:.6g}", f"Cfar far 0 {fg.far_pad_c_f:.6g}",
+              *pad_shunt_lines("near", "pad", fg.near_pad_shunt), "xch pad far channel",
+              f"Rodt far vddq {odt:.6g}", *pad_shunt_lines("far", "far", fg.far_pad_shunt),
               ".save v(far)", ".option noopiter", ".option method=gear", ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
               f"tran 1p {timing.t_stop * 1e12:.0f}p 0 {FAR_TMAX}", "linearize v(far)",

@@ -34,8 +34,16 @@ above the ladder's LC cut-off (76 GHz), where the ABCD products stay finite.
 A driven channel (`Link`): a Thevenin source v_s behind R_s at port 1 (the near pad) with a shunt
 C_near beside it (the near pad's capacitance beyond the source's own: the idle receive half of a
 slice that transmits), and at port 2 (the far pad) a termination R_t to a rail v_t in parallel with
-C_load. With the cascade's ABCD [[A, B], [C, D]] (v1 = A v2 + B i2, i1 = C v2 + D i2, i2 out of
-port 2 into the far pad's load), Y_L = 1/R_t + jw C_load and Y_N = jw C_near, the far load gives
+C_load. Each pad may also hold a branch: a capacitance behind a series resistance (Cb_load behind
+Rb_load at the far pad, Cb_near behind Rb_near at the near one), the legs that a slice holds off on
+its pad, whose drains sit behind their fingers' series resistors (the blocks bench's pad fit:
+benches/blocks/blocks.py, pad_branch_fit). With the cascade's ABCD [[A, B], [C, D]] (v1 = A v2 +
+B i2, i1 = C v2 + D i2, i2 out of port 2 into the far pad's load),
+
+    Y_L = 1/R_t + jw C_load + jw Cb_load / (1 + jw Rb_load Cb_load)
+    Y_N = jw C_near + jw Cb_near / (1 + jw Rb_near Cb_near)
+
+the far load gives
 i2 = Y_L v2 - v_t / R_t and the source v_s = v1 + R_s (i1 + Y_N v1), so with k = 1 + R_s Y_N:
 
     delta   = k (A + B Y_L) + R_s (C + D Y_L)
@@ -46,7 +54,8 @@ i2 = Y_L v2 - v_t / R_t and the source v_s = v1 + R_s (i1 + Y_N v1), so with k =
 the last line by AD - BC = 1 (every part is reciprocal): the v_t term's numerator is
 (A + B Y_L)(k B + R_s D) - B delta = R_s (AD - BC) = R_s. Written so, H_near_t holds no difference
 of two large terms, which above the ladder's cut-off (|A| to 1e90 at 150 GHz) would leave only
-rounding. C_near = 0 (k = 1) is the driven channel without it. The same as the source v_s / k
+rounding. C_near = Cb_near = 0 (k = 1) is the driven channel without it; a branch with Rb = 0 is a
+capacitance Cb beside C. The same as the source v_s / k
 behind R_s / k (the Thevenin equivalent of the source with C_near) into the channel alone, and as
 the shunt's own ABCD [[1, 0], [Y_N, 1]] multiplied in before the channel's with C_near = 0 (both
 checked in tests/test_model_channel.py).
@@ -180,11 +189,16 @@ def r_dc(spec: ChannelSpec = ChannelSpec()) -> float:
 class Link:
     """A driven channel: source resistance r_s [ohm], termination r_t [ohm] to the far rail,
     c_load [F] at the far pad beside it (the receiver's input), and c_near [F] at the near pad
-    beside the source (what the near pad holds beyond the source's own)."""
+    beside the source (what the near pad holds beyond the source's own); at each pad a branch of
+    cb_* [F] behind rb_* [ohm] beside those (the module's text; 0 F: none)."""
     r_s: float
     r_t: float
     c_load: float = 0.0
     c_near: float = 0.0
+    cb_load: float = 0.0
+    rb_load: float = 0.0
+    cb_near: float = 0.0
+    rb_near: float = 0.0
 
     def __post_init__(self):
         for n in ("r_s", "r_t"):
@@ -192,10 +206,20 @@ class Link:
             if isinstance(v, bool) or not isinstance(v, numbers.Real) or not v > 0 \
                     or not np.isfinite(v):
                 raise ValueError(f"{n} must be a finite positive resistance, got {v!r}")
-        for n in ("c_load", "c_near"):
+        for n in ("c_load", "c_near", "cb_load", "cb_near"):
             v = getattr(self, n)
             if isinstance(v, bool) or not isinstance(v, numbers.Real) or not 0 <= v < 1e-9:
                 raise ValueError(f"{n} must be a capacitance in [0, 1 nF), got {v!r}")
+        for n in ("rb_load", "rb_near"):
+            v = getattr(self, n)
+            if isinstance(v, bool) or not isinstance(v, numbers.Real) or not 0 <= v < 1e4 \
+                    or not np.isfinite(v):
+                raise ValueError(f"{n} must be a resistance in [0, 10 kohm), got {v!r}")
+
+
+def _branch(w, cb, rb):
+    """The admittance [S] of cb [F] behind rb [ohm] at w [rad/s] (0 when cb = 0)."""
+    return 1j * w * cb / (1.0 + 1j * w * rb * cb)
 
 
 def link_transfer(f, M, link: Link) -> dict:
@@ -207,8 +231,9 @@ def link_transfer(f, M, link: Link) -> dict:
     A, B, C, D = M[:, 0, 0], M[:, 0, 1], M[:, 1, 0], M[:, 1, 1]
     gt = 1.0 / link.r_t
     w = 2 * np.pi * f
-    yl = gt + 1j * w * link.c_load
-    k = 1.0 + link.r_s * 1j * w * link.c_near
+    yl = gt + 1j * w * link.c_load + _branch(w, link.cb_load, link.rb_load)
+    yn = 1j * w * link.c_near + _branch(w, link.cb_near, link.rb_near)
+    k = 1.0 + link.r_s * yn
     delta = k * (A + B * yl) + link.r_s * (C + D * yl)
     h_far = 1.0 / delta
     h_far_t = (k * B + link.r_s * D) * gt / delta

@@ -61,6 +61,14 @@ Fields (the blocks bench is their producer; a figures file made from hand runs s
                                   Thevenin source tx_vs_* holds). Without them the far pad's
                                   load is ctle_cin_f and the near pad has none (far_pad_c_f,
                                   near_pad_c_f)
+  slice_pad_read_ca_f, _cb_f, _rb_ohm, slice_pad_idle_ca_f, _cb_f, _rb_ohm   (or all absent) the
+                                  same two pads' admittance over 1 to 6.4 GHz fitted as
+                                  G0 + jw c_a + jw c_b / (1 + jw r_b c_b): a capacitance beside
+                                  a branch of c_b behind r_b, the off legs' drains behind their
+                                  fingers' series resistors (benches/blocks/blocks.py,
+                                  pad_branch_fit). The model's pads take them when present
+                                  (far_pad_shunt, near_pad_shunt); a capacitance alone at
+                                  6.4 GHz left out the branch's loss, which the transistors show
   slicer_trip_v[128]              trip point of v(inp) - v(inn) against trim -64..+63 (index
                                   trim + 64), at the CTLE's output common mode
   slicer_aperture_s               where after its clock pin's rising 50 % point the slicer samples
@@ -106,6 +114,9 @@ TX_VS = ("tx_vs_t_s", "tx_vs_rise", "tx_vs_fall", "tx_vs_delay_run_rise_s",
          "tx_vs_delay_run_fall_s")
 CTLE_CUT = ("ctle_cut_fall", "ctle_cut_rise")
 PAD_C = ("slice_pad_c_read_f", "slice_pad_c_idle_rx_f")
+PAD_BRANCH = ("slice_pad_read_ca_f", "slice_pad_read_cb_f", "slice_pad_read_rb_ohm",
+              "slice_pad_idle_ca_f", "slice_pad_idle_cb_f", "slice_pad_idle_rb_ohm")
+PAD_RB_MAX_OHM = 1e4   # ohm: a pad branch's series resistance must lie below this
 PAD_C_MAX_F = 1e-9     # F: a pad capacitance must lie below this (the model's Link takes no more)
 
 
@@ -160,6 +171,12 @@ class BlockFigures:
     ctle_cut_rise: tuple = ()
     slice_pad_c_read_f: float | None = None
     slice_pad_c_idle_rx_f: float | None = None
+    slice_pad_read_ca_f: float | None = None
+    slice_pad_read_cb_f: float | None = None
+    slice_pad_read_rb_ohm: float | None = None
+    slice_pad_idle_ca_f: float | None = None
+    slice_pad_idle_cb_f: float | None = None
+    slice_pad_idle_rb_ohm: float | None = None
     estimated: tuple = ()
     sources: tuple = ()
 
@@ -185,7 +202,7 @@ class BlockFigures:
             raise ValueError(f"{where}: the figures must be a JSON object, "
                              f"got {type(raw).__name__}")
         names = [f.name for f in dataclasses.fields(cls)]
-        optional = {"estimated", "sources", *TX_VS, *CTLE_CUT, *PAD_C}
+        optional = {"estimated", "sources", *TX_VS, *CTLE_CUT, *PAD_C, *PAD_BRANCH}
         missing = [n for n in names if n not in raw and n not in optional]
         if missing:
             raise ValueError(f"{where}: missing field(s) {', '.join(missing)}")
@@ -202,9 +219,9 @@ class BlockFigures:
                                                       for k, x in v.items()):
                     raise ValueError(f"{where}: {n} must map names to text")
                 kw[n] = tuple(sorted(v.items()))
-            elif n in PAD_C and v is None:
-                raise ValueError(f"{where}: {n} must be a capacitance in F (leave it out when "
-                                 f"not measured), got null")
+            elif n in PAD_C + PAD_BRANCH and v is None:
+                raise ValueError(f"{where}: {n} must be a number (leave it out when not "
+                                 f"measured), got null")
             else:
                 kw[n] = _freeze(v)
         try:
@@ -216,7 +233,7 @@ class BlockFigures:
         out = {}
         for f in dataclasses.fields(self):
             v = getattr(self, f.name)
-            if f.name in PAD_C and v is None:
+            if f.name in PAD_C + PAD_BRANCH and v is None:
                 continue            # absent, as in files made before them
             out[f.name] = dict(v) if f.name in ("estimated", "sources") else _thaw(v)
         return out
@@ -267,6 +284,31 @@ class BlockFigures:
         """[F] the far pad's load beside the ODT: the DRAM slice's pad in read mode when the
         figures hold it, else the CTLE's input capacitance alone (ctle_cin_f)."""
         return float(self.slice_pad_c_read_f) if self.has_pad_c else float(self.ctle_cin_f)
+
+    @property
+    def has_pad_branch(self) -> bool:
+        """Whether the figures hold the pads' fitted shunts (slice_pad_read_* and _idle_*)."""
+        return self.slice_pad_read_ca_f is not None
+
+    @property
+    def far_pad_shunt(self) -> tuple:
+        """(c_a [F], c_b [F], r_b [ohm]): the far pad's load beside the ODT, c_a beside a branch of
+        c_b behind r_b (the fit of the DRAM slice's pad admittance in read mode); without the fit,
+        (far_pad_c_f, 0, 0)."""
+        if self.has_pad_branch:
+            return (float(self.slice_pad_read_ca_f), float(self.slice_pad_read_cb_f),
+                    float(self.slice_pad_read_rb_ohm))
+        return self.far_pad_c_f, 0.0, 0.0
+
+    @property
+    def near_pad_shunt(self) -> tuple:
+        """(c_a [F], c_b [F], r_b [ohm]): what the near pad holds beyond the tx's own source, as
+        far_pad_shunt (the fit of rx idle's pad admittance); without the fit, (near_pad_c_f, 0,
+        0)."""
+        if self.has_pad_branch:
+            return (float(self.slice_pad_idle_ca_f), float(self.slice_pad_idle_cb_f),
+                    float(self.slice_pad_idle_rb_ohm))
+        return self.near_pad_c_f, 0.0, 0.0
 
     @property
     def near_pad_c_f(self) -> float:
@@ -350,6 +392,7 @@ def _validate(fg: BlockFigures, where):
     _validate_tx_source(fg)
     _validate_ctle_cut(fg)
     _validate_pad_c(fg)
+    _validate_pad_branch(fg)
     f = _vector("ctle_f_hz", fg.ctle_f_hz, min_len=8)
     if f[0] <= 0:
         raise ValueError("ctle_f_hz must be positive")
@@ -408,6 +451,28 @@ def _validate_pad_c(fg: BlockFigures):
                              f"({', '.join(PAD_C)})")
         if not 0 < _number(n, v) < PAD_C_MAX_F:
             raise ValueError(f"{n} must be a capacitance in (0, {PAD_C_MAX_F:g} F), got {v!r}")
+
+
+def _validate_pad_branch(fg: BlockFigures):
+    """slice_pad_read_* and slice_pad_idle_*: all absent (None), or all present with the pad
+    capacitances beside them (PAD_C), each capacitance in [0, PAD_C_MAX_F), each resistance in
+    [0, PAD_RB_MAX_OHM), each pad's c_a + c_b positive."""
+    vals = [getattr(fg, n) for n in PAD_BRANCH]
+    if all(v is None for v in vals):
+        return
+    if fg.slice_pad_c_read_f is None:
+        raise ValueError("the pads' fitted shunts need the pad capacitances beside them "
+                         f"({', '.join(PAD_C)})")
+    for n, v in zip(PAD_BRANCH, vals):
+        if v is None:
+            raise ValueError(f"{n} is missing: the pads' fitted shunts come together "
+                             f"({', '.join(PAD_BRANCH)})")
+        top = PAD_RB_MAX_OHM if n.endswith("_ohm") else PAD_C_MAX_F
+        if not 0 <= _number(n, v) < top:
+            raise ValueError(f"{n} must lie in [0, {top:g}), got {v!r}")
+    for side in ("read", "idle"):
+        if not getattr(fg, f"slice_pad_{side}_ca_f") + getattr(fg, f"slice_pad_{side}_cb_f") > 0:
+            raise ValueError(f"slice_pad_{side}_*: the pad's fitted capacitance is 0")
 
 
 def _validate_tx_source(fg: BlockFigures):

@@ -8,10 +8,12 @@ tx figures; high before its first bit), the 7 neighbours and DQS_t (bench driver
 15 ps edges, on the lane's grids; DQS_c as well when the strobe input is a pair). Each drives
 its own copy of the channel (vepod/model/channel.py: channel.sp's ladder) into the receive die:
 DQ into the ODT (odt_ohm at u) to the receive VDDQ beside the far pad's capacitance, with the near
-pad's beside its source (dq_link: both ends are slices; BlockFigures.far_pad_c_f, the DRAM's slice
-in read mode, its ODT on, its driver's twelve legs off and its CTLE's input, and near_pad_c_f, the
-controller's receive half idle, its ODT off, beside the tx whose own capacitance its Thevenin
-source already holds; for figures without them the CTLE's input capacitance alone and nothing at
+pad's beside its source (dq_link: both ends are slices; BlockFigures.far_pad_shunt, the DRAM's
+slice in read mode, its ODT on, its driver's twelve legs off and its CTLE's input, and
+near_pad_shunt, the controller's receive half idle, its ODT off, beside the tx whose own
+capacitance its Thevenin source already holds: each a capacitance beside a branch of a capacitance
+behind a resistance, fitted to the pad's admittance; for figures without the fit the capacitances
+at 6.4 GHz alone, and for figures without those the CTLE's input capacitance alone and nothing at
 the near pad); DQS into the ODT with no capacitance at either pad, and the neighbours into 60 ohm
 to the receive VDDQ (the lane's bench resistors), as before: their pads are bench parts. The near
 pad's capacitance draws its current through R_s, so it is in the drivers' rail currents below;
@@ -157,20 +159,28 @@ class LinkModel:
         return {k: gr.response(g, v) for k, v in H.items()}
 
     @functools.lru_cache(maxsize=16)
-    def _cached_link(self, g, r_s, r_t, c_load, c_near=0.0):
-        return self.link_responses(g, mc.Link(r_s, r_t, c_load, c_near))
+    def _cached_link(self, g, r_s, r_t, c_load, c_near=0.0, cb_load=0.0, rb_load=0.0,
+                     cb_near=0.0, rb_near=0.0):
+        return self.link_responses(g, mc.Link(r_s, r_t, c_load, c_near, cb_load, rb_load,
+                                              cb_near, rb_near))
 
     def dq_link(self, codes: Codes, r_s=None) -> mc.Link:
         """DQ's driven channel at codes: R_s = Ron_pd(w) (or r_s [ohm]), the ODT at u, and the far
-        and near pads' capacitances from the figures (BlockFigures.far_pad_c_f, near_pad_c_f)."""
+        and near pads' shunts from the figures (BlockFigures.far_pad_shunt, near_pad_shunt: a
+        capacitance beside a branch of a capacitance behind a resistance, or the capacitances
+        far_pad_c_f and near_pad_c_f alone in figures without the fit)."""
         fg = self.fg
+        ca, cb, rb = fg.far_pad_shunt
+        na, nb, nr = fg.near_pad_shunt
         return mc.Link(r_s=fg.ron_pd_ohm[codes.w] if r_s is None else r_s,
-                       r_t=fg.odt_ohm[codes.u], c_load=fg.far_pad_c_f, c_near=fg.near_pad_c_f)
+                       r_t=fg.odt_ohm[codes.u], c_load=ca, c_near=na, cb_load=cb, rb_load=rb,
+                       cb_near=nb, rb_near=nr)
 
     def _dq_responses(self, g, codes: Codes, r_s) -> dict:
         """DQ's link responses on grid g (dq_link, R_s = r_s: the DQ source's), cached."""
         k = self.dq_link(codes, r_s)
-        return self._cached_link(g, k.r_s, k.r_t, k.c_load, k.c_near)
+        return self._cached_link(g, k.r_s, k.r_t, k.c_load, k.c_near, k.cb_load, k.rb_load,
+                                 k.cb_near, k.rb_near)
 
     @functools.lru_cache(maxsize=16)
     def dq_source(self, u, w) -> md.Source:

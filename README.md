@@ -10,7 +10,10 @@ StrongARM slicers clocked by the two edges of a delayed strobe, DQS_t against DQ
 (SystemVerilog, 800 MHz word clock) calibrates the legs against a board 240 ohm through a replica
 and a slicer as comparator, and trains every slicer of the byte; a peak-distortion model, built
 at each corner from that corner's block simulations, is what the logic trains on, and the
-transistor lane then runs on the codes it found.
+transistor lane then runs on the codes it found. Both ends of the lane are a whole slice
+(dq_slice: tx and rx on one pad): the controller's writes with its receive half idle on its pad,
+the DRAM's reads with its transmit half off on its pad, their modes set by the logic's MODE
+register, which never drives and terminates a pad at once.
 
 Two choices set it apart, and the first lane carries both: **each slicer has its own signed
 offset trim that shifts its threshold**, so one search centres that slicer in the eye and removes
@@ -23,19 +26,22 @@ package.
  word clk 800 MHz       bench clocks 1.6/3.2/6.4 GHz + complements            ZQ codes u, w (logic)
  PRBS7 -> gear16to8 ---8 x 1.6 Gb/s---> ser8 ---12.8 Gb/s---> 6 predrv -> 6 PU + 6 PD legs -> pad
   (RTL: vepod_ctrl)                     (ser_latch, ser_mux2)  (predrv)   (drv_pu_leg, drv_pd_leg)  |
+                      the controller's dq_slice (write): its rx idle on the same pad, terminations off  |
                                          package + 50 mm 40 ohm trace (RLGC ladder) + package, 200 fF pads
  7 neighbour bench drivers ===== shared package supply RLC (TX VSSQ/VDDQ, RX VDDQ/VSSQ) =====      |
                                                                                                      v
+   the DRAM's dq_slice (read): its tx off (12 legs) on the same pad ---------------------------- far pad
    RX VDDQ -> 4 PU legs (ODT, 60 ohm) ---------------------------------------------------------- far pad
    vref_dac (R string on RX VDDQ, split decap) --vref--+--> ctle (pad vs vref, boost b1:b0) --+--> slicer even (trim) -> q_e
                                                                                              +--> slicer odd  (trim) -> q_o
- DQS_t, DQS_c bench drivers (40 ohm) -> packages + matched traces -> 4 ODT legs each -> dqs_rx (t vs c)
+ DQS_t, DQS_c bench drivers (40 ohm) -> packages + matched traces -> 4 ODT legs each (odtn) -> dqs_rx (t vs c)
                                                                       -> dly_line (s4:s0) -> clk_e / clk_o
  bias (constant-gm, start-up) -> vbn to dqs_rx
  ZQ: replica PU leg vs board 240 ohm, replica PD leg vs replica PU leg, zq_div (VDDQ/2), zq_sel,
      slicer as comparator on the word clock -> zq_cal (logic)
- vepod_ctrl: seq (power-up, ZQ, training, mission; time-outs, status), regs, prbs7 + checker a bit,
-     zq_cal, vref_train (one engine for the byte's 8 bits x 2 slicers), gear16to8 a bit
+ vepod_ctrl: seq (power-up, ZQ, training, mission; time-outs, status), regs, slice_mode (oe, odtn),
+     prbs7 + checker a bit, zq_cal, vref_train (one engine for the byte's 8 bits x 2 slicers),
+     gear16to8 a bit
 ```
 
 ## Results
