@@ -40,7 +40,7 @@ energy and the model's agreement were those of a lane that the product never is.
 ## First run (tt, by hand)
 
 benches/lane/lane.py --corner tt --codes 15,16,3,73,-3,-3,17 --figures (the block figures of the
-clean-clone CI run of b3d19aa at tt), 2026-12-22 08:36 to 08:57 UTC, transistor schematic, the
+clean-clone CI run of b3d19aa at tt), 2026-12-22 08:36 to 08:48 UTC, transistor schematic, the
 model as before (its pads without the slices' capacitance):
 
 | figure | one instance's tx to another's rx (CI b3d19aa) | dq_slice at each end |

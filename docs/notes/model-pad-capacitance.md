@@ -140,11 +140,46 @@ corner. The model oracle's training at tt now takes 2215 word clocks from reset 
 against 1682 (2.10 us): bits 2, 3 and 4 set their status word's bit 20 (an even lower trim edge
 verified at -64, which then moved); ss 1782 (1765 before), ff 1660 (1672).
 
+## The lane against it: a capacitance alone is not the pad (attempt 2, kept)
+
+With both ends of the transistor lane a dq_slice (docs/notes/lane-slice-both-ends.md) the lane
+ran at each corner on these figures (benches/lane/lane.py by hand, blocks, logic and lane,
+2026-12-22 09:28 to 09:45 UTC, transistor schematic; the codes the logic found, the model's as
+above): the transistors' eye fell from 217.1 / 173.4 / 220.8 mV (one instance's tx to another's
+rx, CI b3d19aa) to 204.5 / 146.9 / 215.8 at tt / ss / ff, the model's same-bits eye to 218.0 /
+160.2 / 221.9, so the model's eye height error grew from 3.3 / 0.5 / 1.4 % to 6.6 / 9.1 / 2.8 %.
+The model took half of what the pads took from the transistors, and the zeros' side lost most
+(at ss the lowest 1 above threshold 85.3 to 81.4 mV, the highest 0 below it 82.2 to 63.9).
+
+Cause: the pads' admittance is not a capacitance. Over 1 to 6.4 GHz each pad's conductance grows
+as f^2 and its capacitance falls (read mode at ss: 16.69 mS at 1 GHz, 18.74 at 6.4; 311.7 fF
+falling to 302.3), as a capacitance behind a series resistance does: the off legs' drains sit
+behind their fingers' resistors. Fitted as
+
+    Y = G0 + jw c_a + jw c_b / (1 + jw r_b c_b)
+
+(benches/blocks/blocks.py, pad_branch_fit; least squares on the 28 points of each file), every
+file is met within 0.2 % of its admittance:
+
+| pad (figures runs of 2026-12-22 09:51 to 09:56 UTC) | tt | ss | ff |
+|---|---|---|---|
+| far, read: c_a; c_b behind r_b; 1/G0 | 41.4 fF; 271.1 fF, 16.9 ohm; 60.15 ohm | 35.1; 277.5, 17.6; 60.12 | 46.6; 271.3, 14.6; 59.58 |
+| near, rx idle: c_a; c_b behind r_b | 0; 131.4 fF, 33.4 ohm | 0; 133.9, 35.3 | 0; 129.9, 29.3 |
+| fit's largest error, far / near | 0.06 / 0.20 % | 0.05 / 0.13 % | 0.05 / 0.20 % |
+
+1/G0 lies within 0.13 ohm of the ODT figure at its code (60.02 ohm at tt): the branch holds the
+rest. On the model, before the change (a script by hand, 2026-12-22 09:48 UTC, the figures and
+codes of the lane runs above, the branch put in place of the capacitance alone), the same-bits eye
+fell from 218.0 to 210.8 mV at tt and from 160.2 to 150.5 at ss: within 3.1 and 2.4 % of the
+transistors' 204.5 and 146.9. Kept: the figures hold the fit (slice_pad_read_ca_f, _cb_f, _rb_ohm
+and slice_pad_idle_*; optional, all or none), the model's Link takes a branch at each pad
+(vepod/model/channel.py), the mismatch bench's far pad carries the same elements, and the figures
+and the known answers were regenerated (bit codes moved by 1 to 2 vref codes and a trim code or
+two; ZQ, boost and strobe did not).
+
 ## Left
 
-- The mismatch bench's transistor far pad (benches/mismatch/mismatch.py, far_pad) still ends the
-  channel in the ODT beside ctle_cin_f alone, while the loop model it trains on now carries the
-  read mode's capacitance; its residual compares the two. Not changed here.
-- The lane bench still joins tx alone to rx alone (its far pad about 26 fF, its near pad the tx's
-  own): until its change to two slices lands, the model's far and near pads carry some 280 and
-  127 fF that its transistor lane does not, and the lane's model-against-lane comparison shows it.
+- The mismatch bench's transistor far pad (benches/mismatch/mismatch.py, far_pad) carries the
+  model's shunts at both pads (pad_shunt_lines), with the ODT as an ideal resistor.
+- The model keeps the ODT at its DC figure; the pads' capacitances' currents return to the
+  model's ground, not to the dies' rails.
