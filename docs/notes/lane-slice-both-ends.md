@@ -63,3 +63,35 @@ thresholds, trained on a model whose pads lack the capacitance, sit 9 mV below t
 The deck's cost rose by half: the second half of each slice adds its devices to every Newton
 iteration though it switches nothing (35,525 iterations and 9,019 time points against 35,590 and
 9,016).
+
+## The three corners, the model's pads with the slices' capacitance, then with its branches
+
+The lane bench by hand at each corner (benches/lane/lane.py --corner C: the blocks bench, the
+logic's loops on its model and the lane on the codes found; transistor schematic), twice: on the
+model whose pads carry the slices' capacitance at 6.4 GHz alone (2026-12-22 09:28 to 09:45 UTC,
+commit cdf5ff7), and on the model whose pads carry the fitted shunts, a capacitance beside a branch
+of a capacitance behind a resistance (10:00 to 10:20 UTC, commit 4276da5's code; the note "Model:
+the slices' pad capacitance at both ends of the lane"). Beside them the clean-clone CI run of
+b3d19aa, whose lane joined one instance's tx to another's rx on a model without the slices'
+pads:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors of 256, each run | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| CTLE-output eye (mV, UI): b3d19aa; capacitance alone; branches | 217.1, 0.907; 204.5, 0.886; 204.4, 0.886 | 173.4, 0.815; 146.9, 0.790; 146.8, 0.789 | 220.8, 0.90; 215.8, 0.875; 216.0, 0.875 |
+| the model's same-bits eye (mV): the same three | 224.3; 218.0; 211.8 | 172.6; 160.2; 151.0 | 223.9; 221.9; 222.2 |
+| model eye height error (%): the same three | 3.3; 6.6; 3.6 | 0.5; 9.1; 2.8 | 1.4; 2.8; 2.9 |
+| slicer centre errors e / o (mV): the same three | -3.4 / -3.9; -7.1 / -7.6; -5.1 / -3.7 | -4.0 / -4.2; -8.7 / -8.8; -6.3 / -4.8 | -5.4 / -5.3; -7.4 / -7.7; -7.8 / -8.1 |
+| the model's centre errors (mV), branches | -3.8 / -2.0 | -5.7 / -3.8 | -2.8 / -3.3 |
+| bit 0's codes, branches (u, w, boost, vref, trims, strobe) | 15, 16, 3, 76, -5 / -4, 20 | 24, 25, 3, 85, -4 / -3, 19 | 9, 9, 3, 75, -5 / -5, 11 |
+| energy per bit (pJ): b3d19aa; slices | 0.662; 0.697 | 0.576; 0.603 | 0.758; 0.812 |
+| rail bounce, branches, lane (model): tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (89.6), 90.5 (85.0), 21.1 (20.3) | 91.6 (86.0), 84.9 (80.0), 20.1 (19.4) | 101.4 (94.2), 100.8 (92.3), 22.5 (21.3) |
+| lane deck's ngspice CPU s: b3d19aa; capacitance alone; branches | 452.5; 680.9; 689.3 | 419.4; 645.1; 637.9 | 456.5; 796.9; 856.0 |
+
+What the two slices cost the eye is the transistors' alone (the first and second columns of each
+corner: 12.6, 26.5 and 5.0 mV): the model's pads do not move the transistor lane, only its codes
+(by a vref code or two, a trim code, 2 to 3 strobe codes). The model with capacitance alone took
+half of that loss; with the branches its eye lies within 3.6 % of the transistors' at every
+corner. Each rail's bounce on the model lies within 8.4 % of the transistors' (ff's tx VDDQ) at
+every corner. The thresholds still sit 4 to 8 mV below the eye's centre on the transistors and 2
+to 6 mV on the model (centre_aim on signoff/pending: the training's trials see a quiet byte).
