@@ -67,7 +67,7 @@ measured").
 
 The transmit half (the controller's) is an RTL 16:8 gearbox into a transistor 8:1 serialiser that
 ends in a half-rate 2:1 mux, six pre-drivers with break-before-make, and six 240 ohm pull-up and six
-240 ohm pull-down legs (40 ohm each way). The receive half (a second instance, standing for the
+240 ohm pull-down legs (40 ohm each way). The receive half (that of a second slice, standing for the
 DRAM) sits at the far end of a 50 mm 40 ohm trace between two packages: 60 ohm ODT to VDDQ (four
 legs), a 7-bit resistor-string Vref DAC on the receiving die's VDDQ, a pseudo-differential
 source-degenerated CTLE with four boost codes, and two StrongARM slicers, each with its own signed
@@ -98,8 +98,10 @@ ratio, so it moves with the POD high level when the byte's switching moves that 
 The serialiser's clocks, the DQS transmitter, the seven neighbours, the channel and the package
 supplies are bench parts (benches/parts), not IP. The receive deserialiser is not built: vepod_ctrl
 takes the received 16-bit words as inputs. The `dq_slice` parent joins tx and rx on one pad (write,
-read and idle through oe and rx's termination enable odtn); the lane still joins one instance's tx
-to another's rx.
+read and idle through oe and the terminations' enable odtn, which the logic's MODE register sets
+through slice_mode, never both driving and terminating), and the lane runs a whole dq_slice at each
+end: the controller's writing with its receive half idle on its pad, the DRAM's reading with its
+transmit half off on its pad (docs/notes/lane-slice-both-ends.md).
 
 ## Features
 
@@ -150,7 +152,18 @@ are static rail levels from registers. Pin capacitances are T, HDR at tt unless 
 | te0..te6, to0..to6 | in | even and odd slicer trims, two's complement -64..+63: t6 the sign (weight -64), t5:t0 weights 32..1; the threshold rises with the code |
 | s0..s4 | in | strobe delay code |
 | vddq_tdq, vddq_tdqs | supply | the DQ and the strobe pair's termination supplies (join vddq on a die; separate so that a bench meters them) |
-| odtn | in | DQ termination enable, static, active-low: 0 holds the four DQ ODT legs on (60 ohm to VDDQ), VDDQ turns them off; the strobe pair's termination is always on |
+| odtn | in | the DQ and strobe terminations' enable, static, active-low: 0 holds the four DQ ODT legs on (60 ohm to VDDQ) and the strobe pair's four on each pad, VDDQ turns all twelve off |
+
+**dq_slice** (tx and rx on one pad, the IP as a whole): tx's pins but pad, then `pad`, then rx's pins
+but pad (rx's c0..c6 as vc0..vc6), then `odtn vdd vddq vss vssq vddq_tdq vddq_tdqs` (docs/blocks.md).
+Modes, static: write oe = 1, odtn = VDDQ; read oe = 0, odtn = 0; idle oe = 0, odtn = VDDQ. The
+logic's MODE register sets them (slice_mode: never oe = 1 with odtn = 0). Its pad in each mode, T
+(benches/slice_pad_c.sp, the blocks bench's pad task, PAD below), at its mean level in the lane,
+6.4 GHz: read (the DRAM's, the driver's twelve legs off, the ODT on) 303.5 / 302.3 / 311.0 fF at
+tt / ss / ff, of which 271.1 / 277.5 / 271.3 fF sit behind 16.9 / 17.6 / 14.6 ohm (the off legs'
+fingers' resistors) and 41.4 / 35.1 / 46.6 fF beside them; the receive half idle beside a
+transmitting driver (rx's four ODT legs off, the CTLE's input) 127.3 / 129.1 / 126.9 fF, all behind
+33.4 / 35.3 / 29.3 ohm, beyond the tx's own, which the model's Thevenin source holds.
 
 **zq**: `zqpad un0..un4 w0..w4 sel cmp clk vdd vddq vss vssq`: zqpad carries the board's 240 ohm to
 VSSQ; sel 0 = pull-up phase, 1 = pull-down phase; cmp = 1 when the selected node is above VDDQ/2 at
@@ -181,6 +194,7 @@ to d0 at the serialiser's output: 205 / 214 / 201 ps at tt / ss / ff (benches/se
 | boost_o | out | 2 | CTLE boost code |
 | zq_u_o, zq_un_o, zq_w_o, zq_sel_o | out | 5, 5, 5, 1 | ZQ codes (un = ~u) and the comparator's phase |
 | zq_cmp_i | in | 1 | the ZQ comparator |
+| oe_o, odt_n_o | out | 1, 1 | the byte's slices' oe and odtn (slice_mode from MODE: write 1, 1; read 0, 0; idle 0, 1; never 1, 0; one word clock of 0, 1 between write and read) |
 | done_o, error_o | out | 1, 1 | sequence ended; ended on an error or a failed bit |
 
 ## Supplies and operating conditions
@@ -217,11 +231,12 @@ are 40 ohm bench drivers; the board's ZQ resistor is 240 ohm, not scaled by rsca
 | strobe | 5 | delay rises with the code, 32 codes | 16 |
 
 Register map: one synchronous bus on the word clock, 8-bit word addresses, 32-bit data. Global
-registers 0x00 to 0x17: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
+registers 0x00 to 0x18: CTRL (run, zq_skip, train_skip), CMD (clear, resync), STATUS (step, done,
 error, status code), BITS, the sequence's waits and time-outs (PWRUP_WAIT 16, ZQ_SETTLE 4,
 ZQ_TIMEOUT 256, TRAIN_TIMEOUT 32000 word clocks), the training's trial lengths (SETTLE 2, LOCK_WORDS 16,
 LOCK_WAIT 40, TRIAL_VREF/TRIM/STROBE 4 words, TRIAL_EDGE 16 words, STOP_AFTER 4), BOOST, ZQ_CODE,
-ZQ_STATUS, MISSION_WORDS and the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL. Per bit k
+ZQ_STATUS, MISSION_WORDS, the word-clock counts CYC_PWRUP, CYC_ZQ, CYC_TRAIN, CYC_TOTAL, and MODE
+(the slices' mode: 0 idle, 1 write, 2 read; 3 taken as 0; reset idle). Per bit k
 at 0x80 + 16 k: VREF, TRIM_E, TRIM_O, STROBE (written only while no bit trains), BIT_STATUS, ERR_E,
 ERR_O and the windows the searches found (WIN_VREF, WIN_TRIM, WIN_STROBE, WIN_PROBE). The full map, with every
 field, reset value, status code and reason: docs/regs.md, "Vepod register map".
