@@ -95,3 +95,15 @@ half of that loss; with the branches its eye lies within 3.6 % of the transistor
 corner. Each rail's bounce on the model lies within 8.4 % of the transistors' (ff's tx VDDQ) at
 every corner. The thresholds still sit 4 to 8 mV below the eye's centre on the transistors and 2
 to 6 mV on the model (centre_aim on signoff/pending: the training's trials see a quiet byte).
+
+## An operating point not found: the worst patterns at ff
+
+make worst-patterns on this lane (2026-12-22 09:59 to 10:28 UTC, docs/worst-patterns.md) ran its
+ff case's `one` pattern through the lane's six node-to-ground shunts without a clean operating
+point: each probe printed a singular matrix at a trim varactor's node of a slicer, mostly the
+controller's idle ones (n.xctl.xrx.xsle.nvar_*, whose trims sit at 0 with their clocks held
+still), once the DRAM's. The PRBS7 lane at ff found its point on the third shunt (1 Gohm) in the
+runs by hand of 10:00 UTC. Not mended: the case is listed as a failed run in the report, and ff
+is not judged there. What would mend it is the operating point's search at that node class (the
+note "Lane: the operating point's singular matrix with the slicer's 7-bit trim"), not tried for
+the idle half.
