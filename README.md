@@ -74,16 +74,16 @@ row.
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
 | the neighbours' pattern the lane ran, aligned with DQ at the pads: the model's worst for its stream at that corner (printed, not judged) | | model | their own phases | their own phases | their own phases |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 217.1 mV | **173.4 mV** | 220.8 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.91 UI | **0.82 UI** | 0.90 UI |
-| the model's same-bits eye (its neighbours on the same pattern) | | model | 224.3 mV, 0.90 UI | 172.6 mV, 0.81 UI | 223.9 mV, 0.90 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.3 % | 0.5 % | 1.4 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.7 % | 0.6 % | 0.9 % |
-| energy per bit, tx and rx with driver and ODT (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.66** | 0.58 | 0.76 |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 204.4 mV | **146.8 mV** | 216.0 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.89 UI | **0.79 UI** | 0.87 UI |
+| the model's same-bits eye (its neighbours on the same pattern) | | model | 211.8 mV, 0.89 UI | 151.0 mV, 0.79 UI | 222.2 mV, 0.89 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.6 % | 2.8 % | 2.9 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.0 % | 0.2 % | 1.4 % |
+| energy per bit, both slices with driver and terminations (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.70** | 0.60 | 0.81 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
 | ODT, four pull-up legs at the pull-up code found (odt) | 54 to 66 ohm | transistors | 60.02 | 59.88 | 59.50 |
-| dq_slice's pad at VDDQ/2 at the codes found: write pull-down / write pull-up / read (ODT) (ohm); idle leakage (printed, not judged) | | transistors | 38.96 / 40.02 / 60.03; 0.37 uA | 39.31 / 39.91 / 59.86; 4.44 uA | 39.51 / 39.68 / 59.51; 1.06 uA |
+| dq_slice's pad at VDDQ/2 at the codes found: write pull-down / write pull-up / read (ODT) (ohm); idle leakage (printed, not judged) | | transistors | 38.96 / 40.02 / 60.03; 0.37 uA | 39.31 / 39.91 / 59.87; 4.44 uA | 39.51 / 39.68 / 59.51; 1.06 uA |
 | CTLE boost at 6.4 GHz, code 0 (ctle_boost_lowest) | at most 1 dB | transistors | 0.60 | 0.78 | 0.39 |
 | CTLE boost at 6.4 GHz, code 3 (ctle_boost_highest) | at least 5 dB | transistors | 7.27 | 6.82 | 6.85 |
 | CTLE DC gain, each code (ctle_dc_gain) | at least -6 dB | transistors | -4.28 to -4.22 | -4.79 to -4.74 | -3.96 to -3.90 |
@@ -94,14 +94,14 @@ row.
 | slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -3.1, 2.2 mV; 12.6 mV | 40; -2.7, 4.0 mV; 17.0 mV | 40; -4.5, 2.5 mV; 15.1 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.49 | **0.33** | 0.54 |
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.10 (missed) | 2.21 (missed) | 2.09 (missed) |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise, about each slicer's own sampling instant (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.43 | **0.31** | 0.48 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.77 (missed) | 2.18 (missed) | 2.07 (missed) |
 | the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 0 of 10 | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 109.8, 103.1; 110.8, 102.9 mV (111.5, 111.6; 112.4, 111.5) | 90.2, 82.2; 90.4, 82.1 (91.4, 80.1; 91.4, 80.6) | 112.6, 101.8; 112.5, 101.8 (113.0, 110.7; 113.9, 110.7) |
-| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -3.4, -3.9 mV (+0.0, -0.5) | -4.0, -4.2 (-5.6, -5.4) | -5.4, -5.3 (-1.2, -1.6) |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 106.1, 95.9; 105.0, 97.5 mV (109.4, 101.8; 107.7, 103.7) | 79.0, 66.4; 77.3, 67.6 (80.8, 69.5; 78.6, 71.0) | 111.5, 95.9; 112.0, 95.7 (113.1, 107.6; 114.2, 107.6) |
+| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -5.1, -3.7 mV (-3.8, -2.0) | -6.3, -4.8 (-5.7, -3.8) | -7.8, -8.1 (-2.8, -3.3) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
 | worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +37.4 ps | | |
@@ -114,39 +114,37 @@ row.
 Every row of the specification is built. What is missed, each on [signoff/pending](signoff/pending)
 with its best figure:
 
-- **vref_training_time** (a stretch row): 2.10 / 2.21 / 2.09 us against 2 us. The search of the
+- **vref_training_time** (a stretch row): 2.77 / 2.18 / 2.07 us against 2 us (2.10 / 2.21 /
+  2.09 before the model's pads carried the slices' shunts: at tt three bits' lower trim edge,
+  verified at -64, then moved, and the training took 533 word clocks more). The search of the
   7-bit trim sweeps every second trim code and verifies each edge by bisection; one copy of the
   search logic serves the 8 bits in turn. Sweeping every fourth code met the row in the CI run of
   93688e9 (1.78 to 1.89 us, every code trained as before) but its mismatch bench stopped at tt,
-  the mismatch-free circuit's bit 5 trained a code apart in two of its runs: taken out. Notes: [Logic: the search of the 7-bit trim, both edges
-  of each slicer at one vref code](docs/notes/logic-trim7-search.md), [One training engine for the
+  the mismatch-free circuit's bit 5 trained a code apart in two of its runs: taken out. Notes:
+  [Logic: the search of the 7-bit trim, both edges of each slicer at one vref
+  code](docs/notes/logic-trim7-search.md), [One training engine for the
   byte](docs/notes/logic-byte-engine.md).
 - **worst_case_bound** (the model's worst case, checked on the transistors the field's way:
-  make worst-patterns, 2026-12-22, transistor schematic): a bound at tt for boost 1 and 3, at ss
-  and at ff, but not at tt for boost 0, where the transistors open the model's worst patterns
-  52.1 mV against its 56.6 mV. The model now carries the CTLE's boost with its two sides (a fall's
-  boosted excursion 12 to 19 % smaller than the filter's, fitted on the transistor CTLE), which
-  brought boost 3 and boost 1 within the bound; code 0 is that form's reference, so nothing moves
-  boost 0. Three attempts are recorded. Note: [Model: the boost's two
-  sides](docs/notes/model-ctle-boost-sides.md) and the two before it.
-- **ci_time**: the clean-clone run of 6b362ee took 52 minutes on 8 cores with nothing beside it,
-  past the 45 aimed at (f173bca's and 67750f0's took 43), and CI's CPU seconds are past the
-  14,000 that 2 cores could carry in 120 minutes (about 16,000 in the run of 67750f0; the flow
-  alone 8,034 in this one). Note: [CI's time](docs/notes/ci-time.md).
+  make worst-patterns, 2026-12-22 09:59 to 10:28 UTC, transistor schematic, each pattern now in a
+  run of its own from its held initial bit, as the model's worst case assumes): missed at tt (the
+  transistors open the model's patterns 29.6 / 93.8 / 183.3 mV at boost 0 / 1 / 3 against its
+  37.2 / 94.1 / 188.7), not refuted at ss (136.6 against 134.4; a one-sided check), not judged at
+  ff (that run found no clean operating point). The model's same-bits eye lies 3.6 % above the
+  lane's at tt, and its worst case with it. Three attempts are recorded. Notes: [Model: the
+  boost's two sides](docs/notes/model-ctle-boost-sides.md) and the two before it, [Model: the
+  slices' pad capacitance at both ends of the lane](docs/notes/model-pad-capacitance.md).
+- **ci_time**: CI_TIME_TEXT
 - **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
 - **centre_aim** (not a row, an aim): each slicer's threshold within 3 mV of its eye's centre on
-  the transistors and on the model. With the neighbours aligned at the pads the transistors'
-  thresholds sit 3.4 to 5.4 mV below the centre of the lane's eye at every corner (-3.4 / -3.9 at
-  tt, -4.0 / -4.2 at ss, -5.4 / -5.3 at ff; before, -5.0 to -10.0 at tt and ff and -0.7 at ss),
-  the model's within 0.5 mV at tt, 1.6 at ff and 5.6 at ss. The training's trials see a quiet byte
+  the transistors and on the model. With a dq_slice at each end of the lane the transistors'
+  thresholds sit 3.7 to 8.1 mV below the centre of the lane's eye (-5.1 / -3.7 at tt, -6.3 / -4.8
+  at ss, -7.8 / -8.1 at ff), the model's 2.0 to 5.7 mV. The training's trials see a quiet byte
   (the loop model has ideal rails and no neighbours), while the lane's eye is taken with the
-  neighbours switching. Training on the model with the boost's two sides moved the transistors'
-  thresholds by under 0.2 mV at tt and ff and 5.7 mV the wrong way at ss, so the loops keep the
-  plain form. Notes: [Training in the figure's domain](docs/notes/slicer-wide-trim.md), [Model:
-  the boost's two sides](docs/notes/model-ctle-boost-sides.md), [Lane and model: the byte's
-  switching aligned at the pads](docs/notes/lane-neighbour-alignment.md).
+  neighbours switching. Notes: [Training in the figure's domain](docs/notes/slicer-wide-trim.md),
+  [Model: the boost's two sides](docs/notes/model-ctle-boost-sides.md), [Lane: a whole dq_slice
+  at each end](docs/notes/lane-slice-both-ends.md).
 
 ### Codes, and more from the same run
 
@@ -156,9 +154,9 @@ model's comparator beside it):
 
 | corner | u, w (ZQ) | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1: transistors (model) |
 |---|---|---|---|---|---|---|
-| tt | 15, 16 | 3 | 73 | -3, -3 | 17 | 0 / 0, 0 / 1 (1 / 0, 0 / 1) |
-| ss | 24, 25 | 3 | 80 | -3, -3 | 17 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
-| ff | 9, 9 | 3 | 71 | -1, -1 | 9 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
+| tt | 15, 16 | 3 | 76 | -5, -4 | 20 | 0 / 0, 0 / 1 (1 / 0, 0 / 1) |
+| ss | 24, 25 | 3 | 85 | -4, -3 | 19 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
+| ff | 9, 9 | 3 | 75 | -5, -5 | 11 | 1 / 0, 0 / 1 (1 / 0, 0 / 1) |
 
 At tt the transistor comparator reads 0 at u = 15 as well as at u - 1: the six pull-up legs are
 40.01 ohm there, one leg 240.07 ohm, 0.03 % above the board's 240 ohm, inside the comparator's
@@ -167,22 +165,26 @@ the code whose legs lie nearest 240 ohm.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| energy parts: driver vdd / driver vddq / DQ termination / strobe termination / rx core (pJ/bit) | 0.034 / 0.031 / 0.173 / 0.372 / 0.052 | 0.027 / 0.023 / 0.148 / 0.337 / 0.040 | 0.043 / 0.038 / 0.196 / 0.411 / 0.073 |
-| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 93.5 (90.2), 88.9 (85.6), 20.6 (20.4) | 89.2 (86.4), 83.2 (80.5), 19.6 (19.5) | 98.9 (94.7), 98.6 (91.5), 22.1 (21.5) |
-| vref peak-to-peak, lane (model) (mV) | 41.4 (40.7) | 38.6 (38.4) | 44.2 (43.2) |
-| even/odd skew in the lane (ps) | +0.28 | +0.25 | +0.28 |
-| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, searched one bit at a time at its best phase) | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI |
-| the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI |
-| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 49.6 inverted -0.5, 49.0 inverted -0.5, 9.9 in phase +0.75 | 41.7 inverted -0.5, 41.9 in phase +0.5, 11.5 inverted -1 | 48.4 inverted -0.5, 50.7 inverted -0.5, 8.5 in phase +0.75 |
-| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 1.77 (1.32); 10 Gohm (1) | 1.63 (1.22); 3 Gohm (2) | 1.82 (1.36); 10 Gohm (1) |
+| energy parts: the controller's slice from vdd / from vddq (its tx, and its idle receive half) / DQ termination / strobe termination / the DRAM slice's core (pJ/bit) | 0.063 / 0.036 / 0.174 / 0.372 / 0.052 | 0.049 / 0.028 / 0.148 / 0.337 / 0.041 | 0.086 / 0.044 / 0.197 / 0.411 / 0.074 |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (89.6), 90.5 (85.0), 21.1 (20.3) | 91.6 (86.0), 84.9 (80.0), 20.1 (19.4) | 101.4 (94.2), 100.8 (92.3), 22.5 (21.3) |
+| vref peak-to-peak, lane (model) (mV) | 42.1 (40.2) | 39.5 (38.0) | 45.0 (42.5) |
+| even/odd skew in the lane (ps) | +0.45 | +0.26 | +0.27 |
+| the pads, at 6.4 GHz (the blocks bench's pad task): the DRAM slice reading; the controller's receive half idle beside its driver (fF) | 303.5; 127.3 | 302.3; 129.1 | 311.0; 126.9 |
+| the same fitted over 1 to 6.4 GHz as c_a beside c_b behind r_b (the model's pads): far; near | 41.4 fF, 271.1 fF behind 16.9 ohm; 0, 131.4 fF behind 33.4 ohm | 35.1, 277.5 behind 17.6; 0, 133.9 behind 35.3 | 46.6, 271.3 behind 14.6; 0, 129.9 behind 29.3 |
+| the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, searched one bit at a time until its best phase is searched) | 188.7 mV, 0.89 UI | 134.4 mV, 0.80 UI | 196.2 mV, 0.90 UI |
+| the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 98.0 mV, 0.76 UI | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI |
+| the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 45.8 inverted -0.5, 44.9 in phase +0.5, 10.2 in phase +0.75 | 37.7 in phase +0.5, 37.8 in phase +0.5, 12.7 in phase +0.75 | 47.4 inverted -0.5, 49.0 inverted -0.5, 9.4 their own phases 0 |
+| the timing margin's terms: the bathtub's width at 1e-12, less dt, even/odd skew, half the strobe step, the sampling instants' offset counted twice (UI) | 0.639 - 0.131 - 0.003 - 0.023 - 0.055 | 0.556 - 0.163 - 0.011 - 0.027 - 0.050 | 0.661 - 0.121 - 0.005 - 0.023 - 0.037 |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | LANECPU_TT | LANECPU_SS | LANECPU_FF |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
 Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
-operating point's singular matrix with the slicer's 7-bit trim"): at ss the first two probes
-printed a singular-matrix line (at ss in this run). The model's worst patterns through the
-transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22 on commit e5b6a06,
-with the neighbours held high): a bound at tt for boost 1 and 3, at ss and at ff, 4.5 mV short
-at tt for boost 0 (pending, worst_case_bound).
+operating point's singular matrix with the slicer's 7-bit trim"): PROBE_TEXT. The model's worst
+patterns through the transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22
+from 09:59 to 10:28 UTC on commit 8f43583, a dq_slice at each end, each pattern in a run of its
+own from its held initial bit, the neighbours held high): missed at tt (29.6 / 93.8 / 183.3 mV
+against the model's 37.2 / 94.1 / 188.7 at boost 0 / 1 / 3), not refuted at ss (136.6 against
+134.4), ff without an operating point (pending, worst_case_bound).
 
 The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 6b362ee's lane folder at tt),
 the model's bathtub at ss and bit 0's training trace at ss (`scripts/plot_bathtub.py` and

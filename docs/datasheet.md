@@ -57,6 +57,10 @@ README, "Faults".
 | CI9 | `.ci/run` on a clean clone of commit 9c6c000 (CI8's design with the loop model's CTLE kernel grown until its taps hold its unit DC gain), 2026-12-21, started 22:30:52 UTC, 8 cores, empty HOME, beside by-hand runs of a flow and a mismatch bench (`make test`: 759 passed; `signoff run signoff/vepod.toml -j 12`): exit 0 in 3,314 s, `SIGNOFF PASS`; spec check 31 of 31 in 2,253 s, fault check 3 of 3 in 894 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB, model_eye_height 49.1 to 54.0 % under their faults); its blocks bench at ss, lane at tt and mismatch bench at tt printed every line of CI8's but the times (every line compared), and the figures this datasheet takes from the other corners' lanes, blocks and mismatch benches, the logic and the flow equal CI8's (those compared one by one) |
 | FIG8 | the block figures of commit 0480097 (the tx's Thevenin source for the model's far pad): `make mismatch-figures` (benches/blocks/blocks.py --figures-only), 2026-12-21, started 15:55 UTC, tt, ss and ff, schematic, files benches/mismatch/figures/C.json, and `make figures`, 16:06 UTC, tests/cases/model/figures_tt.json (the same file as tt's); its tt and ss files equal CI8's in every field, and its ff figures that the README's table shows (CTLE boost, strobe) equal CI8's; used below for ff's block figures only |
 | LOG9 | the logic bench by hand on the loop model's far pad and the offset case with bits at +-200 mV beside those at +-150 mV, `logic.py --run build/runs/logic-m4`, 2026-12-21 17:59 UTC, RTL on the tt model; the note [Training in the figure's domain: both edges with the trim at one vref, a 7-bit linear trim](notes/slicer-wide-trim.md), "Figures"; its training case 1682 word clocks from reset to done, as in CI8 |
+| PAD | the blocks bench writing its block figures with the slices' pads (benches/slice_pad_c.sp and its fit, pad_branch_fit), `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-22 from 09:51 to 09:56 UTC, tt, ss and ff side by side, on commit 7fa4280's code; files benches/mismatch/figures/C.json and tests/cases/model/figures_tt.json, committed in 8f43583 |
+| LANE3 | the lane bench by hand at each corner (`benches/lane/lane.py --corner C`: the blocks bench, the logic's loops on its model, the lane on the codes found), 2026-12-22 from 09:59 to 10:20 UTC, three at once beside WP3, on commit 8f43583 (a dq_slice at each end of the lane, the model's pads with the slices' fitted shunts) |
+| WP3 | `make worst-patterns` (JOBS=4), 2026-12-22 from 09:59 to 10:28 UTC on commit 8f43583, each pattern in a run of its own from its held initial bit; the generated report docs/worst-patterns.md is this run's |
+| CI13 | `.ci/run` on a clean clone of commit 4276da5 (LANE3's code and figures with the notes on them), 2026-12-22, started 10:20 UTC, 8 cores, empty HOME, beside WP3 for its first 8 minutes: CI13_TEXT |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -269,10 +273,11 @@ the far pad that the loops decide on, and its cyclic steady state](notes/model-l
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us), by the blocks benches' loops on each corner's block figures | 2.1025 us (1682 word clocks; no probe moved on any bit) | 2.20625 us (1765; no probe moved) | 2.09 us (1672) | R | CI8 (missed at every corner: pending) |
-| power-up, ZQ, training, word clocks | 16, 26, 1639 (1682 in all) | 16, 96, 1652 (1765) | not kept (1672 in all) | R | CI8 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us), by the blocks benches' loops on each corner's block figures | 2.76875 us (2215 word clocks) | 2.17875 us (1743) | 2.065 us (1652) | R | LANE3 (missed at every corner: pending) |
+| power-up, ZQ, training, word clocks (the known answers on PAD's figures, the model oracle) | 16, 26, 2172 (2215 in all) | 16, 96, 1630 (1743) | 16, 91, 1544 (1652) | R | PAD |
+| the same before the slices' pads, CI8 | 1682 word clocks (2.1025 us) | 1765 (2.20625 us) | 1672 (2.09 us) | R | CI8 |
 | the logic bench on the tt block figures, the training case; the offset case (bits at +200, +150, -150 and -200 mV at the pad) | 1682 word clocks (2.10 us); 10615, 8 of 8 bits trained | | | R | CI8; the offset case LOG9 |
-| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 73, -3, -3, 17 | 24, 25, 3, 80, -3, -3, 17 | 9, 9, 3, 71, -1, -1, 9 | R | CI8 |
+| codes found on bit 0 (u, w, boost, vref, trim e, trim o, strobe) | 15, 16, 3, 76, -5, -4, 20 | 24, 25, 3, 85, -4, -3, 19 | 9, 9, 3, 75, -5, -5, 11 | R | LANE3 (CI8: 15, 16, 3, 73, -3, -3, 17; 24, 25, 3, 80, -3, -3, 17; 9, 9, 3, 71, -1, -1, 9) |
 | the mismatch bench's samples, 20 at tt: bits whose training failed; probe moves (bits that moved); bits that locked at a later try | 0; 81 (11 bits); 0 | not kept | not kept | R on each sample's model | CI8 |
 | the former search (the 6-bit trim, probes at V* +- H): training, reset to done; bit 0's codes | 2.325 / 2.4325 / 2.25875 us; 15, 16, 3, 74, -1, -1, 19 at tt | | | R | CI6 |
 
@@ -433,19 +438,20 @@ takes a slicer's clock pin as about 1.1 to 1.3 fF, the cell's before its 7-bit t
 
 ## Eyes and margins
 
-The transistor lane: PRBS7 from the RTL through tx, channel and rx at 12.8 Gb/s, seven neighbours
-switching through the shared package supplies, DQS as a pair, on the codes that the logic found on
-that corner's model; 344 bits simulated, 256 compared after a 16-bit preamble at each corner; the
-3 ps trapezoidal step at every corner (lane_step_fell_back 0). The neighbours are launched with
-DQ's transmit latency, so that they switch with DQ at the pads (388.96 / 410.03 / 375.21 ps after
-the data grid at tt / ss / ff: the note "Lane and model: the byte's switching aligned at the
-pads"), on the aligned pattern that the model finds worst for its stream at each corner (their own
-PRBS7 phases at every corner). Its operating point runs on the first node-to-ground shunt of six
-whose probe (a copy of the deck stopped 100 ps in) ran clean: 10 Gohm at tt and ff (the first
-probe), 3 Gohm at ss (the second; the first printed a singular-matrix line) (the note
+The transistor lane: PRBS7 from the RTL through the controller's dq_slice (writing, its receive
+half idle on its pad), the channel and the DRAM's dq_slice (reading, its transmit half off on its
+pad) at 12.8 Gb/s, seven neighbours switching through the shared package supplies, DQS as a pair,
+on the codes that the logic found on that corner's model; 344 bits simulated, 256 compared after a
+16-bit preamble at each corner; the 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
+The neighbours are launched with DQ's transmit latency, so that they switch with DQ at the pads
+(388.96 / 410.03 / 375.21 ps after the data grid at tt / ss / ff: the note "Lane and model: the
+byte's switching aligned at the pads"), on the aligned pattern that the model finds worst for its
+stream at each corner (their own PRBS7 phases at every corner). Its operating point runs on the
+first node-to-ground shunt of six whose probe (a copy of the deck stopped 100 ps in) ran clean:
+10 Gohm at tt and ss (the first probe), 1 Gohm at ff (the third) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
-Run CI12; in brackets, CI9's (the neighbours five bits off, the model without the boost's two
-sides) where the figure moved.
+Run LANE3 (CI13 to be compared: README, "Results"); in brackets, CI12's (one instance's tx joined to
+another's rx, the model without the slices' pads) where the figure moved.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -453,41 +459,32 @@ sides) where the figure moved.
 | bits compared (prbs_bits_tt, prbs_bits; at least 254) | 256 | 256 | 256 | T |
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
-| the neighbours' pattern, aligned at the pads (the model's worst for the lane's stream) | their own phases (all inverted) | their own phases (all in phase) | their own phases (all in phase) | M |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 217.1 mV (216.0) | **173.4 mV** (181.2) | 220.8 mV (210.0) | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.91 UI (0.83) | **0.82 UI** (0.83) | 0.90 UI (0.88) | T |
-| the model's same-bits eye (its neighbours on the same pattern) | 224.3 mV, 0.90 UI | 172.6 mV, 0.81 UI | 223.9 mV, 0.90 UI | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 3.3 % (4.8) | 0.5 % (3.2) | 1.4 % (3.5) | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.7 % (2.1) | 0.6 % (2.5) | 0.9 % (3.0) | M against T |
-| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 109.8, 103.1; 110.8, 102.9 mV | 90.2, 82.2; 90.4, 82.1 mV | 112.6, 101.8; 112.5, 101.8 mV | T |
-| the same on the model's lane waveform | 111.5, 111.6; 112.4, 111.5 mV | 91.4, 80.1; 91.4, 80.6 mV | 113.0, 110.7; 113.9, 110.7 mV | M |
-| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -3.4, -3.9 mV (-5.0, -5.5) | -4.0, -4.2 mV (-0.7, -0.9) | -5.4, -5.3 mV (-10.0, -9.7) | T |
-| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | +0.0, -0.5 mV | -5.6, -5.4 mV | -1.2, -1.6 mV | M |
-| the model's worst-case eye (every pattern, ideal rails) | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI | M |
-| the same less its bounce budget (the neighbours' patterns and skews) | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI | M |
-| timing margin at 1e-12 (timing_margin, stretch; at least 0.25 UI) | 0.49 UI (0.45) | **0.33 UI** (0.26) (met) | 0.54 UI (0.58) | M, an estimate |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 93.5 (90.2) / 88.9 (85.6) / 20.6 (20.4) mV | 89.2 (86.4) / 83.2 (80.5) / 19.6 (19.5) mV | 98.9 (94.7) / 98.6 (91.5) / 22.1 (21.5) mV | T (M) |
-| vref peak-to-peak in the lane (model) | 41.4 (40.7) mV | 38.6 (38.4) mV | 44.2 (43.2) mV | T (M) |
-| lane deck: CPU s a compared bit (a simulated bit) | 1.77 (1.32) | 1.63 (1.22) | 1.82 (1.36) | T |
+| the neighbours' pattern, aligned at the pads (the model's worst for the lane's stream) | their own phases | their own phases | their own phases | M |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 204.4 mV (217.1) | **146.8 mV** (173.4) | 216.0 mV (220.8) | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.89 UI (0.91) | **0.79 UI** (0.82) | 0.87 UI (0.90) | T |
+| the model's same-bits eye (its neighbours on the same pattern) | 211.8 mV, 0.89 UI | 151.0 mV, 0.79 UI | 222.2 mV, 0.89 UI | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 3.6 % (3.3) | 2.8 % (0.5) | 2.9 % (1.4) | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.0 % (0.7) | 0.2 % (0.6) | 1.4 % (0.9) | M against T |
+| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 106.1, 95.9; 105.0, 97.5 mV | 79.0, 66.4; 77.3, 67.6 mV | 111.5, 95.9; 112.0, 95.7 mV | T |
+| the same on the model's lane waveform | 109.4, 101.8; 107.7, 103.7 mV | 80.8, 69.5; 78.6, 71.0 mV | 113.1, 107.6; 114.2, 107.6 mV | M |
+| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -5.1, -3.7 mV (-3.4, -3.9) | -6.3, -4.8 mV (-4.0, -4.2) | -7.8, -8.1 mV (-5.4, -5.3) | T |
+| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | -3.8, -2.0 mV | -5.7, -3.8 mV | -2.8, -3.3 mV | M |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (89.6) / 90.5 (85.0) / 21.1 (20.3) mV | 91.6 (86.0) / 84.9 (80.0) / 20.1 (19.4) mV | 101.4 (94.2) / 100.8 (92.3) / 22.5 (21.3) mV | T (M) |
+| vref peak-to-peak in the lane (model) | 42.1 (40.2) mV | 39.5 (38.0) mV | 45.0 (42.5) mV | T (M) |
+| lane deck: CPU s a compared bit (a simulated bit) | 2.69 (2.00) | 2.49 (1.85) | 3.34 (2.49) | T |
+| the model's worst-case eye (every pattern, ideal rails) | 188.7 mV, 0.89 UI (206.3, 0.91) | 134.4 mV, 0.80 UI (161.5, 0.83) | 196.2 mV, 0.90 UI (203.0, 0.92) | M, CI13 |
+| the same less its bounce budget (the neighbours' patterns and skews) | 98.0 mV, 0.76 UI (107.7, 0.79) | 58.9 mV, 0.64 UI (77.9, 0.68) | 99.8 mV, 0.78 UI (103.8, 0.81) | M, CI13 |
+| timing margin at 1e-12 about each slicer's own sampling instant (timing_margin, stretch; at least 0.25 UI) | 0.43 UI (0.49) | **0.31 UI** (0.33) (met) | 0.48 UI (0.54) | M, an estimate, CI13 |
 
-The aim of each slicer's threshold within 3 mV of its eye's centre is missed at every corner on
-the transistors, by 0.4 to 2.4 mV (3.4 to 5.4 mV from the centre), and at ss on the model; the
+The eye fell by 12.7 / 26.6 / 4.8 mV against CI12 with the two slices' pads (the DRAM's driver's
+twelve legs off, about 280 fF behind their fingers' resistors, and the controller's idle receive
+half, about 130 fF): the note [Lane: a whole dq_slice at each end](notes/lane-slice-both-ends.md).
+Each rail's bounce on the model lies within 8.4 % of the transistors' at every corner. The aim of
+each slicer's threshold within 3 mV of its eye's centre is missed at every corner on the
+transistors (3.7 to 8.1 mV below the centre) and at every corner on the model (2.0 to 5.7 mV); the
 training's trials see a quiet byte (the loop model has ideal rails and no neighbours), while the
-lane's eye is taken with the neighbours switching, aligned, in their own phases, whose bounce moves
-the levels and the instants. Trained on a loop model with the CTLE's boost with its two sides, the
-transistors' thresholds moved by under 0.2 mV at tt and ff and 5.7 mV away from the centre at ss
-(the note "Model: the boost's two sides"), so the loops keep the plain form (pending, centre_aim).
-The lane deck's CPU seconds a bit are CI12's, on a machine with nothing else running.
-
-The timing margin is an estimate of the model: the eye width at 1e-12 with Gaussian jitter of
-0.01 UI rms and noise of 1 mV rms assumed, on the worst case over every pattern, less the timing
-budget. The lane's 256 bits prove no low error rate, and ngspice's devices are silent in
-transient (no noise, no random jitter). The CTLE-output eye at tt (`lane.py --reuse --plot` on
-CI12's lane folder at tt) and the model's bathtub at ss (`scripts/plot_bathtub.py` on CI11's blocks
-bench at ss, its figures.json):
-
-![CTLE-output eye, transistor lane, tt, CI12](img/eye_ctle_tt.png)
-![bathtub, model, ss, CI11](img/bathtub_ss.png)
+lane's eye is taken with the neighbours switching (pending, centre_aim). The lane deck's CPU
+seconds a bit are LANE3's, three lanes at once beside WP3's four runs on 8 cores.
 
 ### The model's worst case, its budget and its check on the transistors
 
@@ -500,7 +497,7 @@ the code the logic trains at, at 8 UI at every corner (the note [Loop model: a C
 short for the slower boost codes, and a fault left uncaught](notes/loop-ctle-kernel-length.md)); CI8
 ran before that fix, which leaves every figure at boost 3 as it was.
 
-The worst case (M; CI11's blocks bench at the lane's codes): at each phase, the sequence with the
+The worst case (M; CI13's blocks bench at the lane's codes, the model's pads with the slices' fitted shunts): at each phase, the sequence with the
 lowest 1 and the one with the highest 0 of the chain's linear part, found by dynamic programming
 on the double-edge responses with the transmitter's run-dependent edges over 256 UI, each then run
 through the whole chain (docs/notes/model-worst-case-bound.md), and at the best phase searched one
@@ -513,32 +510,45 @@ term.
 
 | figure | tt | ss | ff | given by |
 |---|---|---|---|---|
-| worst-case eye, ideal rails | 206.3 mV, 0.91 UI | 161.5 mV, 0.83 UI | 203.0 mV, 0.92 UI | M |
-| the same less the budget | 107.7 mV, 0.79 UI | 77.9 mV, 0.68 UI | 103.8 mV, 0.81 UI | M |
-| budget dv1 / dv0 / dt | 49.6 / 49.0 mV / 9.9 ps | 41.7 / 41.9 mV / 11.5 ps | 48.4 / 50.7 mV / 8.5 ps | M |
-| the pattern and skew that set dv1 / dv0 / dt | inverted -0.5 UI / inverted -0.5 / in phase +0.75 | inverted -0.5 / in phase +0.5 / inverted -1 | inverted -0.5 / inverted -0.5 / in phase +0.75 | M |
-| aligned (skew 0): dt on the neighbours' own phases / in phase / inverted | 7.9 / 3.4 / 1.8 ps | 9.4 / 6.2 / 3.0 ps | 7.3 / 1.9 / 1.2 ps | M |
-| aligned: dv1 / dv0 on their own phases / in phase / inverted | 2.0 / 1.8, 1.7 / 4.3, 5.1 / 1.7 mV | 2.0 / 2.9, 3.9 / 6.3, 4.5 / 0.5 mV | 2.0 / 1.8, 0.0 / 2.5, 5.5 / 2.7 mV | M |
+| worst-case eye, ideal rails | 188.7 mV, 0.89 UI | 134.4 mV, 0.80 UI | 196.2 mV, 0.90 UI | M |
+| the same less the budget | 98.0 mV, 0.76 UI | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI | M |
+| budget dv1 / dv0 / dt | 45.8 / 44.9 mV / 10.2 ps | 37.7 / 37.8 mV / 12.7 ps | 47.4 / 49.0 mV / 9.4 ps | M |
+| the pattern and skew that set dv1 / dv0 / dt | inverted -0.5 UI / in phase +0.5 / in phase +0.75 | in phase +0.5 / in phase +0.5 / in phase +0.75 | inverted -0.5 / inverted -0.5 / their own phases, 0 | M |
+| aligned (skew 0): dt on the neighbours' own phases / in phase / inverted | 9.7 / 3.4 / 1.3 ps | 10.0 / 6.3 / 2.7 ps | 9.4 / 2.4 / 1.1 ps | M |
+| aligned: dv1 / dv0 on their own phases / in phase / inverted | 2.6 / 3.3, 1.2 / 4.0, 6.2 / 2.7 mV | 2.1 / 3.1, 3.1 / 5.9, 5.8 / 1.6 mV | 3.7 / 3.4, 0.0 / 2.5, 7.9 / 4.9 mV | M |
 
 The voltage terms come from a half-UI skew, which puts the neighbours' edges and the rails' ring
 on DQ's sampling instant; aligned, the byte's switching moves the levels at the eye's centre by
-6.3 mV at most. The timing margin takes dt alone.
+7.9 mV at most. The timing margin takes dt, the even/odd skew, half the largest strobe step and
+each slicer's sampling instant's offset from the middle of its own bathtub, counted twice (the
+slicer can use only the nearer side: LaneModel.timing_margin_ui): at tt / ss / ff the bathtub's
+width at 1e-12 0.639 / 0.556 / 0.661 UI, less dt 0.131 / 0.163 / 0.121, skew 0.003 / 0.011 /
+0.005, the strobe step 0.023 / 0.027 / 0.023 and the offsets 0.055 / 0.050 / 0.037 UI.
 
 The check the field makes, not part of CI: the model's worst patterns through the transistor lane
-(`make worst-patterns`, the generated report docs/worst-patterns.md; WP2: 2026-12-22 from 02:49 to
-03:32 UTC on commit e5b6a06, the committed figures files of each corner, which hold the CTLE's
-boost with its two sides, the neighbours held high, each pattern after 264 bits of its initial
-bit). The model's worst case beside it is that run's, at the run's fixed codes, not CI9's above;
-the former run (WP: 2026-12-21, commit 71bdd28, the model before its far pad changed and before
-the boost's two sides) in brackets:
+(`make worst-patterns`, the generated report docs/worst-patterns.md; WP3: 2026-12-22 from 09:59 to
+10:28 UTC on commit 8f43583, a dq_slice at each end of the lane, the model's pads with the slices'
+fitted shunts, bit 0's known-answer codes, the neighbours held high), each pattern now in a run of
+its own from its initial bit held since forever, as the model's worst case assumes (before, the
+second pattern of a case followed the first's tail, which had not faded: the note [Lane worst-case
+patterns: each pattern from its DC state, and the serialiser's free
+latches](notes/lane-patterns-dc-start.md)). The check is one-sided: where the transistors open the model's
+own patterns no less than its worst case, that worst case is not refuted; where they open them
+less, it is missed. WP2 (2026-12-22 02:49 to 03:32 UTC, commit e5b6a06, one instance's tx joined
+to another's rx, the model without the slices' pads, each pattern after the other's tail) in
+brackets:
 
-| case | the model's worst case (M, WP2) | the transistors' opening of its patterns, best phase / the model's (T, WP2) | |
+| case | the model's worst case (M, WP3) | the transistors' opening of its patterns, best phase / the model's (T, WP3) | |
 |---|---|---|---|
-| tt, boost 0 | 56.6 mV (51.8) | 52.1 / 50.3 mV (50.4) | 4.5 mV short: not a bound there (pending, worst_case_bound) |
-| tt, boost 1 | 118.6 mV (116.6) | 124.4 / 123.9 mV (the run failed at its operating point) | a bound |
-| tt, boost 3 | 206.6 mV (210.4) | 213.2 / 206.7 mV (207.5) | a bound, by 0.1 mV at the model's phase |
-| ss, 24,25,3,77,-1,-1,19 | 160.8 mV (165.3) | 173.7 / 173.7 mV (180.5) | a bound |
-| ff, 9,9,3,74,1,0,10 | 204.0 mV (206.0) | 208.3 / 203.1 mV (207.0) | a bound at the best phase |
+| tt, boost 0 | 37.2 mV (56.6) | 29.6 / 28.2 mV (52.1 / 50.3) | missed by 7.6 mV (pending, worst_case_bound) |
+| tt, boost 1 | 94.1 mV (118.6) | 93.8 / 91.9 mV (124.4 / 123.9) | missed by 0.3 mV |
+| tt, boost 3 | 188.7 mV (206.6) | 183.3 / 182.1 mV (213.2 / 206.7) | missed by 5.4 mV |
+| ss, 24,25,3,85,-4,-3,19 | 134.4 mV (160.8) | 136.6 / 133.5 mV (173.7 / 173.7) | not refuted at the best phase |
+| ff, 9,9,3,75,-5,-5,11 | 196.2 mV (204.0) | no operating point found (208.3 / 203.1) | not judged |
+
+The model's same-bits eye lies 3.6 % above the lane's at tt (LANE3), so its worst case carries
+that optimism; before the slices' pads the model lay 3.3 % above as well, and the patterns' second
+halves started on the first's tail.
 
 The boost's two sides (the model's CTLE; the note "Model: the boost's two sides"): the stage gives
 a falling edge's boosted excursion less than its small-signal response does. The blocks bench
@@ -559,23 +569,28 @@ logic trains, keeps the plain form (trained on the cuts, the transistors' thresh
 
 ## Energy per bit
 
-Energy from vdd and vddq into this lane's tx and rx over the compared bits, driver and terminations
-included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most 1.5 pJ/bit).
-Given by T; run CI8 (tt from its lane folder: 0.6618 pJ/bit, 0.0840 from vdd and 0.5778 from
-vddq; ss and ff to the README's three decimals). The parts add up to the whole.
+Energy from vdd and vddq into this lane's two slices over the compared bits, driver and
+terminations included, neighbours and bench drivers excluded (energy_per_bit, set at tt; at most
+1.5 pJ/bit). Each end of the lane is a whole dq_slice: the controller's slice, writing, holds its
+receive half idle on its pad, and the DRAM's slice, reading, its transmit half off, and both halves
+of each are counted. Given by T; run LANE3 (the lane bench by hand at each corner, a dq_slice at
+each end; CI13 printed the same to every digit compared: README, "Results"). The parts add up to
+the whole.
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| tx from vdd (serialiser, pre-drivers) | 0.034 | 0.027 | 0.043 |
-| DQ driver legs, tx VDDQ | 0.031 | 0.024 | 0.038 |
-| DQ termination (ODT), rx VDDQ | 0.173 | 0.148 | 0.196 |
-| strobe pair's termination, rx VDDQ | 0.372 | 0.337 | 0.411 |
-| rx core (vdd, and vref_dac on VDDQ) | 0.052 | 0.040 | 0.073 |
-| **total, pJ/bit** | **0.66** | 0.58 | 0.76 |
+| the controller's slice from vdd (serialiser, pre-drivers; its idle receive half's bias, CTLE, strobe path) | 0.063 | 0.049 | 0.086 |
+| the controller's slice from vddq (the DQ driver's legs; its idle receive half's vref DAC) | 0.036 | 0.028 | 0.044 |
+| DQ termination (ODT), the DRAM's VDDQ | 0.174 | 0.148 | 0.197 |
+| strobe pair's termination, the DRAM's VDDQ | 0.372 | 0.337 | 0.411 |
+| the DRAM slice's core (vdd, and vref_dac on VDDQ; its transmit half off) | 0.052 | 0.041 | 0.074 |
+| **total, pJ/bit** | **0.70** | 0.60 | 0.81 |
 
-The rx core's share grew from CI6's 0.048 / 0.037 / 0.068 with the slicers' larger input pair and
-the trim's 127 varactor fins on each drain node (the slicer's header: 74.9 uA at 6.4 GHz at tt,
-against 38.9 uA before).
+Against one instance's tx joined to another's rx (CI12: 0.66 / 0.58 / 0.76) the controller's idle
+receive half adds 0.034 / 0.026 / 0.049 pJ/bit (at tt its core 0.029 from vdd and its vref DAC's
+string 0.005 from VDDQ): no block of rx has a power-down, and the specification's ports give it
+none; not built. The DRAM's transmit half, off, adds its leakage only (its core within 0.001 pJ
+of rx's alone).
 
 The lane carries one DQ bit and the whole strobe pair, so the strobe termination's share is charged
 to that one bit; a byte's eight bits would share it. The project gives no per-byte figure.
