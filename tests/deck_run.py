@@ -19,3 +19,14 @@ def run_deck_text(folder, text, timeout=300):
     ok = (p.returncode == 0 and not any(FATAL.search(l) for l in log.splitlines())
           and re.search(r"^bench_end\s*=\s*1", log, re.MULTILINE))
     return bool(ok), parse_figures(log), log
+
+
+def joined(text):
+    """A netlist's lines with its continuation lines (+) joined to the line before."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out

@@ -17,7 +17,7 @@ import pytest
 from vepod.bench import BenchError, DeckRun
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from deck_run import run_deck_text  # noqa: E402
+from deck_run import joined, run_deck_text  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -29,15 +29,6 @@ FIGS = ["slice_ron_pd_ohm", "slice_ron_pu_ohm", "slice_odt_ohm", "slice_idle_ua"
 import blocks  # noqa: E402
 
 
-def joined(text):
-    """The netlist's lines with continuation lines (+) joined."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def slice_ports():

@@ -247,6 +247,17 @@ def _slice_ports():
     return m.group(1).replace("\n+", " ").split()
 
 
+def _slice_deck(tmp_path, vref):
+    """The lane deck's text at tt's ZQ codes, boost 3, vref code vref, trims 3, strobe 19."""
+    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
+    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
+    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": vref, "trim_even": 3,
+                   "trim_odd": 3, "strobe": 19}
+    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
+    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
+    return (tmp_path / "lane.sp").read_text()
+
+
 def _slice_pins(deck, name):
     line = re.search(rf"^{name} (.*) dq_slice$", deck, re.M).group(1).split()
     ports = _slice_ports()
@@ -257,13 +268,7 @@ def _slice_pins(deck, name):
 @pytest.mark.parametrize("code,high", [(70, {1, 2, 6}), (57, {0, 3, 4, 5}), (127, set(range(7))),
                                        (0, set())])
 def test_the_dram_slice_carries_the_seven_vref_bits_and_reads(tmp_path, code, high):
-    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
-    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
-    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": code, "trim_even": 3,
-                   "trim_odd": 3, "strobe": 19}
-    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
-    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
-    deck = (tmp_path / "lane.sp").read_text()
+    deck = _slice_deck(tmp_path, code)
     pins = _slice_pins(deck, "xdram")
     assert [pins[f"vc{i}"] for i in range(7)] == ["vdd_rx" if i in high else "0" for i in range(7)]
     # read: the driver off, the terminations on, on the receive die's rails and meters
@@ -278,13 +283,7 @@ def test_the_dram_slice_carries_the_seven_vref_bits_and_reads(tmp_path, code, hi
 
 
 def test_the_controller_slice_writes_with_its_receive_half_idle(tmp_path):
-    st = tomllib.loads((ROOT / "benches" / "lane" / "lane.toml").read_text())
-    st["clock"] = tomllib.loads((ROOT / "benches" / "lane" / "clocks.toml").read_text())["transistor"]
-    st["codes"] = {"zq_pu": 15, "zq_pd": 16, "boost": 3, "vref": 74, "trim_even": 3,
-                   "trim_odd": 3, "strobe": 19}
-    st["method"], st["options"], st["source_breakpoints"] = "trap", "", False
-    lane.write_deck(tmp_path, "header.spice", "cells.spice", st, [0] * 8, set(), 2e-9, 0.7)
-    deck = (tmp_path / "lane.sp").read_text()
+    deck = _slice_deck(tmp_path, 74)
     pins = _slice_pins(deck, "xctl")
     # write: the driver on, the terminations off at the transmit die's VDDQ
     assert pins["oe"] == "vdd_tx" and pins["odtn"] == "vddq_txl" and pins["pad"] == "pad_tx"

@@ -20,7 +20,7 @@ import pytest
 from vepod.bench import DeckRun
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from deck_run import run_deck_text  # noqa: E402
+from deck_run import joined, run_deck_text  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
@@ -55,15 +55,6 @@ Rqo q_o vss 1k
 """
 
 
-def joined(text):
-    """The netlist's lines with continuation lines (+) joined."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
 
 
 def ports(path, name):

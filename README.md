@@ -96,8 +96,8 @@ row.
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
 | timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise, about each slicer's own sampling instant (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.43 | **0.31** | 0.48 |
 | Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.77 (missed) | 2.18 (missed) | 2.07 (missed) |
-| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 0 of 10 | | |
-| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 10 | | |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 11 (offset_bits, missed: pending) | | |
+| the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 11 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
 | each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 106.1, 95.9; 105.0, 97.5 mV (109.4, 101.8; 107.7, 103.7) | 79.0, 66.4; 77.3, 67.6 (80.8, 69.5; 78.6, 71.0) | 111.5, 95.9; 112.0, 95.7 (113.1, 107.6; 114.2, 107.6) |
@@ -114,6 +114,14 @@ row.
 Every row of the specification is built. What is missed, each on [signoff/pending](signoff/pending)
 with its best figure:
 
+- **logic_failures**: the logic bench's offset case fails its check that each trained trim lies
+  within one code of the model's centre: at bit 6 (offset -200 mV at the pad) the trims came out
+  4 and 7 against the model's 5.22 and 8.14 on the block figures with the slices' pads. The search
+  takes a trim as the code midpoint of its clean run, the model's centre is the threshold midpoint
+  through the trim's trip curve, whose steps shrink toward its ends; with the slices' pads the
+  offset bits' clean runs reach further toward them. The other 10 cases pass. No attempt yet.
+  Note: [Logic: the offset case's trims a code and a fifth from the model's
+  centre](docs/notes/logic-offset-trim-centre.md).
 - **vref_training_time** (a stretch row): 2.77 / 2.18 / 2.07 us against 2 us (2.10 / 2.21 /
   2.09 before the model's pads carried the slices' shunts: at tt three bits' lower trim edge,
   verified at -64, then moved, and the training took 533 word clocks more). The search of the
