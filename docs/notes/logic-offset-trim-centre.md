@@ -19,6 +19,16 @@ took -51 (-51 + 59 gives 4). The odd slicer's run is -47..62 (code midpoint 7.5,
 With the slices' pads the eye at the slicer is smaller, so the offset bits' clean runs reach
 further toward the trim's ends, where the curve bends.
 
+A second part, read from the same model (a script by hand, 2026-12-22 11:11 UTC, the loop model
+with the case's offsets on the committed tt figures): the trims' edges are verified at the strobe
+of the search's centring step, not at the final strobe. The even slicer's clean run at vref 121 is
+-51..59 at strobe 19 (centre 4.81) and -50..59 at strobe 20 (centre 5.23), -50..59 at 18 (5.30),
+-47..60 at 21 (6.71): the search found -51..59, strobe 19's, and its final strobe is 20, the middle
+of its strobe window 10..29. So of the 1.22 codes, about 0.8 is the curve (the code midpoint 4
+against strobe 19's centre 4.81) and 0.4 the strobe's last move.
+
 **Left open.** logic_failures is on signoff/pending with these figures. What would mend it: a
 centre taken through the trim's curve (a table of the trip points in the logic, or the edges
-searched in threshold rather than in code), or a trim more linear toward its ends; neither tried.
+searched in threshold rather than in code), a trim more linear toward its ends, or the trims'
+edges verified again at the final strobe (more word clocks, where the training's time is already
+past its stretch row); none tried.
