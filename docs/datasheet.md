@@ -60,7 +60,8 @@ README, "Faults".
 | PAD | the blocks bench writing its block figures with the slices' pads (benches/slice_pad_c.sp and its fit, pad_branch_fit), `python benches/blocks/blocks.py --corner C --figures-only`, 2026-12-22 from 09:51 to 09:56 UTC, tt, ss and ff side by side, on commit 7fa4280's code; files benches/mismatch/figures/C.json and tests/cases/model/figures_tt.json, committed in 8f43583 |
 | LANE3 | the lane bench by hand at each corner (`benches/lane/lane.py --corner C`: the blocks bench, the logic's loops on its model, the lane on the codes found), 2026-12-22 from 09:59 to 10:20 UTC, three at once beside WP3, on commit 8f43583 (a dq_slice at each end of the lane, the model's pads with the slices' fitted shunts) |
 | WP3 | `make worst-patterns` (JOBS=4), 2026-12-22 from 09:59 to 10:28 UTC on commit 8f43583, each pattern in a run of its own from its held initial bit; the generated report docs/worst-patterns.md is this run's |
-| CI13 | `.ci/run` on a clean clone of commit 4276da5 (LANE3's code and figures with the notes on them), 2026-12-22, started 10:20 UTC, 8 cores, empty HOME, beside WP3 for its first 8 minutes: CI13_TEXT |
+| CI13 | `.ci/run` on a clean clone of commit 4276da5 (LANE3's code and figures with the notes on them), 2026-12-22, started 10:20 UTC, 8 cores, empty HOME, beside WP3 for its first 8 minutes (`make test`: 906 passed): its spec check 30 of 31 items in 2,165 s, logic_failures missed (the offset case, 1 of 11; on the pending list since); its fault check was stopped by hand, unfinished, to run CI14 on the commit with that pending row, so it judged nothing; its blocks benches' model figures (the worst case, the budget, the timing margin) are quoted from its run folders, read before CI14's run cleared them |
+| CI14 | `.ci/run` on a clean clone of commit 6e2141c (CI13's with logic_failures on the pending list and the notes on it), 2026-12-22, started 11:09 UTC, 8 cores, empty HOME, nothing beside it: CI14_TEXT |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -450,7 +451,7 @@ stream at each corner (their own PRBS7 phases at every corner). Its operating po
 first node-to-ground shunt of six whose probe (a copy of the deck stopped 100 ps in) ran clean:
 10 Gohm at tt and ss (the first probe), 1 Gohm at ff (the third) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
-Run LANE3 (CI13 to be compared: README, "Results"); in brackets, CI12's (one instance's tx joined to
+Run LANE3 (CI14 to be compared: README, "Results"); in brackets, CI12's (one instance's tx joined to
 another's rx, the model without the slices' pads) where the figure moved.
 
 | figure (row, limit) | tt | ss | ff | given by |
@@ -574,7 +575,7 @@ terminations included, neighbours and bench drivers excluded (energy_per_bit, se
 1.5 pJ/bit). Each end of the lane is a whole dq_slice: the controller's slice, writing, holds its
 receive half idle on its pad, and the DRAM's slice, reading, its transmit half off, and both halves
 of each are counted. Given by T; run LANE3 (the lane bench by hand at each corner, a dq_slice at
-each end; CI13 printed the same to every digit compared: README, "Results"). The parts add up to
+each end; CI14 to be compared: README, "Results"). The parts add up to
 the whole.
 
 | part | tt | ss | ff |
@@ -820,8 +821,9 @@ Not run or not built:
   layout is the logic's (section "The logic's layout").
 - No silicon.
 - `make worst-patterns` (the model's worst patterns through the transistor lane) ran on the
-  model with the boost's two sides (WP2), at its fixed codes; `make wire-loads` was not run again
-  on this design: docs/wire-loads.md (WL) is of commit 9c4b939.
+  lane with a dq_slice at each end and the model with the slices' pads (WP3), at bit 0's
+  known-answer codes; its ff case found no operating point and is not judged; `make wire-loads` was
+  not run again on this design: docs/wire-loads.md (WL) is of commit 9c4b939.
 - No long error-rate run: 256 bits compared (344 simulated) at each corner, 768 compared in all;
   this proves no low error rate. The 1e-12 timing margin is a model estimate (0.01 UI rms jitter,
   1 mV rms noise assumed). The model's mission check covers 4096 bits a bit (R on M).
@@ -836,10 +838,14 @@ Not run or not built:
   those stated.
 - Not built: the receive deserialiser, the DQS transmitter and the
   serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
-  driver's own ODT mode is built but not used: tx ties its odt to vss. A training that sees the
-  byte's switching (the neighbours sending during the trials) is not built.
-- Not measured: the whole pad's capacitance, the CTLE's curves as a plot, a per-byte energy,
-  standby current.
+  driver's own ODT mode is built but not used: tx ties its odt to vss (the slice terminates with
+  rx's legs; the driver's mode with rx's DQ legs taken out would carry 122 fF less at the
+  controller's pad: dq_slice's header). No power-down of an idle receive half (its bias, CTLE and
+  vref DAC draw 0.034 pJ a bit at tt in the controller's slice). A training that sees the byte's
+  switching (the neighbours sending during the trials) is not built.
+- Not measured: the CTLE's curves as a plot, a per-byte energy, standby current. The pads'
+  capacitance is measured (section "Ports and pins", dq_slice), small-signal at the pads' mean
+  level only.
 - Not kept from CI8: its output folders but the lane at tt, the blocks bench at ss and the mismatch
   bench at tt (the next CI run cleared them), so the training time's split at ff, the mismatch
   bench's details at ss and ff, dt by pattern at ff and the flow's worst paths are not given.
@@ -848,15 +854,17 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| vref_training_time (stretch, at most 2 us) | 2.1025 / 2.20625 / 2.09 us at tt / ss / ff (CI8, R; the blocks benches' loops, no probe moved at tt or ss) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
-| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | WP2 (section "The model's worst case"): a bound at tt for boost 1 (124.4 mV against 118.6) and boost 3 (213.2 against 206.6), at ss (173.7 against 160.8) and ff (208.3 against 204.0); at tt, boost 0, 52.1 mV against the model's 56.6 (WP, the model before its far pad: 50.4 against 51.8) | three attempts: the double-edge worst case of the linear part (docs/notes/model-worst-case-bound.md), the CTLE's edges by run class (measured, not kept: docs/notes/model-ctle-run-edges.md), the boost's two sides (kept in the lane model: docs/notes/model-ctle-boost-sides.md); code 0 is that form's reference, so nothing moves boost 0 |
-| centre_aim (the project's own aim: each slicer's threshold within 3 mV of its eye's centre) | met at ss; tt -5.0 / -5.5 mV (model -2.1 / -1.7), ff -10.0 / -9.7 (-6.2 / -5.9) (CI9, T and M) | the training sees a quiet byte, the lane's eye the byte's switching; three attempts: the search of both edges at the slicer (docs/notes/logic-trim7-search.md), the CTLE's edges by run class, the boost's two sides in the loops (moved the transistors' thresholds by under 0.2 mV at tt and ff, 5.7 mV away at ss: not kept) |
+| vref_training_time (stretch, at most 2 us) | 2.76875 / 2.17875 / 2.065 us at tt / ss / ff (LANE3, R; the blocks benches' loops on the model with the slices' pads; 2.1025 / 2.20625 / 2.09 in CI8 before them) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ; it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
+| worst_case_bound (the project's own row: the model's worst case checked on the transistors) | WP3 (section "The model's worst case"): missed at tt (29.6 / 93.8 / 183.3 mV against 37.2 / 94.1 / 188.7 at boost 0 / 1 / 3), not refuted at ss (136.6 against 134.4), ff not judged; best of the attempts WP2: not refuted at tt for boost 1 and 3, at ss and ff, 52.1 against 56.6 mV at tt, boost 0 | three attempts: the double-edge worst case of the linear part (docs/notes/model-worst-case-bound.md), the CTLE's edges by run class (measured, not kept: docs/notes/model-ctle-run-edges.md), the boost's two sides (kept in the lane model: docs/notes/model-ctle-boost-sides.md); code 0 is that form's reference, so nothing moves boost 0 |
+| centre_aim (the project's own aim: each slicer's threshold within 3 mV of its eye's centre) | LANE3: tt -5.1 / -3.7 mV (model -3.8 / -2.0), ss -6.3 / -4.8 (-5.7 / -3.8), ff -7.8 / -8.1 (-2.8 / -3.3) (T and M); best, CI9: met at ss | the training sees a quiet byte, the lane's eye the byte's switching; three attempts: the search of both edges at the slicer (docs/notes/logic-trim7-search.md), the CTLE's edges by run class, the boost's two sides in the loops (moved the transistors' thresholds by under 0.2 mV at tt and ff, 5.7 mV away at ss: not kept) |
 | ci_time (45 minutes on 8 cores, 14,000 CPU s) | CI8: 2,596 s (43 minutes), within the wall-time aim; about 14,950 CPU s by the benches' own counts (the flow 6,657, three lanes about 1,925, three blocks benches about 985, three mismatch runs about 1,880, the logic about 250; the faults' reruns about 3,250), past the 14,000 | the note [CI's time: what it costs, and what would cut it](notes/ci-time.md), "The run on the 7-bit trim, the search at one vref and the restructured step"; what would move it: fewer flip-flops, a cheaper router setting, cheaper blocks benches, none tried |
+| logic_failures (0 cases) | 1 of 11: the offset case (CI13, CI14 and by hand, R on the tt model) | at bit 6 (offset -200 mV at the pad) the trims came out 4 and 7 against the model's centres 5.22 and 8.14, one code allowed: the search takes a trim as its clean run's code midpoint at the centring step's strobe, the model's centre is the threshold midpoint through the trim's curve at the final strobe (docs/notes/logic-offset-trim-centre.md); no attempt yet |
 | fault_layout_timeout | no release run has judged the layout fault | the release run of 2026-12-20 (REL) stopped its rerun of the flow at signoff's 60-minute time-out for a fault's run; the configuration now doubles every time-out (patience = 2), which no release run has tried; a release run of commit 41a9de3 beside CI7 was stopped unfinished in its spec check |
 
 Left the pending list since CI7: slicer_offset, met at every corner (8.41 / 9.10 / 10.67 mV, 40 of
 40 slicers within 12 mV at each; CI8, section "Mismatch"); timing_margin, met (0.45 / 0.26 / 0.58
-UI, 0.264 UI at ss against 0.25; CI8); logic_failures, met (0 of 10 cases; CI8).
+UI, 0.264 UI at ss against 0.25; CI8). logic_failures, met from CI8 (0 of 10 cases) to CI12, is
+back on it since CI13 (the offset case on the block figures with the slices' pads).
 
 Faults: CI8's fault check passed 2 of 3 items in 727 s. The DQ termination pasted twice was caught
 by model_eye_height (49.1 to 54.0 %, 54.0 % at tt) and the boost register left out of reset by
