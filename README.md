@@ -90,8 +90,8 @@ row.
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.4 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.65 | 4.16 | 3.54 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.74 | 2.57 | 2.48 |
-| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on each sample's model (mismatch bench) | 8.41 mV | 9.10 mV | 10.67 mV |
-| slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -3.1, 2.2 mV; 12.6 mV | 40; -2.7, 4.0 mV; 17.0 mV | 40; -4.5, 2.5 mV; 15.1 mV |
+| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on each sample's model (mismatch bench) | 11.65 mV | 8.03 mV | 9.94 mV |
+| slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -5.0, 3.2 mV; 20.2 mV | 40; -3.0, 2.9 mV; 15.1 mV | 40; -5.0, 2.3 mV; 14.6 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
 | timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise, about each slicer's own sampling instant (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.43 | **0.31** | 0.48 |
@@ -104,10 +104,10 @@ row.
 | each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -5.1, -3.7 mV (-3.8, -2.0) | -6.3, -4.8 (-5.7, -3.8) | -7.8, -8.1 (-2.8, -3.3) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +37.4 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +46.0 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +205.7 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +17.9 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +40.4 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +41.5 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +239.0 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.3 ps | | |
 
 ### What is missed
 
@@ -183,28 +183,28 @@ the code whose legs lie nearest 240 ohm.
 | the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 98.0 mV, 0.76 UI | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI |
 | the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 45.8 inverted -0.5, 44.9 in phase +0.5, 10.2 in phase +0.75 | 37.7 in phase +0.5, 37.8 in phase +0.5, 12.7 in phase +0.75 | 47.4 inverted -0.5, 49.0 inverted -0.5, 9.4 their own phases 0 |
 | the timing margin's terms: the bathtub's width at 1e-12, less dt, even/odd skew, half the strobe step, the sampling instants' offset counted twice (UI) | 0.639 - 0.131 - 0.003 - 0.023 - 0.055 | 0.556 - 0.163 - 0.011 - 0.027 - 0.050 | 0.661 - 0.121 - 0.005 - 0.023 - 0.037 |
-| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | LANECPU_TT | LANECPU_SS | LANECPU_FF |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 2.29 (1.70); 10 Gohm (1) | 2.20 (1.64); 10 Gohm (1) | 2.91 (2.17); 1 Gohm (3) |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
 Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
-operating point's singular matrix with the slicer's 7-bit trim"): PROBE_TEXT. The model's worst
+operating point's singular matrix with the slicer's 7-bit trim"): at ff the first two probes printed a singular-matrix line. The model's worst
 patterns through the transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22
 from 09:59 to 10:28 UTC on commit 8f43583, a dq_slice at each end, each pattern in a run of its
 own from its held initial bit, the neighbours held high): missed at tt (29.6 / 93.8 / 183.3 mV
 against the model's 37.2 / 94.1 / 188.7 at boost 0 / 1 / 3), not refuted at ss (136.6 against
 134.4), ff without an operating point (pending, worst_case_bound).
 
-The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 6b362ee's lane folder at tt),
+The eye at the CTLE output at tt (`lane.py --reuse --plot` on CI 6e2141c's lane folder at tt),
 the model's bathtub at ss and bit 0's training trace at ss (`scripts/plot_bathtub.py` and
-`scripts/plot_training.py` on CI 89f8d2b's blocks bench at ss: its figures.json and loops.json;
-the trace is the same as CI f173bca's to the pixel), and the offsets before and after training at
-tt at each slicer's input (`scripts/plot_mismatch.py` on CI f173bca's mismatch.json at tt, whose
-figures CI 89f8d2b's mismatch bench printed again to every digit):
+`scripts/plot_training.py` on CI 6e2141c's blocks bench at ss: its figures.json and loops.json),
+and the offsets before and after training at tt at each slicer's input (`scripts/plot_mismatch.py`
+on CI 6e2141c's mismatch.json at tt); each drawn from the run folders of that run, kept by hand
+before the next run cleared them:
 
-![CTLE-output eye, transistor lane, tt, CI 6b362ee](docs/img/eye_ctle_tt.png)
-![bathtub, model, ss, CI 89f8d2b](docs/img/bathtub_ss.png)
-![training trace, model, ss, CI 89f8d2b](docs/img/training_ss.png)
-![slicer offsets, tt, CI f173bca](docs/img/mismatch_tt.png)
+![CTLE-output eye, transistor lane, tt, CI 6e2141c](docs/img/eye_ctle_tt.png)
+![bathtub, model, ss, CI 6e2141c](docs/img/bathtub_ss.png)
+![training trace, model, ss, CI 6e2141c](docs/img/training_ss.png)
+![slicer offsets, tt, CI 6e2141c](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI, of commit 9c4b939, 2026-12-19:
 [docs/wire-loads.md](docs/wire-loads.md)) predates the 7-bit trim and the search of today, and was
@@ -220,11 +220,12 @@ flow/post_cts.tcl: the SDC again once the trees are built, and the flow's repair
 tree step builds both trees, and nothing balances them by hand), then the final layout timed by the
 flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time, the project's SDC
 read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
-machine. In CI f173bca: 27,879 cells, 4,286 flip-flops and 3,910 um^2 at synthesis; 32,199 cells
-with a signal pin in a core of 11,116.5 um^2 on the final layout; 0 violations left by the router;
-no register clock pin unclocked and no endpoint unconstrained at either corner; setup +37.4 ps
-(slow) and +205.7 ps (fast), hold +46.0 ps (slow) and +17.9 ps (fast). The flow took 1,647 s and
-6,657 CPU s. The bit's step of the training engine was restructured for the slow corner's word
+machine. In CI 6e2141c (the logic with the MODE register and slice_mode): 27,712 cells, 4,290
+flip-flops and 3,880 um^2 at synthesis; 31,948 cells with a signal pin in a core of 11,054.0 um^2
+on the final layout; 0 violations left by the router; no register clock pin unclocked and no
+endpoint unconstrained at either corner; setup +40.4 ps (slow) and +239.0 ps (fast), hold +41.5 ps
+(slow) and +19.3 ps (fast). The flow took 1,399 s and 6,266 CPU s (CI f173bca, before MODE:
+27,879 cells and 4,286 flip-flops at synthesis, 1,647 s and 6,657 CPU s). The bit's step of the training engine was restructured for the slow corner's word
 clock (the run before missed setup by 118.6 ps; the note "Logic: the search of the 7-bit trim",
 section "Timing of the search's step"). Most of the area is the bits' own state (the bank, each
 flip-flop with the multiplexer that holds it), the checkers with their 16-bit counts and the
