@@ -46,21 +46,26 @@ package.
 
 ## Results
 
-The figures are from one CI run, **CI 6b362ee**: `.ci/run` on a clean clone of commit 6b362ee
-(the CTLE's boost with its two sides in the lane model, the neighbours aligned with DQ at the pads
-and held high until their first bit), 2026-12-22, started 05:53:35 UTC, on 8 cores with an empty
-HOME (tools, `make deps`, the channel's generator, `make test`: 791 passed; then `signoff run
-signoff/vepod.toml -j 12`), nothing run beside it: its spec check 31 of 31 items passed in 2,000
-s; its fault check 3 of 3 items passed in 857 s (the boost-decode slip, the boost register out of reset and the DQ termination pasted twice, each caught; the layout fault is planted at a release only); exit 0 in 3,147 s (52 minutes). Its last line: `SIGNOFF PASS vepod: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The two runs before it: of 8e18438 (the
-boost's two sides, the neighbours five bits off; 2026-12-22 03:36 UTC), spec check 31 of 31 with
-the lanes' transistor figures of CI 9c6c000 to every digit, fault check 2 of 3: under the planted
-boost-decode slip the new fit stopped the blocks bench before its rows (the note "Model: the
-boost's two sides"); of 89f8d2b (the neighbours aligned; 04:51 UTC), spec check 31 of 31, fault
-check 2 of 3: under the DQ termination pasted twice the lane at tt found no clean operating point
-(the neighbours' first bits at time 0; the note "Lane and model: the byte's switching aligned at
-the pads"). Each was mended in the commit after it. The model's rows of this table equal CI
-89f8d2b's to every digit shown; the lanes' moved by up to 0.8 mV and 0.01 UI with the neighbours'
-start. The commit after 6b362ee holds these docs and one docstring only. "Transistors" is the transistor schematic (no layout extracted; no analog layout
+The figures are from one CI run's spec check, **CI 6e2141c**: `.ci/run` on a clean clone of
+commit 6e2141c (a dq_slice at each end of the lane, the strobe pair's termination following odtn,
+the logic's MODE register, the model's pads with the slices' fitted shunts), 2026-12-22, started
+11:09 UTC, on 8 cores with an empty HOME, nothing beside it (tools, `make deps`, the channel's
+generator, `make test`: 906 passed; then `signoff run signoff/vepod.toml -j 12`): its spec check
+30 of 31 items in 1,953 s, logic_failures missed (the offset case, 1 of 11), whose pending row's
+key did not name the sign-off's item, so the run was stopped in its fault check and run again as
+**CI 8addf5b** (the same sources, the row under its key vepod:spec:logic_failures): 2026-12-22, started 11:49:46 UTC, 8 cores, empty HOME, nothing beside it (`make test`: 906
+passed): exit 0 in 3,115 s (52 minutes), its spec check 30 of 31 items in 1,940 s with
+logic_failures open, its fault check 3 of 3 items passed in 979 s (the boost register out of reset
+caught by logic_reset, 2 bits; the boost-decode slip by ctle_boost_lowest, 6.70 to 7.16 dB; the DQ
+termination pasted twice by model_eye_height, 40.9 to 44.5 %; the layout fault is planted at a
+release only). Its last line: `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals`. Its spec check's table equals CI
+6e2141c's in every row, and its lanes printed every line of CI 6e2141c's but the times. The
+run before them, of 4276da5 (10:20 UTC), missed the same row in its spec check (30 of 31 items;
+its timing margins and the model's worst case, read from its folders, equal CI 6e2141c's). Every
+lane, block, mismatch, logic and flow figure of this table is CI 6e2141c's; the by-hand lanes of
+the same code (2026-12-22 10:00 to 10:20 UTC) printed the same to every digit compared.
+"Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
 its loops around that model; "the logic's layout" is vepod_ctrl routed by the kit's stock OpenROAD
@@ -141,7 +146,10 @@ with its best figure:
   lane's at tt, and its worst case with it. Three attempts are recorded. Notes: [Model: the
   boost's two sides](docs/notes/model-ctle-boost-sides.md) and the two before it, [Model: the
   slices' pad capacitance at both ends of the lane](docs/notes/model-pad-capacitance.md).
-- **ci_time**: CI_TIME_TEXT
+- **ci_time**: the clean-clone run of 8addf5b took 3,115 s (52 minutes) on 8 cores with nothing
+  beside it, past the 45 aimed at, and CI's CPU seconds are past the 14,000 that 2 cores could
+  carry in 120 minutes (the flow alone 6,266 in CI 6e2141c; the lane decks with a slice at each end
+  some 570 CPU s more than one instance's tx to another's rx). Note: [CI's time](docs/notes/ci-time.md).
 - **fault_layout_timeout**: the layout fault is planted at a release only, and no release run has
   judged it (the one of 2026-12-20 stopped its flow at a fault's time-out).
 
@@ -236,10 +244,12 @@ generated, from CI f173bca's final GDS):
 ![vepod_ctrl routed, M3 to M7](docs/img/layout_ctrl.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signed off. CI
-9c6c000's last line is `SIGNOFF PASS`: every row of the specification met at every corner it
-applies to, but the stretch row vref_training_time, which signoff prints as missed and does not
-fail; what is not met beyond the rows (the model's worst case against the transistors, CI's time,
-the layout fault's release run) is listed in [signoff/pending](signoff/pending), which CI prints.
+8addf5b's last line is `SIGNOFF OPEN`, not signed off: every row of the specification met at
+every corner it applies to but logic_failures (the offset case) and the stretch row
+vref_training_time, which signoff prints as missed and does not fail; the open row and what is not
+met beyond the rows (the model's worst case against the transistors, the centre aim, CI's time,
+the layout fault's release run) are listed in [signoff/pending](signoff/pending), which CI prints.
+The run of 6b362ee before this change was `SIGNOFF PASS`.
 
 ## Two commands
 
@@ -381,8 +391,11 @@ deliberate test bug), with the row that must catch it:
 | ctle_boost_decode_inverter | the CTLE's largest degeneration switch driven by the boost decode's NAND instead of its AND | ctle_boost_lowest (the blocks bench's CTLE AC deck) |
 | flow_router_one_pass | in the layout's inputs: a setting for a quick look at the detailed router's violations (DETAILED_ROUTE_END_ITERATION = 1: the router stops after its passes 0 and 1) left in flow/config.mk, so the final layout keeps those passes' violations | flow_violations (the flow bench's router count); planted at a release only |
 
-Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. In CI 9c6c000
-the fault check caught all three that CI plants (3 of 3 items in 894 s): logic_reset 2 bits unknown
+Hand runs of the circuit faults, with their figures: docs/notes/faults-circuit.md. In CI 8addf5b
+(a dq_slice at each end) the fault check caught all three that CI plants (3 of 3 items in 979 s):
+logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB, model_eye_height 40.9 to 44.5 % under the
+DQ termination pasted twice (its patch remade on rx's netlist with the strobe pair's termination on
+odtn). In CI 9c6c000 the fault check caught all three as well (3 of 3 items in 894 s): logic_reset 2 bits unknown
 after reset under the boost register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the
 decode slip, model_eye_height 49.1 to 54.0 % under the DQ termination pasted twice. In the run of
 f173bca before it the decode slip went uncaught, since the loop model could not be built at ss

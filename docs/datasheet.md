@@ -4,14 +4,12 @@ Vepod is one DQ bit of a DRAM interface: pseudo-open-drain (POD) signalling at 1
 calibration and per-slicer reference-voltage training, on the ASAP7 predictive FinFET models, at
 VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure below comes from the
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
-verdict in the CI run CI9 named below: `SIGNOFF PASS` (spec check 31 of 31 items, fault check 3 of
-3); the run before it, CI8, of the same design but the loop model's CTLE kernel, printed the same
-figures and failed its fault check (the CTLE decode fault uncaught at ss: the note [Loop model: a
-CTLE kernel too short for the slower boost codes, and a fault left
-uncaught](notes/loop-ctle-kernel-length.md)). What is not met beyond the rows (the stretch row
-vref_training_time, the model's worst case against the transistors, CI's time, the layout fault's
-release run) is in "What was not run, and the rows unmet"; the release run REL's verdict is in the
-README, "Faults".
+verdict in the CI run CI15 named below: `SIGNOFF OPEN`, not signed off (spec check 30 of 31
+items, logic_failures open on the pending list: the logic bench's offset case; fault check 3 of
+3); CI12, before the slices at both ends of the lane, was `SIGNOFF PASS`. What is not met beyond
+the rows (the stretch row vref_training_time, the model's worst case against the transistors, the
+centre aim, CI's time, the layout fault's release run) is in "What was not run, and the rows
+unmet"; the release run REL's verdict is in the README, "Faults".
 
 **How each figure is marked.** "Given by" says what produced it:
 
@@ -61,7 +59,8 @@ README, "Faults".
 | LANE3 | the lane bench by hand at each corner (`benches/lane/lane.py --corner C`: the blocks bench, the logic's loops on its model, the lane on the codes found), 2026-12-22 from 09:59 to 10:20 UTC, three at once beside WP3, on commit 8f43583 (a dq_slice at each end of the lane, the model's pads with the slices' fitted shunts) |
 | WP3 | `make worst-patterns` (JOBS=4), 2026-12-22 from 09:59 to 10:28 UTC on commit 8f43583, each pattern in a run of its own from its held initial bit; the generated report docs/worst-patterns.md is this run's |
 | CI13 | `.ci/run` on a clean clone of commit 4276da5 (LANE3's code and figures with the notes on them), 2026-12-22, started 10:20 UTC, 8 cores, empty HOME, beside WP3 for its first 8 minutes (`make test`: 906 passed): its spec check 30 of 31 items in 2,165 s, logic_failures missed (the offset case, 1 of 11; on the pending list since); its fault check was stopped by hand, unfinished, to run CI14 on the commit with that pending row, so it judged nothing; its blocks benches' model figures (the worst case, the budget, the timing margin) are quoted from its run folders, read before CI14's run cleared them |
-| CI14 | `.ci/run` on a clean clone of commit 6e2141c (CI13's with logic_failures on the pending list and the notes on it), 2026-12-22, started 11:09 UTC, 8 cores, empty HOME, nothing beside it: CI14_TEXT |
+| CI14 | `.ci/run` on a clean clone of commit 6e2141c (CI13's with logic_failures on the pending list and the notes on it), 2026-12-22, started 11:09 UTC, 8 cores, empty HOME, nothing beside it (`make test`: 906 passed): its spec check 30 of 31 items in 1,953 s, logic_failures missed: its pending row's key (logic_failures) did not name the sign-off's item, so the sign-off counted the miss; stopped by hand in its fault check; the README's results table gives its figures |
+| CI15 | `.ci/run` on a clean clone of commit 8addf5b (CI14's sources with the pending row under the sign-off's key vepod:spec:logic_failures), 2026-12-22, started 11:49:46 UTC, 8 cores, empty HOME, nothing beside it (`make test`: 906 passed): exit 0 in 3,115 s, `SIGNOFF OPEN`; spec check 30 of 31 in 1,940 s (logic_failures open), fault check 3 of 3 in 979 s (logic_reset 2 bits, ctle_boost_lowest 6.70 to 7.16 dB, model_eye_height 40.9 to 44.5 %); its spec check's table equals CI14's in every row and its lanes printed every line of CI14's but the times |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -451,7 +450,7 @@ stream at each corner (their own PRBS7 phases at every corner). Its operating po
 first node-to-ground shunt of six whose probe (a copy of the deck stopped 100 ps in) ran clean:
 10 Gohm at tt and ss (the first probe), 1 Gohm at ff (the third) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
-Run LANE3 (CI14 to be compared: README, "Results"); in brackets, CI12's (one instance's tx joined to
+Run LANE3; CI14 and CI15 printed the same to every digit (README, "Results"); in brackets, CI12's (one instance's tx joined to
 another's rx, the model without the slices' pads) where the figure moved.
 
 | figure (row, limit) | tt | ss | ff | given by |
@@ -575,7 +574,7 @@ terminations included, neighbours and bench drivers excluded (energy_per_bit, se
 1.5 pJ/bit). Each end of the lane is a whole dq_slice: the controller's slice, writing, holds its
 receive half idle on its pad, and the DRAM's slice, reading, its transmit half off, and both halves
 of each are counted. Given by T; run LANE3 (the lane bench by hand at each corner, a dq_slice at
-each end; CI14 to be compared: README, "Results"). The parts add up to
+each end; CI14 and CI15 printed the same to every digit). The parts add up to
 the whole.
 
 | part | tt | ss | ff |
@@ -866,7 +865,10 @@ Left the pending list since CI7: slicer_offset, met at every corner (8.41 / 9.10
 UI, 0.264 UI at ss against 0.25; CI8). logic_failures, met from CI8 (0 of 10 cases) to CI12, is
 back on it since CI13 (the offset case on the block figures with the slices' pads).
 
-Faults: CI8's fault check passed 2 of 3 items in 727 s. The DQ termination pasted twice was caught
+Faults: CI15's fault check passed 3 of 3 items in 979 s: logic_reset 2 bits under the boost
+register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the boost-decode slip,
+model_eye_height 40.9 to 44.5 % under the DQ termination pasted twice (its patch remade on rx's
+netlist with the strobe pair's termination on odtn). CI8's fault check passed 2 of 3 items in 727 s. The DQ termination pasted twice was caught
 by model_eye_height (49.1 to 54.0 %, 54.0 % at tt) and the boost register left out of reset by
 logic_reset (2 bits). The CTLE decode's missing inverter went uncaught: at tt and ff the blocks
 bench gave ctle_boost_code0_db 7.16 and 6.78 dB, past the row's 1 dB, but at ss it stopped in its

@@ -265,3 +265,31 @@ beside it): spec check 31 of 31 in 2,000 s, fault check 3 of 3 items passed in 8
 (tt / ss / ff), so the budget over the skews costs tens of seconds a blocks run, not hundreds;
 blocks 450.3 / 453.5 / 463.5 CPU s (children), the flow 8,034 CPU s (1,840 s).
 
+
+## The run on a dq_slice at each end and the slices' pads
+
+The lane with a whole dq_slice at each end (docs/notes/lane-slice-both-ends.md) holds a second
+transmit half and a second receive half, which switch nothing but add their devices to every
+Newton iteration: the lane deck's ngspice CPU seconds in the clean-clone CI run of 6e2141c
+(2026-12-22, started 11:09 UTC, 8 cores, empty HOME, nothing beside it) were 585.6 / 564.2 / 744.9
+at tt / ss / ff, against 452.5 / 419.4 / 456.5 in that of b3d19aa (one instance's tx to another's
+rx), some 570 CPU s more over the three lanes, and more again in the faults' lane reruns. The
+blocks bench gained the pads' task (benches/slice_pad_c.sp, three operating points by gmin
+stepping and 28 AC points each): 19.9 / 18.9 CPU s at ss / ff, but 150.7 at tt, where rx idle's
+operating point fails without a shunt and is found again on the first shunt (the figures run at tt
+by hand: 131.2; at ss and ff 16.7 and 17.3). Trying the lane's first shunt (10 Gohm) first would
+save about 130 CPU s a blocks run at tt (its C moves by 0.0002 fF or less where both ran: the note
+"The pads' capacitance deck: its operating point"); not done, since the figures would change in
+their last digits. The blocks benches took 488.2 / 360.4 / 360.9 CPU s (children) against 450.3
+/ 453.5 / 463.5 in the run of 6b362ee. The tests: 906 in 172 s (796 in 207 s in the run of
+b3d19aa, on a machine then busier); tests/test_model_lane_worst.py takes about 71 CPU s with the
+worst case's check at every corner and boost code (79 before). The flow: 1,399 s and 6,266 CPU s
+(the logic with the MODE register and slice_mode; 8,034 CPU s in the run of 6b362ee, beside a
+busier spec check). The logic bench gained the slice_mode case, a few seconds.
+
+The run of 8addf5b (the same sources with the pending row under the sign-off's key; started
+11:49:46 UTC, 8 cores, empty HOME, nothing beside it): exit 0 in 3,115 s (52 minutes); spec check
+30 of 31 items in 1,940 s (logic_failures open), fault check 3 of 3 in 979 s. Against the run of
+6b362ee (3,147 s: spec check 2,000 s, faults 857 s) the wall time did not grow: the spec check's
+longest chain is still the flow (1,399 s here), and the lanes' extra CPU runs beside it; the fault
+check, whose reruns hold a lane, grew by 122 s.
