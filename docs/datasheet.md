@@ -633,15 +633,18 @@ centre of the eye it sees, both at its own input, the sample's CTLE at its train
 by the corner's far-pad PRBS7 waveform (the transistor tx and channel, simulated in the same bench,
 after a run-in of 381 bits) and read at the slicer's sampling instants (the model's strobe timing).
 Given by T (offsets, eyes, residuals) and R (training); run CI8 (ss and ff: the figures of its log
-and of the README's table; the rest of their folders was not kept).
+and of the README's table; the rest of their folders was not kept), and where marked CI14, whose
+far pad carries the slices' fitted shunts at both pads (benches/mismatch/mismatch.py, far_pad) and
+whose samples' models take the figures with the slices' pads: at tt its largest residual rose from
+8.41 to 11.65 mV, within the row's 12 mV by 0.35 mV (not taken apart).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV) | 8.41 mV (seed 20, odd) | 9.10 mV | 10.67 mV |
+| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV), CI14 (CI8) | 11.65 mV (8.41, seed 20, odd) | 8.03 mV (9.10) | 9.94 mV (10.67) |
 | samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
-| residuals within 12 mV, of 40 slicers | 40 | 40 | 40 |
-| residual sigma / mean | 2.2 / -3.1 mV | 4.0 / -2.7 mV | 2.5 / -4.5 mV |
-| the largest residual referred to the pad (by each CTLE's DC gain) | 12.6 mV | 17.0 mV | 15.1 mV |
+| residuals within 12 mV, of 40 slicers, CI14 | 40 | 40 | 40 |
+| residual sigma / mean, CI14 (CI8) | 3.2 / -5.0 mV (2.2 / -3.1) | 2.9 / -3.0 mV (4.0 / -2.7) | 2.3 / -5.0 mV (2.5 / -4.5) |
+| the largest residual referred to the pad (by each CTLE's DC gain), CI14 (CI8) | 20.2 mV (12.6) | 15.1 mV (17.0) | 14.6 mV (15.1) |
 | offset at trim 0 at the slicer's input, sigma / largest | 20.3 / 47.5 mV | 20.9 / 50.5 mV | 19.9 / 45.0 mV |
 | offset at trim 0, referred to the pad, sigma / largest | 48.4 / 86.4 mV | 48.3 / 94.0 mV | 49.0 / 90.2 mV |
 | the former figure: pad-referred trip against the mismatch-free circuit's, largest | 17.0 mV | not kept | not kept |
