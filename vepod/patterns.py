@@ -14,7 +14,7 @@ sampled bit's grid time at which the model's worst case lies, and the model's CT
 0 (the 0 that sits highest); the two share one phase (within TAU_TOL_S).
 
 streams(cases) are DQ's streams, one for each pattern, each sent in a lane run of its own
-(benches/lane/lane.py --patterns): the pattern after a lead of its `initial` bit, the lead
+(benches/lane/lane.py --patterns): the pattern after a run-in of its `initial` bit, the run-in
 START_BITS or more, and TAIL_BITS or more of its last bit after it, to a byte's boundary. The
 model's worst case holds each pattern's initial bit since forever before its first bit
 (LaneModel._worst: pda.worst_runs from the DC levels of a long run, and the whole chain's run of
@@ -24,7 +24,7 @@ initial bit: lane.py, hold_serialiser), so that every bit before the pattern's f
 initial bit since forever, as in the model. Two patterns in one stream could not both start so:
 the second would follow the first's tail, and the CTLE output's step is still 2.5 mV short of its
 DC swing 264 UI after it and 1.6 mV at 513 UI (the model at tt; docs/notes/
-lane-patterns-dc-start.md). The lead is therefore only what the lane
+lane-patterns-dc-start.md). The run-in is therefore only what the lane
 needs besides: a whole first byte of the initial bit (the byte that the serialiser's inputs hold
 at the operating point and before the data start). A case's two streams put their sampled bits
 at one index n and have one length, so that the two runs differ in DQ's bits alone (the strobe,
@@ -45,9 +45,9 @@ import numpy as np
 
 from vepod.model.settings import Codes
 
-# a stream's lead: at least one byte of the pattern's initial bit, the serialiser's first byte,
+# a stream's run-in: at least one byte of the pattern's initial bit, the serialiser's first byte,
 # which its inputs hold at the operating point and until the data start (the module's text); the
-# bits before the pattern are all its initial bit, so a longer lead changes nothing that the model
+# bits before the pattern are all its initial bit, so a longer run-in changes nothing that the model
 # holds (its worst case has no strobe; in the model the strobe's shift of DQ's CTLE output at tt,
 # boost 0, stayed within 0.1 uV from 128 bits on, and a sampled bit lies about 258 bits in:
 # docs/notes/lane-patterns-dc-start.md)

@@ -290,25 +290,27 @@ class BlockFigures:
         """Whether the figures hold the pads' fitted shunts (slice_pad_read_* and _idle_*)."""
         return self.slice_pad_read_ca_f is not None
 
+    def _pad_shunt(self, side, c_alone):
+        """(c_a, c_b, r_b) of slice_pad_<side>_* when the figures hold the fit, else (c_alone, 0,
+        0)."""
+        if not self.has_pad_branch:
+            return c_alone, 0.0, 0.0
+        return tuple(float(getattr(self, f"slice_pad_{side}_{n}"))
+                     for n in ("ca_f", "cb_f", "rb_ohm"))
+
     @property
     def far_pad_shunt(self) -> tuple:
         """(c_a [F], c_b [F], r_b [ohm]): the far pad's load beside the ODT, c_a beside a branch of
         c_b behind r_b (the fit of the DRAM slice's pad admittance in read mode); without the fit,
         (far_pad_c_f, 0, 0)."""
-        if self.has_pad_branch:
-            return (float(self.slice_pad_read_ca_f), float(self.slice_pad_read_cb_f),
-                    float(self.slice_pad_read_rb_ohm))
-        return self.far_pad_c_f, 0.0, 0.0
+        return self._pad_shunt("read", self.far_pad_c_f)
 
     @property
     def near_pad_shunt(self) -> tuple:
         """(c_a [F], c_b [F], r_b [ohm]): what the near pad holds beyond the tx's own source, as
         far_pad_shunt (the fit of rx idle's pad admittance); without the fit, (near_pad_c_f, 0,
         0)."""
-        if self.has_pad_branch:
-            return (float(self.slice_pad_idle_ca_f), float(self.slice_pad_idle_cb_f),
-                    float(self.slice_pad_idle_rb_ohm))
-        return self.near_pad_c_f, 0.0, 0.0
+        return self._pad_shunt("idle", self.near_pad_c_f)
 
     @property
     def near_pad_c_f(self) -> float:

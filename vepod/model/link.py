@@ -159,10 +159,12 @@ class LinkModel:
         return {k: gr.response(g, v) for k, v in H.items()}
 
     @functools.lru_cache(maxsize=16)
-    def _cached_link(self, g, r_s, r_t, c_load, c_near=0.0, cb_load=0.0, rb_load=0.0,
-                     cb_near=0.0, rb_near=0.0):
-        return self.link_responses(g, mc.Link(r_s, r_t, c_load, c_near, cb_load, rb_load,
-                                              cb_near, rb_near))
+    def _link_cached(self, g, link: mc.Link):
+        """link_responses, cached on the grid and the link (a frozen dataclass)."""
+        return self.link_responses(g, link)
+
+    def _cached_link(self, g, r_s, r_t, c_load):
+        return self._link_cached(g, mc.Link(r_s, r_t, c_load))
 
     def dq_link(self, codes: Codes, r_s=None) -> mc.Link:
         """DQ's driven channel at codes: R_s = Ron_pd(w) (or r_s [ohm]), the ODT at u, and the far
@@ -178,9 +180,7 @@ class LinkModel:
 
     def _dq_responses(self, g, codes: Codes, r_s) -> dict:
         """DQ's link responses on grid g (dq_link, R_s = r_s: the DQ source's), cached."""
-        k = self.dq_link(codes, r_s)
-        return self._cached_link(g, k.r_s, k.r_t, k.c_load, k.c_near, k.cb_load, k.rb_load,
-                                 k.cb_near, k.rb_near)
+        return self._link_cached(g, self.dq_link(codes, r_s))
 
     @functools.lru_cache(maxsize=16)
     def dq_source(self, u, w) -> md.Source:

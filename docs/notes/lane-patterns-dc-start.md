@@ -5,7 +5,7 @@ commit e5b6a06, transistor schematic): the two patterns of a case went in one st
 after the first's tail, and the model's own waveform of that stream (ideal rails) gave y1 - y0
 about 2 mV above its worst-case levels of the same patterns at every case (tt boost 0: 58.7 mV
 against 56.6; docs/worst-patterns.md, the "levels / stream" column). The worst case holds each
-pattern's initial bit since forever (the DC levels of a long run); the stream did not: the lead
+pattern's initial bit since forever (the DC levels of a long run); the stream did not: the run-in
 of 264 bits or more before the second pattern leaves the first's tail. In the model (vepod/model
 at tt, committed figures tests/cases/model/figures_tt.json, codes 15,16,0,74 and 15,16,3,74, DQ
 alone, ideal rails, 0.8 ns after the bit's grid time; run of 2026-12-22 08:40 UTC on the working
@@ -17,10 +17,10 @@ long run of ones' level by:
 | boost 0 (mV) | 5.83 | 2.47 | 1.64 | 1.02 |
 | boost 3 (mV) | 5.81 | 2.48 | 1.64 | 1.02 |
 
-So no lead that a run can afford fades it: a tail of 1/sqrt(t) kind.
+So no run-in that a run can afford fades it: a tail of 1/sqrt(t) kind.
 
 Change: each pattern in a run of its own, from its operating point with the initial bit held
-(vepod/patterns.py streams: a lead of a byte or more of the initial bit, the pattern, a byte or
+(vepod/patterns.py streams: a run-in of a byte or more of the initial bit, the pattern, a byte or
 more of its last bit; a case's two runs put their sampled bits at one index and are of one length,
 so that they differ in DQ's bits alone). A case is two runs of 280 bits (560 bits) where it was
 one of 1,128.
