@@ -336,7 +336,8 @@ In each sign-off run, at each corner, the blocks bench (and the lane bench, whic
 again before its deck) simulates every block alone, builds the model from those figures, and runs
 vepod_ctrl under cocotb and Verilator around that model from reset to done. The lane runs on bit
 0's codes (bit 0 is the lane's bit: its slicers carry the transistor slicer's own offsets, the
-other seven bits offsets drawn with a fixed seed).
+other seven bits offsets drawn with a fixed seed), trained at that corner; codes held from another
+temperature can fail (datasheet, "Training sequence and time").
 
 - ZQ (zq_cal): first the ZQ comparator's own trim, with both its inputs on VDDQ/2 (zq_sel's
   auto-zero setting): a successive approximation over its 7 bits that keeps the highest trim at

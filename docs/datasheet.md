@@ -216,7 +216,8 @@ to d0 at the serialiser's output: 205 / 214 / 201 ps at tt / ss / ff (benches/se
 
 ## Supplies and operating conditions
 
-VDDQ 0.7 V +-5 %, 0 to 95 C. vdd (core) and vddq follow the corner's supply. Resistors and
+VDDQ 0.7 V +-5 %, 0 to 95 C on codes trained at the temperature of use (section "Training
+sequence and time"). vdd (core) and vddq follow the corner's supply. Resistors and
 capacitors are ideal elements scaled by rscale and cscale (the specification's 20 % spread); every
 local net carries cwire; threshold mismatch is vt_sigma on every transistor (drawn by the mismatch
 bench through delvtrand; the kit has no mismatch models). The corners, as signoff/vepod.limits.toml
@@ -280,6 +281,9 @@ edges, and an upper probe that never moved taking a moved lower probe's code whe
 verified again there, lie inside the range; vref set to the probes' midpoint and each
 trim midway between its two edges, halves away from 0; the strobe set to the middle of its
 error-free run; docs/notes/logic-trim7-search.md), then mission (every checker counting).
+The codes are found once and then held. They hold only near the temperature at which they were
+found: codes found at ss 95 C and held while the die cooled to 0 C fail with bit errors. Train
+again (CTRL.run 0, then 1) after the die's temperature has moved.
 A ZQ time-out (the trim search's or a phase's) or the training time-out halts with a status code;
 a trim search that ends at an end of the trim's range sets a flag (ZQ_STATUS) and the sequence
 goes on; a failed bit is flagged and the other bits run. One word clock is 1.25 ns. The bit's step was restructured for the slow corner's
@@ -888,10 +892,13 @@ Not run or not built:
   block's comparator and selector (ZQM): none on dqs_rx, the delay line, the serialiser, the
   driver's legs or the ZQ block's replica legs (a replica against the legs it stands for); the
   device groups' shares not measured again on the slicer of today.
-- The temperature ends at tt process; at ff 95 C and ss 0 C the CTLE's own benches only, by hand
-  (section "CTLE curves"), on the slicer before its 7-bit trim; corners other than the three above
-  (passives spread with the process; no slow-device, low-resistor corner); supply steps beyond
-  those stated.
+- The temperature ends: the lane at ss 0 C on codes held from 95 C fails, with bit errors (codes
+  found at ss 95 C and held while the die cooled to 0 C; retrain after the temperature has moved:
+  section "Training sequence and time"); the ends at tt process not run; at ff 95 C and ss 0 C the
+  CTLE's own benches only otherwise, by hand (section "CTLE curves"), on the slicer before its
+  7-bit trim.
+- Corners other than the three above (passives spread with the process; no slow-device,
+  low-resistor corner); supply steps beyond those stated.
 - Not built: the receive deserialiser, the DQS transmitter and the
   serialiser's clock generator (bench parts stand in), write leveling and per-bit deskew. The
   driver's own ODT mode is built but not used: tx ties its odt to vss (the slice terminates with
