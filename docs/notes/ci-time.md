@@ -319,3 +319,11 @@ HOME, nothing beside it): exit 0 in 4,282 s (71 minutes); spec check 2,672 s, fa
 the flow 1,699 s; the ZQ mismatch bench's loops 435 / 885 / 970 CPU s. The same sources' figures,
 on the same machine, 537 s longer than the run of 18e6917: how much of it the machine's own load
 was is not known.
+
+The run of f18e97d (documents only, the same design; started 05:31:19 UTC, 8 cores, empty HOME,
+nothing beside it): exit 0 in 5,059 s (84 minutes); spec check 3,378 s, fault check 1,463 s, the
+flow 2,107 s and 8,891 CPU s (6,640 in the run of 18e6917); the ZQ mismatch bench's loops 486 /
+1,203 / 1,206 CPU s; `make test` 1013 passed in 191 s; every row of the sign-off's table read
+(worst, least and greatest) equal, to the digits shown, to the figures of the run of 18e6917. The same sources took 1,314 s longer than in the run of 18e6917 and
+every part of it grew, the flow's CPU by a third: the machine ran slower, for a reason not known;
+within the 120 minutes, but on 2 cores such a run would not be.
