@@ -1,5 +1,6 @@
 """benches/zq_mismatch/zq_mismatch.py: the logic's end line, the loop's checks, the samples'
-netlists, the shunts' retry and the counts outside a range, on inputs with known answers."""
+netlists, the deck's shunt line and the counts outside a range, on inputs with known answers (the
+shunts' retry itself, vepod/bench.py's run_on_shunts: tests/test_bench_env.py)."""
 import pathlib
 import sys
 
@@ -150,55 +151,6 @@ def test_with_shunt():
             zm.with_shunt(bad, 1e10)
     # the committed deck has exactly one such line
     assert ".option rshunt=1e+10" in zm.with_shunt(zm.DECK.read_text(), 1e10)
-
-
-def test_op_trouble_only_before_the_transient():
-    from vepod.bench import op_trouble
-    assert op_trouble("Warning: singular matrix: check node n.x#t\nInitial Transient Solution")
-    assert op_trouble("gmin stepping failed\n")
-    assert not op_trouble("Initial Transient Solution\nWarning: singular matrix: check x")
-    assert not op_trouble("Note: Dynamic gmin stepping completed\nInitial Transient Solution")
-
-
-def shunt_runs(tmp_path, failures, message="Warning: singular matrix: check node n.x#t"):
-    """A run_text stand-in: its first `failures` runs fail with message in their log; records
-    each run's shunt line."""
-    seen = []
-
-    def fn(env, text, filename, name, params=None):
-        seen.append([ln for ln in text.splitlines() if ln.startswith(".option rshunt=")][0])
-        folder = tmp_path / name
-        folder.mkdir(exist_ok=True)
-        (folder / "run.log").write_text(message + "\nInitial Transient Solution\n")
-        if len(seen) <= failures:
-            raise zm.BenchError(f"{name}: {message}")
-        return DeckRun(name, folder, {}, "", 1.0)
-    return fn, seen
-
-
-class _Env:
-    def __init__(self, run):
-        self.run = run
-
-
-def test_the_shunts_are_tried_in_turn(tmp_path):
-    from vepod.bench import run_on_shunts
-    fn, seen = shunt_runs(tmp_path, 2)
-    text = zm.DECK.read_text()
-    r, shunt, tries = run_on_shunts(_Env(tmp_path), text, "zq_loop.sp", "s", zm.SHUNTS_OHM,
-                                    zm.with_shunt, run=fn)
-    assert seen == [".option rshunt=1e+09", ".option rshunt=1e+10", ".option rshunt=3e+09"]
-    assert shunt == 3e9 and [t[0] for t in tries] == [1e9, 1e10]
-    fn, seen = shunt_runs(tmp_path, 99)
-    r, shunt, tries = run_on_shunts(_Env(tmp_path), text, "zq_loop.sp", "s", zm.SHUNTS_OHM,
-                                    zm.with_shunt, run=fn)
-    assert (r, shunt) == (None, None) and len(tries) == len(zm.SHUNTS_OHM)
-    # another fault is not retried
-    fn, seen = shunt_runs(tmp_path, 99, message="Error: unknown subckt: zq")
-    with pytest.raises(zm.BenchError):
-        run_on_shunts(_Env(tmp_path), text, "zq_loop.sp", "s", zm.SHUNTS_OHM, zm.with_shunt,
-                      run=fn)
-    assert len(seen) == 1
 
 
 def test_outside_counts_both_sides_inclusive_bounds():

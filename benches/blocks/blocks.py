@@ -80,7 +80,6 @@ import argparse
 import json
 import os
 import pathlib
-import re
 import resource
 import shutil
 import sys
