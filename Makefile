@@ -11,7 +11,7 @@ DEPS   := build/.deps-stamp
 PKGS   := numpy scipy scikit-rf matplotlib pytest cocotb
 CORNER ?= tt
 
-.PHONY: help deps test lane lane-cost worst-patterns blocks figures mismatch-figures mismatch-groups logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
+.PHONY: help deps test lane lane-cost worst-patterns blocks figures mismatch-figures trim-mid mismatch-groups logic flow layout-png signoff channel plots zq-sweep wire-loads lint-rtl clean
 
 help:
 	@echo "Vepod make targets:"
@@ -30,6 +30,8 @@ help:
 	@echo "                   model, the logic's loops on it, the legs and ZQ block at the codes found"
 	@echo "  make figures     the block figures at tt that the logic bench's model is built from"
 	@echo "                   (tests/cases/model/figures_tt.json, generated: commit it with its change)"
+	@echo "  make trim-mid    the logic's table of the slicer trim's trip curve (rtl/trim_mid.sv,"
+	@echo "                   generated from figures_tt.json: commit it with its change)"
 	@echo "  make mismatch-figures  the block figures at tt, ss and ff that the mismatch bench's model"
 	@echo "                   is built from (benches/mismatch/figures/CORNER.json, generated)"
 	@echo "  make mismatch-groups  each device group's share of the trim-0 offset at the pad, at a corner"
@@ -96,6 +98,11 @@ blocks: $(DEPS)
 figures: $(DEPS)
 	$(PY) benches/blocks/blocks.py --corner tt --figures-only --run build/runs/figures-tt \
 	  --figures-out tests/cases/model/figures_tt.json
+
+# The logic's table of the slicer trim's nominal trip curve (generated file: commit rtl/trim_mid.sv
+# with its figures), from the logic bench's block figures at tt
+trim-mid: $(DEPS)
+	$(PY) scripts/gen_trim_mid.py --figures tests/cases/model/figures_tt.json --out rtl/trim_mid.sv
 
 # The mismatch bench's model figures at each corner (generated files: commit them with their
 # change; benches/mismatch/mismatch.py checks their receive side against its own transistors)

@@ -795,7 +795,7 @@ module vref_train
     assign trained_o[k]   = (b.result == 2'd2);
     assign reason_o[k]    = b.reason;
     assign fail_mask_o[k] = b.fmask;
-    assign status_o[k]    = {5'd0, b.ph, 1'b0, b.cut, b.ltry, 1'b0, chk_locked[k], b.fmask,
+    assign status_o[k]    = {b.sc, b.ph, 1'b0, b.cut, b.ltry, 1'b0, chk_locked[k], b.fmask,
                              b.reason, 2'd0, b.result};
     assign win_vref_o[k]  = {1'd0, b.vhi_o, 1'd0, b.vlo_o, 1'd0, b.vhi_e, 1'd0, b.vlo_e};
     assign win_trim_o[k]  = {1'd0, b.tdn_o, 1'd0, b.tdn_e, 1'd0, b.tup_o, 1'd0, b.tup_e};

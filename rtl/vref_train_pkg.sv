@@ -104,6 +104,8 @@ package vref_train_pkg;
     logic signed [6:0] tdn_o;
     logic [4:0]        slo;
     logic [4:0]        shi;
+    logic [4:0]        sc;       // the strobe at which the trims' edges were verified (step 4
+                                 // keeps it for step 5's tie: vref_train_bit's header)
     // the slicers' trackers (e: the even slicer, in the strobe steps both; o: the odd slicer)
     trk_t              trk_e;
     trk_t              trk_o;

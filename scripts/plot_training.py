@@ -8,7 +8,8 @@ The plot shows, for bit 0's chosen slicer, the errors counted in each sweep tria
 code at each vref probe (both start at V*, where one sweep over the trims holds both edges; a
 probe that moved has a sweep of its own: docs/notes/logic-trim7-search.md), the verification's
 long trials (crosses), the two edges the logic found (t_dn, t_up) and the trim it set,
-(t_up + t_dn) / 2, at the probes' midpoint (rtl/vref_train_bit.sv). A lower probe with no sweep
+the edges' midpoint through the trim's nominal trip curve (rtl/trim_mid.sv), at the probes'
+midpoint (rtl/vref_train_bit.sv). A lower probe with no sweep
 of its own is one that never left the upper probe's code(s); any other empty sweep is an error.
 Exit status 0 when the plot was written, 1 on a missing or garbled file.
 """

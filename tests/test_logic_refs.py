@@ -435,14 +435,16 @@ def test_lane_settings_boost_is_the_logic_reset_value():
 def _trained(**kw):
     r = {"vref_win_e": [8, 56], "vref_win_o": [12, 60], "vstar": 34, "half": 24, "vup": 34,
          "vdn": 34, "moves_up": 0, "moves_dn": 0, "vref": 34, "t_up": [41, 44],
-         "t_dn": [-38, -39], "trim_e": 2, "trim_o": 3, "strobe_win": [9, 22], "strobe": 16}
+         "t_dn": [-38, -39], "trim_e": 2, "trim_o": 3, "strobe_win": [9, 22], "strobe": 16,
+         "strobe_edges": 17}
     r.update(kw)
     return r
 
 
 def test_search_errors_known_answer():
     # V* = (8 + 56 + 12 + 60) / 4 = 34, H = (48 + 48) / 4 = 24 (a readback); both probes at V*;
-    # trims (41 - 38) / 2 = 1.5 -> 2 and (44 - 39) / 2 = 2.5 -> 3 (halves away from 0); strobe
+    # trims through the trim's curve (32 t* = 16 (lo + hi) + D(lo) + D(hi), rtl/trim_mid.sv):
+    # (48 - 7 + 10) / 32 = 1.59 -> 2 and (80 - 8 + 12) / 32 = 2.63 -> 3; strobe
     # (9 + 22) / 2 = 15.5 -> 16 (halves up)
     assert refs.search_errors(_trained()) == []
     # the upper probe moved up twice (4 codes), the lower once down (2): vref the new midpoint
@@ -454,12 +456,23 @@ def test_search_errors_known_answer():
     assert refs.search_errors(_trained(vdn=14, moves_dn=7, vref=24)) == []      # 8 + 12 down
     # the upper probe followed a moved lower probe (a downward sweep there held its upper edges)
     assert refs.search_errors(_trained(vup=30, vdn=30, moves_dn=2, vref=30)) == []
-    # a negative half rounds away from 0: (41 - 44) / 2 = -1.5 -> -2
+    # below 0: (-48 - 11 + 10) / 32 = -1.53 -> -2
     assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-2)) == []
-    assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-1)) != []     # halves up
+    assert refs.search_errors(_trained(t_dn=[-44, -39], trim_e=-1)) != []
+    # edges near the range's ends: -49..61 (the code midpoint 6), (192 - 15 + 31) / 32 = 6.5 -> 7
+    assert refs.search_errors(_trained(t_dn=[-38, -49], t_up=[41, 61], trim_o=7)) == []
+    assert refs.search_errors(_trained(t_dn=[-38, -49], t_up=[41, 61], trim_o=6)) != []
     # the lower probe at a code the upper probe took (its sweep there held the lower edges)
     assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=38, vref=39)) == []
     assert refs.search_errors(_trained(vup=40, moves_up=3, vdn=40, vref=40)) == []
+    # the strobe's tie: the middle 15.5 and the trims' edges verified at 15 (its lower
+    # neighbour) give 15; verified at 16 or 17, 16
+    assert refs.search_errors(_trained(strobe_edges=15, strobe=15)) == []
+    assert refs.search_errors(_trained(strobe_edges=15)) != []
+    assert refs.search_errors(_trained(strobe_edges=16)) == []
+    assert refs.search_errors(_trained(strobe_edges=16, strobe=15)) != []
+    # no tie at a whole middle: 9..23 gives 16 whatever the trims' strobe
+    assert refs.search_errors(_trained(strobe_win=[9, 23], strobe_edges=15)) == []
     # the limit of H: windows 96..124 give V* 110, H 14 (V* + H = 124, the top)
     r = _trained(vref_win_e=[96, 124], vref_win_o=[96, 124], vstar=110, half=14, vup=110,
                  vdn=110, vref=110)
@@ -513,3 +526,15 @@ def test_dev_figures_keep_the_seven_bit_vref_table():
     assert len(f["vref_frac"]) == 128
     assert f["vref_frac"][0] == pytest.approx(0.35) and f["vref_frac"][70] == pytest.approx(0.7)
     assert f["vref_frac"][127] == pytest.approx(0.985)
+
+
+def test_strobe_midpoint_known_answers_and_garbled_input():
+    assert refs.strobe_midpoint(10, 29, 19) == 19      # 19.5: the trims' strobe, its lower neighbour
+    assert refs.strobe_midpoint(10, 29, 20) == 20      # 19.5: halves up
+    assert refs.strobe_midpoint(10, 29, 18) == 20
+    assert refs.strobe_midpoint(10, 28, 18) == 19      # a whole middle: 19
+    assert refs.strobe_midpoint(10, 28, 20) == 19
+    assert refs.strobe_midpoint(0, 31, 15) == 15 and refs.strobe_midpoint(0, 31, 16) == 16
+    for bad in ((10, 29, 19.5), (10.0, 29, 19), (10, 29, True), (10, None, 19)):
+        with pytest.raises(ValueError):
+            refs.strobe_midpoint(*bad)

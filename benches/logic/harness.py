@@ -31,8 +31,8 @@ for p in (ROOT, ROOT / "tests", HERE):
 
 # leaves first: every module of vepod_ctrl's hierarchy, one a file
 # (the training engine's package first: Verilator and Icarus need a package before its users)
-RTL = ["vref_train_pkg", "prbs7", "gear16to8", "prbs7_chk", "run_track", "edge_bisect", "zq_cal",
-       "vref_train_bit", "vref_train", "seq", "regs", "slice_mode", "vepod_ctrl"]
+RTL = ["vref_train_pkg", "prbs7", "gear16to8", "prbs7_chk", "run_track", "edge_bisect", "trim_mid",
+       "zq_cal", "vref_train_bit", "vref_train", "seq", "regs", "slice_mode", "vepod_ctrl"]
 TOP = "vepod_ctrl"
 CASES = ["registers", "checker", "zq", "zq_directions", "zq_offset", "zq_trim_reach",
          "zq_trim_timeout", "training", "offset_bits", "open_zq", "bit_held_at_0",

@@ -36,8 +36,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+if str(ROOT / "scripts") not in sys.path:
+    sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_trim_mid  # noqa: E402
 from vepod.model.figures import TRIM_MAX, TRIM_MIN  # noqa: E402
 from vepod.prbs import PERIOD, prbs7  # noqa: E402
+
+# the trim's nominal trip curve that the logic holds (rtl/trim_mid.sv, generated from these
+# figures by scripts/gen_trim_mid.py)
+TRIM_TABLE = gen_trim_mid.load_table()
 
 WORD = 16
 WARM_WORDS = 24         # words sent before the compared ones (beyond any lane latency here)
@@ -330,10 +338,20 @@ def _half_up(a, b):
     return (int(a) + int(b) + 1) // 2
 
 
-def _half_away(a, b):
-    """round((a + b) / 2), halves away from 0, for integers (the trims' rounding)."""
-    s = int(a) + int(b)
-    return (s + 1) // 2 if s >= 0 else -((1 - s) // 2)
+def strobe_midpoint(lo, hi, sc):
+    """The trained strobe from its window lo..hi: the middle, halves up, but sc (the strobe at
+    which the trims' edges were verified) where the middle is a half code and sc its lower
+    neighbour (vref_train_bit's step 5)."""
+    lo, hi, sc = _whole("strobe window lo", lo), _whole("strobe window hi", hi), \
+        _whole("the trims' strobe", sc)
+    up = _half_up(lo, hi)
+    return sc if (lo + hi) % 2 and sc == up - 1 else up
+
+
+def trim_midpoint(lo, hi):
+    """The trained trim from a slicer's edges lo <= hi: their midpoint through the trim's nominal
+    trip curve, rounded, halves away from 0 (rtl/trim_mid.sv; scripts/gen_trim_mid.py)."""
+    return gen_trim_mid.trim_mid(lo, hi, TRIM_TABLE)
 
 
 def probe_code(vstar, moves, up):
@@ -361,8 +379,9 @@ def search_errors(r, top=VREF_SWEEP_TOP):
     probe at probe_code(V*, m_dn, down) (at least 0) or, with no move of its own, at a code that
     the upper probe took (probe_code(V*, j, up), j <= m_up: an upward sweep there held its lower
     edges); vref the probes' midpoint (their sum even); the edges inside the trims' range, each
-    trim the midpoint of its edges (halves away from 0) and the strobe the midpoint of its
-    window (halves up). A list of messages, empty when all hold."""
+    trim the midpoint of its edges through the trim's nominal trip curve (trim_midpoint, halves
+    away from 0) and the strobe the midpoint of its window (strobe_midpoint: halves up, or the
+    trims' own strobe at a tie). A list of messages, empty when all hold."""
     out = []
     (lo_e, hi_e), (lo_o, hi_o) = r["vref_win_e"], r["vref_win_o"]
     for name, v in (("lo_e", lo_e), ("hi_e", hi_e), ("lo_o", lo_o), ("hi_o", hi_o)):
@@ -396,10 +415,11 @@ def search_errors(r, top=VREF_SWEEP_TOP):
         if not (TRIM_MIN < r["t_dn"][s] <= r["t_up"][s] < TRIM_MAX):
             out.append(f"{key}'s edges {r['t_dn'][s]}..{r['t_up'][s]}: not a run inside the "
                        f"trims' range, its ends short of {TRIM_MIN} and {TRIM_MAX}")
-        want = _half_away(r["t_up"][s], r["t_dn"][s])
+        want = trim_midpoint(r["t_dn"][s], r["t_up"][s])
         if r[key] != want:
             out.append(f"{key} {r[key]}, the edges {r['t_dn'][s]}..{r['t_up'][s]} give {want}")
-    want = _half_up(*r["strobe_win"])
+    want = strobe_midpoint(*r["strobe_win"], r["strobe_edges"])
     if r["strobe"] != want:
-        out.append(f"strobe {r['strobe']}, its window {r['strobe_win']} gives {want}")
+        out.append(f"strobe {r['strobe']}, its window {r['strobe_win']} with the trims' strobe "
+                   f"{r['strobe_edges']} gives {want}")
     return out

@@ -269,11 +269,12 @@ class TB:
 def status_fields(st):
     """A bit's status word (BIT_STATUS) as its fields: result [1:0], reason [7:4], fail_mask
     [9:8], locked [10], lock_try [15:12] (0..11: vref 70, 30, 110 with strobes 16, 24, 8, 0),
-    cut [22:16] (the flags), step [26:24]."""
+    cut [22:16] (the flags), step [26:24], strobe_edges [31:27] (sc: the strobe at which the
+    trims' edges were verified)."""
     st = int(st)
     return {"result": st & 3, "reason": (st >> 4) & 15, "fail_mask": (st >> 8) & 3,
             "locked": (st >> 10) & 1, "lock_try": (st >> 12) & 15, "cut": (st >> 16) & 0x7F,
-            "step": (st >> 24) & 7}
+            "step": (st >> 24) & 7, "strobe_edges": (st >> 27) & 31}
 
 
 LOCK_TRIES = [(v, s) for v in (70, 30, 110) for s in (16, 24, 8, 0)]   # (vref, strobe) of try n

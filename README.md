@@ -48,7 +48,7 @@ package.
 
 ## Results
 
-The figures are from one CI run, **CI 18e6917**: `.ci/run` on a clean clone of commit 18e6917
+The last CI run on the design before the change below is **CI 18e6917**: `.ci/run` on a clean clone of commit 18e6917
 (ZQ calibration with the comparator's own trim found first, both its inputs on mid; the ZQ
 mismatch bench and its rows), 2026-12-23, started 01:59:03 UTC, on 8 cores with an empty HOME,
 nothing beside it (tools, `make deps`, the channel's generator, `make test`: 1006 passed; then
@@ -58,9 +58,8 @@ passed in 1,128 s (the boost register out of reset caught by logic_reset, 2 bits
 boost-decode slip by ctle_boost_lowest, 6.70 to 7.16 dB; the DQ termination pasted twice by
 model_eye_height, 41.7 to 44.6 %; the layout fault is planted at a release only). Its last line:
 `SIGNOFF OPEN vepod (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals`. Every figure of this table is CI 18e6917's; its ZQ mismatch bench
-printed every figure of the by-hand runs of the same code (2026-12-23 01:19 to 01:24 UTC) but the
-CPU times. The block rows (the legs, the CTLE, the strobe) equal CI 8addf5b's to every digit shown;
+reference, rebuilt, goals`. Its ZQ mismatch bench printed every figure of the by-hand runs of
+the same code (2026-12-23 01:19 to 01:24 UTC) but the CPU times. The block rows (the legs, the CTLE, the strobe) equal CI 8addf5b's to every digit shown;
 the lane's codes moved with the training's trials, which now start 35 word clocks later (ZQ's
 trim search), and its eyes with them. CI d5d8e0a (the review's mends on the same design: one
 shunt-retry helper, one figure printer; 2026-12-23, started 03:13:25 UTC, 8 cores, empty HOME,
@@ -69,6 +68,19 @@ of 36 in 2,672 s, fault check 3 of 3 in 1,387 s, `SIGNOFF OPEN`; every figure of
 was compared (the lanes' errors, eyes, model error, energy and centres, the blocks' legs, margin,
 training time and worst case, the mismatch residuals, the ZQ mismatch bench's every line but its
 CPU times, the flow's slacks, the logic's cases) equals CI 18e6917's.
+
+Since CI 18e6917 the training takes each trim as its two edges' midpoint through the trim's trip
+curve, and a strobe whose window's middle is a half code as its lower neighbour when the trims'
+edges were verified there (the note [Logic: the offset case's trims a code and a fifth from the
+model's centre](docs/notes/logic-offset-trim-centre.md)). That moved bit 0's strobe down one code
+at every corner, and the lane's figures with it. **The table's rows below are from runs by hand
+of these sources** (2026-12-23, 07:24 to 08:06 UTC; each named in the datasheet's "Runs named
+below"): the lane (LANE4: `benches/lane/lane.py --corner C`, the three corners side by side),
+the blocks bench (BLK4: `benches/blocks/blocks.py --corner C`), the mismatch bench (MM11), the
+logic bench (LOG11: 14 cases, 0 failures) and the flow (FLOW3); the ZQ mismatch bench's rows are
+CI 18e6917's (the logic up to ZQ's end is unchanged; not run again). The blocks bench's block
+rows (the legs, the CTLE, the strobe) equal CI 18e6917's to every digit shown. The clean-clone CI
+run of these sources is not written here.
 "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
@@ -83,11 +95,11 @@ row.
 | bit rate, from the simulated 6.4 GHz clock (prbs_rate) | at least 12.8 Gb/s | transistors | 12.8 | 12.8 | 12.8 |
 | neighbours switching in the compared window (prbs_aggressors) | at least 7 | transistors | 7 | 7 | 7 |
 | the neighbours' pattern the lane ran, aligned with DQ at the pads: the model's worst for its stream at that corner (printed, not judged) | | model | their own phases | their own phases | their own phases |
-| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 204.2 mV | **146.9 mV** | 215.7 mV |
-| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.89 UI | **0.79 UI** | 0.87 UI |
-| the model's same-bits eye (its neighbours on the same pattern) | | model | 212.3 mV, 0.89 UI | 150.8 mV, 0.79 UI | 222.6 mV, 0.89 UI |
-| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 4.0 % | 2.7 % | 3.2 % |
-| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.0 % | 0.3 % | 1.5 % |
+| CTLE-output eye height (ctle_eye_height, set at ss) | at least 70 mV | transistors | 204.6 mV | **148.4 mV** | 212.1 mV |
+| CTLE-output eye width (ctle_eye_width, set at ss) | at least 0.40 UI | transistors | 0.89 UI | **0.79 UI** | 0.88 UI |
+| the model's same-bits eye (its neighbours on the same pattern) | | model | 212.3 mV, 0.89 UI | 150.8 mV, 0.79 UI | 222.5 mV, 0.89 UI |
+| model eye height against the lane's (model_eye_height) | at most 20 % | model against transistors | 3.8 % | 1.6 % | 4.9 % |
+| model eye width against the lane's (model_eye_width) | at most 20 % | model against transistors | 0.0 % | 0.2 % | 1.4 % |
 | energy per bit, both slices with driver and terminations (energy_per_bit, set at tt) | at most 1.5 pJ/bit | transistors | **0.70** | 0.60 | 0.81 |
 | driver pull-down, six legs, pad at VDDQ/2, at the code found (driver_pulldown) | 36 to 44 ohm | transistors | 38.96 | 39.30 | 39.51 |
 | driver pull-up, the same (driver_pullup) | 36 to 44 ohm | transistors | 40.01 | 39.92 | 39.67 |
@@ -101,39 +113,30 @@ row.
 | strobe delay range, DQS pair at dqs_rx to the even slicer's clock pin (strobe_range) | at least 78 ps | transistors | 101.4 | 113.8 | 97.1 |
 | largest strobe step (strobe_step) | at most 5 ps | transistors | 3.65 | 4.16 | 3.54 |
 | smallest strobe step (strobe_monotonic) | at least 0 ps | transistors | 2.74 | 2.57 | 2.48 |
-| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on each sample's model (mismatch bench) | 11.54 mV | 7.09 mV | 8.38 mV |
-| slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -4.9, 3.3 mV; 20.0 mV | 40; -3.0, 2.5 mV; 13.2 mV | 40; -4.7, 2.1 mV; 14.0 mV |
+| slicer offset after training: each slicer's trip point less the centre of the eye it sees, at its own input, the largest over both slicers and 20 samples (slicer_offset) | at most 12 mV | transistors, training on each sample's model (mismatch bench) | 11.42 mV | 7.92 mV | 9.73 mV |
+| slicers within 12 mV after training, of 40; the residual's mean and sigma; the same residual referred to the pad (largest) | | transistors | 40; -5.1, 3.1 mV; 19.8 mV | 40; -2.7, 2.4 mV; 14.7 mV | 40; -4.6, 2.2 mV; 16.3 mV |
 | mismatch samples, seeds 1 to 20 (slicer_offset_samples) | at least 20 | transistors | 20 | 20 | 20 |
 | offset before training (trim 0): at the slicer's input, sigma / largest; referred to the pad | | transistors | 20.3 / 47.5 mV; 48.4 / 86.4 mV | 20.9 / 50.5; 48.3 / 94.0 | 19.9 / 45.0; 49.0 / 90.2 |
-| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise, about each slicer's own sampling instant (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.43 | **0.32** | 0.48 |
+| timing margin at 1e-12, 0.01 UI rms jitter, 1 mV rms noise, about each slicer's own sampling instant (timing_margin, stretch) | at least 0.25 UI | model, an estimate | 0.45 | **0.30** | 0.46 |
 | Vref training of all 8 bits, reset to done (vref_training_time, stretch) | at most 2 us | RTL on the model | 2.81 (missed) | 2.24 (missed) | 2.12 (missed) |
-| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 1 of 14 (offset_bits, missed: pending) | | |
+| the logic bench's failed cases (logic_failures) | 0 | RTL on the tt model | 0 of 14 | | |
 | the logic bench's cases (logic_cases) | at least 4 | RTL on the tt model | 14 | | |
 | the known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | | RTL on the committed block figures' models | 0 / 0 | 0 / 0 | 0 / 0 |
 | output bits unknown after reset, Icarus (logic_reset) | 0 | RTL | 0 | | |
-| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 105.7, 96.1; 106.5, 95.8 mV (109.3, 102.5; 109.4, 102.5) | 78.8, 66.6; 78.6, 66.4 (79.7, 70.5; 78.9, 70.5) | 110.9, 96.4; 111.4, 96.2 (113.2, 108.1; 114.2, 108.0) |
-| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -4.8, -5.3 mV (-3.4, -3.4) | -6.1, -6.1 (-4.6, -4.2) | -7.3, -7.6 (-2.5, -3.1) |
+| each slicer's sampling margin, even and odd: lowest '1' above, highest '0' below its threshold (printed, not judged) | | transistors (model) | 107.2, 96.8; 107.8, 96.7 mV (109.1, 103.3; 109.2, 103.1) | 78.3, 70.1; 78.3, 70.0 (76.3, 70.0; 75.4, 69.5) | 112.1, 98.9; 112.3, 99.3 (113.2, 109.1; 114.3, 109.4) |
+| each slicer's threshold less its eye's centre at the sampling instant, even, odd (printed; aim within 3 mV) | | transistors (model) | -5.2, -5.5 mV (-2.9, -3.0) | -4.1, -4.1 (-3.1, -2.9) | -6.6, -6.5 (-2.0, -2.4) |
 | word clock period as timed on the final layout, the clock on port clk_i (flow_period) | at most 1.25 ns | the logic's layout | 1.25 | | |
 | violations left by the detailed router (flow_violations) | 0 | the logic's layout | 0 | | |
-| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +30.2 ps | | |
-| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +42.4 ps | | |
-| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +217.3 ps | | |
-| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +18.2 ps | | |
+| worst setup slack, slow Liberty (SS 0.63 V 100 C), 5 % derate (flow_setup_slow) | at least 0 | the logic's layout, extracted | +42.6 ps | | |
+| worst hold slack, slow Liberty (flow_hold_slow) | at least 0 | the logic's layout, extracted | +42.8 ps | | |
+| worst setup slack, fast Liberty (FF 0.77 V 0 C) (flow_setup_fast) | at least 0 | the logic's layout, extracted | +232.9 ps | | |
+| worst hold slack, fast Liberty (flow_hold_fast) | at least 0 | the logic's layout, extracted | +19.6 ps | | |
 
 ### What is missed
 
 Every row of the specification is built. What is missed, each on [signoff/pending](signoff/pending)
 with its best figure:
 
-- **logic_failures**: the logic bench's offset case fails its check that each trained trim lies
-  within one code of the model's centre: at bit 6 (offset -200 mV at the pad) the odd trim came
-  out 6 against the model's 7.12 (the logic bench by hand with ZQ's trim search, 2026-12-23 01:37
-  UTC; 4 and 7 against 5.22 and 8.14 before it, with the slices' pads). The search takes a trim as
-  the code midpoint of its clean run, the model's centre is the threshold midpoint through the
-  trim's trip curve, whose steps shrink toward its ends; with the slices' pads the offset bits'
-  clean runs reach further toward them. The other 13 cases pass. No attempt yet.
-  Note: [Logic: the offset case's trims a code and a fifth from the model's
-  centre](docs/notes/logic-offset-trim-centre.md).
 - **vref_training_time** (a stretch row): 2.81 / 2.24 / 2.12 us against 2 us, reset to done on
   the committed figures (the known answers by hand, 2026-12-23 01:30 UTC; ZQ's trim search before
   the phases adds 35 word clocks; 2.77 / 2.18 / 2.07 before it; 2.10 / 2.21 / 2.09 before the
@@ -152,7 +155,7 @@ with its best figure:
   transistors open the model's patterns 29.6 / 93.8 / 183.3 mV at boost 0 / 1 / 3 against its
   37.2 / 94.1 / 188.7), not refuted at ss (136.6 against 134.4; a one-sided check), not judged at
   ff (that run found no clean operating point). The model's same-bits eye lies 3.6 % above the
-  lane's at tt in that run's code (4.0 % in CI 18e6917), and its worst case with it. Three attempts are recorded. Notes: [Model: the
+  lane's at tt in that run's code (4.0 % in CI 18e6917, 3.8 % in LANE4), and its worst case with it. Three attempts are recorded. Notes: [Model: the
   boost's two sides](docs/notes/model-ctle-boost-sides.md) and the two before it, [Model: the
   slices' pad capacitance at both ends of the lane](docs/notes/model-pad-capacitance.md).
 - **ci_time**: CI 18e6917 took 3,745 s (62 minutes) on 8 cores with nothing beside it, past the
@@ -165,25 +168,25 @@ with its best figure:
 
 - **centre_aim** (not a row, an aim): each slicer's threshold within 3 mV of its eye's centre on
   the transistors and on the model. With a dq_slice at each end of the lane the transistors'
-  thresholds sit 4.8 to 7.6 mV below the centre of the lane's eye (-4.8 / -5.3 at tt, -6.1 / -6.1
-  at ss, -7.3 / -7.6 at ff, CI 18e6917), the model's 2.5 to 4.6 mV. The training's trials see a quiet byte
+  thresholds sit 4.1 to 6.6 mV below the centre of the lane's eye (-5.2 / -5.5 at tt, -4.1 / -4.1
+  at ss, -6.6 / -6.5 at ff, LANE4), the model's 2.0 to 3.1 mV. The training's trials see a quiet byte
   (the loop model has ideal rails and no neighbours), while the lane's eye is taken with the
   neighbours switching. Notes: [Training in the figure's domain](docs/notes/slicer-wide-trim.md),
   [Model: the boost's two sides](docs/notes/model-ctle-boost-sides.md), [Lane: a whole dq_slice
   at each end](docs/notes/lane-slice-both-ends.md).
 
-### Codes, and more from the same run
+### Codes, and more from the same runs
 
-The codes that the logic found on each corner's model (bit 0, the lane's), and the ZQ codes
+The codes that the logic found on each corner's model (bit 0, the lane's; BLK4 and LANE4), and the ZQ codes
 checked on the transistor zq block (the comparator at the code found and one step beyond, at the
 comparator's trim found; with both inputs on mid at that trim and the one above it; the model's
 comparator beside it):
 
 | corner | ZQ trim; u, w | boost | vref | trims even, odd | strobe | comparator at u / u-1, at w / w-1, on mid at trim / trim+1: transistors (model) |
 |---|---|---|---|---|---|---|
-| tt | -1; 15, 16 | 3 | 78 | -7, -7 | 20 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
-| ss | -1; 24, 25 | 3 | 84 | -2, -2 | 19 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
-| ff | -1; 9, 9 | 3 | 76 | -6, -6 | 11 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
+| tt | -1; 15, 16 | 3 | 78 | -7, -7 | 19 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
+| ss | -1; 24, 25 | 3 | 84 | -2, -2 | 18 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
+| ff | -1; 9, 9 | 3 | 76 | -6, -6 | 10 | 1 / 0, 0 / 1, 1 / 0 (1 / 0, 0 / 1, 1 / 0) |
 
 At tt the zq pad stands 23 uV below mid at u = 15, inside one trim step (0.93 mV): at the trim
 found, whose trip point lies half a step below 0, the comparator reads 1 there, so the loop keeps
@@ -193,37 +196,39 @@ hand, the note "ZQ selector: the auto-zero setting, and two gates on every path"
 | figure | tt | ss | ff |
 |---|---|---|---|
 | energy parts: the controller's slice from vdd / from vddq (its tx, and its idle receive half) / DQ termination / strobe termination / the DRAM slice's core (pJ/bit) | 0.063 / 0.036 / 0.174 / 0.372 / 0.052 | 0.049 / 0.028 / 0.148 / 0.337 / 0.041 | 0.086 / 0.044 / 0.197 / 0.411 / 0.074 |
-| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (89.6), 90.5 (85.0), 21.1 (20.3) | 91.6 (86.0), 84.9 (80.0), 20.1 (19.4) | 101.3 (94.2), 100.9 (92.3), 22.5 (21.3) |
+| bounce, lane (model), on the pattern run: tx VSSQ, tx VDDQ, rx VDDQ (mV) | 95.8 (89.6), 90.5 (85.0), 21.1 (20.3) | 91.6 (86.0), 84.9 (80.0), 20.1 (19.4) | 101.4 (94.2), 100.5 (92.3), 22.5 (21.3) |
 | vref peak-to-peak, lane (model) (mV) | 42.1 (40.2) | 39.5 (38.0) | 45.0 (42.5) |
-| even/odd skew in the lane (ps) | +0.45 | +0.25 | +0.27 |
+| even/odd skew in the lane (ps) | +0.28 | +0.23 | +0.31 |
 | the pads, at 6.4 GHz (the blocks bench's pad task): the DRAM slice reading; the controller's receive half idle beside its driver (fF) | 303.5; 127.3 | 302.3; 129.1 | 311.0; 126.9 |
 | the same fitted over 1 to 6.4 GHz as c_a beside c_b behind r_b (the model's pads): far; near | 41.4 fF, 271.1 fF behind 16.9 ohm; 0, 131.4 fF behind 33.4 ohm | 35.1, 277.5 behind 17.6; 0, 133.9 behind 35.3 | 46.6, 271.3 behind 14.6; 0, 129.9 behind 29.3 |
 | the model's worst-case eye (every pattern, ideal rails: the double-edge worst case, searched one bit at a time until its best phase is searched) | 189.0 mV, 0.89 UI | 134.2 mV, 0.80 UI | 196.5 mV, 0.90 UI |
 | the same less its bounce budget (each term the worst over the neighbours' patterns and skews) | 98.1 mV, 0.76 UI | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI |
 | the budget: dv1, dv0 (mV), dt (ps), and the neighbours' pattern and skew (UI) that set each | 45.9 inverted -0.5, 45.1 in phase +0.5, 10.2 in phase +0.75 | 37.7 in phase +0.5, 37.7 in phase +0.5, 12.6 in phase +0.75 | 47.5 inverted -0.5, 49.2 inverted -0.5, 9.4 their own phases 0 |
-| the timing margin's terms: the bathtub's width at 1e-12, less dt, even/odd skew, half the strobe step, the sampling instants' offset counted twice (UI) | 0.642 - 0.130 - 0.003 - 0.023 - 0.055 | 0.563 - 0.161 - 0.011 - 0.027 - 0.049 | 0.663 - 0.121 - 0.005 - 0.023 - 0.038 |
-| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 2.55 (1.90); 10 Gohm (1) | 2.67 (1.99); 1 Gohm (3) | 3.08 (2.29); 3 Gohm (2) |
+| the timing margin's terms: the bathtub's width at 1e-12, less dt, even/odd skew, half the strobe step, the sampling instants' offset counted twice (UI) | 0.642 - 0.130 - 0.003 - 0.023 - 0.037 | 0.563 - 0.161 - 0.011 - 0.027 - 0.068 | 0.663 - 0.121 - 0.005 - 0.023 - 0.054 |
+| lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 2.84 (2.11); 10 Gohm (1) | 2.67 (1.99); 10 Gohm (1) | 3.11 (2.31); 10 Gohm (1) |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
 Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
-operating point's singular matrix with the slicer's 7-bit trim"): at ss the first two probes and at ff the first printed a singular-matrix line. The model's worst
+operating point's singular matrix with the slicer's 7-bit trim"): in LANE4 the first ran clean at every corner (in CI
+18e6917, on the strobe a code higher, at ss the first two probes and at ff the first printed a
+singular-matrix line). The model's worst
 patterns through the transistor lane (`make worst-patterns`, docs/worst-patterns.md, 2026-12-22
 from 09:59 to 10:28 UTC on commit 8f43583, a dq_slice at each end, each pattern in a run of its
 own from its held initial bit, the neighbours held high): missed at tt (29.6 / 93.8 / 183.3 mV
 against the model's 37.2 / 94.1 / 188.7 at boost 0 / 1 / 3), not refuted at ss (136.6 against
 134.4), ff without an operating point (pending, worst_case_bound).
 
-The eye at the CTLE output at tt (`lane.py --reuse --plot` on a copy of CI 18e6917's lane folder
-at tt, which measured it again to the same 204.167 mV and 0.885 UI), the model's bathtub at ss and
-bit 0's training trace at ss (`scripts/plot_bathtub.py` and `scripts/plot_training.py` on CI
-18e6917's blocks bench at ss: its figures.json and loops.json), and the offsets before and after
-training at tt at each slicer's input (`scripts/plot_mismatch.py` on CI 18e6917's mismatch.json at
-tt); each drawn from the run folders of that run:
+The eye at the CTLE output at tt (`lane.py --reuse --plot` on a copy of LANE4's lane folder at
+tt, which measured it again to the same 204.602 mV and 0.885 UI), the model's bathtub at ss and
+bit 0's training trace at ss (`scripts/plot_bathtub.py` and `scripts/plot_training.py` on BLK4's
+blocks bench at ss: its figures.json and loops.json), and the offsets before and after training
+at tt at each slicer's input (`scripts/plot_mismatch.py` on MM11's mismatch.json at tt); each
+drawn from the run folders of those runs by hand:
 
-![CTLE-output eye, transistor lane, tt, CI 18e6917](docs/img/eye_ctle_tt.png)
-![bathtub, model, ss, CI 18e6917](docs/img/bathtub_ss.png)
-![training trace, model, ss, CI 18e6917](docs/img/training_ss.png)
-![slicer offsets, tt, CI 18e6917](docs/img/mismatch_tt.png)
+![CTLE-output eye, transistor lane, tt, LANE4](docs/img/eye_ctle_tt.png)
+![bathtub, model, ss, BLK4](docs/img/bathtub_ss.png)
+![training trace, model, ss, BLK4](docs/img/training_ss.png)
+![slicer offsets, tt, MM11](docs/img/mismatch_tt.png)
 
 Wire loads doubled (`make wire-loads`, a recorded run outside CI, of commit 9c4b939, 2026-12-19:
 [docs/wire-loads.md](docs/wire-loads.md)) predates the 7-bit trim and the search of today, and was
@@ -239,11 +244,14 @@ flow/post_cts.tcl: the SDC again once the trees are built, and the flow's repair
 tree step builds both trees, and nothing balances them by hand), then the final layout timed by the
 flow bench (benches/flow) on its OpenRCX parasitics one Liberty corner at a time, the project's SDC
 read again with the tree built. The flow's `make lvs` is not run: it fails as installed on this
-machine. In CI 18e6917 (the logic with ZQ's trim search): 27,914 cells, 4,305 flip-flops and
-3,910 um^2 at synthesis; 32,209 cells with a signal pin in a core of 11,116.5 um^2 on the final
-layout; 0 violations left by the router; no register clock pin unclocked and no endpoint
-unconstrained at either corner; setup +30.2 ps (slow) and +217.3 ps (fast), hold +42.4 ps (slow)
-and +18.2 ps (fast). The flow took 1,643 s and 6,640 CPU s (CI 6e2141c, before the search:
+machine. In FLOW3 (the flow bench by hand, `benches/flow/flow.py`, 2026-12-23 07:35 to 08:06 UTC,
+on the logic with the trims through the trim's curve and the strobe's tie): 29,298 cells, 4,355
+flip-flops and 4,060 um^2 at synthesis; 33,800 cells with a signal pin in a core of 11,559.3 um^2
+on the final layout; 0 violations left by the router; no register clock pin unclocked and no
+endpoint unconstrained at either corner; setup +42.6 ps (slow) and +232.9 ps (fast), hold +42.8 ps
+(slow) and +19.6 ps (fast). The flow took 1,779 s and 7,650 CPU s. In CI 18e6917 (the logic with
+ZQ's trim search, before them): 27,914 cells, 4,305 flip-flops and 3,910 um^2 at synthesis; setup
++30.2 / +217.3 ps, hold +42.4 / +18.2 ps; 1,643 s and 6,640 CPU s (CI 6e2141c, before the search:
 27,712 cells and 4,290 flip-flops at synthesis, setup +40.4 / +239.0 ps, hold +41.5 / +19.3 ps,
 1,399 s and 6,266 CPU s). The bit's step of the training engine was restructured for the slow corner's word
 clock (the run before missed setup by 118.6 ps; the note "Logic: the search of the 7-bit trim",
@@ -259,10 +267,11 @@ Only `SIGNOFF PASS`, the last line of `signoff run signoff/vepod.toml`, is signe
 18e6917's last line is `SIGNOFF OPEN`, not signed off: every row of the specification met at
 every corner it applies to, and every row of signoff/vepod.toml's own (the ZQ mismatch bench's),
 but logic_failures (the offset case) and the stretch row vref_training_time, which signoff prints
-as missed and does not fail; the open row and what is not met beyond the rows (the model's worst
-case against the transistors, the centre aim, CI's time, the layout fault's release run) are
-listed in [signoff/pending](signoff/pending), which CI prints. The run of 6b362ee was `SIGNOFF
-PASS`, before the offset case's miss.
+as missed and does not fail. On these sources the logic bench by hand (LOG11) has no failed case,
+so logic_failures is met there, and the stretch row is still missed. What is not met beyond the
+rows (the model's worst case against the transistors, the centre aim, CI's time, the layout
+fault's release run) is listed in [signoff/pending](signoff/pending), which CI prints. The run of
+6b362ee was `SIGNOFF PASS`, before the offset case's miss.
 
 ## Two commands
 
@@ -367,8 +376,13 @@ temperature can fail (datasheet, "Training sequence and time").
   verified edge lies at the end of the trims' range, the lower probe taking the upper one's code
   when its sweeps there hold the lower edges, and an upper probe that never moved taking a moved
   lower probe's code when its upper edges, verified again there, lie inside the range; vref is
-  set to the probes' midpoint and each trim midway between its two edges; then the strobe code is
-  set to the middle of its error-free run (docs/notes/logic-trim7-search.md). So both edges of
+  set to the probes' midpoint and each trim to its two edges' midpoint taken through the trim's
+  nominal trip curve (rtl/trim_mid.sv, generated from the tt block figures: the trim's steps grow
+  toward the ends of its range, so a midpoint in codes lies nearer code 0 than the midpoint in
+  volts); then the strobe code is
+  set to the middle of its error-free run, halves up, or at a half code to its lower neighbour
+  when the trims' edges were verified there (docs/notes/logic-trim7-search.md,
+  docs/notes/logic-offset-trim-centre.md). So both edges of
   each slicer are measured with its own trim at one vref code, at the slicer's input, where the
   slicer's offset after training is defined.
 - Boost: not trained; the register's reset value 3, the code whose boost at 6.4 GHz is nearest the

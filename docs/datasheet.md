@@ -6,7 +6,10 @@ VDDQ 0.7 V +-5 % from 0 to 95 C. It is a pre-layout design: every analog figure 
 transistor schematic or from the model built on it; no analog layout, extraction or silicon exists. Sign-off
 verdict in the CI run CI16 named below: `SIGNOFF OPEN`, not signed off (spec check 35 of 36
 items, logic_failures open on the pending list: the logic bench's offset case; fault check 3 of
-3); CI12, before the slices at both ends of the lane, was `SIGNOFF PASS`. What is not met beyond
+3); CI12, before the slices at both ends of the lane, was `SIGNOFF PASS`. On the sources since
+CI16 (the trims taken through the trim's curve, the strobe's tie at the trims' own strobe) the
+logic bench by hand has no failed case (LOG11), and the lane, blocks, mismatch and flow benches
+by hand (LANE4, BLK4, MM11, FLOW3) meet their rows; no CI verdict on them is written here. What is not met beyond
 the rows (the stretch row vref_training_time, the model's worst case against the transistors, the
 centre aim, CI's time, the layout fault's release run) is in "What was not run, and the rows
 unmet"; the release run REL's verdict is in the README, "Faults".
@@ -68,6 +71,12 @@ unmet"; the release run REL's verdict is in the README, "Faults".
 | KA10 | `benches/logic/known_answers.py --jobs 3` by hand, 2026-12-23 at 01:30 UTC, on FIGZQ's figures and ZQM's logic: tests/cases/logic/known_answers.json |
 | LOG10 | the logic bench by hand, `benches/logic/logic.py --run build/runs/logic-final --jobs 2`, 2026-12-23 at 01:37 UTC, RTL on FIGZQ's tt model: 14 cases, 1 failure (offset_bits, pending); known answers as recorded (KA10) |
 | CI16 | `.ci/run` on a clean clone of commit 18e6917 (ZQ's trim search: the comparator's own trim found with both its inputs on mid, then both phases at it; the ZQ mismatch bench and its rows), 2026-12-23, started 01:59:03 UTC, 8 cores, empty HOME, nothing beside it (`make test`: 1006 passed): exit 0 in 3,745 s, `SIGNOFF OPEN`; spec check 35 of 36 in 2,416 s (logic_failures open), fault check 3 of 3 in 1,128 s; its ZQ mismatch bench printed every figure of ZQM but the CPU times; the README's results table gives its figures |
+| KA11 | `benches/logic/known_answers.py --jobs 3` by hand, 2026-12-23 from 07:24 to 07:26 UTC, on FIGZQ's figures and the logic with each trim taken through the trim's curve (rtl/trim_mid.sv) and the strobe's tie at the trims' own strobe, in the work tree on commit 55b58d0: tests/cases/logic/known_answers.json (against KA10: bit 0's strobe a code lower at every corner, three trims of other bits at tt a code further from 0, every word clock count the same) |
+| LOG11 | the logic bench by hand, `benches/logic/logic.py --jobs 2`, 2026-12-23 from 07:26 to 07:32 UTC, KA11's logic on FIGZQ's tt model: 14 cases, 0 failures; known answers as recorded (KA11); docs/notes/logic-offset-trim-centre.md |
+| MM11 | `benches/mismatch/mismatch.py --corner C` by hand, 2026-12-23 from 07:26 to 07:36 UTC, tt, ss and ff side by side (beside LANE4), KA11's logic |
+| LANE4 | the lane bench by hand at each corner (`benches/lane/lane.py --corner C`: the blocks bench, the logic's loops on its model, the lane on the codes found), 2026-12-23 from 07:26 to 07:58 UTC, the three corners side by side (beside MM11, then FLOW3 and BLK4), KA11's logic |
+| BLK4 | the blocks bench by hand at each corner (`benches/blocks/blocks.py --corner C`), 2026-12-23 from 07:48 to 07:57 UTC, side by side beside LANE4 and FLOW3, KA11's logic: the timing margin, the codes, the training's time; every block figure equal to CI16's |
+| FLOW3 | the flow bench by hand (`benches/flow/flow.py`), 2026-12-23 from 07:35 to 08:06 UTC, beside LANE4 and BLK4, KA11's logic |
 | HDR | a block bench run by hand (`python3 scripts/runspice.py benches/X.sp --corner C`) on the block as its header in circuits/ describes it, as that header records the figures; the headers do not record the runs' dates |
 
 The specification's rows are cited by the names of signoff/vepod.limits.toml (the locked limits);
@@ -279,8 +288,12 @@ four moves and 4 after them, twelve moves at most, only while a verified edge li
 the trims' range, the lower probe taking the upper one's code when its sweeps there hold the lower
 edges, and an upper probe that never moved taking a moved lower probe's code when its upper edges,
 verified again there, lie inside the range; vref set to the probes' midpoint and each
-trim midway between its two edges, halves away from 0; the strobe set to the middle of its
-error-free run; docs/notes/logic-trim7-search.md), then mission (every checker counting).
+trim to the midpoint of its two edges taken through the trim's nominal trip curve (rtl/trim_mid.sv,
+a table generated from the tt block figures: the trim's steps grow toward its range's ends),
+rounded, halves away from 0; the strobe set to the middle of its
+error-free run, halves up, or, where the middle is a half code, its lower neighbour when that is
+the strobe at which the trims' edges were verified; docs/notes/logic-trim7-search.md,
+docs/notes/logic-offset-trim-centre.md), then mission (every checker counting).
 The codes are found once and then held. They hold only near the temperature at which they were
 found: codes found at ss 95 C and held while the die cooled to 0 C fail with bit errors. Train
 again (CTRL.run 0, then 1) after the die's temperature has moved.
@@ -296,12 +309,12 @@ the far pad that the loops decide on, and its cyclic steady state](notes/model-l
 
 | figure | tt | ss | ff | given by | run |
 |---|---|---|---|---|---|
-| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us), the loops on each corner's block figures, the model as it is (what the blocks bench runs) | 2.8125 us (2250 word clocks) | 2.235 us (1788) | 2.11875 us (1695) | R | KA10 (missed at every corner: pending) |
-| power-up, ZQ, training, word clocks (the same runs) | 16, 61, 2172 (2250 in all) | 16, 131, 1640 (1788) | 16, 126, 1552 (1695) | R | KA10 |
+| Vref training of all 8 bits, reset to done (vref_training_time, stretch: at most 2 us), the loops on each corner's block figures, the model as it is (what the blocks bench runs) | 2.8125 us (2250 word clocks) | 2.235 us (1788) | 2.11875 us (1695) | R | KA11, equal to KA10's (missed at every corner: pending) |
+| power-up, ZQ, training, word clocks (the same runs) | 16, 61, 2172 (2250 in all) | 16, 131, 1640 (1788) | 16, 126, 1552 (1695) | R | KA11 and KA10 |
 | the same before ZQ's trim search (the known answers on PAD's figures, the model oracle) | 16, 26, 2172 (2215 in all) | 16, 96, 1630 (1743) | 16, 91, 1544 (1652) | R | PAD (LANE3: 2.76875 / 2.17875 / 2.065 us) |
 | the same before the slices' pads, CI8 | 1682 word clocks (2.1025 us) | 1765 (2.20625 us) | 1672 (2.09 us) | R | CI8 |
 | the logic bench on the tt block figures, the training case; the offset case (bits at +200, +150, -150 and -200 mV at the pad) | 1682 word clocks (2.10 us); 10615, 8 of 8 bits trained | | | R | CI8; the offset case LOG9 |
-| codes found on bit 0 (ZQ trim, u, w, boost, vref, trim e, trim o, strobe) | -1, 15, 16, 3, 78, -7, -7, 20 | -1, 24, 25, 3, 84, -2, -2, 19 | -1, 9, 9, 3, 76, -6, -6, 11 | R | KA10 (before the trim search, LANE3: 15, 16, 3, 76, -5, -4, 20; 24, 25, 3, 85, -4, -3, 19; 9, 9, 3, 75, -5, -5, 11) |
+| codes found on bit 0 (ZQ trim, u, w, boost, vref, trim e, trim o, strobe) | -1, 15, 16, 3, 78, -7, -7, 19 | -1, 24, 25, 3, 84, -2, -2, 18 | -1, 9, 9, 3, 76, -6, -6, 10 | R | KA11 (the strobe's tie at the trims' own strobe; KA10 before it: strobes 20, 19, 11; before the trim search, LANE3: 15, 16, 3, 76, -5, -4, 20; 24, 25, 3, 85, -4, -3, 19; 9, 9, 3, 75, -5, -5, 11) |
 | the mismatch bench's samples, 20 at tt: bits whose training failed; probe moves (bits that moved); bits that locked at a later try | 0; 81 (11 bits); 0 | not kept | not kept | R on each sample's model | CI8 |
 | the former search (the 6-bit trim, probes at V* +- H): training, reset to done; bit 0's codes | 2.325 / 2.4325 / 2.25875 us; 15, 16, 3, 74, -1, -1, 19 at tt | | | R | CI6 |
 
@@ -317,10 +330,10 @@ step: the pull-up code is 15 at the trim found (its trip point half a step below
 0 (the note "ZQ selector: the auto-zero setting, and two gates on every path"); the six legs are
 40.01 ohm at 15 and 38.75 ohm at 16. ZQ takes 61 / 131 / 126 word clocks at the reset settings
 (the search's 35 among them; KA10), 76 / 164 / 158 ns. Training trace of bit 0 on the model at ss (`scripts/plot_training.py`
-on CI8's blocks bench at ss, its figures.json and loops.json; the probes at V*, one sweep holding
+on BLK4's blocks bench at ss, its figures.json and loops.json; the probes at V*, one sweep holding
 both edges, the verifications' trials marked):
 
-![training trace, model, ss, CI8](img/training_ss.png)
+![training trace, model, ss, BLK4](img/training_ss.png)
 
 ## Impedances after calibration
 
@@ -500,11 +513,13 @@ The neighbours are launched with DQ's transmit latency, so that they switch with
 byte's switching aligned at the pads"), on the aligned pattern that the model finds worst for its
 stream at each corner (their own PRBS7 phases at every corner). Its operating point runs on the
 first node-to-ground shunt of six whose probe (a copy of the deck stopped 100 ps in) ran clean:
-10 Gohm at tt (the first probe), 1 Gohm at ss (the third), 3 Gohm at ff (the second) (the note
+10 Gohm at every corner in LANE4 (the first probe; in CI16 1 Gohm at ss, the third, and 3 Gohm at
+ff, the second) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).
-Run CI16 (README, "Results"), on the codes of ZQ's trim search (the training's trials 35 word
-clocks later than before, so other codes: section "Training sequence and time"); in brackets,
-LANE3's (CI14 and CI15 printed the same), before it, where the figure moved.
+Run LANE4 (the lane by hand at each corner, with its blocks bench and loops; the timing margin from
+BLK4, the blocks bench by hand), on the codes of the trims taken through the trim's curve and the
+strobe's tie at the trims' own strobe (bit 0's strobe a code lower than in CI16 at every corner:
+section "Training sequence and time"); in brackets, CI16's, where the figure moved.
 
 | figure (row, limit) | tt | ss | ff | given by |
 |---|---|---|---|---|
@@ -513,21 +528,21 @@ LANE3's (CI14 and CI15 printed the same), before it, where the figure moved.
 | bit rate from the simulated 6.4 GHz clock (prbs_rate; at least 12.8 Gb/s) | 12.8 Gb/s | 12.8 Gb/s | 12.8 Gb/s | T |
 | neighbours switching in the compared window (prbs_aggressors; at least 7) | 7 | 7 | 7 | T |
 | the neighbours' pattern, aligned at the pads (the model's worst for the lane's stream) | their own phases | their own phases | their own phases | M |
-| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 204.2 mV (204.4) | **146.9 mV** (146.8) | 215.7 mV (216.0) | T |
-| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.89 UI | **0.79 UI** | 0.87 UI | T |
-| the model's same-bits eye (its neighbours on the same pattern) | 212.3 mV, 0.89 UI (211.8) | 150.8 mV, 0.79 UI (151.0) | 222.6 mV, 0.89 UI (222.2) | M |
-| model eye height against the lane's (model_eye_height; at most 20 %) | 4.0 % (3.6) | 2.7 % (2.8) | 3.2 % (2.9) | M against T |
-| model eye width against the lane's (model_eye_width; at most 20 %) | 0.0 % | 0.3 % (0.2) | 1.5 % (1.4) | M against T |
-| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 105.7, 96.1; 106.5, 95.8 mV | 78.8, 66.6; 78.6, 66.4 mV | 110.9, 96.4; 111.4, 96.2 mV | T |
-| the same on the model's lane waveform | 109.3, 102.5; 109.4, 102.5 mV | 79.7, 70.5; 78.9, 70.5 mV | 113.2, 108.1; 114.2, 108.0 mV | M |
-| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -4.8, -5.3 mV (-5.1, -3.7) | -6.1, -6.1 mV (-6.3, -4.8) | -7.3, -7.6 mV (-7.8, -8.1) | T |
-| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | -3.4, -3.4 mV (-3.8, -2.0) | -4.6, -4.2 mV (-5.7, -3.8) | -2.5, -3.1 mV (-2.8, -3.3) | M |
-| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (89.6) / 90.5 (85.0) / 21.1 (20.3) mV | 91.6 (86.0) / 84.9 (80.0) / 20.1 (19.4) mV | 101.3 (94.2) / 100.9 (92.3) / 22.5 (21.3) mV | T (M) |
+| CTLE-output eye height (ctle_eye_height, set at ss; at least 70 mV) | 204.6 mV (204.2) | **148.4 mV** (146.9) | 212.1 mV (215.7) | T |
+| CTLE-output eye width (ctle_eye_width, set at ss; at least 0.40 UI) | 0.89 UI | **0.79 UI** | 0.88 UI (0.87) | T |
+| the model's same-bits eye (its neighbours on the same pattern) | 212.3 mV, 0.89 UI | 150.8 mV, 0.79 UI | 222.5 mV, 0.89 UI (222.6) | M |
+| model eye height against the lane's (model_eye_height; at most 20 %) | 3.8 % (4.0) | 1.6 % (2.7) | 4.9 % (3.2) | M against T |
+| model eye width against the lane's (model_eye_width; at most 20 %) | 0.0 % | 0.2 % (0.3) | 1.4 % (1.5) | M against T |
+| each slicer's sampling margin, even then odd: lowest 1 above, highest 0 below its threshold (printed, not judged) | 107.2, 96.8; 107.8, 96.7 mV | 78.3, 70.1; 78.3, 70.0 mV | 112.1, 98.9; 112.3, 99.3 mV | T |
+| the same on the model's lane waveform | 109.1, 103.3; 109.2, 103.1 mV | 76.3, 70.0; 75.4, 69.5 mV | 113.2, 109.1; 114.3, 109.4 mV | M |
+| each slicer's threshold less its eye's centre at its sampling instants, even, odd (centre_err_e_mv, centre_err_o_mv; printed, aim within 3 mV) | -5.2, -5.5 mV (-4.8, -5.3) | -4.1, -4.1 mV (-6.1, -6.1) | -6.6, -6.5 mV (-7.3, -7.6) | T |
+| the same on the model (model_centre_err_e_mv, model_centre_err_o_mv) | -2.9, -3.0 mV (-3.4, -3.4) | -3.1, -2.9 mV (-4.6, -4.2) | -2.0, -2.4 mV (-2.5, -3.1) | M |
+| package bounce, tx VSSQ / tx VDDQ / rx VDDQ, lane (model) | 95.8 (89.6) / 90.5 (85.0) / 21.1 (20.3) mV | 91.6 (86.0) / 84.9 (80.0) / 20.1 (19.4) mV | 101.4 (94.2) / 100.5 (92.3) / 22.5 (21.3) mV | T (M) |
 | vref peak-to-peak in the lane (model) | 42.1 (40.2) mV | 39.5 (38.0) mV | 45.0 (42.5) mV | T (M) |
-| lane deck: CPU s a compared bit (a simulated bit) | 2.55 (1.90) | 2.67 (1.99) | 3.08 (2.29) | T |
-| the model's worst-case eye (every pattern, ideal rails) | 189.0 mV, 0.89 UI (188.7) | 134.2 mV, 0.80 UI (134.4) | 196.5 mV, 0.90 UI (196.2) | M |
-| the same less its bounce budget (the neighbours' patterns and skews) | 98.1 mV, 0.76 UI (98.0) | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI | M |
-| timing margin at 1e-12 about each slicer's own sampling instant (timing_margin, stretch; at least 0.25 UI) | 0.43 UI | **0.32 UI** (0.31) (met) | 0.48 UI | M, an estimate |
+| lane deck: CPU s a compared bit (a simulated bit) | 2.84 (2.11) | 2.67 (1.99) | 3.11 (2.31) | T |
+| the model's worst-case eye (every pattern, ideal rails) | 189.0 mV, 0.89 UI | 134.2 mV, 0.80 UI | 196.5 mV, 0.90 UI | M |
+| the same less its bounce budget (the neighbours' patterns and skews) | 98.1 mV, 0.76 UI | 58.9 mV, 0.64 UI | 99.8 mV, 0.78 UI | M |
+| timing margin at 1e-12 about each slicer's own sampling instant (timing_margin, stretch; at least 0.25 UI) | 0.45 UI (0.43) | **0.30 UI** (0.32) (met) | 0.46 UI (0.48) | M, an estimate |
 
 With the two slices' pads the eye fell by 12.7 / 26.6 / 4.8 mV against CI12 (the DRAM's driver's
 twelve legs off, about 280 fF behind their fingers' resistors, and the controller's idle receive
@@ -599,7 +614,7 @@ brackets:
 | ss, 24,25,3,85,-4,-3,19 | 134.4 mV (160.8) | 136.6 / 133.5 mV (173.7 / 173.7) | not refuted at the best phase |
 | ff, 9,9,3,75,-5,-5,11 | 196.2 mV (204.0) | no operating point found (208.3 / 203.1) | not judged |
 
-The model's same-bits eye lies 3.6 % above the lane's at tt (LANE3; 4.0 % in CI16), so its worst case carries
+The model's same-bits eye lies 3.6 % above the lane's at tt (LANE3; 4.0 % in CI16, 3.8 % in LANE4), so its worst case carries
 that optimism; before the slices' pads the model lay 3.3 % above as well, and the patterns' second
 halves started on the first's tail.
 
@@ -691,15 +706,18 @@ far pad carries the slices' fitted shunts at both pads (benches/mismatch/mismatc
 whose samples' models take the figures with the slices' pads: at tt its largest residual rose from
 8.41 to 11.65 mV, within the row's 12 mV by 0.35 mV (not taken apart); and CI16, on ZQ's trim
 search, whose training's trials run 35 word clocks later and so find other codes (section
-"Training sequence and time"): 11.54 / 7.09 / 8.38 mV.
+"Training sequence and time"): 11.54 / 7.09 / 8.38 mV; and MM11, the bench by hand on the trims
+taken through the trim's curve and the strobe's tie at the trims' own strobe (2026-12-23 07:26 to
+07:36 UTC, the three corners side by side): 11.42 / 7.92 / 9.73 mV. The table gives MM11, CI16's
+in brackets.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV), CI16 (CI14; CI8) | 11.54 mV, seed 12, odd (11.65; 8.41) | 7.09 mV (8.03; 9.10) | 8.38 mV (9.94; 10.67) |
+| largest residual after training, at the slicer's input (slicer_offset, at most 12 mV), MM11 (CI16; CI14; CI8) | 11.42 mV, seed 12, odd (11.54; 11.65; 8.41) | 7.92 mV, seed 12, odd (7.09; 8.03; 9.10) | 9.73 mV, seed 4, even (8.38; 9.94; 10.67) |
 | samples (slicer_offset_samples, at least 20) | 20 | 20 | 20 |
-| residuals within 12 mV, of 40 slicers, CI16 (CI14) | 40 (40) | 40 (40) | 40 (40) |
-| residual sigma / mean, CI16 (CI14; CI8) | 3.3 / -4.9 mV (3.2 / -5.0; 2.2 / -3.1) | 2.5 / -3.0 mV (2.9 / -3.0; 4.0 / -2.7) | 2.1 / -4.7 mV (2.3 / -5.0; 2.5 / -4.5) |
-| the largest residual referred to the pad (by each CTLE's DC gain), CI16 (CI14; CI8) | 20.0 mV (20.2; 12.6) | 13.2 mV (15.1; 17.0) | 14.0 mV (14.6; 15.1) |
+| residuals within 12 mV, of 40 slicers, MM11 (CI16; CI14) | 40 (40; 40) | 40 (40; 40) | 40 (40; 40) |
+| residual sigma / mean, MM11 (CI16; CI14; CI8) | 3.1 / -5.1 mV (3.3 / -4.9; 3.2 / -5.0; 2.2 / -3.1) | 2.4 / -2.7 mV (2.5 / -3.0; 2.9 / -3.0; 4.0 / -2.7) | 2.2 / -4.6 mV (2.1 / -4.7; 2.3 / -5.0; 2.5 / -4.5) |
+| the largest residual referred to the pad (by each CTLE's DC gain), MM11 (CI16; CI14; CI8) | 19.8 mV (20.0; 20.2; 12.6) | 14.7 mV (13.2; 15.1; 17.0) | 16.3 mV (14.0; 14.6; 15.1) |
 | offset at trim 0 at the slicer's input, sigma / largest | 20.3 / 47.5 mV | 20.9 / 50.5 mV | 19.9 / 45.0 mV |
 | offset at trim 0, referred to the pad, sigma / largest | 48.4 / 86.4 mV | 48.3 / 94.0 mV | 49.0 / 90.2 mV |
 | the former figure: pad-referred trip against the mismatch-free circuit's, largest | 17.0 mV | not kept | not kept |
@@ -738,10 +756,10 @@ above):
 | CTLE tails | 38.1 mV, then 24.7 mV |
 | vref DAC | 0.000 mV, then 0.000 mV |
 
-The offsets before and after training at tt, at each slicer's input, from CI8's mismatch bench at
+The offsets before and after training at tt, at each slicer's input, from MM11's mismatch bench at
 tt (`scripts/plot_mismatch.py` on its mismatch.json):
 
-![slicer offsets, tt, CI8](img/mismatch_tt.png)
+![slicer offsets, tt, MM11](img/mismatch_tt.png)
 
 ## Wire loads doubled
 
@@ -788,20 +806,21 @@ kit's library come from the flow (next section).
 
 | logic bench figure | value | given by | run |
 |---|---|---|---|
-| cases (logic_cases, at least 4) | 14 (the known answers, the offset case and the ZQ cases zq, zq_directions, zq_offset, zq_trim_reach, zq_trim_timeout, open_zq among them; 10 in CI8) | R on the tt model | CI16 |
-| failed cases (logic_failures, 0) | 1, offset_bits (bit 6's odd trim 6 against the model's centre 7.12; pending); 0 in CI8 | R on the tt model | CI16 |
-| known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | 0 / 0 at tt, ss and ff (KA10's answers) | R on the committed block figures' models | CI16 |
-| output bits unknown after reset, Icarus (logic_reset, 0) | 0 of 335 | R | CI16 |
-| the training case: reset to done on the block figures at tt | 2250 word clocks (2.81 us; ZQ 61 of them); 1682 in CI8 | R on the tt model | CI16 |
+| cases (logic_cases, at least 4) | 14 (the known answers, the offset case and the ZQ cases zq, zq_directions, zq_offset, zq_trim_reach, zq_trim_timeout, open_zq among them; 10 in CI8) | R on the tt model | LOG11 (CI16) |
+| failed cases (logic_failures, 0) | 0 (in CI16 1, offset_bits: bit 6's odd trim 6 against the model's centre 7.12, before the trims through the trim's curve and the strobe's tie; 0 in CI8) | R on the tt model | LOG11 |
+| known answers: bits not as recorded, phase-free oracle / the model as it is (of 8 a corner) | 0 / 0 at tt, ss and ff (KA11's answers) | R on the committed block figures' models | LOG11 |
+| output bits unknown after reset, Icarus (logic_reset, 0) | 0 of 335 | R | LOG11 (CI16) |
+| the training case: reset to done on the block figures at tt | 2250 word clocks (2.81 us; ZQ 61 of them); 1682 in CI8 | R on the tt model | LOG11 (CI16) |
 | the ZQ cases: the trim search's result against the model's (refs) | -1 on the figures; -17 and +15 with the comparator offset by +30 and -30 mV, u and w the offset-free 15 and 16; at +-70 mV (10 mV beyond the reach) -64 and +63 with the rail flag, the sequence going on; ZQ_SETTLE 40 with ZQ_TIMEOUT 100: halt with 0xC0 | R on the tt model | LOG10 |
-| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | within 0.85 codes | R on the tt model | LOG9 |
-| the offset case (bits at +200, +150, -150 and -200 mV at the pad): reset to done; the trims against the model's centre | 10615 word clocks (13.27 us), every bit trained, the +-200 mV bits locked at vref 30 and 110; every slicer within one code (bit 1, +200 mV: -4 and 0 against -4.48 and +0.06; bit 6, -200 mV: -1 and +2 against -0.58 and +2.49) | R on the tt model | LOG9 |
+| the training case: largest distance of a trim from the loop model's centre (at most 1 code) | within 0.71 codes (bit 6 even: -8 against -7.29); 0.85 in LOG9 | R on the tt model | LOG11 |
+| the offset case (bits at +200, +150, -150 and -200 mV at the pad): reset to done; the trims against the model's centre | 8854 word clocks (11.07 us), every bit trained, the +-200 mV bits locked at vref 30 and 110; every slicer within one code, the farthest 0.975 codes (bit 5, -150 mV, odd: 7 against 6.03; bit 1, +200 mV: -7 and -3 against -7.26 and -2.87; bit 6, -200 mV: 4 and 7 against 3.79 and 6.81); in LOG9, 10615 word clocks | R on the tt model | LOG11 |
 | the former search (the 6-bit trim): failed cases; reset to done at tt | 2 (training: trims 0.5 to 8 codes above the model's centre; offset_bits); 1860 word clocks | R on the former tt model | CI6 |
 
 On the search of the 7-bit trim the training case and the offset case pass (CI8: 10 cases, 0
 failures). In CI8's blocks benches' loops at tt and ss every one of the 8 bits locks at its first
 try (vref 70, strobe 16) and no probe moves; at tt bit 0's edges lie at trims -60 and +55 (even
-and odd alike) at vref 73, its trims -3 midway, halves away from 0. The former search left every
+and odd alike) at vref 73, its trims -3 (the code midpoint -2.5, halves away from 0, as the
+search then rounded; the curve's table gives -3 too). The former search left every
 trim 0.5 to 8 codes above the model's centre, and the -150 mV bit failed with reason 10 (CI6;
 docs/notes/logic-offset-upper-edge.md). One copy of the search logic serves the 8 bits in passes
 of 8 word clocks (docs/notes/logic-byte-engine.md). The figures of LOG7, LOG8 and MMR (the search
@@ -830,8 +849,10 @@ crossing.
 vepod_ctrl through the kit's stock OpenROAD flow scripts for asap7 by one short configuration
 (flow/config.mk, flow/vepod_ctrl.sdc, flow/post_cts.tcl); the final layout timed by the flow
 bench on its OpenRCX parasitics with one Liberty corner loaded at a time. Given by Layout; run
-CI16, on the logic with ZQ's trim search (the flow by hand on the same code, 2026-12-23 01:29 to
-01:56 UTC, gave the same figures to every digit), with CI8's in the last column: CI8 was on the search of the 7-bit trim with the bit's step restructured for the slow corner's word
+FLOW3, the flow bench by hand on the logic with the trims taken through the trim's curve and the
+strobe's tie at the trims' own strobe (2026-12-23 07:35 to 08:06 UTC, beside the lanes and BLK4),
+with CI16's (the logic with ZQ's trim search; the flow by hand on that code, 2026-12-23 01:29 to
+01:56 UTC, gave the same figures to every digit) in brackets and CI8's in the last column: CI8 was on the search of the 7-bit trim with the bit's step restructured for the slow corner's word
 clock (the run of the step before it missed flow_setup_slow by 118.6 ps: the note [Logic: the
 search of the 7-bit trim, both edges of each slicer at one vref code](notes/logic-trim7-search.md),
 "Timing of the search's step"), with CI6's (the search whose probes move, on the 6-bit trim) in
@@ -840,21 +861,24 @@ README's table, and its worst paths are not given. The flow's `make lvs` is not 
 installed); no DRC other than the router's own check was run on this layout, and no power or IR
 figure is given.
 
-| figure (row, limit) | CI16 | CI8 |
+| figure (row, limit) | FLOW3 (CI16) | CI8 |
 |---|---|---|
 | word clock period as timed, the clock on port clk_i (flow_period, at most 1.25 ns) | 1.25 ns (serialiser clock 0.625 ns) | 1.25 ns |
 | violations left by the detailed router (flow_violations, 0) | 0 | 0 (CI6 0, after five passes: 6,310, 616, 252, 1, 0) |
-| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +30.2 ps | +37.4 ps (CI6 +27.4) |
-| worst hold slack, slow (flow_hold_slow, at least 0) | +42.4 ps | +46.0 ps (CI6 +43.7) |
-| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +217.3 ps | +205.7 ps (CI6 +221.9) |
-| worst hold slack, fast (flow_hold_fast, at least 0) | +18.2 ps | +17.9 ps (CI6 +19.7) |
+| worst setup slack, slow Liberty SS 0.63 V 100 C, 5 % derate (flow_setup_slow, at least 0) | +42.6 ps (+30.2) | +37.4 ps (CI6 +27.4) |
+| worst hold slack, slow (flow_hold_slow, at least 0) | +42.8 ps (+42.4) | +46.0 ps (CI6 +43.7) |
+| worst setup slack, fast Liberty FF 0.77 V 0 C (flow_setup_fast, at least 0) | +232.9 ps (+217.3) | +205.7 ps (CI6 +221.9) |
+| worst hold slack, fast (flow_hold_fast, at least 0) | +19.6 ps (+18.2) | +17.9 ps (CI6 +19.7) |
 | register clock pins unclocked; endpoints unconstrained (each corner) | 0; 0 | 0; 0 |
-| cells at the flow's synthesis (its report); flip-flops; area | 27,914; 4,305; 3,910 um^2 | 27,879; 4,286; 3,910 um^2 (CI6 25,456; 4,017; 3,590 um^2; the eight trainers' logic: 32,025 cells) |
-| cells with a signal pin; core area | 32,209; 11,116.5 um^2 | 32,199; 11,116.5 um^2 (CI6 29,739; 10,219 um^2, its die 105.3 um square) |
-| the flow's time and CPU (8 threads) | 1,643 s, 6,640 CPU s beside the other benches | 1,647 s, 6,657 CPU s (CI6 2,586 s, 11,442 CPU s) |
+| cells at the flow's synthesis (its report); flip-flops; area | 29,298; 4,355; 4,060 um^2 (27,914; 4,305; 3,910) | 27,879; 4,286; 3,910 um^2 (CI6 25,456; 4,017; 3,590 um^2; the eight trainers' logic: 32,025 cells) |
+| cells with a signal pin; core area | 33,800; 11,559.3 um^2 (32,209; 11,116.5) | 32,199; 11,116.5 um^2 (CI6 29,739; 10,219 um^2, its die 105.3 um square) |
+| the flow's time and CPU (8 threads) | 1,779 s, 7,650 CPU s beside the lanes and BLK4 (1,643 s, 6,640 CPU s beside the other benches) | 1,647 s, 6,657 CPU s (CI6 2,586 s, 11,442 CPU s) |
 
-30.2 ps of setup margin at the slow corner (CI16) is 2.4 % of the word clock; the next change to the
-step meets the same path (the note's section). Most of the area is the bits' own state (the bank,
+42.6 ps of setup margin at the slow corner (FLOW3) is 3.4 % of the word clock, on the register
+interface's read path (reg_addr_i to rdata_o); the training pass's own worst path, from the
+engine's step register into the state written (w_st_q), has 44.3 ps: the two trim_mid tables a
+bit and the strobe of the trims' edges (5 flip-flops a bit) added 1,384 cells and 50 flip-flops
+at synthesis. The next change to the step meets the same path (the note's section). Most of the area is the bits' own state (the bank,
 each flip-flop with the multiplexer that holds it), the checkers with their 16-bit counts and the
 register interface's read multiplexer, not sequencing (docs/notes/logic-byte-engine.md).
 
@@ -917,17 +941,19 @@ Rows unmet (signoff/pending), each with its best figure and reason:
 
 | row | best figure | reason |
 |---|---|---|
-| vref_training_time (stretch, at most 2 us) | 2.8125 / 2.235 / 2.11875 us at tt / ss / ff (KA10, R; the loops on each corner's committed figures; 2.76875 / 2.17875 / 2.065 before ZQ's trim search, LANE3; 2.1025 / 2.20625 / 2.09 in CI8 before the slices' pads) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ (ZQ's trim search adds 35); it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
+| vref_training_time (stretch, at most 2 us) | 2.8125 / 2.235 / 2.11875 us at tt / ss / ff (KA11 and KA10, R; the loops on each corner's committed figures; 2.76875 / 2.17875 / 2.065 before ZQ's trim search, LANE3; 2.1025 / 2.20625 / 2.09 in CI8 before the slices' pads) | the search of the 7-bit trim takes 1500 to 1600 word clocks without a probe's move, 2.1 us from reset with power-up and ZQ (ZQ's trim search adds 35); it sweeps every second trim code and verifies each edge by bisection, and one copy of the search logic serves the 8 bits in passes of 8 word clocks; the sweeps every fourth code met it in a CI run (1.78 to 1.89 us) but were taken out, since the mismatch bench's mismatch-free circuit then trained a code apart in two of its runs (docs/notes/logic-trim7-search.md, "The sweeps every fourth code (tried, not kept)"; docs/notes/logic-byte-engine.md) |
 | worst_case_bound (the project's own row: the model's worst case checked on the transistors) | WP3 (section "The model's worst case"): missed at tt (29.6 / 93.8 / 183.3 mV against 37.2 / 94.1 / 188.7 at boost 0 / 1 / 3), not refuted at ss (136.6 against 134.4), ff not judged; best of the attempts WP2: not refuted at tt for boost 1 and 3, at ss and ff, 52.1 against 56.6 mV at tt, boost 0 | three attempts: the double-edge worst case of the linear part (docs/notes/model-worst-case-bound.md), the CTLE's edges by run class (measured, not kept: docs/notes/model-ctle-run-edges.md), the boost's two sides (kept in the lane model: docs/notes/model-ctle-boost-sides.md); code 0 is that form's reference, so nothing moves boost 0 |
-| centre_aim (the project's own aim: each slicer's threshold within 3 mV of its eye's centre) | CI16: tt -4.8 / -5.3 mV (model -3.4 / -3.4), ss -6.1 / -6.1 (-4.6 / -4.2), ff -7.3 / -7.6 (-2.5 / -3.1) (T and M); LANE3, before ZQ's trim search: -5.1 / -3.7, -6.3 / -4.8, -7.8 / -8.1; best, CI9: met at ss | the training sees a quiet byte, the lane's eye the byte's switching; three attempts: the search of both edges at the slicer (docs/notes/logic-trim7-search.md), the CTLE's edges by run class, the boost's two sides in the loops (moved the transistors' thresholds by under 0.2 mV at tt and ff, 5.7 mV away at ss: not kept) |
+| centre_aim (the project's own aim: each slicer's threshold within 3 mV of its eye's centre) | LANE4: tt -5.2 / -5.5 mV (model -2.9 / -3.0), ss -4.1 / -4.1 (-3.1 / -2.9), ff -6.6 / -6.5 (-2.0 / -2.4) (T and M); CI16, the strobe a code higher: -4.8 / -5.3, -6.1 / -6.1, -7.3 / -7.6; LANE3, before ZQ's trim search: -5.1 / -3.7, -6.3 / -4.8, -7.8 / -8.1; best, CI9: met at ss | the training sees a quiet byte, the lane's eye the byte's switching; three attempts: the search of both edges at the slicer (docs/notes/logic-trim7-search.md), the CTLE's edges by run class, the boost's two sides in the loops (moved the transistors' thresholds by under 0.2 mV at tt and ff, 5.7 mV away at ss: not kept) |
 | ci_time (45 minutes on 8 cores, 14,000 CPU s) | CI8: 2,596 s (43 minutes), within the wall-time aim; about 14,950 CPU s by the benches' own counts (the flow 6,657, three lanes about 1,925, three blocks benches about 985, three mismatch runs about 1,880, the logic about 250; the faults' reruns about 3,250), past the 14,000 | the note [CI's time: what it costs, and what would cut it](notes/ci-time.md), "The run on the 7-bit trim, the search at one vref and the restructured step"; what would move it: fewer flip-flops, a cheaper router setting, cheaper blocks benches, none tried |
-| logic_failures (0 cases) | 1 of 14: the offset case (CI16 and LOG10, R on the tt model; 1 of 11 in CI13 and CI14) | at bit 6 (offset -200 mV at the pad) the odd trim came out 6 against the model's centre 7.12 (CI16; 4 and 7 against 5.22 and 8.14 before ZQ's trim search), one code allowed: the search takes a trim as its clean run's code midpoint at the centring step's strobe, the model's centre is the threshold midpoint through the trim's curve at the final strobe (docs/notes/logic-offset-trim-centre.md); no attempt yet |
 | fault_layout_timeout | no release run has judged the layout fault | the release run of 2026-12-20 (REL) stopped its rerun of the flow at signoff's 60-minute time-out for a fault's run; the configuration now doubles every time-out (patience = 2), which no release run has tried; a release run of commit 41a9de3 beside CI7 was stopped unfinished in its spec check |
 
 Left the pending list since CI7: slicer_offset, met at every corner (8.41 / 9.10 / 10.67 mV, 40 of
 40 slicers within 12 mV at each; CI8, section "Mismatch"); timing_margin, met (0.45 / 0.26 / 0.58
-UI, 0.264 UI at ss against 0.25; CI8). logic_failures, met from CI8 (0 of 10 cases) to CI12, is
-back on it since CI13 (the offset case on the block figures with the slices' pads).
+UI, 0.264 UI at ss against 0.25; CI8). logic_failures, met from CI8 (0 of 10 cases) to CI12 and
+missed from CI13 to CI16 (the offset case on the block figures with the slices' pads), is met
+again on the trims taken through the trim's curve and the strobe's tie at the trims' own strobe
+(LOG11, by hand: 14 cases, 0 failures) and has left the list (the note [Logic: the offset case's
+trims a code and a fifth from the model's centre](notes/logic-offset-trim-centre.md)).
 
 Faults: CI16's fault check passed 3 of 3 items in 1,128 s: logic_reset 2 bits under the boost
 register out of reset, ctle_boost_lowest 6.70 to 7.16 dB under the boost-decode slip,

@@ -107,8 +107,10 @@ odd); [10] checker locked (live); [15:12] the lock try that locked (0 to 11: [15
 110; [13:12] strobe 16, 24, 8, 0); [22:16] cut by the code range: [16] a vref window at 0 or 124,
 [17] H limited, [18] t_up_e at +63, [19] t_up_o at +63, [20] t_dn_e at -64, [21] t_dn_o at -64
 (an edge verified there at some code of that probe, which then moved), [22] the strobe window at 0 or 31; [26:24] the step (0 lock, 1 vref, 2 upper probe, 3 lower probe, 4 strobe,
-5 strobe centring, 6 the upper edges verified at a moved lower probe). A failed bit's codes
-return to their reset values.
+5 strobe centring, 6 the upper edges verified at a moved lower probe); [31:27] the strobe at
+which the trims' edges were verified (the centring's strobe, kept when the strobe step begins; 0
+before it), which the strobe step takes at a tie (the window's middle a half code, this strobe its
+lower neighbour). A failed bit's codes return to their reset values.
 
 ## Status code (STATUS[15:8])
 
@@ -168,6 +170,14 @@ the search's 7 trials of 5 (35), the pull-up phase's 3 decisions (15), the pull-
 (10) and one; 131 and 126 at ss and ff (the known answers). Reset test (Icarus): 0 of 335 output
 bits unknown after reset (every output of vepod_ctrl, the ZQ trim, az and the mode pins among
 them).
+
+With each trim taken through the trim's curve (rtl/trim_mid.sv) and the strobe's tie at the
+trims' own strobe (BIT_STATUS [31:27]), the logic bench by hand on the same figures
+(`benches/logic/logic.py --jobs 2`, 2026-12-23 07:26 to 07:32 UTC): 14 cases, 0 failures; the
+known answers as recorded (regenerated 07:24 to 07:26 UTC: bit 0's strobe 19 / 18 / 10 at tt /
+ss / ff, a code lower than before, and three trims of other bits at tt a code further from 0);
+reset to done 2250 word clocks as before; in the offset case every slicer's trim within 0.975
+codes of the model's centre, in the training case within 0.71 (docs/notes/logic-offset-trim-centre.md).
 
 The former figures (the 6-bit sign-magnitude trim, the probes at V* +- H), by hand on 2026-12-21:
 the double 9 cases, 0 failures, 1965 word clocks (02:52 UTC); the loop model on the former block

@@ -327,3 +327,16 @@ flow 2,107 s and 8,891 CPU s (6,640 in the run of 18e6917); the ZQ mismatch benc
 (worst, least and greatest) equal, to the digits shown, to the figures of the run of 18e6917. The same sources took 1,314 s longer than in the run of 18e6917 and
 every part of it grew, the flow's CPU by a third: the machine ran slower, for a reason not known;
 within the 120 minutes, but on 2 cores such a run would not be.
+
+The trims through the trim's curve and the strobe's tie at the trims' own strobe (the note
+"Logic: the offset case's trims a code and a fifth from the model's centre") add no trial, no
+word clock and no deck to any bench: the training's reset to done is 2250 / 1788 / 1695 word
+clocks as before (KA11). What the benches cost by hand on it, against the clean-clone CI run of
+f18e97d (the design before it, 12 jobs at once there, so its CPU seconds run higher on a loaded
+machine): the blocks bench 537.5 / 409.1 / 405.1 CPU s at tt / ss / ff (BLK4, three at once beside
+the flow; CI 735.2 / 521.8 / 517.6), the lane 726.4 / 683.5 / 796.2 (LANE4; CI 1,064.8 / 1,050.6 /
+1,241.8), the mismatch bench 667.6 / 629.5 / 657.5 (MM11; CI 964.6 / 908.2 / 945.4), the logic
+bench 220 CPU s of user time (LOG11). The flow grows with the logic: 1,384 cells more at
+synthesis (29,298), 1,779 s and 7,650 CPU s by hand (FLOW3, beside the lanes and the blocks
+benches), against 1,643 s and 6,640 CPU s in CI 18e6917 and 2,107 s and 8,891 CPU s in CI f18e97d;
+how much of that spread is the machine's load was not measured.

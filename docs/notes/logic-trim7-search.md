@@ -150,6 +150,11 @@ trim less the model's centre, worst and mean over 16 slicers:
 With halves up, a run of the same bench at about 15:33 UTC (the logic otherwise the same) failed
 the training case on bit 6 (+1.17 and +1.21 codes).
 
+Halves away from 0 has since been replaced: each trim is its edges' midpoint taken through the
+trim's trip curve (rtl/trim_mid.sv), and the final strobe at a tie is the one at which the trims'
+edges were verified (the note [Logic: the offset case's trims a code and a fifth from the model's
+centre](logic-offset-trim-centre.md)); the table above is of the former rule.
+
 The test double (DBL7): 9 cases, 1 failure, the training case. Bit 5's odd trim is -3 against the
 double's centre -2.00, exactly one code to the last digit of the floating point. The double's
 figures are whole mV and its trim has no steps of its own, so an eye edge can fall exactly on a
