@@ -80,7 +80,15 @@ the blocks bench (BLK4: `benches/blocks/blocks.py --corner C`), the mismatch ben
 logic bench (LOG11: 14 cases, 0 failures) and the flow (FLOW3); the ZQ mismatch bench's rows are
 CI 18e6917's (the logic up to ZQ's end is unchanged; not run again). The blocks bench's block
 rows (the legs, the CTLE, the strobe) equal CI 18e6917's to every digit shown. The clean-clone CI
-run of these sources is not written here.
+run of commit 4ba863a (these sources; 2026-12-23, started 08:11:56 UTC, 8 cores, empty HOME,
+nothing beside it; `make test` 1031 passed) passed its spec check, 36 of 36 items in 2,215 s,
+every figure of the lane, blocks, mismatch, logic and flow benches equal to those runs' (the
+CPU times aside), and failed its fault check, 2 of 3 in 934 s: in the planted DQ termination's
+run the lane at ff found no clean operating point on any of its six shunts, so that fault gave
+no value at ff (its lanes at tt and ss gave 41.7 and 44.6 %), and `SIGNOFF FAIL`, exit 1 in
+3,351 s. The lane's list of shunts now holds nine (the note [Lane: the operating point's
+singular matrix with the slicer's 7-bit trim](docs/notes/lane-op-singular.md), "Again: the
+planted DQ termination at ff").
 "Transistors" is the transistor schematic (no layout extracted; no analog layout
 exists on ASAP7 here); "model" is the peak-distortion model built in the same run from that
 corner's block simulations; "RTL on the model" is vepod_ctrl under cocotb and Verilator closing
@@ -208,7 +216,7 @@ hand, the note "ZQ selector: the auto-zero setting, and two gates on every path"
 | lane deck: CPU s a compared bit (a simulated bit), 256 compared of 344, 3 ps trapezoidal step; the shunt its operating point ran on (probes) | 2.84 (2.11); 10 Gohm (1) | 2.67 (1.99); 10 Gohm (1) | 3.11 (2.31); 10 Gohm (1) |
 
 The lane's transient ran on its 3 ps trapezoidal step at every corner (lane_step_fell_back 0).
-Its operating point's shunt is the first of six whose probe ran clean (the note "Lane: the
+Its operating point's shunt is the first of nine whose probe ran clean (the note "Lane: the
 operating point's singular matrix with the slicer's 7-bit trim"): in LANE4 the first ran clean at every corner (in CI
 18e6917, on the strobe a code higher, at ss the first two probes and at ff the first printed a
 singular-matrix line). The model's worst

@@ -9,7 +9,10 @@ items, logic_failures open on the pending list: the logic bench's offset case; f
 3); CI12, before the slices at both ends of the lane, was `SIGNOFF PASS`. On the sources since
 CI16 (the trims taken through the trim's curve, the strobe's tie at the trims' own strobe) the
 logic bench by hand has no failed case (LOG11), and the lane, blocks, mismatch and flow benches
-by hand (LANE4, BLK4, MM11, FLOW3) meet their rows; no CI verdict on them is written here. What is not met beyond
+by hand (LANE4, BLK4, MM11, FLOW3) meet their rows. The clean-clone CI run of those sources
+(commit 4ba863a) passed its spec check, 36 of 36, with the same figures, and failed its fault check
+(2 of 3: the lane at ff found no clean operating point in the planted DQ termination's run;
+`SIGNOFF FAIL`); the lane's shunts were then made nine (README, "Results"). What is not met beyond
 the rows (the stretch row vref_training_time, the model's worst case against the transistors, the
 centre aim, CI's time, the layout fault's release run) is in "What was not run, and the rows
 unmet"; the release run REL's verdict is in the README, "Faults".
@@ -512,7 +515,7 @@ The neighbours are launched with DQ's transmit latency, so that they switch with
 (388.96 / 410.03 / 375.21 ps after the data grid at tt / ss / ff: the note "Lane and model: the
 byte's switching aligned at the pads"), on the aligned pattern that the model finds worst for its
 stream at each corner (their own PRBS7 phases at every corner). Its operating point runs on the
-first node-to-ground shunt of six whose probe (a copy of the deck stopped 100 ps in) ran clean:
+first node-to-ground shunt of nine whose probe (a copy of the deck stopped 100 ps in) ran clean:
 10 Gohm at every corner in LANE4 (the first probe; in CI16 1 Gohm at ss, the third, and 3 Gohm at
 ff, the second) (the note
 [Lane: the operating point's singular matrix with the slicer's 7-bit trim](notes/lane-op-singular.md)).

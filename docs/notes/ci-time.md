@@ -340,3 +340,11 @@ bench 220 CPU s of user time (LOG11). The flow grows with the logic: 1,384 cells
 synthesis (29,298), 1,779 s and 7,650 CPU s by hand (FLOW3, beside the lanes and the blocks
 benches), against 1,643 s and 6,640 CPU s in CI 18e6917 and 2,107 s and 8,891 CPU s in CI f18e97d;
 how much of that spread is the machine's load was not measured.
+
+The clean-clone CI run of 4ba863a (these sources; 2026-12-23, started 08:11:56 UTC, 8 cores,
+empty HOME, nothing beside it): exit 1 in 3,351 s (56 minutes); `make test` 1031 passed in 178 s;
+spec check 36 of 36 in 2,215 s, the flow 1,571 s and 6,518 CPU s, the lanes 594.7 / 563.3 /
+653.4 CPU s, the mismatch bench 619.7 / 582.2 / 604.2; fault check 2 of 3 in 934 s (the lane at ff
+in the planted DQ termination's run found no clean operating point: the note "Lane: the operating
+point's singular matrix with the slicer's 7-bit trim"). The same benches took 7 to 18 % less
+CPU there than by hand three at a time (the mismatch bench the least, the lanes the most).

@@ -65,3 +65,32 @@ cases but not the #di and #si ones, and would have changed the slicer and its bl
 for a numerical reason; it was not kept. A varactor structure with a DC path through its channel
 in both states, which would remove the cause, was not tried (it changes the trim's steps and needs
 the slicer's trim figures again).
+
+## Again: the planted DQ termination at ff, every shunt of six
+
+**Seen.** The clean-clone CI run of 4ba863a (the trims through the trim's curve and the strobe's
+tie; 2026-12-23, started 08:11 UTC) passed its spec check (36 of 36) but failed its fault check:
+in the fault run of the DQ termination pasted twice (tests/faults/rx_dq_odt_pasted_twice.patch,
+judged by model_eye_height) the lane at ff, on that run's codes (u, w 9, 9, boost 3, vref 77,
+trims -6 and -6, strobe 11), found no clean operating point on any of the six shunts: each probe
+printed `singular matrix` at internal nodes of the DRAM slice's slicers' trim varactors or its
+dummy delay cell's MOS capacitor (xdram.xrx.xsle.nvar_p5#di, xdram.xrx.xslo.nvar_n6#t,
+xdram.xrx.xdum.npcap#t), and the one on 30 Gohm failed outright. The fault's lanes at tt and ss
+gave 41.7 and 44.6 % against the row's 20 %, but a run that gives no value is an error, not a
+catch, so the fault was not caught.
+
+**Runs** (by hand, 2026-12-23 09:25 UTC: that fault run's own probe deck, lane_op.sp, on the patched
+circuits, the shunt line changed, ngspice as the bench runs it): 10 Gohm printed three
+singular-matrix lines and 30 Gohm failed, as in CI; of eight other settings, 5 Gohm, 300 Gohm and
+100 Mohm ran clean, and no shunt, 1 Tohm, 20 Gohm, 2 Gohm and 30 Mohm each printed one or two
+lines.
+
+**Fix.** lane.toml's op_shunts_ohm takes 5 Gohm, 300 Gohm and 100 Mohm after the six it held, in
+that order (100 Mohm last: 7 nA a node at 0.7 V, the most of the list). A lane whose first six
+probes are clean runs as before; nothing else in the bench changed. Checked by hand on a copy of
+the sources with the fault's patch applied, `signoff run signoff/vepod.toml --only =spec
+--items=model_eye_height -j 3 --seed 0` (the fault run's own command; 2026-12-23 09:27 to 09:48
+UTC): the lane at ff ran on its seventh probe, 5 Gohm, 0 bit errors, and model_eye_height came
+out 41.7 / 44.6 / 44.7 % at tt / ss / ff against the row's 20 %, so the fault's run fails the row
+at every corner. The cause stands as read
+above, and so does what would remove it (a varactor with a DC path in both states, not tried).
